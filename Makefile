@@ -1,0 +1,22 @@
+CORNER ?= tt
+CONFIG := signoff/pangolin.toml
+PYTHON ?= python3
+
+.PHONY: loop test unit signoff clean supply-dc
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+supply-dc:
+	signoff sim $(CONFIG) loop -D job=supply-dc --corner $(CORNER) --out build/signoff/supply-dc

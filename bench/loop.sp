@@ -1,0 +1,94 @@
+whole loop on transistors, started in band at the lock voltage
+.include corner.spice
+.include cells.spice
+.include settings.spice
+
+* SUPPLIES
+* Vdd feeds the IP alone, so its current is the loop's power. Fixtures sit on Vfix.
+Vdd vdd 0 {vdd}
+Vfix fix 0 {vdd}
+
+* REFERENCE
+* 250 MHz from a 20 ps source through 50 Ohm and two inverters on the fixture supply
+Vrefsource refsource 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
+Rrefsource refsource refdrive 50
+Nrefp1 refmid refdrive fix fix pmos_lvt l=20n nfin=8
+Nrefn1 refmid refdrive 0 0 nmos_lvt l=20n nfin=8
+Nrefp2 ref refmid fix fix pmos_lvt l=20n nfin=8
+Nrefn2 ref refmid 0 0 nmos_lvt l=20n nfin=8
+
+* CONTROL CODES
+* Static through the run except the divider reset, released at trelease once the
+* ring has started. The reference stays low until its first edge at tref.
+Vbiasen biasenable 0 {vdd}
+Vpumpen pumpenable 0 {vdd}
+Vrstb rstbenable 0 pwl(0 0 {trelease} 0 {trelease+20p} {vdd})
+Vb0 bit0 0 {vdd*(band-2*floor(band/2))}
+Vb1 bit1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vb2 bit2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+Vb3 bit3 0 {vdd*floor(band/8)}
+Vnsel0 nselect0 0 {vdd*nsel0}
+Vnsel1 nselect1 0 {vdd*nsel1}
+Vicp0 icpcode0 0 {vdd*(icp-2*floor(icp/2))}
+Vicp1 icpcode1 0 {vdd*(floor(icp/2)-2*floor(icp/4))}
+Vicp2 icpcode2 0 {vdd*(floor(icp/4)-2*floor(icp/8))}
+Vicp3 icpcode3 0 {vdd*(floor(icp/8)-2*floor(icp/16))}
+Vicp4 icpcode4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
+Vicp5 icpcode5 0 {vdd*floor(icp/32)}
+Vpre preset 0 0
+Rbiasen biasenable biasen 1k
+Rpumpen pumpenable pumpen 1k
+Rrstb rstbenable rstb 1k
+Rb0 bit0 b0 1k
+Rb1 bit1 b1 1k
+Rb2 bit2 b2 1k
+Rb3 bit3 b3 1k
+Rnsel0 nselect0 nsel0 1k
+Rnsel1 nselect1 nsel1 1k
+Ricp0 icpcode0 icp0 1k
+Ricp1 icpcode1 icp1 1k
+Ricp2 icpcode2 icp2 1k
+Ricp3 icpcode3 icp3 1k
+Ricp4 icpcode4 icp4 1k
+Ricp5 icpcode5 icp5 1k
+Rpre preset pre 1k
+Rsel0 preset sel0 1k
+Rsel1 preset sel1 1k
+
+* LOOP
+Xpll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 pre sel0 sel1
++ clk0 clk90 clk180 clk270 div vctrl vtune vdd 0 pll
+
+* SAMPLING SWITCHES
+Vhalf half 0 {vdd/2}
+Ns0 d0 clk0 s0 0 nmos_lvt l=20n nfin=32
+Rs0 s0 half 100
+Cs0 d0 0 50f
+Ns90 d90 clk90 s90 0 nmos_lvt l=20n nfin=32
+Rs90 s90 half 100
+Cs90 d90 0 50f
+Ns180 d180 clk180 s180 0 nmos_lvt l=20n nfin=32
+Rs180 s180 half 100
+Cs180 d180 0 50f
+Ns270 d270 clk270 s270 0 nmos_lvt l=20n nfin=32
+Rs270 s270 half 100
+Cs270 d270 0 50f
+
+* START
+* The filter starts at the lock voltage, the detector idle, and the ring away from
+* its balanced point so that it needs no noise to start.
+.ic v(vctrl)={vlock} v(vtune)={vlock} v(xpll.xfilter.zero)={vlock}
++ v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}
++ v(xpll.xvco.ring1p)={vdd} v(xpll.xvco.ring1n)={vdd-0.3}
+
+.options method=trap
+.tran 1p {tstop} 0 {maxstep}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata loop.txt v(ref) v(div) v(clk0) v(vctrl) i(vdd)
+.endc
+.end

@@ -1,0 +1,65 @@
+preset testbench
+.include corner.spice
+.include cells.spice
+.options method=trap
+
+.subckt fixture_inverter in out vdd vss
+NP out in vdd vdd pmos_lvt l=20n nfin=2
+NN out in vss vss nmos_lvt l=20n nfin=2
+.ends fixture_inverter
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* CONTROLS
+* The drivers invert. Sequence: low tap, high tap at 100 ns, centre tap
+* at 300 ns, released at 400 ns.
+vpre pre_in 0 dc 0 pwl(0 0 400n 0 401n {vdd})
+vsel0 sel0_in 0 dc {vdd} pwl(0 {vdd} 300n {vdd} 301n 0)
+vsel1 sel1_in 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 101n 0 300n 0 301n {vdd})
+Xpre pre_in pre vdd 0 fixture_inverter
+Xsel0 sel0_in sel0 vdd 0 fixture_inverter
+Xsel1 sel1_in sel1 vdd 0 fixture_inverter
+
+* BLOCK AND FILTER NODE
+Xpreset pre sel0 sel1 vctrl vdd 0 preset
+Cfilter vctrl 0 {4p*cscale}
+
+.control
+op
+let low_now = v(xpreset.tap_low)
+let centre_now = v(xpreset.tap_centre)
+let high_now = v(xpreset.tap_high)
+let ladder_now = -i(vdd)*1e6
+set tap_low = "$&low_now"
+set tap_centre = "$&centre_now"
+set tap_high = "$&high_now"
+echo "tap_low_v = $&low_now"
+echo "tap_centre_v = $&centre_now"
+echo "tap_high_v = $&high_now"
+echo "preset_supply_ua = $&ladder_now"
+
+tran 10p 700n 0 10p
+meas tran held_low find v(vctrl) at=99n
+meas tran held_high find v(vctrl) at=299n
+meas tran held_centre find v(vctrl) at=399n
+let target_now = held_high - 0.002
+set target = "$&target_now"
+meas tran settled when v(vctrl)=$target rise=1 td=100n
+meas tran drift_start find v(vctrl) at=450n
+meas tran drift_end find v(vctrl) at=690n
+meas tran off_supply find i(vdd) at=690n
+let settle_ns = (settled - 101n)*1e9
+let error_low = (held_low - $tap_low)*1e3
+let error_high = (held_high - $tap_high)*1e3
+let error_centre = (held_centre - $tap_centre)*1e3
+let leakage_na = (drift_end - drift_start)/240n*4p*1e9
+let off_ua = -off_supply*1e6
+echo "settle_ns = $&settle_ns"
+echo "held_low_error_mv = $&error_low"
+echo "held_high_error_mv = $&error_high"
+echo "held_centre_error_mv = $&error_centre"
+echo "off_leakage_na = $&leakage_na"
+echo "off_supply_ua = $&off_ua"
+.endc
+.end

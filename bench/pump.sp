@@ -1,0 +1,144 @@
+pump testbench
+.include corner.spice
+.include cells.spice
+.options method=trap
+
+.subckt fixture_inverter in out vdd vss
+NP out in vdd vdd pmos_lvt l=20n nfin=4
+NN out in vss vss nmos_lvt l=20n nfin=4
+.ends fixture_inverter
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+Xbias vdd nbias pbias pload vdd 0 bias
+
+* SWITCH DRIVE
+* Each control enters through two inverters, as it does from the detector.
+vup up_in 0 dc 0 pulse(0 {vdd} 1n 20p 20p 60p 4n)
+vdn dn_in 0 dc 0 pulse(0 {vdd} 1n 20p 20p 60p 4n)
+Xup1 up_in upb vdd 0 fixture_inverter
+Xup2 upb up vdd 0 fixture_inverter
+Xdn1 dn_in dnb vdd 0 fixture_inverter
+Xdn2 dnb dn vdd 0 fixture_inverter
+
+* ENABLE
+ven en_in 0 dc 0
+Xen en_in en vdd 0 fixture_inverter
+
+* CODE
+vc0 code0 0 dc 0
+vc1 code1 0 dc 0
+vc2 code2 0 dc 0
+vc3 code3 0 dc 0
+vc4 code4 0 dc 0
+vc5 code5 0 dc 0
+Xc0 code0 icp0 vdd 0 fixture_inverter
+Xc1 code1 icp1 vdd 0 fixture_inverter
+Xc2 code2 icp2 vdd 0 fixture_inverter
+Xc3 code3 icp3 vdd 0 fixture_inverter
+Xc4 code4 icp4 vdd 0 fixture_inverter
+Xc5 code5 icp5 vdd 0 fixture_inverter
+
+* BLOCK
+Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd 0 pump
+vctl vctrl 0 dc {vdd/2}
+
+.control
+* The code bits are inverted by their drivers, so a source at 0 sets the bit.
+op
+let supply_now = v(vdd)
+let top_now = v(vdd) - 0.15
+let step_now = (v(vdd) - 0.3)/40
+let middle_now = v(vdd)/2
+set supply = "$&supply_now"
+set top = "$&top_now"
+set step = "$&step_now"
+set middle = "$&middle_now"
+
+foreach code 0 32 63
+  let bits = $code
+  let k = 0
+  while k < 6
+    if floor(bits/2)*2 ne bits
+      alter vc$&k dc=0
+    else
+      alter vc$&k dc=$supply
+    end
+    let bits = floor(bits/2)
+    let k = k + 1
+  end
+
+  alter vup dc=$supply
+  alter vdn dc=0
+  dc vctl 0.15 $top $step
+  let current = -i(vctl)*1e6
+  let deviation = 100*vecmax(abs(current/current[20] - 1))
+  let low = current[0]
+  let centre = current[20]
+  let high = current[40]
+  set up_centre = "$&centre"
+  echo "up_low_ua_code$code = $&low"
+  echo "up_mid_ua_code$code = $&centre"
+  echo "up_high_ua_code$code = $&high"
+  echo "up_dev_pct_code$code = $&deviation"
+
+  alter vup dc=0
+  alter vdn dc=$supply
+  dc vctl 0.15 $top $step
+  let current = i(vctl)*1e6
+  let deviation = 100*vecmax(abs(current/current[20] - 1))
+  let low = current[0]
+  let centre = current[20]
+  let high = current[40]
+  let mismatch = 100*($up_centre/centre - 1)
+  echo "dn_low_ua_code$code = $&low"
+  echo "dn_mid_ua_code$code = $&centre"
+  echo "dn_high_ua_code$code = $&high"
+  echo "dn_dev_pct_code$code = $&deviation"
+  echo "mismatch_pct_code$code = $&mismatch"
+end
+
+* IDLE LEAKAGE
+alter vup dc=0
+alter vdn dc=0
+alter vctl dc=0.15
+op
+let idle_low = i(vctl)*1e9
+echo "idle_na_low = $&idle_low"
+alter vctl dc=$top
+op
+let idle_high = i(vctl)*1e9
+echo "idle_na_high = $&idle_high"
+alter vctl dc=$middle
+
+* ZERO PHASE ERROR
+alter vc0 dc=$supply
+alter vc1 dc=$supply
+alter vc2 dc=$supply
+alter vc3 dc=$supply
+alter vc4 dc=$supply
+alter vc5 dc=0
+alter vup dc=0
+alter vdn dc=0
+tran 0.5p 21n 0 1p
+meas tran net_charge integ i(vctl) from=17n to=21n
+meas tran up_width trig v(up) val=$middle rise=1 td=16n targ v(up) val=$middle fall=1 td=16n
+let net_fc = net_charge*1e15
+let width_ps = up_width*1e12
+echo "pulse_width_ps = $&width_ps"
+echo "net_charge_fc = $&net_fc"
+
+* DISABLED
+alter ven dc=$supply
+alter vup dc=$supply
+alter vdn dc=0
+op
+let off_up = -i(vctl)*1e9
+echo "off_up_na = $&off_up"
+alter vup dc=0
+alter vdn dc=$supply
+op
+let off_dn = i(vctl)*1e9
+echo "off_dn_na = $&off_dn"
+.endc
+.end

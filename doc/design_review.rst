@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was given to reviewers who had no part in it, with the requirements alone.
+They worked concrete cases by hand from the plan's numbers and the kit's model cards,
+and reported only faults they could show with a failing case. Nothing was simulated
+in the review, so each figure in the table is a paper estimate until its run is done.
+A second reading of the plan against the specification added the cases R2-1 to R2-5.
+
+We keep the result here. The last column names the run that covers each case, or
+says "not yet run" where that run comes with later work. Runs named here are listed
+with their figures in ``doc/notes.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - With every load device on vtune the ring gain is 13 GHz/V or more. With a small
+       tuning share and the fixed share gated at vss, each fixed load sees the whole
+       supply as source-gate voltage, so the fractional supply sensitivity is 1.3 to
+       1.8 /V and supply jitter 20 to 28 ps pp against 8 ps.
+     - serious
+     - Fixed loads gated from pload, which hangs from vdd through a resistor and is
+       bypassed to vdd. Only the slvt tuning pair sits on vtune, whose filter returns
+       to vdd.
+     - ``bench/vco_tune.sp`` with ``dv`` of plus and minus 10 mV at tt (DC sensitivity).
+       The ``supply`` bench at ss and ff is not yet run.
+   * - DR2
+     - Bandwidth follows Icp R1 Kvco. An NMOS bias lets the pump current and the
+       tuning gain move with different mobilities (8.9 to 17.8 MHz over corners), and
+       the fast corner's margin falls to about 49 degrees once the sampling lag and
+       the passives' spread are counted.
+     - serious
+     - PMOS gm devices in the bias, pump currents flat to 5% over the window, trim
+       steps of at most 2.5%, and the sampling lag in the margin budget.
+     - ``bench/pump.sp`` at tt. The model's bandwidth and margin rows are not yet run.
+   * - DR3
+     - A typical span of 3.2 to 6.3 GHz leaves no margin at ss and ff, and binary slices
+       step conductance arithmetically, leaving about 21% overlap at ss.
+     - serious
+     - Band plan set from the measured ss and ff spread with 10% margin at each end,
+       and 40% overlap as the design target.
+     - ``bench/vco_tune.sp`` at tt over bands 0, 7 and 15. The ``vco`` bench at ss and
+       ff is not yet run.
+   * - DR4
+     - A tail-less clock pair in the divide-by-two, driven straight from cell 4, keeps
+       21 to 34% of its current in the off device, and the latch current follows vdd.
+     - moderate
+     - The clock is AC-coupled onto clock-pair gates biased from nbias, and cell 2
+       carries a matching dummy input.
+     - ``bench/div2.sp`` at tt over every band's frequency range.
+   * - DR5
+     - The quadrature bench as first planned had no switch loads, no divider input and
+       no dummy, so it missed the systematic load difference between the even cells.
+     - moderate
+     - The ``quadrature`` bench is the ``vco`` deck with every load, read at the
+       sampling switches.
+     - Not yet run.
+   * - DR6
+     - The ring drifts about -0.2 %/K while one band reaches about 4.5%, so vtune rails
+       after 3 to 22 K of warming.
+     - serious
+     - Temperature coefficient at the lock point within 0.03 %/K as a design target,
+       relock on loss as a backup, and the datasheet states the drift one calibration
+       tolerates.
+     - Not yet run.
+   * - DR7
+     - A lock detector that compares 32-cycle counts measures frequency, so a ring 2%
+       slow with vtune railed never sets loss of lock, and a band 0.5% short can assert
+       lock.
+     - serious
+     - A running difference of divider and reference edges since the loop closed.
+     - Not yet run (logic not built).
+   * - DR8
+     - A search for the band nearest the target at mid-window, with a one-count error,
+       can pick a band whose reach misses the target, then waits for lock forever.
+     - serious
+     - Three preset taps, a band accepted only when its end-tap counts bracket the
+       target, fail low or fail high otherwise, and a time-out to failed.
+     - ``bench/preset.sp`` at tt for the taps. The search is not yet built.
+   * - DR9
+     - With ordinary pair sizes one quadrature spacing has sigma near 5 degrees, and
+       the worst of ten seeds near 12 degrees.
+     - serious
+     - Ring and converters sized from the mismatch budget first, currents following.
+     - Sizing arithmetic in ``ip/vco_cell.sp`` and ``ip/cml2cmos.sp``. The
+       ``quadrature`` bench is not yet run.
+   * - DR10
+     - A single short tail changes its current by about 0.9 /V as the common mode
+       follows vdd, which alone gives 0.36 to 0.5 /V of supply sensitivity.
+     - moderate
+     - Two-device tails in every cell.
+     - ``bench/vco_tune.sp`` with ``dv`` at tt. The ``supply`` bench is not yet run.
+   * - DR11
+     - -100 dBc/Hz at 12.5 MHz gives 2.2 ps at 4.5 GHz, not 2.0 ps.
+     - minor
+     - Target corrected to -101 dBc/Hz at 12.5 MHz.
+     - Not yet run (phase noise comes with the model).

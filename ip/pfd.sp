@@ -1,0 +1,135 @@
+.subckt pfd ref div up upb dn dnb vdd vss
+
+* REFERENCE FLIP-FLOP
+* The flip-flop is armed while its clock is low and sets on the rising
+* edge. Reset clears both the arm and the output, so an edge that comes
+* during reset is held back until the clock has gone low again.
+NPCU clkb_u ref vdd vdd pmos_lvt l=20n nfin=1 $ input load kept small
+NNCU clkb_u ref vss vss nmos_lvt l=20n nfin=1 $ input load kept small
+NPAU1 armb_u rstb vdd vdd pmos_lvt l=20n nfin=2 $ clears the arm
+NPAU2 armb_u arm_u mid_pau vdd pmos_lvt l=20n nfin=2 $ two-high stack
+NPAU3 mid_pau clkb_u vdd vdd pmos_lvt l=20n nfin=2 $ two-high stack
+NNAU1 armb_u rstb mid_nau vss nmos_lvt l=20n nfin=2 $ two-high stack
+NNAU2 mid_nau arm_u vss vss nmos_lvt l=20n nfin=2 $ two-high stack
+NNAU3 mid_nau clkb_u vss vss nmos_lvt l=20n nfin=2 $ two-high stack
+NPRU arm_u armb_u vdd vdd pmos_lvt l=20n nfin=1 $ arm feedback
+NNRU arm_u armb_u vss vss nmos_lvt l=20n nfin=1 $ arm feedback
+NPQU1 qb_u rstb vdd vdd pmos_lvt l=20n nfin=3 $ clears the output
+NPQU2 qb_u qu mid_pqu vdd pmos_lvt l=20n nfin=3 $ two-high stack
+NPQU3 mid_pqu ref vdd vdd pmos_lvt l=20n nfin=3 $ two-high stack
+NPQU4 mid_pqu arm_u vdd vdd pmos_lvt l=20n nfin=3 $ two-high stack
+NNQU1 qb_u rstb mid_nqu vss nmos_lvt l=20n nfin=4 $ three-high stack on the set path
+NNQU2 mid_nqu qu vss vss nmos_lvt l=20n nfin=2 $ hold
+NNQU3 mid_nqu ref mid_nsu vss nmos_lvt l=20n nfin=4 $ three-high stack on the set path
+NNQU4 mid_nsu arm_u vss vss nmos_lvt l=20n nfin=4 $ three-high stack on the set path
+NPQU qu qb_u vdd vdd pmos_lvt l=20n nfin=2 $ drives the reset gate and the outputs
+NNQU qu qb_u vss vss nmos_lvt l=20n nfin=2 $ drives the reset gate and the outputs
+
+* UP OUTPUTS
+* A permanently-on transmission gate matches the first inverter of the
+* other path, so both outputs cross at the same time.
+NPOU1 up_n qu vdd vdd pmos_lvt l=20n nfin=2 $ first stage
+NNOU1 up_n qu vss vss nmos_lvt l=20n nfin=2 $ first stage
+NNTU qu vdd upb_t vss nmos_lvt l=20n nfin=1 $ one fin puts the crossing within 4 ps
+NPTU qu vss upb_t vdd pmos_lvt l=20n nfin=1 $ one fin puts the crossing within 4 ps
+NPOU2 up up_n vdd vdd pmos_lvt l=20n nfin=16 $ drives a pump switch gate
+NNOU2 up up_n vss vss nmos_lvt l=20n nfin=16 $ drives a pump switch gate
+NPOU3 upb upb_t vdd vdd pmos_lvt l=20n nfin=16 $ drives a pump switch gate
+NNOU3 upb upb_t vss vss nmos_lvt l=20n nfin=16 $ drives a pump switch gate
+
+* DIVIDER FLIP-FLOP
+NPCD clkb_d div vdd vdd pmos_lvt l=20n nfin=1 $ input load kept small
+NNCD clkb_d div vss vss nmos_lvt l=20n nfin=1 $ input load kept small
+NPAD1 armb_d rstb vdd vdd pmos_lvt l=20n nfin=2 $ clears the arm
+NPAD2 armb_d arm_d mid_pad vdd pmos_lvt l=20n nfin=2 $ two-high stack
+NPAD3 mid_pad clkb_d vdd vdd pmos_lvt l=20n nfin=2 $ two-high stack
+NNAD1 armb_d rstb mid_nad vss nmos_lvt l=20n nfin=2 $ two-high stack
+NNAD2 mid_nad arm_d vss vss nmos_lvt l=20n nfin=2 $ two-high stack
+NNAD3 mid_nad clkb_d vss vss nmos_lvt l=20n nfin=2 $ two-high stack
+NPRD arm_d armb_d vdd vdd pmos_lvt l=20n nfin=1 $ arm feedback
+NNRD arm_d armb_d vss vss nmos_lvt l=20n nfin=1 $ arm feedback
+NPQD1 qb_d rstb vdd vdd pmos_lvt l=20n nfin=3 $ clears the output
+NPQD2 qb_d qd mid_pqd vdd pmos_lvt l=20n nfin=3 $ two-high stack
+NPQD3 mid_pqd div vdd vdd pmos_lvt l=20n nfin=3 $ two-high stack
+NPQD4 mid_pqd arm_d vdd vdd pmos_lvt l=20n nfin=3 $ two-high stack
+NNQD1 qb_d rstb mid_nqd vss nmos_lvt l=20n nfin=4 $ three-high stack on the set path
+NNQD2 mid_nqd qd vss vss nmos_lvt l=20n nfin=2 $ hold
+NNQD3 mid_nqd div mid_nsd vss nmos_lvt l=20n nfin=4 $ three-high stack on the set path
+NNQD4 mid_nsd arm_d vss vss nmos_lvt l=20n nfin=4 $ three-high stack on the set path
+NPQD qd qb_d vdd vdd pmos_lvt l=20n nfin=2 $ drives the reset gate and the outputs
+NNQD qd qb_d vss vss nmos_lvt l=20n nfin=2 $ drives the reset gate and the outputs
+
+* DN OUTPUTS
+NPOD1 dn_n qd vdd vdd pmos_lvt l=20n nfin=2 $ first stage
+NNOD1 dn_n qd vss vss nmos_lvt l=20n nfin=2 $ first stage
+NNTD qd vdd dnb_t vss nmos_lvt l=20n nfin=1 $ one fin puts the crossing within 4 ps
+NPTD qd vss dnb_t vdd pmos_lvt l=20n nfin=1 $ one fin puts the crossing within 4 ps
+NPOD2 dn dn_n vdd vdd pmos_lvt l=20n nfin=16 $ drives a pump switch gate
+NNOD2 dn dn_n vss vss nmos_lvt l=20n nfin=16 $ drives a pump switch gate
+NPOD3 dnb dnb_t vdd vdd pmos_lvt l=20n nfin=16 $ drives a pump switch gate
+NNOD3 dnb dnb_t vss vss nmos_lvt l=20n nfin=16 $ drives a pump switch gate
+
+* RESET
+* The chain after the NAND sets the reset delay, which keeps both pump
+* sides on for about 65 ps at tt, well past their switching time.
+NPG1 rst_0 qu vdd vdd pmos_lvt l=20n nfin=2 $ reset gate
+NPG2 rst_0 qd vdd vdd pmos_lvt l=20n nfin=2 $ reset gate
+NNG1 rst_0 qu mid_g vss nmos_lvt l=20n nfin=2 $ reset gate
+NNG2 mid_g qd vss vss nmos_lvt l=20n nfin=2 $ reset gate
+NPL1 rst_1 rst_0 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNL1 rst_1 rst_0 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPL2 rst_2 rst_1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNL2 rst_2 rst_1 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPL3 rst_3 rst_2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNL3 rst_3 rst_2 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPL4 rst_4 rst_3 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNL4 rst_4 rst_3 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPL5 rst_5 rst_4 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNL5 rst_5 rst_4 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPL6 rst_6 rst_5 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNL6 rst_6 rst_5 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPL7 rst_7 rst_6 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNL7 rst_7 rst_6 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPL8 rstb rst_7 vdd vdd pmos_lvt l=20n nfin=2 $ drives eight reset gates
+NNL8 rstb rst_7 vss vss nmos_lvt l=20n nfin=2 $ drives eight reset gates
+
+* WIRE LOADS
+Cw_clkb_u clkb_u vss {0.15f*wire}
+Cw_armb_u armb_u vss {0.15f*wire}
+Cw_arm_u arm_u vss {0.15f*wire}
+Cw_mid_pau mid_pau vss {0.15f*wire}
+Cw_mid_nau mid_nau vss {0.15f*wire}
+Cw_qb_u qb_u vss {0.15f*wire}
+Cw_qu qu vss {0.15f*wire}
+Cw_mid_pqu mid_pqu vss {0.15f*wire}
+Cw_mid_nqu mid_nqu vss {0.15f*wire}
+Cw_mid_nsu mid_nsu vss {0.15f*wire}
+Cw_up_n up_n vss {0.15f*wire}
+Cw_upb_t upb_t vss {0.15f*wire}
+Cw_up up vss {0.15f*wire}
+Cw_upb upb vss {0.15f*wire}
+Cw_clkb_d clkb_d vss {0.15f*wire}
+Cw_armb_d armb_d vss {0.15f*wire}
+Cw_arm_d arm_d vss {0.15f*wire}
+Cw_mid_pad mid_pad vss {0.15f*wire}
+Cw_mid_nad mid_nad vss {0.15f*wire}
+Cw_qb_d qb_d vss {0.15f*wire}
+Cw_qd qd vss {0.15f*wire}
+Cw_mid_pqd mid_pqd vss {0.15f*wire}
+Cw_mid_nqd mid_nqd vss {0.15f*wire}
+Cw_mid_nsd mid_nsd vss {0.15f*wire}
+Cw_dn_n dn_n vss {0.15f*wire}
+Cw_dnb_t dnb_t vss {0.15f*wire}
+Cw_dn dn vss {0.15f*wire}
+Cw_dnb dnb vss {0.15f*wire}
+Cw_rst_0 rst_0 vss {0.15f*wire}
+Cw_mid_g mid_g vss {0.15f*wire}
+Cw_rst_1 rst_1 vss {0.15f*wire}
+Cw_rst_2 rst_2 vss {0.15f*wire}
+Cw_rst_3 rst_3 vss {0.15f*wire}
+Cw_rst_4 rst_4 vss {0.15f*wire}
+Cw_rst_5 rst_5 vss {0.15f*wire}
+Cw_rst_6 rst_6 vss {0.15f*wire}
+Cw_rst_7 rst_7 vss {0.15f*wire}
+Cw_rstb rstb vss {0.15f*wire}
+.ends pfd

@@ -1,0 +1,31 @@
+.subckt pll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 pre sel0 sel1
++ clk0 clk90 clk180 clk270 div vctrl vtune vdd vss
+
+* BIAS
+Xbias biasen nbias pbias pload vdd vss bias
+
+* DETECTOR AND PUMP
+Xpfd ref div up upb dn dnb vdd vss pfd
+Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd vss pump
+
+* FILTER AND PRESET
+Xfilter vctrl vtune vdd filter
+Xpreset pre sel0 sel1 vctrl vdd vss preset
+
+* OSCILLATOR
+Xvco vtune b0 b1 b2 b3 pload nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd vss vco
+
+* FEEDBACK DIVIDER
+Xdivider ring4p ring4n nsel0 nsel1 rstb div nbias vdd vss divider
+
+* WIRE LOAD
+Cw0 nbias vss {0.15f*wire}
+Cw1 pbias vss {0.15f*wire}
+Cw2 pload vss {0.15f*wire}
+Cw3 up vss {0.15f*wire}
+Cw4 upb vss {0.15f*wire}
+Cw5 dn vss {0.15f*wire}
+Cw6 dnb vss {0.15f*wire}
+Cw7 ring4p vss {0.15f*wire}
+Cw8 ring4n vss {0.15f*wire}
+.ends pll

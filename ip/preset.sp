@@ -1,0 +1,79 @@
+.subckt preset pre sel0 sel1 vctrl vdd vss
+
+* SELECT DECODE
+NPI0 sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
+NNI0 sel0b sel0 vss vss nmos_lvt l=20n nfin=1 $ logic inverter
+NPI1 sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
+NNI1 sel1b sel1 vss vss nmos_lvt l=20n nfin=1 $ logic inverter
+NPIP preb pre vdd vdd pmos_lvt l=20n nfin=2 $ also drives the ladder switch
+NNIP preb pre vss vss nmos_lvt l=20n nfin=2 $ also drives the ladder switch
+
+* low when pre and not sel1 and not sel0
+NPL1 lowb pre vdd vdd pmos_lvt l=20n nfin=1 $ NAND3
+NPL2 lowb sel1b vdd vdd pmos_lvt l=20n nfin=1 $ NAND3
+NPL3 lowb sel0b vdd vdd pmos_lvt l=20n nfin=1 $ NAND3
+NNL1 lowb pre mid_l1 vss nmos_lvt l=20n nfin=2 $ NAND3, three-high stack
+NNL2 mid_l1 sel1b mid_l2 vss nmos_lvt l=20n nfin=2 $ NAND3, three-high stack
+NNL3 mid_l2 sel0b vss vss nmos_lvt l=20n nfin=2 $ NAND3, three-high stack
+NPL4 low_on lowb vdd vdd pmos_lvt l=20n nfin=2 $ drives a switch gate
+NNL4 low_on lowb vss vss nmos_lvt l=20n nfin=2 $ drives a switch gate
+
+* high when pre and sel1 and not sel0
+NPH1 highb pre vdd vdd pmos_lvt l=20n nfin=1 $ NAND3
+NPH2 highb sel1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND3
+NPH3 highb sel0b vdd vdd pmos_lvt l=20n nfin=1 $ NAND3
+NNH1 highb pre mid_h1 vss nmos_lvt l=20n nfin=2 $ NAND3, three-high stack
+NNH2 mid_h1 sel1 mid_h2 vss nmos_lvt l=20n nfin=2 $ NAND3, three-high stack
+NNH3 mid_h2 sel0b vss vss nmos_lvt l=20n nfin=2 $ NAND3, three-high stack
+NPH4 high_on highb vdd vdd pmos_lvt l=20n nfin=2 $ drives a switch gate
+NNH4 high_on highb vss vss nmos_lvt l=20n nfin=2 $ drives a switch gate
+
+* centre when pre and sel0
+NPC1 centreb pre vdd vdd pmos_lvt l=20n nfin=1 $ NAND2
+NPC2 centreb sel0 vdd vdd pmos_lvt l=20n nfin=1 $ NAND2
+NNC1 centreb pre mid_c1 vss nmos_lvt l=20n nfin=2 $ NAND2, two-high stack
+NNC2 mid_c1 sel0 vss vss nmos_lvt l=20n nfin=2 $ NAND2, two-high stack
+NPC4 centre_on centreb vdd vdd pmos_lvt l=20n nfin=2 $ drives a switch gate
+NNC4 centre_on centreb vss vss nmos_lvt l=20n nfin=2 $ drives a switch gate
+
+* LADDER
+* The ladder is 6 kohm end to end, so that the worst tap with its switch
+* settles 4 pF to 2 mV in under 50 ns at ss. It draws 117 uA, and only while
+* pre is high.
+NPS top preb vdd vdd pmos_lvt l=20n nfin=24 $ about 300 ohm, taken out of R1
+NNS bottom pre vss vss nmos_lvt l=20n nfin=24 $ about 220 ohm, taken out of R4
+R1 top tap_high {1.41k*rscale} $ high tap at vdd - 0.20 V
+R2 tap_high tap_centre {1.29k*rscale} $ centre tap at vdd/2
+R3 tap_centre tap_low {1.29k*rscale} $ equal to R2
+R4 tap_low bottom {1.49k*rscale} $ low tap at 0.20 V
+
+* TAP SWITCHES
+NNTL tap_low low_on vctrl vss nmos_lvt l=20n nfin=32 $ 32 fins with the tap resistance settle 4 pF in time at ss
+NPTL tap_low lowb vctrl vdd pmos_lvt l=20n nfin=32 $ TG partner
+NNTC tap_centre centre_on vctrl vss nmos_lvt l=20n nfin=32 $ TG at mid-supply, both halves needed
+NPTC tap_centre centreb vctrl vdd pmos_lvt l=20n nfin=32 $ TG at mid-supply, both halves needed
+NNTH tap_high high_on vctrl vss nmos_lvt l=20n nfin=32 $ TG partner
+NPTH tap_high highb vctrl vdd pmos_lvt l=20n nfin=32 $ passes the high tap
+
+* WIRE LOADS
+Cw_sel0b sel0b vss {0.15f*wire}
+Cw_sel1b sel1b vss {0.15f*wire}
+Cw_preb preb vss {0.15f*wire}
+Cw_lowb lowb vss {0.15f*wire}
+Cw_low_on low_on vss {0.15f*wire}
+Cw_highb highb vss {0.15f*wire}
+Cw_high_on high_on vss {0.15f*wire}
+Cw_centreb centreb vss {0.15f*wire}
+Cw_centre_on centre_on vss {0.15f*wire}
+Cw_mid_l1 mid_l1 vss {0.15f*wire}
+Cw_mid_l2 mid_l2 vss {0.15f*wire}
+Cw_mid_h1 mid_h1 vss {0.15f*wire}
+Cw_mid_h2 mid_h2 vss {0.15f*wire}
+Cw_mid_c1 mid_c1 vss {0.15f*wire}
+Cw_top top vss {0.15f*wire}
+Cw_bottom bottom vss {0.15f*wire}
+Cw_tap_high tap_high vss {0.15f*wire}
+Cw_tap_centre tap_centre vss {0.15f*wire}
+Cw_tap_low tap_low vss {0.15f*wire}
+Cw_vctrl vctrl vss {0.15f*wire}
+.ends preset

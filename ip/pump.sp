@@ -1,0 +1,175 @@
+.subckt pump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd vss
+
+* ENABLE
+NPI enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
+NNI enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
+
+* FEED
+* Both sides copy nbias, the sink through a second local mirror, so up and
+* down share one reference. pbias is not used because its copy here would
+* run 0.1 V short of its diode's drain voltage and read 3 % low.
+NNGN nbias en nfeed vss nmos_lvt l=20n nfin=1 $ enable in the gate line costs no headroom
+NPGN nbias enb nfeed vdd pmos_lvt l=20n nfin=1 $ enable in the gate line costs no headroom
+NNGD nfeed enb vss vss nmos_lvt l=20n nfin=1 $ feed off
+NNF1 pref nfeed mid_nf vss nmos_lvt l=20n nfin=2 $ 20 uA at the nbias density
+NNF2 mid_nf nfeed vss vss nmos_lvt l=20n nfin=2 $ 20 uA at the nbias density
+
+* LOCAL REFERENCES
+* The slices run at 0.3125 uA/fin, 4 fins a code step. Each is a
+* self-cascode (wide slvt over lvt), which stays saturated down to 0.13 V
+* and holds the current flat over the control window, where a plain
+* lvt stack loses 5 % at 0.15 V.
+NPR1 pref pref mid_pr vdd pmos_slvt l=20n nfin=264 $ 4 x the bottom device
+NPR2 mid_pr pref vdd vdd pmos_lvt l=20n nfin=66 $ 2 fins over 64 take out the feed and copy errors
+NPRE pref en vdd vdd pmos_lvt l=20n nfin=1 $ holds the source off
+NPK1 nref pref mid_pk vdd pmos_slvt l=20n nfin=264 $ copy of NPR
+NPK2 mid_pk pref vdd vdd pmos_lvt l=20n nfin=66 $ copy of NPR
+NNR1 nref nref mid_nr vss nmos_slvt l=20n nfin=264 $ 4 x the bottom device
+NNR2 mid_nr nref vss vss nmos_lvt l=20n nfin=66 $ matches NPR
+NNRE nref enb vss vss nmos_lvt l=20n nfin=1 $ holds the sink off
+
+* CODE INVERTERS
+NPC0 icpb0 icp0 vdd vdd pmos_lvt l=20n nfin=1 $ static
+NNC0 icpb0 icp0 vss vss nmos_lvt l=20n nfin=1 $ static
+NPC1 icpb1 icp1 vdd vdd pmos_lvt l=20n nfin=1 $ static
+NNC1 icpb1 icp1 vss vss nmos_lvt l=20n nfin=1 $ static
+NPC2 icpb2 icp2 vdd vdd pmos_lvt l=20n nfin=1 $ static
+NNC2 icpb2 icp2 vss vss nmos_lvt l=20n nfin=1 $ static
+NPC3 icpb3 icp3 vdd vdd pmos_lvt l=20n nfin=1 $ static
+NNC3 icpb3 icp3 vss vss nmos_lvt l=20n nfin=1 $ static
+NPC4 icpb4 icp4 vdd vdd pmos_lvt l=20n nfin=1 $ static
+NNC4 icpb4 icp4 vss vss nmos_lvt l=20n nfin=1 $ static
+NPC5 icpb5 icp5 vdd vdd pmos_lvt l=20n nfin=1 $ static
+NNC5 icpb5 icp5 vss vss nmos_lvt l=20n nfin=1 $ static
+
+* SLICE GATE SELECT
+NNT0 nref icp0 ngate0 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPT0 nref icpb0 ngate0 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NNO0 ngate0 icpb0 vss vss nmos_lvt l=20n nfin=1 $ slice off
+NNS0 pref icp0 pgate0 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPS0 pref icpb0 pgate0 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NPO0 pgate0 icp0 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
+NNT1 nref icp1 ngate1 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPT1 nref icpb1 ngate1 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NNO1 ngate1 icpb1 vss vss nmos_lvt l=20n nfin=1 $ slice off
+NNS1 pref icp1 pgate1 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPS1 pref icpb1 pgate1 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NPO1 pgate1 icp1 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
+NNT2 nref icp2 ngate2 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPT2 nref icpb2 ngate2 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NNO2 ngate2 icpb2 vss vss nmos_lvt l=20n nfin=1 $ slice off
+NNS2 pref icp2 pgate2 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPS2 pref icpb2 pgate2 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NPO2 pgate2 icp2 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
+NNT3 nref icp3 ngate3 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPT3 nref icpb3 ngate3 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NNO3 ngate3 icpb3 vss vss nmos_lvt l=20n nfin=1 $ slice off
+NNS3 pref icp3 pgate3 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPS3 pref icpb3 pgate3 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NPO3 pgate3 icp3 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
+NNT4 nref icp4 ngate4 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPT4 nref icpb4 ngate4 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NNO4 ngate4 icpb4 vss vss nmos_lvt l=20n nfin=1 $ slice off
+NNS4 pref icp4 pgate4 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPS4 pref icpb4 pgate4 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NPO4 pgate4 icp4 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
+NNT5 nref icp5 ngate5 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPT5 nref icpb5 ngate5 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NNO5 ngate5 icpb5 vss vss nmos_lvt l=20n nfin=1 $ slice off
+NNS5 pref icp5 pgate5 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPS5 pref icpb5 pgate5 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NPO5 pgate5 icp5 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
+
+* SINK SLICES
+NNX1 sink nref mid_nx vss nmos_slvt l=20n nfin=768 $ fixed 60 uA
+NNX2 mid_nx nref vss vss nmos_lvt l=20n nfin=192 $ fixed 60 uA
+NNB0A sink ngate0 mid_nb0 vss nmos_slvt l=20n nfin=16 $ 1.25 uA
+NNB0B mid_nb0 ngate0 vss vss nmos_lvt l=20n nfin=4 $ 1.25 uA
+NNB1A sink ngate1 mid_nb1 vss nmos_slvt l=20n nfin=32 $ 2.5 uA
+NNB1B mid_nb1 ngate1 vss vss nmos_lvt l=20n nfin=8 $ 2.5 uA
+NNB2A sink ngate2 mid_nb2 vss nmos_slvt l=20n nfin=64 $ 5 uA
+NNB2B mid_nb2 ngate2 vss vss nmos_lvt l=20n nfin=16 $ 5 uA
+NNB3A sink ngate3 mid_nb3 vss nmos_slvt l=20n nfin=128 $ 10 uA
+NNB3B mid_nb3 ngate3 vss vss nmos_lvt l=20n nfin=32 $ 10 uA
+NNB4A sink ngate4 mid_nb4 vss nmos_slvt l=20n nfin=256 $ 20 uA
+NNB4B mid_nb4 ngate4 vss vss nmos_lvt l=20n nfin=64 $ 20 uA
+NNB5A sink ngate5 mid_nb5 vss nmos_slvt l=20n nfin=512 $ 40 uA
+NNB5B mid_nb5 ngate5 vss vss nmos_lvt l=20n nfin=128 $ 40 uA
+
+* SOURCE SLICES
+NPX1 source pref mid_px vdd pmos_slvt l=20n nfin=768 $ fixed 60 uA
+NPX2 mid_px pref vdd vdd pmos_lvt l=20n nfin=192 $ fixed 60 uA
+NPB0A source pgate0 mid_pb0 vdd pmos_slvt l=20n nfin=16 $ 1.25 uA
+NPB0B mid_pb0 pgate0 vdd vdd pmos_lvt l=20n nfin=4 $ 1.25 uA
+NPB1A source pgate1 mid_pb1 vdd pmos_slvt l=20n nfin=32 $ 2.5 uA
+NPB1B mid_pb1 pgate1 vdd vdd pmos_lvt l=20n nfin=8 $ 2.5 uA
+NPB2A source pgate2 mid_pb2 vdd pmos_slvt l=20n nfin=64 $ 5 uA
+NPB2B mid_pb2 pgate2 vdd vdd pmos_lvt l=20n nfin=16 $ 5 uA
+NPB3A source pgate3 mid_pb3 vdd pmos_slvt l=20n nfin=128 $ 10 uA
+NPB3B mid_pb3 pgate3 vdd vdd pmos_lvt l=20n nfin=32 $ 10 uA
+NPB4A source pgate4 mid_pb4 vdd pmos_slvt l=20n nfin=256 $ 20 uA
+NPB4B mid_pb4 pgate4 vdd vdd pmos_lvt l=20n nfin=64 $ 20 uA
+NPB5A source pgate5 mid_pb5 vdd pmos_slvt l=20n nfin=512 $ 40 uA
+NPB5B mid_pb5 pgate5 vdd vdd pmos_lvt l=20n nfin=128 $ 40 uA
+
+* STEERING
+NNU sink up vctrl vss nmos_slvt l=20n nfin=96 $ keeps the drop small at the low end
+NNUB sink upb dump vss nmos_slvt l=20n nfin=96 $ matches NNU
+NPD source dnb vctrl vdd pmos_slvt l=20n nfin=96 $ keeps the drop small at the high end
+NPDB source dn dump vdd pmos_slvt l=20n nfin=96 $ matches NPD
+
+* DUMP
+* A self-biased inverter holds the dump node at mid-supply with about
+* 500 ohm and takes the idle current of whichever side is steered away.
+NPM dump dump vdd vdd pmos_lvt l=20n nfin=8 $ 35 uA standing
+NNM dump dump mid_m vss nmos_lvt l=20n nfin=8 $ 35 uA standing
+NNME mid_m en vss vss nmos_lvt l=20n nfin=8 $ no standing current while disabled
+CD dump vss {1p*cscale} $ holds the dump ripple of an 80 ps pulse near 10 mV
+
+* WIRE LOADS
+Cw_enb enb vss {0.15f*wire}
+Cw_nfeed nfeed vss {0.15f*wire}
+Cw_mid_nf mid_nf vss {0.15f*wire}
+Cw_pref pref vss {0.15f*wire}
+Cw_mid_pr mid_pr vss {0.15f*wire}
+Cw_mid_pk mid_pk vss {0.15f*wire}
+Cw_nref nref vss {0.15f*wire}
+Cw_mid_nr mid_nr vss {0.15f*wire}
+Cw_icpb0 icpb0 vss {0.15f*wire}
+Cw_icpb1 icpb1 vss {0.15f*wire}
+Cw_icpb2 icpb2 vss {0.15f*wire}
+Cw_icpb3 icpb3 vss {0.15f*wire}
+Cw_icpb4 icpb4 vss {0.15f*wire}
+Cw_icpb5 icpb5 vss {0.15f*wire}
+Cw_ngate0 ngate0 vss {0.15f*wire}
+Cw_ngate1 ngate1 vss {0.15f*wire}
+Cw_ngate2 ngate2 vss {0.15f*wire}
+Cw_ngate3 ngate3 vss {0.15f*wire}
+Cw_ngate4 ngate4 vss {0.15f*wire}
+Cw_ngate5 ngate5 vss {0.15f*wire}
+Cw_pgate0 pgate0 vss {0.15f*wire}
+Cw_pgate1 pgate1 vss {0.15f*wire}
+Cw_pgate2 pgate2 vss {0.15f*wire}
+Cw_pgate3 pgate3 vss {0.15f*wire}
+Cw_pgate4 pgate4 vss {0.15f*wire}
+Cw_pgate5 pgate5 vss {0.15f*wire}
+Cw_sink sink vss {0.15f*wire}
+Cw_mid_nx mid_nx vss {0.15f*wire}
+Cw_mid_nb0 mid_nb0 vss {0.15f*wire}
+Cw_mid_nb1 mid_nb1 vss {0.15f*wire}
+Cw_mid_nb2 mid_nb2 vss {0.15f*wire}
+Cw_mid_nb3 mid_nb3 vss {0.15f*wire}
+Cw_mid_nb4 mid_nb4 vss {0.15f*wire}
+Cw_mid_nb5 mid_nb5 vss {0.15f*wire}
+Cw_source source vss {0.15f*wire}
+Cw_mid_px mid_px vss {0.15f*wire}
+Cw_mid_pb0 mid_pb0 vss {0.15f*wire}
+Cw_mid_pb1 mid_pb1 vss {0.15f*wire}
+Cw_mid_pb2 mid_pb2 vss {0.15f*wire}
+Cw_mid_pb3 mid_pb3 vss {0.15f*wire}
+Cw_mid_pb4 mid_pb4 vss {0.15f*wire}
+Cw_mid_pb5 mid_pb5 vss {0.15f*wire}
+Cw_dump dump vss {0.15f*wire}
+Cw_mid_m mid_m vss {0.15f*wire}
+Cw_vctrl vctrl vss {0.15f*wire}
+.ends pump

@@ -1,0 +1,78 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["ip/vco.sp", "ip/divider.sp", "ip/pll.sp"]
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+FAILURE = re.compile(r"^\s*(error|fatal)\b|abort|timestep too small|source stepping failed|failed!|"
+                     r"simulation interrupted|no such vector", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench, read from its environment."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.name = environment["SIGNOFF_CORNER"]
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set; run through signoff") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path}: no such file")
+
+
+def prepare(corner, name):
+    """A run folder of its own, holding the corner header and every subcircuit."""
+    folder = corner.folder / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    shutil.copy(corner.header, folder / "corner.spice")
+    cells = [corner.netlist.read_text()]
+    cells += [(ROOT / level).read_text() for level in LEVELS]
+    (folder / "cells.spice").write_text("\n".join(cells))
+    return folder
+
+
+def run(folder, deck, settings):
+    """Run one deck in its folder with a settings file of .param lines; fail loudly."""
+    folder = Path(folder)
+    shutil.copy(ROOT / deck, folder / "deck.sp")
+    lines = [f".param {key}={value}" for key, value in settings.items()]
+    (folder / "settings.spice").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or FAILURE.search(log):
+        match = FAILURE.search(log)
+        reason = match.group(0).strip() if match else f"exit code {result.returncode}"
+        raise SimulationError(f"{folder / 'run.log'}: {reason}")
+    return log
+
+
+def printed(log, name):
+    """The value of a 'name = number' line that a deck printed."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"the run printed no value for {name}")
+    return float(match.group(1))
+
+
+def run_many(jobs, workers):
+    """Run (folder, deck, settings) jobs side by side, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))

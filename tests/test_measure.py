@@ -1,0 +1,220 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import measure  # noqa: E402
+
+FREQUENCY = 4.5e9
+PERIOD = 1 / FREQUENCY
+PHASE = 0.3  # radians at t = 0
+
+
+# SIGNALS
+
+def uneven_time(stop, count, seed=7):
+    rng = np.random.default_rng(seed)
+    return np.concatenate(([0.0], np.sort(rng.uniform(0.0, stop, count)), [stop]))
+
+
+def sine(time):
+    return np.sin(2 * np.pi * FREQUENCY * time + PHASE)
+
+
+def sine_crossings(level, edge, stop):
+    # sin(x) = level rising at asin(level), falling at pi - asin(level)
+    angle = np.arcsin(level) if edge == "rise" else np.pi - np.arcsin(level)
+    first = (angle - PHASE) / (2 * np.pi) * PERIOD
+    times = first + PERIOD * np.arange(-2, 20)
+    return times[(times > 0) & (times < stop)]
+
+
+WRDATA = """\
+ time            v(ref)          v(div)          i(vdd)         
+ 0.00000000e+00  0.00000000e+00  7.00000000e-01 -1.00000000e-04 
+ 1.00000000e-12  3.50000000e-01  6.00000000e-01 -2.00000000e-04 
+ 3.00000000e-12  7.00000000e-01  1.00000000e-01 -3.00000000e-04 
+"""
+
+
+def write(folder, text):
+    path = folder / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+# READ_WRDATA
+
+def test_read_wrdata_columns(tmp_path):
+    waves = measure.read_wrdata(write(tmp_path, WRDATA), ["v(div)", "i(vdd)"])
+    assert set(waves) == {"time", "v(div)", "i(vdd)"}
+    np.testing.assert_array_equal(waves["time"], [0.0, 1e-12, 3e-12])
+    np.testing.assert_array_equal(waves["v(div)"], [0.7, 0.6, 0.1])
+    np.testing.assert_array_equal(waves["i(vdd)"], [-1e-4, -2e-4, -3e-4])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(ref)"])
+
+
+@pytest.mark.parametrize("text", ["", WRDATA.splitlines()[0] + "\n"])
+def test_read_wrdata_empty(tmp_path, text):
+    with pytest.raises(ValueError, match="no data"):
+        measure.read_wrdata(write(tmp_path, text), ["v(ref)"])
+
+
+@pytest.mark.parametrize("line", [
+    " 4.00000000e-12  7.00000000e-01  garbled        -3.00000000e-04",
+    " 4.00000000e-12  7.00000000e-01  1.00000000e-01",
+    "Error: simulation interrupted",
+])
+def test_read_wrdata_garbled_line(tmp_path, line):
+    with pytest.raises(ValueError, match=":5: cannot parse"):
+        measure.read_wrdata(write(tmp_path, WRDATA + line + "\n"), ["v(ref)"])
+
+
+def test_read_wrdata_nan(tmp_path):
+    text = WRDATA.replace("6.00000000e-01", "nan")
+    with pytest.raises(ValueError, match="NaN"):
+        measure.read_wrdata(write(tmp_path, text), ["v(ref)"])
+
+
+def test_read_wrdata_absent_vector(tmp_path):
+    with pytest.raises(ValueError, match="no vector 'v\\(vtune\\)'"):
+        measure.read_wrdata(write(tmp_path, WRDATA), ["v(ref)", "v(vtune)"])
+
+
+def test_read_wrdata_time_not_increasing(tmp_path):
+    text = WRDATA.replace("3.00000000e-12", "1.00000000e-12")
+    with pytest.raises(ValueError, match="strictly increasing"):
+        measure.read_wrdata(write(tmp_path, text), ["v(ref)"])
+
+
+def test_read_wrdata_without_time_column(tmp_path):
+    text = WRDATA.replace(" time ", " v(a) ", 1)
+    with pytest.raises(ValueError, match="expected 'time'"):
+        measure.read_wrdata(write(tmp_path, text), ["v(ref)"])
+
+
+# CROSSINGS
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("level", [0.0, 0.5])
+def test_crossings_of_uneven_sine(edge, level):
+    stop = 2e-9
+    time = uneven_time(stop, 4000)
+    found = measure.crossings(time, sine(time), level, edge)
+    np.testing.assert_allclose(found, sine_crossings(level, edge, stop), rtol=0, atol=0.1e-12)
+
+
+def test_crossings_interpolate_between_samples():
+    time = np.array([0.0, 10e-12, 30e-12, 40e-12])
+    signal = np.array([0.0, 0.2, 0.6, 0.1])
+    np.testing.assert_allclose(measure.crossings(time, signal, 0.35, "rise"), [17.5e-12])
+    np.testing.assert_allclose(measure.crossings(time, signal, 0.35, "fall"), [35e-12])
+
+
+def test_crossings_unknown_edge():
+    with pytest.raises(ValueError, match="unknown edge"):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "rising")
+
+
+# EDGE_FREQUENCY
+
+def test_edge_frequency_uses_window_only():
+    inside = 10e-9 + PERIOD * np.arange(12)
+    outside = np.array([1e-9, 2e-9, 20e-9])
+    edges = np.sort(np.concatenate((outside, inside)))
+    frequency = measure.edge_frequency(edges, 9e-9, inside[-1] + 1e-12)
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-12)
+
+
+def test_edge_frequency_of_sine_crossings():
+    time = uneven_time(2e-9, 4000)
+    edges = measure.crossings(time, sine(time), 0.0, "rise")
+    assert measure.edge_frequency(edges, 0.0, 2e-9) == pytest.approx(FREQUENCY, rel=1e-4)
+
+
+def test_edge_frequency_needs_two_edges():
+    with pytest.raises(ValueError, match="need 2"):
+        measure.edge_frequency([1e-9, 5e-9], 0.0, 2e-9)
+
+
+# PHASE_ERRORS
+
+REFERENCE = 1e-9 + 4e-9 * np.arange(10)
+
+
+@pytest.mark.parametrize("lag", [30e-12, -30e-12])
+def test_phase_errors_sign(lag):
+    errors = measure.phase_errors(REFERENCE, REFERENCE + lag, 0.0, 1.0)
+    np.testing.assert_allclose(errors, np.full(10, lag), rtol=0, atol=1e-18)
+
+
+def test_phase_errors_window_and_nearest_edge():
+    divider = np.sort(np.concatenate((REFERENCE + 30e-12, REFERENCE - 3e-9)))
+    errors = measure.phase_errors(REFERENCE, divider, 4e-9, 14e-9)
+    np.testing.assert_allclose(errors, [30e-12, 30e-12, 30e-12], rtol=0, atol=1e-18)
+
+
+def test_phase_errors_without_pair():
+    with pytest.raises(ValueError, match="no reference and divider edge pair"):
+        measure.phase_errors(REFERENCE, REFERENCE, 50e-9, 60e-9)
+    with pytest.raises(ValueError, match="no reference and divider edge pair"):
+        measure.phase_errors(REFERENCE, [], 0.0, 1.0)
+
+
+# LARGEST_PHASE_ERROR
+
+@pytest.mark.parametrize("errors", [
+    [10e-12, -30e-12],
+    [-30e-12, 10e-12],
+    [-10e-12, 30e-12],
+    [30e-12, -10e-12],
+])
+def test_largest_phase_error_either_order(errors):
+    assert measure.largest_phase_error(errors) == pytest.approx(30e-12, rel=1e-12)
+
+
+def test_largest_phase_error_empty():
+    with pytest.raises(ValueError, match="no phase errors"):
+        measure.largest_phase_error([])
+
+
+# FREQUENCY_ERROR_PPM
+
+def test_frequency_error_ppm():
+    assert measure.frequency_error_ppm(4.5e9 + 450, 4.5e9) == pytest.approx(0.1, rel=1e-9)
+    assert measure.frequency_error_ppm(4.5e9 * (1 - 20e-6), 4.5e9) == pytest.approx(-20, rel=1e-9)
+
+
+def test_frequency_error_ppm_zero_target():
+    with pytest.raises(ValueError, match="zero"):
+        measure.frequency_error_ppm(4.5e9, 0.0)
+
+
+# MEAN_POWER
+
+def test_mean_power_of_ramp():
+    # 1 mA per ns drawn, so the mean over 2 ns to 6 ns is 4 mA
+    time = uneven_time(10e-9, 300)
+    current = 1e-3 * time / 1e-9
+    power = measure.mean_power(time, current, 0.7, 2e-9, 6e-9)
+    assert power == pytest.approx(0.7 * 4e-3, rel=1e-9)
+
+
+def test_mean_power_of_sine_current():
+    time = uneven_time(4e-9, 4000)
+    current = 2e-3 + 1e-3 * np.sin(2 * np.pi * time / 1e-9)
+    power = measure.mean_power(time, current, 0.7, 0.25e-9, 3.25e-9)
+    assert power == pytest.approx(1.4e-3, rel=1e-4)
+
+
+def test_mean_power_needs_two_samples():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    with pytest.raises(ValueError, match="fewer than 2 samples"):
+        measure.mean_power(time, np.ones(4), 0.7, 0.5e-9, 1.5e-9)
