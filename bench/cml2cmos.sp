@@ -51,30 +51,33 @@ Xconv half_p half_n half_clock nbias vdd 0 cml2cmos
 Xconv_dummy dummy_p dummy_n dummy_clock nbias vdd 0 cml2cmos
 
 .control
-* Band 7 across the window, then the slowest and fastest ends of the range.
+* Band 7 across the window, then the slowest and fastest ends of the range. The 6 ns
+* after the first 3 ns hold eight periods down to 1.6 GHz.
 foreach setting 1 2 3 4 5
   if $setting = 1
-    alterparam band=7
-    alterparam tune=0.15
+    set band_now = 7
+    set tune_now = 0.15
   end
   if $setting = 2
-    alterparam band=7
-    alterparam tune=0.35
+    set band_now = 7
+    set tune_now = 0.35
   end
   if $setting = 3
-    alterparam band=7
-    alterparam tune=0.55
+    set band_now = 7
+    set tune_now = 0.55
   end
   if $setting = 4
-    alterparam band=0
-    alterparam tune=0.55
+    set band_now = 0
+    set tune_now = 0.55
   end
   if $setting = 5
-    alterparam band=15
-    alterparam tune=0.15
+    set band_now = 15
+    set tune_now = 0.15
   end
+  alterparam band=$band_now
+  alterparam tune=$tune_now
   reset
-  tran 1p 7n 0 1p uic
+  tran 1p 9n 0 1p uic
   let half = v(vdd)[0]/2
   let low_level = v(vdd)[0]/10
   let high_level = 9*v(vdd)[0]/10
@@ -99,15 +102,15 @@ foreach setting 1 2 3 4 5
     let settled_low = fall_last + period/4
     meas tran rise_time trig v(clk0) val=$&low_level rise=1 td=$&settled_low targ v(clk0) val=$&high_level rise=1 td=$&settled_low
     meas tran fall_time trig v(clk0) val=$&high_level fall=1 td=$&settled_high targ v(clk0) val=$&low_level fall=1 td=$&settled_high
-    meas tran supply avg i(vdd_converter) from=3n to=7n
+    meas tran supply avg i(vdd_converter) from=3n to=9n
     let f_ring = 8/(ring_last - ring_first)/1e9
     let duty = 100*((fall_last - rise_first) - 8*period)/period
     let rise_ps = rise_time*1e12
     let fall_ps = fall_time*1e12
     let current_ua = -supply*1e6
-    echo "setting=$setting f_ghz=$&f_ring duty_pct=$&duty rise_ps=$&rise_ps fall_ps=$&fall_ps converter_ua=$&current_ua"
+    echo "band=$band_now vtune=$tune_now f_ghz=$&f_ring duty_pct=$&duty rise_ps=$&rise_ps fall_ps=$&fall_ps converter_ua=$&current_ua"
   else
-    echo "setting=$setting failed"
+    echo "band=$band_now vtune=$tune_now failed"
   end
   destroy all
 end

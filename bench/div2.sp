@@ -57,7 +57,7 @@ NLN2 load2 dummy_clock 0 0 nmos_lvt l=20n nfin=3
 
 .control
 * The first 4 ns let the ring and the coupling settle, and the 6 ns after them hold
-* eight ring periods down to 1.5 GHz.
+* eight ring periods and four output periods down to 1.7 GHz.
 foreach band_now 0 7 15
 foreach tune_now 0.15 0.55
   alterparam band=$band_now

@@ -10,10 +10,11 @@ ICP_CODE = 32
 WINDOW_MARGIN = 0.15
 LEAD_S = 200e-12
 RELEASE_S = 3e-9
+PROBE_S = 7e-9
 CYCLES = 100
 LAST_CYCLES = 20
 MAX_STEP_S = 4e-12
-WORKERS = 4
+WORKERS = 2
 
 
 # BAND AND LOCK VOLTAGE
@@ -50,6 +51,11 @@ def find_lock_point(corner, target_hz):
 
 # LOOP RUNS
 
+def write_table(path, header, rows):
+    lines = [",".join(header)] + [",".join(f"{value:.6g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def loop_settings(corner, band, vlock, tref, stop):
     nsel0, nsel1 = NSEL[RATIO]
     return {"band": band, "vlock": f"{vlock:.5f}", "tref": f"{tref:.6e}", "trelease": f"{RELEASE_S:.3e}",
@@ -70,23 +76,29 @@ def waveforms(folder, vdd):
     }
 
 
-def reference_delay(divider_edges):
-    """First reference edge, 200 ps ahead of the first divider edge after the reset."""
-    following = divider_edges[divider_edges > RELEASE_S]
-    if following.size == 0:
-        raise SimulationError("the run with no reference gave no divider edge after the reset")
-    return following[0] - LEAD_S
+def reference_delay(wave, probe):
+    """Source delay that puts the first reference edge at the detector 200 ps ahead of
+    the first divider edge after the reset, less the fixture's own delay."""
+    first = wave["div"][wave["div"] > RELEASE_S]
+    arrival = wave["ref"][wave["ref"] > probe]
+    if first.size == 0 or first[0] >= probe:
+        raise SimulationError("no divider edge came between the reset and the probe edge")
+    if arrival.size == 0:
+        raise SimulationError("the probe reference edge did not reach the detector")
+    return first[0] - LEAD_S - (arrival[0] - probe)
 
 
 def run_loop(corner):
     target = RATIO * REFERENCE_HZ
     band, vlock, curve = find_lock_point(corner, target)
 
-    # The first divider edge comes from the reset release and the ring's phase alone,
-    # so a run with the reference held low times it exactly.
+    # The first divider edge comes from the reset release and the ring's phase alone, so
+    # a run whose only reference edge comes later times it exactly. That late edge also
+    # gives the delay of the reference fixture.
     folder = prepare(corner, "loop_first_edge")
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, 1, RELEASE_S + 8e-9))
-    tref = reference_delay(waveforms(folder, corner.vdd)["div"])
+    probe = RELEASE_S + PROBE_S
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, probe, probe + 1e-9))
+    tref = reference_delay(waveforms(folder, corner.vdd), probe)
 
     # CLOSED-LOOP RUN
     folder = prepare(corner, "loop_closed")
@@ -101,6 +113,11 @@ def run_loop(corner):
     tail = measure.phase_errors(wave["ref"], wave["div"], last, end)
     frequency = measure.edge_frequency(wave["clk0"], last, end + 0.25 / REFERENCE_HZ)
     power = measure.mean_power(wave["time"], wave["current"], corner.vdd, last, end)
+
+    write_table(corner.folder / "loop_errors.csv", ["cycle", "phase_error_ps"],
+                enumerate(errors * 1e12))
+    write_table(corner.folder / "tuning.csv", ["vtune_v", "freq_ghz"],
+                ((v, f / 1e9) for v, f in sorted(curve.items())))
 
     return {
         "band": band,
