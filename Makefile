@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: loop test unit signoff clean supply-dc
+.PHONY: loop test unit signoff clean supply-dc plots
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -20,3 +20,6 @@ clean:
 
 supply-dc:
 	signoff sim $(CONFIG) loop -D job=supply-dc --corner $(CORNER) --out build/signoff/supply-dc
+
+plots:
+	$(PYTHON) -m model.plots --corner $(CORNER)

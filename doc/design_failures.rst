@@ -85,3 +85,35 @@ Preset ladder switches
 8-fin ladder switches took 19% of the ladder voltage and the far tap settled in 52 ns.
 24-fin ladder switches with the end resistors reduced, 32-fin tap gates and a 6 kOhm
 ladder settle 4 pF to within 2 mV in 30 ns.
+
+Divide-by-nine taken as divide-by-eight
+---------------------------------------
+The TSPC prescaler's clocked PMOS sat at the top of its stack. After the clock edge the
+stack's precharged middle nodes shared charge onto the evaluation node (about 0.41 V),
+and a wrong state was taken, so every ratio divided by 8. The clocked PMOS now sits next
+to the evaluation node, and two or three minimum inverters delay the prescaler outputs
+back into the stage inputs.
+
+Divide-by-two running at its own rate at ss
+-------------------------------------------
+With matched latch pairs the hold path runs in triode, so a latch opened while the clock
+still favoured hold by 0.23 V at ss. Both latches were then open through the ring's slow
+edges, and the divider gave a ratio of 1.31 at 2.13 GHz. The hold side is now stronger
+(hold pair 64 fins, data pair 24, clock pairs 16 and 64), which moves the opening point
+to +4 mV at ss and +50 mV at tt. Skewing the clock pair alone (24 and 40 fins) was not
+enough.
+
+Counter state lost at the counter's rate
+----------------------------------------
+A dynamic TSPC counter bit leaks over the nanosecond-long low phase at a few hundred
+megahertz. The two counter bits after the prescaler are static master-slave flip-flops
+with an asynchronous reset.
+
+Supply sensitivity far above the budget
+---------------------------------------
+``make supply-dc CORNER=tt`` gives a fractional sensitivity of 2.4 to 3.3 /V, against
+the 0.3 /V budget and the 1.5 /V of a bare inverter ring. Most of it comes from pload,
+whose sink has only 0.1 V across it and follows vdd by 71% at DC. With pload held from
+vdd, band 9 still gives 1.2 /V. At 100 MHz the pload bypass removes all but 1.6% of the
+ripple, so the DC figure overstates the ripple case, but the remaining 1.2 /V is
+unexplained and stays open until the supply bench is built.

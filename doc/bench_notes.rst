@@ -1,0 +1,243 @@
+Bench notes
+===========
+
+Every figure here is from the schematic (no layout exists) and names the run that made
+it. Block decks in ``bench/`` include ``corner.spice`` and ``cells.spice`` from their run
+folder. The runs marked "by hand" were made outside ``signoff`` with the corner's header,
+the blocks' files and fixture bias where the note says so. Nothing here comes from a
+mismatch seed, and nothing was run with ``wire=2``.
+
+Behavioural loop
+----------------
+``python3 bench/behavioural/check.py`` closes the loop on behavioural blocks (detector,
+pump, ring and divider) around the filter in ``ip/filter.sp``, with 100 uA, -2 GHz/V and
+N = 18, from a 200 ps reference lead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - cycles to settle within 25 ps
+     - 17
+   * - overshoot
+     - 40.8 ps (20.4%)
+   * - largest phase error, last 20 cycles
+     - 0.26 ps
+   * - frequency error, last 20 cycles
+     - -0.76 ppm
+
+Whole loop on transistors
+-------------------------
+LOOP_SECTION
+
+Ring against vdd at DC
+----------------------
+``make supply-dc CORNER=tt`` runs ``bench/vco_tune.sp`` with vdd moved by plus and minus
+10 mV and vtune held from vdd, as the filter holds it. The figure is the fractional
+frequency change per volt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - vtune
+     - frequency (GHz)
+     - sensitivity (/V)
+   * - 0
+     - 0.15 V
+     - 3.141
+     - 2.39
+   * - 0
+     - 0.55 V
+     - 2.499
+     - 2.57
+   * - 9
+     - 0.15 V
+     - 5.029
+     - 2.85
+   * - 9
+     - 0.55 V
+     - 4.288
+     - 3.04
+   * - 15
+     - 0.15 V
+     - 6.236
+     - 2.98
+   * - 15
+     - 0.55 V
+     - 5.462
+     - 3.33
+
+A hand run of band 9 at 0.55 V with pload held 0.595 V below vdd gave 1.18 /V.
+
+Divide-by-two over the bands
+----------------------------
+``bench/div2.sp`` by hand: the ring with its converters and switch loads drives the
+divide-by-two on cell 4 and its dummy on cell 2. pload was a 0.10 V fixture and nbias came
+from a 40 uA diode fixture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, vtune
+     - input (GHz)
+     - ratio
+     - output swing (V)
+     - common mode (V)
+   * - tt
+     - 0, 0.15 / 0.55 V
+     - 3.35 / 2.60
+     - 2.00
+     - 0.43 / 0.44
+     - 0.50 / 0.51
+   * - tt
+     - 15, 0.15 / 0.55 V
+     - 6.68 / 5.89
+     - 2.00
+     - 0.42 / 0.43
+     - 0.50
+   * - ss
+     - 0, 0.15 / 0.55 V
+     - 2.13 / 1.89
+     - 2.00
+     - 0.42
+     - 0.45 / 0.47
+   * - ss
+     - 15, 0.15 / 0.55 V
+     - 3.94 / 3.71
+     - 2.00
+     - 0.41
+     - 0.46
+   * - ff
+     - 0, 0.15 / 0.55 V
+     - 5.59 / 4.91
+     - 2.00
+     - 0.35 / 0.36
+     - 0.57
+   * - ff
+     - 15, 0.15 / 0.55 V
+     - 10.85 / 10.29
+     - 2.00
+     - 0.30 / 0.32
+     - 0.57
+
+The same runs show the ring's spread: with this fixture bias no band reaches 4.0 GHz at ff
+or 5.0 GHz at ss.
+
+Converter
+---------
+``bench/cml2cmos.sp`` by hand, clk0 on the sampling switch fixture, same fixture bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input (GHz)
+     - duty (%)
+     - rise / fall (ps)
+     - current (uA)
+   * - tt
+     - 2.61 to 6.70
+     - 50.2 to 50.5
+     - 9.1 to 9.3 / 7.3 to 7.7
+     - 301 to 313
+   * - ss
+     - 1.89 to 3.94
+     - 50.2 to 50.7
+     - 13.4 to 14.5 / 9.9 to 11.6
+     - 272 to 286
+   * - ff
+     - 4.91 to 10.85
+     - 50.4 to 51.7
+     - 7.2 to 7.4 / 6.0 to 6.2
+     - 321 to 333
+
+TSPC divider
+------------
+``bench/div_tspc.sp`` by hand. Every ratio was correct at 2.0, 2.25, 2.5 and 3.6 GHz at
+tt, ss and ff, and at 5.45 GHz at ff. The output is low through reset, and its duty is
+50%, 55.5% and 60% at 8, 9 and 10. The whole divider path draws 922 uA at tt.
+
+Pump
+----
+``bench/pump.sp`` by hand with the bias block. Currents in uA at vctrl of 0.15 V, vdd/2
+and vdd - 0.15 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - up (sink)
+     - down (source)
+   * - tt
+     - 0
+     - 59.9 / 60.8 / 61.1
+     - 60.6 / 60.1 / 59.0
+   * - tt
+     - 32
+     - 99.7 / 101.3 / 101.7
+     - 100.8 / 100.1 / 98.2
+   * - tt
+     - 63
+     - 138.2 / 140.5 / 141.1
+     - 139.7 / 138.8 / 136.0
+   * - ss
+     - 32
+     - 93.6 / 96.7 / 97.2
+     - 95.9 / 95.3 / 91.4
+   * - ff
+     - 32
+     - 100.2 / 101.2 / 101.6
+     - 100.8 / 100.0 / 98.6
+
+The largest deviation from mid-window is 2.1% at tt, 4.5% at ss and 1.5% at ff, and up and
+down match within 1.7% at mid-window. With the enable low the pump leaks 7 and 43 nA at
+tt, but its steering switches still move charge onto vctrl when the detector toggles (see
+the design failures).
+
+Detector, bias and preset
+-------------------------
+``bench/pfd.sp``, ``bench/bias.sp`` and ``bench/preset.sp`` by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - detector reset overlap (ps)
+     - 64.2
+     - 87.8
+     - 48.6
+   * - up minus down width at 5 ps late (ps)
+     - 8.3
+     - 9.2
+     - 8.0
+   * - nbias (V)
+     - 0.486
+     - 0.521
+     - 0.447
+   * - vdd - pbias (V)
+     - 0.543
+     - 0.585
+     - 0.497
+   * - vdd - pload (V)
+     - 0.595
+     - 0.603
+     - 0.496
+   * - bias supply (uA)
+     - 137
+     - 126
+     - 138
+   * - preset taps (V)
+     - 0.200 / 0.350 / 0.500
+     - 0.190 / 0.329 / 0.469
+     - 0.210 / 0.369 / 0.528
+   * - preset settling to 2 mV on 4 pF (ns)
+     - 30.2
+     - 46.3
+     - 18.5
