@@ -29,7 +29,56 @@ N = 18, from a 200 ps reference lead.
 
 Whole loop on transistors
 -------------------------
-LOOP_SECTION
+``make loop CORNER=tt`` first runs ``bench/vco_tune.sp`` for every band at vtune = vdd/2,
+picks the band nearest 4.5 GHz, and sweeps it over the window. Band 9 holds 4.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune (V)
+     - 0.15
+     - 0.25
+     - 0.35
+     - 0.45
+     - 0.55
+   * - band 9 (GHz)
+     - 5.020
+     - 4.727
+     - 4.476
+     - 4.328
+     - 4.278
+
+The bands step by 0.20 GHz at vdd/2, from 2.655 GHz (band 0) to 5.665 GHz (band 15), so
+band 9's 0.74 GHz reach overlaps its neighbours by about 70%. The tuning gain falls from
+-2.9 GHz/V at the low end of the window to -0.5 GHz/V at the high end.
+
+The lock voltage from that curve is 0.3404 V. ``bench/loop.sp`` then runs once with the
+reference held low to time the first divider edge after the reset and the fixture's
+delay, and once closed for 100 reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - first phase error
+     - 200.1 ps
+   * - largest phase error, last 20 cycles
+     - 6.49 ps
+   * - frequency error, last 20 cycles
+     - -0.29 ppm
+   * - power, last 20 cycles
+     - 3.68 mW
+   * - overshoot
+     - -123.6 ps at cycle 11
+   * - cycles to settle within 25 ps
+     - 34
+
+The overshoot is 62% against the behavioural loop's 20%, so the transistor loop has less
+phase margin than the filter was set for. The tuning gain at the lock point is steeper
+than the -2 GHz/V used to set the filter, and the model fit will show by how much. The
+slow tail from cycle 30 on has a time constant near 100 ns. The bias's pload node (10 pF
+and 13 kOhm, about 130 ns) is the likely source, which has not been checked yet.
 
 Ring against vdd at DC
 ----------------------
@@ -124,7 +173,9 @@ from a 40 uA diode fixture.
      - 0.57
 
 The same runs show the ring's spread: with this fixture bias no band reaches 4.0 GHz at ff
-or 5.0 GHz at ss.
+or 5.0 GHz at ss. With the bias block, the tuning runs of ``signoff run`` at ss give 2.18 GHz
+(band 0 at mid-window) to 4.41 GHz (band 15 at vtune 0.15 V), so no band holds 4.5 GHz
+there, and at ff the tuning deck's operating point does not converge.
 
 Converter
 ---------

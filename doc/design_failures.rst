@@ -117,3 +117,10 @@ whose sink has only 0.1 V across it and follows vdd by 71% at DC. With pload hel
 vdd, band 9 still gives 1.2 /V. At 100 MHz the pload bypass removes all but 1.6% of the
 ripple, so the DC figure overstates the ripple case, but the remaining 1.2 /V is
 unexplained and stays open until the supply bench is built.
+
+Operating point at ff
+---------------------
+At ff the tuning deck's operating point fails to converge (gmin and source stepping both
+fail), so the loop bench stops at ff before it reaches the loop. The block benches of the
+dividers start from ``uic`` with a reset instead. The tuning and loop decks still need a
+start that converges at ff, and the ring must first cover 4.5 GHz there.

@@ -19,7 +19,27 @@ models, and every figure below is from the schematic.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic at the typical corner (tt: 0.70 V, 27 C) unless a row
+says otherwise. The loop figures come from `make loop CORNER=tt`, which runs the whole loop
+on transistors at N = 18 from the lock voltage with a 200 ps reference lead for 100
+reference cycles, and are read over the last 20 cycles.
+
+| figure | limit | value | run |
+|---|---|---|---|
+| phase error at the detector | at most 25 ps | 6.5 ps | `make loop CORNER=tt` |
+| oscillator frequency error | at most 500 ppm | -0.29 ppm | `make loop CORNER=tt` |
+| power of the analog blocks | at most 20 mW | 3.68 mW | `make loop CORNER=tt` |
+| lock at ss and ff | as at tt | not met: no band holds 4.5 GHz at ss (top 4.41 GHz), and the tuning deck's operating point does not converge at ff | `signoff run` |
+| band range at tt | 4.0 to 5.0 GHz at every corner | 2.50 to 6.24 GHz at tt, no sign-off bench yet | `make supply-dc CORNER=tt` |
+| range, overlap, quadrature, supply jitter, random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | none |
+| logic bench, reset test, flow slack and routing | the specification's | not built yet | none |
+
+The loop settles to within 25 ps in 34 cycles, after a 124 ps overshoot, and holds a
+static offset of -6.4 ps ([lock transient](doc/lock_transient_tt.png), [tuning curve of
+band 9](doc/tuning_tt.png), both made by `make plots` from that run). The whole loop at tt
+takes about 50 CPU-minutes on one core, 45 of them in the 400 ns closed-loop run, which is
+over the 30 minutes a corner that the sign-off flow aims at. Every open row and part is in
+`signoff/pending`.
 
 ## Use
 
@@ -28,9 +48,10 @@ RESULTS_TABLE
 | `make loop CORNER=tt` | the whole loop on transistors at one corner, through `signoff sim` |
 | `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
 | `make supply-dc CORNER=tt` | the ring's frequency against vdd at DC in bands 0, 9 and 15 |
+| `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
-ngspice 45 and Python 3 with numpy and pytest (`.ci/run` installs the Python packages).
+ngspice 45 and Python 3 with numpy, matplotlib and pytest (`.ci/run` installs the Python packages).
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Every
 row not met yet, and every part not built yet, is listed with its reason in
 `signoff/pending`.
