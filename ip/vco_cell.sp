@@ -1,6 +1,9 @@
 .subckt vco_cell inp inn outp outn vtune b0 b1 b2 b3 pload nbias vdd vss
 
 * INPUT PAIR
+* Quadrature sets this pair. A spacing carries two converter pairs (512 fins, 1.9 mV
+* sigma each), one half-cell pair (1.9 mV) and one full-cell pair (1.3 mV), 3.5 mV rss.
+* Over a 0.35 V swing that is 0.58 deg sigma, so the worst of ten seeds stays near 1.5 deg.
 NM1 outn inp tail vss nmos_lvt l=20n nfin=1024  $ sigma Vt 0.94 mV; pair offset 1.3 mV over a 0.35 V swing is 0.2 deg
 NM2 outp inn tail vss nmos_lvt l=20n nfin=1024  $ matched to NM1
 
