@@ -74,6 +74,13 @@ delay, and once closed for 100 reference cycles.
    * - cycles to settle within 25 ps
      - 34
 
+The phase errors are read at the 20 reference edges 80 to 99. The frequency is read from
+clk0's rising edges between a quarter cycle before edge 80 and a quarter cycle after edge
+100 (20.5 cycles), and the power over 20.25 cycles from a quarter cycle before edge 80.
+The windows are a fraction of a cycle longer than the last 20 cycles. In lock that moves
+neither figure visibly, but the windows should be trimmed to exactly 20 cycles with the
+next change to the loop script.
+
 The overshoot is 62% against the behavioural loop's 20%, so the transistor loop has less
 phase margin than the filter was set for. The tuning gain at the lock point is steeper
 than the -2 GHz/V used to set the filter, and the model fit will show by how much. The
