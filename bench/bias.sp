@@ -15,7 +15,7 @@ NPD en entry vcore vcore pmos_lvt l=20n nfin=2
 NND en entry 0 0 nmos_lvt l=20n nfin=2
 
 * BLOCK
-Xbias en nbias pbias pload vcore 0 bias
+Xbias en nbias pbias pload ntail vcore 0 bias
 
 * NEXT STAGES
 NNL1 vload nbias nmid 0 nmos_lvt l=20n nfin=8

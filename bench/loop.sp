@@ -81,7 +81,9 @@ Cs270 d270 0 50f
 + v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}
 + v(xpll.xvco.ring1p)={vdd} v(xpll.xvco.ring1n)={vdd-0.3}
 
-.options method=trap
+* The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
+* them, so every node carries 10 Gohm to ground for the operating point.
+.options method=trap rshunt=1e10
 .tran 1p {tstop} 0 {maxstep}
 
 .control

@@ -2,7 +2,7 @@
 + clk0 clk90 clk180 clk270 div vctrl vtune vdd vss
 
 * BIAS
-Xbias biasen nbias pbias pload vdd vss bias
+Xbias biasen nbias pbias pload ntail vdd vss bias
 
 * DETECTOR AND PUMP
 Xpfd ref div up upb dn dnb vdd vss pfd
@@ -13,7 +13,7 @@ Xfilter vctrl vtune vdd filter
 Xpreset pre sel0 sel1 vctrl vdd vss preset
 
 * OSCILLATOR
-Xvco vtune b0 b1 b2 b3 pload nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd vss vco
+Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd vss vco
 
 * FEEDBACK DIVIDER
 Xdivider ring4p ring4n nsel0 nsel1 rstb div nbias vdd vss divider
@@ -22,6 +22,7 @@ Xdivider ring4p ring4n nsel0 nsel1 rstb div nbias vdd vss divider
 Cw0 nbias vss {0.15f*wire}
 Cw1 pbias vss {0.15f*wire}
 Cw2 pload vss {0.15f*wire}
+Cw9 ntail vss {0.15f*wire}
 Cw3 up vss {0.15f*wire}
 Cw4 upb vss {0.15f*wire}
 Cw5 dn vss {0.15f*wire}

@@ -1,12 +1,12 @@
-.subckt vco vtune b0 b1 b2 b3 pload nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd vss
+.subckt vco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd vss
 * Pseudo two-stage ring: half cells 1 and 3 carry no buffer, full cells 2 and 4
 * carry the converters and the divider input.
 
 * RING
-X1 ring4n ring4p ring1p ring1n vtune b0 b1 b2 b3 pload nbias vdd vss vco_cell_half
-X2 ring1p ring1n ring2p ring2n vtune b0 b1 b2 b3 pload nbias vdd vss vco_cell
-X3 ring2p ring2n ring3p ring3n vtune b0 b1 b2 b3 pload nbias vdd vss vco_cell_half
-X4 ring3p ring3n ring4p ring4n vtune b0 b1 b2 b3 pload nbias vdd vss vco_cell
+X1 ring4n ring4p ring1p ring1n vtune b0 b1 b2 b3 pload ntail vdd vss vco_cell_half
+X2 ring1p ring1n ring2p ring2n vtune b0 b1 b2 b3 pload ntail vdd vss vco_cell
+X3 ring2p ring2n ring3p ring3n vtune b0 b1 b2 b3 pload ntail vdd vss vco_cell_half
+X4 ring3p ring3n ring4p ring4n vtune b0 b1 b2 b3 pload ntail vdd vss vco_cell
 
 * OUTPUT CONVERTERS
 * The inverted phases swap the converter inputs, so cells 2 and 4 see the same two loads.

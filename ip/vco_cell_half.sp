@@ -1,69 +1,86 @@
-.subckt vco_cell_half inp inn outp outn vtune b0 b1 b2 b3 pload nbias vdd vss
+.subckt vco_cell_half inp inn outp outn vtune b0 b1 b2 b3 pload ntail vdd vss
 * Every device at half the fins of vco_cell (odd cells, r = 2)
 
 * INPUT PAIR
+* Half of vco_cell, 1.3 mV sigma Vt a device.
 NM1 outn inp tail vss nmos_lvt l=20n nfin=512  $ half of vco_cell
-NM2 outp inn tail vss nmos_lvt l=20n nfin=512  $ half of vco_cell
+NM2 outp inn tail vss nmos_lvt l=20n nfin=512  $ matched to NM1
 
 * BASE TAIL
-NT1 tail nbias tm vss nmos_lvt l=20n nfin=22  $ 220 uA at 10 uA per fin, about 1.8x the base load fins for a 0.35 V swing
-NT2 tm nbias vss vss nmos_lvt l=20n nfin=22  $ second device of the stack, halves the DIBL seen at the tail
+* The tail copies the ntail diode at 2 uA a bottom fin. It carries 1.1 times what the
+* base loads pass in saturation at pload, so the loads stay in triode and the output
+* common mode is defined at every corner. Above about 1.3 the loads saturate and the
+* ring drifts or stops.
+NT1 tail ntail tm vss nmos_slvt l=20n nfin=184  $ self-cascode top, four times the bottom
+NT2 tm ntail vss vss nmos_lvt l=20n nfin=46  $ 92 uA at tt, 1.1 x the 15 base load fins at 5.5 uA/fin
 
 * BASE LOADS ON PLOAD
-NLBp1 outp pload lbp vdd pmos_lvt l=20n nfin=12  $ band 0 conductance, twelve slice-0 units
-NLBp2 lbp pload vdd vdd pmos_lvt l=20n nfin=12  $ series device keeps the triode load linear and quiet
-NLBn1 outn pload lbn vdd pmos_lvt l=20n nfin=12  $ band 0 conductance, twelve slice-0 units
-NLBn2 lbn pload vdd vdd pmos_lvt l=20n nfin=12  $ series device keeps the triode load linear and quiet
+* Copies of the pload diode in triode, so their conductance tracks the bias and
+* their source-gate voltage does not move with vdd.
+NLBp1 outp pload lbp vdd pmos_slvt l=20n nfin=15  $ band 0 conductance, ten slice-0 units
+NLBp2 lbp pload vdd vdd pmos_slvt l=20n nfin=15  $ stacked as the pload diode is
+NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=15  $ band 0 conductance, ten slice-0 units
+NLBn2 lbn pload vdd vdd pmos_slvt l=20n nfin=15  $ stacked as the pload diode is
 
 * TUNING LOADS ON VTUNE
-NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=2  $ two slice units of range, so adjacent bands overlap by half
-NLTp2 ltp vtune vdd vdd pmos_slvt l=20n nfin=2  $ slvt stays on up to vdd - 0.15 V
-NLTn1 outn vtune ltn vdd pmos_slvt l=20n nfin=2  $ two slice units of range, so adjacent bands overlap by half
-NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=2  $ slvt stays on up to vdd - 0.15 V
+NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=3  $ two slice units, so adjacent bands overlap by about half
+NLTp2 ltp vtune vdd vdd pmos_slvt l=20n nfin=3  $ slvt stays on up to vdd - 0.15 V
+NLTn1 outn vtune ltn vdd pmos_slvt l=20n nfin=3  $ two slice units, so adjacent bands overlap by about half
+NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=3  $ slvt stays on up to vdd - 0.15 V
+
+* TUNING TAIL SHARE
+* A saturated copy of one tuning load feeds a tail share, so the tail follows the
+* load conductance as vtune moves and the swing holds across the window.
+NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=3  $ copy of NLTp1
+NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=3  $ copy of NLTp2
+NRD1 rt rt rdm vss nmos_slvt l=20n nfin=32  $ self-cascode top
+NRD2 rdm rt vss vss nmos_lvt l=20n nfin=8  $ diode of the copy
+NTT1 tail rt ttm vss nmos_slvt l=20n nfin=36  $ self-cascode top
+NTT2 ttm rt vss vss nmos_lvt l=20n nfin=9  $ 1.1 x the copy's current, as the base tail
 
 * BAND SLICE 0
 NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=1  $ gate driver, turns the slice off at vdd
 NG0N g0 b0 pload vss nmos_lvt l=20n nfin=1  $ gate driver, slice on at pload
-NL0p1 outp g0 l0p vdd pmos_lvt l=20n nfin=1  $ slice-0 unit times 1
-NL0p2 l0p g0 vdd vdd pmos_lvt l=20n nfin=1  $ series device
-NL0n1 outn g0 l0n vdd pmos_lvt l=20n nfin=1  $ slice-0 unit times 1
-NL0n2 l0n g0 vdd vdd pmos_lvt l=20n nfin=1  $ series device
-NS01 tail nbias s0a vss nmos_lvt l=20n nfin=2  $ tail share that keeps the swing in this band
-NS02 s0a nbias s0b vss nmos_lvt l=20n nfin=2  $ series device
-NS03 s0b b0 vss vss nmos_lvt l=20n nfin=2  $ switch, full gate drive keeps its drop near 10 mV
+NL0p1 outp g0 l0p vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
+NL0p2 l0p g0 vdd vdd pmos_slvt l=20n nfin=1  $ series device
+NL0n1 outn g0 l0n vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
+NL0n2 l0n g0 vdd vdd pmos_slvt l=20n nfin=1  $ series device
+NS01 tail ntail s0a vss nmos_slvt l=20n nfin=18  $ self-cascode top
+NS02 s0a ntail s0b vss nmos_lvt l=20n nfin=4  $ tail share at the base tail's ratio to its loads
+NS03 s0b b0 vss vss nmos_lvt l=20n nfin=4  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 1
 NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=1  $ gate driver, turns the slice off at vdd
 NG1N g1 b1 pload vss nmos_lvt l=20n nfin=1  $ gate driver, slice on at pload
-NL1p1 outp g1 l1p vdd pmos_lvt l=20n nfin=2  $ slice-0 unit times 2
-NL1p2 l1p g1 vdd vdd pmos_lvt l=20n nfin=2  $ series device
-NL1n1 outn g1 l1n vdd pmos_lvt l=20n nfin=2  $ slice-0 unit times 2
-NL1n2 l1n g1 vdd vdd pmos_lvt l=20n nfin=2  $ series device
-NS11 tail nbias s1a vss nmos_lvt l=20n nfin=4  $ tail share that keeps the swing in this band
-NS12 s1a nbias s1b vss nmos_lvt l=20n nfin=4  $ series device
-NS13 s1b b1 vss vss nmos_lvt l=20n nfin=4  $ switch, full gate drive keeps its drop near 10 mV
+NL1p1 outp g1 l1p vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
+NL1p2 l1p g1 vdd vdd pmos_slvt l=20n nfin=3  $ series device
+NL1n1 outn g1 l1n vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
+NL1n2 l1n g1 vdd vdd pmos_slvt l=20n nfin=3  $ series device
+NS11 tail ntail s1a vss nmos_slvt l=20n nfin=36  $ self-cascode top
+NS12 s1a ntail s1b vss nmos_lvt l=20n nfin=9  $ tail share at the base tail's ratio to its loads
+NS13 s1b b1 vss vss nmos_lvt l=20n nfin=9  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 2
 NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=1  $ gate driver, turns the slice off at vdd
 NG2N g2 b2 pload vss nmos_lvt l=20n nfin=1  $ gate driver, slice on at pload
-NL2p1 outp g2 l2p vdd pmos_lvt l=20n nfin=4  $ slice-0 unit times 4
-NL2p2 l2p g2 vdd vdd pmos_lvt l=20n nfin=4  $ series device
-NL2n1 outn g2 l2n vdd pmos_lvt l=20n nfin=4  $ slice-0 unit times 4
-NL2n2 l2n g2 vdd vdd pmos_lvt l=20n nfin=4  $ series device
-NS21 tail nbias s2a vss nmos_lvt l=20n nfin=8  $ tail share that keeps the swing in this band
-NS22 s2a nbias s2b vss nmos_lvt l=20n nfin=8  $ series device
-NS23 s2b b2 vss vss nmos_lvt l=20n nfin=8  $ switch, full gate drive keeps its drop near 10 mV
+NL2p1 outp g2 l2p vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
+NL2p2 l2p g2 vdd vdd pmos_slvt l=20n nfin=6  $ series device
+NL2n1 outn g2 l2n vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
+NL2n2 l2n g2 vdd vdd pmos_slvt l=20n nfin=6  $ series device
+NS21 tail ntail s2a vss nmos_slvt l=20n nfin=72  $ self-cascode top
+NS22 s2a ntail s2b vss nmos_lvt l=20n nfin=18  $ tail share at the base tail's ratio to its loads
+NS23 s2b b2 vss vss nmos_lvt l=20n nfin=18  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 3
 NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=1  $ gate driver, turns the slice off at vdd
 NG3N g3 b3 pload vss nmos_lvt l=20n nfin=1  $ gate driver, slice on at pload
-NL3p1 outp g3 l3p vdd pmos_lvt l=20n nfin=8  $ slice-0 unit times 8
-NL3p2 l3p g3 vdd vdd pmos_lvt l=20n nfin=8  $ series device
-NL3n1 outn g3 l3n vdd pmos_lvt l=20n nfin=8  $ slice-0 unit times 8
-NL3n2 l3n g3 vdd vdd pmos_lvt l=20n nfin=8  $ series device
-NS31 tail nbias s3a vss nmos_lvt l=20n nfin=16  $ tail share that keeps the swing in this band
-NS32 s3a nbias s3b vss nmos_lvt l=20n nfin=16  $ series device
-NS33 s3b b3 vss vss nmos_lvt l=20n nfin=16  $ switch, full gate drive keeps its drop near 10 mV
+NL3p1 outp g3 l3p vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
+NL3p2 l3p g3 vdd vdd pmos_slvt l=20n nfin=12  $ series device
+NL3n1 outn g3 l3n vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
+NL3n2 l3n g3 vdd vdd pmos_slvt l=20n nfin=12  $ series device
+NS31 tail ntail s3a vss nmos_slvt l=20n nfin=144  $ self-cascode top
+NS32 s3a ntail s3b vss nmos_lvt l=20n nfin=36  $ tail share at the base tail's ratio to its loads
+NS33 s3b b3 vss vss nmos_lvt l=20n nfin=36  $ switch, full gate drive keeps its drop small
 
 * WIRE LOAD
 Cw0 outp vss {0.15f*wire}
@@ -74,24 +91,28 @@ Cw4 lbp vss {0.15f*wire}
 Cw5 lbn vss {0.15f*wire}
 Cw6 ltp vss {0.15f*wire}
 Cw7 ltn vss {0.15f*wire}
-Cw8 g0 vss {0.15f*wire}
-Cw9 l0p vss {0.15f*wire}
-Cw10 l0n vss {0.15f*wire}
-Cw11 s0a vss {0.15f*wire}
-Cw12 s0b vss {0.15f*wire}
-Cw13 g1 vss {0.15f*wire}
-Cw14 l1p vss {0.15f*wire}
-Cw15 l1n vss {0.15f*wire}
-Cw16 s1a vss {0.15f*wire}
-Cw17 s1b vss {0.15f*wire}
-Cw18 g2 vss {0.15f*wire}
-Cw19 l2p vss {0.15f*wire}
-Cw20 l2n vss {0.15f*wire}
-Cw21 s2a vss {0.15f*wire}
-Cw22 s2b vss {0.15f*wire}
-Cw23 g3 vss {0.15f*wire}
-Cw24 l3p vss {0.15f*wire}
-Cw25 l3n vss {0.15f*wire}
-Cw26 s3a vss {0.15f*wire}
-Cw27 s3b vss {0.15f*wire}
+Cw8 rt vss {0.15f*wire}
+Cw9 rtm vss {0.15f*wire}
+Cw10 rdm vss {0.15f*wire}
+Cw11 ttm vss {0.15f*wire}
+Cw12 g0 vss {0.15f*wire}
+Cw13 l0p vss {0.15f*wire}
+Cw14 l0n vss {0.15f*wire}
+Cw15 s0a vss {0.15f*wire}
+Cw16 s0b vss {0.15f*wire}
+Cw17 g1 vss {0.15f*wire}
+Cw18 l1p vss {0.15f*wire}
+Cw19 l1n vss {0.15f*wire}
+Cw20 s1a vss {0.15f*wire}
+Cw21 s1b vss {0.15f*wire}
+Cw22 g2 vss {0.15f*wire}
+Cw23 l2p vss {0.15f*wire}
+Cw24 l2n vss {0.15f*wire}
+Cw25 s2a vss {0.15f*wire}
+Cw26 s2b vss {0.15f*wire}
+Cw27 g3 vss {0.15f*wire}
+Cw28 l3p vss {0.15f*wire}
+Cw29 l3n vss {0.15f*wire}
+Cw30 s3a vss {0.15f*wire}
+Cw31 s3b vss {0.15f*wire}
 .ends vco_cell_half

@@ -2,8 +2,9 @@ import argparse
 import sys
 
 from model import measure
-from model.loop import run_loop
+from model.loop import LAST_CYCLES, run_loop
 from model.ring import supply_sensitivity
+from model.vco import vco_figures
 from model.spice import Corner, SimulationError
 
 
@@ -12,8 +13,17 @@ def loop_bench():
     print(f"band = {result['band']}")
     print(f"vlock_v = {result['vlock_v']:.4f}")
     print(f"first_error_ps = {result['first_error_ps']:.2f}")
+    print(f"cycles = {result['cycles']}")
+    settled = result["settle_cycles"]
+    print(f"settle_cycles = {result['cycles'] if settled is None else settled}")
+    print(f"spare_cycles = {result['cycles'] - LAST_CYCLES - (result['cycles'] if settled is None else settled)}")
     for key in ("phase_error_ps", "freq_error_ppm", "power_mw"):
         print(f"{key} = {result[key]:.4g}")
+
+
+def vco_bench():
+    for key, value in vco_figures(Corner()).items():
+        print(f"{key} = {value:.4g}")
 
 
 def supply_dc_bench():
@@ -21,7 +31,7 @@ def supply_dc_bench():
         print(f"{key} = {value:.4g}")
 
 
-JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench}
+JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench, "vco": vco_bench}
 
 
 def main():

@@ -1,52 +1,20 @@
 import numpy as np
 
 from model import measure
-from model.spice import Corner, SimulationError, prepare, printed, run, run_many
+from model.ring import lock_point
+from model.spice import SimulationError, prepare, run
 
 REFERENCE_HZ = 250e6
 RATIO = 18
 NSEL = {16: (0, 0), 18: (1, 0), 20: (0, 1)}
 ICP_CODE = 32
-WINDOW_MARGIN = 0.15
 LEAD_S = 200e-12
 RELEASE_S = 3e-9
 PROBE_S = 7e-9
-CYCLES = 100
+CYCLES = 55
 LAST_CYCLES = 20
+SETTLED_PS = 25
 MAX_STEP_S = 4e-12
-WORKERS = 2
-
-
-# BAND AND LOCK VOLTAGE
-
-def ring_frequency(corner, band, vtune):
-    folder = prepare(corner, f"tune_b{band}_v{vtune:.3f}")
-    return folder, "bench/vco_tune.sp", {"band": band, "vt": f"{vtune:.4f}", "dv": 0,
-                                          "maxstep": f"{MAX_STEP_S:.1e}"}
-
-
-def tune(corner, jobs):
-    logs = run_many([ring_frequency(corner, band, vtune) for band, vtune in jobs], WORKERS)
-    return {job: printed(log, "freq_ghz") * 1e9 for job, log in zip(jobs, logs)}
-
-
-def find_lock_point(corner, target_hz):
-    """Band whose curve holds the target, and the tuning voltage that gives it."""
-    low, high = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
-    middle = corner.vdd / 2
-    centres = tune(corner, [(band, middle) for band in range(16)])
-    ranked = sorted(range(16), key=lambda band: abs(centres[(band, middle)] - target_hz))
-
-    for band in ranked[:3]:
-        points = np.linspace(low, high, 5)
-        curve = tune(corner, [(band, float(v)) for v in points])
-        frequency = np.array([curve[(band, float(v))] for v in points])
-        if np.any(np.diff(frequency) >= 0):
-            raise SimulationError(f"band {band} tuning curve is not monotonic: {frequency}")
-        if frequency[-1] <= target_hz <= frequency[0]:
-            vlock = float(np.interp(target_hz, frequency[::-1], points[::-1]))
-            return band, vlock, dict(zip(points, frequency))
-    raise SimulationError(f"no band holds {target_hz / 1e9:.3f} GHz at {corner.name}")
 
 
 # LOOP RUNS
@@ -88,9 +56,19 @@ def reference_delay(wave, probe):
     return first[0] - LEAD_S - (arrival[0] - probe)
 
 
+def settling_cycle(errors, limit):
+    """First cycle after which every phase error stays within limit; None if never."""
+    outside = np.flatnonzero(np.abs(np.asarray(errors)) > limit)
+    if outside.size == 0:
+        return 0
+    if outside[-1] == len(errors) - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
 def run_loop(corner):
     target = RATIO * REFERENCE_HZ
-    band, vlock, curve = find_lock_point(corner, target)
+    band, vlock = lock_point(corner, target)
 
     # The first divider edge comes from the reset release and the ring's phase alone, so
     # a run whose only reference edge comes later times it exactly. That late edge also
@@ -102,30 +80,31 @@ def run_loop(corner):
 
     # CLOSED-LOOP RUN
     folder = prepare(corner, "loop_closed")
-    start = tref
-    stop = start + CYCLES / REFERENCE_HZ + 0.5e-9
+    period = 1 / REFERENCE_HZ
+    stop = tref + CYCLES * period + 0.5e-9
     run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop))
     wave = waveforms(folder, corner.vdd)
 
-    last = start + (CYCLES - LAST_CYCLES) / REFERENCE_HZ - 0.25 / REFERENCE_HZ
-    end = start + CYCLES / REFERENCE_HZ
-    errors = measure.phase_errors(wave["ref"], wave["div"], start - 0.25 / REFERENCE_HZ, end)
-    tail = measure.phase_errors(wave["ref"], wave["div"], last, end)
-    frequency = measure.edge_frequency(wave["clk0"], last, end + 0.25 / REFERENCE_HZ)
+    # The last 20 reference edges at the detector, and exactly 20 periods from the first.
+    reference = measure.window(wave["ref"], tref - period / 4, tref + (CYCLES - 0.5) * period)
+    if len(reference) != CYCLES:
+        raise SimulationError(f"{len(reference)} reference edges reached the detector, expected {CYCLES}")
+    errors = measure.phase_errors(reference, wave["div"], reference[0], reference[-1])
+    last = reference[-LAST_CYCLES - 1]
+    end = reference[-1]
+    tail = errors[-LAST_CYCLES:]
+    frequency = measure.cycle_frequency(wave["clk0"], last, end)
     power = measure.mean_power(wave["time"], wave["current"], corner.vdd, last, end)
 
-    write_table(corner.folder / "loop_errors.csv", ["cycle", "phase_error_ps"],
-                enumerate(errors * 1e12))
-    write_table(corner.folder / "tuning.csv", ["vtune_v", "freq_ghz"],
-                ((v, f / 1e9) for v, f in sorted(curve.items())))
-
+    write_table(corner.folder / "loop_errors.csv", ["cycle", "phase_error_ps"], enumerate(errors * 1e12))
     return {
         "band": band,
         "vlock_v": vlock,
+        "cycles": CYCLES,
+        "settle_cycles": settling_cycle(errors * 1e12, SETTLED_PS),
         "first_error_ps": errors[0] * 1e12,
         "phase_error_ps": measure.largest_phase_error(tail) * 1e12,
         "freq_error_ppm": measure.frequency_error_ppm(frequency, target),
         "power_mw": power * 1e3,
         "errors_ps": errors * 1e12,
-        "curve": curve,
     }

@@ -81,6 +81,18 @@ def edge_frequency(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+def cycle_frequency(edges, start, stop):
+    """Mean frequency over exactly [start, stop], counting the cycles at each end as the
+    fraction of the period that lies inside."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if stop <= start:
+        raise ValueError(f"empty window [{start:g}, {stop:g}]")
+    if edges.size < 2 or edges[0] > start or edges[-1] < stop:
+        raise ValueError(f"edges do not cover [{start:g}, {stop:g}]")
+    count = np.interp([start, stop], edges, np.arange(edges.size))
+    return (count[1] - count[0]) / (stop - start)
+
+
 # PHASE AND FREQUENCY
 
 def phase_errors(reference_edges, divider_edges, start, stop):

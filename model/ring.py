@@ -1,25 +1,182 @@
-from model.loop import MAX_STEP_S, WINDOW_MARGIN, WORKERS
-from model.spice import prepare, printed, run_many
+import numpy as np
+
+from model import measure
+from model.spice import SimulationError, prepare, run_many
+
+WINDOW_MARGIN = 0.15
+TAP_MARGIN = 0.20
+START_S = 1.5e-9
+SETTLE_S = 0.5e-9
+READ_S = 1.0e-9
+MAX_STEP_S = 4e-12
+WORKERS = 2
+BANDS = 16
+
+
+# STEPPED TUNING RUNS
+
+def window_points(vdd):
+    """The window's ends, the ladder's end taps, and the quarter points between them."""
+    low, high = TAP_MARGIN, vdd - TAP_MARGIN
+    middle = vdd / 2
+    return [WINDOW_MARGIN, low, (low + middle) / 2, middle, (middle + high) / 2, high, vdd - WINDOW_MARGIN]
+
+
+def stimulus(vdd, vtunes, start=START_S, dwell=SETTLE_S + READ_S):
+    """A Vtune source hung from vdd that holds each value for one dwell, with 20 ps steps."""
+    points = [(0.0, vtunes[0])]
+    for index in range(1, len(vtunes)):
+        begin = start + index * dwell
+        points += [(begin - 20e-12, vtunes[index - 1]), (begin, vtunes[index])]
+    pairs = " ".join(f"{time:.4e} {vdd - value:.5f}" for time, value in points)
+    return f"Vtune vdd vtune pwl({pairs})\n"
+
+
+def step_windows(count, start=START_S, dwell=SETTLE_S + READ_S, settle=SETTLE_S):
+    return [(start + index * dwell + settle, start + (index + 1) * dwell) for index in range(count)]
+
+
+def tuning_job(corner, band, vtunes, tag, dv=0.0):
+    folder = prepare(corner, tag)
+    (folder / "stimulus.spice").write_text(stimulus(corner.vdd, vtunes))
+    stop = step_windows(len(vtunes))[-1][1]
+    settings = {"band": band, "dv": f"{dv:.4f}", "tstop": f"{stop:.4e}", "maxstep": f"{MAX_STEP_S:.1e}"}
+    return folder, "bench/vco.sp", settings
+
+
+def read_steps(folder, vdd, count):
+    """clk0's frequency and the supply current in each step's read window."""
+    data = measure.read_wrdata(folder / "ring.txt", ["v(clk0)", "i(vdd)"])
+    edges = measure.crossings(data["time"], data["v(clk0)"], vdd / 2, "rise")
+    frequencies, currents = [], []
+    for start, stop in step_windows(count):
+        frequencies.append(measure.edge_frequency(edges, start, stop))
+        currents.append(-measure.mean_power(data["time"], data["i(vdd)"], 1.0, start, stop))
+    return np.array(frequencies), np.array(currents)
+
+
+def tuning_curves(corner, bands, vtunes, label="curve"):
+    """Frequency against vtune for each band, one stepped run a band."""
+    jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}") for band in bands]
+    run_many(jobs, WORKERS)
+    return {band: read_steps(job[0], corner.vdd, len(vtunes))[0] for band, job in zip(bands, jobs)}
+
+
+# FIGURES OF THE BAND PLAN
+
+def band_range(frequency):
+    """Highest and lowest frequency of a curve taken from the window's low end to its high end."""
+    return frequency[0], frequency[-1]
+
+
+def overlap_pct(lower, upper):
+    """Overlap of the next band with this one, as a share of this band's range."""
+    top, bottom = band_range(lower)
+    next_bottom = band_range(upper)[1]
+    if top <= bottom:
+        raise ValueError("band range is empty or reversed")
+    return (top - next_bottom) / (top - bottom) * 100
+
+
+def tuning_gains(vtunes, frequency):
+    return np.diff(frequency) / np.diff(vtunes)
+
+
+def flatness_pct(vtunes, frequency, vdd):
+    """Largest departure of a segment's gain from the average gain over its half of the
+    window between the end taps, as a share of that average."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    worst = 0.0
+    for low, high in ((TAP_MARGIN, vdd / 2), (vdd / 2, vdd - TAP_MARGIN)):
+        inside = (vtunes >= low - 1e-9) & (vtunes <= high + 1e-9)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError(f"fewer than 3 points in [{low:.3f}, {high:.3f}] V")
+        points, values = vtunes[inside], frequency[inside]
+        average = (values[-1] - values[0]) / (points[-1] - points[0])
+        if average == 0:
+            raise ValueError("zero tuning gain over a half window")
+        gains = tuning_gains(points, values)
+        worst = max(worst, float(np.max(np.abs(gains / average - 1))) * 100)
+    return worst
+
+
+def centring_pct(curves, target):
+    """How far inside its best band a target lies, as a share of that band's range from
+    the nearer end; 50 is the middle, 0 an end, negative outside every band."""
+    best = -np.inf
+    for frequency in curves.values():
+        top, bottom = band_range(frequency)
+        best = max(best, min(top - target, target - bottom) / (top - bottom) * 100)
+    return best
+
+
+# LOCK POINT
+
+def interpolate_vtune(vtunes, frequency, target):
+    order = np.argsort(frequency)
+    return float(np.interp(target, np.asarray(frequency)[order], np.asarray(vtunes)[order]))
+
+
+def lock_point(corner, target, label="lock"):
+    """Band and vtune that give target on a settled ring.
+
+    Successive approximation on the band at the window's middle, then the curves of
+    the chosen band and its neighbours at the taps, keeping the band that holds the
+    target nearest its middle.
+    """
+    middle = corner.vdd / 2
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band + bit
+        folder, deck, settings = tuning_job(corner, trial, [middle], f"{label}_search_b{trial}")
+        run_many([(folder, deck, settings)], 1)
+        if read_steps(folder, corner.vdd, 1)[0][0] <= target:
+            band = trial
+
+    taps = [WINDOW_MARGIN, TAP_MARGIN, middle, corner.vdd - TAP_MARGIN, corner.vdd - WINDOW_MARGIN]
+    candidates = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
+    curves = tuning_curves(corner, candidates, taps, f"{label}_taps")
+    best, best_margin = None, -np.inf
+    for candidate, frequency in curves.items():
+        top, bottom = band_range(frequency)
+        margin = min(top - target, target - bottom) / (top - bottom)
+        if margin > best_margin:
+            best, best_margin = candidate, margin
+    if best_margin <= 0:
+        raise SimulationError(f"no band holds {target / 1e9:.3f} GHz at {corner.name}")
+    vtune = interpolate_vtune(taps, curves[best], target)
+
+    # A second read at the interpolated point takes out the curve's bend.
+    folder, deck, settings = tuning_job(corner, best, [vtune], f"{label}_check_b{best}")
+    run_many([(folder, deck, settings)], 1)
+    measured = read_steps(folder, corner.vdd, 1)[0][0]
+    index = int(np.clip(np.searchsorted(taps, vtune), 1, len(taps) - 1))
+    gain = (curves[best][index] - curves[best][index - 1]) / (taps[index] - taps[index - 1])
+    vtune += (target - measured) / gain
+    return best, float(vtune), dict(zip(taps, curves[best]))
+
+
+# SUPPLY AT DC
 
 SUPPLY_STEP_V = 0.010
-BANDS = (0, 9, 15)
+SUPPLY_BANDS = (0, 8, 15)
 
 
 def supply_sensitivity(corner):
-    """Fractional frequency change per volt of vdd, with vtune held from vdd as the filter holds it."""
-    ends = {"low": WINDOW_MARGIN, "high": corner.vdd - WINDOW_MARGIN}
-    cases = [(band, end, step) for band in BANDS for end in ends for step in (-SUPPLY_STEP_V, 0.0, SUPPLY_STEP_V)]
-    jobs = []
-    for band, end, step in cases:
-        folder = prepare(corner, f"supply_b{band}_{end}_{step * 1e3:+.0f}mV")
-        settings = {"band": band, "vt": f"{ends[end]:.4f}", "dv": f"{step:.4f}", "maxstep": f"{MAX_STEP_S:.1e}"}
-        jobs.append((folder, "bench/vco_tune.sp", settings))
-    frequency = {case: printed(log, "freq_ghz") for case, log in zip(cases, run_many(jobs, WORKERS))}
+    """Fractional frequency change per volt of vdd, vtune held from vdd as the filter holds it."""
+    points = [WINDOW_MARGIN, corner.vdd / 2, corner.vdd - WINDOW_MARGIN]
+    steps = (-SUPPLY_STEP_V, SUPPLY_STEP_V)
+    cases = [(band, step) for band in SUPPLY_BANDS for step in steps]
+    jobs = [tuning_job(corner, band, points, f"supply_b{band}_{step * 1e3:+.0f}mV", step) for band, step in cases]
+    run_many(jobs, WORKERS)
+    frequency = {case: read_steps(job[0], corner.vdd, len(points))[0] for case, job in zip(cases, jobs)}
 
     result = {}
-    for band in BANDS:
-        for end in ends:
-            low, middle, high = (frequency[(band, end, step)] for step in (-SUPPLY_STEP_V, 0.0, SUPPLY_STEP_V))
-            result[f"f_b{band}_{end}_ghz"] = middle
-            result[f"s_b{band}_{end}_per_v"] = (high - low) / (middle * 2 * SUPPLY_STEP_V)
+    for band in SUPPLY_BANDS:
+        low, high = (frequency[(band, step)] for step in steps)
+        middle = (low + high) / 2
+        for name, index in (("low", 0), ("middle", 1), ("high", 2)):
+            result[f"f_b{band}_{name}_ghz"] = middle[index] / 1e9
+            result[f"s_b{band}_{name}_per_v"] = (high[index] - low[index]) / (middle[index] * 2 * SUPPLY_STEP_V)
     return result

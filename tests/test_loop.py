@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.loop import LEAD_S, RELEASE_S, reference_delay
+from model.loop import LEAD_S, RELEASE_S, reference_delay, settling_cycle
 from model.spice import SimulationError
 
 PROBE = RELEASE_S + 7e-9
@@ -37,3 +37,21 @@ def test_slower_fixture_moves_the_source_earlier():
 def test_missing_edges_fail(divider, reference):
     with pytest.raises(SimulationError):
         reference_delay(wave(divider, reference), PROBE)
+
+
+# SETTLING
+
+def test_settling_cycle_is_the_first_quiet_cycle():
+    assert settling_cycle([200, -120, 40, 20, -10, 5, 3], 25) == 3
+
+
+def test_settling_cycle_of_a_quiet_run_is_zero():
+    assert settling_cycle([10, -5, 3], 25) == 0
+
+
+def test_settling_cycle_sees_a_late_excursion():
+    assert settling_cycle([200, 10, 5, 30, 4, 2], 25) == 4
+
+
+def test_unsettled_run_has_no_settling_cycle():
+    assert settling_cycle([200, 10, 5, 4, 30], 25) is None

@@ -218,3 +218,30 @@ def test_mean_power_needs_two_samples():
     time = np.array([0.0, 1e-9, 2e-9, 3e-9])
     with pytest.raises(ValueError, match="fewer than 2 samples"):
         measure.mean_power(time, np.ones(4), 0.7, 0.5e-9, 1.5e-9)
+
+
+# CYCLE FREQUENCY
+
+def test_cycle_frequency_counts_partial_cycles():
+    edges = np.arange(0, 200) * PERIOD + 0.3 * PERIOD
+    start, stop = 10.25 * PERIOD, 30.6 * PERIOD
+    assert measure.cycle_frequency(edges, start, stop) == pytest.approx(FREQUENCY, rel=1e-9)
+
+
+def test_cycle_frequency_sees_a_slow_second_half():
+    fast = np.arange(0, 50) * PERIOD
+    slow = fast[-1] + np.arange(1, 51) * 2 * PERIOD
+    edges = np.concatenate((fast, slow))
+    # 10 fast cycles then 5 slow ones in a window of 20 periods
+    frequency = measure.cycle_frequency(edges, 39 * PERIOD, 59 * PERIOD)
+    assert frequency == pytest.approx(15 / (20 * PERIOD), rel=1e-9)
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    ([], 0.0, 1e-9),
+    ([0.0, 1e-9], 0.2e-9, 2e-9),
+    ([0.0, 1e-9, 2e-9], 1.5e-9, 0.5e-9),
+])
+def test_cycle_frequency_needs_edges_around_the_window(edges, start, stop):
+    with pytest.raises(ValueError):
+        measure.cycle_frequency(edges, start, stop)

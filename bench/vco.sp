@@ -1,13 +1,13 @@
-ring frequency at one band and tuning voltage
+ring with every load of the loop, vtune stepped through the window
 .include corner.spice
 .include cells.spice
 .include settings.spice
+.include stimulus.spice
 
 * SUPPLY AND CONTROLS
-* vtune hangs from vdd, as the filter holds it when the supply moves by dv.
+* stimulus.spice holds Vtune, a step list hung from vdd as the filter holds it.
 Vdd vdd 0 {vdd+dv}
 Ven en 0 {vdd+dv}
-Vtune vdd vtune {vdd-vt}
 Rb0 b0 bit0 1k
 Rb1 b1 bit1 1k
 Rb2 b2 bit2 1k
@@ -20,8 +20,8 @@ Vrstb rstb 0 0
 Vnsel nsel 0 0
 
 * OSCILLATOR WITH ITS LOADS
-Xbias en nbias pbias pload vdd 0 bias
-Xvco vtune b0 b1 b2 b3 pload nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd 0 vco
+Xbias en nbias pbias pload ntail vdd 0 bias
+Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd 0 vco
 Xdivider ring4p ring4n nsel nsel rstb div nbias vdd 0 divider
 
 * SAMPLING SWITCHES
@@ -40,19 +40,18 @@ Rs270 s270 half 100
 Cs270 d270 0 50f
 
 * Start the ring away from its balanced point so it needs no noise to start.
-.ic v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.3}
+.ic v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.2}
 
-.options method=trap
-.tran 1p 5n 0 {maxstep}
+* The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
+* them, so every node carries 10 Gohm to ground for the operating point.
+.options method=trap rshunt=1e10
+.tran 1p {tstop} 0 {maxstep}
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 run
-meas tran first when v(clk0)={vdd/2} rise=1 td=1.5n
-meas tran last when v(clk0)={vdd/2} rise=7 td=1.5n
-let freq_ghz = 6/(last-first)/1e9
-print freq_ghz
-meas tran swing_high max v(ring4p) from=3n to=5n
-meas tran swing_low min v(ring4p) from=3n to=5n
-meas tran supply avg i(vdd) from=3n to=5n
+wrdata ring.txt v(clk0) v(vtune) i(vdd)
 .endc
 .end

@@ -1,0 +1,28 @@
+import numpy as np
+
+from model.ring import BANDS, centring_pct, flatness_pct, overlap_pct, tuning_curves, tuning_gains, window_points
+
+TARGETS_HZ = (4.0e9, 4.5e9, 5.0e9)
+
+
+def write_curves(path, vtunes, curves):
+    header = "band," + ",".join(f"f_{value:.3f}v_ghz" for value in vtunes)
+    rows = [f"{band}," + ",".join(f"{f / 1e9:.5f}" for f in curves[band]) for band in sorted(curves)]
+    path.write_text("\n".join([header] + rows) + "\n")
+
+
+def vco_figures(corner):
+    vtunes = window_points(corner.vdd)
+    curves = tuning_curves(corner, range(BANDS), vtunes, "band")
+    write_curves(corner.folder / "tuning.csv", vtunes, curves)
+
+    gains = np.concatenate([tuning_gains(vtunes, curves[band]) for band in range(BANDS)])
+    return {
+        "f_low_ghz": curves[0][-1] / 1e9,
+        "f_high_ghz": curves[BANDS - 1][0] / 1e9,
+        "overlap_pct": min(overlap_pct(curves[band], curves[band + 1]) for band in range(BANDS - 1)),
+        "kvco_least_ghz_per_v": float(np.min(-gains)) / 1e9,
+        "kvco_most_ghz_per_v": float(np.max(-gains)) / 1e9,
+        "kvco_flatness_pct": max(flatness_pct(vtunes, curves[band], corner.vdd) for band in range(BANDS)),
+        "target_margin_pct": min(centring_pct(curves, target) for target in TARGETS_HZ),
+    }
