@@ -54,6 +54,7 @@ set supply = "$&supply_now"
 set top = "$&top_now"
 set step = "$&step_now"
 set middle = "$&middle_now"
+set levels = ( low middle high )
 
 foreach code 0 32 63
   let bits = $code
@@ -99,16 +100,19 @@ foreach code 0 32 63
 end
 
 * IDLE LEAKAGE
+* Leakage and charge are printed as flowing into vctrl.
 alter vup dc=0
 alter vdn dc=0
-alter vctl dc=0.15
-op
-let idle_low = i(vctl)*1e9
-echo "idle_na_low = $&idle_low"
-alter vctl dc=$top
-op
-let idle_high = i(vctl)*1e9
-echo "idle_na_high = $&idle_high"
+set index = 0
+foreach value 0.15 $middle $top
+  let next = $index + 1
+  set index = "$&next"
+  set level = $levels[$index]
+  alter vctl dc=$value
+  op
+  let leak = i(vctl)*1e9
+  echo "idle_na_$level = $&leak"
+end
 alter vctl dc=$middle
 
 * ZERO PHASE ERROR
@@ -129,16 +133,43 @@ echo "pulse_width_ps = $&width_ps"
 echo "net_charge_fc = $&net_fc"
 
 * DISABLED
+* Up pulses come at 1, 5 and 9 ns and down pulses 2 ns after each. The last of
+* each is read over 2 ns, less the leakage over the same time.
 alter ven dc=$supply
-alter vup dc=$supply
-alter vdn dc=0
-op
-let off_up = -i(vctl)*1e9
-echo "off_up_na = $&off_up"
-alter vup dc=0
-alter vdn dc=$supply
-op
-let off_dn = i(vctl)*1e9
-echo "off_dn_na = $&off_dn"
+set index = 0
+foreach value 0.15 $middle $top
+  let next = $index + 1
+  set index = "$&next"
+  set level = $levels[$index]
+  alter vctl dc=$value
+
+  alter vup dc=0
+  alter vdn dc=0
+  op
+  let leak = i(vctl)*1e9
+  set off_leak = "$&leak"
+  echo "off_na_$level = $&leak"
+  alter vup dc=$supply
+  op
+  let leak = i(vctl)*1e9
+  echo "off_up_held_na_$level = $&leak"
+  alter vup dc=0
+  alter vdn dc=$supply
+  op
+  let leak = i(vctl)*1e9
+  echo "off_dn_held_na_$level = $&leak"
+  alter vdn dc=0
+
+  alter @vdn[pulse] = [ 0 $supply 3n 20p 20p 60p 4n ]
+  tran 0.5p 13n 0 1p
+  unlet up_charge dn_charge
+  meas tran up_charge integ i(vctl) from=8.8n to=10.8n
+  meas tran dn_charge integ i(vctl) from=10.8n to=12.8n
+  let up_fc = up_charge*1e15 - $off_leak*2e-3
+  let dn_fc = dn_charge*1e15 - $off_leak*2e-3
+  echo "off_up_pulse_fc_$level = $&up_fc"
+  echo "off_dn_pulse_fc_$level = $&dn_fc"
+  alter @vdn[pulse] = [ 0 $supply 1n 20p 20p 60p 4n ]
+end
 .endc
 .end

@@ -5,7 +5,7 @@ Every figure here is from the schematic (no layout exists) and names the run tha
 it. Block decks in ``bench/`` include ``corner.spice`` and ``cells.spice`` from their run
 folder. The runs marked "by hand" were made outside ``signoff`` with the corner's header,
 the blocks' files and fixture bias where the note says so. Nothing here comes from a
-mismatch seed, and nothing was run with ``wire=2``.
+mismatch seed, and nothing outside the pump section was run with ``wire=2``.
 
 Behavioural loop
 ----------------
@@ -220,41 +220,151 @@ tt, ss and ff, and at 5.45 GHz at ff. The output is low through reset, and its d
 
 Pump
 ----
-``bench/pump.sp`` by hand with the bias block. Currents in uA at vctrl of 0.15 V, vdd/2
-and vdd - 0.15 V.
+``bench/pump.sp`` and ``bench/pump_detector.sp`` by hand with the bias block, at tt, ss and
+ff with the locked corners' settings (wire = 2). Each deck was run on the previous pump,
+whose steering switches followed up and dn while disabled, and on the current pump, whose
+switch gates pass through gates with the enable and whose sink and source are held at vdd
+and vss while disabled. ``bench/pump_detector.sp`` also includes ``ip/pfd.sp``. Currents
+at code 32 in uA at vctrl of 0.15 V, vdd/2 and vdd - 0.15 V:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - code
+     - pump
      - up (sink)
      - down (source)
+     - mismatch at vdd/2
    * - tt
-     - 0
-     - 59.9 / 60.8 / 61.1
-     - 60.6 / 60.1 / 59.0
+     - previous
+     - 99.68 / 101.26 / 101.70
+     - 100.79 / 100.09 / 98.15
+     - 1.16%
    * - tt
-     - 32
-     - 99.7 / 101.3 / 101.7
-     - 100.8 / 100.1 / 98.2
-   * - tt
-     - 63
-     - 138.2 / 140.5 / 141.1
-     - 139.7 / 138.8 / 136.0
+     - current
+     - 99.68 / 101.26 / 101.70
+     - 100.79 / 100.09 / 98.14
+     - 1.16%
    * - ss
-     - 32
-     - 93.6 / 96.7 / 97.2
-     - 95.9 / 95.3 / 91.4
+     - previous
+     - 93.60 / 96.67 / 97.20
+     - 95.93 / 95.25 / 91.35
+     - 1.50%
+   * - ss
+     - current
+     - 93.59 / 96.66 / 97.19
+     - 95.92 / 95.24 / 91.34
+     - 1.49%
    * - ff
-     - 32
-     - 100.2 / 101.2 / 101.6
-     - 100.8 / 100.0 / 98.6
+     - previous
+     - 100.20 / 101.19 / 101.62
+     - 100.82 / 100.04 / 98.56
+     - 1.15%
+   * - ff
+     - current
+     - 100.20 / 101.19 / 101.62
+     - 100.82 / 100.04 / 98.56
+     - 1.15%
 
-The largest deviation from mid-window is 2.1% at tt, 4.5% at ss and 1.5% at ff, and up and
-down match within 1.7% at mid-window. With the enable low the pump leaks 7 and 43 nA at
-tt, but its steering switches still move charge onto vctrl when the detector toggles (see
-the design failures).
+Over codes 0, 32 and 63 the two pumps agree within 0.012 uA and 0.01 points of mismatch.
+The largest deviation from mid-window is 2.1% at tt, 4.5% at ss and 1.5% at ff (code 63,
+down), and up and down match within 1.7% at mid-window.
+
+Leakage into vctrl in nA at the same three voltages, with up and dn low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - disabled, previous
+     - disabled, current
+     - enabled and idle
+   * - tt
+     - 7.6 / 6.0 / 4.5
+     - 0.48 / -0.03 / -0.78
+     - 0.34 / -0.03 / -0.56
+   * - ss
+     - 672 / 621 / 565
+     - 17.1 / -0.14 / -43.9
+     - 13.5 / 0.18 / -31.6
+   * - ff
+     - 0.01 / -0.05 / -0.36
+     - 0.01 / -0.05 / -0.37
+     - 0.01 / -0.05 / -0.37
+
+With up or dn held high while disabled, the previous pump leaked up to 1.79 uA at ss (dn
+high, 0.15 V). The current pump stays within 0.5 nA of its figures above. At the window's
+ends its disabled leakage comes from one 96-fin slvt switch on vctrl with 0.15 V of reverse
+gate bias, as the enabled idle pump's does, so the two are close. The enabled idle figures
+are the same for both pumps within 0.03 nA.
+
+Charge put on vctrl in fC by one 60 ps pulse on up or on dn while disabled, at the same
+three voltages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - up, previous
+     - dn, previous
+     - up and dn, current
+   * - tt
+     - 21.9 / 4.7 / 0.8
+     - 15.3 / 16.1 / 7.5
+     - below 0.002
+   * - ss
+     - 16.9 / 3.7 / 0.7
+     - 20.0 / 18.8 / 10.3
+     - below 0.002
+   * - ff
+     - 27.1 / 4.6 / 0.2
+     - 9.8 / 12.0 / 2.4
+     - below 0.002
+
+The pulse charge is read over 2 ns around the pulse less the disabled leakage over the
+same time. The same read with the pump enabled at code 63 gave -11.7 fC for up and
+10.7 fC for down at tt, against 11.3 fC from 140 uA over the 80 ps pulse seen at the
+pump's up input.
+
+Net charge in fC over one 4 ns cycle at zero phase error, enabled at code 32 and vdd/2.
+``bench/pump.sp`` drives the pump from its fixture inverters, and ``bench/pump_detector.sp``
+from the detector with the reference and divider edges together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fixture, previous
+     - fixture, current
+     - detector, previous
+     - detector, current
+   * - tt
+     - -0.36
+     - -0.67
+     - -0.30
+     - 0.17
+   * - ss
+     - 0.21
+     - 0.70
+     - 0.41
+     - 0.72
+   * - ff
+     - -0.69
+     - -2.10
+     - -0.83
+     - -0.16
+
+The fixture drives up one inverter after upb and dn one after dnb. The current pump's
+vctrl switches follow upb and dn, where the previous ones followed up and dnb, so under the
+fixture the order of the two sides reversed. Read by hand from the switch gates in the ff
+transient, the sink now turns on 8.6 ps ahead of the source where it used to be 10 ps
+behind, with the two widths within 2.1 ps of each other, and the net charge follows that
+order.
+Behind the detector, whose outputs cross together, the current pump stays within 0.72 fC
+at every corner (0.83 fC before).
+
+The enable input now carries about 90 fins of gate, against 12 before. The loop was not
+rerun with the current pump.
 
 Detector, bias and preset
 -------------------------

@@ -34,6 +34,18 @@ divider edge, and vctrl drifted from 0.344 V to 0.367 V in 18 ns. The deck now k
 pump enabled from the start and holds the divider in reset with the reference low until
 the ring has started, so the detector is idle and vctrl stays at the lock voltage.
 
+Disabled pump leaks into vctrl
+------------------------------
+With the enable low the slices were off, but the steering switches still followed up and
+dn, and the sink, source and dump floated near 0.61 V. Each pulse shared their charge with
+vctrl (up to 27 fC at ff), and the source switch, with its gate only 50 mV above its
+source, leaked 0.57 to 0.67 uA into vctrl at ss. The switch gates now pass through NOR and
+NAND gates with the enable, so all four switches are off while the pump is disabled, and
+the sink is held at vdd and the source at vss. Both switches on vctrl then see at least
+0.15 V of reverse gate bias. At ss the disabled pump leaks 17 nA at vctrl = 0.15 V and
+-44 nA at vdd - 0.15 V, near the enabled idle pump's 14 and -32 nA, and a pulse moves
+less than 0.002 fC.
+
 Operating point warnings taken as a failure
 -------------------------------------------
 The run script treated ngspice's "singular matrix" warnings as a failed run. They come

@@ -1,8 +1,8 @@
 .subckt pump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd vss
 
 * ENABLE
-NPI enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
-NNI enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
+NPI enb en vdd vdd pmos_lvt l=20n nfin=4 $ also drives the steering gates' enable stacks
+NNI enb en vss vss nmos_lvt l=20n nfin=4 $ also drives the steering gates' enable stacks
 
 * FEED
 * Both sides copy nbias, the sink through a second local mirror, so up and
@@ -112,11 +112,41 @@ NPB4B mid_pb4 pgate4 vdd vdd pmos_lvt l=20n nfin=64 $ 20 uA
 NPB5A source pgate5 mid_pb5 vdd pmos_slvt l=20n nfin=512 $ 40 uA
 NPB5B mid_pb5 pgate5 vdd vdd pmos_lvt l=20n nfin=128 $ 40 uA
 
+* STEERING DRIVE
+* Every switch gate comes through a gate with the enable, so all four
+* switches stay off while the pump is disabled, whatever up and dn do. Each
+* side uses one gate type for both of its switches, so the crossing of
+* each pair stays as the detector sets it.
+NPUE mid_pue enb vdd vdd pmos_lvt l=20n nfin=32 $ two-high stack as strong as the detector's 16-fin driver
+NPUI gate_up upb mid_pue vdd pmos_lvt l=20n nfin=32 $ two-high stack as strong as the detector's 16-fin driver
+NNUI gate_up upb vss vss nmos_lvt l=20n nfin=16 $ as the detector's driver
+NNUP gate_up enb vss vss nmos_lvt l=20n nfin=2 $ holds the line, no edge to drive
+NPBE mid_pbe enb vdd vdd pmos_lvt l=20n nfin=32 $ matches gate_up
+NPBI gate_upb up mid_pbe vdd pmos_lvt l=20n nfin=32 $ matches gate_up
+NNBI gate_upb up vss vss nmos_lvt l=20n nfin=16 $ matches gate_up
+NNBP gate_upb enb vss vss nmos_lvt l=20n nfin=2 $ matches gate_up
+NNDE mid_nde en vss vss nmos_lvt l=20n nfin=32 $ two-high stack as strong as the detector's 16-fin driver
+NNDI gate_dnb dn mid_nde vss nmos_lvt l=20n nfin=32 $ two-high stack as strong as the detector's 16-fin driver
+NPDI gate_dnb dn vdd vdd pmos_lvt l=20n nfin=16 $ as the detector's driver
+NPDP gate_dnb en vdd vdd pmos_lvt l=20n nfin=2 $ holds the line, no edge to drive
+NNFE mid_nfe en vss vss nmos_lvt l=20n nfin=32 $ matches gate_dnb
+NNFI gate_dn dnb mid_nfe vss nmos_lvt l=20n nfin=32 $ matches gate_dnb
+NPFI gate_dn dnb vdd vdd pmos_lvt l=20n nfin=16 $ matches gate_dnb
+NPFP gate_dn en vdd vdd pmos_lvt l=20n nfin=2 $ matches gate_dnb
+
 * STEERING
-NNU sink up vctrl vss nmos_slvt l=20n nfin=96 $ keeps the drop small at the low end
-NNUB sink upb dump vss nmos_slvt l=20n nfin=96 $ matches NNU
-NPD source dnb vctrl vdd pmos_slvt l=20n nfin=96 $ keeps the drop small at the high end
-NPDB source dn dump vdd pmos_slvt l=20n nfin=96 $ matches NPD
+NNU sink gate_up vctrl vss nmos_slvt l=20n nfin=96 $ keeps the drop small at the low end
+NNUB sink gate_upb dump vss nmos_slvt l=20n nfin=96 $ matches NNU
+NPD source gate_dnb vctrl vdd pmos_slvt l=20n nfin=96 $ keeps the drop small at the high end
+NPDB source gate_dn dump vdd pmos_slvt l=20n nfin=96 $ matches NPD
+
+* PARKING
+* While disabled the sink is held at vdd and the source at vss, not left
+* to float near the dump. Both switches on vctrl then see at least 0.15 V
+* of reverse gate bias over the control window, which cuts the slvt
+* switches' leakage by more than an order of magnitude at ss.
+NPSK sink en vdd vdd pmos_lvt l=20n nfin=2 $ holds against the off slices' leakage
+NNSK source enb vss vss nmos_lvt l=20n nfin=2 $ holds against the off slices' leakage
 
 * DUMP
 * A self-biased inverter holds the dump node at mid-supply with about
@@ -169,6 +199,14 @@ Cw_mid_pb2 mid_pb2 vss {0.15f*wire}
 Cw_mid_pb3 mid_pb3 vss {0.15f*wire}
 Cw_mid_pb4 mid_pb4 vss {0.15f*wire}
 Cw_mid_pb5 mid_pb5 vss {0.15f*wire}
+Cw_mid_pue mid_pue vss {0.15f*wire}
+Cw_mid_pbe mid_pbe vss {0.15f*wire}
+Cw_mid_nde mid_nde vss {0.15f*wire}
+Cw_mid_nfe mid_nfe vss {0.15f*wire}
+Cw_gate_up gate_up vss {0.15f*wire}
+Cw_gate_upb gate_upb vss {0.15f*wire}
+Cw_gate_dnb gate_dnb vss {0.15f*wire}
+Cw_gate_dn gate_dn vss {0.15f*wire}
 Cw_dump dump vss {0.15f*wire}
 Cw_mid_m mid_m vss {0.15f*wire}
 Cw_vctrl vctrl vss {0.15f*wire}

@@ -1,0 +1,48 @@
+pump behind the detector testbench
+.include corner.spice
+.include cells.spice
+.options method=trap
+
+.subckt fixture_inverter in out vdd vss
+NP out in vdd vdd pmos_lvt l=20n nfin=4
+NN out in vss vss nmos_lvt l=20n nfin=4
+.ends fixture_inverter
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+Xbias vdd nbias pbias pload vdd 0 bias
+
+* DETECTOR
+* Reference and divider edges arrive together, so both pump sides run for
+* the detector's reset overlap alone.
+vref ref_in 0 dc 0 pulse(0 {vdd} 1n 20p 20p 2n 4n)
+vdiv div_in 0 dc 0 pulse(0 {vdd} 1n 20p 20p 2n 4n)
+Xref1 ref_in refb vdd 0 fixture_inverter
+Xref2 refb ref vdd 0 fixture_inverter
+Xdiv1 div_in divb vdd 0 fixture_inverter
+Xdiv2 divb div vdd 0 fixture_inverter
+Xpfd ref div up upb dn dnb vdd 0 pfd
+Cw_up up 0 {0.15f*wire}
+Cw_upb upb 0 {0.15f*wire}
+Cw_dn dn 0 {0.15f*wire}
+Cw_dnb dnb 0 {0.15f*wire}
+
+* BLOCK
+* Code 32, enabled.
+ven en 0 dc {vdd}
+vc0 icp0 0 dc 0
+vc1 icp1 0 dc 0
+vc2 icp2 0 dc 0
+vc3 icp3 0 dc 0
+vc4 icp4 0 dc 0
+vc5 icp5 0 dc {vdd}
+Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd 0 pump
+vctl vctrl 0 dc {vdd/2}
+
+.control
+tran 0.5p 21n 0 1p
+meas tran net_charge integ i(vctl) from=17n to=21n
+let net_fc = net_charge*1e15
+echo "detector_net_charge_fc = $&net_fc"
+.endc
+.end
