@@ -27,8 +27,8 @@ NNK pgate start mid_k vss nmos_lvt l=20n nfin=1 $ kick current well above the co
 NNKE mid_k en vss vss nmos_lvt l=20n nfin=1 $ no kick while disabled
 
 * NBIAS REFERENCE
-NPN1 nbias pgate mid_pn vdd pmos_slvt l=20n nfin=64 $ self-cascode top
-NPN2 mid_pn pgate vdd vdd pmos_lvt l=20n nfin=16 $ 8 x NPA2, 32 uA at tt
+NPN1 nbias pgate mid_pn vdd pmos_slvt l=20n nfin=68 $ self-cascode top
+NPN2 mid_pn pgate vdd vdd pmos_lvt l=20n nfin=17 $ 36 uA at tt, which gives the blocks on nbias the current they were sized at
 NND1 nbias nbias mid_nd vss nmos_lvt l=20n nfin=4 $ 10 uA/fin convention of the divider, converters and pump
 NND2 mid_nd nbias vss vss nmos_lvt l=20n nfin=4 $ 10 uA/fin convention
 CNB nbias vss {1p*cscale} $ bypass
