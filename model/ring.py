@@ -39,7 +39,7 @@ def step_windows(count, start=START_S, dwell=SETTLE_S + READ_S, settle=SETTLE_S)
 def tuning_job(corner, band, vtunes, tag, dv=0.0):
     folder = prepare(corner, tag)
     (folder / "stimulus.spice").write_text(stimulus(corner.vdd, vtunes))
-    stop = step_windows(len(vtunes))[-1][1]
+    stop = step_windows(len(vtunes))[-1][1] + 0.05e-9
     settings = {"band": band, "dv": f"{dv:.4f}", "tstop": f"{stop:.4e}", "maxstep": f"{MAX_STEP_S:.1e}"}
     return folder, "bench/vco.sp", settings
 
