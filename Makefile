@@ -2,10 +2,10 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: loop test unit signoff clean supply-dc plots
+.PHONY: loop vco supply quadrature test unit signoff clean supply-dc plots
 
-loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+loop vco supply quadrature:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: unit signoff
 

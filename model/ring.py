@@ -45,21 +45,26 @@ def tuning_job(corner, band, vtunes, tag, dv=0.0):
 
 
 def read_steps(folder, vdd, count):
-    """clk0's frequency and the supply current in each step's read window."""
-    data = measure.read_wrdata(folder / "ring.txt", ["v(clk0)", "i(vdd)"])
+    """clk0's frequency and cell 2's single-ended swing in each step's read window."""
+    data = measure.read_wrdata(folder / "ring.txt", ["v(clk0)", "v(xvco.ring2p)"])
     edges = measure.crossings(data["time"], data["v(clk0)"], vdd / 2, "rise")
-    frequencies, currents = [], []
+    frequencies, swings = [], []
     for start, stop in step_windows(count):
         frequencies.append(measure.edge_frequency(edges, start, stop))
-        currents.append(-measure.mean_power(data["time"], data["i(vdd)"], 1.0, start, stop))
-    return np.array(frequencies), np.array(currents)
+        inside = (data["time"] >= start) & (data["time"] <= stop)
+        swings.append(np.ptp(data["v(xvco.ring2p)"][inside]))
+    return np.array(frequencies), np.array(swings)
+
+
+def tuning_runs(corner, bands, vtunes, label="curve"):
+    """Frequency and swing against vtune for each band, one stepped run a band."""
+    jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}") for band in bands]
+    run_many(jobs, WORKERS)
+    return {band: read_steps(job[0], corner.vdd, len(vtunes)) for band, job in zip(bands, jobs)}
 
 
 def tuning_curves(corner, bands, vtunes, label="curve"):
-    """Frequency against vtune for each band, one stepped run a band."""
-    jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}") for band in bands]
-    run_many(jobs, WORKERS)
-    return {band: read_steps(job[0], corner.vdd, len(vtunes))[0] for band, job in zip(bands, jobs)}
+    return {band: steps[0] for band, steps in tuning_runs(corner, bands, vtunes, label).items()}
 
 
 # FIGURES OF THE BAND PLAN

@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.ring import BANDS, centring_pct, flatness_pct, overlap_pct, tuning_curves, tuning_gains, window_points
+from model.ring import BANDS, centring_pct, flatness_pct, overlap_pct, tuning_gains, tuning_runs, window_points
 
 TARGETS_HZ = (4.0e9, 4.5e9, 5.0e9)
 
@@ -13,7 +13,9 @@ def write_curves(path, vtunes, curves):
 
 def vco_figures(corner):
     vtunes = window_points(corner.vdd)
-    curves = tuning_curves(corner, range(BANDS), vtunes, "band")
+    runs = tuning_runs(corner, range(BANDS), vtunes, "band")
+    curves = {band: frequency for band, (frequency, _) in runs.items()}
+    swings = np.concatenate([swing for _, swing in runs.values()])
     write_curves(corner.folder / "tuning.csv", vtunes, curves)
 
     gains = np.concatenate([tuning_gains(vtunes, curves[band]) for band in range(BANDS)])
@@ -25,4 +27,6 @@ def vco_figures(corner):
         "kvco_most_ghz_per_v": float(np.max(-gains)) / 1e9,
         "kvco_flatness_pct": max(flatness_pct(vtunes, curves[band], corner.vdd) for band in range(BANDS)),
         "target_margin_pct": min(centring_pct(curves, target) for target in TARGETS_HZ),
+        "swing_min_mv": float(np.min(swings)) * 1e3,
+        "swing_max_mv": float(np.max(swings)) * 1e3,
     }
