@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: loop vco supply quadrature test unit signoff clean supply-dc plots
+.PHONY: loop vco supply quadrature test unit signoff clean supply-dc temperature plots
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -20,6 +20,9 @@ clean:
 
 supply-dc:
 	signoff sim $(CONFIG) loop -D job=supply-dc --corner $(CORNER) --out build/signoff/supply-dc
+
+temperature:
+	signoff sim $(CONFIG) loop -D job=temperature --corner tt --out build/signoff/temperature
 
 plots:
 	$(PYTHON) -m model.plots --corner $(CORNER)

@@ -136,3 +136,68 @@ At ff the tuning deck's operating point fails to converge (gmin and source stepp
 fail), so the loop bench stops at ff before it reaches the loop. The block benches of the
 dividers start from ``uic`` with a reset instead. The tuning and loop decks still need a
 start that converges at ff, and the ring must first cover 4.5 GHz there.
+
+Supply sensitivity traced to the tail current
+---------------------------------------------
+Hand runs at tt, band 8, vtune 0.35 V, with vdd stepped by 20 mV, split the 2.96 /V of the
+first ring. Holding pload from vdd left -1.34 /V. Holding nbias from ground as well left
+-0.016 /V. The constant-gm core moved its current 0.63 /V and the nbias mirror, with
+0.15 to 0.2 V across it, took the ring tails to 1.2 /V at tt and 2.2 /V at ss. In that
+ring the loads ran saturated, so the frequency fell as the tail current rose.
+
+The fix has three parts. Every mirror in the bias is a self-cascode (a four-times-wider
+slvt device over the lvt one), which brought the core to 0.08 /V. The ring tails take
+their own reference (ntail, 2 uA a bottom fin, 0.31 V at ss) so its mirror keeps 0.35 V
+of headroom. pload is now the gate of a two-stack slvt diode hung from vdd, copied by the
+loads, so their source-gate voltage no longer moves with vdd.
+
+Ring loads saturated, common mode lost
+--------------------------------------
+The first cut of the new cell kept the old tail currents (440 uA for 48 load fins). The
+loads then carried more than their saturation current at pload, the output common mode
+fell towards the tail, and the ring either drifted for tens of nanoseconds or latched
+(24 load fins with 550 uA stopped at 0.168 V on both outputs). The swing and the tuning
+gain jumped between runs, and band 0 at tt tuned the wrong way (2.78 to 2.86 GHz as vtune
+rose). The tails are now tied to the loads: each carries 1.1 times what its loads pass in
+saturation at pload's density, and both come from the same core, so the ratio holds at
+every corner. Above about 1.3 the ring drifted again at tt and ff.
+
+pload sink in triode at ss
+--------------------------
+With the pload diode at 8 uA a fin its source-gate voltage reached 0.54 V at ss, which
+left its sink 0.13 V and a 50% error in tracking vdd (1.23 /V at ss, band 8). A wider
+diode (5.5 uA a fin) and a sink that copies the core's own NMOS at its low density keep
+pload within 2.6 mV for a 20 mV step at ss, and the ring within 0.16 /V at every corner.
+
+Swing falls as vtune lowers
+---------------------------
+With the tail fixed, the tuning loads add conductance at low vtune and the swing fell from
+0.21 to 0.09 V across the window at ff. A saturated copy of one tuning load now feeds a
+share of the tail, so the tail follows the load conductance across the window. The swing
+at ff band 0 now stays within 0.16 to 0.21 V across the window.
+
+TSPC operating point at -40 C
+-----------------------------
+The ff operating point failure came from the divide-by-ten, not the ring: with the clock
+held, the nodes between two off devices of its stacks float, and at -40 C nothing leaks
+enough to define them. gmin stepping did not help. Every deck that holds the divider now
+sets ``rshunt=1e10`` (10 Gohm from each node to ground, 70 pA at 0.7 V), which defines
+those nodes without loading any working node. The ring alone, the bias and the
+converters converge at ff without it.
+
+Tuning gain not flat near the upper end tap
+-------------------------------------------
+The tuning loads are slvt devices with vtune on their gates. At the upper end tap
+(vdd - 0.20 V) they see 0.2 V of source-gate voltage, within a few kT/q of threshold, so
+the gain falls off across the upper half of the window.
+
+- The first ring, band 9 at tt, ran from -2.9 GHz/V at 0.15 V to -0.5 GHz/V at 0.55 V.
+- The present ring, two-stack slvt tuning pair of 6 fins with the tail share that follows
+  it, departs by up to 25% at tt, 15.5% at ss and 36% at ff from each half window's
+  average (``make vco``, every band). At ff its last segment, 0.535 to 0.585 V, keeps
+  only 0.07 GHz/V.
+
+A lower threshold is not in the kit, and a gate level-shifted below vtune would need
+headroom that 0.665 V does not leave. The trim takes the gain of the half window that
+holds the target from the search's counts, so the bandwidth error is the spread within
+that half window. This stays open in ``signoff/pending`` as ``tuning_gain_flatness``.

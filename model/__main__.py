@@ -4,6 +4,7 @@ import sys
 from model import measure
 from model.loop import LAST_CYCLES, run_loop
 from model.ring import supply_sensitivity
+from model.temperature import temperature_drift
 from model.vco import vco_figures
 from model.spice import Corner, SimulationError
 
@@ -31,7 +32,12 @@ def supply_dc_bench():
         print(f"{key} = {value:.4g}")
 
 
-JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench, "vco": vco_bench}
+def temperature_bench():
+    for key, value in temperature_drift(Corner()).items():
+        print(f"{key} = {value:.4g}")
+
+
+JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench, "temperature": temperature_bench, "vco": vco_bench}
 
 
 def main():
