@@ -5,7 +5,7 @@ Every figure here is from the schematic (no layout exists) and names the run tha
 it. Block decks in ``bench/`` include ``corner.spice`` and ``cells.spice`` from their run
 folder. The runs marked "by hand" were made outside ``signoff`` with the corner's header,
 the blocks' files and fixture bias where the note says so. Nothing here comes from a
-mismatch seed, and nothing was run with ``wire=2``.
+mismatch seed, and only the supply ripple bench was run with ``wire=2``.
 
 Behavioural loop
 ----------------
@@ -126,6 +126,91 @@ frequency change per volt.
      - 3.33
 
 A hand run of band 9 at 0.55 V with pload held 0.595 V below vdd gave 1.18 /V.
+
+Supply ripple bench
+-------------------
+``make supply CORNER=tt`` runs bench ``supply`` (``python3 -m model supply``) through
+``signoff sim`` into ``build/signoff/supply``, with the corner's wire = 2. For 4.0 and for
+5.0 GHz it finds its own band and lock voltage with the loop bench's tuning search, then
+runs ``bench/supply.sp`` from that point. The deck holds the bias, the ring with its
+converters, the sampling switch fixtures and the divider on cell 4, the filter holding
+vtune, the pump enabled and idle (up and dn low, upb and dnb at vdd through 1 kOhm, icp
+code 32) and the preset switched off. The filter starts at the lock voltage. The code
+lines are driven from vdd, as logic on the same supply would drive them. vdd is flat for
+25 ns while the ring settles and then carries 10 mV pp at 100 MHz for three periods.
+
+The rising edges of clk0, clk90, clk180 and clk270 are read where they cross the nominal
+vdd/2. Each phase's time-interval error against an ideal grid is fitted over the 30 ns
+record with a + b t + c t^2 + A sin + B cos at 100 MHz, and its figure is
+2 sqrt(A^2 + B^2). The bench reports the worse phase at each frequency and the worse
+frequency as ``sj_pp_ps``. The sensitivity s is 2 pi 100 MHz times the fitted amplitude
+over the 5 mV ripple amplitude, which is the fractional frequency amplitude per volt when
+the error is all frequency modulation. The vtune drift is the change of the fitted trend
+of vtune over the record, and the DC across the loads is the mean trend of vdd - vtune.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 4.0 GHz
+     - 5.0 GHz
+   * - band
+     - 7
+     - 12
+   * - lock voltage (V)
+     - 0.3786
+     - 0.3762
+   * - clk0 frequency over the record (GHz)
+     - 4.0099
+     - 5.0263
+   * - clk0 / clk90 / clk180 / clk270 (ps pp)
+     - 9.58 / 9.57 / 9.58 / 9.58
+     - 8.82 / 8.81 / 8.83 / 8.82
+   * - worse phase (ps pp)
+     - 9.58
+     - 8.83
+   * - s (/V)
+     - 0.602
+     - 0.555
+   * - vtune drift over the record (mV)
+     - -0.0031
+     - -0.0031
+   * - vdd - vtune (V)
+     - 0.321
+     - 0.324
+
+So ``sj_pp_ps`` is 9.58 ps at tt, from the schematic, against the 8 ps limit and the 4 ps
+stretch. The frequency is read from clk0 over the record and lies 0.25% and 0.53% above
+target, which fits the search's 5 ns tuning runs reading a ring that has not settled.
+
+The fit's two components in the same run, read from its records with ``model.measure``,
+show that the error lags the ripple on vdd by 101 degrees at 4.0 GHz and 104 degrees at
+5.0 GHz. Nearly all of it is frequency modulation, with the ring faster at high vdd. An
+in-phase part of 0.9 ps (4.0 GHz) and 1.1 ps (5.0 GHz) amplitude puts the edges early at
+high vdd, as the converters' falling delay would. vtune follows vdd to within 17 uV of the
+5 mV amplitude, so the filter holds the control voltage as intended and the path lies in
+the ring and its bias.
+
+The whole run uses a maximum step of 4 ps. A second ``tran`` in the control block starts
+again from time zero (tried here), and we found no command that changes the maximum step
+of a paused run before ``resume``, so the step cannot be refined for the record alone. A
+whole run at 2 ps costs 1.7 times as much, which the CPU budget does not allow. The
+4 ps runs keep the step at its limit through the record (7501 points over 30 ns).
+``make supply-step CORNER=tt`` runs the same bench with each ripple run repeated at 2 ps
+(into ``build/signoff/supply-step``). Halving the step moved the figure from 9.58 to
+9.61 ps at 4.0 GHz and from 8.83 to 8.85 ps at 5.0 GHz, by 0.35% and 0.31%, so 4 ps is
+kept. A hand run of the deck at band 9 and vtune 0.35 V (4.48 GHz) took 185 s of CPU at
+4 ps and 313 s at 2 ps.
+
+The tt run took 18.7 CPU-minutes (9.8 minutes on two workers). The two ripple runs take
+about 3 minutes each, and the rest goes to the two lock-point searches, each of which
+tunes all 16 bands at mid-window and then sweeps the chosen band over the window, 5 ns at
+4 ps a run. That is over the 12 minutes planned for the bench, and the saving has to come
+from the search.
+
+The bench has not been run at ss or ff. The tuning search that it starts with fails at
+both corners today (no band reaches 5.0 GHz at ss, where the top is 4.41 GHz, and the
+tuning deck finds no operating point at ff), and the bench then stops with an error.
 
 Divide-by-two over the bands
 ----------------------------

@@ -116,7 +116,18 @@ the 0.3 /V budget and the 1.5 /V of a bare inverter ring. Most of it comes from 
 whose sink has only 0.1 V across it and follows vdd by 71% at DC. With pload held from
 vdd, band 9 still gives 1.2 /V. At 100 MHz the pload bypass removes all but 1.6% of the
 ripple, so the DC figure overstates the ripple case, but the remaining 1.2 /V is
-unexplained and stays open until the supply bench is built.
+unexplained. The ripple case itself is the next entry.
+
+Supply ripple jitter over the limit
+-----------------------------------
+``make supply CORNER=tt`` reads 9.58 ps pp at 4.0 GHz and 8.83 ps at 5.0 GHz for 10 mV pp
+at 100 MHz, against the 8 ps limit, which is a sensitivity of 0.60 and 0.55 /V against the
+0.19 /V budget. The edge error lags the ripple by about 100 degrees, so it is nearly all
+frequency modulation of the ring, and the converters' delay adds only about 1 ps of
+amplitude. vtune follows vdd to within 17 uV, so the filter is not the path. The cause
+lies in the ring's bias or tails, as at DC, and the fix is not made yet. The diagnostic
+deck that holds pload, vtune, nbias and the tail current in turn is to name the path, and
+this bench rechecks the reworked bias at 4.0 and 5.0 GHz.
 
 Operating point at ff
 ---------------------

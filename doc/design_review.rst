@@ -31,7 +31,8 @@ with their figures in ``doc/bench_notes.rst``.
        to vdd.
      - ``make supply-dc CORNER=tt``: 2.4 to 3.3 /V at DC, because pload follows vdd only
        71% at DC. With pload held from vdd, as its bypass holds it at 100 MHz, band 9
-       still gives 1.2 /V. Still open. The ``supply`` bench is not yet built.
+       still gives 1.2 /V. ``make supply CORNER=tt`` gives 9.58 ps pp (0.60 /V) at
+       4.0 GHz and 8.83 ps (0.55 /V) at 5.0 GHz for the 100 MHz ripple. Still open.
    * - DR2
      - Bandwidth follows Icp R1 Kvco. An NMOS bias lets the pump current and the
        tuning gain move with different mobilities (8.9 to 17.8 MHz over corners), and
@@ -100,7 +101,7 @@ with their figures in ``doc/bench_notes.rst``.
        follows vdd, which alone gives 0.36 to 0.5 /V of supply sensitivity.
      - moderate
      - Two-device tails in every cell.
-     - See DR1. The ``supply`` bench is not yet built.
+     - See DR1. The ``supply`` bench is not yet run at ss and ff.
    * - DR11
      - -100 dBc/Hz at 12.5 MHz gives 2.2 ps at 4.5 GHz, not 2.0 ps.
      - minor
@@ -148,4 +149,6 @@ with their figures in ``doc/bench_notes.rst``.
      - moderate
      - Both benches set the band and vtune that give 4.0 and 5.0 GHz at the corner being
        run, and report the worse figure.
-     - Not yet built. The rule is in the pending rows of both benches.
+     - The ``supply`` bench finds the band and vtune for 4.0 and 5.0 GHz at each corner
+       and reports the worse. The quadrature bench is not yet built, and its rule is in
+       its pending row.

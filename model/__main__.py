@@ -5,6 +5,7 @@ from model import measure
 from model.loop import run_loop
 from model.ring import supply_sensitivity
 from model.spice import Corner, SimulationError
+from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
 
 
 def loop_bench():
@@ -21,7 +22,46 @@ def supply_dc_bench():
         print(f"{key} = {value:.4g}")
 
 
-JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench}
+def print_supply(results):
+    for label in TARGETS_HZ:
+        result = results[(label, MAX_STEP_S)]
+        print(f"band_{label} = {result['band']}")
+        print(f"vtune_{label}_v = {result['vtune_v']:.4f}")
+        print(f"f_{label}_ghz = {result['f_ghz']:.4f}")
+        for phase, value in result["phases_pp_ps"].items():
+            print(f"sj_{label}_{phase}_pp_ps = {value:.3f}")
+        print(f"sj_{label}_pp_ps = {result['sj_pp_ps']:.3f}")
+        print(f"s_{label}_per_v = {result['s_per_v']:.4f}")
+        print(f"vtune_drift_{label}_mv = {result['vtune_drift_mv']:.4f}")
+        print(f"vdd_vtune_{label}_v = {result['vdd_vtune_v']:.4f}")
+
+    _, jitter = measure.worst({label: results[(label, MAX_STEP_S)]["sj_pp_ps"] for label in TARGETS_HZ})
+    drifts = {label: results[(label, MAX_STEP_S)]["vtune_drift_mv"] for label in TARGETS_HZ}
+    largest, _ = measure.worst({label: abs(drift) for label, drift in drifts.items()})
+    print(f"sj_pp_ps = {jitter:.3f}")
+    print(f"vtune_drift_mv = {drifts[largest]:.4f}")
+
+
+def supply_bench():
+    print_supply(run_supply(Corner()))
+
+
+def supply_step_bench():
+    half = MAX_STEP_S / 2
+    results = run_supply(Corner(), (MAX_STEP_S, half))
+    print_supply(results)
+    changes = {}
+    for label in TARGETS_HZ:
+        full, fine = results[(label, MAX_STEP_S)]["sj_pp_ps"], results[(label, half)]["sj_pp_ps"]
+        changes[label] = (full - fine) / fine * 100
+        print(f"sj_{label}_half_step_pp_ps = {fine:.3f}")
+        print(f"step_change_{label}_pct = {changes[label]:.2f}")
+    largest, _ = measure.worst({label: abs(change) for label, change in changes.items()})
+    print(f"step_change_pct = {changes[largest]:.2f}")
+
+
+JOBS = {"loop": loop_bench, "supply": supply_bench, "supply-dc": supply_dc_bench,
+        "supply-step": supply_step_bench}
 
 
 def main():

@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -135,3 +136,109 @@ def mean_power(time, supply_current, vdd, start, stop):
     steps = np.diff(span_time)
     charge = np.sum(steps * (span_current[1:] + span_current[:-1]) / 2)
     return vdd * charge / (stop - start)
+
+
+# SUPPLY RIPPLE
+
+@dataclass
+class RippleFit:
+    """a + b u + c u^2 + sine sin(2 pi f t) + cosine cos(2 pi f t), where u runs from -1
+    at the record's start to +1 at its stop."""
+
+    frequency: float
+    start: float
+    stop: float
+    trend_terms: tuple
+    sine: float
+    cosine: float
+
+    @property
+    def amplitude(self):
+        return float(np.hypot(self.sine, self.cosine))
+
+    @property
+    def peak_to_peak(self):
+        return 2 * self.amplitude
+
+    def trend(self, time):
+        scaled = (np.asarray(time, dtype=float) - (self.start + self.stop) / 2) * 2 / (self.stop - self.start)
+        constant, linear, square = self.trend_terms
+        return constant + linear * scaled + square * scaled ** 2
+
+    def drift(self):
+        return float(self.trend(self.stop) - self.trend(self.start))
+
+    def level(self):
+        """Mean of the trend over the record."""
+        constant, _, square = self.trend_terms
+        return constant + square / 3
+
+
+def fit_ripple(time, values, frequency):
+    """Least-squares fit of a sine of the given frequency together with a quadratic trend."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError("time and values differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("NaN or infinite value in the record")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError(f"{time.size} point(s), or time not strictly increasing")
+
+    # A record shorter than one period cannot tell the sine from the trend.
+    periods = (time[-1] - time[0]) * frequency
+    if periods < 1:
+        raise ValueError(f"the record covers {periods:.2f} ripple period(s), need 1")
+    if time.size < max(6, 4 * periods):
+        raise ValueError(f"{time.size} points over {periods:.2f} ripple periods, need 4 a period")
+
+    start, stop = time[0], time[-1]
+    scaled = (time - (start + stop) / 2) * 2 / (stop - start)
+    angle = 2 * np.pi * frequency * time
+    terms = np.column_stack((np.ones_like(time), scaled, scaled ** 2, np.sin(angle), np.cos(angle)))
+    coefficients = np.linalg.lstsq(terms, values, rcond=None)[0]
+    return RippleFit(frequency, start, stop, tuple(coefficients[:3]), coefficients[3], coefficients[4])
+
+
+def time_interval_error(edges):
+    """Each edge's time less an ideal grid at the edges' mean period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} edge(s), need 3")
+    intervals = np.diff(edges)
+    typical = np.median(intervals)
+    if typical <= 0:
+        raise ValueError("edges are not in order")
+
+    # A missed or doubled crossing would read as a whole period of error.
+    odd = np.flatnonzero(np.abs(intervals / typical - 1) > 0.25)
+    if odd.size:
+        first = odd[0]
+        raise ValueError(f"missing or extra edge between {edges[first]:g} and {edges[first + 1]:g}")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    return edges - (edges[0] + period * np.arange(edges.size))
+
+
+def ripple_jitter(edges, frequency, start, stop):
+    """Fit of the ripple component of the time-interval error of the edges in [start, stop]."""
+    inside = window(edges, start, stop)
+    return fit_ripple(inside, time_interval_error(inside), frequency)
+
+
+def fractional_sensitivity(error_amplitude, frequency, ripple_peak):
+    """Fractional frequency amplitude per volt of ripple amplitude. A frequency that moves
+    by s * Vp * sin(w t) shifts the edges by s * Vp * cos(w t) / w."""
+    if ripple_peak <= 0:
+        raise ValueError(f"ripple amplitude {ripple_peak:g} V is not positive")
+    return 2 * np.pi * frequency * error_amplitude / ripple_peak
+
+
+def worst(values):
+    """Name and value of the largest of named values."""
+    if not values:
+        raise ValueError("no values to compare")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+    name = max(values, key=values.get)
+    return name, values[name]

@@ -218,3 +218,119 @@ def test_mean_power_needs_two_samples():
     time = np.array([0.0, 1e-9, 2e-9, 3e-9])
     with pytest.raises(ValueError, match="fewer than 2 samples"):
         measure.mean_power(time, np.ones(4), 0.7, 0.5e-9, 1.5e-9)
+
+
+# SUPPLY RIPPLE
+
+RIPPLE = 100e6
+RECORD_START = 25e-9
+RECORD_STOP = 55e-9
+
+
+def edge_grid(period=PERIOD):
+    count = int((RECORD_STOP - RECORD_START) / period)
+    return RECORD_START + period * np.arange(count)
+
+
+def ripple_edges(amplitude, trend=lambda time: 0.0, period=PERIOD):
+    grid = edge_grid(period)
+    return grid + trend(grid) + amplitude * np.sin(2 * np.pi * RIPPLE * grid + 0.7)
+
+
+def modulated_edges(depth):
+    # Edges of a clock whose frequency is f0 (1 + depth sin(w t)), from its phase.
+    time = np.linspace(RECORD_START, RECORD_STOP, 400001)
+    angular = 2 * np.pi * RIPPLE
+    cycles = FREQUENCY * (time - RECORD_START - depth * (np.cos(angular * time) - np.cos(angular * RECORD_START)) / angular)
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+def test_ripple_jitter_of_ramp_and_sine():
+    # 400 ppm fast, so the error ramps by 12 ps over the record
+    edges = ripple_edges(3e-12, period=PERIOD * (1 - 400e-6))
+    fit = measure.ripple_jitter(edges, RIPPLE, RECORD_START, RECORD_STOP)
+    assert fit.peak_to_peak == pytest.approx(6e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 1e-12])
+def test_ripple_jitter_ignores_quadratic_trend(amplitude):
+    # 15 ps of curvature over the record, larger than the ripple
+    curve = lambda time: 15e-12 * ((time - RECORD_START) / (RECORD_STOP - RECORD_START)) ** 2
+    fit = measure.ripple_jitter(ripple_edges(amplitude, curve), RIPPLE, RECORD_START, RECORD_STOP)
+    assert fit.amplitude == pytest.approx(amplitude, abs=0.01e-12)
+
+
+def test_ripple_jitter_of_modulated_clock():
+    # 0.5 /V with a 5 mV peak gives 7.96 ps peak to peak
+    edges = modulated_edges(0.5 * 5e-3)
+    fit = measure.ripple_jitter(edges, RIPPLE, RECORD_START, RECORD_STOP)
+    assert fit.peak_to_peak == pytest.approx(7.96e-12, rel=0.01)
+    assert measure.fractional_sensitivity(fit.amplitude, RIPPLE, 5e-3) == pytest.approx(0.5, rel=0.01)
+
+
+def test_ripple_jitter_window():
+    inside = ripple_edges(2e-12)
+    early = np.array([1e-9, 1e-9 + PERIOD * 1.6])
+    fit = measure.ripple_jitter(np.concatenate((early, inside)), RIPPLE, RECORD_START - 1e-12, RECORD_STOP)
+    assert fit.amplitude == pytest.approx(2e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("change", ["missing", "extra"])
+def test_ripple_jitter_odd_edge(change):
+    edges = ripple_edges(1e-12)
+    if change == "missing":
+        edges = np.delete(edges, 40)
+    else:
+        edges = np.sort(np.append(edges, edges[40] + PERIOD / 2))
+    with pytest.raises(ValueError, match="missing or extra edge"):
+        measure.ripple_jitter(edges, RIPPLE, RECORD_START, RECORD_STOP)
+
+
+@pytest.mark.parametrize("stop, message", [
+    (RECORD_START - 1e-9, "0 edge"),
+    (RECORD_START + 2.5 * PERIOD, "2 edge"),
+    (RECORD_START + 5e-9, "0.4. ripple period"),
+])
+def test_ripple_jitter_too_few_edges(stop, message):
+    with pytest.raises(ValueError, match=message):
+        measure.ripple_jitter(ripple_edges(1e-12), RIPPLE, RECORD_START, stop)
+
+
+def test_fit_ripple_of_samples():
+    time = uneven_time(RECORD_STOP - RECORD_START, 3000) + RECORD_START
+    ramp = 0.3 + 2e-3 * (time - RECORD_START) / (RECORD_STOP - RECORD_START)
+    fit = measure.fit_ripple(time, ramp + 5e-3 * np.sin(2 * np.pi * RIPPLE * time), RIPPLE)
+    assert fit.amplitude == pytest.approx(5e-3, rel=0.001)
+    assert fit.drift() == pytest.approx(2e-3, rel=0.001)
+    assert fit.level() == pytest.approx(0.301, rel=1e-4)
+
+
+def test_fit_ripple_garbled():
+    time = np.linspace(RECORD_START, RECORD_STOP, 100)
+    values = np.sin(2 * np.pi * RIPPLE * time)
+    values[50] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.fit_ripple(time, values, RIPPLE)
+    with pytest.raises(ValueError, match="differ in shape"):
+        measure.fit_ripple(time, values[:-1], RIPPLE)
+
+
+def test_fractional_sensitivity():
+    # s = 1 /V and a 5 mV peak at 100 MHz give 15.9 ps peak to peak
+    assert measure.fractional_sensitivity(15.915e-12 / 2, RIPPLE, 5e-3) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(ValueError, match="not positive"):
+        measure.fractional_sensitivity(1e-12, RIPPLE, 0.0)
+
+
+# WORST
+
+@pytest.mark.parametrize("values", [{"clk0": 3.0, "clk90": 5.0}, {"clk90": 5.0, "clk0": 3.0}])
+def test_worst_either_order(values):
+    assert measure.worst(values) == ("clk90", 5.0)
+
+
+def test_worst_needs_finite_values():
+    with pytest.raises(ValueError, match="no values"):
+        measure.worst({})
+    with pytest.raises(ValueError, match="clk0 is nan"):
+        measure.worst({"clk0": float("nan"), "clk90": 1.0})

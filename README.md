@@ -31,7 +31,8 @@ reference cycles, and are read over the last 20 cycles.
 | power of the analog blocks | at most 20 mW | 3.68 mW | `make loop CORNER=tt` |
 | lock at ss and ff | as at tt | not met: no band holds 4.5 GHz at ss (top 4.41 GHz), and the tuning deck's operating point does not converge at ff | `signoff run` |
 | band range at tt | 4.0 to 5.0 GHz at every corner | 2.50 to 6.24 GHz at tt, no sign-off bench yet | `make supply-dc CORNER=tt` |
-| range, overlap, quadrature, supply jitter, random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | none |
+| supply jitter, 10 mV pp at 100 MHz | at most 8 ps (stretch 4 ps) at every corner | not met: 9.58 ps at 4.0 GHz and 8.83 ps at 5.0 GHz at tt, not run at ss and ff | `make supply CORNER=tt` |
+| range, overlap, quadrature, random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | none |
 | logic bench, reset test, flow slack and routing | the specification's | not built yet | none |
 
 The loop settles to within 25 ps in 34 cycles, after a 124 ps overshoot, and holds a
@@ -47,7 +48,9 @@ over the 30 minutes a corner that the sign-off flow aims at. Every open row and 
 |---|---|
 | `make loop CORNER=tt` | the whole loop on transistors at one corner, through `signoff sim` |
 | `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
+| `make supply CORNER=tt` | the supply ripple bench at 4.0 and 5.0 GHz, through `signoff sim` |
 | `make supply-dc CORNER=tt` | the ring's frequency against vdd at DC in bands 0, 9 and 15 |
+| `make supply-step CORNER=tt` | the supply ripple bench with its ripple runs repeated at half the time step |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
