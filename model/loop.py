@@ -68,7 +68,7 @@ def settling_cycle(errors, limit):
 
 def run_loop(corner):
     target = RATIO * REFERENCE_HZ
-    band, vlock = lock_point(corner, target)
+    band, vlock, _ = lock_point(corner, target)
 
     # The first divider edge comes from the reset release and the ring's phase alone, so
     # a run whose only reference edge comes later times it exactly. That late edge also
