@@ -9,6 +9,124 @@ mismatch seed, and nothing outside the pump section was run with ``wire=2``.
 
 mismatch seed, and only the supply ripple bench was run with ``wire=2``.
 
+Ring at the three corners
+-------------------------
+
+The ring now takes its load bias from a two-stack slvt diode hung from vdd (pload), and
+its tails from their own reference (ntail), both fed from the self-cascoded constant-gm
+core. Each tail carries 1.1 times what its loads pass in saturation at pload's density,
+and a saturated copy of the tuning load feeds a tail share that follows vtune. The
+design steps and what failed on the way are in ``doc/design_failures.rst``.
+
+The ``vco`` bench (``make vco CORNER=..``, ``python3 -m model vco``) runs each band once,
+with vtune stepped through 0.15 V, 0.20 V, the two quarter points, vdd/2, vdd - 0.20 V and
+vdd - 0.15 V. Each step holds 1.5 ns and is read over its last 1.0 ns from clk0's rising
+edges, after a 1.5 ns start. The deck holds every load of the loop: converters with their
+sampling switches, the divider on cell 4 and its dummy on cell 2. It took about 10
+CPU-minutes a corner (5.2 minutes on two workers). The runs below are ``signoff sim``
+runs of that bench at wire = 2, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - lowest frequency, band 0 at vdd - 0.15 V (GHz)
+     - 2.503
+     - 2.375
+     - 2.798
+   * - highest frequency, band 15 at 0.15 V (GHz)
+     - 6.676
+     - 5.972
+     - 7.688
+   * - smallest overlap of adjacent bands (%)
+     - 60.8
+     - 38.9
+     - 69.9
+   * - tuning gain over every band and segment (GHz/V)
+     - -0.31 to -2.61
+     - -0.49 to -1.54
+     - -0.07 to -3.89
+   * - worst departure from each half window's average gain (%)
+     - 25.0
+     - 15.5
+     - 36.4
+   * - 4.0, 4.5, 5.0 GHz: depth inside the best band (%)
+     - 41.9, 46.3, 48.0
+     - 33.2, 44.6, 36.2
+     - 42.8, 45.9, 48.1
+   * - bands that hold 4.0, 4.5, 5.0 GHz nearest their middle
+     - 5, 7, 9
+     - 6, 9, 11
+     - 2, 4, 6
+
+The range, overlap and centring hold with margin at every corner. The weakest gain is
+the last segment at ff (vdd - 0.20 to vdd - 0.15 V), where the slvt tuning devices see
+0.15 to 0.20 V at -40 C. The gain is flat to 15% only at ss. The steps alternate between
+two sizes (overlaps of 61 and 75% at tt) because the binary slices also add their own
+drain capacitance.
+
+A stepped run reads within 0.2% of a settled ring. A 20 ns run at ff, band 0, vtune
+0.585 V (the slowest case) read 2.805 GHz at 3 ns, 2.814 GHz at 5 ns and 2.821 GHz at
+19 ns. ntail settles within 3 ns, and pload within 1 ns.
+
+Supply at DC, new ring
+----------------------
+
+``make supply-dc CORNER=..`` steps vdd by 10 mV either way with vtune held from vdd, in
+bands 0, 8 and 15 at the window's ends and middle. The fractional sensitivity in /V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - band and vtune
+     - tt
+     - ss
+     - ff
+   * - band 0, 0.15 V
+     - -0.119
+     - 0.024
+     - -0.141
+   * - band 0, vdd/2
+     - -0.016
+     - 0.110
+     - -0.042
+   * - band 0, vdd - 0.15 V
+     - -0.003
+     - 0.156
+     - 0.016
+   * - band 8, 0.15 V
+     - -0.041
+     - 0.067
+     - -0.083
+   * - band 8, vdd/2
+     - 0.004
+     - 0.095
+     - -0.008
+   * - band 8, vdd - 0.15 V
+     - 0.001
+     - 0.121
+     - 0.007
+   * - band 15, 0.15 V
+     - -0.015
+     - 0.064
+     - -0.028
+   * - band 15, vdd/2
+     - 0.007
+     - 0.080
+     - 0.000
+   * - band 15, vdd - 0.15 V
+     - 0.005
+     - 0.097
+     - 0.008
+
+Every case is inside the 0.3 /V budget. The largest term left at ss is pload's own
+tracking (2.6 mV of source-gate voltage for a 20 mV step, from the sink's finite output
+resistance at 0.17 V). At 0.15 V the tuning devices' share grows, and it follows vtune,
+which the deck holds exactly from vdd.
+
 Behavioural loop
 ----------------
 ``python3 bench/behavioural/check.py`` closes the loop on behavioural blocks (detector,
