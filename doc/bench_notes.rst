@@ -4,8 +4,8 @@ Bench notes
 Every figure here is from the schematic (no layout exists) and names the run that made
 it. Block decks in ``bench/`` include ``corner.spice`` and ``cells.spice`` from their run
 folder. The runs marked "by hand" were made outside ``signoff`` with the corner's header,
-the blocks' files and fixture bias where the note says so. Nothing here comes from a
-mismatch seed, and nothing was run with ``wire=2``.
+the blocks' files and fixture bias where the note says so. Only the quadrature bench
+uses mismatch seeds, and only it was run with ``wire=2``, the locked corners' value.
 
 Behavioural loop
 ----------------
@@ -299,3 +299,126 @@ Detector, bias and preset
      - 30.2
      - 46.3
      - 18.5
+
+Quadrature bench
+----------------
+``make quadrature CORNER=tt`` runs ``signoff sim signoff/pangolin.toml quadrature --corner
+tt --out build/signoff/quadrature``, which runs ``python3 -m model quadrature`` at the
+locked tt corner (0.70 V, 27 C, wire = 2). The bench finds the band and vtune for 4.0 and
+5.0 GHz once each on the tuning deck with nominal devices. It then runs
+``bench/quadrature.sp``, the ring with its converters, switch loads, divide-by-two and
+dummy, for 4 ns at each frequency, once without mismatch and once for each of seeds 1
+to 10.
+
+A seed gives its own threshold offset to every device of the four ring cells, the four
+output converters, the dummy divide-by-two and the divider's input divide-by-two. The
+offsets are drawn from numpy's ``default_rng(seed)`` in a fixed device order, with sigma
+``vt_sigma_fin/sqrt(nfin)`` (30 mV for one fin), and written on each instance as BSIM-CMG's
+``delvtrand``, where a positive value lowers the threshold. Each of those instances gets
+its own copy of its subcircuit in the run folder's netlist (``vco_cell_x2`` and so on),
+so the files in ``ip/`` are used as they are.
+
+The phases are read on the clk nets at the gates of the 32-fin sampling switches, at
+their rising crossings of vdd/2. Each spacing (clk0 to clk90, clk90 to clk180, clk180 to
+clk270, clk270 to the next clk0) is taken as a share of its clk0 period and averaged over
+the whole periods between 3 and 4 ns. Its error is the spacing less 90 degrees.
+``error_deg`` is the largest magnitude over the seeds, both frequencies and the four
+spacings, and ``seeds`` counts the seeds that ran. A seed whose run fails, or a phase
+with a missing or extra edge in a period, fails the bench.
+
+Results at tt, from the schematic, all from ``make quadrature CORNER=tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 4.0 GHz
+     - 5.0 GHz
+   * - band, vtune
+     - 7, 0.379 V
+     - 12, 0.376 V
+   * - worst error without mismatch (deg)
+     - 0.11
+     - 0.17
+   * - worst error over seeds 1 to 10 (deg)
+     - 11.81 (seed 4)
+     - 13.55 (seed 4)
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - worst at 4.0 GHz (deg)
+     - 2.21
+     - 0.73
+     - 3.62
+     - 11.81
+     - 5.81
+     - 3.82
+     - 7.13
+     - 4.43
+     - 1.98
+     - 3.20
+   * - worst at 5.0 GHz (deg)
+     - 2.56
+     - 2.74
+     - 4.37
+     - 13.55
+     - 6.44
+     - 5.54
+     - 9.59
+     - 4.79
+     - 2.19
+     - 3.63
+
+So ``error_deg`` is 13.55 degrees against the 3 degree limit, and ``seeds`` is 10. Seven of
+the ten seeds miss the limit at one frequency or both. The converters' self-biased
+inverter sets the error (see the design failures). The bench was not run at ss or ff. At
+ss no band reaches 5.0 GHz, and at ff the tuning deck finds no operating point, so the
+bench fails there until the ring is mended.
+
+A spacing is a ratio of times within one period, so the slow drift of a ring whose bias is
+still settling barely moves it, and each run lasts only 4 ns. ``make quadrature-settling
+CORNER=tt`` checks this. It runs the same seeds at the same band and vtune for 26 ns, and
+reads each run over 3 to 4 ns and over 25 to 26 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - worst error (deg)
+     - 4.0 GHz
+     - 5.0 GHz
+   * - read over 3 to 4 ns
+     - 11.81
+     - 13.55
+   * - read over 25 to 26 ns
+     - 11.80
+     - 13.64
+
+The worst error moves by 0.085 degrees, inside the 0.1 degree that the short run is
+allowed. Single spacings move by up to 0.37 degrees (seed 7 at 4.0 GHz), so a seed near
+the limit should be read after settling as well. The short read also needs the
+converters' coupling capacitor to settle well inside 3 ns. In a hand run with the
+converters' first inverter at four times the fins and CC at 40 fF, seed 4 read 9.1
+degrees over 3 to 4 ns against 5.4 degrees after 25 ns, so the check must be repeated
+whenever the converter changes.
+
+The bench took 15.5 CPU-minutes at tt (8.2 minutes on two workers). The two lock-point
+searches on the tuning deck take about 10 of them, and the 22 phase runs of about 15 s
+each take the rest. That is over the 10 CPU-minutes a corner that the bench was budgeted.
+The settling check took 41.5 CPU-minutes on one core.
+
+With the planted fault (the clk90 and clk270 converters on cell 3), a hand run without
+mismatch in band 9 at vtune 0.35 V read spacing errors of plus and minus 17.8 degrees.
+The faulted bench itself has not been run through ``signoff``, and one seed with and
+without the switch loads, divide-by-two and dummy has not been run.

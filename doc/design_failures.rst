@@ -124,3 +124,27 @@ At ff the tuning deck's operating point fails to converge (gmin and source stepp
 fail), so the loop bench stops at ff before it reaches the loop. The block benches of the
 dividers start from ``uic`` with a reset instead. The tuning and loop decks still need a
 start that converges at ff, and the ring must first cover 4.5 GHz there.
+
+Converter inverter offset sets the quadrature
+---------------------------------------------
+The quadrature bench at tt read 13.6 degrees at its worst seed against the 3 degree
+limit, while the ring without mismatch reads under 0.2 degrees. Hand runs of seed 4 at
+4.0 GHz, each with the offsets kept on one group of devices only, gave these worst
+spacing errors:
+
+- every device: 11.8 degrees
+- the converters' self-biased inverter (NP1 of 6 fins, NN1 of 2 fins): 9.7 degrees
+- the converters' output inverter: 0.9 degrees
+- every device of the ring cells: 2.0 degrees (loads alone 1.6, tails alone 0.5)
+- the input pairs of the cells and converters: under 0.25 degrees
+
+The feedback resistor holds the inverter's input at its own trip point, so a threshold
+offset there moves the output's duty cycle and with it the rising edge. At seed 4, clk180
+runs at 48.4% duty against 50.4% without mismatch, and its rising edge is 8 degrees late
+on clk0, which comes from the same cell. A hand run with that inverter at four times the
+fins (NP1 24, NN1 8, CC 40 fF) still read 5.4 degrees after 25 ns, because four times
+the fins only halves the offset.
+
+Fix, not made yet: the converter needs a stage whose switching point is set by the
+crossing of its two inputs instead of a single-ended trip point, and the ring's small
+load and tail devices must then be sized for the 2 degrees that remain.

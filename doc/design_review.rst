@@ -65,7 +65,8 @@ with their figures in ``doc/bench_notes.rst``.
      - moderate
      - The ``quadrature`` bench is the ``vco`` deck with every load, read at the
        sampling switches.
-     - Not yet run.
+     - ``make quadrature CORNER=tt``, seeds 1 to 10 with every load. The run of one
+       seed without the loads is not yet made.
    * - DR6
      - The ring drifts about -0.2 %/K while one band reaches about 4.5%, so vtune rails
        after 3 to 22 K of warming.
@@ -93,8 +94,10 @@ with their figures in ``doc/bench_notes.rst``.
        the worst of ten seeds near 12 degrees.
      - serious
      - Ring and converters sized from the mismatch budget first, currents following.
-     - Sizing arithmetic in ``ip/vco_cell.sp`` and ``ip/cml2cmos.sp``. The
-       ``quadrature`` bench is not yet run.
+     - Sizing arithmetic in ``ip/vco_cell.sp`` and ``ip/cml2cmos.sp``.
+       ``make quadrature CORNER=tt`` reads 13.6 degrees, not met, set by the
+       converters' self-biased inverter (Design failures, "Converter inverter offset
+       sets the quadrature"). Not yet run at ss.
    * - DR10
      - A single short tail changes its current by about 0.9 /V as the common mode
        follows vdd, which alone gives 0.36 to 0.5 /V of supply sensitivity.
@@ -148,4 +151,5 @@ with their figures in ``doc/bench_notes.rst``.
      - moderate
      - Both benches set the band and vtune that give 4.0 and 5.0 GHz at the corner being
        run, and report the worse figure.
-     - Not yet built. The rule is in the pending rows of both benches.
+     - The quadrature bench sets them and reports the worse (``make quadrature``). The
+       supply bench is not yet built, and the rule is in its pending row.

@@ -3,6 +3,7 @@ import sys
 
 from model import measure
 from model.loop import run_loop
+from model.quadrature import quadrature, settling, write_spacings
 from model.ring import supply_sensitivity
 from model.spice import Corner, SimulationError
 
@@ -21,7 +22,21 @@ def supply_dc_bench():
         print(f"{key} = {value:.4g}")
 
 
-JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench}
+def quadrature_bench():
+    corner = Corner()
+    result, errors = quadrature(corner)
+    write_spacings(corner.folder / "quadrature.csv", errors)
+    for key, value in result.items():
+        print(f"{key} = {value:.4g}")
+
+
+def quadrature_settling_bench():
+    for key, value in settling(Corner()).items():
+        print(f"{key} = {value:.4g}")
+
+
+JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench, "quadrature": quadrature_bench,
+        "quadrature-settling": quadrature_settling_bench}
 
 
 def main():

@@ -135,3 +135,43 @@ def mean_power(time, supply_current, vdd, start, stop):
     steps = np.diff(span_time)
     charge = np.sum(steps * (span_current[1:] + span_current[:-1]) / 2)
     return vdd * charge / (stop - start)
+
+
+# QUADRATURE
+
+def spacing_errors(phases, start, stop):
+    """Spacing of each phase to the next, the last back to the first, less an even share
+    of the period, in degrees and averaged over the first phase's periods in [start, stop].
+
+    phases holds the rising edges of each phase in order (clk0, clk90, clk180, clk270).
+    """
+    phases = [np.sort(np.asarray(edges, dtype=float)) for edges in phases]
+    if len(phases) < 2:
+        raise ValueError(f"{len(phases)} phase(s), need 2 or more")
+    first = phases[0]
+    periods = [(begin, end) for begin, end in zip(first[:-1], first[1:]) if begin >= start and end <= stop]
+    if not periods:
+        raise ValueError(f"no whole period of the first phase in [{start:g}, {stop:g}]")
+
+    shares = []
+    for begin, end in periods:
+        times = [begin]
+        for number, edges in enumerate(phases[1:], start=1):
+            inside = edges[(edges >= begin) & (edges < end)]
+            if len(inside) != 1:
+                raise ValueError(f"phase {number} has {len(inside)} rising edges in the period "
+                                 f"from {begin:g}")
+            times.append(inside[0])
+        times.append(end)
+        shares.append(np.diff(times) / (end - begin))
+    return np.mean(shares, axis=0) * 360 - 360 / len(phases)
+
+
+def worst_error(errors):
+    """Largest magnitude among errors of either sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise ValueError("no errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("NaN or infinite error")
+    return float(np.max(np.abs(errors)))

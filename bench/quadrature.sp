@@ -1,0 +1,54 @@
+four phases at the sampling switches, one band and tuning voltage
+.include corner.spice
+.include cells.spice
+.include settings.spice
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vtune vdd vtune {vdd-vt}
+Rb0 b0 bit0 1k
+Rb1 b1 bit1 1k
+Rb2 b2 bit2 1k
+Rb3 b3 bit3 1k
+Vb0 bit0 0 {vdd*(band-2*floor(band/2))}
+Vb1 bit1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vb2 bit2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+Vb3 bit3 0 {vdd*floor(band/8)}
+Vrstb rstb 0 0
+Vnsel nsel 0 0
+
+* OSCILLATOR WITH ITS LOADS
+Xbias en nbias pbias pload vdd 0 bias
+Xvco vtune b0 b1 b2 b3 pload nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd 0 vco
+Xdivider ring4p ring4n nsel nsel rstb div nbias vdd 0 divider
+
+* SAMPLING SWITCHES
+Vhalf half 0 {vdd/2}
+Ns0 d0 clk0 s0 0 nmos_lvt l=20n nfin=32
+Rs0 s0 half 100
+Cs0 d0 0 50f
+Ns90 d90 clk90 s90 0 nmos_lvt l=20n nfin=32
+Rs90 s90 half 100
+Cs90 d90 0 50f
+Ns180 d180 clk180 s180 0 nmos_lvt l=20n nfin=32
+Rs180 s180 half 100
+Cs180 d180 0 50f
+Ns270 d270 clk270 s270 0 nmos_lvt l=20n nfin=32
+Rs270 s270 half 100
+Cs270 d270 0 50f
+
+* Start the ring away from its balanced point so it needs no noise to start.
+.ic v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.3}
+
+.options method=trap
+.tran 1p {tstop} 0 {maxstep}
+
+.control
+save v(clk0) v(clk90) v(clk180) v(clk270)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(clk0) v(clk90) v(clk180) v(clk270)
+.endc
+.end

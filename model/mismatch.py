@@ -1,0 +1,112 @@
+import re
+
+import numpy as np
+
+# Instances that carry their own offsets, in the order the offsets are drawn
+PLACES = (
+    ("vco", "X1"), ("vco", "X2"), ("vco", "X3"), ("vco", "X4"),
+    ("vco", "Xc0"), ("vco", "Xc180"), ("vco", "Xc90"), ("vco", "Xc270"),
+    ("vco", "Xdummy"), ("divider", "Xhalf"),
+)
+NFIN = re.compile(r"\bnfin\s*=\s*(\d+)", re.IGNORECASE)
+
+
+# NETLIST TEXT
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and end-of-line comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise ValueError("netlist starts with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """First and last line of each subcircuit, by its lower-case name."""
+    found = {}
+    name = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if name is not None:
+                raise ValueError(f".subckt {words[1]} opens inside {name}")
+            name, start = words[1].lower(), index
+        elif keyword == ".ends":
+            if name is None:
+                raise ValueError(f"line {index + 1}: .ends with no .subckt")
+            if name in found:
+                raise ValueError(f"subcircuit {name} is defined twice")
+            found[name] = (start, index)
+            name = None
+    if name is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def cell_word(words):
+    """Index of the subcircuit name on an instance line, the last word that is no parameter."""
+    named = [index for index, word in enumerate(words) if "=" not in word]
+    if len(named) < 3:
+        raise ValueError(f"cannot read instance line '{' '.join(words)}'")
+    return named[-1]
+
+
+# OFFSETS
+
+def scatter(text, sigma_fin, seed, places=PLACES):
+    """The netlist with its own copy of the subcircuit under each (parent, instance), and
+    delvtrand on every device of the copy from a normal of sigma sigma_fin/sqrt(nfin).
+    Returns the text and the offsets as (device path, nfin, volts) in the order drawn.
+    """
+    lines = logical_lines(text)
+    blocks = subcircuits(lines)
+    rng = np.random.default_rng(seed)
+    copies = []
+    offsets = []
+
+    for parent, instance in places:
+        if parent.lower() not in blocks:
+            raise ValueError(f"no subcircuit {parent}")
+        first, last = blocks[parent.lower()]
+        rows = [row for row in range(first + 1, last)
+                if lines[row].split()[:1] and lines[row].split()[0].lower() == instance.lower()]
+        if len(rows) != 1:
+            raise ValueError(f"{parent} has {len(rows)} instances named {instance}")
+        words = lines[rows[0]].split()
+        position = cell_word(words)
+        cell = words[position].lower()
+        if cell not in blocks:
+            raise ValueError(f"{parent}.{instance}: no subcircuit {cell}")
+        unique = f"{cell}_{instance.lower()}"
+        words[position] = unique
+        lines[rows[0]] = " ".join(words)
+
+        start, end = blocks[cell]
+        header = lines[start].split()
+        copies.append(" ".join([header[0], unique] + header[2:]))
+        for line in lines[start + 1:end]:
+            words = line.split()
+            if not words or words[0][0] not in "nN":
+                copies.append(line)
+                continue
+            if "delvtrand" in line.lower():
+                raise ValueError(f"{cell}.{words[0]} already carries delvtrand")
+            fins = NFIN.search(line)
+            if not fins:
+                raise ValueError(f"{cell}.{words[0]} has no nfin")
+            nfin = int(fins.group(1))
+            offset = rng.normal(0.0, sigma_fin / np.sqrt(nfin))
+            copies.append(f"{line} delvtrand={offset:.6e}")
+            offsets.append((f"{parent}.{instance}.{words[0]}".lower(), nfin, offset))
+        copies.append(f".ends {unique}")
+
+    if not offsets:
+        raise ValueError("no device was given an offset")
+    return "\n".join(lines + copies) + "\n", offsets

@@ -1,0 +1,216 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+from model.mismatch import PLACES, scatter  # noqa: E402
+from model.quadrature import sigma_per_fin  # noqa: E402
+from model.spice import SimulationError  # noqa: E402
+
+SIGMA = 0.030
+CELLS = ["vco_cell", "vco_cell_half", "cml2cmos", "div2", "div_tspc", "bias", "vco", "divider"]
+PERIOD = 200e-12
+
+
+def design():
+    return "\n".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in CELLS)
+
+
+def device_lines(text, subcircuit):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", subcircuit])
+    stop = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    return [line for line in lines[start + 1:stop] if line.startswith(("N", "n"))]
+
+
+def small(devices):
+    cell = [".subckt unit a b vss"] + devices + [".ends unit"]
+    parent = [".subckt top a b vss", "Xone a b vss unit", "Xtwo b a vss unit", ".ends top"]
+    return "\n".join(cell + parent) + "\n"
+
+
+# OFFSETS ON THE NETLIST
+
+def test_same_seed_same_offsets():
+    first = scatter(design(), SIGMA, 3)
+    second = scatter(design(), SIGMA, 3)
+    assert first == second
+
+
+def test_seeds_differ():
+    _, first = scatter(design(), SIGMA, 1)
+    _, second = scatter(design(), SIGMA, 2)
+    assert [path for path, _, _ in first] == [path for path, _, _ in second]
+    assert all(a[2] != b[2] for a, b in zip(first, second))
+
+
+def test_every_device_of_every_instance_gets_one():
+    text, offsets = scatter(design(), SIGMA, 1)
+    expected = 0
+    for parent, instance in PLACES:
+        line = next(line for line in text.splitlines() if line.split()[:1] == [instance])
+        copy = line.split()[-1]
+        assert copy.endswith("_" + instance.lower())
+        devices = device_lines(text, copy)
+        assert devices and all("delvtrand=" in device for device in devices)
+        expected += len(devices)
+    assert len(offsets) == expected
+    assert len({path for path, _, _ in offsets}) == expected
+    for shared in ("vco_cell", "vco_cell_half", "cml2cmos", "div2"):
+        assert not any("delvtrand" in device for device in device_lines(text, shared))
+
+
+def test_offset_written_is_the_one_drawn():
+    text, offsets = scatter(design(), SIGMA, 5)
+    written = [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
+    np.testing.assert_allclose(written, [offset for _, _, offset in offsets], rtol=1e-6)
+
+
+def test_sigma_falls_as_root_of_fins():
+    devices = [f"N{index} a b vss vss nmos_lvt l=20n nfin={1 if index % 2 else 16}" for index in range(4000)]
+    _, offsets = scatter(small(devices), SIGMA, 11, places=[("top", "Xone")])
+    one = np.array([offset for _, nfin, offset in offsets if nfin == 1])
+    sixteen = np.array([offset for _, nfin, offset in offsets if nfin == 16])
+    assert np.std(one) == pytest.approx(SIGMA, rel=0.06)
+    assert np.std(sixteen) == pytest.approx(SIGMA / 4, rel=0.06)
+    assert abs(np.mean(one)) < 0.1 * SIGMA
+
+
+def test_continuation_and_comment_are_read():
+    devices = ["N1 a b", "+ vss vss nmos_lvt l=20n nfin=4  $ pair", "R1 a b 1k"]
+    text, offsets = scatter(small(devices), SIGMA, 1, places=[("top", "Xone"), ("top", "Xtwo")])
+    assert [(path, nfin) for path, nfin, _ in offsets] == [("top.xone.n1", 4), ("top.xtwo.n1", 4)]
+    assert "Xtwo b a vss unit_xtwo" in text
+    assert "R1 a b 1k" in text
+
+
+@pytest.mark.parametrize("text, places, message", [
+    (small(["N1 a b vss vss nmos_lvt l=20n nfin=4"]), [("top", "Xthree")], "0 instances named Xthree"),
+    (small(["N1 a b vss vss nmos_lvt l=20n nfin=4"]), [("middle", "Xone")], "no subcircuit middle"),
+    (small(["N1 a b vss vss nmos_lvt l=20n"]), [("top", "Xone")], "has no nfin"),
+    (small(["N1 a b vss vss nmos_lvt l=20n nfin=4 delvtrand=0.01"]), [("top", "Xone")], "already carries"),
+    (small(["R1 a b 1k"]), [("top", "Xone")], "no device"),
+    (".subckt unit a b\nN1 a b b b nmos_lvt l=20n nfin=2\n", [("top", "Xone")], "has no .ends"),
+    ("Xone a b unit\n", [("top", "Xone")], "no subcircuit top"),
+    (".subckt top a b\nXone a b missing\n.ends top\n", [("top", "Xone")], "no subcircuit missing"),
+])
+def test_bad_netlist_fails(text, places, message):
+    with pytest.raises(ValueError, match=message):
+        scatter(text, SIGMA, 1, places=places)
+
+
+def test_sigma_from_environment():
+    assert sigma_per_fin({"SIGNOFF_VT_SIGMA_FIN": "0.03"}) == 0.03
+    with pytest.raises(SimulationError, match="not set"):
+        sigma_per_fin({})
+    with pytest.raises(SimulationError, match="positive"):
+        sigma_per_fin({"SIGNOFF_VT_SIGMA_FIN": "0"})
+
+
+# SPACINGS
+
+def edges(shares, cycles=20, period=PERIOD):
+    """Rising edges of each phase placed at the given shares of the period."""
+    starts = period * np.arange(cycles)
+    return [starts + share * period for share in shares]
+
+
+def test_even_phases_read_zero():
+    errors = measure.spacing_errors(edges([0, 0.25, 0.5, 0.75]), 0, 20 * PERIOD)
+    np.testing.assert_allclose(errors, 0, atol=1e-9)
+
+
+def test_late_phase_reads_signed_degrees():
+    # clk90 2 degrees late: its first spacing grows and the next one shrinks
+    errors = measure.spacing_errors(edges([0, 0.25 + 2 / 360, 0.5, 0.75]), 0, 20 * PERIOD)
+    np.testing.assert_allclose(errors, [2, -2, 0, 0], atol=1e-9)
+
+
+def test_error_is_a_share_of_the_period():
+    shares = [0, 0.25, 0.5 - 3 / 360, 0.75]
+    slow = measure.spacing_errors(edges(shares, period=250e-12), 0, 20 * 250e-12)
+    fast = measure.spacing_errors(edges(shares, period=200e-12), 0, 20 * 200e-12)
+    np.testing.assert_allclose(slow, [0, -3, 3, 0], atol=1e-9)
+    np.testing.assert_allclose(fast, slow, atol=1e-9)
+
+
+def test_converters_on_the_odd_cell_read_45_degrees():
+    errors = measure.spacing_errors(edges([0, 0.125, 0.5, 0.625]), 0, 20 * PERIOD)
+    np.testing.assert_allclose(errors, [-45, 45, -45, 45], atol=1e-9)
+
+
+def test_spacing_from_sampled_waveforms():
+    frequency = 4.0e9
+    time = np.sort(np.random.default_rng(2).uniform(0, 4e-9, 40000))
+    delays = np.array([0, 0.25, 0.5, 0.75]) + np.array([0, 1.5, -0.5, 0]) / 360
+    waves = [0.35 + 0.35 * np.sin(2 * np.pi * (frequency * time - delay)) for delay in delays]
+    rising = [measure.crossings(time, wave, 0.35, "rise") for wave in waves]
+    errors = measure.spacing_errors(rising, 3e-9, 4e-9)
+    np.testing.assert_allclose(errors, [1.5, -2, 0.5, 0], atol=0.01)
+
+
+def test_window_keeps_whole_periods_only():
+    phases = edges([0, 0.25, 0.5, 0.75])
+    phases[1][15:] += 5 / 360 * PERIOD
+    before = measure.spacing_errors(phases, 0, 15 * PERIOD)
+    after = measure.spacing_errors(phases, 15 * PERIOD, 20 * PERIOD)
+    np.testing.assert_allclose(before, 0, atol=1e-9)
+    np.testing.assert_allclose(after, [5, -5, 0, 0], atol=1e-9)
+
+
+@pytest.mark.parametrize("phases, message", [
+    ([[0.0, PERIOD]], "1 phase"),
+    (edges([0, 0.25, 0.5, 0.75], cycles=1), "no whole period"),
+    (edges([0, 0.25, 0.5]) + [np.array([])], "phase 3 has 0 rising edges"),
+    (edges([0, 0.25, 0.5]) + edges([0.75], cycles=10), "phase 3 has 0 rising edges"),
+    ([*edges([0, 0.25]), np.sort(np.concatenate(edges([0.4, 0.6]))), *edges([0.75])], "phase 2 has 2"),
+])
+def test_missing_or_extra_edges_fail(phases, message):
+    with pytest.raises(ValueError, match=message):
+        measure.spacing_errors(phases, 0, 20 * PERIOD)
+
+
+# WORST ERROR
+
+@pytest.mark.parametrize("errors, worst", [
+    ([1.0, -2.5], 2.5),
+    ([-2.5, 1.0], 2.5),
+    ([2.5, -1.0], 2.5),
+    ([-1.0, 2.5], 2.5),
+    ([[0.5, -0.2], [0.1, 1.7]], 1.7),
+])
+def test_worst_error_either_sign_either_order(errors, worst):
+    assert measure.worst_error(errors) == worst
+
+
+@pytest.mark.parametrize("errors", [[], [1.0, np.nan]])
+def test_worst_error_of_nothing_fails(errors):
+    with pytest.raises(ValueError):
+        measure.worst_error(errors)
+
+
+# BENCH FIGURES
+
+@pytest.mark.parametrize("late, early", [(4.0e9, 5.0e9), (5.0e9, 4.0e9)])
+def test_bench_takes_worst_over_seeds_and_frequencies(monkeypatch, late, early):
+    from model import quadrature
+
+    def fake(corner, seeds, stop, windows):
+        errors = {(target, seed, windows[0]): np.zeros(4) for target in quadrature.TARGETS_HZ for seed in seeds}
+        errors[(late, 4, windows[0])] = np.array([0.5, -3.5, 2.0, 1.0])
+        errors[(early, 7, windows[0])] = np.array([2.5, 0.0, -2.5, 0.0])
+        errors[(late, None, windows[0])] = np.array([0.1, -0.2, 0.0, 0.1])
+        return {target: (7, 0.35) for target in quadrature.TARGETS_HZ}, errors
+
+    monkeypatch.setattr(quadrature, "run_phases", fake)
+    result, _ = quadrature.quadrature(None)
+    assert result["error_deg"] == 3.5
+    assert result["seed4_error_deg"] == 3.5
+    assert result["seed7_error_deg"] == 2.5
+    assert result["seeds"] == 10
+    assert result[f"nominal_{quadrature.label(late)}_error_deg"] == pytest.approx(0.2)
