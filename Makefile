@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: loop vco supply quadrature test unit signoff clean supply-dc supply-step temperature plots
+.PHONY: loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature plots
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -23,6 +23,9 @@ supply-dc:
 
 supply-step:
 	signoff sim $(CONFIG) supply -D supply_job=supply-step --corner $(CORNER) --out build/signoff/supply-step
+
+quadrature-settling:
+	signoff sim $(CONFIG) loop -D job=quadrature-settling --corner $(CORNER) --out build/signoff/quadrature-settling
 
 temperature:
 	signoff sim $(CONFIG) loop -D job=temperature --corner tt --out build/signoff/temperature

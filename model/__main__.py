@@ -3,6 +3,7 @@ import sys
 
 from model import measure
 from model.loop import LAST_CYCLES, run_loop
+from model.quadrature import quadrature, settling, write_spacings
 from model.ring import supply_sensitivity
 from model.temperature import temperature_drift
 from model.vco import vco_figures
@@ -77,8 +78,22 @@ def supply_step_bench():
     print(f"step_change_pct = {changes[largest]:.2f}")
 
 
-JOBS = {"loop": loop_bench, "supply": supply_bench, "supply-dc": supply_dc_bench,
-        "supply-step": supply_step_bench, "temperature": temperature_bench, "vco": vco_bench}
+def quadrature_bench():
+    corner = Corner()
+    result, errors = quadrature(corner)
+    write_spacings(corner.folder / "quadrature.csv", errors)
+    for key, value in result.items():
+        print(f"{key} = {value:.4g}")
+
+
+def quadrature_settling_bench():
+    for key, value in settling(Corner()).items():
+        print(f"{key} = {value:.4g}")
+
+
+JOBS = {"loop": loop_bench, "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
+        "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
+        "temperature": temperature_bench, "vco": vco_bench}
 
 
 def main():
