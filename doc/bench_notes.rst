@@ -4,11 +4,9 @@ Bench notes
 Every figure here is from the schematic (no layout exists) and names the run that made
 it. Block decks in ``bench/`` include ``corner.spice`` and ``cells.spice`` from their run
 folder. The runs marked "by hand" were made outside ``signoff`` with the corner's header,
-<<<<<<< HEAD
-the blocks' files and fixture bias where the note says so. Nothing here comes from a
-mismatch seed, and nothing outside the pump section was run with ``wire=2``.
-
-mismatch seed, and only the supply ripple bench was run with ``wire=2``.
+the blocks' files and fixture bias where the note says so. Only the quadrature bench
+uses mismatch seeds. The ring, supply, quadrature and pump sections were run at
+``wire=2``, the locked corners' value, and the rest at ``wire=1`` on the first ring.
 
 Ring at the three corners
 -------------------------
@@ -127,10 +125,6 @@ Every case is inside the 0.3 /V budget. The largest term left at ss is pload's o
 tracking (2.6 mV of source-gate voltage for a 20 mV step, from the sink's finite output
 resistance at 0.17 V). At 0.15 V the tuning devices' share grows, and it follows vtune,
 which the deck holds exactly from vdd.
-=======
-the blocks' files and fixture bias where the note says so. Only the quadrature bench
-uses mismatch seeds, and only it was run with ``wire=2``, the locked corners' value.
->>>>>>> quad
 
 Behavioural loop
 ----------------

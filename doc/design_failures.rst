@@ -148,7 +148,6 @@ fail), so the loop bench stops at ff before it reaches the loop. The block bench
 dividers start from ``uic`` with a reset instead. The tuning and loop decks still need a
 start that converges at ff, and the ring must first cover 4.5 GHz there.
 
-<<<<<<< HEAD
 Supply sensitivity traced to the tail current
 ---------------------------------------------
 Hand runs at tt, band 8, vtune 0.35 V, with vdd stepped by 20 mV, split the 2.96 /V of the
@@ -213,7 +212,7 @@ A lower threshold is not in the kit, and a gate level-shifted below vtune would 
 headroom that 0.665 V does not leave. The trim takes the gain of the half window that
 holds the target from the search's counts, so the bandwidth error is the spread within
 that half window. This stays open in ``signoff/pending`` as ``tuning_gain_flatness``.
-=======
+
 Converter inverter offset sets the quadrature
 ---------------------------------------------
 The quadrature bench at tt read 13.6 degrees at its worst seed against the 3 degree
@@ -234,7 +233,6 @@ on clk0, which comes from the same cell. A hand run with that inverter at four t
 fins (NP1 24, NN1 8, CC 40 fF) still read 5.4 degrees after 25 ns, because four times
 the fins only halves the offset.
 
-Fix, not made yet: the converter needs a stage whose switching point is set by the
-crossing of its two inputs instead of a single-ended trip point, and the ring's small
-load and tail devices must then be sized for the 2 degrees that remain.
->>>>>>> quad
+These runs were made on the first ring. The converter needs a stage whose switching
+point is set by the crossing of its two inputs instead of a single-ended trip point, and
+the ring's small load and tail devices must then be sized for the 2 degrees that remain.

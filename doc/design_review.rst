@@ -152,11 +152,5 @@ with their figures in ``doc/bench_notes.rst``.
      - moderate
      - Both benches set the band and vtune that give 4.0 and 5.0 GHz at the corner being
        run, and report the worse figure.
-<<<<<<< HEAD
-     - The ``supply`` bench finds the band and vtune for 4.0 and 5.0 GHz at each corner
-       and reports the worse. The quadrature bench is not yet built, and its rule is in
-       its pending row.
-=======
-     - The quadrature bench sets them and reports the worse (``make quadrature``). The
-       supply bench is not yet built, and the rule is in its pending row.
->>>>>>> quad
+     - The ``supply`` and ``quadrature`` benches each find the band and vtune for 4.0 and
+       5.0 GHz at the corner being run and report the worse.
