@@ -31,13 +31,10 @@ reference cycles, and are read over the last 20 cycles.
 | power of the analog blocks | at most 20 mW | 3.68 mW | `make loop CORNER=tt` |
 | lock at ss and ff | as at tt | not met: no band holds 4.5 GHz at ss (top 4.41 GHz), and the tuning deck's operating point does not converge at ff | `signoff run` |
 | band range at tt | 4.0 to 5.0 GHz at every corner | 2.50 to 6.24 GHz at tt, no sign-off bench yet | `make supply-dc CORNER=tt` |
-<<<<<<< HEAD
 | supply jitter, 10 mV pp at 100 MHz | at most 8 ps (stretch 4 ps) at every corner | not met: 9.58 ps at 4.0 GHz and 8.83 ps at 5.0 GHz at tt, not run at ss and ff | `make supply CORNER=tt` |
 | range, overlap, quadrature, random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | none |
-=======
 | quadrature error at the sampling switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 degrees | not met: 13.6 degrees at tt (seed 4, 5.0 GHz), set by the converters' first inverter. Not run at ss and ff | `make quadrature CORNER=tt` |
 | range, overlap, supply jitter, random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | none |
->>>>>>> quad
 | logic bench, reset test, flow slack and routing | the specification's | not built yet | none |
 
 The loop settles to within 25 ps in 34 cycles, after a 124 ps overshoot, and holds a
@@ -55,12 +52,9 @@ over the 30 minutes a corner that the sign-off flow aims at. Every open row and 
 | `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
 | `make supply CORNER=tt` | the supply ripple bench at 4.0 and 5.0 GHz, through `signoff sim` |
 | `make supply-dc CORNER=tt` | the ring's frequency against vdd at DC in bands 0, 9 and 15 |
-<<<<<<< HEAD
 | `make supply-step CORNER=tt` | the supply ripple bench with its ripple runs repeated at half the time step |
-=======
 | `make quadrature CORNER=tt` | the quadrature bench, ten mismatch seeds at 4.0 and 5.0 GHz |
 | `make quadrature-settling CORNER=tt` | the same seeds run for 26 ns, read early and after settling |
->>>>>>> quad
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
