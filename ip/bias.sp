@@ -51,20 +51,27 @@ CNT ntail vss {0.5p*cscale} $ bypass, small so ntail settles within a few ns
 
 * LOAD BIAS
 * pload is the gate of a diode that copies the ring's triode loads, hung from vdd,
-* so the loads keep their source-gate voltage whatever vdd does. The sink copies
-* the core's own NMOS at its low density, which keeps it saturated with the 0.17 V
-* left at ss. The diode's 1/gm near 400 ohm with CL settles pload in about 1 ns.
-NNL1 pload ngate mid_nl vss nmos_slvt l=20n nfin=960 $ self-cascode top
-NNL2 mid_nl ngate vss vss nmos_lvt l=20n nfin=240 $ 60 x NNB2, 240 uA at tt
+* so the loads keep their source-gate voltage whatever vdd does. Its sink runs at the
+* core's low density, which keeps it saturated with the 0.17 V left at ss, from a
+* diode of its own. On ngate the sink's drain capacitance carried vdd's ripple into
+* the core. The diode's 1/gm near 400 ohm with CL settles pload in about 4 ns.
+NPQ1 nload pgate mid_pq vdd pmos_slvt l=20n nfin=64 $ self-cascode top
+NPQ2 mid_pq pgate vdd vdd pmos_lvt l=20n nfin=16 $ 8 x NPA2, 32 uA at tt
+NNQ1 nload nload mid_nq vss nmos_slvt l=20n nfin=128 $ self-cascode top
+NNQ2 mid_nq nload vss vss nmos_lvt l=20n nfin=32 $ 1 uA/fin, the core's density
+CNQ nload vss {5p*cscale} $ holds nload against the sink's drain capacitance
+NNL1 pload nload mid_nl vss nmos_slvt l=20n nfin=960 $ self-cascode top
+NNL2 mid_nl nload vss vss nmos_lvt l=20n nfin=240 $ 7.5 x NNQ2, 240 uA at tt
 NPL1 pload pload mid_pl vdd pmos_slvt l=20n nfin=44 $ 5.5 uA/fin, 0.42 V source-gate at tt and 0.49 V at ss
 NPL2 mid_pl pload vdd vdd pmos_slvt l=20n nfin=44 $ stacked as the ring loads are
-CL pload vdd {2p*cscale} $ holds pload to vdd against the loads' gate kickback
+CL pload vdd {10p*cscale} $ holds pload to vdd against the loads' gate kickback and the sink
 
 * DISABLE CLAMPS
 NPE1 pgate en vdd vdd pmos_lvt l=20n nfin=1 $ holds the core off
 NNE1 ngate enb vss vss nmos_lvt l=20n nfin=1 $ holds the core off
 NNE2 nbias enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNB
 NNE3 ntail enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNT
+NNE4 nload enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNQ
 NPE2 pbias en vdd vdd pmos_lvt l=20n nfin=2 $ charges CPB
 NPE3 pload en vdd vdd pmos_lvt l=20n nfin=2 $ charges CL
 
@@ -91,5 +98,8 @@ Cw_mid_pd mid_pd vss {0.15f*wire}
 Cw_mid_pt mid_pt vss {0.15f*wire}
 Cw_mid_nt mid_nt vss {0.15f*wire}
 Cw_mid_nl mid_nl vss {0.15f*wire}
+Cw_nload nload vss {0.15f*wire}
+Cw_mid_pq mid_pq vss {0.15f*wire}
+Cw_mid_nq mid_nq vss {0.15f*wire}
 Cw_mid_pl mid_pl vss {0.15f*wire}
 .ends bias
