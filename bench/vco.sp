@@ -52,6 +52,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata ring.txt v(clk0) v(xvco.ring2p) i(vdd)
+wrdata ring.txt v(clk0) v(clk90) v(clk180) v(clk270) v(xvco.ring2p)
 .endc
 .end

@@ -44,16 +44,21 @@ def tuning_job(corner, band, vtunes, tag, dv=0.0):
     return folder, "bench/vco.sp", settings
 
 
+PHASES = ("clk0", "clk90", "clk180", "clk270")
+
+
 def read_steps(folder, vdd, count):
-    """clk0's frequency and cell 2's single-ended swing in each step's read window."""
-    data = measure.read_wrdata(folder / "ring.txt", ["v(clk0)", "v(xvco.ring2p)"])
-    edges = measure.crossings(data["time"], data["v(clk0)"], vdd / 2, "rise")
-    frequencies, swings = [], []
+    """clk0's frequency, cell 2's single-ended swing and the worst spacing error of the four
+    phases without mismatch, in each step's read window."""
+    data = measure.read_wrdata(folder / "ring.txt", [f"v({phase})" for phase in PHASES] + ["v(xvco.ring2p)"])
+    edges = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "rise") for phase in PHASES]
+    frequencies, swings, spacings = [], [], []
     for start, stop in step_windows(count):
-        frequencies.append(measure.edge_frequency(edges, start, stop))
+        frequencies.append(measure.edge_frequency(edges[0], start, stop))
         inside = (data["time"] >= start) & (data["time"] <= stop)
         swings.append(np.ptp(data["v(xvco.ring2p)"][inside]))
-    return np.array(frequencies), np.array(swings)
+        spacings.append(measure.worst_error(measure.spacing_errors(edges, start, stop)))
+    return np.array(frequencies), np.array(swings), np.array(spacings)
 
 
 def tuning_runs(corner, bands, vtunes, label="curve"):

@@ -14,8 +14,9 @@ def write_curves(path, vtunes, curves):
 def vco_figures(corner):
     vtunes = window_points(corner.vdd)
     runs = tuning_runs(corner, range(BANDS), vtunes, "band")
-    curves = {band: frequency for band, (frequency, _) in runs.items()}
-    swings = np.concatenate([swing for _, swing in runs.values()])
+    curves = {band: steps[0] for band, steps in runs.items()}
+    swings = np.concatenate([steps[1] for steps in runs.values()])
+    spacings = np.concatenate([steps[2] for steps in runs.values()])
     write_curves(corner.folder / "tuning.csv", vtunes, curves)
 
     gains = np.concatenate([tuning_gains(vtunes, curves[band]) for band in range(BANDS)])
@@ -29,4 +30,5 @@ def vco_figures(corner):
         "target_margin_pct": min(centring_pct(curves, target) for target in TARGETS_HZ),
         "swing_min_mv": float(np.min(swings)) * 1e3,
         "swing_max_mv": float(np.max(swings)) * 1e3,
+        "spacing_nominal_deg": float(np.max(spacings)),
     }
