@@ -12,6 +12,9 @@ Vfix fix 0 {vdd}
 * 250 MHz from a 20 ps source through 50 Ohm and two inverters on the fixture supply
 Vrefsource refsource 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
 Rrefsource refsource refdrive 50
+* The pin's own capacitance; without it the 50 Ohm node has a femtosecond time constant
+* and the step control failed at ff on the first reference edge.
+Crefdrive refdrive 0 20f
 Nrefp1 refmid refdrive fix fix pmos_lvt l=20n nfin=8
 Nrefn1 refmid refdrive 0 0 nmos_lvt l=20n nfin=8
 Nrefp2 ref refmid fix fix pmos_lvt l=20n nfin=8
