@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: loop test unit signoff clean supply-dc plots
+.PHONY: loop test unit signoff clean supply-dc diagnose-supply plots
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -20,6 +20,9 @@ clean:
 
 supply-dc:
 	signoff sim $(CONFIG) loop -D job=supply-dc --corner $(CORNER) --out build/signoff/supply-dc
+
+diagnose-supply:
+	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose
 
 plots:
 	$(PYTHON) -m model.plots --corner $(CORNER)

@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from model import measure
+from model.diagnose import BANDS, diagnose_band
 from model.loop import run_loop
 from model.ring import supply_sensitivity
 from model.spice import Corner, SimulationError
@@ -21,7 +22,14 @@ def supply_dc_bench():
         print(f"{key} = {value:.4g}")
 
 
-JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench}
+def diagnose_bench():
+    corner = Corner()
+    for band in BANDS:
+        for key, value in diagnose_band(corner, band).items():
+            print(f"{key} = {value:.4g}", flush=True)
+
+
+JOBS = {"loop": loop_bench, "supply-dc": supply_dc_bench, "diagnose": diagnose_bench}
 
 
 def main():

@@ -113,16 +113,12 @@ def frequency_error_ppm(frequency, target):
     return (frequency - target) / target * 1e6
 
 
-# POWER
+# AVERAGES
 
-def mean_power(time, supply_current, vdd, start, stop):
-    """Mean of vdd * supply_current over [start, stop].
-
-    supply_current is positive when drawn from the supply. An ngspice source
-    'Vdd vdd 0' reports the opposite sign, so pass -i(vdd).
-    """
+def average(time, values, start, stop):
+    """Time average of values over [start, stop], by the trapezoid rule."""
     time = np.asarray(time, dtype=float)
-    current = np.asarray(supply_current, dtype=float)
+    values = np.asarray(values, dtype=float)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise ValueError(f"fewer than 2 samples in [{start:g}, {stop:g}]")
@@ -131,7 +127,57 @@ def mean_power(time, supply_current, vdd, start, stop):
 
     # Close the window exactly on start and stop so the span is stop - start.
     span_time = np.concatenate(([start], time[inside], [stop]))
-    span_current = np.interp(span_time, time, current)
+    span_values = np.interp(span_time, time, values)
     steps = np.diff(span_time)
-    charge = np.sum(steps * (span_current[1:] + span_current[:-1]) / 2)
-    return vdd * charge / (stop - start)
+    return np.sum(steps * (span_values[1:] + span_values[:-1]) / 2) / (stop - start)
+
+
+def mean_power(time, supply_current, vdd, start, stop):
+    """Mean of vdd * supply_current over [start, stop].
+
+    supply_current is positive when drawn from the supply. An ngspice source
+    'Vdd vdd 0' reports the opposite sign, so pass -i(vdd).
+    """
+    return vdd * average(time, supply_current, start, stop)
+
+
+# SUPPLY SENSITIVITY
+
+def fractional_sensitivity(low, high, step):
+    """Fractional frequency change per volt, from the frequencies at the supply less and
+    plus step."""
+    if step <= 0:
+        raise ValueError(f"supply step {step:g} V must be positive")
+    if low <= 0 or high <= 0:
+        raise ValueError(f"frequencies {low:g} and {high:g} must be positive")
+    return (high - low) / ((high + low) / 2) / (2 * step)
+
+
+def frequency_modulation(edges, start, stop, tone):
+    """Mean frequency and the fractional frequency deviation at tone, from the edges in
+    [start, stop].
+
+    The edge count is fitted as a cubic in time, a quadratic trend in frequency, plus a
+    sine and a cosine at tone. Returns (frequency, in_phase, quadrature), where in_phase
+    is the deviation's amplitude in phase with sin(2 pi tone t) and quadrature the one
+    with cos(2 pi tone t).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("NaN or infinite edge time")
+    if (stop - start) * tone < 2:
+        raise ValueError(f"[{start:g}, {stop:g}] holds under two periods of {tone:g} Hz")
+    inside = window(edges, start, stop)
+    if len(inside) < 16:
+        raise ValueError(f"{len(inside)} edge(s) in [{start:g}, {stop:g}], need 16")
+
+    # Centred, scaled time keeps the polynomial columns well conditioned.
+    half = (stop - start) / 2
+    scaled = (inside - (start + half)) / half
+    omega = 2 * np.pi * tone
+    columns = [scaled ** power for power in range(4)]
+    columns += [np.sin(omega * inside), np.cos(omega * inside)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), np.arange(len(inside)), rcond=None)
+
+    frequency = fit[1] / half
+    return frequency, -fit[5] * omega / frequency, fit[4] * omega / frequency

@@ -218,3 +218,67 @@ def test_mean_power_needs_two_samples():
     time = np.array([0.0, 1e-9, 2e-9, 3e-9])
     with pytest.raises(ValueError, match="fewer than 2 samples"):
         measure.mean_power(time, np.ones(4), 0.7, 0.5e-9, 1.5e-9)
+
+
+# AVERAGE
+
+def test_average_of_ramp():
+    time = uneven_time(10e-9, 300)
+    assert measure.average(time, 2 * time / 10e-9, 2e-9, 6e-9) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_average_outside_record():
+    time = np.linspace(0.0, 4e-9, 50)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.average(time, np.ones(50), 1e-9, 5e-9)
+
+
+# FRACTIONAL_SENSITIVITY
+
+def test_fractional_sensitivity_sign_and_size():
+    assert measure.fractional_sensitivity(3.99e9, 4.01e9, 0.01) == pytest.approx(0.25, rel=1e-9)
+    assert measure.fractional_sensitivity(4.01e9, 3.99e9, 0.01) == pytest.approx(-0.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, step", [(4e9, 4e9, 0.0), (4e9, 4e9, -0.01), (0.0, 4e9, 0.01)])
+def test_fractional_sensitivity_bad_input(low, high, step):
+    with pytest.raises(ValueError):
+        measure.fractional_sensitivity(low, high, step)
+
+
+# FREQUENCY_MODULATION
+
+TONE = 100e6
+
+
+def modulated_edges(deviation, angle, drift, stop=55e-9):
+    """Rising edges of a clock at FREQUENCY * (1 + drift * t / stop + deviation * sin(w t + angle))."""
+    omega = 2 * np.pi * TONE
+    time = np.linspace(0.0, stop, 500001)
+    phase = FREQUENCY * (time + drift * time ** 2 / (2 * stop)
+                         - deviation * (np.cos(omega * time + angle) - np.cos(angle)) / omega)
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+@pytest.mark.parametrize("deviation", [1e-4, -1e-4, 2e-4])
+@pytest.mark.parametrize("angle", [0.0, np.pi / 3])
+def test_frequency_modulation_known_tone(deviation, angle):
+    edges = modulated_edges(deviation, angle, drift=3e-3)
+    frequency, in_phase, quadrature = measure.frequency_modulation(edges, 25e-9, 55e-9, TONE)
+    assert frequency == pytest.approx(FREQUENCY * (1 + 3e-3 * 40 / 55), rel=1e-5)
+    assert in_phase == pytest.approx(deviation * np.cos(angle), abs=2e-6)
+    assert quadrature == pytest.approx(deviation * np.sin(angle), abs=2e-6)
+
+
+def test_frequency_modulation_short_window():
+    with pytest.raises(ValueError, match="under two periods"):
+        measure.frequency_modulation(modulated_edges(1e-4, 0.0, 0.0), 25e-9, 40e-9, TONE)
+
+
+def test_frequency_modulation_bad_edges():
+    edges = modulated_edges(1e-4, 0.0, 0.0)
+    with pytest.raises(ValueError, match="need 16"):
+        measure.frequency_modulation(edges[:10], 0.0, 30e-9, TONE)
+    edges[200] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.frequency_modulation(edges, 25e-9, 55e-9, TONE)
