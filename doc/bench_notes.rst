@@ -127,6 +127,110 @@ frequency change per volt.
 
 A hand run of band 9 at 0.55 V with pload held 0.595 V below vdd gave 1.18 /V.
 
+Supply path at tt
+-----------------
+``make diagnose-supply CORNER=tt`` runs ``bench/diagnose_supply.sp``, the tuning deck's
+circuit (ring, converters, switch loads and divider) with the bias nodes held in turn by
+ideal sources. It was run once, at tt only, in bands 0, 8 and 15 at vtune = vdd/2. Every
+figure in this section is from the schematic and from that run unless it says otherwise.
+
+vtune hangs from vdd in every case, as the filter holds it. The tuning deck already holds
+it that way, so holding vtune from vdd (case 3) gives the same circuit as case 2 and was
+not run again. The enable and the band bits follow vdd in this deck.
+
+A first run in each band, as built at 0.70 V, gives the held values as their averages over
+25 to 35 ns while the ring oscillates. pload sits 0.5948 V below vdd and nbias at 0.4865 V
+in all three bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - frequency (GHz)
+     - full cell tail (uA)
+     - half cell tail (uA)
+   * - 0
+     - 2.653
+     - 433.6
+     - 218.0
+   * - 8
+     - 4.282
+     - 674.7
+     - 338.7
+   * - 15
+     - 5.679
+     - 884.2
+     - 443.6
+
+Each case then holds one more node at that value:
+
+- case 2 holds pload from vdd,
+- case 4 also holds nbias from ground, on every block that takes it,
+- case 5 also feeds each ring cell's tail from an ideal current source, in a copy of the
+  cell text in the run folder.
+
+The DC figure comes from two runs at vdd less and plus 10 mV, each read from the ring's
+differential crossings over 25 to 35 ns. The 100 MHz figure comes from one run with 10 mV
+pp on vdd from time zero. After 25 ns of settling, the edge count over 30 ns is fitted with
+a cubic in time (a quadratic frequency trend) plus a sine and a cosine at 100 MHz. The
+100 MHz column gives the tone's size per volt of ripple amplitude, signed by its part in
+phase with vdd, and the jitter is the tone's peak-to-peak time error. Both are the ring's
+own, read at ring4p and ring4n, so the converters are left out. Every run has a 4 ps
+maximum step. A hand run of case 5 in band 8 at 2 ps moved the 100 MHz figure by 4%.
+
+.. list-table:: Fractional sensitivity, bands 0 / 8 / 15
+   :header-rows: 1
+
+   * - case
+     - s at DC (/V)
+     - s at 100 MHz (/V)
+     - jitter for 10 mV pp (ps)
+   * - 1, as built
+     - 2.42 / 3.04 / 3.29
+     - -0.590 / -0.556 / -0.537
+     - 9.39 / 8.85 / 8.54
+   * - 2, pload held from vdd
+     - -1.03 / -1.39 / -1.54
+     - -0.596 / -0.574 / -0.566
+     - 9.48 / 9.14 / 9.00
+   * - 3, vtune also held from vdd
+     - as case 2
+     - as case 2
+     - as case 2
+   * - 4, nbias also held from ground
+     - -0.481 / -0.354 / -0.297
+     - -0.483 / -0.355 / -0.292
+     - 7.68 / 5.65 / 4.65
+   * - 5, ideal tail currents as well
+     - -0.021 / -0.001 / 0.002
+     - -0.017 / -0.012 / 0.012
+     - 0.28 / 0.19 / 0.19
+
+What the cases show:
+
+- pload carries most of the DC figure (4.4 /V in band 8) and almost none of the ripple,
+  which its 10 pF bypass takes.
+- nbias rises with vdd, so the tail current rises and the ring slows. Holding nbias
+  removes 1.0 /V at DC and 0.22 /V at 100 MHz in band 8.
+- With nbias held, a full cell's tail current still moves from 672.1 to 677.3 uA between
+  the two DC runs in band 8, through the tail stack's output resistance. That alone gives
+  -0.35 /V at DC and at 100 MHz, above the 0.19 /V ripple budget.
+- With ideal tails less than 0.021 /V remains. In bands 8 and 15 the remaining tone is
+  close to quadrature with vdd (-105 and -86 degrees), which points to a capacitive path,
+  so its sign there means little.
+
+The ripple budget therefore needs an nbias that does not follow vdd and a tail whose
+current does not follow its drain, and the DC budget needs pload to track vdd as well
+(*pangolin-quad architecture*, section "Control polarity and supply reference").
+
+Case 5 runs 2.3% slower than as built in band 0 and 0.3% slower in band 8 at the same
+average current. The ideal source leaves out the tail stack's capacitance and the current's
+ripple at twice the ring frequency, which is the likely cause.
+
+The run took 73.6 CPU-minutes on one core for 39 ngspice runs, one at a time. As with
+``make supply-dc``, ``signoff sim`` exits with status 1 at the end because this job prints
+none of the loop bench's rows. The figures are in the bench's ``command.log``.
+
 Divide-by-two over the bands
 ----------------------------
 ``bench/div2.sp`` by hand: the ring with its converters and switch loads drives the

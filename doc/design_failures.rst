@@ -115,8 +115,13 @@ Supply sensitivity far above the budget
 the 0.3 /V budget and the 1.5 /V of a bare inverter ring. Most of it comes from pload,
 whose sink has only 0.1 V across it and follows vdd by 71% at DC. With pload held from
 vdd, band 9 still gives 1.2 /V. At 100 MHz the pload bypass removes all but 1.6% of the
-ripple, so the DC figure overstates the ripple case, but the remaining 1.2 /V is
-unexplained and stays open until the supply bench is built.
+ripple, so the DC figure overstates the ripple case. The diagnostic deck of
+``make diagnose-supply`` then found the rest in the ring's tail current. nbias rises with
+vdd, which gives about 1.0 /V at DC and 0.22 /V at 100 MHz in band 8, and the tail stack's
+output resistance lets the current follow its drain for another 0.35 /V at both. With
+ideal tail currents less than 0.021 /V remains. The fix is not made yet. It needs pload
+from a vdd-referenced source that stays saturated, an nbias that does not follow vdd, and
+a tail with a cascode on a gate bias of its own.
 
 Operating point at ff
 ---------------------

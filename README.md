@@ -48,6 +48,7 @@ over the 30 minutes a corner that the sign-off flow aims at. Every open row and 
 | `make loop CORNER=tt` | the whole loop on transistors at one corner, through `signoff sim` |
 | `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
 | `make supply-dc CORNER=tt` | the ring's frequency against vdd at DC in bands 0, 9 and 15 |
+| `make diagnose-supply CORNER=tt` | the ring's supply sensitivity at DC and 100 MHz with pload, nbias and the tail currents held in turn |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
