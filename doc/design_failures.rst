@@ -140,6 +140,13 @@ amplitude. vtune follows vdd to within 17 uV, so the filter is not the path. The
 lies in the ring's bias or tails, as at DC, and the fix is not made yet. The diagnostic
 deck that holds pload, vtune, nbias and the tail current in turn is to name the path, and
 this bench rechecks the reworked bias at 4.0 and 5.0 GHz.
+ripple, so the DC figure overstates the ripple case. The diagnostic deck of
+``make diagnose-supply`` then found the rest in the ring's tail current. nbias rises with
+vdd, which gives about 1.0 /V at DC and 0.22 /V at 100 MHz in band 8, and the tail stack's
+output resistance lets the current follow its drain for another 0.35 /V at both. With
+ideal tail currents less than 0.021 /V remains. The fix is not made yet. It needs pload
+from a vdd-referenced source that stays saturated, an nbias that does not follow vdd, and
+a tail with a cascode on a gate bias of its own.
 
 Operating point at ff
 ---------------------

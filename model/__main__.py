@@ -4,6 +4,7 @@ import sys
 from model import measure
 from model.loop import LAST_CYCLES, run_loop
 from model.quadrature import quadrature, settling, write_spacings
+from model.diagnose import BANDS, diagnose_band
 from model.ring import supply_sensitivity
 from model.temperature import temperature_drift
 from model.vco import vco_figures
@@ -91,9 +92,16 @@ def quadrature_settling_bench():
         print(f"{key} = {value:.4g}")
 
 
+def diagnose_bench():
+    corner = Corner()
+    for band in BANDS:
+        for key, value in diagnose_band(corner, band).items():
+            print(f"{key} = {value:.4g}", flush=True)
+
+
 JOBS = {"loop": loop_bench, "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
-        "temperature": temperature_bench, "vco": vco_bench}
+        "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench}
 
 
 def main():

@@ -55,6 +55,7 @@ over the 30 minutes a corner that the sign-off flow aims at. Every open row and 
 | `make supply-step CORNER=tt` | the supply ripple bench with its ripple runs repeated at half the time step |
 | `make quadrature CORNER=tt` | the quadrature bench, ten mismatch seeds at 4.0 and 5.0 GHz |
 | `make quadrature-settling CORNER=tt` | the same seeds run for 26 ns, read early and after settling |
+| `make diagnose-supply CORNER=tt` | the ring's supply sensitivity at DC and 100 MHz with pload, nbias and the tail currents held in turn |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
