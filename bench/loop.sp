@@ -12,9 +12,7 @@ Vfix fix 0 {vdd}
 * 250 MHz from a 20 ps source through 50 Ohm and two inverters on the fixture supply
 Vrefsource refsource 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
 Rrefsource refsource refdrive 50
-* The pin's own capacitance; without it the 50 Ohm node has a femtosecond time constant
-* and the step control failed at ff on the first reference edge.
-Crefdrive refdrive 0 20f
+Crefdrive refdrive 0 20f  $ the pin's own capacitance
 Nrefp1 refmid refdrive fix fix pmos_lvt l=20n nfin=8
 Nrefn1 refmid refdrive 0 0 nmos_lvt l=20n nfin=8
 Nrefp2 ref refmid fix fix pmos_lvt l=20n nfin=8
@@ -85,8 +83,10 @@ Cs270 d270 0 50f
 + v(xpll.xvco.ring1p)={vdd} v(xpll.xvco.ring1n)={vdd-0.3}
 
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
-* them, so every node carries 10 Gohm to ground for the operating point.
-.options method=trap rshunt=1e10
+* them, so every node carries 10 Gohm to ground for the operating point. With trap
+* the step control failed at ff on the reference's second edge (node refdrive),
+* whatever its edge rate, its capacitance or xmu; gear runs through.
+.options method=gear rshunt=1e10
 .tran 1p {tstop} 0 {maxstep}
 
 .control
