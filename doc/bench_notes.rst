@@ -71,6 +71,49 @@ A stepped run reads within 0.2% of a settled ring. A 20 ns run at ff, band 0, vt
 0.585 V (the slowest case) read 2.805 GHz at 3 ns, 2.814 GHz at 5 ns and 2.821 GHz at
 19 ns. ntail settles within 3 ns, and pload within 1 ns.
 
+Ring against temperature
+------------------------
+
+``make temperature`` runs every band at the centre tap (vdd/2) at tt devices and
+0.70 V, at -40, 27 and 125 C, from a settled start as the ``vco`` bench does. It took 9.9
+CPU-minutes (5.2 minutes on two workers). The drift is positive in every band, so the
+ring speeds up as it warms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - 27 C (GHz)
+     - -40 to 27 C (%/K)
+     - 27 to 125 C (%/K)
+   * - 0
+     - 2.795
+     - 0.027
+     - 0.053
+   * - 4
+     - 3.783
+     - 0.033
+     - 0.041
+   * - 8
+     - 4.717
+     - 0.034
+     - 0.039
+   * - 12
+     - 5.621
+     - 0.035
+     - 0.038
+   * - 15
+     - 6.230
+     - 0.036
+     - 0.037
+
+The worst is 0.053 %/K (band 0, hot), against the 0.03 %/K design target, and every band
+lies between 0.026 and 0.053 %/K. The first ring drifted about -0.2 %/K. Over the whole
+165 K range a band that holds 4.5 GHz moves about 6%, so one calibration does not hold
+from one end of the range to the other. The model's temperature-hold case, which decides
+whether the reach covers the drift from a calibration at either end, comes with the
+model.
+
 Supply at DC, new ring
 ----------------------
 
