@@ -76,17 +76,16 @@ Rs270 s270 half 100
 Cs270 d270 0 50f
 
 * START
-* The filter starts at the lock voltage, the detector idle, and the ring away from
-* its balanced point so that it needs no noise to start.
+* The filter starts at the lock voltage and the ring away from its balanced point so
+* that it needs no noise to start. The detector finds its idle state in the operating
+* point. Held there by .ic as well, it left a singular matrix at ff and the step
+* control failed on the first reference edge.
 .ic v(vctrl)={vlock} v(vtune)={vlock} v(xpll.xfilter.zero)={vlock}
-+ v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}
 + v(xpll.xvco.ring1p)={vdd} v(xpll.xvco.ring1n)={vdd-0.3}
 
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
-* them, so every node carries 10 Gohm to ground for the operating point. With trap
-* the step control failed at ff on the reference's second edge (node refdrive),
-* whatever its edge rate, its capacitance or xmu; gear runs through.
-.options method=gear rshunt=1e10
+* them, so every node carries 10 Gohm to ground for the operating point.
+.options method=trap rshunt=1e10
 .tran 1p {tstop} 0 {maxstep}
 
 .control
