@@ -243,3 +243,27 @@ the fins only halves the offset.
 These runs were made on the first ring. The converter needs a stage whose switching
 point is set by the crossing of its two inputs instead of a single-ended trip point, and
 the ring's small load and tail devices must then be sized for the 2 degrees that remain.
+
+Loop deck at ff
+---------------
+The closed loop at ff stopped with "timestep too small" on the first or second reference
+edge (node refdrive) while the same deck at tt and ss ran through. Neither a slower
+reference edge, more capacitance on the 50 Ohm node, xmu, gear nor other tolerances cured
+it, and several of them lost the operating point instead, with a singular matrix between
+the detector's output and its internal node. The cause was the ``.ic`` that held the
+detector's outputs idle: at -40 C the detector's internal nodes are barely defined, and
+forcing its outputs against them left the matrix near singular. The detector now finds its
+idle state in the operating point, and a 6 ns run at ff went through with trap. The
+reference pin keeps a 20 fF capacitance, a real pin's, which the 50 Ohm node lacked.
+
+Static phase offset from the pump's dump
+----------------------------------------
+The first closed loops on the new ring (55 cycles from a 200 ps lead) settled within
+8 cycles and then crept to +44 ps at tt and +17 ps at ss, which misses the 25 ps row at
+tt. The pump steers its idle current into a dump node that a self-biased inverter holds at
+mid-supply, so each switch's source node jumps from vdd/2 to vctrl when it turns on.
+``bench/pump_detector.sp`` with vctrl held gives a net charge per cycle at zero phase error
+of +17.7 fC at 0.20 V, +4.2 fC at 0.318 V (the tt lock point), +0.17 fC at vdd/2 and
+-18.2 fC at 0.50 V, about 120 fC/V, and each fC is 10 ps at 100 uA. The first loop locked
+near vdd/2 and never showed it. An operating point of the whole loop with vctrl held at
+0.318 V also draws 1.37 uA out of vctrl at ss (0.3 nA at tt).
