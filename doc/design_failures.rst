@@ -246,15 +246,16 @@ the ring's small load and tail devices must then be sized for the 2 degrees that
 
 Loop deck at ff
 ---------------
-The closed loop at ff stopped with "timestep too small" on the first or second reference
-edge (node refdrive) while the same deck at tt and ss ran through. Neither a slower
-reference edge, more capacitance on the 50 Ohm node, xmu, gear nor other tolerances cured
-it, and several of them lost the operating point instead, with a singular matrix between
-the detector's output and its internal node. The cause was the ``.ic`` that held the
-detector's outputs idle: at -40 C the detector's internal nodes are barely defined, and
-forcing its outputs against them left the matrix near singular. The detector now finds its
-idle state in the operating point, and a 6 ns run at ff went through with trap. The
-reference pin keeps a 20 fF capacitance, a real pin's, which the 50 Ohm node lacked.
+The closed loop at ff stopped with "timestep too small" near the first reference or
+divider edge, while the same deck at tt and ss ran through. The node named in the log
+(refdrive, the 50 Ohm reference input) was not the cause: the same stop came in a run
+whose reference stayed low. A slower reference edge, xmu and gear did not cure it, and
+an ``.ic`` that held the detector's outputs idle made the operating point near singular
+at -40 C. The detector now finds its idle state in the operating point, and the deck
+tightens trtol from 7 to 1. The first 20 ns of the ff closed run then ran through (so
+did rshunt of 1 Gohm or gmin of 1e-11, each alone), and trtol was kept because it only
+tightens the step control. The reference pin also carries a 20 fF capacitance, a real
+pin's, which the 50 Ohm node lacked.
 
 Static phase offset from the pump's dump
 ----------------------------------------
