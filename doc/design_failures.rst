@@ -251,10 +251,12 @@ divider edge, while the same deck at tt and ss ran through. The node named in th
 (refdrive, the 50 Ohm reference input) was not the cause: the same stop came in a run
 whose reference stayed low. A slower reference edge, xmu and gear did not cure it, and
 an ``.ic`` that held the detector's outputs idle made the operating point near singular
-at -40 C. The detector now finds its idle state in the operating point, and the deck
-tightens trtol from 7 to 1. The first 20 ns of the ff closed run then ran through (so
-did rshunt of 1 Gohm or gmin of 1e-11, each alone), and trtol was kept because it only
-tightens the step control. The reference pin also carries a 20 fF capacitance, a real
+at -40 C, so the detector now finds its idle state in the operating point. Tightening
+trtol from 7 to 1, 1 Gohm of rshunt or a gmin of 1e-11 each ran the first 20 ns of one
+run and failed in the next, at another node each time, which points at the step control
+and not at one device. With the maximum step cut from 4 ps to 3 ps (and trtol kept at 1)
+the first 14 ns that had failed ran through. The loop bench now runs at 3 ps.
+The reference pin also carries a 20 fF capacitance, a real
 pin's, which the 50 Ohm node lacked.
 
 Static phase offset from the pump's dump
