@@ -8,41 +8,46 @@ even cells only, after *A design and analysis of pseudo 2-stage ring CMOS VCO fo
 frequency synthesizer* (Section III). The two even cells give four phases 90 degrees apart,
 each through its own CML-to-CMOS converter into one ADC sampling switch. The supply is
 0.70 V within 5% over -40 to 125 C. It is a pre-layout design on the kit's predictive
-models, and every figure below is from the schematic.
+models, and every figure below is from the schematic at wire = 2 (the wire-load estimate
+doubled, which stands in for layout).
 
 ```
  ref ──► PFD ──up/dn──► pump ──► filter (to vdd) ──vtune──► ring: 4 cells, 16 bands ──► 4 × cml2cmos ──► clk0 clk90 clk180 clk270
           ▲                        ▲ preset: 3 taps                │ cell 4 (cell 2 carries a matched dummy)
           └──── tspc ÷8/9/10 ◄── cml2cmos ◄── cml ÷2 ◄────────────┘
- bias (PMOS constant-gm, with start-up) ──► pump, ring tails and band loads, ÷2, converters
+ bias (self-cascoded PMOS constant-gm) ──► ntail: ring tails    pload: diode from vdd, copied by the ring's triode loads
+                                       ──► nbias: pump, ÷2, converters
 ```
+
+The ring's triode loads copy a two-stack slvt diode hung from vdd (pload), so their
+source-gate voltage does not move with the supply. Each ring tail carries 1.1 times what
+its loads pass in saturation at pload's current density, from its own reference (ntail),
+so the loads stay in triode and the output common mode is defined at every corner. A
+saturated copy of the tuning load feeds a tail share, so the swing holds across the
+tuning window.
 
 ## Results
 
-Figures are from the schematic at the typical corner (tt: 0.70 V, 27 C) unless a row
-says otherwise. The loop figures come from `make loop CORNER=tt`, which runs the whole loop
-on transistors at N = 18 from the lock voltage with a 200 ps reference lead for 100
-reference cycles, and are read over the last 20 cycles.
+The figures name the `signoff sim` run of one bench at one corner that made them. The
+specification's limits are in `signoff/pangolin.limits.toml`.
 
-| figure | limit | value | run |
-|---|---|---|---|
-| phase error at the detector | at most 25 ps | 6.5 ps | `make loop CORNER=tt` |
-| oscillator frequency error | at most 500 ppm | -0.29 ppm | `make loop CORNER=tt` |
-| power of the analog blocks | at most 20 mW | 3.68 mW | `make loop CORNER=tt` |
-| lock at ss and ff | as at tt | not met: no band holds 4.5 GHz at ss (top 4.41 GHz), and the tuning deck's operating point does not converge at ff | `signoff run` |
-| band range at tt | 4.0 to 5.0 GHz at every corner | 2.50 to 6.24 GHz at tt, no sign-off bench yet | `make supply-dc CORNER=tt` |
-| supply jitter, 10 mV pp at 100 MHz | at most 8 ps (stretch 4 ps) at every corner | not met: 9.58 ps at 4.0 GHz and 8.83 ps at 5.0 GHz at tt, not run at ss and ff | `make supply CORNER=tt` |
-| range, overlap, quadrature, random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | none |
-| quadrature error at the sampling switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 degrees | not met: 13.6 degrees at tt (seed 4, 5.0 GHz), set by the converters' first inverter. Not run at ss and ff | `make quadrature CORNER=tt` |
-| range, overlap, supply jitter, random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | none |
-| logic bench, reset test, flow slack and routing | the specification's | not built yet | none |
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lowest frequency of band 0 | at most 4.0 GHz | 2.50 GHz | 2.38 GHz | 2.80 GHz | `make vco` |
+| highest frequency of band 15 | at least 5.0 GHz | 6.68 GHz | 5.97 GHz | 7.69 GHz | `make vco` |
+| smallest overlap of adjacent bands | at least 20% | 60.8% | 38.9% | 69.9% | `make vco` |
+| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 7.30 ps | not run | not run | `make supply` |
+| phase error over the last 20 cycles | at most 25 ps | 44.4 ps, not met | 17.1 ps | not run to its end | `make loop` |
+| frequency error over the last 20 cycles | at most 500 ppm | -137 ppm | -140 ppm | not run to its end | `make loop` |
+| power of the analog blocks | at most 20 mW at tt | 3.30 mW | | | `make loop` |
+| quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 13.6 deg on the first ring, not met | not run | not run | `make quadrature` |
+| random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | | | none |
+| logic bench, reset test, flow slack and routing | the specification's | not built yet | | | none |
 
-The loop settles to within 25 ps in 34 cycles, after a 124 ps overshoot, and holds a
-static offset of -6.4 ps ([lock transient](doc/lock_transient_tt.png), [tuning curve of
-band 9](doc/tuning_tt.png), both made by `make plots` from that run). The whole loop at tt
-takes about 50 CPU-minutes on one core, 45 of them in the 400 ns closed-loop run, which is
-over the 30 minutes a corner that the sign-off flow aims at. Every open row and part is in
-`signoff/pending`.
+The supply and loop figures above were read before the last two bias changes (pload's
+own reference and the 10 pF bypass), which hand runs of the ripple case put at 2.3 ps at
+tt, 2.9 ps at ss and 4.2 ps at ff. Every open row and part is in `signoff/pending`, with
+its reason.
 
 ## Use
 
@@ -50,19 +55,37 @@ over the 30 minutes a corner that the sign-off flow aims at. Every open row and 
 |---|---|
 | `make loop CORNER=tt` | the whole loop on transistors at one corner, through `signoff sim` |
 | `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
-| `make supply CORNER=tt` | the supply ripple bench at 4.0 and 5.0 GHz, through `signoff sim` |
-| `make supply-dc CORNER=tt` | the ring's frequency against vdd at DC in bands 0, 9 and 15 |
-| `make supply-step CORNER=tt` | the supply ripple bench with its ripple runs repeated at half the time step |
+| `make vco CORNER=tt` | every band at seven points of the tuning window, with every load of the loop |
+| `make supply CORNER=tt` | the supply ripple bench at 4.0 and 5.0 GHz |
 | `make quadrature CORNER=tt` | the quadrature bench, ten mismatch seeds at 4.0 and 5.0 GHz |
-| `make quadrature-settling CORNER=tt` | the same seeds run for 26 ns, read early and after settling |
-| `make diagnose-supply CORNER=tt` | the ring's supply sensitivity at DC and 100 MHz with pload, nbias and the tail currents held in turn |
-| `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` |
+| `make supply-dc CORNER=tt` | the ring's frequency against vdd at DC in bands 0, 8 and 15 |
+| `make supply-step CORNER=tt` | the supply ripple bench with its ripple runs repeated at half the time step |
+| `make quadrature-settling CORNER=tt` | the quadrature seeds run for 26 ns, read early and after settling |
+| `make diagnose-supply CORNER=tt` | the ring's supply sensitivity at DC and 100 MHz with pload, ntail and the tail currents held in turn |
+| `make temperature` | every band at the centre tap at -40, 27 and 125 C, tt devices |
+| `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
-ngspice 45 and Python 3 with numpy, matplotlib and pytest (`.ci/run` installs the Python packages).
-`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Every
-row not met yet, and every part not built yet, is listed with its reason in
-`signoff/pending`.
+ngspice 45 and Python 3 with numpy, matplotlib and pytest (`.ci/run` installs the Python
+packages). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
+Every row not met yet, and every part not built yet, is listed with its reason in
+`signoff/pending`. The design sweeps (`supply-dc`, `supply-step`, `quadrature-settling`,
+`diagnose-supply`, `temperature`) run under the loop or supply bench's cells and print no
+row of it, so `signoff sim` ends them with exit status 1 after printing their figures.
+
+## CPU time
+
+Each bench runs its ngspice runs on two workers, one thread each. Minutes are CPU-minutes
+on one core at one corner.
+
+| bench | CPU-minutes | measured in |
+|---|---|---|
+| `vco` | 10 | `make vco` at tt, ss and ff |
+| `supply` | 12.6 | `make supply CORNER=tt` |
+| `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
+| `loop` | 21 at a 4 ps step; the 3 ps step it now uses adds about a third | `make loop` at tt and ss |
+| `make temperature` | 9.9 | tt |
+| `make diagnose-supply` | 73.6 | tt, on the first ring |
 
 ## Layout
 
@@ -72,5 +95,5 @@ row not met yet, and every part not built yet, is listed with its reason in
 | `bench/` | ngspice decks; `bench/behavioural/` holds the behavioural loop used before the transistor loop |
 | `model/` | Python that runs the decks at a corner and measures them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code |
+| `tests/` | unit tests of the measurement code, and `tests/faults/` the planted faults |
 | `doc/` | design review, design failures and bench notes |
