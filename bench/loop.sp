@@ -84,10 +84,8 @@ Cs270 d270 0 50f
 + v(xpll.xvco.ring1p)={vdd} v(xpll.xvco.ring1n)={vdd-0.3}
 
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
-* them, so every node carries 10 Gohm to ground for the operating point. At ff the
-* default truncation tolerance let the step control fail near the first divider
-* edge, so trtol is tightened from 7 to 1.
-.options method=trap rshunt=1e10 trtol=1
+* them, so every node carries 10 Gohm to ground for the operating point.
+.options method=trap rshunt=1e10
 .tran 1p {tstop} 0 {maxstep}
 
 .control

@@ -252,10 +252,11 @@ divider edge, while the same deck at tt and ss ran through. The node named in th
 whose reference stayed low. A slower reference edge, xmu and gear did not cure it, and
 an ``.ic`` that held the detector's outputs idle made the operating point near singular
 at -40 C, so the detector now finds its idle state in the operating point. Tightening
-trtol from 7 to 1, 1 Gohm of rshunt or a gmin of 1e-11 each ran the first 20 ns of one
-run and failed in the next, at another node each time, which points at the step control
-and not at one device. With the maximum step cut from 4 ps to 3 ps (and trtol kept at 1)
-the first 14 ns that had failed ran through. The loop bench now runs at 3 ps.
+trtol from 7 to 1, 1 Gohm of rshunt, a gmin of 1e-11 or a 3 ps maximum step each ran the
+first 14 to 20 ns of one run and then failed in the next full run, at another time and
+node each time (refdrive, ref, biasen), which points at the step control and not at one
+device. None is kept. The closed loop at ff stays open in ``signoff/pending``; it has not
+run past its first reference cycles.
 The reference pin also carries a 20 fF capacitance, a real
 pin's, which the 50 Ohm node lacked.
 

@@ -14,7 +14,7 @@ PROBE_S = 7e-9
 CYCLES = 55
 LAST_CYCLES = 20
 SETTLED_PS = 25
-MAX_STEP_S = 3e-12  # 4 ps let the step control fail at ff
+MAX_STEP_S = 4e-12
 
 
 # LOOP RUNS
