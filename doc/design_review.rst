@@ -29,10 +29,11 @@ with their figures in ``doc/bench_notes.rst``.
      - Fixed loads gated from pload, which hangs from vdd through a resistor and is
        bypassed to vdd. Only the slvt tuning pair sits on vtune, whose filter returns
        to vdd.
-     - ``make supply-dc CORNER=tt``: 2.4 to 3.3 /V at DC, because pload follows vdd only
-       71% at DC. With pload held from vdd, as its bypass holds it at 100 MHz, band 9
-       still gives 1.2 /V. ``make supply CORNER=tt`` gives 9.58 ps pp (0.60 /V) at
-       4.0 GHz and 8.83 ps (0.55 /V) at 5.0 GHz for the 100 MHz ripple. Still open.
+     - Fixed loads now copy a pload diode hung from vdd, from a bias that moves
+       0.08 /V. ``make supply-dc`` gives at most 0.16 /V at DC over bands 0, 8 and 15 at
+       tt, ss and ff. ``make supply CORNER=tt`` gave 7.30 ps pp (0.46 /V) before pload got
+       its own bypassed reference, and hand ripple runs since give 2.3, 2.9 and 4.2 ps at
+       tt, ss and ff. ``make diagnose-supply`` splits the first ring's figure by path.
    * - DR2
      - Bandwidth follows Icp R1 Kvco. An NMOS bias lets the pump current and the
        tuning gain move with different mobilities (8.9 to 17.8 MHz over corners), and
@@ -48,10 +49,10 @@ with their figures in ``doc/bench_notes.rst``.
      - serious
      - Band plan set from the measured ss and ff spread with 10% margin at each end,
        and 40% overlap as the design target.
-     - ``make supply-dc CORNER=tt`` gives 2.50 to 6.24 GHz at tt over the window.
-       ``bench/div2.sp`` with a fixture bias shows the ring topping out at 3.94 GHz at ss
-       and bottoming at 4.91 GHz at ff, a spread near 45%. Still open, listed in
-       ``signoff/pending``.
+     - ``make vco``: 2.50 to 6.68 GHz at tt, 2.38 to 5.97 GHz at ss and 2.80 to
+       7.69 GHz at ff, with at least 38.9% overlap (ss). Every target lies at least 33%
+       deep inside a band. The steps alternate between two sizes, as the slices add
+       drain capacitance.
    * - DR4
      - A tail-less clock pair in the divide-by-two, driven straight from cell 4, keeps
        21 to 34% of its current in the off device, and the latch current follows vdd.
@@ -66,8 +67,9 @@ with their figures in ``doc/bench_notes.rst``.
      - moderate
      - The ``quadrature`` bench is the ``vco`` deck with every load, read at the
        sampling switches.
-     - ``make quadrature CORNER=tt``, seeds 1 to 10 with every load. The run of one
-       seed without the loads is not yet made.
+     - The ``quadrature`` bench holds every load and reads the switches. Run at
+       tt on the first ring, 13.6 degrees. The one-seed run with and without loads is not
+       run. The ``vco`` bench prints the spacing without mismatch over every band.
    * - DR6
      - The ring drifts about -0.2 %/K while one band reaches about 4.5%, so vtune rails
        after 3 to 22 K of warming.
@@ -75,7 +77,9 @@ with their figures in ``doc/bench_notes.rst``.
      - Temperature coefficient at the lock point within 0.03 %/K as a design target,
        relock on loss as a backup, and the datasheet states the drift one calibration
        tolerates.
-     - Not yet run.
+     - ``make temperature``: +0.026 to +0.053 %/K at the centre tap over every band
+       at tt, against -0.2 %/K for the first ring and the 0.03 %/K target. The model's
+       temperature-hold case is not built yet (``temperature_hold`` in pending).
    * - DR7
      - A lock detector that compares 32-cycle counts measures frequency, so a ring 2%
        slow with vtune railed never sets loss of lock, and a band 0.5% short can assert
@@ -95,16 +99,17 @@ with their figures in ``doc/bench_notes.rst``.
        the worst of ten seeds near 12 degrees.
      - serious
      - Ring and converters sized from the mismatch budget first, currents following.
-     - Sizing arithmetic in ``ip/vco_cell.sp`` and ``ip/cml2cmos.sp``.
-       ``make quadrature CORNER=tt`` reads 13.6 degrees, not met, set by the
-       converters' self-biased inverter (Design failures, "Converter inverter offset
-       sets the quadrature"). Not yet run at ss.
+     - ``make quadrature CORNER=tt`` on the first ring: 13.6 degrees, set by the
+       converters' self-biased inverter (Design failures, "Converter inverter offset sets
+       the quadrature"). Not yet run at ss and ff, and not yet run on the new ring.
    * - DR10
      - A single short tail changes its current by about 0.9 /V as the common mode
        follows vdd, which alone gives 0.36 to 0.5 /V of supply sensitivity.
      - moderate
      - Two-device tails in every cell.
-     - See DR1. The ``supply`` bench is not yet run at ss and ff.
+     - Ring tails are self-cascodes from their own reference (0.17 /V at tt, 0.23 /V
+       at ss, against 1.2 and 2.2 /V before), and in the triode regime the frequency
+       barely follows the tail (``make supply-dc``, at most 0.16 /V).
    * - DR11
      - -100 dBc/Hz at 12.5 MHz gives 2.2 ps at 4.5 GHz, not 2.0 ps.
      - minor
@@ -135,7 +140,9 @@ with their figures in ``doc/bench_notes.rst``.
      - serious
      - Flatten the tuning gain over the allowed lock range and set the nominal near
        11 MHz, or add a trim that corrects for R.
-     - Still open. The model's bandwidth rows are not yet built.
+     - The tuning gain departs 25% (tt), 15.5% (ss) and 36% (ff) from each half
+       window's average (``make vco``), against the 15% target. Open as
+       ``tuning_gain_flatness``. The model's bandwidth rows are not built yet.
    * - R2-4
      - The bias current follows 1/(mu_p R^2) and also sets the ring tails, so the ring's
        swing moves with the passives. Fast devices with R +20% give 0.6 of the nominal
@@ -144,7 +151,11 @@ with their figures in ``doc/bench_notes.rst``.
      - serious
      - Run the crossings before the corners close, keep failing cases as rows, and hold
        the ring's swing with a load replica instead of following 1/R^2.
-     - Not yet run. Listed in ``signoff/pending``.
+     - The tails now follow the loads' saturation current, so the swing goes as the
+       load's overdrive: 130 to 210 mV at ff, 170 to 230 mV at tt, 230 to 290 mV at ss
+       (hand runs of bands 0 and 15 across the window). Open as ``swing_low`` and
+       ``swing_high``. The crossings are not run
+       yet.
    * - R2-5
      - The quadrature and supply benches name no operating frequency. A middle band at
        mid-window gives 4.5 GHz at tt but about 3.5 GHz at ss, where the swing is larger
@@ -154,3 +165,122 @@ with their figures in ``doc/bench_notes.rst``.
        run, and report the worse figure.
      - The ``supply`` and ``quadrature`` benches each find the band and vtune for 4.0 and
        5.0 GHz at the corner being run and report the worse.
+
+Third review
+------------
+
+The first transistor loop was then run at the extreme corners and on supply, and the plan
+was read once more with those figures. R3-1 to R3-7 were measured, R3-8 to R3-17 are paper
+estimates. The rows below give the run that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R3-1
+     - At ff the ring's operating point does not converge, and started with ``uic`` its
+       frequency rises with vtune.
+     - serious
+     - Negative gain in every band at every corner, every deck from an operating point.
+     - ``make vco``: gain from -0.31 to -2.61 GHz/V at tt, -0.49 to -1.54 at ss, -0.07 to
+       -3.89 at ff (row ``tuning_gain_sign``). The operating point failure was the
+       divide-by-ten's floating nodes at -40 C (Design failures).
+   * - R3-2
+     - Span 2.50 to 6.24 GHz at tt, 2.10 to 4.41 at ss, 2.60 to 4.90 at ff.
+     - serious
+     - Find the cause at each corner, then a band plan with 10% margin.
+     - ``make vco`` at tt, ss and ff (see DR3). ``range_low``, ``range_high`` and
+       ``band_overlap`` are met at every corner.
+   * - R3-3
+     - 10.2 ps pp for the ripple at tt, 2.4 to 3.3 /V at DC.
+     - serious
+     - Diagnose the path, then 0.19 /V at 100 MHz and 0.3 /V at DC.
+     - ``make diagnose-supply`` at tt on the first ring (bench notes, "Supply path at
+       tt"). DC met at every corner (``make supply-dc``). At 100 MHz, hand runs give 0.14,
+       0.18 and 0.26 /V at tt, ss and ff; ff misses 0.19 /V.
+   * - R3-4
+     - A 5 ns tuning run reads the first ring 1% low.
+     - moderate
+     - Settled benches, pload near 25 ns.
+     - pload now settles in about 4 ns and ntail in under 3 ns. A stepped ``vco`` run
+       reads within 0.2% of a 20 ns run at ff. The supply bench settles 25 ns first.
+   * - R3-5
+     - The closed loop took 45 CPU-minutes, CI 48 minutes with tt alone.
+     - serious
+     - CPU budget per bench, loop length from settling, sweeps as make targets.
+     - README, "CPU time". The loop runs 55 cycles (21 CPU-minutes at tt). Sweeps are make
+       targets.
+   * - R3-6
+     - The transistor loop overshoots 62%, started 0.8% fast.
+     - moderate
+     - Lock voltage from a settled ring.
+     - ``make loop``: first error 200 ps, settles past zero in 8 cycles at tt with an
+       undershoot of 19 ps. A slow tail from the pump's static offset follows (R3-12's
+       neighbour, Design failures). ``model_agreement`` is not built yet.
+   * - R3-7
+     - The speed claim against conventional rings.
+     - note
+     - The datasheet shows r against these rings.
+     - Not yet run (datasheet and its make target come later).
+   * - R3-8
+     - One divider edge moves the measured gain by 22%.
+     - serious
+     - Counts at the divide-by-two output, preset on the zero node.
+     - Not yet built (logic and model).
+   * - R3-9
+     - pload's 130 ns time constant makes the first counts read slow.
+     - serious
+     - pload near 25 ns, bias wait from the bias bench at ss.
+     - pload's diode (1/gm near 400 ohm) with 10 pF settles in about 4 ns. The bias wait
+       comes with the sequencer.
+   * - R3-10
+     - The benches as sketched need 620 core-minutes.
+     - serious
+     - See R3-5.
+     - See R3-5.
+   * - R3-11
+     - The first filter's margin is 38 to 47 degrees.
+     - serious
+     - C2 0.2 pF, R3 3 kOhm, C3 0.08 pF.
+     - Not yet done (comes with the model).
+   * - R3-12
+     - A disabled pump leaks 0.62 to 0.68 uA at ss.
+     - serious
+     - Enabled and idle pump in the supply bench, quadratic trend in the fit.
+     - Pump switches parked while disabled (17 nA at ss, ``bench/pump.sp``). The supply
+       bench keeps the pump enabled and idle and prints the vtune drift (-0.005 mV at tt).
+       The loop showed a second effect, the dump node's static offset (Design failures).
+   * - R3-13
+     - The wide-pulse flag alone lets a railed loop within 700 ppm read quiet.
+     - moderate
+     - Window comparators on vctrl.
+     - Not yet built (logic).
+   * - R3-14
+     - A 50-cycle run reads cycles the first loop had not settled by.
+     - moderate
+     - Run until settled plus 20 cycles.
+     - The loop bench prints ``settle_cycles`` and ``spare_cycles`` (row
+       ``loop_settled``). At ss it settled in 10 cycles, leaving 25 spare; at tt the static
+       offset keeps it outside 25 ps.
+   * - R3-15
+     - The search never counts band 0.
+     - minor
+     - A fifth count when the search ends at band 0.
+     - Not yet built (logic).
+   * - R3-16
+     - Binary slices step conductance arithmetically.
+     - minor
+     - Reach from the largest step, or decoded slices.
+     - The tuning range is two slice units, so the overlap is set by the largest step:
+       38.9% at ss, 60.8% at tt, 69.9% at ff (``make vco``).
+   * - R3-17
+     - 0.25 /V of ring plus 1 ps of converters misses the 4 ps stretch.
+     - minor
+     - Ring budget 0.19 /V.
+     - Hand ripple runs since the last bias change: 2.3 ps at tt, 2.9 ps at ss, 4.2 ps at ff
+       (``supply_jitter_stretch``, printed).
