@@ -76,11 +76,12 @@ Rs270 s270 half 100
 Cs270 d270 0 50f
 
 * START
-* The filter starts at the lock voltage and the ring away from its balanced point so
-* that it needs no noise to start. The detector finds its idle state in the operating
-* point. Held there by .ic as well, it left a singular matrix at ff and the step
-* control failed on the first reference edge.
+* The filter starts at the lock voltage, the detector idle and the ring away from its
+* balanced point so that it needs no noise to start. The detector's reset loop has no
+* stable DC state, so its flip-flops and reset are set; held on its outputs instead, the
+* operating point was near singular at ff.
 .ic v(vctrl)={vlock} v(vtune)={vlock} v(xpll.xfilter.zero)={vlock}
++ v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.rstb)={vdd}
 + v(xpll.xvco.ring1p)={vdd} v(xpll.xvco.ring1n)={vdd-0.3}
 
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds

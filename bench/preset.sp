@@ -1,7 +1,8 @@
 preset testbench
 .include corner.spice
 .include cells.spice
-.options method=trap
+* With trap the step control failed at ff on the select edges at 300 ns; gear runs through.
+.options method=gear
 
 .subckt fixture_inverter in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=2
@@ -25,8 +26,16 @@ Xsel1 sel1_in sel1 vdd 0 fixture_inverter
 Xpreset pre sel0 sel1 vctrl vdd 0 preset
 Cfilter vctrl 0 {4p*cscale}
 
+* LEAKAGE PROBE
+* Rhold is open through the transient. The operating points after it close it, so
+* vhold holds vctrl while the preset is off.
+Rhold vctrl hold 1e15
+vhold hold 0 dc 0
+
 .control
 op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
 let low_now = v(xpreset.tap_low)
 let centre_now = v(xpreset.tap_centre)
 let high_now = v(xpreset.tap_high)
@@ -53,7 +62,7 @@ let settle_ns = (settled - 101n)*1e9
 let error_low = (held_low - $tap_low)*1e3
 let error_high = (held_high - $tap_high)*1e3
 let error_centre = (held_centre - $tap_centre)*1e3
-let leakage_na = (drift_end - drift_start)/240n*4p*1e9
+let leakage_na = (drift_end - drift_start)/240n*@cfilter[capacitance]*1e9
 let off_ua = -off_supply*1e6
 echo "settle_ns = $&settle_ns"
 echo "held_low_error_mv = $&error_low"
@@ -61,5 +70,30 @@ echo "held_high_error_mv = $&error_high"
 echo "held_centre_error_mv = $&error_centre"
 echo "off_leakage_na = $&leakage_na"
 echo "off_supply_ua = $&off_ua"
+
+* OFF LEAKAGE OVER THE LOCK RANGE
+* Printed as flowing into vctrl, at the end taps and vdd/2.
+alter vpre dc=$supply
+alter rhold = 1
+let middle_now = $supply/2
+let top_now = $supply - 0.2
+set middle = "$&middle_now"
+set top = "$&top_now"
+set points = ( low centre high )
+set index = 0
+set worst = 0
+foreach value 0.2 $middle $top
+  let next = $index + 1
+  set index = "$&next"
+  set point = $points[$index]
+  alter vhold dc=$value
+  op
+  let leak = i(vhold)*1e9
+  echo "off_leak_na_$point = $&leak"
+  if abs(leak) gt abs($worst)
+    set worst = "$&leak"
+  end
+end
+echo "off_leak_worst_na = $worst"
 .endc
 .end

@@ -100,18 +100,24 @@ foreach code 0 32 63
 end
 
 * IDLE LEAKAGE
-* Leakage and charge are printed as flowing into vctrl.
+* Leakage and charge are printed as flowing into vctrl. The idle points add the
+* ladder's end taps, the ends of the lock range.
 alter vup dc=0
 alter vdn dc=0
+let tap_now = $supply - 0.2
+set tap = "$&tap_now"
+set idle_levels = ( low lock_low middle lock_high high )
 set index = 0
-foreach value 0.15 $middle $top
+foreach value 0.15 0.2 $middle $tap $top
   let next = $index + 1
   set index = "$&next"
-  set level = $levels[$index]
+  set level = $idle_levels[$index]
   alter vctl dc=$value
   op
   let leak = i(vctl)*1e9
+  let dump_offset = (v(xpump.dump) - v(vctrl))*1e3
   echo "idle_na_$level = $&leak"
+  echo "idle_dump_offset_mv_$level = $&dump_offset"
 end
 alter vctl dc=$middle
 

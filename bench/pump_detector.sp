@@ -2,6 +2,9 @@ pump behind the detector testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
+* The detector starts idle. Its reset loop has no stable DC state of its own, and
+* at ff the operating point does not converge without one.
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd}
 
 .subckt fixture_inverter in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=4
@@ -40,9 +43,28 @@ Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd 0 pum
 vctl vctrl 0 dc {vdd/2}
 
 .control
-tran 0.5p 21n 0 1p
-meas tran net_charge integ i(vctl) from=17n to=21n
-let net_fc = net_charge*1e15
-echo "detector_net_charge_fc = $&net_fc"
+* LOCK RANGE
+* The end taps and three points between. Results are kept in shell variables,
+* because every tran starts a new plot.
+let supply_now = @vdd[dc]
+set supply = "$&supply_now"
+set count = 0
+set worst = 0
+foreach point low lower centre upper high
+  let value = 0.2 + ($supply - 0.4)*$count/4
+  set vctrl_now = "$&value"
+  let next = $count + 1
+  set count = "$&next"
+  alter vctl dc=$vctrl_now
+  tran 0.5p 21n 0 1p
+  meas tran net_charge integ i(vctl) from=17n to=21n
+  let net_fc = net_charge*1e15
+  echo "detector_vctrl_v_$point = $vctrl_now"
+  echo "detector_net_charge_fc_$point = $&net_fc"
+  if abs(net_fc) gt abs($worst)
+    set worst = "$&net_fc"
+  end
+end
+echo "detector_net_charge_worst_fc = $worst"
 .endc
 .end

@@ -712,6 +712,171 @@ at every corner (0.83 fC before).
 The enable input now carries about 90 fins of gate, against 12 before. The loop was not
 rerun with the current pump.
 
+Pump across the lock range
+--------------------------
+The pump's idle current now goes to a dump node that a two-stage amplifier holds at
+vctrl, where a self-biased inverter held it near vdd/2 before (see the design failures).
+Every figure in this section is from the schematic, from hand runs of the block decks at
+tt, ss and ff with the locked corners' settings (wire = 2) and the bias block. "Before"
+is the pump and preset of the previous commit, "after" the present ones, each run with
+the present decks.
+
+``bench/pump_detector.sp`` now holds vctrl at the ladder's end taps (0.20 V and
+vdd - 0.20 V) and at three points between, and reads the net charge into vctrl over one
+4 ns cycle at zero phase error, code 32, behind the detector. Net charge in fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vctrl (V)
+     - before
+     - after
+   * - tt
+     - 0.200 / 0.275 / 0.350 / 0.425 / 0.500
+     - 17.69 / 9.47 / 0.17 / -9.60 / -18.21
+     - 0.44 / 0.37 / 0.36 / 0.34 / 0.35
+   * - ss
+     - 0.200 / 0.266 / 0.333 / 0.399 / 0.465
+     - 16.14 / 8.70 / 0.70 / -7.66 / -15.71
+     - 0.17 / 0.03 / -0.01 / -0.02 / -0.08
+   * - ff
+     - 0.200 / 0.284 / 0.368 / 0.451 / 0.535
+     - 19.90 / 10.80 / -0.10 / -11.29 / -20.65
+     - 0.75 / 0.69 / 0.68 / 0.71 / 0.68
+
+The worst case is now 0.75 fC at ff, inside the 1 fC that the lock range needs. What
+remains is nearly flat over the range and comes from the switching itself. Before, the
+dump sat 2.0 mV below vctrl at mid-window at tt, 3.8 mV above at ss and 6.1 mV below at
+ff, worth -0.24, +0.45 and -0.73 fC, which is why the old mid-window figures were close
+to zero at tt and ff.
+
+``bench/pump.sp`` now also prints the dump's offset from vctrl and the idle leakage at
+the lock range's ends. Its idle points run at code 63, the last code of its sweep.
+
+.. list-table:: Dump offset from vctrl (mV) at 0.15 V, 0.20 V, vdd/2, vdd - 0.20 V, vdd - 0.15 V
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after
+   * - tt
+     - 198.0 / 148.0 / -2.0 / -152.0 / -202.0
+     - -0.13 / -0.05 / -0.01 / -0.03 / -0.53
+   * - ss
+     - 186.2 / 136.3 / 3.8 / -128.7 / -178.7
+     - 0.14 / -0.02 / -0.06 / -0.35 / -3.10
+   * - ff
+     - 211.4 / 161.4 / -6.1 / -173.6 / -223.6
+     - -0.23 / -0.07 / -0.01 / 0.00 / -0.02
+
+At ss the amplifier runs out of headroom just above the high end tap, so the offset
+grows to 3.1 mV at vdd - 0.15 V.
+
+.. list-table:: Idle leakage into vctrl (nA) at the same five points
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after
+   * - tt
+     - 0.33 / 0.05 / -0.03 / -0.20 / -0.56
+     - -0.10 / -0.02 / -0.03 / -0.12 / -0.06
+   * - ss
+     - 13.5 / 3.4 / 0.2 / -7.1 / -31.6
+     - -4.6 / -1.3 / 0.1 / 5.4 / 15.5
+   * - ff
+     - 0.01 / 0.00 / -0.05 / -0.26 / -0.37
+     - 0.00 / 0.00 / -0.05 / -0.26 / -0.37
+
+Currents at code 32 in uA at vctrl of 0.15 V, vdd/2 and vdd - 0.15 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pump
+     - up (sink)
+     - down (source)
+     - mismatch at vdd/2
+   * - tt
+     - before
+     - 99.01 / 100.57 / 101.02
+     - 100.11 / 99.41 / 97.48
+     - 1.17%
+   * - tt
+     - after
+     - 98.89 / 100.48 / 100.94
+     - 100.11 / 99.41 / 97.49
+     - 1.07%
+   * - ss
+     - before
+     - 99.22 / 102.54 / 103.10
+     - 101.80 / 101.08 / 96.80
+     - 1.44%
+   * - ss
+     - after
+     - 97.27 / 100.85 / 101.65
+     - 101.79 / 101.09 / 96.82
+     - -0.24%
+   * - ff
+     - before
+     - 92.47 / 93.39 / 93.79
+     - 93.04 / 92.31 / 90.97
+     - 1.17%
+   * - ff
+     - after
+     - 92.47 / 93.38 / 93.79
+     - 93.04 / 92.31 / 90.94
+     - 1.17%
+
+The down current is unchanged. The up figure at ss reads 1.6% lower because the bench
+holds up on for its DC sweep, so the source's whole current goes to the dump. The
+amplifier sinks only its 20 uA standing current, the dump rises to vdd, and the off
+source switch, with no reverse gate bias left, leaks up to 1.7 uA into vctrl. An
+operating point at vctrl = 0.3325 V with up held showed the sink node and its reference
+at the same voltages as before. The largest deviation over codes 0, 32 and 63 is still
+4.7% (ss, code 63, down), and the disabled figures (leakage, and charge from a pulse on up
+or dn) agree with the previous pump within 0.03 nA and 0.002 fC. The fixture's net charge
+at vdd/2 is -0.47, -0.04 and -1.00 fC at tt, ss and ff (-0.68, 0.78 and -2.16 before),
+which carries the fixture's own switch order described above.
+
+A hand deck with the pump enabled and idle (up and dn low, code 32) and vctrl driven by a
+source gave the dump's closed-loop bandwidth at vctrl = 0.35 V as 35, 23 and 52 MHz at tt,
+ss and ff, with no peaking above 0.01 dB. The amplifier draws 27 uA, against 35 uA for
+the inverter it replaces. Its random offset was not simulated. From the fin counts
+(input pair of 32 slvt fins, mirror bottoms of 8 lvt fins) it is near 17 mV for one
+sigma, about 2 fC, so a design with mismatch needs a larger first stage.
+
+Leakage out of vctrl in the whole loop
+--------------------------------------
+The leakage was read from operating points of a hand-made copy of ``bench/loop.sp``
+(band 9, N = 18, code 32, preset off) with vctrl held by a source and the reference
+and divider reset held low. In that copy the detector's outputs are held idle by sources,
+because its reset loop has no stable DC state (see the design failures). Current into
+vctrl in nA at 0.20 V, 0.318 V, vdd/2 and vdd - 0.20 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after
+   * - tt
+     - -0.08 / -0.32 / -0.39 / -0.91
+     - -0.13 / -0.35 / -0.43 / -1.03
+   * - ss
+     - 37.6 / 33.4 / 33.2 / 24.5
+     - 0.42 / -0.23 / -0.25 / -0.37
+   * - ff
+     - -0.21 / -0.40 / -0.52 / -1.19
+     - -0.18 / -0.40 / -0.56 / -1.46
+
+At ss before, the same copy took -7.4 to 3.4 nA into vctrl without the preset and 31.8
+to 34.3 nA without the pump, so the preset leaked. With the detector left to its own
+operating point, the copy gave 1.37 uA out of vctrl at ss and 0.90 uA at tt, which is the
+pump's up and down mismatch with both sides on.
+
 Detector, bias and preset
 -------------------------
 ``bench/pfd.sp``, ``bench/bias.sp`` and ``bench/preset.sp`` by hand.
@@ -755,6 +920,51 @@ Detector, bias and preset
      - 30.2
      - 46.3
      - 18.5
+
+Preset while off
+----------------
+Each half of each tap gate is now a T-switch (see the design failures). ``bench/preset.sp``
+now runs with gear and reads the off leakage into vctrl from operating points with pre
+low and vctrl held at 0.20 V, vdd/2 and vdd - 0.20 V. Its drift figure now uses the
+filter capacitor's own value, 4 pF times cscale. Hand runs at tt, ss and ff, from the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - settling to the high tap, 2 mV on 4 pF (ns), before
+     - 30.25
+     - 46.36
+     - 18.51
+   * - settling, after
+     - 30.40
+     - 46.53
+     - 18.64
+   * - off leakage into vctrl (nA), before
+     - 0.00 / -0.04 / -0.18
+     - 34.8 / 33.8 / 32.7
+     - -0.00 / -0.07 / -0.31
+   * - off leakage, after
+     - 0.01 / -0.09 / -0.37
+     - 1.36 / -0.10 / -3.60
+     - -0.01 / -0.14 / -0.62
+   * - drift of vctrl after release, as a current (nA), before
+     - -0.04
+     - 33.8
+     - -0.07
+   * - drift, after
+     - -0.09
+     - -0.09
+     - -0.15
+
+The taps and the held errors (under 0.02 mV) are unchanged. At ff the deck used to stop
+at the select edges at 300 ns, so the ff settling in the table above came from a run
+that had not read the centre tap. With pre low the ladder floats near 0.58 V at ss, and
+the leak before came from it through the 32-fin lvt switches.
 
 Quadrature bench
 ----------------

@@ -257,17 +257,51 @@ first 14 to 20 ns of one run and then failed in the next full run, at another ti
 node each time (refdrive, ref, biasen), which points at the step control and not at one
 device. None is kept. The closed loop at ff stays open in ``signoff/pending``; it has not
 run past its first reference cycles.
-The reference pin also carries a 20 fF capacitance, a real
-pin's, which the 50 Ohm node lacked.
+The reference pin also carries a 20 fF capacitance, a real pin's, which the 50 Ohm node
+lacked.
 
-Static phase offset from the pump's dump
-----------------------------------------
-The first closed loops on the new ring (55 cycles from a 200 ps lead) settled within
-8 cycles and then crept to +44 ps at tt and +17 ps at ss, which misses the 25 ps row at
-tt. The pump steers its idle current into a dump node that a self-biased inverter holds at
-mid-supply, so each switch's source node jumps from vdd/2 to vctrl when it turns on.
-``bench/pump_detector.sp`` with vctrl held gives a net charge per cycle at zero phase error
-of +17.7 fC at 0.20 V, +4.2 fC at 0.318 V (the tt lock point), +0.17 fC at vdd/2 and
--18.2 fC at 0.50 V, about 120 fC/V, and each fC is 10 ps at 100 uA. The first loop locked
-near vdd/2 and never showed it. An operating point of the whole loop with vctrl held at
-0.318 V also draws 1.37 uA out of vctrl at ss (0.3 nA at tt).
+Pump charge that follows vctrl
+------------------------------
+The loop locked at tt and ss but held a static phase error of +44 ps at tt and about
++17 ps at ss, against 25 ps. The pump steered each side's idle current to a dump node
+that a self-biased inverter held near vdd/2. When a switch changed side, the drain node
+of its current source jumped between the dump level and vctrl, and the charge of that
+step went into vctrl. Behind the detector at zero phase error the net charge a cycle was
++17.7 fC at vctrl = 0.20 V and -18.2 fC at 0.50 V at tt, about 120 fC/V, and at 100 uA
+every fC is 10 ps of static phase error.
+
+A two-stage amplifier in unity gain now holds the dump at vctrl and takes the idle
+difference of the two sides. Its input pair is slvt at 0.075 uA a fin, so the pair and
+its single-device tail keep their headroom from 0.20 V at ff to vdd - 0.20 V at ss. Its
+mirror and output device are self-cascodes at the density of the pump's own reference,
+so the pair balances with no load. Over the lock range the dump sits within 0.1 mV of
+vctrl and the net charge stays within 0.75 fC at tt, ss and ff.
+
+The output stage sinks only its 20 uA standing current. While up is held on for a DC
+sweep, the source's whole current goes to the dump, which rises to vdd, and the off
+source switch then leaks up to 1.7 uA into vctrl at ss. ``bench/pump.sp`` reads that as
+an up current 1.6% lower at ss. The sink's own current has not changed.
+
+Preset leakage into vctrl
+-------------------------
+An operating point of the whole loop with vctrl held at 0.318 V gave 1.37 uA out of
+vctrl at ss. That figure was not leakage. The detector's reset loop has no stable DC
+state, so the operating point put its flip-flop outputs and reset near 0.39 V with up
+and dn both high, and the current was the pump's up and down mismatch with both sides on
+vctrl (0.90 uA at tt). With the detector's outputs held idle the loop takes 33 nA into
+vctrl at ss, and removing one block at a time showed that all of it came from the
+preset. With pre low its ladder floats at 0.58 V, and the six 32-fin lvt halves of the
+tap gates leak from it into vctrl.
+
+Each half of each tap gate is now a T-switch, two 64-fin devices in series with the
+middle pulled to vdd under an nmos and to vss under a pmos while off. Over the lock range
+the device next to vctrl then has at least 0.20 V of reverse gate bias. The preset leaks
+within 3.6 nA at ss and still settles 4 pF to the high tap in 46.5 ns at ss.
+
+Block benches that stopped at ff
+--------------------------------
+``bench/preset.sp`` aborted at ff with a time step too small on the select edges at
+300 ns, so the centre tap, the drift and the off supply were never read there. It now
+runs with gear. ``bench/pump_detector.sp`` found no operating point at ff, because the
+detector's reset loop has no stable DC state. The deck now starts the detector idle with
+``.ic`` on its flip-flop outputs and reset.

@@ -48,12 +48,29 @@ R3 tap_centre tap_low {1.29k*rscale} $ equal to R2
 R4 tap_low bottom {1.49k*rscale} $ low tap at 0.20 V
 
 * TAP SWITCHES
-NNTL tap_low low_on vctrl vss nmos_lvt l=20n nfin=32 $ 32 fins with the tap resistance settle 4 pF in time at ss
-NPTL tap_low lowb vctrl vdd pmos_lvt l=20n nfin=32 $ TG partner
-NNTC tap_centre centre_on vctrl vss nmos_lvt l=20n nfin=32 $ TG at mid-supply, both halves needed
-NPTC tap_centre centreb vctrl vdd pmos_lvt l=20n nfin=32 $ TG at mid-supply, both halves needed
-NNTH tap_high high_on vctrl vss nmos_lvt l=20n nfin=32 $ TG partner
-NPTH tap_high highb vctrl vdd pmos_lvt l=20n nfin=32 $ passes the high tap
+* Each half of each gate is a T-switch, two devices in series whose middle is
+* pulled to the rail that turns the vctrl-side device off harder (vdd under an
+* nmos, vss under a pmos). Over the lock range that device then has at least
+* 0.20 V of reverse gate bias, where a single switch next to the floating ladder
+* leaked 33 nA into vctrl at ss.
+NNTL1 tap_low low_on mid_ntl vss nmos_lvt l=20n nfin=64 $ twice the fins of a single switch, same on-resistance in series
+NNTL2 mid_ntl low_on vctrl vss nmos_lvt l=20n nfin=64 $ matches NNTL1
+NPTLU mid_ntl low_on vdd vdd pmos_lvt l=20n nfin=2 $ holds the middle, no edge to drive
+NPTL1 tap_low lowb mid_ptl vdd pmos_lvt l=20n nfin=64 $ TG partner
+NPTL2 mid_ptl lowb vctrl vdd pmos_lvt l=20n nfin=64 $ TG partner
+NNTLD mid_ptl lowb vss vss nmos_lvt l=20n nfin=2 $ holds the middle, no edge to drive
+NNTC1 tap_centre centre_on mid_ntc vss nmos_lvt l=20n nfin=64 $ TG at mid-supply, both halves needed
+NNTC2 mid_ntc centre_on vctrl vss nmos_lvt l=20n nfin=64 $ TG at mid-supply, both halves needed
+NPTCU mid_ntc centre_on vdd vdd pmos_lvt l=20n nfin=2 $ holds the middle, no edge to drive
+NPTC1 tap_centre centreb mid_ptc vdd pmos_lvt l=20n nfin=64 $ TG at mid-supply, both halves needed
+NPTC2 mid_ptc centreb vctrl vdd pmos_lvt l=20n nfin=64 $ TG at mid-supply, both halves needed
+NNTCD mid_ptc centreb vss vss nmos_lvt l=20n nfin=2 $ holds the middle, no edge to drive
+NNTH1 tap_high high_on mid_nth vss nmos_lvt l=20n nfin=64 $ TG partner
+NNTH2 mid_nth high_on vctrl vss nmos_lvt l=20n nfin=64 $ TG partner
+NPTHU mid_nth high_on vdd vdd pmos_lvt l=20n nfin=2 $ holds the middle, no edge to drive
+NPTH1 tap_high highb mid_pth vdd pmos_lvt l=20n nfin=64 $ twice the fins of a single switch, same on-resistance in series
+NPTH2 mid_pth highb vctrl vdd pmos_lvt l=20n nfin=64 $ matches NPTH1
+NNTHD mid_pth highb vss vss nmos_lvt l=20n nfin=2 $ holds the middle, no edge to drive
 
 * WIRE LOADS
 Cw_sel0b sel0b vss {0.15f*wire}
@@ -75,5 +92,11 @@ Cw_bottom bottom vss {0.15f*wire}
 Cw_tap_high tap_high vss {0.15f*wire}
 Cw_tap_centre tap_centre vss {0.15f*wire}
 Cw_tap_low tap_low vss {0.15f*wire}
+Cw_mid_ntl mid_ntl vss {0.15f*wire}
+Cw_mid_ptl mid_ptl vss {0.15f*wire}
+Cw_mid_ntc mid_ntc vss {0.15f*wire}
+Cw_mid_ptc mid_ptc vss {0.15f*wire}
+Cw_mid_nth mid_nth vss {0.15f*wire}
+Cw_mid_pth mid_pth vss {0.15f*wire}
 Cw_vctrl vctrl vss {0.15f*wire}
 .ends preset

@@ -148,12 +148,31 @@ NPDB source gate_dn dump vdd pmos_slvt l=20n nfin=96 $ matches NPD
 NPSK sink en vdd vdd pmos_lvt l=20n nfin=2 $ holds against the off slices' leakage
 NNSK source enb vss vss nmos_lvt l=20n nfin=2 $ holds against the off slices' leakage
 
-* DUMP
-* A self-biased inverter holds the dump node at mid-supply with about
-* 500 ohm and takes the idle current of whichever side is steered away.
-NPM dump dump vdd vdd pmos_lvt l=20n nfin=8 $ 35 uA standing
-NNM dump dump mid_m vss nmos_lvt l=20n nfin=8 $ 35 uA standing
-NNME mid_m en vss vss nmos_lvt l=20n nfin=8 $ no standing current while disabled
+* DUMP BUFFER
+* A two-stage amplifier in unity gain holds the dump node at vctrl, so each
+* current source's drain stays at vctrl's level when its switch changes side,
+* and it takes the idle difference of the two sides (a few uA at the window's
+* ends). The slvt input pair runs at a low density, which keeps its tail
+* saturated at the low end tap at ff and the pair itself at the high end. The
+* output sinks only its 20 uA standing current, so a side held on for long
+* drives the dump to vdd.
+NPBT1 nbuf pref mid_pbt vdd pmos_slvt l=20n nfin=32 $ copy of NPR, 2.4 uA
+NPBT2 mid_pbt pref vdd vdd pmos_lvt l=20n nfin=8 $ copy of NPR, 2.4 uA
+NNBD nbuf nbuf vss vss nmos_slvt l=20n nfin=8 $ half the tail's fins
+NNBT tail nbuf vss vss nmos_slvt l=20n nfin=16 $ 4.8 uA, one device to keep its headroom
+NNBA first_d dump tail vss nmos_slvt l=20n nfin=32 $ 0.075 uA/fin leaves the tail 60 mV at 0.20 V at ff
+NNBB first vctrl tail vss nmos_slvt l=20n nfin=32 $ matches NNBA
+NPBA1 first_d first_d mid_pba vdd pmos_slvt l=20n nfin=32 $ NPR's density, so the pair balances with no load
+NPBA2 mid_pba first_d vdd vdd pmos_lvt l=20n nfin=8 $ NPR's density, so the pair balances with no load
+NPBB1 first first_d mid_pbb vdd pmos_slvt l=20n nfin=32 $ matches NPBA
+NPBB2 mid_pbb first_d vdd vdd pmos_lvt l=20n nfin=8 $ matches NPBA
+NPBO1 dump first mid_pbo vdd pmos_slvt l=20n nfin=264 $ copy of NPR, 20 uA
+NPBO2 mid_pbo first vdd vdd pmos_lvt l=20n nfin=66 $ copy of NPR, 20 uA
+NNBO1 dump nref mid_nbo vss nmos_slvt l=20n nfin=264 $ copy of NNR, 20 uA
+NNBO2 mid_nbo nref vss vss nmos_lvt l=20n nfin=66 $ copy of NNR, 20 uA
+NPBH first en vdd vdd pmos_lvt l=20n nfin=1 $ holds the output device off while disabled
+RBZ first comp {3k*rscale} $ moves the Miller zero into the left half plane
+CBC comp dump {0.5p*cscale} $ 23 to 52 MHz closed loop over the corners, no peaking
 CD dump vss {1p*cscale} $ holds the dump ripple of an 80 ps pulse near 10 mV
 
 * WIRE LOADS
@@ -208,6 +227,15 @@ Cw_gate_upb gate_upb vss {0.15f*wire}
 Cw_gate_dnb gate_dnb vss {0.15f*wire}
 Cw_gate_dn gate_dn vss {0.15f*wire}
 Cw_dump dump vss {0.15f*wire}
-Cw_mid_m mid_m vss {0.15f*wire}
+Cw_nbuf nbuf vss {0.15f*wire}
+Cw_mid_pbt mid_pbt vss {0.15f*wire}
+Cw_tail tail vss {0.15f*wire}
+Cw_first_d first_d vss {0.15f*wire}
+Cw_first first vss {0.15f*wire}
+Cw_mid_pba mid_pba vss {0.15f*wire}
+Cw_mid_pbb mid_pbb vss {0.15f*wire}
+Cw_mid_pbo mid_pbo vss {0.15f*wire}
+Cw_mid_nbo mid_nbo vss {0.15f*wire}
+Cw_comp comp vss {0.15f*wire}
 Cw_vctrl vctrl vss {0.15f*wire}
 .ends pump
