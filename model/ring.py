@@ -5,7 +5,7 @@ from model.spice import SimulationError, prepare, run_many
 
 WINDOW_MARGIN = 0.15
 TAP_MARGIN = 0.20
-START_S = 1.5e-9
+START_S = 3.0e-9  # the ring reaches its steady phases by then at ss
 SETTLE_S = 0.5e-9
 READ_S = 1.0e-9
 MAX_STEP_S = 4e-12

@@ -37,17 +37,21 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | highest frequency of band 15 | at least 5.0 GHz | 6.68 GHz | 5.97 GHz | 7.69 GHz | `make vco` |
 | smallest overlap of adjacent bands | at least 20% | 60.8% | 38.9% | 69.9% | `make vco` |
 | supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 7.30 ps | not run | not run | `make supply` |
-| phase error over the last 20 cycles | at most 25 ps | 44.4 ps, not met | 17.1 ps | not run to its end | `make loop` |
-| frequency error over the last 20 cycles | at most 500 ppm | -137 ppm | -140 ppm | not run to its end | `make loop` |
+| phase error over the last 20 cycles | at most 25 ps | 44.4 ps before the pump's dump buffer, not met | 17.1 ps, same | stops in its first cycles | `make loop` |
+| frequency error over the last 20 cycles | at most 500 ppm | -137 ppm | -140 ppm | stops in its first cycles | `make loop` |
 | power of the analog blocks | at most 20 mW at tt | 3.30 mW | | | `make loop` |
 | quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 13.6 deg on the first ring, not met | not run | not run | `make quadrature` |
 | random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | | | none |
 | logic bench, reset test, flow slack and routing | the specification's | not built yet | | | none |
 
-The supply and loop figures above were read before the last two bias changes (pload's
-own reference and the 10 pF bypass), which hand runs of the ripple case put at 2.3 ps at
-tt, 2.9 ps at ss and 4.2 ps at ff. Every open row and part is in `signoff/pending`, with
-its reason.
+The supply and loop figures above were read before the last bias change (pload's own
+reference and its 10 pF bypass), which hand runs of the ripple case put at 2.3 ps at tt,
+2.9 ps at ss and 4.2 ps at ff, and before the pump's dump buffer, which brings the pump's
+net charge a cycle at zero phase error within 0.75 fC over the lock range at every corner
+(44 ps of static phase error at tt came from 4.2 fC). At ff the closed loop stops in its
+first reference cycles with ngspice's "timestep too small", whatever the step, tolerance,
+gmin or shunt (Design failures, "Loop deck at ff"). Every open row and part is in
+`signoff/pending`, with its reason.
 
 ## Use
 
@@ -83,7 +87,7 @@ on one core at one corner.
 | `vco` | 10 | `make vco` at tt, ss and ff |
 | `supply` | 12.6 | `make supply CORNER=tt` |
 | `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
-| `loop` | 21 at a 4 ps step; the 3 ps step it now uses adds about a third | `make loop` at tt and ss |
+| `loop` | 21 | `make loop` at tt and ss |
 | `make temperature` | 9.9 | tt |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
 
