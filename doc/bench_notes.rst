@@ -291,6 +291,9 @@ A hand run of band 9 at 0.55 V with pload held 0.595 V below vdd gave 1.18 /V.
 
 Supply ripple bench
 -------------------
+The figures in this section were read on the first ring, before its bias was mended. The
+new ring's ripple figures are at the end of the section.
+
 ``make supply CORNER=tt`` runs bench ``supply`` (``python3 -m model supply``) through
 ``signoff sim`` into ``build/signoff/supply``, with the corner's wire = 2. For 4.0 and for
 5.0 GHz it finds its own band and lock voltage with the loop bench's tuning search, then
@@ -309,20 +312,6 @@ frequency as ``sj_pp_ps``. The sensitivity s is 2 pi 100 MHz times the fitted am
 over the 5 mV ripple amplitude, which is the fractional frequency amplitude per volt when
 the error is all frequency modulation. The vtune drift is the change of the fitted trend
 of vtune over the record, and the DC across the loads is the mean trend of vdd - vtune.
-Supply path at tt
------------------
-``make diagnose-supply CORNER=tt`` runs ``bench/diagnose_supply.sp``, the tuning deck's
-circuit (ring, converters, switch loads and divider) with the bias nodes held in turn by
-ideal sources. It was run once, at tt only, in bands 0, 8 and 15 at vtune = vdd/2. Every
-figure in this section is from the schematic and from that run unless it says otherwise.
-
-vtune hangs from vdd in every case, as the filter holds it. The tuning deck already holds
-it that way, so holding vtune from vdd (case 3) gives the same circuit as case 2 and was
-not run again. The enable and the band bits follow vdd in this deck.
-
-A first run in each band, as built at 0.70 V, gives the held values as their averages over
-25 to 35 ns while the ring oscillates. pload sits 0.5948 V below vdd and nbias at 0.4865 V
-in all three bands.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +376,26 @@ from the search.
 The bench has not been run at ss or ff. The tuning search that it starts with fails at
 both corners today (no band reaches 5.0 GHz at ss, where the top is 4.41 GHz, and the
 tuning deck finds no operating point at ff), and the bench then stops with an error.
+
+Supply path at tt
+-----------------
+``make diagnose-supply CORNER=tt`` runs ``bench/diagnose_supply.sp``, the tuning deck's
+circuit (ring, converters, switch loads and divider) with the bias nodes held in turn by
+ideal sources. It was run once on the first ring, at tt only, in bands 0, 8 and 15 at
+vtune = vdd/2. Every
+figure in this section is from the schematic and from that run unless it says otherwise.
+
+vtune hangs from vdd in every case, as the filter holds it. The tuning deck already holds
+it that way, so holding vtune from vdd (case 3) gives the same circuit as case 2 and was
+not run again. The enable and the band bits follow vdd in this deck.
+
+A first run in each band, as built at 0.70 V, gives the held values as their averages over
+25 to 35 ns while the ring oscillates. pload sits 0.5948 V below vdd and nbias at 0.4865 V
+in all three bands.
+
+.. list-table::
+   :header-rows: 1
+
    * - band
      - frequency (GHz)
      - full cell tail (uA)
@@ -847,6 +856,33 @@ ss and ff, with no peaking above 0.01 dB. The amplifier draws 27 uA, against 35 
 the inverter it replaces. Its random offset was not simulated. From the fin counts
 (input pair of 32 slvt fins, mirror bottoms of 8 lvt fins) it is near 17 mV for one
 sigma, about 2 fC, so a design with mismatch needs a larger first stage.
+
+Whole loop with the mended pump
+-------------------------------
+``signoff sim signoff/pangolin.toml loop --corner tt --out build/signoff/loop_tt`` was
+run once at tt with this pump and preset (schematic, wire = 2). The search chose band 7
+with a lock voltage of 0.3256 V. ss and ff were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - largest phase error, last 20 cycles (``phase_error_ps``)
+     - 6.99 ps
+   * - frequency error, last 20 cycles (``freq_error_ppm``)
+     - -90.3 ppm
+   * - power (``power_mw``)
+     - 3.32 mW
+   * - cycles to settle within 25 ps (``settle_cycles``)
+     - 19
+   * - first phase error
+     - 199.96 ps
+
+The loop had not finished settling. Over the last 20 cycles the phase error moves steadily
+from -6.98 ps to -0.15 ps, about 0.35 ps a cycle at the end, and that drift is the
+frequency error. The static error that the pump leaves at tt is 0.36 fC, or about 3.6 ps
+at 100 uA. The closed-loop run took 21.5 minutes on one core.
 
 Leakage out of vctrl in the whole loop
 --------------------------------------
