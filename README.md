@@ -28,30 +28,34 @@ tuning window.
 
 ## Results
 
-The figures name the `signoff sim` run of one bench at one corner that made them. The
+Every figure below is from one clean-clone run of `.ci/run` (`signoff run
+signoff/pangolin.toml`, on commit 5d8df14), which runs each bench at each corner. The
 specification's limits are in `signoff/pangolin.limits.toml`.
 
-| figure | limit | tt | ss | ff | run |
+| figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 4.0 GHz | 2.50 GHz | 2.38 GHz | 2.80 GHz | `make vco` |
-| highest frequency of band 15 | at least 5.0 GHz | 6.68 GHz | 5.97 GHz | 7.69 GHz | `make vco` |
-| smallest overlap of adjacent bands | at least 20% | 60.8% | 38.9% | 69.9% | `make vco` |
-| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 7.30 ps | not run | not run | `make supply` |
-| phase error over the last 20 cycles | at most 25 ps | 44.4 ps before the pump's dump buffer, not met | 17.1 ps, same | stops in its first cycles | `make loop` |
-| frequency error over the last 20 cycles | at most 500 ppm | -137 ppm | -140 ppm | stops in its first cycles | `make loop` |
-| power of the analog blocks | at most 20 mW at tt | 3.30 mW | | | `make loop` |
-| quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 13.6 deg on the first ring, not met | not run | not run | `make quadrature` |
+| lowest frequency of band 0 | at most 4.0 GHz | 2.51 GHz | 2.40 GHz | 2.83 GHz | `vco` |
+| highest frequency of band 15 | at least 5.0 GHz | 6.68 GHz | 6.01 GHz | 7.77 GHz | `vco` |
+| smallest overlap of adjacent bands | at least 20% | 61.8% | 39.2% | 70.1% | `vco` |
+| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 2.30 ps | 2.94 ps | 4.05 ps | `supply` |
+| phase error over the last 20 cycles | at most 25 ps | 5.88 ps | 10.2 ps | not measured | `loop` |
+| frequency error over the last 20 cycles | at most 500 ppm | -57 ppm | -81 ppm | not measured | `loop` |
+| power of the analog blocks | at most 20 mW at tt | 3.31 mW | | | `loop` |
+| quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.6 deg, not met | 11.6 deg, not met | 11.7 deg, not met | `quadrature` |
 | random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | | | none |
 | logic bench, reset test, flow slack and routing | the specification's | not built yet | | | none |
 
-The supply and loop figures above were read before the last bias change (pload's own
-reference and its 10 pF bypass), which hand runs of the ripple case put at 2.3 ps at tt,
-2.9 ps at ss and 4.2 ps at ff, and before the pump's dump buffer, which brings the pump's
-net charge a cycle at zero phase error within 0.75 fC over the lock range at every corner
-(44 ps of static phase error at tt came from 4.2 fC). At ff the closed loop stops in its
-first reference cycles with ngspice's "timestep too small", whatever the step, tolerance,
-gmin or shunt (Design failures, "Loop deck at ff"). Every open row and part is in
-`signoff/pending`, with its reason.
+The loop starts from the settled lock voltage with a 200 ps reference lead and settles
+within 25 ps in 19 cycles at tt and 25 at ss, with 16 and 10 of its 55 cycles to spare.
+At ff ngspice stops the closed run in its first reference cycles with "timestep too
+small", whatever the step, tolerance, gmin or shunt (Design failures, "Loop deck at ff"),
+so the loop is not yet shown to lock at ff. The quadrature error comes from the
+converters' self-biased first inverter, whose threshold offset moves the duty cycle, and
+the converter has not been redesigned yet. The project's own rows hold at every corner
+for the sign of the tuning gain, the centring of 4.0, 4.5 and 5.0 GHz in a band and the
+phase spacing without mismatch (under 0.43 deg). The gain's flatness (15.7 to 36.7%
+against 15%) and the swing (126 to 287 mV against 170 to 230 mV) are not met. Every open
+row and part is in `signoff/pending`, with its reason.
 
 ## Use
 
@@ -85,9 +89,10 @@ on one core at one corner.
 | bench | CPU-minutes | measured in |
 |---|---|---|
 | `vco` | 10 | `make vco` at tt, ss and ff |
-| `supply` | 12.6 | `make supply CORNER=tt` |
+| `supply` | 12.6 | `make supply CORNER=tt`, before pload's own reference |
 | `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
-| `loop` | 21 | `make loop` at tt and ss |
+| `loop` | 21 (the closed run alone, 21.5 with the pump's buffer) | `make loop` at tt and ss |
+| whole `signoff run`, 8 cores | 45 minutes of wall time for the spec rows | the clean-clone run above |
 | `make temperature` | 9.9 | tt |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
 
