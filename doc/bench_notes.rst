@@ -377,6 +377,36 @@ The bench has not been run at ss or ff. The tuning search that it starts with fa
 both corners today (no band reaches 5.0 GHz at ss, where the top is 4.41 GHz, and the
 tuning deck finds no operating point at ff), and the bench then stops with an error.
 
+On the new ring, the clean-clone run of ``.ci/run`` (commit 5d8df14) gives, in ps pp of
+the worse phase, with s in /V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 4.0 GHz band, vtune
+     - 4.0 GHz sj, s
+     - 5.0 GHz band, vtune
+     - 5.0 GHz sj, s
+   * - tt
+     - 5, 0.343 V
+     - 2.30, 0.144
+     - 9, 0.313 V
+     - 1.78, 0.112
+   * - ss
+     - 6, 0.272 V
+     - 2.94, 0.185
+     - 11, 0.285 V
+     - 2.65, 0.167
+   * - ff
+     - 2, 0.340 V
+     - 4.05, 0.254
+     - 6, 0.358 V
+     - 2.97, 0.187
+
+The limit of 8 ps holds at every corner. The 4 ps stretch and the 0.19 /V budget hold
+at tt and ss, and at ff only at 5.0 GHz (4.05 ps and 0.254 /V at 4.0 GHz). The vtune drift over each record is under 0.01 mV.
+
 Supply path at tt
 -----------------
 ``make diagnose-supply CORNER=tt`` runs ``bench/diagnose_supply.sp``, the tuning deck's
