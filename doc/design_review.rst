@@ -31,9 +31,9 @@ with their figures in ``doc/bench_notes.rst``.
        to vdd.
      - Fixed loads now copy a pload diode hung from vdd, from a bias that moves
        0.08 /V. ``make supply-dc`` gives at most 0.16 /V at DC over bands 0, 8 and 15 at
-       tt, ss and ff. ``make supply CORNER=tt`` gave 7.30 ps pp (0.46 /V) before pload got
-       its own bypassed reference, and hand ripple runs since give 2.3, 2.9 and 4.2 ps at
-       tt, ss and ff. ``make diagnose-supply`` splits the first ring's figure by path.
+       tt, ss and ff. The ``supply`` bench in the clean-clone run (commit 5d8df14) gives
+       2.30, 2.94 and 4.05 ps pp at tt, ss and ff (0.14, 0.18 and 0.25 /V). ``make
+       diagnose-supply`` splits the first ring's figure by path.
    * - DR2
      - Bandwidth follows Icp R1 Kvco. An NMOS bias lets the pump current and the
        tuning gain move with different mobilities (8.9 to 17.8 MHz over corners), and
@@ -67,9 +67,10 @@ with their figures in ``doc/bench_notes.rst``.
      - moderate
      - The ``quadrature`` bench is the ``vco`` deck with every load, read at the
        sampling switches.
-     - The ``quadrature`` bench holds every load and reads the switches. Run at
-       tt on the first ring, 13.6 degrees. The one-seed run with and without loads is not
-       run. The ``vco`` bench prints the spacing without mismatch over every band.
+     - The ``quadrature`` bench holds every load and reads the switches: 11.6, 11.6
+       and 11.7 degrees at tt, ss and ff in the clean-clone run, 0.04 to 0.32 degrees
+       without mismatch. The one-seed run with and without loads is not run. The ``vco``
+       bench prints the spacing without mismatch over every band (under 0.43 degrees).
    * - DR6
      - The ring drifts about -0.2 %/K while one band reaches about 4.5%, so vtune rails
        after 3 to 22 K of warming.
@@ -101,7 +102,8 @@ with their figures in ``doc/bench_notes.rst``.
      - Ring and converters sized from the mismatch budget first, currents following.
      - ``make quadrature CORNER=tt`` on the first ring: 13.6 degrees, set by the
        converters' self-biased inverter (Design failures, "Converter inverter offset sets
-       the quadrature"). Not yet run at ss and ff, and not yet run on the new ring.
+       the quadrature"). On the new ring 11.6 to 11.7 degrees at every corner (clean-clone
+       run). Still open: the converter is not yet redesigned.
    * - DR10
      - A single short tail changes its current by about 0.9 /V as the common mode
        follows vdd, which alone gives 0.36 to 0.5 /V of supply sensitivity.
@@ -202,7 +204,8 @@ estimates. The rows below give the run that now covers each case.
      - Diagnose the path, then 0.19 /V at 100 MHz and 0.3 /V at DC.
      - ``make diagnose-supply`` at tt on the first ring (bench notes, "Supply path at
        tt"). DC met at every corner (``make supply-dc``). At 100 MHz, hand runs give 0.14,
-       0.18 and 0.26 /V at tt, ss and ff; ff misses 0.19 /V.
+       0.18 and 0.26 /V at tt, ss and ff, and the ``supply`` bench in the clean-clone run 0.14, 0.18 and 0.25 /V
+       (worse of 4.0 and 5.0 GHz); ff misses 0.19 /V at 4.0 GHz.
    * - R3-4
      - A 5 ns tuning run reads the first ring 1% low.
      - moderate
@@ -219,9 +222,9 @@ estimates. The rows below give the run that now covers each case.
      - The transistor loop overshoots 62%, started 0.8% fast.
      - moderate
      - Lock voltage from a settled ring.
-     - ``make loop``: first error 200 ps, settles past zero in 8 cycles at tt with an
-       undershoot of 19 ps. A slow tail from the pump's static offset follows (R3-12's
-       neighbour, Design failures). ``model_agreement`` is not built yet.
+     - ``loop`` bench in the clean-clone run: from 200 ps it settles within 25 ps in 19
+       cycles at tt and 25 at ss, and holds 5.9 and 10.2 ps over the last 20. The pump's
+       static offset (Design failures) is mended. ``model_agreement`` is not built yet.
    * - R3-7
      - The speed claim against conventional rings.
      - note
@@ -265,8 +268,8 @@ estimates. The rows below give the run that now covers each case.
      - moderate
      - Run until settled plus 20 cycles.
      - The loop bench prints ``settle_cycles`` and ``spare_cycles`` (row
-       ``loop_settled``). At ss it settled in 10 cycles, leaving 25 spare; at tt the static
-       offset keeps it outside 25 ps.
+       ``loop_settled``): 16 spare cycles at tt and 10 at ss in the clean-clone run. The
+       closed run at ff stops early (Design failures, "Loop deck at ff").
    * - R3-15
      - The search never counts band 0.
      - minor
@@ -282,5 +285,5 @@ estimates. The rows below give the run that now covers each case.
      - 0.25 /V of ring plus 1 ps of converters misses the 4 ps stretch.
      - minor
      - Ring budget 0.19 /V.
-     - Hand ripple runs since the last bias change: 2.3 ps at tt, 2.9 ps at ss, 4.2 ps at ff
-       (``supply_jitter_stretch``, printed).
+     - ``supply`` bench in the clean-clone run: 2.30, 2.94 and 4.05 ps at tt, ss and ff
+       (``supply_jitter_stretch``, printed, misses at ff).
