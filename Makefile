@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots
+.PHONY: loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -32,6 +32,9 @@ temperature:
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose
+
+crossings:
+	$(PYTHON) -m model crossings $(if $(BLOCK),--block $(BLOCK)) $(if $(CORNERS),--corners $(CORNERS))
 
 plots:
 	$(PYTHON) -m model.plots --corner $(CORNER)

@@ -2,7 +2,7 @@ cml2cmos testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
-.param band=7 tune=0.35
+.param band=7 side=0.5
 
 .subckt sampling_switch gate middle vss
 NS hold gate source vss nmos_lvt l=20n nfin=32
@@ -14,11 +14,9 @@ CH hold vss 50f
 vdd vdd 0 {vdd}
 vdd_converter vdd_converter 0 {vdd}
 vmiddle middle 0 {vdd/2}
-vpload pload 0 0.1
-vtune vtune 0 {tune}
-ibias vdd nbias 40u
-NB1 nbias nbias bias_mid 0 nmos_lvt l=20n nfin=4
-NB2 bias_mid nbias 0 0 nmos_lvt l=20n nfin=4
+ven en 0 {vdd}
+Xbias en nbias pbias pload ntail vdd 0 bias
+vtune vtune 0 {0.15 + side*(vdd - 0.3)}
 
 * BAND
 vb0 b0 0 {vdd*(band - 2*floor(band/2))}
@@ -27,10 +25,10 @@ vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 vb3 b3 0 {vdd*floor(band/8)}
 
 * RING
-X1 c4n c4p c1p c1n vtune b0 b1 b2 b3 pload nbias vdd 0 vco_cell_half
-X2 c1p c1n c2p c2n vtune b0 b1 b2 b3 pload nbias vdd 0 vco_cell
-X3 c2p c2n c3p c3n vtune b0 b1 b2 b3 pload nbias vdd 0 vco_cell_half
-X4 c3p c3n c4p c4n vtune b0 b1 b2 b3 pload nbias vdd 0 vco_cell
+X1 c4n c4p c1p c1n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell_half
+X2 c1p c1n c2p c2n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell
+X3 c2p c2n c3p c3n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell_half
+X4 c3p c3n c4p c4n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell
 .ic v(c1p)=0.6 v(c1n)=0.4
 
 * CONVERTERS
@@ -56,29 +54,30 @@ Xconv_dummy dummy_p dummy_n dummy_clock nbias vdd 0 cml2cmos
 foreach setting 1 2 3 4 5
   if $setting = 1
     set band_now = 7
-    set tune_now = 0.15
+    set side_now = 0
   end
   if $setting = 2
     set band_now = 7
-    set tune_now = 0.35
+    set side_now = 0.5
   end
   if $setting = 3
     set band_now = 7
-    set tune_now = 0.55
+    set side_now = 1
   end
   if $setting = 4
     set band_now = 0
-    set tune_now = 0.55
+    set side_now = 1
   end
   if $setting = 5
     set band_now = 15
-    set tune_now = 0.15
+    set side_now = 0
   end
   alterparam band=$band_now
-  alterparam tune=$tune_now
+  alterparam side=$side_now
   reset
-  tran 1p 9n 0 1p uic
+  tran 1p 9n 0 1p
   let half = v(vdd)[0]/2
+  let tune_now = v(vtune)[0]
   let low_level = v(vdd)[0]/10
   let high_level = 9*v(vdd)[0]/10
   let ring_first = 0
@@ -108,9 +107,9 @@ foreach setting 1 2 3 4 5
     let rise_ps = rise_time*1e12
     let fall_ps = fall_time*1e12
     let current_ua = -supply*1e6
-    echo "band=$band_now vtune=$tune_now f_ghz=$&f_ring duty_pct=$&duty rise_ps=$&rise_ps fall_ps=$&fall_ps converter_ua=$&current_ua"
+    echo "band=$band_now vtune=$&tune_now f_ghz=$&f_ring duty_pct=$&duty rise_ps=$&rise_ps fall_ps=$&fall_ps converter_ua=$&current_ua"
   else
-    echo "band=$band_now vtune=$tune_now failed"
+    echo "band=$band_now vtune=$&tune_now failed"
   end
   destroy all
 end

@@ -2,7 +2,7 @@ div2 testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
-.param band=7 tune=0.35
+.param band=7 side=0.5
 
 .subckt sampling_switch gate middle vss
 NS hold gate source vss nmos_lvt l=20n nfin=32
@@ -14,11 +14,9 @@ CH hold vss 50f
 vdd vdd 0 {vdd}
 vdd_divider vdd_divider 0 {vdd}
 vmiddle middle 0 {vdd/2}
-vpload pload 0 0.1
-vtune vtune 0 {tune}
-ibias vdd nbias 40u
-NB1 nbias nbias bias_mid 0 nmos_lvt l=20n nfin=4
-NB2 bias_mid nbias 0 0 nmos_lvt l=20n nfin=4
+ven en 0 {vdd}
+Xbias en nbias pbias pload ntail vdd 0 bias
+vtune vtune 0 {0.15 + side*(vdd - 0.3)}
 
 * BAND
 vb0 b0 0 {vdd*(band - 2*floor(band/2))}
@@ -27,10 +25,10 @@ vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 vb3 b3 0 {vdd*floor(band/8)}
 
 * RING
-X1 c4n c4p c1p c1n vtune b0 b1 b2 b3 pload nbias vdd 0 vco_cell_half
-X2 c1p c1n c2p c2n vtune b0 b1 b2 b3 pload nbias vdd 0 vco_cell
-X3 c2p c2n c3p c3n vtune b0 b1 b2 b3 pload nbias vdd 0 vco_cell_half
-X4 c3p c3n c4p c4n vtune b0 b1 b2 b3 pload nbias vdd 0 vco_cell
+X1 c4n c4p c1p c1n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell_half
+X2 c1p c1n c2p c2n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell
+X3 c2p c2n c3p c3n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell_half
+X4 c3p c3n c4p c4n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell
 .ic v(c1p)=0.6 v(c1n)=0.4
 
 * OUTPUT CONVERTERS
@@ -56,15 +54,17 @@ NLP2 load2 dummy_clock vdd vdd pmos_lvt l=20n nfin=3
 NLN2 load2 dummy_clock 0 0 nmos_lvt l=20n nfin=3
 
 .control
-* The first 4 ns let the ring and the coupling settle, and the 6 ns after them hold
-* eight ring periods and four output periods down to 1.7 GHz.
+* The window's ends in bands 0, 7 and 15. The first 4 ns let the ring and the coupling
+* settle, and the 6 ns after them hold eight ring periods and four output periods down
+* to 1.7 GHz.
 foreach band_now 0 7 15
-foreach tune_now 0.15 0.55
+foreach side_now 0 1
   alterparam band=$band_now
-  alterparam tune=$tune_now
+  alterparam side=$side_now
   reset
-  tran 1p 10n 0 1p uic
+  tran 1p 10n 0 1p
   let half = v(vdd)[0]/2
+  let tune_now = v(vtune)[0]
   let ring_first = 0
   let ring_last = 0
   let half_first = 0
@@ -89,10 +89,10 @@ foreach tune_now 0.15 0.55
     let ratio = f_in/f_out
     let swing = high - low
     let current_ua = -supply*1e6
-    echo "band=$band_now vtune=$tune_now f_in_ghz=$&f_in f_out_ghz=$&f_out ratio=$&ratio"
-    echo "band=$band_now vtune=$tune_now swing_v=$&swing high_v=$&high low_v=$&low common_v=$&common div2_ua=$&current_ua"
+    echo "band=$band_now vtune=$&tune_now f_in_ghz=$&f_in f_out_ghz=$&f_out ratio=$&ratio"
+    echo "band=$band_now vtune=$&tune_now swing_v=$&swing high_v=$&high low_v=$&low common_v=$&common div2_ua=$&current_ua"
   else
-    echo "band=$band_now vtune=$tune_now failed"
+    echo "band=$band_now vtune=$&tune_now failed"
   end
   destroy all
 end

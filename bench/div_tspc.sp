@@ -29,8 +29,9 @@ NLN out_load out 0 0 nmos_lvt l=20n nfin=2
 
 .control
 * Code 3 must divide by 10 like code 2. The operating point does not converge at ff,
-* so every run starts from uic and the 1 ns reset settles the nodes.
-foreach frequency 2.0e9 2.25e9 2.5e9 3.6e9
+* so every run starts from uic and the 1 ns reset settles the nodes. 4.0 GHz is half
+* the top of the fastest band over the corners and their crossings (7.9 GHz).
+foreach frequency 2.0e9 2.25e9 2.5e9 3.6e9 4.0e9
   foreach code 0 1 2 3
     let bit0 = $code - 2*floor($code/2)
     let bit1 = floor($code/2)

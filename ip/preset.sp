@@ -5,8 +5,8 @@ NPI0 sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 NNI0 sel0b sel0 vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 NPI1 sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 NNI1 sel1b sel1 vss vss nmos_lvt l=20n nfin=1 $ logic inverter
-NPIP preb pre vdd vdd pmos_lvt l=20n nfin=2 $ also drives the ladder switch
-NNIP preb pre vss vss nmos_lvt l=20n nfin=2 $ also drives the ladder switch
+NPIP preb pre vdd vdd pmos_lvt l=20n nfin=4 $ also drives the 96-fin ladder switch
+NNIP preb pre vss vss nmos_lvt l=20n nfin=4 $ also drives the 96-fin ladder switch
 
 * low when pre and not sel1 and not sel0
 NPL1 lowb pre vdd vdd pmos_lvt l=20n nfin=1 $ NAND3
@@ -39,13 +39,15 @@ NNC4 centre_on centreb vss vss nmos_lvt l=20n nfin=2 $ drives a switch gate
 * LADDER
 * The ladder is 6 kohm end to end, so that the worst tap with its switch
 * settles 4 pF to 2 mV in under 50 ns at ss. It draws 117 uA, and only while
-* pre is high.
-NPS top preb vdd vdd pmos_lvt l=20n nfin=24 $ about 300 ohm, taken out of R1
-NNS bottom pre vss vss nmos_lvt l=20n nfin=24 $ about 220 ohm, taken out of R4
-R1 top tap_high {1.41k*rscale} $ high tap at vdd - 0.20 V
+* pre is high. The enable switches do not follow rscale, so they are kept to
+* about 2% of the ladder: at 24 fins the slow, hot case with low passives
+* pulled the high tap 17 mV down.
+NPS top preb vdd vdd pmos_lvt l=20n nfin=96 $ about 75 ohm, taken out of R1
+NNS bottom pre vss vss nmos_lvt l=20n nfin=96 $ about 55 ohm, taken out of R4
+R1 top tap_high {1.64k*rscale} $ high tap at vdd - 0.20 V
 R2 tap_high tap_centre {1.29k*rscale} $ centre tap at vdd/2
 R3 tap_centre tap_low {1.29k*rscale} $ equal to R2
-R4 tap_low bottom {1.49k*rscale} $ low tap at 0.20 V
+R4 tap_low bottom {1.66k*rscale} $ low tap at 0.20 V
 
 * TAP SWITCHES
 * Each half of each gate is a T-switch, two devices in series whose middle is

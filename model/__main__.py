@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from model import measure
+from model import crossings, measure
 from model.loop import LAST_CYCLES, run_loop
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
@@ -39,6 +39,15 @@ def temperature_bench():
     for key, value in temperature_drift(Corner()).items():
         print(f"{key} = {value:.4g}")
 
+
+
+def crossings_bench(block=None, corners=None):
+    rows = crossings.run_crossings([block] if block else None, corners)
+    failures = sum(not verdict.passed for _, _, verdict, _ in rows)
+    print(f"cpu_minutes = {sum(seconds for *_, seconds in rows) / 60:.1f}")
+    print(f"failures = {failures}")
+    if failures:
+        raise SimulationError(f"{failures} of {len(rows)} rows failed")
 
 
 def print_supply(results):
@@ -106,10 +115,18 @@ JOBS = {"loop": loop_bench, "quadrature": quadrature_bench, "quadrature-settling
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("job", choices=sorted(JOBS))
+    parser.add_argument("job", choices=sorted(JOBS) + ["crossings"])
+    parser.add_argument("--block", choices=sorted(crossings.CHECKS),
+                        help="the crossings job's block, every block if omitted")
+    corners = sorted(crossings.CROSSINGS) + sorted(crossings.locked_corners())
+    parser.add_argument("--corners", nargs="+", choices=corners,
+                        help="the crossings job's corners, the four crossings if omitted")
     arguments = parser.parse_args()
     try:
-        JOBS[arguments.job]()
+        if arguments.job == "crossings":
+            crossings_bench(arguments.block, arguments.corners)
+        else:
+            JOBS[arguments.job]()
     except (SimulationError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1

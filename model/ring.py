@@ -36,10 +36,10 @@ def step_windows(count, start=START_S, dwell=SETTLE_S + READ_S, settle=SETTLE_S)
     return [(start + index * dwell + settle, start + (index + 1) * dwell) for index in range(count)]
 
 
-def tuning_job(corner, band, vtunes, tag, dv=0.0):
+def tuning_job(corner, band, vtunes, tag, dv=0.0, dwell=SETTLE_S + READ_S):
     folder = prepare(corner, tag)
-    (folder / "stimulus.spice").write_text(stimulus(corner.vdd, vtunes))
-    stop = step_windows(len(vtunes))[-1][1] + 0.05e-9
+    (folder / "stimulus.spice").write_text(stimulus(corner.vdd, vtunes, dwell=dwell))
+    stop = step_windows(len(vtunes), dwell=dwell)[-1][1] + 0.05e-9
     settings = {"band": band, "dv": f"{dv:.4f}", "tstop": f"{stop:.4e}", "maxstep": f"{MAX_STEP_S:.1e}"}
     return folder, "bench/vco.sp", settings
 
@@ -47,13 +47,13 @@ def tuning_job(corner, band, vtunes, tag, dv=0.0):
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 
 
-def read_steps(folder, vdd, count):
+def read_steps(folder, vdd, count, dwell=SETTLE_S + READ_S):
     """clk0's frequency, cell 2's single-ended swing and the worst spacing error of the four
     phases without mismatch, in each step's read window."""
     data = measure.read_wrdata(folder / "ring.txt", [f"v({phase})" for phase in PHASES] + ["v(xvco.ring2p)"])
     edges = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "rise") for phase in PHASES]
     frequencies, swings, spacings = [], [], []
-    for start, stop in step_windows(count):
+    for start, stop in step_windows(count, dwell=dwell):
         frequencies.append(measure.edge_frequency(edges[0], start, stop))
         inside = (data["time"] >= start) & (data["time"] <= stop)
         swings.append(np.ptp(data["v(xvco.ring2p)"][inside]))
@@ -61,15 +61,15 @@ def read_steps(folder, vdd, count):
     return np.array(frequencies), np.array(swings), np.array(spacings)
 
 
-def tuning_runs(corner, bands, vtunes, label="curve"):
+def tuning_runs(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S):
     """Frequency and swing against vtune for each band, one stepped run a band."""
-    jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}") for band in bands]
-    run_many(jobs, WORKERS)
-    return {band: read_steps(job[0], corner.vdd, len(vtunes)) for band, job in zip(bands, jobs)}
+    jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}", dwell=dwell) for band in bands]
+    run_many(jobs, workers)
+    return {band: read_steps(job[0], corner.vdd, len(vtunes), dwell) for band, job in zip(bands, jobs)}
 
 
-def tuning_curves(corner, bands, vtunes, label="curve"):
-    return {band: steps[0] for band, steps in tuning_runs(corner, bands, vtunes, label).items()}
+def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS):
+    return {band: steps[0] for band, steps in tuning_runs(corner, bands, vtunes, label, workers).items()}
 
 
 # FIGURES OF THE BAND PLAN
@@ -128,7 +128,7 @@ def interpolate_vtune(vtunes, frequency, target):
     return float(np.interp(target, np.asarray(frequency)[order], np.asarray(vtunes)[order]))
 
 
-def lock_point(corner, target, label="lock"):
+def lock_point(corner, target, label="lock", workers=WORKERS):
     """Band and vtune that give target on a settled ring.
 
     Successive approximation on the band at the window's middle, then the curves of
@@ -146,7 +146,7 @@ def lock_point(corner, target, label="lock"):
 
     taps = [WINDOW_MARGIN, TAP_MARGIN, middle, corner.vdd - TAP_MARGIN, corner.vdd - WINDOW_MARGIN]
     candidates = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
-    curves = tuning_curves(corner, candidates, taps, f"{label}_taps")
+    curves = tuning_curves(corner, candidates, taps, f"{label}_taps", workers)
     best, best_margin = None, -np.inf
     for candidate, frequency in curves.items():
         top, bottom = band_range(frequency)
