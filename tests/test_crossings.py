@@ -261,11 +261,13 @@ def test_slow_ring_needs_the_longer_read(tmp_path):
     # 1.6 GHz leaves one rising edge in the first 1 ns read and three in 2 ns
     stop = ring.step_windows(3, dwell=crossings.RING_DWELL_S)[-1][1] + 0.05e-9
     time = np.arange(0, stop, 1e-12)
-    clock = 0.35 + 0.35 * np.sin(2 * np.pi * 1.6e9 * time)
+    phases = [0.35 + 0.35 * np.sin(2 * np.pi * 1.6e9 * time - quarter * np.pi / 2) for quarter in range(4)]
     swing = 0.6 + 0.1 * np.sin(2 * np.pi * 1.6e9 * time)
-    rows = [f"{t:.6e} {c:.6e} {s:.6e}" for t, c, s in zip(time, clock, swing)]
-    (tmp_path / "ring.txt").write_text("time v(clk0) v(xvco.ring2p)\n" + "\n".join(rows) + "\n")
-    frequencies, swings = ring.read_steps(tmp_path, 0.7, 3, crossings.RING_DWELL_S)
+    table = np.column_stack([time, *phases, swing])
+    rows = [" ".join(f"{value:.6e}" for value in row) for row in table]
+    header = "time v(clk0) v(clk90) v(clk180) v(clk270) v(xvco.ring2p)"
+    (tmp_path / "ring.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+    frequencies, swings, _ = ring.read_steps(tmp_path, 0.7, 3, crossings.RING_DWELL_S)
     assert frequencies == pytest.approx(1.6e9, rel=1e-3)
     assert swings == pytest.approx(0.2, rel=1e-3)
     with pytest.raises(ValueError, match="1 edge"):
