@@ -323,9 +323,9 @@ def judge_converter(log):
 # RING
 # Bands at both ends and either side of the middle, read at the window's ends and
 # middle, and the lock point of both ends of the range. The gain, swing and centring
-# limits are those of the vco bench's rows. Each step is read over 2 ns, because band 0
-# runs near 1.9 GHz in the fast, cold case with high passives, which leaves a single
-# rising edge in the vco bench's 1 ns read.
+# limits are those of the vco bench's rows. Every step, the lock point's search
+# included, is read over 2 ns, because band 0 runs near 1.9 GHz in the fast, cold case
+# with high passives, which leaves a single rising edge in the vco bench's 1 ns read.
 RING_BANDS = (0, 7, 8, 15)
 RING_TARGETS_HZ = (4.0e9, 5.0e9)
 RING_DWELL_S = ring.SETTLE_S + 2.0e-9
@@ -379,7 +379,8 @@ def check_ring(corner):
     locks = {}
     for target in RING_TARGETS_HZ:
         try:
-            locks[target] = ring.lock_point(corner, target, f"lock_{target / 1e9:.1f}ghz", workers=1)
+            locks[target] = ring.lock_point(corner, target, f"lock_{target / 1e9:.1f}ghz", workers=1,
+                                            dwell=RING_DWELL_S)
         except SimulationError as failure:
             locks[target] = str(failure)
     return judge_ring(runs, locks, corner.vdd)

@@ -68,8 +68,9 @@ def tuning_runs(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SET
     return {band: read_steps(job[0], corner.vdd, len(vtunes), dwell) for band, job in zip(bands, jobs)}
 
 
-def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS):
-    return {band: steps[0] for band, steps in tuning_runs(corner, bands, vtunes, label, workers).items()}
+def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S):
+    runs = tuning_runs(corner, bands, vtunes, label, workers, dwell)
+    return {band: steps[0] for band, steps in runs.items()}
 
 
 # FIGURES OF THE BAND PLAN
@@ -128,7 +129,7 @@ def interpolate_vtune(vtunes, frequency, target):
     return float(np.interp(target, np.asarray(frequency)[order], np.asarray(vtunes)[order]))
 
 
-def lock_point(corner, target, label="lock", workers=WORKERS):
+def lock_point(corner, target, label="lock", workers=WORKERS, dwell=SETTLE_S + READ_S):
     """Band and vtune that give target on a settled ring.
 
     Successive approximation on the band at the window's middle, then the curves of
@@ -139,14 +140,14 @@ def lock_point(corner, target, label="lock", workers=WORKERS):
     band = 0
     for bit in (8, 4, 2, 1):
         trial = band + bit
-        folder, deck, settings = tuning_job(corner, trial, [middle], f"{label}_search_b{trial}")
+        folder, deck, settings = tuning_job(corner, trial, [middle], f"{label}_search_b{trial}", dwell=dwell)
         run_many([(folder, deck, settings)], 1)
-        if read_steps(folder, corner.vdd, 1)[0][0] <= target:
+        if read_steps(folder, corner.vdd, 1, dwell)[0][0] <= target:
             band = trial
 
     taps = [WINDOW_MARGIN, TAP_MARGIN, middle, corner.vdd - TAP_MARGIN, corner.vdd - WINDOW_MARGIN]
     candidates = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
-    curves = tuning_curves(corner, candidates, taps, f"{label}_taps", workers)
+    curves = tuning_curves(corner, candidates, taps, f"{label}_taps", workers, dwell)
     best, best_margin = None, -np.inf
     for candidate, frequency in curves.items():
         top, bottom = band_range(frequency)
@@ -158,9 +159,9 @@ def lock_point(corner, target, label="lock", workers=WORKERS):
     vtune = interpolate_vtune(taps, curves[best], target)
 
     # A second read at the interpolated point takes out the curve's bend.
-    folder, deck, settings = tuning_job(corner, best, [vtune], f"{label}_check_b{best}")
+    folder, deck, settings = tuning_job(corner, best, [vtune], f"{label}_check_b{best}", dwell=dwell)
     run_many([(folder, deck, settings)], 1)
-    measured = read_steps(folder, corner.vdd, 1)[0][0]
+    measured = read_steps(folder, corner.vdd, 1, dwell)[0][0]
     index = int(np.clip(np.searchsorted(taps, vtune), 1, len(taps) - 1))
     gain = (curves[best][index] - curves[best][index - 1]) / (taps[index] - taps[index - 1])
     vtune += (target - measured) / gain

@@ -274,6 +274,46 @@ def test_slow_ring_needs_the_longer_read(tmp_path):
         ring.read_steps(tmp_path, 0.7, 3)
 
 
+def slow_ring(vdd, tstops):
+    """A stand-in for run_many whose ring runs at 1.5 GHz + 0.25 GHz a band at mid-window,
+    falling 1 GHz/V with vtune, and writes each run's ring.txt from its stimulus."""
+
+    def run_many(jobs, workers):
+        for folder, _, settings in jobs:
+            stop = float(settings["tstop"])
+            tstops.append(stop)
+            words = (folder / "stimulus.spice").read_text().split("pwl(")[1].rstrip(")\n").split()
+            times, drops = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+            time = np.arange(0, stop, 1e-12)
+            vtune = vdd - np.interp(time, times, drops)
+            frequency = 1.5e9 + 0.25e9 * int(settings["band"]) - 1.0e9 * (vtune - vdd / 2)
+            phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
+            columns = [vdd / 2 + 0.3 * np.sin(phase - quarter * np.pi / 2) for quarter in range(4)]
+            table = np.column_stack([time, *columns, 0.6 + 0.1 * np.sin(phase)])
+            rows = "\n".join(" ".join(f"{value:.6e}" for value in row) for row in table)
+            (folder / "ring.txt").write_text("time v(clk0) v(clk90) v(clk180) v(clk270) v(xvco.ring2p)\n" + rows)
+
+    return run_many
+
+
+def test_lock_point_reads_a_slow_ring_over_the_longer_dwell(tmp_path, monkeypatch):
+    # Band 0 runs at 1.28 GHz at the window's high end, one edge or two in a 1 ns read
+    corner = crossings.corner("ff_passives_high", tmp_path).write()
+    tstops = []
+    monkeypatch.setattr(ring, "run_many", slow_ring(corner.vdd, tstops))
+    band, vtune, taps = ring.lock_point(corner, 1.9e9, workers=1, dwell=crossings.RING_DWELL_S)
+    assert band == 2
+    assert vtune == pytest.approx(corner.vdd / 2 + 0.1, abs=2e-3)
+    assert taps[ring.WINDOW_MARGIN] == pytest.approx(2.2175e9, rel=2e-3)
+    assert tstops[0] == pytest.approx(ring.START_S + crossings.RING_DWELL_S + 0.05e-9)
+    assert max(tstops) == pytest.approx(ring.START_S + 5 * crossings.RING_DWELL_S + 0.05e-9)
+
+    tstops.clear()
+    with pytest.raises(ValueError, match="1 edge"):
+        ring.lock_point(corner, 1.9e9, workers=1)
+    assert tstops[0] == pytest.approx(ring.START_S + ring.SETTLE_S + ring.READ_S + 0.05e-9)
+
+
 VDD = 0.7
 POINTS = crossings.ring_points(VDD)
 
