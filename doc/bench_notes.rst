@@ -1154,3 +1154,206 @@ With the planted fault (the clk90 and clk270 converters on cell 3), a hand run w
 mismatch in band 9 at vtune 0.35 V read spacing errors of plus and minus 17.8 degrees.
 The faulted bench itself has not been run through ``signoff``, and one seed with and
 without the switch loads, divide-by-two and dummy has not been run.
+
+Crossings
+---------
+The locked corners move the devices, the supply, the temperature and the passives
+together. A crossing takes each of them from one of the locked corners, but not all from
+the same one, to catch a block that holds only while its devices, supply and passives
+move the same way. Every crossing
+keeps wire = 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - devices
+     - vdd (V)
+     - temperature (C)
+     - rscale, cscale
+   * - ss_cold
+     - ss
+     - 0.665
+     - -40
+     - 1.2
+   * - ff_hot_low
+     - ff
+     - 0.665
+     - 125
+     - 0.8
+   * - ss_passives_low
+     - ss
+     - 0.665
+     - 125
+     - 0.8
+   * - ff_passives_high
+     - ff
+     - 0.735
+     - -40
+     - 1.2
+
+``make crossings`` (``python3 -m model crossings``) runs the shortest bench of each block
+at the four crossings, one run at a time on one core, and prints a row for each block
+and crossing with its verdict and its CPU time. ``BLOCK=`` narrows it to one block, and
+``CORNERS=`` to some crossings or to tt, ss and ff, which is how a mended block is
+rechecked. It exits non-zero when a row fails or a run stops. The pump's and the bias's
+figures are compared with their own run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+     - passes when
+   * - detector
+     - ``bench/pfd.sp``
+     - a 50 ps lead or lag gives its net width within 20%, a 5 ps lag gives at least
+       2.5 ps, and the reset overlap spans three of up's 10-90% rise times
+   * - pump
+     - ``bench/pump.sp``
+     - up and down stay within 5% of their mid-window value and of each other at codes
+       0, 32 and 63, and Icp R1 / vdd at code 32 is within 5% of tt
+   * - preset
+     - ``bench/preset.sp``
+     - the taps are within 2% of 2/7, 1/2 and 5/7 of vdd, each is held within 2 mV, and
+       the high tap settles within 64 ns
+   * - bias
+     - ``bench/bias.sp``
+     - it starts within 250 ns of the supply ramp, its currents stay within a factor of 2
+       of tt, it parks within 50 mV of the rails while disabled and comes back within 1%.
+       The disabled supply current is printed only
+   * - divide-by-two
+     - ``bench/div2.sp``
+     - every one of the six runs divides by 2 within 0.02
+   * - TSPC divider
+     - ``bench/div_tspc.sp``
+     - codes 0 to 3 divide by 8, 9, 10 and 10 within 0.02 at 2.0, 2.25, 2.5, 3.6 and
+       4.0 GHz
+   * - converter
+     - ``bench/cml2cmos.sp``
+     - the duty cycle of every one of the five runs is within 45 to 55%
+   * - ring
+     - ``bench/vco.sp``
+     - bands 0, 7, 8 and 15 at vtune 0.15 V, vdd/2 and vdd - 0.15 V meet the ``vco``
+       bench's gain sign and swing rows, and the lock points of 4.0 and 5.0 GHz meet its
+       centring row
+
+4.0 GHz is the TSPC divider's highest input, half of the fastest band's top over the
+corners and crossings (7.9 GHz at ff_hot_low). The ring reads each step over 2.002 ns
+after a 0.5 ns settle, in the lock point's search too, because band 0 runs near 1.9 GHz
+at ff_passives_high and leaves a single rising edge in the ``vco`` bench's 1 ns read. The
+odd 2 ps puts the end of every run on the 4 ps maximum step (see the design failures).
+The ``vco`` bench itself keeps its 1 ns read.
+
+The results below are from the schematic. Run A is the first whole ``make crossings``.
+The later runs each cover one block after a change: B the preset with its wider enable
+switches, C the bias with its disabled current printed only, D the TSPC divider with its
+4.0 GHz input, and E the ring with the lock point's longer read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+     - run
+   * - detector
+     - pass
+     - pass
+     - pass
+     - pass
+     - A
+   * - pump
+     - Icp R1 / vdd -21.4%
+     - Icp R1 / vdd +31.0%
+     - dn 5.5% off mid-window at code 63
+     - Icp R1 / vdd -39.1%
+     - A
+   * - preset
+     - pass
+     - pass
+     - pass
+     - pass
+     - B
+   * - bias
+     - pass
+     - pass
+     - pass
+     - pass
+     - C
+   * - divide-by-two
+     - pass
+     - pass
+     - pass
+     - pass
+     - A
+   * - TSPC divider
+     - pass
+     - pass
+     - pass
+     - pass
+     - D
+   * - converter
+     - pass
+     - pass
+     - pass
+     - pass
+     - A
+   * - ring
+     - swing 130 to 166 mV
+     - swing up to 263 mV
+     - swing 397 to 452 mV
+     - swing 102 to 159 mV
+     - A, and E at ff_passives_high
+
+The converter in these runs is the first one (``ip/cml2cmos.sp``). A redesigned converter
+is on its way, and its rows must be run again when it lands. Runs B and D also passed at
+tt, ss and ff. In run B the preset's taps at ss_passives_low were 0.191, 0.331 and
+0.471 V against 0.190, 0.333 and 0.475 V. The bias's disabled supply current was
+1.35 uA at ff_hot_low and 0.67 uA at ss_passives_low (run C), against 0.01 uA at the
+cold crossings.
+
+The pump's Icp R1 / vdd check stands for the unit current of vdd across a resistor of the
+filter's kind, which the pump does not have yet, so its three failures stand until that
+pump is built. At ss_passives_low Icp R1 / vdd is within 3.3% of tt, but dn at code 63 is
+5.5% off its mid-window value.
+
+The ring's swing misses the ``vco`` bench's 170 mV floor at ss_cold and ff_passives_high
+and its 230 mV ceiling at ff_hot_low and ss_passives_low, as at the locked corners,
+because a full cell's swing follows its load diode's overdrive, which goes as 1/(mu R) of
+the bias. The lock points held in run E are 4.0 GHz in band 9 at 0.363 V and 5.0 GHz in
+band 15 at 0.376 V. The ring's rows of run A were read with the earlier timing (a 1.5 ns
+start and a 1 ns read) and were not run again with the 3 ns start and the longer read.
+Every failing row is listed in the sign-off pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - command
+     - CPU minutes
+   * - A
+     - ``make crossings``
+     - 126.1
+   * - B
+     - ``python3 -m model crossings --block preset --corners tt ss ff ss_cold ff_hot_low
+       ss_passives_low ff_passives_high``
+     - 5.0
+   * - C
+     - ``python3 -m model crossings --block bias``
+     - 4.5
+   * - D
+     - ``python3 -m model crossings --block div_tspc --corners tt ss ff ss_cold ff_hot_low
+       ss_passives_low ff_passives_high``
+     - 52.6
+   * - E
+     - ``python3 -m model crossings --block ring --corners ff_passives_high``
+     - 11.1
+
+Run A took 127 minutes of wall time on one core. An earlier rerun of the TSPC divider did
+not finish, and two attempts at run E stopped in ngspice (2.2 CPU-minutes, see the design
+failures). Neither is counted. The five runs come to 199.3 CPU-minutes. The TSPC divider's 4.0 GHz input adds about 1.7 CPU-minutes
+a crossing.
+

@@ -305,3 +305,28 @@ Block benches that stopped at ff
 runs with gear. ``bench/pump_detector.sp`` found no operating point at ff, because the
 detector's reset loop has no stable DC state. The deck now starts the detector idle with
 ``.ic`` on its flip-flop outputs and reset.
+
+Preset enable switches at the crossings
+---------------------------------------
+At the ss_passives_low crossing (ss devices at 125 C with rscale 0.8) the first
+``make crossings`` run read the preset's taps at 0.193, 0.326 and 0.458 V against 0.190,
+0.333 and 0.475 V, so the centre and high taps missed their 2% limit. The ladder's
+resistors follow rscale and its two 24-fin enable switches do not. The switches were
+about 300 and 220 Ohm at tt, and at the slow, hot case with a 4.8 kOhm ladder they pulled
+the high tap 17 mV down. The same run stopped in ngspice at ff_passives_high before the
+preset printed a figure, and that run folder was overwritten by the rerun, so the reason
+for the stop is not known.
+
+The enable switches now have 96 fins each (about 75 and 55 Ohm), which is near 2% of the
+ladder, and the end resistors were raised to 1.64 and 1.66 kOhm to keep the taps at 0.20 V
+and vdd - 0.20 V. The pre inverter that drives the switch gates went from 2 to 4 fins. The
+rerun passes at tt, ss, ff and every crossing, and the preset runs at ff_passives_high.
+
+Ring runs that stop on their last time point
+--------------------------------------------
+With the longer read of the crossings, the ring's band 0 run at ff_passives_high stopped
+with "timestep too small" exactly at its stop time, at 10.55 ns and again at 10.25 ns,
+although every point up to the stop had been written. The same deck ended cleanly when
+its stop was moved to 10.256 or 10.56 ns, both whole multiples of the 4 ps maximum step.
+The crossings' ring read is now 2.002 ns, so that every run of one, three or five steps
+stops on that grid. The ``vco`` bench's runs were not changed.

@@ -324,11 +324,14 @@ def judge_converter(log):
 # Bands at both ends and either side of the middle, read at the window's ends and
 # middle, and the lock point of both ends of the range. The gain, swing and centring
 # limits are those of the vco bench's rows. Every step, the lock point's search
-# included, is read over 2 ns, because band 0 runs near 1.9 GHz in the fast, cold case
-# with high passives, which leaves a single rising edge in the vco bench's 1 ns read.
+# included, is read over about 2 ns, because band 0 runs near 1.9 GHz in the fast, cold
+# case with high passives, which leaves a single rising edge in the vco bench's 1 ns read.
+# The read is 2.002 ns so that every run stops on the 4 ps maximum step, because ngspice
+# stopped band 0's run there on its last time point (timestep too small) when the stop
+# fell between steps.
 RING_BANDS = (0, 7, 8, 15)
 RING_TARGETS_HZ = (4.0e9, 5.0e9)
-RING_DWELL_S = ring.SETTLE_S + 2.0e-9
+RING_DWELL_S = ring.SETTLE_S + 2.002e-9
 
 
 def ring_points(vdd):

@@ -274,6 +274,13 @@ def test_slow_ring_needs_the_longer_read(tmp_path):
         ring.read_steps(tmp_path, 0.7, 3)
 
 
+@pytest.mark.parametrize("steps", [1, 3, 5])
+def test_ring_runs_stop_on_the_maximum_step(steps):
+    stop = ring.step_windows(steps, dwell=crossings.RING_DWELL_S)[-1][1] + 0.05e-9
+    assert stop / ring.MAX_STEP_S == pytest.approx(round(stop / ring.MAX_STEP_S), abs=1e-6)
+    assert crossings.RING_DWELL_S - ring.SETTLE_S == pytest.approx(2e-9, rel=2e-3)
+
+
 def slow_ring(vdd, tstops):
     """A stand-in for run_many whose ring runs at 1.5 GHz + 0.25 GHz a band at mid-window,
     falling 1 GHz/V with vtune, and writes each run's ring.txt from its stimulus."""
