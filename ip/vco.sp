@@ -2,11 +2,16 @@
 * Pseudo two-stage ring: half cells 1 and 3 carry no buffer, full cells 2 and 4
 * carry the converters and the divider input.
 
+* SWING CONTROL
+* The ring tails copy the replica's tail, whose current a loop sets from the loads' own
+* conductance, so the swing is a share of vdd at every corner.
+Xswing vtune b0 b1 b2 b3 pload ntail nswing vdd vss vco_swing
+
 * RING
-X1 ring4n ring4p ring1p ring1n vtune b0 b1 b2 b3 pload ntail vdd vss vco_cell_half
-X2 ring1p ring1n ring2p ring2n vtune b0 b1 b2 b3 pload ntail vdd vss vco_cell
-X3 ring2p ring2n ring3p ring3n vtune b0 b1 b2 b3 pload ntail vdd vss vco_cell_half
-X4 ring3p ring3n ring4p ring4n vtune b0 b1 b2 b3 pload ntail vdd vss vco_cell
+X1 ring4n ring4p ring1p ring1n vtune b0 b1 b2 b3 pload nswing vdd vss vco_cell_half
+X2 ring1p ring1n ring2p ring2n vtune b0 b1 b2 b3 pload nswing vdd vss vco_cell
+X3 ring2p ring2n ring3p ring3n vtune b0 b1 b2 b3 pload nswing vdd vss vco_cell_half
+X4 ring3p ring3n ring4p ring4n vtune b0 b1 b2 b3 pload nswing vdd vss vco_cell
 
 * OUTPUT CONVERTERS
 * The inverted phases swap the converter inputs, so cells 2 and 4 see the same two loads.
@@ -34,4 +39,5 @@ Cw10 clk0 vss {0.15f*wire}
 Cw11 clk90 vss {0.15f*wire}
 Cw12 clk180 vss {0.15f*wire}
 Cw13 clk270 vss {0.15f*wire}
+Cw14 nswing vss {0.15f*wire}
 .ends vco

@@ -1,0 +1,111 @@
+.subckt vco_swing vtune b0 b1 b2 b3 pload ntail nswing vdd vss
+
+* SWING REFERENCE
+* The divider's ratio alone sets the swing, so it holds over the passives' spread.
+RT vdd vref {28.5k*rscale}  $ top of the divider, vdd - vref is 0.285 vdd
+RB vref vss {71.5k*rscale}  $ 7 uA at tt
+CR vref vdd {0.5p*cscale}  $ vref follows vdd above the loop's bandwidth, as rep does
+
+* REPLICA OF A FULL CELL AT THE SWING'S PEAK
+* The loads below are two full cells' one side and the tails a full and a half cell's,
+* with the pair fully steered. The ring tails then carry 4/3 of what their loads pass at
+* a drop of vdd - vref. The swing follows that ratio to the loads' current near 0.2 V,
+* whatever the knee of their curve, and a ratio of 1.3 gives about 200 mV.
+NM1 rep vdd rtail vss nmos_lvt l=20n nfin=1536  $ the conducting pair devices of a full and a half cell
+
+NT1 rtail nswing tm vss nmos_slvt l=20n nfin=552  $ base tail of a full and a half cell
+NT2 tm nswing vss vss nmos_lvt l=20n nfin=138  $ base tail of a full and a half cell
+
+NLB1 rep pload lb vdd pmos_slvt l=20n nfin=60  $ base load of two full cells
+NLB2 lb pload vdd vdd pmos_slvt l=20n nfin=60  $ base load of two full cells
+NLT1 rep vtune lt vdd pmos_slvt l=20n nfin=12  $ tuning load of two full cells
+NLT2 lt vtune vdd vdd pmos_slvt l=20n nfin=12  $ tuning load of two full cells
+
+NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=9  $ tuning tail share of a full and a half cell
+NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=9  $ tuning tail share of a full and a half cell
+NRD1 rt rt rdm vss nmos_slvt l=20n nfin=96  $ tuning tail share of a full and a half cell
+NRD2 rdm rt vss vss nmos_lvt l=20n nfin=24  $ tuning tail share of a full and a half cell
+NTT1 rtail rt ttm vss nmos_slvt l=20n nfin=108  $ tuning tail share of a full and a half cell
+NTT2 ttm rt vss vss nmos_lvt l=20n nfin=27  $ tuning tail share of a full and a half cell
+
+NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=2  $ slice 0 of the full cell
+NG0N g0 b0 pload vss nmos_lvt l=20n nfin=2  $ slice 0 of the full cell
+NL01 rep g0 l0 vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
+NL02 l0 g0 vdd vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
+NS01 rtail nswing s0a vss nmos_slvt l=20n nfin=54  $ slice 0 of a full and a half cell
+NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
+NS03 s0b b0 vss vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
+
+NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=2  $ slice 1 of the full cell
+NG1N g1 b1 pload vss nmos_lvt l=20n nfin=2  $ slice 1 of the full cell
+NL11 rep g1 l1 vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
+NL12 l1 g1 vdd vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
+NS11 rtail nswing s1a vss nmos_slvt l=20n nfin=108  $ slice 1 of a full and a half cell
+NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
+NS13 s1b b1 vss vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
+
+NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=2  $ slice 2 of the full cell
+NG2N g2 b2 pload vss nmos_lvt l=20n nfin=2  $ slice 2 of the full cell
+NL21 rep g2 l2 vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
+NL22 l2 g2 vdd vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
+NS21 rtail nswing s2a vss nmos_slvt l=20n nfin=216  $ slice 2 of a full and a half cell
+NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
+NS23 s2b b2 vss vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
+
+NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=2  $ slice 3 of the full cell
+NG3N g3 b3 pload vss nmos_lvt l=20n nfin=2  $ slice 3 of the full cell
+NL31 rep g3 l3 vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
+NL32 l3 g3 vdd vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
+NS31 rtail nswing s3a vss nmos_slvt l=20n nfin=432  $ slice 3 of a full and a half cell
+NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
+NS33 s3b b3 vss vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
+
+* AMPLIFIER
+* A symmetrical OTA drives nswing up when rep rises above vref. Its inputs sit near
+* vdd - 0.18 V, so the pair is slvt and its loads are slvt diodes at a low density to
+* leave the pair some drain-source voltage.
+NAT1 at ntail atm vss nmos_slvt l=20n nfin=32  $ self-cascode top, as the ring tails
+NAT2 atm ntail vss vss nmos_lvt l=20n nfin=8  $ 16 uA at tt, 2 uA a fin as ntail
+NIP pa rep at vss nmos_slvt l=20n nfin=64  $ 3.8 mV sigma Vt, 2% of the drop
+NIN pb vref at vss nmos_slvt l=20n nfin=64  $ matched to NIP
+NPA pa pa vdd vdd pmos_slvt l=20n nfin=32  $ diode at 0.25 uA a fin
+NPB pb pb vdd vdd pmos_slvt l=20n nfin=32  $ matched to NPA
+NPO nswing pa vdd vdd pmos_slvt l=20n nfin=32  $ sources into nswing, 1:1
+NPM mb pb vdd vdd pmos_slvt l=20n nfin=32  $ 1:1 into the sink's diode
+NND mb mb vss vss nmos_lvt l=20n nfin=8  $ sink's diode
+NNO nswing mb vss vss nmos_lvt l=20n nfin=8  $ sinks from nswing, 1:1
+CC nswing vss {1p*cscale}  $ dominant pole, with the tail gates, well below rep's pole
+
+* WIRE LOAD
+Cw0 vref vss {0.15f*wire}
+Cw1 rep vss {0.15f*wire}
+Cw2 rtail vss {0.15f*wire}
+Cw3 tm vss {0.15f*wire}
+Cw4 lb vss {0.15f*wire}
+Cw5 lt vss {0.15f*wire}
+Cw6 rt vss {0.15f*wire}
+Cw7 rtm vss {0.15f*wire}
+Cw8 rdm vss {0.15f*wire}
+Cw9 ttm vss {0.15f*wire}
+Cw10 g0 vss {0.15f*wire}
+Cw11 l0 vss {0.15f*wire}
+Cw12 s0a vss {0.15f*wire}
+Cw13 s0b vss {0.15f*wire}
+Cw14 g1 vss {0.15f*wire}
+Cw15 l1 vss {0.15f*wire}
+Cw16 s1a vss {0.15f*wire}
+Cw17 s1b vss {0.15f*wire}
+Cw18 g2 vss {0.15f*wire}
+Cw19 l2 vss {0.15f*wire}
+Cw20 s2a vss {0.15f*wire}
+Cw21 s2b vss {0.15f*wire}
+Cw22 g3 vss {0.15f*wire}
+Cw23 l3 vss {0.15f*wire}
+Cw24 s3a vss {0.15f*wire}
+Cw25 s3b vss {0.15f*wire}
+Cw26 at vss {0.15f*wire}
+Cw27 atm vss {0.15f*wire}
+Cw28 pa vss {0.15f*wire}
+Cw29 pb vss {0.15f*wire}
+Cw30 mb vss {0.15f*wire}
+.ends vco_swing
