@@ -6,6 +6,14 @@ RT vdd vref {28.5k*rscale}  $ top of the divider, vdd - vref is 0.285 vdd
 RB vref vss {71.5k*rscale}  $ 7 uA at tt
 CR vref vdd {0.5p*cscale}  $ vref follows vdd above the loop's bandwidth, as rep does
 
+* TOP OF THE WINDOW
+* At ff and -40 C the slvt tuning loads are off above vdd - 0.2 V, which left the last
+* segment of the window with no tuning gain. This follower draws from vref once vtune
+* passes its threshold, so the swing rises a few percent towards the top of the window
+* and the ring slows there.
+NV vref vtune vs vss nmos_rvt l=20n nfin=1  $ rvt, so it stays off below mid-window at the hot corners
+RV vs vss {330k*rscale}  $ 3 uS into vref's 20 kohm, about -0.1 GHz/V in the last segment at ff
+
 * REPLICA OF A FULL CELL AT THE SWING'S PEAK
 * The loads below are two full cells' one side and the tails a full and a half cell's,
 * with the pair fully steered. The ring tails then carry 4/3 of what their loads pass at
@@ -108,4 +116,5 @@ Cw27 atm vss {0.15f*wire}
 Cw28 pa vss {0.15f*wire}
 Cw29 pb vss {0.15f*wire}
 Cw30 mb vss {0.15f*wire}
+Cw31 vs vss {0.15f*wire}
 .ends vco_swing

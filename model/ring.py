@@ -36,12 +36,17 @@ def step_windows(count, start=START_S, dwell=SETTLE_S + READ_S, settle=SETTLE_S)
     return [(start + index * dwell + settle, start + (index + 1) * dwell) for index in range(count)]
 
 
+def stop_time(count, dwell=SETTLE_S + READ_S):
+    """At least 50 ps after the last read window, on a whole 0.1 ns. ngspice stopped with
+    a time step too small exactly at 10.55 ns, and ran through to 10.6 ns."""
+    last = step_windows(count, dwell=dwell)[-1][1] + 0.05e-9
+    return float(np.ceil(last / 0.1e-9 - 1e-6)) * 0.1e-9
+
+
 def tuning_job(corner, band, vtunes, tag, dv=0.0, dwell=SETTLE_S + READ_S):
     folder = prepare(corner, tag)
     (folder / "stimulus.spice").write_text(stimulus(corner.vdd, vtunes, dwell=dwell))
-    # ngspice stopped with a time step too small at exactly 10.55 ns, so the run ends
-    # on a whole 0.1 ns instead.
-    stop = np.ceil((step_windows(len(vtunes), dwell=dwell)[-1][1] + 0.05e-9) / 0.1e-9 - 1e-6) * 0.1e-9
+    stop = stop_time(len(vtunes), dwell)
     settings = {"band": band, "dv": f"{dv:.4f}", "tstop": f"{stop:.4e}", "maxstep": f"{MAX_STEP_S:.1e}"}
     return folder, "bench/vco.sp", settings
 

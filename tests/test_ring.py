@@ -34,6 +34,14 @@ def test_read_windows_follow_each_step():
     assert windows[2][1] - windows[2][0] == pytest.approx(ring.READ_S)
 
 
+@pytest.mark.parametrize("count, dwell, stop", [(7, ring.SETTLE_S + ring.READ_S, 13.6e-9),
+                                                 (3, ring.SETTLE_S + 2.0e-9, 10.6e-9),
+                                                 (1, ring.SETTLE_S + ring.READ_S, 4.6e-9)])
+def test_run_stops_on_a_whole_tenth_of_a_nanosecond(count, dwell, stop):
+    assert ring.stop_time(count, dwell) == pytest.approx(stop, abs=1e-15)
+    assert ring.stop_time(count, dwell) >= ring.step_windows(count, dwell=dwell)[-1][1] + 0.05e-9 - 1e-15
+
+
 # BAND PLAN
 
 def test_overlap_of_bands_a_third_apart():
