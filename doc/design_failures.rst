@@ -305,3 +305,44 @@ Block benches that stopped at ff
 runs with gear. ``bench/pump_detector.sp`` found no operating point at ff, because the
 detector's reset loop has no stable DC state. The deck now starts the detector idle with
 ``.ic`` on its flip-flop outputs and reset.
+
+Run ending on a time step too small
+-----------------------------------
+The crossings' ring check reads each step over 2 ns, so its runs stopped at 10.55 ns. At
+tt, bands 0 and 15 of the unchanged ring both aborted with a time step too small exactly
+at that stop time (node vnsel, which holds a DC level), and the same deck ran through when
+it stopped at 10.60 ns. Every tuning run now ends on a whole 0.1 ns after its last read
+window.
+
+Swing control from a fully steered replica
+------------------------------------------
+The first swing control copied one side of a half cell with its pair fully steered and
+held its drop at 0.36 vdd (0.252 V at tt) with an amplifier on the ring tails' gate. The
+swing was flat over the bands and the window but only 137 to 146 mV at tt (by hand, bands
+0 and 15 at 0.15 V, vdd/2 and vdd - 0.15 V, 2 ns reads). The ring's pair never steers its
+whole tail to one side, so the dynamic swing is only about 0.55 of the static drop. A drop
+near 0.36 V would put the loads far into saturation at the cold fast corners.
+
+Swing control from a replica at balance
+---------------------------------------
+The second held the common-mode drop instead: one side of a full cell at balance (the
+full cell's loads, the half cell's tails, the pair device's gate on its drain) at
+0.16 vdd. At tt the swing was 232 to 263 mV, and with ff devices at -40 C, 0.735 V and
+1.2 times the passives it was 298 to 484 mV, with band 0 down to 1.16 GHz (by hand, as
+above). The drop at balance (0.118 V) lies near the loads' knee there, so the tail came to
+1.8 times what a load passes at 0.2 V and the loads saturated on every swing. The ratio
+that sets the swing is the tail current to the loads' current near the swing itself,
+whatever the shape of their curve. Over the unchanged ring's corners a ratio of 1.2 to
+0.2 V gave 126 to 205 mV, 1.3 gave 163 to 223 mV and 1.6 gave 228 to 287 mV.
+
+No tuning gain at the top of the window with the swing held
+-----------------------------------------------------------
+The first run of the present swing control at ff (``signoff sim`` bench ``vco``) held the
+swing within 193.7 to 217.7 mV but missed ``tuning_gain_sign``: the last segment of the
+window (vdd - 0.20 to vdd - 0.15 V) read -0.07 to +0.05 GHz/V over the bands. Read over
+3 ns by hand it gave +0.005 GHz/V in band 0 and +0.017 GHz/V in band 15, so the slvt
+tuning loads are off there at -40 C. The unchanged ring had kept -0.07 GHz/V only
+because its swing moved with vtune. A one-fin rvt follower on vtune with 330 kOhm in its
+source now draws from vref, so the swing rises a few percent towards the top of the
+window. Read over 3 ns by hand, the last segment then gives -0.094 GHz/V in band 0 and
+-0.27 GHz/V in band 15 at ff.
