@@ -11,19 +11,21 @@ uses mismatch seeds. The ring, supply, quadrature and pump sections were run at
 Ring at the three corners
 -------------------------
 
-The ring now takes its load bias from a two-stack slvt diode hung from vdd (pload), and
-its tails from their own reference (ntail), both fed from the self-cascoded constant-gm
-core. Each tail carries 1.1 times what its loads pass in saturation at pload's density,
-and a saturated copy of the tuning load feeds a tail share that follows vtune. The
-design steps and what failed on the way are in ``doc/design_failures.rst``.
+The ring takes its load bias from a two-stack slvt diode hung from vdd (pload), fed from
+the self-cascoded constant-gm core. Its tails copy nswing, which the swing control sets
+so that the tails carry 4/3 of what the loads pass at a drop of 0.285 vdd (see the next
+section), and a saturated copy of the tuning load feeds a tail share that follows vtune.
+The design steps and what failed on the way are in ``doc/design_failures.rst``.
 
 The ``vco`` bench (``make vco CORNER=..``, ``python3 -m model vco``) runs each band once,
 with vtune stepped through 0.15 V, 0.20 V, the two quarter points, vdd/2, vdd - 0.20 V and
 vdd - 0.15 V. Each step holds 1.5 ns and is read over its last 1.0 ns from clk0's rising
 edges, after a 1.5 ns start. The deck holds every load of the loop: converters with their
-sampling switches, the divider on cell 4 and its dummy on cell 2. It took about 10
-CPU-minutes a corner (5.2 minutes on two workers). The runs below are ``signoff sim``
-runs of that bench at wire = 2, from the schematic.
+sampling switches, the divider on cell 4 and its dummy on cell 2. The swing is the
+peak-to-peak voltage of ring2p, one output of full cell 2, in each read window. The runs
+below are ``signoff sim`` runs of that bench at wire = 2 (``build/signoff/vco_tt``,
+``vco_ss`` and ``vco_ff``), from the schematic, with the swing control in place. Each
+took 6.1 to 6.8 minutes on two workers, about 12 to 14 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -33,43 +35,230 @@ runs of that bench at wire = 2, from the schematic.
      - ss
      - ff
    * - lowest frequency, band 0 at vdd - 0.15 V (GHz)
-     - 2.503
-     - 2.375
-     - 2.798
+     - 2.504
+     - 2.432
+     - 2.699
    * - highest frequency, band 15 at 0.15 V (GHz)
-     - 6.676
-     - 5.972
-     - 7.688
+     - 6.577
+     - 6.010
+     - 7.357
    * - smallest overlap of adjacent bands (%)
-     - 60.8
-     - 38.9
-     - 69.9
+     - 64.3
+     - 41.3
+     - 73.6
    * - tuning gain over every band and segment (GHz/V)
-     - -0.31 to -2.61
-     - -0.49 to -1.54
-     - -0.07 to -3.89
+     - -0.35 to -2.74
+     - -0.53 to -1.48
+     - -0.14 to -4.18
    * - worst departure from each half window's average gain (%)
-     - 25.0
-     - 15.5
-     - 36.4
+     - 26.5
+     - 14.3
+     - 38.9
    * - 4.0, 4.5, 5.0 GHz: depth inside the best band (%)
-     - 41.9, 46.3, 48.0
-     - 33.2, 44.6, 36.2
-     - 42.8, 45.9, 48.1
+     - 47.7, 45.8, 38.1
+     - 42.8, 34.3, 46.0
+     - 49.3, 49.4, 47.4
    * - bands that hold 4.0, 4.5, 5.0 GHz nearest their middle
      - 5, 7, 9
      - 6, 9, 11
-     - 2, 4, 6
+     - 3, 5, 7
+   * - single-ended swing of full cell 2 over every band and step (mV)
+     - 205.8 to 220.1
+     - 188.2 to 199.9
+     - 194.4 to 217.7
+   * - worst spacing error of the four phases without mismatch (deg)
+     - 0.31
+     - 0.20
+     - 0.46
 
-The range, overlap and centring hold with margin at every corner. The weakest gain is
-the last segment at ff (vdd - 0.20 to vdd - 0.15 V), where the slvt tuning devices see
-0.15 to 0.20 V at -40 C. The gain is flat to 15% only at ss. The steps alternate between
-two sizes (overlaps of 61 and 75% at tt) because the binary slices also add their own
-drain capacitance.
+The range, overlap and centring hold with margin at every corner, and the swing stays
+between 188 and 221 mV, -6 to +10% of 200 mV. The weakest gain is the last segment at ff (vdd - 0.20 to
+vdd - 0.15 V), where the slvt tuning devices see 0.15 to 0.20 V at -40 C and are nearly
+off. The gain there comes from the swing control's follower on vtune. The gain is flat to
+15% only at ss. The steps alternate between two sizes because the binary slices also
+add their own drain capacitance.
 
-A stepped run reads within 0.2% of a settled ring. A 20 ns run at ff, band 0, vtune
-0.585 V (the slowest case) read 2.805 GHz at 3 ns, 2.814 GHz at 5 ns and 2.821 GHz at
-19 ns. ntail settles within 3 ns, and pload within 1 ns.
+On the ring before the swing control, a stepped run read within 0.2% of a settled ring. A
+20 ns run at ff, band 0, vtune 0.585 V (the slowest case) read 2.805 GHz at 3 ns,
+2.814 GHz at 5 ns and 2.821 GHz at 19 ns, with ntail settled within 3 ns and pload within
+1 ns. That run has not been repeated with the swing control.
+
+Swing control
+-------------
+
+The swing of a CML cell with triode loads is set by the ratio of its tail current to what
+the loads pass near the swing itself, whatever the shape of their curve. A tail that
+copies a fixed reference gave 126 to 452 mV over the corners and crossings (the ``vco``
+runs and crossings of the ring before this change), because the loads' knee moves with
+the mobility and the bias resistor. ``ip/vco_swing.sp`` therefore sets the ring tails'
+gate (nswing) from a replica of the loads.
+
+- The replica holds one side of two full cells' loads (base pair on pload, tuning pair on
+  vtune and the four band slices with their own gate drivers, on the same band bits) and
+  the tails of a full and a half cell on nswing, with their band shares and tuning share.
+  Its pair device (1536 fins) has its gate at vdd, as a fully steered cell has.
+- A symmetrical OTA with a 64-fin slvt pair, fed at 16 uA from an ntail copy, compares
+  the replica's output (rep) with vref and drives nswing, which carries 1 pF.
+- vref is 0.285 vdd below vdd from a divider of two resistors of the same kind, so the
+  ratio sets the drop and the passives' spread cancels.
+- The ring tails thus carry 4/3 of what their loads pass at that drop (0.20 V at tt).
+  The replica draws as much as a full and a half cell, half as much again as the ring's
+  four tails together.
+- A one-fin rvt follower on vtune with 330 kOhm in its source draws from vref once
+  vtune passes its threshold, which raises the swing a few percent at the top of the
+  window and keeps the last segment's gain negative at ff.
+
+The loop's step response was run by hand at tt, ss and ff with 0.8 and 1.2 times the
+passives: the ``vco`` deck in band 8 at vdd/2, a 2 uA step into nswing at 6 ns held for
+8 ns, rep - vref averaged over 0.3 ns. Every case found its operating point without
+``uic`` and settled. The offset column is rep - vref before the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - offset (mV)
+     - step (mV)
+     - overshoot (%)
+     - within 10% after (ns)
+   * - tt, 0.8
+     - 1.46
+     - -3.85
+     - 0
+     - 0.7
+   * - tt, 1.2
+     - 1.26
+     - -6.49
+     - 1
+     - 0.8
+   * - ss, 0.8
+     - 0.54
+     - -3.46
+     - 0
+     - 1.3
+   * - ss, 1.2
+     - 1.36
+     - -5.75
+     - 0
+     - 2.4
+   * - ff, 0.8
+     - 1.16
+     - -4.12
+     - 10
+     - 0.4
+   * - ff, 1.2
+     - 0.90
+     - -6.62
+     - 23
+     - 0.8
+   * - ff, 1.2, band 0 at vdd - 0.15 V
+     - 0.56
+     - -6.47
+     - 44
+     - 1.7
+
+The loop is least damped at ff with 1.2 times the passives, in band 0 at the top of the
+window. There the replica's loads run saturated at 0.21 V, so rep's pole lies well below
+the crossover, and the overshoot corresponds to about 35 degrees of phase margin in a
+two-pole loop. The same case with 3 pF on nswing gave
+31%, so about 4 pF would be needed for 20%. That change has not been made or run.
+
+``python3 -m model crossings --block ring`` ran the ring's check at the four crossings
+(bands 0, 7, 8 and 15 at 0.15 V, vdd/2 and vdd - 0.15 V with 2 ns reads, and the lock
+points of 4.0 and 5.0 GHz), one run at a time, in 40.1 CPU-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - frequencies (GHz)
+     - tuning gain (GHz/V)
+     - swing (mV)
+     - 4.0 and 5.0 GHz
+     - CPU-minutes
+   * - ss, -40 C, 0.665 V, 1.2 x passives
+     - 2.12 to 5.62
+     - -1.16 to -2.94
+     - 183 to 199
+     - band 8 at 0.296 V, band 13 at 0.249 V
+     - 10.1
+   * - ff, 125 C, 0.665 V, 0.8 x passives
+     - 3.20 to 7.82
+     - -1.37 to -2.03
+     - 187 to 201
+     - band 2 at 0.348 V, band 5 at 0.244 V
+     - 8.7
+   * - ss, 125 C, 0.665 V, 0.8 x passives
+     - 3.10 to 7.47
+     - -0.86 to -1.47
+     - 192 to 203
+     - band 2 at 0.230 V, band 6 at 0.295 V
+     - 11.8
+   * - ff, -40 C, 0.735 V, 1.2 x passives
+     - 1.74 to 5.13
+     - -2.18 to -3.45
+     - 174 to 213
+     - band 11 at 0.338 V, band 15 at 0.204 V
+     - 9.6
+
+Every crossing passes. Without the swing control the same crossings gave 130 to 191 mV,
+up to 263 mV and 397 to 452 mV in the first three rows. The fast, cold case with high
+passives is the tightest. Its swing comes within 4 mV of the floor in band 0 at the top
+of the window, and 5.0 GHz lies only about 12% inside band 15 (from a hand run of bands
+0 and 15), because the larger swing slows the ring at -40 C.
+
+The DC supply sensitivity was run by hand with the function behind ``make supply-dc``
+(``model.ring.supply_sensitivity``, vdd stepped by 10 mV either way with vtune held from
+vdd) on the locked corners' headers, one run at a time. It took 2.3, 2.9 and 2.0
+CPU-minutes at tt, ss and ff. The fractional sensitivity in /V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - band and vtune
+     - tt
+     - ss
+     - ff
+   * - band 0, 0.15 V
+     - -0.054
+     - 0.160
+     - -0.140
+   * - band 0, vdd/2
+     - -0.121
+     - 0.172
+     - -0.119
+   * - band 0, vdd - 0.15 V
+     - -0.088
+     - 0.224
+     - -0.111
+   * - band 8, 0.15 V
+     - -0.081
+     - 0.161
+     - -0.160
+   * - band 8, vdd/2
+     - -0.122
+     - 0.186
+     - -0.124
+   * - band 8, vdd - 0.15 V
+     - -0.122
+     - 0.205
+     - -0.129
+   * - band 15, 0.15 V
+     - -0.114
+     - 0.170
+     - -0.179
+   * - band 15, vdd/2
+     - -0.126
+     - 0.169
+     - -0.178
+   * - band 15, vdd - 0.15 V
+     - -0.136
+     - 0.195
+     - -0.195
+
+Every case is inside the 0.3 /V budget. The drop that sets the swing is a share of vdd,
+so the swing moves 1.4 /V with vdd, and the worst case (0.224 /V, ss, band 0 at the top
+of the window) is 0.07 /V above the ring without the swing control.
 
 Ring against temperature
 ------------------------
@@ -116,6 +305,9 @@ model.
 
 Supply at DC, new ring
 ----------------------
+
+The figures in this section are from the ring before the swing control. The present
+figures are in the swing control section.
 
 ``make supply-dc CORNER=..`` steps vdd by 10 mV either way with vtune held from vdd, in
 bands 0, 8 and 15 at the window's ends and middle. The fractional sensitivity in /V:

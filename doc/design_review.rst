@@ -153,11 +153,12 @@ with their figures in ``doc/bench_notes.rst``.
      - serious
      - Run the crossings before the corners close, keep failing cases as rows, and hold
        the ring's swing with a load replica instead of following 1/R^2.
-     - The tails now follow the loads' saturation current, so the swing goes as the
-       load's overdrive: 130 to 210 mV at ff, 170 to 230 mV at tt, 230 to 290 mV at ss
-       (hand runs of bands 0 and 15 across the window). Open as ``swing_low`` and
-       ``swing_high``. The crossings are not run
-       yet.
+     - A replica of the loads sets the ring tails through an amplifier, so the tails
+       carry 4/3 of what the loads pass at a drop of 0.285 vdd (``ip/vco_swing.sp``).
+       A full cell's swing is 205.8 to 220.1 mV at tt, 188.2 to 199.9 mV at ss and
+       194.4 to 217.7 mV at ff (``vco`` bench), and 174 to 213 mV over the four
+       crossings (``python3 -m model crossings --block ring``). ``swing_low`` and
+       ``swing_high`` are met.
    * - R2-5
      - The quadrature and supply benches name no operating frequency. A middle band at
        mid-window gives 4.5 GHz at tt but about 3.5 GHz at ss, where the swing is larger
