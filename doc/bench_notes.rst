@@ -260,6 +260,14 @@ Every case is inside the 0.3 /V budget. The drop that sets the swing is a share 
 so the swing moves 1.4 /V with vdd, and the worst case (0.224 /V, ss, band 0 at the top
 of the window) is 0.07 /V above the ring without the swing control.
 
+``signoff sim signoff/pangolin.toml supply --corner tt`` (``build/signoff/supply_tt``)
+took 10.3 minutes on two workers, about 20 CPU-minutes. For 10 mV pp at 100 MHz it gives
+1.255 ps pp at 4.0 GHz (band 5, vtune 0.315 V, s = 0.079 /V) and 1.233 ps pp at 5.0 GHz
+(band 9, vtune 0.273 V, s = 0.078 /V), against 2.30 and 1.78 ps without the swing
+control. Above the loop's bandwidth vref follows vdd through its capacitor, as rep does,
+so the tails hold their current through the ripple. The supply bench was not run at ss
+or ff with the swing control.
+
 Ring against temperature
 ------------------------
 
