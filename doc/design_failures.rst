@@ -332,17 +332,21 @@ full cell's loads, the half cell's tails, the pair device's gate on its drain) a
 above). The drop at balance (0.118 V) lies near the loads' knee there, so the tail came to
 1.8 times what a load passes at 0.2 V and the loads saturated on every swing. The ratio
 that sets the swing is the tail current to the loads' current near the swing itself,
-whatever the shape of their curve. Over the unchanged ring's corners a ratio of 1.2 to
-0.2 V gave 126 to 205 mV, 1.3 gave 163 to 223 mV and 1.6 gave 228 to 287 mV.
+whatever the shape of their curve. A DC run by hand of the unchanged bias put its base
+tail at 1.22 times the base loads' current at a 0.2 V drop at ff, 1.32 times at tt and
+1.61 times at ss, where that ring's ``vco`` runs gave 126 to 205 mV, 163 to 223 mV and
+228 to 287 mV. The present control therefore holds the tails at 4/3 of what the loads
+pass at a drop of 0.285 vdd, from a replica of two full cells' loads and the tails of a
+full and a half cell.
 
 No tuning gain at the top of the window with the swing held
 -----------------------------------------------------------
 The first run of the present swing control at ff (``signoff sim`` bench ``vco``) held the
-swing within 193.7 to 217.7 mV but missed ``tuning_gain_sign``: the last segment of the
+swing within 193.7 to 217.7 mV but missed ``tuning_gain_sign``. The last segment of the
 window (vdd - 0.20 to vdd - 0.15 V) read -0.07 to +0.05 GHz/V over the bands. Read over
 3 ns by hand it gave +0.005 GHz/V in band 0 and +0.017 GHz/V in band 15, so the slvt
-tuning loads are off there at -40 C. The unchanged ring had kept -0.07 GHz/V only
-because its swing moved with vtune. A one-fin rvt follower on vtune with 330 kOhm in its
+tuning loads are off there at -40 C. The unchanged ring kept -0.07 GHz/V there, most
+likely because its swing moved with vtune. A one-fin rvt follower on vtune with 330 kOhm in its
 source now draws from vref, so the swing rises a few percent towards the top of the
 window. Read over 3 ns by hand, the last segment then gives -0.094 GHz/V in band 0 and
 -0.27 GHz/V in band 15 at ff.
