@@ -36,32 +36,32 @@ NRD2 rdm rt vss vss nmos_lvt l=20n nfin=24  $ tuning tail share of a full and a 
 NTT1 rtail rt ttm vss nmos_slvt l=20n nfin=108  $ tuning tail share of a full and a half cell
 NTT2 ttm rt vss vss nmos_lvt l=20n nfin=27  $ tuning tail share of a full and a half cell
 
-NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=2  $ slice 0 of the full cell
-NG0N g0 b0 pload vss nmos_lvt l=20n nfin=2  $ slice 0 of the full cell
+NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=2  $ gate driver, as in the full cell
+NG0N g0 b0 pload vss nmos_lvt l=20n nfin=2  $ gate driver, as in the full cell
 NL01 rep g0 l0 vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
 NL02 l0 g0 vdd vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
 NS01 rtail nswing s0a vss nmos_slvt l=20n nfin=54  $ slice 0 of a full and a half cell
 NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
 NS03 s0b b0 vss vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
 
-NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=2  $ slice 1 of the full cell
-NG1N g1 b1 pload vss nmos_lvt l=20n nfin=2  $ slice 1 of the full cell
+NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=2  $ gate driver, as in the full cell
+NG1N g1 b1 pload vss nmos_lvt l=20n nfin=2  $ gate driver, as in the full cell
 NL11 rep g1 l1 vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
 NL12 l1 g1 vdd vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
 NS11 rtail nswing s1a vss nmos_slvt l=20n nfin=108  $ slice 1 of a full and a half cell
 NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
 NS13 s1b b1 vss vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
 
-NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=2  $ slice 2 of the full cell
-NG2N g2 b2 pload vss nmos_lvt l=20n nfin=2  $ slice 2 of the full cell
+NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=2  $ gate driver, as in the full cell
+NG2N g2 b2 pload vss nmos_lvt l=20n nfin=2  $ gate driver, as in the full cell
 NL21 rep g2 l2 vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
 NL22 l2 g2 vdd vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
 NS21 rtail nswing s2a vss nmos_slvt l=20n nfin=216  $ slice 2 of a full and a half cell
 NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
 NS23 s2b b2 vss vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
 
-NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=2  $ slice 3 of the full cell
-NG3N g3 b3 pload vss nmos_lvt l=20n nfin=2  $ slice 3 of the full cell
+NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=2  $ gate driver, as in the full cell
+NG3N g3 b3 pload vss nmos_lvt l=20n nfin=2  $ gate driver, as in the full cell
 NL31 rep g3 l3 vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
 NL32 l3 g3 vdd vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
 NS31 rtail nswing s3a vss nmos_slvt l=20n nfin=432  $ slice 3 of a full and a half cell
@@ -82,7 +82,7 @@ NPO nswing pa vdd vdd pmos_slvt l=20n nfin=32  $ sources into nswing, 1:1
 NPM mb pb vdd vdd pmos_slvt l=20n nfin=32  $ 1:1 into the sink's diode
 NND mb mb vss vss nmos_lvt l=20n nfin=8  $ sink's diode
 NNO nswing mb vss vss nmos_lvt l=20n nfin=8  $ sinks from nswing, 1:1
-CC nswing vss {1p*cscale}  $ dominant pole, with the tail gates, well below rep's pole
+CC nswing vss {1p*cscale}  $ dominant pole with the tail gates, 44% overshoot at worst (ff, 1.2 x passives)
 
 * WIRE LOAD
 Cw0 vref vss {0.15f*wire}
