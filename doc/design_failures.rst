@@ -324,9 +324,47 @@ rerun passes at tt, ss, ff and every crossing, and the preset runs at ff_passive
 
 Ring runs that stop on their last time point
 --------------------------------------------
-With the longer read of the crossings, the ring's band 0 run at ff_passives_high stopped
-with "timestep too small" exactly at its stop time, at 10.55 ns and again at 10.25 ns,
-although every point up to the stop had been written. The same deck ended cleanly when
-its stop was moved to 10.256 or 10.56 ns, both whole multiples of the 4 ps maximum step.
-The crossings' ring read is now 2.002 ns, so that every run of one, three or five steps
-stops on that grid. The ``vco`` bench's runs were not changed.
+The crossings' ring check reads each step over 2 ns, so its runs stopped at 10.25 or
+10.55 ns. Bands 0 and 15 of the unchanged ring at tt, and band 0 at ff_passives_high,
+aborted with a time step too small exactly at that stop time (at tt on node vnsel, which
+holds a DC level), although every point up to the stop had been written. The same decks
+ran through when they stopped at 10.256, 10.56 or 10.60 ns. Every tuning run now ends on
+a whole 0.1 ns after its last read window, which is also a whole number of the 4 ps
+maximum step.
+
+Swing control from a fully steered replica
+------------------------------------------
+The first swing control copied one side of a half cell with its pair fully steered and
+held its drop at 0.36 vdd (0.252 V at tt) with an amplifier on the ring tails' gate. The
+swing was flat over the bands and the window but only 137 to 146 mV at tt (by hand, bands
+0 and 15 at 0.15 V, vdd/2 and vdd - 0.15 V, 2 ns reads). The ring's pair never steers its
+whole tail to one side, so the dynamic swing is only about 0.55 of the static drop. A drop
+near 0.36 V would put the loads far into saturation at the cold fast corners.
+
+Swing control from a replica at balance
+---------------------------------------
+The second held the common-mode drop instead: one side of a full cell at balance (the
+full cell's loads, the half cell's tails, the pair device's gate on its drain) at
+0.16 vdd. At tt the swing was 232 to 263 mV, and with ff devices at -40 C, 0.735 V and
+1.2 times the passives it was 298 to 484 mV, with band 0 down to 1.16 GHz (by hand, as
+above). The drop at balance (0.118 V) lies near the loads' knee there, so the tail came to
+1.8 times what a load passes at 0.2 V and the loads saturated on every swing. The ratio
+that sets the swing is the tail current to the loads' current near the swing itself,
+whatever the shape of their curve. A DC run by hand of the unchanged bias put its base
+tail at 1.22 times the base loads' current at a 0.2 V drop at ff, 1.32 times at tt and
+1.61 times at ss, where that ring's ``vco`` runs gave 126 to 205 mV, 163 to 223 mV and
+228 to 287 mV. The present control therefore holds the tails at 4/3 of what the loads
+pass at a drop of 0.285 vdd, from a replica of two full cells' loads and the tails of a
+full and a half cell.
+
+No tuning gain at the top of the window with the swing held
+-----------------------------------------------------------
+The first run of the present swing control at ff (``signoff sim`` bench ``vco``) held the
+swing within 193.7 to 217.7 mV but missed ``tuning_gain_sign``. The last segment of the
+window (vdd - 0.20 to vdd - 0.15 V) read -0.07 to +0.05 GHz/V over the bands. Read over
+3 ns by hand it gave +0.005 GHz/V in band 0 and +0.017 GHz/V in band 15, so the slvt
+tuning loads are off there at -40 C. The unchanged ring kept -0.07 GHz/V there, most
+likely because its swing moved with vtune. A one-fin rvt follower on vtune with 330 kOhm in its
+source now draws from vref, so the swing rises a few percent towards the top of the
+window. Read over 3 ns by hand, the last segment then gives -0.094 GHz/V in band 0 and
+-0.27 GHz/V in band 15 at ff.

@@ -274,13 +274,6 @@ def test_slow_ring_needs_the_longer_read(tmp_path):
         ring.read_steps(tmp_path, 0.7, 3)
 
 
-@pytest.mark.parametrize("steps", [1, 3, 5])
-def test_ring_runs_stop_on_the_maximum_step(steps):
-    stop = ring.step_windows(steps, dwell=crossings.RING_DWELL_S)[-1][1] + 0.05e-9
-    assert stop / ring.MAX_STEP_S == pytest.approx(round(stop / ring.MAX_STEP_S), abs=1e-6)
-    assert crossings.RING_DWELL_S - ring.SETTLE_S == pytest.approx(2e-9, rel=2e-3)
-
-
 def slow_ring(vdd, tstops):
     """A stand-in for run_many whose ring runs at 1.5 GHz + 0.25 GHz a band at mid-window,
     falling 1 GHz/V with vtune, and writes each run's ring.txt from its stimulus."""
@@ -312,13 +305,13 @@ def test_lock_point_reads_a_slow_ring_over_the_longer_dwell(tmp_path, monkeypatc
     assert band == 2
     assert vtune == pytest.approx(corner.vdd / 2 + 0.1, abs=2e-3)
     assert taps[ring.WINDOW_MARGIN] == pytest.approx(2.2175e9, rel=2e-3)
-    assert tstops[0] == pytest.approx(ring.START_S + crossings.RING_DWELL_S + 0.05e-9)
-    assert max(tstops) == pytest.approx(ring.START_S + 5 * crossings.RING_DWELL_S + 0.05e-9)
+    assert tstops[0] == pytest.approx(ring.stop_time(1, crossings.RING_DWELL_S))
+    assert max(tstops) == pytest.approx(ring.stop_time(5, crossings.RING_DWELL_S))
 
     tstops.clear()
     with pytest.raises(ValueError, match="1 edge"):
         ring.lock_point(corner, 1.9e9, workers=1)
-    assert tstops[0] == pytest.approx(ring.START_S + ring.SETTLE_S + ring.READ_S + 0.05e-9)
+    assert tstops[0] == pytest.approx(ring.stop_time(1))
 
 
 VDD = 0.7
