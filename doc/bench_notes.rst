@@ -1439,11 +1439,11 @@ figures are compared with their own run at tt.
        centring row
 
 4.0 GHz is the TSPC divider's highest input, half of the fastest band's top over the
-corners and crossings (7.9 GHz at ff_hot_low). The ring reads each step over 2.002 ns
+corners and crossings (7.9 GHz at ff_hot_low). The ring reads each step over 2 ns
 after a 0.5 ns settle, in the lock point's search too, because band 0 runs near 1.9 GHz
-at ff_passives_high and leaves a single rising edge in the ``vco`` bench's 1 ns read. The
-odd 2 ps puts the end of every run on the 4 ps maximum step (see the design failures).
-The ``vco`` bench itself keeps its 1 ns read.
+at ff_passives_high and leaves a single rising edge in the ``vco`` bench's 1 ns read.
+Every run ends on a whole 0.1 ns (see the design failures). The ``vco`` bench itself
+keeps its 1 ns read.
 
 The results below are from the schematic. Run A is the first whole ``make crossings``.
 The later runs each cover one block after a change: B the preset with its wider enable
