@@ -246,17 +246,43 @@ the ring's small load and tail devices must then be sized for the 2 degrees that
 
 Loop deck at ff
 ---------------
-The closed loop at ff stopped with "timestep too small" near the first reference or
-divider edge, while the same deck at tt and ss ran through. The node named in the log
-(refdrive, the 50 Ohm reference input) was not the cause: the same stop came in a run
-whose reference stayed low. A slower reference edge, xmu and gear did not cure it, and
-an ``.ic`` that held the detector's outputs idle made the operating point near singular
-at -40 C, so the detector now finds its idle state in the operating point. Tightening
-trtol from 7 to 1, 1 Gohm of rshunt, a gmin of 1e-11 or a 3 ps maximum step each ran the
-first 14 to 20 ns of one run and then failed in the next full run, at another time and
-node each time (refdrive, ref, biasen), which points at the step control and not at one
-device. None is kept. The closed loop at ff stays open in ``signoff/pending``; it has not
-run past its first reference cycles.
+The closed loop at ff stopped with "timestep too small" within its first reference
+cycles, while the same deck at tt and ss ran through. In the run as committed it stopped
+at 19.87 ns, 40 ps after the fifth divider edge, where dn rises and the detector's reset
+begins. The node named in the log (refdrive, ref or biasen) changed with every edit to
+the deck. With ``set ngdebug`` ngspice reports that node as NaN, so a Newton iterate had
+left the range in which the models return numbers. Each retry at a smaller step started
+again from that iterate, and the step fell to 5e-24 s without recovering.
+
+The cause was the step control. ngspice bounds each charge's local error by the larger of
+reltol times the charge and chgtol, whose default is 1e-14 C. Only the filter and the
+bypass capacitors hold that much. A logic node with its wire and a few fins of gate holds
+under 1e-15 C at 0.7 V, so no step was cut for the accuracy of the edges. 98%
+of the 5037 steps in the first 19.87 ns were the 4 ps maximum, and the run crossed every
+edge of the detector and the pump's drivers in one or two steps. The edges are sharpest at
+ff and -40 C, and there one of those steps sent the iteration out of range. The deck now
+sets chgtol to 1e-17 C. The same 21 ns then ran through with 9100 steps (median 1.9 ps,
+25% at the maximum), and so did 1e-18 C with 11866 steps.
+
+Earlier attempts each moved the stop without curing it, because none of them brought the
+bound below the nodes' charge. Tightening trtol from 7 to 1 lowers the bound only seven
+times, and a 3 ps maximum step, gear, xmu, a gmin of 1e-11, 1 Gohm of rshunt and a slower
+reference edge leave it where it was. We also replaced one block at a time by an ideal one
+in 21 ns copies of the closed run:
+
+- the dump buffer by an ideal follower: stop at 8.00 ns
+- the pump's steering drivers by ideal gates: stop at 3.83 ns, unchanged with the
+  steering switches as lvt devices or as ideal conductances, with trtol at 1000 or with
+  itl4 at 200
+- the pump's current slices by ideal sources: stop at 7.99 ns
+- the pump's references and slice gate lines by ideal sources: stop at 7.99 ns
+- the whole pump by ideal switched currents: ran to 21 ns
+
+No single block carries the stop, which moves with any change to the waveforms. The copy
+with ideal drivers ran through at 0 C. An AC run of the dump buffer at ff with its loop
+opened at the pair's input gave unity gain at 34, 40 and 45 MHz and a phase margin of 78,
+76 and 78 degrees at vctrl = 0.20, 0.35 and 0.535 V, so it is stable.
+
 The reference pin also carries a 20 fF capacitance, a real pin's, which the 50 Ohm node
 lacked.
 
