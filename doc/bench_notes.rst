@@ -914,6 +914,36 @@ from -6.98 ps to -0.15 ps, about 0.35 ps a cycle at the end, and that drift is t
 frequency error. The static error that the pump leaves at tt is 0.36 fC, or about 3.6 ps
 at 100 uA. The closed-loop run took 21.5 minutes on one core.
 
+Whole loop at ff
+----------------
+With the charge tolerance of the design failures ("Loop deck at ff") in ``bench/loop.sp``,
+``signoff sim signoff/pangolin.toml loop --corner ff --out build/signoff/loop_ff`` ran
+through (schematic, wire = 2). The search chose band 4 with a lock voltage of 0.3506 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff
+   * - largest phase error, last 20 cycles (``phase_error_ps``)
+     - 4.99 ps
+   * - frequency error, last 20 cycles (``freq_error_ppm``)
+     - -15.1 ppm
+   * - power (``power_mw``)
+     - 3.22 mW
+   * - cycles to settle within 25 ps (``settle_cycles``)
+     - 16
+   * - spare cycles (``spare_cycles``)
+     - 19
+   * - overshoot
+     - -53.7 ps at cycle 9
+   * - first phase error
+     - 200.08 ps
+
+Over the last 20 cycles the phase error rises from 3.5 to 5.0 ps. The closed run took
+98485 steps against about 56000 at the 4 ps maximum, and the bench took 47 CPU-minutes
+on one core, of which about 41 were the closed run.
+
 Leakage out of vctrl in the whole loop
 --------------------------------------
 The leakage was read from operating points of a hand-made copy of ``bench/loop.sp``
