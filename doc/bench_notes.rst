@@ -914,35 +914,51 @@ from -6.98 ps to -0.15 ps, about 0.35 ps a cycle at the end, and that drift is t
 frequency error. The static error that the pump leaves at tt is 0.36 fC, or about 3.6 ps
 at 100 uA. The closed-loop run took 21.5 minutes on one core.
 
-Whole loop at ff
-----------------
+Whole loop at ff and tt
+-----------------------
 With the charge tolerance of the design failures ("Loop deck at ff") in ``bench/loop.sp``,
 ``signoff sim signoff/pangolin.toml loop --corner ff --out build/signoff/loop_ff`` ran
-through (schematic, wire = 2). The search chose band 4 with a lock voltage of 0.3506 V.
+through, and the same command was then run at tt (``build/signoff/loop_tt``). Both are
+from the schematic with wire = 2. The search chose band 4 with a lock voltage of 0.3506 V
+at ff and band 7 with 0.3296 V at tt. ss was not rerun with this deck.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - ff
+     - tt
    * - largest phase error, last 20 cycles (``phase_error_ps``)
      - 4.99 ps
+     - 4.21 ps
    * - frequency error, last 20 cycles (``freq_error_ppm``)
      - -15.1 ppm
+     - -60.1 ppm
    * - power (``power_mw``)
      - 3.22 mW
+     - 3.31 mW
    * - cycles to settle within 25 ps (``settle_cycles``)
      - 16
+     - 20
    * - spare cycles (``spare_cycles``)
      - 19
+     - 15
    * - overshoot
      - -53.7 ps at cycle 9
+     - -67.9 ps at cycle 10
    * - first phase error
      - 200.08 ps
+     - 200.08 ps
+   * - steps in the closed run
+     - 98485
+     - 88958
+   * - CPU time of the bench
+     - 47 minutes
+     - 45 minutes
 
-Over the last 20 cycles the phase error rises from 3.5 to 5.0 ps. The closed run took
-98485 steps against about 56000 at the 4 ps maximum, and the bench took 47 CPU-minutes
-on one core, of which about 41 were the closed run.
+Over the last 20 cycles the phase error rises from 3.5 to 5.0 ps at ff and from -4.2 to
+0.0 ps at tt. The closed run at the 4 ps maximum alone would take about 56000 steps, and
+the closed run is about 41 of each bench's minutes on one core.
 
 Leakage out of vctrl in the whole loop
 --------------------------------------
