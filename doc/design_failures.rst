@@ -263,7 +263,7 @@ edge of the detector and the pump's drivers in one or two steps. The edges are s
 ff and -40 C, and there one of those steps sent the iteration out of range. The deck now
 sets chgtol to 1e-17 C. The same 21 ns then ran through with 9100 steps (median 1.9 ps,
 25% at the maximum), and so did 1e-18 C with 11866 steps. The whole ff bench then locked
-(Bench notes, "Whole loop at ff").
+(Bench notes, "Whole loop at ff and tt").
 
 Earlier attempts each moved the stop without curing it, because none of them brought the
 bound below the nodes' charge. Tightening trtol from 7 to 1 lowers the bound only seven
