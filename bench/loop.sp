@@ -86,11 +86,12 @@ Cs270 d270 0 50f
 
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
 * them, so every node carries 10 Gohm to ground for the operating point.
-* The charge tolerance is cut from its 1e-14 C default, which is more than any node
-* here holds. With the default the step control never cut a step, every edge was
-* crossed in maximum steps, and at ff one such step sent a Newton iterate to NaN,
-* from which ngspice started each retry.
-.options method=trap rshunt=1e10 chgtol=1e-17
+.options method=trap rshunt=1e10
+
+* The default charge tolerance (1e-14 C) is more than any node here holds, so the step
+* control crosses every edge in maximum steps. At ff one such step sent a Newton iterate
+* to NaN. The fine run sets 1e-17 C here, which follows the edges at twice the CPU time.
+.include tolerance.spice
 .tran 1p {tstop} 0 {maxstep}
 
 .control

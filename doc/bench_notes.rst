@@ -1116,11 +1116,12 @@ at 100 uA. The closed-loop run took 21.5 minutes on one core.
 
 Whole loop at ff and tt
 -----------------------
-With the charge tolerance of the design failures ("Loop deck at ff") in ``bench/loop.sp``,
-``signoff sim signoff/pangolin.toml loop --corner ff --out build/signoff/loop_ff`` ran
-through, and the same command was then run at tt (``build/signoff/loop_tt``). Both are
-from the schematic with wire = 2. The search chose band 4 with a lock voltage of 0.3506 V
-at ff and band 7 with 0.3296 V at tt. ss was not rerun with this deck.
+With a charge tolerance of 1e-17 C (design failures, "Loop deck at ff"), the loop
+bench ran through at ff, and then at tt. Both runs were ``signoff sim`` of the loop
+bench with that tolerance in ``bench/loop.sp``, which is what ``make loop-fine`` now
+runs, on the ring before its swing control. Both are from the schematic with wire = 2.
+The search chose band 4 with a lock voltage of 0.3506 V at ff and band 7 with 0.3296 V
+at tt. ss was not run with this tolerance.
 
 .. list-table::
    :header-rows: 1

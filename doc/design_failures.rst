@@ -260,10 +260,20 @@ bypass capacitors hold that much. A logic node with its wire and a few fins of g
 under 1e-15 C at 0.7 V, so no step was cut for the accuracy of the edges. 98%
 of the 5037 steps in the first 19.87 ns were the 4 ps maximum, and the run crossed every
 edge of the detector and the pump's drivers in one or two steps. The edges are sharpest at
-ff and -40 C, and there one of those steps sent the iteration out of range. The deck now
-sets chgtol to 1e-17 C. The same 21 ns then ran through with 9100 steps (median 1.9 ps,
-25% at the maximum), and so did 1e-18 C with 11866 steps. The whole ff bench then locked
-(Bench notes, "Whole loop at ff and tt").
+ff and -40 C, and there one of those steps sent the iteration out of range. With chgtol
+at 1e-17 C the same 21 ns ran through with 9100 steps (median 1.9 ps, 25% at the
+maximum), and so did 1e-18 C with 11866 steps. 1e-16 and 1e-15 C stopped at 11.8 and
+3.8 ns, and 1e-17 C with trtol 20 or an 8 ps maximum step stopped at 3.8 and 0.4 ns.
+Control lines with 100 fF each and a 500 Ohm reference source, at the default
+tolerance, stopped at 8.0 and 7.8 ns. The whole ff bench locked with 1e-17 C (Bench
+notes, "Whole loop at ff and tt").
+
+That run takes about 45 CPU-minutes a corner, twice the default's, which is beyond the
+30 minutes a corner at which the specification's two-run substitute takes over, and
+beyond CI's time. The loop bench in CI therefore keeps the default tolerance, and its ff
+run stops as before. ``make loop-fine CORNER=ff`` runs the bench with 1e-17 C. The
+two-run substitute is not built yet, so ``lock_phase``, ``lock_frequency`` and
+``loop_settled`` stay open at ff.
 
 Earlier attempts each moved the stop without curing it, because none of them brought the
 bound below the nodes' charge. Tightening trtol from 7 to 1 lowers the bound only seven

@@ -12,8 +12,8 @@ from model.spice import Corner, SimulationError
 from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
 
 
-def loop_bench():
-    result = run_loop(Corner())
+def loop_bench(fine=False):
+    result = run_loop(Corner(), fine)
     print(f"band = {result['band']}")
     print(f"vlock_v = {result['vlock_v']:.4f}")
     print(f"first_error_ps = {result['first_error_ps']:.2f}")
@@ -108,7 +108,7 @@ def diagnose_bench():
             print(f"{key} = {value:.4g}", flush=True)
 
 
-JOBS = {"loop": loop_bench, "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
+JOBS = {"loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench}
 

@@ -66,20 +66,30 @@ def settling_cycle(errors, limit):
     return int(outside[-1] + 1)
 
 
-def run_loop(corner):
+# The fine run's charge tolerance, against ngspice's default of 1e-14 C
+FINE_CHARGE_C = 1e-17
+
+
+def tolerance(folder, fine):
+    line = f".options chgtol={FINE_CHARGE_C:.0e}" if fine else "* default charge tolerance"
+    (folder / "tolerance.spice").write_text(line + "\n")
+    return folder
+
+
+def run_loop(corner, fine=False):
     target = RATIO * REFERENCE_HZ
     band, vlock, _ = lock_point(corner, target)
 
     # The first divider edge comes from the reset release and the ring's phase alone, so
     # a run whose only reference edge comes later times it exactly. That late edge also
     # gives the delay of the reference fixture.
-    folder = prepare(corner, "loop_first_edge")
+    folder = tolerance(prepare(corner, "loop_first_edge"), fine)
     probe = RELEASE_S + PROBE_S
     run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, probe, probe + 1e-9))
     tref = reference_delay(waveforms(folder, corner.vdd), probe)
 
     # CLOSED-LOOP RUN
-    folder = prepare(corner, "loop_closed")
+    folder = tolerance(prepare(corner, "loop_closed"), fine)
     period = 1 / REFERENCE_HZ
     stop = tref + CYCLES * period + 0.5e-9
     run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop))

@@ -1,7 +1,7 @@
 import os
 
 from model import measure
-from model.ring import MAX_STEP_S, WORKERS
+from model.ring import MAX_STEP_S
 from model.ring import lock_point as ring_lock_point
 from model.mismatch import scatter
 from model.spice import SimulationError, prepare, run_many
@@ -11,6 +11,7 @@ SEEDS = tuple(range(1, 11))
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 READ_S = (3e-9, 4e-9)  # a spacing is a ratio, so the bias's slow settling barely moves it
 SETTLED_S = (25e-9, 26e-9)
+WORKERS = 1  # as the supply bench's, to leave the closed loops their cores
 
 
 def lock_point(corner, target_hz):

@@ -11,7 +11,9 @@ RECORD_STOP_S = SETTLE_S + RIPPLE_PERIODS / RIPPLE_HZ
 MAX_STEP_S = 4e-12
 ICP_CODE = 32
 PHASES = ("clk0", "clk90", "clk180", "clk270")
-WORKERS = 2
+# One worker, because signoff runs every bench at every corner at once and the three
+# closed loops, the longest runs, must keep a core each.
+WORKERS = 1
 
 
 def lock_point(corner, target_hz):
