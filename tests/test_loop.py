@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.loop import LEAD_S, RELEASE_S, reference_delay, settling_cycle
+from model.loop import LEAD_S, RELEASE_S, reference_delay, settling_cycle, tolerance
 from model.spice import SimulationError
 
 PROBE = RELEASE_S + 7e-9
@@ -55,3 +55,8 @@ def test_settling_cycle_sees_a_late_excursion():
 
 def test_unsettled_run_has_no_settling_cycle():
     assert settling_cycle([200, 10, 5, 4, 30], 25) is None
+
+
+def test_fine_run_sets_the_charge_tolerance(tmp_path):
+    assert tolerance(tmp_path, True).joinpath("tolerance.spice").read_text() == ".options chgtol=1e-17\n"
+    assert "options" not in tolerance(tmp_path, False).joinpath("tolerance.spice").read_text()
