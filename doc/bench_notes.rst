@@ -1549,11 +1549,11 @@ switches, C the bias with its disabled current printed only, D the TSPC divider 
      - pass
      - A
    * - ring
-     - swing 130 to 166 mV
-     - swing up to 263 mV
-     - swing 397 to 452 mV
-     - swing 102 to 159 mV
-     - A, and E at ff_passives_high
+     - pass
+     - pass
+     - pass
+     - pass
+     - F
 
 The converter in these runs is the first one (``ip/cml2cmos.sp``). A redesigned converter
 is on its way, and its rows must be run again when it lands. Runs B and D also passed at
@@ -1567,12 +1567,11 @@ filter's kind, which the pump does not have yet, so its three failures stand unt
 pump is built. At ss_passives_low Icp R1 / vdd is within 3.3% of tt, but dn at code 63 is
 5.5% off its mid-window value.
 
-The ring's swing misses the ``vco`` bench's 170 mV floor at ss_cold and ff_passives_high
-and its 230 mV ceiling at ff_hot_low and ss_passives_low, as at the locked corners,
-because a full cell's swing follows its load diode's overdrive, which goes as 1/(mu R) of
-the bias. The lock points held in run E are 4.0 GHz in band 9 at 0.363 V and 5.0 GHz in
-band 15 at 0.376 V. The ring's rows of run A were read with the earlier timing (a 1.5 ns
-start and a 1 ns read) and were not run again with the 3 ns start and the longer read.
+Before its swing control the ring's swing missed the ``vco`` bench's 170 mV floor at
+ss_cold (130 to 166 mV) and ff_passives_high (102 to 159 mV, run E), and its 230 mV
+ceiling at ff_hot_low (up to 263 mV) and ss_passives_low (397 to 452 mV), because a full
+cell's swing followed its load diode's overdrive, which goes as 1/(mu R) of the bias.
+Run F is the ring with its swing control, with figures in "Swing control" above.
 Every failing row is listed in the sign-off pending list.
 
 .. list-table::
@@ -1598,9 +1597,12 @@ Every failing row is listed in the sign-off pending list.
    * - E
      - ``python3 -m model crossings --block ring --corners ff_passives_high``
      - 11.1
+   * - F
+     - ``python3 -m model crossings --block ring``
+     - 40.1
 
 Run A took 127 minutes of wall time on one core. An earlier rerun of the TSPC divider did
 not finish, and two attempts at run E stopped in ngspice (2.2 CPU-minutes, see the design
-failures). Neither is counted. The five runs come to 199.3 CPU-minutes. The TSPC divider's 4.0 GHz input adds about 1.7 CPU-minutes
-a crossing.
+failures). Neither is counted. The six runs come to 239.4 CPU-minutes. The TSPC
+divider's 4.0 GHz input adds about 1.7 CPU-minutes a crossing.
 
