@@ -158,7 +158,10 @@ with their figures in ``doc/bench_notes.rst``.
        A full cell's swing is 205.8 to 220.1 mV at tt, 188.2 to 199.9 mV at ss and
        194.4 to 217.7 mV at ff (``vco`` bench), and 174 to 213 mV over the four
        crossings (``python3 -m model crossings --block ring``). ``swing_low`` and
-       ``swing_high`` are met.
+       ``swing_high`` are met. ``make crossings`` runs every block's shortest bench at
+       the four crossings (bench notes, "Crossings"). Every block passes there except the
+       pump, whose Icp R1 / vdd moves -39 to +31% until it has its vdd/R unit current; its
+       cases are in the pending list.
    * - R2-5
      - The quadrature and supply benches name no operating frequency. A middle band at
        mid-window gives 4.5 GHz at tt but about 3.5 GHz at ss, where the swing is larger
@@ -269,8 +272,10 @@ estimates. The rows below give the run that now covers each case.
      - moderate
      - Run until settled plus 20 cycles.
      - The loop bench prints ``settle_cycles`` and ``spare_cycles`` (row
-       ``loop_settled``): 16 spare cycles at tt and 10 at ss in the clean-clone run. The
-       closed run at ff stops early (Design failures, "Loop deck at ff").
+       ``loop_settled``): 16 spare cycles at tt and 10 at ss in the clean-clone run. At
+       ff the run needs a charge tolerance of 1e-17 C (Design failures, "Loop deck at
+       ff"). ``make loop-fine CORNER=ff`` then settles in 16 cycles with 19 to spare, on
+       the ring before its swing control, in about 45 CPU-minutes.
    * - R3-15
      - The search never counts band 0.
      - minor
