@@ -244,6 +244,53 @@ These runs were made on the first ring. The converter needs a stage whose switch
 point is set by the crossing of its two inputs instead of a single-ended trip point, and
 the ring's small load and tail devices must then be sized for the 2 degrees that remain.
 
+Limiting-chain converter, not kept yet
+--------------------------------------
+The second attempt replaced the self-biased inverter by a limiting chain. The ring drives
+a 512-fin pair through 80 fF couplings, three more CML stages follow, and the last stage
+drives two inverters through 90 fF couplings whose inputs rest on a replica inverter's
+trip point, with a small cross-coupled latch so that both switch at the differential
+crossing. The couplings block the DC offsets of the ring and of the first pair, and the
+four converters draw 5.95 mA at tt. Hand runs offsetting one device of the clk0
+converter by one sigma at a time gave 0.63 to 0.68 degrees rss for one converter. The
+quadrature bench (seeds 1 to 10, schematic) then read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt (deg)
+     - ss (deg)
+     - ff (deg)
+   * - first converter (clean-clone run on commit 5d8df14)
+     - 11.6
+     - 11.6
+     - 11.7
+   * - limiting chain, read 5 to 7 ns
+     - 4.09
+     - 2.63
+     - 8.43 (read 3 to 4 ns)
+   * - limiting chain with the ring's swing control, read 5 to 7 ns
+     - 4.62
+     - not run
+     - 10.29
+
+With the new converter the ring cells set most of what remains. Reruns of the worst
+seeds with one group's offsets set to zero read 3.77 to 2.73 degrees at tt and 8.43 to
+4.07 degrees at ff without the ring cells' lower tail device NT2 (92 fins in a full cell,
+46 in a half cell), and 3.15 degrees at ff without any ring offsets. NT2 must grow about
+four times to halve its share, and at ff the base loads and pairs must grow as well.
+
+The converter is not kept yet for three reasons. Its 10 kOhm input bias resistors load
+the ring, which lowered the smallest swing at tt from 163 to 144 mV before the swing
+control. Its 4 ps edges are misread by the ``vco`` bench's 4 ps step, which at ff read
+2.04 degrees of spacing without mismatch and a tuning gain of +0.012 GHz/V in band 7's
+last segment, where 2 ps reruns of the same decks read 0.26 degrees and -0.12 GHz/V. And
+with the 2 ps step, the 5 to 7 ns read and its larger netlist, the ``vco``, ``quadrature``
+and ``loop`` benches together would take CI well beyond its 60 minutes. The next step is
+the ring's tail devices, then the converter with larger input resistors, with the bench
+costs cut to fit.
+
 Loop deck at ff
 ---------------
 The closed loop at ff stopped with "timestep too small" within its first reference

@@ -15,16 +15,17 @@ doubled, which stands in for layout).
  ref ──► PFD ──up/dn──► pump ──► filter (to vdd) ──vtune──► ring: 4 cells, 16 bands ──► 4 × cml2cmos ──► clk0 clk90 clk180 clk270
           ▲                        ▲ preset: 3 taps                │ cell 4 (cell 2 carries a matched dummy)
           └──── tspc ÷8/9/10 ◄── cml2cmos ◄── cml ÷2 ◄────────────┘
- bias (self-cascoded PMOS constant-gm) ──► ntail: ring tails    pload: diode from vdd, copied by the ring's triode loads
+ bias (self-cascoded PMOS constant-gm) ──► pload: diode from vdd, copied by the ring's triode loads
+                                       ──► ntail ──► swing control (load replica + amplifier) ──► nswing: ring tails
                                        ──► nbias: pump, ÷2, converters
 ```
 
 The ring's triode loads copy a two-stack slvt diode hung from vdd (pload), so their
-source-gate voltage does not move with the supply. Each ring tail carries 1.1 times what
-its loads pass in saturation at pload's current density, from its own reference (ntail),
-so the loads stay in triode and the output common mode is defined at every corner. A
-saturated copy of the tuning load feeds a tail share, so the swing holds across the
-tuning window.
+source-gate voltage does not move with the supply. The ring's tails take their gate from
+a swing control: a replica of two cells' loads, driven by the same band bits and vtune,
+whose tail an amplifier sets so that the replica drops 0.285 vdd, a ratio of two
+resistors. The ring's swing therefore holds near 200 mV over the corners and crossings
+instead of following the bias current.
 
 ## Results
 
@@ -71,6 +72,8 @@ row and part is in `signoff/pending`, with its reason.
 | `make quadrature-settling CORNER=tt` | the quadrature seeds run for 26 ns, read early and after settling |
 | `make diagnose-supply CORNER=tt` | the ring's supply sensitivity at DC and 100 MHz with pload, ntail and the tail currents held in turn |
 | `make temperature` | every band at the centre tap at -40, 27 and 125 C, tt devices |
+| `make loop-fine CORNER=ff` | the loop bench with a charge tolerance of 1e-17 C, which the closed run at ff needs (about 45 CPU-minutes) |
+| `make crossings` | each block's shortest bench at the four crossings of devices, supply, temperature and passives (`BLOCK=`, `CORNERS=` to narrow it) |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
