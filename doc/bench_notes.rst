@@ -1161,6 +1161,85 @@ Over the last 20 cycles the phase error rises from 3.5 to 5.0 ps at ff and from 
 0.0 ps at tt. The closed run at the 4 ps maximum alone would take about 56000 steps, and
 the closed run is about 41 of each bench's minutes on one core.
 
+Loop at ff: two runs
+--------------------
+The whole transistor loop at ff needs a charge tolerance of 1e-17 C and takes about 45
+CPU-minutes, so at ff the loop bench runs two shorter runs in its place. Both use 1e-17 C.
+tt and ss keep the whole transistor run. The corner list is ``TWO_RUN_CORNERS`` in
+``model/loop.py``.
+
+- The settling run (``bench/loop_settling.sp``) has the bias, detector, pump, filter and
+  preset on transistors and a behavioural ring and divider. The ring is a phase integrator
+  whose frequency is the ring's curve at the five taps in the chosen band, measured on the
+  ring bench at the corner, linear between taps. The divider output rises every 18 ring
+  periods, after a delay fitted from the transistor run that times the first divider edge
+  (the first divider edge after the reset less the ring edge before it). Its first edge
+  falls where the transistor divider's did. The run has the same 200 ps reference lead, the
+  same 55 reference cycles and the same figures as the whole loop.
+- The transistor check is ten reference cycles of the whole transistor loop
+  (``bench/loop.sp``) from the lock voltage, with the reference 20 ps ahead of the divider
+  edge. It counts the ring edges (clk0) between successive divider edges, which must be
+  exactly 18 in every period (``count_ok``). The correction must move the phase error
+  from its start toward zero, so the mean of the last three errors must lie on the zero
+  side of the first error (``correction_sign`` is +1, ``correction_sign_ok`` is 1). The bench fails if
+  either check fails. ``power_mw`` is read over this run.
+
+The bench prints a ``note:`` line naming the run behind each figure. The settling run was
+first tried at the default tolerance and stopped (design failures, "Settling run at ff at
+the default tolerance").
+
+``signoff sim signoff/pangolin.toml loop --corner ff --out build/signoff/loop_ff`` was run
+once with the present ring and its swing control. The figures are from the schematic with
+wire = 2. The search chose band 5 with a lock voltage of 0.3301 V, and the fitted divider
+delay was 53.37 ps. ``lock_phase``, ``lock_frequency``, ``loop_settled`` and ``power`` were
+met. ``model_agreement`` was not measured, because the bench prints no
+``step_error_pct``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - value
+   * - largest phase error, last 20 cycles (``phase_error_ps``)
+     - settling
+     - 3.26 ps
+   * - frequency error, last 20 cycles (``freq_error_ppm``)
+     - settling
+     - -6.34 ppm
+   * - cycles to settle within 25 ps (``settle_cycles``)
+     - settling
+     - 15
+   * - spare cycles (``spare_cycles``)
+     - settling
+     - 20
+   * - overshoot
+     - settling
+     - -33.99 ps at cycle 10
+   * - first phase error (``first_error_ps``)
+     - settling
+     - 200.04 ps
+   * - ring edges in each of 9 divider periods (``count_ok``)
+     - transistor check
+     - 18 in every period
+   * - phase error, first and tenth cycle
+     - transistor check
+     - 19.94 ps, -6.00 ps
+   * - correction sign (``correction_sign``)
+     - transistor check
+     - +1
+   * - power (``power_mw``)
+     - transistor check
+     - 3.93 mW
+
+The settling run's phase error comes to rest at about 3.2 ps, which is the pump's static
+offset at ff. The bench took 22.1 CPU-minutes in all (21.4 minutes of wall time, with the
+ring search on two workers). On one core each, the run that times the first divider edge
+took about 2.8 minutes of wall time, the settling run 5.7 minutes and the transistor check
+10.0 minutes. The whole
+transistor loop was not run at ff with this ring, so the settling run's figures are not
+compared with it here.
+
 Leakage out of vctrl in the whole loop
 --------------------------------------
 The leakage was read from operating points of a hand-made copy of ``bench/loop.sp``

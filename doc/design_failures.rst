@@ -271,9 +271,9 @@ notes, "Whole loop at ff and tt").
 That run takes about 45 CPU-minutes a corner, twice the default's, which is beyond the
 30 minutes a corner at which the specification's two-run substitute takes over, and
 beyond CI's time. The loop bench in CI therefore keeps the default tolerance, and its ff
-run stops as before. ``make loop-fine CORNER=ff`` runs the bench with 1e-17 C. The
-two-run substitute is not built yet, so ``lock_phase``, ``lock_frequency`` and
-``loop_settled`` stay open at ff.
+run stops as before. ``make loop-fine CORNER=ff`` runs the bench with 1e-17 C. At ff the loop bench
+now runs the specification's two-run substitute instead (Bench notes, "Loop at ff: two
+runs").
 
 Earlier attempts each moved the stop without curing it, because none of them brought the
 bound below the nodes' charge. Tightening trtol from 7 to 1 lowers the bound only seven
@@ -405,3 +405,12 @@ likely because its swing moved with vtune. A one-fin rvt follower on vtune with 
 source now draws from vref, so the swing rises a few percent towards the top of the
 window. Read over 3 ns by hand, the last segment then gives -0.094 GHz/V in band 0 and
 -0.27 GHz/V in band 15 at ff.
+
+Settling run at ff at the default tolerance
+-------------------------------------------
+The first settling run at ff, with the detector, pump and filter on transistors and a
+behavioural ring and divider, used ngspice's default charge tolerance. It stopped with
+"timestep too small" at 8.15 ns, at the first reference edge, with refdrive named in the
+log, as the whole loop had. The detector and the reference fixture alone are enough to
+cause it, so the settling run now uses 1e-17 C as well (design failures, "Loop deck at
+ff").

@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from model import crossings, measure
-from model.loop import LAST_CYCLES, run_loop
+from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
 from model.ring import supply_sensitivity
@@ -13,7 +13,29 @@ from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
 
 
 def loop_bench(fine=False):
-    result = run_loop(Corner(), fine)
+    corner = Corner()
+    if corner.name in TWO_RUN_CORNERS and not fine:
+        return two_run_bench(corner)
+    print_loop(run_loop(corner, fine))
+
+
+def two_run_bench(corner):
+    result = run_two(corner)
+    print("note: phase_error_ps, freq_error_ppm, settle_cycles, spare_cycles and first_error_ps "
+          "are from the settling run with behavioural ring and dividers")
+    print(f"note: count, correction and power_mw are from {result['transistor_cycles']} "
+          "cycles of the whole transistor loop")
+    print_loop(result)
+    print(f"divider_delay_ps = {result['divider_delay_ps']:.2f}")
+    for key in ("transistor_cycles", "divider_periods", "count_ok", "correction_sign", "correction_sign_ok"):
+        print(f"{key} = {result[key]}")
+    for key in ("check_first_error_ps", "check_last_error_ps"):
+        print(f"{key} = {result[key]:.2f}")
+    if not (result["count_ok"] and result["correction_sign_ok"]):
+        raise SimulationError("the transistor loop failed its count or correction check")
+
+
+def print_loop(result):
     print(f"band = {result['band']}")
     print(f"vlock_v = {result['vlock_v']:.4f}")
     print(f"first_error_ps = {result['first_error_ps']:.2f}")

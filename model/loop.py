@@ -44,8 +44,8 @@ def waveforms(folder, vdd):
     }
 
 
-def reference_delay(wave, probe):
-    """Source delay that puts the first reference edge at the detector 200 ps ahead of
+def reference_delay(wave, probe, lead=LEAD_S):
+    """Source delay that puts the first reference edge at the detector lead ahead of
     the first divider edge after the reset, less the fixture's own delay."""
     first = wave["div"][wave["div"] > RELEASE_S]
     arrival = wave["ref"][wave["ref"] > probe]
@@ -53,7 +53,7 @@ def reference_delay(wave, probe):
         raise SimulationError("no divider edge came between the reset and the probe edge")
     if arrival.size == 0:
         raise SimulationError("the probe reference edge did not reach the detector")
-    return first[0] - LEAD_S - (arrival[0] - probe)
+    return first[0] - lead - (arrival[0] - probe)
 
 
 def settling_cycle(errors, limit):
@@ -90,10 +90,15 @@ def run_loop(corner, fine=False):
 
     # CLOSED-LOOP RUN
     folder = tolerance(prepare(corner, "loop_closed"), fine)
-    period = 1 / REFERENCE_HZ
-    stop = tref + CYCLES * period + 0.5e-9
+    stop = tref + CYCLES / REFERENCE_HZ + 0.5e-9
     run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop))
-    wave = waveforms(folder, corner.vdd)
+    result = closed_figures(corner, waveforms(folder, corner.vdd), tref)
+    return {"band": band, "vlock_v": vlock, **result}
+
+
+def closed_figures(corner, wave, tref):
+    target = RATIO * REFERENCE_HZ
+    period = 1 / REFERENCE_HZ
 
     # The last 20 reference edges at the detector, and exactly 20 periods from the first.
     reference = measure.window(wave["ref"], tref - period / 4, tref + (CYCLES - 0.5) * period)
@@ -108,8 +113,6 @@ def run_loop(corner, fine=False):
 
     write_table(corner.folder / "loop_errors.csv", ["cycle", "phase_error_ps"], enumerate(errors * 1e12))
     return {
-        "band": band,
-        "vlock_v": vlock,
         "cycles": CYCLES,
         "settle_cycles": settling_cycle(errors * 1e12, SETTLED_PS),
         "first_error_ps": errors[0] * 1e12,
@@ -118,3 +121,116 @@ def run_loop(corner, fine=False):
         "power_mw": power * 1e3,
         "errors_ps": errors * 1e12,
     }
+
+
+# TWO-RUN SUBSTITUTE
+
+# The whole transistor loop at ff needs the fine charge tolerance and takes about 45
+# CPU-minutes, over the 30 a corner beyond which two shorter runs take its place.
+TWO_RUN_CORNERS = ("ff",)
+CHECK_CYCLES = 10
+CHECK_LEAD_S = 20e-12
+
+
+def divider_delay(wave):
+    """First divider edge after the reset against the ring edge that launched it."""
+    first = wave["div"][wave["div"] > RELEASE_S]
+    if first.size == 0:
+        raise SimulationError("no divider edge after the reset")
+    launch = wave["clk0"][wave["clk0"] < first[0]]
+    if launch.size == 0:
+        raise SimulationError("no ring edge before the first divider edge")
+    return first[0], first[0] - launch[-1]
+
+
+def divider_counts(divider_edges, ring_edges):
+    """Ring edges in each divider period, counted from each divider edge up to the next."""
+    divider = np.sort(np.asarray(divider_edges, dtype=float))
+    ring = np.sort(np.asarray(ring_edges, dtype=float))
+    if divider.size < 2:
+        raise SimulationError(f"{divider.size} divider edge(s), need 2 for a count")
+    if ring.size == 0 or ring[0] > divider[0] or ring[-1] < divider[-1]:
+        raise SimulationError("the ring edges do not cover the divider periods")
+    positions = np.searchsorted(ring, divider)
+    return np.diff(positions)
+
+
+def correction_sign(errors):
+    """+1 where the phase error moved toward zero over the run, -1 where it grew."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4 or errors[0] == 0:
+        raise SimulationError("need a nonzero first phase error and at least four cycles")
+    moved = errors[0] - np.mean(errors[-3:])
+    return 1 if moved * np.sign(errors[0]) > 0 else -1
+
+
+def ring_curve(folder, curve):
+    taps = sorted(curve)
+    points = ", ".join(f"{tap:.5f}, {curve[tap]:.6e}" for tap in taps)
+    (folder / "ring_curve.spice").write_text(f"Bphase 0 phase I = 1p*pwl(v(vtune), {points})\n")
+
+
+def settling_settings(corner, band, vlock, tref, curve, first, delay):
+    """Start the behavioural ring so that its first divider edge falls where the
+    transistor divider's did."""
+    taps = sorted(curve)
+    frequency = float(np.interp(vlock, taps, [curve[tap] for tap in taps]))
+    delay_cycles = delay * frequency
+    turns = np.ceil(frequency * first / RATIO)
+    settings = loop_settings(corner, band, vlock, tref, tref + CYCLES / REFERENCE_HZ + 0.5e-9)
+    settings.update({"ratio": RATIO, "delaycycles": f"{delay_cycles:.6f}",
+                     "phase0": f"{RATIO * turns + delay_cycles - frequency * first:.6f}",
+                     "tgate": f"{first - RATIO / frequency / 4:.6e}"})
+    return settings
+
+
+def transistor_check(corner, wave, tref):
+    period = 1 / REFERENCE_HZ
+    reference = measure.window(wave["ref"], tref - period / 4, tref + (CHECK_CYCLES - 0.5) * period)
+    if len(reference) != CHECK_CYCLES:
+        raise SimulationError(f"{len(reference)} reference edges reached the detector, expected {CHECK_CYCLES}")
+    errors = measure.phase_errors(reference, wave["div"], reference[0], reference[-1])
+    divider = measure.window(wave["div"], reference[0] - period / 2, reference[-1] + period / 2)
+    counts = divider_counts(divider, wave["clk0"])
+    sign = correction_sign(errors)
+    power = measure.mean_power(wave["time"], wave["current"], corner.vdd, reference[0], reference[-1])
+    return {
+        "transistor_cycles": CHECK_CYCLES,
+        "divider_periods": len(counts),
+        "count_ok": int(np.all(counts == RATIO)),
+        "check_first_error_ps": errors[0] * 1e12,
+        "check_last_error_ps": errors[-1] * 1e12,
+        "correction_sign": sign,
+        "correction_sign_ok": int(sign == 1),
+        "power_mw": power * 1e3,
+    }
+
+
+def run_two(corner):
+    target = RATIO * REFERENCE_HZ
+    band, vlock, curve = lock_point(corner, target)
+
+    # FIRST DIVIDER EDGE
+    folder = tolerance(prepare(corner, "loop_first_edge"), True)
+    probe = RELEASE_S + PROBE_S
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, probe, probe + 1e-9))
+    wave = waveforms(folder, corner.vdd)
+    first, delay = divider_delay(wave)
+
+    # SETTLING RUN
+    # The transistor detector stops this run at the default charge tolerance too.
+    folder = tolerance(prepare(corner, "loop_settling"), True)
+    ring_curve(folder, curve)
+    tref = reference_delay(wave, probe)
+    run(folder, "bench/loop_settling.sp", settling_settings(corner, band, vlock, tref, curve, first, delay))
+    settled = closed_figures(corner, waveforms(folder, corner.vdd), tref)
+
+    # TRANSISTOR CHECK
+    folder = tolerance(prepare(corner, "loop_check"), True)
+    tref = reference_delay(wave, probe, CHECK_LEAD_S)
+    stop = tref + CHECK_CYCLES / REFERENCE_HZ + 0.5e-9
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop))
+    check = transistor_check(corner, waveforms(folder, corner.vdd), tref)
+
+    settled.pop("power_mw")
+    return {"band": band, "vlock_v": vlock, "divider_delay_ps": delay * 1e12, **settled, **check}

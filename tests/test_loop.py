@@ -1,7 +1,10 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from model.loop import LEAD_S, RELEASE_S, reference_delay, settling_cycle, tolerance
+from model.loop import (LEAD_S, RELEASE_S, correction_sign, divider_counts, divider_delay, reference_delay,
+                        ring_curve, settling_cycle, settling_settings, tolerance)
 from model.spice import SimulationError
 
 PROBE = RELEASE_S + 7e-9
@@ -60,3 +63,71 @@ def test_unsettled_run_has_no_settling_cycle():
 def test_fine_run_sets_the_charge_tolerance(tmp_path):
     assert tolerance(tmp_path, True).joinpath("tolerance.spice").read_text() == ".options chgtol=1e-17\n"
     assert "options" not in tolerance(tmp_path, False).joinpath("tolerance.spice").read_text()
+
+
+# TWO-RUN SUBSTITUTE
+
+def ring_wave(divider, ring):
+    return {"div": np.array(divider), "clk0": np.array(ring)}
+
+
+def test_divider_delay_from_the_launching_ring_edge():
+    first, delay = divider_delay(ring_wave([1e-9, 7.05e-9, 11e-9], [6.8e-9, 7.0e-9, 7.2e-9]))
+    assert first == pytest.approx(7.05e-9, abs=1e-15)
+    assert delay == pytest.approx(50e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("divider, ring", [([1e-9], [0.5e-9]), ([7e-9], [7.5e-9]), ([7e-9], [])])
+def test_divider_delay_without_edges_fails(divider, ring):
+    with pytest.raises(SimulationError):
+        divider_delay(ring_wave(divider, ring))
+
+
+def test_counts_ring_edges_in_each_divider_period():
+    ring = np.arange(100) * 0.2e-9 + 0.05e-9
+    divider = [1e-9, 1e-9 + 18 * 0.2e-9, 1e-9 + 27 * 0.2e-9]
+    assert list(divider_counts(divider, ring)) == [18, 9]
+
+
+@pytest.mark.parametrize("divider, ring", [
+    ([1e-9], np.arange(10) * 0.2e-9),
+    ([1e-9, 2e-9], np.arange(5) * 0.2e-9 + 1.1e-9),
+    ([1e-9, 2e-9], np.arange(5) * 0.2e-9),
+])
+def test_count_without_cover_fails(divider, ring):
+    with pytest.raises(SimulationError):
+        divider_counts(divider, ring)
+
+
+@pytest.mark.parametrize("errors, sign", [
+    ([20, 12, 6, 3, 1, 0], 1),
+    ([-20, -12, -6, -3, -1, 0], 1),
+    ([20, 25, 30, 35, 40, 45], -1),
+    ([-20, -25, -30, -35, -40, -45], -1),
+])
+def test_correction_sign(errors, sign):
+    assert correction_sign(errors) == sign
+
+
+@pytest.mark.parametrize("errors", [[20, 10, 5], [0, 1, 2, 3], []])
+def test_correction_without_a_lead_fails(errors):
+    with pytest.raises(SimulationError):
+        correction_sign(errors)
+
+
+CURVE = {0.6: 4.0e9, 0.1: 5.0e9, 0.35: 4.5e9, 0.2: 4.75e9, 0.5: 4.2e9}
+
+
+def test_behavioural_divider_starts_on_the_transistor_edge():
+    # At 4.5 GHz the first edge at 7.05 ns, 50 ps after its ring edge, is at phase 36.225.
+    settings = settling_settings(SimpleNamespace(vdd=0.7), 4, 0.35, 8e-9, CURVE, 7.05e-9, 50e-12)
+    assert float(settings["delaycycles"]) == pytest.approx(0.225, abs=1e-6)
+    assert float(settings["phase0"]) == pytest.approx(4.5, abs=1e-6)
+    assert float(settings["tgate"]) == pytest.approx(7.05e-9 - 1e-9, abs=1e-15)
+
+
+def test_ring_curve_lists_the_taps_in_order(tmp_path):
+    ring_curve(tmp_path, CURVE)
+    line = (tmp_path / "ring_curve.spice").read_text()
+    assert line.index("0.10000, 5.000000e+09") < line.index("0.60000, 4.000000e+09")
+    assert "pwl(v(vtune)" in line
