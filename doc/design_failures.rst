@@ -317,10 +317,9 @@ notes, "Whole loop at ff and tt").
 
 That run takes about 45 CPU-minutes a corner, twice the default's, which is beyond the
 30 minutes a corner at which the specification's two-run substitute takes over, and
-beyond CI's time. The loop bench in CI therefore keeps the default tolerance, and its ff
-run stops as before. ``make loop-fine CORNER=ff`` runs the bench with 1e-17 C. At ff the loop bench
-now runs the specification's two-run substitute instead (Bench notes, "Loop at ff: two
-runs").
+beyond CI's time. At ff the loop bench therefore runs the two-run substitute (Bench
+notes, "Loop at ff: two runs"), and ``make loop-fine CORNER=ff`` runs the whole loop
+with 1e-17 C. At tt and ss the whole loop keeps the default tolerance.
 
 Earlier attempts each moved the stop without curing it, because none of them brought the
 bound below the nodes' charge. Tightening trtol from 7 to 1 lowers the bound only seven

@@ -275,7 +275,9 @@ estimates. The rows below give the run that now covers each case.
        ``loop_settled``): 16 spare cycles at tt and 10 at ss in the clean-clone run. At
        ff the run needs a charge tolerance of 1e-17 C (Design failures, "Loop deck at
        ff"). ``make loop-fine CORNER=ff`` then settles in 16 cycles with 19 to spare, on
-       the ring before its swing control, in about 45 CPU-minutes.
+       the ring before its swing control, in about 45 CPU-minutes, so the bench runs the
+       specification's two-run substitute at ff (bench notes, "Loop at ff: two runs"):
+       15 cycles to settle and 20 to spare in the settling run.
    * - R3-15
      - The search never counts band 0.
      - minor
