@@ -86,16 +86,20 @@ row of it, so `signoff sim` ends them with exit status 1 after printing their fi
 
 ## CPU time
 
-Each bench runs its ngspice runs on two workers, one thread each. Minutes are CPU-minutes
-on one core at one corner.
+Every ngspice run has one thread. The `vco` bench and the ring searches run two at a
+time, and the other benches one at a time, because `signoff run` starts every bench at
+every corner at once and the closed loops must keep a core each. Minutes are CPU-minutes
+at one corner, from the schematic.
 
 | bench | CPU-minutes | measured in |
 |---|---|---|
-| `vco` | 10 | `make vco` at tt, ss and ff |
-| `supply` | 12.6 | `make supply CORNER=tt`, before pload's own reference |
+| `vco` | 13 | `signoff sim` of the bench at tt, ss and ff, with the swing control |
+| `supply` | 20 | `signoff sim` of the bench at tt, with the swing control |
 | `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
-| `loop` | 21 (the closed run alone, 21.5 with the pump's buffer) | `make loop` at tt and ss |
-| whole `signoff run`, 8 cores | 45 minutes of wall time for the spec rows | the clean-clone run above |
+| `loop`, whole loop at tt and ss | 26.6 (tt), 27.3 (ss) | `signoff sim` of the bench, with the swing control |
+| `loop` at ff, two runs | 22.1 | `signoff sim` of the bench at ff |
+| `make loop-fine` | 45 to 47 | tt and ff, before the swing control |
+| `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
 
