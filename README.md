@@ -30,33 +30,40 @@ instead of following the bias current.
 ## Results
 
 Every figure below is from one clean-clone run of `.ci/run` (`signoff run
-signoff/pangolin.toml`, on commit 5d8df14), which runs each bench at each corner. The
+signoff/pangolin.toml`, on commit 63ac013), which runs each bench at each corner. The
 specification's limits are in `signoff/pangolin.limits.toml`.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 4.0 GHz | 2.51 GHz | 2.40 GHz | 2.83 GHz | `vco` |
-| highest frequency of band 15 | at least 5.0 GHz | 6.68 GHz | 6.01 GHz | 7.77 GHz | `vco` |
-| smallest overlap of adjacent bands | at least 20% | 61.8% | 39.2% | 70.1% | `vco` |
-| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 2.30 ps | 2.94 ps | 4.05 ps | `supply` |
-| phase error over the last 20 cycles | at most 25 ps | 5.88 ps | 10.2 ps | not measured | `loop` |
-| frequency error over the last 20 cycles | at most 500 ppm | -57 ppm | -81 ppm | not measured | `loop` |
-| power of the analog blocks | at most 20 mW at tt | 3.31 mW | | | `loop` |
-| quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.6 deg, not met | 11.6 deg, not met | 11.7 deg, not met | `quadrature` |
+| lowest frequency of band 0 | at most 4.0 GHz | 2.50 GHz | 2.43 GHz | 2.70 GHz | `vco` |
+| highest frequency of band 15 | at least 5.0 GHz | 6.58 GHz | 6.01 GHz | 7.36 GHz | `vco` |
+| smallest overlap of adjacent bands | at least 20% | 64.3% | 41.3% | 73.6% | `vco` |
+| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.26 ps | 2.07 ps | 1.51 ps | `supply` |
+| phase error over the last 20 cycles | at most 25 ps | 6.37 ps | 9.14 ps | 3.26 ps (settling run) | `loop` |
+| frequency error over the last 20 cycles | at most 500 ppm | -59.2 ppm | -73.7 ppm | -6.3 ppm (settling run) | `loop` |
+| power of the analog blocks | at most 20 mW at tt | 3.94 mW | | | `loop` |
+| quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature` |
 | random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | | | none |
 | logic bench, reset test, flow slack and routing | the specification's | not built yet | | | none |
 
-The loop starts from the settled lock voltage with a 200 ps reference lead and settles
-within 25 ps in 19 cycles at tt and 25 at ss, with 16 and 10 of its 55 cycles to spare.
-At ff ngspice stops the closed run in its first reference cycles with "timestep too
-small", whatever the step, tolerance, gmin or shunt (Design failures, "Loop deck at ff"),
-so the loop is not yet shown to lock at ff. The quadrature error comes from the
-converters' self-biased first inverter, whose threshold offset moves the duty cycle, and
-the converter has not been redesigned yet. The project's own rows hold at every corner
-for the sign of the tuning gain, the centring of 4.0, 4.5 and 5.0 GHz in a band and the
-phase spacing without mismatch (under 0.43 deg). The gain's flatness (15.7 to 36.7%
-against 15%) and the swing (126 to 287 mV against 170 to 230 mV) are not met. Every open
-row and part is in `signoff/pending`, with its reason.
+The loop starts from the settled lock voltage with a 200 ps reference lead. It settles
+within 25 ps in 17 cycles at tt and 25 at ss, with 18 and 10 of its 55 cycles to spare.
+At ff the whole transistor loop needs a charge tolerance of 1e-17 C and then takes about
+45 CPU-minutes, so the bench runs the specification's two-run substitute there. The
+settling run has a behavioural ring and divider fitted at ff. It settles in 15 cycles
+with 20 to spare. Ten transistor cycles started in lock count 18 ring periods a divider
+period and correct a 20 ps lead to -6 ps.
+
+The project's own rows hold at every corner for the sign of the tuning gain, the
+centring of 4.0, 4.5 and 5.0 GHz in a band (at least 34% deep), the phase spacing without
+mismatch (at most 0.46 deg) and the swing (188 to 220 mV against 170 to 230 mV). The
+gain's flatness is not met at tt and ff (26.5 and 38.9% against 15%). The quadrature
+error comes from the converters' self-biased first inverter, whose threshold offset moves the duty cycle. A
+limiting-chain converter read 2.6 to 10.3 deg in its own runs and is not kept yet (Design
+failures). Every open row and part is in `signoff/pending`, with its reason.
+
+The run took 37.8 minutes of wall time on 8 cores (249 CPU-minutes; spec rows 1888 s,
+faults 369 s), and the planted fault `converter_on_odd_cell` was caught.
 
 ## Use
 
@@ -98,6 +105,7 @@ at one corner, from the schematic.
 | `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
 | `loop`, whole loop at tt and ss | 26.6 (tt), 27.3 (ss) | `signoff sim` of the bench, with the swing control |
 | `loop` at ff, two runs | 22.1 | `signoff sim` of the bench at ff |
+| whole `signoff run`, 8 cores | 249 (37.8 minutes of wall time) | the clean-clone run above |
 | `make loop-fine` | 45 to 47 | tt and ff, before the swing control |
 | `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
