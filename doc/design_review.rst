@@ -71,7 +71,8 @@ with their figures in ``doc/bench_notes.rst``.
      - The ``quadrature`` bench holds every load and reads the switches: 11.3, 11.9
        and 13.8 degrees at tt, ss and ff in the clean-clone run on commit 63ac013, 0.04
        to 0.39 degrees without mismatch. The one-seed run with and without loads is not
-       run. The ``vco`` bench prints the spacing without mismatch over every band (at
+       yet run, because the converter that makes most of those loads is still to be
+       replaced. The ``vco`` bench prints the spacing without mismatch over every band (at
        most 0.46 degrees).
    * - DR6
      - The ring drifts about -0.2 %/K while one band reaches about 4.5%, so vtune rails
