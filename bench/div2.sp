@@ -25,10 +25,12 @@ vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 vb3 b3 0 {vdd*floor(band/8)}
 
 * RING
-X1 c4n c4p c1p c1n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell_half
-X2 c1p c1n c2p c2n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell
-X3 c2p c2n c3p c3n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell_half
-X4 c3p c3n c4p c4n vtune b0 b1 b2 b3 pload ntail vdd 0 vco_cell
+Xswing vtune b0 b1 b2 b3 pload ntail nswing vdd 0 vco_swing
+Cwswing nswing 0 {0.15f*wire}
+X1 c4n c4p c1p c1n vtune b0 b1 b2 b3 pload nswing vdd 0 vco_cell_half
+X2 c1p c1n c2p c2n vtune b0 b1 b2 b3 pload nswing vdd 0 vco_cell
+X3 c2p c2n c3p c3n vtune b0 b1 b2 b3 pload nswing vdd 0 vco_cell_half
+X4 c3p c3n c4p c4n vtune b0 b1 b2 b3 pload nswing vdd 0 vco_cell
 .ic v(c1p)=0.6 v(c1n)=0.4
 
 * OUTPUT CONVERTERS

@@ -1,4 +1,4 @@
-.subckt vco_cell_half inp inn outp outn vtune b0 b1 b2 b3 pload ntail vdd vss
+.subckt vco_cell_half inp inn outp outn vtune b0 b1 b2 b3 pload nswing vdd vss
 * Every device at half the fins of vco_cell (odd cells, r = 2)
 
 * INPUT PAIR
@@ -7,12 +7,11 @@ NM1 outn inp tail vss nmos_lvt l=20n nfin=512  $ half of vco_cell
 NM2 outp inn tail vss nmos_lvt l=20n nfin=512  $ matched to NM1
 
 * BASE TAIL
-* The tail copies the ntail diode at 2 uA a bottom fin. It carries 1.1 times what the
-* base loads pass in saturation at pload, so the loads stay in triode and the output
-* common mode is defined at every corner. Above about 1.3 the loads saturate and the
-* ring drifts or stops.
-NT1 tail ntail tm vss nmos_slvt l=20n nfin=184  $ self-cascode top, four times the bottom
-NT2 tm ntail vss vss nmos_lvt l=20n nfin=46  $ 92 uA at tt, 1.1 x the 15 base load fins at 5.5 uA/fin
+* The tail copies the swing control's replica tail (nswing), which carries 4/3 of what
+* the replica's loads pass at a drop of 0.285 vdd. The tail and slice shares keep the
+* replica's ratios, so every band sees the same swing.
+NT1 tail nswing tm vss nmos_slvt l=20n nfin=184  $ self-cascode top, four times the bottom
+NT2 tm nswing vss vss nmos_lvt l=20n nfin=46  $ half of vco_cell
 
 * BASE LOADS ON PLOAD
 * Copies of the pload diode in triode, so their conductance tracks the bias and
@@ -45,8 +44,8 @@ NL0p1 outp g0 l0p vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
 NL0p2 l0p g0 vdd vdd pmos_slvt l=20n nfin=1  $ series device
 NL0n1 outn g0 l0n vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
 NL0n2 l0n g0 vdd vdd pmos_slvt l=20n nfin=1  $ series device
-NS01 tail ntail s0a vss nmos_slvt l=20n nfin=18  $ self-cascode top
-NS02 s0a ntail s0b vss nmos_lvt l=20n nfin=4  $ tail share at the base tail's ratio to its loads
+NS01 tail nswing s0a vss nmos_slvt l=20n nfin=18  $ self-cascode top
+NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=4  $ tail share at the base tail's ratio to its loads
 NS03 s0b b0 vss vss nmos_lvt l=20n nfin=4  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 1
@@ -56,8 +55,8 @@ NL1p1 outp g1 l1p vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
 NL1p2 l1p g1 vdd vdd pmos_slvt l=20n nfin=3  $ series device
 NL1n1 outn g1 l1n vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
 NL1n2 l1n g1 vdd vdd pmos_slvt l=20n nfin=3  $ series device
-NS11 tail ntail s1a vss nmos_slvt l=20n nfin=36  $ self-cascode top
-NS12 s1a ntail s1b vss nmos_lvt l=20n nfin=9  $ tail share at the base tail's ratio to its loads
+NS11 tail nswing s1a vss nmos_slvt l=20n nfin=36  $ self-cascode top
+NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=9  $ tail share at the base tail's ratio to its loads
 NS13 s1b b1 vss vss nmos_lvt l=20n nfin=9  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 2
@@ -67,8 +66,8 @@ NL2p1 outp g2 l2p vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
 NL2p2 l2p g2 vdd vdd pmos_slvt l=20n nfin=6  $ series device
 NL2n1 outn g2 l2n vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
 NL2n2 l2n g2 vdd vdd pmos_slvt l=20n nfin=6  $ series device
-NS21 tail ntail s2a vss nmos_slvt l=20n nfin=72  $ self-cascode top
-NS22 s2a ntail s2b vss nmos_lvt l=20n nfin=18  $ tail share at the base tail's ratio to its loads
+NS21 tail nswing s2a vss nmos_slvt l=20n nfin=72  $ self-cascode top
+NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=18  $ tail share at the base tail's ratio to its loads
 NS23 s2b b2 vss vss nmos_lvt l=20n nfin=18  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 3
@@ -78,8 +77,8 @@ NL3p1 outp g3 l3p vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
 NL3p2 l3p g3 vdd vdd pmos_slvt l=20n nfin=12  $ series device
 NL3n1 outn g3 l3n vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
 NL3n2 l3n g3 vdd vdd pmos_slvt l=20n nfin=12  $ series device
-NS31 tail ntail s3a vss nmos_slvt l=20n nfin=144  $ self-cascode top
-NS32 s3a ntail s3b vss nmos_lvt l=20n nfin=36  $ tail share at the base tail's ratio to its loads
+NS31 tail nswing s3a vss nmos_slvt l=20n nfin=144  $ self-cascode top
+NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=36  $ tail share at the base tail's ratio to its loads
 NS33 s3b b3 vss vss nmos_lvt l=20n nfin=36  $ switch, full gate drive keeps its drop small
 
 * WIRE LOAD

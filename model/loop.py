@@ -76,17 +76,23 @@ def tolerance(folder, fine):
     return folder
 
 
+PROBE_EDGE_S = RELEASE_S + PROBE_S
+
+
+def first_edge_run(corner, band, vlock, fine):
+    """The first divider edge comes from the reset release and the ring's phase alone, so
+    a run whose only reference edge comes later times it exactly. That late edge also
+    gives the delay of the reference fixture."""
+    folder = tolerance(prepare(corner, "loop_first_edge"), fine)
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, PROBE_EDGE_S, PROBE_EDGE_S + 1e-9))
+    return waveforms(folder, corner.vdd)
+
+
 def run_loop(corner, fine=False):
     target = RATIO * REFERENCE_HZ
     band, vlock, _ = lock_point(corner, target)
 
-    # The first divider edge comes from the reset release and the ring's phase alone, so
-    # a run whose only reference edge comes later times it exactly. That late edge also
-    # gives the delay of the reference fixture.
-    folder = tolerance(prepare(corner, "loop_first_edge"), fine)
-    probe = RELEASE_S + PROBE_S
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, probe, probe + 1e-9))
-    tref = reference_delay(waveforms(folder, corner.vdd), probe)
+    tref = reference_delay(first_edge_run(corner, band, vlock, fine), PROBE_EDGE_S)
 
     # CLOSED-LOOP RUN
     folder = tolerance(prepare(corner, "loop_closed"), fine)
@@ -211,23 +217,20 @@ def run_two(corner):
     band, vlock, curve = lock_point(corner, target)
 
     # FIRST DIVIDER EDGE
-    folder = tolerance(prepare(corner, "loop_first_edge"), True)
-    probe = RELEASE_S + PROBE_S
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, probe, probe + 1e-9))
-    wave = waveforms(folder, corner.vdd)
+    wave = first_edge_run(corner, band, vlock, True)
     first, delay = divider_delay(wave)
 
     # SETTLING RUN
     # The transistor detector stops this run at the default charge tolerance too.
     folder = tolerance(prepare(corner, "loop_settling"), True)
     ring_curve(folder, curve)
-    tref = reference_delay(wave, probe)
+    tref = reference_delay(wave, PROBE_EDGE_S)
     run(folder, "bench/loop_settling.sp", settling_settings(corner, band, vlock, tref, curve, first, delay))
     settled = closed_figures(corner, waveforms(folder, corner.vdd), tref)
 
     # TRANSISTOR CHECK
     folder = tolerance(prepare(corner, "loop_check"), True)
-    tref = reference_delay(wave, probe, CHECK_LEAD_S)
+    tref = reference_delay(wave, PROBE_EDGE_S, CHECK_LEAD_S)
     stop = tref + CHECK_CYCLES / REFERENCE_HZ + 0.5e-9
     run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop))
     check = transistor_check(corner, waveforms(folder, corner.vdd), tref)
