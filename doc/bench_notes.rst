@@ -1651,6 +1651,9 @@ ss_cold (130 to 166 mV) and ff_passives_high (102 to 159 mV, run E), and its 230
 ceiling at ff_hot_low (up to 263 mV) and ss_passives_low (397 to 452 mV), because a full
 cell's swing followed its load diode's overdrive, which goes as 1/(mu R) of the bias.
 Run F is the ring with its swing control, with figures in "Swing control" above.
+The divide-by-two and converter rows (run A) were made with those benches' own ring
+without its swing control, and were not run again at the crossings since the benches
+took it in (design failures, "Block benches on a ring without its swing control").
 Every failing row is listed in the sign-off pending list.
 
 .. list-table::

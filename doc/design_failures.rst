@@ -415,6 +415,17 @@ ran through when they stopped at 10.256, 10.56 or 10.60 ns. Every tuning run now
 a whole 0.1 ns after its last read window, which is also a whole number of the 4 ps
 maximum step.
 
+Block benches on a ring without its swing control
+-------------------------------------------------
+``bench/cml2cmos.sp`` and ``bench/div2.sp`` build their own ring from the cells, and after
+the swing control was added their tails still hung on ntail, so those benches drove the
+converter and the divide-by-two from a ring whose swing followed the bias (102 to 452 mV
+over the crossings) instead of the product's. The cells now name their tail gate nswing,
+and both benches include the swing control as ``ip/vco.sp`` does. With it both pass at tt
+(``python3 -m model crossings --block div2 --corners tt``: 2.50 to 6.64 GHz, 7.8
+CPU-minutes; ``--block cml2cmos``: duty 49.4 to 50.2%, 5.6 CPU-minutes). Their rows at
+the crossings are from the ring before this change and were not run again.
+
 Swing control from a fully steered replica
 ------------------------------------------
 The first swing control copied one side of a half cell with its pair fully steered and
