@@ -31,7 +31,7 @@ with their figures in ``doc/bench_notes.rst``.
        to vdd.
      - Fixed loads now copy a pload diode hung from vdd, from a bias that moves
        0.08 /V. ``make supply-dc`` gives at most 0.16 /V at DC over bands 0, 8 and 15 at
-       tt, ss and ff. The ``supply`` bench in the clean-clone run on commit 63ac013,
+       tt, ss and ff. The ``supply`` bench in the clean-clone run on commit 5cfc68f,
        with the swing control, gives 1.26, 2.07 and 1.51 ps pp at tt, ss and ff (0.08,
        0.13 and 0.09 /V). ``make diagnose-supply`` splits the first ring's figure by
        path.
@@ -50,7 +50,7 @@ with their figures in ``doc/bench_notes.rst``.
      - serious
      - Band plan set from the measured ss and ff spread with 10% margin at each end,
        and 40% overlap as the design target.
-     - ``vco`` bench in the clean-clone run on commit 63ac013: 2.50 to 6.58 GHz at tt,
+     - ``vco`` bench in the clean-clone run on commit 5cfc68f: 2.50 to 6.58 GHz at tt,
        2.43 to 6.01 GHz at ss and 2.70 to 7.36 GHz at ff, with at least 41.3% overlap
        (ss). Every target lies at least 34% deep inside a band. The steps alternate between two sizes, as the slices add
        drain capacitance.
@@ -69,7 +69,7 @@ with their figures in ``doc/bench_notes.rst``.
      - The ``quadrature`` bench is the ``vco`` deck with every load, read at the
        sampling switches.
      - The ``quadrature`` bench holds every load and reads the switches: 11.3, 11.9
-       and 13.8 degrees at tt, ss and ff in the clean-clone run on commit 63ac013, 0.04
+       and 13.8 degrees at tt, ss and ff in the clean-clone run on commit 5cfc68f, 0.04
        to 0.39 degrees without mismatch. The one-seed run with and without loads is not
        yet run, because the converter that makes most of those loads is still to be
        replaced. The ``vco`` bench prints the spacing without mismatch over every band (at
@@ -106,7 +106,7 @@ with their figures in ``doc/bench_notes.rst``.
      - ``make quadrature CORNER=tt`` on the first ring: 13.6 degrees, set by the
        converters' self-biased inverter (Design failures, "Converter inverter offset sets
        the quadrature"). With the swing control 11.3 to 13.8 degrees (clean-clone run on
-       commit 63ac013). A limiting-chain converter read 2.6 to 10.3 degrees in its own
+       commit 5cfc68f). A limiting-chain converter read 2.6 to 10.3 degrees in its own
        runs, the rest set by the ring cells' tail devices, and is not kept yet (Design
        failures). Still open.
    * - DR10
@@ -198,7 +198,7 @@ estimates. The rows below give the run that now covers each case.
        frequency rises with vtune.
      - serious
      - Negative gain in every band at every corner, every deck from an operating point.
-     - ``vco`` bench in the clean-clone run on commit 63ac013: gain from -0.35 to
+     - ``vco`` bench in the clean-clone run on commit 5cfc68f: gain from -0.35 to
        -2.74 GHz/V at tt, -0.53 to -1.48 at ss, -0.14 to -4.18 at ff (row
        ``tuning_gain_sign``). The operating point failure was the
        divide-by-ten's floating nodes at -40 C (Design failures).
@@ -214,7 +214,7 @@ estimates. The rows below give the run that now covers each case.
      - Diagnose the path, then 0.19 /V at 100 MHz and 0.3 /V at DC.
      - ``make diagnose-supply`` at tt on the first ring (bench notes, "Supply path at
        tt"). DC met at every corner (``make supply-dc``, at most 0.224 /V with the swing
-       control). At 100 MHz the ``supply`` bench in the clean-clone run on commit 63ac013
+       control). At 100 MHz the ``supply`` bench in the clean-clone run on commit 5cfc68f
        gives 0.08, 0.13 and 0.09 /V at tt, ss and ff (worse of 4.0 and 5.0 GHz).
    * - R3-4
      - A 5 ns tuning run reads the first ring 1% low.
@@ -228,12 +228,12 @@ estimates. The rows below give the run that now covers each case.
      - CPU budget per bench, loop length from settling, sweeps as make targets.
      - README, "CPU time". The loop runs 55 cycles (26.6 CPU-minutes at tt with the swing
        control, and two runs of 22.1 CPU-minutes at ff). Sweeps are make targets. The
-       clean-clone ``.ci/run`` on commit 63ac013 took 37.8 minutes on 8 cores.
+       clean-clone ``.ci/run`` on commit 5cfc68f took 31.0 minutes on 8 cores.
    * - R3-6
      - The transistor loop overshoots 62%, started 0.8% fast.
      - moderate
      - Lock voltage from a settled ring.
-     - ``loop`` bench in the clean-clone run on commit 63ac013: from 200 ps it settles
+     - ``loop`` bench in the clean-clone run on commit 5cfc68f: from 200 ps it settles
        within 25 ps in 17 cycles at tt and 25 at ss, and holds 6.4 and 9.1 ps over the
        last 20. The pump's static offset (Design failures) is mended.
        ``model_agreement`` is not built yet.
@@ -281,7 +281,7 @@ estimates. The rows below give the run that now covers each case.
      - Run until settled plus 20 cycles.
      - The loop bench prints ``settle_cycles`` and ``spare_cycles`` (row
        ``loop_settled``): 18 spare cycles at tt and 10 at ss in the clean-clone run on
-       commit 63ac013, 20 at ff in its settling run. At
+       commit 5cfc68f, 20 at ff in its settling run. At
        ff the run needs a charge tolerance of 1e-17 C (Design failures, "Loop deck at
        ff"). ``make loop-fine CORNER=ff`` then settles in 16 cycles with 19 to spare, on
        the ring before its swing control, in about 45 CPU-minutes, so the bench runs the
@@ -297,10 +297,10 @@ estimates. The rows below give the run that now covers each case.
      - minor
      - Reach from the largest step, or decoded slices.
      - The tuning range is two slice units, so the overlap is set by the largest step:
-       41.3% at ss, 64.3% at tt, 73.6% at ff (clean-clone run on commit 63ac013).
+       41.3% at ss, 64.3% at tt, 73.6% at ff (clean-clone run on commit 5cfc68f).
    * - R3-17
      - 0.25 /V of ring plus 1 ps of converters misses the 4 ps stretch.
      - minor
      - Ring budget 0.19 /V.
-     - ``supply`` bench in the clean-clone run on commit 63ac013: 1.26, 2.07 and 1.51 ps
+     - ``supply`` bench in the clean-clone run on commit 5cfc68f: 1.26, 2.07 and 1.51 ps
        at tt, ss and ff (``supply_jitter_stretch`` met).

@@ -30,7 +30,7 @@ instead of following the bias current.
 ## Results
 
 Every figure below is from one clean-clone run of `.ci/run` (`signoff run
-signoff/pangolin.toml`, on commit 63ac013), which runs each bench at each corner. The
+signoff/pangolin.toml`, on commit 5cfc68f), which runs each bench at each corner. The
 specification's limits are in `signoff/pangolin.limits.toml`.
 
 | figure | limit | tt | ss | ff | bench |
@@ -62,8 +62,8 @@ error comes from the converters' self-biased first inverter, whose threshold off
 limiting-chain converter read 2.6 to 10.3 deg in its own runs and is not kept yet (Design
 failures). Every open row and part is in `signoff/pending`, with its reason.
 
-The run took 37.8 minutes of wall time on 8 cores (249 CPU-minutes; spec rows 1888 s,
-faults 369 s), and the planted fault `converter_on_odd_cell` was caught.
+The run took 31.0 minutes of wall time on 8 cores (189 CPU-minutes; spec rows 1513 s,
+faults 338 s), and the planted fault `converter_on_odd_cell` was caught.
 
 ## Use
 
@@ -105,7 +105,7 @@ at one corner, from the schematic.
 | `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
 | `loop`, whole loop at tt and ss | 26.6 (tt), 27.3 (ss) | `signoff sim` of the bench, with the swing control |
 | `loop` at ff, two runs | 22.1 | `signoff sim` of the bench at ff |
-| whole `signoff run`, 8 cores | 249 (37.8 minutes of wall time) | the clean-clone run above |
+| whole `signoff run`, 8 cores | 189 (31.0 minutes of wall time) | the clean-clone run above |
 | `make loop-fine` | 45 to 47 | tt and ff, before the swing control |
 | `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
