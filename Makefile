@@ -2,10 +2,14 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine
+.PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_$(CORNER)
 
 test: unit signoff
 

@@ -1,7 +1,8 @@
 import argparse
+import resource
 import sys
 
-from model import crossings, measure
+from model import crossings, figures, fits, measure
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
@@ -23,6 +24,7 @@ def two_run_bench(corner):
     result = run_two(corner)
     print("note: phase_error_ps, freq_error_ppm, settle_cycles, spare_cycles and first_error_ps "
           "are from the settling run with behavioural ring and dividers")
+    print("note: step_error_pct compares the model with the settling run")
     print(f"note: count, correction and power_mw are from {result['transistor_cycles']} "
           "cycles of the whole transistor loop")
     print_loop(result)
@@ -45,6 +47,42 @@ def print_loop(result):
     print(f"spare_cycles = {result['cycles'] - LAST_CYCLES - (result['cycles'] if settled is None else settled)}")
     for key in ("phase_error_ps", "freq_error_ppm", "power_mw"):
         print(f"{key} = {result[key]:.4g}")
+    model_settled = result["model_settle_cycles"]
+    print(f"model_settle_cycles = {result['cycles'] if model_settled is None else model_settled}")
+    for key in ("model_kvco_ghz_per_v", "model_icp_ua", "model_bw_mhz", "model_pm_deg", "step_error_pct"):
+        print(f"{key} = {result[key]:.4g}")
+
+
+def figures_bench():
+    corner = Corner()
+    fit = fits.fit_corner(corner)
+    points = figures.operating_points(fit["vtunes"], fit["curves"], fit["holders"], fit["pumps"])
+    result = figures.loop_figures(points, fit["filter"], fit["net_charge_c"])
+    print(f"note: figures from the z-domain model fitted to schematic block benches at {corner.name}")
+    print(f"measured_bands = {len(fit['curves'])}")
+    print(f"icp_unit_ua = {fit['plant']['icp_unit_a'] * 1e6:.4f}")
+    for point in points:
+        label = f"n{point['ratio']}_b{point['band']}"
+        print(f"vlock_{label}_v = {point['vtune']:.4f}")
+        print(f"kvco_{label}_ghz_per_v = {point['kvco'] / 1e9:.4f}")
+        print(f"code_{label} = {point['code']}")
+        print(f"bw_{label}_mhz = {point['fc'] / 1e6:.3f}")
+        print(f"pm_{label}_deg = {point['pm']:.2f}")
+        print(f"spur_{label}_dbc = {point['spur']:.2f}")
+    for key, value in result.items():
+        print(f"{key} = {value:.4g}", flush=True)
+
+    # Jitter and cold start come from modules of their own; each fails loudly if absent.
+    failures = []
+    for key, figure in (("rj_ps", lambda: figures.random_jitter(corner, points, fit["filter"])),
+                        ("lock_time_us", lambda: figures.lock_time(corner.folder / "plant.json"))):
+        try:
+            print(f"{key} = {figure():.4g}", flush=True)
+        except SimulationError as failure:
+            failures.append(f"{key}: {failure}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    if failures:
+        raise SimulationError("; ".join(failures))
 
 
 def vco_bench():
@@ -130,7 +168,7 @@ def diagnose_bench():
             print(f"{key} = {value:.4g}", flush=True)
 
 
-JOBS = {"loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
+JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench}
 

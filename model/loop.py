@@ -1,7 +1,7 @@
 import numpy as np
 
-from model import measure
-from model.ring import lock_point
+from model import fits, loopeq, measure
+from model.ring import lock_point, tuning_curves
 from model.spice import SimulationError, prepare, run
 
 REFERENCE_HZ = 250e6
@@ -22,6 +22,76 @@ MAX_STEP_S = 4e-12
 def write_table(path, header, rows):
     lines = [",".join(header)] + [",".join(f"{value:.6g}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+# MODEL OF THE RUN
+
+MODEL_CYCLES = 200
+GAIN_STEP_V = 0.025
+
+
+def local_gain(corner, band, vlock):
+    """Tuning gain magnitude at the lock point, from one stepped run either side of it."""
+    points = [vlock - GAIN_STEP_V, vlock + GAIN_STEP_V]
+    frequency = tuning_curves(corner, [band], points, "loop_gain", workers=1)[band]
+    gain = (frequency[1] - frequency[0]) / (points[1] - points[0])
+    if not gain < 0:
+        raise SimulationError(f"tuning gain {gain / 1e9:.3f} GHz/V at the lock point is not negative")
+    return -gain
+
+
+def fitted_loop(corner, band, vlock):
+    """The z-domain loop at the run's band, lock point and pump code."""
+    kvco = local_gain(corner, band, vlock)
+    icp = fits.pump_current(fits.pump_curves(corner, [ICP_CODE]), ICP_CODE, vlock)
+    return loopeq.Loop(fits.corner_filter(corner), icp, kvco, RATIO, REFERENCE_HZ)
+
+
+def run_length(loop):
+    """Cycles for the closed run: the model's settling within 25 ps and the 20 cycles read,
+    and never fewer than CYCLES, which the runs so far have been shown to settle in."""
+    errors = loopeq.step_errors(loop, LEAD_S, MODEL_CYCLES) * 1e12
+    settled = loopeq.settling_cycle(errors, SETTLED_PS)
+    if settled is None:
+        raise SimulationError(f"the model does not settle within {MODEL_CYCLES} cycles")
+    return max(CYCLES, settled + LAST_CYCLES)
+
+
+def step_error_pct(model_ps, transistor_ps):
+    """Largest difference in phase error after the start, as a share of the start error."""
+    model_ps = np.asarray(model_ps, dtype=float)
+    transistor_ps = np.asarray(transistor_ps, dtype=float)
+    if model_ps.shape != transistor_ps.shape or model_ps.size < 2:
+        raise SimulationError(f"{model_ps.size} model and {transistor_ps.size} transistor cycles")
+    if not (np.all(np.isfinite(model_ps)) and np.all(np.isfinite(transistor_ps))) or transistor_ps[0] == 0:
+        raise SimulationError("a phase error is not finite, or the start error is zero")
+    return float(np.max(np.abs(model_ps[1:] - transistor_ps[1:])) / abs(transistor_ps[0]) * 100)
+
+
+def read_errors(path):
+    """Phase errors in ps from a loop_errors.csv."""
+    lines = [line for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
+    if not lines or lines[0] != "cycle,phase_error_ps":
+        raise SimulationError(f"{path}: missing, or not a phase error table")
+    try:
+        rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+    except ValueError as failure:
+        raise SimulationError(f"{path}: {failure}") from None
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 2 or np.any(rows[:, 0] != np.arange(len(rows))):
+        raise SimulationError(f"{path}: garbled table")
+    return rows[:, 1]
+
+
+def comparison(corner, loop, errors_ps):
+    """The model from the run's own first error, against the run."""
+    model_ps = loopeq.step_errors(loop, errors_ps[0] * 1e-12, len(errors_ps)) * 1e12
+    write_table(corner.folder / "model_errors.csv", ["cycle", "model_ps", "transistor_ps"],
+                [(cycle, model, run) for cycle, (model, run) in enumerate(zip(model_ps, errors_ps))])
+    fc, margin = loopeq.phase_margin(loop)
+    return {"step_error_pct": step_error_pct(model_ps, errors_ps),
+            "model_settle_cycles": loopeq.settling_cycle(model_ps, SETTLED_PS),
+            "model_kvco_ghz_per_v": loop.kvco / 1e9, "model_icp_ua": loop.icp * 1e6,
+            "model_bw_mhz": fc / 1e6, "model_pm_deg": margin}
 
 
 def loop_settings(corner, band, vlock, tref, stop):
@@ -91,25 +161,27 @@ def first_edge_run(corner, band, vlock, fine):
 def run_loop(corner, fine=False):
     target = RATIO * REFERENCE_HZ
     band, vlock, _ = lock_point(corner, target)
+    model = fitted_loop(corner, band, vlock)
+    cycles = run_length(model)
 
     tref = reference_delay(first_edge_run(corner, band, vlock, fine), PROBE_EDGE_S)
 
     # CLOSED-LOOP RUN
     folder = tolerance(prepare(corner, "loop_closed"), fine)
-    stop = tref + CYCLES / REFERENCE_HZ + 0.5e-9
+    stop = tref + cycles / REFERENCE_HZ + 0.5e-9
     run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop))
-    result = closed_figures(corner, waveforms(folder, corner.vdd), tref)
-    return {"band": band, "vlock_v": vlock, **result}
+    result = closed_figures(corner, waveforms(folder, corner.vdd), tref, cycles)
+    return {"band": band, "vlock_v": vlock, **result, **comparison(corner, model, result["errors_ps"])}
 
 
-def closed_figures(corner, wave, tref):
+def closed_figures(corner, wave, tref, cycles=CYCLES):
     target = RATIO * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
 
     # The last 20 reference edges at the detector, and exactly 20 periods from the first.
-    reference = measure.window(wave["ref"], tref - period / 4, tref + (CYCLES - 0.5) * period)
-    if len(reference) != CYCLES:
-        raise SimulationError(f"{len(reference)} reference edges reached the detector, expected {CYCLES}")
+    reference = measure.window(wave["ref"], tref - period / 4, tref + (cycles - 0.5) * period)
+    if len(reference) != cycles:
+        raise SimulationError(f"{len(reference)} reference edges reached the detector, expected {cycles}")
     errors = measure.phase_errors(reference, wave["div"], reference[0], reference[-1])
     last = reference[-LAST_CYCLES - 1]
     end = reference[-1]
@@ -119,7 +191,7 @@ def closed_figures(corner, wave, tref):
 
     write_table(corner.folder / "loop_errors.csv", ["cycle", "phase_error_ps"], enumerate(errors * 1e12))
     return {
-        "cycles": CYCLES,
+        "cycles": cycles,
         "settle_cycles": settling_cycle(errors * 1e12, SETTLED_PS),
         "first_error_ps": errors[0] * 1e12,
         "phase_error_ps": measure.largest_phase_error(tail) * 1e12,
@@ -176,14 +248,14 @@ def ring_curve(folder, curve):
     (folder / "ring_curve.spice").write_text(f"Bphase 0 phase I = 1p*pwl(v(vtune), {points})\n")
 
 
-def settling_settings(corner, band, vlock, tref, curve, first, delay):
+def settling_settings(corner, band, vlock, tref, curve, first, delay, cycles=CYCLES):
     """Start the behavioural ring so that its first divider edge falls where the
     transistor divider's did."""
     taps = sorted(curve)
     frequency = float(np.interp(vlock, taps, [curve[tap] for tap in taps]))
     delay_cycles = delay * frequency
     turns = np.ceil(frequency * first / RATIO)
-    settings = loop_settings(corner, band, vlock, tref, tref + CYCLES / REFERENCE_HZ + 0.5e-9)
+    settings = loop_settings(corner, band, vlock, tref, tref + cycles / REFERENCE_HZ + 0.5e-9)
     settings.update({"ratio": RATIO, "delaycycles": f"{delay_cycles:.6f}",
                      "phase0": f"{RATIO * turns + delay_cycles - frequency * first:.6f}",
                      "tgate": f"{first - RATIO / frequency / 4:.6e}"})
@@ -215,6 +287,8 @@ def transistor_check(corner, wave, tref):
 def run_two(corner):
     target = RATIO * REFERENCE_HZ
     band, vlock, curve = lock_point(corner, target)
+    model = fitted_loop(corner, band, vlock)
+    cycles = run_length(model)
 
     # FIRST DIVIDER EDGE
     wave = first_edge_run(corner, band, vlock, True)
@@ -225,8 +299,9 @@ def run_two(corner):
     folder = tolerance(prepare(corner, "loop_settling"), True)
     ring_curve(folder, curve)
     tref = reference_delay(wave, PROBE_EDGE_S)
-    run(folder, "bench/loop_settling.sp", settling_settings(corner, band, vlock, tref, curve, first, delay))
-    settled = closed_figures(corner, waveforms(folder, corner.vdd), tref)
+    run(folder, "bench/loop_settling.sp", settling_settings(corner, band, vlock, tref, curve, first, delay, cycles))
+    settled = closed_figures(corner, waveforms(folder, corner.vdd), tref, cycles)
+    settled.update(comparison(corner, model, settled["errors_ps"]))
 
     # TRANSISTOR CHECK
     folder = tolerance(prepare(corner, "loop_check"), True)

@@ -131,3 +131,58 @@ def test_ring_curve_lists_the_taps_in_order(tmp_path):
     line = (tmp_path / "ring_curve.spice").read_text()
     assert line.index("0.10000, 5.000000e+09") < line.index("0.60000, 4.000000e+09")
     assert "pwl(v(vtune)" in line
+
+
+# MODEL COMPARISON
+
+from model import loopeq  # noqa: E402
+from model.loop import CYCLES, LAST_CYCLES, read_errors, run_length, step_error_pct  # noqa: E402
+
+FILTER = loopeq.Filter(7e3, 9e-12, 0.2e-12, 3e3, 0.08e-12)
+
+
+def test_step_error_is_the_largest_difference_after_the_start():
+    transistor = [200, 150, 60, -20, -10]
+    model = [200, 140, 80, -20, -9]
+    assert step_error_pct(model, transistor) == pytest.approx(10.0)
+    assert step_error_pct(transistor, model) == pytest.approx(20 / 200 * 100)
+
+
+def test_step_error_ignores_the_start_and_sees_either_sign():
+    assert step_error_pct([150, 100, 0], [200, 100, 0]) == 0
+    assert step_error_pct([200, 100, -40], [200, 100, 0]) == pytest.approx(20.0)
+    assert step_error_pct([200, 100, 40], [200, 100, 0]) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("model, transistor", [([200, 1], [200, 1, 2]), ([200], [200]),
+                                               ([200, np.nan], [200, 1]), ([0, 1], [0, 1])])
+def test_step_error_garbled_fails(model, transistor):
+    with pytest.raises(SimulationError):
+        step_error_pct(model, transistor)
+
+
+def test_run_length_keeps_the_shown_length_for_a_fast_loop():
+    assert run_length(loopeq.Loop(FILTER, 100e-6, 2e9, 18, 250e6)) == CYCLES
+
+
+def test_run_length_follows_a_slow_model():
+    slow = loopeq.Loop(FILTER, 15e-6, 2e9, 18, 250e6)
+    settled = loopeq.settling_cycle(loopeq.step_errors(slow, 200e-12, 200) * 1e12, 25)
+    assert settled + LAST_CYCLES > CYCLES
+    assert run_length(slow) == settled + LAST_CYCLES
+
+
+def test_errors_table_reads(tmp_path):
+    path = tmp_path / "loop_errors.csv"
+    path.write_text("cycle,phase_error_ps\n0,200.1\n1,177.5\n2,137\n")
+    assert read_errors(path) == pytest.approx([200.1, 177.5, 137])
+
+
+@pytest.mark.parametrize("text", [None, "cycle,error\n0,1\n1,2\n", "cycle,phase_error_ps\n0,200\n1,x\n",
+                                  "cycle,phase_error_ps\n0,200\n2,100\n"])
+def test_errors_table_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "loop_errors.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_errors(path)

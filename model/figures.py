@@ -1,0 +1,90 @@
+import importlib
+
+from model import fits, loopeq, measure, trim
+from model.spice import SimulationError
+
+REFERENCE_HZ = fits.REFERENCE_HZ
+DETECTOR_CODE = 32  # the detector and pump bench's code
+
+
+# OPERATING POINTS
+
+def operating_points(vtunes, curves, holders, pumps):
+    """Every band, ratio and lock point that holds N * fref, with the code that the
+    logic's trim sets from the counts at the taps."""
+    points = []
+    for ratio in fits.RATIOS:
+        target = ratio * REFERENCE_HZ
+        for band in holders[target]:
+            frequency = curves[band]
+            vtune = fits.lock_vtune(vtunes, frequency, target)
+            code = fits.trimmed_code(vtunes, frequency, ratio)
+            points.append({
+                "ratio": ratio, "band": band, "vtune": vtune, "code": code,
+                "kvco": abs(fits.gain_at(vtunes, frequency, vtune)),
+                "icp": fits.pump_current(pumps, code, vtune),
+                "centring": min(frequency[1] - target, target - frequency[5]) / (frequency[1] - frequency[5]),
+            })
+    if not points:
+        raise SimulationError("no band holds any of the targets")
+    return points
+
+
+def loop_at(point, filter):
+    return loopeq.Loop(filter, point["icp"], point["kvco"], point["ratio"], REFERENCE_HZ)
+
+
+# LOOP FIGURES
+
+def loop_figures(points, filter, net_charge):
+    """Crossover and margin over every point; the spur, worst of the ratios, from the
+    detector bench's net charge scaled to each point's code."""
+    for point in points:
+        point["fc"], point["pm"] = loopeq.phase_margin(loop_at(point, filter))
+        charge = abs(net_charge) * (trim.ICP_FIXED_CODES + point["code"]) / (trim.ICP_FIXED_CODES + DETECTOR_CODE)
+        ripple = loopeq.ripple_amplitude(filter, charge, REFERENCE_HZ)
+        point["spur"] = loopeq.spur_dbc(point["kvco"], ripple, REFERENCE_HZ)
+
+    bandwidths = {index: point["fc"] for index, point in enumerate(points)}
+    low = min(bandwidths.values())
+    _, high = measure.worst(bandwidths)
+    _, least_margin = measure.worst({index: -point["pm"] for index, point in enumerate(points)})
+    _, spur = measure.worst({index: point["spur"] for index, point in enumerate(points)})
+    return {"bw_min_mhz": low / 1e6, "bw_max_mhz": high / 1e6, "pm_min_deg": -least_margin, "spur_dbc": spur}
+
+
+def centred(points):
+    """The best-centred band for each ratio, the one the band search keeps."""
+    best = {}
+    for point in points:
+        if point["ratio"] not in best or point["centring"] > best[point["ratio"]]["centring"]:
+            best[point["ratio"]] = point
+    return best
+
+
+# MODULES BUILT ELSEWHERE
+
+def module(name):
+    try:
+        return importlib.import_module(name)
+    except ModuleNotFoundError as missing:
+        if missing.name != name:
+            raise
+        raise SimulationError(f"{name} is not in the tree, so its figure cannot be given") from None
+
+
+def random_jitter(corner, points, filter):
+    jitter = module("model.jitter")
+    values = {}
+    for ratio, point in centred(points).items():
+        result = jitter.random_jitter(corner, point["band"], point["vtune"], ratio,
+                                      loopeq.open_loop(loop_at(point, filter)))
+        values[ratio] = result["rj_ps"]
+    return measure.worst(values)[1]
+
+
+def lock_time(plant_path):
+    times = module("model.coldstart").lock_times(plant_path)
+    if set(times) != set(fits.RATIOS):
+        raise SimulationError(f"cold start gave ratios {sorted(times)}, expected {list(fits.RATIOS)}")
+    return measure.worst(times)[1]

@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from model import figures, fits, ring
+from model.loopeq import Filter
+from model.spice import SimulationError
+
+FILTER = Filter(7e3, 9e-12, 0.2e-12, 3e3, 0.08e-12)
+VTUNES = ring.window_points(0.7)
+
+
+def point(icp, kvco=2e9, ratio=18, code=32, centring=0.3):
+    return {"ratio": ratio, "band": 7, "vtune": 0.35, "code": code, "kvco": kvco, "icp": icp,
+            "centring": centring}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extremes_in_both_orders(order):
+    points = [point(60e-6), point(140e-6)][::order]
+    result = figures.loop_figures(points, FILTER, 0.5e-15)
+    low, high = sorted(p["fc"] for p in points)
+    assert result["bw_min_mhz"] == pytest.approx(low / 1e6)
+    assert result["bw_max_mhz"] == pytest.approx(high / 1e6)
+    assert result["bw_max_mhz"] > 1.8 * result["bw_min_mhz"]
+    assert result["pm_min_deg"] == pytest.approx(min(p["pm"] for p in points))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spur_worst_in_both_orders(order):
+    points = [point(100e-6, kvco=1e9), point(100e-6, kvco=4e9)][::order]
+    result = figures.loop_figures(points, FILTER, 0.5e-15)
+    assert result["spur_dbc"] == pytest.approx(max(p["spur"] for p in points))
+    assert abs(points[0]["spur"] - points[1]["spur"]) == pytest.approx(20 * np.log10(4), abs=1e-6)
+
+
+def test_spur_scales_with_code():
+    low, high = point(100e-6, code=0), point(100e-6, code=48)
+    figures.loop_figures([low, high], FILTER, 0.5e-15)
+    assert high["spur"] - low["spur"] == pytest.approx(20 * np.log10(2), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_centred_keeps_the_better_band(order):
+    worse, better = point(1e-4, centring=0.1), point(1e-4, centring=0.4)
+    worse["band"], better["band"] = 6, 8
+    assert figures.centred([worse, better][::order])[18]["band"] == 8
+
+
+def test_operating_points_from_curves():
+    curves = {band: 3.3e9 * 1.05**band * (1 - 0.6 * (np.asarray(VTUNES) - 0.35)) for band in range(16)}
+    holders = {ratio * 250e6: [band for band in curves if fits.brackets(curves[band], ratio * 250e6)]
+               for ratio in fits.RATIOS}
+    codes = {fits.trimmed_code(VTUNES, curves[b], r) for r in fits.RATIOS for b in holders[r * 250e6]}
+    pumps = {code: (np.linspace(0.15, 0.55, 41), np.full(41, (48 + code) * 1.25e-6),
+                    np.full(41, (48 + code) * 1.25e-6)) for code in codes}
+    points = figures.operating_points(VTUNES, curves, holders, pumps)
+    assert len(points) == sum(len(bands) for bands in holders.values())
+    for item in points:
+        frequency = np.interp(item["vtune"], VTUNES, curves[item["band"]])
+        assert frequency == pytest.approx(item["ratio"] * 250e6, rel=1e-3)
+        assert item["kvco"] > 0
+
+
+def test_no_holder_fails():
+    with pytest.raises(SimulationError):
+        figures.operating_points(VTUNES, {}, {ratio * 250e6: [] for ratio in fits.RATIOS}, {})
+
+
+def test_missing_module_fails_loudly():
+    with pytest.raises(SimulationError, match="not in the tree"):
+        figures.module("model.no_such_module")
