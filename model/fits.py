@@ -245,11 +245,12 @@ def divider_delay(path, vdd):
 
 def block_jobs(corner):
     jobs = {
-        "detector": (prepare(corner, "block_pfd"), "bench/pfd.sp", {}),
-        "charge": (prepare(corner, "block_pump_detector"), "bench/pump_detector.sp", {}),
-        "bias": (prepare(corner, "block_bias"), "bench/bias.sp", {}),
+        "bias": (prepare(corner, "block_bias"), "bench/bias_settle.sp", {}),
         "preset": (prepare(corner, "block_preset"), "bench/preset.sp", {}),
     }
+    for name, vctrl in zip(("low", "centre", "high"), (ring.TAP_MARGIN, corner.vdd / 2, corner.vdd - ring.TAP_MARGIN)):
+        jobs[f"charge_{name}"] = (prepare(corner, f"block_charge_{name}"), "bench/pump_ripple.sp",
+                                  {"vctrl": f"{vctrl:.4f}"})
     half_clock = DIVIDER_RATIO * REFERENCE_HZ / 2
     jobs["divider"] = (prepare(corner, "block_divider"), "bench/divider_delay.sp",
                        {"fclock": f"{half_clock:.6e}", "select0": 1, "select1": 0, "tstop": "6.6n"})
@@ -258,10 +259,12 @@ def block_jobs(corner):
 
 def block_figures(corner, jobs, logs):
     log = dict(zip(jobs, logs))
+    charges = {name: printed(log[f"charge_{name}"], "net_charge_fc") * 1e-15 for name in ("low", "centre", "high")}
+    largest, _ = measure.worst({name: abs(charge) for name, charge in charges.items()})
     return {
-        "pfd_reset_s": printed(log["detector"], "reset_width_ps") * 1e-12,
-        "net_charge_c": printed(log["charge"], "detector_net_charge_worst_fc") * 1e-15,
-        "bias_settle_s": printed(log["bias"], "start_ns") * 1e-9,
+        "pfd_reset_s": printed(log["charge_centre"], "reset_width_ps") * 1e-12,
+        "net_charge_c": charges[largest],
+        "bias_settle_s": max(printed(log["bias"], "nbias_settle_ns"), printed(log["bias"], "pload_settle_ns")) * 1e-9,
         "preset_tau_s": preset_tau(printed(log["preset"], "settle_ns") * 1e-9, corner.vdd),
         "divider_delay_s": divider_delay(jobs["divider"][0] / "divider.txt", corner.vdd),
     }
@@ -277,15 +280,15 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks):
         source += (f"; bands {', '.join(str(band) for band in interpolated)} interpolated across band "
                    "index in log frequency, linearly beyond the measured ends")
     source += ("; wide_threshold_s is null because the detector has no wide-pulse output to measure; "
-               "bias_settle_s is nbias at 90% after a 100 ns supply ramp")
+               "bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable")
     return {
         "corner": corner.name,
         "temp_c": corner.temp,
         "vdd_v": corner.vdd,
         "fref_hz": REFERENCE_HZ,
-        "taps_v": list(taps(vtunes)),
-        "window_v": [vtunes[0], vtunes[-1]],
-        "vtune_v": list(vtunes),
+        "taps_v": [round(value, 6) for value in taps(vtunes)],
+        "window_v": [round(vtunes[0], 6), round(vtunes[-1], 6)],
+        "vtune_v": [round(value, 6) for value in vtunes],
         "f_hz": [[float(value) for value in row] for row in table],
         "icp_unit_a": unit,
         "icp_fixed_codes": trim.ICP_FIXED_CODES,
@@ -304,12 +307,14 @@ def fit_corner(corner):
     """Every block fit at the corner; the plant file and what the figures need."""
     filter = corner_filter(corner)
 
-    # Block decks go first and keep the second worker busy while the search runs alone.
-    jobs = block_jobs(corner)
-    logs = run_many(list(jobs.values()), WORKERS)
-    blocks = block_figures(corner, jobs, logs)
-
+    # The search's first trial is band 8 for every ratio, so it runs beside the blocks.
     rings = RingCurves(corner)
+    first = ring.tuning_job(corner, 8, rings.vtunes, "fit_b8")
+    jobs = block_jobs(corner)
+    logs = run_many([first] + list(jobs.values()), WORKERS)
+    blocks = block_figures(corner, jobs, logs[1:])
+    rings.curves[8] = ring.read_steps(first[0], corner.vdd, len(rings.vtunes))[0]
+
     targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
     holders = rings.holders(targets)
     for ratio, target in zip(RATIOS, targets):

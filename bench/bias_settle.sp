@@ -1,0 +1,41 @@
+bias settling after enable, with the next stages' loads
+.include corner.spice
+.include cells.spice
+.options method=trap
+
+* SUPPLY
+vcore vcore 0 dc {vdd}
+vload vload 0 dc {vdd}
+
+* ENABLE DRIVER
+* Enable rises at 5 ns through a logic inverter.
+ventry entry 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.02n 0)
+NPD en entry vcore vcore pmos_lvt l=20n nfin=2 $ logic drive
+NND en entry 0 0 nmos_lvt l=20n nfin=2 $ logic drive
+
+* BLOCK
+Xbias en nbias pbias pload ntail vcore 0 bias
+
+* NEXT STAGES
+NNL1 vload nbias nmid 0 nmos_lvt l=20n nfin=8 $ divider and converter tails
+NNL2 nmid nbias 0 0 nmos_lvt l=20n nfin=8 $ divider and converter tails
+NPL1 0 pbias pmid vload pmos_lvt l=20n nfin=8 $ pump reference
+NPL2 pmid pbias vload vload pmos_lvt l=20n nfin=8 $ pump reference
+NPG ring pload vload vload pmos_lvt l=20n nfin=40 $ ring fixed loads
+vring ring 0 {vdd-0.2}
+
+.tran 0.1n 400n 0 0.1n
+.control
+run
+meas tran nbias_final find v(nbias) at=399n
+meas tran pload_final find v(pload) at=399n
+let nbias_band = nbias_final*0.99
+let pload_band = pload_final + 0.002
+meas tran nbias_settled when v(nbias)=$&nbias_band rise=1
+meas tran pload_settled when v(pload)=$&pload_band fall=last
+let nbias_ns = (nbias_settled - 5n)*1e9
+let pload_ns = (pload_settled - 5n)*1e9
+echo "nbias_settle_ns = $&nbias_ns"
+echo "pload_settle_ns = $&pload_ns"
+.endc
+.end
