@@ -471,3 +471,32 @@ behavioural ring and divider, used ngspice's default charge tolerance. It stoppe
 log, as the whole loop had. The detector and the reference fixture alone are enough to
 cause it, so the settling run now uses 1e-17 C as well (design failures, "Loop deck at
 ff").
+
+Bandwidth under 8 MHz near the high tap
+---------------------------------------
+The model bench at tt (``signoff sim`` bench ``model``, ``build/signoff/model_tt``, on the
+first filter) put N = 20 in band 11 at 0.472 V, 28 mV under the high tap. The curve's gain
+there is 1.37 GHz/V, while the counts at the taps give the half window's average, so the
+trim set code 39 for a gain that the lock point does not have, and the crossover came to
+7.89 MHz against 8 MHz. The cause is the tuning gain's flatness near the top of the window
+(the ``tuning_gain_flatness`` row, 26.5% at tt). No fix is made in the model or the trim,
+because the lock point can lie anywhere between the taps.
+
+Phase margin under 50 degrees at ss on the first filter
+-------------------------------------------------------
+The same bench at ss (``build/signoff/model_ss``) gave 47.6 to 50.6 degrees over the bands
+that hold 4.0, 4.5 and 5.0 GHz. Its C3 (0.32 pF) is as large as C2 (0.3 pF), and the
+passives at 1.2 times move the zero and poles together, as the third review found by hand.
+The fix is the filter with C2 near 0.2 pF, R3 near 3 kOhm and C3 near 0.08 pF. Its bench
+run is still to be made.
+
+Transistor loop slower than the model
+-------------------------------------
+The model fitted at tt, compared by hand with the phase errors of the loop bench's run on
+5cfc68f (band 7, 0.2963 V, code 32, first filter), differs by 20.7% of the start error
+against 20%. The transistor loop's first correction is 22.6 ps where the model's is 39 ps,
+and it undershoots to -65 ps where the model reaches -44 ps. A 20 mV step on vtune from a
+source moves the ring's frequency within one cycle (run by hand, band 7 at 0.29 to
+0.31 V), so the ring does not lag. A C3 of 0.8 pF in place of 0.32 pF fits the first five
+cycles within 3 ps, which points to load on vtune or a slow start of the pump's current.
+The cause is not found yet.

@@ -1,0 +1,117 @@
+Loop model
+==========
+
+The loop model is sampled at the reference and takes every gain from block benches run at
+the same corner. Its equations sit in ``model/loopeq.py``, apart from the code that runs
+decks (``model/fits.py``) and the code that turns the fits into figures
+(``model/figures.py``). The ``model`` bench (``python3 -m model figures``) runs the fits
+and prints the figures, and ``make model CORNER=..`` runs it and then the ``loop`` bench.
+Every figure here is from the model fitted to the schematic (no layout exists).
+
+Equations
+---------
+
+The filter is R1 in series with C1, C2 beside them, and R3 into C3 for the third pole,
+every capacitor returned to vdd. The pump current reaches vtune through
+
+.. math::
+
+   Z(s) = \left(\frac{1}{R_1 + 1/sC_1} + sC_2 + \frac{1}{R_3 + 1/sC_3}\right)^{-1},
+   \qquad F(s) = \frac{Z(s)}{1 + sR_3C_3}
+
+The detector and pump put a charge :math:`Q_k = I_{cp} e_k` on vctrl at each reference
+edge, where :math:`e_k` is the reference's lead over the divider in seconds. The ring
+integrates :math:`K_{vco}` (Hz/V, taken as a magnitude since the loop's sign is right by
+construction), so the divider edge moves by :math:`K_{vco} T_{ref} / N` seconds for each
+volt-second on vtune.
+
+We use the impulse-invariant form. Let :math:`a(t)` be the divider edge's advance after a
+charge of :math:`I_{cp} \cdot 1` s at t = 0. Then
+
+.. math::
+
+   G(z) = \sum_{n \ge 1} a(nT_{ref}) z^{-n} = C A_d (zI - A_d)^{-1} B,
+   \qquad A_d = e^{A T_{ref}}
+
+with states on C1, C2, C3 and the divider phase. It is exact while the pump pulse is short
+beside the reference period, and it carries the sampling lag without an added term. At
+low frequency it tends to the continuous :math:`I_{cp} K_{vco} F(s) / (N s)`.
+
+- Bandwidth is the open-loop unity-gain frequency, :math:`|G(e^{j\omega T})| = 1`, and the
+  phase margin is 180° plus the phase of G there.
+- The phase error after a reference step :math:`e_0` is
+  :math:`e_k = e_0 - \sum_{j<k} a((k-j)T) e_j`. It has settled at the first cycle after
+  which every error stays within 25 ps.
+- The spur treats the detector bench's net charge per cycle Q as a pulse each reference
+  cycle, whose fundamental current is :math:`2 Q f_{ref}`. Then
+  :math:`V_{tune} = 2 Q f_{ref} |F(j 2\pi f_{ref})|` and, for narrowband FM,
+  spur = 20 log10(Kvco Vtune / (2 fref)). The loop's static phase offset cancels the mean
+  of that charge, so this is an upper bound.
+
+The divider's delay (about 0.1 ns at tt) is not in G. It would cost under 0.5° at 13 MHz.
+
+Fits
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - deck
+     - what is read
+   * - tuning curves
+     - ``bench/vco.sp``, the 7 window points
+     - every band that the band search visits for 4.0, 4.5 and 5.0 GHz, then outward from
+       its result until a band on each side no longer holds the target at the end taps;
+       each band is run once for all three ratios
+   * - pump currents
+     - ``bench/pump_curve.sp``
+     - up and down against vctrl at codes 0, 63 and every trimmed code; the unit current is
+       the least-squares fit of (48 + code) times a unit at vdd/2
+   * - detector reset and net charge
+     - ``bench/pump_ripple.sp``
+     - reference and divider aligned, code 32, vctrl at the two end taps and vdd/2; the
+       reset is the mean up and dn width at vdd/2, the charge the largest of the three
+   * - divider delay
+     - ``bench/divider_delay.sp``
+     - TSPC divide by 9 at 2.25 GHz, clock edge to output edge
+   * - bias settling
+     - ``bench/bias_settle.sp``
+     - the later of nbias within 1% and pload within 2 mV after enable
+   * - preset time constant
+     - ``bench/preset.sp``
+     - settling from the low to the high tap within 2 mV on its 4 pF, divided by
+       ln(0.3 V / 2 mV)
+   * - filter
+     - the netlist text of the filter subcircuit
+     - R1, C1, C2, R3 and C3 times the corner's rscale and cscale
+
+The fits are written to ``plant.json`` in the bench's folder. Bands that were not run are
+interpolated across band index in log frequency (linearly beyond the measured ends), and
+the file's ``source`` says which. The detector has no wide-pulse output yet, so
+``wide_threshold_s`` is null.
+
+Each figure is taken over every band and ratio whose end-tap frequencies hold N·fref.
+The lock point comes from a monotone cubic through the 7 points and Kvco is its slope
+there. The pump code is the logic's (``model.trim.icp_code``) from the counts that the
+curve gives at the three taps, and Icp is the mean of up and dn at the lock point at that
+code. The spur scales the detector bench's charge (taken at code 32) by (48 + code)/80.
+
+Random jitter and cold start come from ``model.jitter`` and ``model.coldstart``. The bench
+prints every other figure first, then fails with a plain message while either module is
+missing, so no value stands in for them.
+
+Loop bench comparison
+---------------------
+
+The ``loop`` bench fits the model at its own band and lock point: one stepped ring run
+25 mV either side of the lock voltage for Kvco, and the pump at code 32 for Icp. The run's
+length is the model's settling cycle plus 20, and never fewer than the 55 cycles that the
+transistor runs have been shown to settle in. After the run the model starts from the
+run's own first error, and ``step_error_pct`` is the largest difference in phase error
+after the start, as a share of that first error. Both series go to ``model_errors.csv``.
+At ff the comparison is made with the settling run of the two-run substitute, and the
+bench says so in a note.
+
+Results
+-------

@@ -70,6 +70,7 @@ faults 338 s), and the planted fault `converter_on_odd_cell` was caught.
 | command | what it does |
 |---|---|
 | `make loop CORNER=tt` | the whole loop on transistors at one corner, through `signoff sim` |
+| `make model CORNER=tt` | the z-domain model fitted to the block benches at one corner, then the loop bench, which compares its step response with the model (`doc/model.rst`) |
 | `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
 | `make vco CORNER=tt` | every band at seven points of the tuning window, with every load of the loop |
 | `make supply CORNER=tt` | the supply ripple bench at 4.0 and 5.0 GHz |
@@ -103,6 +104,7 @@ at one corner, from the schematic.
 | `vco` | 13 | `signoff sim` of the bench at tt, ss and ff, with the swing control |
 | `supply` | 20 | `signoff sim` of the bench at tt, with the swing control |
 | `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
+| `model` | 10.0 | `signoff sim` of the bench at tt, 5.7 minutes of wall time on two workers |
 | `loop`, whole loop at tt and ss | 26.6 (tt), 27.3 (ss) | `signoff sim` of the bench, with the swing control |
 | `loop` at ff, two runs | 22.1 | `signoff sim` of the bench at ff |
 | whole `signoff run`, 8 cores | 189 (31.0 minutes of wall time) | the clean-clone run above |
