@@ -115,3 +115,91 @@ bench says so in a note.
 
 Results
 -------
+
+The runs below are ``signoff sim signoff/pangolin.toml model --corner ..`` on this branch,
+from the schematic with the first filter (C2 0.3 pF, R3 5 kOhm, C3 0.32 pF) and the first
+pump, whose unit current does not yet follow vdd/R (``build/signoff/model_tt``,
+``model_ss`` and ``model_ff``). Each printed the figures below and then failed, because
+``model.jitter`` and ``model.coldstart`` are not in the tree, so ``signoff`` recorded no
+value for any row of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - lowest bandwidth (MHz)
+     - at least 8
+     - 7.89, not met
+     - 11.19
+     - 7.35, not met
+   * - highest bandwidth (MHz)
+     - at most 16
+     - 13.18
+     - 12.96
+     - 12.62
+   * - lowest phase margin (degrees)
+     - at least 50
+     - 53.4
+     - 47.6, not met
+     - 51.9
+   * - reference spur, worst of N = 16, 18, 20 (dBc)
+     - at most -35
+     - -63.3
+     - -77.6
+     - -55.1
+   * - random jitter, cold start
+     - the specification's
+     - not given
+     - not given
+     - not given
+   * - operating points (bands holding 4.0, 4.5, 5.0 GHz)
+     -
+     - 3, 3, 4
+     - 2, 2, 1
+     - 5, 5, 4
+   * - pump codes after trim
+     -
+     - 3 to 39
+     - 56 to 63
+     - 0 to 5
+   * - unit current (uA)
+     -
+     - 1.249
+     - 1.261
+     - 1.161
+   * - detector reset (ps), net charge at code 32 (fC)
+     -
+     - 87.8, 0.43
+     - 122.1, 0.17
+     - 65.0, 0.75
+   * - divider delay (ps)
+     -
+     - 102.6
+     - 139.1
+     - 77.4
+   * - bias settling (ns), preset time constant (ns)
+     -
+     - 75.7, 6.0
+     - 97.1, 9.3
+     - 57.9, 3.7
+   * - ring bands run
+     -
+     - 3 to 12
+     - 4 to 12
+     - 0 to 10
+   * - CPU-minutes (wall minutes on two workers)
+     -
+     - 10.0 (5.7)
+     - 8.9 (5.4)
+     - 10.9 (6.5)
+
+The lowest bandwidths sit at lock points near the high tap (tt: N = 20 in band 11 at
+0.472 V, ff: N = 18 in band 7 at 0.461 V), where the tuning gain falls well under the half
+window's average that the trim reads. At ss and ff the trim runs into its ends (code 63
+and code 0), because the pump's current still follows the bias and not vdd/R1. The ss
+margin is the first filter's, as the third review found. These are in the design
+failures.

@@ -43,7 +43,8 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | frequency error over the last 20 cycles | at most 500 ppm | -59.2 ppm | -73.7 ppm | -6.3 ppm (settling run) | `loop` |
 | power of the analog blocks | at most 20 mW at tt | 3.94 mW | | | `loop` |
 | quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature` |
-| random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | | | none |
+| random jitter, spur, bandwidth, phase margin, cold start | the specification's | no value recorded: the model bench fails until its jitter and cold-start modules land (figures in `doc/model.rst`) | | | `model` |
+| model agreement | at most 20% | not run in this clean-clone run | | | `loop` |
 | logic bench, reset test, flow slack and routing | the specification's | not built yet | | | none |
 
 The loop starts from the settled lock voltage with a 200 ps reference lead. It settles
