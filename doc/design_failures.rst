@@ -492,11 +492,21 @@ run is still to be made.
 
 Transistor loop slower than the model
 -------------------------------------
-The model fitted at tt, compared by hand with the phase errors of the loop bench's run on
-5cfc68f (band 7, 0.2963 V, code 32, first filter), differs by 20.7% of the start error
-against 20%. The transistor loop's first correction is 22.6 ps where the model's is 39 ps,
-and it undershoots to -65 ps where the model reaches -44 ps. A 20 mV step on vtune from a
-source moves the ring's frequency within one cycle (run by hand, band 7 at 0.29 to
-0.31 V), so the ring does not lag. A C3 of 0.8 pF in place of 0.32 pF fits the first five
-cycles within 3 ps, which points to load on vtune or a slow start of the pump's current.
-The cause is not found yet.
+The loop bench at tt (``signoff sim`` bench ``loop``, ``build/signoff/loop_tt``, band 7 at
+0.2963 V, code 32, first filter) gave ``step_error_pct`` 17.9% against 20%, so the row is
+met there, but the shapes differ. The transistor loop's first correction is 22.6 ps where
+the model's is 37 ps, and it undershoots to -65 ps where the model reaches -43 ps. The
+model read by hand against the phase errors of the loop runs on 5cfc68f gives 22.1% at ss
+and 40.5% against the settling run at ff, whose ring and divider are behavioural, so the
+cause lies in the detector, pump or filter as they act in the loop. These were ruled out
+by hand at tt:
+
+- A 20 mV step on vtune, from a source and through 5 kOhm, moves the ring's frequency
+  within one cycle (band 7, 0.29 to 0.31 V), so neither the ring nor its load on vtune
+  lags.
+- A 200 ps lead gives the pump 20.2 fC more charge a cycle than none, which is Icp at
+  code 32 within 1%.
+- The pump and preset add 7.8 fF to vctrl at 100 MHz (an AC run with the pump idle).
+
+An extra 0.5 pF on C2 would fit the first five cycles within 10 ps. The cause is not found
+yet, and the row stays pending until ss and ff are run.

@@ -203,3 +203,10 @@ window's average that the trim reads. At ss and ff the trim runs into its ends (
 and code 0), because the pump's current still follows the bias and not vdd/R1. The ss
 margin is the first filter's, as the third review found. These are in the design
 failures.
+
+The loop bench was run once, at tt (``signoff sim signoff/pangolin.toml loop --corner tt
+--out build/signoff/loop_tt``), on the first filter. Its own fit read 2.549 GHz/V at
+0.2963 V in band 7 and 99.98 uA at code 32, which give 13.84 MHz and 52.7 degrees. The
+model settles within 25 ps in 13 cycles, so the run kept its 55 cycles, and the
+transistor loop settled in 17. ``step_error_pct`` was 17.9% against 20%. The run took
+27.3 CPU-minutes. The loop bench was not run at ss or ff with the comparison.
