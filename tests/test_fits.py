@@ -26,9 +26,7 @@ class Counter:
 
 
 def rings(runner):
-    curves = fits.RingCurves.__new__(fits.RingCurves)
-    curves.corner, curves.vtunes, curves.curves, curves.runner = None, VTUNES, {}, runner
-    return curves
+    return fits.RingCurves(SimpleNamespace(vdd=VDD), runner)
 
 
 def search_by_hand(target):
