@@ -1,0 +1,101 @@
+// Control logic of the PLL: start-up, band search, pump trim, lock detection and registers.
+module pll_ctrl #(
+  parameter int BIAS_CYCLES   = 64,
+  parameter int SETTLE_CYCLES = 8,
+  parameter int COUNT_CYCLES  = 64,
+  parameter int LOCK_CYCLES   = 1024
+) (
+  input  logic        refclk,
+  input  logic        rst_n,
+  input  logic        divclk,
+  input  logic [3:0]  div_phase,
+  input  logic        wide,
+  input  logic        vlow,
+  input  logic        vhigh,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        bias_en,
+  output logic        pump_en,
+  output logic        div_rstb,
+  output logic [3:0]  band,
+  output logic [5:0]  icp,
+  output logic [1:0]  nsel,
+  output logic        preset_en,
+  output logic [1:0]  preset_sel,
+  output logic        locked,
+  output logic        lost
+);
+
+  logic        enable, start, relock, band_override, icp_override;
+  logic [3:0]  band_value, state, ratio;
+  logic [5:0]  icp_value, trim_code, delta;
+  logic        search_start, search_busy, search_done, search_failed, fail_high;
+  logic        trim_start, trim_busy, trim_done, trim_bad;
+  logic        lock_active, lost_event, sequence_failed;
+  logic [11:0] count_low, count_centre, count_high;
+  logic [11:0] slope, difference, window_count;
+  logic        wide_fall;
+
+  // RATIO
+  // nsel 0, 1 and 2 give N = 16, 18 and 20, counted in divide-by-two edges
+  always_comb
+    case (nsel)
+      2'b01:   ratio = 4'd9;
+      2'b10:   ratio = 4'd10;
+      default: ratio = 4'd8;
+    endcase
+
+  // WIDE FLAG
+  always_ff @(negedge refclk or negedge rst_n)
+    if (!rst_n)
+      wide_fall <= 1'b0;
+    else
+      wide_fall <= wide;
+
+  divcount edges (
+    .refclk, .divclk, .rst_n, .div_phase, .ratio, .delta
+  );
+
+  sequencer #(.BIAS_CYCLES(BIAS_CYCLES), .LOCK_CYCLES(LOCK_CYCLES)) control (
+    .clk(refclk), .rst_n, .enable, .start, .relock,
+    .search_done, .search_failed, .trim_done, .trim_bad,
+    .locked, .lost(lost_event),
+    .bias_en, .div_rstb, .preset_en, .pump_en, .lock_active,
+    .search_start, .trim_start, .failed(sequence_failed), .state
+  );
+
+  band_search #(.SETTLE_CYCLES(SETTLE_CYCLES), .COUNT_CYCLES(COUNT_CYCLES)) search (
+    .clk(refclk), .rst_n, .start(search_start), .ratio, .delta,
+    .override(band_override), .override_band(band_value),
+    .band, .tap(preset_sel), .busy(search_busy), .done(search_done),
+    .failed(search_failed), .fail_high,
+    .count_low, .count_centre, .count_high
+  );
+
+  pump_trim trim (
+    .clk(refclk), .rst_n, .start(trim_start), .ratio,
+    .count_low, .count_centre, .count_high,
+    .override(icp_override), .override_code(icp_value),
+    .busy(trim_busy), .done(trim_done), .bad(trim_bad),
+    .slope, .code(trim_code), .icp
+  );
+
+  lock_detect detect (
+    .clk(refclk), .rst_n, .active(lock_active), .ratio, .delta,
+    .wide_fall, .vlow, .vhigh,
+    .locked, .lost(lost_event), .difference, .window_count
+  );
+
+  regs registers (
+    .clk(refclk), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+    .enable, .start, .nsel, .relock, .band_override, .icp_override, .band_value, .icp_value,
+    .locked, .lost_event, .lost, .search_done, .search_failed, .fail_high, .state,
+    .band, .icp, .window_count, .difference, .slope, .trim_code
+  );
+
+endmodule
