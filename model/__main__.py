@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from model import crossings, measure
+from model import crossings, measure, plant_cases
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
@@ -61,6 +61,15 @@ def temperature_bench():
     for key, value in temperature_drift(Corner()).items():
         print(f"{key} = {value:.4g}")
 
+
+
+def plant_cases_job():
+    for path in plant_cases.write_cases():
+        print(f"wrote {path.relative_to(plant_cases.ROOT)}")
+
+
+def plant_temperature_bench():
+    plant_cases.temperature_tuning(Corner())
 
 
 def crossings_bench(block=None, corners=None):
@@ -132,7 +141,8 @@ def diagnose_bench():
 
 JOBS = {"loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
-        "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench}
+        "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench,
+        "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench}
 
 
 def main():

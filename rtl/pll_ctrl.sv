@@ -1,5 +1,7 @@
 // Control logic of the PLL: start-up, band search, pump trim, lock detection and registers.
 module pll_ctrl #(
+  // The bias bench at ss has nbias at 90% 98.4 ns into the supply ramp, and pload
+  // settles to 1% in 4.6 of its 25 ns time constants, 213 ns in all; 64 cycles is 256 ns.
   parameter int BIAS_CYCLES   = 64,
   parameter int SETTLE_CYCLES = 8,
   parameter int COUNT_CYCLES  = 64,

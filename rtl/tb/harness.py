@@ -1,0 +1,135 @@
+from cocotb.triggers import Timer
+
+from model.plant import RATIOS, Controls, Plant
+
+CTRL_ENABLE = 1 << 0
+CTRL_START = 1 << 1
+CTRL_RELOCK = 1 << 4
+CTRL_BAND_OVERRIDE = 1 << 5
+CTRL_ICP_OVERRIDE = 1 << 6
+
+ID, CTRL, STATUS, BAND, ICP, COUNT, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
+STATE_FAILED = 8
+
+SENSE_PS = 20        # comparators and the wide flag settle this long before refclk falls
+DIVCLK_HIGH_PS = 800
+GUARD_PS = 3         # keeps a divider edge off refclk's falling edge
+
+
+class Harness:
+    """Drives refclk, the divider and the analog flags from the plant, one reference cycle a step."""
+
+    def __init__(self, dut, data):
+        self.dut = dut
+        self.plant = Plant(data)
+        self.period_ps = round(self.plant.period * 1e12)
+        self.cycles = 0
+        self.apb = {"psel": 0, "penable": 0, "pwrite": 0, "paddr": 0, "pwdata": 0}
+        self.carried_falls = []
+        self.rst_n = 0
+        self.history = []
+        self.watch = None
+        for name in ("refclk", "divclk", "wide", "vlow", "vhigh", "rst_n"):
+            getattr(dut, name).value = 0
+        dut.div_phase.value = 0
+        self.drive_apb()
+
+    def drive_apb(self):
+        for name, value in self.apb.items():
+            getattr(self.dut, name).value = value
+
+    def controls(self):
+        dut = self.dut
+        return Controls(bias_en=int(dut.bias_en.value), pump_en=int(dut.pump_en.value),
+                        div_rstb=int(dut.div_rstb.value), band=int(dut.band.value), icp=int(dut.icp.value),
+                        nsel=int(dut.nsel.value), preset_en=int(dut.preset_en.value),
+                        preset_sel=int(dut.preset_sel.value))
+
+    @property
+    def locked(self):
+        return int(self.dut.locked.value)
+
+    @property
+    def ratio(self):
+        return RATIOS[int(self.dut.nsel.value)]
+
+    async def cycle(self):
+        """One reference cycle: rising edge at its start, falling edge in its middle."""
+        dut = self.dut
+        controls = self.controls()
+        result = self.plant.cycle(controls)
+        half = self.period_ps // 2
+
+        events = [(0, "refclk", 1), (half - SENSE_PS, "sense", None), (half, "refclk", 0),
+                  (half + SENSE_PS, "div_phase", result.div_phase)]
+        falls, self.carried_falls = self.carried_falls, []
+        for rise in result.divclk_rises:
+            when = round(rise * 1e12)
+            if abs(when - half) < GUARD_PS:
+                when = half - GUARD_PS if rise <= self.plant.period / 2 else half + GUARD_PS
+            events.append((when, "divclk", 1))
+            if when + DIVCLK_HIGH_PS < self.period_ps:
+                falls.append(when + DIVCLK_HIGH_PS)
+            else:
+                self.carried_falls.append(when + DIVCLK_HIGH_PS - self.period_ps)
+        events += [(when, "divclk", 0) for when in falls]
+        events.sort(key=lambda event: event[0])
+
+        now = 0
+        for when, name, value in events:
+            if when > now:
+                await Timer(when - now, unit="ps")
+                now = when
+            if name == "sense":
+                dut.wide.value = int(result.wide)
+                dut.vlow.value = int(result.vlow)
+                dut.vhigh.value = int(result.vhigh)
+            elif name == "refclk" and value == 0:
+                dut.refclk.value = 0
+                self.drive_apb()
+            else:
+                getattr(dut, name).value = value
+        if self.period_ps > now:
+            await Timer(self.period_ps - now, unit="ps")
+        self.cycles += 1
+        if self.watch is not None:
+            self.watch(self)
+
+    async def run(self, cycles):
+        for _ in range(cycles):
+            await self.cycle()
+
+    async def until(self, condition, limit):
+        """Cycles until condition holds, or None after limit cycles."""
+        for count in range(limit):
+            if condition():
+                return count
+            await self.cycle()
+        return None
+
+    # RESET AND REGISTERS
+
+    async def reset(self, cycles=4):
+        self.dut.rst_n.value = 0
+        self.plant.reset()
+        await Timer(1, unit="ps")
+        await self.run(cycles)
+        self.dut.rst_n.value = 1
+        self.released = self.cycles
+
+    async def write(self, address, data):
+        self.apb.update(psel=1, penable=0, pwrite=1, paddr=address, pwdata=data)
+        await self.cycle()
+        self.apb.update(penable=1)
+        await self.cycle()
+        self.apb.update(psel=0, penable=0, pwrite=0)
+        await self.cycle()
+
+    async def read(self, address):
+        self.apb.update(psel=1, penable=0, pwrite=0, paddr=address, pwdata=0)
+        await self.cycle()
+        self.apb.update(penable=1)
+        await self.cycle()
+        value = int(self.dut.prdata.value)
+        self.apb.update(psel=0, penable=0)
+        return value

@@ -1,0 +1,251 @@
+import copy
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from model.plant import read_plant
+from model.trim import COUNT_CYCLES, half_window_slope
+from rtl.tb.harness import (BAND, COUNT, CTRL, CTRL_BAND_OVERRIDE, CTRL_ENABLE, CTRL_ICP_OVERRIDE, CTRL_RELOCK,
+                            ICP, STATE_FAILED, STATUS, TRIM, Harness)
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+NSEL = {16: 0, 18: 1, 20: 2}
+WINDOW = 32
+COLD_START_LIMIT_US = 5.0
+HOLD_CYCLES = 4 * WINDOW
+
+
+def plant_data(name, fref=None):
+    data = copy.deepcopy(read_plant(CASES / f"plant_{name}.json"))
+    if fref is not None:
+        data["fref_hz"] = fref
+    return data
+
+
+def control_word(ratio, extra=0):
+    return CTRL_ENABLE | NSEL[ratio] << 2 | extra
+
+
+async def start(dut, data, ratio, extra=0, before=None):
+    """Reset, then enable the loop at a ratio."""
+    harness = Harness(dut, data)
+    await harness.reset()
+    if before is not None:
+        await before(harness)
+    await harness.write(CTRL, control_word(ratio, extra))
+    return harness
+
+
+def state(harness):
+    return int(harness.dut.registers.state.value)
+
+
+async def lock(harness, limit_us=COLD_START_LIMIT_US):
+    """Cycles from reset release to locked; fails past the limit."""
+    limit = int(limit_us * 1e-6 / harness.plant.period) - (harness.cycles - harness.released)
+    waited = await harness.until(lambda: harness.locked or state(harness) == STATE_FAILED, max(limit, 0))
+    assert waited is not None and harness.locked, \
+        f"no lock within {limit_us} us (state {state(harness)}, band {int(harness.dut.band.value)})"
+    return harness.cycles - harness.released
+
+
+def assert_in_window(harness):
+    taps = harness.plant.taps
+    assert taps[0] < harness.plant.vctrl < taps[2], \
+        f"vctrl {harness.plant.vctrl:.3f} V outside the end taps {taps[0]:.3f} to {taps[2]:.3f} V"
+
+
+async def hold(harness, cycles=HOLD_CYCLES):
+    for _ in range(cycles):
+        await harness.cycle()
+        assert harness.locked, f"lock dropped {harness.cycles - harness.released} cycles after release"
+
+
+def ring_error(harness, ratio):
+    controls = harness.controls()
+    frequency = harness.plant.band_frequency(controls.band, harness.plant.vtune)
+    return frequency / (ratio * harness.plant.data["fref_hz"]) - 1
+
+
+# COLD START
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"], ratio=[16, 18, 20])
+async def cold_start(dut, corner, ratio):
+    harness = await start(dut, plant_data(corner), ratio)
+    cycles = await lock(harness)
+    microseconds = cycles * harness.plant.period * 1e6
+    dut._log.info(f"lock_time_us = {microseconds:.3f} at {corner}, N = {ratio}")
+    await hold(harness)
+    assert_in_window(harness)
+    assert abs(ring_error(harness, ratio)) < 1e-3
+
+
+# REGISTER OVERRIDES
+
+@cocotb.test()
+async def band_and_icp_override(dut):
+    data = plant_data("tt")
+    target = 18 * data["fref_hz"]
+    centre = [np.interp(data["taps_v"][1], data["vtune_v"], curve) for curve in data["f_hz"]]
+    band = int(np.argmin(np.abs(np.array(centre) - target)))
+
+    async def overrides(harness):
+        await harness.write(BAND, band << 8)
+        await harness.write(ICP, 40 << 8)
+
+    harness = await start(dut, data, 18, CTRL_BAND_OVERRIDE | CTRL_ICP_OVERRIDE, overrides)
+    await lock(harness)
+    assert int(dut.band.value) == band and int(dut.icp.value) == 40
+    assert (await harness.read(BAND)) & 0xF == band
+    assert (await harness.read(ICP)) & 0x3F == 40
+    await hold(harness)
+
+
+# LOSS OF LOCK
+
+@cocotb.test()
+async def loss_and_relock(dut):
+    harness = await start(dut, plant_data("tt"), 18, CTRL_RELOCK)
+    await lock(harness)
+    harness.plant.forced_error = -0.03
+    waited = await harness.until(lambda: int(dut.lost.value), 2 * WINDOW)
+    harness.plant.forced_error = None
+    assert waited is not None, "lost did not set under a 3% error"
+    assert (await harness.read(STATUS)) & 2
+    waited = await harness.until(lambda: harness.locked, int(5e-6 / harness.plant.period))
+    assert waited is not None, "no relock after the error was removed"
+    await harness.write(STATUS, 2)
+    assert not int(dut.lost.value), "lost did not clear on writing 1"
+    await hold(harness)
+
+
+@cocotb.test()
+@cocotb.parametrize(error=[-0.005, 0.02, -0.05])
+async def frequency_error_after_lock(dut, error):
+    """DR7: a ring off frequency with vtune railed must set lost within two windows."""
+    harness = await start(dut, plant_data("tt"), 18)
+    await lock(harness)
+    await hold(harness, WINDOW)
+    harness.plant.forced_error = error
+    waited = await harness.until(lambda: int(dut.lost.value), 2 * WINDOW + 1)
+    assert waited is not None, f"lost not set within two windows of a {error * 100:+.1f}% error"
+    await harness.run(4 * WINDOW)
+    assert not harness.locked
+
+
+# REFERENCE AT THE RANGE ENDS
+
+def band_reach(data, band):
+    return data["f_hz"][band][-1], data["f_hz"][band][0]
+
+
+async def lock_or_fail(harness):
+    """Either the search fails, or the loop locks with vctrl between the end taps."""
+    waited = await harness.until(lambda: harness.locked or state(harness) == STATE_FAILED,
+                                 int(8e-6 / harness.plant.period))
+    assert waited is not None, "neither locked nor failed"
+    if harness.locked:
+        await hold(harness, 2 * WINDOW)
+        assert_in_window(harness)
+        return "locked"
+    return "failed"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["ss", "ff"], end=["low", "high"])
+async def reference_beyond_range_end(dut, corner, end):
+    ratio, scale = (16, 0.97) if end == "low" else (20, 1.03)
+    harness = await start(dut, plant_data(corner, 2.5e8 * scale), ratio)
+    outcome = await lock_or_fail(harness)
+    dut._log.info(f"{corner} {end}: {outcome}")
+
+
+@cocotb.test()
+@cocotb.parametrize(offset=[0.0, 1.0])
+async def target_on_band_boundary(dut, offset):
+    """The target midway between two bands' centre counts, and one count above."""
+    data = plant_data("tt")
+    centre = [np.interp(data["taps_v"][1], data["vtune_v"], curve) for curve in data["f_hz"]]
+    band = int(np.searchsorted(centre, 4.5e9)) - 1
+    boundary = (centre[band] + centre[band + 1]) / 2
+    one_count = 2 / (COUNT_CYCLES / data["fref_hz"])
+    harness = await start(dut, plant_data("tt", (boundary + offset * one_count) / 18), 18)
+    assert await lock_or_fail(harness) == "locked"
+
+
+@cocotb.test()
+@cocotb.parametrize(side=["low", "high"])
+async def reference_out_of_range(dut, side):
+    data = plant_data("tt")
+    target = band_reach(data, 0)[0] * 0.85 if side == "low" else band_reach(data, 15)[1] * 1.15
+    harness = await start(dut, plant_data("tt", target / 18), 18)
+    waited = await harness.until(lambda: state(harness) == STATE_FAILED, int(5e-6 / harness.plant.period))
+    assert waited is not None, "the search did not report failure"
+    status = await harness.read(STATUS)
+    assert status & 0x8, "search failed flag not set"
+    assert bool(status & 0x10) == (side == "high"), "wrong fail direction"
+    assert not harness.locked
+
+
+# FALSE LOCK
+
+@cocotb.test()
+@cocotb.parametrize(short=[0.0044, 0.0005])
+async def band_short_of_target(dut, short):
+    """R2-2, R3-13: a band that tops out short, vctrl at its rail; locked must stay low."""
+    data = plant_data("tt")
+    centre = [np.interp(data["taps_v"][1], data["vtune_v"], curve) for curve in data["f_hz"]]
+    band = int(np.argmin(np.abs(np.array(centre) - 4.5e9)))
+    fref = band_reach(data, band)[1] / (1 - short) / 18
+
+    async def force_band(harness):
+        await harness.write(BAND, band << 8)
+
+    harness = await start(dut, plant_data("tt", fref), 18, CTRL_BAND_OVERRIDE, force_band)
+    seen = await harness.until(lambda: harness.locked, int(12e-6 / harness.plant.period))
+    assert seen is None, f"locked asserted {short * 100:.2f}% short"
+    assert harness.plant.vctrl < data["taps_v"][0], "vctrl did not rail"
+
+
+# TRIM
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"])
+async def trimmed_gain(dut, corner):
+    """R3-8: the slope behind the trim against the plant's own, within 5%."""
+    worst = 0.0
+    for ratio in (16, 18, 20):
+        data = plant_data(corner)
+        harness = await start(dut, data, ratio)
+        waited = await harness.until(lambda: int(dut.pump_en.value), int(5e-6 / harness.plant.period))
+        assert waited is not None, f"N = {ratio}: loop never closed"
+        band = (await harness.read(BAND)) & 0xF
+        measured = (await harness.read(TRIM)) & 0xFFF
+        edges = COUNT_CYCLES / data["fref_hz"] / 2
+        counts = [harness.plant.band_frequency(band, tap) * edges for tap in data["taps_v"]]
+        own = half_window_slope(*counts, ratio)
+        worst = max(worst, abs(measured / own - 1))
+        dut._log.info(f"{corner} N = {ratio}: band {band}, slope {measured} against {own:.1f}")
+    assert worst < 0.05, f"trimmed slope {worst * 100:.1f}% from the plant's"
+
+
+# TEMPERATURE
+
+@cocotb.test()
+@cocotb.parametrize(order=[("tt_cold", "tt_hot"), ("tt_hot", "tt_cold")])
+async def calibrated_at_other_temperature(dut, order):
+    """R2-1: calibrated at one temperature end and run at the other; stay locked or relock."""
+    calibrated, running = order
+    for ratio in (16, 18, 20):
+        harness = await start(dut, plant_data(calibrated), ratio, CTRL_RELOCK)
+        await lock(harness)
+        harness.plant.drift_to(plant_data(running), 1000)
+        await harness.run(1000)
+        waited = await harness.until(lambda: harness.locked, int(6e-6 / harness.plant.period))
+        assert waited is not None, f"N = {ratio}: not locked after moving to {running}"
+        dut._log.info(f"N = {ratio}: lost {int(dut.lost.value)}")
+        await hold(harness)
+        assert_in_window(harness)
