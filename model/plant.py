@@ -138,6 +138,7 @@ class Plant:
         self.half_edges = 0          # since the divider left reset
         self.pending_rises = []      # divider rising edges, absolute seconds
         self.divider_rises = 0
+        self.ratio = None
         self.up_since = None
         self.down_since = None
         self.reset_at = None
@@ -193,6 +194,11 @@ class Plant:
         self.advance_drift()
 
         # divide-by-two edges and the divider's rising edges
+        if ratio != self.ratio and self.ratio is not None:
+            # a new ratio keeps the divider's state but not an edge in flight
+            phase = min(self.half_edges - self.ratio * self.divider_rises, ratio - 1)
+            self.half_edges, self.pending_rises = ratio * self.divider_rises + phase, []
+        self.ratio = ratio
         rate = self.ring_frequency(controls) / 2
         halves_at_fall = self.half_edges
         if not controls.div_rstb:
@@ -216,6 +222,9 @@ class Plant:
         rises_before_fall = self.divider_rises + sum(when <= fall for when in rises)
         self.divider_rises += len(rises)
         div_phase = halves_at_fall - ratio * rises_before_fall if controls.div_rstb else 0
+        if not 0 <= div_phase <= ratio:
+            raise PlantError(f"divider phase {div_phase} out of range at {self.time * 1e9:.1f} ns "
+                             f"({halves_at_fall} edges, {rises_before_fall} divider edges, ratio {ratio})")
 
         wide = self.detector_and_filter(controls, start, stop, rises)
         self.time = stop
