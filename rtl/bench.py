@@ -18,12 +18,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def environment():
-    # cocotb imports the test modules by package name, so the project must be on the path
-    paths = [str(ROOT)] + [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]
-    return {"PYTHONPATH": os.pathsep.join(paths)}
-
-
 def build(folder):
     from cocotb_tools.runner import get_runner
 
@@ -37,8 +31,12 @@ def read_results(path):
     """(name, passed) for every test case in a cocotb results file."""
     if not path.is_file():
         raise BenchError(f"{path}: no results; the simulation did not run")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path}: {error}") from None
     cases = []
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
+    for case in root.iter("testcase"):
         missed = case.find("failure") is not None or case.find("error") is not None
         skipped = case.find("skipped") is not None
         cases.append((case.get("name"), not missed and not skipped))
@@ -48,17 +46,20 @@ def read_results(path):
 
 
 def run_cocotb(module, folder, extra_env=None, test_filter=None):
+    folder = Path(folder).resolve()
     """Build in a folder of its own and run one test module; its cases as (name, passed)."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     runner = build(folder)
     results = folder / "results.xml"
-    env = environment()
-    env.update(extra_env or {})
+    # the runner hands the simulator its own sys.path, and the test modules are imported
+    # by package name from there
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     try:
         runner.test(test_module=module, hdl_toplevel="pll_ctrl", build_dir=folder, test_dir=folder,
-                    results_xml=str(results), extra_env=env, test_filter=test_filter, seed=1,
+                    results_xml=str(results), extra_env=extra_env or {}, test_filter=test_filter, seed=1,
                     log_file=folder / "sim.log")
     except SystemExit as error:
         raise BenchError(f"{module}: the simulator exited with {error.code}") from None
