@@ -53,7 +53,9 @@ module band_search #(
 
   // COUNT WINDOW
   logic [11:0] count_sum;
+  logic        not_above;       // the trial band is at or below the target
   assign count_sum = count + {6'b0, delta};
+  assign not_above = count_sum <= target;
   assign counted = busy && step != DECIDE && timer == 8'(SETTLE_CYCLES + COUNT_CYCLES - 1);
 
   // BRACKET AND CENTRING
@@ -124,7 +126,7 @@ module band_search #(
         count      <= '0;
         case (step)
           APPROXIMATE: begin
-            if (count_sum <= target) begin
+            if (not_above) begin
               found      <= band;
               found_any  <= 1'b1;
               chosen_mid <= count_sum;
@@ -132,10 +134,10 @@ module band_search #(
               next_mid <= count_sum;
             if (bit_index != 2'd0) begin
               bit_index <= bit_index - 2'd1;
-              band      <= ((count_sum <= target) ? band : found) | (4'b0001 << (bit_index - 2'd1));
-            end else if (count_sum <= target || found_any) begin
+              band      <= (not_above ? band : found) | (4'b0001 << (bit_index - 2'd1));
+            end else if (not_above || found_any) begin
               step <= CHOSEN_LOW;
-              band <= (count_sum <= target) ? band : found;
+              band <= not_above ? band : found;
               tap  <= TAP_LOW;
             end else begin
               // R3-15: the approximation never counts band 0 at the centre tap

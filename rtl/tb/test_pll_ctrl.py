@@ -235,10 +235,10 @@ async def trimmed_gain(dut, corner):
 # TEMPERATURE
 
 @cocotb.test()
-@cocotb.parametrize(order=[("tt_cold", "tt_hot"), ("tt_hot", "tt_cold")])
+@cocotb.parametrize(order=["cold_to_hot", "hot_to_cold"])
 async def calibrated_at_other_temperature(dut, order):
     """R2-1: calibrated at one temperature end and run at the other; stay locked or relock."""
-    calibrated, running = order
+    calibrated, running = ("tt_cold", "tt_hot") if order == "cold_to_hot" else ("tt_hot", "tt_cold")
     for ratio in (16, 18, 20):
         harness = await start(dut, plant_data(calibrated), ratio, CTRL_RELOCK)
         await lock(harness)
