@@ -28,3 +28,19 @@ def lock_times(plant_path, folder=None):
         raise SimulationError(f"cold start on {plant_path.name} did not lock: {', '.join(missed) or 'cases missing'}")
     times = json.loads(times_path.read_text())
     return {ratio: float(times[str(ratio)]) for ratio in RATIOS}
+
+
+def main():
+    import sys
+
+    worst = 0.0
+    for path in sys.argv[1:]:
+        times = lock_times(path, ROOT / "build" / "coldstart" / Path(path).stem)
+        for ratio, microseconds in times.items():
+            print(f"lock_time_{Path(path).stem}_n{ratio}_us = {microseconds:.3f}")
+        worst = max(worst, *times.values())
+    print(f"lock_time_us = {worst:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -223,12 +223,13 @@ async def trimmed_gain(dut, corner):
         waited = await harness.until(lambda: int(dut.pump_en.value), int(5e-6 / harness.plant.period))
         assert waited is not None, f"N = {ratio}: loop never closed"
         band = (await harness.read(BAND)) & 0xF
-        measured = (await harness.read(TRIM)) & 0xFFF
+        trim = await harness.read(TRIM)
+        measured, code = trim & 0xFFF, trim >> 16 & 0x3F
         edges = COUNT_CYCLES / data["fref_hz"] / 2
         counts = [harness.plant.band_frequency(band, tap) * edges for tap in data["taps_v"]]
         own = half_window_slope(*counts, ratio)
         worst = max(worst, abs(measured / own - 1))
-        dut._log.info(f"{corner} N = {ratio}: band {band}, slope {measured} against {own:.1f}")
+        dut._log.info(f"{corner} N = {ratio}: band {band}, slope {measured} against {own:.1f}, icp code {code}")
     assert worst < 0.05, f"trimmed slope {worst * 100:.1f}% from the plant's"
 
 
