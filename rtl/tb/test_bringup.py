@@ -84,10 +84,10 @@ async def relock(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(end=["low", "high"])
-async def range_end(dut, end):
+@cocotb.parametrize(corner=["ss", "ff"], end=["low", "high"])
+async def range_end(dut, corner, end):
     ratio, scale = (16, 0.97) if end == "low" else (20, 1.03)
-    harness = await bring_up(dut, "range-end", ratio, "ss", scale)
+    harness = await bring_up(dut, "range-end", ratio, corner, scale)
     if harness.locked:
         assert_in_window(harness)
 
