@@ -177,6 +177,21 @@ async def target_on_band_boundary(dut, offset):
 
 
 @cocotb.test()
+async def search_ending_at_band_zero(dut):
+    """R3-15: a target in band 0 takes the fifth count at the centre tap, and still locks in time.
+    The tt curves are scaled so that 4.0 GHz lies just above band 0's centre."""
+    data = plant_data("tt")
+    scale = 4.0e9 / 1.005 / np.interp(data["taps_v"][1], data["vtune_v"], data["f_hz"][0])
+    data["f_hz"] = [[value * scale for value in curve] for curve in data["f_hz"]]
+    harness = await start(dut, data, 16)
+    cycles = await lock(harness)
+    assert int(dut.band.value) == 0, f"locked in band {int(dut.band.value)}"
+    dut._log.info(f"band 0: lock_time_us = {cycles * harness.plant.period * 1e6:.3f}")
+    await hold(harness)
+    assert_in_window(harness)
+
+
+@cocotb.test()
 @cocotb.parametrize(side=["low", "high"])
 async def reference_out_of_range(dut, side):
     data = plant_data("tt")
