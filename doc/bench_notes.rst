@@ -1688,3 +1688,242 @@ not finish, and two attempts at run E stopped in ngspice (2.2 CPU-minutes, see t
 failures). Neither is counted. The six runs come to 239.4 CPU-minutes. The TSPC
 divider's 4.0 GHz input adds about 1.7 CPU-minutes a crossing.
 
+
+Control logic
+-------------
+The logic in ``rtl/`` runs on refclk, apart from the divider edge counter. That counter
+runs on divclk and crosses to refclk in Gray code through two flip-flops on refclk's
+falling edge, the edge at which the analog latch also takes the TSPC state (div_phase).
+Every count therefore resolves the divide-by-two output, as divider edges times the
+ratio plus div_phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - job
+   * - ``pll_ctrl``
+     - top, analog interface, ratio from nsel
+   * - ``divcount``
+     - divider edges on divclk, Gray crossing, divide-by-two edges in each reference cycle
+   * - ``sequencer``
+     - reset, bias wait (64 cycles), search, trim, close, wait for lock (1024 cycles, then
+       failed), locked, relock on loss when enabled
+   * - ``band_search``
+     - successive approximation over the 16 bands at the centre tap, a fifth count when
+       it ends at band 0, the end-tap counts of the chosen band and of its neighbour on
+       the target's side, the better-centred of two bracketing bands, fail low or fail high
+   * - ``pump_trim``
+     - icp code from the half window that holds the target, by the arithmetic of
+       ``model/trim.py`` in a restoring divider; register override
+   * - ``lock_detect``
+     - running difference of divide-by-two edges and N/2 per reference cycle since the
+       loop closed, the wide flag and vlow/vhigh; locked after 4 quiet windows of 32
+       cycles, lost when any of them stays up for 16 cycles
+   * - ``regs``
+     - APB register block
+
+A window is quiet when the difference stays within one edge of its value at the start
+of the run, no wide pulse is seen and vctrl stays between the end taps. Lost is sticky
+in STATUS until a 1 is written to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - register
+     - offset
+     - bits
+   * - ID
+     - 0x00
+     - 0x50510001
+   * - CTRL
+     - 0x04
+     - 0 enable, 1 start (a pulse, restarts the search), 3:2 nsel, 4 relock on loss,
+       5 band override, 6 icp override
+   * - STATUS
+     - 0x08
+     - 0 locked, 1 lost (write 1 to clear), 2 search done, 3 search failed, 4 fail high,
+       11:8 sequencer state
+   * - BAND
+     - 0x0C
+     - 3:0 band applied, 11:8 override value
+   * - ICP
+     - 0x10
+     - 5:0 code applied, 13:8 override value
+   * - COUNT
+     - 0x14
+     - 11:0 divide-by-two edges in the last window, 27:16 edge difference
+   * - TRIM
+     - 0x18
+     - 11:0 slope of the chosen band (edges per half window), 21:16 trimmed code
+
+The bias wait is 256 ns. The bias bench at ss has nbias at 90% 98.4 ns into its supply
+ramp (``python3 -m model crossings --block bias --corners ss``), and pload then settles
+to 1% in 4.6 of its 25 ns time constants, 213 ns in all. Every file synthesises with
+``yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"`` (4279 cells, no warning from the
+reader).
+
+Plant and plant files
+~~~~~~~~~~~~~~~~~~~~~
+``model/plant.py`` is the loop at reference-cycle resolution. It holds the preset on
+vctrl and the zero node with a 10 ns time constant, integrates R1, C1, C2, R3 and C3
+exactly over each constant-current piece of the detector's pulses, interpolates the
+ring's frequency in vtune (flat beyond the window's ends) and places every
+divide-by-two and divider edge at its exact time with the divider's 53 ps delay. The
+ring starts slow after bias_en and reaches 1% of its frequency at bias_settle_s. The
+bench can force the ring to a fixed error from N·fref, which rails vtune, or move its
+curves to another plant file over a number of cycles.
+
+Note that a falling edge that comes within the divider delay after the TSPC wraps reads
+div_phase equal to the ratio, since divclk has not risen yet. The logic's sum of edges
+stays right, because it adds the two as they are.
+
+The plant files in ``tests/cases`` come from ``make plant-cases``. Their curves are the
+schematic's tuning runs at the ``vco`` bench's seven points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - curves
+   * - ``plant_tt.json``
+     - ``signoff sim signoff/pangolin.toml vco --corner tt`` on commit 9b9df01 (2.504 to
+       6.577 GHz)
+   * - ``plant_ss.json``, ``plant_ff.json``
+     - the ``vco`` bench's tuning.csv at ss and ff from the main checkout's build folder,
+       written 2026-12-20 22:23 (2.375 to 5.972 GHz and 2.798 to 7.688 GHz)
+   * - ``plant_tt_cold.json``, ``plant_tt_hot.json``
+     - ``make plant-temperature``, tt with the header at -40 and 125 C (2.334 to 6.311 GHz
+       and 2.735 to 6.782 GHz)
+
+The passives are R1 7 kOhm, C1 9 pF, C2 0.2 pF, R3 3 kOhm and C3 0.08 pF scaled by the
+corner's rscale and cscale, the icp unit 1.25 uA times vdd/0.70 V over rscale, with 65 ps
+of detector reset, a 0.2 ns wide threshold and a 213 ns bias settle at every corner.
+From -40 to 125 C a band's centre-tap frequency moves about 12% (band 7, 4.118 to
+4.631 GHz).
+
+Logic bench
+~~~~~~~~~~~
+``python3 -m rtl.bench`` runs the cocotb cases in Icarus around the plant, the
+bring-up program against the same plant, and the reset test. The bring-up program
+(``firmware/bringup.c``, built with ``gcc -O2 -Wall -Wextra -Werror``) runs as a child
+of the bench and its HAL sends each register access down a pipe. Run L1 is
+``signoff sim signoff/pangolin.toml logic --corner tt`` on commit dfb012a, 25.9 CPU
+seconds in all. All figures below are from the plant files above, so from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what it checks
+     - L1
+   * - cold start, N = 16, 18, 20 at tt, ss and ff (9)
+     - lock within 5 us, held 4 windows, vctrl between the end taps, ring within 0.1%
+     - pass
+   * - band and icp override
+     - band and code from the registers, lock
+     - pass
+   * - loss and relock
+     - a 3% error sets lost, relock after a fresh search, lost clears on a write
+     - pass
+   * - frequency error after lock, -0.5%, +2%, -5% (DR7)
+     - lost within two windows, no lock after
+     - pass
+   * - reference 3% beyond each end at ss and ff (DR8, 4)
+     - N = 16 at 0.97 fref, N = 20 at 1.03 fref; locked between the end taps or failed
+     - pass, all locked
+   * - target on a band boundary, and one count above (2)
+     - lock between the end taps
+     - pass
+   * - search ending at band 0 (R3-15)
+     - curves scaled so 4.0 GHz sits just above band 0's centre; fifth count, lock in
+       band 0
+     - pass, 3.72 us
+   * - reference out of range, low and high (2)
+     - search failed with the right direction, no hang
+     - pass
+   * - band 0.44% and 0.05% short, vctrl railed (R2-2, R3-13)
+     - locked stays low for 12 us
+     - pass
+   * - trimmed gain at tt, ss and ff (R3-8)
+     - TRIM slope within 5% of the plant's own over N = 16, 18, 20
+     - pass, worst 4.2% (ss, N = 20)
+   * - calibrated cold, run hot, and the reverse (R2-1)
+     - N = 16, 18, 20, the curves moved over 4 us; locked at the end, vctrl between the taps
+     - pass, lost and relocked in 5 of 6
+   * - bring-up: the three ratios, override, loss and relock
+     - the program's own checks and lock
+     - pass
+   * - bring-up: 3% beyond each end at ss and ff, out of range low and high
+     - locked or failed with the right direction
+     - pass
+   * - reset test
+     - unknown output bits after reset
+     - 0
+
+Run L1 counts 41 cases and 0 failures. The trimmed slopes and codes were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bands (N = 16, 18, 20)
+     - slope, plant's own
+     - icp code
+   * - tt
+     - 5, 7, 9
+     - 48 / 49.6, 48 / 49.0, 49 / 48.8
+     - 4, 11, 16
+   * - ss
+     - 7, 9, 11
+     - 20 / 19.5, 24 / 24.3, 25 / 24.0
+     - 63, 63, 63
+   * - ff
+     - 3, 4, 6
+     - 61 / 61.2, 67 / 67.3, 66 / 66.5
+     - 0, 0, 0
+
+At ss one edge is 4 to 5% of the slope, so the 5% check has little room there. The codes
+clamp at ss and ff (design failures, "Pump trim out of range at ss and ff").
+
+Cold start (run L2, ``python3 -m model.coldstart`` on the five plant files), reset
+release to locked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - plant
+     - N = 16
+     - N = 18
+     - N = 20
+   * - tt
+     - 3.304 us
+     - 3.432 us
+     - 3.432 us
+   * - ss
+     - 3.304 us
+     - 3.304 us
+     - 3.304 us
+   * - ff
+     - 3.304 us
+     - 3.304 us
+     - 3.432 us
+   * - tt at -40 C
+     - 3.304 us
+     - 3.432 us
+     - 3.304 us
+   * - tt at 125 C
+     - 3.432 us
+     - 3.432 us
+     - 3.304 us
+
+Lock is declared at a window's end, so the times fall on 32-cycle steps. The bias wait
+(0.256 us) and eight counts of 72 cycles (2.304 us) take most of it.
+
+The planted fault (``tests/faults/band_search_compare.patch``) was applied by hand to a
+copy of commit dee4124 and the bench run there, which gave 25 failures in 40 cases.
+``signoff run --only project`` was started to run it through sign-off but stopped at
+300 s, since it reruns every fault, so the fault's row has not been judged by sign-off.
+The lock detector was not run against the transistor loop, and the wide flag and window
+comparators are taken as the plant's ideal thresholds.

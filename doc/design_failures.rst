@@ -471,3 +471,33 @@ behavioural ring and divider, used ngspice's default charge tolerance. It stoppe
 log, as the whole loop had. The detector and the reference fixture alone are enough to
 cause it, so the settling run now uses 1e-17 C as well (design failures, "Loop deck at
 ff").
+
+Pump trim out of range at ss and ff
+-----------------------------------
+The logic bench's trim case (bench notes, "Control logic", run L1) measured the chosen
+band's slope over the half window that holds the target as 48 to 49 edges at tt, 20 to 25
+at ss and 61 to 67 at ff. The trim asks for (2·156·N + slope)/(2·slope) - 48, which is 4
+to 16 at tt, 77 to 81 at ss and -7 to -1 at ff, so the code clamps at 63 at ss and at 0 at
+ff. With the clamp, Icp·|Kvco|/N sits about 11% under its nominal at ss and up to 17% over
+at ff (N = 16). The cause is the ring's gain spread over the corners, 3.3:1 in these
+counts, against the pump's 111/48 = 2.3:1. Not mended yet. A wider pump range (more codes
+or a smaller fixed share) or a narrower gain spread in the ring would hold it, and the
+model bench must take the clamp into the bandwidth until then.
+
+Relock into a lasting error
+---------------------------
+The first loss-and-relock case held a 3% ring error for three windows. Lost set after
+about 26 cycles, relock started a fresh search at once, and the search counted the ring
+while the error was still forced, chose a wrong band and ended in failed. The logic did
+what it should, since a search can only measure the ring as it is. The case now lifts the
+error when lost sets, and the bring-up program must restart from failed with CTRL.start
+where a fault lasts longer than a search.
+
+Divider state across a change of N
+----------------------------------
+The plant first counted divide-by-two edges since the divider left reset and took
+div_phase as that count less the ratio times the divider edges. When the bring-up program
+wrote CTRL with a new nsel while the divider ran, the new ratio was applied to edges
+counted at the old one, and div_phase read 789. The plant now keeps the divider's state
+when the ratio changes and drops an edge in flight, as the TSPC divider does, and it
+raises an error for any div_phase outside 0 to the ratio.
