@@ -477,7 +477,7 @@ Pump trim out of range at ss and ff
 The logic bench's trim case (bench notes, "Control logic", run L1) measured the chosen
 band's slope over the half window that holds the target as 48 to 49 edges at tt, 20 to 25
 at ss and 61 to 67 at ff. The trim asks for (2·156·N + slope)/(2·slope) - 48, which is 4
-to 16 at tt, 77 to 81 at ss and -7 to -1 at ff, so the code clamps at 63 at ss and at 0 at
+to 16 at tt, 69 to 77 at ss and -7 to -1 at ff, so the code clamps at 63 at ss and at 0 at
 ff. With the clamp, Icp·|Kvco|/N sits about 11% under its nominal at ss and up to 17% over
 at ff (N = 16). The cause is the ring's gain spread over the corners, 3.3:1 in these
 counts, against the pump's 111/48 = 2.3:1. Not mended yet. A wider pump range (more codes
@@ -486,10 +486,10 @@ model bench must take the clamp into the bandwidth until then.
 
 Relock into a lasting error
 ---------------------------
-The first loss-and-relock case held a 3% ring error for three windows. Lost set after
-about 26 cycles, relock started a fresh search at once, and the search counted the ring
-while the error was still forced, chose a wrong band and ended in failed. The logic did
-what it should, since a search can only measure the ring as it is. The case now lifts the
+The first loss-and-relock case held a 3% ring error for three windows. Relock started a
+fresh search as soon as lost set, so the search counted the ring while the error was
+still forced (the forced ring ignores the band), and the loop had not relocked 5 us
+later. The logic did what it should, since a search can only measure the ring as it is. The case now lifts the
 error when lost sets, and the bring-up program must restart from failed with CTRL.start
 where a fault lasts longer than a search.
 
