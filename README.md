@@ -44,7 +44,9 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | power of the analog blocks | at most 20 mW at tt | 3.94 mW | | | `loop` |
 | quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature` |
 | random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | | | none |
-| logic bench, reset test, flow slack and routing | the specification's | not built yet | | | none |
+| failed cases of the logic bench, bring-up program included | 0 | 0 of 41 | | | `logic`, once against plant files of every corner |
+| output bits unknown after reset | 0 | 0 | | | `logic` |
+| flow slack and routing | the specification's | not built yet | | | none |
 
 The loop starts from the settled lock voltage with a 200 ps reference lead. It settles
 within 25 ps in 17 cycles at tt and 25 at ss, with 18 and 10 of its 55 cycles to spare.
@@ -63,7 +65,8 @@ limiting-chain converter read 2.6 to 10.3 deg in its own runs and is not kept ye
 failures). Every open row and part is in `signoff/pending`, with its reason.
 
 The run took 31.0 minutes of wall time on 8 cores (189 CPU-minutes; spec rows 1513 s,
-faults 338 s), and the planted fault `converter_on_odd_cell` was caught.
+faults 338 s), and the planted fault `converter_on_odd_cell` was caught. The logic rows
+are from a later `signoff sim` of the `logic` bench alone (bench notes, "Control logic").
 
 ## Use
 
@@ -81,11 +84,15 @@ faults 338 s), and the planted fault `converter_on_odd_cell` was caught.
 | `make temperature` | every band at the centre tap at -40, 27 and 125 C, tt devices |
 | `make loop-fine CORNER=ff` | the loop bench with a charge tolerance of 1e-17 C, which the closed run at ff needs (about 45 CPU-minutes) |
 | `make crossings` | each block's shortest bench at the four crossings of devices, supply, temperature and passives (`BLOCK=`, `CORNERS=` to narrow it) |
+| `make logic` | the logic's cocotb bench around the behavioural plant, the bring-up program and the reset test |
+| `make bringup` | the bring-up program's cases alone |
+| `make plant-temperature` | every band at seven points at -40 and 125 C, tt devices, for the temperature plant files |
+| `make plant-cases` | the plant files in `tests/cases/` from the tuning runs |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
-ngspice 45 and Python 3 with numpy, matplotlib and pytest (`.ci/run` installs the Python
-packages). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
+ngspice 45, Icarus Verilog, gcc and Python 3 with numpy, scipy, matplotlib, pytest and
+cocotb (`.ci/run` installs the Python packages). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
 Every row not met yet, and every part not built yet, is listed with its reason in
 `signoff/pending`. The design sweeps (`supply-dc`, `supply-step`, `quadrature-settling`,
 `diagnose-supply`, `temperature`) run under the loop or supply bench's cells and print no
@@ -110,6 +117,8 @@ at one corner, from the schematic.
 | `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
+| `logic` | 0.4 | `signoff sim` of the bench, run L1 in the bench notes |
+| `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
 
 ## Layout
 
@@ -117,7 +126,9 @@ at one corner, from the schematic.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the levels `vco.sp`, `divider.sp`, `pll.sp` |
 | `bench/` | ngspice decks; `bench/behavioural/` holds the behavioural loop used before the transistor loop |
-| `model/` | Python that runs the decks at a corner and measures them |
+| `model/` | Python that runs the decks at a corner and measures them, and the logic's behavioural plant |
+| `rtl/` | the control logic in SystemVerilog, its cocotb bench (`rtl/tb/`) and the bench's runner |
+| `firmware/` | the bring-up program and its HAL for the bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, and `tests/faults/` the planted faults |
+| `tests/` | unit tests of the measurement code, the plant files in `tests/cases/`, and `tests/faults/` the planted faults |
 | `doc/` | design review, design failures and bench notes |
