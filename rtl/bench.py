@@ -18,11 +18,11 @@ class BenchError(RuntimeError):
     pass
 
 
-def build(folder):
+def build(folder, top):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="pll_ctrl", build_dir=folder, timescale=("1ps", "1ps"),
+    runner.build(sources=SOURCES, hdl_toplevel=top, build_dir=folder, timescale=("1ps", "1ps"),
                  build_args=["-g2012"], always=True, log_file=folder / "build.log")
     return runner
 
@@ -45,20 +45,20 @@ def read_results(path):
     return cases
 
 
-def run_cocotb(module, folder, extra_env=None, test_filter=None):
+def run_cocotb(module, folder, extra_env=None, test_filter=None, top="pll_ctrl"):
     folder = Path(folder).resolve()
     """Build in a folder of its own and run one test module; its cases as (name, passed)."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    runner = build(folder)
+    runner = build(folder, top)
     results = folder / "results.xml"
     # the runner hands the simulator its own sys.path, and the test modules are imported
     # by package name from there
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     try:
-        runner.test(test_module=module, hdl_toplevel="pll_ctrl", build_dir=folder, test_dir=folder,
+        runner.test(test_module=module, hdl_toplevel=top, build_dir=folder, test_dir=folder,
                     results_xml=str(results), extra_env=extra_env or {}, test_filter=test_filter, seed=1,
                     log_file=folder / "sim.log")
     except SystemExit as error:
@@ -109,6 +109,7 @@ def main():
     try:
         if arguments.part in ("all", "cases"):
             cases += run_cocotb("rtl.tb.test_pll_ctrl", BUILD / "cases", test_filter=arguments.filter)
+            cases += run_cocotb("rtl.tb.test_pump_trim", BUILD / "pump_trim", top="pump_trim")
         if arguments.part in ("all", "bringup"):
             program = compile_firmware(BUILD / "firmware")
             cases += [(f"bringup_{name}", passed) for name, passed in
