@@ -1808,7 +1808,7 @@ Logic bench
 bring-up program against the same plant, and the reset test. The bring-up program
 (``firmware/bringup.c``, built with ``gcc -O2 -Wall -Wextra -Werror``) runs as a child
 of the bench and its HAL sends each register access down a pipe. Run L1 is
-``signoff sim signoff/pangolin.toml logic --corner tt`` on commit dfb012a, 25.9 CPU
+``signoff sim signoff/pangolin.toml logic --corner tt`` on commit fa2a04e, 31.3 CPU
 seconds in all. All figures below are from the plant files above, so from the
 schematic.
 
@@ -1858,11 +1858,17 @@ schematic.
    * - bring-up: 3% beyond each end at ss and ff, out of range low and high
      - locked or failed with the right direction
      - pass
+   * - pump trim alone, slopes 1 to 159 and five larger, both half windows, N = 16, 18, 20
+     - code exactly as ``model/trim.py`` gives it
+     - pass
+   * - pump trim alone, tap counts that do not fall
+     - flagged bad
+     - pass
    * - reset test
      - unknown output bits after reset
      - 0
 
-Run L1 counts 41 cases and 0 failures. The trimmed slopes and codes were:
+Run L1 counts 43 cases and 0 failures. The trimmed slopes and codes were:
 
 .. list-table::
    :header-rows: 1
@@ -1922,7 +1928,7 @@ Lock is declared at a window's end, so the times fall on 32-cycle steps. The bia
 (0.256 us) and eight counts of 72 cycles (2.304 us) take most of it.
 
 The planted fault (``tests/faults/band_search_compare.patch``) was applied by hand to a
-copy of commit dee4124 and the bench run there, which gave 25 failures in 40 cases.
+copy of commit fa2a04e and the bench run there, which gave 26 failures in 43 cases.
 ``signoff run --only project`` was started to run it through sign-off but stopped at
 300 s, since it reruns every fault, so the fault's row has not been judged by sign-off.
 The lock detector was not run against the transistor loop, and the wide flag and window

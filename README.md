@@ -44,7 +44,7 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | power of the analog blocks | at most 20 mW at tt | 3.94 mW | | | `loop` |
 | quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature` |
 | random jitter, spur, bandwidth, phase margin, cold start, model agreement | the specification's | not built yet | | | none |
-| failed cases of the logic bench, bring-up program included | 0 | 0 of 41 | | | `logic`, once against plant files of every corner |
+| failed cases of the logic bench, bring-up program included | 0 | 0 of 43 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
 | flow slack and routing | the specification's | not built yet | | | none |
 
@@ -117,7 +117,7 @@ at one corner, from the schematic.
 | `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
-| `logic` | 0.4 | `signoff sim` of the bench, run L1 in the bench notes |
+| `logic` | 0.5 | `signoff sim` of the bench, run L1 in the bench notes |
 | `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
 
 ## Layout
