@@ -36,9 +36,9 @@ module pll_ctrl #(
   logic        enable, start, relock, band_override, icp_override;
   logic [3:0]  band_value, state, ratio;
   logic [5:0]  icp_value, trim_code, delta;
-  logic        search_start, search_busy, search_done, search_failed, fail_high;
-  logic        trim_start, trim_busy, trim_done, trim_bad;
-  logic        lock_active, lost_event, sequence_failed;
+  logic        search_start, search_done, search_failed, fail_high;
+  logic        trim_start, trim_done, trim_bad;
+  logic        lock_active, lost_event;
   logic [11:0] count_low, count_centre, count_high;
   logic [11:0] slope, difference, window_count;
   logic        wide_fall;
@@ -68,13 +68,13 @@ module pll_ctrl #(
     .search_done, .search_failed, .trim_done, .trim_bad,
     .locked, .lost(lost_event),
     .bias_en, .div_rstb, .preset_en, .pump_en, .lock_active,
-    .search_start, .trim_start, .failed(sequence_failed), .state
+    .search_start, .trim_start, .state
   );
 
   band_search #(.SETTLE_CYCLES(SETTLE_CYCLES), .COUNT_CYCLES(COUNT_CYCLES)) search (
     .clk(refclk), .rst_n, .start(search_start), .ratio, .delta,
     .override(band_override), .override_band(band_value),
-    .band, .tap(preset_sel), .busy(search_busy), .done(search_done),
+    .band, .tap(preset_sel), .busy(), .done(search_done),
     .failed(search_failed), .fail_high,
     .count_low, .count_centre, .count_high
   );
@@ -83,7 +83,7 @@ module pll_ctrl #(
     .clk(refclk), .rst_n, .start(trim_start), .ratio,
     .count_low, .count_centre, .count_high,
     .override(icp_override), .override_code(icp_value),
-    .busy(trim_busy), .done(trim_done), .bad(trim_bad),
+    .busy(), .done(trim_done), .bad(trim_bad),
     .slope, .code(trim_code), .icp
   );
 

@@ -21,7 +21,6 @@ module sequencer #(
   output logic       lock_active,
   output logic       search_start,
   output logic       trim_start,
-  output logic       failed,
   output logic [3:0] state
 );
 
@@ -109,6 +108,5 @@ module sequencer #(
   assign preset_en   = state == SEARCH || state == TRIM || state == CLOSE;
   assign pump_en     = state == WAIT || state == LOCKED || state == LOST;
   assign lock_active = state == WAIT || state == LOCKED;
-  assign failed      = state == FAILED;
 
 endmodule
