@@ -1808,7 +1808,7 @@ Logic bench
 bring-up program against the same plant, and the reset test. The bring-up program
 (``firmware/bringup.c``, built with ``gcc -O2 -Wall -Wextra -Werror``) runs as a child
 of the bench and its HAL sends each register access down a pipe. Run L1 is
-``signoff sim signoff/pangolin.toml logic --corner tt`` on commit fa2a04e, 31.3 CPU
+``signoff sim signoff/pangolin.toml logic --corner tt`` on commit 674e7fb, 26 CPU
 seconds in all. All figures below are from the plant files above, so from the
 schematic.
 
