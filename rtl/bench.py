@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import resource
 import shutil

@@ -6,7 +6,7 @@ import numpy as np
 
 from model.plant import read_plant
 from model.trim import COUNT_CYCLES, half_window_slope
-from rtl.tb.harness import (BAND, COUNT, CTRL, CTRL_BAND_OVERRIDE, CTRL_ENABLE, CTRL_ICP_OVERRIDE, CTRL_RELOCK,
+from rtl.tb.harness import (BAND, CTRL, CTRL_BAND_OVERRIDE, CTRL_ENABLE, CTRL_ICP_OVERRIDE, CTRL_RELOCK,
                             ICP, STATE_FAILED, STATUS, TRIM, Harness)
 
 ROOT = Path(__file__).resolve().parents[2]
