@@ -78,7 +78,7 @@ def figures_bench():
                         ("lock_time_us", lambda: figures.lock_time(corner.folder / "plant.json"))):
         try:
             print(f"{key} = {figure():.4g}", flush=True)
-        except SimulationError as failure:
+        except (SimulationError, ValueError) as failure:
             failures.append(f"{key}: {failure}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     if failures:

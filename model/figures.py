@@ -1,4 +1,5 @@
 import importlib
+import json
 
 from model import fits, loopeq, measure, trim
 from model.spice import SimulationError
@@ -84,6 +85,9 @@ def random_jitter(corner, points, filter):
 
 
 def lock_time(plant_path):
+    if json.loads(plant_path.read_text()).get("wide_threshold_s") is None:
+        raise SimulationError("the plant file has no wide threshold, because the detector has no wide-pulse "
+                              "output to measure, so the cold start cannot run")
     times = module("model.coldstart").lock_times(plant_path)
     if set(times) != set(fits.RATIOS):
         raise SimulationError(f"cold start gave ratios {sorted(times)}, expected {list(fits.RATIOS)}")

@@ -69,3 +69,29 @@ def test_no_holder_fails():
 def test_missing_module_fails_loudly():
     with pytest.raises(SimulationError, match="not in the tree"):
         figures.module("model.no_such_module")
+
+
+def test_cold_start_without_a_wide_threshold_fails(tmp_path):
+    path = tmp_path / "plant.json"
+    path.write_text('{"wide_threshold_s": null}')
+    with pytest.raises(SimulationError, match="wide threshold"):
+        figures.lock_time(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cold_start_takes_the_worst_ratio(tmp_path, monkeypatch, order):
+    path = tmp_path / "plant.json"
+    path.write_text('{"wide_threshold_s": 2e-10}')
+    values = dict(zip((16, 18, 20), [3.1, 4.2, 3.5][::order]))
+    fake = type("Coldstart", (), {"lock_times": staticmethod(lambda plant_path: values)})
+    monkeypatch.setattr(figures, "module", lambda name: fake)
+    assert figures.lock_time(path) == max(values.values())
+
+
+def test_cold_start_missing_a_ratio_fails(tmp_path, monkeypatch):
+    path = tmp_path / "plant.json"
+    path.write_text('{"wide_threshold_s": 2e-10}')
+    fake = type("Coldstart", (), {"lock_times": staticmethod(lambda plant_path: {16: 3.0, 18: 3.1})})
+    monkeypatch.setattr(figures, "module", lambda name: fake)
+    with pytest.raises(SimulationError):
+        figures.lock_time(path)
