@@ -98,8 +98,10 @@ curve gives at the three taps, and Icp is the mean of up and dn at the lock poin
 code. The spur scales the detector bench's charge (taken at code 32) by (48 + code)/80.
 
 Random jitter and cold start come from ``model.jitter`` and ``model.coldstart``. The bench
-prints every other figure first, then fails with a plain message while either module is
-missing, so no value stands in for them.
+prints every other figure first, then fails with a plain message while the jitter module
+is missing or the plant file has no wide threshold, so no value stands in for them. Run by
+hand on the tt plant file of the model bench with 0.2 ns put in for the wide threshold,
+``model.coldstart`` gave 3.30 us for N = 16, 18 and 20. That figure is not the bench's.
 
 Loop bench comparison
 ---------------------
@@ -120,7 +122,7 @@ The runs below are ``signoff sim signoff/pangolin.toml model --corner ..`` on th
 from the schematic with the first filter (C2 0.3 pF, R3 5 kOhm, C3 0.32 pF) and the first
 pump, whose unit current does not yet follow vdd/R (``build/signoff/model_tt``,
 ``model_ss`` and ``model_ff``). Each printed the figures below and then failed, because
-``model.jitter`` and ``model.coldstart`` are not in the tree, so ``signoff`` recorded no
+``model.jitter`` and ``model.coldstart`` were not in the tree, so ``signoff`` recorded no
 value for any row of the bench.
 
 .. list-table::

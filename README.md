@@ -43,7 +43,7 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | frequency error over the last 20 cycles | at most 500 ppm | -59.2 ppm | -73.7 ppm | -6.3 ppm (settling run) | `loop` |
 | power of the analog blocks | at most 20 mW at tt | 3.94 mW | | | `loop` |
 | quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature` |
-| random jitter, spur, bandwidth, phase margin, cold start | the specification's | no value recorded: the model bench fails until its jitter and cold-start modules land (figures in `doc/model.rst`) | | | `model` |
+| random jitter, spur, bandwidth, phase margin, cold start | the specification's | no value recorded: the model bench fails while its jitter module is missing and the detector has no wide-pulse output (figures in `doc/model.rst`) | | | `model` |
 | model agreement | at most 20% | not run in this clean-clone run | | | `loop` |
 | failed cases of the logic bench, bring-up program included | 0 | 0 of 43 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
