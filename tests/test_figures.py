@@ -95,3 +95,18 @@ def test_cold_start_missing_a_ratio_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(figures, "module", lambda name: fake)
     with pytest.raises(SimulationError):
         figures.lock_time(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_jitter_takes_the_worst_ratio_and_passes_the_code(monkeypatch, order):
+    calls = []
+
+    def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=32):
+        calls.append((ratio, icp_code, abs(open_loop(1e6)) > 1))
+        return {"rj_ps": {16: 2.0, 18: 2.5, 20: 2.2}[ratio] if order == 1 else {16: 2.5, 18: 2.0, 20: 2.2}[ratio]}
+
+    fake = type("Jitter", (), {"random_jitter": staticmethod(random_jitter)})
+    monkeypatch.setattr(figures, "module", lambda name: fake)
+    points = [dict(point(1e-4, ratio=ratio, code=ratio), band=ratio) for ratio in (16, 18, 20)]
+    assert figures.random_jitter(None, points, FILTER) == 2.5
+    assert sorted(calls) == [(16, 16, True), (18, 18, True), (20, 20, True)]
