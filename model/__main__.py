@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from model import crossings, measure
+from model.jitter import NOISE_NODES, standalone
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
@@ -123,6 +124,29 @@ def quadrature_settling_bench():
         print(f"{key} = {value:.4g}")
 
 
+def jitter_bench():
+    corner = Corner()
+    result = standalone(corner)
+    print("note: random jitter and phase noise are estimates from the schematic, made from .noise "
+          "and the ring's impulse sensitivity; ngspice has no periodic noise analysis")
+    print("note: the detector and divider are a stated 0.5 ps floor, not simulated")
+    print(f"band = {result['band']}")
+    print(f"vtune_v = {result['vtune_v']:.4f}")
+    print(f"kvco_ghz_per_v = {result['kvco_hz_per_v'] / 1e9:.4f}")
+    print(f"ring_ghz = {result['ring_frequency_hz'] / 1e9:.4f}")
+    print(f"isf_rms = {result['isf_rms']:.4f}")
+    print(f"isf_dc = {result['isf_dc']:.4f}")
+    for node in NOISE_NODES:
+        print(f"qmax_{node}_fc = {result['qmax_fc'][node]:.3f}")
+        print(f"flicker_corner_{node}_khz = {result['flicker_corner_hz'][node] / 1e3:.1f}")
+    print(f"icp_ua = {result['icp_a'] * 1e6:.2f}")
+    print(f"ring_l_1mhz_dbc = {result['ring_l_1mhz_dbc']:.2f}")
+    print(f"ring_l_12p5mhz_dbc = {result['ring_l_12p5mhz_dbc']:.2f}")
+    for name, value in result["rj_by_source_ps"].items():
+        print(f"rj_{name.split()[0].lower()}_ps = {value:.3f}")
+    print(f"rj_ps = {result['rj_ps']:.3f}")
+
+
 def diagnose_bench():
     corner = Corner()
     for band in BANDS:
@@ -132,7 +156,8 @@ def diagnose_bench():
 
 JOBS = {"loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
-        "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench}
+        "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench,
+        "jitter": jitter_bench}
 
 
 def main():

@@ -6,10 +6,11 @@ import numpy as np
 
 # WAVEFORM FILES
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of the requested vectors and 'time', each a numpy array.
+    Returns a dict of the requested vectors and the scale ('time' unless named), each
+    a numpy array.
     """
     path = Path(path)
     if not path.is_file():
@@ -20,8 +21,8 @@ def read_wrdata(path, names):
         raise ValueError(f"{path}: no data")
 
     header = lines[0][1].split()
-    if header[0] != "time":
-        raise ValueError(f"{path}: first column is '{header[0]}', expected 'time'")
+    if header[0] != scale:
+        raise ValueError(f"{path}: first column is '{header[0]}', expected '{scale}'")
 
     rows = []
     for number, line in lines[1:]:
@@ -39,10 +40,10 @@ def read_wrdata(path, names):
         raise ValueError(f"{path}: NaN or infinite value")
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time is not strictly increasing")
+        raise ValueError(f"{path}: {scale} is not strictly increasing")
 
     columns = {name: index for index, name in enumerate(header)}
-    result = {"time": time}
+    result = {scale: time}
     for name in names:
         if name not in columns:
             raise ValueError(f"{path}: no vector '{name}' (has {' '.join(header[1:])})")

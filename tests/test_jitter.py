@@ -1,0 +1,222 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import jitter  # noqa: E402
+
+OUTPUT_HZ = 4.5e9
+PERIOD = 1 / OUTPUT_HZ
+
+
+# INTEGRATION
+
+def first_order_ring(level_at_corner, corner_hz):
+    """One-sided phase density of a 1/f^2 ring behind a first-order high-pass at corner_hz."""
+    frequency = jitter.log_grid()
+    free = 2 * level_at_corner * (corner_hz / frequency) ** 2
+    return frequency, free * frequency ** 2 / (frequency ** 2 + corner_hz ** 2)
+
+
+def test_band_integral_matches_its_closed_form():
+    level, corner = 10 ** (-101 / 10), 12.5e6
+    frequency, psd = first_order_ring(level, corner)
+    low, high = jitter.BAND_HZ
+    variance = 2 * level * corner * (np.arctan(high / corner) - np.arctan(low / corner))
+    exact = np.sqrt(variance) / (2 * np.pi * OUTPUT_HZ)
+    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002)
+
+
+def test_wide_band_matches_the_budget_formula():
+    # -101 dBc/Hz at 12.5 MHz gives 2.0 ps at 4.5 GHz, sqrt(pi L(fc) fc) / (2 pi f0)
+    level, corner = 10 ** (-101 / 10), 12.5e6
+    band = (1.0, 1e13)
+    frequency = jitter.log_grid(band, 200)
+    psd = 2 * level * corner ** 2 / (frequency ** 2 + corner ** 2)
+    estimate = jitter.integrated_jitter(frequency, psd, OUTPUT_HZ, band)
+    assert estimate == pytest.approx(np.sqrt(np.pi * level * corner) / (2 * np.pi * OUTPUT_HZ), rel=0.005)
+    assert estimate * 1e12 == pytest.approx(1.98, abs=0.02)
+
+
+@pytest.mark.parametrize("damage", ["nan", "negative", "short grid", "falling grid", "length"])
+def test_integration_refuses_bad_input(damage):
+    frequency, psd = first_order_ring(1e-10, 12.5e6)
+    if damage == "nan":
+        psd[5] = np.nan
+    elif damage == "negative":
+        psd[5] = -1e-12
+    elif damage == "short grid":
+        frequency, psd = frequency[:-10], psd[:-10]
+    elif damage == "falling grid":
+        frequency = frequency[::-1]
+    else:
+        psd = psd[:-1]
+    with pytest.raises(ValueError):
+        jitter.integrated_jitter(frequency, psd, OUTPUT_HZ)
+
+
+# IMPULSE SENSITIVITY
+
+def edge_train(kicks, steps, stop, drift=2e-4):
+    """Rising edges of a ring whose phase jumps by steps at kicks, with a slow drift."""
+    count = int(stop / PERIOD)
+    edges = np.arange(count) * PERIOD + 0.1 * PERIOD
+    edges = edges + drift * PERIOD * (edges / stop) ** 2 * count
+    for kick, step in zip(kicks, steps):
+        edges[edges > kick] -= step / (2 * np.pi) * PERIOD
+    return edges
+
+
+def test_phase_steps_read_sign_and_size():
+    kicks = jitter.START_S + jitter.KICK_SPACING * PERIOD * np.arange(1, 7)
+    steps = np.array([0.05, -0.03, 0.01, -0.07, 0.002, 0.02])
+    edges = edge_train(kicks, steps, kicks[-1] + 8 * PERIOD)
+    measured = jitter.phase_steps(edges, kicks, PERIOD)
+    assert measured == pytest.approx(steps, abs=2e-4)
+
+
+def test_a_lag_reads_as_a_negative_step():
+    kicks = jitter.START_S + jitter.KICK_SPACING * PERIOD * np.arange(1, 3)
+    edges = edge_train(kicks, [0.0, 0.0], kicks[-1] + 8 * PERIOD, drift=0)
+    edges[edges > kicks[0]] += 0.01 * PERIOD
+    assert jitter.phase_steps(edges, kicks, PERIOD)[0] == pytest.approx(-2 * np.pi * 0.01, rel=1e-3)
+
+
+def test_a_kick_without_edges_after_it_fails():
+    kicks = jitter.START_S + jitter.KICK_SPACING * PERIOD * np.arange(1, 3)
+    edges = edge_train(kicks, [0.01, 0.01], kicks[-1] + 2 * PERIOD)
+    with pytest.raises(ValueError):
+        jitter.phase_steps(edges, kicks, PERIOD)
+
+
+def test_kick_phases_follow_the_node_crossings():
+    crossings = 1e-9 + PERIOD * np.arange(20)
+    kicks = crossings[[3, 8, 12]] + np.array([0.1, 0.5, 0.9]) * PERIOD
+    assert jitter.kick_phases(crossings, kicks) == pytest.approx(2 * np.pi * np.array([0.1, 0.5, 0.9]))
+
+
+def test_kick_train_spreads_over_the_cycle_and_carries_its_charge():
+    for period in (PERIOD, PERIOD * 1.007, PERIOD * 0.96):
+        times = jitter.kick_times(period)
+        fractions = np.sort((times - times[0]) / period % 1.0)
+        assert np.max(np.diff(np.concatenate((fractions, [1.0])))) < 0.1
+    text = jitter.kick_source([1e-9, 2e-9], charge=1e-15, width=4e-12)
+    values = np.array(text.split("pwl(")[1].rstrip(")\n").split(), dtype=float)
+    assert np.trapezoid(values[1::2], values[0::2]) == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_fourier_fit_recovers_rms_and_dc():
+    phases = np.sort(np.random.default_rng(3).uniform(0, 2 * np.pi, 30))
+    values = 0.1 + 0.4 * np.cos(phases) - 0.2 * np.sin(2 * phases)
+    coefficients = jitter.fourier_fit(phases, values)
+    assert coefficients[:5] == pytest.approx([0.1, 0.4, 0.0, 0.0, -0.2], abs=1e-9)
+    with pytest.raises(ValueError):
+        jitter.fourier_fit(phases[:5], values[:5])
+
+
+# NOISE AND PHASE NOISE
+
+def test_noise_fit_reads_floor_and_flicker():
+    frequency = np.logspace(3, 10, 71)
+    white, corner = 1e-22, 300e3
+    floor, flicker, low_floor = jitter.noise_fit(frequency, white * (1 + corner / frequency), 4.5e9)
+    assert floor == pytest.approx(white, rel=1e-3)
+    assert flicker == pytest.approx(white * corner, rel=1e-3)
+    assert low_floor == pytest.approx(white, rel=1e-3)
+
+
+def test_noise_fit_refuses_a_short_spectrum():
+    frequency = np.logspace(5, 8, 31)
+    with pytest.raises(ValueError):
+        jitter.noise_fit(frequency, np.full_like(frequency, 1e-22), 4.5e9)
+
+
+def test_white_ring_noise_has_the_impulse_sensitivity_level():
+    # L = Gamma_rms^2 (i^2/df) / (2 q_max^2 (2 pi f)^2) for stationary white noise
+    isf = np.array([0.1, 0.4, 0.0])
+    phases = 2 * np.pi * np.arange(12) / 12
+    node = {"phases": phases, "shift": 0.7, "qmax": 10e-15, "copies": 1,
+            "white": np.full(12, 1e-22), "flicker": np.zeros(12)}
+    level, _ = jitter.ring_phase_noise([1e6], isf, {"node": node})
+    rms_squared = 0.1 ** 2 + 0.4 ** 2 / 2
+    assert level[0] == pytest.approx(rms_squared * 1e-22 / (2 * 1e-28 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+
+
+def test_flicker_ring_noise_follows_the_isf_dc_value():
+    isf = np.array([0.1, 0.4, 0.0])
+    phases = 2 * np.pi * np.arange(12) / 12
+    node = {"phases": phases, "shift": 0.0, "qmax": 10e-15, "copies": 2,
+            "white": np.zeros(12), "flicker": np.full(12, 1e-16)}
+    level, _ = jitter.ring_phase_noise([1e5, 1e6], isf, {"node": node})
+    assert level[0] / level[1] == pytest.approx(1000, rel=1e-9)
+    assert level[1] == pytest.approx(2 * 0.1 ** 2 * 1e-16 / 1e6 / (2 * 1e-28 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+
+
+def test_resistor_noise_is_4kt_over_r_above_the_zero():
+    density = jitter.resistor_noise([1e9], 27.0, 7e3, 9e-12)
+    assert density[0] == pytest.approx(4 * jitter.BOLTZMANN * 300.15 / 7e3, rel=1e-3)
+
+
+def test_second_order_loop_crosses_over_near_its_estimate():
+    gain = jitter.second_order_open_loop(92e-6, 7e3, 9e-12, 0.2e-12, -2e9, 18)
+    frequency = np.logspace(6, 8, 2001)
+    crossing = frequency[np.argmin(np.abs(np.abs(gain(frequency)) - 1))]
+    assert crossing == pytest.approx(92e-6 * 7e3 * 2e9 / (2 * np.pi * 18), rel=0.1)
+    closed = jitter.closed_loop(gain, np.array([1e4, 1e9]))
+    assert abs(closed[0]) == pytest.approx(1, abs=0.01)
+    assert abs(closed[1]) < 0.01
+
+
+def test_closed_loop_refuses_a_bad_open_loop():
+    with pytest.raises(ValueError):
+        jitter.closed_loop(lambda frequency: np.ones(3), np.array([1e6, 2e6]))
+    with pytest.raises(ValueError):
+        jitter.closed_loop(lambda frequency: np.full(frequency.shape, np.nan), np.array([1e6, 2e6]))
+
+
+# FILES
+
+def spectrum_file(path, body):
+    path.write_text("frequency onoise_spectrum\n" + body)
+    return path
+
+
+def test_spectrum_is_read_as_a_power_density(tmp_path):
+    path = spectrum_file(tmp_path / "noise.txt", "1e3 2e-11\n1e4 1e-11\n")
+    frequency, psd = jitter.read_spectrum(path)
+    assert frequency == pytest.approx([1e3, 1e4])
+    assert psd == pytest.approx([4e-22, 1e-22])
+
+
+@pytest.mark.parametrize("body", ["1e3 2e-11\n1e4 oops\n", "1e3 2e-11\n1e4\n", "", "1e4 2e-11\n1e3 1e-11\n"])
+def test_garbled_spectrum_fails(tmp_path, body):
+    with pytest.raises(ValueError):
+        jitter.read_spectrum(spectrum_file(tmp_path / "noise.txt", body))
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(ValueError):
+        jitter.read_spectrum(tmp_path / "absent.txt")
+
+
+def test_time_file_is_not_a_spectrum(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("time onoise_spectrum\n0 1e-11\n1 1e-11\n")
+    with pytest.raises(ValueError):
+        jitter.read_spectrum(path)
+
+
+class Header:
+    def __init__(self, path):
+        self.header = path
+
+
+def test_header_parameters_are_read_or_fail(tmp_path):
+    path = tmp_path / "corner.spice"
+    path.write_text("* ss\n.param vdd=0.665\n.param rscale=1.2\n")
+    assert jitter.header_param(Header(path), "rscale") == pytest.approx(1.2)
+    with pytest.raises(jitter.SimulationError):
+        jitter.header_param(Header(path), "cscale")
