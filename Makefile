@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine
+.PHONY: loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine jitter
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -29,6 +29,9 @@ supply-step:
 
 quadrature-settling:
 	signoff sim $(CONFIG) loop -D job=quadrature-settling --corner $(CORNER) --out build/signoff/quadrature-settling
+
+jitter:
+	signoff sim $(CONFIG) loop -D job=jitter --corner $(CORNER) --out build/signoff/jitter_$(CORNER)
 
 temperature:
 	signoff sim $(CONFIG) loop -D job=temperature --corner tt --out build/signoff/temperature

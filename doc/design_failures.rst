@@ -471,3 +471,20 @@ behavioural ring and divider, used ngspice's default charge tolerance. It stoppe
 log, as the whole loop had. The detector and the reference fixture alone are enough to
 cause it, so the settling run now uses 1e-17 C as well (design failures, "Loop deck at
 ff").
+
+Kick train that stayed at one phase
+-----------------------------------
+The first impulse-sensitivity run at tt spaced its 24 kicks six nominal cycles plus a
+24th of a cycle apart. The ring ran 0.7% slower than 4.5 GHz, so six cycles lost about
+as much phase as the 24th gained, and every kick landed between 0.58 and 0.93 rad of the
+cycle. The kicks are now 5.38 cycles apart (five cycles and the golden section), which
+spreads them over the cycle for any period near the nominal. A unit test checks the
+spread at the nominal period and 0.7% and 4% away from it.
+
+Phase step read a whole cycle off
+---------------------------------
+The first impulse-sensitivity run at ss read one kick's phase step as 6.24 rad, which put
+the ISF's rms value at 7.8 and the ring's jitter at 72.6 ps. The read numbered each edge
+by its time from the kick over the period, rounded, and that kick lay half a period from
+an edge, so the step moved the edges after it across the rounding. Edges are now numbered
+by their order in the run, and a step over 0.5 rad fails the run. Unit tests cover both.

@@ -127,9 +127,10 @@ def quadrature_settling_bench():
 def jitter_bench():
     corner = Corner()
     result = standalone(corner)
-    print("note: random jitter and phase noise are estimates from the schematic, made from .noise "
-          "and the ring's impulse sensitivity; ngspice has no periodic noise analysis")
-    print("note: the detector and divider are a stated 0.5 ps floor, not simulated")
+    print("note: estimate from the schematic; random jitter and phase noise come from .noise and the "
+          "ring's impulse sensitivity, as ngspice has no periodic noise analysis")
+    print("note: estimate; the detector and divider are not simulated and stand as a 0.5 ps floor")
+    print("note: estimate; the noise of the bias, the swing control and the output converters is left out")
     print(f"band = {result['band']}")
     print(f"vtune_v = {result['vtune_v']:.4f}")
     print(f"kvco_ghz_per_v = {result['kvco_hz_per_v'] / 1e9:.4f}")

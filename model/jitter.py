@@ -24,6 +24,7 @@ KICK_WIDTH_S = 4e-12
 MAX_STEP_S = 4e-12
 KICK_NODE = "ring4p"
 HARMONICS = 4
+MAX_STEP_RAD = 0.5  # 1 fC gives under 0.1 rad; more is a slipped cycle or a kick out of scale
 
 
 # KICK TRAIN
@@ -63,20 +64,26 @@ def phase_steps(edges, kicks, period, settle=SETTLE_CYCLES):
     if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
         raise ValueError("edges and kicks must be in increasing time")
     bounds = np.concatenate(([kicks[0] - KICK_SPACING * period], kicks, [kicks[-1] + KICK_SPACING * period]))
+    # Cycles are counted by the edges' own order, since a rounded time over the period
+    # slips a whole cycle where an edge lies half a period from the kick.
+    numbers = np.arange(edges.size)
     steps = []
     for index, kick in enumerate(kicks):
-        before = edges[(edges > bounds[index] + settle * period) & (edges < kick)]
-        after = edges[(edges > kick + settle * period) & (edges < bounds[index + 2])]
-        if before.size < 3 or after.size < 3:
-            raise ValueError(f"kick at {kick * 1e9:.3f} ns has {before.size} edges before and "
-                             f"{after.size} after, fewer than 3")
-        times = np.concatenate((before, after))
-        count = np.round((times - kick) / period)
-        side = np.concatenate((np.zeros(before.size), np.ones(after.size)))
+        before = (edges > bounds[index] + settle * period) & (edges < kick)
+        after = (edges > kick + settle * period) & (edges < bounds[index + 2])
+        if before.sum() < 3 or after.sum() < 3:
+            raise ValueError(f"kick at {kick * 1e9:.3f} ns has {before.sum()} edges before and "
+                             f"{after.sum()} after, fewer than 3")
+        times = np.concatenate((edges[before], edges[after]))
+        count = np.concatenate((numbers[before], numbers[after])) - np.searchsorted(edges, kick)
+        side = np.concatenate((np.zeros(before.sum()), np.ones(after.sum())))
         design = np.column_stack((np.ones_like(count), count, count ** 2, side))
         solution, *_ = np.linalg.lstsq(design, times - kick, rcond=None)
         steps.append(-2 * np.pi * solution[3] / solution[1])
-    return np.array(steps)
+    steps = np.array(steps)
+    if np.any(np.abs(steps) > MAX_STEP_RAD):
+        raise ValueError(f"a phase step of {np.max(np.abs(steps)):.3f} rad is no small kick")
+    return steps
 
 
 def kick_phases(crossings, kicks):
@@ -120,13 +127,13 @@ KICK_VECTORS = ("v(clk0)", "v(ring4p)", "v(ring4n)", "v(xvco.ring3p)", "v(xvco.r
                 "v(xvco.ring1p)", "v(xvco.ring1n)", "v(pload)", "v(xvco.nswing)", "v(nbias)")
 
 
-def kick_run(corner, band, vtune, ratio):
+def kick_run(corner, band, vtune, ratio, charge=KICK_CHARGE_C, max_step=MAX_STEP_S, tag=""):
     period = 1 / (ratio * REFERENCE_HZ)
     kicks = kick_times(period)
-    folder = prepare(corner, f"jitter_kick_n{ratio}")
-    (folder / "kicks.spice").write_text(kick_source(kicks))
+    folder = prepare(corner, f"jitter_kick_n{ratio}{tag}")
+    (folder / "kicks.spice").write_text(kick_source(kicks, charge))
     settings = {"band": band, "vlock": f"{vtune:.5f}", "tstop": f"{kick_stop(kicks, period):.4e}",
-                "maxstep": f"{MAX_STEP_S:.1e}"}
+                "maxstep": f"{max_step:.1e}"}
     run(folder, "bench/jitter_kick.sp", settings)
     return measure.read_wrdata(folder / "kick.txt", KICK_VECTORS), kicks
 
@@ -420,15 +427,15 @@ def lock_and_gain(corner, target_hz):
     band = 0
     for bit in (8, 4, 2, 1):
         trial = band + bit
-        if tuning_curves(corner, [trial], [middle], f"jitter_search_b{trial}", workers=1)[trial][0] <= target_hz:
+        if tuning_curves(corner, [trial], [middle], "jitter_search", workers=1)[trial][0] <= target_hz:
             band = trial
 
     fast = [WINDOW_MARGIN, TAP_MARGIN, (TAP_MARGIN + middle) / 2, middle]
     slow = [middle, (middle + corner.vdd - TAP_MARGIN) / 2, corner.vdd - TAP_MARGIN, corner.vdd - WINDOW_MARGIN]
-    for candidate, vtunes in ((band, fast), (band, slow), (band + 1, slow)):
+    for candidate, label, vtunes in ((band, "fast", fast), (band, "slow", slow), (band + 1, "slow", slow)):
         if candidate >= BANDS:
             continue
-        frequency = tuning_curves(corner, [candidate], vtunes, f"jitter_half_b{candidate}", workers=1)[candidate]
+        frequency = tuning_curves(corner, [candidate], vtunes, f"jitter_{label}", workers=1)[candidate]
         if frequency.min() <= target_hz <= frequency.max():
             vtune = interpolate_vtune(vtunes, frequency, target_hz)
             index = int(np.clip(np.searchsorted(vtunes, vtune), 1, len(vtunes) - 1))
@@ -448,7 +455,7 @@ def plot_phase_noise(result, path, title):
         axes.semilogx(result["frequency_hz"], values, label=name, **style.get(name, {}))
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_ylim(-160, -50)
+    axes.set_ylim(-160, -40)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     axes.set_title(title, fontsize=9)
@@ -464,7 +471,7 @@ def standalone(corner):
     open_loop = second_order_open_loop(kvco_hz_per_v=gain, ratio=ratio, **STANDALONE_LOOP)
     result = random_jitter(corner, band, vtune, ratio, open_loop)
     result.update(band=band, vtune_v=vtune, kvco_hz_per_v=gain)
-    title = (f"phase noise by source, {corner.name}, N = {ratio}, band {band}, estimate from "
-             f"the schematic (.noise and impulse sensitivity)")
+    title = (f"{corner.name}, N = {ratio}, band {band}: rj {result['rj_ps']:.2f} ps rms, 10 kHz to 100 MHz\n"
+             "estimate from the schematic by .noise and the ring's impulse sensitivity")
     plot_phase_noise(result, corner.folder / "phase_noise_by_source.png", title)
     return result

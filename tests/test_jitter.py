@@ -85,6 +85,20 @@ def test_a_lag_reads_as_a_negative_step():
     assert jitter.phase_steps(edges, kicks, PERIOD)[0] == pytest.approx(-2 * np.pi * 0.01, rel=1e-3)
 
 
+def test_a_kick_half_a_period_from_an_edge_keeps_its_cycle_count():
+    kicks = 0.1 * PERIOD + np.array([20.5, 26.5]) * PERIOD - 1e-4 * PERIOD
+    steps = np.array([0.05, -0.05])
+    edges = edge_train(kicks, steps, kicks[-1] + 8 * PERIOD, drift=0)
+    assert jitter.phase_steps(edges, kicks, PERIOD) == pytest.approx(steps, abs=1e-6)
+
+
+def test_a_step_too_large_for_a_small_kick_fails():
+    kicks = jitter.START_S + jitter.KICK_SPACING * PERIOD * np.arange(1, 3)
+    edges = edge_train(kicks, [0.01, 1.0], kicks[-1] + 8 * PERIOD)
+    with pytest.raises(ValueError):
+        jitter.phase_steps(edges, kicks, PERIOD)
+
+
 def test_a_kick_without_edges_after_it_fails():
     kicks = jitter.START_S + jitter.KICK_SPACING * PERIOD * np.arange(1, 3)
     edges = edge_train(kicks, [0.01, 0.01], kicks[-1] + 2 * PERIOD)
