@@ -130,10 +130,11 @@ def jitter_bench():
     print("note: estimate from the schematic; random jitter and phase noise come from .noise and the "
           "ring's impulse sensitivity, as ngspice has no periodic noise analysis")
     print("note: estimate; the detector and divider are not simulated and stand as a 0.5 ps floor")
-    print("note: estimate; the noise of the bias, the swing control and the output converters is left out")
+    print("note: estimate; the output converters' noise is left out")
     print(f"band = {result['band']}")
     print(f"vtune_v = {result['vtune_v']:.4f}")
     print(f"kvco_ghz_per_v = {result['kvco_hz_per_v'] / 1e9:.4f}")
+    print(f"crossover_mhz = {result['crossover_hz'] / 1e6:.2f}")
     print(f"ring_ghz = {result['ring_frequency_hz'] / 1e9:.4f}")
     print(f"isf_rms = {result['isf_rms']:.4f}")
     print(f"isf_dc = {result['isf_dc']:.4f}")
@@ -141,6 +142,10 @@ def jitter_bench():
         print(f"qmax_{node}_fc = {result['qmax_fc'][node]:.3f}")
         print(f"flicker_corner_{node}_khz = {result['flicker_corner_hz'][node] / 1e3:.1f}")
     print(f"icp_ua = {result['icp_a'] * 1e6:.2f}")
+    for node, gain in result["bias_gain_hz_per_v"].items():
+        print(f"gain_{node}_ghz_per_v = {gain / 1e9:.3f}")
+        print(f"noise_{node}_nv_1mhz = {result['bias_nv_1mhz'][node]:.2f}")
+    print(f"bias_l_1mhz_dbc = {result['bias_l_1mhz_dbc']:.2f}")
     print(f"ring_l_1mhz_dbc = {result['ring_l_1mhz_dbc']:.2f}")
     print(f"ring_l_12p5mhz_dbc = {result['ring_l_12p5mhz_dbc']:.2f}")
     for name, value in result["rj_by_source_ps"].items():

@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 from model import measure
+from model import ring
 from model.ring import BANDS, TAP_MARGIN, WINDOW_MARGIN, interpolate_vtune, tuning_curves
 from model.spice import SimulationError, prepare, printed, run
 
@@ -262,6 +263,56 @@ def ring_phase_noise(frequency, isf, nodes):
     return total, parts
 
 
+# BIAS NODES
+
+BIAS_STEP_V = 0.005
+SWING_LINE = "Xswing vtune b0 b1 b2 b3 pload ntail nswing vdd vss vco_swing"
+
+
+def step_source(name, plus, minus, values):
+    """A source that holds each value for one of the ring module's dwells, with 20 ps steps."""
+    points = [(0.0, values[0])]
+    for index, (begin, _) in enumerate(ring.step_windows(len(values))):
+        if index:
+            edge = begin - ring.SETTLE_S
+            points += [(edge - 20e-12, values[index - 1]), (edge, values[index])]
+    pairs = " ".join(f"{time:.4e} {value:.5f}" for time, value in points)
+    return f"{name} {plus} {minus} pwl({pairs})\n"
+
+
+def split_swing(cells, values):
+    """The cells text with a stepped source between the swing control and the ring tails."""
+    if cells.count(SWING_LINE) != 1:
+        raise SimulationError("the ring's swing control line is not found once in the cells")
+    line = SWING_LINE.replace(" nswing ", " nswingb ")
+    return cells.replace(SWING_LINE, line + "\n" + step_source("Vnswing", "nswing", "nswingb", values))
+
+
+def bias_gain(corner, band, vtune, ratio):
+    """Ring frequency change per volt on pload and on nswing, each from a step either side."""
+    step = BIAS_STEP_V
+    pload, nswing = [-step, step, 0.0, 0.0], [0.0, 0.0, -step, step]
+    folder = prepare(corner, f"jitter_bias_gain_n{ratio}")
+    cells = folder / "cells.spice"
+    cells.write_text(split_swing(cells.read_text(), nswing))
+    (folder / "stimulus.spice").write_text(step_source("Vpload", "pload", "ploadb", pload))
+    settings = {"band": band, "vlock": f"{vtune:.5f}", "tstop": f"{ring.stop_time(len(pload)):.4e}",
+                "maxstep": f"{MAX_STEP_S:.1e}"}
+    run(folder, "bench/jitter_bias_gain.sp", settings)
+    frequency = ring.read_steps(folder, corner.vdd, len(pload))[0]
+    return (frequency[1] - frequency[0]) / (2 * step), (frequency[3] - frequency[2]) / (2 * step)
+
+
+def bias_noise(corner, band, vtune, ratio):
+    """Noise density on pload, and on nswing with pload's own noise shorted."""
+    spectra = {}
+    for hold, node in ((0, "pload"), (1, "nswing")):
+        folder = prepare(corner, f"jitter_bias_noise_n{ratio}_{node}")
+        run(folder, "bench/jitter_bias.sp", {"band": band, "vlock": f"{vtune:.5f}", "hold": hold})
+        spectra[node] = read_spectrum(folder / f"noise_{node}.txt")
+    return spectra
+
+
 # IN-BAND SOURCES
 
 PUMP_CODE = 26  # (48 + 26) x 1.25 uA = 92.5 uA at tt
@@ -344,11 +395,24 @@ def second_order_open_loop(icp, r1, c1, c2, kvco_hz_per_v, ratio):
     return gain
 
 
+def crossover(open_loop, band=(1e5, 1e9)):
+    """Lowest frequency where the open-loop gain falls through one."""
+    frequency = log_grid(band, 400)
+    magnitude = np.abs(open_loop(frequency))
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the open-loop gain does not fall through one inside the band")
+    index = below[0]
+    slope = np.log(magnitude[index] / magnitude[index - 1]) / np.log(frequency[index] / frequency[index - 1])
+    return float(frequency[index - 1] * np.exp(-np.log(magnitude[index - 1]) / slope))
+
+
 def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
     """Random jitter estimate of the loop at one lock point, and its phase noise by source.
 
     The ring's noise comes from its impulse sensitivity and .noise at the cycle's bias
-    points, the pump's from .noise with both sides on, R1's from its value. Every
+    points, the bias nodes' from .noise and the ring's gain from each, the pump's from
+    .noise with both sides on, R1's from its value. Every
     figure is an estimate from the schematic, because ngspice has no periodic noise.
     """
     output_hz = ratio * REFERENCE_HZ
@@ -370,6 +434,9 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
     free_ring, ring_parts = ring_phase_noise(frequency, isf, nodes)
     closed = closed_loop(open_loop, frequency)
     icp, pump_frequency, pump_psd = pump_noise(corner, vtune, ratio, icp_code)
+    gains = dict(zip(("pload", "nswing"), bias_gain(corner, band, vtune, ratio)))
+    spectra = bias_noise(corner, band, vtune, ratio)
+    free_bias = sum(gains[node] ** 2 * np.interp(frequency, *spectra[node]) for node in gains) / frequency ** 2
     pump_current = ON_TIME_S * REFERENCE_HZ * np.exp(np.interp(np.log(frequency), np.log(pump_frequency),
                                                               np.log(pump_psd)))
     resistor = resistor_noise(frequency, corner.temp, R1_OHM * header_param(corner, "rscale"),
@@ -380,6 +447,7 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
 
     # one-sided phase noise at the output (rad^2/Hz)
     sources = {"ring": 2 * free_ring * np.abs(1 - closed) ** 2,
+               "bias": free_bias * np.abs(1 - closed) ** 2,
                "pump": pump_current * to_output,
                "R1": resistor * to_output,
                "detector and divider floor": floor * floor_shape}
@@ -397,6 +465,9 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
             "ring_l_1mhz_dbc": float(10 * np.log10(ring_phase_noise([1e6], isf, nodes)[0][0])),
             "ring_l_12p5mhz_dbc": float(10 * np.log10(ring_phase_noise([12.5e6], isf, nodes)[0][0])),
             "ring_frequency_hz": 1 / period,
+            "bias_gain_hz_per_v": gains,
+            "bias_l_1mhz_dbc": float(10 * np.log10(np.interp(1e6, frequency, free_bias) / 2)),
+            "bias_nv_1mhz": {node: float(np.sqrt(np.interp(1e6, *spectra[node]))) * 1e9 for node in spectra},
             "isf_rms": float(np.sqrt(np.mean(curve ** 2))),
             "isf_dc": float(np.mean(curve)),
             "isf_max": float(np.max(np.abs(curve))),
@@ -470,7 +541,7 @@ def standalone(corner):
     band, vtune, gain = lock_and_gain(corner, ratio * REFERENCE_HZ)
     open_loop = second_order_open_loop(kvco_hz_per_v=gain, ratio=ratio, **STANDALONE_LOOP)
     result = random_jitter(corner, band, vtune, ratio, open_loop)
-    result.update(band=band, vtune_v=vtune, kvco_hz_per_v=gain)
+    result.update(band=band, vtune_v=vtune, kvco_hz_per_v=gain, crossover_hz=crossover(open_loop))
     title = (f"{corner.name}, N = {ratio}, band {band}: rj {result['rj_ps']:.2f} ps rms, 10 kHz to 100 MHz\n"
              "estimate from the schematic by .noise and the ring's impulse sensitivity")
     plot_phase_noise(result, corner.folder / "phase_noise_by_source.png", title)

@@ -184,6 +184,12 @@ def test_second_order_loop_crosses_over_near_its_estimate():
     assert abs(closed[1]) < 0.01
 
 
+def test_crossover_of_an_integrator():
+    assert jitter.crossover(lambda frequency: 12.5e6 / (1j * frequency)) == pytest.approx(12.5e6, rel=1e-4)
+    with pytest.raises(ValueError):
+        jitter.crossover(lambda frequency: np.full(frequency.shape, 2.0))
+
+
 def test_closed_loop_refuses_a_bad_open_loop():
     with pytest.raises(ValueError):
         jitter.closed_loop(lambda frequency: np.ones(3), np.array([1e6, 2e6]))
@@ -234,3 +240,22 @@ def test_header_parameters_are_read_or_fail(tmp_path):
     assert jitter.header_param(Header(path), "rscale") == pytest.approx(1.2)
     with pytest.raises(jitter.SimulationError):
         jitter.header_param(Header(path), "cscale")
+
+
+# BIAS NODES
+
+def test_swing_split_finds_the_ring_line():
+    cells = (Path(__file__).resolve().parents[1] / "ip" / "vco.sp").read_text()
+    text = jitter.split_swing(cells, [0.0, 0.005])
+    assert "nswingb vdd vss vco_swing" in text and "Vnswing nswing nswingb pwl(" in text
+    with pytest.raises(jitter.SimulationError):
+        jitter.split_swing(cells.replace(jitter.SWING_LINE, ""), [0.0])
+
+
+def test_step_source_changes_at_each_dwell():
+    text = jitter.step_source("Vx", "a", "b", [-0.005, 0.005, 0.0])
+    values = np.array(text.split("pwl(")[1].rstrip(")\n").split(), dtype=float)
+    times, levels = values[0::2], values[1::2]
+    windows = jitter.ring.step_windows(3)
+    for (start, stop), level in zip(windows, [-0.005, 0.005, 0.0]):
+        assert np.interp((start + stop) / 2, times, levels) == pytest.approx(level)
