@@ -209,6 +209,12 @@ def read_spectrum(path):
     return table["frequency"], table["onoise_spectrum"] ** 2
 
 
+def density_on(frequency, spectrum):
+    """A noise density moved onto another grid, straight in log-log."""
+    source_frequency, density = spectrum
+    return np.exp(np.interp(np.log(frequency), np.log(source_frequency), np.log(density)))
+
+
 def noise_fit(frequency, psd, ring_hz):
     """White floor at the ring's frequency and the flicker coefficient K of K/f, fitted
     with a floor of its own over FLICKER_FIT_HZ with equal weight on each point's share."""
@@ -436,9 +442,8 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
     icp, pump_frequency, pump_psd = pump_noise(corner, vtune, ratio, icp_code)
     gains = dict(zip(("pload", "nswing"), bias_gain(corner, band, vtune, ratio)))
     spectra = bias_noise(corner, band, vtune, ratio)
-    free_bias = sum(gains[node] ** 2 * np.interp(frequency, *spectra[node]) for node in gains) / frequency ** 2
-    pump_current = ON_TIME_S * REFERENCE_HZ * np.exp(np.interp(np.log(frequency), np.log(pump_frequency),
-                                                              np.log(pump_psd)))
+    free_bias = sum(gains[node] ** 2 * density_on(frequency, spectra[node]) for node in gains) / frequency ** 2
+    pump_current = ON_TIME_S * REFERENCE_HZ * density_on(frequency, (pump_frequency, pump_psd))
     resistor = resistor_noise(frequency, corner.temp, R1_OHM * header_param(corner, "rscale"),
                               C1_FARAD * header_param(corner, "cscale"))
     to_output = (2 * np.pi / icp) ** 2 * ratio ** 2 * np.abs(closed) ** 2
@@ -467,7 +472,7 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
             "ring_frequency_hz": 1 / period,
             "bias_gain_hz_per_v": gains,
             "bias_l_1mhz_dbc": float(10 * np.log10(np.interp(1e6, frequency, free_bias) / 2)),
-            "bias_nv_1mhz": {node: float(np.sqrt(np.interp(1e6, *spectra[node]))) * 1e9 for node in spectra},
+            "bias_nv_1mhz": {node: float(np.sqrt(density_on([1e6], spectra[node])[0])) * 1e9 for node in spectra},
             "isf_rms": float(np.sqrt(np.mean(curve ** 2))),
             "isf_dc": float(np.mean(curve)),
             "isf_max": float(np.max(np.abs(curve))),

@@ -142,6 +142,12 @@ def test_noise_fit_reads_floor_and_flicker():
     assert low_floor == pytest.approx(white, rel=1e-3)
 
 
+def test_density_moves_a_power_law_exactly():
+    frequency = np.logspace(3, 9, 7)
+    grid = np.array([2e3, 3.3e5, 7.7e7])
+    assert jitter.density_on(grid, (frequency, 1e-10 / frequency ** 2)) == pytest.approx(1e-10 / grid ** 2, rel=1e-9)
+
+
 def test_noise_fit_refuses_a_short_spectrum():
     frequency = np.logspace(5, 8, 31)
     with pytest.raises(ValueError):
