@@ -14,11 +14,13 @@ BOLTZMANN = 1.380649e-23
 
 # KICK RUN
 START_S = 3.0e-9  # the ring reaches its steady phases by then at ss
-KICKS = 30
+KICKS = 24
 KICK_CYCLES = 5
 # The extra part of a cycle between kicks is the golden section, so the kicks spread
-# over the cycle whatever the ring's actual period.
+# over the cycle for a ring within about 2% of its nominal period. Further off they
+# bunch, which the read refuses.
 KICK_SPACING = KICK_CYCLES + (3 - math.sqrt(5)) / 2
+MAX_GAP = 0.2  # largest share of the cycle left without a kick
 SETTLE_CYCLES = 2  # cycles left out after a kick while the swing recovers
 KICK_CHARGE_C = 1e-15
 KICK_WIDTH_S = 4e-12
@@ -100,6 +102,12 @@ def kick_phases(crossings, kicks):
     return np.array(phases)
 
 
+def largest_gap(phases):
+    """Largest share of the cycle between neighbouring kick phases, going round."""
+    ordered = np.sort(np.asarray(phases, dtype=float) % (2 * np.pi)) / (2 * np.pi)
+    return float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))))
+
+
 def fourier_fit(phases, values, harmonics=HARMONICS):
     """Coefficients of a Fourier series in phase, fitted by least squares."""
     phases = np.asarray(phases, dtype=float)
@@ -158,6 +166,9 @@ def impulse_sensitivity(data, kicks, vdd):
     period = stop - start
     steps = phase_steps(edges, kicks, period)
     phases = kick_phases(rising_zero(data, "v(ring4p)", "v(ring4n)"), kicks)
+    if largest_gap(phases) > MAX_GAP:
+        raise ValueError(f"the kicks leave {largest_gap(phases):.2f} of the cycle bare; the ring at "
+                         f"{1 / period / 1e9:.3f} GHz is too far from its nominal")
     return phases, steps, period
 
 

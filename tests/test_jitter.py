@@ -113,13 +113,18 @@ def test_kick_phases_follow_the_node_crossings():
 
 
 def test_kick_train_spreads_over_the_cycle_and_carries_its_charge():
-    for period in (PERIOD, PERIOD * 1.007, PERIOD * 0.96):
-        times = jitter.kick_times(period)
-        fractions = np.sort((times - times[0]) / period % 1.0)
-        assert np.max(np.diff(np.concatenate((fractions, [1.0])))) < 0.1
+    times = jitter.kick_times(PERIOD)
+    for actual in (PERIOD, PERIOD * 1.007, PERIOD * 0.993, PERIOD * 1.015):
+        assert jitter.largest_gap(2 * np.pi * times / actual) < 0.15
+    assert jitter.largest_gap(2 * np.pi * times / (PERIOD * 0.98)) > jitter.MAX_GAP
     text = jitter.kick_source([1e-9, 2e-9], charge=1e-15, width=4e-12)
     values = np.array(text.split("pwl(")[1].rstrip(")\n").split(), dtype=float)
     assert np.trapezoid(values[1::2], values[0::2]) == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_largest_gap_goes_round_the_cycle():
+    assert jitter.largest_gap(2 * np.pi * np.array([0.1, 0.4, 0.8])) == pytest.approx(0.4)
+    assert jitter.largest_gap(2 * np.pi * np.array([0.95, 0.05, 0.5])) == pytest.approx(0.45)
 
 
 def test_fourier_fit_recovers_rms_and_dc():
