@@ -478,8 +478,9 @@ The first impulse-sensitivity run at tt spaced its 24 kicks six nominal cycles p
 24th of a cycle apart. The ring ran 0.7% slower than 4.5 GHz, so six cycles lost about
 as much phase as the 24th gained, and every kick landed between 0.58 and 0.93 rad of the
 cycle. The kicks are now 5.38 cycles apart (five cycles and the golden section), which
-spreads them over the cycle for any period near the nominal. A unit test checks the
-spread at the nominal period and 0.7% and 4% away from it.
+spreads them over the cycle for a ring within about 2% of its nominal period. The read
+refuses a run whose kicks leave more than a fifth of the cycle bare, and a unit test
+checks the spread at the nominal period and 0.7% and 1.5% away from it.
 
 Phase step read a whole cycle off
 ---------------------------------
@@ -488,3 +489,21 @@ the ISF's rms value at 7.8 and the ring's jitter at 72.6 ps. The read numbered e
 by its time from the kick over the period, rounded, and that kick lay half a period from
 an edge, so the step moved the edges after it across the rounding. Edges are now numbered
 by their order in the run, and a step over 0.5 rad fails the run. Unit tests cover both.
+
+Ring frequency noise from pload
+-------------------------------
+The jitter estimate with the ring's shared bias nodes counted in (``make jitter``, N = 18,
+schematic, runs ``build/signoff/jitter_tt``, ``jitter_ss`` and ``jitter_ff``) misses the
+specification's 4 ps by a factor of about five at every corner, while the ring's own
+devices give 2.3 to 3.0 ps. The noise on pload is 109 to 182 nV/sqrt(Hz) at 1 MHz over
+the corners. A by-hand .noise of the bias deck at tt, listing each device's share, puts
+most of it at 1 MHz in the thermal noise of the constant-gm core's devices (NNA2, NNB2,
+NPA2), which the load bias mirrors copy 60 times onto the pload diode, and the diode's 1/gm near 400 ohm with CL passes it up to about
+40 MHz. The ring moves 12 to 29 GHz/V with pload, because pload drives the base loads and
+the band slices, which hold seven to nine times the tuning loads' conductance in the
+bands used here.
+
+The fix is open. pload needs a low-pass filter with its pole well under the loop's
+bandwidth, or a quieter reference for its sink, and either must still settle within the
+start-up budget. The estimate keeps this path as its "bias" source so that the figure
+does not hide it.

@@ -3,8 +3,7 @@ import re
 
 import numpy as np
 
-from model import measure
-from model import ring
+from model import measure, ring
 from model.ring import BANDS, TAP_MARGIN, WINDOW_MARGIN, interpolate_vtune, tuning_curves
 from model.spice import SimulationError, prepare, printed, run
 
@@ -160,7 +159,8 @@ def settled_cycle(crossings, first_kick):
 
 
 def impulse_sensitivity(data, kicks, vdd):
-    """The kicked node's ISF as Fourier coefficients, normalised to its own q_max."""
+    """Each kick's phase in the cycle and its phase step, and the ring's period from the
+    last settled cycle before the first kick."""
     edges = measure.crossings(data["time"], data["v(clk0)"], vdd / 2, "rise")
     start, stop = settled_cycle(edges, kicks[0])
     period = stop - start
