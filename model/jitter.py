@@ -477,7 +477,7 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
             "rj_by_source_ps": jitter,
             "frequency_hz": frequency,
             "phase_noise_dbc": {**{name: dbc(psd) for name, psd in sources.items()}, "total": dbc(total),
-                                "free ring": 10 * np.log10(free_ring)},
+                                "ring devices, free running": 10 * np.log10(free_ring)},
             "ring_l_1mhz_dbc": float(10 * np.log10(ring_phase_noise([1e6], isf, nodes)[0][0])),
             "ring_l_12p5mhz_dbc": float(10 * np.log10(ring_phase_noise([12.5e6], isf, nodes)[0][0])),
             "ring_frequency_hz": 1 / period,
@@ -538,7 +538,8 @@ def plot_phase_noise(result, path, title):
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
     for name, values in result["phase_noise_dbc"].items():
-        style = {"total": dict(color="black", linewidth=2), "free ring": dict(color="0.5", linestyle="--")}
+        style = {"total": dict(color="black", linewidth=2),
+                 "ring devices, free running": dict(color="0.5", linestyle="--")}
         axes.semilogx(result["frequency_hz"], values, label=name, **style.get(name, {}))
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")

@@ -270,3 +270,11 @@ def test_step_source_changes_at_each_dwell():
     windows = jitter.ring.step_windows(3)
     for (start, stop), level in zip(windows, [-0.005, 0.005, 0.0]):
         assert np.interp((start + stop) / 2, times, levels) == pytest.approx(level)
+
+
+def test_phase_noise_plot_is_written(tmp_path):
+    frequency = jitter.log_grid()
+    result = {"frequency_hz": frequency,
+              "phase_noise_dbc": {"ring": -100 + 0 * frequency, "total": -95 + 0 * frequency}}
+    jitter.plot_phase_noise(result, tmp_path / "noise.png", "tt")
+    assert (tmp_path / "noise.png").read_bytes()[:4] == b"\x89PNG"
