@@ -1742,7 +1742,8 @@ The sources inside the loop are these.
 - R1, as the current 4kT R1 drives into vctrl through R1 + 1/(jωC1), with R1 and C1
   scaled by the corner's rscale and cscale.
 - The detector and divider, which are not simulated. They are a flat reference-referred
-  floor scaled to their 0.5 ps share of the architecture's jitter budget.
+  floor scaled to their 0.5 ps share of the jitter budget (*pangolin-quad
+  architecture*, section "Budgets").
 
 The ring and bias noise reach the output through |1 - H|², and the sources inside the
 loop through N²|H|² after referring them to the input by 2π/Icp, with H = G/(1 + G).
@@ -1837,8 +1838,8 @@ at wire = 2 on the schematic. Every figure is an estimate. The ring runs at 4.48
      - 4.6
      - 5.4
 
-The ring's own devices come near the architecture's 2.0 ps share, 2 to 3 dB short of its
--101 dBc/Hz at 12.5 MHz. The noise on pload carried through the ring's gain from it
+The ring's own devices come near their 2.0 ps share of that budget, 2 to 3 dB short of
+the -101 dBc/Hz at 12.5 MHz that it sets. The noise on pload carried through the ring's gain from it
 dominates at every corner and puts the estimate about five times over the
 specification's 4 ps (design failures, "Ring frequency noise from pload"). The nswing
 noise is the swing control's own and is small beside it.
