@@ -3,6 +3,7 @@ import resource
 import sys
 
 from model import crossings, figures, fits, measure, plant_cases
+from model.jitter import NOISE_NODES, standalone
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
@@ -170,6 +171,35 @@ def quadrature_settling_bench():
         print(f"{key} = {value:.4g}")
 
 
+def jitter_bench():
+    corner = Corner()
+    result = standalone(corner)
+    print("note: estimate from the schematic; random jitter and phase noise come from .noise and the "
+          "ring's impulse sensitivity, as ngspice has no periodic noise analysis")
+    print("note: estimate; the detector and divider are not simulated and stand as a 0.5 ps floor")
+    print("note: estimate; the output converters' noise is left out")
+    print(f"band = {result['band']}")
+    print(f"vtune_v = {result['vtune_v']:.4f}")
+    print(f"kvco_ghz_per_v = {result['kvco_hz_per_v'] / 1e9:.4f}")
+    print(f"crossover_mhz = {result['crossover_hz'] / 1e6:.2f}")
+    print(f"ring_ghz = {result['ring_frequency_hz'] / 1e9:.4f}")
+    print(f"isf_rms = {result['isf_rms']:.4f}")
+    print(f"isf_dc = {result['isf_dc']:.4f}")
+    for node in NOISE_NODES:
+        print(f"qmax_{node}_fc = {result['qmax_fc'][node]:.3f}")
+        print(f"flicker_corner_{node}_khz = {result['flicker_corner_hz'][node] / 1e3:.1f}")
+    print(f"icp_ua = {result['icp_a'] * 1e6:.2f}")
+    for node, gain in result["bias_gain_hz_per_v"].items():
+        print(f"gain_{node}_ghz_per_v = {gain / 1e9:.3f}")
+        print(f"noise_{node}_nv_1mhz = {result['bias_nv_1mhz'][node]:.2f}")
+    print(f"bias_l_1mhz_dbc = {result['bias_l_1mhz_dbc']:.2f}")
+    print(f"ring_l_1mhz_dbc = {result['ring_l_1mhz_dbc']:.2f}")
+    print(f"ring_l_12p5mhz_dbc = {result['ring_l_12p5mhz_dbc']:.2f}")
+    for name, value in result["rj_by_source_ps"].items():
+        print(f"rj_{name.split()[0].lower()}_ps = {value:.3f}")
+    print(f"rj_ps = {result['rj_ps']:.3f}")
+
+
 def diagnose_bench():
     corner = Corner()
     for band in BANDS:
@@ -180,7 +210,8 @@ def diagnose_bench():
 JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench,
-        "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench}
+        "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
+        "jitter": jitter_bench}
 
 
 def main():
