@@ -1754,13 +1754,13 @@ The sources inside the loop are these.
   floor scaled to their 0.5 ps share of the jitter budget (*pangolin-quad
   architecture*, section "Budgets").
 
-The ring and bias noise reach the output through |1 - H|², and the sources inside the
-loop through N²|H|² after referring them to the input by 2π/Icp, with H = G/(1 + G).
+The ring and bias noise reach the output through ``|1 - H|²``, and the sources inside the
+loop through ``N²|H|²`` after referring them to the input by 2π/Icp, with H = G/(1 + G).
 Each is integrated from 10 kHz to 100 MHz on a grid of 40 points a decade and turned
 into time at the output frequency. The job's loop has R1 = 7 kΩ, C1 = 9 pF, C2 = 0.2 pF,
-Icp = 92 µA (code 26 in the pump deck), N = 18 and |Kvco| read from the ring's curve at
+Icp = 92 µA (code 26 in the pump deck), N = 18 and ``|Kvco|`` read from the ring's curve at
 that corner. It has no R3 and C3, and Icp is not trimmed, so its crossover follows
-|Kvco|. The job finds its band by successive approximation at vdd/2 and its tuning
+``|Kvco|``. The job finds its band by successive approximation at vdd/2 and its tuning
 voltage and gain from one run over the half window that holds 4.5 GHz.
 
 Results

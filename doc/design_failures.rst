@@ -517,7 +517,7 @@ The logic bench's trim case (bench notes, "Control logic", run L1) measured the 
 band's slope over the half window that holds the target as 48 to 49 edges at tt, 20 to 25
 at ss and 61 to 67 at ff. The trim asks for (2·156·N + slope)/(2·slope) - 48, which is 4
 to 16 at tt, 69 to 77 at ss and -7 to -1 at ff, so the code clamps at 63 at ss and at 0 at
-ff. With the clamp, Icp·|Kvco|/N sits about 11% under its nominal at ss and up to 17% over
+ff. With the clamp, Icp·``|Kvco|``/N sits about 11% under its nominal at ss and up to 17% over
 at ff (N = 16). The cause is the ring's gain spread over the corners, 3.3:1 in these
 counts, against the pump's 111/48 = 2.3:1. Not mended yet. A wider pump range (more codes
 or a smaller fixed share) or a narrower gain spread in the ring would hold it, and the
