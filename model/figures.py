@@ -1,5 +1,4 @@
 import importlib
-import inspect
 import json
 
 from model import fits, loopeq, measure, trim
@@ -77,12 +76,10 @@ def module(name):
 
 def random_jitter(corner, points, filter):
     jitter = module("model.jitter")
-    takes_code = "icp_code" in inspect.signature(jitter.random_jitter).parameters
     values = {}
     for ratio, point in centred(points).items():
-        extra = {"icp_code": point["code"]} if takes_code else {}
         result = jitter.random_jitter(corner, point["band"], point["vtune"], ratio,
-                                      loopeq.open_loop(loop_at(point, filter)), **extra)
+                                      loopeq.open_loop(loop_at(point, filter)), icp_code=point["code"])
         values[ratio] = result["rj_ps"]
     return measure.worst(values)[1]
 
