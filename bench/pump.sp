@@ -22,7 +22,7 @@ Xdn1 dn_in dnb vdd 0 fixture_inverter
 Xdn2 dnb dn vdd 0 fixture_inverter
 
 * ENABLE
-ven en_in 0 dc 0
+ven en_in 0 dc 0 pwl(0 0 1n 0)
 Xen en_in en vdd 0 fixture_inverter
 
 * CODE
@@ -139,9 +139,12 @@ echo "pulse_width_ps = $&width_ps"
 echo "net_charge_fc = $&net_fc"
 
 * DISABLED
-* Up pulses come at 1, 5 and 9 ns and down pulses 2 ns after each. The last of
-* each is read over 2 ns, less the leakage over the same time.
-alter ven dc=$supply
+* The disabled operating point does not converge at ss and -40 C, where the dump
+* buffer's input pair floats, so every disabled figure comes from a run that
+* starts enabled and is disabled within 0.3 ns. The held levels are read over the
+* last 5 ns of 20. Up pulses come at 1, 5 and 9 ns and down pulses 2 ns after
+* each. The last of each is read over 2 ns, less the leakage over the same time.
+alter @ven[pwl] = [ 0 0 0.2n 0 0.3n $supply ]
 set index = 0
 foreach value 0.15 $middle $top
   let next = $index + 1
@@ -149,23 +152,25 @@ foreach value 0.15 $middle $top
   set level = $levels[$index]
   alter vctl dc=$value
 
-  alter vup dc=0
-  alter vdn dc=0
-  op
-  let leak = i(vctl)*1e9
-  set off_leak = "$&leak"
-  echo "off_na_$level = $&leak"
-  alter vup dc=$supply
-  op
-  let leak = i(vctl)*1e9
-  echo "off_up_held_na_$level = $&leak"
-  alter vup dc=0
-  alter vdn dc=$supply
-  op
-  let leak = i(vctl)*1e9
-  echo "off_dn_held_na_$level = $&leak"
-  alter vdn dc=0
+  set held = ( idle up_held dn_held )
+  set up_levels = ( 0 $supply 0 )
+  set dn_levels = ( 0 0 $supply )
+  foreach case 1 2 3
+    alter @vup[pulse] = [ $up_levels[$case] $up_levels[$case] 1n 20p 20p 60p 4n ]
+    alter @vdn[pulse] = [ $dn_levels[$case] $dn_levels[$case] 1n 20p 20p 60p 4n ]
+    tran 20p 20n 0 20p
+    unlet leak_held
+    meas tran leak_held avg i(vctl) from=15n to=20n
+    let leak = leak_held*1e9
+    if $case eq 1
+      set off_leak = "$&leak"
+      echo "off_na_$level = $&leak"
+    else
+      echo "off_$held[$case]_na_$level = $&leak"
+    end
+  end
 
+  alter @vup[pulse] = [ 0 $supply 1n 20p 20p 60p 4n ]
   alter @vdn[pulse] = [ 0 $supply 3n 20p 20p 60p 4n ]
   tran 0.5p 13n 0 1p
   unlet up_charge dn_charge

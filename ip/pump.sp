@@ -4,29 +4,50 @@
 NPI enb en vdd vdd pmos_lvt l=20n nfin=4 $ also drives the steering gates' enable stacks
 NNI enb en vss vss nmos_lvt l=20n nfin=4 $ also drives the steering gates' enable stacks
 
-* FEED
-* Both sides copy nbias, the sink through a second local mirror, so up and
-* down share one reference. pbias is not used because its copy here would
-* run 0.1 V short of its diode's drain voltage and read 3 % low.
+* UNIT REFERENCE
+* A two-stage amplifier holds 2/7 of vdd, the ladder's end-tap share, across
+* RREF, and the sink's diode takes that current. The unit is then a fixed share
+* of vdd/R, so Icp R1 / vdd stays put with the passives, the process and the
+* temperature. A single stage left up to 7 mV of offset at the temperature ends,
+* because the pass gate sits two gate drops above ground and the load diode one
+* below vdd. The second stage is a scaled copy of the load, so the first stage's
+* output rests at its diode's level and the systematic offset cancels.
+NPDS vdiv enb vdd vdd pmos_lvt l=20n nfin=8 $ about 1 kohm against 350 kohm, 0.1% on the share
+RDT vdiv share {100k*rscale} $ 2/7 of the divider, 1.9 uA
+RDB share vss {250k*rscale} $ 5/7 of the divider
+RREF vdd rtop {10k*rscale} $ 0.2 V across it gives 20 uA at tt
 NNGN nbias en nfeed vss nmos_lvt l=20n nfin=1 $ enable in the gate line costs no headroom
 NPGN nbias enb nfeed vdd pmos_lvt l=20n nfin=1 $ enable in the gate line costs no headroom
-NNGD nfeed enb vss vss nmos_lvt l=20n nfin=1 $ feed off
-NNF1 pref nfeed mid_nf vss nmos_lvt l=20n nfin=2 $ 20 uA at the nbias density
-NNF2 mid_nf nfeed vss vss nmos_lvt l=20n nfin=2 $ 20 uA at the nbias density
+NNGD nfeed enb vss vss nmos_lvt l=20n nfin=1 $ amplifier off
+NNF1 tail_r nfeed mid_nf vss nmos_lvt l=20n nfin=1 $ 10 uA at the nbias density
+NNF2 mid_nf nfeed vss vss nmos_lvt l=20n nfin=1 $ 10 uA at the nbias density
+NNAS amp_d share tail_r vss nmos_lvt l=20n nfin=8 $ lvt keeps the tail low, under the outputs
+NNAR amp_o rtop tail_r vss nmos_lvt l=20n nfin=8 $ matches NNAS
+NPAD amp_d amp_d vdd vdd pmos_lvt l=20n nfin=4 $ mirror load
+NPAO amp_o amp_d vdd vdd pmos_lvt l=20n nfin=4 $ mirror load, output side
+NPAH amp_o en vdd vdd pmos_lvt l=20n nfin=1 $ second stage off while disabled
+NPDH amp_d en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node while disabled
+NPG gate_r amp_o vdd vdd pmos_lvt l=20n nfin=8 $ twice the load at twice its current
+NNG1 gate_r nfeed mid_ng vss nmos_lvt l=20n nfin=1 $ 10 uA, as the tail
+NNG2 mid_ng nfeed vss vss nmos_lvt l=20n nfin=1 $ 10 uA, as the tail
+RZ amp_o comp_r {5k*rscale} $ near 1/gm of NPG, moves the zero into the left half plane
+CC comp_r gate_r {0.2p*cscale} $ about 80 MHz unity gain
+NNPS rtop gate_r nref vss nmos_lvt l=20n nfin=16 $ pass device
+NNPO gate_r enb vss vss nmos_lvt l=20n nfin=1 $ pass device off while disabled
 
 * LOCAL REFERENCES
 * The slices run at 0.3125 uA/fin, 4 fins a code step. Each is a
 * self-cascode (wide slvt over lvt), which stays saturated down to 0.13 V
 * and holds the current flat over the control window, where a plain
 * lvt stack loses 5 % at 0.15 V.
-NPR1 pref pref mid_pr vdd pmos_slvt l=20n nfin=264 $ 4 x the bottom device
-NPR2 mid_pr pref vdd vdd pmos_lvt l=20n nfin=66 $ 2 fins over 64 take out the feed and copy errors
-NPRE pref en vdd vdd pmos_lvt l=20n nfin=1 $ holds the source off
-NPK1 nref pref mid_pk vdd pmos_slvt l=20n nfin=264 $ copy of NPR
-NPK2 mid_pk pref vdd vdd pmos_lvt l=20n nfin=66 $ copy of NPR
 NNR1 nref nref mid_nr vss nmos_slvt l=20n nfin=264 $ 4 x the bottom device
-NNR2 mid_nr nref vss vss nmos_lvt l=20n nfin=66 $ matches NPR
+NNR2 mid_nr nref vss vss nmos_lvt l=20n nfin=66 $ 2 fins over 64 take out the copy errors
 NNRE nref enb vss vss nmos_lvt l=20n nfin=1 $ holds the sink off
+NNK1 pref nref mid_nk vss nmos_slvt l=20n nfin=264 $ copy of NNR
+NNK2 mid_nk nref vss vss nmos_lvt l=20n nfin=66 $ copy of NNR
+NPR1 pref pref mid_pr vdd pmos_slvt l=20n nfin=264 $ 4 x the bottom device
+NPR2 mid_pr pref vdd vdd pmos_lvt l=20n nfin=66 $ matches NNR
+NPRE pref en vdd vdd pmos_lvt l=20n nfin=1 $ holds the source off
 
 * CODE INVERTERS
 NPC0 icpb0 icp0 vdd vdd pmos_lvt l=20n nfin=1 $ static
@@ -177,11 +198,20 @@ CD dump vss {1p*cscale} $ holds the dump ripple of an 80 ps pulse near 10 mV
 
 * WIRE LOADS
 Cw_enb enb vss {0.15f*wire}
+Cw_vdiv vdiv vss {0.15f*wire}
+Cw_share share vss {0.15f*wire}
+Cw_rtop rtop vss {0.15f*wire}
 Cw_nfeed nfeed vss {0.15f*wire}
 Cw_mid_nf mid_nf vss {0.15f*wire}
+Cw_tail_r tail_r vss {0.15f*wire}
+Cw_amp_d amp_d vss {0.15f*wire}
+Cw_amp_o amp_o vss {0.15f*wire}
+Cw_gate_r gate_r vss {0.15f*wire}
+Cw_mid_ng mid_ng vss {0.15f*wire}
+Cw_comp_r comp_r vss {0.15f*wire}
 Cw_pref pref vss {0.15f*wire}
 Cw_mid_pr mid_pr vss {0.15f*wire}
-Cw_mid_pk mid_pk vss {0.15f*wire}
+Cw_mid_nk mid_nk vss {0.15f*wire}
 Cw_nref nref vss {0.15f*wire}
 Cw_mid_nr mid_nr vss {0.15f*wire}
 Cw_icpb0 icpb0 vss {0.15f*wire}
