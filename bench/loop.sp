@@ -80,7 +80,7 @@ Cs270 d270 0 50f
 * balanced point so that it needs no noise to start. The detector's reset loop has no
 * stable DC state, so its flip-flops and reset are set; held on its outputs instead, the
 * operating point was near singular at ff.
-.ic v(vctrl)={vlock} v(vtune)={vlock} v(xpll.xfilter.zero)={vlock}
+.ic v(vctrl)={vlock} v(vtune)={vlock} v(xpll.zero)={vlock}
 + v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.rstb)={vdd}
 + v(xpll.xvco.ring1p)={vdd} v(xpll.xvco.ring1n)={vdd-0.3}
 

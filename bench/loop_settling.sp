@@ -34,8 +34,8 @@ Vsel1 sel1 0 0
 Xbias biasen nbias pbias pload ntail vdd 0 bias
 Xpfd ref div up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd 0 pump
-Xfilter vctrl vtune vdd filter
-Xpreset pre sel0 sel1 vctrl vdd 0 preset
+Xfilter vctrl zero vtune vdd filter
+Xpreset pre sel0 sel1 vctrl zero vdd 0 preset
 
 * WIRE LOAD
 Cw0 nbias 0 {0.15f*wire}
@@ -63,7 +63,7 @@ Bdiv div 0 V = vdd/2*(1 + tanh(sin(2*pi*(v(phase) - delaycycles)/ratio)/0.01))
 + * 0.5*(1 + tanh((time - tgate)/10p))
 
 * START
-.ic v(vctrl)={vlock} v(vtune)={vlock} v(xfilter.zero)={vlock} v(phase)={phase0}
+.ic v(vctrl)={vlock} v(vtune)={vlock} v(zero)={vlock} v(phase)={phase0}
 + v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd}
 .options method=trap rshunt=1e10
 .include tolerance.spice

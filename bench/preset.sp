@@ -22,9 +22,9 @@ Xpre pre_in pre vdd 0 fixture_inverter
 Xsel0 sel0_in sel0 vdd 0 fixture_inverter
 Xsel1 sel1_in sel1 vdd 0 fixture_inverter
 
-* BLOCK AND FILTER NODE
-Xpreset pre sel0 sel1 vctrl vdd 0 preset
-Cfilter vctrl 0 {4p*cscale}
+* BLOCK AND FILTER
+Xpreset pre sel0 sel1 vctrl zero vdd 0 preset
+Xfilter vctrl zero vtune vdd filter
 
 * LEAKAGE PROBE
 * Rhold is open through the transient. The operating points after it close it, so
@@ -52,22 +52,47 @@ tran 10p 700n 0 10p
 meas tran held_low find v(vctrl) at=99n
 meas tran held_high find v(vctrl) at=299n
 meas tran held_centre find v(vctrl) at=399n
-let target_now = held_high - 0.002
-set target = "$&target_now"
-meas tran settled when v(vctrl)=$target rise=1 td=100n
+meas tran zero_low find v(zero) at=99n
+meas tran zero_high find v(zero) at=299n
+meas tran zero_centre find v(zero) at=399n
+
+* SETTLING
+* The far tap change at 100 ns, low to high, is read on vctrl and the zero node
+* as the last time each is more than 1 mV from the high tap.
+let vctrl_error = abs(v(vctrl) - $tap_high)
+let zero_error = abs(v(zero) - $tap_high)
+meas tran vctrl_last when vctrl_error=1m cross=last from=100n to=299n
+meas tran zero_last when zero_error=1m cross=last from=100n to=299n
+let settle_vctrl = (vctrl_last - 101n)*1e9
+let settle_zero = (zero_last - 101n)*1e9
+let settle_ns = settle_vctrl
+if settle_zero gt settle_vctrl
+  let settle_ns = settle_zero
+end
+echo "settle_vctrl_ns = $&settle_vctrl"
+echo "settle_zero_ns = $&settle_zero"
+echo "settle_ns = $&settle_ns"
+
 meas tran drift_start find v(vctrl) at=450n
 meas tran drift_end find v(vctrl) at=690n
+meas tran zero_start find v(zero) at=450n
+meas tran zero_end find v(zero) at=690n
 meas tran off_supply find i(vdd) at=690n
-let settle_ns = (settled - 101n)*1e9
 let error_low = (held_low - $tap_low)*1e3
 let error_high = (held_high - $tap_high)*1e3
 let error_centre = (held_centre - $tap_centre)*1e3
-let leakage_na = (drift_end - drift_start)/240n*@cfilter[capacitance]*1e9
+let error_zero_low = (zero_low - $tap_low)*1e3
+let error_zero_high = (zero_high - $tap_high)*1e3
+let error_zero_centre = (zero_centre - $tap_centre)*1e3
+let load = @c.xfilter.c1[capacitance] + @c.xfilter.c2[capacitance] + @c.xfilter.c3[capacitance]
+let leakage_na = (drift_end - drift_start)/240n*load*1e9
 let off_ua = -off_supply*1e6
-echo "settle_ns = $&settle_ns"
 echo "held_low_error_mv = $&error_low"
 echo "held_high_error_mv = $&error_high"
 echo "held_centre_error_mv = $&error_centre"
+echo "zero_low_error_mv = $&error_zero_low"
+echo "zero_high_error_mv = $&error_zero_high"
+echo "zero_centre_error_mv = $&error_zero_centre"
 echo "off_leakage_na = $&leakage_na"
 echo "off_supply_ua = $&off_ua"
 

@@ -48,8 +48,8 @@ Rdnb dnb vdd 1k
 * CONTROL PATH
 Xbias en nbias pbias pload ntail vdd 0 bias
 Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd 0 pump
-Xfilter vctrl vtune vdd filter
-Xpreset pre sel0 sel1 vctrl vdd 0 preset
+Xfilter vctrl zero vtune vdd filter
+Xpreset pre sel0 sel1 vctrl zero vdd 0 preset
 
 * OSCILLATOR WITH ITS LOADS
 Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd 0 vco
@@ -86,7 +86,7 @@ Cs270 d270 0 50f
 * START
 * The filter starts at the lock voltage and the ring away from its balanced point,
 * so that it needs no noise to start.
-.ic v(vctrl)={vlock} v(vtune)={vlock} v(xfilter.zero)={vlock}
+.ic v(vctrl)={vlock} v(vtune)={vlock} v(zero)={vlock}
 + v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.3}
 
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds

@@ -1,17 +1,18 @@
-.subckt filter vctrl vtune vdd
+.subckt filter vctrl zero vtune vdd
 * Every capacitor returns to vdd, so vtune follows supply ripple and the ring
-* loads on vtune keep their source-gate voltage.
+* loads on vtune keep their source-gate voltage. The zero node is a port so that
+* the preset can hold it on the tap with vctrl.
 
 * MAIN ZERO
-R1 vctrl zero {7.0k*rscale}  $ 12.5 MHz crossover with 100 uA and 2 GHz/V at N = 18
+R1 vctrl zero {7.0k*rscale}  $ 11.3 MHz crossover with the trimmed pump at N = 18
 C1 zero vdd {9p*cscale}  $ zero at 2.5 MHz, a fifth of the crossover
 
 * RIPPLE POLE
-C2 vctrl vdd {0.3p*cscale}  $ pole near 75 MHz, six times the crossover
+C2 vctrl vdd {0.2p*cscale}  $ pole near 115 MHz, ten times the crossover
 
 * THIRD POLE
-R3 vctrl vtune {5k*rscale}  $ with C3, pole near 100 MHz
-C3 vtune vdd {0.32p*cscale}  $ small next to C2, so the third pole barely moves the margin
+R3 vctrl vtune {3k*rscale}  $ with C3, pole near 660 MHz
+C3 vtune vdd {0.08p*cscale}  $ well under C2, so the third pole costs about 1 deg
 
 * WIRE LOAD
 Cw0 zero vdd {0.15f*wire}

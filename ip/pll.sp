@@ -9,8 +9,8 @@ Xpfd ref div up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd vss pump
 
 * FILTER AND PRESET
-Xfilter vctrl vtune vdd filter
-Xpreset pre sel0 sel1 vctrl vdd vss preset
+Xfilter vctrl zero vtune vdd filter
+Xpreset pre sel0 sel1 vctrl zero vdd vss preset
 
 * OSCILLATOR
 Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd vss vco
@@ -23,6 +23,7 @@ Cw0 nbias vss {0.15f*wire}
 Cw1 pbias vss {0.15f*wire}
 Cw2 pload vss {0.15f*wire}
 Cw9 ntail vss {0.15f*wire}
+Cw10 zero vss {0.15f*wire}
 Cw3 up vss {0.15f*wire}
 Cw4 upb vss {0.15f*wire}
 Cw5 dn vss {0.15f*wire}
