@@ -67,7 +67,7 @@ static void report(const char *name, enum outcome result)
     uint32_t band = reg_read(PLL_BAND), icp = reg_read(PLL_ICP), trim = reg_read(PLL_TRIM);
 
     fprintf(stderr, "%s: %s, band %u, icp %u, slope %u\n", name, outcome_name[result],
-            (unsigned)(band & 0xF), (unsigned)(icp & 0x3F), (unsigned)(trim & 0xFFF));
+            (unsigned)(band & 0xF), (unsigned)(icp & 0x7F), (unsigned)(trim & 0xFFF));
 }
 
 /* CASES */
@@ -90,7 +90,7 @@ static int pinned_calibration(unsigned ratio)
 
     /* the search's band and trim written back as overrides, then a fresh start */
     band = reg_read(PLL_BAND) & 0xF;
-    code = reg_read(PLL_ICP) & 0x3F;
+    code = reg_read(PLL_ICP) & 0x7F;
     reg_write(PLL_CTRL, 0);
     reg_write(PLL_BAND, band << 8);
     reg_write(PLL_ICP, code << 8);
@@ -98,7 +98,7 @@ static int pinned_calibration(unsigned ratio)
     report("override", result);
     if (result != LOCKED)
         return 1;
-    return (reg_read(PLL_BAND) & 0xF) == band && (reg_read(PLL_ICP) & 0x3F) == code ? 0 : 1;
+    return (reg_read(PLL_BAND) & 0xF) == band && (reg_read(PLL_ICP) & 0x7F) == code ? 0 : 1;
 }
 
 static int relock_after_loss(unsigned ratio)

@@ -2,6 +2,7 @@ import csv
 import json
 from pathlib import Path
 
+from model import trim
 from model.ring import BANDS, TAP_MARGIN, WINDOW_MARGIN, WORKERS, read_steps, tuning_job, window_points
 from model.spice import ROOT, run_many
 from model.temperature import at_temperature
@@ -67,7 +68,7 @@ def plant_case(name, tuning_path):
         "f_hz": curves,
         # the unit is a fraction of vdd across a resistor of the filter's kind
         "icp_unit_a": round(ICP_UNIT_A * vdd / 0.70 / rscale, 12),
-        "icp_fixed_codes": 48,
+        "icp_fixed_codes": trim.ICP_FIXED_CODES,
         "filter": passives,
         "pfd_reset_s": PFD_RESET_S,
         "wide_threshold_s": WIDE_THRESHOLD_S,

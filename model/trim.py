@@ -6,13 +6,15 @@ HALF_EDGES_PER_DIV = {16: 8, 18: 9, 20: 10}  # divide-by-two edges per divider e
 # PUMP CODE
 # Icp = (ICP_FIXED_CODES + code) * unit, the unit being a fraction of vdd across a
 # resistor of the filter's kind, so the trim sets Icp * R1 / vdd.
-ICP_FIXED_CODES = 48
-ICP_CODES = 64
+ICP_FIXED_CODES = 24
+ICP_CODES = 128
 
-# The gain, in codes times divide-by-two edges, puts the crossover at 11.3 MHz:
-# fc = Icp R1 |Kvco| / (2 pi N), with |Kvco| = slope / (half window * COUNT_CYCLES * Tref / 2),
-# a 0.15 V half window, R1 = 7 kohm and a 1.25 uA unit at 0.70 V.
-TRIM_GAIN = 156
+# The gain, in codes times divide-by-two edges, puts the crossover at 12.4 MHz on the
+# half window's average slope: fc = Icp R1 |Kvco| / (2 pi N), with
+# |Kvco| = slope / (half window * COUNT_CYCLES * Tref / 2), a 0.15 V half window,
+# R1 = 7 kohm and a 1.25 uA unit at 0.70 V. That is 10% over the 11.3 MHz centre of the
+# limits, because lock points near the high tap see less gain than the average.
+TRIM_GAIN = 172
 
 
 def target_count(ratio):

@@ -1,7 +1,7 @@
 // Pump code from the band's measured gain over the half window that holds the target.
 module pump_trim #(
-  parameter int TRIM_GAIN        = 156,
-  parameter int ICP_FIXED_CODES  = 48
+  parameter int TRIM_GAIN        = 172,
+  parameter int ICP_FIXED_CODES  = 24
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -11,13 +11,13 @@ module pump_trim #(
   input  logic [11:0] count_centre,
   input  logic [11:0] count_high,
   input  logic        override,
-  input  logic [5:0]  override_code,
+  input  logic [6:0]  override_code,
   output logic        busy,
   output logic        done,
   output logic        bad,            // tap counts do not fall from the low tap to the high tap
   output logic [11:0] slope,
-  output logic [5:0]  code,
-  output logic [5:0]  icp
+  output logic [6:0]  code,
+  output logic [6:0]  icp
 );
 
   // the arithmetic of the model's icp_code: (2 TRIM_GAIN N + slope) / (2 slope) - ICP_FIXED_CODES
@@ -72,10 +72,10 @@ module pump_trim #(
   always_comb
     if (quotient < 16'(ICP_FIXED_CODES))
       code = '0;
-    else if (quotient > 16'(ICP_FIXED_CODES + 63))
-      code = 6'd63;
+    else if (quotient > 16'(ICP_FIXED_CODES + 127))
+      code = 7'd127;
     else
-      code = 6'(quotient - 16'(ICP_FIXED_CODES));
+      code = 7'(quotient - 16'(ICP_FIXED_CODES));
 
   assign icp = override ? override_code : code;
 

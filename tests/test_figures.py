@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import figures, fits, ring
+from model import figures, fits, ring, trim
 from model.loopeq import Filter
 from model.spice import SimulationError
 
@@ -34,7 +34,7 @@ def test_spur_worst_in_both_orders(order):
 
 
 def test_spur_scales_with_code():
-    low, high = point(100e-6, code=0), point(100e-6, code=48)
+    low, high = point(100e-6, code=0), point(100e-6, code=trim.ICP_FIXED_CODES)
     figures.loop_figures([low, high], FILTER, 0.5e-15)
     assert high["spur"] - low["spur"] == pytest.approx(20 * np.log10(2), abs=1e-6)
 
@@ -51,8 +51,8 @@ def test_operating_points_from_curves():
     holders = {ratio * 250e6: [band for band in curves if fits.brackets(curves[band], ratio * 250e6)]
                for ratio in fits.RATIOS}
     codes = {fits.trimmed_code(VTUNES, curves[b], r) for r in fits.RATIOS for b in holders[r * 250e6]}
-    pumps = {code: (np.linspace(0.15, 0.55, 41), np.full(41, (48 + code) * 1.25e-6),
-                    np.full(41, (48 + code) * 1.25e-6)) for code in codes}
+    pumps = {code: (np.linspace(0.15, 0.55, 41), np.full(41, (trim.ICP_FIXED_CODES + code) * 1.25e-6),
+                    np.full(41, (trim.ICP_FIXED_CODES + code) * 1.25e-6)) for code in codes}
     points = figures.operating_points(VTUNES, curves, holders, pumps)
     assert len(points) == sum(len(bands) for bands in holders.values())
     for item in points:

@@ -139,7 +139,7 @@ def test_pump_curve_missing_or_garbled_fails(tmp_path):
 
 def pump_table(unit, codes=(0, 32, 63)):
     points = np.linspace(0.15, 0.55, 41)
-    return {code: (points, np.full(41, (48 + code) * unit), np.full(41, (48 + code) * unit * 0.96)) for code in codes}
+    return {code: (points, np.full(41, (trim.ICP_FIXED_CODES + code) * unit), np.full(41, (trim.ICP_FIXED_CODES + code) * unit * 0.96)) for code in codes}
 
 
 def test_unit_current_known_answer():
@@ -148,7 +148,7 @@ def test_unit_current_known_answer():
 
 
 def test_pump_current_at_a_code():
-    assert fits.pump_current(pump_table(1.25e-6), 32, 0.3) == pytest.approx(80 * 1.25e-6 * 0.98)
+    assert fits.pump_current(pump_table(1.25e-6), 32, 0.3) == pytest.approx((trim.ICP_FIXED_CODES + 32) * 1.25e-6 * 0.98)
     with pytest.raises(ValueError):
         fits.pump_current(pump_table(1.25e-6), 17, 0.3)
 

@@ -100,7 +100,7 @@ async def band_and_icp_override(dut):
     await lock(harness)
     assert int(dut.band.value) == band and int(dut.icp.value) == 40
     assert (await harness.read(BAND)) & 0xF == band
-    assert (await harness.read(ICP)) & 0x3F == 40
+    assert (await harness.read(ICP)) & 0x7F == 40
     await hold(harness)
 
 
