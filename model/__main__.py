@@ -40,6 +40,7 @@ def two_run_bench(corner):
 
 def print_loop(result):
     print(f"band = {result['band']}")
+    print(f"icp_code = {result['icp_code']}")
     print(f"vlock_v = {result['vlock_v']:.4f}")
     print(f"first_error_ps = {result['first_error_ps']:.2f}")
     print(f"cycles = {result['cycles']}")

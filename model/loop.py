@@ -1,13 +1,12 @@
 import numpy as np
 
-from model import fits, loopeq, measure
+from model import fits, loopeq, measure, trim
 from model.ring import lock_point, tuning_curves
 from model.spice import SimulationError, prepare, run
 
 REFERENCE_HZ = 250e6
 RATIO = 18
 NSEL = {16: (0, 0), 18: (1, 0), 20: (0, 1)}
-ICP_CODE = 32
 LEAD_S = 200e-12
 RELEASE_S = 3e-9
 PROBE_S = 7e-9
@@ -40,10 +39,17 @@ def local_gain(corner, band, vlock):
     return -gain
 
 
-def fitted_loop(corner, band, vlock):
+def trimmed_code(curve):
+    """The logic's pump code from the counts at the lock point's three taps."""
+    taps = sorted(curve)[1:4]
+    counts = [fits.tap_count(curve[tap]) for tap in taps]
+    return trim.icp_code(RATIO, trim.half_window_slope(*counts, RATIO))
+
+
+def fitted_loop(corner, band, vlock, code):
     """The z-domain loop at the run's band, lock point and pump code."""
     kvco = local_gain(corner, band, vlock)
-    icp = fits.pump_current(fits.pump_curves(corner, [ICP_CODE]), ICP_CODE, vlock)
+    icp = fits.pump_current(fits.pump_curves(corner, [code]), code, vlock)
     return loopeq.Loop(fits.corner_filter(corner), icp, kvco, RATIO, REFERENCE_HZ)
 
 
@@ -94,10 +100,10 @@ def comparison(corner, loop, errors_ps):
             "model_bw_mhz": fc / 1e6, "model_pm_deg": margin}
 
 
-def loop_settings(corner, band, vlock, tref, stop):
+def loop_settings(corner, band, vlock, tref, stop, code):
     nsel0, nsel1 = NSEL[RATIO]
     return {"band": band, "vlock": f"{vlock:.5f}", "tref": f"{tref:.6e}", "trelease": f"{RELEASE_S:.3e}",
-            "nsel0": nsel0, "nsel1": nsel1, "icp": ICP_CODE, "tstop": f"{stop:.4e}",
+            "nsel0": nsel0, "nsel1": nsel1, "icp": code, "tstop": f"{stop:.4e}",
             "maxstep": f"{MAX_STEP_S:.1e}"}
 
 
@@ -149,29 +155,30 @@ def tolerance(folder, fine):
 PROBE_EDGE_S = RELEASE_S + PROBE_S
 
 
-def first_edge_run(corner, band, vlock, fine):
+def first_edge_run(corner, band, vlock, fine, code):
     """The first divider edge comes from the reset release and the ring's phase alone, so
     a run whose only reference edge comes later times it exactly. That late edge also
     gives the delay of the reference fixture."""
     folder = tolerance(prepare(corner, "loop_first_edge"), fine)
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, PROBE_EDGE_S, PROBE_EDGE_S + 1e-9))
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, PROBE_EDGE_S, PROBE_EDGE_S + 1e-9, code))
     return waveforms(folder, corner.vdd)
 
 
 def run_loop(corner, fine=False):
     target = RATIO * REFERENCE_HZ
-    band, vlock, _ = lock_point(corner, target)
-    model = fitted_loop(corner, band, vlock)
+    band, vlock, curve = lock_point(corner, target)
+    code = trimmed_code(curve)
+    model = fitted_loop(corner, band, vlock, code)
     cycles = run_length(model)
 
-    tref = reference_delay(first_edge_run(corner, band, vlock, fine), PROBE_EDGE_S)
+    tref = reference_delay(first_edge_run(corner, band, vlock, fine, code), PROBE_EDGE_S)
 
     # CLOSED-LOOP RUN
     folder = tolerance(prepare(corner, "loop_closed"), fine)
     stop = tref + cycles / REFERENCE_HZ + 0.5e-9
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop))
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop, code))
     result = closed_figures(corner, waveforms(folder, corner.vdd), tref, cycles)
-    return {"band": band, "vlock_v": vlock, **result, **comparison(corner, model, result["errors_ps"])}
+    return {"band": band, "vlock_v": vlock, "icp_code": code, **result, **comparison(corner, model, result["errors_ps"])}
 
 
 def closed_figures(corner, wave, tref, cycles=CYCLES):
@@ -248,14 +255,14 @@ def ring_curve(folder, curve):
     (folder / "ring_curve.spice").write_text(f"Bphase 0 phase I = 1p*pwl(v(vtune), {points})\n")
 
 
-def settling_settings(corner, band, vlock, tref, curve, first, delay, cycles=CYCLES):
+def settling_settings(corner, band, vlock, tref, curve, first, delay, code, cycles=CYCLES):
     """Start the behavioural ring so that its first divider edge falls where the
     transistor divider's did."""
     taps = sorted(curve)
     frequency = float(np.interp(vlock, taps, [curve[tap] for tap in taps]))
     delay_cycles = delay * frequency
     turns = np.ceil(frequency * first / RATIO)
-    settings = loop_settings(corner, band, vlock, tref, tref + cycles / REFERENCE_HZ + 0.5e-9)
+    settings = loop_settings(corner, band, vlock, tref, tref + cycles / REFERENCE_HZ + 0.5e-9, code)
     settings.update({"ratio": RATIO, "delaycycles": f"{delay_cycles:.6f}",
                      "phase0": f"{RATIO * turns + delay_cycles - frequency * first:.6f}",
                      "tgate": f"{first - RATIO / frequency / 4:.6e}"})
@@ -287,11 +294,12 @@ def transistor_check(corner, wave, tref):
 def run_two(corner):
     target = RATIO * REFERENCE_HZ
     band, vlock, curve = lock_point(corner, target)
-    model = fitted_loop(corner, band, vlock)
+    code = trimmed_code(curve)
+    model = fitted_loop(corner, band, vlock, code)
     cycles = run_length(model)
 
     # FIRST DIVIDER EDGE
-    wave = first_edge_run(corner, band, vlock, True)
+    wave = first_edge_run(corner, band, vlock, True, code)
     first, delay = divider_delay(wave)
 
     # SETTLING RUN
@@ -299,7 +307,7 @@ def run_two(corner):
     folder = tolerance(prepare(corner, "loop_settling"), True)
     ring_curve(folder, curve)
     tref = reference_delay(wave, PROBE_EDGE_S)
-    run(folder, "bench/loop_settling.sp", settling_settings(corner, band, vlock, tref, curve, first, delay, cycles))
+    run(folder, "bench/loop_settling.sp", settling_settings(corner, band, vlock, tref, curve, first, delay, code, cycles))
     settled = closed_figures(corner, waveforms(folder, corner.vdd), tref, cycles)
     settled.update(comparison(corner, model, settled["errors_ps"]))
 
@@ -307,8 +315,8 @@ def run_two(corner):
     folder = tolerance(prepare(corner, "loop_check"), True)
     tref = reference_delay(wave, PROBE_EDGE_S, CHECK_LEAD_S)
     stop = tref + CHECK_CYCLES / REFERENCE_HZ + 0.5e-9
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop))
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop, code))
     check = transistor_check(corner, waveforms(folder, corner.vdd), tref)
 
     settled.pop("power_mw")
-    return {"band": band, "vlock_v": vlock, "divider_delay_ps": delay * 1e12, **settled, **check}
+    return {"band": band, "vlock_v": vlock, "icp_code": code, "divider_delay_ps": delay * 1e12, **settled, **check}

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from model.loop import (LEAD_S, RELEASE_S, correction_sign, divider_counts, divider_delay, reference_delay,
-                        ring_curve, settling_cycle, settling_settings, tolerance)
+                        ring_curve, settling_cycle, settling_settings, tolerance, trimmed_code)
+from model import trim
 from model.spice import SimulationError
 
 PROBE = RELEASE_S + 7e-9
@@ -120,7 +121,7 @@ CURVE = {0.6: 4.0e9, 0.1: 5.0e9, 0.35: 4.5e9, 0.2: 4.75e9, 0.5: 4.2e9}
 
 def test_behavioural_divider_starts_on_the_transistor_edge():
     # At 4.5 GHz the first edge at 7.05 ns, 50 ps after its ring edge, is at phase 36.225.
-    settings = settling_settings(SimpleNamespace(vdd=0.7), 4, 0.35, 8e-9, CURVE, 7.05e-9, 50e-12)
+    settings = settling_settings(SimpleNamespace(vdd=0.7), 4, 0.35, 8e-9, CURVE, 7.05e-9, 50e-12, 30)
     assert float(settings["delaycycles"]) == pytest.approx(0.225, abs=1e-6)
     assert float(settings["phase0"]) == pytest.approx(4.5, abs=1e-6)
     assert float(settings["tgate"]) == pytest.approx(7.05e-9 - 1e-9, abs=1e-15)
@@ -186,3 +187,10 @@ def test_errors_table_missing_or_garbled_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(SimulationError):
         read_errors(path)
+
+
+def test_trimmed_code_from_the_lock_point_taps():
+    # Taps 4.75, 4.5 and 4.2 GHz count 608, 576 and 537; the target 576 takes the fast half.
+    assert trimmed_code(CURVE) == (2 * trim.TRIM_GAIN * 18 + 32) // 64 - trim.ICP_FIXED_CODES
+    with pytest.raises(ValueError):
+        trimmed_code({tap: 4.5e9 for tap in CURVE})
