@@ -2129,3 +2129,97 @@ What was not run or is left out:
 - The ``loop`` bench's rows, which this job does not print, so ``signoff sim`` lists them
   as not measured and exits 1. The job printed every figure and no error, and it fails
   on any failed run.
+
+Load bias filter
+----------------
+The pload diode now reaches the ring through RF (100 kΩ) with CL (10 pF to vdd) on the
+ring's side, a pole near 160 kHz at tt (115 kHz at ss and 250 kHz at ff with the
+corners' rscale and cscale). NNF, 48 fins of nmos_slvt, shorts RF while the bias's fast
+input is high. In the loop fast is the preset enable, high through the bias wait and the
+band search and low once the loop is closed. Benches whose ring runs in steady state from
+the operating point tie fast low, as in lock. ``bench/bias.sp`` holds fast high until
+250 ns and ``bench/bias_settle.sp`` until 300 ns, and both read pload's step when it falls.
+
+We picked RF from the tt pload spectrum of the earlier jitter run (148 nV/sqrt(Hz) at
+1 MHz), passed through a first-order pole with RF's own 4kT RF added and put through the
+same loop. That gave a bias share of 1.80, 0.96 and 0.51 ps for 50, 100 and 200 kΩ on
+10 pF. 100 kΩ keeps the pole inside 100 to 300 kHz at every corner.
+
+The jitter figures are from ``signoff sim signoff/pangolin.toml loop -D job=jitter`` at
+each corner (folders ``build/signoff/jitter_tt``, ``jitter_ss`` and ``jitter_ff``), the
+noise at 12.5 MHz is read from those runs' ``noise_pload.txt``, and the start figures are
+from ``bench/bias.sp`` and ``bench/bias_settle.sp`` run by hand with signoff's corner
+headers. Every figure is from the schematic at wire = 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - pload noise at 1 MHz, fast low (nV/sqrt(Hz))
+     - 24.0
+     - 20.9
+     - 27.3
+   * - pload noise at 12.5 MHz, fast low (nV/sqrt(Hz))
+     - 1.36
+     - 0.96
+     - 1.87
+   * - rj, bias nodes (ps)
+     - 1.29
+     - 0.93
+     - 1.58
+   * - rj, ring devices (ps)
+     - 2.40
+     - 3.00
+     - 2.41
+   * - rj, total (ps)
+     - 2.87
+     - 3.23
+     - 3.07
+   * - nbias at 90% after the supply ramp starts, ``bias.sp`` (ns)
+     - 94.6
+     - 98.4
+     - 84.2
+   * - pload within 2 mV, ``bias.sp`` (ns)
+     - 154.0
+     - 179.1
+     - 128.9
+   * - pload within 2 mV after enable, ``bias_settle.sp`` (ns)
+     - 82.9
+     - 105.6
+     - 62.8
+   * - pload step when fast falls (mV)
+     - -0.067
+     - -0.061
+     - -0.087
+   * - pload 500 ns after fast falls (mV)
+     - -0.040
+     - -0.041
+     - -0.040
+   * - vdd - pload, disabled 180 ns (mV)
+     - 0.05
+     - 4.7
+     - 0.01
+
+Before the filter the same job gave 148, 182 and 109 nV/sqrt(Hz) at 1 MHz and 23.1, 21.9
+and 19.2 ps (results of the random jitter estimate above). The bias wait is 256 ns, so
+pload is settled with 77 ns to spare at ss. The step when fast falls is the switch's
+charge, well under the 1 mV allowed, and it decays with RF and CL's time constant (1 us
+at tt).
+
+The ``supply`` bench at tt (``build/signoff/supply_tt``, 13.4 minutes on one worker)
+gives ``sj_pp_ps`` = 1.232 ps, against 1.26 ps before. The ``vco`` bench at tt
+(``build/signoff/vco_tt``, 6.6 minutes on two workers) gives 2.505 to 6.568 GHz against
+2.504 to 6.577 GHz before, a worst gain departure of 26.46% against 26.5%, and swings of
+205.7 to 220.4 mV. Each jitter run took about 4.8 minutes on one worker.
+
+What was not run:
+
+- The supply and ``vco`` benches at ss and ff, and the crossings.
+- The whole loop on transistors, which needs the preset enable wired to fast in the top
+  deck, and the model bench, whose plant files take the bias settling from
+  ``bench/bias_settle.sp``.
+- Noise of the bypass switch and the clamps while fast is high, which only the band
+  search sees.

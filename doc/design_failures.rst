@@ -572,7 +572,20 @@ NPA2), which the load bias mirrors copy 60 times onto the pload diode, and the d
 the band slices, which hold seven to nine times the tuning loads' conductance in the
 bands used here.
 
-The fix is open. pload needs a low-pass filter with its pole well under the loop's
-bandwidth, or a quieter reference for its sink, and either must still settle within the
-start-up budget. The estimate keeps this path as its "bias" source so that the figure
-does not hide it.
+The diode now drives pload through a 100 kΩ resistor (RF), with CL on the ring's side,
+so pload is low-passed near 160 kHz, far under the loop's 8 to 16 MHz bandwidth. An nmos
+switch shorts RF while the bias's new fast input is high, which in the loop is the preset
+enable, so the bias wait and the band search see the old settling and the closed loop a
+quiet pload. The same job on the filtered bias gives 24.0, 20.9 and 27.3 nV/sqrt(Hz) on
+pload at 1 MHz and 2.87, 3.23 and 3.07 ps at tt, ss and ff ("Load bias filter" in the
+bench notes). The estimate still carries the path as its "bias" source.
+
+Disable clamp leaking through the pload filter
+----------------------------------------------
+The first filtered bias kept the pmos that parks pload at vdd while disabled on pload
+itself. At ss and 125 °C its leakage with the gate at vdd drove about 3 nA through the
+100 kΩ resistor, and pload rose 0.36 mV in the 500 ns after the bypass opened and was
+still rising. The pull-up now sits on the diode side, where 400 Ω swamps it, and a
+second pmos joins the two sides while disabled. With both at 8 fins, pload is parked
+within 4.7 mV of vdd 180 ns after the disable at ss, and the bypass's opening moves
+pload by under 0.1 mV at every corner.
