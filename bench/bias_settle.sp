@@ -36,7 +36,7 @@ meas tran pload_final find v(pload) at=299n
 let nbias_band = nbias_final*0.99
 let pload_band = pload_final + 0.002
 meas tran nbias_settled when v(nbias)=$&nbias_band rise=1
-meas tran pload_settled when v(pload)=$&pload_band fall=last
+meas tran pload_settled when v(pload)=$&pload_band fall=last to=299n
 let nbias_ns = (nbias_settled - 5n)*1e9
 let pload_ns = (pload_settled - 5n)*1e9
 echo "nbias_settle_ns = $&nbias_ns"
