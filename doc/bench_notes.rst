@@ -2215,9 +2215,16 @@ gives ``sj_pp_ps`` = 1.232 ps, against 1.26 ps before. The ``vco`` bench at tt
 2.504 to 6.577 GHz before, a worst gain departure of 26.46% against 26.5%, and swings of
 205.7 to 220.4 mV. Each jitter run took about 4.8 minutes on one worker.
 
+``python3 -m model crossings --block bias`` at ss, ff and the four crossings (7.5
+CPU-minutes, folders under ``build/crossings``) passes everywhere. pload comes within
+2 mV latest at ss_cold (230.6 ns) and ff_passives_high (218.3 ns), both inside the bias
+wait. At ss_cold the bias before the filter took 219.0 ns in a by-hand run of the same
+deck, so the core's own start sets that margin, and doubling NNF gained only 5.6 ns.
+The step when fast falls stays under 0.11 mV at every crossing.
+
 What was not run:
 
-- The supply and ``vco`` benches at ss and ff, and the crossings.
+- The supply and ``vco`` benches at ss and ff, and the ring's crossings.
 - The whole loop on transistors, which needs the preset enable wired to fast in the top
   deck, and the model bench, whose plant files take the bias settling from
   ``bench/bias_settle.sp``.
