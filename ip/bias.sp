@@ -77,8 +77,8 @@ NNF pdiode fast pload vss nmos_slvt l=20n nfin=48 $ well under the diode's 1/gm,
 CL pload vdd {10p*cscale} $ filter capacitor, also holds pload against the loads' gate kickback
 
 * DISABLE CLAMPS
-* NPE3 sits on the diode side. On pload its leakage at ss drove 3 nA through RF and
-* lifted pload by about 1 mV once fast fell. NPE4 joins the two sides while disabled,
+* NPE3 sits on the diode side. On pload its leakage at ss drove 3 nA through RF, and
+* pload rose 0.36 mV in 500 ns after fast fell. NPE4 joins the two sides while disabled,
 * and with its gate at vdd and both ends at one voltage it leaks nothing when enabled.
 NPE1 pgate en vdd vdd pmos_lvt l=20n nfin=1 $ holds the core off
 NNE1 ngate enb vss vss nmos_lvt l=20n nfin=1 $ holds the core off
