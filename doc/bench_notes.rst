@@ -1697,80 +1697,6 @@ falling edge, the edge at which the analog latch also takes the TSPC state (div_
 Every count therefore resolves the divide-by-two output, as divider edges times the
 ratio plus div_phase.
 
-Random jitter estimate
-----------------------
-ngspice has no periodic noise analysis, so random jitter is an estimate from simulated
-sensitivities and device noise, in the impulse sensitivity form of "A General Theory of
-Phase Noise in Electrical Oscillators" (Hajimiri and Lee, IEEE Journal of Solid-State
-Circuits, 1998), in its sections on the impulse sensitivity function, cyclostationary
-noise sources and the upconversion of 1/f noise. Neither of the project's reference
-documents covers the method. ``random_jitter()`` in ``model/jitter.py`` takes a corner, a
-band, a tuning voltage, the ratio and the loop's open-loop gain. ``python3 -m model
-jitter`` (``make jitter CORNER=..``) runs it at N = 18 around a plain second-order loop
-and writes ``phase_noise_by_source.png`` into its run folder.
-
-The ring's own noise comes from two runs.
-
-- ``bench/jitter_kick.sp`` is the ``vco`` deck held at the lock voltage, with 24
-  triangular current pulses of 1 fC and 4 ps base into ring4p, the output of full cell 4.
-  They are 5.38 cycles apart, so they spread over the cycle. The phase step of each is
-  read from clk0's rising edges between kicks, leaving out two cycles after each kick, by
-  a least-squares line with a shared quadratic drift and a step at the kick. The kick's
-  place in the cycle is read from the last rising zero crossing of ring4p - ring4n. A
-  Fourier series to the fourth harmonic through the 24 points gives Γ(φ).
-- ``bench/jitter_noise.sp`` holds full cell 4 and half cell 1 at 12 phases of the last
-  whole cycle before the first kick. Every input, output and bias node is held at the
-  voltage that the kick run read there, and the held outputs carry their real loads. Each
-  output is held through a noiseless 1 Ω resistor, so .noise gives its short-circuit
-  noise current. At each phase we keep the density at the ring's frequency as the white
-  floor, and the K of a fit of A + K/f from 1 kHz to 10 MHz as the flicker noise. An ac
-  analysis at 4.5 GHz gives each node's capacitance, and q_max is that capacitance times
-  the node's single-ended peak-to-peak swing.
-
-Each node adds Γ²·S over the cycle for the white part and (mean of Γ·√K)² / f for the
-flicker part, over 2 q_max² (2πf)². Cells 2 and 4 are alike and so are cells 1 and 3, and
-the two outputs of a cell see the same noise half a cycle apart, so each measured node
-stands for four. Only ring4p is kicked. The half cell's node takes the same Γ(φ) shifted
-by its measured phase (about 222°) and normalised to its own q_max, which is an
-assumption rather than a measurement.
-
-The bias nodes that the ring shares are a source of their own. ``bench/jitter_bias.sp``
-gives the .noise density on pload, and on nswing with pload's noise shorted by a 1 F
-capacitor, because the ring's gain from pload already contains the swing control's answer
-to it. ``bench/jitter_bias_gain.sp`` steps pload (between the bias and the ring) and
-nswing (between the swing control and the ring tails) by ±5 mV, 1.5 ns a step, to give
-the ring's gain from each. Their frequency noise is k²·S_v, and the phase noise is that
-over f².
-
-The sources inside the loop are these.
-
-- The pump, from .noise of ``bench/jitter_pump.sp`` with both sides held on at the lock
-  voltage and code 26, times the detector's reset overlap over the reference period.
-  The overlap is taken as 88 ps, the longest of the three corners in "Detector, bias and
-  preset" above. Icp is the mean of the measured up and down currents.
-- R1, as the current 4kT R1 drives into vctrl through R1 + 1/(jωC1), with R1 and C1
-  scaled by the corner's rscale and cscale.
-- The detector and divider, which are not simulated. They are a flat reference-referred
-  floor scaled to their 0.5 ps share of the jitter budget (*pangolin-quad
-  architecture*, section "Budgets").
-
-The ring and bias noise reach the output through ``|1 - H|²``, and the sources inside the
-loop through ``N²|H|²`` after referring them to the input by 2π/Icp, with H = G/(1 + G).
-Each is integrated from 10 kHz to 100 MHz on a grid of 40 points a decade and turned
-into time at the output frequency. The job's loop has R1 = 7 kΩ, C1 = 9 pF, C2 = 0.2 pF,
-Icp = 92 µA (code 26 in the pump deck), N = 18 and ``|Kvco|`` read from the ring's curve at
-that corner. It has no R3 and C3, and Icp is not trimmed, so its crossover follows
-``|Kvco|``. The job finds its band by successive approximation at vdd/2 and its tuning
-voltage and gain from one run over the half window that holds 4.5 GHz.
-
-Results
-~~~~~~~
-
-Each column is one ``make jitter CORNER=..`` run (``signoff sim`` bench ``loop`` with
-``-D job=jitter``, folders ``build/signoff/jitter_tt``, ``jitter_ss`` and ``jitter_ff``),
-at wire = 2 on the schematic. Every figure is an estimate. The ring runs at 4.48 to
-4.50 GHz in these runs.
-
 .. list-table::
    :header-rows: 1
 
@@ -1801,92 +1727,6 @@ A window is quiet when the difference stays within one edge of its value at the 
 of the run, no wide pulse is seen and vctrl stays between the end taps. Lost is sticky
 in STATUS until a 1 is written to it.
 
-   * - figure
-     - tt
-     - ss
-     - ff
-   * - band, vtune (V)
-     - 7, 0.302
-     - 8, 0.236
-     - 5, 0.332
-   * - Kvco (GHz/V), crossover of the job's loop (MHz)
-     - -2.63, 14.7
-     - -1.41, 8.2
-     - -4.04, 22.2
-   * - Γ rms, Γ dc (ring4p)
-     - 0.435, 0.109
-     - 0.361, 0.049
-     - 0.510, 0.178
-   * - q_max of ring4p, ring1p (fC)
-     - 11.0, 7.1
-     - 10.4, 6.0
-     - 10.4, 7.1
-   * - flicker corner of ring4p, ring1p (kHz)
-     - 315, 231
-     - 308, 256
-     - 264, 191
-   * - free ring from its devices, L at 1 MHz and 12.5 MHz (dBc/Hz)
-     - -76.8, -98.8
-     - -77.5, -99.5
-     - -75.2, -97.2
-   * - pload noise at 1 MHz (nV/sqrt(Hz)), ring gain from pload (GHz/V)
-     - 148, -22.4
-     - 182, -12.1
-     - 109, -29.3
-   * - nswing noise at 1 MHz (nV/sqrt(Hz)), ring gain from nswing (GHz/V)
-     - 3.4, -25.7
-     - 8.5, 2.9
-     - 1.9, -79.2
-   * - free ring from the bias nodes, L at 1 MHz (dBc/Hz)
-     - -52.6
-     - -56.1
-     - -52.9
-   * - Icp at code 26 (uA)
-     - 92.5
-     - 93.3
-     - 85.9
-   * - rj, ring devices (ps)
-     - 2.40
-     - 3.03
-     - 2.35
-   * - rj, bias nodes (ps)
-     - 22.96
-     - 21.72
-     - 19.02
-   * - rj, pump (ps)
-     - 0.68
-     - 0.53
-     - 0.83
-   * - rj, R1 (ps)
-     - 0.32
-     - 0.26
-     - 0.40
-   * - rj, detector and divider floor (ps)
-     - 0.50
-     - 0.50
-     - 0.50
-   * - rj, total (ps)
-     - 23.1
-     - 21.9
-     - 19.2
-   * - CPU (minutes)
-     - 4.2
-     - 4.6
-     - 5.4
-
-The ring's own devices come near their 2.0 ps share of that budget, 2 to 3 dB short of
-the -101 dBc/Hz at 12.5 MHz that it sets. The noise on pload carried through the ring's gain from it
-dominates at every corner and puts the estimate about five times over the
-specification's 4 ps (design failures, "Ring frequency noise from pload"). The nswing
-noise is the swing control's own and is small beside it.
-
-Runs of the job's earlier version, with 30 kicks and without the bias nodes, gave 2.58,
-3.12 and 2.49 ps at tt, ss and ff from the ring, pump, R1 and floor alone. Their folders
-were overwritten by the runs above.
-
-Two by-hand kick runs at tt (band 7, 0.3023 V, 30 kicks, q_max of 10.98 fC) check the
-read against the time step and the kick's size.
-
 .. list-table::
    :header-rows: 1
 
@@ -1909,13 +1749,13 @@ read against the time step and the kick's size.
      - 3:0 band applied, 11:8 override value
    * - ICP
      - 0x10
-     - 5:0 code applied, 13:8 override value
+     - 6:0 code applied, 14:8 override value
    * - COUNT
      - 0x14
      - 11:0 divide-by-two edges in the last window, 27:16 edge difference
    * - TRIM
      - 0x18
-     - 11:0 slope of the chosen band (edges per half window), 21:16 trimmed code
+     - 11:0 slope of the chosen band (edges per half window), 22:16 trimmed code
 
 The bias wait is 256 ns. The bias bench at ss has nbias at 90% 98.4 ns into its supply
 ramp (``python3 -m model crossings --block bias --corners ss``), and pload then settles
@@ -2094,6 +1934,173 @@ copy of commit fa2a04e and the bench run there, which gave 26 failures in 43 cas
 The lock detector was not run against the transistor loop, and the wide flag and window
 comparators are taken as the plant's ideal thresholds.
 
+
+Random jitter estimate
+----------------------
+ngspice has no periodic noise analysis, so random jitter is an estimate from simulated
+sensitivities and device noise, in the impulse sensitivity form of "A General Theory of
+Phase Noise in Electrical Oscillators" (Hajimiri and Lee, IEEE Journal of Solid-State
+Circuits, 1998), in its sections on the impulse sensitivity function, cyclostationary
+noise sources and the upconversion of 1/f noise. Neither of the project's reference
+documents covers the method. ``random_jitter()`` in ``model/jitter.py`` takes a corner, a
+band, a tuning voltage, the ratio and the loop's open-loop gain. ``python3 -m model
+jitter`` (``make jitter CORNER=..``) runs it at N = 18 around a plain second-order loop
+and writes ``phase_noise_by_source.png`` into its run folder.
+
+The ring's own noise comes from two runs.
+
+- ``bench/jitter_kick.sp`` is the ``vco`` deck held at the lock voltage, with 24
+  triangular current pulses of 1 fC and 4 ps base into ring4p, the output of full cell 4.
+  They are 5.38 cycles apart, so they spread over the cycle. The phase step of each is
+  read from clk0's rising edges between kicks, leaving out two cycles after each kick, by
+  a least-squares line with a shared quadratic drift and a step at the kick. The kick's
+  place in the cycle is read from the last rising zero crossing of ring4p - ring4n. A
+  Fourier series to the fourth harmonic through the 24 points gives Γ(φ).
+- ``bench/jitter_noise.sp`` holds full cell 4 and half cell 1 at 12 phases of the last
+  whole cycle before the first kick. Every input, output and bias node is held at the
+  voltage that the kick run read there, and the held outputs carry their real loads. Each
+  output is held through a noiseless 1 Ω resistor, so .noise gives its short-circuit
+  noise current. At each phase we keep the density at the ring's frequency as the white
+  floor, and the K of a fit of A + K/f from 1 kHz to 10 MHz as the flicker noise. An ac
+  analysis at 4.5 GHz gives each node's capacitance, and q_max is that capacitance times
+  the node's single-ended peak-to-peak swing.
+
+Each node adds Γ²·S over the cycle for the white part and (mean of Γ·√K)² / f for the
+flicker part, over 2 q_max² (2πf)². Cells 2 and 4 are alike and so are cells 1 and 3, and
+the two outputs of a cell see the same noise half a cycle apart, so each measured node
+stands for four. Only ring4p is kicked. The half cell's node takes the same Γ(φ) shifted
+by its measured phase (about 222°) and normalised to its own q_max, which is an
+assumption rather than a measurement.
+
+The bias nodes that the ring shares are a source of their own. ``bench/jitter_bias.sp``
+gives the .noise density on pload, and on nswing with pload's noise shorted by a 1 F
+capacitor, because the ring's gain from pload already contains the swing control's answer
+to it. ``bench/jitter_bias_gain.sp`` steps pload (between the bias and the ring) and
+nswing (between the swing control and the ring tails) by ±5 mV, 1.5 ns a step, to give
+the ring's gain from each. Their frequency noise is k²·S_v, and the phase noise is that
+over f².
+
+The sources inside the loop are these.
+
+- The pump, from .noise of ``bench/jitter_pump.sp`` with both sides held on at the lock
+  voltage and code 26, times the detector's reset overlap over the reference period.
+  The overlap is taken as 88 ps, the longest of the three corners in "Detector, bias and
+  preset" above. Icp is the mean of the measured up and down currents.
+- R1, as the current 4kT R1 drives into vctrl through R1 + 1/(jωC1), with R1 and C1
+  scaled by the corner's rscale and cscale.
+- The detector and divider, which are not simulated. They are a flat reference-referred
+  floor scaled to their 0.5 ps share of the jitter budget (*pangolin-quad
+  architecture*, section "Budgets").
+
+The ring and bias noise reach the output through ``|1 - H|²``, and the sources inside the
+loop through ``N²|H|²`` after referring them to the input by 2π/Icp, with H = G/(1 + G).
+Each is integrated from 10 kHz to 100 MHz on a grid of 40 points a decade and turned
+into time at the output frequency. The job's loop has R1 = 7 kΩ, C1 = 9 pF, C2 = 0.2 pF,
+Icp = 92 µA (code 26 in the pump deck), N = 18 and ``|Kvco|`` read from the ring's curve at
+that corner. It has no R3 and C3, and Icp is not trimmed, so its crossover follows
+``|Kvco|``. The job finds its band by successive approximation at vdd/2 and its tuning
+voltage and gain from one run over the half window that holds 4.5 GHz.
+
+Results
+~~~~~~~
+
+Each column is one ``make jitter CORNER=..`` run (``signoff sim`` bench ``loop`` with
+``-D job=jitter``, folders ``build/signoff/jitter_tt``, ``jitter_ss`` and ``jitter_ff``),
+at wire = 2 on the schematic. Every figure is an estimate. The ring runs at 4.48 to
+4.50 GHz in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band, vtune (V)
+     - 7, 0.302
+     - 8, 0.236
+     - 5, 0.332
+   * - Kvco (GHz/V), crossover of the job's loop (MHz)
+     - -2.63, 14.7
+     - -1.41, 8.2
+     - -4.04, 22.2
+   * - Γ rms, Γ dc (ring4p)
+     - 0.435, 0.109
+     - 0.361, 0.049
+     - 0.510, 0.178
+   * - q_max of ring4p, ring1p (fC)
+     - 11.0, 7.1
+     - 10.4, 6.0
+     - 10.4, 7.1
+   * - flicker corner of ring4p, ring1p (kHz)
+     - 315, 231
+     - 308, 256
+     - 264, 191
+   * - free ring from its devices, L at 1 MHz and 12.5 MHz (dBc/Hz)
+     - -76.8, -98.8
+     - -77.5, -99.5
+     - -75.2, -97.2
+   * - pload noise at 1 MHz (nV/sqrt(Hz)), ring gain from pload (GHz/V)
+     - 148, -22.4
+     - 182, -12.1
+     - 109, -29.3
+   * - nswing noise at 1 MHz (nV/sqrt(Hz)), ring gain from nswing (GHz/V)
+     - 3.4, -25.7
+     - 8.5, 2.9
+     - 1.9, -79.2
+   * - free ring from the bias nodes, L at 1 MHz (dBc/Hz)
+     - -52.6
+     - -56.1
+     - -52.9
+   * - Icp at code 26 (uA)
+     - 92.5
+     - 93.3
+     - 85.9
+   * - rj, ring devices (ps)
+     - 2.40
+     - 3.03
+     - 2.35
+   * - rj, bias nodes (ps)
+     - 22.96
+     - 21.72
+     - 19.02
+   * - rj, pump (ps)
+     - 0.68
+     - 0.53
+     - 0.83
+   * - rj, R1 (ps)
+     - 0.32
+     - 0.26
+     - 0.40
+   * - rj, detector and divider floor (ps)
+     - 0.50
+     - 0.50
+     - 0.50
+   * - rj, total (ps)
+     - 23.1
+     - 21.9
+     - 19.2
+   * - CPU (minutes)
+     - 4.2
+     - 4.6
+     - 5.4
+
+The ring's own devices come near their 2.0 ps share of that budget, 2 to 3 dB short of
+the -101 dBc/Hz at 12.5 MHz that it sets. The noise on pload carried through the ring's gain from it
+dominates at every corner and puts the estimate about five times over the
+specification's 4 ps (design failures, "Ring frequency noise from pload"). The nswing
+noise is the swing control's own and is small beside it.
+
+Runs of the job's earlier version, with 30 kicks and without the bias nodes, gave 2.58,
+3.12 and 2.49 ps at tt, ss and ff from the ring, pump, R1 and floor alone. Their folders
+were overwritten by the runs above.
+
+Two by-hand kick runs at tt (band 7, 0.3023 V, 30 kicks, q_max of 10.98 fC) check the
+read against the time step and the kick's size.
+
+.. list-table::
+   :header-rows: 1
+
    * - kick run
      - Γ rms
      - Γ dc
@@ -2129,6 +2136,7 @@ What was not run or is left out:
 - The ``loop`` bench's rows, which this job does not print, so ``signoff sim`` lists them
   as not measured and exits 1. The job printed every figure and no error, and it fails
   on any failed run.
+
 
 Load bias filter
 ----------------
