@@ -35,7 +35,8 @@ Vicp1 icpcode1 0 {vdd*(floor(icp/2)-2*floor(icp/4))}
 Vicp2 icpcode2 0 {vdd*(floor(icp/4)-2*floor(icp/8))}
 Vicp3 icpcode3 0 {vdd*(floor(icp/8)-2*floor(icp/16))}
 Vicp4 icpcode4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
-Vicp5 icpcode5 0 {vdd*floor(icp/32)}
+Vicp5 icpcode5 0 {vdd*(floor(icp/32)-2*floor(icp/64))}
+Vicp6 icpcode6 0 {vdd*floor(icp/64)}
 Vpre preset 0 0
 Rbiasen biasenable biasen 1k
 Rpumpen pumpenable pumpen 1k
@@ -52,12 +53,13 @@ Ricp2 icpcode2 icp2 1k
 Ricp3 icpcode3 icp3 1k
 Ricp4 icpcode4 icp4 1k
 Ricp5 icpcode5 icp5 1k
+Ricp6 icpcode6 icp6 1k
 Rpre preset pre 1k
 Rsel0 preset sel0 1k
 Rsel1 preset sel1 1k
 
 * LOOP
-Xpll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 pre sel0 sel1
+Xpll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 pre sel0 sel1
 + clk0 clk90 clk180 clk270 div vctrl vtune vdd 0 pll
 
 * SAMPLING SWITCHES

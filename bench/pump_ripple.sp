@@ -38,7 +38,8 @@ vc2 icp2 0 dc 0
 vc3 icp3 0 dc 0
 vc4 icp4 0 dc 0
 vc5 icp5 0 dc {vdd}
-Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd 0 pump
+vc6 icp6 0 dc 0
+Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
 vctl vctrl 0 dc {vctrl}
 
 * The third edge pair on is read, after the bias and detector have settled.

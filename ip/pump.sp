@@ -1,4 +1,4 @@
-.subckt pump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd vss
+.subckt pump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd vss
 
 * ENABLE
 NPI enb en vdd vdd pmos_lvt l=20n nfin=4 $ also drives the steering gates' enable stacks
@@ -63,6 +63,8 @@ NPC4 icpb4 icp4 vdd vdd pmos_lvt l=20n nfin=1 $ static
 NNC4 icpb4 icp4 vss vss nmos_lvt l=20n nfin=1 $ static
 NPC5 icpb5 icp5 vdd vdd pmos_lvt l=20n nfin=1 $ static
 NNC5 icpb5 icp5 vss vss nmos_lvt l=20n nfin=1 $ static
+NPC6 icpb6 icp6 vdd vdd pmos_lvt l=20n nfin=1 $ static
+NNC6 icpb6 icp6 vss vss nmos_lvt l=20n nfin=1 $ static
 
 * SLICE GATE SELECT
 NNT0 nref icp0 ngate0 vss nmos_lvt l=20n nfin=1 $ static, no current
@@ -101,10 +103,16 @@ NNO5 ngate5 icpb5 vss vss nmos_lvt l=20n nfin=1 $ slice off
 NNS5 pref icp5 pgate5 vss nmos_lvt l=20n nfin=1 $ static, no current
 NPS5 pref icpb5 pgate5 vdd pmos_lvt l=20n nfin=1 $ static, no current
 NPO5 pgate5 icp5 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
+NNT6 nref icp6 ngate6 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPT6 nref icpb6 ngate6 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NNO6 ngate6 icpb6 vss vss nmos_lvt l=20n nfin=1 $ slice off
+NNS6 pref icp6 pgate6 vss nmos_lvt l=20n nfin=1 $ static, no current
+NPS6 pref icpb6 pgate6 vdd pmos_lvt l=20n nfin=1 $ static, no current
+NPO6 pgate6 icp6 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
 
 * SINK SLICES
-NNX1 sink nref mid_nx vss nmos_slvt l=20n nfin=768 $ fixed 60 uA
-NNX2 mid_nx nref vss vss nmos_lvt l=20n nfin=192 $ fixed 60 uA
+NNX1 sink nref mid_nx vss nmos_slvt l=20n nfin=384 $ fixed 30 uA, 24 units, the trim's floor at ff
+NNX2 mid_nx nref vss vss nmos_lvt l=20n nfin=96 $ fixed 30 uA
 NNB0A sink ngate0 mid_nb0 vss nmos_slvt l=20n nfin=16 $ 1.25 uA
 NNB0B mid_nb0 ngate0 vss vss nmos_lvt l=20n nfin=4 $ 1.25 uA
 NNB1A sink ngate1 mid_nb1 vss nmos_slvt l=20n nfin=32 $ 2.5 uA
@@ -117,10 +125,12 @@ NNB4A sink ngate4 mid_nb4 vss nmos_slvt l=20n nfin=256 $ 20 uA
 NNB4B mid_nb4 ngate4 vss vss nmos_lvt l=20n nfin=64 $ 20 uA
 NNB5A sink ngate5 mid_nb5 vss nmos_slvt l=20n nfin=512 $ 40 uA
 NNB5B mid_nb5 ngate5 vss vss nmos_lvt l=20n nfin=128 $ 40 uA
+NNB6A sink ngate6 mid_nb6 vss nmos_slvt l=20n nfin=1024 $ 80 uA, the trim's top at ss
+NNB6B mid_nb6 ngate6 vss vss nmos_lvt l=20n nfin=256 $ 80 uA
 
 * SOURCE SLICES
-NPX1 source pref mid_px vdd pmos_slvt l=20n nfin=768 $ fixed 60 uA
-NPX2 mid_px pref vdd vdd pmos_lvt l=20n nfin=192 $ fixed 60 uA
+NPX1 source pref mid_px vdd pmos_slvt l=20n nfin=384 $ fixed 30 uA, 24 units, the trim's floor at ff
+NPX2 mid_px pref vdd vdd pmos_lvt l=20n nfin=96 $ fixed 30 uA
 NPB0A source pgate0 mid_pb0 vdd pmos_slvt l=20n nfin=16 $ 1.25 uA
 NPB0B mid_pb0 pgate0 vdd vdd pmos_lvt l=20n nfin=4 $ 1.25 uA
 NPB1A source pgate1 mid_pb1 vdd pmos_slvt l=20n nfin=32 $ 2.5 uA
@@ -133,6 +143,8 @@ NPB4A source pgate4 mid_pb4 vdd pmos_slvt l=20n nfin=256 $ 20 uA
 NPB4B mid_pb4 pgate4 vdd vdd pmos_lvt l=20n nfin=64 $ 20 uA
 NPB5A source pgate5 mid_pb5 vdd pmos_slvt l=20n nfin=512 $ 40 uA
 NPB5B mid_pb5 pgate5 vdd vdd pmos_lvt l=20n nfin=128 $ 40 uA
+NPB6A source pgate6 mid_pb6 vdd pmos_slvt l=20n nfin=1024 $ 80 uA, the trim's top at ss
+NPB6B mid_pb6 pgate6 vdd vdd pmos_lvt l=20n nfin=256 $ 80 uA
 
 * STEERING DRIVE
 * Every switch gate comes through a gate with the enable, so all four
@@ -222,18 +234,21 @@ Cw_icpb2 icpb2 vss {0.15f*wire}
 Cw_icpb3 icpb3 vss {0.15f*wire}
 Cw_icpb4 icpb4 vss {0.15f*wire}
 Cw_icpb5 icpb5 vss {0.15f*wire}
+Cw_icpb6 icpb6 vss {0.15f*wire}
 Cw_ngate0 ngate0 vss {0.15f*wire}
 Cw_ngate1 ngate1 vss {0.15f*wire}
 Cw_ngate2 ngate2 vss {0.15f*wire}
 Cw_ngate3 ngate3 vss {0.15f*wire}
 Cw_ngate4 ngate4 vss {0.15f*wire}
 Cw_ngate5 ngate5 vss {0.15f*wire}
+Cw_ngate6 ngate6 vss {0.15f*wire}
 Cw_pgate0 pgate0 vss {0.15f*wire}
 Cw_pgate1 pgate1 vss {0.15f*wire}
 Cw_pgate2 pgate2 vss {0.15f*wire}
 Cw_pgate3 pgate3 vss {0.15f*wire}
 Cw_pgate4 pgate4 vss {0.15f*wire}
 Cw_pgate5 pgate5 vss {0.15f*wire}
+Cw_pgate6 pgate6 vss {0.15f*wire}
 Cw_sink sink vss {0.15f*wire}
 Cw_mid_nx mid_nx vss {0.15f*wire}
 Cw_mid_nb0 mid_nb0 vss {0.15f*wire}
@@ -242,6 +257,7 @@ Cw_mid_nb2 mid_nb2 vss {0.15f*wire}
 Cw_mid_nb3 mid_nb3 vss {0.15f*wire}
 Cw_mid_nb4 mid_nb4 vss {0.15f*wire}
 Cw_mid_nb5 mid_nb5 vss {0.15f*wire}
+Cw_mid_nb6 mid_nb6 vss {0.15f*wire}
 Cw_source source vss {0.15f*wire}
 Cw_mid_px mid_px vss {0.15f*wire}
 Cw_mid_pb0 mid_pb0 vss {0.15f*wire}
@@ -250,6 +266,7 @@ Cw_mid_pb2 mid_pb2 vss {0.15f*wire}
 Cw_mid_pb3 mid_pb3 vss {0.15f*wire}
 Cw_mid_pb4 mid_pb4 vss {0.15f*wire}
 Cw_mid_pb5 mid_pb5 vss {0.15f*wire}
+Cw_mid_pb6 mid_pb6 vss {0.15f*wire}
 Cw_mid_pue mid_pue vss {0.15f*wire}
 Cw_mid_pbe mid_pbe vss {0.15f*wire}
 Cw_mid_nde mid_nde vss {0.15f*wire}
