@@ -1,0 +1,108 @@
+window testbench
+.include corner.spice
+.include cells.spice
+.options method=trap rshunt=1e12
+.param high=1 direction=1 span=15m rise=750n
+.param tap={high > 0.5 ? 5*vdd/7 : 2*vdd/7}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdd_on vdd_on 0 {vdd}
+vdd_off vdd_off 0 {vdd}
+ven en 0 {vdd}
+
+* CONTROL VOLTAGE
+* From span below the tap to span above it (direction 1) or back, after 50 ns at rest.
+vctrl vctrl 0 pwl(0 {tap-direction*span} 50n {tap-direction*span} {50n+rise} {tap+direction*span})
+
+* BLOCKS
+Xon vctrl vlow vhigh en vdd_on 0 window
+Xoff vctrl vlow_off vhigh_off 0 vdd_off 0 window
+
+* FLIP-FLOP INPUT LOADS
+NLP1 load1 vlow vdd vdd pmos_lvt l=20n nfin=2
+NLN1 load1 vlow 0 0 nmos_lvt l=20n nfin=2
+NLP2 load2 vhigh vdd vdd pmos_lvt l=20n nfin=2
+NLN2 load2 vhigh 0 0 nmos_lvt l=20n nfin=2
+
+.control
+let off_peak = 0
+foreach high 1 0
+  alterparam high=$high
+  if $high > 0
+    set side = high
+  else
+    set side = low
+  end
+
+* THRESHOLDS
+* 30 mV at 40 uV/ns, so a 20 ns response moves a threshold under 1 mV.
+  foreach direction 1 -1
+    alterparam direction=$direction
+    alterparam span=15m
+    alterparam rise=750n
+    reset
+    tran 0.1n 800n 0 0.01n
+    let half = v(vdd)[0]/2
+    if $high > 0
+      let tap_v = 5*v(vdd)[0]/7
+      meas tran crossing when v(vhigh)=$&half cross=1
+    else
+      let tap_v = 2*v(vdd)[0]/7
+      meas tran crossing when v(vlow)=$&half cross=1
+    end
+    meas tran level find v(vctrl) at=crossing
+    let error_mv = (level - tap_v)*1e3
+    if $high*$direction > 0 or ($high = 0 and $direction < 0)
+      set label = enter
+    else
+      set label = leave
+    end
+    echo "{$side}_tap_v = $&tap_v"
+    echo "{$side}_{$label}_mv = $&error_mv"
+    meas tran off_high max v(vhigh_off)
+    meas tran off_low max v(vlow_off)
+    let off_peak = vecmax(off_peak, vecmax(off_high, off_low))
+    if $high > 0 and $direction > 0
+      meas tran supply avg i(vdd_on) from=20n to=50n
+      meas tran supply_off avg i(vdd_off) from=20n to=50n
+      meas tran quiet_high max v(vhigh) from=20n to=50n
+      meas tran quiet_low max v(vlow) from=20n to=50n
+      let supply_ua = -supply*1e6
+      let off_ua = -supply_off*1e6
+      let quiet = vecmax(quiet_high, quiet_low)
+      echo "supply_ua = $&supply_ua"
+      echo "off_supply_ua = $&off_ua"
+      echo "inside_output_v = $&quiet"
+    end
+    destroy all
+  end
+
+* RESPONSE
+* A step from 50 mV on one side of the tap to 50 mV on the other, in 1 ns, timed
+* from its middle.
+  foreach direction 1 -1
+    alterparam direction=$direction
+    alterparam span=50m
+    alterparam rise=1n
+    reset
+    tran 0.1n 150n 0 0.01n
+    let half = v(vdd)[0]/2
+    if $high > 0
+      meas tran crossing when v(vhigh)=$&half cross=1
+    else
+      meas tran crossing when v(vlow)=$&half cross=1
+    end
+    let delay_ns = (crossing - 50.5e-9)*1e9
+    if $high*$direction > 0 or ($high = 0 and $direction < 0)
+      set label = enter
+    else
+      set label = leave
+    end
+    echo "{$side}_{$label}_ns = $&delay_ns"
+    destroy all
+  end
+end
+echo "off_output_v = $&off_peak"
+.endc
+.end
