@@ -32,7 +32,7 @@ Vsel1 sel1 0 0
 
 * BIAS, DETECTOR, PUMP, FILTER AND PRESET
 Xbias biasen nbias pbias pload ntail vdd 0 bias
-Xpfd ref div up upb dn dnb vdd 0 pfd
+Xpfd ref div up upb dn dnb wide vdd 0 pfd
 Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 vctrl nbias pbias vdd 0 pump
 Xfilter vctrl vtune vdd filter
 Xpreset pre sel0 sel1 vctrl vdd 0 preset

@@ -40,10 +40,10 @@ Xdivs div_ins divs vdd 0 fixture_inverter
 
 * DETECTORS
 * Lags of 0, +50 ps, -50 ps and +5 ps on the divider edge.
-Xpfd0 ref0 div0 up0 upb0 dn0 dnb0 vdd 0 pfd
-Xpfdl refl divl upl upbl dnl dnbl vdd 0 pfd
-Xpfde refe dive upe upbe dne dnbe vdd 0 pfd
-Xpfds refs divs ups upbs dns dnbs vdd 0 pfd
+Xpfd0 ref0 div0 up0 upb0 dn0 dnb0 wide0 vdd 0 pfd
+Xpfdl refl divl upl upbl dnl dnbl widel vdd 0 pfd
+Xpfde refe dive upe upbe dne dnbe widee vdd 0 pfd
+Xpfds refs divs ups upbs dns dnbs wides vdd 0 pfd
 Xload0 up0 upb0 dn0 dnb0 vdd 0 switch_load
 Xloadl upl upbl dnl dnbl vdd 0 switch_load
 Xloade upe upbe dne dnbe vdd 0 switch_load

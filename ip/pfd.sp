@@ -1,4 +1,4 @@
-.subckt pfd ref div up upb dn dnb vdd vss
+.subckt pfd ref div up upb dn dnb wide vdd vss
 
 * REFERENCE FLIP-FLOP
 * The flip-flop is armed while its clock is low and sets on the rising
@@ -93,6 +93,56 @@ NNL7 rst_7 rst_6 vss vss nmos_lvt l=20n nfin=1 $ delay stage
 NPL8 rstb rst_7 vdd vdd pmos_lvt l=20n nfin=2 $ drives eight reset gates
 NNL8 rstb rst_7 vss vss nmos_lvt l=20n nfin=2 $ drives eight reset gates
 
+* WIDE-PULSE FLAG
+* Set while up or dn has been high for longer than the RC delay, about 0.2 ns, and
+* cleared by a short pulse at ref's rising edge. The latch is reset-dominant, so a pulse
+* still running when the clear ends sets it again. The RC follows rscale and cscale,
+* which holds the threshold closer over the corners than a chain of gates would.
+NPW1 pulse up_n vdd vdd pmos_lvt l=20n nfin=1 $ NAND of the first stages, one fin of load on each
+NPW2 pulse dn_n vdd vdd pmos_lvt l=20n nfin=1 $ NAND of the first stages, one fin of load on each
+NNW1 pulse up_n mid_w vss nmos_lvt l=20n nfin=1 $ NAND, two-high stack
+NNW2 mid_w dn_n vss vss nmos_lvt l=20n nfin=1 $ NAND, two-high stack
+NPW3 pulse_b pulse vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
+NNW3 pulse_b pulse vss vss nmos_lvt l=20n nfin=1 $ logic inverter
+RW pulse pulse_rc {20k*rscale} $ 0.24 ns with CW
+CW pulse_rc vss {12f*cscale} $ 0.24 ns with RW
+NPW4 late_b pulse_rc vdd vdd pmos_lvt l=20n nfin=1 $ squares the RC edge
+NNW4 late_b pulse_rc vss vss nmos_lvt l=20n nfin=1 $ squares the RC edge
+NPW5 set_n pulse_b vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NPW6 set late_b set_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NNW5 set pulse_b vss vss nmos_lvt l=20n nfin=1 $ NOR
+NNW6 set late_b vss vss nmos_lvt l=20n nfin=1 $ NOR
+
+* clear for about five gate delays after ref rises
+NPK1 ref_d1 clkb_u vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNK1 ref_d1 clkb_u vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPK2 ref_d2 ref_d1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNK2 ref_d2 ref_d1 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPK3 ref_d3 ref_d2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNK3 ref_d3 ref_d2 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPK4 ref_d4 ref_d3 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNK4 ref_d4 ref_d3 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPK5 ref_d5 ref_d4 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNK5 ref_d5 ref_d4 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPK6 clear_n clkb_u vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NPK7 clear ref_d5 clear_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NNK6 clear clkb_u vss vss nmos_lvt l=20n nfin=1 $ NOR
+NNK7 clear ref_d5 vss vss nmos_lvt l=20n nfin=1 $ NOR
+
+* latch of two NORs
+NPF1 flag_b_n set vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NPF2 flag_b flag flag_b_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NNF1 flag_b set vss vss nmos_lvt l=20n nfin=1 $ NOR
+NNF2 flag_b flag vss vss nmos_lvt l=20n nfin=1 $ NOR
+NPF3 flag_n clear vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NPF4 flag flag_b flag_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NNF3 flag clear vss vss nmos_lvt l=20n nfin=1 $ NOR
+NNF4 flag flag_b vss vss nmos_lvt l=20n nfin=1 $ NOR
+NPF5 wide_b flag vdd vdd pmos_lvt l=20n nfin=1 $ buffer, keeps the port off the latch
+NNF5 wide_b flag vss vss nmos_lvt l=20n nfin=1 $ buffer, keeps the port off the latch
+NPF6 wide wide_b vdd vdd pmos_lvt l=20n nfin=2 $ drives the logic's flip-flop over a wire
+NNF6 wide wide_b vss vss nmos_lvt l=20n nfin=2 $ drives the logic's flip-flop over a wire
+
 * WIRE LOADS
 Cw_clkb_u clkb_u vss {0.15f*wire}
 Cw_armb_u armb_u vss {0.15f*wire}
@@ -132,4 +182,23 @@ Cw_rst_5 rst_5 vss {0.15f*wire}
 Cw_rst_6 rst_6 vss {0.15f*wire}
 Cw_rst_7 rst_7 vss {0.15f*wire}
 Cw_rstb rstb vss {0.15f*wire}
+Cw_mid_w mid_w vss {0.15f*wire}
+Cw_pulse pulse vss {0.15f*wire}
+Cw_pulse_b pulse_b vss {0.15f*wire}
+Cw_late_b late_b vss {0.15f*wire}
+Cw_set_n set_n vss {0.15f*wire}
+Cw_set set vss {0.15f*wire}
+Cw_ref_d1 ref_d1 vss {0.15f*wire}
+Cw_ref_d2 ref_d2 vss {0.15f*wire}
+Cw_ref_d3 ref_d3 vss {0.15f*wire}
+Cw_ref_d4 ref_d4 vss {0.15f*wire}
+Cw_ref_d5 ref_d5 vss {0.15f*wire}
+Cw_clear_n clear_n vss {0.15f*wire}
+Cw_clear clear vss {0.15f*wire}
+Cw_flag_b_n flag_b_n vss {0.15f*wire}
+Cw_flag_b flag_b vss {0.15f*wire}
+Cw_flag_n flag_n vss {0.15f*wire}
+Cw_flag flag vss {0.15f*wire}
+Cw_wide_b wide_b vss {0.15f*wire}
+Cw_wide wide vss {0.15f*wire}
 .ends pfd

@@ -1,0 +1,146 @@
+detector wide-pulse flag testbench
+.include corner.spice
+.include cells.spice
+.options method=trap
+
+.subckt fixture_inverter in out vdd vss
+NP out in vdd vdd pmos_lvt l=20n nfin=2
+NN out in vss vss nmos_lvt l=20n nfin=2
+.ends fixture_inverter
+
+* Gate load of one pump side, as in the detector testbench.
+.subckt switch_load up upb dn dnb vdd vss
+NNU node up mid vss nmos_slvt l=20n nfin=96
+NNUB node upb mid vss nmos_slvt l=20n nfin=96
+NPD node dnb mid vdd pmos_slvt l=20n nfin=96
+NPDB node dn mid vdd pmos_slvt l=20n nfin=96
+Rnode node mid 10k
+Vmid mid vss {vdd/2}
+.ends switch_load
+
+* Logic flip-flop input on the flag.
+.subckt flag_load in vdd vss
+NP out in vdd vdd pmos_lvt l=20n nfin=2
+NN out in vss vss nmos_lvt l=20n nfin=2
+Cwire in vss 1f
+.ends flag_load
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* CLOCKS
+* The drivers invert, so the rising edges at the detector follow the falling edges of
+* the sources, the first at 1 ns. The reference runs at 500 MHz to halve the run, which
+* the flag does not notice. The swept dividers run 10 ps a cycle slow or fast, so their
+* lag or lead is 50 ps in the first cycle and grows by 10 ps each cycle.
+vref ref_in 0 pulse({vdd} 0 1n 20p 20p 0.98n 2n)
+vdivl div_inl 0 pulse({vdd} 0 1.05n 20p 20p 0.98n 2.01n)
+vdive div_ine 0 pulse({vdd} 0 0.95n 20p 20p 0.98n 1.99n)
+vdivcl div_incl 0 pulse({vdd} 0 1.05n 20p 20p 0.98n 2n)
+vdivce div_ince 0 pulse({vdd} 0 0.95n 20p 20p 0.98n 2n)
+Xrefl ref_in refl vdd 0 fixture_inverter
+Xrefe ref_in refe vdd 0 fixture_inverter
+Xrefcl ref_in refcl vdd 0 fixture_inverter
+Xrefce ref_in refce vdd 0 fixture_inverter
+Xdivl div_inl divl vdd 0 fixture_inverter
+Xdive div_ine dive vdd 0 fixture_inverter
+Xdivcl div_incl divcl vdd 0 fixture_inverter
+Xdivce div_ince divce vdd 0 fixture_inverter
+
+* DETECTORS
+* Swept lag, swept lead, and a steady 50 ps lag and lead.
+Xpfdl refl divl upl upbl dnl dnbl widel vdd 0 pfd
+Xpfde refe dive upe upbe dne dnbe widee vdd 0 pfd
+Xpfdcl refcl divcl upcl upbcl dncl dnbcl widecl vdd 0 pfd
+Xpfdce refce divce upce upbce dnce dnbce widece vdd 0 pfd
+Xloadl upl upbl dnl dnbl vdd 0 switch_load
+Xloade upe upbe dne dnbe vdd 0 switch_load
+Xloadcl upcl upbcl dncl dnbcl vdd 0 switch_load
+Xloadce upce upbce dnce dnbce vdd 0 switch_load
+Xflagl widel vdd 0 flag_load
+Xflage widee vdd 0 flag_load
+Xflagcl widecl vdd 0 flag_load
+Xflagce widece vdd 0 flag_load
+
+.control
+* Start from rest with uic, as the detector testbench does.
+tran 0.5p 54n 0 1p uic
+let half = v(vdd)[0]/2
+
+* SAMPLES
+* The flag is read 0.5 ns after each falling edge of ref, as the logic reads it on that
+* edge, and 0.15 ns after each rising edge, where the clear has ended.
+let cycles = 26
+let lag_set = vector(26)*0
+let lead_set = vector(26)*0
+let lag_after_clear = vector(26)*0
+let lead_after_clear = vector(26)*0
+let steady_sets = 0
+let k = 0
+while k lt cycles
+  let sample = 2.5e-9 + 2e-9*k
+  let early = 1.15e-9 + 2e-9*k
+  meas tran flag_lag find v(widel) at=$&sample
+  meas tran flag_lead find v(widee) at=$&sample
+  meas tran flag_steady_lag find v(widecl) at=$&sample
+  meas tran flag_steady_lead find v(widece) at=$&sample
+  meas tran clear_lag find v(widel) at=$&early
+  meas tran clear_lead find v(widee) at=$&early
+  let lag_set[k] = flag_lag gt half
+  let lead_set[k] = flag_lead gt half
+  let lag_after_clear[k] = clear_lag gt half
+  let lead_after_clear[k] = clear_lead gt half
+  let steady_sets = steady_sets + (flag_steady_lag gt half) + (flag_steady_lead gt half)
+  let k = k + 1
+end
+
+* THRESHOLDS
+* The first cycle that sets the flag, its offset, and the detector pulse that set it.
+foreach lead 0 1
+  if $lead = 0
+    set side = lag
+    let flags = lag_set
+    let cleared = lag_after_clear
+  else
+    set side = lead
+    let flags = lead_set
+    let cleared = lead_after_clear
+  end
+  let first = -1
+  let k = 0
+  while k lt cycles
+    if flags[k] gt 0.5 and first lt 0
+      let first = k
+    end
+    let k = k + 1
+  end
+  if first lt 0
+    echo "no cycle set the flag on the $side side"
+  else
+    let offset_ps = 50 + 10*first
+    let misses = 0
+    let after = 0
+    let k = first
+    while k lt cycles
+      let misses = misses + (flags[k] lt 0.5)
+      let after = after + cleared[k]
+      let k = k + 1
+    end
+    let edge = first + 1
+    if $lead = 0
+      meas tran width trig v(upl) val=$&half rise=$&edge targ v(upl) val=$&half fall=$&edge
+    else
+      meas tran width trig v(dne) val=$&half rise=$&edge targ v(dne) val=$&half fall=$&edge
+    end
+    let width_ps = width*1e12
+    echo "threshold_{$side}_ps = $&offset_ps"
+    echo "threshold_{$side}_pulse_ps = $&width_ps"
+    echo "missed_{$side}_cycles = $&misses"
+    echo "set_after_clear_{$side}_cycles = $&after"
+  end
+end
+echo "steady_50ps_sets = $&steady_sets"
+let counted = cycles
+echo "cycles = $&counted"
+.endc
+.end
