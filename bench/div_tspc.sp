@@ -21,7 +21,7 @@ vsel0 nsel0 0 {select0*vdd}
 vsel1 nsel1 0 {select1*vdd}
 
 * BLOCK
-Xdiv ck nsel0 nsel1 rstb out vdd_block 0 div_tspc
+Xdiv ck nsel0 nsel1 rstb out pre1 pre2 count0 count1 vdd_block 0 div_tspc
 
 * DETECTOR INPUT LOAD
 NLP out_load out vdd vdd pmos_lvt l=20n nfin=4

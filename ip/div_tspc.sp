@@ -1,4 +1,4 @@
-.subckt div_tspc ck nsel0 nsel1 rstb out vdd vss
+.subckt div_tspc ck nsel0 nsel1 rstb out pre1 pre2 count0 count1 vdd vss
 
 * RESET AND CLOCK GATE
 NRSTP rst rstb vdd vdd pmos_lvt l=20n nfin=2  $ minimum, rstb is static

@@ -1,4 +1,4 @@
-.subckt divider ckp ckn nsel0 nsel1 rstb div nbias vdd vss
+.subckt divider ckp ckn nsel0 nsel1 rstb div pre1 pre2 count0 count1 nbias vdd vss
 
 * DIVIDE BY TWO
 Xhalf ckp ckn half_p half_n nbias vdd vss div2
@@ -7,7 +7,8 @@ Xhalf ckp ckn half_p half_n nbias vdd vss div2
 Xconvert half_p half_n half_clock nbias vdd vss cml2cmos
 
 * DIVIDE BY 8, 9 OR 10
-Xcount half_clock nsel0 nsel1 rstb div vdd vss div_tspc
+* The prescaler and counter states go out to the phase latch (div_state).
+Xcount half_clock nsel0 nsel1 rstb div pre1 pre2 count0 count1 vdd vss div_tspc
 
 * WIRE LOAD
 Cw_half_p half_p vss {0.15f*wire}
