@@ -5,11 +5,14 @@ from model import crossings, measure
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
+from model.div_state import div_state_figures
 from model.ring import supply_sensitivity
 from model.temperature import temperature_drift
 from model.vco import vco_figures
 from model.spice import Corner, SimulationError
 from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
+from model.wide import check_wide
+from model.window import check_window
 
 
 def loop_bench(fine=False):
@@ -123,6 +126,31 @@ def quadrature_settling_bench():
         print(f"{key} = {value:.4g}")
 
 
+def block_verdict(figures, verdict):
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    print(f"failures = {len(verdict.failures)}")
+    print(f"verdict: {verdict.row()}")
+    if not verdict.passed:
+        raise SimulationError("; ".join(verdict.failures))
+
+
+def window_bench():
+    block_verdict(*check_window(Corner()))
+
+
+def wide_bench():
+    block_verdict(*check_wide(Corner()))
+
+
+def div_state_bench():
+    figures = div_state_figures(Corner())
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    if figures["wrong_samples"]:
+        raise SimulationError(f"{figures['wrong_samples']} latched phases away from a clock edge were wrong")
+
+
 def diagnose_bench():
     corner = Corner()
     for band in BANDS:
@@ -132,7 +160,8 @@ def diagnose_bench():
 
 JOBS = {"loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
-        "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench}
+        "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench,
+        "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench}
 
 
 def main():
