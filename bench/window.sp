@@ -1,15 +1,17 @@
 window testbench
 .include corner.spice
 .include cells.spice
-.options method=trap rshunt=1e12
+.options method=trap
 .param high=1 direction=1 span=15m rise=750n
 .param tap={high > 0.5 ? 5*vdd/7 : 2*vdd/7}
 
 * SUPPLIES
-vdd vdd 0 {vdd}
-vdd_on vdd_on 0 {vdd}
-vdd_off vdd_off 0 {vdd}
-ven en 0 {vdd}
+* Ramped over 2 ns, because a run that starts from rest with uic and a supply already
+* at vdd stopped at its first time point.
+vdd vdd 0 pwl(0 0 2n {vdd})
+vdd_on vdd_on 0 pwl(0 0 2n {vdd})
+vdd_off vdd_off 0 pwl(0 0 2n {vdd})
+ven en 0 pwl(0 0 2n {vdd})
 
 * CONTROL VOLTAGE
 * From span below the tap to span above it (direction 1) or back, after 50 ns at rest.
@@ -26,6 +28,8 @@ NLP2 load2 vhigh vdd vdd pmos_lvt l=20n nfin=2
 NLN2 load2 vhigh 0 0 nmos_lvt l=20n nfin=2
 
 .control
+* The operating point does not converge at ff, so every run starts from rest with uic
+* and has 50 ns to settle before vctrl moves.
 let off_peak = 0
 foreach high 1 0
   alterparam high=$high
@@ -42,14 +46,14 @@ foreach high 1 0
     alterparam span=15m
     alterparam rise=750n
     reset
-    tran 0.1n 800n 0 0.01n
-    let half = v(vdd)[0]/2
+    tran 0.1n 800n 0 0.01n uic
+    let half = vecmax(v(vdd))/2
     if $high > 0
-      let tap_v = 5*v(vdd)[0]/7
-      meas tran crossing when v(vhigh)=$&half cross=1
+      let tap_v = 5*vecmax(v(vdd))/7
+      meas tran crossing when v(vhigh)=$&half cross=1 from=50n
     else
-      let tap_v = 2*v(vdd)[0]/7
-      meas tran crossing when v(vlow)=$&half cross=1
+      let tap_v = 2*vecmax(v(vdd))/7
+      meas tran crossing when v(vlow)=$&half cross=1 from=50n
     end
     meas tran level find v(vctrl) at=crossing
     let error_mv = (level - tap_v)*1e3
@@ -60,14 +64,14 @@ foreach high 1 0
     end
     echo "{$side}_tap_v = $&tap_v"
     echo "{$side}_{$label}_mv = $&error_mv"
-    meas tran off_high max v(vhigh_off)
-    meas tran off_low max v(vlow_off)
+    meas tran off_high max v(vhigh_off) from=30n
+    meas tran off_low max v(vlow_off) from=30n
     let off_peak = vecmax(off_peak, vecmax(off_high, off_low))
     if $high > 0 and $direction > 0
-      meas tran supply avg i(vdd_on) from=20n to=50n
-      meas tran supply_off avg i(vdd_off) from=20n to=50n
-      meas tran quiet_high max v(vhigh) from=20n to=50n
-      meas tran quiet_low max v(vlow) from=20n to=50n
+      meas tran supply avg i(vdd_on) from=30n to=50n
+      meas tran supply_off avg i(vdd_off) from=30n to=50n
+      meas tran quiet_high max v(vhigh) from=30n to=50n
+      meas tran quiet_low max v(vlow) from=30n to=50n
       let supply_ua = -supply*1e6
       let off_ua = -supply_off*1e6
       let quiet = vecmax(quiet_high, quiet_low)
@@ -86,12 +90,12 @@ foreach high 1 0
     alterparam span=50m
     alterparam rise=1n
     reset
-    tran 0.1n 150n 0 0.01n
-    let half = v(vdd)[0]/2
+    tran 0.1n 150n 0 0.01n uic
+    let half = vecmax(v(vdd))/2
     if $high > 0
-      meas tran crossing when v(vhigh)=$&half cross=1
+      meas tran crossing when v(vhigh)=$&half cross=1 from=50n
     else
-      meas tran crossing when v(vlow)=$&half cross=1
+      meas tran crossing when v(vlow)=$&half cross=1 from=50n
     end
     let delay_ns = (crossing - 50.5e-9)*1e9
     if $high*$direction > 0 or ($high = 0 and $direction < 0)
