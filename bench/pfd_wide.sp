@@ -31,11 +31,11 @@ vdd vdd 0 {vdd}
 * CLOCKS
 * The drivers invert, so the rising edges at the detector follow the falling edges of
 * the sources, the first at 1 ns. The reference runs at 500 MHz to halve the run, which
-* the flag does not notice. The swept dividers run 10 ps a cycle slow or fast, so their
-* lag or lead is 50 ps in the first cycle and grows by 10 ps each cycle.
+* the flag does not notice. The swept dividers run 15 ps a cycle slow or fast, so their
+* lag or lead is 50 ps in the first cycle and grows by 15 ps each cycle.
 vref ref_in 0 pulse({vdd} 0 1n 20p 20p 0.98n 2n)
-vdivl div_inl 0 pulse({vdd} 0 1.05n 20p 20p 0.98n 2.01n)
-vdive div_ine 0 pulse({vdd} 0 0.95n 20p 20p 0.98n 1.99n)
+vdivl div_inl 0 pulse({vdd} 0 1.05n 20p 20p 0.98n 2.015n)
+vdive div_ine 0 pulse({vdd} 0 0.95n 20p 20p 0.98n 1.985n)
 vdivcl div_incl 0 pulse({vdd} 0 1.05n 20p 20p 0.98n 2n)
 vdivce div_ince 0 pulse({vdd} 0 0.95n 20p 20p 0.98n 2n)
 Xrefl ref_in refl vdd 0 fixture_inverter
@@ -64,17 +64,17 @@ Xflagce widece vdd 0 flag_load
 
 .control
 * Start from rest with uic, as the detector testbench does.
-tran 0.5p 54n 0 1p uic
+tran 0.5p 38n 0 1p uic
 let half = v(vdd)[0]/2
 
 * SAMPLES
 * The flag is read 0.5 ns after each falling edge of ref, as the logic reads it on that
 * edge, and 0.15 ns after each rising edge, where the clear has ended.
-let cycles = 26
-let lag_set = vector(26)*0
-let lead_set = vector(26)*0
-let lag_after_clear = vector(26)*0
-let lead_after_clear = vector(26)*0
+let cycles = 18
+let lag_set = vector(18)*0
+let lead_set = vector(18)*0
+let lag_after_clear = vector(18)*0
+let lead_after_clear = vector(18)*0
 let steady_sets = 0
 let k = 0
 while k lt cycles
@@ -117,7 +117,7 @@ foreach lead 0 1
   if first lt 0
     echo "no cycle set the flag on the $side side"
   else
-    let offset_ps = 50 + 10*first
+    let offset_ps = 50 + 15*first
     let misses = 0
     let after = 0
     let k = first

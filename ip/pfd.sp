@@ -104,8 +104,8 @@ NNW1 pulse up_n mid_w vss nmos_lvt l=20n nfin=1 $ NAND, two-high stack
 NNW2 mid_w dn_n vss vss nmos_lvt l=20n nfin=1 $ NAND, two-high stack
 NPW3 pulse_b pulse vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 NNW3 pulse_b pulse vss vss nmos_lvt l=20n nfin=1 $ logic inverter
-RW pulse pulse_rc {20k*rscale} $ 0.24 ns with CW
-CW pulse_rc vss {12f*cscale} $ 0.24 ns with RW
+RW pulse pulse_rc {16k*rscale} $ 0.19 ns with CW, a 0.2 ns pulse threshold at tt
+CW pulse_rc vss {12f*cscale} $ 0.19 ns with RW
 NPW4 late_b pulse_rc vdd vdd pmos_lvt l=20n nfin=1 $ squares the RC edge
 NNW4 late_b pulse_rc vss vss nmos_lvt l=20n nfin=1 $ squares the RC edge
 NPW5 set_n pulse_b vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
@@ -113,21 +113,19 @@ NPW6 set late_b set_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
 NNW5 set pulse_b vss vss nmos_lvt l=20n nfin=1 $ NOR
 NNW6 set late_b vss vss nmos_lvt l=20n nfin=1 $ NOR
 
-* clear for about five gate delays after ref rises
+* clear for about three gate delays after ref rises
+* Kept well under the reset overlap, so a dn pulse that began before ref is still on when
+* the clear ends.
 NPK1 ref_d1 clkb_u vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
 NNK1 ref_d1 clkb_u vss vss nmos_lvt l=20n nfin=1 $ delay stage
 NPK2 ref_d2 ref_d1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
 NNK2 ref_d2 ref_d1 vss vss nmos_lvt l=20n nfin=1 $ delay stage
 NPK3 ref_d3 ref_d2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
 NNK3 ref_d3 ref_d2 vss vss nmos_lvt l=20n nfin=1 $ delay stage
-NPK4 ref_d4 ref_d3 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-NNK4 ref_d4 ref_d3 vss vss nmos_lvt l=20n nfin=1 $ delay stage
-NPK5 ref_d5 ref_d4 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-NNK5 ref_d5 ref_d4 vss vss nmos_lvt l=20n nfin=1 $ delay stage
 NPK6 clear_n clkb_u vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
-NPK7 clear ref_d5 clear_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NPK7 clear ref_d3 clear_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
 NNK6 clear clkb_u vss vss nmos_lvt l=20n nfin=1 $ NOR
-NNK7 clear ref_d5 vss vss nmos_lvt l=20n nfin=1 $ NOR
+NNK7 clear ref_d3 vss vss nmos_lvt l=20n nfin=1 $ NOR
 
 * latch of two NORs
 NPF1 flag_b_n set vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
@@ -191,8 +189,6 @@ Cw_set set vss {0.15f*wire}
 Cw_ref_d1 ref_d1 vss {0.15f*wire}
 Cw_ref_d2 ref_d2 vss {0.15f*wire}
 Cw_ref_d3 ref_d3 vss {0.15f*wire}
-Cw_ref_d4 ref_d4 vss {0.15f*wire}
-Cw_ref_d5 ref_d5 vss {0.15f*wire}
 Cw_clear_n clear_n vss {0.15f*wire}
 Cw_clear clear vss {0.15f*wire}
 Cw_flag_b_n flag_b_n vss {0.15f*wire}

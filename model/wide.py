@@ -9,6 +9,7 @@ from model.spice import SimulationError, printed, prepare, run
 # started before the clear and is still on.
 PULSE_PS = (150, 250)
 STEADY_OFFSET_PS = 50
+SWEEP_STEP_PS = 15  # offset added each cycle
 SIDES = ("lag", "lead")
 
 
@@ -40,7 +41,7 @@ def judge_wide(figures):
                  for side in SIDES if figures[f"missed_{side}_cycles"] != 0]
     if figures["set_after_clear_lag_cycles"] != 0:
         failures.append("the clear did not clear the flag on the lag side")
-    lead_cycles = figures["cycles"] - (figures["threshold_lead_ps"] - STEADY_OFFSET_PS) / 10
+    lead_cycles = figures["cycles"] - (figures["threshold_lead_ps"] - STEADY_OFFSET_PS) / SWEEP_STEP_PS
     if figures["set_after_clear_lead_cycles"] != lead_cycles:
         failures.append(f"a dn pulse running through the clear set the flag again in "
                         f"{figures['set_after_clear_lead_cycles']:.0f} of {lead_cycles:.0f} cycles")

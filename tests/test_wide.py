@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import wide  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
-GOOD = {"threshold_lag_ps": 130, "threshold_lag_pulse_ps": 195, "missed_lag_cycles": 0,
-        "set_after_clear_lag_cycles": 0, "threshold_lead_ps": 120, "threshold_lead_pulse_ps": 188,
-        "missed_lead_cycles": 0, "set_after_clear_lead_cycles": 19, "steady_50ps_sets": 0, "cycles": 26}
+GOOD = {"threshold_lag_ps": 140, "threshold_lag_pulse_ps": 195, "missed_lag_cycles": 0,
+        "set_after_clear_lag_cycles": 0, "threshold_lead_ps": 125, "threshold_lead_pulse_ps": 188,
+        "missed_lead_cycles": 0, "set_after_clear_lead_cycles": 13, "steady_50ps_sets": 0, "cycles": 18}
 
 
 def printout(values):
