@@ -23,6 +23,8 @@ NRN rstb reset_source 0 0 nmos_lvt l=20n nfin=1
 * 400 MHz, which shortens the run against 250 MHz and still leaves the latch and decode
 * more than 1 ns.
 vref ref_source 0 pulse(0 {vdd} 4.5n 20p 20p 1.216068n 2.472136n)
+NFP ref ref_source vdd vdd pmos_lvt l=20n nfin=4
+NFN ref ref_source 0 0 nmos_lvt l=20n nfin=2
 
 * RATIO SELECT
 vsel0 nsel0 0 {select0*vdd}
