@@ -6,12 +6,10 @@ window testbench
 .param tap={high > 0.5 ? 5*vdd/7 : 2*vdd/7}
 
 * SUPPLIES
-* Ramped over 2 ns, because a run that starts from rest with uic and a supply already
-* at vdd stopped at its first time point.
-vdd vdd 0 pwl(0 0 2n {vdd})
-vdd_on vdd_on 0 pwl(0 0 2n {vdd})
-vdd_off vdd_off 0 pwl(0 0 2n {vdd})
-ven en 0 pwl(0 0 2n {vdd})
+vdd vdd 0 {vdd}
+vdd_on vdd_on 0 {vdd}
+vdd_off vdd_off 0 {vdd}
+ven en 0 {vdd}
 
 * CONTROL VOLTAGE
 * From span below the tap to span above it (direction 1) or back, after 50 ns at rest.
@@ -28,8 +26,6 @@ NLP2 load2 vhigh vdd vdd pmos_lvt l=20n nfin=2
 NLN2 load2 vhigh 0 0 nmos_lvt l=20n nfin=2
 
 .control
-* The operating point does not converge at ff, so every run starts from rest with uic
-* and has 50 ns to settle before vctrl moves.
 let off_peak = 0
 foreach high 1 0
   alterparam high=$high
@@ -46,7 +42,7 @@ foreach high 1 0
     alterparam span=15m
     alterparam rise=750n
     reset
-    tran 0.1n 800n 0 0.01n uic
+    tran 0.1n 800n 0 0.01n
     let half = vecmax(v(vdd))/2
     if $high > 0
       let tap_v = 5*vecmax(v(vdd))/7
@@ -90,7 +86,7 @@ foreach high 1 0
     alterparam span=50m
     alterparam rise=1n
     reset
-    tran 0.1n 150n 0 0.01n uic
+    tran 0.1n 150n 0 0.01n
     let half = vecmax(v(vdd))/2
     if $high > 0
       meas tran crossing when v(vhigh)=$&half cross=1 from=50n

@@ -471,3 +471,56 @@ behavioural ring and divider, used ngspice's default charge tolerance. It stoppe
 log, as the whole loop had. The detector and the reference fixture alone are enough to
 cause it, so the settling run now uses 1e-17 C as well (design failures, "Loop deck at
 ff").
+
+Window comparator with one gain stage
+-------------------------------------
+The first window comparator was a five-transistor amplifier followed by an inverter. Its
+gain is only a few times at 20 nm, and the inverter trips near 0.33 V while the
+amplifier's output sits near 0.5 V at balance, so vhigh rose with vctrl about 33 mV under
+the high tap at tt. A second stage now follows each amplifier. Its device matches the
+mirror and its current source is half the tail, so it trips where the pair balances and
+the residue is divided by the first stage's gain.
+
+Window benches that stopped at the comparators' edges
+-----------------------------------------------------
+The window testbench stopped with "timestep too small" whenever an output changed, at a
+0.2 or 1 ns maximum step and with gear, smaller charge tolerances or the disabled copy
+removed. ``set ngdebug`` showed NaN node voltages, and the node named in the log was
+always the first one of the block. A hand deck of the high comparator alone stopped in
+the same way. Three changes were needed. The hysteresis switch gate now follows the
+output through 1 ns of RC, because the direct loop snapped through the hysteresis within
+a few picoseconds. Each second-stage output carries 5 fF, without which a 50 mV step
+still stopped the run. The testbench keeps a 10 ps maximum step, as the bias testbench
+does, because the ramps stopped again at 0.2 ns. None of these changes moved a threshold
+by more than 0.1 mV at tt.
+
+Window operating point at ff
+----------------------------
+The window testbench finds no operating point at ff, where gmin and source stepping both
+fail, while tt and ss run. A shunt of 1 TOhm on every node (``rshunt``) did not help.
+Started from rest with ``uic`` and a supply ramped over 2 ns, the high comparator's
+thresholds were read at ff (-2.4 and -4.6 mV from the tap), but two of the low
+comparator's runs stopped with "timestep too small", one 3 ns into the start and one
+during a 50 mV step. The same start at tt stopped in the same two runs, where the
+operating point start had passed, so the testbench keeps the operating point and the
+window is not measured at ff yet.
+
+Phase latch testbench at a 2 ps step
+------------------------------------
+The first phase latch testbench ran the TSPC divider and the latch at a 2 ps maximum step
+with 20 reference cycles a ratio. Every ratio stopped with "timestep too small" at tt, at
+15.8 ns for N = 16, 35.5 ns for N = 18 and 15.6 ns for N = 20, and the run had reached
+only 16 ns in its first CPU-minute. The testbench now keeps the 1 ps maximum step of the
+div_tspc testbench and reads 12 reference cycles a ratio near 400 MHz instead of 20 near
+250 MHz.
+
+Wide-pulse flag too slow, and lost after its clear
+--------------------------------------------------
+The first wide-pulse flag had 20 kOhm and 12 fF in its delay and a clear of five gate
+delays. The ``pfd_wide`` testbench at tt set it from an offset of 180 ps on either side,
+which is a detector pulse of 255 to 259 ps, over the 0.25 ns aim. On the lead side the
+flag read 0.15 ns after ref's rising edge was set again in only 7 of the 13 cycles past
+the threshold, although the flag was set at every sample taken on ref's falling edge. The
+waveforms were not kept, so the cause is not shown. The likely one is a clear that ended
+close to the end of the reset overlap, when dn falls. The resistor is now 16 kOhm, and the
+clear is three gate delays long.
