@@ -1688,3 +1688,77 @@ not finish, and two attempts at run E stopped in ngspice (2.2 CPU-minutes, see t
 failures). Neither is counted. The six runs come to 239.4 CPU-minutes. The TSPC
 divider's 4.0 GHz input adds about 1.7 CPU-minutes a crossing.
 
+
+Wide-pulse flag, window comparators and phase latch
+---------------------------------------------------
+These blocks feed the lock detector and the pump trim. Every figure in this section is
+from the schematic at ``wire=2``, run by hand with the locked corner's header as
+``model.crossings`` writes it, one ngspice run at a time. None of these benches has been
+run through ``signoff sim`` yet, and the whole loop has not been run with the blocks in
+place, because ``ip/pll.sp`` does not instantiate them yet.
+
+The detector's flag is set while up or dn has been high longer than an RC delay of
+16 kOhm and 12 fF, and a clear of three gate delays after ref's rising edge resets the
+latch. The latch is reset-dominant, so a pulse still running when the clear ends sets it
+again. ``bench/pfd_wide.sp`` (``make pfd-wide``, ``python3 -m model pfd-wide``) drives four
+detectors into the pump's switch load with a 500 MHz reference. Two have a divider that
+lags or leads by 50 ps in the first cycle and 15 ps more in each of 18 cycles, and two
+hold a 50 ps lag or lead throughout. The flag is read 0.5 ns after each falling edge of
+ref, where the logic samples it, and 0.15 ns after each rising edge.
+
+PFD_TABLE
+
+The window comparators each have an amplifier and a matched second stage, with one fin
+of 12 switched into the mirror for the hysteresis, a 200 kOhm ladder at the preset's
+ratios and a 1 uA bias. ``bench/window.sp`` (``make window``, ``python3 -m model window``)
+crosses each tap at 40 uV/ns in both directions from 15 mV away, reads vctrl where the
+output crosses vdd/2, and steps vctrl from 50 mV on one side of the tap to 50 mV on the
+other in 1 ns for the response, timed from the step's middle. A disabled copy in the same
+deck gives the off current and shows its outputs stay low. Thresholds are in mV from the
+tap (enter is the edge that raises the output).
+
+WINDOW_TABLE
+
+The phase latch takes pre1, pre2, count0 and count1 of the TSPC divider into four
+master-slave flip-flops on ref's falling edge, and a static decode of 20 product terms
+with nsel gives dp0 to dp3. ``bench/div_state.sp`` (``make div-state``, ``python3 -m model
+div-state``) clocks the divider at 2.0, 2.25 and 2.5 GHz (N = 16, 18 and 20) with real
+edges, and its reference period is 0.618 of the divider's 4 ns, so 12 samples fall on
+every phase and at spread points of the clock period. ``model/div_state.py`` counts, from
+the waveforms, the clock edges after the one that launched the last divider edge, and
+compares each latched word with that count half a reference period after the edge. A
+sample from 30 ps before to 150 ps after a clock edge is inside the aperture.
+
+Run S1 is ``bench/div_state.sp`` at tt, 12.4 CPU-minutes. It was not run at ss or ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run S1, tt)
+     - N = 16
+     - N = 18
+     - N = 20
+   * - samples
+     - 12
+     - 12
+     - 12
+   * - phases seen away from an edge
+     - 0 to 7
+     - 0 to 8
+     - 1 to 9
+   * - wrong samples outside the aperture
+     - 0
+     - 0
+     - 0
+   * - wrong samples inside it
+     - 2
+     - 2
+     - 2
+   * - latest wrong sample after a clock edge (ps)
+     - 30.8
+     - 58.6
+     - 80.8
+
+Every wrong sample came from 3 to 81 ps after a clock edge, where the latch took the
+ripple from pre1 through count0 to count1 half done. A sample 24.9 ps before an edge
+and one 58.7 ps after were right.
