@@ -183,6 +183,7 @@ Cw_rstb rstb vss {0.15f*wire}
 Cw_mid_w mid_w vss {0.15f*wire}
 Cw_pulse pulse vss {0.15f*wire}
 Cw_pulse_b pulse_b vss {0.15f*wire}
+Cw_pulse_rc pulse_rc vss {0.15f*wire}
 Cw_late_b late_b vss {0.15f*wire}
 Cw_set_n set_n vss {0.15f*wire}
 Cw_set set vss {0.15f*wire}
