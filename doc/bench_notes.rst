@@ -1706,7 +1706,37 @@ lags or leads by 50 ps in the first cycle and 15 ps more in each of 18 cycles, a
 hold a 50 ps lag or lead throughout. The flag is read 0.5 ns after each falling edge of
 ref, where the logic samples it, and 0.15 ns after each rising edge.
 
-PFD_TABLE
+Run W1 is ``bench/pfd_wide.sp`` at tt, 6.3 CPU-minutes, made before the 0.3 fF wire load
+was put on the RC node (2.5% of its 12 fF). It was not run at ss or ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run W1, tt)
+     - lag (up)
+     - lead (dn)
+   * - offset that first sets the flag (ps)
+     - 155
+     - 155
+   * - detector pulse that first sets it (ps)
+     - 229.3
+     - 225.0
+   * - cycles past that offset read clear at ref's falling edge
+     - 0
+     - 0
+   * - sets by a steady 50 ps offset in 18 cycles
+     - 0
+     - 0
+   * - cycles past that offset set again 0.15 ns after ref rises
+     - 0 of 11 (must be 0)
+     - 7 of 11 (must be 11)
+
+The threshold and the 50 ps case hold at tt, and the logic's sample reads the flag set
+in every cycle past the threshold on both sides. The lead side fails its own check, since
+in 4 of the 11 cycles the flag was still low 0.15 ns after ref rose although it was high
+by the falling edge. The waveforms were not kept, so the cause is not shown. A race
+between the end of the clear and the end of dn at the close of the reset overlap is the
+likely one, and the check stays failing until it is run with the waveforms.
 
 The window comparators each have an amplifier and a matched second stage, with one fin
 of 12 switched into the mirror for the hysteresis, a 200 kOhm ladder at the preset's
