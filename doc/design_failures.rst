@@ -523,4 +523,6 @@ flag read 0.15 ns after ref's rising edge was set again in only 7 of the 13 cycl
 the threshold, although the flag was set at every sample taken on ref's falling edge. The
 waveforms were not kept, so the cause is not shown. The likely one is a clear that ended
 close to the end of the reset overlap, when dn falls. The resistor is now 16 kOhm, and the
-clear is three gate delays long.
+clear is three gate delays long. That brought the threshold to a 225 to 229 ps pulse at
+tt, but the lead side still reads set again in only 7 of 11 cycles (bench notes, "Wide-pulse
+flag, window comparators and phase latch"), so the cause is still open.
