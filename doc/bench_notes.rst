@@ -1747,7 +1747,52 @@ other in 1 ns for the response, timed from the step's middle. A disabled copy in
 deck gives the off current and shows its outputs stay low. Thresholds are in mV from the
 tap (enter is the edge that raises the output).
 
-WINDOW_TABLE
+Run C1 is ``bench/window.sp`` at tt from its operating point, 6.8 CPU-minutes. Run C2 is
+the same deck at ff, started from rest with ``uic`` and a ramped supply because ff has no
+operating point. In C2 the low comparator's rising ramp and one of its steps stopped in
+ngspice (design failures, "Window operating point at ff"), so only the figures shown
+exist. The final design was not run at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt (C1)
+     - ff (C2)
+   * - vhigh rises, from the 0.50 / 0.525 V tap (mV)
+     - -2.63
+     - -2.40
+   * - vhigh falls (mV)
+     - -5.45
+     - -4.58
+   * - vlow rises, from the 0.20 / 0.21 V tap (mV)
+     - +1.13
+     - +1.42
+   * - vlow falls (mV)
+     - +4.36
+     - not read
+   * - hysteresis, high and low (mV)
+     - 2.8, 3.2
+     - 2.2, not read
+   * - response to 50 mV, vhigh rise and fall (ns)
+     - 1.67, 0.48
+     - 1.16, 0.39
+   * - response to 50 mV, vlow rise and fall (ns)
+     - 1.46, 0.46
+     - not read, 0.37
+   * - supply enabled (uA)
+     - 13.5
+     - 17.4
+   * - supply disabled (uA)
+     - 0.004
+     - 0.001
+   * - outputs inside the window and disabled (V, largest)
+     - 2e-6
+     - 1e-6
+
+At tt every threshold is within 5.5 mV of its tap. The earlier design with an eight-fin
+mirror read -3.2 and -8.3 mV on the high side at ss (its hysteresis was 5.1 mV), which is
+why the mirror went to twelve fins.
 
 The phase latch takes pre1, pre2, count0 and count1 of the TSPC divider into four
 master-slave flip-flops on ref's falling edge, and a static decode of 20 product terms
