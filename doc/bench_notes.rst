@@ -1738,6 +1738,25 @@ by the falling edge. The waveforms were not kept, so the cause is not shown. A r
 between the end of the clear and the end of dn at the close of the reset overlap is the
 likely one, and the check stays failing until it is run with the waveforms.
 
+``bench/pfd.sp`` was run by hand at tt on the detector before the flag (run D0) and with it
+(run D1), 1.6 CPU-minutes each. The flag's NAND puts one fin on each first-stage output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (tt)
+     - before (D0)
+     - with the flag (D1)
+   * - reset overlap, the shortest pulse (ps)
+     - 87.70
+     - 87.70
+   * - up 10-90% rise into the switch load (ps)
+     - 11.13
+     - 11.37
+   * - up to upb skew (ps)
+     - 3.62
+     - 3.05
+
 The window comparators each have an amplifier and a matched second stage, with one fin
 of 12 switched into the mirror for the hysteresis, a 200 kOhm ladder at the preset's
 ratios and a 1 uA bias. ``bench/window.sp`` (``make window``, ``python3 -m model window``)
