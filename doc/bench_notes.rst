@@ -1739,7 +1739,7 @@ between the end of the clear and the end of dn at the close of the reset overlap
 likely one, and the check stays failing until it is run with the waveforms.
 
 ``bench/pfd.sp`` was run by hand at tt on the detector before the flag (run D0) and with it
-(run D1), 1.6 CPU-minutes each. The flag's NAND puts one fin on each first-stage output.
+(run D1), 1.0 and 1.7 CPU-minutes. The flag's NAND puts one fin on each first-stage output.
 
 .. list-table::
    :header-rows: 1
