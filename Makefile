@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine \
-	plant-temperature plant-cases logic bringup jitter
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -40,6 +40,9 @@ jitter:
 
 temperature:
 	signoff sim $(CONFIG) loop -D job=temperature --corner tt --out build/signoff/temperature
+
+window pfd-wide div-state:
+	signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose

@@ -2238,3 +2238,172 @@ What was not run:
   ``bench/bias_settle.sp``.
 - Noise of the bypass switch and the clamps while fast is high, which only the band
   search sees.
+
+
+Wide-pulse flag, window comparators and phase latch
+---------------------------------------------------
+These blocks feed the lock detector and the pump trim. Every figure in this section is
+from the schematic at ``wire=2``, run by hand with the locked corner's header as
+``model.crossings`` writes it, one ngspice run at a time. None of these benches has been
+run through ``signoff sim`` yet, and the whole loop has not been run with the blocks in
+place, because ``ip/pll.sp`` does not instantiate them yet.
+
+The detector's flag is set while up or dn has been high longer than an RC delay of
+16 kOhm and 12 fF, and a clear of three gate delays after ref's rising edge resets the
+latch. The latch is reset-dominant, so a pulse still running when the clear ends sets it
+again. ``bench/pfd_wide.sp`` (``make pfd-wide``, ``python3 -m model pfd-wide``) drives four
+detectors into the pump's switch load with a 500 MHz reference. Two have a divider that
+lags or leads by 50 ps in the first cycle and 15 ps more in each of 18 cycles, and two
+hold a 50 ps lag or lead throughout. The flag is read 0.5 ns after each falling edge of
+ref, where the logic samples it, and 0.15 ns after each rising edge.
+
+Run W1 is ``bench/pfd_wide.sp`` at tt, 6.3 CPU-minutes, made before the 0.3 fF wire load
+was put on the RC node (2.5% of its 12 fF). It was not run at ss or ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run W1, tt)
+     - lag (up)
+     - lead (dn)
+   * - offset that first sets the flag (ps)
+     - 155
+     - 155
+   * - detector pulse that first sets it (ps)
+     - 229.3
+     - 225.0
+   * - cycles past that offset read clear at ref's falling edge
+     - 0
+     - 0
+   * - sets by a steady 50 ps offset in 18 cycles
+     - 0
+     - 0
+   * - cycles past that offset set again 0.15 ns after ref rises
+     - 0 of 11 (must be 0)
+     - 7 of 11 (must be 11)
+
+The threshold and the 50 ps case hold at tt, and the logic's sample reads the flag set
+in every cycle past the threshold on both sides. The lead side fails its own check, since
+in 4 of the 11 cycles the flag was still low 0.15 ns after ref rose although it was high
+by the falling edge. The waveforms were not kept, so the cause is not shown. A race
+between the end of the clear and the end of dn at the close of the reset overlap is the
+likely one, and the check stays failing until it is run with the waveforms.
+
+``bench/pfd.sp`` was run by hand at tt on the detector before the flag (run D0) and with it
+(run D1), 1.0 and 1.7 CPU-minutes. The flag's NAND puts one fin on each first-stage output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (tt)
+     - before (D0)
+     - with the flag (D1)
+   * - reset overlap, the shortest pulse (ps)
+     - 87.70
+     - 87.70
+   * - up 10-90% rise into the switch load (ps)
+     - 11.13
+     - 11.37
+   * - up to upb skew (ps)
+     - 3.62
+     - 3.05
+
+The window comparators each have an amplifier and a matched second stage, with one fin
+of 12 switched into the mirror for the hysteresis, a 200 kOhm ladder at the preset's
+ratios and a 1 uA bias. ``bench/window.sp`` (``make window``, ``python3 -m model window``)
+crosses each tap at 40 uV/ns in both directions from 15 mV away, reads vctrl where the
+output crosses vdd/2, and steps vctrl from 50 mV on one side of the tap to 50 mV on the
+other in 1 ns for the response, timed from the step's middle. A disabled copy in the same
+deck gives the off current and shows its outputs stay low. Thresholds are in mV from the
+tap (enter is the edge that raises the output).
+
+Run C1 is ``bench/window.sp`` at tt from its operating point, 6.8 CPU-minutes. Run C2 is
+the same deck at ff, started from rest with ``uic`` and a ramped supply because ff has no
+operating point. In C2 the low comparator's rising ramp and one of its steps stopped in
+ngspice (design failures, "Window operating point at ff"), so only the figures shown
+exist. The final design was not run at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt (C1)
+     - ff (C2)
+   * - vhigh rises, from the 0.50 / 0.525 V tap (mV)
+     - -2.63
+     - -2.40
+   * - vhigh falls (mV)
+     - -5.45
+     - -4.58
+   * - vlow rises, from the 0.20 / 0.21 V tap (mV)
+     - +1.13
+     - +1.42
+   * - vlow falls (mV)
+     - +4.36
+     - not read
+   * - hysteresis, high and low (mV)
+     - 2.8, 3.2
+     - 2.2, not read
+   * - response to 50 mV, vhigh rise and fall (ns)
+     - 1.67, 0.48
+     - 1.16, 0.39
+   * - response to 50 mV, vlow rise and fall (ns)
+     - 1.46, 0.46
+     - not read, 0.37
+   * - supply enabled (uA)
+     - 13.5
+     - 17.4
+   * - supply disabled (uA)
+     - 0.004
+     - 0.001
+   * - outputs inside the window and disabled (V, largest)
+     - 2e-6
+     - 1e-6
+
+At tt every threshold is within 5.5 mV of its tap. The earlier design with an eight-fin
+mirror read -3.2 and -8.3 mV on the high side at ss (its hysteresis was 5.1 mV), which is
+why the mirror went to twelve fins.
+
+The phase latch takes pre1, pre2, count0 and count1 of the TSPC divider into four
+master-slave flip-flops on ref's falling edge, and a static decode of 20 product terms
+with nsel gives dp0 to dp3. ``bench/div_state.sp`` (``make div-state``, ``python3 -m model
+div-state``) clocks the divider at 2.0, 2.25 and 2.5 GHz (N = 16, 18 and 20) with real
+edges, and its reference period is 0.618 of the divider's 4 ns, so 12 samples fall on
+every phase and at spread points of the clock period. ``model/div_state.py`` counts, from
+the waveforms, the clock edges after the one that launched the last divider edge, and
+compares each latched word with that count half a reference period after the edge. A
+sample from 30 ps before to 150 ps after a clock edge is inside the aperture.
+
+Run S1 is ``bench/div_state.sp`` at tt, 12.4 CPU-minutes. It was not run at ss or ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run S1, tt)
+     - N = 16
+     - N = 18
+     - N = 20
+   * - samples
+     - 12
+     - 12
+     - 12
+   * - phases seen away from an edge
+     - 0 to 7
+     - 0 to 8
+     - 1 to 9
+   * - wrong samples outside the aperture
+     - 0
+     - 0
+     - 0
+   * - wrong samples inside it
+     - 2
+     - 2
+     - 2
+   * - latest wrong sample after a clock edge (ps)
+     - 30.8
+     - 58.6
+     - 80.8
+
+Every wrong sample came from 3 to 81 ps after a clock edge, where the latch took the
+ripple from pre1 through count0 to count1 half done. A sample 24.9 ps before an edge
+and one 58.7 ps after were right.

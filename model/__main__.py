@@ -7,11 +7,14 @@ from model.jitter import NOISE_NODES, standalone
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
+from model.div_state import div_state_figures
 from model.ring import supply_sensitivity
 from model.temperature import temperature_drift
 from model.vco import vco_figures
 from model.spice import Corner, SimulationError
 from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
+from model.wide import check_wide
+from model.window import check_window
 
 
 def loop_bench(fine=False):
@@ -201,6 +204,31 @@ def jitter_bench():
     print(f"rj_ps = {result['rj_ps']:.3f}")
 
 
+def block_verdict(figures, verdict):
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    print(f"failures = {len(verdict.failures)}")
+    print(f"verdict: {verdict.row()}")
+    if not verdict.passed:
+        raise SimulationError("; ".join(verdict.failures))
+
+
+def window_bench():
+    block_verdict(*check_window(Corner()))
+
+
+def wide_bench():
+    block_verdict(*check_wide(Corner()))
+
+
+def div_state_bench():
+    figures = div_state_figures(Corner())
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    if figures["wrong_samples"]:
+        raise SimulationError(f"{figures['wrong_samples']} latched phases away from a clock edge were wrong")
+
+
 def diagnose_bench():
     corner = Corner()
     for band in BANDS:
@@ -212,7 +240,8 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
-        "jitter": jitter_bench}
+        "jitter": jitter_bench,
+        "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench}
 
 
 def main():
