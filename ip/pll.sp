@@ -1,22 +1,24 @@
 .subckt pll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 pre sel0 sel1
-+ clk0 clk90 clk180 clk270 div vctrl vtune vdd vss
++ clk0 clk90 clk180 clk270 div vctrl vtune wide vlow vhigh dp0 dp1 dp2 dp3 vdd vss
 
 * BIAS
 Xbias biasen pre nbias pbias pload ntail vdd vss bias
 
 * DETECTOR AND PUMP
-Xpfd ref div up upb dn dnb vdd vss pfd
+Xpfd ref div up upb dn dnb wide vdd vss pfd
 Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd vss pump
 
 * FILTER AND PRESET
 Xfilter vctrl zero vtune vdd filter
 Xpreset pre sel0 sel1 vctrl zero vdd vss preset
+Xwindow vctrl vlow vhigh biasen vdd vss window
 
 * OSCILLATOR
 Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd vss vco
 
 * FEEDBACK DIVIDER
-Xdivider ring4p ring4n nsel0 nsel1 rstb div nbias vdd vss divider
+Xdivider ring4p ring4n nsel0 nsel1 rstb div pre1 pre2 count0 count1 nbias vdd vss divider
+Xstate ref pre1 pre2 count0 count1 nsel0 nsel1 dp0 dp1 dp2 dp3 vdd vss div_state
 
 * WIRE LOAD
 Cw0 nbias vss {0.15f*wire}
@@ -30,4 +32,8 @@ Cw5 dn vss {0.15f*wire}
 Cw6 dnb vss {0.15f*wire}
 Cw7 ring4p vss {0.15f*wire}
 Cw8 ring4n vss {0.15f*wire}
+Cw14 pre1 vss {0.15f*wire}
+Cw15 pre2 vss {0.15f*wire}
+Cw16 count0 vss {0.15f*wire}
+Cw17 count1 vss {0.15f*wire}
 .ends pll
