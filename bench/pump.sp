@@ -101,7 +101,9 @@ end
 
 * IDLE LEAKAGE
 * Leakage and charge are printed as flowing into vctrl. The idle points add the
-* ladder's end taps, the ends of the lock range.
+* ladder's end taps, the ends of the lock range. Each point is reached by ten
+* steps from vdd/2, because the idle operating point at 0.15 V did not converge
+* from scratch with ff devices at -40 C and 1.2 times the passives.
 alter vup dc=0
 alter vdn dc=0
 let tap_now = $supply - 0.2
@@ -112,10 +114,18 @@ foreach value 0.15 0.2 $middle $tap $top
   let next = $index + 1
   set index = "$&next"
   set level = $idle_levels[$index]
-  alter vctl dc=$value
-  op
-  let leak = i(vctl)*1e9
-  let dump_offset = (v(xpump.dump) - v(vctrl))*1e3
+  let stride_now = ($value - $middle)/10
+  if abs(stride_now) lt 1e-6
+    let stride_now = 1e-3
+  end
+  set stride = "$&stride_now"
+  dc vctl $middle $value $stride
+  let last = length(v(vctrl)) - 1
+  if abs(v(vctrl)[last] - $value) gt 1e-4
+    echo "error: the idle sweep ended away from $value"
+  end
+  let leak = i(vctl)[last]*1e9
+  let dump_offset = (v(xpump.dump)[last] - v(vctrl)[last])*1e3
   echo "idle_na_$level = $&leak"
   echo "idle_dump_offset_mv_$level = $&dump_offset"
 end
