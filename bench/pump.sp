@@ -115,12 +115,20 @@ foreach value 0.15 0.2 $middle $tap $top
   set index = "$&next"
   set level = $idle_levels[$index]
   let stride_now = ($value - $middle)/10
+  set end = $value
+  set single = 0
   if abs(stride_now) lt 1e-6
+    set single = 1
     let stride_now = 1e-3
+    let end_now = $middle + 1e-3
+    set end = "$&end_now"
   end
   set stride = "$&stride_now"
-  dc vctl $middle $value $stride
+  dc vctl $middle $end $stride
   let last = length(v(vctrl)) - 1
+  if $single eq 1
+    let last = 0
+  end
   if abs(v(vctrl)[last] - $value) gt 1e-4
     echo "error: the idle sweep ended away from $value"
   end
