@@ -471,3 +471,54 @@ behavioural ring and divider, used ngspice's default charge tolerance. It stoppe
 log, as the whole loop had. The detector and the reference fixture alone are enough to
 cause it, so the settling run now uses 1e-17 C as well (design failures, "Loop deck at
 ff").
+
+Pump reference amplifier out of its range
+-----------------------------------------
+The first unit reference held 2/7 of vdd across a 10 kOhm resistor with a single-stage
+amplifier. With an slvt input pair the output sat 40 mV above the tail at ss, the input
+device on the output side left saturation, and the resistor carried 17.7 mV less than its
+share (operating points by hand, from the schematic). With an lvt pair the tail dropped,
+but the offset still ran from -3.7 mV (ff devices at 125 C, low supply) to +7.3 mV (ss
+devices at -40 C), up to 3.6% of the 0.2 V drop. The cause is that the pass gate sits two
+gate drops above ground while the load diode sits one below vdd, and the two move apart
+with the temperature. A second stage, a PMOS scaled as a copy of the load at twice its
+current, now drives the pass gate, so the first stage's output rests at its diode's level.
+The offset is then 0.1 to 1.1 mV over the locked corners and the four crossings.
+
+Disabled pump operating point at ss and -40 C
+---------------------------------------------
+The pump bench read its disabled leakage from operating points found with the enable
+low. At the ss_cold crossing these did not converge (gmin and source stepping both
+failed), with the previous pump as well as the present one, because the dump buffer's
+input pair and tail float while the pump is off. Holding the dump node and the pair's
+diode did not help. The bench now reads every disabled figure from a transient that starts
+enabled and is disabled within 0.3 ns, averaging i(vctl) over the last 5 ns of 20 ns for
+each held level.
+
+Source side gain high at ss after the reference moved
+-----------------------------------------------------
+With the reference current in the sink's diode, the source side became a copy of a copy.
+At ss its copy device ran with 0.32 V more drain voltage than the diode, and down read
+5.4% over up at code 32 (bench/pump.sp at ss, from the schematic), against 1.1% at tt and
+0.8% at ff. A cascode on the copy, gated from the resistor node, now holds its drain within
+50 mV of the diode, and two more fins in the source diode centre the rest. Up against down
+at code 32 is then -1.9 to +3.3% over the locked corners and crossings, from operating
+points by hand.
+
+Preset ladder too weak for the zero capacitor
+---------------------------------------------
+Holding the zero node on the tap puts C1 (9 pF, 10.8 pF at ss) on the ladder. The 6 kOhm
+ladder would settle it in over 100 ns. A 1.5 kOhm ladder with 192-fin T-switches on the
+zero node settled vctrl and the zero node to 1 mV in 32.0 ns at ss after the far tap
+change (bench/preset.sp, from the schematic), just over the 8 settle cycles. The ladder
+is now 1.2 kOhm end to end, which settles in 27.4 ns at ss. It draws 580 uA at tt, and
+only while pre is high.
+
+Source current at the top of the window, ss with low passives
+-------------------------------------------------------------
+At the ss_passives_low crossing (ss devices at 125 C, 0.665 V, 0.8 times the passives)
+the unit current rises to 1.48 uA, and code 63 gives 160 uA. At vctrl = vdd - 0.15 V the
+source slices then see 0.13 V, the top slvt device of each self-cascode drops to 30 mV,
+and down falls 5.1% below its mid-window value against the 5% limit (``make crossings
+BLOCK=pump``, from the schematic). The steering switch drops only 19 mV there. It is not
+mended yet. Wider slvt tops in the source slices and their diode are the likely fix.
