@@ -1688,3 +1688,187 @@ not finish, and two attempts at run E stopped in ngspice (2.2 CPU-minutes, see t
 failures). Neither is counted. The six runs come to 239.4 CPU-minutes. The TSPC
 divider's 4.0 GHz input adds about 1.7 CPU-minutes a crossing.
 
+
+Pump reference, filter and preset on the zero node
+--------------------------------------------------
+The pump's unit current is now a fixed share of vdd across a resistor of the filter's
+kind. A divider takes 2/7 of vdd, the ladder's end-tap share, and a two-stage amplifier
+holds it across a 10 kOhm resistor (``{10k*rscale}``). Its pass device feeds the sink's
+diode, and a cascoded copy feeds the source's. The amplifier's tail and second stage take
+their current from nbias. At tt the resistor carries 20.1 uA and code 32 gives 97.8 uA,
+so Icp R1 / vdd follows neither the passives nor the temperature. Every figure below is
+from the schematic with wire = 2.
+
+The pump bench (``bench/pump.sp``) prints the same figures as before. Its disabled
+figures now come from transients that start enabled, and its idle points from sweeps from
+vdd/2 (see the design failures). Currents at code 32 in uA at vctrl of 0.15 V, vdd/2 and
+vdd - 0.15 V, with up as the sink. The tt column is the typical run of ``make crossings
+BLOCK=pump``, and ss and ff are ``bench/pump.sp`` run by hand at the locked corners. Icp
+R1 / vdd at code 32 is -1.2% at ss and -0.1% at ff against tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - up
+     - 96.3 / 97.8 / 98.3
+     - 73.9 / 76.5 / 77.2
+     - 127.0 / 128.3 / 128.8
+   * - down
+     - 95.9 / 95.2 / 93.4
+     - 78.2 / 77.7 / 74.9
+     - 125.6 / 124.7 / 122.8
+   * - worst departure from mid-window, codes 0, 32 and 63 (%)
+     - 2.0
+     - 3.9
+     - 1.5
+   * - up against down at code 32 (%)
+     - +2.7
+     - -1.5
+     - +2.9
+
+``make crossings BLOCK=pump`` judged the four crossings against the typical run. Three
+ran on the present pump and bench, ff_passives_high on the same pump after the bench's
+idle sweep was mended (``python3 -m model crossings --block pump --corners
+ff_passives_high``). The runs took 17.5 and 7.2 CPU-minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code 32 (uA)
+     - worst departure (%)
+     - up against down (%)
+     - Icp R1 / vdd against tt (%)
+     - verdict
+   * - ss_cold
+     - 77.2
+     - 1.0
+     - +3.3
+     - -0.3
+     - pass
+   * - ff_hot_low
+     - 115.5
+     - 4.1
+     - -3.3
+     - -0.6
+     - pass
+   * - ss_passives_low
+     - 115.4
+     - 5.1 (down at code 63)
+     - +0.8
+     - -0.7
+     - fail
+   * - ff_passives_high
+     - 85.4
+     - 1.5
+     - +2.8
+     - -0.2
+     - pass
+
+Before this change the same crossings read Icp R1 / vdd at -21.4, +31.0, +3.3 and -39.1%.
+The remaining failure is the source side at the top of the window (design failures).
+
+The filter keeps R1 (7 kOhm) and C1 (9 pF). C2 is now 0.2 pF, R3 3 kOhm and C3 0.08 pF,
+and the zero node is a port so that the preset can hold it. We sized them with a linear
+open-loop model by hand (Python, not committed): the filter's impedance and third pole,
+the ring as an integrator, the sampling lag of half a reference period, and a gain that
+puts R1 alone at the stated crossover. Phase margin in degrees at the crossover that
+results:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nominal crossover
+     - passives 0.8
+     - passives 1.0
+     - passives 1.2
+   * - 8.6 MHz
+     - 55.5
+     - 60.9
+     - 62.9
+   * - 11.3 MHz
+     - 57.1
+     - 60.7
+     - 61.1
+   * - 14.6 MHz
+     - 57.2
+     - 58.9
+     - 57.7
+
+The previous filter gave 40.5 to 50.8 degrees in the same model. The ring's own load on
+vtune is not in it.
+
+The preset now holds the zero node on the selected tap through its own T-switches,
+three times the width of those on vctrl, and its ladder is 1.2 kOhm end to end. The
+preset bench (``bench/preset.sp``) now drives the filter itself and reads the time from
+the far tap change (low to high, at 100 ns) until vctrl and the zero node stay within
+1 mV of the high tap. Hand runs at the locked corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - taps (V)
+     - 0.200 / 0.350 / 0.500
+     - 0.190 / 0.332 / 0.474
+     - 0.210 / 0.368 / 0.526
+   * - settling of vctrl to 1 mV (ns)
+     - 17.0
+     - 25.7
+     - 10.4
+   * - settling of the zero node to 1 mV (ns)
+     - 17.9
+     - 27.4
+     - 10.9
+   * - ladder current while pre is high (uA)
+     - 582
+     - 459
+     - 766
+   * - off leakage into vctrl at 0.20 V / vdd/2 / vdd - 0.20 V (nA)
+     - 0.03 / -0.35 / -1.48
+     - 5.42 / -0.41 / -14.35
+     - -0.03 / -0.57 / -2.47
+
+Every corner settles within the search's 8 settle cycles (32 ns), so ``SETTLE_CYCLES``
+stays at 8. The held errors are under 0.003 mV on both nodes. The off leakage is about
+four times what it was, because the zero node's switches add three times the fins, and
+it now flows into the whole filter.
+
+The whole loop bench ran at tt and ss with these blocks, as ``signoff sim
+signoff/pangolin.toml loop --corner tt --out build/signoff/loop_tt`` and the same with
+``--corner ss`` and ``build/signoff/loop_ss``, one core each (schematic, wire = 2). Both
+hold the pump at code 32, since the trim is not in the loop bench yet, so the loop at ss
+runs with 77 uA where tt has 98 uA. The search chose band 7 at 0.2963 V at tt and band 9
+at 0.3567 V at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - largest phase error, last 20 cycles (``phase_error_ps``)
+     - 9.14 ps
+     - 18.77 ps
+   * - frequency error, last 20 cycles (``freq_error_ppm``)
+     - -56.5 ppm
+     - -192.1 ppm
+   * - cycles to settle within 25 ps (``settle_cycles``)
+     - 20
+     - 30
+   * - spare cycles (``spare_cycles``)
+     - 15
+     - 5
+   * - power (``power_mw``)
+     - 3.96 mW
+     - 3.70 mW
+
+Every loop row that the bench prints was met at both corners. ``model_agreement`` printed
+no value, as before. The two-run substitute at ff was started but had not finished when these notes were written.
