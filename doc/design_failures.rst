@@ -500,7 +500,7 @@ Source side gain high at ss after the reference moved
 With the reference current in the sink's diode, the source side became a copy of a copy.
 At ss its copy device ran with 0.32 V more drain voltage than the diode, and down read
 5.4% over up at code 32 (bench/pump.sp at ss, from the schematic), against 1.1% at tt and
-0.8% at ff. A cascode on the copy, gated from the resistor node, now holds its drain within
+0.8% at ff. A cascode on the copy, gated from the resistor node, now holds its drain within about
 50 mV of the diode, and two more fins in the source diode centre the rest. Up against down
 at code 32 is then -1.9 to +3.3% over the locked corners and crossings, from operating
 points by hand.

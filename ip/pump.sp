@@ -43,11 +43,11 @@ NNPO gate_r enb vss vss nmos_lvt l=20n nfin=1 $ pass device off while disabled
 NNR1 nref nref mid_nr vss nmos_slvt l=20n nfin=264 $ 4 x the bottom device
 NNR2 mid_nr nref vss vss nmos_lvt l=20n nfin=66 $ 2 fins over 64 take out the copy errors
 NNRE nref enb vss vss nmos_lvt l=20n nfin=1 $ holds the sink off
-NNKC pref rtop kc vss nmos_lvt l=20n nfin=16 $ cascode
+NNKC pref rtop kc vss nmos_lvt l=20n nfin=16 $ cascode, holds the copy's drain near nref
 NNK1 kc nref mid_nk vss nmos_slvt l=20n nfin=264 $ copy of NNR
 NNK2 mid_nk nref vss vss nmos_lvt l=20n nfin=66 $ copy of NNR
 NPR1 pref pref mid_pr vdd pmos_slvt l=20n nfin=272 $ 4 x the bottom device
-NPR2 mid_pr pref vdd vdd pmos_lvt l=20n nfin=68 $ two fins over NNR centre the hot source gain, which reads 4% high at ss
+NPR2 mid_pr pref vdd vdd pmos_lvt l=20n nfin=68 $ two fins over NNR take out the copy's gain, 4% high at ss without them
 NPRE pref en vdd vdd pmos_lvt l=20n nfin=1 $ holds the source off
 
 * CODE INVERTERS
