@@ -1871,4 +1871,12 @@ at 0.3567 V at ss.
      - 3.70 mW
 
 Every loop row that the bench prints was met at both corners. ``model_agreement`` printed
-no value, as before. The two-run substitute at ff was started but had not finished when these notes were written.
+no value, as before.
+
+At ff the loop bench runs its two-run substitute (``signoff sim signoff/pangolin.toml
+loop --corner ff --out build/signoff/loop_ff``, schematic, wire = 2). The search chose
+band 5 at 0.3301 V. The settling run, with a behavioural ring and divider, read
+``phase_error_ps`` 2.04 ps, ``freq_error_ppm`` -10.98 ppm, ``settle_cycles`` 13 and
+``spare_cycles`` 22. The 10-cycle transistor check counted 18 in all 9 divider periods,
+moved the phase error from 19.87 ps to -8.65 ps, and drew 3.99 mW (``power_mw``). Every
+loop row that it prints was met.
