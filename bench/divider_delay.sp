@@ -21,7 +21,7 @@ vsel0 nsel0 0 {select0*vdd}
 vsel1 nsel1 0 {select1*vdd}
 
 * BLOCK AND DETECTOR INPUT LOAD
-Xdiv ck nsel0 nsel1 rstb out vdd 0 div_tspc
+Xdiv ck nsel0 nsel1 rstb out pre1 pre2 count0 count1 vdd 0 div_tspc
 NLP out_load out vdd vdd pmos_lvt l=20n nfin=4 $ detector input
 NLN out_load out 0 0 nmos_lvt l=20n nfin=2 $ detector input
 

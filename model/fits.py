@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 
 from model import loopeq, measure, ring, trim
 from model.spice import SimulationError, prepare, printed, run_many
+from model.wide import wide_figures
 
 REFERENCE_HZ = 250e6
 RATIOS = (16, 18, 20)
@@ -247,6 +248,7 @@ def block_jobs(corner):
     jobs = {
         "bias": (prepare(corner, "block_bias"), "bench/bias_settle.sp", {}),
         "preset": (prepare(corner, "block_preset"), "bench/preset.sp", {}),
+        "wide": (prepare(corner, "block_wide"), "bench/pfd_wide.sp", {}),
     }
     for name, vctrl in zip(("low", "centre", "high"), (ring.TAP_MARGIN, corner.vdd / 2, corner.vdd - ring.TAP_MARGIN)):
         jobs[f"charge_{name}"] = (prepare(corner, f"block_charge_{name}"), "bench/pump_ripple.sp",
@@ -267,6 +269,7 @@ def block_figures(corner, jobs, logs):
         "bias_settle_s": max(printed(log["bias"], "nbias_settle_ns"), printed(log["bias"], "pload_settle_ns")) * 1e-9,
         "preset_tau_s": preset_tau(printed(log["preset"], "settle_ns") * 1e-9, corner.vdd),
         "divider_delay_s": divider_delay(jobs["divider"][0] / "divider.txt", corner.vdd),
+        "wide_threshold_s": wide_figures(log["wide"])["threshold_pulse_max_ps"] * 1e-12,
     }
 
 
@@ -279,8 +282,8 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks):
     if interpolated:
         source += (f"; bands {', '.join(str(band) for band in interpolated)} interpolated across band "
                    "index in log frequency, linearly beyond the measured ends")
-    source += ("; wide_threshold_s is null because the detector has no wide-pulse output to measure; "
-               "bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable")
+    source += ("; wide_threshold_s is the longer of the detector pulses that first set the flag on the "
+               "lag and lead sides; bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable")
     return {
         "corner": corner.name,
         "temp_c": corner.temp,
@@ -295,7 +298,7 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks):
         "filter": {"r1_ohm": filter.r1, "c1_f": filter.c1, "c2_f": filter.c2, "r3_ohm": filter.r3,
                    "c3_f": filter.c3},
         "pfd_reset_s": blocks["pfd_reset_s"],
-        "wide_threshold_s": None,
+        "wide_threshold_s": blocks["wide_threshold_s"],
         "divider_delay_s": blocks["divider_delay_s"],
         "bias_settle_s": blocks["bias_settle_s"],
         "preset_tau_s": blocks["preset_tau_s"],

@@ -200,7 +200,8 @@ def test_plant_keys_and_shape():
     from model.loopeq import Filter
     corner = SimpleNamespace(name="tt", temp=27.0, vdd=VDD)
     table = np.array([synthetic(band) for band in range(16)])
-    blocks = {"pfd_reset_s": 88e-12, "divider_delay_s": 1e-10, "bias_settle_s": 1e-7, "preset_tau_s": 2e-8}
+    blocks = {"pfd_reset_s": 88e-12, "divider_delay_s": 1e-10, "bias_settle_s": 1e-7, "preset_tau_s": 2e-8,
+              "wide_threshold_s": 2.3e-10}
     document = fits.plant(corner, VTUNES, table, {5: None, 6: None}, 1.25e-6,
                           Filter(7e3, 9e-12, 0.2e-12, 3e3, 0.08e-12), blocks)
     assert set(document) == KEYS
@@ -209,4 +210,5 @@ def test_plant_keys_and_shape():
     assert document["taps_v"] == pytest.approx([0.2, 0.35, 0.5])
     assert document["window_v"] == pytest.approx([0.15, 0.55])
     assert "interpolated" in document["source"] and "bands 5, 6" in document["source"]
+    assert document["wide_threshold_s"] == pytest.approx(2.3e-10)
     json.dumps(document)
