@@ -64,7 +64,7 @@ Xflagce widece vdd 0 flag_load
 
 .control
 * Start from rest with uic, as the detector testbench does.
-tran 0.5p 38n 0 1p uic
+tran 0.5p 38n 0 1p
 let half = v(vdd)[0]/2
 
 * SAMPLES
