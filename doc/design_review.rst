@@ -43,7 +43,11 @@ with their figures in ``doc/bench_notes.rst``.
      - serious
      - PMOS gm devices in the bias, pump currents flat to 5% over the window, trim
        steps of at most 2.5%, and the sampling lag in the margin budget.
-     - ``bench/pump.sp`` at tt. The model's bandwidth and margin rows are not yet run.
+     - The pump's unit current is now 2/7 of vdd across a resistor of the filter's kind, so
+       Icp R1 / vdd stays within 1.2% of tt at ss and ff and within 0.7% at three of the
+       four crossings (bench notes, pump crossings). The trim takes the band's gain from
+       the search's counts over a seven-bit code. ``model`` bench: bandwidth and margin
+       over every band, N and lock point at each corner (README results).
    * - DR3
      - A typical span of 3.2 to 6.3 GHz leaves no margin at ss and ff, and binary slices
        step conductance arithmetically, leaving about 21% overlap at ss.
@@ -82,22 +86,28 @@ with their figures in ``doc/bench_notes.rst``.
        relock on loss as a backup, and the datasheet states the drift one calibration
        tolerates.
      - ``make temperature``: +0.026 to +0.053 %/K at the centre tap over every band
-       at tt, against -0.2 %/K for the first ring and the 0.03 %/K target. The model's
-       temperature-hold case is not built yet (``temperature_hold`` in pending).
+       at tt, against -0.2 %/K for the first ring and the 0.03 %/K target. The logic
+       bench calibrates on the tt curves at -40 C and runs on those at 125 C, and the
+       reverse: the loop loses lock and relocks in 5 of 6 runs, so one calibration does
+       not hold the whole range (``temperature_hold`` in pending).
    * - DR7
      - A lock detector that compares 32-cycle counts measures frequency, so a ring 2%
        slow with vtune railed never sets loss of lock, and a band 0.5% short can assert
        lock.
      - serious
      - A running difference of divider and reference edges since the loop closed.
-     - Not yet run (logic not built).
+     - ``lock_detect`` in the logic. The logic bench forces -0.5%, +2% and -5% on the
+       ring after lock, and lost is set within two windows in each case.
    * - DR8
      - A search for the band nearest the target at mid-window, with a one-count error,
        can pick a band whose reach misses the target, then waits for lock forever.
      - serious
      - Three preset taps, a band accepted only when its end-tap counts bracket the
        target, fail low or fail high otherwise, and a time-out to failed.
-     - ``bench/preset.sp`` at tt for the taps. The search is not yet built.
+     - ``band_search`` and ``sequencer`` in the logic. The logic bench and the bring-up
+       program run a reference 3% beyond each end of the range at ss and ff (locked with
+       vctrl between the end taps), a target on a band boundary, and a reference out of
+       range low and high (search fails in the right direction, nothing hangs).
    * - DR9
      - With ordinary pair sizes one quadrature spacing has sigma near 5 degrees, and
        the worst of ten seeds near 12 degrees.
@@ -121,7 +131,9 @@ with their figures in ``doc/bench_notes.rst``.
      - -100 dBc/Hz at 12.5 MHz gives 2.2 ps at 4.5 GHz, not 2.0 ps.
      - minor
      - Target corrected to -101 dBc/Hz at 12.5 MHz.
-     - Not yet run (phase noise comes with the model).
+     - ``model`` bench: the ring's phase noise from its impulse sensitivity and .noise,
+       by source, with the loop around it. The free ring's own devices give -98.8 dBc/Hz
+       at 12.5 MHz at tt (jitter job), 2 to 3 dB short of the corrected target.
    * - R2-1
      - A band accepted with 0.6% of reach left, at 0.03 %/K, loses lock after about 19 K,
        but must hold over 165 K, and the supply range can add 2.1%. No row calibrates
@@ -130,7 +142,9 @@ with their figures in ``doc/bench_notes.rst``.
      - Choose the better-centred of the two bracketing bands, and size the reach so that
        half a band step plus the full temperature and supply drift fits inside it. The
        model gets a case calibrated at each temperature extreme.
-     - Not yet built (band search and model). Listed in ``signoff/pending``.
+     - The search keeps the better-centred of two bracketing bands. The logic bench's
+       temperature case (DR6) shows that half a band step and the drift over 165 K do not
+       fit one band's reach. Open as ``temperature_hold``.
    * - R2-2
      - With the vctrl railed and the ring 0.44% slow, the divider slips one edge every
        225 cycles, so the edge difference stays put for more than 128 cycles and lock is
@@ -138,7 +152,10 @@ with their figures in ``doc/bench_notes.rst``.
      - serious
      - Lock also requires the detector's up and down pulses to stay under 0.25 ns through
        all four windows. The logic bench gets a small permanent frequency error case.
-     - Not yet built (logic). Listed in ``signoff/pending``.
+     - The detector's ``wide`` flag (a pulse over about 0.23 ns at tt) and the window
+       comparators both gate lock. The logic bench forces a band 0.44% short with vctrl
+       at its rail, and locked stays low. The flag was measured at tt only
+       (``wide_flag`` in pending).
    * - R2-3
      - After trim, R alone leaves 0.83 to 1.25 of the bandwidth, and the allowed 25% of
        tuning gain and 5% of pump current make 7.4 to 20.5 MHz, a ratio of 2.8 against the
@@ -149,7 +166,9 @@ with their figures in ``doc/bench_notes.rst``.
        11 MHz, or add a trim that corrects for R.
      - The tuning gain departs 25% (tt), 15.5% (ss) and 36% (ff) from each half
        window's average (``make vco``), against the 15% target. Open as
-       ``tuning_gain_flatness``. The model's bandwidth rows are not built yet.
+       ``tuning_gain_flatness``. The pump's unit now follows vdd/R, and the trim's gain is
+       set 10% over the window's average so that lock points near the high tap keep 8 MHz.
+       ``model`` bench: bandwidth at every band, N and lock point (README results).
    * - R2-4
      - The bias current follows 1/(mu_p R^2) and also sets the ring tails, so the ring's
        swing moves with the passives. Fast devices with R +20% give 0.6 of the nominal
@@ -246,13 +265,18 @@ estimates. The rows below give the run that now covers each case.
      - One divider edge moves the measured gain by 22%.
      - serious
      - Counts at the divide-by-two output, preset on the zero node.
-     - Not yet built (logic and model).
+     - The divider phase latch (checked at tt) gives the counts divide-by-two
+       resolution. The preset holds the zero node, and vctrl and zero settle within 1 mV
+       in 17, 26 and 10 ns at tt, ss and ff (``bench/preset.sp``). The logic bench's
+       trimmed slope is within 4.2% of the plant's own at every corner.
    * - R3-9
      - pload's 130 ns time constant makes the first counts read slow.
      - serious
      - pload near 25 ns, bias wait from the bias bench at ss.
-     - pload's diode (1/gm near 400 ohm) with 10 pF settles in about 4 ns. The bias wait
-       comes with the sequencer.
+     - pload's diode (1/gm near 400 ohm) with 10 pF settles in about 4 ns. The sequencer
+       waits 64 cycles (256 ns) after the bias bench at ss. pload now sits behind a
+       100 kOhm low-pass for noise, bypassed while the preset holds: within 2 mV 231 ns
+       after enable at ss_cold. The ``model`` bench's cold start includes the bias wait.
    * - R3-10
      - The benches as sketched need 620 core-minutes.
      - serious
@@ -262,7 +286,8 @@ estimates. The rows below give the run that now covers each case.
      - The first filter's margin is 38 to 47 degrees.
      - serious
      - C2 0.2 pF, R3 3 kOhm, C3 0.08 pF.
-     - Not yet done (comes with the model).
+     - Filter re-sized as planned. ``model`` bench: phase margin over every band, N and
+       lock point (README results). The spur is rechecked in the same bench.
    * - R3-12
      - A disabled pump leaks 0.62 to 0.68 uA at ss.
      - serious
@@ -274,7 +299,8 @@ estimates. The rows below give the run that now covers each case.
      - The wide-pulse flag alone lets a railed loop within 700 ppm read quiet.
      - moderate
      - Window comparators on vctrl.
-     - Not yet built (logic).
+     - ``ip/window.sp``, measured at tt (thresholds within 5.5 mV of their taps). The
+       logic bench forces a band 0.05% short with vctrl railed, and locked stays low.
    * - R3-14
      - A 50-cycle run reads cycles the first loop had not settled by.
      - moderate
@@ -291,7 +317,8 @@ estimates. The rows below give the run that now covers each case.
      - The search never counts band 0.
      - minor
      - A fifth count when the search ends at band 0.
-     - Not yet built (logic).
+     - ``band_search`` counts band 0 when the approximation ends there. The logic
+       bench's case locks in 3.72 us.
    * - R3-16
      - Binary slices step conductance arithmetically.
      - minor
