@@ -697,3 +697,30 @@ source slices then see 0.13 V, the top slvt device of each self-cascode drops to
 and down falls 5.1% below its mid-window value against the 5% limit (``make crossings
 BLOCK=pump``, from the schematic). The steering switch drops only 19 mV there. It is not
 mended yet. Wider slvt tops in the source slices and their diode are the likely fix.
+
+
+Bandwidth over 16 MHz at ff
+---------------------------
+With the pump's unit on vdd/R, a seven-bit code over a 24-unit floor and a trim gain of
+172, the model bench (``signoff sim`` bench ``model`` on commit a33f96f) read 9.37 to
+15.50 MHz at tt, 9.38 to 13.00 MHz at ss and 9.65 to 17.38 MHz at ff. The ff curves bend
+hardest: in band 8 the gain is 4.19 GHz/V at 0.40 V and 1.8 GHz/V above 0.45 V, so a lock
+point near the centre tap sees 1.5 times the half window's average, which is all that
+the three tap counts can give. A quadratic through the three counts reads 2.97 GHz/V
+there and does not help. The trim gain is now 153, which scales every point by 0.89 and
+should give about 8.3 to 15.5 MHz over the three corners; the points at ss where the code
+sits at 127 keep their figures. This is the third attempt at the bandwidth rows:
+
+- the six-bit pump fed from nbias, gain 156: 7.89 MHz at tt and 7.35 MHz at ff, under 8;
+- the vdd/R pump, seven bits, gain 172: 17.38 MHz at ff, over 16;
+- gain 153: the clean-clone run's figures are in the README.
+
+The lasting fix is a flatter tuning gain (``tuning_gain_flatness``).
+
+Model bench over its CPU budget
+-------------------------------
+The same runs took 29.2, 29.3 and 31.6 CPU-minutes at tt, ss and ff against the 15 of
+the budget. The detector's flag bench took 6 of them, and the jitter estimate ran its
+kick, .noise and bias runs once for each ratio. The flag threshold is now taken from
+the flag bench at tt and scaled with the passives, and the noise runs are made once, at
+the lock point of N = 18, with N = 16 and 20 scaled to their carrier and pump current.

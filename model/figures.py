@@ -74,13 +74,23 @@ def module(name):
         raise SimulationError(f"{name} is not in the tree, so its figure cannot be given") from None
 
 
+MEASURED_RATIO = 18  # the ring's noise runs are made at this ratio's lock point only
+
+
 def random_jitter(corner, points, filter):
+    """Worst of the ratios, each at its best-centred band, from one set of noise runs at
+    N = 18 scaled to the others' carrier and pump current."""
     jitter = module("model.jitter")
+    best = centred(points)
+    if MEASURED_RATIO not in best:
+        raise SimulationError(f"no band holds N = {MEASURED_RATIO}, so the noise runs have no lock point")
+    at = best[MEASURED_RATIO]
+    measured = jitter.measure_sources(corner, at["band"], at["vtune"], MEASURED_RATIO, at["code"])
     values = {}
-    for ratio, point in centred(points).items():
-        result = jitter.random_jitter(corner, point["band"], point["vtune"], ratio,
-                                      loopeq.open_loop(loop_at(point, filter)), icp_code=point["code"])
+    for ratio, point in best.items():
+        result = jitter.loop_jitter(corner, measured, ratio, loopeq.open_loop(loop_at(point, filter)), point["icp"])
         values[ratio] = result["rj_ps"]
+        print(f"rj_n{ratio}_ps = {values[ratio]:.3f}")
     return measure.worst(values)[1]
 
 

@@ -432,7 +432,12 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
     .noise with both sides on, R1's from its value. Every
     figure is an estimate from the schematic, because ngspice has no periodic noise.
     """
-    output_hz = ratio * REFERENCE_HZ
+    return loop_jitter(corner, measure_sources(corner, band, vtune, ratio, icp_code), ratio, open_loop)
+
+
+def measure_sources(corner, band, vtune, ratio, icp_code=PUMP_CODE):
+    """The runs behind the estimate at one lock point: kicks, .noise of the cells, the bias
+    nodes and the pump."""
     data, kicks = kick_run(corner, band, vtune, ratio)
     phases, steps, period = impulse_sensitivity(data, kicks, corner.vdd)
     point_phases, points = operating_points(data, kicks)
@@ -442,19 +447,36 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
     qmax = {node: float(np.mean(cells[node]["capacitance"])) * swings[node][0] for node in NOISE_NODES}
     gamma = steps * qmax["ring4p"] / KICK_CHARGE_C
     isf = fourier_fit(phases, gamma)
-    dense = np.linspace(0, 2 * np.pi, 720, endpoint=False)
-    curve = fourier_eval(isf, dense)
     nodes = {node: {"phases": point_phases, "shift": swings[node][1], "qmax": qmax[node], "copies": NODE_COPIES,
                     "white": cells[node]["white"], "flicker": cells[node]["flicker"]} for node in NOISE_NODES}
-
-    frequency = log_grid()
-    free_ring, ring_parts = ring_phase_noise(frequency, isf, nodes)
-    closed = closed_loop(open_loop, frequency)
     icp, pump_frequency, pump_psd = pump_noise(corner, vtune, ratio, icp_code)
     gains = dict(zip(("pload", "nswing"), bias_gain(corner, band, vtune, ratio)))
     spectra = bias_noise(corner, band, vtune, ratio)
-    free_bias = sum(gains[node] ** 2 * density_on(frequency, spectra[node]) for node in gains) / frequency ** 2
-    pump_current = ON_TIME_S * REFERENCE_HZ * density_on(frequency, (pump_frequency, pump_psd))
+    return {"ratio": ratio, "period": period, "phases": phases, "gamma": gamma, "isf": isf, "nodes": nodes,
+            "qmax": qmax, "cells": cells, "icp": icp, "pump": (pump_frequency, pump_psd), "gains": gains,
+            "spectra": spectra}
+
+
+def loop_jitter(corner, measured, ratio, open_loop, icp=None):
+    """The estimate for a loop at ratio from the runs at one lock point.
+
+    Where ratio or icp differ from the measured point's, the free ring's and the bias
+    nodes' phase noise scale with the carrier squared (the same fractional frequency
+    noise) and the pump's noise current with its current, which is an estimate on top of
+    the estimate.
+    """
+    output_hz = ratio * REFERENCE_HZ
+    carrier = (ratio / measured["ratio"]) ** 2
+    icp = measured["icp"] if icp is None else icp
+    isf, nodes, gains, spectra = measured["isf"], measured["nodes"], measured["gains"], measured["spectra"]
+    curve = fourier_eval(isf, np.linspace(0, 2 * np.pi, 720, endpoint=False))
+
+    frequency = log_grid()
+    free_ring, ring_parts = ring_phase_noise(frequency, isf, nodes)
+    free_ring = free_ring * carrier
+    closed = closed_loop(open_loop, frequency)
+    free_bias = carrier * sum(gains[node] ** 2 * density_on(frequency, spectra[node]) for node in gains) / frequency ** 2
+    pump_current = ON_TIME_S * REFERENCE_HZ * density_on(frequency, measured["pump"]) * icp / measured["icp"]
     resistor = resistor_noise(frequency, corner.temp, R1_OHM * header_param(corner, "rscale"),
                               C1_FARAD * header_param(corner, "cscale"))
     to_output = (2 * np.pi / icp) ** 2 * ratio ** 2 * np.abs(closed) ** 2
@@ -469,6 +491,7 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
                "detector and divider floor": floor * floor_shape}
     total = sum(sources.values())
     jitter = {name: integrated_jitter(frequency, psd, output_hz) * 1e12 for name, psd in sources.items()}
+    cells, qmax, pump_frequency, pump_psd = measured["cells"], measured["qmax"], *measured["pump"]
 
     def dbc(psd):
         return 10 * np.log10(psd / 2)
@@ -478,16 +501,16 @@ def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
             "frequency_hz": frequency,
             "phase_noise_dbc": {**{name: dbc(psd) for name, psd in sources.items()}, "total": dbc(total),
                                 "ring devices, free running": 10 * np.log10(free_ring)},
-            "ring_l_1mhz_dbc": float(10 * np.log10(ring_phase_noise([1e6], isf, nodes)[0][0])),
-            "ring_l_12p5mhz_dbc": float(10 * np.log10(ring_phase_noise([12.5e6], isf, nodes)[0][0])),
-            "ring_frequency_hz": 1 / period,
+            "ring_l_1mhz_dbc": float(10 * np.log10(ring_phase_noise([1e6], isf, nodes)[0][0] * carrier)),
+            "ring_l_12p5mhz_dbc": float(10 * np.log10(ring_phase_noise([12.5e6], isf, nodes)[0][0] * carrier)),
+            "ring_frequency_hz": 1 / measured["period"],
             "bias_gain_hz_per_v": gains,
             "bias_l_1mhz_dbc": float(10 * np.log10(np.interp(1e6, frequency, free_bias) / 2)),
             "bias_nv_1mhz": {node: float(np.sqrt(density_on([1e6], spectra[node])[0])) * 1e9 for node in spectra},
             "isf_rms": float(np.sqrt(np.mean(curve ** 2))),
             "isf_dc": float(np.mean(curve)),
             "isf_max": float(np.max(np.abs(curve))),
-            "isf_points": (phases, gamma),
+            "isf_points": (measured["phases"], measured["gamma"]),
             "qmax_fc": {node: value * 1e15 for node, value in qmax.items()},
             "capacitance_ff": {node: float(np.mean(cells[node]["capacitance"])) * 1e15 for node in NOISE_NODES},
             "white_a2_per_hz": {node: float(np.mean(cells[node]["white"])) for node in NOISE_NODES},

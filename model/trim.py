@@ -9,12 +9,13 @@ HALF_EDGES_PER_DIV = {16: 8, 18: 9, 20: 10}  # divide-by-two edges per divider e
 ICP_FIXED_CODES = 24
 ICP_CODES = 128
 
-# The gain, in codes times divide-by-two edges, puts the crossover at 12.4 MHz on the
+# The gain, in codes times divide-by-two edges, puts the crossover at 11.1 MHz on the
 # half window's average slope: fc = Icp R1 |Kvco| / (2 pi N), with
 # |Kvco| = slope / (half window * COUNT_CYCLES * Tref / 2), a 0.15 V half window,
-# R1 = 7 kohm and a 1.25 uA unit at 0.70 V. That is 10% over the 11.3 MHz centre of the
-# limits, because lock points near the high tap see less gain than the average.
-TRIM_GAIN = 172
+# R1 = 7 kohm and a 1.25 uA unit at 0.70 V. The local gain at a lock point departs from
+# that average by up to 40% at ff, and 153 puts the model bench's spread over every lock
+# point at tt, ss and ff inside 8 to 16 MHz (design failures, "Bandwidth over 16 MHz at ff").
+TRIM_GAIN = 153
 
 
 def target_count(ratio):

@@ -98,15 +98,30 @@ def test_cold_start_missing_a_ratio_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_jitter_takes_the_worst_ratio_and_passes_the_code(monkeypatch, order):
-    calls = []
+def test_jitter_takes_the_worst_ratio_from_one_measured_point(monkeypatch, order):
+    measured, calls = [], []
 
-    def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=32):
-        calls.append((ratio, icp_code, abs(open_loop(1e6)) > 1))
+    def measure_sources(corner, band, vtune, ratio, icp_code=32):
+        measured.append((band, ratio, icp_code))
+        return {"ratio": ratio}
+
+    def loop_jitter(corner, sources, ratio, open_loop, icp=None):
+        calls.append((ratio, icp, abs(open_loop(1e6)) > 1))
         return {"rj_ps": {16: 2.0, 18: 2.5, 20: 2.2}[ratio] if order == 1 else {16: 2.5, 18: 2.0, 20: 2.2}[ratio]}
 
-    fake = type("Jitter", (), {"random_jitter": staticmethod(random_jitter)})
+    fake = type("Jitter", (), {"measure_sources": staticmethod(measure_sources),
+                               "loop_jitter": staticmethod(loop_jitter)})
     monkeypatch.setattr(figures, "module", lambda name: fake)
-    points = [dict(point(1e-4, ratio=ratio, code=ratio), band=ratio) for ratio in (16, 18, 20)]
+    points = [dict(point(1e-4 * ratio / 18, ratio=ratio, code=ratio), band=ratio) for ratio in (16, 18, 20)]
     assert figures.random_jitter(None, points, FILTER) == 2.5
-    assert sorted(calls) == [(16, 16, True), (18, 18, True), (20, 20, True)]
+    assert measured == [(18, 18, 18)]
+    assert sorted(calls) == [(16, pytest.approx(1e-4 * 16 / 18), True), (18, pytest.approx(1e-4), True),
+                             (20, pytest.approx(1e-4 * 20 / 18), True)]
+
+
+def test_jitter_without_a_band_at_n18_fails(monkeypatch):
+    fake = type("Jitter", (), {})
+    monkeypatch.setattr(figures, "module", lambda name: fake)
+    points = [dict(point(1e-4, ratio=16, code=16), band=16)]
+    with pytest.raises(SimulationError):
+        figures.random_jitter(None, points, FILTER)
