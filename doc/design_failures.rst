@@ -724,3 +724,17 @@ the budget. The detector's flag bench took 6 of them, and the jitter estimate ra
 kick, .noise and bias runs once for each ratio. The flag threshold is now taken from
 the flag bench at tt and scaled with the passives, and the noise runs are made once, at
 the lock point of N = 18, with N = 16 and 20 scaled to their carrier and pump current.
+
+Random jitter over 4 ps at ff
+-----------------------------
+Three attempts so far, each an estimate from .noise and the ring's impulse sensitivity:
+
+- pload straight from its diode: 23.1, 21.9 and 19.2 ps at tt, ss and ff (jitter job,
+  N = 18), nearly all of it the bias core's noise copied onto pload;
+- pload behind its 100 kOhm low-pass: 2.87, 3.23 and 3.07 ps in the jitter job's plain
+  second-order loop;
+- the model bench's trimmed loop at every ratio (commit a33f96f, trim gain 172): 3.63,
+  3.04 and 4.20 ps, worst of N = 16, 18 and 20.
+
+At ff the ring's own devices give about 2.4 ps, so the next steps are the ring's noise
+(longer devices in the tails, as flicker noise sets it) and the bias nodes' share.
