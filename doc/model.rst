@@ -66,8 +66,8 @@ Fits
        each band is run once for all three ratios
    * - pump currents
      - ``bench/pump_curve.sp``
-     - up and down against vctrl at codes 0, 63 and every trimmed code; the unit current is
-       the least-squares fit of (48 + code) times a unit at vdd/2
+     - up and down against vctrl at codes 0, 127 and every trimmed code; the unit current
+       is the least-squares fit of (24 + code) times a unit at vdd/2
    * - detector reset and net charge
      - ``bench/pump_ripple.sp``
      - reference and divider aligned, code 32, vctrl at the two end taps and vdd/2; the
@@ -85,29 +85,36 @@ Fits
    * - filter
      - the netlist text of the filter subcircuit
      - R1, C1, C2, R3 and C3 times the corner's rscale and cscale
+   * - wide-pulse threshold
+     - none at the corner
+     - 229 ps, the flag bench's last good read at tt, times rscale and cscale, because the
+       flag is an RC delay and its bench costs 6 CPU-minutes a corner
 
 The fits are written to ``plant.json`` in the bench's folder. Bands that were not run are
 interpolated across band index in log frequency (linearly beyond the measured ends), and
-the file's ``source`` says which. The detector has no wide-pulse output yet, so
-``wide_threshold_s`` is null.
+the file's ``source`` says which.
 
 Each figure is taken over every band and ratio whose end-tap frequencies hold N·fref.
 The lock point comes from a monotone cubic through the 7 points and Kvco is its slope
 there. The pump code is the logic's (``model.trim.icp_code``) from the counts that the
 curve gives at the three taps, and Icp is the mean of up and dn at the lock point at that
-code. The spur scales the detector bench's charge (taken at code 32) by (48 + code)/80.
+code. The spur scales the detector bench's charge (taken at code 32) by (24 + code)/56.
 
-Random jitter and cold start come from ``model.jitter`` and ``model.coldstart``. The bench
-prints every other figure first, then fails with a plain message while the jitter module
-is missing or the plant file has no wide threshold, so no value stands in for them. Run by
-hand on the tt plant file of the model bench with 0.2 ns put in for the wide threshold,
-``model.coldstart`` gave 3.30 us for N = 16, 18 and 20. That figure is not the bench's.
+Random jitter comes from ``model.jitter``. Its kick run, the cells' .noise and the bias
+and pump runs are made once a corner, at the best-centred lock point of N = 18. For N = 16
+and 20 the free ring's and the bias nodes' phase noise are scaled by the carrier squared
+and the pump's noise current by its current, and each ratio gets its own loop. This is
+an estimate on top of the estimate, chosen to keep the bench near its CPU budget. The
+cold start is ``model.coldstart`` on the bench's own plant file: the logic in Icarus
+around the plant, reset release to locked, for N = 16, 18 and 20.
 
 Loop bench comparison
 ---------------------
 
 The ``loop`` bench fits the model at its own band and lock point: one stepped ring run
-25 mV either side of the lock voltage for Kvco, and the pump at code 32 for Icp. The run's
+25 mV either side of the lock voltage for Kvco, and the pump at the code that the
+logic's trim takes from the lock point's tap counts, which the transistor run also uses,
+for Icp. The run's
 length is the model's settling cycle plus 20, and never fewer than the 55 cycles that the
 transistor runs have been shown to settle in. After the run the model starts from the
 run's own first error, and ``step_error_pct`` is the largest difference in phase error
