@@ -738,3 +738,17 @@ Three attempts so far, each an estimate from .noise and the ring's impulse sensi
 
 At ff the ring's own devices give about 2.4 ps, so the next steps are the ring's noise
 (longer devices in the tails, as flicker noise sets it) and the bias nodes' share.
+
+pload filter that cut the band overlap at ss
+--------------------------------------------
+The 100 kOhm low-pass on pload (bypassed while the preset holds) took the jitter job to
+2.9 to 3.2 ps, and the ``vco`` bench at tt barely moved (2.505 to 6.568 GHz). It was not
+run at ss before CI. In the clean-clone run on commit 1135e83 the ``vco`` bench at ss read
+2.43 to 5.68 GHz with 16.3% overlap against 20%, where it had read 2.43 to 6.01 GHz and
+41.3%: the top bands fell and the bottom ones rose, as if pload sat higher. The likely
+cause is leakage into pload at 125 C through the 100 kOhm, from the slices' gate drivers
+that hang off pload and from the clamps' junctions, which the diode's 400 ohm used to
+swamp. It was not run down. The filter is taken out again, so pload comes straight from
+its diode, and the random jitter estimate goes back to about 20 ps. A filter that keeps
+pload within a millivolt of its diode at 125 C (a smaller resistor on a larger capacitor,
+or the slices' drivers fed from the diode side) is the next attempt.

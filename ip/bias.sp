@@ -1,4 +1,4 @@
-.subckt bias en fast nbias pbias pload ntail vdd vss
+.subckt bias en nbias pbias pload ntail vdd vss
 
 * ENABLE
 NPI enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
@@ -50,44 +50,30 @@ NNT2 mid_nt ntail vss vss nmos_lvt l=20n nfin=16 $ 2 uA/fin, the ring tail densi
 CNT ntail vss {0.5p*cscale} $ bypass, small so ntail settles within a few ns
 
 * LOAD BIAS
-* pdiode is the gate of a diode that copies the ring's triode loads, hung from vdd,
+* pload is the gate of a diode that copies the ring's triode loads, hung from vdd,
 * so the loads keep their source-gate voltage whatever vdd does. Its sink runs at the
 * core's low density, which keeps it saturated with the 0.17 V left at ss, from a
 * diode of its own. On ngate the sink's drain capacitance carried vdd's ripple into
-* the core.
+* the core. The diode's 1/gm near 400 ohm with CL settles pload in about 4 ns.
 NPQ1 nload pgate mid_pq vdd pmos_slvt l=20n nfin=64 $ self-cascode top
 NPQ2 mid_pq pgate vdd vdd pmos_lvt l=20n nfin=16 $ 8 x NPA2, 32 uA at tt
 NNQ1 nload nload mid_nq vss nmos_slvt l=20n nfin=128 $ self-cascode top
 NNQ2 mid_nq nload vss vss nmos_lvt l=20n nfin=32 $ 1 uA/fin, the core's density
 CNQ nload vss {5p*cscale} $ holds nload against the sink's drain capacitance
-NNL1 pdiode nload mid_nl vss nmos_slvt l=20n nfin=960 $ self-cascode top
+NNL1 pload nload mid_nl vss nmos_slvt l=20n nfin=960 $ self-cascode top
 NNL2 mid_nl nload vss vss nmos_lvt l=20n nfin=240 $ 7.5 x NNQ2, 240 uA at tt
-NPL1 pdiode pdiode mid_pl vdd pmos_slvt l=20n nfin=44 $ 5.5 uA/fin, 0.42 V source-gate at tt and 0.49 V at ss
-NPL2 mid_pl pdiode vdd vdd pmos_slvt l=20n nfin=44 $ stacked as the ring loads are
-
-* LOAD BIAS FILTER
-* The core's thermal noise reaches pdiode about 60 times over, and on its own
-* CL with the diode's 1/gm filters it only above 40 MHz. RF and CL put the corner
-* near 160 kHz, far under the loop bandwidth. The filter would take microseconds
-* to settle, so NNF shorts RF while fast is high (bias wait and band search).
-* Both ends of NNF sit at the same voltage once settled, so its leakage moves
-* nothing. CL stays to vdd so that pload follows the supply.
-RF pdiode pload {100k*rscale} $ 160 kHz with CL, 41 nV/rtHz of its own below that
-NNF pdiode fast pload vss nmos_slvt l=20n nfin=48 $ well under the diode's 1/gm, so the start-up time is kept
-CL pload vdd {10p*cscale} $ filter capacitor, also holds pload against the loads' gate kickback
+NPL1 pload pload mid_pl vdd pmos_slvt l=20n nfin=44 $ 5.5 uA/fin, 0.42 V source-gate at tt and 0.49 V at ss
+NPL2 mid_pl pload vdd vdd pmos_slvt l=20n nfin=44 $ stacked as the ring loads are
+CL pload vdd {10p*cscale} $ holds pload to vdd against the loads' gate kickback and the sink
 
 * DISABLE CLAMPS
-* NPE3 sits on the diode side. On pload its leakage at ss drove 3 nA through RF, and
-* pload rose 0.36 mV in 500 ns after fast fell. NPE4 joins the two sides while disabled,
-* and with its gate at vdd and both ends at one voltage it leaks nothing when enabled.
 NPE1 pgate en vdd vdd pmos_lvt l=20n nfin=1 $ holds the core off
 NNE1 ngate enb vss vss nmos_lvt l=20n nfin=1 $ holds the core off
 NNE2 nbias enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNB
 NNE3 ntail enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNT
 NNE4 nload enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNQ
 NPE2 pbias en vdd vdd pmos_lvt l=20n nfin=2 $ charges CPB
-NPE3 pdiode en vdd vdd pmos_lvt l=20n nfin=8 $ with NPE4, parks pload within 5 mV of vdd 180 ns after disable at ss
-NPE4 pdiode en pload vdd pmos_lvt l=20n nfin=8 $ shorts RF while disabled, so CL charges at once
+NPE3 pload en vdd vdd pmos_lvt l=20n nfin=2 $ charges CL
 
 * WIRE LOADS
 Cw_enb enb vss {0.15f*wire}
@@ -98,7 +84,6 @@ Cw_start start vss {0.15f*wire}
 Cw_nbias nbias vss {0.15f*wire}
 Cw_pbias pbias vss {0.15f*wire}
 Cw_pload pload vss {0.15f*wire}
-Cw_pdiode pdiode vss {0.15f*wire}
 Cw_ntail ntail vss {0.15f*wire}
 Cw_mid_pa mid_pa vss {0.15f*wire}
 Cw_mid_pb mid_pb vss {0.15f*wire}

@@ -90,6 +90,10 @@ are from a later `signoff sim` of the `logic` bench alone (bench notes, "Control
 | `make bringup` | the bring-up program's cases alone |
 | `make plant-temperature` | every band at seven points at -40 and 125 C, tt devices, for the temperature plant files |
 | `make plant-cases` | the plant files in `tests/cases/` from the tuning runs |
+| `make jitter CORNER=tt` | the random jitter estimate alone at N = 18, around a plain second-order loop, with its phase noise plot |
+| `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides and a steady 50 ps offset |
+| `make window CORNER=tt` | the window comparators' thresholds and response |
+| `make div-state CORNER=tt` | the divider phase latch against the edges counted from its waveforms, N = 16, 18, 20 |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
@@ -127,11 +131,11 @@ at one corner, from the schematic.
 
 | folder | contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit a block, and the levels `vco.sp`, `divider.sp`, `pll.sp` |
+| `ip/` | one hand-written SPICE subcircuit a block (the window comparators and the divider phase latch among them), and the levels `vco.sp`, `divider.sp`, `pll.sp` |
 | `bench/` | ngspice decks; `bench/behavioural/` holds the behavioural loop used before the transistor loop |
-| `model/` | Python that runs the decks at a corner and measures them, and the logic's behavioural plant |
+| `model/` | Python that runs the decks at a corner and measures them, the loop's equations (`loopeq.py`), the fits and figures of the model bench, the random jitter estimate, the pump trim's arithmetic (`trim.py`) and the logic's behavioural plant |
 | `rtl/` | the control logic in SystemVerilog, its cocotb bench (`rtl/tb/`) and the bench's runner |
 | `firmware/` | the bring-up program and its HAL for the bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, the plant files in `tests/cases/`, and `tests/faults/` the planted faults |
-| `doc/` | design review, design failures and bench notes |
+| `doc/` | design review, design failures, bench notes and the loop model's notes |
