@@ -713,7 +713,9 @@ sits at 127 keep their figures. This is the third attempt at the bandwidth rows:
 
 - the six-bit pump fed from nbias, gain 156: 7.89 MHz at tt and 7.35 MHz at ff, under 8;
 - the vdd/R pump, seven bits, gain 172: 17.38 MHz at ff, over 16;
-- gain 153: the clean-clone run's figures are in the README.
+- gain 153, with pload straight from its diode (clean-clone run on commit 945f570): 7.97 to
+  13.88 MHz at tt, 10.89 to 13.03 MHz at ss and 8.72 to 15.37 MHz at ff, so tt's lowest
+  point (N = 20 in band 11, near the high tap) is still 0.4% under 8 MHz.
 
 The lasting fix is a flatter tuning gain (``tuning_gain_flatness``).
 
@@ -752,3 +754,12 @@ swamp. It was not run down. The filter is taken out again, so pload comes straig
 its diode, and the random jitter estimate goes back to about 20 ps. A filter that keeps
 pload within a millivolt of its diode at 125 C (a smaller resistor on a larger capacitor,
 or the slices' drivers fed from the diode side) is the next attempt.
+
+Transistor check at ff stopped at the reference driver
+------------------------------------------------------
+In the clean-clone run on commit 945f570 the ten-cycle transistor check of the loop at
+ff stopped with "timestep too small" at 6.2 ns, with the reference driver named in the
+log, after its settling run had settled in 20 cycles. The same deck, copied from that
+run, runs through at a 2 ps time step and at a charge tolerance of 1e-18 C: 9 divider
+periods of 18 ring periods each and a 19 ps lead corrected to -8 ps, the right sign. The
+check now runs at 2 ps, which costs about five CPU-minutes more.

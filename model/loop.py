@@ -215,6 +215,9 @@ def closed_figures(corner, wave, tref, cycles=CYCLES):
 TWO_RUN_CORNERS = ("ff",)
 CHECK_CYCLES = 10
 CHECK_LEAD_S = 20e-12
+# At ff the check stopped with "timestep too small" at the reference driver, 6.2 ns in, at
+# 4 ps steps (clean-clone run on commit 945f570); the same deck runs through at 2 ps.
+CHECK_MAX_STEP_S = 2e-12
 
 
 def divider_delay(wave):
@@ -315,7 +318,9 @@ def run_two(corner):
     folder = tolerance(prepare(corner, "loop_check"), True)
     tref = reference_delay(wave, PROBE_EDGE_S, CHECK_LEAD_S)
     stop = tref + CHECK_CYCLES / REFERENCE_HZ + 0.5e-9
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop, code))
+    settings = loop_settings(corner, band, vlock, tref, stop, code)
+    settings["maxstep"] = f"{CHECK_MAX_STEP_S:.1e}"
+    run(folder, "bench/loop.sp", settings)
     check = transistor_check(corner, waveforms(folder, corner.vdd), tref)
 
     settled.pop("power_mw")

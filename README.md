@@ -17,7 +17,10 @@ doubled, which stands in for layout).
           └──── tspc ÷8/9/10 ◄── cml2cmos ◄── cml ÷2 ◄────────────┘
  bias (self-cascoded PMOS constant-gm) ──► pload: diode from vdd, copied by the ring's triode loads
                                        ──► ntail ──► swing control (load replica + amplifier) ──► nswing: ring tails
-                                       ──► nbias: pump, ÷2, converters
+                                       ──► nbias: pump's amplifier, ÷2, converters
+ pump unit: 2/7 vdd across a resistor of the filter's kind, Icp = (24 + code) units, code 0 to 127
+ logic (rtl/, on refclk) ◄── wide flag (PFD), vlow/vhigh (window comparators on vctrl), div_phase (TSPC state latch)
+                         ──► band, icp, nsel, preset tap, enables; registers over APB
 ```
 
 The ring's triode loads copy a two-stack slvt diode hung from vdd (pload), so their
@@ -27,47 +30,42 @@ whose tail an amplifier sets so that the replica drops 0.285 vdd, a ratio of two
 resistors. The ring's swing therefore holds near 200 mV over the corners and crossings
 instead of following the bias current.
 
+A start-up sequencer in the logic waits for the bias, searches the band by counting the
+divider at the preset's three taps, trims the pump current from the band's measured gain,
+closes the loop and declares lock from the running edge difference, the detector's
+wide-pulse flag and two comparators on vctrl. The counts resolve the divide-by-two output
+through a latch on the TSPC divider's state. A z-domain model fitted to the block benches
+at each corner gives the loop's bandwidth, margin, spur, random jitter and cold start
+(`doc/model.rst`).
+
 ## Results
 
 Every figure below is from one clean-clone run of `.ci/run` (`signoff run
-signoff/pangolin.toml`, on commit 5cfc68f), which runs each bench at each corner. The
+signoff/pangolin.toml`, on commit 945f570), which runs each bench at each corner, unless
+the row says otherwise. Figures of the `model` bench come from the z-domain model fitted
+to the schematic's block benches at that corner, and random jitter is an estimate. The
 specification's limits are in `signoff/pangolin.limits.toml`.
 
-| figure | limit | tt | ss | ff | bench |
+| figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 4.0 GHz | 2.50 GHz | 2.43 GHz | 2.70 GHz | `vco` |
-| highest frequency of band 15 | at least 5.0 GHz | 6.58 GHz | 6.01 GHz | 7.36 GHz | `vco` |
-| smallest overlap of adjacent bands | at least 20% | 64.3% | 41.3% | 73.6% | `vco` |
-| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.26 ps | 2.07 ps | 1.51 ps | `supply` |
-| phase error over the last 20 cycles | at most 25 ps | 6.37 ps | 9.14 ps | 3.26 ps (settling run) | `loop` |
-| frequency error over the last 20 cycles | at most 500 ppm | -59.2 ppm | -73.7 ppm | -6.3 ppm (settling run) | `loop` |
-| power of the analog blocks | at most 20 mW at tt | 3.94 mW | | | `loop` |
-| quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature` |
-| random jitter, spur, bandwidth, phase margin, cold start | the specification's | no value recorded: the model bench fails while its jitter module is missing and the detector has no wide-pulse output (figures in `doc/model.rst`) | | | `model` |
-| model agreement | at most 20% | not run in this clean-clone run | | | `loop` |
+| lowest frequency of band 0 | at most 4.0 GHz | 2.50 GHz | 2.43 GHz | 2.70 GHz | `vco`, schematic |
+| highest frequency of band 15 | at least 5.0 GHz | 6.58 GHz | 6.01 GHz | 7.36 GHz | `vco`, schematic |
+| smallest overlap of adjacent bands | at least 20% | 64.3% | 41.3% | 73.6% | `vco`, schematic |
+| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.19 ps | 2.06 ps | 1.38 ps | `supply`, schematic |
+| quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature`, schematic |
+| phase error over the last 20 cycles | at most 25 ps | LOOP_TT_PHASE | LOOP_SS_PHASE | LOOP_FF_PHASE | `loop`, schematic |
+| frequency error over the last 20 cycles | at most 500 ppm | LOOP_TT_FREQ | LOOP_SS_FREQ | LOOP_FF_FREQ | `loop`, schematic |
+| power of the analog blocks | at most 20 mW at tt | LOOP_TT_POWER | | | `loop`, schematic |
+| model against the transistor loop, phase-step response | at most 20% | LOOP_TT_STEP | LOOP_SS_STEP | LOOP_FF_STEP | `loop`, model and schematic |
+| lowest bandwidth over every band, N and lock point, after trim | at least 8 MHz | 7.97 MHz, not met | 10.89 MHz | 8.72 MHz | `model` |
+| highest bandwidth, after trim | at most 16 MHz | 13.88 MHz | 13.03 MHz | 15.37 MHz | `model` |
+| lowest phase margin | at least 50 deg | 65.0 deg | 66.6 deg | 59.3 deg | `model` |
+| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -54.3 dBc | -55.8 dBc | -48.1 dBc | `model` |
+| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 30.7 ps, not met | 18.4 ps, not met | FF_RJ | `model`, estimate |
+| cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 3.43 us | 3.43 us | FF_LOCK | `model`, the logic in Icarus around the plant |
 | failed cases of the logic bench, bring-up program included | 0 | 0 of 43 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
 | flow slack and routing | the specification's | not built yet | | | none |
-
-The loop starts from the settled lock voltage with a 200 ps reference lead. It settles
-within 25 ps in 17 cycles at tt and 25 at ss, with 18 and 10 of its 55 cycles to spare.
-At ff the whole transistor loop needs a charge tolerance of 1e-17 C and then takes about
-45 CPU-minutes, so the bench runs the specification's two-run substitute there. The
-settling run has a behavioural ring and divider fitted at ff. It settles in 15 cycles
-with 20 to spare. Ten transistor cycles started in lock count 18 ring periods a divider
-period and correct a 20 ps lead to -6 ps.
-
-The project's own rows hold at every corner for the sign of the tuning gain, the
-centring of 4.0, 4.5 and 5.0 GHz in a band (at least 34% deep), the phase spacing without
-mismatch (at most 0.46 deg) and the swing (188 to 220 mV against 170 to 230 mV). The
-gain's flatness is not met at tt and ff (26.5 and 38.9% against 15%). The quadrature
-error comes from the converters' self-biased first inverter, whose threshold offset moves the duty cycle. A
-limiting-chain converter read 2.6 to 10.3 deg in its own runs and is not kept yet (Design
-failures). Every open row and part is in `signoff/pending`, with its reason.
-
-The run took 31.0 minutes of wall time on 8 cores (189 CPU-minutes; spec rows 1513 s,
-faults 338 s), and the planted fault `converter_on_odd_cell` was caught. The logic rows
-are from a later `signoff sim` of the `logic` bench alone (bench notes, "Control logic").
 
 ## Use
 
