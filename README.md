@@ -53,19 +53,44 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | smallest overlap of adjacent bands | at least 20% | 64.3% | 41.3% | 73.6% | `vco`, schematic |
 | supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.19 ps | 2.06 ps | 1.38 ps | `supply`, schematic |
 | quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature`, schematic |
-| phase error over the last 20 cycles | at most 25 ps | LOOP_TT_PHASE | LOOP_SS_PHASE | LOOP_FF_PHASE | `loop`, schematic |
-| frequency error over the last 20 cycles | at most 500 ppm | LOOP_TT_FREQ | LOOP_SS_FREQ | LOOP_FF_FREQ | `loop`, schematic |
-| power of the analog blocks | at most 20 mW at tt | LOOP_TT_POWER | | | `loop`, schematic |
-| model against the transistor loop, phase-step response | at most 20% | LOOP_TT_STEP | LOOP_SS_STEP | LOOP_FF_STEP | `loop`, model and schematic |
+| phase error over the last 20 cycles | at most 25 ps | 12.1 ps | 9.52 ps | 5.45 ps (settling run) | `loop`, schematic |
+| frequency error over the last 20 cycles | at most 500 ppm | -111 ppm | -79.5 ppm | not printed (see below) | `loop`, schematic |
+| power of the analog blocks | at most 20 mW at tt | 3.95 mW | | | `loop`, schematic |
+| model against the transistor loop, phase-step response | at most 20% | 13.2% | 36.2%, not met | 26.0% (settling run), not met | `loop`, model and schematic |
 | lowest bandwidth over every band, N and lock point, after trim | at least 8 MHz | 7.97 MHz, not met | 10.89 MHz | 8.72 MHz | `model` |
 | highest bandwidth, after trim | at most 16 MHz | 13.88 MHz | 13.03 MHz | 15.37 MHz | `model` |
 | lowest phase margin | at least 50 deg | 65.0 deg | 66.6 deg | 59.3 deg | `model` |
 | reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -54.3 dBc | -55.8 dBc | -48.1 dBc | `model` |
-| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 30.7 ps, not met | 18.4 ps, not met | FF_RJ | `model`, estimate |
-| cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 3.43 us | 3.43 us | FF_LOCK | `model`, the logic in Icarus around the plant |
+| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 30.7 ps, not met | 18.4 ps, not met | 33.2 ps, not met | `model`, estimate |
+| cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 3.43 us | 3.43 us | 3.43 us | `model`, the logic in Icarus around the plant |
 | failed cases of the logic bench, bring-up program included | 0 | 0 of 43 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
 | flow slack and routing | the specification's | not built yet | | | none |
+
+The loop starts in its band from the settled lock voltage with a 200 ps reference lead,
+at the pump code that the logic's trim takes from the lock point's tap counts (32 at tt,
+114 at ss). It settles within 25 ps in 28 cycles at tt and 24 at ss, with 7 and 11 of
+its 55 cycles to spare. At ff the bench runs the specification's two-run substitute. Its
+settling run, with a behavioural ring and divider fitted at ff, settled in 20 cycles. Its
+ten-cycle transistor check then stopped with "timestep too small" at the reference
+driver, so the bench printed no figure at ff. The same check deck runs through at a 2 ps
+step (9 divider periods of 18 ring periods, a 19 ps lead corrected to -8 ps), and the
+check now uses that step, on commit b1e5207, after this run (Design failures). That run
+ended SIGNOFF FAIL on the ff loop rows and on the lowest bandwidth at tt, which now has a
+pending row. All three planted faults were caught. The run took 61 minutes of wall time
+on 8 cores, over the 60-minute limit, mostly in the model bench and its fault's reruns.
+
+The random jitter estimate is dominated by noise on pload, the ring loads' bias. A
+100 kOhm low-pass on pload brought it to 3.6, 3.1 and 4.3 ps (clean-clone run on commit
+1135e83), but it also cut the band overlap at ss to 16.3%, so it was taken out again. The
+lowest bandwidth at tt is 0.4% under 8 MHz, at a lock point near the high tap where the
+tuning gain falls below the average that the trim measures. The project's own rows hold
+at every corner for the sign of the tuning gain, the centring of 4.0, 4.5 and 5.0 GHz in
+a band (at least 34% deep), the phase spacing without mismatch (at most 0.46 deg) and the
+swing (188 to 220 mV against 170 to 230 mV). The gain's flatness is not met at tt and ff
+(26.5 and 38.9% against 15%), and the quadrature error comes from the converters'
+self-biased first inverter. Every open row and part is in `signoff/pending`, with its
+reason.
 
 ## Use
 
@@ -114,13 +139,15 @@ at one corner, from the schematic.
 | `vco` | 13 | `signoff sim` of the bench at tt, ss and ff, with the swing control |
 | `supply` | 20 | `signoff sim` of the bench at tt, with the swing control |
 | `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
-| `model` | 10.0 | `signoff sim` of the bench at tt, 5.7 minutes of wall time on two workers |
+| `model` | 14.2 (tt), 11.7 (ss), 15.5 (ff) | the clean-clone run on commit 945f570, two workers |
 | `loop`, whole loop at tt and ss | 26.6 (tt), 27.3 (ss) | `signoff sim` of the bench, with the swing control |
 | `loop` at ff, two runs | 22.1 | `signoff sim` of the bench at ff |
-| whole `signoff run`, 8 cores | 189 (31.0 minutes of wall time) | the clean-clone run above |
+| whole `signoff run`, 8 cores | 61 minutes of wall time (spec rows 2480 s, faults 1205 s), over the 60-minute limit | the clean-clone run on commit 945f570 |
 | `make loop-fine` | 45 to 47 | tt and ff, before the swing control |
 | `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
+| `make jitter` | 4.2 to 5.4 | tt, ss and ff, before the pload filter was taken out |
+| `make pfd-wide` | 6 | tt |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
 | `logic` | 0.5 | `signoff sim` of the bench, run L1 in the bench notes |
 | `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
