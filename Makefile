@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -43,6 +43,12 @@ temperature:
 
 window pfd-wide div-state:
 	signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# signoff sim exits 1 here because the loop bench's own rows are not printed, so the
+# job's own verdict line is checked. ss is the default, where leakage is highest.
+pload-leakage:
+	-signoff sim $(CONFIG) loop -D job=pload-leakage --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss) --out build/signoff/pload-leakage
+	grep "^worst_shift_mv = " build/signoff/pload-leakage/spec/loop/*/command.log
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose

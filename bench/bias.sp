@@ -14,8 +14,15 @@ ventry entry 0 dc 0 pwl(0 0 300n 0 302n {vdd} 500n {vdd} 502n 0)
 NPD en entry vcore vcore pmos_lvt l=20n nfin=2
 NND en entry 0 0 nmos_lvt l=20n nfin=2
 
+* FILTER BYPASS DRIVER
+* fast is high through the start, as the preset enable is through the bias wait,
+* and falls at 250 ns, before the disable.
+vquiet quiet 0 dc 0 pwl(0 0 250n 0 250.02n {vdd})
+NPF fast quiet vcore vcore pmos_lvt l=20n nfin=2
+NNF fast quiet 0 0 nmos_lvt l=20n nfin=2
+
 * BLOCK
-Xbias en nbias pbias pload ntail vcore 0 bias
+Xbias en fast nbias pbias pload ntail vcore 0 bias
 
 * NEXT STAGES
 NNL1 vload nbias nmid 0 nmos_lvt l=20n nfin=8
@@ -46,6 +53,18 @@ set settled = "$&settled_now"
 meas tran start when v(nbias)=$settled rise=1
 let start_ns = start*1e9
 echo "start_ns = $&start_ns"
+meas tran on_pload find v(pload) at=249n
+let pload_band_now = on_pload+0.002
+set pload_band = "$&pload_band_now"
+meas tran pload_start when v(pload)=$pload_band fall=last to=249n
+let pload_start_ns = pload_start*1e9
+echo "pload_start_ns = $&pload_start_ns"
+meas tran pload_top max v(pload) from=250n to=299n
+meas tran pload_bottom min v(pload) from=250n to=299n
+let step_up = (pload_top-on_pload)*1e3
+let step_down = (on_pload-pload_bottom)*1e3
+echo "pload_step_up_mv = $&step_up"
+echo "pload_step_down_mv = $&step_down"
 meas tran on_supply find i(vcore) at=290n
 meas tran on_vdd find v(vcore) at=290n
 meas tran off_nbias find v(nbias) at=480n

@@ -7,14 +7,18 @@ bias settling after enable, with the next stages' loads
 vcore vcore 0 dc {vdd}
 vload vload 0 dc {vdd}
 
-* ENABLE DRIVER
-* Enable rises at 5 ns through a logic inverter.
+* ENABLE DRIVERS
+* Enable rises at 5 ns. fast is high from the start, as the preset enable is
+* through the bias wait and the band search, and falls at 300 ns.
 ventry entry 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.02n 0)
 NPD en entry vcore vcore pmos_lvt l=20n nfin=2 $ logic drive
 NND en entry 0 0 nmos_lvt l=20n nfin=2 $ logic drive
+vquiet quiet 0 dc 0 pwl(0 0 300n 0 300.02n {vdd})
+NPF fast quiet vcore vcore pmos_lvt l=20n nfin=2 $ logic drive
+NNF fast quiet 0 0 nmos_lvt l=20n nfin=2 $ logic drive
 
 * BLOCK
-Xbias en nbias pbias pload ntail vcore 0 bias
+Xbias en fast nbias pbias pload ntail vcore 0 bias
 
 * NEXT STAGES
 NNL1 vload nbias nmid 0 nmos_lvt l=20n nfin=8 $ divider and converter tails
@@ -24,18 +28,29 @@ NPL2 pmid pbias vload vload pmos_lvt l=20n nfin=8 $ pump reference
 NPG ring pload vload vload pmos_lvt l=20n nfin=40 $ ring fixed loads
 vring ring 0 {vdd-0.2}
 
-.tran 0.1n 400n 0 0.1n
+.tran 0.1n 800n 0 0.1n
 .control
 run
-meas tran nbias_final find v(nbias) at=399n
-meas tran pload_final find v(pload) at=399n
+meas tran nbias_final find v(nbias) at=299n
+meas tran pload_final find v(pload) at=299n
 let nbias_band = nbias_final*0.99
 let pload_band = pload_final + 0.002
 meas tran nbias_settled when v(nbias)=$&nbias_band rise=1
-meas tran pload_settled when v(pload)=$&pload_band fall=last
+meas tran pload_settled when v(pload)=$&pload_band fall=last to=299n
 let nbias_ns = (nbias_settled - 5n)*1e9
 let pload_ns = (pload_settled - 5n)*1e9
 echo "nbias_settle_ns = $&nbias_ns"
 echo "pload_settle_ns = $&pload_ns"
+
+* STEP WHEN FAST FALLS
+meas tran pload_top max v(pload) from=300n to=800n
+meas tran pload_bottom min v(pload) from=300n to=800n
+meas tran pload_quiet find v(pload) at=799n
+let step_up = (pload_top - pload_final)*1e3
+let step_down = (pload_final - pload_bottom)*1e3
+let quiet_shift = (pload_quiet - pload_final)*1e3
+echo "pload_step_up_mv = $&step_up"
+echo "pload_step_down_mv = $&step_down"
+echo "pload_shift_mv = $&quiet_shift"
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias en nbias pbias pload ntail vdd vss
+.subckt bias en fast nbias pbias pload ntail vdd vss
 
 * ENABLE
 NPI enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
@@ -50,30 +50,46 @@ NNT2 mid_nt ntail vss vss nmos_lvt l=20n nfin=16 $ 2 uA/fin, the ring tail densi
 CNT ntail vss {0.5p*cscale} $ bypass, small so ntail settles within a few ns
 
 * LOAD BIAS
-* pload is the gate of a diode that copies the ring's triode loads, hung from vdd,
+* pdiode is the gate of a diode that copies the ring's triode loads, hung from vdd,
 * so the loads keep their source-gate voltage whatever vdd does. Its sink runs at the
 * core's low density, which keeps it saturated with the 0.17 V left at ss, from a
 * diode of its own. On ngate the sink's drain capacitance carried vdd's ripple into
-* the core. The diode's 1/gm near 400 ohm with CL settles pload in about 4 ns.
+* the core. RSQ and RSL degenerate the sink and its reference by the same drop, so the
+* ratio holds while their own noise falls; the drop is kept small for the sink's headroom.
 NPQ1 nload pgate mid_pq vdd pmos_slvt l=20n nfin=64 $ self-cascode top
 NPQ2 mid_pq pgate vdd vdd pmos_lvt l=20n nfin=16 $ 8 x NPA2, 32 uA at tt
 NNQ1 nload nload mid_nq vss nmos_slvt l=20n nfin=128 $ self-cascode top
-NNQ2 mid_nq nload vss vss nmos_lvt l=20n nfin=32 $ 1 uA/fin, the core's density
+NNQ2 mid_nq nload deg_q vss nmos_lvt l=20n nfin=32 $ 1 uA/fin, the core's density
+RSQ deg_q vss {800*rscale} $ 26 mV at 32 uA, gm*R near 0.8
 CNQ nload vss {5p*cscale} $ holds nload against the sink's drain capacitance
-NNL1 pload nload mid_nl vss nmos_slvt l=20n nfin=960 $ self-cascode top
-NNL2 mid_nl nload vss vss nmos_lvt l=20n nfin=240 $ 7.5 x NNQ2, 240 uA at tt
-NPL1 pload pload mid_pl vdd pmos_slvt l=20n nfin=44 $ 5.5 uA/fin, 0.42 V source-gate at tt and 0.49 V at ss
-NPL2 mid_pl pload vdd vdd pmos_slvt l=20n nfin=44 $ stacked as the ring loads are
-CL pload vdd {10p*cscale} $ holds pload to vdd against the loads' gate kickback and the sink
+NNL1 pdiode nload mid_nl vss nmos_slvt l=20n nfin=960 $ self-cascode top
+NNL2 mid_nl nload deg_l vss nmos_lvt l=20n nfin=240 $ 7.5 x NNQ2, 240 uA at tt
+RSL deg_l vss {107*rscale} $ RSQ / 7.5, the same drop
+NPL1 pdiode pdiode mid_pl vdd pmos_slvt l=20n nfin=44 $ 5.5 uA/fin, 0.42 V source-gate at tt and 0.49 V at ss
+NPL2 mid_pl pdiode vdd vdd pmos_slvt l=20n nfin=44 $ stacked as the ring loads are
+
+* LOAD BIAS FILTER
+* The core's noise reaches pdiode about 60 times over, and the loop passes a control
+* input's noise below its bandwidth only as f/fc, so the corner sits far below it.
+* Only gates hang on pload, whose tunnelling current (about 2 nA at ss and 125 C) sets
+* the resistor. NNF shorts RF while fast is high (bias wait and band search), so the
+* ring starts on a settled pload; both its ends sit at one voltage, so it leaks nothing.
+RF pdiode pload {300k*rscale} $ 53 kHz with CF, 70 nV/rtHz of its own at 27 C
+NNF pdiode fast pload vss nmos_slvt l=20n nfin=16 $ about 1 kohm, settles CF in tens of ns; small, so its charge moves pload little on opening
+CF pload vdd {10p*cscale} $ filter capacitor to vdd, so pload follows the supply
 
 * DISABLE CLAMPS
+* NPE3 pulls the diode side up, where the diode's 1/gm swamps its leakage, and NPE4
+* shorts RF while disabled so that CF charges at once. With its gate at vdd and both
+* ends at one voltage NPE4 leaks nothing once enabled.
 NPE1 pgate en vdd vdd pmos_lvt l=20n nfin=1 $ holds the core off
 NNE1 ngate enb vss vss nmos_lvt l=20n nfin=1 $ holds the core off
 NNE2 nbias enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNB
 NNE3 ntail enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNT
 NNE4 nload enb vss vss nmos_lvt l=20n nfin=2 $ discharges CNQ
 NPE2 pbias en vdd vdd pmos_lvt l=20n nfin=2 $ charges CPB
-NPE3 pload en vdd vdd pmos_lvt l=20n nfin=2 $ charges CL
+NPE3 pdiode en vdd vdd pmos_lvt l=20n nfin=8 $ with NPE4, parks pload near vdd within 200 ns at ss
+NPE4 pdiode en pload vdd pmos_lvt l=20n nfin=8 $ shorts RF while disabled
 
 * WIRE LOADS
 Cw_enb enb vss {0.15f*wire}
@@ -102,4 +118,7 @@ Cw_nload nload vss {0.15f*wire}
 Cw_mid_pq mid_pq vss {0.15f*wire}
 Cw_mid_nq mid_nq vss {0.15f*wire}
 Cw_mid_pl mid_pl vss {0.15f*wire}
+Cw_pdiode pdiode vss {0.15f*wire}
+Cw_deg_q deg_q vss {0.15f*wire}
+Cw_deg_l deg_l vss {0.15f*wire}
 .ends bias

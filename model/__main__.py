@@ -4,6 +4,7 @@ import sys
 
 from model import crossings, figures, fits, measure, plant_cases
 from model.jitter import NOISE_NODES, standalone
+from model.leakage import LIMIT_MV, pload_leakage, worst_shift
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
@@ -204,6 +205,20 @@ def jitter_bench():
     print(f"rj_ps = {result['rj_ps']:.3f}")
 
 
+def pload_leakage_bench():
+    resistor, rows = pload_leakage(Corner())
+    print(f"filter_kohm = {resistor / 1e3:.1f}")
+    for band, row in rows.items():
+        print(f"band {band:2d}: pload {row['pload_v']:.4f} V, {row['leak_na']:8.3f} nA into the filtered side "
+              f"({row['ring_na']:8.3f} nA from the ring), shift {row['shift_mv']:+.4f} mV")
+    band, row = worst_shift(rows)
+    print(f"worst_band = {band}")
+    print(f"worst_leak_na = {row['leak_na']:.4f}")
+    print(f"worst_shift_mv = {row['shift_mv']:.4f}")
+    if abs(row["shift_mv"]) >= LIMIT_MV:
+        raise SimulationError(f"band {band} moves pload {row['shift_mv']:+.3f} mV, over {LIMIT_MV} mV")
+
+
 def block_verdict(figures, verdict):
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
@@ -240,7 +255,7 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
-        "jitter": jitter_bench,
+        "jitter": jitter_bench, "pload-leakage": pload_leakage_bench,
         "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench}
 
 
