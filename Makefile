@@ -48,7 +48,7 @@ window pfd-wide div-state:
 # job's own verdict line is checked. ss is the default, where leakage is highest.
 pload-leakage:
 	-signoff sim $(CONFIG) loop -D job=pload-leakage --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss) --out build/signoff/pload-leakage
-	grep "^worst_shift_mv = " build/signoff/pload-leakage/spec/loop/*/command.log
+	grep -E "^(filter_kohm|band|worst_)" build/signoff/pload-leakage/spec/loop/*/command.log
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose

@@ -37,15 +37,20 @@ NRD2 rdm rt vss vss nmos_lvt l=20n nfin=8  $ diode of the copy
 NTT1 tail rt ttm vss nmos_slvt l=20n nfin=36  $ self-cascode top
 NTT2 ttm rt vss vss nmos_lvt l=20n nfin=9  $ 1.1 x the copy's current, as the base tail
 
+* BAND SWITCHING
+* The slice loads sit on the filtered pload for good and a switch between vdd and
+* each slice sets the band. Drivers that swung the loads' gates between vdd and pload
+* leaked about 5 nA a fin into it at ss and 125 C.
+
 * BAND SLICE 0
 NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b0 is high
 NG0N g0 b0 vss vss nmos_lvt l=20n nfin=1  $ inverter, kept off the filtered pload
-NW0p outp g0 w0p vdd pmos_slvt l=20n nfin=3  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL0p1 w0p pload l0p vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
-NL0p2 l0p pload vdd vdd pmos_slvt l=20n nfin=1  $ series device
-NW0n outn g0 w0n vdd pmos_slvt l=20n nfin=3  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL0n1 w0n pload l0n vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
-NL0n2 l0n pload vdd vdd pmos_slvt l=20n nfin=1  $ series device
+NW0p w0p g0 vdd vdd pmos_slvt l=20n nfin=3  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL0p1 outp pload l0p vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
+NL0p2 l0p pload w0p vdd pmos_slvt l=20n nfin=1  $ series device
+NW0n w0n g0 vdd vdd pmos_slvt l=20n nfin=3  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL0n1 outn pload l0n vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
+NL0n2 l0n pload w0n vdd pmos_slvt l=20n nfin=1  $ series device
 NS01 tail nswing s0a vss nmos_slvt l=20n nfin=18  $ self-cascode top
 NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=4  $ tail share at the base tail's ratio to its loads
 NS03 s0b b0 vss vss nmos_lvt l=20n nfin=4  $ switch, full gate drive keeps its drop small
@@ -53,12 +58,12 @@ NS03 s0b b0 vss vss nmos_lvt l=20n nfin=4  $ switch, full gate drive keeps its d
 * BAND SLICE 1
 NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b1 is high
 NG1N g1 b1 vss vss nmos_lvt l=20n nfin=1  $ inverter, kept off the filtered pload
-NW1p outp g1 w1p vdd pmos_slvt l=20n nfin=9  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL1p1 w1p pload l1p vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
-NL1p2 l1p pload vdd vdd pmos_slvt l=20n nfin=3  $ series device
-NW1n outn g1 w1n vdd pmos_slvt l=20n nfin=9  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL1n1 w1n pload l1n vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
-NL1n2 l1n pload vdd vdd pmos_slvt l=20n nfin=3  $ series device
+NW1p w1p g1 vdd vdd pmos_slvt l=20n nfin=9  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL1p1 outp pload l1p vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
+NL1p2 l1p pload w1p vdd pmos_slvt l=20n nfin=3  $ series device
+NW1n w1n g1 vdd vdd pmos_slvt l=20n nfin=9  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL1n1 outn pload l1n vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
+NL1n2 l1n pload w1n vdd pmos_slvt l=20n nfin=3  $ series device
 NS11 tail nswing s1a vss nmos_slvt l=20n nfin=36  $ self-cascode top
 NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=9  $ tail share at the base tail's ratio to its loads
 NS13 s1b b1 vss vss nmos_lvt l=20n nfin=9  $ switch, full gate drive keeps its drop small
@@ -66,12 +71,12 @@ NS13 s1b b1 vss vss nmos_lvt l=20n nfin=9  $ switch, full gate drive keeps its d
 * BAND SLICE 2
 NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b2 is high
 NG2N g2 b2 vss vss nmos_lvt l=20n nfin=1  $ inverter, kept off the filtered pload
-NW2p outp g2 w2p vdd pmos_slvt l=20n nfin=18  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL2p1 w2p pload l2p vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
-NL2p2 l2p pload vdd vdd pmos_slvt l=20n nfin=6  $ series device
-NW2n outn g2 w2n vdd pmos_slvt l=20n nfin=18  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL2n1 w2n pload l2n vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
-NL2n2 l2n pload vdd vdd pmos_slvt l=20n nfin=6  $ series device
+NW2p w2p g2 vdd vdd pmos_slvt l=20n nfin=18  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL2p1 outp pload l2p vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
+NL2p2 l2p pload w2p vdd pmos_slvt l=20n nfin=6  $ series device
+NW2n w2n g2 vdd vdd pmos_slvt l=20n nfin=18  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL2n1 outn pload l2n vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
+NL2n2 l2n pload w2n vdd pmos_slvt l=20n nfin=6  $ series device
 NS21 tail nswing s2a vss nmos_slvt l=20n nfin=72  $ self-cascode top
 NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=18  $ tail share at the base tail's ratio to its loads
 NS23 s2b b2 vss vss nmos_lvt l=20n nfin=18  $ switch, full gate drive keeps its drop small
@@ -79,12 +84,12 @@ NS23 s2b b2 vss vss nmos_lvt l=20n nfin=18  $ switch, full gate drive keeps its 
 * BAND SLICE 3
 NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b3 is high
 NG3N g3 b3 vss vss nmos_lvt l=20n nfin=1  $ inverter, kept off the filtered pload
-NW3p outp g3 w3p vdd pmos_slvt l=20n nfin=36  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL3p1 w3p pload l3p vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
-NL3p2 l3p pload vdd vdd pmos_slvt l=20n nfin=12  $ series device
-NW3n outn g3 w3n vdd pmos_slvt l=20n nfin=36  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL3n1 w3n pload l3n vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
-NL3n2 l3n pload vdd vdd pmos_slvt l=20n nfin=12  $ series device
+NW3p w3p g3 vdd vdd pmos_slvt l=20n nfin=36  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL3p1 outp pload l3p vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
+NL3p2 l3p pload w3p vdd pmos_slvt l=20n nfin=12  $ series device
+NW3n w3n g3 vdd vdd pmos_slvt l=20n nfin=36  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL3n1 outn pload l3n vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
+NL3n2 l3n pload w3n vdd pmos_slvt l=20n nfin=12  $ series device
 NS31 tail nswing s3a vss nmos_slvt l=20n nfin=144  $ self-cascode top
 NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=36  $ tail share at the base tail's ratio to its loads
 NS33 s3b b3 vss vss nmos_lvt l=20n nfin=36  $ switch, full gate drive keeps its drop small

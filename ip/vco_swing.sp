@@ -38,36 +38,36 @@ NTT2 ttm rt vss vss nmos_lvt l=20n nfin=27  $ tuning tail share of a full and a 
 
 NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b0 is high
 NG0N g0 b0 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
-NW0 rep g0 w0 vdd pmos_slvt l=20n nfin=18  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL01 w0 pload l0 vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
-NL02 l0 pload vdd vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
+NW0 w0 g0 vdd vdd pmos_slvt l=20n nfin=18  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL01 rep pload l0 vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
+NL02 l0 pload w0 vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
 NS01 rtail nswing s0a vss nmos_slvt l=20n nfin=54  $ slice 0 of a full and a half cell
 NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
 NS03 s0b b0 vss vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
 
 NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b1 is high
 NG1N g1 b1 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
-NW1 rep g1 w1 vdd pmos_slvt l=20n nfin=36  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL11 w1 pload l1 vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
-NL12 l1 pload vdd vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
+NW1 w1 g1 vdd vdd pmos_slvt l=20n nfin=36  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL11 rep pload l1 vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
+NL12 l1 pload w1 vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
 NS11 rtail nswing s1a vss nmos_slvt l=20n nfin=108  $ slice 1 of a full and a half cell
 NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
 NS13 s1b b1 vss vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
 
 NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b2 is high
 NG2N g2 b2 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
-NW2 rep g2 w2 vdd pmos_slvt l=20n nfin=72  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL21 w2 pload l2 vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
-NL22 l2 pload vdd vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
+NW2 w2 g2 vdd vdd pmos_slvt l=20n nfin=72  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL21 rep pload l2 vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
+NL22 l2 pload w2 vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
 NS21 rtail nswing s2a vss nmos_slvt l=20n nfin=216  $ slice 2 of a full and a half cell
 NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
 NS23 s2b b2 vss vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
 
 NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b3 is high
 NG3N g3 b3 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
-NW3 rep g3 w3 vdd pmos_slvt l=20n nfin=144  $ band switch at the output, three times the load keeps 91% of the slice's conductance
-NL31 w3 pload l3 vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
-NL32 l3 pload vdd vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
+NW3 w3 g3 vdd vdd pmos_slvt l=20n nfin=144  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL31 rep pload l3 vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
+NL32 l3 pload w3 vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
 NS31 rtail nswing s3a vss nmos_slvt l=20n nfin=432  $ slice 3 of a full and a half cell
 NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
 NS33 s3b b3 vss vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
