@@ -15,14 +15,14 @@ NPD en entry vcore vcore pmos_lvt l=20n nfin=2
 NND en entry 0 0 nmos_lvt l=20n nfin=2
 
 * FILTER BYPASS DRIVER
-* fast is high through the start, as the preset enable is through the bias wait,
-* and falls at 250 ns, before the disable.
-vquiet quiet 0 dc 0 pwl(0 0 250n 0 250.02n {vdd})
-NPF fast quiet vcore vcore pmos_lvt l=20n nfin=2
-NNF fast quiet 0 0 nmos_lvt l=20n nfin=2
+* quiet is low through the start, as the pump enable is through the bias wait,
+* and rises at 250 ns, before the disable.
+vpump pumpb 0 dc {vdd} pwl(0 {vdd} 250n {vdd} 250.02n 0)
+NPF quiet pumpb vcore vcore pmos_lvt l=20n nfin=2
+NNF quiet pumpb 0 0 nmos_lvt l=20n nfin=2
 
 * BLOCK
-Xbias en fast nbias pbias pload ntail vcore 0 bias
+Xbias en quiet nbias pbias pload ntail vcore 0 bias
 
 * NEXT STAGES
 NNL1 vload nbias nmid 0 nmos_lvt l=20n nfin=8

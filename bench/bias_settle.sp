@@ -8,17 +8,17 @@ vcore vcore 0 dc {vdd}
 vload vload 0 dc {vdd}
 
 * ENABLE DRIVERS
-* Enable rises at 5 ns. fast is high from the start, as the preset enable is
-* through the bias wait and the band search, and falls at 300 ns.
+* Enable rises at 5 ns. quiet is low from the start, as the pump enable is
+* through the bias wait and the band search, and rises at 300 ns.
 ventry entry 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.02n 0)
 NPD en entry vcore vcore pmos_lvt l=20n nfin=2 $ logic drive
 NND en entry 0 0 nmos_lvt l=20n nfin=2 $ logic drive
-vquiet quiet 0 dc 0 pwl(0 0 300n 0 300.02n {vdd})
-NPF fast quiet vcore vcore pmos_lvt l=20n nfin=2 $ logic drive
-NNF fast quiet 0 0 nmos_lvt l=20n nfin=2 $ logic drive
+vpump pumpb 0 dc {vdd} pwl(0 {vdd} 300n {vdd} 300.02n 0)
+NPF quiet pumpb vcore vcore pmos_lvt l=20n nfin=2 $ logic drive
+NNF quiet pumpb 0 0 nmos_lvt l=20n nfin=2 $ logic drive
 
 * BLOCK
-Xbias en fast nbias pbias pload ntail vcore 0 bias
+Xbias en quiet nbias pbias pload ntail vcore 0 bias
 
 * NEXT STAGES
 NNL1 vload nbias nmid 0 nmos_lvt l=20n nfin=8 $ divider and converter tails
@@ -42,7 +42,7 @@ let pload_ns = (pload_settled - 5n)*1e9
 echo "nbias_settle_ns = $&nbias_ns"
 echo "pload_settle_ns = $&pload_ns"
 
-* STEP WHEN FAST FALLS
+* STEP WHEN QUIET RISES
 meas tran pload_top max v(pload) from=300n to=800n
 meas tran pload_bottom min v(pload) from=300n to=800n
 meas tran pload_quiet find v(pload) at=799n

@@ -22,7 +22,7 @@ Vnsel nsel 0 0
 
 * BIAS AND HELD NODES
 * A node that is not held joins its bias output through a 0 V source.
-Xbias en 0 nbias pbias pload_bias ntail_bias vdd 0 bias
+Xbias en en nbias pbias pload_bias ntail_bias vdd 0 bias
 .if (hold_pload == 1)
 Vpload vdd pload {pload_drop}
 .else

@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 vdd_divider vdd_divider 0 {vdd}
 vmiddle middle 0 {vdd/2}
 ven en 0 {vdd}
-Xbias en 0 nbias pbias pload ntail vdd 0 bias
+Xbias en en nbias pbias pload ntail vdd 0 bias
 vtune vtune 0 {0.15 + side*(vdd - 0.3)}
 
 * BAND

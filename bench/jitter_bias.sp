@@ -17,7 +17,7 @@ Vb2 bit2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vb3 bit3 0 {vdd*floor(band/8)}
 
 * BIAS AND SWING CONTROL
-Xbias en 0 nbias pbias pload ntail vdd 0 bias
+Xbias en en nbias pbias pload ntail vdd 0 bias
 Xswing vtune b0 b1 b2 b3 pload ntail nswing vdd 0 vco_swing
 
 * With hold=1 a 1 F capacitor shorts pload's noise, so nswing carries the swing

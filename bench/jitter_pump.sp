@@ -5,7 +5,7 @@ pump held with its switches on at the lock voltage, for its current and .noise
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias vdd 0 nbias pbias pload ntail vdd 0 bias
+Xbias vdd vdd nbias pbias pload ntail vdd 0 bias
 
 * CONTROLS
 * Static levels: each side is on or off for the whole analysis.

@@ -32,7 +32,7 @@ Vsel0 sel0 0 0
 Vsel1 sel1 0 0
 
 * BIAS, DETECTOR, PUMP, FILTER AND PRESET
-Xbias biasen pre nbias pbias pload ntail vdd 0 bias
+Xbias biasen pumpen nbias pbias pload ntail vdd 0 bias
 Xpfd ref div up upb dn dnb wide vdd 0 pfd
 Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
 Xfilter vctrl zero vtune vdd filter

@@ -6,7 +6,6 @@ ring with its bias and every load of the vco deck, DC operating point, filter by
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vfast fast 0 0
 Vtune vdd vtune {vdd-vt}
 Vb0 b0 0 {vdd*(band-2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -18,7 +17,7 @@ Vnsel nsel 0 0
 * OSCILLATOR WITH ITS LOADS
 * Vring carries what the ring draws from the filtered pload, so the bias's own share
 * is the rest of the current through the filter resistor.
-Xbias en fast nbias pbias pload_bias ntail vdd 0 bias
+Xbias en en nbias pbias pload_bias ntail vdd 0 bias
 Vring pload_bias pload 0
 Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd 0 vco
 Xdivider ring4p ring4n nsel nsel rstb div pre1 pre2 count0 count1 nbias vdd 0 divider

@@ -10,7 +10,7 @@ NN out in vss vss nmos_lvt l=20n nfin=4
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-Xbias vdd 0 nbias pbias pload ntail vdd 0 bias
+Xbias vdd vdd nbias pbias pload ntail vdd 0 bias
 
 * SWITCH DRIVE
 * Each control enters through two inverters, as it does from the detector.

@@ -13,7 +13,7 @@ NN out in vss vss nmos_lvt l=20n nfin=4
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-Xbias vdd 0 nbias pbias pload ntail vdd 0 bias
+Xbias vdd vdd nbias pbias pload ntail vdd 0 bias
 
 * DETECTOR
 * Reference and divider edges arrive together, so both pump sides run for

@@ -14,7 +14,7 @@ NN out in vss vss nmos_lvt l=20n nfin=4
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-Xbias vdd 0 nbias pbias pload ntail vdd 0 bias
+Xbias vdd vdd nbias pbias pload ntail vdd 0 bias
 
 * DETECTOR
 vref ref_in 0 dc 0 pulse(0 {vdd} 1n 20p 20p 2n 4n)

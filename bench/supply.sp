@@ -48,7 +48,7 @@ Rupb upb vdd 1k
 Rdnb dnb vdd 1k
 
 * CONTROL PATH
-Xbias en 0 nbias pbias pload ntail vdd 0 bias
+Xbias en en nbias pbias pload ntail vdd 0 bias
 Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
 Xfilter vctrl zero vtune vdd filter
 Xpreset pre sel0 sel1 vctrl zero vdd 0 preset

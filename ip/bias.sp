@@ -1,8 +1,10 @@
-.subckt bias en fast nbias pbias pload ntail vdd vss
+.subckt bias en quiet nbias pbias pload ntail vdd vss
 
 * ENABLE
 NPI enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 NNI enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
+NPQI bypass quiet vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
+NNQI bypass quiet vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 
 * BETA MULTIPLIER
 * Every stack is a self-cascode, a wide slvt device over the lvt one, so the core
@@ -72,10 +74,11 @@ NPL2 mid_pl pdiode vdd vdd pmos_slvt l=20n nfin=44 $ stacked as the ring loads a
 * The core's noise reaches pdiode about 60 times over, and the loop passes a control
 * input's noise below its bandwidth only as f/fc, so the corner sits far below it.
 * Only gates hang on pload, whose tunnelling current (about 2 nA at ss and 125 C) sets
-* the resistor. NNF shorts RF while fast is high (bias wait and band search), so the
-* ring starts on a settled pload; both its ends sit at one voltage, so it leaks nothing.
+* the resistor. NNF shorts RF until quiet rises, which in the loop is the pump enable,
+* so the bias wait and the band search see pload settle in about 150 ns and not in RF*CF.
+* Both its ends sit at one voltage once settled, so it leaks nothing.
 RF pdiode pload {300k*rscale} $ 53 kHz with CF, 70 nV/rtHz of its own at 27 C
-NNF pdiode fast pload vss nmos_slvt l=20n nfin=16 $ about 1 kohm, settles CF in tens of ns; small, so its charge moves pload little on opening
+NNF pdiode bypass pload vss nmos_slvt l=20n nfin=16 $ about 1 kohm, settles CF in tens of ns; small, so its charge moves pload little on opening
 CF pload vdd {10p*cscale} $ filter capacitor to vdd, so pload follows the supply
 
 * DISABLE CLAMPS
@@ -93,6 +96,7 @@ NPE4 pdiode en pload vdd pmos_lvt l=20n nfin=8 $ shorts RF while disabled
 
 * WIRE LOADS
 Cw_enb enb vss {0.15f*wire}
+Cw_bypass bypass vss {0.15f*wire}
 Cw_pgate pgate vss {0.15f*wire}
 Cw_ngate ngate vss {0.15f*wire}
 Cw_degen degen vss {0.15f*wire}

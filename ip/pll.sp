@@ -2,7 +2,7 @@
 + clk0 clk90 clk180 clk270 div vctrl vtune wide vlow vhigh dp0 dp1 dp2 dp3 vdd vss
 
 * BIAS
-Xbias biasen pre nbias pbias pload ntail vdd vss bias
+Xbias biasen pumpen nbias pbias pload ntail vdd vss bias
 
 * DETECTOR AND PUMP
 Xpfd ref div up upb dn dnb wide vdd vss pfd
