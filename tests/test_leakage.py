@@ -83,3 +83,26 @@ def test_worst_either_order_and_sign():
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         worst_shift({})
+
+
+# ONLY GATES ON THE FILTERED PLOAD
+
+def pload_terminals(text):
+    """Terminals (drain, source, bulk) other than the gate that a device ties to pload."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "Nn" and len(fields) > 5:
+            found += [(fields[0], index) for index in (1, 3, 4) if fields[index] == "pload"]
+    return found
+
+
+@pytest.mark.parametrize("cell", ["vco_cell", "vco_cell_half", "vco_swing"])
+def test_ring_holds_only_gates_on_pload(cell):
+    text = (ROOT / f"ip/{cell}.sp").read_text()
+    assert "pload" in text
+    assert pload_terminals(text) == []
+
+
+def test_driver_on_pload_is_found():
+    assert pload_terminals("NG0N g0 b0 pload vss nmos_lvt l=20n nfin=2 $ on pload\n") == [("NG0N", 3)]
