@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state phase-noise-plot
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -52,6 +52,13 @@ crossings:
 
 plots:
 	$(PYTHON) -m model.plots --corner $(CORNER)
+
+# The model bench writes its phase noise by source at every corner. The newest plot of
+# the corner under build/signoff is copied, and its title names the run.
+phase-noise-plot:
+	@plot=$$(ls -t build/signoff/*/spec/model/$(CORNER)/phase_noise_n18.png 2>/dev/null | head -n 1); \
+	test -n "$$plot" || { echo "no model run at $(CORNER) under build/signoff; run make model CORNER=$(CORNER)" >&2; exit 1; }; \
+	cp "$$plot" doc/phase_noise_$(CORNER).png && echo "copied $$plot to doc/phase_noise_$(CORNER).png"
 
 # The tt tuning runs at -40 and 125 C behind the temperature plant files. signoff sim
 # exits 1 here because the loop bench's own rows are not printed, so the files are checked.

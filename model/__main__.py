@@ -79,7 +79,7 @@ def figures_bench():
 
     # Jitter and cold start come from modules of their own; each fails loudly if absent.
     failures = []
-    for key, figure in (("rj_ps", lambda: figures.random_jitter(corner, points, fit["filter"])),
+    for key, figure in (("rj_ps", lambda: print_jitter(corner, points, fit)),
                         ("lock_time_us", lambda: figures.lock_time(corner.folder / "plant.json"))):
         try:
             print(f"{key} = {figure():.4g}", flush=True)
@@ -88,6 +88,29 @@ def figures_bench():
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     if failures:
         raise SimulationError("; ".join(failures))
+
+
+def print_jitter(corner, points, fit):
+    results = figures.random_jitter(corner, points, fit["filter"], fit["pfd_reset_s"])
+    values = figures.jitter_figures(results)
+    print("note: random jitter is an estimate from the schematic by .noise and the ring's impulse "
+          "sensitivity, as ngspice has no periodic noise analysis")
+    print("note: random jitter leaves out the detector's, divider's and output converters' own noise, "
+          "which no bench at the corner measures")
+    print(f"note: rj_ring_ps to rj_r1_ps are the sources at N = {values['rj_worst_ratio']}, the worst ratio; "
+          "pload and nswing go through the loop from a control input of the ring")
+    measured = results[figures.MEASURED_RATIO]
+    print(f"pump_on_time_ps = {measured['pump_on_time_s'] * 1e12:.2f}")
+    for node, gain in measured["bias_gain_hz_per_v"].items():
+        print(f"gain_{node}_ghz_per_v = {gain / 1e9:.3f}")
+        print(f"noise_{node}_nv_1mhz = {measured['bias_nv_1mhz'][node]:.2f}")
+    print(f"rj_worst_ratio = {values['rj_worst_ratio']}")
+    for key, value in values.items():
+        if key not in ("rj_ps", "rj_worst_ratio"):
+            print(f"{key} = {value:.4g}")
+    path = figures.phase_noise_plot(corner, results)
+    print(f"note: phase noise by source at N = {figures.MEASURED_RATIO} in {path.name}")
+    return values["rj_ps"]
 
 
 def vco_bench():
@@ -180,8 +203,7 @@ def jitter_bench():
     result = standalone(corner)
     print("note: estimate from the schematic; random jitter and phase noise come from .noise and the "
           "ring's impulse sensitivity, as ngspice has no periodic noise analysis")
-    print("note: estimate; the detector and divider are not simulated and stand as a 0.5 ps floor")
-    print("note: estimate; the output converters' noise is left out")
+    print("note: estimate; the detector's, divider's and output converters' own noise is left out")
     print(f"band = {result['band']}")
     print(f"vtune_v = {result['vtune_v']:.4f}")
     print(f"kvco_ghz_per_v = {result['kvco_hz_per_v'] / 1e9:.4f}")
@@ -193,6 +215,7 @@ def jitter_bench():
         print(f"qmax_{node}_fc = {result['qmax_fc'][node]:.3f}")
         print(f"flicker_corner_{node}_khz = {result['flicker_corner_hz'][node] / 1e3:.1f}")
     print(f"icp_ua = {result['icp_a'] * 1e6:.2f}")
+    print(f"pump_on_time_ps = {result['pump_on_time_s'] * 1e12:.2f}")
     for node, gain in result["bias_gain_hz_per_v"].items():
         print(f"gain_{node}_ghz_per_v = {gain / 1e9:.3f}")
         print(f"noise_{node}_nv_1mhz = {result['bias_nv_1mhz'][node]:.2f}")
@@ -200,7 +223,7 @@ def jitter_bench():
     print(f"ring_l_1mhz_dbc = {result['ring_l_1mhz_dbc']:.2f}")
     print(f"ring_l_12p5mhz_dbc = {result['ring_l_12p5mhz_dbc']:.2f}")
     for name, value in result["rj_by_source_ps"].items():
-        print(f"rj_{name.split()[0].lower()}_ps = {value:.3f}")
+        print(f"rj_{name.lower()}_ps = {value:.3f}")
     print(f"rj_ps = {result['rj_ps']:.3f}")
 
 

@@ -77,21 +77,42 @@ def module(name):
 MEASURED_RATIO = 18  # the ring's noise runs are made at this ratio's lock point only
 
 
-def random_jitter(corner, points, filter):
-    """Worst of the ratios, each at its best-centred band, from one set of noise runs at
-    N = 18 scaled to the others' carrier and pump current."""
+def random_jitter(corner, points, filter, reset_s):
+    """The estimate at each ratio's best-centred band, from one set of noise runs at
+    N = 18 scaled to the others' carrier and pump current, with the pump on for the
+    detector's reset and R1 and C1 from the corner's filter."""
     jitter = module("model.jitter")
     best = centred(points)
     if MEASURED_RATIO not in best:
         raise SimulationError(f"no band holds N = {MEASURED_RATIO}, so the noise runs have no lock point")
     at = best[MEASURED_RATIO]
     measured = jitter.measure_sources(corner, at["band"], at["vtune"], MEASURED_RATIO, at["code"])
-    values = {}
-    for ratio, point in best.items():
-        result = jitter.loop_jitter(corner, measured, ratio, loopeq.open_loop(loop_at(point, filter)), point["icp"])
-        values[ratio] = result["rj_ps"]
-        print(f"rj_n{ratio}_ps = {values[ratio]:.3f}")
-    return measure.worst(values)[1]
+    results = {}
+    for ratio, point in sorted(best.items()):
+        open_loop = loopeq.open_loop(loop_at(point, filter))
+        results[ratio] = jitter.loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, point["icp"])
+        results[ratio]["band"] = point["band"]
+    return results
+
+
+def jitter_figures(results):
+    """Each ratio's total, the worst of them, and every source's share at the worst ratio."""
+    worst_ratio, total = measure.worst({ratio: result["rj_ps"] for ratio, result in results.items()})
+    values = {f"rj_n{ratio}_ps": result["rj_ps"] for ratio, result in sorted(results.items())}
+    values["rj_worst_ratio"] = worst_ratio
+    for source, share in results[worst_ratio]["rj_by_source_ps"].items():
+        values[f"rj_{source.lower()}_ps"] = share
+    values["rj_ps"] = total
+    return values
+
+
+def phase_noise_plot(corner, results, ratio=MEASURED_RATIO):
+    """Phase noise by source at the measured ratio, into the bench's folder."""
+    jitter = module("model.jitter")
+    result = results[ratio]
+    path = corner.folder / f"phase_noise_n{ratio}.png"
+    jitter.plot_phase_noise(result, path, jitter.plot_title(corner, "model", result, ratio, result["band"]))
+    return path
 
 
 def lock_time(plant_path):

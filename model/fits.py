@@ -7,7 +7,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from model import loopeq, measure, ring, trim
-from model.spice import SimulationError, prepare, printed, run_many
+from model.spice import SimulationError, prepare, printed, run, run_many
 
 REFERENCE_HZ = 250e6
 RATIOS = (16, 18, 20)
@@ -248,14 +248,22 @@ def divider_delay(path, vdd):
     return float(np.mean([edge - clock[clock < edge][-1] for edge in output]))
 
 
+def charge_job(corner, name, vctrl):
+    return prepare(corner, f"block_charge_{name}"), "bench/pump_ripple.sp", {"vctrl": f"{vctrl:.4f}"}
+
+
+def detector_reset(corner):
+    """The detector's reset width at mid-window, for a job that runs no other block."""
+    return printed(run(*charge_job(corner, "centre", corner.vdd / 2)), "reset_width_ps") * 1e-12
+
+
 def block_jobs(corner):
     jobs = {
         "bias": (prepare(corner, "block_bias"), "bench/bias_settle.sp", {}),
         "preset": (prepare(corner, "block_preset"), "bench/preset.sp", {}),
     }
     for name, vctrl in zip(("low", "centre", "high"), (ring.TAP_MARGIN, corner.vdd / 2, corner.vdd - ring.TAP_MARGIN)):
-        jobs[f"charge_{name}"] = (prepare(corner, f"block_charge_{name}"), "bench/pump_ripple.sp",
-                                  {"vctrl": f"{vctrl:.4f}"})
+        jobs[f"charge_{name}"] = charge_job(corner, name, vctrl)
     half_clock = DIVIDER_RATIO * REFERENCE_HZ / 2
     jobs["divider"] = (prepare(corner, "block_divider"), "bench/divider_delay.sp",
                        {"fclock": f"{half_clock:.6e}", "select0": 1, "select1": 0, "tstop": "6.6n"})
@@ -338,4 +346,5 @@ def fit_corner(corner):
     document = plant(corner, rings.vtunes, table, rings.curves, unit, filter, blocks)
     (corner.folder / "plant.json").write_text(json.dumps(document, indent=1) + "\n")
     return {"plant": document, "curves": rings.curves, "holders": holders, "pumps": pumps,
-            "filter": filter, "net_charge_c": blocks["net_charge_c"], "vtunes": rings.vtunes}
+            "filter": filter, "net_charge_c": blocks["net_charge_c"], "pfd_reset_s": blocks["pfd_reset_s"],
+            "vtunes": rings.vtunes}

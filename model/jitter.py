@@ -1,11 +1,11 @@
 import math
-import re
+import subprocess
 
 import numpy as np
 
-from model import measure, ring
+from model import fits, loopeq, measure, ring
 from model.ring import BANDS, TAP_MARGIN, WINDOW_MARGIN, interpolate_vtune, tuning_curves
-from model.spice import SimulationError, prepare, printed, run
+from model.spice import ROOT, SimulationError, prepare, printed, run
 
 REFERENCE_HZ = 250e6
 BAND_HZ = (10e3, 100e6)
@@ -282,6 +282,7 @@ def ring_phase_noise(frequency, isf, nodes):
 
 # BIAS NODES
 
+BIAS_NODES = ("pload", "nswing")
 BIAS_STEP_V = 0.005
 SWING_LINE = "Xswing vtune b0 b1 b2 b3 pload ntail nswing vdd vss vco_swing"
 
@@ -323,7 +324,7 @@ def bias_gain(corner, band, vtune, ratio):
 def bias_noise(corner, band, vtune, ratio):
     """Noise density on pload, and on nswing with pload's own noise shorted."""
     spectra = {}
-    for hold, node in ((0, "pload"), (1, "nswing")):
+    for hold, node in enumerate(BIAS_NODES):
         folder = prepare(corner, f"jitter_bias_noise_n{ratio}_{node}")
         run(folder, "bench/jitter_bias.sp", {"band": band, "vlock": f"{vtune:.5f}", "hold": hold})
         spectra[node] = read_spectrum(folder / f"noise_{node}.txt")
@@ -332,22 +333,7 @@ def bias_noise(corner, band, vtune, ratio):
 
 # IN-BAND SOURCES
 
-PUMP_CODE = 26  # (48 + 26) x 1.25 uA = 92.5 uA at tt
-# Both pump sides run for the detector's reset overlap every reference cycle. 88 ps is
-# the longest overlap of the three corners (ss), so the pump noise is not understated.
-ON_TIME_S = 88e-12
-R1_OHM = 7.0e3
-C1_FARAD = 9e-12
-# The detector and divider are not simulated for noise. They are carried as a flat
-# reference-referred floor scaled to their 0.5 ps share of the jitter budget.
-DETECTOR_DIVIDER_S = 0.5e-12
-
-
-def header_param(corner, name):
-    match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", corner.header.read_text(), re.MULTILINE)
-    if not match:
-        raise SimulationError(f"{corner.header} sets no {name}")
-    return float(match.group(1))
+PUMP_CODE = 26  # the standalone job's code; the model bench takes the trimmed one
 
 
 def pump_noise(corner, vtune, ratio, code=PUMP_CODE):
@@ -401,43 +387,29 @@ def closed_loop(open_loop, frequency):
     return gain / (1 + gain)
 
 
-def second_order_open_loop(icp, r1, c1, c2, kvco_hz_per_v, ratio):
-    """Open-loop gain of a charge pump into R1 + C1 with C2 across them, |Kvco| in Hz/V."""
-    series = c1 * c2 / (c1 + c2)
-
-    def gain(frequency):
-        s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * series))
-        return icp * impedance * abs(kvco_hz_per_v) / (s * ratio)
-    return gain
+def control_noise(frequency, gain_hz_per_v, voltage_psd, closed):
+    """One-sided output phase noise (rad^2/Hz) of a voltage density on a control input of
+    the ring: Kp^2 S_v / f^2 free running, times |1 - H|^2 once the loop closes."""
+    frequency = np.asarray(frequency, dtype=float)
+    return gain_hz_per_v ** 2 * np.asarray(voltage_psd) / frequency ** 2 * np.abs(1 - np.asarray(closed)) ** 2
 
 
-def crossover(open_loop, band=(1e5, 1e9)):
-    """Lowest frequency where the open-loop gain falls through one."""
-    frequency = log_grid(band, 400)
-    magnitude = np.abs(open_loop(frequency))
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("the open-loop gain does not fall through one inside the band")
-    index = below[0]
-    slope = np.log(magnitude[index] / magnitude[index - 1]) / np.log(frequency[index] / frequency[index - 1])
-    return float(frequency[index - 1] * np.exp(-np.log(magnitude[index - 1]) / slope))
-
-
-def random_jitter(corner, band, vtune, ratio, open_loop, icp_code=PUMP_CODE):
-    """Random jitter estimate of the loop at one lock point, and its phase noise by source.
-
-    The ring's noise comes from its impulse sensitivity and .noise at the cycle's bias
-    points, the bias nodes' from .noise and the ring's gain from each, the pump's from
-    .noise with both sides on, R1's from its value. Every
-    figure is an estimate from the schematic, because ngspice has no periodic noise.
-    """
-    return loop_jitter(corner, measure_sources(corner, band, vtune, ratio, icp_code), ratio, open_loop)
+def pump_on_time(reset_s):
+    """Both pump sides run for the detector's reset every reference cycle."""
+    if not (np.isfinite(reset_s) and 0 < reset_s < 0.5 / REFERENCE_HZ):
+        raise ValueError(f"a detector reset of {reset_s * 1e12:.1f} ps is no pump on-time")
+    return float(reset_s)
 
 
 def measure_sources(corner, band, vtune, ratio, icp_code=PUMP_CODE):
     """The runs behind the estimate at one lock point: kicks, .noise of the cells, the bias
-    nodes and the pump."""
+    nodes and the pump.
+
+    The ring's noise comes from its impulse sensitivity and .noise at the cycle's bias
+    points, the bias nodes' from .noise and the ring's gain from each, the pump's from
+    .noise with both sides on. Every figure is an estimate from the schematic, because
+    ngspice has no periodic noise.
+    """
     data, kicks = kick_run(corner, band, vtune, ratio)
     phases, steps, period = impulse_sensitivity(data, kicks, corner.vdd)
     point_phases, points = operating_points(data, kicks)
@@ -450,15 +422,16 @@ def measure_sources(corner, band, vtune, ratio, icp_code=PUMP_CODE):
     nodes = {node: {"phases": point_phases, "shift": swings[node][1], "qmax": qmax[node], "copies": NODE_COPIES,
                     "white": cells[node]["white"], "flicker": cells[node]["flicker"]} for node in NOISE_NODES}
     icp, pump_frequency, pump_psd = pump_noise(corner, vtune, ratio, icp_code)
-    gains = dict(zip(("pload", "nswing"), bias_gain(corner, band, vtune, ratio)))
+    gains = dict(zip(BIAS_NODES, bias_gain(corner, band, vtune, ratio)))
     spectra = bias_noise(corner, band, vtune, ratio)
     return {"ratio": ratio, "period": period, "phases": phases, "gamma": gamma, "isf": isf, "nodes": nodes,
             "qmax": qmax, "cells": cells, "icp": icp, "pump": (pump_frequency, pump_psd), "gains": gains,
             "spectra": spectra}
 
 
-def loop_jitter(corner, measured, ratio, open_loop, icp=None):
-    """The estimate for a loop at ratio from the runs at one lock point.
+def loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, icp=None):
+    """The estimate for a loop at ratio from the runs at one lock point, with the pump on
+    for the detector's reset and R1 and C1 from the corner's filter.
 
     Where ratio or icp differ from the measured point's, the free ring's and the bias
     nodes' phase noise scale with the carrier squared (the same fractional frequency
@@ -468,6 +441,7 @@ def loop_jitter(corner, measured, ratio, open_loop, icp=None):
     output_hz = ratio * REFERENCE_HZ
     carrier = (ratio / measured["ratio"]) ** 2
     icp = measured["icp"] if icp is None else icp
+    duty = pump_on_time(reset_s) * REFERENCE_HZ
     isf, nodes, gains, spectra = measured["isf"], measured["nodes"], measured["gains"], measured["spectra"]
     curve = fourier_eval(isf, np.linspace(0, 2 * np.pi, 720, endpoint=False))
 
@@ -475,22 +449,20 @@ def loop_jitter(corner, measured, ratio, open_loop, icp=None):
     free_ring, ring_parts = ring_phase_noise(frequency, isf, nodes)
     free_ring = free_ring * carrier
     closed = closed_loop(open_loop, frequency)
-    free_bias = carrier * sum(gains[node] ** 2 * density_on(frequency, spectra[node]) for node in gains) / frequency ** 2
-    pump_current = ON_TIME_S * REFERENCE_HZ * density_on(frequency, measured["pump"]) * icp / measured["icp"]
-    resistor = resistor_noise(frequency, corner.temp, R1_OHM * header_param(corner, "rscale"),
-                              C1_FARAD * header_param(corner, "cscale"))
+    pump_current = duty * density_on(frequency, measured["pump"]) * icp / measured["icp"]
+    resistor = resistor_noise(frequency, corner.temp, filter.r1, filter.c1)
     to_output = (2 * np.pi / icp) ** 2 * ratio ** 2 * np.abs(closed) ** 2
-    floor_shape = ratio ** 2 * np.abs(closed) ** 2
-    floor = (2 * np.pi * output_hz * DETECTOR_DIVIDER_S) ** 2 / np.trapezoid(floor_shape * frequency, np.log(frequency))
 
     # one-sided phase noise at the output (rad^2/Hz)
-    sources = {"ring": 2 * free_ring * np.abs(1 - closed) ** 2,
-               "bias": free_bias * np.abs(1 - closed) ** 2,
-               "pump": pump_current * to_output,
-               "R1": resistor * to_output,
-               "detector and divider floor": floor * floor_shape}
+    sources = {"ring": 2 * free_ring * np.abs(1 - closed) ** 2}
+    for node in BIAS_NODES:
+        sources[node] = carrier * control_noise(frequency, gains[node], density_on(frequency, spectra[node]), closed)
+    sources["pump"] = pump_current * to_output
+    sources["R1"] = resistor * to_output
     total = sum(sources.values())
     jitter = {name: integrated_jitter(frequency, psd, output_hz) * 1e12 for name, psd in sources.items()}
+    free_bias = sum(carrier * control_noise(frequency, gains[node], density_on(frequency, spectra[node]), 0.0)
+                    for node in BIAS_NODES)
     cells, qmax, pump_frequency, pump_psd = measured["cells"], measured["qmax"], *measured["pump"]
 
     def dbc(psd):
@@ -518,13 +490,13 @@ def loop_jitter(corner, measured, ratio, open_loop, icp=None):
                                   for node in NOISE_NODES},
             "ring_parts": ring_parts,
             "icp_a": icp,
+            "pump_on_time_s": reset_s,
             "pump_a2_per_hz_1mhz": float(np.interp(1e6, pump_frequency, pump_psd))}
 
 
 # STANDALONE ESTIMATE
 
 STANDALONE_RATIO = 18
-STANDALONE_LOOP = {"icp": 92e-6, "r1": 7e3, "c1": 9e-12, "c2": 0.2e-12}
 
 
 def lock_and_gain(corner, target_hz):
@@ -554,6 +526,24 @@ def lock_and_gain(corner, target_hz):
     raise SimulationError(f"no band holds {target_hz / 1e9:.3f} GHz at {corner.name}")
 
 
+def commit_label():
+    """Short commit of the tree the run came from, marked where it has local changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown"
+    return f"commit {commit}" + (" with local changes" if changed else "")
+
+
+def plot_title(corner, bench, result, ratio, band):
+    return (f"{bench} bench, {corner.name}, {commit_label()}, N = {ratio}, band {band}: "
+            f"rj {result['rj_ps']:.2f} ps rms, 10 kHz to 100 MHz\n"
+            "estimate from the schematic by .noise and the ring's impulse sensitivity")
+
+
 def plot_phase_noise(result, path, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -563,7 +553,9 @@ def plot_phase_noise(result, path, title):
     for name, values in result["phase_noise_dbc"].items():
         style = {"total": dict(color="black", linewidth=2),
                  "ring devices, free running": dict(color="0.5", linestyle="--")}
-        axes.semilogx(result["frequency_hz"], values, label=name, **style.get(name, {}))
+        share = result.get("rj_by_source_ps", {}).get(name)
+        label = name if share is None else f"{name}, {share:.2f} ps"
+        axes.semilogx(result["frequency_hz"], values, label=label, **style.get(name, {}))
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
     axes.set_ylim(-160, -40)
@@ -571,18 +563,21 @@ def plot_phase_noise(result, path, title):
     axes.legend(fontsize=8)
     axes.set_title(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    figure.savefig(path, dpi=100)
     plt.close(figure)
 
 
 def standalone(corner):
-    """The estimate at N = 18 around a plain second-order loop with the ring's own gain."""
+    """The estimate at N = 18 with the corner's filter, the ring's own gain and the pump
+    at PUMP_CODE."""
     ratio = STANDALONE_RATIO
     band, vtune, gain = lock_and_gain(corner, ratio * REFERENCE_HZ)
-    open_loop = second_order_open_loop(kvco_hz_per_v=gain, ratio=ratio, **STANDALONE_LOOP)
-    result = random_jitter(corner, band, vtune, ratio, open_loop)
-    result.update(band=band, vtune_v=vtune, kvco_hz_per_v=gain, crossover_hz=crossover(open_loop))
-    title = (f"{corner.name}, N = {ratio}, band {band}: rj {result['rj_ps']:.2f} ps rms, 10 kHz to 100 MHz\n"
-             "estimate from the schematic by .noise and the ring's impulse sensitivity")
-    plot_phase_noise(result, corner.folder / "phase_noise_by_source.png", title)
+    filter = fits.corner_filter(corner)
+    reset_s = fits.detector_reset(corner)
+    measured = measure_sources(corner, band, vtune, ratio)
+    loop = loopeq.Loop(filter, measured["icp"], abs(gain), ratio, REFERENCE_HZ)
+    result = loop_jitter(corner, measured, ratio, loopeq.open_loop(loop), reset_s, filter)
+    result.update(band=band, vtune_v=vtune, kvco_hz_per_v=gain, crossover_hz=loopeq.crossover(loop))
+    plot_phase_noise(result, corner.folder / "phase_noise_by_source.png",
+                     plot_title(corner, "jitter", result, ratio, band))
     return result

@@ -97,26 +97,60 @@ def test_cold_start_missing_a_ratio_fails(tmp_path, monkeypatch):
         figures.lock_time(path)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_jitter_takes_the_worst_ratio_from_one_measured_point(monkeypatch, order):
+def test_jitter_runs_once_at_n18_and_loops_each_ratio(monkeypatch):
     measured, calls = [], []
 
     def measure_sources(corner, band, vtune, ratio, icp_code=32):
         measured.append((band, ratio, icp_code))
         return {"ratio": ratio}
 
-    def loop_jitter(corner, sources, ratio, open_loop, icp=None):
-        calls.append((ratio, icp, abs(open_loop(1e6)) > 1))
-        return {"rj_ps": {16: 2.0, 18: 2.5, 20: 2.2}[ratio] if order == 1 else {16: 2.5, 18: 2.0, 20: 2.2}[ratio]}
+    def loop_jitter(corner, sources, ratio, open_loop, reset_s, filter, icp=None):
+        calls.append((ratio, icp, reset_s, filter, abs(open_loop(1e6)) > 1))
+        return {"rj_ps": 2.0}
 
     fake = type("Jitter", (), {"measure_sources": staticmethod(measure_sources),
                                "loop_jitter": staticmethod(loop_jitter)})
     monkeypatch.setattr(figures, "module", lambda name: fake)
-    points = [dict(point(1e-4 * ratio / 18, ratio=ratio, code=ratio), band=ratio) for ratio in (16, 18, 20)]
-    assert figures.random_jitter(None, points, FILTER) == 2.5
+    points = [dict(point(1e-4 * ratio / 18, ratio=ratio, code=ratio), band=ratio) for ratio in (20, 16, 18)]
+    results = figures.random_jitter(None, points, FILTER, 122e-12)
     assert measured == [(18, 18, 18)]
-    assert sorted(calls) == [(16, pytest.approx(1e-4 * 16 / 18), True), (18, pytest.approx(1e-4), True),
-                             (20, pytest.approx(1e-4 * 20 / 18), True)]
+    assert calls == [(16, pytest.approx(1e-4 * 16 / 18), 122e-12, FILTER, True),
+                     (18, pytest.approx(1e-4), 122e-12, FILTER, True),
+                     (20, pytest.approx(1e-4 * 20 / 18), 122e-12, FILTER, True)]
+    assert {ratio: result["band"] for ratio, result in results.items()} == {16: 16, 18: 18, 20: 20}
+
+
+def jitter_result(total, pload):
+    return {"rj_ps": total, "rj_by_source_ps": {"ring": 1.0, "pload": pload, "nswing": 0.2, "pump": 0.1, "R1": 0.05}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_jitter_figures_take_the_worst_ratio_and_its_sources(order):
+    totals, ploads = [2.5, 2.0, 2.2][::order], [0.9, 0.4, 0.6][::order]
+    results = {ratio: jitter_result(total, pload) for ratio, total, pload in zip((16, 18, 20), totals, ploads)}
+    values = figures.jitter_figures(results)
+    worst = 16 if order == 1 else 20
+    assert values["rj_ps"] == 2.5
+    assert values["rj_worst_ratio"] == worst
+    assert values["rj_pload_ps"] == results[worst]["rj_by_source_ps"]["pload"]
+    assert values["rj_r1_ps"] == 0.05 and values["rj_nswing_ps"] == 0.2
+    assert [values[f"rj_n{ratio}_ps"] for ratio in (16, 18, 20)] == totals
+
+
+def test_jitter_figures_refuse_a_nan_total():
+    with pytest.raises(ValueError):
+        figures.jitter_figures({16: jitter_result(float("nan"), 0.4), 18: jitter_result(2.0, 0.4)})
+
+
+def test_phase_noise_plot_lands_in_the_bench_folder(tmp_path):
+    from model import jitter
+    corner = type("Corner", (), {"name": "tt", "folder": tmp_path})()
+    frequency = jitter.log_grid()
+    result = {"rj_ps": 2.0, "band": 7, "frequency_hz": frequency, "rj_by_source_ps": {"ring": 1.9},
+              "phase_noise_dbc": {"ring": -100 + 0 * frequency, "total": -99 + 0 * frequency}}
+    path = figures.phase_noise_plot(corner, {18: result})
+    assert path == tmp_path / "phase_noise_n18.png"
+    assert path.read_bytes()[:4] == b"\x89PNG"
 
 
 def test_jitter_without_a_band_at_n18_fails(monkeypatch):
@@ -124,4 +158,4 @@ def test_jitter_without_a_band_at_n18_fails(monkeypatch):
     monkeypatch.setattr(figures, "module", lambda name: fake)
     points = [dict(point(1e-4, ratio=16, code=16), band=16)]
     with pytest.raises(SimulationError):
-        figures.random_jitter(None, points, FILTER)
+        figures.random_jitter(None, points, FILTER, 100e-12)

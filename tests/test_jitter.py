@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import jitter  # noqa: E402
+from model.loopeq import Filter  # noqa: E402
 
 OUTPUT_HZ = 4.5e9
 PERIOD = 1 / OUTPUT_HZ
@@ -185,27 +186,129 @@ def test_resistor_noise_is_4kt_over_r_above_the_zero():
     assert density[0] == pytest.approx(4 * jitter.BOLTZMANN * 300.15 / 7e3, rel=1e-3)
 
 
-def test_second_order_loop_crosses_over_near_its_estimate():
-    gain = jitter.second_order_open_loop(92e-6, 7e3, 9e-12, 0.2e-12, -2e9, 18)
-    frequency = np.logspace(6, 8, 2001)
-    crossing = frequency[np.argmin(np.abs(np.abs(gain(frequency)) - 1))]
-    assert crossing == pytest.approx(92e-6 * 7e3 * 2e9 / (2 * np.pi * 18), rel=0.1)
-    closed = jitter.closed_loop(gain, np.array([1e4, 1e9]))
-    assert abs(closed[0]) == pytest.approx(1, abs=0.01)
-    assert abs(closed[1]) < 0.01
-
-
-def test_crossover_of_an_integrator():
-    assert jitter.crossover(lambda frequency: 12.5e6 / (1j * frequency)) == pytest.approx(12.5e6, rel=1e-4)
-    with pytest.raises(ValueError):
-        jitter.crossover(lambda frequency: np.full(frequency.shape, 2.0))
-
-
 def test_closed_loop_refuses_a_bad_open_loop():
     with pytest.raises(ValueError):
         jitter.closed_loop(lambda frequency: np.ones(3), np.array([1e6, 2e6]))
     with pytest.raises(ValueError):
         jitter.closed_loop(lambda frequency: np.full(frequency.shape, np.nan), np.array([1e6, 2e6]))
+
+
+# CONTROL INPUTS
+
+POLE_HZ, LOOP_HZ = 160e3, 12e6
+S0, KP = (150e-9) ** 2, 20e9  # V^2/Hz at the source, Hz/V of the ring
+
+
+def one_pole(frequency):
+    return S0 / (1 + (np.asarray(frequency) / POLE_HZ) ** 2)
+
+
+def first_order_closed(frequency):
+    return jitter.closed_loop(lambda f: LOOP_HZ / (1j * f), frequency)
+
+
+def test_control_input_without_a_loop_matches_its_closed_form():
+    # integral of 1/(f^2 (1 + f^2/fp^2)) is -1/f - atan(f/fp)/fp
+    frequency = jitter.log_grid()
+    low, high = jitter.BAND_HZ
+
+    def primitive(f):
+        return -1 / f - np.arctan(f / POLE_HZ) / POLE_HZ
+    exact = np.sqrt(KP ** 2 * S0 * (primitive(high) - primitive(low))) / (2 * np.pi * OUTPUT_HZ)
+    psd = jitter.control_noise(frequency, KP, one_pole(frequency), 0.0)
+    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002)
+
+
+def test_control_input_in_a_first_order_loop_matches_its_closed_form():
+    # |1 - H|^2 = f^2/(f^2 + fc^2), so the density is fp^2/((f^2 + fc^2)(f^2 + fp^2)) times Kp^2 S0
+    frequency = jitter.log_grid()
+    low, high = jitter.BAND_HZ
+
+    def primitive(f):
+        return POLE_HZ ** 2 / (POLE_HZ ** 2 - LOOP_HZ ** 2) * (np.arctan(f / LOOP_HZ) / LOOP_HZ
+                                                              - np.arctan(f / POLE_HZ) / POLE_HZ)
+    exact = np.sqrt(KP ** 2 * S0 * (primitive(high) - primitive(low))) / (2 * np.pi * OUTPUT_HZ)
+    psd = jitter.control_noise(frequency, KP, one_pole(frequency), first_order_closed(frequency))
+    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002)
+    free = jitter.control_noise(frequency, KP, one_pole(frequency), 0.0)
+    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) < 0.2 * jitter.integrated_jitter(frequency, free, OUTPUT_HZ)
+
+
+def test_pump_on_time_is_the_reset_or_fails():
+    assert jitter.pump_on_time(122e-12) == pytest.approx(122e-12)
+    for bad in (0.0, -88e-12, float("nan"), 2.5e-9):
+        with pytest.raises(ValueError):
+            jitter.pump_on_time(bad)
+
+
+# ESTIMATE FROM MEASURED SOURCES
+
+FILTER = Filter(7e3 * 1.2, 9e-12 * 0.8, 0.2e-12 * 0.8, 3e3 * 1.2, 0.08e-12 * 0.8)
+
+
+class FakeCorner:
+    temp = 27.0
+
+
+def fake_sources(ratio=18):
+    spectrum = np.logspace(3, 10, 701)
+    phases = 2 * np.pi * np.arange(12) / 12
+    nodes = {node: {"phases": phases, "shift": 0.0, "qmax": 10e-15, "copies": 4,
+                    "white": np.full(12, 1e-24), "flicker": np.full(12, 1e-19)} for node in jitter.NOISE_NODES}
+    cells = {node: {"capacitance": np.full(12, 5e-15), "white": np.full(12, 1e-24), "flicker": np.full(12, 1e-19)}
+             for node in jitter.NOISE_NODES}
+    return {"ratio": ratio, "period": 1 / (ratio * jitter.REFERENCE_HZ), "phases": phases, "gamma": np.zeros(12),
+            "isf": np.array([0.05, 0.4, 0.1]), "nodes": nodes, "qmax": {node: 10e-15 for node in jitter.NOISE_NODES},
+            "cells": cells, "icp": 80e-6, "pump": (spectrum, np.full(spectrum.size, 1e-22)),
+            "gains": {"pload": KP, "nswing": 3e9},
+            "spectra": {"pload": (spectrum, one_pole(spectrum)), "nswing": (spectrum, np.full(spectrum.size, 1e-16))}}
+
+
+def estimate(reset_s=100e-12, filter=FILTER, measured=None):
+    return jitter.loop_jitter(FakeCorner(), measured or fake_sources(), 18, lambda f: LOOP_HZ / (1j * f),
+                              reset_s, filter)
+
+
+def test_pload_share_is_its_control_input_integral():
+    result = estimate()
+    low, high = jitter.BAND_HZ
+
+    def primitive(f):
+        return POLE_HZ ** 2 / (POLE_HZ ** 2 - LOOP_HZ ** 2) * (np.arctan(f / LOOP_HZ) / LOOP_HZ
+                                                              - np.arctan(f / POLE_HZ) / POLE_HZ)
+    exact = np.sqrt(KP ** 2 * S0 * (primitive(high) - primitive(low))) / (2 * np.pi * 18 * jitter.REFERENCE_HZ)
+    assert result["rj_by_source_ps"]["pload"] == pytest.approx(exact * 1e12, rel=0.003)
+    assert set(result["rj_by_source_ps"]) == {"ring", "pload", "nswing", "pump", "R1"}
+    shares = np.array(list(result["rj_by_source_ps"].values()))
+    assert result["rj_ps"] == pytest.approx(np.sqrt(np.sum(shares ** 2)), rel=1e-9)
+
+
+def test_pload_and_nswing_are_apart():
+    measured = fake_sources()
+    measured["gains"]["nswing"] *= 2
+    before, after = estimate(), estimate(measured=measured)
+    assert after["rj_by_source_ps"]["nswing"] == pytest.approx(2 * before["rj_by_source_ps"]["nswing"], rel=1e-9)
+    assert after["rj_by_source_ps"]["pload"] == pytest.approx(before["rj_by_source_ps"]["pload"], rel=1e-12)
+
+
+def test_pump_share_follows_the_reset_width():
+    short, long = estimate(88e-12), estimate(176e-12)
+    assert long["rj_by_source_ps"]["pump"] == pytest.approx(np.sqrt(2) * short["rj_by_source_ps"]["pump"], rel=1e-9)
+    assert long["rj_by_source_ps"]["R1"] == pytest.approx(short["rj_by_source_ps"]["R1"], rel=1e-12)
+    assert long["pump_on_time_s"] == 176e-12
+    with pytest.raises(ValueError):
+        estimate(0.0)
+
+
+def test_resistor_share_takes_the_corners_filter():
+    result = estimate()
+    frequency = result["frequency_hz"]
+    closed = jitter.closed_loop(lambda f: LOOP_HZ / (1j * f), frequency)
+    current = jitter.resistor_noise(frequency, 27.0, FILTER.r1, FILTER.c1)
+    expected = 10 * np.log10(current * (2 * np.pi / 80e-6) ** 2 * 18 ** 2 * np.abs(closed) ** 2 / 2)
+    assert result["phase_noise_dbc"]["R1"] == pytest.approx(expected, abs=1e-9)
+    doubled = estimate(filter=Filter(2 * FILTER.r1, FILTER.c1, FILTER.c2, FILTER.r3, FILTER.c3))
+    assert doubled["rj_by_source_ps"]["R1"] != pytest.approx(result["rj_by_source_ps"]["R1"], rel=0.05)
 
 
 # FILES
@@ -240,19 +343,6 @@ def test_time_file_is_not_a_spectrum(tmp_path):
         jitter.read_spectrum(path)
 
 
-class Header:
-    def __init__(self, path):
-        self.header = path
-
-
-def test_header_parameters_are_read_or_fail(tmp_path):
-    path = tmp_path / "corner.spice"
-    path.write_text("* ss\n.param vdd=0.665\n.param rscale=1.2\n")
-    assert jitter.header_param(Header(path), "rscale") == pytest.approx(1.2)
-    with pytest.raises(jitter.SimulationError):
-        jitter.header_param(Header(path), "cscale")
-
-
 # BIAS NODES
 
 def test_swing_split_finds_the_ring_line():
@@ -278,3 +368,14 @@ def test_phase_noise_plot_is_written(tmp_path):
               "phase_noise_dbc": {"ring": -100 + 0 * frequency, "total": -95 + 0 * frequency}}
     jitter.plot_phase_noise(result, tmp_path / "noise.png", "tt")
     assert (tmp_path / "noise.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_plot_title_names_the_run(monkeypatch):
+    corner = type("Corner", (), {"name": "ss"})()
+    title = jitter.plot_title(corner, "model", {"rj_ps": 3.21}, 18, 7)
+    assert "model bench, ss, commit " in title and "N = 18, band 7" in title and "3.21 ps" in title
+
+    def broken(*arguments, **options):
+        raise OSError("no git")
+    monkeypatch.setattr(jitter.subprocess, "run", broken)
+    assert jitter.commit_label() == "commit unknown"
