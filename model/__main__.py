@@ -97,8 +97,8 @@ def print_jitter(corner, points, fit):
           "sensitivity, as ngspice has no periodic noise analysis")
     print("note: random jitter leaves out the detector's, divider's and output converters' own noise, "
           "which no bench at the corner measures")
-    print(f"note: rj_ring_ps to rj_r1_ps are the sources at N = {values['rj_worst_ratio']}, the worst ratio; "
-          "pload and nswing go through the loop from a control input of the ring")
+    print(f"note: rj_ring_ps to rj_r3_ps are the sources at N = {values['rj_worst_ratio']}, the worst ratio; "
+          "pload, nswing and R3 go through the loop from a control input of the ring")
     measured = results[figures.MEASURED_RATIO]
     print(f"pump_on_time_ps = {measured['pump_on_time_s'] * 1e12:.2f}")
     for node, gain in measured["bias_gain_hz_per_v"].items():

@@ -90,7 +90,8 @@ def random_jitter(corner, points, filter, reset_s):
     results = {}
     for ratio, point in sorted(best.items()):
         open_loop = loopeq.open_loop(loop_at(point, filter))
-        results[ratio] = jitter.loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, point["icp"])
+        results[ratio] = jitter.loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, point["kvco"],
+                                            point["icp"])
         results[ratio]["band"] = point["band"]
     return results
 

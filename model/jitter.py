@@ -357,6 +357,16 @@ def resistor_noise(frequency, temperature_c, resistance, capacitance):
     return 4 * BOLTZMANN * (temperature_c + 273.15) * resistance / np.abs(impedance) ** 2
 
 
+def r3_noise(frequency, temperature_c, filter):
+    """R3's thermal noise as the voltage it leaves on vtune with the pump idle (V^2/Hz),
+    divided between C3 and the impedance at vctrl."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    at_vctrl = 1 / (1 / (filter.r1 + 1 / (s * filter.c1)) + s * filter.c2)
+    across_c3 = 1 / (s * filter.c3)
+    share = across_c3 / (across_c3 + filter.r3 + at_vctrl)
+    return 4 * BOLTZMANN * (temperature_c + 273.15) * filter.r3 * np.abs(share) ** 2
+
+
 # THE LOOP
 
 def log_grid(band=BAND_HZ, per_decade=40):
@@ -429,9 +439,9 @@ def measure_sources(corner, band, vtune, ratio, icp_code=PUMP_CODE):
             "spectra": spectra}
 
 
-def loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, icp=None):
+def loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, kvco, icp=None):
     """The estimate for a loop at ratio from the runs at one lock point, with the pump on
-    for the detector's reset and R1 and C1 from the corner's filter.
+    for the detector's reset, the corner's filter and the lock point's |Kvco| (Hz/V).
 
     Where ratio or icp differ from the measured point's, the free ring's and the bias
     nodes' phase noise scale with the carrier squared (the same fractional frequency
@@ -459,6 +469,7 @@ def loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, icp=None):
         sources[node] = carrier * control_noise(frequency, gains[node], density_on(frequency, spectra[node]), closed)
     sources["pump"] = pump_current * to_output
     sources["R1"] = resistor * to_output
+    sources["R3"] = control_noise(frequency, kvco, r3_noise(frequency, corner.temp, filter), closed)
     total = sum(sources.values())
     jitter = {name: integrated_jitter(frequency, psd, output_hz) * 1e12 for name, psd in sources.items()}
     free_bias = sum(carrier * control_noise(frequency, gains[node], density_on(frequency, spectra[node]), 0.0)
@@ -576,7 +587,7 @@ def standalone(corner):
     reset_s = fits.detector_reset(corner)
     measured = measure_sources(corner, band, vtune, ratio)
     loop = loopeq.Loop(filter, measured["icp"], abs(gain), ratio, REFERENCE_HZ)
-    result = loop_jitter(corner, measured, ratio, loopeq.open_loop(loop), reset_s, filter)
+    result = loop_jitter(corner, measured, ratio, loopeq.open_loop(loop), reset_s, filter, abs(gain))
     result.update(band=band, vtune_v=vtune, kvco_hz_per_v=gain, crossover_hz=loopeq.crossover(loop))
     plot_phase_noise(result, corner.folder / "phase_noise_by_source.png",
                      plot_title(corner, "jitter", result, ratio, band))

@@ -104,8 +104,8 @@ def test_jitter_runs_once_at_n18_and_loops_each_ratio(monkeypatch):
         measured.append((band, ratio, icp_code))
         return {"ratio": ratio}
 
-    def loop_jitter(corner, sources, ratio, open_loop, reset_s, filter, icp=None):
-        calls.append((ratio, icp, reset_s, filter, abs(open_loop(1e6)) > 1))
+    def loop_jitter(corner, sources, ratio, open_loop, reset_s, filter, kvco, icp=None):
+        calls.append((ratio, icp, reset_s, filter, kvco, abs(open_loop(1e6)) > 1))
         return {"rj_ps": 2.0}
 
     fake = type("Jitter", (), {"measure_sources": staticmethod(measure_sources),
@@ -114,14 +114,15 @@ def test_jitter_runs_once_at_n18_and_loops_each_ratio(monkeypatch):
     points = [dict(point(1e-4 * ratio / 18, ratio=ratio, code=ratio), band=ratio) for ratio in (20, 16, 18)]
     results = figures.random_jitter(None, points, FILTER, 122e-12)
     assert measured == [(18, 18, 18)]
-    assert calls == [(16, pytest.approx(1e-4 * 16 / 18), 122e-12, FILTER, True),
-                     (18, pytest.approx(1e-4), 122e-12, FILTER, True),
-                     (20, pytest.approx(1e-4 * 20 / 18), 122e-12, FILTER, True)]
+    assert calls == [(16, pytest.approx(1e-4 * 16 / 18), 122e-12, FILTER, 2e9, True),
+                     (18, pytest.approx(1e-4), 122e-12, FILTER, 2e9, True),
+                     (20, pytest.approx(1e-4 * 20 / 18), 122e-12, FILTER, 2e9, True)]
     assert {ratio: result["band"] for ratio, result in results.items()} == {16: 16, 18: 18, 20: 20}
 
 
 def jitter_result(total, pload):
-    return {"rj_ps": total, "rj_by_source_ps": {"ring": 1.0, "pload": pload, "nswing": 0.2, "pump": 0.1, "R1": 0.05}}
+    return {"rj_ps": total,
+            "rj_by_source_ps": {"ring": 1.0, "pload": pload, "nswing": 0.2, "pump": 0.1, "R1": 0.05, "R3": 0.01}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -133,7 +134,7 @@ def test_jitter_figures_take_the_worst_ratio_and_its_sources(order):
     assert values["rj_ps"] == 2.5
     assert values["rj_worst_ratio"] == worst
     assert values["rj_pload_ps"] == results[worst]["rj_by_source_ps"]["pload"]
-    assert values["rj_r1_ps"] == 0.05 and values["rj_nswing_ps"] == 0.2
+    assert values["rj_r1_ps"] == 0.05 and values["rj_r3_ps"] == 0.01 and values["rj_nswing_ps"] == 0.2
     assert [values[f"rj_n{ratio}_ps"] for ratio in (16, 18, 20)] == totals
 
 

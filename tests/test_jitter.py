@@ -28,7 +28,7 @@ def test_band_integral_matches_its_closed_form():
     low, high = jitter.BAND_HZ
     variance = 2 * level * corner * (np.arctan(high / corner) - np.arctan(low / corner))
     exact = np.sqrt(variance) / (2 * np.pi * OUTPUT_HZ)
-    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002)
+    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002, abs=0)
 
 
 def test_wide_band_matches_the_budget_formula():
@@ -38,7 +38,7 @@ def test_wide_band_matches_the_budget_formula():
     frequency = jitter.log_grid(band, 200)
     psd = 2 * level * corner ** 2 / (frequency ** 2 + corner ** 2)
     estimate = jitter.integrated_jitter(frequency, psd, OUTPUT_HZ, band)
-    assert estimate == pytest.approx(np.sqrt(np.pi * level * corner) / (2 * np.pi * OUTPUT_HZ), rel=0.005)
+    assert estimate == pytest.approx(np.sqrt(np.pi * level * corner) / (2 * np.pi * OUTPUT_HZ), rel=0.005, abs=0)
     assert estimate * 1e12 == pytest.approx(1.98, abs=0.02)
 
 
@@ -83,7 +83,7 @@ def test_a_lag_reads_as_a_negative_step():
     kicks = jitter.START_S + jitter.KICK_SPACING * PERIOD * np.arange(1, 3)
     edges = edge_train(kicks, [0.0, 0.0], kicks[-1] + 8 * PERIOD, drift=0)
     edges[edges > kicks[0]] += 0.01 * PERIOD
-    assert jitter.phase_steps(edges, kicks, PERIOD)[0] == pytest.approx(-2 * np.pi * 0.01, rel=1e-3)
+    assert jitter.phase_steps(edges, kicks, PERIOD)[0] == pytest.approx(-2 * np.pi * 0.01, rel=1e-3, abs=0)
 
 
 def test_a_kick_half_a_period_from_an_edge_keeps_its_cycle_count():
@@ -120,7 +120,7 @@ def test_kick_train_spreads_over_the_cycle_and_carries_its_charge():
     assert jitter.largest_gap(2 * np.pi * times / (PERIOD * 0.98)) > jitter.MAX_GAP
     text = jitter.kick_source([1e-9, 2e-9], charge=1e-15, width=4e-12)
     values = np.array(text.split("pwl(")[1].rstrip(")\n").split(), dtype=float)
-    assert np.trapezoid(values[1::2], values[0::2]) == pytest.approx(2e-15, rel=1e-6)
+    assert np.trapezoid(values[1::2], values[0::2]) == pytest.approx(2e-15, rel=1e-6, abs=0)
 
 
 def test_largest_gap_goes_round_the_cycle():
@@ -143,15 +143,15 @@ def test_noise_fit_reads_floor_and_flicker():
     frequency = np.logspace(3, 10, 71)
     white, corner = 1e-22, 300e3
     floor, flicker, low_floor = jitter.noise_fit(frequency, white * (1 + corner / frequency), 4.5e9)
-    assert floor == pytest.approx(white, rel=1e-3)
-    assert flicker == pytest.approx(white * corner, rel=1e-3)
-    assert low_floor == pytest.approx(white, rel=1e-3)
+    assert floor == pytest.approx(white, rel=1e-3, abs=0)
+    assert flicker == pytest.approx(white * corner, rel=1e-3, abs=0)
+    assert low_floor == pytest.approx(white, rel=1e-3, abs=0)
 
 
 def test_density_moves_a_power_law_exactly():
     frequency = np.logspace(3, 9, 7)
     grid = np.array([2e3, 3.3e5, 7.7e7])
-    assert jitter.density_on(grid, (frequency, 1e-10 / frequency ** 2)) == pytest.approx(1e-10 / grid ** 2, rel=1e-9)
+    assert jitter.density_on(grid, (frequency, 1e-10 / frequency ** 2)) == pytest.approx(1e-10 / grid ** 2, rel=1e-9, abs=0)
 
 
 def test_noise_fit_refuses_a_short_spectrum():
@@ -168,7 +168,7 @@ def test_white_ring_noise_has_the_impulse_sensitivity_level():
             "white": np.full(12, 1e-22), "flicker": np.zeros(12)}
     level, _ = jitter.ring_phase_noise([1e6], isf, {"node": node})
     rms_squared = 0.1 ** 2 + 0.4 ** 2 / 2
-    assert level[0] == pytest.approx(rms_squared * 1e-22 / (2 * 1e-28 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+    assert level[0] == pytest.approx(rms_squared * 1e-22 / (2 * 1e-28 * (2 * np.pi * 1e6) ** 2), rel=1e-9, abs=0)
 
 
 def test_flicker_ring_noise_follows_the_isf_dc_value():
@@ -177,13 +177,13 @@ def test_flicker_ring_noise_follows_the_isf_dc_value():
     node = {"phases": phases, "shift": 0.0, "qmax": 10e-15, "copies": 2,
             "white": np.zeros(12), "flicker": np.full(12, 1e-16)}
     level, _ = jitter.ring_phase_noise([1e5, 1e6], isf, {"node": node})
-    assert level[0] / level[1] == pytest.approx(1000, rel=1e-9)
-    assert level[1] == pytest.approx(2 * 0.1 ** 2 * 1e-16 / 1e6 / (2 * 1e-28 * (2 * np.pi * 1e6) ** 2), rel=1e-9)
+    assert level[0] / level[1] == pytest.approx(1000, rel=1e-9, abs=0)
+    assert level[1] == pytest.approx(2 * 0.1 ** 2 * 1e-16 / 1e6 / (2 * 1e-28 * (2 * np.pi * 1e6) ** 2), rel=1e-9, abs=0)
 
 
 def test_resistor_noise_is_4kt_over_r_above_the_zero():
     density = jitter.resistor_noise([1e9], 27.0, 7e3, 9e-12)
-    assert density[0] == pytest.approx(4 * jitter.BOLTZMANN * 300.15 / 7e3, rel=1e-3)
+    assert density[0] == pytest.approx(4 * jitter.BOLTZMANN * 300.15 / 7e3, rel=1e-3, abs=0)
 
 
 def test_closed_loop_refuses_a_bad_open_loop():
@@ -216,7 +216,7 @@ def test_control_input_without_a_loop_matches_its_closed_form():
         return -1 / f - np.arctan(f / POLE_HZ) / POLE_HZ
     exact = np.sqrt(KP ** 2 * S0 * (primitive(high) - primitive(low))) / (2 * np.pi * OUTPUT_HZ)
     psd = jitter.control_noise(frequency, KP, one_pole(frequency), 0.0)
-    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002)
+    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002, abs=0)
 
 
 def test_control_input_in_a_first_order_loop_matches_its_closed_form():
@@ -229,13 +229,32 @@ def test_control_input_in_a_first_order_loop_matches_its_closed_form():
                                                               - np.arctan(f / POLE_HZ) / POLE_HZ)
     exact = np.sqrt(KP ** 2 * S0 * (primitive(high) - primitive(low))) / (2 * np.pi * OUTPUT_HZ)
     psd = jitter.control_noise(frequency, KP, one_pole(frequency), first_order_closed(frequency))
-    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002)
+    assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) == pytest.approx(exact, rel=0.002, abs=0)
     free = jitter.control_noise(frequency, KP, one_pole(frequency), 0.0)
     assert jitter.integrated_jitter(frequency, psd, OUTPUT_HZ) < 0.2 * jitter.integrated_jitter(frequency, free, OUTPUT_HZ)
 
 
+def test_r3_noise_lands_on_vtune_below_its_pole_and_not_above():
+    thermal = 4 * jitter.BOLTZMANN * 300.15 * FILTER.r3
+    capacitance = FILTER.c1 + FILTER.c2
+    low, high = jitter.r3_noise([1e3, 100e9], 27.0, FILTER)
+    assert low == pytest.approx(thermal * (capacitance / (capacitance + FILTER.c3)) ** 2, rel=1e-4, abs=0)
+    # far above every pole C3 takes R3's noise current
+    assert high == pytest.approx(thermal / (2 * np.pi * 100e9 * FILTER.r3 * FILTER.c3) ** 2, rel=1e-3, abs=0)
+
+
+def test_r3_share_is_its_control_input_integral():
+    result = estimate()
+    frequency = result["frequency_hz"]
+    closed = jitter.closed_loop(lambda f: LOOP_HZ / (1j * f), frequency)
+    psd = jitter.control_noise(frequency, 3e9, jitter.r3_noise(frequency, 27.0, FILTER), closed)
+    share = jitter.integrated_jitter(frequency, psd, 18 * jitter.REFERENCE_HZ) * 1e12
+    assert result["rj_by_source_ps"]["R3"] == pytest.approx(share, rel=1e-9, abs=0)
+    assert share > 0
+
+
 def test_pump_on_time_is_the_reset_or_fails():
-    assert jitter.pump_on_time(122e-12) == pytest.approx(122e-12)
+    assert jitter.pump_on_time(122e-12) == 122e-12
     for bad in (0.0, -88e-12, float("nan"), 2.5e-9):
         with pytest.raises(ValueError):
             jitter.pump_on_time(bad)
@@ -266,7 +285,7 @@ def fake_sources(ratio=18):
 
 def estimate(reset_s=100e-12, filter=FILTER, measured=None):
     return jitter.loop_jitter(FakeCorner(), measured or fake_sources(), 18, lambda f: LOOP_HZ / (1j * f),
-                              reset_s, filter)
+                              reset_s, filter, 3e9)
 
 
 def test_pload_share_is_its_control_input_integral():
@@ -277,24 +296,24 @@ def test_pload_share_is_its_control_input_integral():
         return POLE_HZ ** 2 / (POLE_HZ ** 2 - LOOP_HZ ** 2) * (np.arctan(f / LOOP_HZ) / LOOP_HZ
                                                               - np.arctan(f / POLE_HZ) / POLE_HZ)
     exact = np.sqrt(KP ** 2 * S0 * (primitive(high) - primitive(low))) / (2 * np.pi * 18 * jitter.REFERENCE_HZ)
-    assert result["rj_by_source_ps"]["pload"] == pytest.approx(exact * 1e12, rel=0.003)
-    assert set(result["rj_by_source_ps"]) == {"ring", "pload", "nswing", "pump", "R1"}
+    assert result["rj_by_source_ps"]["pload"] == pytest.approx(exact * 1e12, rel=0.003, abs=0)
+    assert set(result["rj_by_source_ps"]) == {"ring", "pload", "nswing", "pump", "R1", "R3"}
     shares = np.array(list(result["rj_by_source_ps"].values()))
-    assert result["rj_ps"] == pytest.approx(np.sqrt(np.sum(shares ** 2)), rel=1e-9)
+    assert result["rj_ps"] == pytest.approx(np.sqrt(np.sum(shares ** 2)), rel=1e-9, abs=0)
 
 
 def test_pload_and_nswing_are_apart():
     measured = fake_sources()
     measured["gains"]["nswing"] *= 2
     before, after = estimate(), estimate(measured=measured)
-    assert after["rj_by_source_ps"]["nswing"] == pytest.approx(2 * before["rj_by_source_ps"]["nswing"], rel=1e-9)
-    assert after["rj_by_source_ps"]["pload"] == pytest.approx(before["rj_by_source_ps"]["pload"], rel=1e-12)
+    assert after["rj_by_source_ps"]["nswing"] == pytest.approx(2 * before["rj_by_source_ps"]["nswing"], rel=1e-9, abs=0)
+    assert after["rj_by_source_ps"]["pload"] == pytest.approx(before["rj_by_source_ps"]["pload"], rel=1e-12, abs=0)
 
 
 def test_pump_share_follows_the_reset_width():
     short, long = estimate(88e-12), estimate(176e-12)
-    assert long["rj_by_source_ps"]["pump"] == pytest.approx(np.sqrt(2) * short["rj_by_source_ps"]["pump"], rel=1e-9)
-    assert long["rj_by_source_ps"]["R1"] == pytest.approx(short["rj_by_source_ps"]["R1"], rel=1e-12)
+    assert long["rj_by_source_ps"]["pump"] == pytest.approx(np.sqrt(2) * short["rj_by_source_ps"]["pump"], rel=1e-9, abs=0)
+    assert long["rj_by_source_ps"]["R1"] == pytest.approx(short["rj_by_source_ps"]["R1"], rel=1e-12, abs=0)
     assert long["pump_on_time_s"] == 176e-12
     with pytest.raises(ValueError):
         estimate(0.0)
@@ -308,7 +327,7 @@ def test_resistor_share_takes_the_corners_filter():
     expected = 10 * np.log10(current * (2 * np.pi / 80e-6) ** 2 * 18 ** 2 * np.abs(closed) ** 2 / 2)
     assert result["phase_noise_dbc"]["R1"] == pytest.approx(expected, abs=1e-9)
     doubled = estimate(filter=Filter(2 * FILTER.r1, FILTER.c1, FILTER.c2, FILTER.r3, FILTER.c3))
-    assert doubled["rj_by_source_ps"]["R1"] != pytest.approx(result["rj_by_source_ps"]["R1"], rel=0.05)
+    assert doubled["rj_by_source_ps"]["R1"] != pytest.approx(result["rj_by_source_ps"]["R1"], rel=0.05, abs=0)
 
 
 # FILES
@@ -322,7 +341,7 @@ def test_spectrum_is_read_as_a_power_density(tmp_path):
     path = spectrum_file(tmp_path / "noise.txt", "1e3 2e-11\n1e4 1e-11\n")
     frequency, psd = jitter.read_spectrum(path)
     assert frequency == pytest.approx([1e3, 1e4])
-    assert psd == pytest.approx([4e-22, 1e-22])
+    assert psd == pytest.approx([4e-22, 1e-22], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("body", ["1e3 2e-11\n1e4 oops\n", "1e3 2e-11\n1e4\n", "", "1e4 2e-11\n1e3 1e-11\n"])
