@@ -80,7 +80,7 @@ MEASURED_RATIO = 18  # the ring's noise runs are made at this ratio's lock point
 def random_jitter(corner, points, filter, reset_s):
     """The estimate at each ratio's best-centred band, from one set of noise runs at
     N = 18 scaled to the others' carrier and pump current, with the pump on for the
-    detector's reset and R1 and C1 from the corner's filter."""
+    detector's reset and the corner's filter."""
     jitter = module("model.jitter")
     best = centred(points)
     if MEASURED_RATIO not in best:
