@@ -49,6 +49,7 @@ window pfd-wide div-state:
 pload-leakage:
 	-signoff sim $(CONFIG) loop -D job=pload-leakage --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss) --out build/signoff/pload-leakage
 	grep -E "^(filter_kohm|band|worst_)" build/signoff/pload-leakage/spec/loop/*/command.log
+	grep -q "^shift_within_limit = 1" build/signoff/pload-leakage/spec/loop/*/command.log
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose

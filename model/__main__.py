@@ -240,6 +240,7 @@ def pload_leakage_bench():
     print(f"worst_shift_mv = {row['shift_mv']:.4f}")
     if abs(row["shift_mv"]) >= LIMIT_MV:
         raise SimulationError(f"band {band} moves pload {row['shift_mv']:+.3f} mV, over {LIMIT_MV} mV")
+    print("shift_within_limit = 1")
 
 
 def block_verdict(figures, verdict):
