@@ -6,7 +6,13 @@ four phases at the sampling switches, one band and tuning voltage
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vtune vdd vtune {vdd-vt}
+
+* TUNING INPUT
+* vctrl is held as the filter holds it, and vtune comes through the filter's own third pole.
+Vctrl vdd vctrl {vdd-vt}
+R3 vctrl vtune {3k*rscale}
+C3 vtune vdd {0.08p*cscale}
+
 Rb0 b0 bit0 1k
 Rb1 b1 bit1 1k
 Rb2 b2 bit2 1k
@@ -24,19 +30,17 @@ Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 
 Xdivider ring4p ring4n nsel nsel rstb div pre1 pre2 count0 count1 nbias vdd 0 divider
 
 * SAMPLING SWITCHES
+* The scatter code gives each switch instance its own copy, so the switches take offsets.
+.subckt sampling_switch gate middle vss
+NS hold gate source vss nmos_lvt l=20n nfin=32
+RS source middle 100
+CH hold vss 50f
+.ends sampling_switch
 Vhalf half 0 {vdd/2}
-Ns0 d0 clk0 s0 0 nmos_lvt l=20n nfin=32
-Rs0 s0 half 100
-Cs0 d0 0 50f
-Ns90 d90 clk90 s90 0 nmos_lvt l=20n nfin=32
-Rs90 s90 half 100
-Cs90 d90 0 50f
-Ns180 d180 clk180 s180 0 nmos_lvt l=20n nfin=32
-Rs180 s180 half 100
-Cs180 d180 0 50f
-Ns270 d270 clk270 s270 0 nmos_lvt l=20n nfin=32
-Rs270 s270 half 100
-Cs270 d270 0 50f
+Xs0 clk0 half 0 sampling_switch
+Xs90 clk90 half 0 sampling_switch
+Xs180 clk180 half 0 sampling_switch
+Xs270 clk270 half 0 sampling_switch
 
 * Start the ring away from its balanced point so it needs no noise to start.
 .ic v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.3}

@@ -265,7 +265,8 @@ def spacing_errors(phases, start, stop):
     """Spacing of each phase to the next, the last back to the first, less an even share
     of the period, in degrees and averaged over the first phase's periods in [start, stop].
 
-    phases holds the rising edges of each phase in order (clk0, clk90, clk180, clk270).
+    phases holds one kind of edge (rising or falling) of each phase in order (clk0, clk90,
+    clk180, clk270).
     """
     phases = [np.sort(np.asarray(edges, dtype=float)) for edges in phases]
     if len(phases) < 2:
@@ -281,12 +282,52 @@ def spacing_errors(phases, start, stop):
         for number, edges in enumerate(phases[1:], start=1):
             inside = edges[(edges >= begin) & (edges < end)]
             if len(inside) != 1:
-                raise ValueError(f"phase {number} has {len(inside)} rising edges in the period "
+                raise ValueError(f"phase {number} has {len(inside)} edges in the period "
                                  f"from {begin:g}")
             times.append(inside[0])
         times.append(end)
         shares.append(np.diff(times) / (end - begin))
     return np.mean(shares, axis=0) * 360 - 360 / len(phases)
+
+
+def duty_cycle(rises, falls, start, stop):
+    """Share of the period that a clock spends high, averaged over its whole periods from
+    rise to rise in [start, stop]."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    periods = [(begin, end) for begin, end in zip(rises[:-1], rises[1:]) if begin >= start and end <= stop]
+    if not periods:
+        raise ValueError(f"no whole period in [{start:g}, {stop:g}]")
+    shares = []
+    for begin, end in periods:
+        inside = falls[(falls > begin) & (falls < end)]
+        if len(inside) != 1:
+            raise ValueError(f"{len(inside)} falling edges in the period from {begin:g}")
+        shares.append((inside[0] - begin) / (end - begin))
+    return float(np.mean(shares))
+
+
+def turn_off_level(gate, conductance):
+    """Gate voltage where a switch's channel turns off: the tangent to its conductance at
+    the steepest point, extrapolated to zero conductance."""
+    gate = np.asarray(gate, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if gate.shape != conductance.shape or gate.size < 5:
+        raise ValueError("gate and conductance differ in shape or hold under 5 points")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(conductance))):
+        raise ValueError("NaN or infinite value in the sweep")
+    if np.any(np.diff(gate) <= 0):
+        raise ValueError("gate sweep is not strictly increasing")
+    slope = np.gradient(conductance, gate)
+    steepest = int(np.argmax(slope))
+
+    # A slope still rising at the sweep's end has no tangent point inside it.
+    if slope[steepest] <= 0 or steepest in (0, gate.size - 1):
+        raise ValueError("the conductance has no steepest point inside the sweep")
+    level = gate[steepest] - conductance[steepest] / slope[steepest]
+    if not gate[0] < level < gate[steepest]:
+        raise ValueError(f"turn-off level {level:g} V lies outside the sweep")
+    return float(level)
 
 
 def worst_error(errors):

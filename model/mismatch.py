@@ -2,11 +2,15 @@ import re
 
 import numpy as np
 
-# Instances that carry their own offsets, in the order the offsets are drawn
+# Instances that carry their own offsets, in the order the offsets are drawn. A parent
+# of None is the deck's top level. New places go at the end, so the offsets drawn for
+# the earlier ones stay as they were.
 PLACES = (
     ("vco", "X1"), ("vco", "X2"), ("vco", "X3"), ("vco", "X4"),
     ("vco", "Xc0"), ("vco", "Xc180"), ("vco", "Xc90"), ("vco", "Xc270"),
     ("vco", "Xdummy"), ("divider", "Xhalf"),
+    ("vco", "Xswing"), ("divider", "Xconvert"), ("divider", "Xcount"),
+    (None, "Xbias"), (None, "Xs0"), (None, "Xs90"), (None, "Xs180"), (None, "Xs270"),
 )
 NFIN = re.compile(r"\bnfin\s*=\s*(\d+)", re.IGNORECASE)
 
@@ -50,6 +54,33 @@ def subcircuits(lines):
     return found
 
 
+def top_level(lines, blocks):
+    """Indices of the deck's own lines, outside every subcircuit and control block."""
+    inside = set()
+    for start, end in blocks.values():
+        inside.update(range(start, end + 1))
+    rows, control = [], False
+    for index, line in enumerate(lines):
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif not control and index not in inside:
+            if keyword == ".end":
+                break
+            rows.append(index)
+    return rows
+
+
+def end_line(lines):
+    """Index of the deck's .end line, or the line count where there is none."""
+    for index, line in enumerate(lines):
+        if line.split()[:1] and line.split()[0].lower() == ".end":
+            return index
+    return len(lines)
+
+
 def cell_word(words):
     """Index of the subcircuit name on an instance line, the last word that is no parameter."""
     named = [index for index, word in enumerate(words) if "=" not in word]
@@ -72,13 +103,17 @@ def scatter(text, sigma_fin, seed, places=PLACES):
     offsets = []
 
     for parent, instance in places:
-        if parent.lower() not in blocks:
+        if parent is None:
+            candidates = top_level(lines, blocks)
+        elif parent.lower() in blocks:
+            first, last = blocks[parent.lower()]
+            candidates = range(first + 1, last)
+        else:
             raise ValueError(f"no subcircuit {parent}")
-        first, last = blocks[parent.lower()]
-        rows = [row for row in range(first + 1, last)
+        rows = [row for row in candidates
                 if lines[row].split()[:1] and lines[row].split()[0].lower() == instance.lower()]
         if len(rows) != 1:
-            raise ValueError(f"{parent} has {len(rows)} instances named {instance}")
+            raise ValueError(f"{parent or 'the top level'} has {len(rows)} instances named {instance}")
         words = lines[rows[0]].split()
         position = cell_word(words)
         cell = words[position].lower()
@@ -104,9 +139,13 @@ def scatter(text, sigma_fin, seed, places=PLACES):
             nfin = int(fins.group(1))
             offset = rng.normal(0.0, sigma_fin / np.sqrt(nfin))
             copies.append(f"{line} delvtrand={offset:.6e}")
-            offsets.append((f"{parent}.{instance}.{words[0]}".lower(), nfin, offset))
+            path = f"{instance}.{words[0]}" if parent is None else f"{parent}.{instance}.{words[0]}"
+            offsets.append((path.lower(), nfin, offset))
         copies.append(f".ends {unique}")
 
     if not offsets:
         raise ValueError("no device was given an offset")
-    return "\n".join(lines + copies) + "\n", offsets
+
+    # The copies go ahead of .end, as ngspice reads nothing after it.
+    end = end_line(lines)
+    return "\n".join(lines[:end] + copies + lines[end:]) + "\n", offsets
