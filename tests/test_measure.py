@@ -422,3 +422,55 @@ def test_frequency_modulation_bad_edges():
     edges[200] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         measure.frequency_modulation(edges, 25e-9, 55e-9, TONE)
+
+
+# SAMPLING SWITCH
+
+def test_turn_off_level_of_a_square_law_switch():
+    # conductance k (vg - 0.55)^2 below 0.75 V and linear past it: steepest at 0.75 V,
+    # whose tangent meets zero at 0.65 V
+    gate = np.linspace(0, 1.0, 1001)
+    rising = np.where(gate > 0.55, 2e-3 * (gate - 0.55) ** 2, 0)
+    linear = 2e-3 * 0.04 + 2 * 2e-3 * 0.2 * (gate - 0.75)
+    conductance = np.where(gate < 0.75, rising, linear) - 1e-4 * np.maximum(gate - 0.9, 0) ** 2
+    assert measure.turn_off_level(gate, conductance) == pytest.approx(0.65, abs=2e-3)
+
+
+@pytest.mark.parametrize("shift", [-0.03, 0.03])
+def test_turn_off_level_follows_threshold(shift):
+    gate = np.linspace(0, 1.0, 1001)
+    base = 1e-3 * np.logaddexp(0, (gate - 0.55) / 0.03) * np.exp(-((gate - 0.8) / 0.15) ** 2)
+    moved = 1e-3 * np.logaddexp(0, (gate - 0.55 - shift) / 0.03) * np.exp(-((gate - 0.8 - shift) / 0.15) ** 2)
+    assert measure.turn_off_level(gate, moved) - measure.turn_off_level(gate, base) == pytest.approx(shift, abs=2e-3)
+
+
+@pytest.mark.parametrize("gate, conductance, message", [
+    (np.linspace(0, 1, 101), np.linspace(0, 1, 101) ** 2, "no steepest point"),
+    (np.linspace(0, 1, 101), -np.linspace(0, 1, 101), "no steepest point"),
+    (np.linspace(0, 1, 3), np.zeros(3), "under 5 points"),
+    (np.linspace(1, 0, 101), np.linspace(0, 1, 101), "not strictly increasing"),
+    (np.linspace(0, 1, 101), np.full(101, np.nan), "NaN"),
+])
+def test_turn_off_level_bad_sweep(gate, conductance, message):
+    with pytest.raises(ValueError, match=message):
+        measure.turn_off_level(gate, conductance)
+
+
+@pytest.mark.parametrize("high", [0.3, 0.7])
+def test_duty_cycle_of_a_pulse_train(high):
+    period = 250e-12
+    rises = period * np.arange(12)
+    falls = rises + high * period
+    assert measure.duty_cycle(rises, falls, 0, 12 * period) == pytest.approx(high)
+    # the falls alone moved by a tenth of a period move the duty the same way
+    assert measure.duty_cycle(rises, falls + 0.1 * period, 0, 12 * period) == pytest.approx(high + 0.1)
+
+
+def test_duty_cycle_missing_or_extra_fall():
+    rises = 250e-12 * np.arange(12)
+    with pytest.raises(ValueError, match="0 falling"):
+        measure.duty_cycle(rises, rises[:5] + 100e-12, 0, 3e-9)
+    with pytest.raises(ValueError, match="2 falling"):
+        measure.duty_cycle(rises, np.sort(np.concatenate([rises + 50e-12, rises + 100e-12])), 0, 3e-9)
+    with pytest.raises(ValueError, match="no whole period"):
+        measure.duty_cycle(rises, rises + 100e-12, 0, 100e-12)

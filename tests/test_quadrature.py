@@ -8,17 +8,34 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
-from model.mismatch import PLACES, scatter  # noqa: E402
+from model.mismatch import PLACES, cell_word, logical_lines, scatter, subcircuits, top_level  # noqa: E402
 from model.quadrature import sigma_per_fin  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
 SIGMA = 0.030
-CELLS = ["vco_cell", "vco_cell_half", "cml2cmos", "div2", "div_tspc", "bias", "vco", "divider"]
+CELLS = ["vco_cell", "vco_cell_half", "vco_swing", "cml2cmos", "div2", "div_tspc", "bias", "vco", "divider"]
 PERIOD = 200e-12
 
 
 def design():
-    return "\n".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in CELLS)
+    """The quadrature deck with every cell written in where it includes cells.spice."""
+    cells = "\n".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in CELLS)
+    return (ROOT / "bench" / "quadrature.sp").read_text().replace(".include cells.spice", cells)
+
+
+def devices_under(lines, blocks, cell):
+    """Device count below one subcircuit, through every level of instances."""
+    start, end = blocks[cell]
+    count = 0
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "nN":
+            count += 1
+        elif words[0][0] in "xX":
+            count += devices_under(lines, blocks, words[cell_word(words)].lower())
+    return count
 
 
 def device_lines(text, subcircuit):
@@ -61,8 +78,48 @@ def test_every_device_of_every_instance_gets_one():
         expected += len(devices)
     assert len(offsets) == expected
     assert len({path for path, _, _ in offsets}) == expected
-    for shared in ("vco_cell", "vco_cell_half", "cml2cmos", "div2"):
+    for shared in ("vco_cell", "vco_cell_half", "vco_swing", "cml2cmos", "div2", "div_tspc", "bias",
+                   "sampling_switch"):
         assert not any("delvtrand" in device for device in device_lines(text, shared))
+
+
+def test_every_device_of_the_deck_is_in_the_offsets():
+    text = design()
+    lines = logical_lines(text)
+    blocks = subcircuits(lines)
+    expected = 0
+    for row in top_level(lines, blocks):
+        words = lines[row].split()
+        if words and words[0][0] in "nN":
+            expected += 1
+        elif words and words[0][0] in "xX":
+            expected += devices_under(lines, blocks, words[cell_word(words)].lower())
+    _, offsets = scatter(text, SIGMA, 1)
+    assert expected > 400
+    assert len(offsets) == expected
+    paths = {path for path, _, _ in offsets}
+    for device in ("xs90.ns", "xbias.npa2", "vco.xswing.", "divider.xcount.ngate1", "vco.xc270.", "vco.xdummy."):
+        assert any(path.startswith(device) or path.endswith(device) for path in paths), device
+
+
+def test_top_level_copies_go_ahead_of_end():
+    text, offsets = scatter(design(), SIGMA, 2)
+    lines = text.splitlines()
+    end = max(index for index, line in enumerate(lines) if line.split()[:1] == [".end"])
+    copy = max(index for index, line in enumerate(lines) if line.startswith(".ends sampling_switch_xs270"))
+    assert copy < end
+    assert ("xs270.ns", 32) in [(path, nfin) for path, nfin, _ in offsets]
+    assert "Xs270 clk270 half 0 sampling_switch_xs270" in text
+
+
+def test_top_level_place_skips_control_and_subcircuits():
+    text = "\n".join(["title", ".subckt unit a vss", "N1 a a vss vss nmos_lvt l=20n nfin=4", ".ends unit",
+                      ".subckt top a vss", "Xone a vss unit", ".ends top", "Xone a 0 unit",
+                      ".control", "Xone is not an instance here", ".endc", ".end"])
+    scattered, offsets = scatter(text, SIGMA, 1, places=[(None, "Xone")])
+    assert [path for path, _, _ in offsets] == ["xone.n1"]
+    assert "Xone a 0 unit_xone" in scattered
+    assert "Xone a vss unit\n" in scattered
 
 
 def test_offset_written_is_the_one_drawn():
@@ -166,8 +223,8 @@ def test_window_keeps_whole_periods_only():
 @pytest.mark.parametrize("phases, message", [
     ([[0.0, PERIOD]], "1 phase"),
     (edges([0, 0.25, 0.5, 0.75], cycles=1), "no whole period"),
-    (edges([0, 0.25, 0.5]) + [np.array([])], "phase 3 has 0 rising edges"),
-    (edges([0, 0.25, 0.5]) + edges([0.75], cycles=10), "phase 3 has 0 rising edges"),
+    (edges([0, 0.25, 0.5]) + [np.array([])], "phase 3 has 0 edges"),
+    (edges([0, 0.25, 0.5]) + edges([0.75], cycles=10), "phase 3 has 0 edges"),
     ([*edges([0, 0.25]), np.sort(np.concatenate(edges([0.4, 0.6]))), *edges([0.75])], "phase 2 has 2"),
 ])
 def test_missing_or_extra_edges_fail(phases, message):
@@ -196,21 +253,90 @@ def test_worst_error_of_nothing_fails(errors):
 
 # BENCH FIGURES
 
+def reading(fall, rise=(0, 0, 0, 0), duty=(50, 50, 50, 50)):
+    return {"fall": np.array(fall, dtype=float), "rise": np.array(rise, dtype=float), "duty": list(duty)}
+
+
 @pytest.mark.parametrize("late, early", [(4.0e9, 5.0e9), (5.0e9, 4.0e9)])
 def test_bench_takes_worst_over_seeds_and_frequencies(monkeypatch, late, early):
     from model import quadrature
 
     def fake(corner, seeds, stop, windows):
-        errors = {(target, seed, windows[0]): np.zeros(4) for target in quadrature.TARGETS_HZ for seed in seeds}
-        errors[(late, 4, windows[0])] = np.array([0.5, -3.5, 2.0, 1.0])
-        errors[(early, 7, windows[0])] = np.array([2.5, 0.0, -2.5, 0.0])
-        errors[(late, None, windows[0])] = np.array([0.1, -0.2, 0.0, 0.1])
-        return {target: (7, 0.35) for target in quadrature.TARGETS_HZ}, errors
+        readings = {(target, seed, windows[0]): reading([0, 0, 0, 0]) for target in quadrature.TARGETS_HZ
+                    for seed in seeds}
+        readings[(late, 4, windows[0])] = reading([0.5, -3.5, 2.0, 1.0], rise=[7.5, 0, 0, -1], duty=[48, 50, 51, 50])
+        readings[(early, 7, windows[0])] = reading([2.5, 0.0, -2.5, 0.0], rise=[-8.0, 0, 0, 1], duty=[50, 52.5, 50, 50])
+        readings[(late, None, windows[0])] = reading([0.1, -0.2, 0.0, 0.1], rise=[0.3, 0, 0, 0])
+        levels = {(seed, phase): 0.57 for seed in seeds for phase in quadrature.PHASES}
+        return {target: (7, 0.35) for target in quadrature.TARGETS_HZ}, readings, levels
 
     monkeypatch.setattr(quadrature, "run_phases", fake)
     result, _ = quadrature.quadrature(None)
     assert result["error_deg"] == 3.5
     assert result["seed4_error_deg"] == 3.5
     assert result["seed7_error_deg"] == 2.5
+    assert result["rise_error_deg"] == 8.0
+    assert result["seed4_rise_error_deg"] == 7.5
+    assert result["duty_min_pct"] == 48
+    assert result["duty_max_pct"] == 52.5
     assert result["seeds"] == 10
     assert result[f"nominal_{quadrature.label(late)}_error_deg"] == pytest.approx(0.2)
+    assert result[f"nominal_{quadrature.label(late)}_rise_error_deg"] == pytest.approx(0.3)
+    assert result["level_clk90_v"] == 0.57
+
+
+def test_spacings_file_holds_every_reading(tmp_path):
+    from model import quadrature
+
+    readings = {(4.0e9, None, (3e-9, 4e-9)): reading([0.1, -0.1, 0, 0]),
+                (5.0e9, 3, (3e-9, 4e-9)): reading([1, -2, 3, -2], rise=[4, 0, 0, -4], duty=[49, 50, 51, 52])}
+    quadrature.write_spacings(tmp_path / "quadrature.csv", readings)
+    lines = (tmp_path / "quadrature.csv").read_text().splitlines()
+    assert len(lines[0].split(",")) == 2 + 12
+    assert lines[2].split(",")[:3] == ["5", "3", "1.0000"]
+    assert lines[2].split(",")[-1] == "52.0000"
+
+
+# SAMPLING SWITCHES
+
+def test_switch_subcircuit_is_the_same_in_both_decks():
+    from model.sampler import switch_device
+
+    quadrature = (ROOT / "bench" / "quadrature.sp").read_text()
+    vco = (ROOT / "bench" / "vco.sp").read_text()
+    assert switch_device(quadrature) == switch_device(vco) == "nmos_lvt l=20n nfin=32"
+
+    def block(text):
+        lines = text.splitlines()
+        start = lines.index(".subckt sampling_switch gate middle vss")
+        return lines[start:lines.index(".ends sampling_switch")]
+    assert block(quadrature) == block(vco)
+
+
+def test_switch_device_of_a_copy_carries_its_offset():
+    from model.sampler import switch_device
+
+    text, offsets = scatter(design(), SIGMA, 3)
+    drawn = dict((path, offset) for path, _, offset in offsets)
+    device = switch_device(text, "Xs180")
+    assert float(device.split("delvtrand=")[1]) == pytest.approx(drawn["xs180.ns"], rel=1e-6)
+    with pytest.raises(ValueError, match="no subcircuit sampling_switch_xs45"):
+        switch_device(text, "Xs45")
+    with pytest.raises(ValueError, match="expected the switch alone"):
+        switch_device(".subckt sampling_switch g m vss\nNA a g m vss nmos_lvt nfin=1\n"
+                      "NB a g m vss nmos_lvt nfin=1\n.ends sampling_switch\n")
+
+
+def test_sampling_edges_fall_at_each_level(tmp_path):
+    from model.sampler import PHASES, sampling_edges
+
+    time = np.linspace(0, 1e-9, 100001)
+    data = {"time": time}
+    for number, phase in enumerate(PHASES):
+        data[f"v({phase})"] = 0.35 + 0.35 * np.cos(2 * np.pi * (4e9 * time - number / 4))
+    levels = dict(zip(PHASES, (0.35, 0.6, 0.35, 0.1)))
+    found = sampling_edges(tmp_path, data, levels)
+    # a cosine falls through 0.35 + 0.35 cos(x) = level at x = arccos((level - 0.35) / 0.35)
+    for number, (phase, edges) in enumerate(zip(PHASES, found)):
+        angle = np.arccos((levels[phase] - 0.35) / 0.35)
+        assert edges[0] == pytest.approx((angle / (2 * np.pi) + number / 4) / 4e9 % 250e-12, abs=1e-14)
