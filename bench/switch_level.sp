@@ -3,9 +3,8 @@ sampling switches' turn-off level, gate swept with each source at vdd/2
 .include settings.spice
 
 * SWITCHES
-* switches.spice holds each switch with its drain on a 1 mV source above vdd/2, so its
-* current reads the channel's conductance.
-Vhalf half 0 {vdd/2}
+* switches.spice holds each switch with its source at vdd/2 and its drain 1 mV above,
+* so its current reads the channel's conductance.
 Vgate gate 0 0
 .include switches.spice
 

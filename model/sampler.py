@@ -39,9 +39,12 @@ def turn_off_levels(folder, devices):
     sweep.mkdir(parents=True)
     for name in (".spiceinit", "corner.spice"):
         shutil.copy(folder / name, sweep / name)
+    # Each switch has a source of its own: with forty devices on one source node the sweep
+    # fell back to source stepping, which failed at some points.
     lines = []
     for tag, device in devices.items():
-        lines += [f"Vd{tag} d{tag} half {DRAIN_STEP_V:g}", f"N{tag} d{tag} gate half 0 {device}"]
+        lines += [f"Vh{tag} h{tag} 0 {{vdd/2}}", f"Vd{tag} d{tag} h{tag} {DRAIN_STEP_V:g}",
+                  f"N{tag} d{tag} gate h{tag} 0 {device}"]
     (sweep / "switches.spice").write_text("\n".join(lines) + "\n")
     run(sweep, "bench/switch_level.sp", {})
 
