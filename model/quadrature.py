@@ -72,14 +72,15 @@ def phase_run(corner, target_hz, band, vtune, seed, stop):
 
 def read_phases(folder, vdd, levels, window):
     """Falling-edge spacing errors at the switches' levels, rising-edge spacing errors at
-    vdd/2 and each phase's duty cycle at vdd/2, over window."""
+    vdd/2, each phase's duty cycle at vdd/2 and clk0's frequency, over window."""
     data = measure.read_wrdata(folder / "phases.txt", [f"v({phase})" for phase in PHASES])
     falls = sampling_edges(folder, data, levels)
     rises = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "rise") for phase in PHASES]
     middles = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "fall") for phase in PHASES]
     return {"fall": measure.spacing_errors(falls, *window),
             "rise": measure.spacing_errors(rises, *window),
-            "duty": [measure.duty_cycle(rise, fall, *window) * 100 for rise, fall in zip(rises, middles)]}
+            "duty": [measure.duty_cycle(rise, fall, *window) * 100 for rise, fall in zip(rises, middles)],
+            "frequency": measure.edge_frequency(rises[0], *window)}
 
 
 def run_phases(corner, seeds, stop, windows):
@@ -139,6 +140,11 @@ def quadrature(corner):
         taken = [readings[(target, seed, READ_S)] for target in TARGETS_HZ]
         result[f"seed{seed}_error_deg"] = measure.worst_error([reading["fall"] for reading in taken])
         result[f"seed{seed}_rise_error_deg"] = measure.worst_error([reading["rise"] for reading in taken])
+    # A seed's bias offsets move every current, so its ring can run off the target.
+    for target in TARGETS_HZ:
+        frequencies = [readings[(target, seed, READ_S)]["frequency"] for seed in SEEDS]
+        result[f"seed_min_{label(target)}_ghz"] = min(frequencies) / 1e9
+        result[f"seed_max_{label(target)}_ghz"] = max(frequencies) / 1e9
     duties = [duty for (_, seed, _), reading in readings.items() if seed is not None for duty in reading["duty"]]
     result["duty_min_pct"] = min(duties)
     result["duty_max_pct"] = max(duties)

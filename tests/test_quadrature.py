@@ -253,8 +253,9 @@ def test_worst_error_of_nothing_fails(errors):
 
 # BENCH FIGURES
 
-def reading(fall, rise=(0, 0, 0, 0), duty=(50, 50, 50, 50)):
-    return {"fall": np.array(fall, dtype=float), "rise": np.array(rise, dtype=float), "duty": list(duty)}
+def reading(fall, rise=(0, 0, 0, 0), duty=(50, 50, 50, 50), frequency=4.0e9):
+    return {"fall": np.array(fall, dtype=float), "rise": np.array(rise, dtype=float), "duty": list(duty),
+            "frequency": frequency}
 
 
 @pytest.mark.parametrize("late, early", [(4.0e9, 5.0e9), (5.0e9, 4.0e9)])
@@ -264,7 +265,8 @@ def test_bench_takes_worst_over_seeds_and_frequencies(monkeypatch, late, early):
     def fake(corner, seeds, stop, windows):
         readings = {(target, seed, windows[0]): reading([0, 0, 0, 0]) for target in quadrature.TARGETS_HZ
                     for seed in seeds}
-        readings[(late, 4, windows[0])] = reading([0.5, -3.5, 2.0, 1.0], rise=[7.5, 0, 0, -1], duty=[48, 50, 51, 50])
+        readings[(late, 4, windows[0])] = reading([0.5, -3.5, 2.0, 1.0], rise=[7.5, 0, 0, -1], duty=[48, 50, 51, 50],
+                                                  frequency=3.1e9)
         readings[(early, 7, windows[0])] = reading([2.5, 0.0, -2.5, 0.0], rise=[-8.0, 0, 0, 1], duty=[50, 52.5, 50, 50])
         readings[(late, None, windows[0])] = reading([0.1, -0.2, 0.0, 0.1], rise=[0.3, 0, 0, 0])
         levels = {(seed, phase): 0.57 for seed in seeds for phase in quadrature.PHASES}
@@ -283,6 +285,9 @@ def test_bench_takes_worst_over_seeds_and_frequencies(monkeypatch, late, early):
     assert result[f"nominal_{quadrature.label(late)}_error_deg"] == pytest.approx(0.2)
     assert result[f"nominal_{quadrature.label(late)}_rise_error_deg"] == pytest.approx(0.3)
     assert result["level_clk90_v"] == 0.57
+    assert result[f"seed_min_{quadrature.label(late)}_ghz"] == pytest.approx(3.1)
+    assert result[f"seed_max_{quadrature.label(late)}_ghz"] == pytest.approx(4.0)
+    assert result[f"seed_min_{quadrature.label(early)}_ghz"] == pytest.approx(4.0)
 
 
 def test_spacings_file_holds_every_reading(tmp_path):
