@@ -28,13 +28,15 @@ NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=6  $ slvt stays on up to vdd - 0.15
 
 * TUNING TAIL SHARE
 * A saturated copy of one tuning load feeds a tail share, so the tail follows the
-* load conductance as vtune moves and the swing holds across the window.
-NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=6  $ copy of NLTp1
-NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=6  $ copy of NLTp2
-NRD1 rt rt rdm vss nmos_slvt l=20n nfin=64  $ self-cascode top
-NRD2 rdm rt vss vss nmos_lvt l=20n nfin=16  $ diode of the copy
+* load conductance as vtune moves and the swing holds across the window. The copy and
+* its diode run at 11 times the load's current, so their offsets, which the mirror
+* passes on to the tail, fall by 3.3.
+NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=66  $ 11 times NLTp1, at least 64 fins for its multiplied offset
+NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=66  $ 11 times NLTp2
+NRD1 rt rt rdm vss nmos_slvt l=20n nfin=704  $ self-cascode top, four times NRD2
+NRD2 rdm rt vss vss nmos_lvt l=20n nfin=176  $ diode of the copy, 11 times its first size with NRT
 NTT1 tail rt ttm vss nmos_slvt l=20n nfin=72  $ self-cascode top
-NTT2 ttm rt vss vss nmos_lvt l=20n nfin=18  $ 1.1 x the copy's current, as the base tail
+NTT2 ttm rt vss vss nmos_lvt l=20n nfin=18  $ 1.1 x the load copy's current over 11, as the base tail
 
 * BAND SLICE 0
 NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=2  $ gate driver, turns the slice off at vdd

@@ -1,5 +1,6 @@
 .subckt vco_cell_half inp inn outp outn vtune b0 b1 b2 b3 pload nswing vdd vss
-* Every device at half the fins of vco_cell (odd cells, r = 2)
+* Every device at half the fins of vco_cell (odd cells, r = 2), except the tuning tail
+* share's load copy and diode, which are the full cell's size to keep their offsets small
 
 * INPUT PAIR
 * Half of vco_cell, 1.3 mV sigma Vt a device.
@@ -29,13 +30,15 @@ NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=3  $ slvt stays on up to vdd - 0.15
 
 * TUNING TAIL SHARE
 * A saturated copy of one tuning load feeds a tail share, so the tail follows the
-* load conductance as vtune moves and the swing holds across the window.
-NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=3  $ copy of NLTp1
-NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=3  $ copy of NLTp2
-NRD1 rt rt rdm vss nmos_slvt l=20n nfin=32  $ self-cascode top
-NRD2 rdm rt vss vss nmos_lvt l=20n nfin=8  $ diode of the copy
+* load conductance as vtune moves and the swing holds across the window. The copy and
+* its diode run at 22 times the load's current, so their offsets, which the mirror
+* passes on to the tail, fall by 4.7.
+NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=66  $ 22 times NLTp1, at least 64 fins for its multiplied offset
+NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=66  $ 22 times NLTp2
+NRD1 rt rt rdm vss nmos_slvt l=20n nfin=704  $ self-cascode top, four times NRD2
+NRD2 rdm rt vss vss nmos_lvt l=20n nfin=176  $ diode of the copy, 22 times its first size with NRT
 NTT1 tail rt ttm vss nmos_slvt l=20n nfin=36  $ self-cascode top
-NTT2 ttm rt vss vss nmos_lvt l=20n nfin=9  $ 1.1 x the copy's current, as the base tail
+NTT2 ttm rt vss vss nmos_lvt l=20n nfin=9  $ 1.1 x the load copy's current over 22, as the base tail
 
 * BAND SLICE 0
 NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=1  $ gate driver, turns the slice off at vdd

@@ -74,7 +74,7 @@ def read_phases(folder, vdd, levels, window):
     """Falling-edge spacing errors at the switches' levels, rising-edge spacing errors at
     vdd/2, each phase's duty cycle at vdd/2 and clk0's frequency, over window."""
     data = measure.read_wrdata(folder / "phases.txt", [f"v({phase})" for phase in PHASES])
-    falls = sampling_edges(folder, data, levels)
+    falls = sampling_edges(data, levels)
     rises = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "rise") for phase in PHASES]
     middles = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "fall") for phase in PHASES]
     return {"fall": measure.spacing_errors(falls, *window),

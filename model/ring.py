@@ -1,7 +1,6 @@
 import numpy as np
 
 from model import measure
-from model.sampler import sampling_edges
 from model.spice import SimulationError, prepare, run_many
 
 WINDOW_MARGIN = 0.15
@@ -65,7 +64,7 @@ def read_steps(folder, vdd, count, dwell=SETTLE_S + READ_S):
         frequencies.append(measure.edge_frequency(edges[0], start, stop))
         inside = (data["time"] >= start) & (data["time"] <= stop)
         swings.append(np.ptp(data["v(xvco.ring2p)"][inside]))
-        spacings.append(measure.worst_error(measure.spacing_errors(sampling_edges(folder, data), start, stop)))
+        spacings.append(measure.worst_error(measure.spacing_errors(edges, start, stop)))
     return np.array(frequencies), np.array(swings), np.array(spacings)
 
 

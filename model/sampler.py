@@ -8,7 +8,6 @@ PHASES = ("clk0", "clk90", "clk180", "clk270")
 SWITCHES = dict(zip(PHASES, ("Xs0", "Xs90", "Xs180", "Xs270")))
 CELL = "sampling_switch"
 DRAIN_STEP_V = 1e-3
-_levels = {}
 
 
 # SWITCH DEVICES
@@ -54,18 +53,6 @@ def turn_off_levels(folder, devices):
     return {tag: measure.turn_off_level(gate, abs(data[name]) / DRAIN_STEP_V) for tag, name in names.items()}
 
 
-def nominal_level(folder):
-    """Turn-off level of the run's own switch without offsets, swept once a corner."""
-    device = switch_device((folder / "deck.sp").read_text())
-    key = ((folder / "corner.spice").read_text(), device)
-    if key not in _levels:
-        _levels[key] = turn_off_levels(folder, {"nominal": device})["nominal"]
-    return _levels[key]
-
-
-def sampling_edges(folder, data, levels=None):
-    """Falling edges of each phase at its switch's turn-off level, the level of the run's
-    own switch where none are given."""
-    if levels is None:
-        levels = dict.fromkeys(PHASES, nominal_level(folder))
+def sampling_edges(data, levels):
+    """Falling edges of each phase at its switch's turn-off level."""
     return [measure.crossings(data["time"], data[f"v({phase})"], levels[phase], "fall") for phase in PHASES]

@@ -81,15 +81,18 @@ def test_every_device_of_every_instance_gets_one():
     for shared in ("vco_cell", "vco_cell_half", "vco_swing", "cml2cmos", "div2", "div_tspc", "bias",
                    "sampling_switch"):
         assert not any("delvtrand" in device for device in device_lines(text, shared))
+    assert "bias_xbias" not in text
 
 
-def test_every_device_of_the_deck_is_in_the_offsets():
+def test_every_device_of_the_deck_but_the_bias_is_in_the_offsets():
     text = design()
     lines = logical_lines(text)
     blocks = subcircuits(lines)
     expected = 0
     for row in top_level(lines, blocks):
         words = lines[row].split()
+        if words and words[0].lower() == "xbias":
+            continue
         if words and words[0][0] in "nN":
             expected += 1
         elif words and words[0][0] in "xX":
@@ -98,8 +101,9 @@ def test_every_device_of_the_deck_is_in_the_offsets():
     assert expected > 400
     assert len(offsets) == expected
     paths = {path for path, _, _ in offsets}
-    for device in ("xs90.ns", "xbias.npa2", "vco.xswing.", "divider.xcount.ngate1", "vco.xc270.", "vco.xdummy."):
+    for device in ("xs90.ns", "vco.xswing.", "divider.xcount.ngate1", "vco.xc270.", "vco.xdummy."):
         assert any(path.startswith(device) or path.endswith(device) for path in paths), device
+    assert not any("xbias" in path for path in paths)
 
 
 def test_top_level_copies_go_ahead_of_end():
@@ -332,7 +336,7 @@ def test_switch_device_of_a_copy_carries_its_offset():
                       "NB a g m vss nmos_lvt nfin=1\n.ends sampling_switch\n")
 
 
-def test_sampling_edges_fall_at_each_level(tmp_path):
+def test_sampling_edges_fall_at_each_level():
     from model.sampler import PHASES, sampling_edges
 
     time = np.linspace(0, 1e-9, 100001)
@@ -340,7 +344,7 @@ def test_sampling_edges_fall_at_each_level(tmp_path):
     for number, phase in enumerate(PHASES):
         data[f"v({phase})"] = 0.35 + 0.35 * np.cos(2 * np.pi * (4e9 * time - number / 4))
     levels = dict(zip(PHASES, (0.35, 0.6, 0.35, 0.1)))
-    found = sampling_edges(tmp_path, data, levels)
+    found = sampling_edges(data, levels)
     # a cosine falls through 0.35 + 0.35 cos(x) = level at x = arccos((level - 0.35) / 0.35)
     for number, (phase, edges) in enumerate(zip(PHASES, found)):
         angle = np.arccos((levels[phase] - 0.35) / 0.35)
