@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state dwell-check
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -43,6 +43,14 @@ temperature:
 
 window pfd-wide div-state:
 	signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# Stepped tuning runs of bands 0, 8 and 15 at the dwell and at twice it. signoff sim exits 1
+# here because the loop bench's own rows are not printed, so the job's own verdict is checked.
+dwell-check: CORNER = ss
+dwell-check:
+	-signoff sim $(CONFIG) loop -D job=dwell-check --corner $(CORNER) --out build/signoff/dwell-check-$(CORNER)
+	grep "^dwell_" build/signoff/dwell-check-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^dwell_ok = 1$$" build/signoff/dwell-check-$(CORNER)/spec/loop/$(CORNER)/command.log
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose

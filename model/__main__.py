@@ -2,13 +2,13 @@ import argparse
 import resource
 import sys
 
-from model import crossings, figures, fits, measure, plant_cases
+from model import crossings, figures, fits, measure, plant_cases, ring
 from model.jitter import NOISE_NODES, standalone
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
 from model.div_state import div_state_figures
-from model.ring import supply_sensitivity
+from model.ring import DWELL_LIMIT_PCT, dwell_check, dwell_move_pct, supply_sensitivity
 from model.temperature import temperature_drift
 from model.vco import vco_figures
 from model.spice import Corner, SimulationError
@@ -93,6 +93,24 @@ def figures_bench():
 def vco_bench():
     for key, value in vco_figures(Corner()).items():
         print(f"{key} = {value:.4g}")
+
+
+def dwell_bench():
+    corner = Corner()
+    vtunes, short, long = dwell_check(corner)
+    for band in sorted(short):
+        for vtune, first, second in zip(vtunes, short[band], long[band]):
+            print(f"b{band}_{vtune:.3f}v_ghz = {first / 1e9:.5f}")
+            print(f"b{band}_{vtune:.3f}v_double_ghz = {second / 1e9:.5f}")
+    move, band, index = dwell_move_pct(short, long)
+    print(f"dwell_ns = {(ring.SETTLE_S + ring.READ_S) * 1e9:.2f}")
+    print(f"dwell_move_pct = {move:.4f}")
+    print(f"dwell_move_band = {band}")
+    print(f"dwell_move_vtune_v = {vtunes[index]:.3f}")
+    print(f"dwell_ok = {int(move <= DWELL_LIMIT_PCT)}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    if move > DWELL_LIMIT_PCT:
+        raise SimulationError(f"a read at twice the dwell moves band {band} by {move:.4f}%")
 
 
 def supply_dc_bench():
@@ -238,7 +256,7 @@ def diagnose_bench():
 
 JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
-        "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench,
+        "temperature": temperature_bench, "vco": vco_bench, "dwell-check": dwell_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
         "jitter": jitter_bench,
         "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench}

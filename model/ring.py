@@ -5,9 +5,12 @@ from model.spice import SimulationError, prepare, run_many
 
 WINDOW_MARGIN = 0.15
 TAP_MARGIN = 0.20
-START_S = 3.0e-9  # the ring reaches its steady phases by then at ss
-SETTLE_S = 0.5e-9
-READ_S = 1.0e-9
+# The swing control, the bias and the filter's third pole settle within 0.05% by 2 ns after
+# a step at ss, and the start from the operating point needs 1 ns more. A read of 0.9 ns
+# holds two whole periods of every phase down to 2.2 GHz.
+START_S = 1.0e-9
+SETTLE_S = 2.0e-9
+READ_S = 0.9e-9
 MAX_STEP_S = 4e-12
 WORKERS = 2
 BANDS = 16
@@ -23,13 +26,13 @@ def window_points(vdd):
 
 
 def stimulus(vdd, vtunes, start=START_S, dwell=SETTLE_S + READ_S):
-    """A Vtune source hung from vdd that holds each value for one dwell, with 20 ps steps."""
+    """A vctrl source hung from vdd that holds each value for one dwell, with 20 ps steps."""
     points = [(0.0, vtunes[0])]
     for index in range(1, len(vtunes)):
         begin = start + index * dwell
         points += [(begin - 20e-12, vtunes[index - 1]), (begin, vtunes[index])]
     pairs = " ".join(f"{time:.4e} {vdd - value:.5f}" for time, value in points)
-    return f"Vtune vdd vtune pwl({pairs})\n"
+    return f"Vctrl vdd vctrl pwl({pairs})\n"
 
 
 def step_windows(count, start=START_S, dwell=SETTLE_S + READ_S, settle=SETTLE_S):
@@ -54,30 +57,90 @@ def tuning_job(corner, band, vtunes, tag, dv=0.0, dwell=SETTLE_S + READ_S):
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 
 
-def read_steps(folder, vdd, count, dwell=SETTLE_S + READ_S):
-    """clk0's frequency, cell 2's single-ended swing and the worst spacing error of the four
-    phases without mismatch, in each step's read window."""
+def read_frequency(sequences, start, stop):
+    """Frequency from a least-squares period common to every edge sequence in [start, stop],
+    each sequence with an offset of its own.
+
+    One sequence's first and last edges alone leave the converters' cycle-to-cycle pattern
+    and the crossing interpolation in a short read, about 0.01% in 1 ns at ss.
+    """
+    if not sequences:
+        raise ValueError("no edge sequence to read")
+    products = squares = 0.0
+    for edges in sequences:
+        edges = np.asarray(edges, dtype=float)
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 2:
+            raise ValueError(f"{len(inside)} edge(s) of a sequence in [{start:g}, {stop:g}], need 2")
+        index = np.arange(len(inside)) - (len(inside) - 1) / 2
+        products += float(np.sum(index * (inside - inside.mean())))
+        squares += float(np.sum(index * index))
+    if not products > 0:
+        raise ValueError(f"edges in [{start:g}, {stop:g}] are not in time order")
+    return squares / products
+
+
+def read_steps(folder, vdd, count, dwell=SETTLE_S + READ_S, settle=SETTLE_S):
+    """The ring's frequency from the rising and falling edges of all four phases, cell 2's
+    single-ended swing and the worst spacing error of the four phases without mismatch, in
+    each step's read window."""
     data = measure.read_wrdata(folder / "ring.txt", [f"v({phase})" for phase in PHASES] + ["v(xvco.ring2p)"])
     edges = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "rise") for phase in PHASES]
+    sequences = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, edge)
+                 for phase in PHASES for edge in ("rise", "fall")]
     frequencies, swings, spacings = [], [], []
-    for start, stop in step_windows(count, dwell=dwell):
-        frequencies.append(measure.edge_frequency(edges[0], start, stop))
+    for start, stop in step_windows(count, dwell=dwell, settle=settle):
+        frequencies.append(read_frequency(sequences, start, stop))
         inside = (data["time"] >= start) & (data["time"] <= stop)
         swings.append(np.ptp(data["v(xvco.ring2p)"][inside]))
         spacings.append(measure.worst_error(measure.spacing_errors(edges, start, stop)))
     return np.array(frequencies), np.array(swings), np.array(spacings)
 
 
-def tuning_runs(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S):
+def tuning_runs(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S, settle=SETTLE_S):
     """Frequency and swing against vtune for each band, one stepped run a band."""
     jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}", dwell=dwell) for band in bands]
     run_many(jobs, workers)
-    return {band: read_steps(job[0], corner.vdd, len(vtunes), dwell) for band, job in zip(bands, jobs)}
+    return {band: read_steps(job[0], corner.vdd, len(vtunes), dwell, settle) for band, job in zip(bands, jobs)}
 
 
-def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S):
-    runs = tuning_runs(corner, bands, vtunes, label, workers, dwell)
+def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S, settle=SETTLE_S):
+    runs = tuning_runs(corner, bands, vtunes, label, workers, dwell, settle)
     return {band: steps[0] for band, steps in runs.items()}
+
+
+# SETTLED DWELL
+
+DWELL_BANDS = (0, 8, 15)
+DWELL_LIMIT_PCT = 0.05
+
+
+def dwell_move_pct(short, long):
+    """Largest frequency move from a read at the dwell to a read at twice it, in percent,
+    with the band and the point where it lies."""
+    if not short or sorted(short) != sorted(long):
+        raise ValueError(f"bands differ between the two dwells: {sorted(short)} and {sorted(long)}")
+    worst = (-1.0, None, None)
+    for band in sorted(short):
+        first, second = np.asarray(short[band], dtype=float), np.asarray(long[band], dtype=float)
+        if first.size == 0 or first.shape != second.shape:
+            raise ValueError(f"band {band}: {first.size} and {second.size} points")
+        if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second)) and np.all(first > 0) and np.all(second > 0)):
+            raise ValueError(f"band {band}: a frequency is missing or not positive")
+        moves = np.abs(second / first - 1) * 100
+        index = int(np.argmax(moves))
+        if moves[index] > worst[0]:
+            worst = (float(moves[index]), band, index)
+    return worst
+
+
+def dwell_check(corner, bands=DWELL_BANDS, workers=WORKERS):
+    """Curves of a few bands at the dwell and at twice it, each read in the last READ_S."""
+    vtunes = window_points(corner.vdd)
+    dwell = SETTLE_S + READ_S
+    short = tuning_curves(corner, bands, vtunes, "dwell", workers)
+    long = tuning_curves(corner, bands, vtunes, "dwell_double", workers, 2 * dwell, 2 * dwell - READ_S)
+    return vtunes, short, long
 
 
 # FIGURES OF THE BAND PLAN

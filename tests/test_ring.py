@@ -21,8 +21,9 @@ def test_window_points_hold_the_ends_and_the_taps():
     assert POINTS[-1] == pytest.approx(0.55)
 
 
-def test_stimulus_holds_vtune_from_vdd():
+def test_stimulus_holds_vctrl_from_vdd():
     text = ring.stimulus(VDD, [0.15, 0.55])
+    assert text.startswith("Vctrl vdd vctrl pwl(")
     values = [float(word) for word in text.split("pwl(")[1].rstrip(")\n").split()]
     assert values[1] == pytest.approx(VDD - 0.15)
     assert values[-1] == pytest.approx(VDD - 0.55)
@@ -34,9 +35,18 @@ def test_read_windows_follow_each_step():
     assert windows[2][1] - windows[2][0] == pytest.approx(ring.READ_S)
 
 
-@pytest.mark.parametrize("count, dwell, stop", [(7, ring.SETTLE_S + ring.READ_S, 13.6e-9),
-                                                 (3, ring.SETTLE_S + 2.0e-9, 10.6e-9),
-                                                 (1, ring.SETTLE_S + ring.READ_S, 4.6e-9)])
+def test_double_dwell_reads_the_last_read_of_each_step():
+    dwell = ring.SETTLE_S + ring.READ_S
+    windows = ring.step_windows(3, dwell=2 * dwell, settle=2 * dwell - ring.READ_S)
+    for index, (start, stop) in enumerate(windows):
+        assert stop == pytest.approx(ring.START_S + (index + 1) * 2 * dwell)
+        assert stop - start == pytest.approx(ring.READ_S)
+        assert start - (ring.START_S + index * 2 * dwell) == pytest.approx(2 * ring.SETTLE_S + ring.READ_S)
+
+
+@pytest.mark.parametrize("count, dwell, stop", [(7, ring.SETTLE_S + ring.READ_S, 21.4e-9),
+                                                 (3, ring.SETTLE_S + 2.0e-9, 13.1e-9),
+                                                 (1, ring.SETTLE_S + ring.READ_S, 4.0e-9)])
 def test_run_stops_on_a_whole_tenth_of_a_nanosecond(count, dwell, stop):
     assert ring.stop_time(count, dwell) == pytest.approx(stop, abs=1e-15)
     assert ring.stop_time(count, dwell) >= ring.step_windows(count, dwell=dwell)[-1][1] + 0.05e-9 - 1e-15
@@ -88,3 +98,104 @@ def test_target_outside_every_band_is_negative():
 
 def test_interpolated_vtune_on_a_falling_curve():
     assert ring.interpolate_vtune([0.2, 0.5], [5e9, 4e9], 4.5e9) == pytest.approx(0.35)
+
+
+# FREQUENCY READ
+
+def sequences(frequency, offsets, stop=5e-9, pattern=0.0):
+    """Edge times of several sequences at one frequency, each from its own offset, with every
+    other period longer by pattern and the next shorter by as much."""
+    period = 1 / frequency
+    result = []
+    for offset in offsets:
+        count = int((stop - offset) / period) + 1
+        jitter = pattern * period * (np.arange(count) % 2)
+        result.append(offset + period * np.arange(count) + jitter)
+    return result
+
+
+def test_frequency_from_every_sequence():
+    edges = sequences(2.5e9, [0.0, 0.05e-9, 0.1e-9, 0.15e-9, 0.2e-9, 0.25e-9, 0.3e-9, 0.35e-9])
+    assert ring.read_frequency(edges, 1.0e-9, 1.9e-9) == pytest.approx(2.5e9, rel=1e-9)
+
+
+def test_frequency_is_not_twice_or_half():
+    edges = sequences(5.0e9, [0.0, 0.1e-9])
+    assert ring.read_frequency(edges, 1.0e-9, 1.9e-9) == pytest.approx(5.0e9, rel=1e-9)
+
+
+def test_alternating_periods_leave_a_small_error():
+    # 0.02% longer and shorter periods in turn, as the divider's load gives clk0
+    edges = sequences(2.43e9, np.arange(8) * 0.05e-9, pattern=2e-4)
+    frequency = ring.read_frequency(edges, 1.0e-9, 1.0e-9 + ring.READ_S)
+    assert abs(frequency / 2.43e9 - 1) < 1e-4
+
+
+def test_one_edge_in_a_sequence_fails():
+    edges = sequences(2.0e9, [0.0, 0.25e-9])
+    with pytest.raises(ValueError, match="1 edge"):
+        ring.read_frequency(edges, 1.1e-9, 1.6e-9)
+
+
+def test_no_sequence_fails():
+    with pytest.raises(ValueError):
+        ring.read_frequency([], 1.0e-9, 2.0e-9)
+
+
+def test_edges_out_of_order_fail():
+    edges = [np.array([2.0e-9, 1.6e-9, 1.2e-9])]
+    with pytest.raises(ValueError):
+        ring.read_frequency(edges, 1.0e-9, 2.1e-9)
+
+
+def write_ring(folder, frequency, stop):
+    time = np.arange(0, stop, 2e-12)
+    phases = [0.35 + 0.35 * np.sin(2 * np.pi * frequency * time - quarter * np.pi / 2) for quarter in range(4)]
+    swing = 0.6 + 0.1 * np.sin(2 * np.pi * frequency * time)
+    rows = [" ".join(f"{value:.6e}" for value in row) for row in np.column_stack([time, *phases, swing])]
+    header = "time v(clk0) v(clk90) v(clk180) v(clk270) v(xvco.ring2p)"
+    (folder / "ring.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_steps_read_the_ring_frequency(tmp_path):
+    write_ring(tmp_path, 2.43e9, ring.stop_time(2))
+    frequencies, swings, _ = ring.read_steps(tmp_path, VDD, 2)
+    assert frequencies == pytest.approx(2.43e9, rel=1e-5)
+    assert swings == pytest.approx(0.2, rel=1e-2)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises((OSError, ValueError)):
+        ring.read_steps(tmp_path, VDD, 2)
+
+
+# SETTLED DWELL
+
+def test_dwell_move_is_the_largest_in_either_order():
+    short = {0: [2.5e9, 2.4e9], 8: [4.5e9, 4.4e9]}
+    long = {0: [2.5005e9, 2.4e9], 8: [4.5e9, 4.4088e9]}
+    assert ring.dwell_move_pct(short, long) == (pytest.approx(0.2), 8, 1)
+    long = {0: [2.5005e9, 2.4e9], 8: [4.5e9, 4.4011e9]}
+    assert ring.dwell_move_pct(short, long) == (pytest.approx(0.025), 8, 1)
+    swapped = {0: [2.5e9, 2.4048e9], 8: [4.5009e9, 4.4e9]}
+    assert ring.dwell_move_pct(short, swapped) == (pytest.approx(0.2), 0, 1)
+
+
+def test_dwell_move_counts_a_fall():
+    move, band, index = ring.dwell_move_pct({3: [3.0e9]}, {3: [2.997e9]})
+    assert (move, band, index) == (pytest.approx(0.1), 3, 0)
+
+
+def test_settled_bands_do_not_move():
+    curves = {0: np.array([2.5e9, 2.4e9]), 15: np.array([6.0e9, 5.6e9])}
+    assert ring.dwell_move_pct(curves, curves)[0] == 0.0
+
+
+@pytest.mark.parametrize("short, long", [({0: [2.5e9]}, {1: [2.5e9]}),
+                                         ({0: [2.5e9, 2.4e9]}, {0: [2.5e9]}),
+                                         ({0: [2.5e9]}, {0: [float("nan")]}),
+                                         ({0: [0.0]}, {0: [2.5e9]}),
+                                         ({}, {})])
+def test_garbled_dwell_curves_fail(short, long):
+    with pytest.raises(ValueError):
+        ring.dwell_move_pct(short, long)
