@@ -5,9 +5,10 @@ from model.spice import SimulationError, prepare, run_many
 
 WINDOW_MARGIN = 0.15
 TAP_MARGIN = 0.20
-# The swing control, the bias and the filter's third pole settle within 0.05% by 2 ns after
-# a step at ss, and the start from the operating point needs 1 ns more. A read of 0.9 ns
-# holds two whole periods of every phase down to 2.2 GHz.
+# At ss the filter's third pole and the swing control leave about 0.01% by 2 ns after a step.
+# The bias's start from the operating point and the swing reference's 15 ns pole drift more
+# slowly, and a read at twice the dwell must move no frequency by more than DWELL_LIMIT_PCT
+# (make dwell-check). A read of 0.9 ns holds two periods of every edge sequence down to 2.2 GHz.
 START_S = 1.0e-9
 SETTLE_S = 2.0e-9
 READ_S = 0.9e-9
@@ -61,8 +62,8 @@ def read_frequency(sequences, start, stop):
     """Frequency from a least-squares period common to every edge sequence in [start, stop],
     each sequence with an offset of its own.
 
-    One sequence's first and last edges alone leave the converters' cycle-to-cycle pattern
-    and the crossing interpolation in a short read, about 0.01% in 1 ns at ss.
+    clk0's periods alternate by about 0.02% with the divide-by-two's load, so a read from
+    one sequence's first and last edges alone wanders by about 0.01% in 1 ns.
     """
     if not sequences:
         raise ValueError("no edge sequence to read")
