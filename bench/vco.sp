@@ -1,4 +1,4 @@
-ring with every load of the loop, vtune stepped through the window
+ring with the loads it has in the loop, vctrl stepped through the window behind the third pole
 .include corner.spice
 .include cells.spice
 .include settings.spice
