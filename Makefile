@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot dwell-check
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -50,6 +50,14 @@ pload-leakage:
 	-signoff sim $(CONFIG) loop -D job=pload-leakage --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss) --out build/signoff/pload-leakage
 	grep -E "^(filter_kohm|band|worst_)" build/signoff/pload-leakage/spec/loop/*/command.log
 	grep -q "^shift_within_limit = 1" build/signoff/pload-leakage/spec/loop/*/command.log
+
+# Stepped tuning runs of bands 0, 8 and 15 at the dwell and at twice it. signoff sim exits 1
+# here because the loop bench's own rows are not printed, so the job's own verdict is checked.
+dwell-check: CORNER = ss
+dwell-check:
+	-signoff sim $(CONFIG) loop -D job=dwell-check --corner $(CORNER) --out build/signoff/dwell-check-$(CORNER)
+	grep "^dwell_" build/signoff/dwell-check-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^dwell_ok = 1$$" build/signoff/dwell-check-$(CORNER)/spec/loop/$(CORNER)/command.log
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose
