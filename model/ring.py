@@ -1,6 +1,7 @@
 import numpy as np
 
 from model import measure
+from model.sampler import sampling_edges
 from model.spice import SimulationError, prepare, run_many
 
 WINDOW_MARGIN = 0.15
@@ -81,28 +82,31 @@ def read_frequency(sequences, start, stop):
     return squares / products
 
 
-def read_steps(folder, vdd, count, dwell=SETTLE_S + READ_S, settle=SETTLE_S):
+def read_steps(folder, vdd, count, dwell=SETTLE_S + READ_S, settle=SETTLE_S, levels=None):
     """The ring's frequency from the rising and falling edges of all four phases, cell 2's
-    single-ended swing and the worst spacing error of the four phases without mismatch, in
-    each step's read window."""
+    single-ended swing and, where the switches' turn-off levels are given, the worst spacing
+    error of the four phases' falling edges at those levels, in each step's read window.
+    Without levels the spacings are not read and come back as NaN."""
     data = measure.read_wrdata(folder / "ring.txt", [f"v({phase})" for phase in PHASES] + ["v(xvco.ring2p)"])
-    edges = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "rise") for phase in PHASES]
     sequences = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, edge)
                  for phase in PHASES for edge in ("rise", "fall")]
+    falls = None if levels is None else sampling_edges(data, levels)
     frequencies, swings, spacings = [], [], []
     for start, stop in step_windows(count, dwell=dwell, settle=settle):
         frequencies.append(read_frequency(sequences, start, stop))
         inside = (data["time"] >= start) & (data["time"] <= stop)
         swings.append(np.ptp(data["v(xvco.ring2p)"][inside]))
-        spacings.append(measure.worst_error(measure.spacing_errors(edges, start, stop)))
+        spacings.append(np.nan if falls is None else measure.worst_error(measure.spacing_errors(falls, start, stop)))
     return np.array(frequencies), np.array(swings), np.array(spacings)
 
 
-def tuning_runs(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S, settle=SETTLE_S):
-    """Frequency and swing against vtune for each band, one stepped run a band."""
+def tuning_runs(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S, settle=SETTLE_S,
+                levels=None):
+    """Frequency and swing against vtune for each band, one stepped run a band, and the
+    spacings at the switches' turn-off levels where they are given."""
     jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}", dwell=dwell) for band in bands]
     run_many(jobs, workers)
-    return {band: read_steps(job[0], corner.vdd, len(vtunes), dwell, settle) for band, job in zip(bands, jobs)}
+    return {band: read_steps(job[0], corner.vdd, len(vtunes), dwell, settle, levels) for band, job in zip(bands, jobs)}
 
 
 def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S, settle=SETTLE_S):

@@ -164,6 +164,41 @@ def test_steps_read_the_ring_frequency(tmp_path):
     assert swings == pytest.approx(0.2, rel=1e-2)
 
 
+def write_clocks(folder, frequency, stop, duties):
+    """Square clocks a quarter period apart, each high for its own share of the period."""
+    time = np.arange(0, stop, 1e-12)
+    phases = [np.where((frequency * time - quarter / 4) % 1.0 < duty, 0.7, 0.0) for quarter, duty in enumerate(duties)]
+    swing = 0.6 + 0.1 * np.sin(2 * np.pi * frequency * time)
+    rows = [" ".join(f"{value:.6e}" for value in row) for row in np.column_stack([time, *phases, swing])]
+    header = "time v(clk0) v(clk90) v(clk180) v(clk270) v(xvco.ring2p)"
+    (folder / "ring.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+LEVELS = {phase: 0.35 for phase in ring.PHASES}
+
+
+def test_spacing_is_read_on_the_falling_edges(tmp_path):
+    early = 0.5 - 10 / 360  # clk90 falls 10 degrees early and rises on time
+    write_clocks(tmp_path, 2.43e9, ring.stop_time(2), [0.5, early, 0.5, 0.5])
+    _, _, spacings = ring.read_steps(tmp_path, VDD, 2, levels=LEVELS)
+    assert spacings == pytest.approx(10.0, abs=1.0)  # a 1 ps sample is 0.9 degrees
+
+
+def test_spacing_is_read_at_each_switch_level(tmp_path):
+    write_ring(tmp_path, 2.43e9, ring.stop_time(2))
+    levels = dict(LEVELS, clk90=0.35 + 0.35 * np.sin(np.radians(10)))
+    _, _, spacings = ring.read_steps(tmp_path, VDD, 2, levels=levels)
+    assert spacings == pytest.approx(10.0, abs=0.3)
+    _, _, even = ring.read_steps(tmp_path, VDD, 2, levels=LEVELS)
+    assert even == pytest.approx(0.0, abs=0.3)
+
+
+def test_spacing_without_levels_is_not_read(tmp_path):
+    write_ring(tmp_path, 2.43e9, ring.stop_time(2))
+    _, _, spacings = ring.read_steps(tmp_path, VDD, 2)
+    assert np.all(np.isnan(spacings))
+
+
 def test_a_missing_record_fails(tmp_path):
     with pytest.raises((OSError, ValueError)):
         ring.read_steps(tmp_path, VDD, 2)
