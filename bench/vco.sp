@@ -34,6 +34,12 @@ Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 
 Xhalf ring4p ring4n half_p half_n nbias vdd 0 div2
 Xconvert half_p half_n half_clock nbias vdd 0 cml2cmos
 
+* COUNTER'S CLOCK INPUT
+* The converter keeps the load of the counter's clock gate (3 + 3 fins, about 2 fF).
+* Left open, its fast edge stopped the ff runs with a time step too small at 0.98 ns.
+Cck half_clock 0 2f
+Cw_clock half_clock 0 {0.15f*wire}
+
 * SAMPLING SWITCHES
 * As in the quadrature deck, whose scatter code reaches the switches through this subcircuit.
 .subckt sampling_switch gate middle vss
