@@ -70,6 +70,28 @@ def crossings(time, signal, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def crossings_cubic(time, signal, level, edge):
+    """Times where signal crosses level on a 'rise' or 'fall' edge, from a cubic through the
+    two points either side of each crossing. A linear read of a curved edge, as near the top
+    of a clock's swing, is off by a sizeable part of the time step."""
+    time = np.asarray(time, dtype=float)
+    offset = np.asarray(signal, dtype=float) - level
+    linear = crossings(time, signal, level, edge)
+    before, after = offset[:-1], offset[1:]
+    found = (before < 0) & (after >= 0) if edge == "rise" else (before > 0) & (after <= 0)
+    times = []
+    for index, guess in zip(np.flatnonzero(found), linear):
+        if index < 1 or index + 2 >= time.size:
+            times.append(guess)
+            continue
+        span = slice(index - 1, index + 3)
+        step = time[index + 1] - time[index]
+        roots = np.roots(np.polyfit((time[span] - time[index]) / step, offset[span], 3))
+        inside = [root.real for root in roots if abs(root.imag) <= 1e-9 and 0 <= root.real <= 1]
+        times.append(time[index] + inside[0] * step if len(inside) == 1 else guess)
+    return np.array(times)
+
+
 def window(edges, start, stop):
     edges = np.asarray(edges, dtype=float)
     return edges[(edges >= start) & (edges <= stop)]

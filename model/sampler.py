@@ -55,4 +55,4 @@ def turn_off_levels(folder, devices):
 
 def sampling_edges(data, levels):
     """Falling edges of each phase at its switch's turn-off level."""
-    return [measure.crossings(data["time"], data[f"v({phase})"], levels[phase], "fall") for phase in PHASES]
+    return [measure.crossings_cubic(data["time"], data[f"v({phase})"], levels[phase], "fall") for phase in PHASES]

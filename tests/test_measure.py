@@ -474,3 +474,37 @@ def test_duty_cycle_missing_or_extra_fall():
         measure.duty_cycle(rises, np.sort(np.concatenate([rises + 50e-12, rises + 100e-12])), 0, 3e-9)
     with pytest.raises(ValueError, match="no whole period"):
         measure.duty_cycle(rises, rises + 100e-12, 0, 100e-12)
+
+
+# CUBIC CROSSINGS
+
+def sampled_clock(step=4e-12, frequency=2.5e9, stop=4e-9):
+    time = np.arange(0, stop, step)
+    return time, 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_cubic_crossings_near_the_top_of_the_swing(edge):
+    time, clock = sampled_clock()
+    level = 0.6  # 0.714 of the way up, where the edge is curved
+    phase = np.arcsin((level - 0.35) / 0.35)
+    first = (phase if edge == "rise" else np.pi - phase) / (2 * np.pi * 2.5e9)
+    exact = first + np.arange(10) / 2.5e9
+    cubic = measure.crossings_cubic(time, clock, level, edge)[:10]
+    linear = measure.crossings(time, clock, level, edge)[:10]
+    assert np.max(np.abs(cubic - exact)) < 0.02e-12
+    assert np.max(np.abs(linear - exact)) > 5 * np.max(np.abs(cubic - exact))
+
+
+def test_cubic_crossings_keep_the_edge_kind():
+    time, clock = sampled_clock()
+    rises = measure.crossings_cubic(time, clock, 0.35, "rise")
+    falls = measure.crossings_cubic(time, clock, 0.35, "fall")
+    assert rises[0] == pytest.approx(0.0, abs=0.05e-12) or rises[0] == pytest.approx(0.4e-9, abs=0.05e-12)
+    assert falls[0] == pytest.approx(0.2e-9, abs=0.05e-12)
+
+
+def test_cubic_crossings_unknown_edge():
+    time, clock = sampled_clock()
+    with pytest.raises(ValueError):
+        measure.crossings_cubic(time, clock, 0.35, "both")
