@@ -763,3 +763,97 @@ log, after its settling run had settled in 20 cycles. The same deck, copied from
 run, runs through at a 2 ps time step and at a charge tolerance of 1e-18 C: 9 divider
 periods of 18 ring periods each and a 19 ps lead corrected to -8 ps, the right sign. The
 check now runs at 2 ps, which costs about five CPU-minutes more.
+
+Gate drivers leaking into the filtered pload
+--------------------------------------------
+The band slices' gate drivers swung each slice's load gates between vdd and pload. With
+pload behind a filter, the off pmos_lvt pull-up of every enabled slice leaked into it
+from vdd, about 5.4 nA a fin at ss and 125 C. Each band bit added about 41 nA, and band
+15 drew 162 nA into the filtered side (``make pload-leakage`` at ss on the old cells),
+which is 58.5 mV through 360 kOhm and near 20 mV through the 120 kOhm of the first filter
+at ss. That explains the 16.3% overlap of the run on commit 1135e83. An rvt or stacked
+driver would still leave several nA a bit. The slice loads' gates now sit on pload for
+good, and a pmos_slvt switch between vdd and each slice stack, three times the load's
+fins, sets the band from the old drivers wired as an inverter. Only gates hang on pload,
+and their tunnelling leaves 1.7 nA at ss, 0.61 mV through 360 kOhm.
+
+Band switch at the output
+-------------------------
+The first band switch sat between the output and the slice stack. Its drain loaded the
+output in every band, and band 15 fell from 6.01 to 5.14 GHz at ss. On the vdd side the
+top band keeps 5.6 GHz. Off slices still hang their loads' channels on the output, which
+slows the lower bands (band 0 from 2.43 to 2.16 GHz at ss) and left 40.7% overlap at ss.
+
+Filter bypass on the preset enable
+----------------------------------
+The preset enable is low during the bias wait, so a bypass driven from it would have left
+pload settling in RF times CF (4.3 us at ss) there and then jumping to the diode's level
+when the band search began. The bypass is held closed from the pump enable instead, so it
+opens only when the loop is closed. Opening it moves pload by 0.019 to 0.026 mV at ss.
+
+Degenerated load-bias mirror
+----------------------------
+RSQ and RSL (26 mV at tt) under the load-bias sink and its reference lower only the
+sink's own noise. At ff they moved pload's share of the random jitter from 0.366 to
+0.361 ps, because the core's flicker noise below 100 kHz dominates and the 7.5 ratio
+copies it unchanged. They are kept, as they cost nothing.
+
+Bias offsets that move the ring off its lock point
+--------------------------------------------------
+With threshold offsets on every device of the quadrature deck, seeds 1 to 10 at tt ran
+anywhere from 2.2 to 8.4 GHz at the 4.0 and 5.0 GHz lock points. A run with the bias's
+offsets alone (seed 1) ran at 1.1 GHz, and one with the swing control's alone (seed 2)
+at 3.86 GHz. In the beta multiplier the core current follows the gate-source difference
+across RB (about 60 mV at tt), so one 2-fin device's 21 mV sigma moves every current by
+about a third. The band search absorbs a few percent, not this.
+
+Converter's falling edge set by its first inverter
+--------------------------------------------------
+One-sigma offsets one device at a time (tt, 4.0 GHz, falling edges at the switches'
+turn-off level) put the converter's self-biased inverter first: NP1 at 6 fins moved the
+spacing 1.5 deg and NN2 0.6 deg, while NN1, which set the rising edge, moved the falling
+edge only 0.1 deg. Four attempts followed:
+
+- inverters from 6/2 to 48/16 fins with CC at 40 fF and RF at 15 kOhm: NP1 0.52 deg,
+  about 0.68 deg a converter;
+- a second inverter on the other drain with a cross-coupled tie: ngspice stopped with a
+  time step too small at 0.645 ns at tt, and it was not kept;
+- the front end at 600 uA into 300 Ohm, the same 0.18 V drop at twice the bandwidth:
+  about 0.55 deg a converter, kept;
+- inverters at twice those fins: no gain, as the larger gate load slowed the front end
+  by as much as the offset fell.
+
+Staircase read before the swing reference settles
+-------------------------------------------------
+The stepped tuning runs now hold each point 2.9 ns and read its last 0.9 ns. A run at
+twice the dwell moves no frequency by more than 0.047% at ss, but 0.281% at tt (band 15
+at vdd - 0.15 V). The swing reference (RT, RB and CR in the swing control, about 10 ns
+at tt and 15 ns at ss) lags the staircase at the upper points, because the top-of-window
+follower draws from it. Band 12 held 25 ns at tt reads 0.54 to 0.57% under the staircase
+at its two upper points. A faster reference, or a follower that draws from a buffered
+node, would remove it. It is not done, so the tuning curves at tt carry that lag.
+
+Converter output left open in the tuning deck
+---------------------------------------------
+The tuning deck was cut to the divider's divide-by-two and its converter, which is all
+the ring sees. With the larger converter inverters and nothing on the converter's
+output, the model bench's ring run at ff (band 12) stopped with a time step too small at
+0.977 ns. It failed at the same instant with 1 fF on the band bits, a larger reltol or
+gear integration, and ran with a 2 ps step or with the old converter. Two fF on the
+converter's output, the counter's clock gate, lets it run through at the 4 ps step.
+
+Falling edges read between samples
+----------------------------------
+The sampling switch turns off at 0.53 V of a 0.665 V swing at ss, where the converter's
+falling edge is curved. Read by linear interpolation between 4 ps samples, the nominal
+spacing of the tuning runs wandered from 0.02 to 0.96 deg between neighbouring points of
+one band. A cubic through the two samples either side of each crossing halves it (band 12
+at 0.333 V: 0.96 to 0.38 deg) and is now the read at the switches' level.
+
+Tests that could not fail
+-------------------------
+The jitter tests compared values near 1e-12 s and 1e-22 A^2/Hz with
+``pytest.approx(x, rel=..)``, whose default absolute tolerance of 1e-12 accepts any such
+value, so an expected value wrong by a factor of 2 passed. Every such comparison now
+carries ``abs=0``, and a planted factor of 2 fails. The other test files compare values
+of 1e-11 and above, where the default tolerance is 10% or less.

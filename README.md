@@ -117,6 +117,9 @@ reason.
 | `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides and a steady 50 ps offset |
 | `make window CORNER=tt` | the window comparators' thresholds and response |
 | `make div-state CORNER=tt` | the divider phase latch against the edges counted from its waveforms, N = 16, 18, 20 |
+| `make pload-leakage CORNER=ss` | a DC operating point of the ring in every band with pload's filter open, printing the leakage into the filtered side and the shift it makes; fails at 1 mV |
+| `make dwell-check CORNER=ss` | bands 0, 8 and 15 of the tuning runs at the dwell and at twice it, printing the largest frequency move; fails over 0.05% |
+| `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
