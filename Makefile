@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage bias-mismatch
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -49,6 +49,13 @@ window pfd-wide div-state:
 pload-leakage:
 	-signoff sim $(CONFIG) loop -D job=pload-leakage --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss) --out build/signoff/pload-leakage
 	grep -E "^(filter_kohm|band|worst_)" build/signoff/pload-leakage/spec/loop/*/command.log
+
+# signoff sim exits 1 here because the loop bench's own rows are not printed, so the
+# job's worst moves are checked in its log.
+bias-mismatch:
+	-signoff sim $(CONFIG) loop -D job=bias-mismatch --corner $(CORNER) --out build/signoff/bias-mismatch-$(CORNER)
+	grep -E "^(nominal_ghz|band|vtune_v|[a-z]+_worst_|failed_runs|cpu_minutes)" build/signoff/bias-mismatch-$(CORNER)/spec/loop/*/command.log
+	grep -q "^failed_runs = 0" build/signoff/bias-mismatch-$(CORNER)/spec/loop/*/command.log
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose

@@ -3,6 +3,7 @@ import resource
 import sys
 
 from model import crossings, figures, fits, measure, plant_cases
+from model.bias_mismatch import bias_mismatch
 from model.jitter import NOISE_NODES, standalone
 from model.leakage import LIMIT_MV, pload_leakage, worst_shift
 from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
@@ -219,6 +220,16 @@ def pload_leakage_bench():
         raise SimulationError(f"band {band} moves pload {row['shift_mv']:+.3f} mV, over {LIMIT_MV} mV")
 
 
+def bias_mismatch_bench():
+    result, failed = bias_mismatch(Corner())
+    for key, value in result.items():
+        print(f"{key} = {value:.5g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"failed_runs = {len(failed)}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    if failed:
+        raise SimulationError("no frequency from " + ", ".join(failed))
+
+
 def block_verdict(figures, verdict):
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
@@ -255,7 +266,7 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
-        "jitter": jitter_bench, "pload-leakage": pload_leakage_bench,
+        "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
         "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench}
 
 
