@@ -31,10 +31,10 @@ NLT2 lt vtune vdd vdd pmos_slvt l=20n nfin=12  $ tuning load of two full cells
 
 NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=9  $ tuning tail share of a full and a half cell
 NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=9  $ tuning tail share of a full and a half cell
-NRD1 rt rt rdm vss nmos_slvt l=20n nfin=96  $ tuning tail share of a full and a half cell
-NRD2 rdm rt vss vss nmos_lvt l=20n nfin=24  $ tuning tail share of a full and a half cell
-NTT1 rtail rt ttm vss nmos_slvt l=20n nfin=108  $ tuning tail share of a full and a half cell
-NTT2 ttm rt vss vss nmos_lvt l=20n nfin=27  $ tuning tail share of a full and a half cell
+NRD1 rt rt rdm vss nmos_slvt l=20n nfin=384  $ tuning tail share of a full and a half cell, four times wide for matching
+NRD2 rdm rt vss vss nmos_lvt l=20n nfin=96  $ tuning tail share of a full and a half cell, four times wide for matching
+NTT1 rtail rt ttm vss nmos_slvt l=20n nfin=432  $ tuning tail share, 27:24 to NRD as before
+NTT2 ttm rt vss vss nmos_lvt l=20n nfin=108  $ tuning tail share, 27:24 to NRD as before
 
 NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b0 is high
 NG0N g0 b0 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
@@ -78,14 +78,16 @@ NS33 s3b b3 vss vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
 * leave the pair some drain-source voltage.
 NAT1 at ntail atm vss nmos_slvt l=20n nfin=32  $ self-cascode top, as the ring tails
 NAT2 atm ntail vss vss nmos_lvt l=20n nfin=8  $ 16 uA at tt, 2 uA a fin as ntail
-NIP pa rep at vss nmos_slvt l=20n nfin=64  $ 3.8 mV sigma Vt, 2% of the drop
-NIN pb vref at vss nmos_slvt l=20n nfin=64  $ matched to NIP
-NPA pa pa vdd vdd pmos_slvt l=20n nfin=32  $ diode at 0.25 uA a fin
-NPB pb pb vdd vdd pmos_slvt l=20n nfin=32  $ matched to NPA
-NPO nswing pa vdd vdd pmos_slvt l=20n nfin=32  $ sources into nswing, 1:1
-NPM mb pb vdd vdd pmos_slvt l=20n nfin=32  $ 1:1 into the sink's diode
-NND mb mb vss vss nmos_lvt l=20n nfin=8  $ sink's diode
-NNO nswing mb vss vss nmos_lvt l=20n nfin=8  $ sinks from nswing, 1:1
+NIP pa rep at vss nmos_slvt l=20n nfin=256  $ 1.9 mV sigma Vt, deep in weak inversion so its gm holds
+NIN pb vref at vss nmos_slvt l=20n nfin=256  $ matched to NIP
+NPA pa pa vdd vdd pmos_slvt l=20n nfin=128  $ diode at 0.06 uA a fin, its offset reaches nswing as the pair's
+NPB pb pb vdd vdd pmos_slvt l=20n nfin=128  $ matched to NPA
+NPO nswing pa vdd vdd pmos_slvt l=20n nfin=128  $ sources into nswing, 1:1
+NPM mb pb vdd vdd pmos_slvt l=20n nfin=128  $ 1:1 into the sink's diode
+NND mb mb snd vss nmos_lvt l=20n nfin=32  $ sink's diode, 0.25 uA a fin; at 8 fins and undegenerated it held the largest share of the offset
+RND snd vss {6.2k*rscale}  $ 50 mV at tt, halves the sink's offset
+NNO nswing mb sno vss nmos_lvt l=20n nfin=32  $ sinks from nswing, 1:1
+RNO sno vss {6.2k*rscale}  $ matches RND
 CC nswing vss {1p*cscale}  $ dominant pole with the tail gates, 44% overshoot at worst (ff, 1.2 x passives)
 
 * WIRE LOAD
@@ -125,4 +127,6 @@ Cw32 w0 vss {0.15f*wire}
 Cw33 w1 vss {0.15f*wire}
 Cw34 w2 vss {0.15f*wire}
 Cw35 w3 vss {0.15f*wire}
+Cw36 snd vss {0.15f*wire}
+Cw37 sno vss {0.15f*wire}
 .ends vco_swing
