@@ -19,6 +19,7 @@ WORKERS = 2
 # Band and vtune for 4.5 GHz without mismatch, from one lock point search a corner
 LOCK_POINTS = {
     "tt": (9, 0.29555),
+    "ss": (12, 0.33866),
 }
 
 # The bias is instantiated in the deck, and offsets go only on instances inside a
