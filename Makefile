@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot dwell-check
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot dwell-check bias-mismatch
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -58,6 +58,13 @@ dwell-check:
 	-signoff sim $(CONFIG) loop -D job=dwell-check --corner $(CORNER) --out build/signoff/dwell-check-$(CORNER)
 	grep "^dwell_" build/signoff/dwell-check-$(CORNER)/spec/loop/$(CORNER)/command.log
 	grep -q "^dwell_ok = 1$$" build/signoff/dwell-check-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# signoff sim exits 1 here because the loop bench's own rows are not printed, so the
+# job's worst moves are checked in its log.
+bias-mismatch:
+	-signoff sim $(CONFIG) loop -D job=bias-mismatch --corner $(CORNER) --out build/signoff/bias-mismatch-$(CORNER)
+	grep -E "^(nominal_ghz|band|vtune_v|[a-z]+_worst_|failed_runs|cpu_minutes)" build/signoff/bias-mismatch-$(CORNER)/spec/loop/*/command.log
+	grep -q "^failed_runs = 0" build/signoff/bias-mismatch-$(CORNER)/spec/loop/*/command.log
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose
