@@ -23,22 +23,22 @@ NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=60  $ band 0 conductance, ten slic
 NLBn2 lbn pload vdd vdd pmos_slvt l=20n nfin=60  $ stacked as the pload diode is
 
 * TUNING LOADS ON VTUNE
-NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=12  $ two slice units, so adjacent bands overlap by about half
-NLTp2 ltp vtune vdd vdd pmos_slvt l=20n nfin=12  $ slvt stays on up to vdd - 0.15 V
-NLTn1 outn vtune ltn vdd pmos_slvt l=20n nfin=12  $ two slice units, so adjacent bands overlap by about half
-NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=12  $ slvt stays on up to vdd - 0.15 V
+NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=16  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
+NLTp2 ltp vtune vdd vdd pmos_slvt l=20n nfin=16  $ slvt stays on up to vdd - 0.15 V
+NLTn1 outn vtune ltn vdd pmos_slvt l=20n nfin=16  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
+NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=16  $ slvt stays on up to vdd - 0.15 V
 
 * TUNING TAIL SHARE
 * A saturated copy of one tuning load feeds a tail share, so the tail follows the
 * load conductance as vtune moves and the swing holds across the window. The copy and
 * its diode run at 11 times the load's current, so their offsets, which the mirror
 * passes on to the tail, fall by 3.3.
-NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=132  $ 11 times NLTp1, at least 64 fins for its multiplied offset
-NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=132  $ 11 times NLTp2
+NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=132  $ 8.25 times NLTp1, at least 64 fins for its multiplied offset
+NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=132  $ 8.25 times NLTp2
 NRD1 rt rt rdm vss nmos_slvt l=20n nfin=1408  $ self-cascode top, four times NRD2
 NRD2 rdm rt vss vss nmos_lvt l=20n nfin=352  $ diode of the copy, 11 times its first size with NRT
-NTT1 tail rt ttm vss nmos_slvt l=20n nfin=144  $ self-cascode top
-NTT2 ttm rt vss vss nmos_lvt l=20n nfin=36  $ 1.1 x the load copy's current over 11, as the base tail
+NTT1 tail rt ttm vss nmos_slvt l=20n nfin=192  $ self-cascode top
+NTT2 ttm rt vss vss nmos_lvt l=20n nfin=48  $ 1.1 x the load copy's current over 8.25, as the base tail
 
 * BAND SWITCHING
 * The slice loads sit on the filtered pload for good and a switch between vdd and

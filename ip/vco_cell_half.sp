@@ -23,22 +23,22 @@ NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=30  $ band 0 conductance, ten slic
 NLBn2 lbn pload vdd vdd pmos_slvt l=20n nfin=30  $ stacked as the pload diode is
 
 * TUNING LOADS ON VTUNE
-NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=6  $ two slice units, so adjacent bands overlap by about half
-NLTp2 ltp vtune vdd vdd pmos_slvt l=20n nfin=6  $ slvt stays on up to vdd - 0.15 V
-NLTn1 outn vtune ltn vdd pmos_slvt l=20n nfin=6  $ two slice units, so adjacent bands overlap by about half
-NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=6  $ slvt stays on up to vdd - 0.15 V
+NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=8  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
+NLTp2 ltp vtune vdd vdd pmos_slvt l=20n nfin=8  $ slvt stays on up to vdd - 0.15 V
+NLTn1 outn vtune ltn vdd pmos_slvt l=20n nfin=8  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
+NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=8  $ slvt stays on up to vdd - 0.15 V
 
 * TUNING TAIL SHARE
 * A saturated copy of one tuning load feeds a tail share, so the tail follows the
 * load conductance as vtune moves and the swing holds across the window. The copy and
 * its diode run at 22 times the load's current, so their offsets, which the mirror
 * passes on to the tail, fall by 4.7.
-NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=132  $ 22 times NLTp1, at least 64 fins for its multiplied offset
-NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=132  $ 22 times NLTp2
+NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=132  $ 16.5 times NLTp1, at least 64 fins for its multiplied offset
+NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=132  $ 16.5 times NLTp2
 NRD1 rt rt rdm vss nmos_slvt l=20n nfin=1408  $ self-cascode top, four times NRD2
 NRD2 rdm rt vss vss nmos_lvt l=20n nfin=352  $ diode of the copy, 22 times its first size with NRT
-NTT1 tail rt ttm vss nmos_slvt l=20n nfin=72  $ self-cascode top
-NTT2 ttm rt vss vss nmos_lvt l=20n nfin=18  $ 1.1 x the load copy's current over 22, as the base tail
+NTT1 tail rt ttm vss nmos_slvt l=20n nfin=96  $ self-cascode top
+NTT2 ttm rt vss vss nmos_lvt l=20n nfin=24  $ 1.1 x the load copy's current over 16.5, as the base tail
 
 * BAND SWITCHING
 * The slice loads sit on the filtered pload for good and a switch between vdd and

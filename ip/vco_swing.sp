@@ -28,11 +28,11 @@ NT2 tm nswing vss vss nmos_lvt l=20n nfin=138  $ base tail of a full and a half 
 
 NLB1 rep pload lb vdd pmos_slvt l=20n nfin=60  $ base load of two full cells
 NLB2 lb pload vdd vdd pmos_slvt l=20n nfin=60  $ base load of two full cells
-NLT1 rep vtune lt vdd pmos_slvt l=20n nfin=12  $ tuning load of two full cells
-NLT2 lt vtune vdd vdd pmos_slvt l=20n nfin=12  $ tuning load of two full cells
+NLT1 rep vtune lt vdd pmos_slvt l=20n nfin=16  $ tuning load of two full cells
+NLT2 lt vtune vdd vdd pmos_slvt l=20n nfin=16  $ tuning load of two full cells
 
-NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=9  $ tuning tail share of a full and a half cell
-NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=9  $ tuning tail share of a full and a half cell
+NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=12  $ tuning tail share of a full and a half cell
+NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=12  $ tuning tail share of a full and a half cell
 NRD1 rt rt rdm vss nmos_slvt l=20n nfin=384  $ tuning tail share of a full and a half cell, four times wide for matching
 NRD2 rdm rt vss vss nmos_lvt l=20n nfin=96  $ tuning tail share of a full and a half cell, four times wide for matching
 NTT1 rtail rt ttm vss nmos_slvt l=20n nfin=432  $ tuning tail share, 27:24 to NRD as before

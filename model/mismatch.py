@@ -5,14 +5,15 @@ import numpy as np
 # Instances that carry their own offsets, in the order the offsets are drawn. A parent
 # of None is the deck's top level. New places go at the end, so the offsets drawn for
 # the earlier ones stay as they were.
-# The bias block is left out. It is common to the four phases, and with its offsets the
-# ring of seeds 1 to 10 ran anywhere from 1.1 to 8.4 GHz at tt in place of 4.0 or 5.0 GHz.
+# The bias came last, once its core was sized for matching: before that its offsets alone
+# ran the ring of seed 1 at 1.1 GHz in place of 4.0 GHz.
 PLACES = (
     ("vco", "X1"), ("vco", "X2"), ("vco", "X3"), ("vco", "X4"),
     ("vco", "Xc0"), ("vco", "Xc180"), ("vco", "Xc90"), ("vco", "Xc270"),
     ("vco", "Xdummy"), ("divider", "Xhalf"),
     ("vco", "Xswing"), ("divider", "Xconvert"), ("divider", "Xcount"),
     (None, "Xs0"), (None, "Xs90"), (None, "Xs180"), (None, "Xs270"),
+    (None, "Xbias"),
 )
 NFIN = re.compile(r"\bnfin\s*=\s*(\d+)", re.IGNORECASE)
 

@@ -81,18 +81,16 @@ def test_every_device_of_every_instance_gets_one():
     for shared in ("vco_cell", "vco_cell_half", "vco_swing", "cml2cmos", "div2", "div_tspc", "bias",
                    "sampling_switch"):
         assert not any("delvtrand" in device for device in device_lines(text, shared))
-    assert "bias_xbias" not in text
+    assert "bias_xbias" in text
 
 
-def test_every_device_of_the_deck_but_the_bias_is_in_the_offsets():
+def test_every_device_of_the_deck_is_in_the_offsets():
     text = design()
     lines = logical_lines(text)
     blocks = subcircuits(lines)
     expected = 0
     for row in top_level(lines, blocks):
         words = lines[row].split()
-        if words and words[0].lower() == "xbias":
-            continue
         if words and words[0][0] in "nN":
             expected += 1
         elif words and words[0][0] in "xX":
@@ -101,9 +99,8 @@ def test_every_device_of_the_deck_but_the_bias_is_in_the_offsets():
     assert expected > 400
     assert len(offsets) == expected
     paths = {path for path, _, _ in offsets}
-    for device in ("xs90.ns", "vco.xswing.", "divider.xcount.ngate1", "vco.xc270.", "vco.xdummy."):
+    for device in ("xs90.ns", "vco.xswing.", "divider.xcount.ngate1", "vco.xc270.", "vco.xdummy.", "xbias.npa2"):
         assert any(path.startswith(device) or path.endswith(device) for path in paths), device
-    assert not any("xbias" in path for path in paths)
 
 
 def test_top_level_copies_go_ahead_of_end():
