@@ -3,42 +3,42 @@
 * share's load copy and diode, which are the full cell's size to keep their offsets small
 
 * INPUT PAIR
-* Half of vco_cell, 0.94 mV sigma Vt a device.
-NM1 outn inp tail vss nmos_lvt l=20n nfin=1024  $ half of vco_cell
-NM2 outp inn tail vss nmos_lvt l=20n nfin=1024  $ matched to NM1
+* Half of vco_cell, 1.3 mV sigma Vt a device.
+NM1 outn inp tail vss nmos_lvt l=20n nfin=512  $ half of vco_cell
+NM2 outp inn tail vss nmos_lvt l=20n nfin=512  $ matched to NM1
 
 * BASE TAIL
 * The tail copies the swing control's replica tail (nswing), which carries 4/3 of what
 * the replica's loads pass at a drop of 0.285 vdd. The tail and slice shares keep the
 * replica's ratios, so every band sees the same swing.
-NT1 tail nswing tm vss nmos_slvt l=20n nfin=368  $ self-cascode top, four times the bottom
-NT2 tm nswing vss vss nmos_lvt l=20n nfin=92  $ half of vco_cell
+NT1 tail nswing tm vss nmos_slvt l=20n nfin=184  $ self-cascode top, four times the bottom
+NT2 tm nswing vss vss nmos_lvt l=20n nfin=46  $ half of vco_cell
 
 * BASE LOADS ON PLOAD
 * Copies of the pload diode in triode, so their conductance tracks the bias and
 * their source-gate voltage does not move with vdd.
-NLBp1 outp pload lbp vdd pmos_slvt l=20n nfin=30  $ band 0 conductance, ten slice-0 units
-NLBp2 lbp pload vdd vdd pmos_slvt l=20n nfin=30  $ stacked as the pload diode is
-NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=30  $ band 0 conductance, ten slice-0 units
-NLBn2 lbn pload vdd vdd pmos_slvt l=20n nfin=30  $ stacked as the pload diode is
+NLBp1 outp pload lbp vdd pmos_slvt l=20n nfin=15  $ band 0 conductance, ten slice-0 units
+NLBp2 lbp pload vdd vdd pmos_slvt l=20n nfin=15  $ stacked as the pload diode is
+NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=15  $ band 0 conductance, ten slice-0 units
+NLBn2 lbn pload vdd vdd pmos_slvt l=20n nfin=15  $ stacked as the pload diode is
 
 * TUNING LOADS ON VTUNE
-NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=8  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
-NLTp2 ltp vtune vdd vdd pmos_slvt l=20n nfin=8  $ slvt stays on up to vdd - 0.15 V
-NLTn1 outn vtune ltn vdd pmos_slvt l=20n nfin=8  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
-NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=8  $ slvt stays on up to vdd - 0.15 V
+NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=4  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
+NLTp2 ltp vtune vdd vdd pmos_slvt l=20n nfin=4  $ slvt stays on up to vdd - 0.15 V
+NLTn1 outn vtune ltn vdd pmos_slvt l=20n nfin=4  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
+NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=4  $ slvt stays on up to vdd - 0.15 V
 
 * TUNING TAIL SHARE
 * A saturated copy of one tuning load feeds a tail share, so the tail follows the
 * load conductance as vtune moves and the swing holds across the window. The copy and
 * its diode run at 22 times the load's current, so their offsets, which the mirror
 * passes on to the tail, fall by 4.7.
-NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=132  $ 16.5 times NLTp1, at least 64 fins for its multiplied offset
-NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=132  $ 16.5 times NLTp2
-NRD1 rt rt rdm vss nmos_slvt l=20n nfin=1408  $ self-cascode top, four times NRD2
-NRD2 rdm rt vss vss nmos_lvt l=20n nfin=352  $ diode of the copy, 22 times its first size with NRT
-NTT1 tail rt ttm vss nmos_slvt l=20n nfin=96  $ self-cascode top
-NTT2 ttm rt vss vss nmos_lvt l=20n nfin=24  $ 1.1 x the load copy's current over 16.5, as the base tail
+NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=66  $ 16.5 times NLTp1, at least 64 fins for its multiplied offset
+NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=66  $ 16.5 times NLTp2
+NRD1 rt rt rdm vss nmos_slvt l=20n nfin=704  $ self-cascode top, four times NRD2
+NRD2 rdm rt vss vss nmos_lvt l=20n nfin=176  $ diode of the copy, 22 times its first size with NRT
+NTT1 tail rt ttm vss nmos_slvt l=20n nfin=48  $ self-cascode top
+NTT2 ttm rt vss vss nmos_lvt l=20n nfin=12  $ 1.1 x the load copy's current over 16.5, as the base tail
 
 * BAND SWITCHING
 * The slice loads sit on the filtered pload for good and a switch between vdd and
@@ -48,54 +48,54 @@ NTT2 ttm rt vss vss nmos_lvt l=20n nfin=24  $ 1.1 x the load copy's current over
 * BAND SLICE 0
 NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b0 is high
 NG0N g0 b0 vss vss nmos_lvt l=20n nfin=1  $ inverter, kept off the filtered pload
-NW0p w0p g0 vdd vdd pmos_slvt l=20n nfin=6  $ band switch at the top, three times the load keeps 91% of the slice's conductance
-NL0p1 outp pload l0p vdd pmos_slvt l=20n nfin=2  $ slice-0 unit times 1
-NL0p2 l0p pload w0p vdd pmos_slvt l=20n nfin=2  $ series device
-NW0n w0n g0 vdd vdd pmos_slvt l=20n nfin=6  $ band switch at the top, three times the load keeps 91% of the slice's conductance
-NL0n1 outn pload l0n vdd pmos_slvt l=20n nfin=2  $ slice-0 unit times 1
-NL0n2 l0n pload w0n vdd pmos_slvt l=20n nfin=2  $ series device
-NS01 tail nswing s0a vss nmos_slvt l=20n nfin=36  $ self-cascode top
-NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=8  $ tail share at the base tail's ratio to its loads
-NS03 s0b b0 vss vss nmos_lvt l=20n nfin=8  $ switch, full gate drive keeps its drop small
+NW0p w0p g0 vdd vdd pmos_slvt l=20n nfin=3  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL0p1 outp pload l0p vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
+NL0p2 l0p pload w0p vdd pmos_slvt l=20n nfin=1  $ series device
+NW0n w0n g0 vdd vdd pmos_slvt l=20n nfin=3  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL0n1 outn pload l0n vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
+NL0n2 l0n pload w0n vdd pmos_slvt l=20n nfin=1  $ series device
+NS01 tail nswing s0a vss nmos_slvt l=20n nfin=18  $ self-cascode top
+NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=4  $ tail share at the base tail's ratio to its loads
+NS03 s0b b0 vss vss nmos_lvt l=20n nfin=4  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 1
 NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b1 is high
 NG1N g1 b1 vss vss nmos_lvt l=20n nfin=1  $ inverter, kept off the filtered pload
-NW1p w1p g1 vdd vdd pmos_slvt l=20n nfin=18  $ band switch at the top, three times the load keeps 91% of the slice's conductance
-NL1p1 outp pload l1p vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 2
-NL1p2 l1p pload w1p vdd pmos_slvt l=20n nfin=6  $ series device
-NW1n w1n g1 vdd vdd pmos_slvt l=20n nfin=18  $ band switch at the top, three times the load keeps 91% of the slice's conductance
-NL1n1 outn pload l1n vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 2
-NL1n2 l1n pload w1n vdd pmos_slvt l=20n nfin=6  $ series device
-NS11 tail nswing s1a vss nmos_slvt l=20n nfin=72  $ self-cascode top
-NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=18  $ tail share at the base tail's ratio to its loads
-NS13 s1b b1 vss vss nmos_lvt l=20n nfin=18  $ switch, full gate drive keeps its drop small
+NW1p w1p g1 vdd vdd pmos_slvt l=20n nfin=9  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL1p1 outp pload l1p vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
+NL1p2 l1p pload w1p vdd pmos_slvt l=20n nfin=3  $ series device
+NW1n w1n g1 vdd vdd pmos_slvt l=20n nfin=9  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL1n1 outn pload l1n vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
+NL1n2 l1n pload w1n vdd pmos_slvt l=20n nfin=3  $ series device
+NS11 tail nswing s1a vss nmos_slvt l=20n nfin=36  $ self-cascode top
+NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=9  $ tail share at the base tail's ratio to its loads
+NS13 s1b b1 vss vss nmos_lvt l=20n nfin=9  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 2
 NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b2 is high
 NG2N g2 b2 vss vss nmos_lvt l=20n nfin=1  $ inverter, kept off the filtered pload
-NW2p w2p g2 vdd vdd pmos_slvt l=20n nfin=36  $ band switch at the top, three times the load keeps 91% of the slice's conductance
-NL2p1 outp pload l2p vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 4
-NL2p2 l2p pload w2p vdd pmos_slvt l=20n nfin=12  $ series device
-NW2n w2n g2 vdd vdd pmos_slvt l=20n nfin=36  $ band switch at the top, three times the load keeps 91% of the slice's conductance
-NL2n1 outn pload l2n vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 4
-NL2n2 l2n pload w2n vdd pmos_slvt l=20n nfin=12  $ series device
-NS21 tail nswing s2a vss nmos_slvt l=20n nfin=144  $ self-cascode top
-NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=36  $ tail share at the base tail's ratio to its loads
-NS23 s2b b2 vss vss nmos_lvt l=20n nfin=36  $ switch, full gate drive keeps its drop small
+NW2p w2p g2 vdd vdd pmos_slvt l=20n nfin=18  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL2p1 outp pload l2p vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
+NL2p2 l2p pload w2p vdd pmos_slvt l=20n nfin=6  $ series device
+NW2n w2n g2 vdd vdd pmos_slvt l=20n nfin=18  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL2n1 outn pload l2n vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
+NL2n2 l2n pload w2n vdd pmos_slvt l=20n nfin=6  $ series device
+NS21 tail nswing s2a vss nmos_slvt l=20n nfin=72  $ self-cascode top
+NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=18  $ tail share at the base tail's ratio to its loads
+NS23 s2b b2 vss vss nmos_lvt l=20n nfin=18  $ switch, full gate drive keeps its drop small
 
 * BAND SLICE 3
 NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b3 is high
 NG3N g3 b3 vss vss nmos_lvt l=20n nfin=1  $ inverter, kept off the filtered pload
-NW3p w3p g3 vdd vdd pmos_slvt l=20n nfin=72  $ band switch at the top, three times the load keeps 91% of the slice's conductance
-NL3p1 outp pload l3p vdd pmos_slvt l=20n nfin=24  $ slice-0 unit times 8
-NL3p2 l3p pload w3p vdd pmos_slvt l=20n nfin=24  $ series device
-NW3n w3n g3 vdd vdd pmos_slvt l=20n nfin=72  $ band switch at the top, three times the load keeps 91% of the slice's conductance
-NL3n1 outn pload l3n vdd pmos_slvt l=20n nfin=24  $ slice-0 unit times 8
-NL3n2 l3n pload w3n vdd pmos_slvt l=20n nfin=24  $ series device
-NS31 tail nswing s3a vss nmos_slvt l=20n nfin=288  $ self-cascode top
-NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=72  $ tail share at the base tail's ratio to its loads
-NS33 s3b b3 vss vss nmos_lvt l=20n nfin=72  $ switch, full gate drive keeps its drop small
+NW3p w3p g3 vdd vdd pmos_slvt l=20n nfin=36  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL3p1 outp pload l3p vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
+NL3p2 l3p pload w3p vdd pmos_slvt l=20n nfin=12  $ series device
+NW3n w3n g3 vdd vdd pmos_slvt l=20n nfin=36  $ band switch at the top, three times the load keeps 91% of the slice's conductance
+NL3n1 outn pload l3n vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
+NL3n2 l3n pload w3n vdd pmos_slvt l=20n nfin=12  $ series device
+NS31 tail nswing s3a vss nmos_slvt l=20n nfin=144  $ self-cascode top
+NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=36  $ tail share at the base tail's ratio to its loads
+NS33 s3b b3 vss vss nmos_lvt l=20n nfin=36  $ switch, full gate drive keeps its drop small
 
 * WIRE LOAD
 Cw0 outp vss {0.15f*wire}

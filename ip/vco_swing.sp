@@ -19,8 +19,6 @@ RV vs vss {330k*rscale}  $ 3 uS into vref's 20 kohm, about -0.1 GHz/V in the las
 * with the pair fully steered. The ring tails then carry 4/3 of what their loads pass at
 * a drop of vdd - vref. The swing follows that ratio to the loads' current near 0.2 V,
 * whatever the knee of their curve, and a ratio of 1.3 gives about 200 mV.
-* The ring cells are at twice these fins, tails and loads alike, so the ratio holds. A
-* replica at twice its fins stopped ngspice (time step too small) at ff.
 NM1 rep vdd rtail vss nmos_lvt l=20n nfin=1536  $ the conducting pair devices of a full and a half cell
 
 NT1 rtail nswing tm vss nmos_slvt l=20n nfin=552  $ base tail of a full and a half cell

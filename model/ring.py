@@ -84,19 +84,22 @@ def read_frequency(sequences, start, stop):
 
 def read_steps(folder, vdd, count, dwell=SETTLE_S + READ_S, settle=SETTLE_S, levels=None):
     """The ring's frequency from the rising and falling edges of all four phases, cell 2's
-    single-ended swing and, where the switches' turn-off levels are given, the worst spacing
-    error of the four phases' falling edges at those levels, in each step's read window.
-    Without levels the spacings are not read and come back as NaN."""
+    single-ended swing and the worst spacing error of the four phases, in each step's read
+    window. The spacing is read on the falling edges at the switches' turn-off levels where
+    they are given, and on the rising edges at vdd/2 otherwise."""
     data = measure.read_wrdata(folder / "ring.txt", [f"v({phase})" for phase in PHASES] + ["v(xvco.ring2p)"])
     sequences = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, edge)
                  for phase in PHASES for edge in ("rise", "fall")]
-    falls = None if levels is None else sampling_edges(data, levels)
+    if levels is None:
+        edges = [measure.crossings(data["time"], data[f"v({phase})"], vdd / 2, "rise") for phase in PHASES]
+    else:
+        edges = sampling_edges(data, levels)
     frequencies, swings, spacings = [], [], []
     for start, stop in step_windows(count, dwell=dwell, settle=settle):
         frequencies.append(read_frequency(sequences, start, stop))
         inside = (data["time"] >= start) & (data["time"] <= stop)
         swings.append(np.ptp(data["v(xvco.ring2p)"][inside]))
-        spacings.append(np.nan if falls is None else measure.worst_error(measure.spacing_errors(falls, start, stop)))
+        spacings.append(measure.worst_error(measure.spacing_errors(edges, start, stop)))
     return np.array(frequencies), np.array(swings), np.array(spacings)
 
 

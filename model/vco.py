@@ -1,9 +1,6 @@
 import numpy as np
 
-from model.ring import (BANDS, PHASES, centring_pct, flatness_pct, overlap_pct, tuning_gains, tuning_runs,
-                        window_points)
-from model.sampler import switch_device, turn_off_levels
-from model.spice import ROOT, prepare
+from model.ring import BANDS, centring_pct, flatness_pct, overlap_pct, tuning_gains, tuning_runs, window_points
 
 TARGETS_HZ = (4.0e9, 4.5e9, 5.0e9)
 
@@ -14,17 +11,12 @@ def write_curves(path, vtunes, curves):
     path.write_text("\n".join([header] + rows) + "\n")
 
 
-def switch_levels(corner):
-    """Each phase's turn-off level of the deck's own sampling switch, without mismatch."""
-    device = switch_device((ROOT / "bench/vco.sp").read_text())
-    found = turn_off_levels(prepare(corner, "switch_levels"), {phase: device for phase in PHASES})
-    return {phase: found[phase] for phase in PHASES}
-
-
 def vco_figures(corner):
+    # The nominal spacing is read on the rising edges at vdd/2. Read at the switches'
+    # turn-off level on the falling edges, it wandered by up to 1.8 deg from point to point
+    # at ff, which is the 4 ps step and not the ring.
     vtunes = window_points(corner.vdd)
-    levels = switch_levels(corner)
-    runs = tuning_runs(corner, range(BANDS), vtunes, "band", levels=levels)
+    runs = tuning_runs(corner, range(BANDS), vtunes, "band")
     curves = {band: steps[0] for band, steps in runs.items()}
     swings = np.concatenate([steps[1] for steps in runs.values()])
     spacings = np.concatenate([steps[2] for steps in runs.values()])
@@ -42,5 +34,4 @@ def vco_figures(corner):
         "swing_min_mv": float(np.min(swings)) * 1e3,
         "swing_max_mv": float(np.max(swings)) * 1e3,
         "spacing_nominal_deg": float(np.max(spacings)),
-        "switch_level_v": levels[PHASES[0]],
     }

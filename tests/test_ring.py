@@ -193,10 +193,15 @@ def test_spacing_is_read_at_each_switch_level(tmp_path):
     assert even == pytest.approx(0.0, abs=0.3)
 
 
-def test_spacing_without_levels_is_not_read(tmp_path):
-    write_ring(tmp_path, 2.43e9, ring.stop_time(2))
+def test_spacing_without_levels_is_read_on_the_rising_edges(tmp_path):
+    early = 0.5 - 10 / 360  # clk90 falls 10 degrees early and rises on time
+    write_clocks(tmp_path, 2.43e9, ring.stop_time(2), [0.5, early, 0.5, 0.5])
     _, _, spacings = ring.read_steps(tmp_path, VDD, 2)
-    assert np.all(np.isnan(spacings))
+    assert spacings == pytest.approx(0.0, abs=1.0)
+    late = [0.5, 0.5, 0.5, 0.5]
+    write_clocks(tmp_path, 2.43e9, ring.stop_time(2), late)
+    _, _, even = ring.read_steps(tmp_path, VDD, 2, levels=LEVELS)
+    assert even == pytest.approx(0.0, abs=1.0)
 
 
 def test_a_missing_record_fails(tmp_path):
