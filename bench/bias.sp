@@ -11,8 +11,8 @@ vload vload 0 dc {vdd} pwl(0 0 100n {vdd})
 
 * ENABLE DRIVER
 ventry entry 0 dc 0 pwl(0 0 300n 0 302n {vdd} 500n {vdd} 502n 0)
-NPD en entry vcore vcore pmos_lvt l=20n nfin=2
-NND en entry 0 0 nmos_lvt l=20n nfin=2
+NPD en entry vcore vcore pmos_lvt l=20n nfin=8
+NND en entry 0 0 nmos_lvt l=20n nfin=8
 
 * FILTER BYPASS DRIVER
 * quiet is low through the start, as the pump enable is through the bias wait,

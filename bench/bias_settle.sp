@@ -11,8 +11,8 @@ vload vload 0 dc {vdd}
 * Enable rises at 5 ns. quiet is low from the start, as the pump enable is
 * through the bias wait and the band search, and rises at 200 ns.
 ventry entry 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.02n 0)
-NPD en entry vcore vcore pmos_lvt l=20n nfin=2 $ logic drive
-NND en entry 0 0 nmos_lvt l=20n nfin=2 $ logic drive
+NPD en entry vcore vcore pmos_lvt l=20n nfin=8 $ logic drive for the wider clamps; at 2 fins ff stopped on en
+NND en entry 0 0 nmos_lvt l=20n nfin=8 $ logic drive
 vpump pumpb 0 dc {vdd} pwl(0 {vdd} 200n {vdd} 200.02n 0)
 NPF quiet pumpb vcore vcore pmos_lvt l=20n nfin=2 $ logic drive
 NNF quiet pumpb 0 0 nmos_lvt l=20n nfin=2 $ logic drive
