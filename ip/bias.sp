@@ -19,7 +19,7 @@ NPA2 mid_pa pgate deg_pa vdd pmos_lvt l=20n nfin=512 $ gm device, 1.3 mV sigma V
 RPA vdd deg_pa {400*rscale} $ 30 mV at tt
 NPB1 ngate pgate mid_pb vdd pmos_slvt l=20n nfin=32768 $ self-cascode top, four times the bottom
 NPB2 mid_pb pgate degen vdd pmos_lvt l=20n nfin=8192 $ K = 16 against NPA2
-RB vdd degen {1425*rscale} $ 1025 ohm sets the core current, 75 uA at tt, and 400 ohm matches RPA
+RB vdd degen {1461*rscale} $ 1061 ohm sets the core current, 75 uA at tt, and 400 ohm matches RPA
 NNA1 pgate ngate mid_na vss nmos_slvt l=20n nfin=4096 $ self-cascode top
 NNA2 mid_na ngate deg_na vss nmos_lvt l=20n nfin=1024 $ mirror bottom, 0.9 mV sigma Vt
 RNA deg_na vss {1250*rscale} $ 94 mV at tt, thirds the mirror's offset
@@ -83,6 +83,10 @@ NNL2 mid_nl nload deg_l vss nmos_lvt l=20n nfin=960 $ 1.875 x NNQ2, 286 uA at tt
 RSL deg_l vss {107*rscale} $ RSQ / 1.875, the same drop
 NPL1 pdiode pdiode mid_pl vdd pmos_slvt l=20n nfin=44 $ 6.5 uA/fin, 0.41 V source-gate at tt and 0.48 V at ss
 NPL2 mid_pl pdiode vdd vdd pmos_slvt l=20n nfin=44 $ stacked as the ring loads are
+* RSV's current grows with vdd, so pload's source-gate voltage rises about 28 mV/V with vdd,
+* as it did with the earlier core. The ring slows with vdd at a fixed bias, and this offsets it.
+RSV pdiode sv {28.6k*rscale} $ 10 uA at tt
+NNSV sv en vss vss nmos_lvt l=20n nfin=16 $ opens RSV while disabled; about 1% of RSV when on
 
 * LOAD BIAS FILTER
 * The core's noise reaches pdiode about 60 times over, and the loop passes a control
@@ -146,4 +150,5 @@ Cw_deg_pn deg_pn vss {0.15f*wire}
 Cw_deg_np deg_np vss {0.15f*wire}
 Cw_deg_pt deg_pt vss {0.15f*wire}
 Cw_deg_pq deg_pq vss {0.15f*wire}
+Cw_sv sv vss {0.15f*wire}
 .ends bias
