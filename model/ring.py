@@ -9,10 +9,11 @@ TAP_MARGIN = 0.20
 # At ss the filter's third pole and the swing control leave about 0.01% by 2 ns after a step.
 # The bias's start from the operating point and the swing reference's 15 ns pole drift more
 # slowly, and a read at twice the dwell must move no frequency by more than DWELL_LIMIT_PCT
-# (make dwell-check). A read of 0.9 ns holds two periods of every edge sequence down to 2.2 GHz.
+# (make dwell-check). A read of 1.2 ns holds two periods of every edge sequence down to
+# 1.67 GHz. At 0.9 ns band 0 at tt, near 2.1 GHz, left one edge in a sequence.
 START_S = 1.0e-9
 SETTLE_S = 2.0e-9
-READ_S = 0.9e-9
+READ_S = 1.2e-9
 MAX_STEP_S = 4e-12
 WORKERS = 2
 BANDS = 16

@@ -44,9 +44,9 @@ def test_double_dwell_reads_the_last_read_of_each_step():
         assert start - (ring.START_S + index * 2 * dwell) == pytest.approx(2 * ring.SETTLE_S + ring.READ_S)
 
 
-@pytest.mark.parametrize("count, dwell, stop", [(7, ring.SETTLE_S + ring.READ_S, 21.4e-9),
+@pytest.mark.parametrize("count, dwell, stop", [(7, ring.SETTLE_S + ring.READ_S, 23.5e-9),
                                                  (3, ring.SETTLE_S + 2.0e-9, 13.1e-9),
-                                                 (1, ring.SETTLE_S + ring.READ_S, 4.0e-9)])
+                                                 (1, ring.SETTLE_S + ring.READ_S, 4.3e-9)])
 def test_run_stops_on_a_whole_tenth_of_a_nanosecond(count, dwell, stop):
     assert ring.stop_time(count, dwell) == pytest.approx(stop, abs=1e-15)
     assert ring.stop_time(count, dwell) >= ring.step_windows(count, dwell=dwell)[-1][1] + 0.05e-9 - 1e-15
