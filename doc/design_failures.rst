@@ -857,3 +857,59 @@ The jitter tests compared values near 1e-12 s and 1e-22 A^2/Hz with
 value, so an expected value wrong by a factor of 2 passed. Every such comparison now
 carries ``abs=0``, and a planted factor of 2 fails. The other test files compare values
 of 1e-11 and above, where the default tolerance is 10% or less.
+
+Bias core that sets the ring's frequency under mismatch
+-------------------------------------------------------
+In the first core a 1 mV offset on NNB2 moved the core current 3.3% and the ring about
+2.7%, and seeds 1 to 10 with the bias's and the swing control's offsets moved the ring by
+up to -63% at tt (``make bias-mismatch``). Wider devices alone were not enough, because
+NPA2 is both the core's gm device and the reference of pgate's mirrors:
+
+- the core at 16 times its fins and current with degenerated nmos mirrors left pload's
+  sigma at 20.2 mV;
+- a matched resistor under NPA2 and on every pgate mirror left 17.6 mV, as the nmos
+  mirror's error now counts against a larger drop;
+- K = 16 with NPA2 at 512 fins, NPB2 at 8192 and the nmos mirror at 1024 left 7.5 mV. This
+  is kept, with the core deep in weak inversion (about 95 mV across RB).
+
+With it the worst move is -4.90% at tt and -2.23% at ss. The wide devices leak when the
+bias is disabled at ss and 125 C, so the clamps were widened. The new core also held
+pload's source-gate voltage too well against vdd: the old rise with vdd had offset the
+ring's own slowing, and the DC supply sensitivity at tt rose from 0.158 to 0.233 /V.
+RSV (28.6 kOhm from the diode to vss) restores the old slope and the worst sensitivity
+to 0.158 /V. The enable drivers of the bias benches had to grow from 2 to 8 fins, because
+the settling bench at ff stopped on en with the wider clamps.
+
+Ring cells at twice their fins
+------------------------------
+At ff the ring devices' shares are about twice those at tt (NT2 1.8 deg a sigma, the base
+loads 1.2 to 1.4 deg), because the same density runs at a lower overdrive at -40 C. Three
+attempts, each from hand runs at ff at the 4.0 GHz point:
+
+- tails at four times their area and base loads as a four-high stack: NT2 only from 1.82
+  to 1.67 deg, as the tails already run near weak inversion;
+- every cell device and the replica at four times their fins: NT2 0.66 deg and the base
+  loads 0.70 deg, but the ring ran 32% faster and one seed stopped in ngspice;
+- every cell device at twice its fins, the replica kept (its loads and tails scale alike):
+  4.07 deg at tt over seeds 1 to 10 against 7.45 deg.
+
+The last one ran 19% faster and, with the larger tuning loads, took the swing at ff to
+221 to 236 mV against 230 mV and the nominal spacing at the top bands past 1 deg, so it
+was not kept. Its stops in the quadrature bench at ff came from the tuning deck's open
+converter output (above), not from the cells.
+
+Tuning loads for the overlap
+----------------------------
+With the band switches on the vdd side, the off slices' channel capacitance slowed the
+low bands, and with the larger converters the smallest overlap at ss fell to 38.0%
+between bands 13 and 14, where slice 1 replaces slice 0. The tuning loads went from two
+to 8/3 slice units (NLT 4 and 8 fins, the replica's 16), with the tuning tail share
+following through NTT. The overlap at ss is then 53.7% and the top of the range 5.66 GHz
+(``vco`` bench at ss, before the bias's core was resized).
+
+Read window too short for band 0
+--------------------------------
+The tuning runs first read each point over 0.9 ns, which holds two periods of every edge
+sequence only down to 2.2 GHz. With the new bias band 0 at tt sits near 2.1 GHz, and the
+``vco`` bench stopped there with one edge in a sequence. The read is now 1.2 ns, good to
+1.67 GHz, at about 10% more time points.
