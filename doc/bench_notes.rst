@@ -1942,10 +1942,11 @@ sensitivities and device noise, in the impulse sensitivity form of "A General Th
 Phase Noise in Electrical Oscillators" (Hajimiri and Lee, IEEE Journal of Solid-State
 Circuits, 1998), in its sections on the impulse sensitivity function, cyclostationary
 noise sources and the upconversion of 1/f noise. Neither of the project's reference
-documents covers the method. ``random_jitter()`` in ``model/jitter.py`` takes a corner, a
-band, a tuning voltage, the ratio and the loop's open-loop gain. ``python3 -m model
-jitter`` (``make jitter CORNER=..``) runs it at N = 18 around a plain second-order loop
-and writes ``phase_noise_by_source.png`` into its run folder.
+documents covers the method. The model bench calls ``measure_sources()`` and
+``loop_jitter()`` in ``model/jitter.py`` and writes ``phase_noise_n18.png`` into its run
+folder at every corner. ``python3 -m model jitter`` (``make jitter CORNER=..``) runs the
+same estimate at N = 18 with the corner's filter and the sampled loop of the model, and
+writes ``phase_noise_by_source.png`` into its run folder.
 
 The ring's own noise comes from two runs.
 
@@ -1978,33 +1979,37 @@ capacitor, because the ring's gain from pload already contains the swing control
 to it. ``bench/jitter_bias_gain.sp`` steps pload (between the bias and the ring) and
 nswing (between the swing control and the ring tails) by ±5 mV, 1.5 ns a step, to give
 the ring's gain from each. Their frequency noise is k²·S_v, and the phase noise is that
-over f².
+over f². pload and nswing are two sources, each through ``|1 - H|²`` from a control
+input of the ring.
 
 The sources inside the loop are these.
 
 - The pump, from .noise of ``bench/jitter_pump.sp`` with both sides held on at the lock
-  voltage and code 26, times the detector's reset overlap over the reference period.
-  The overlap is taken as 88 ps, the longest of the three corners in "Detector, bias and
-  preset" above. Icp is the mean of the measured up and down currents.
-- R1, as the current 4kT R1 drives into vctrl through R1 + 1/(jωC1), with R1 and C1
-  scaled by the corner's rscale and cscale.
-- The detector and divider, which are not simulated. They are a flat reference-referred
-  floor scaled to their 0.5 ps share of the jitter budget (*pangolin-quad
-  architecture*, section "Budgets").
+  voltage, times the detector's reset width over the reference period. The reset width
+  is read from ``bench/pump_ripple.sp`` at vdd/2 at the same corner
+  (``pump_on_time_ps``). Icp is the mean of the measured up and down currents.
+- R1, as the current 4kT R1 drives into vctrl through R1 + 1/(jωC1), with R1 and C1 of
+  the corner's filter.
+- R3, as the voltage 4kT R3 leaves on vtune between C3 and the impedance at vctrl, a
+  control input with the lock point's Kvco.
+
+The detector's and divider's own noise is not in the estimate, and the bench prints a
+note that says so.
 
 The ring and bias noise reach the output through ``|1 - H|²``, and the sources inside the
 loop through ``N²|H|²`` after referring them to the input by 2π/Icp, with H = G/(1 + G).
 Each is integrated from 10 kHz to 100 MHz on a grid of 40 points a decade and turned
-into time at the output frequency. The job's loop has R1 = 7 kΩ, C1 = 9 pF, C2 = 0.2 pF,
-Icp = 92 µA (code 26 in the pump deck), N = 18 and ``|Kvco|`` read from the ring's curve at
-that corner. It has no R3 and C3, and Icp is not trimmed, so its crossover follows
+into time at the output frequency. The job's loop is the model's sampled loop with the
+corner's filter (R1, C1, C2, R3 and C3), Icp measured at code 26, N = 18 and ``|Kvco|``
+read from the ring's curve at that corner. Icp is not trimmed, so its crossover follows
 ``|Kvco|``. The job finds its band by successive approximation at vdd/2 and its tuning
 voltage and gain from one run over the half window that holds 4.5 GHz.
 
 Results
 ~~~~~~~
 
-Each column is one ``make jitter CORNER=..`` run (``signoff sim`` bench ``loop`` with
+The table below came from the job's earlier loop and the 88 ps on-time, and stays as the
+record of those runs. Each column is one ``make jitter CORNER=..`` run (``signoff sim`` bench ``loop`` with
 ``-D job=jitter``, folders ``build/signoff/jitter_tt``, ``jitter_ss`` and ``jitter_ff``),
 at wire = 2 on the schematic. Every figure is an estimate. The ring runs at 4.48 to
 4.50 GHz in these runs.
@@ -2600,3 +2605,210 @@ band 5 at 0.3301 V. The settling run, with a behavioural ring and divider, read
 ``spare_cycles`` 22. The 10-cycle transistor check counted 18 in all 9 divider periods,
 moved the phase error from 19.87 ps to -8.65 ps, and drew 3.99 mW (``power_mw``). Every
 loop row that it prints was met.
+
+Quiet load bias
+---------------
+pload now reaches the ring through RF (300 kΩ) and CF (10 pF to vdd), a 53 kHz corner
+nominal, 83 kHz at ff (0.8 and 0.8 passives) and 37 kHz at ss. NNF shorts RF until the pump
+is enabled (``quiet`` is the PLL's ``pumpen``), so the bias wait and the band search see a
+settled pload. The band slices' loads sit on pload for good, and a pmos_slvt switch between
+vdd and each slice sets the band, so only gates hang on the filtered side.
+
+``make pload-leakage`` runs a DC operating point of the ring with its bias and every load of
+the ``vco`` deck in each of the 16 bands, with the bypass open. The leakage into the
+filtered pload is the current through RF plus what the deck's 10 GΩ shunts drain from the
+filtered net, and a 0 V source between the bias and the ring gives the ring's part. The job
+prints each band's current and shift (current times RF at the corner's rscale), then the
+worst, and fails at 1 mV. It takes about 20 s on two workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - commit
+     - leakage
+     - worst shift
+   * - ss, old cells (drivers on pload)
+     - bad0bf1
+     - 0.75 nA in band 0, about 41 nA more a band bit
+     - 58.5 mV (band 15)
+   * - ss
+     - 5da239f
+     - 1.66 to 1.69 nA
+     - 0.607 mV (band 0)
+   * - ss, resized bias core
+     - e22d2e2
+     - 1.69 nA
+     - 0.609 mV (band 0)
+   * - tt
+     - 5da239f
+     - 0.80 to 0.94 nA
+     - 0.281 mV (band 15)
+   * - ff
+     - 1c9593b
+     - 0.30 to 0.41 nA
+     - 0.099 mV (band 15)
+
+The bias benches now print pload's step when the bypass opens. At ss opening it moved pload
+by +0.000 and -0.019 mV (``bench/bias_settle.sp``) and -0.026 mV (``bench/bias.sp``, through
+``make crossings BLOCK=bias CORNERS=ss`` on 28d85d4, 2.9 CPU-minutes), against 0.1 mV. With
+the resized core, pload comes within 2 mV 121 ns after enable at ss (136 ns before).
+
+pload's share of the random jitter, from ``make jitter`` with the filter (before the core
+was resized): 0.362 ps at tt (1c9593b) and 0.361 ps at ff (1c9593b), where pload's density
+falls from 1160 nV/sqrt(Hz) at 1 kHz to 10 nV/sqrt(Hz) at 1 MHz. RSQ and RSL, the
+degeneration of the load-bias sink and its reference, moved it only from 0.366 ps.
+
+Bias under mismatch
+-------------------
+``make bias-mismatch`` holds the ring at the 4.5 GHz band and vtune of the corner (band 9 at
+0.29555 V at tt, band 12 at 0.33866 V at ss) and runs seeds 1 to 10 with offsets on the bias
+and the swing control together, on the bias alone and on the swing control alone. It prints
+each seed's frequency and the worst move in each group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - both
+     - bias
+     - swing control
+     - CPU-minutes
+   * - tt, first core (8d34458)
+     - -63.3%
+     - -61.4%
+     - -3.25%
+     - 20.7
+   * - ss, resized core (e22d2e2)
+     - -2.23%
+     - -2.19%
+     - -0.13%
+     - 22.2
+   * - tt, resized core with RSV (82c2696)
+     - -4.90%
+     - -3.59%
+     - -2.82%
+     - 19.0
+
+``make supply-dc CORNER=tt`` (4.5 CPU-minutes a run) gave a worst fractional sensitivity of
+-0.158 /V before the core was resized, -0.233 /V with the resized core, and -0.158 /V with
+RSV, which restores the old rise of pload with vdd.
+
+Settled tuning runs
+-------------------
+The stepped tuning runs drive a node vctrl from vdd, and vtune follows through the filter's
+R3 and C3 as in the loop. After a 1 ns start each point is held 3.2 ns and read over its last
+1.2 ns, from a least-squares period common to the rising and falling edges of all four
+phases, each sequence with its own offset. The divider is cut to its divide-by-two and that
+stage's converter, which carries 2 fF for the counter's clock gate. Bands 0 and 15 at ss with
+and without the counter agreed within 0.0017% at every point, and a run took 62 and 68 s
+against 97 and 105 s.
+
+``make dwell-check`` runs bands 0, 8 and 15 at all seven points at the dwell and at twice it
+and prints the largest move. At ss on 12e61e4 (2 ns settle, 0.9 ns read, 10.9 CPU-minutes) it
+is 0.047% (band 0 at vdd - 0.15 V) against 0.05%. At tt on 10f49fe it is 0.281% (band 15 at
+vdd - 0.15 V, 12.4 CPU-minutes), because the swing reference lags the staircase (Design
+failures), so the dwell is shown settled at ss only. The 1.2 ns read was not put through the
+check.
+
+Quadrature at the sampling instant
+----------------------------------
+The ADC's NMOS switch samples as its gate falls, so ``error_deg`` is the worst spacing error
+of the falling edges, each read where its own switch turns off. ``bench/switch_level.sp``
+sweeps every switch with its own offset, its source at vdd/2 and its drain 1 mV above, and
+``model/sampler.py`` takes the turn-off level as the tangent at the conductance's steepest
+point extrapolated to zero. One sweep serves every seed and both targets in under a second.
+The levels without mismatch are 0.572 V at tt, 0.526 V at ss and 0.606 V at ff. The crossing
+is read from a cubic through the two samples either side of it. The rising-edge spacing at
+vdd/2, each phase's duty cycle and the seeds' frequency range are printed beside it.
+
+Every device of the deck carries its offset: the four ring cells, the swing control, the
+converters, the divide-by-two and its dummy, the divider's converter and TSPC counter, the
+four switches (a bench subcircuit) and the bias, 482 devices a seed before the bias. Each
+seed's folder holds ``offsets.csv`` with every device and its fins. vtune follows the held
+vctrl through R3 and C3.
+
+One device at +1 sigma at a time (tt, 4.0 GHz, band 5 at 0.3150 V, commit 23c07d5 before the
+converters were resized), the largest change of the falling and rising spacings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - fins
+     - sigma (mV)
+     - falling (deg)
+     - rising (deg)
+   * - converter NP1 (self-biased inverter)
+     - 6
+     - 12.2
+     - 1.5
+     - 0.4
+   * - converter NN1
+     - 2
+     - 21.2
+     - 0.1
+     - 2.4
+   * - converter NN2 (output inverter)
+     - 4
+     - 15.0
+     - 0.6
+     - 0.3
+   * - converter input pair
+     - 512
+     - 1.33
+     - 0.24
+     - 0.15
+   * - switch
+     - 32
+     - 5.3
+     - 0.25
+     - 0
+   * - half cell base tail NT2
+     - 46
+     - 4.4
+     - 0.9
+     - 0.5
+   * - half cell base load NLBp1
+     - 15
+     - 7.7
+     - 0.4
+     - 0.35
+   * - half cell tuning tail share NTT2
+     - 9
+     - 10
+     - 0.35
+     - 0.3
+   * - full cell base tail NT2
+     - 92
+     - 3.1
+     - 0.6
+     - 0.3
+
+Repeat runs show about 0.1 deg of read noise. At ff the ring's shares are about twice these
+(NT2 1.82 and 1.56 deg, the base loads 1.15 to 1.44 deg), as the same density runs at a lower
+overdrive at -40 C.
+
+.. list-table:: Quadrature bench, seeds 1 to 10, bias without offsets, commit a88093b
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``error_deg`` (falling)
+     - 7.45
+     - 3.80
+     - 18.81
+   * - ``rise_error_deg``
+     - not kept
+     - 3.47
+     - 18.44
+   * - nominal falling, 4.0 and 5.0 GHz
+     - 0.46 and 0.85
+     - not kept
+     - 0.35 and 0.72
+
+The ff figure of that run came before the bias was resized, when the swing control's offsets
+moved the seeds' rings by up to -27%. Each run took about 19 CPU-minutes on the shared
+machine.
