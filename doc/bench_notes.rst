@@ -2801,13 +2801,17 @@ overdrive at -40 C.
      - 3.80
      - 18.81
    * - ``rise_error_deg``
-     - not kept
+     - 7.44
      - 3.47
      - 18.44
    * - nominal falling, 4.0 and 5.0 GHz
      - 0.46 and 0.85
-     - not kept
+     - 0.27 and 0.37
      - 0.35 and 0.72
+   * - seeds' duty cycle
+     - 48.1 to 50.7%
+     - 47.5 to 49.8%
+     - 47.9 to 52.4%
 
 The ff figure of that run came before the bias was resized, when the swing control's offsets
 moved the seeds' rings by up to -27%. Each run took about 19 CPU-minutes on the shared
