@@ -15,7 +15,7 @@ doubled, which stands in for layout).
  ref ──► PFD ──up/dn──► pump ──► filter (to vdd) ──vtune──► ring: 4 cells, 16 bands ──► 4 × cml2cmos ──► clk0 clk90 clk180 clk270
           ▲                        ▲ preset: 3 taps                │ cell 4 (cell 2 carries a matched dummy)
           └──── tspc ÷8/9/10 ◄── cml2cmos ◄── cml ÷2 ◄────────────┘
- bias (self-cascoded PMOS constant-gm) ──► pload: diode from vdd, copied by the ring's triode loads
+ bias (constant-gm, K = 16, weak inversion) ──► pload diode ──► 300 kΩ / 10 pF low-pass ──► the ring's triode loads (gates only)
                                        ──► ntail ──► swing control (load replica + amplifier) ──► nswing: ring tails
                                        ──► nbias: pump's amplifier, ÷2, converters
  pump unit: 2/7 vdd across a resistor of the filter's kind, Icp = (24 + code) units, code 0 to 127
@@ -24,11 +24,23 @@ doubled, which stands in for layout).
 ```
 
 The ring's triode loads copy a two-stack slvt diode hung from vdd (pload), so their
-source-gate voltage does not move with the supply. The ring's tails take their gate from
+source-gate voltage does not move with the supply. pload reaches them through a 300 kΩ
+and 10 pF low-pass (53 kHz), which keeps the bias core's noise out of the ring, and a
+switch shorts the resistor until the pump is enabled, so the bias wait and the band search
+see a settled pload. Only gates hang on the filtered side: each band slice's loads sit on
+pload for good, and a switch between vdd and the slice sets the band. The ring's tails take their gate from
 a swing control: a replica of two cells' loads, driven by the same band bits and vtune,
 whose tail an amplifier sets so that the replica drops 0.285 vdd, a ratio of two
 resistors. The ring's swing therefore holds near 200 mV over the corners and crossings
-instead of following the bias current.
+instead of following the bias current. Each converter is a 600 µA differential pair into
+300 Ω, AC-coupled into a self-biased inverter of 48/16 fins and an output inverter of
+48/16 fins that drives its 32-fin sampling switch. The bias core and the swing control are
+sized so that device mismatch moves the ring by a few percent (`make bias-mismatch`).
+
+The IP holds 36.7 pF of capacitors in all (wire loads aside): 23.9 pF in the bias (CF
+10 pF, CNQ 5 pF, the core's 2 × 3.2 pF and the bypasses), 9.3 pF in the loop filter, 1.7 pF
+in the pump, 1.5 pF in the swing control and the converters' and detector's small
+capacitors.
 
 A start-up sequencer in the logic waits for the bias, searches the band by counting the
 divider at the preset's three taps, trims the pump current from the band's measured gain,
