@@ -104,8 +104,43 @@ Random jitter comes from ``model.jitter``. Its kick run, the cells' .noise and t
 and pump runs are made once a corner, at the best-centred lock point of N = 18. For N = 16
 and 20 the free ring's and the bias nodes' phase noise are scaled by the carrier squared
 and the pump's noise current by its current, and each ratio gets its own loop. This is
-an estimate on top of the estimate, chosen to keep the bench near its CPU budget. The
-cold start is ``model.coldstart`` on the bench's own plant file: the logic in Icarus
+an estimate on top of the estimate, chosen to keep the bench near its CPU budget.
+
+Every constant of the estimate is measured at the corner or taken from the netlists. The
+pump's on-time is the detector bench's reset width at vdd/2, and R1, C1, R3 and C3 are the
+filter subcircuit's values times the corner's rscale and cscale, the same values the loop
+uses. The detector's and divider's own noise is not in the estimate, and the bench prints
+a note that says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - density
+     - to the output
+   * - ring's own devices
+     - impulse sensitivity and .noise of the cells at 12 phases of the cycle
+     - 2 L(f) |1 - H|^2
+   * - pload, nswing
+     - .noise at the lock point, and the ring's gain from a 5 mV step either side
+     - Kp^2 S_v / f^2 |1 - H|^2, a control input of the ring
+   * - R3
+     - 4kT R3 left on vtune between C3 and the impedance at vctrl
+     - Kvco^2 S_v / f^2 |1 - H|^2
+   * - pump
+     - .noise with both sides on, times the on-time over the reference period
+     - (2 pi / Icp)^2 N^2 |H|^2
+   * - R1
+     - 4kT R1 into vctrl through R1 + 1/(j w C1)
+     - (2 pi / Icp)^2 N^2 |H|^2
+
+The bench prints each source's share at the worst ratio (``rj_ring_ps``, ``rj_pload_ps``,
+``rj_nswing_ps``, ``rj_pump_ps``, ``rj_r1_ps``, ``rj_r3_ps``), the on-time
+(``pump_on_time_ps``) and each bias node's gain and density at 1 MHz. It writes the phase
+noise by source at N = 18 to ``phase_noise_n18.png`` in its folder at every corner, and
+``make phase-noise-plot CORNER=..`` copies the newest one to ``doc/``.
+
+The cold start is ``model.coldstart`` on the bench's own plant file: the logic in Icarus
 around the plant, reset release to locked, for N = 16, 18 and 20.
 
 Loop bench comparison
