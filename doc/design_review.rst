@@ -323,11 +323,95 @@ estimates. The rows below give the run that now covers each case.
      - Binary slices step conductance arithmetically.
      - minor
      - Reach from the largest step, or decoded slices.
-     - The tuning range is two slice units, so the overlap is set by the largest step:
-       41.3% at ss, 64.3% at tt, 73.6% at ff (clean-clone run on commit 5cfc68f).
+     - The tuning range is 8/3 slice units, so the overlap is set by the largest step:
+       55.9% at ss, 70.6% at tt, 77.3% at ff (clean-clone run on commit b88df33).
    * - R3-17
      - 0.25 /V of ring plus 1 ps of converters misses the 4 ps stretch.
      - minor
      - Ring budget 0.19 /V.
      - ``supply`` bench in the clean-clone run on commit 5cfc68f: 1.26, 2.07 and 1.51 ps
        at tt, ss and ff (``supply_jitter_stretch`` met).
+
+Fourth review
+-------------
+
+The loop, the logic and the model had landed, and random jitter and the quadrature error
+were far off. The plan was read again with the figures of the clean-clone runs on commits
+945f570 and 46164ff. R4-1 to R4-6 and R4-22 concern the ring's noise and skew, and the
+rows below give the run that now covers each. R4-7 to R4-21 concern the evidence behind
+the logic, the model and the ff check, and are not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R4-1
+     - pload carries about 150 nV/sqrt(Hz) of the bias core's noise and moves the ring
+       about 20 GHz/V, so random jitter reads 30.7, 18.4 and 33.2 ps. The 100 kOhm
+       low-pass fixed the noise, but leakage through it at ss and 125 C cut the overlap at
+       ss to 16.3%.
+     - serious
+     - pload behind RF 300 kOhm and CF 10 pF (53 kHz nominal), with only gates on the
+       filtered side: the slice loads stay on pload and a switch between vdd and each
+       slice sets the band. Bypass closed until the pump is enabled. Degenerated mirrors.
+     - ``make pload-leakage`` at ss: 0.61 mV worst (band 0) against 1 mV, 1.7 nA of gate
+       tunnelling. Opening the bypass moves pload 0.019 mV at ss. pload's share of the
+       jitter (``rj_pload_ps``) and ``random_jitter``: not yet read: the clean-clone run on commit b88df33 had not printed the model bench's figures when these notes were written (bench notes, "Quiet load bias", for ``make jitter`` at tt and ff: 2.75 and 2.63 ps before the bias core was resized). ``band_overlap`` at ss:
+       55.9% in the clean-clone run on commit b88df33 (70.6% at tt, 77.3% at ff).
+   * - R4-2
+     - The converters' self-biased inverter (NN1 at 2 fins) gives about 3.4 deg of one
+       spacing's sigma, the half cells' small tail-share devices about 1.4 deg, so the
+       worst of 80 samples reads 11 to 14 deg.
+     - serious
+     - Converter inverters at 48/16 fins behind a 600 uA front end into 300 Ohm (about
+       0.55 deg a converter at its falling edge). The tuning tail share's copy at 66
+       fins and its diode at 704/176. The bias and the swing control sized for matching.
+     - ``quadrature_error``: 2.84 deg at ss and 3.95 deg at tt in the clean-clone run on commit b88df33, and no figure at ff, where seed 7 stopped with a time step too small. Ring cells at twice their fins read 4.07 deg at tt
+       but took the swing to 236 mV at ff, so they are not kept (Design failures).
+   * - R4-3
+     - The bench read rising edges, but the NMOS switch samples as its gate falls.
+     - serious
+     - ``error_deg`` is the worst falling-edge spacing at each switch's own turn-off
+       level, read from a cubic through the samples around each crossing. The rising
+       spacing, each phase's duty cycle and the switch levels are printed beside it.
+     - ``quadrature`` bench at every corner in the clean-clone run: falling-edge errors without mismatch 0.19 and 0.78 deg at tt, 0.10 and 0.55 deg at ss (4.0 and 5.0 GHz), duty 47.3 to 49.5% over the seeds at ss.
+   * - R4-4
+     - Mismatch missed the sampling switches, the swing control, the bias and the
+       divider's TSPC stage.
+     - minor
+     - Every device of the deck gets its offset, the switches through a bench subcircuit.
+       The bias joined once its core was sized for matching, and with the bias's and the
+       swing control's offsets the ring moves at most 4.0% at tt and 2.2% at ss
+       (``make bias-mismatch``).
+     - ``offsets.csv`` of every seed in the quadrature bench's folders, every device
+       with its fins.
+   * - R4-5
+     - The stepped tuning runs read 0.5 ns after each step, while the swing control
+       needs 0.7 ns at tt and 2.4 ns at ss.
+     - serious
+     - Each point held 2.9 ns and read over its last 0.9 ns from a period common to
+       every edge of the four phases. vtune follows the held vctrl through R3 and C3.
+     - ``make dwell-check`` at ss: 0.047% against 0.05%. At tt the same check moves
+       0.281%, because the swing reference lags a staircase (Design failures); that is
+       pending.
+   * - R4-6
+     - The jitter estimate typed the pump's on-time, R1, C1 and a fixed 0.5 ps.
+     - minor
+     - The on-time is the detector bench's reset at the corner, the filter's values come
+       from its subcircuit with the corner's passives, and no fixed term is added. The
+       detector's and divider's own noise is not in the estimate, which the bench says.
+     - ``model`` bench (``pump_on_time_ps``): 87.8, 122.1 and 64.9 ps at tt, ss and ff (branch runs on commit 9d0bb0e, before the bias was resized).
+   * - R4-22
+     - The pload filter was sized from the noise above the bandwidth, while below it the
+       loop suppresses a control input's noise only as f/fc.
+     - moderate
+     - The model integrates each control input's noise through 1 - H of the sampled loop
+       and prints pload's share. A unit test checks that integral on a one-pole spectrum
+       against its closed form, with and without a loop.
+     - ``rj_pload_ps`` in the clean-clone run: not yet read (see R4-1). ``make jitter`` at ff, the passives' low end, gave 0.361 ps on commit 1c9593b. ff has the passives' low end
+       (0.8 and 0.8).
