@@ -9,9 +9,9 @@ Vdd vdd 0 {vdd}
 Vfix fix 0 {vdd}
 
 * REFERENCE
-* 250 MHz from a 20 ps source through 50 Ohm and two inverters on the fixture supply
+* 250 MHz from a 20 ps source through 100 Ohm and two inverters on the fixture supply
 Vrefsource refsource 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
-Rrefsource refsource refdrive 50
+Rrefsource refsource refdrive 100  $ at 50 Ohm the 1 ps pole stopped the tt loop at a reference edge
 Crefdrive refdrive 0 20f  $ the pin's own capacitance
 Nrefp1 refmid refdrive fix fix pmos_lvt l=20n nfin=8
 Nrefn1 refmid refdrive 0 0 nmos_lvt l=20n nfin=8

@@ -10,7 +10,7 @@ Vfix fix 0 {vdd}
 * REFERENCE
 * The same fixture as the whole-loop deck, so the same source delay serves both
 Vrefsource refsource 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
-Rrefsource refsource refdrive 50
+Rrefsource refsource refdrive 100  $ at 50 Ohm the 1 ps pole stopped the tt loop at a reference edge
 Crefdrive refdrive 0 20f  $ the pin's own capacitance
 Nrefp1 refmid refdrive fix fix pmos_lvt l=20n nfin=8  $ as the whole-loop deck's fixture
 Nrefn1 refmid refdrive 0 0 nmos_lvt l=20n nfin=8  $ as the whole-loop deck's fixture

@@ -43,7 +43,8 @@ Xs180 clk180 half 0 sampling_switch
 Xs270 clk270 half 0 sampling_switch
 
 * Start the ring away from its balanced point so it needs no noise to start.
-.ic v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.3}
+* A 0.3 V kick stopped seed 7 at ff with a time step too small on vtune at 0.15 ns.
+.ic v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.2}
 
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
 * them, so every node carries 10 Gohm to ground for the operating point.
