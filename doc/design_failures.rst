@@ -913,3 +913,19 @@ The tuning runs first read each point over 0.9 ns, which holds two periods of ev
 sequence only down to 2.2 GHz. With the new bias band 0 at tt sits near 2.1 GHz, and the
 ``vco`` bench stopped there with one edge in a sequence. The read is now 1.2 ns, good to
 1.67 GHz, at about 10% more time points.
+
+Whole loop at tt stopped at a reference edge
+--------------------------------------------
+In the clean-clone run on commit b88df33 the whole transistor loop at tt stopped with a
+time step too small at 5.84 ns, naming refdrive, the node between the reference source's
+50 Ohm and the pin's 20 fF (a 1 ps pole). The same deck ran past that point with 100 Ohm,
+with gear integration, with a 3 ps step and with the fine charge tolerance. The loop decks
+now drive the reference through 100 Ohm, the cheapest of these. The whole run at tt with it
+had not finished when these notes were written.
+
+Quadrature seed stopped at its start
+------------------------------------
+In the same run the quadrature bench at ff stopped at seed 7 (4.0 GHz) with a time step too
+small on vtune at 0.15 ns, just after the ring's starting kick of 0.3 V. With the vco deck's
+0.2 V kick, or a 3 ps step, it runs, and seeds 1 to 8 at 4.0 GHz at ff all ran through with
+the 0.2 V kick. The 5.0 GHz seeds at ff were not rerun.
