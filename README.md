@@ -52,6 +52,26 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
+The quiet load bias, the resized bias, converters and tuning loads, and the quadrature read
+at the sampling instant came after the run in the table below. Their clean-clone run, on
+commit b88df33, was stopped after 50 minutes, when the whole loop at tt had already stopped
+with a time step too small at a reference edge and the quadrature bench at ff at one seed's
+start (Design failures). What it printed before then, from the schematic:
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| range (GHz) | 2.16 to 6.41 | 2.05 to 5.40 | 2.40 to 7.65 | `vco` |
+| smallest overlap | 70.6% | 55.9% | 77.3% | `vco` |
+| centring margin | 43.8% | 38.5% | 39.9% | `vco` |
+| swing (mV) | 207 to 223 | 191 to 207 | 203 to 215 | `vco` |
+| flatness | 27.0% | 14.5% | 39.6% | `vco` |
+| nominal spacing, rising edges | 0.48 deg | 0.37 deg | 0.99 deg | `vco` |
+| quadrature error, falling edges at the switches, seeds 1 to 10 | 3.95 deg, not met | 2.84 deg | stopped at seed 7 | `quadrature` |
+
+The two stops are mended on the commits after it (the reference through 100 Ohm, the
+quadrature deck's 0.2 V kick), and no whole run has been made since. The model, supply and
+loop figures of the new design are therefore not known yet.
+
 Every figure below is from one clean-clone run of `.ci/run` (`signoff run
 signoff/pangolin.toml`, on commit 945f570), which runs each bench at each corner, unless
 the row says otherwise. Figures of the `model` bench come from the z-domain model fitted
@@ -123,6 +143,11 @@ reason.
 | `make crossings` | each block's shortest bench at the four crossings of devices, supply, temperature and passives (`BLOCK=`, `CORNERS=` to narrow it) |
 | `make logic` | the logic's cocotb bench around the behavioural plant, the bring-up program and the reset test |
 | `make bringup` | the bring-up program's cases alone |
+| `make pload-leakage` | 0.6 | ss, two workers |
+| `make dwell-check` | 10.9 (ss), 12.4 (tt) | at a 0.9 ns read, before the read grew to 1.2 ns |
+| `make bias-mismatch` | 19 to 22 | tt and ss, with its lock search at ss |
+| `vco`, new deck | 20.9 (ss), 23.3 (tt), 21.9 (ff) | `signoff sim` at a 0.9 ns read on a shared machine; the 1.2 ns read adds about 10% |
+| `quadrature`, falling-edge read | about 19 | `signoff sim` at tt, ss and ff on a shared machine |
 | `make plant-temperature` | every band at seven points at -40 and 125 C, tt devices, for the temperature plant files |
 | `make plant-cases` | the plant files in `tests/cases/` from the tuning runs |
 | `make jitter CORNER=tt` | the random jitter estimate alone at N = 18, around a plain second-order loop, with its phase noise plot |
