@@ -33,8 +33,9 @@ PFD_RESET_S = 65e-12
 WIDE_THRESHOLD_S = 0.2e-9
 DIVIDER_DELAY_S = 53e-12
 PRESET_TAU_S = 10e-9
-# The bias bench at ss has nbias at 90% 98.4 ns into its supply ramp, and the ring's
-# pload then settles with its 25 ns time constant, to 1% in 4.6 of them.
+# The first bias bench at ss had nbias at 90% 98.4 ns into its supply ramp and pload
+# settling with a 25 ns time constant. With the filter bypassed until the pump is enabled,
+# pload now comes within 2 mV 121 ns after enable at ss, inside the same 213 ns.
 BIAS_SETTLE_S = 98.4e-9 + 4.6 * 25e-9
 
 
