@@ -929,3 +929,13 @@ In the same run the quadrature bench at ff stopped at seed 7 (4.0 GHz) with a ti
 small on vtune at 0.15 ns, just after the ring's starting kick of 0.3 V. With the vco deck's
 0.2 V kick, or a 3 ps step, it runs, and seeds 1 to 8 at 4.0 GHz at ff all ran through with
 the 0.2 V kick. The 5.0 GHz seeds at ff were not rerun.
+
+Bandwidth over 16 MHz at ff after the tuning loads grew
+-------------------------------------------------------
+The model bench at ff on the final design (tuning loads at 8/3 slice units, resized bias,
+new converters) gives 7.96 to 16.22 MHz over every band that holds a target, a ratio of
+2.04, so no trim gain puts both ends inside 8 to 16 MHz. The highest is N = 16 in band 5,
+near the top of the window. Before this work ff read 8.72 to 15.37 MHz. The larger tuning
+loads raised the overlap at ss from 38% to 56% but widened the gain's spread at ff. It was
+found at the end of the session and is not mended: a smaller tuning share with the overlap
+at ss held another way, or the longer slope counts of the plan's budget, are the next steps.
