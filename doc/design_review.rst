@@ -361,7 +361,7 @@ the logic, the model and the ff check, and are not yet run.
        slice sets the band. Bypass closed until the pump is enabled. Degenerated mirrors.
      - ``make pload-leakage`` at ss: 0.61 mV worst (band 0) against 1 mV, 1.7 nA of gate
        tunnelling. Opening the bypass moves pload 0.019 mV at ss. pload's share of the
-       jitter (``rj_pload_ps``) and ``random_jitter``: not yet read: the clean-clone run on commit b88df33 had not printed the model bench's figures when these notes were written (bench notes, "Quiet load bias", for ``make jitter`` at tt and ff: 2.75 and 2.63 ps before the bias core was resized). ``band_overlap`` at ss:
+       jitter (``rj_pload_ps``) and ``random_jitter``: 3.57 ps at ff from the model bench on commit 7f3e124 (pload 0.28 ps); tt and ss not yet run on that design. ``band_overlap`` at ss:
        55.9% in the clean-clone run on commit b88df33 (70.6% at tt, 77.3% at ff).
    * - R4-2
      - The converters' self-biased inverter (NN1 at 2 fins) gives about 3.4 deg of one
@@ -413,5 +413,5 @@ the logic, the model and the ff check, and are not yet run.
      - The model integrates each control input's noise through 1 - H of the sampled loop
        and prints pload's share. A unit test checks that integral on a one-pole spectrum
        against its closed form, with and without a loop.
-     - ``rj_pload_ps`` in the clean-clone run: not yet read (see R4-1). ``make jitter`` at ff, the passives' low end, gave 0.361 ps on commit 1c9593b. ff has the passives' low end
+     - ``rj_pload_ps`` in the clean-clone run: 0.28 ps at ff, the passives' low end (model bench on commit 7f3e124). ff has the passives' low end
        (0.8 and 0.8).

@@ -69,8 +69,12 @@ start (Design failures). What it printed before then, from the schematic:
 | quadrature error, falling edges at the switches, seeds 1 to 10 | 3.95 deg, not met | 2.84 deg | stopped at seed 7 | `quadrature` |
 
 The two stops are mended on the commits after it (the reference through 100 Ohm, the
-quadrature deck's 0.2 V kick), and no whole run has been made since. The model, supply and
-loop figures of the new design are therefore not known yet.
+quadrature deck's 0.2 V kick), and no whole run has been made since. On commit 7f3e124,
+`signoff sim` at ff gave a quadrature error of 6.72 deg over all 10 seeds and, from the
+model bench, random jitter of 3.57 ps (an estimate: ring 3.07, nswing 1.51, pump 0.51,
+pload 0.28 ps), a cold start of 3.43 us, 57.9 deg of margin, a spur of -47.8 dBc and a
+bandwidth of 7.96 to 16.22 MHz, which misses 16 MHz (Design failures). The supply and loop
+figures of the new design and the model at tt and ss are not known yet.
 
 Every figure below is from one clean-clone run of `.ci/run` (`signoff run
 signoff/pangolin.toml`, on commit 945f570), which runs each bench at each corner, unless
