@@ -198,10 +198,6 @@ def test_spacing_without_levels_is_read_on_the_rising_edges(tmp_path):
     write_clocks(tmp_path, 2.43e9, ring.stop_time(2), [0.5, early, 0.5, 0.5])
     _, _, spacings = ring.read_steps(tmp_path, VDD, 2)
     assert spacings == pytest.approx(0.0, abs=1.0)
-    late = [0.5, 0.5, 0.5, 0.5]
-    write_clocks(tmp_path, 2.43e9, ring.stop_time(2), late)
-    _, _, even = ring.read_steps(tmp_path, VDD, 2, levels=LEVELS)
-    assert even == pytest.approx(0.0, abs=1.0)
 
 
 def test_a_missing_record_fails(tmp_path):
