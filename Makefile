@@ -2,8 +2,9 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot dwell-check bias-mismatch
+.PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-whole \
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot dwell-check bias-mismatch \
+	spacing-check pump-unit
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -25,6 +26,11 @@ clean:
 
 loop-fine:
 	signoff sim $(CONFIG) loop -D job=loop-fine --corner $(CORNER) --out build/signoff/loop-fine-$(CORNER)
+
+# The whole transistor loop, 55 cycles or more, which the loop bench replaces by its two
+# shorter runs at every corner (bench notes, "Loop bench in two runs").
+loop-whole:
+	signoff sim $(CONFIG) loop -D job=loop-whole --corner $(CORNER) --out build/signoff/loop-whole-$(CORNER)
 
 supply-dc:
 	signoff sim $(CONFIG) loop -D job=supply-dc --corner $(CORNER) --out build/signoff/supply-dc
@@ -65,6 +71,15 @@ bias-mismatch:
 	-signoff sim $(CONFIG) loop -D job=bias-mismatch --corner $(CORNER) --out build/signoff/bias-mismatch-$(CORNER)
 	grep -E "^(nominal_ghz|band|vtune_v|[a-z]+_worst_|failed_runs|cpu_minutes)" build/signoff/bias-mismatch-$(CORNER)/spec/loop/*/command.log
 	grep -q "^failed_runs = 0" build/signoff/bias-mismatch-$(CORNER)/spec/loop/*/command.log
+
+# The planted faults' short checks at tt: the nominal spacing of one band, and the pump's
+# vdd/R unit. signoff sim exits 1 here because the loop bench's own rows are not printed,
+# so each job's verdict line is checked; a check that did not run prints no verdict.
+spacing-check pump-unit: CORNER = tt
+spacing-check pump-unit:
+	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+	grep -E "^(spacing_nominal_deg|icp_unit_ua|unit_|failures|verdict|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^verdict: pass" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
 
 diagnose-supply:
 	signoff sim $(CONFIG) loop -D job=diagnose --corner $(CORNER) --out build/signoff/diagnose

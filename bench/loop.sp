@@ -11,7 +11,7 @@ Vfix fix 0 {vdd}
 * REFERENCE
 * 250 MHz from a 20 ps source through 100 Ohm and two inverters on the fixture supply
 Vrefsource refsource 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
-Rrefsource refsource refdrive 100  $ at 50 Ohm the 1 ps pole stopped the tt loop at a reference edge
+Rrefsource refsource refdrive 1k  $ a 20 ps pole; at 50 and 100 Ohm the 1 and 2 ps poles stopped the tt and ff loops at reference edges
 Crefdrive refdrive 0 20f  $ the pin's own capacitance
 Nrefp1 refmid refdrive fix fix pmos_lvt l=20n nfin=8
 Nrefn1 refmid refdrive 0 0 nmos_lvt l=20n nfin=8
@@ -101,6 +101,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata loop.txt v(ref) v(div) v(clk0) v(vctrl) i(vdd)
+wrdata loop.txt v(ref) v(div) v(clk0) v(vctrl) i(vdd) v(xpll.zero)
 .endc
 .end

@@ -10,7 +10,7 @@ Vfix fix 0 {vdd}
 * REFERENCE
 * The same fixture as the whole-loop deck, so the same source delay serves both
 Vrefsource refsource 0 pulse(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
-Rrefsource refsource refdrive 100  $ at 50 Ohm the 1 ps pole stopped the tt loop at a reference edge
+Rrefsource refsource refdrive 1k  $ a 20 ps pole; at 50 and 100 Ohm the 1 and 2 ps poles stopped the tt and ff loops at reference edges
 Crefdrive refdrive 0 20f  $ the pin's own capacitance
 Nrefp1 refmid refdrive fix fix pmos_lvt l=20n nfin=8  $ as the whole-loop deck's fixture
 Nrefn1 refmid refdrive 0 0 nmos_lvt l=20n nfin=8  $ as the whole-loop deck's fixture
@@ -66,7 +66,11 @@ Bdiv div 0 V = vdd/2*(1 + tanh(sin(2*pi*(v(phase) - delaycycles)/ratio)/0.01))
 * START
 .ic v(vctrl)={vlock} v(vtune)={vlock} v(zero)={vlock} v(phase)={phase0}
 + v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd}
-.options method=trap rshunt=1e10
+* Gear integration: with trapezoidal steps the run at ff stopped with a time step too small
+* at a reference edge (152 ns in with the 100 Ohm driver, 5.9 ns in with 1 kOhm, 7.9 ns with
+* a smooth reference or 50 ps edges, and at 152 ns with ten times the iteration limit). With
+* gear it ran through. The ring here is a phase integrator, which gear's damping leaves alone.
+.options method=gear rshunt=1e10
 .include tolerance.spice
 .tran 1p {tstop} 0 {maxstep}
 

@@ -42,14 +42,16 @@ vc6 icp6 0 dc 0
 Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
 vctl vctrl 0 dc {vctrl}
 
-* The third edge pair on is read, after the bias and detector have settled.
-.tran 1p 13n 0 1p
+* The second edge pair on is read, after the bias and detector have settled. At tt the
+* third pair gave 0.1419 fC and 87.80 ps, the second 0.1396 fC and the same reset, in
+* two thirds of the time; 2 ps steps gave 0.05 fC, so the step stays at 1 ps.
+.tran 1p 9n 0 1p
 .control
 run
 let half = v(vdd)[0]/2
-meas tran net_charge integ i(vctl) from=9n to=13n
-meas tran up_width trig v(up) val=$&half rise=1 td=8n targ v(up) val=$&half fall=1 td=8n
-meas tran dn_width trig v(dn) val=$&half rise=1 td=8n targ v(dn) val=$&half fall=1 td=8n
+meas tran net_charge integ i(vctl) from=5n to=9n
+meas tran up_width trig v(up) val=$&half rise=1 td=4n targ v(up) val=$&half fall=1 td=4n
+meas tran dn_width trig v(dn) val=$&half rise=1 td=4n targ v(dn) val=$&half fall=1 td=4n
 let net_fc = net_charge*1e15
 let reset_ps = (up_width + dn_width)/2*1e12
 echo "net_charge_fc = $&net_fc"

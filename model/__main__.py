@@ -6,7 +6,7 @@ from model import crossings, figures, fits, measure, plant_cases, ring
 from model.bias_mismatch import bias_mismatch
 from model.jitter import NOISE_NODES, standalone
 from model.leakage import LIMIT_MV, pload_leakage, worst_shift
-from model.loop import LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
+from model.loop import CHECK_FLAGS, LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
 from model.div_state import div_state_figures
@@ -15,15 +15,18 @@ from model.temperature import temperature_drift
 from model.vco import vco_figures
 from model.spice import Corner, SimulationError
 from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
+from model.short_checks import check_pump_unit, check_spacing
 from model.wide import check_wide
 from model.window import check_window
 
 
-def loop_bench(fine=False):
+def loop_bench(whole=False, fine=False):
+    """The two-run form at the corners that take it, or the whole transistor loop."""
     corner = Corner()
-    if corner.name in TWO_RUN_CORNERS and not fine:
+    if corner.name in TWO_RUN_CORNERS and not (whole or fine):
         return two_run_bench(corner)
     print_loop(run_loop(corner, fine))
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
 def two_run_bench(corner):
@@ -31,16 +34,21 @@ def two_run_bench(corner):
     print("note: phase_error_ps, freq_error_ppm, settle_cycles, spare_cycles and first_error_ps "
           "are from the settling run with behavioural ring and dividers")
     print("note: step_error_pct compares the model with the settling run")
-    print(f"note: count, correction and power_mw are from {result['transistor_cycles']} "
-          "cycles of the whole transistor loop")
+    print(f"note: count, phase errors, correction, the pump's response and power_mw are from "
+          f"{result['transistor_cycles']} cycles of the whole transistor loop")
     print_loop(result)
     print(f"divider_delay_ps = {result['divider_delay_ps']:.2f}")
-    for key in ("transistor_cycles", "divider_periods", "count_ok", "correction_sign", "correction_sign_ok"):
+    for key in ("transistor_cycles", "divider_periods", "count_ok", "errors_ok", "correction_sign",
+                "correction_sign_ok", "pump_ok"):
         print(f"{key} = {result[key]}")
-    for key in ("check_first_error_ps", "check_last_error_ps"):
+    for key in ("check_first_error_ps", "check_last_error_ps", "check_largest_error_ps"):
         print(f"{key} = {result[key]:.2f}")
-    if not (result["count_ok"] and result["correction_sign_ok"]):
-        raise SimulationError("the transistor loop failed its count or correction check")
+    for key in ("zero_move_mv", "zero_expected_mv"):
+        print(f"{key} = {result[key]:.4f}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    failed = [flag for flag in CHECK_FLAGS if not result[flag]]
+    if failed:
+        raise SimulationError(f"the transistor check failed {', '.join(failed)}")
 
 
 def print_loop(result):
@@ -118,6 +126,7 @@ def print_jitter(corner, points, fit):
 def vco_bench():
     for key, value in vco_figures(Corner()).items():
         print(f"{key} = {value:.4g}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
 def dwell_bench():
@@ -189,6 +198,7 @@ def print_supply(results):
 
 def supply_bench():
     print_supply(run_supply(Corner()))
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
 def supply_step_bench():
@@ -211,6 +221,7 @@ def quadrature_bench():
     write_spacings(corner.folder / "quadrature.csv", errors)
     for key, value in result.items():
         print(f"{key} = {value:.4g}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
 def quadrature_settling_bench():
@@ -289,6 +300,16 @@ def wide_bench():
     block_verdict(*check_wide(Corner()))
 
 
+def spacing_check_bench():
+    block_verdict(*check_spacing(Corner()))
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+
+
+def pump_unit_bench():
+    block_verdict(*check_pump_unit(Corner()))
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+
+
 def div_state_bench():
     figures = div_state_figures(Corner())
     for key, value in figures.items():
@@ -304,12 +325,14 @@ def diagnose_bench():
             print(f"{key} = {value:.4g}", flush=True)
 
 
-JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
+JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True),
+        "loop-whole": lambda: loop_bench(whole=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "dwell-check": dwell_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
-        "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench}
+        "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench,
+        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench}
 
 
 def main():

@@ -11,7 +11,7 @@ from model.spice import SimulationError, prepare, printed, run, run_many
 
 REFERENCE_HZ = 250e6
 RATIOS = (16, 18, 20)
-WORKERS = 2
+WORKERS = 1  # signoff hands each bench command one core
 DIVIDER_RATIO = 18  # the loop bench's ratio
 
 # The detector pulse that first set the wide flag at tt in the flag bench's last good read,

@@ -210,14 +210,19 @@ def closed_figures(corner, wave, tref, cycles=CYCLES):
 
 # TWO-RUN SUBSTITUTE
 
-# The whole transistor loop at ff needs the fine charge tolerance and takes about 45
-# CPU-minutes, over the 30 a corner beyond which two shorter runs take its place.
-TWO_RUN_CORNERS = ("ff",)
+# The whole transistor loop runs 55 cycles or more, about 220 ns of the whole PLL deck.
+# On the current design that took over 60 minutes at tt (the clean-clone run on commit
+# d15de79), against the plan's 25 CPU-minutes a corner for the loop bench, so the bench
+# runs two shorter runs at every corner and make loop-whole runs the whole loop.
+TWO_RUN_CORNERS = ("tt", "ss", "ff")
 CHECK_CYCLES = 10
 CHECK_LEAD_S = 20e-12
 # At ff the check stopped with "timestep too small" at the reference driver, 6.2 ns in, at
 # 4 ps steps (clean-clone run on commit 945f570); the same deck runs through at 2 ps.
 CHECK_MAX_STEP_S = 2e-12
+# ff needs the fine charge tolerance and the check's finer step; tt and ss run the
+# whole loop's own settings, at about half the CPU time.
+FINE_CORNERS = ("ff",)
 
 
 def divider_delay(wave):
@@ -272,26 +277,79 @@ def settling_settings(corner, band, vlock, tref, curve, first, delay, code, cycl
     return settings
 
 
-def transistor_check(corner, wave, tref):
+# The pump's first cycles must move the filter's zero node by Icp t / C1 within this
+# factor, t being the phase errors summed over PUMP_CYCLES, so that a dead pump fails.
+PUMP_CYCLES = 5
+PUMP_FACTOR = 2.0
+
+
+def count_ok(counts, cycles=CHECK_CYCLES, ratio=RATIO):
+    """Exactly cycles - 1 divider periods, each of ratio ring edges."""
+    counts = np.asarray(counts)
+    return bool(counts.size == cycles - 1 and np.all(counts == ratio))
+
+
+def errors_ok(errors, period=1 / REFERENCE_HZ):
+    """Every phase error under a quarter of a reference period."""
+    errors = np.asarray(errors, dtype=float)
+    return bool(errors.size > 0 and np.all(np.isfinite(errors)) and np.all(np.abs(errors) < period / 4))
+
+
+def zero_at(time, zero, instant):
+    return float(np.interp(instant, time, zero))
+
+
+def pump_response(time, zero, reference, errors, icp, c1, cycles=PUMP_CYCLES):
+    """The zero node's move over the first cycles against Icp t / C1.
+
+    A positive error is a reference lead, which the pump answers by sinking Icp from the
+    filter for that time, so the zero node falls. The move is read just before reference
+    edge 0 and edge `cycles`, when the pump is off. Returns (measured, expected) in volts."""
+    if len(reference) <= cycles or len(errors) < cycles:
+        raise SimulationError(f"{len(reference)} reference edges, need more than {cycles} for the pump's response")
+    before = 50e-12
+    measured = zero_at(time, zero, reference[cycles] - before) - zero_at(time, zero, reference[0] - before)
+    expected = -icp * float(np.sum(errors[:cycles])) / c1
+    return measured, expected
+
+
+def pump_ok(measured, expected, factor=PUMP_FACTOR):
+    """The measured move has the expected sign and lies within factor of it."""
+    if expected == 0:
+        return False
+    ratio = measured / expected
+    return bool(1 / factor <= ratio <= factor)
+
+
+def transistor_check(corner, wave, tref, icp, c1):
     period = 1 / REFERENCE_HZ
     reference = measure.window(wave["ref"], tref - period / 4, tref + (CHECK_CYCLES - 0.5) * period)
     if len(reference) != CHECK_CYCLES:
         raise SimulationError(f"{len(reference)} reference edges reached the detector, expected {CHECK_CYCLES}")
     errors = measure.phase_errors(reference, wave["div"], reference[0], reference[-1])
     divider = measure.window(wave["div"], reference[0] - period / 2, reference[-1] + period / 2)
-    counts = divider_counts(divider, wave["clk0"])
+    counts = divider_counts(divider, wave["clk0"]) if divider.size >= 2 else np.array([], dtype=int)
     sign = correction_sign(errors)
+    moved, expected = pump_response(wave["time"], wave["zero"], reference, errors, icp, c1)
     power = measure.mean_power(wave["time"], wave["current"], corner.vdd, reference[0], reference[-1])
     return {
         "transistor_cycles": CHECK_CYCLES,
         "divider_periods": len(counts),
-        "count_ok": int(np.all(counts == RATIO)),
+        "count_ok": int(count_ok(counts)),
         "check_first_error_ps": errors[0] * 1e12,
         "check_last_error_ps": errors[-1] * 1e12,
+        "check_largest_error_ps": float(np.max(np.abs(errors))) * 1e12,
+        "errors_ok": int(errors_ok(errors)),
         "correction_sign": sign,
         "correction_sign_ok": int(sign == 1),
+        "zero_move_mv": moved * 1e3,
+        "zero_expected_mv": expected * 1e3,
+        "pump_ok": int(pump_ok(moved, expected)),
         "power_mw": power * 1e3,
     }
+
+
+CHECK_FLAGS = ("count_ok", "errors_ok", "correction_sign_ok", "pump_ok")
 
 
 def run_two(corner):
@@ -301,13 +359,15 @@ def run_two(corner):
     model = fitted_loop(corner, band, vlock, code)
     cycles = run_length(model)
 
+    fine = corner.name in FINE_CORNERS
+
     # FIRST DIVIDER EDGE
-    wave = first_edge_run(corner, band, vlock, True, code)
+    wave = first_edge_run(corner, band, vlock, fine, code)
     first, delay = divider_delay(wave)
 
     # SETTLING RUN
-    # The transistor detector stops this run at the default charge tolerance too.
-    folder = tolerance(prepare(corner, "loop_settling"), True)
+    # The transistor detector stopped this run at ff at the default charge tolerance too.
+    folder = tolerance(prepare(corner, "loop_settling"), fine)
     ring_curve(folder, curve)
     tref = reference_delay(wave, PROBE_EDGE_S)
     run(folder, "bench/loop_settling.sp", settling_settings(corner, band, vlock, tref, curve, first, delay, code, cycles))
@@ -315,13 +375,15 @@ def run_two(corner):
     settled.update(comparison(corner, model, settled["errors_ps"]))
 
     # TRANSISTOR CHECK
-    folder = tolerance(prepare(corner, "loop_check"), True)
+    folder = tolerance(prepare(corner, "loop_check"), fine)
     tref = reference_delay(wave, PROBE_EDGE_S, CHECK_LEAD_S)
     stop = tref + CHECK_CYCLES / REFERENCE_HZ + 0.5e-9
     settings = loop_settings(corner, band, vlock, tref, stop, code)
-    settings["maxstep"] = f"{CHECK_MAX_STEP_S:.1e}"
+    settings["maxstep"] = f"{CHECK_MAX_STEP_S if fine else MAX_STEP_S:.1e}"
     run(folder, "bench/loop.sp", settings)
-    check = transistor_check(corner, waveforms(folder, corner.vdd), tref)
+    wave = waveforms(folder, corner.vdd)
+    wave["zero"] = measure.read_wrdata(folder / "loop.txt", ["v(xpll.zero)"])["v(xpll.zero)"]
+    check = transistor_check(corner, wave, tref, model.icp, fits.corner_filter(corner).c1)
 
     settled.pop("power_mw")
     return {"band": band, "vlock_v": vlock, "icp_code": code, "divider_delay_ps": delay * 1e12, **settled, **check}

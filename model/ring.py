@@ -15,7 +15,8 @@ START_S = 1.0e-9
 SETTLE_S = 2.0e-9
 READ_S = 1.2e-9
 MAX_STEP_S = 4e-12
-WORKERS = 2
+# One run folder at a time: signoff hands each bench command one core.
+WORKERS = 1
 BANDS = 16
 
 
@@ -213,7 +214,9 @@ def lock_point(corner, target, label="lock", workers=WORKERS, dwell=SETTLE_S + R
 
     Successive approximation on the band at the window's middle, then the curves of
     the chosen band and its neighbours at the taps, keeping the band that holds the
-    target nearest its middle.
+    target nearest its middle. The band below the search's is kept too: the supply bench
+    at tt chose band 6 for 4.0 GHz where the search ended on band 7, because the window's
+    middle is not the middle of a band's frequency range.
     """
     middle = corner.vdd / 2
     band = 0

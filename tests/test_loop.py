@@ -194,3 +194,74 @@ def test_trimmed_code_from_the_lock_point_taps():
     assert trimmed_code(CURVE) == (2 * trim.TRIM_GAIN * 18 + 32) // 64 - trim.ICP_FIXED_CODES
     with pytest.raises(ValueError):
         trimmed_code({tap: 4.5e9 for tap in CURVE})
+
+
+# TRANSISTOR CHECK ON MADE-UP WAVEFORMS
+
+from model import loop as loop_module  # noqa: E402
+
+CHECK_PERIOD = 1 / loop_module.REFERENCE_HZ
+CHECK_ICP = 60e-6
+CHECK_C1 = 9e-12
+
+
+def made_up_check(divider_stops_after=None, pump_gain=1.0, ring_fast=0.0):
+    """A check run at tt made up from the loop's own arithmetic: the reference leads by
+    20 ps, and each cycle the pump's charge on C1 pulls the divider in by half the error,
+    unless the pump is dead. The ring runs ring_fast (a share) faster than 18 fref."""
+    tref = 5e-9
+    reference = tref + CHECK_PERIOD * np.arange(loop_module.CHECK_CYCLES + 1)
+    errors, error = [], 20e-12
+    for _ in reference:
+        errors.append(error)
+        error = error * (1 - 0.5 * pump_gain) - ring_fast * CHECK_PERIOD
+    divider = reference + np.array(errors)
+    if divider_stops_after is not None:
+        divider = divider[:divider_stops_after]
+    ring = np.sort(np.concatenate([np.linspace(d - CHECK_PERIOD + CHECK_PERIOD / 18, d, 18) for d in reference + errors]))
+    time = np.linspace(0, reference[-1] + 1e-9, 20001)
+    zero = np.full_like(time, 0.35)
+    for edge, e in zip(reference, errors):
+        zero = zero - pump_gain * CHECK_ICP * e / CHECK_C1 * (time > edge + 0.1e-9)
+    corner = SimpleNamespace(vdd=0.7)
+    wave = {"time": time, "ref": reference, "div": divider, "clk0": ring, "zero": zero,
+            "current": np.full_like(time, -1e-3)}
+    return loop_module.transistor_check(corner, wave, tref, CHECK_ICP, CHECK_C1)
+
+
+def test_check_passes_a_working_loop():
+    result = made_up_check()
+    assert all(result[flag] for flag in loop_module.CHECK_FLAGS)
+    assert result["divider_periods"] == loop_module.CHECK_CYCLES - 1
+
+
+def test_check_fails_a_divider_that_stops_after_three_edges():
+    result = made_up_check(divider_stops_after=3)
+    assert not result["count_ok"]
+
+
+def test_check_fails_a_dead_pump_with_a_fast_ring():
+    # A dead pump and a ring 0.5% fast: the error runs from 20 ps past -160 ps, which the
+    # correction sign alone took for a correction.
+    result = made_up_check(pump_gain=0.0, ring_fast=0.005)
+    assert result["correction_sign_ok"]
+    assert not result["pump_ok"]
+
+
+def test_check_fails_errors_beyond_a_quarter_period():
+    assert loop_module.errors_ok([20e-12, -5e-12])
+    assert not loop_module.errors_ok([20e-12, 1.1e-9])
+    assert not loop_module.errors_ok([])
+
+
+def test_pump_ok_needs_the_sign_and_the_size():
+    assert loop_module.pump_ok(-1.0e-4, -1.2e-4)
+    assert not loop_module.pump_ok(1.0e-4, -1.2e-4)
+    assert not loop_module.pump_ok(-0.4e-4, -1.2e-4)
+    assert not loop_module.pump_ok(0.0, 0.0)
+
+
+def test_count_needs_exactly_nine_periods_of_eighteen():
+    assert loop_module.count_ok([18] * 9)
+    assert not loop_module.count_ok([18] * 8)
+    assert not loop_module.count_ok([18] * 8 + [17])
