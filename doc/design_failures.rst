@@ -939,3 +939,37 @@ near the top of the window. Before this work ff read 8.72 to 15.37 MHz. The larg
 loads raised the overlap at ss from 38% to 56% but widened the gain's spread at ff. It was
 found at the end of the session and is not mended: a smaller tuning share with the overlap
 at ss held another way, or the longer slope counts of the plan's budget, are the next steps.
+
+Whole transistor loop too slow for CI
+-------------------------------------
+The whole PLL deck now holds about 1160 transistors (the phase latch, the window
+comparators, the seven-bit pump and the larger converters came with the logic and this
+ring), and ngspice steps it at the 4 ps maximum or finer. In the clean-clone run on
+commit d15de79, under a load of about 12 on 8 cores, its 11 ns first-edge run took 237 s
+of wall time at tt, and the 55-cycle closed run (220 ns) had not finished at tt or at ss
+when signoff stopped the bench at its 60-minute limit, 47 minutes into that run.
+The landing CI on the same design stopped there too. The plan's budget for the loop bench
+is 25 CPU-minutes a corner. The bench now runs its two-run form at every corner (bench
+notes, "CI time"), and ``make loop-whole CORNER=tt`` runs the whole loop. The whole loop
+has not been run to its end on this design.
+
+Reference edge stops the settling run at ff
+-------------------------------------------
+In the same run the two-run form at ff stopped in its settling run with a time step too
+small at 152 ns, naming refdrive, a reference edge. The settling deck from that run was
+rerun by hand with other settings: a 1 kOhm driver stopped at 5.9 ns, a smooth reference
+(a tanh of a sine) at 7.9 ns, 50 ps edges at 7.9 ns, and ten times the iteration limit
+(itl4 = 100) at 152 ns again. Gear integration with the 1 kOhm driver ran to the end
+(largest phase error over the last 20 cycles 11.4 ps, settled in 22 cycles). The node
+named is only where the step control gave up; the cause was not found. The settling deck
+now integrates by gear, which leaves its behavioural ring alone, and both loop decks drive
+the reference through 1 kOhm (a 20 ps pole).
+
+Planted faults ran whole benches
+--------------------------------
+The converter fault reran the ``vco`` bench at three corners (about 60 CPU-minutes) and
+the pump fault the ``model`` bench at three corners (about 90), after the spec rows, so
+CI spent a third of its time on them. Each is now aimed at a short check at tt that shows
+it: ``make spacing-check`` (the nominal spacing of band 8 at the low tap, the middle and
+the high tap, against the ``quadrature_nominal`` limit) and ``make pump-unit`` (the pump's
+unit times R1 over vdd against its design value, within 5%).
