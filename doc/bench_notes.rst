@@ -2816,3 +2816,51 @@ overdrive at -40 C.
 The ff figure of that run came before the bias was resized, when the swing control's offsets
 moved the seeds' rings by up to -27%. Each run took about 19 CPU-minutes on the shared
 machine.
+
+CI time
+-------
+The clean-clone run on commit 46164ff took 399 CPU-minutes and the landing run on this
+ring did not finish in 120 minutes, so the benches were cut back to the plan's budget
+where that could be done without losing a figure.
+
+- Every bench command runs one ngspice at a time. signoff hands each command one core,
+  and on a small machine the vco bench's and model bench's second worker only slowed the
+  other benches.
+- The planted faults are aimed at short checks at tt. ``make spacing-check`` runs band 8
+  at the low tap, the middle and the high tap and fails when the worst nominal spacing
+  passes the ``quadrature_nominal`` limit (0.09 deg, 0.9 CPU-minutes; 33.7 deg with the
+  converters on cell 3). ``make pump-unit`` runs the pump at codes 0, 32 and 127 and
+  fails when its unit times R1 over vdd is more than 5% off the design's 0.0125 (-3.5% at
+  tt, 0.3 CPU-minutes; +92% with the sink's diode at half its fins).
+- The supply bench settles for 12 ns and fits two ripple periods. On the lock points of
+  the clean-clone run on commit d15de79 at tt it read 1.585 and 1.436 ps at 4.0 and
+  5.0 GHz against 1.531 and 1.359 ps with 25 ns and three periods, in 58% of the time.
+- The model bench's detector and pump runs read the second edge pair (5 to 9 ns). At tt
+  the net charge was 0.1396 fC against 0.1419 fC on the third pair, and the reset width
+  87.80 ps on both. A 2 ps step gave 0.05 fC, so the step stays at 1 ps.
+- The loop bench runs its two-run form at every corner (below).
+
+Loop bench in two runs
+~~~~~~~~~~~~~~~~~~~~~~
+The whole transistor loop had not finished in 47 minutes at tt or ss in the clean-clone
+run on commit d15de79 (Design failures, "Whole transistor loop too slow for CI"), so the
+two runs that stood in at ff now stand in at every corner. The settling run has the bias,
+detector, pump, filter and preset on transistors and a behavioural ring and divider
+fitted at the corner, and gives the lock, settling and model-agreement figures. It
+integrates by gear, because by trapezoids it stopped at reference edges at ff. ff keeps
+the fine charge tolerance and the check's 2 ps step, and tt and ss run at the whole
+loop's own settings.
+
+The ten-cycle transistor check on the whole loop must now show all of the following, and
+the bench fails otherwise:
+
+- exactly 9 divider periods of 18 ring edges each (``count_ok``);
+- every phase error under a quarter of a reference period (``errors_ok``);
+- the error moving toward zero over the run (``correction_sign_ok``);
+- the filter's zero node moving over the first five cycles by Icp t / C1 within a factor
+  of 2, t being the phase errors summed, with the sign that the lead asks for
+  (``pump_ok``, printed as ``zero_move_mv`` against ``zero_expected_mv``).
+
+Unit tests feed it made-up runs of a divider that stops after three edges and of a dead
+pump with a ring 0.5% fast, whose error runs from 20 ps past -160 ps. The correction
+sign alone passed the second, and both now fail.

@@ -5,8 +5,11 @@ from model.spice import prepare, run_many
 TARGETS_HZ = {"4g0": 4.0e9, "5g0": 5.0e9}
 RIPPLE_HZ = 100e6
 RIPPLE_PP_V = 0.010
-SETTLE_S = 25e-9
-RIPPLE_PERIODS = 3
+# 12 ns of settling and two ripple periods: on the lock points of the clean-clone run on
+# commit d15de79 at tt they read 1.585 and 1.436 ps at 4.0 and 5.0 GHz against 1.531 and
+# 1.359 ps from 25 ns and three periods, in 58% of the time (bench notes, "CI time").
+SETTLE_S = 12e-9
+RIPPLE_PERIODS = 2
 RECORD_STOP_S = SETTLE_S + RIPPLE_PERIODS / RIPPLE_HZ
 MAX_STEP_S = 4e-12
 ICP_CODE = 32
