@@ -1704,6 +1704,8 @@ ratio plus div_phase.
      - job
    * - ``pll_ctrl``
      - top, analog interface, ratio from nsel
+   * - ``synchroniser``
+     - two flip-flops a bit on refclk's rising edge, for vlow and vhigh
    * - ``divcount``
      - divider edges on divclk, Gray crossing, divide-by-two edges in each reference cycle
    * - ``sequencer``
@@ -1724,8 +1726,9 @@ ratio plus div_phase.
      - APB register block
 
 A window is quiet when the difference stays within one edge of its value at the start
-of the run, no wide pulse is seen and vctrl stays between the end taps. Lost is sticky
-in STATUS until a 1 is written to it.
+of the run, no wide pulse is seen and vctrl stays between the end taps. The window
+comparators are asynchronous to refclk, so vlow and vhigh reach the detector two cycles
+late through the synchroniser. Lost is sticky in STATUS until a 1 is written to it.
 
 .. list-table::
    :header-rows: 1

@@ -43,6 +43,7 @@ module pll_ctrl #(
   logic [11:0] count_low, count_centre, count_high;
   logic [11:0] slope, difference, window_count;
   logic        wide_fall;
+  logic        vlow_sync, vhigh_sync;
 
   // RATIO
   // nsel 0, 1 and 2 give N = 16, 18 and 20, counted in divide-by-two edges
@@ -59,6 +60,11 @@ module pll_ctrl #(
       wide_fall <= 1'b0;
     else
       wide_fall <= wide;
+
+  // WINDOW COMPARATORS
+  synchroniser #(.WIDTH(2)) window_sync (
+    .clk(refclk), .rst_n, .data({vhigh, vlow}), .synced({vhigh_sync, vlow_sync})
+  );
 
   divcount edges (
     .refclk, .divclk, .rst_n, .div_phase, .ratio, .delta
@@ -90,7 +96,7 @@ module pll_ctrl #(
 
   lock_detect detect (
     .clk(refclk), .rst_n, .active(lock_active), .ratio, .delta,
-    .wide_fall, .vlow, .vhigh,
+    .wide_fall, .vlow(vlow_sync), .vhigh(vhigh_sync),
     .locked, .lost(lost_event), .difference, .window_count
   );
 
