@@ -1815,6 +1815,11 @@ of the bench and its HAL sends each register access down a pipe. Run L1 is
 seconds in all. All figures below are from the plant files above, so from the
 schematic.
 
+The reset test takes every output net from the port list of ``pll_ctrl``, as the bench
+reads it, and fails on any Icarus warning. A net narrower than its port only draws a
+warning, and the bits it drops go unchecked. In run L1 the test still declared icp with
+6 bits, so icp[6] was not checked there.
+
 .. list-table::
    :header-rows: 1
 

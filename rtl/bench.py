@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build" / "logic"
 FIRMWARE = ROOT / "firmware"
+RESET_TB = ROOT / "rtl" / "tb" / "reset_tb.sv"
 
 
 class BenchError(RuntimeError):
@@ -65,15 +66,70 @@ def run_cocotb(module, folder, extra_env=None, test_filter=None, top="pll_ctrl")
     return read_results(results)
 
 
-def reset_test(folder):
+def top_outputs(sources, top="pll_ctrl"):
+    """(name, width) for every output of a module with an ANSI port list of fixed widths."""
+    pattern = re.compile(rf"\bmodule\s+{top}\b\s*(#\s*\((?:[^()]|\([^()]*\))*\))?\s*\(([^()]*)\)\s*;")
+    for path in sources:
+        header = pattern.search(re.sub(r"//[^\n]*", "", Path(path).read_text()))
+        if header:
+            break
+    else:
+        raise BenchError(f"no port list for module {top} in {', '.join(str(path) for path in sources)}")
+    declaration = re.compile(r"(?:(input|output|inout)\s+(?:(?:logic|wire|reg)\s+)?(?:signed\s+)?"
+                             r"(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?)?([A-Za-z_]\w*)")
+    outputs = []
+    direction = width = None
+    for item in header.group(2).split(","):
+        match = declaration.fullmatch(item.strip())
+        if not match or (match.group(1) is None and direction is None):
+            raise BenchError(f"{path}: port of {top} not understood: {item.strip()!r}")
+        if match.group(1):
+            direction = match.group(1)
+            width = abs(int(match.group(2)) - int(match.group(3))) + 1 if match.group(2) else 1
+        if direction == "output":
+            outputs.append((match.group(4), width))
+    if not outputs:
+        raise BenchError(f"{path}: module {top} has no outputs")
+    return outputs
+
+
+def output_declarations(outputs):
+    """The reset test's output nets, each as wide as its port, and all of them in one vector."""
+    lines = [f"logic [{width - 1}:0] {name};" for name, width in outputs]
+    lines.append(f"localparam int OUTPUT_BITS = {sum(width for _, width in outputs)};")
+    lines.append("logic [OUTPUT_BITS-1:0] outputs;")
+    lines.append(f"assign outputs = {{{', '.join(name for name, _ in outputs)}}};")
+    return "\n".join(lines) + "\n"
+
+
+def check_compile_log(log):
+    """Fails on any Icarus warning, which is quoted with its continuation lines."""
+    warnings = []
+    for line in log.splitlines():
+        if re.search(r"\bwarning:", line, re.IGNORECASE):
+            warnings.append(line.strip())
+        elif warnings and re.match(r"^\S+:\d+:\s+:", line):
+            warnings[-1] += " " + line.split(":", 2)[2].strip(" :")
+    if warnings:
+        raise BenchError("reset test compiled with warnings: " + "; ".join(warnings))
+
+
+def reset_test(folder, sources=SOURCES, testbench=RESET_TB):
     """The Icarus reset test; unknown output bits after reset."""
     folder.mkdir(parents=True, exist_ok=True)
+    outputs = top_outputs(sources)
+    (folder / "reset_outputs.svh").write_text(output_declarations(outputs))
     binary = folder / "reset_tb.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "reset_tb",
-                                  str(ROOT / "rtl" / "tb" / "reset_tb.sv")] + [str(path) for path in SOURCES],
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary), "-s", "reset_tb",
+                                  str(testbench)] + [str(path) for path in sources],
                                  capture_output=True, text=True)
+    (folder / "compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0:
         raise BenchError(f"reset test did not compile: {compile_run.stderr.strip()}")
+
+    # A narrow net on a wide port only warns, and the bits it drops are never checked.
+    check_compile_log(compile_run.stdout + compile_run.stderr)
+
     simulation = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
     (folder / "reset.log").write_text(simulation.stdout + simulation.stderr)
     match = re.search(r"^unknown_outputs = (\d+)$", simulation.stdout, re.MULTILINE)

@@ -8,25 +8,19 @@ module reset_tb;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready, bias_en, pump_en, div_rstb, preset_en, locked, lost;
-  logic [3:0]  band;
-  logic [5:0]  icp;
-  logic [1:0]  nsel, preset_sel;
+
+  // output nets, written by the bench from the port list of pll_ctrl
+  `include "reset_outputs.svh"
 
   pll_ctrl dut (.*);
 
   always #2000 refclk = !refclk;
   always #222 divclk = !divclk;
 
-  logic [63:0] outputs;
-  assign outputs = {prdata, pready, bias_en, pump_en, div_rstb, band, icp, nsel, preset_en, preset_sel,
-                    locked, lost};
-
   // OUTPUT BITS SEEN UNKNOWN
-  logic [63:0] unknown = '0;
+  logic [OUTPUT_BITS-1:0] unknown = '0;
   task automatic check();
-    for (int index = 0; index < 64; index++)
+    for (int index = 0; index < OUTPUT_BITS; index++)
       if ($isunknown(outputs[index]))
         unknown[index] = 1'b1;
   endtask
