@@ -1704,6 +1704,8 @@ ratio plus div_phase.
      - job
    * - ``pll_ctrl``
      - top, analog interface, ratio from nsel
+   * - ``synchroniser``
+     - two flip-flops a bit on refclk's rising edge, for vlow and vhigh
    * - ``divcount``
      - divider edges on divclk, Gray crossing, divide-by-two edges in each reference cycle
    * - ``sequencer``
@@ -1724,8 +1726,9 @@ ratio plus div_phase.
      - APB register block
 
 A window is quiet when the difference stays within one edge of its value at the start
-of the run, no wide pulse is seen and vctrl stays between the end taps. Lost is sticky
-in STATUS until a 1 is written to it.
+of the run, no wide pulse is seen and vctrl stays between the end taps. The window
+comparators are asynchronous to refclk, so vlow and vhigh reach the detector two cycles
+late through the synchroniser. Lost is sticky in STATUS until a 1 is written to it.
 
 .. list-table::
    :header-rows: 1
@@ -1811,6 +1814,11 @@ of the bench and its HAL sends each register access down a pipe. Run L1 is
 ``signoff sim signoff/pangolin.toml logic --corner tt`` on commit 674e7fb, 26 CPU
 seconds in all. All figures below are from the plant files above, so from the
 schematic.
+
+The reset test takes every output net from the port list of ``pll_ctrl``, as the bench
+reads it, and fails on any Icarus warning. A net narrower than its port only draws a
+warning, and the bits it drops go unchecked. In run L1 the test still declared icp with
+6 bits, so icp[6] was not checked there.
 
 .. list-table::
    :header-rows: 1
