@@ -89,12 +89,15 @@ def figures_bench():
 
     # Jitter and cold start come from modules of their own; each fails loudly if absent.
     failures = []
-    for key, figure in (("rj_ps", lambda: print_jitter(corner, points, fit)),
-                        ("lock_time_us", lambda: figures.lock_time(corner.folder / "plant.json"))):
+    plant_path = corner.folder / "plant.json"
+    for keys, figure in ((("rj_ps",), lambda: {"rj_ps": print_jitter(corner, points, fit)}),
+                         (("lock_time_us", "settle_time_us"), lambda: figures.cold_start(plant_path))):
         try:
-            print(f"{key} = {figure():.4g}", flush=True)
-        except (SimulationError, ValueError) as failure:
-            failures.append(f"{key}: {failure}")
+            values = figure()
+            for key in keys:
+                print(f"{key} = {values[key]:.4g}", flush=True)
+        except (SimulationError, ValueError, KeyError) as failure:
+            failures.append(f"{' and '.join(keys)}: {failure}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     if failures:
         raise SimulationError("; ".join(failures))

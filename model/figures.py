@@ -116,11 +116,14 @@ def phase_noise_plot(corner, results, ratio=MEASURED_RATIO):
     return path
 
 
-def lock_time(plant_path):
+def cold_start(plant_path):
+    """The worst of N = 16, 18 and 20 for lock_time_us and settle_time_us."""
     if json.loads(plant_path.read_text()).get("wide_threshold_s") is None:
         raise SimulationError("the plant file has no wide threshold, because the detector has no wide-pulse "
                               "output to measure, so the cold start cannot run")
-    times = module("model.coldstart").lock_times(plant_path)
+    coldstart = module("model.coldstart")
+    times = coldstart.cold_start(plant_path)
     if set(times) != set(fits.RATIOS):
         raise SimulationError(f"cold start gave ratios {sorted(times)}, expected {list(fits.RATIOS)}")
-    return measure.worst(times)[1]
+    return {figure: measure.worst({ratio: values[figure] for ratio, values in times.items()})[1]
+            for figure in coldstart.FIGURES}

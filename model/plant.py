@@ -112,6 +112,7 @@ class Cycle:
     wide: bool
     vlow: bool
     vhigh: bool
+    phase_error: float = None  # reference's lead at the detector, None if no edge pair closed
 
 
 class Plant:
@@ -226,17 +227,20 @@ class Plant:
             raise PlantError(f"divider phase {div_phase} out of range at {self.time * 1e9:.1f} ns "
                              f"({halves_at_fall} edges, {rises_before_fall} divider edges, ratio {ratio})")
 
-        wide = self.detector_and_filter(controls, start, stop, rises)
+        wide, errors = self.detector_and_filter(controls, start, stop, rises)
         self.time = stop
         return Cycle(divclk_rises=[when - start for when in rises], div_phase=int(div_phase), wide=wide,
-                     vlow=self.vctrl < self.taps[0], vhigh=self.vctrl > self.taps[2])
+                     vlow=self.vctrl < self.taps[0], vhigh=self.vctrl > self.taps[2],
+                     phase_error=max(errors, key=abs) if errors else None)
 
     def detector_and_filter(self, controls, start, stop, rises):
-        """Tri-state detector with its reset delay, the pump into the filter, or the preset."""
+        """Tri-state detector with its reset delay, the pump into the filter, or the preset;
+        the wide flag and the phase error of every edge pair that the detector closed."""
         icp = (self.data["icp_fixed_codes"] + controls.icp) * self.data["icp_unit_a"]
         reset = self.data["pfd_reset_s"]
         events = sorted([(start, "ref")] + [(when, "div") for when in rises])
         pulses = []
+        errors = []
         now = start
         for when, kind in events + [(stop, "end")]:
             now = self.pump_until(controls, icp, now, when, pulses)
@@ -246,6 +250,7 @@ class Plant:
                 self.down_since = when
             if self.up_since is not None and self.down_since is not None and self.reset_at is None:
                 self.reset_at = max(self.up_since, self.down_since) + reset
+                errors.append(self.down_since - self.up_since)
         if controls.preset_en:
             tap = self.taps[preset_tap_index(controls.preset_sel)]
             hold = math.exp(-(stop - start) / self.data["preset_tau_s"])
@@ -259,7 +264,7 @@ class Plant:
         for begin, end in pulses + self.open_pulses(stop):
             flagged = max(begin + threshold, start)
             wide |= flagged < min(end, fall)
-        return wide
+        return wide, errors
 
     def open_pulses(self, now):
         return [(since, now) for since in (self.up_since, self.down_since) if since is not None]

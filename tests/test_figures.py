@@ -75,26 +75,42 @@ def test_cold_start_without_a_wide_threshold_fails(tmp_path):
     path = tmp_path / "plant.json"
     path.write_text('{"wide_threshold_s": null}')
     with pytest.raises(SimulationError, match="wide threshold"):
-        figures.lock_time(path)
+        figures.cold_start(path)
+
+
+def fake_coldstart(times):
+    return type("Coldstart", (), {"FIGURES": ("lock_time_us", "settle_time_us"),
+                                  "cold_start": staticmethod(lambda plant_path: times)})
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_cold_start_takes_the_worst_ratio(tmp_path, monkeypatch, order):
+def test_cold_start_takes_the_worst_ratio_of_each_figure(tmp_path, monkeypatch, order):
     path = tmp_path / "plant.json"
     path.write_text('{"wide_threshold_s": 2e-10}')
-    values = dict(zip((16, 18, 20), [3.1, 4.2, 3.5][::order]))
-    fake = type("Coldstart", (), {"lock_times": staticmethod(lambda plant_path: values)})
-    monkeypatch.setattr(figures, "module", lambda name: fake)
-    assert figures.lock_time(path) == max(values.values())
+    locks = dict(zip((16, 18, 20), [3.1, 4.2, 3.5][::order]))
+    settles = dict(zip((16, 18, 20), [2.9, 2.7, 4.6][::order]))
+    times = {ratio: {"lock_time_us": locks[ratio], "settle_time_us": settles[ratio]} for ratio in locks}
+    monkeypatch.setattr(figures, "module", lambda name: fake_coldstart(times))
+    assert figures.cold_start(path) == {"lock_time_us": 4.2, "settle_time_us": 4.6}
 
 
 def test_cold_start_missing_a_ratio_fails(tmp_path, monkeypatch):
     path = tmp_path / "plant.json"
     path.write_text('{"wide_threshold_s": 2e-10}')
-    fake = type("Coldstart", (), {"lock_times": staticmethod(lambda plant_path: {16: 3.0, 18: 3.1})})
-    monkeypatch.setattr(figures, "module", lambda name: fake)
+    times = {ratio: {"lock_time_us": 3.0, "settle_time_us": 2.8} for ratio in (16, 18)}
+    monkeypatch.setattr(figures, "module", lambda name: fake_coldstart(times))
     with pytest.raises(SimulationError):
-        figures.lock_time(path)
+        figures.cold_start(path)
+
+
+def test_cold_start_with_an_unsettled_ratio_fails(tmp_path, monkeypatch):
+    path = tmp_path / "plant.json"
+    path.write_text('{"wide_threshold_s": 2e-10}')
+    times = {ratio: {"lock_time_us": 3.0, "settle_time_us": 2.8} for ratio in (16, 18, 20)}
+    times[20]["settle_time_us"] = float("nan")
+    monkeypatch.setattr(figures, "module", lambda name: fake_coldstart(times))
+    with pytest.raises(ValueError):
+        figures.cold_start(path)
 
 
 def test_jitter_runs_once_at_n18_and_loops_each_ratio(monkeypatch):

@@ -1,6 +1,6 @@
 import pytest
 
-from model.coldstart import lock_times
+from model.coldstart import cold_start
 from model.spice import SimulationError
 from rtl.bench import SOURCES, BenchError, check_compile_log, read_results, reset_test, top_outputs
 
@@ -60,11 +60,11 @@ def test_missing_or_empty_results_fail(tmp_path):
 
 def test_cold_start_on_a_bad_plant_file_fails(tmp_path):
     with pytest.raises(SimulationError):
-        lock_times(tmp_path / "missing.json", tmp_path / "run")
+        cold_start(tmp_path / "missing.json", tmp_path / "run")
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"corner": "tt"}')
     with pytest.raises(SimulationError):
-        lock_times(garbled, tmp_path / "garbled_run")
+        cold_start(garbled, tmp_path / "garbled_run")
 
 
 # RESET TEST

@@ -69,15 +69,37 @@ def test_wide_flag_follows_the_threshold(lag, expected):
     # a ring exactly at N fref whose divider edge trails the reference by lag, so every
     # up pulse lasts lag plus the 65 ps reset
     plant = Plant(flat_plant())
-    plant.forced_error = 0.0
+    trailing_divider(plant, lag)
     controls = Controls(bias_en=1, div_rstb=1, nsel=1)
-    rate = 2.25e9
-    plant.bias_time = 0.0
-    edges = (plant.period + lag - plant.data["divider_delay_s"]) * rate
-    plant.half_phase = np.ceil(edges) - edges
-    plant.half_edges = -int(np.ceil(edges)) % 9
     flags = [plant.cycle(controls).wide for _ in range(12)]
     assert flags[2:] == [expected] * 10
+
+
+def trailing_divider(plant, lag):
+    """Ring exactly at N fref, its divider edge lag after the reference at the detector."""
+    plant.forced_error = 0.0
+    plant.bias_time = 0.0
+    edges = (plant.period + lag - plant.data["divider_delay_s"]) * 2.25e9
+    plant.half_phase = np.ceil(edges) - edges
+    plant.half_edges = -int(np.ceil(edges)) % 9
+
+
+# The first divider edge pairs with the first reference edge, a cycle late when the divider
+# leads. The detector's 65 ps reset swallows the next reference edge and so corrects the
+# pairing only for leads shorter than the reset.
+@pytest.mark.parametrize("lag", [0.10e-9, 0.02e-9, -0.02e-9, -0.05e-9])
+def test_phase_error_is_the_reference_lead_at_the_detector(lag):
+    plant = Plant(flat_plant())
+    trailing_divider(plant, lag)
+    controls = Controls(bias_en=1, div_rstb=1, nsel=1)
+    errors = [plant.cycle(controls).phase_error for _ in range(12)]
+    assert errors[2:] == pytest.approx([lag] * 10, abs=1e-13)
+
+
+def test_no_divider_edge_gives_no_phase_error():
+    plant = Plant(flat_plant())
+    controls = Controls(bias_en=1, div_rstb=0, nsel=1)
+    assert [plant.cycle(controls).phase_error for _ in range(8)] == [None] * 8
 
 
 def test_bad_plant_files_fail(tmp_path):

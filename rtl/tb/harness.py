@@ -27,7 +27,7 @@ class Harness:
         self.apb = {"psel": 0, "penable": 0, "pwrite": 0, "paddr": 0, "pwdata": 0}
         self.carried_falls = []
         self.rst_n = 0
-        self.history = []
+        self.phase_errors = []      # the plant's, one a cycle
         self.watch = None
         for name in ("refclk", "divclk", "wide", "vlow", "vhigh", "rst_n"):
             getattr(dut, name).value = 0
@@ -58,6 +58,7 @@ class Harness:
         dut = self.dut
         controls = self.controls()
         result = self.plant.cycle(controls)
+        self.phase_errors.append(result.phase_error)
         half = self.period_ps // 2
 
         events = [(0, "refclk", 1), (half - SENSE_PS, "sense", None), (half, "refclk", 0),
