@@ -1935,6 +1935,46 @@ release to locked:
 Lock is declared at a window's end, so the times fall on 32-cycle steps. The bias wait
 (0.256 us) and eight counts of 72 cycles (2.304 us) take most of it.
 
+Because lock falls on the detector's windows after a fixed schedule, ``lock_time_us`` read
+the same with the pump's unit current halved or doubled. The cold start now also gives
+``settle_time_us``, reset release until the plant's phase error at the detector stays
+within 25 ps (Loop model, "Fits"). We ran ``python3 -m model.coldstart``
+on the five plant files and on a copy of the tt file with a tenth of the pump's unit
+current, on the parent of this change (4ab5955) with the change applied:
+
+.. list-table::
+   :header-rows: 1
+
+   * - plant
+     - lock, N = 16, 18, 20 (us)
+     - settled, N = 16, 18, 20 (us)
+   * - tt
+     - 3.304, 3.432, 3.432
+     - 2.840, 2.912, 2.888
+   * - ss
+     - 3.304, 3.304, 3.304
+     - 2.860, 2.720, 2.796
+   * - ff
+     - 3.304, 3.432, 3.432
+     - 2.788, 2.884, 2.884
+   * - tt at -40 C
+     - 3.304, 3.432, 3.304
+     - 2.868, 2.928, 2.836
+   * - tt at 125 C
+     - 3.432, 3.432, 3.304
+     - 2.976, 3.000, 2.844
+   * - tt, a tenth of the pump
+     - 4.072, 4.328, 4.328
+     - 4.648, 4.876, 4.976
+
+The ff lock at N = 18 reads one window later than in run L2. With the nominal pump every
+ratio settles 0.4 to 0.6 us before lock, and lock waits on the quiet windows. With a tenth
+of the pump lock moves by 0.8 to 0.9 us, but it is declared 0.5 to 0.7 us before the error
+settles. At N = 18 the loop rings with a period of about 150 cycles, the error reached
+80 ps in the four windows that the detector judged quiet, and it still swings by 45 ps
+after lock. The detector allows two divide-by-two edges of drift and flags pulses wider
+than 0.2 ns, so it cannot see a phase error of that size.
+
 The planted fault (``tests/faults/band_search_compare.patch``) was applied by hand to a
 copy of commit fa2a04e and the bench run there, which gave 26 failures in 43 cases.
 ``signoff run --only project`` was started to run it through sign-off but stopped at

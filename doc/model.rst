@@ -140,8 +140,30 @@ The bench prints each source's share at the worst ratio (``rj_ring_ps``, ``rj_pl
 noise by source at N = 18 to ``phase_noise_n18.png`` in its folder at every corner, and
 ``make phase-noise-plot CORNER=..`` copies the newest one to ``doc/``.
 
-The cold start is ``model.coldstart`` on the bench's own plant file: the logic in Icarus
-around the plant, reset release to locked, for N = 16, 18 and 20.
+The cold start is ``model.coldstart`` on the bench's own plant file, with the logic in
+Icarus around the plant, for N = 16, 18 and 20. Both figures are times from reset release,
+and the bench prints the worst ratio of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - end of the interval
+   * - ``lock_time_us``
+     - the sequencer's locked is asserted
+   * - ``settle_time_us``
+     - the plant's phase error at the detector stays within 25 ps
+
+The phase error is the reference edge's lead over the divider edge in each pair that the
+plant's detector closes, taken once a reference cycle. A cycle in which no pair closes
+counts as outside. The error has settled at the first cycle after which it stays inside,
+and the run goes on until it has stayed inside for 256 cycles, which is longer than the
+loop's ringing period with a tenth of the pump. A run fails the bench if it has not
+locked 5 us after release or settled 20 us after release.
+
+``lock_time_us`` falls on the lock detector's 32-cycle windows after a fixed schedule and
+moves little with the loop, so ``settle_time_us`` is the figure that follows the loop's
+own dynamics.
 
 Loop bench comparison
 ---------------------
