@@ -2,7 +2,7 @@ import os
 
 from model import measure
 from model.ring import MAX_STEP_S
-from model.ring import lock_point as ring_lock_point
+from model.ring import shared_lock_point as ring_lock_point
 from model.mismatch import scatter
 from model.sampler import PHASES, SWITCHES, sampling_edges, switch_device, turn_off_levels
 from model.spice import ROOT, SimulationError, prepare, run_many

@@ -1,8 +1,13 @@
+import fcntl
+import hashlib
+import json
+import re
+
 import numpy as np
 
 from model import measure
 from model.sampler import sampling_edges
-from model.spice import SimulationError, prepare, run_many
+from model.spice import ROOT, SimulationError, prepare, run_many
 
 WINDOW_MARGIN = 0.15
 TAP_MARGIN = 0.20
@@ -248,6 +253,53 @@ def lock_point(corner, target, label="lock", workers=WORKERS, dwell=SETTLE_S + R
     gain = (curves[best][index] - curves[best][index - 1]) / (taps[index] - taps[index - 1])
     vtune += (target - measured) / gain
     return best, float(vtune), dict(zip(taps, curves[best]))
+
+
+# SHARED LOCK POINTS
+# The quadrature and supply benches both need 4.0 and 5.0 GHz at each corner from the
+# same tuning deck, so the first to ask runs the search and the other reads its result.
+# The store sits in the run's spec folder, which signoff empties at the start of a run,
+# and a result counts only for the same corner header and the same subcircuits.
+
+LOCK_CELLS = ("bias", "vco_cell", "vco_cell_half", "vco_swing", "cml2cmos", "div2")
+
+
+def deck_key(header_text, netlist_text, cells=LOCK_CELLS):
+    """A digest of the corner header, each cell subcircuit that the tuning deck holds, the
+    ring's level and the deck."""
+    digest = hashlib.sha256(header_text.encode())
+    for cell in cells:
+        match = re.search(rf"^\s*\.subckt\s+{cell}\b.*?^\s*\.ends\b", netlist_text,
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"no subcircuit {cell} in the netlist")
+        digest.update(match.group(0).encode())
+    for level in ("ip/vco.sp", "bench/vco.sp"):
+        digest.update((ROOT / level).read_bytes())
+    return digest.hexdigest()
+
+
+def shared_lock_point(corner, target, label, search=None):
+    """lock_point, run once a corner and target for every bench of one signoff run."""
+    search = search or lock_point
+    store = corner.folder.parent.parent / "lock_points"
+    store.mkdir(parents=True, exist_ok=True)
+    name = f"{corner.name}_{target / 1e9:.4f}ghz"
+    key = deck_key(corner.header.read_text(), corner.netlist.read_text())
+    with open(store / f"{name}.lock", "w") as guard:
+        fcntl.flock(guard, fcntl.LOCK_EX)
+        path = store / f"{name}.json"
+        if path.is_file():
+            saved = json.loads(path.read_text())
+            if saved.get("key") == key:
+                print(f"note: the lock point of {target / 1e9:g} GHz at {corner.name} is the one that "
+                      f"{saved['runs']} ran", flush=True)
+                return saved["band"], saved["vtune"], {float(tap): f for tap, f in saved["taps"]}
+        band, vtune, taps = search(corner, target, label)
+        path.write_text(json.dumps({"key": key, "band": band, "vtune": vtune,
+                                    "taps": [[tap, f] for tap, f in taps.items()],
+                                    "runs": str(corner.folder)}) + "\n")
+        return band, vtune, taps
 
 
 # SUPPLY AT DC

@@ -1,5 +1,5 @@
 from model import measure
-from model.ring import lock_point as ring_lock_point
+from model.ring import shared_lock_point as ring_lock_point
 from model.spice import prepare, run_many
 
 TARGETS_HZ = {"4g0": 4.0e9, "5g0": 5.0e9}

@@ -235,3 +235,60 @@ def test_settled_bands_do_not_move():
 def test_garbled_dwell_curves_fail(short, long):
     with pytest.raises(ValueError):
         ring.dwell_move_pct(short, long)
+
+
+# SHARED LOCK POINTS
+
+def shared_corner(tmp_path, bench, header="* tt\n.param vdd=0.7\n", netlist=None):
+    from types import SimpleNamespace
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    cells = netlist or "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in ring.LOCK_CELLS)
+    (folder / "cells.spice").write_text(cells)
+    return SimpleNamespace(name="tt", folder=folder, header=folder / "header.spice", netlist=folder / "cells.spice")
+
+
+def test_second_bench_reads_the_first_benchs_lock_point(tmp_path):
+    calls = []
+
+    def search(corner, target, label):
+        calls.append(corner.folder)
+        return 7, 0.3123, {0.2: 4.2e9, 0.35: 4.0e9, 0.5: 3.8e9}
+
+    first = ring.shared_lock_point(shared_corner(tmp_path, "quadrature"), 4.0e9, "lock_4.0g", search)
+    second = ring.shared_lock_point(shared_corner(tmp_path, "supply"), 4.0e9, "lock_4.0g", search)
+    assert first == second == (7, 0.3123, {0.2: 4.2e9, 0.35: 4.0e9, 0.5: 3.8e9})
+    assert len(calls) == 1
+
+
+def test_lock_point_is_not_shared_across_decks_or_targets(tmp_path):
+    calls = []
+
+    def search(corner, target, label):
+        calls.append((corner.folder.parent.name, target))
+        return 7, 0.3, {0.35: target}
+
+    ring.shared_lock_point(shared_corner(tmp_path, "quadrature"), 4.0e9, "lock", search)
+    ring.shared_lock_point(shared_corner(tmp_path, "supply"), 5.0e9, "lock", search)
+    other_cells = "".join(f".subckt {cell} a b\nR1 a b 2k\n.ends {cell}\n" for cell in ring.LOCK_CELLS)
+    ring.shared_lock_point(shared_corner(tmp_path, "loop", netlist=other_cells), 4.0e9, "lock", search)
+    ring.shared_lock_point(shared_corner(tmp_path, "model", header="* tt\n.param vdd=0.71\n"), 4.0e9, "lock", search)
+    assert len(calls) == 4
+
+
+def test_failed_search_leaves_nothing_to_share(tmp_path):
+    def broken(corner, target, label):
+        raise ring.SimulationError("no band holds it")
+
+    with pytest.raises(ring.SimulationError):
+        ring.shared_lock_point(shared_corner(tmp_path, "quadrature"), 4.0e9, "lock", broken)
+    result = ring.shared_lock_point(shared_corner(tmp_path, "supply"), 4.0e9, "lock",
+                                    lambda corner, target, label: (3, 0.33, {0.35: 4.0e9}))
+    assert result[0] == 3
+
+
+def test_missing_cell_in_the_netlist_fails(tmp_path):
+    with pytest.raises(ring.SimulationError):
+        ring.shared_lock_point(shared_corner(tmp_path, "supply", netlist=".subckt bias a b\n.ends bias\n"),
+                               4.0e9, "lock", lambda corner, target, label: (3, 0.33, {}))
