@@ -825,7 +825,7 @@ edge only 0.1 deg. Four attempts followed:
 
 Staircase read before the swing reference settles
 -------------------------------------------------
-The stepped tuning runs now hold each point 2.9 ns and read its last 0.9 ns. A run at
+The stepped tuning runs then held each point 2.9 ns and read its last 0.9 ns. A run at
 twice the dwell moves no frequency by more than 0.047% at ss, but 0.281% at tt (band 15
 at vdd - 0.15 V). The swing reference (RT, RB and CR in the swing control, about 10 ns
 at tt and 15 ns at ss) lags the staircase at the upper points, because the top-of-window

@@ -361,8 +361,10 @@ the logic, the model and the ff check, and are not yet run.
        slice sets the band. Bypass closed until the pump is enabled. Degenerated mirrors.
      - ``make pload-leakage`` at ss: 0.61 mV worst (band 0) against 1 mV, 1.7 nA of gate
        tunnelling. Opening the bypass moves pload 0.019 mV at ss. pload's share of the
-       jitter (``rj_pload_ps``) and ``random_jitter``: 3.57 ps at ff from the model bench on commit 7f3e124 (pload 0.28 ps); tt and ss not yet run on that design. ``band_overlap`` at ss:
-       55.9% in the clean-clone run on commit b88df33 (70.6% at tt, 77.3% at ff).
+       jitter (``rj_pload_ps``) and ``random_jitter``: 3.42 ps at tt and 2.96 ps at ss
+       (model bench on commit 7f7c864, pload 0.23 and 0.14 ps) and 3.57 ps at ff (model
+       bench on commit 7f3e124, pload 0.28 ps). ``band_overlap``: 70.6%, 55.9% and 77.3%
+       at tt, ss and ff in the clean-clone run on commit d15de79.
    * - R4-2
      - The converters' self-biased inverter (NN1 at 2 fins) gives about 3.4 deg of one
        spacing's sigma, the half cells' small tail-share devices about 1.4 deg, so the
@@ -371,15 +373,19 @@ the logic, the model and the ff check, and are not yet run.
      - Converter inverters at 48/16 fins behind a 600 uA front end into 300 Ohm (about
        0.55 deg a converter at its falling edge). The tuning tail share's copy at 66
        fins and its diode at 704/176. The bias and the swing control sized for matching.
-     - ``quadrature_error``: 2.84 deg at ss and 3.95 deg at tt in the clean-clone run on commit b88df33, and no figure at ff, where seed 7 stopped with a time step too small. Ring cells at twice their fins read 4.07 deg at tt
-       but took the swing to 236 mV at ff, so they are not kept (Design failures).
+     - ``quadrature_error``: 3.88, 2.85 and 6.72 deg at tt, ss and ff in the clean-clone
+       run on commit d15de79, still over 3 deg at tt and ff and pending. Ring cells at
+       twice their fins read 4.07 deg at tt but took the swing to 236 mV at ff, so they are
+       not kept (Design failures).
    * - R4-3
      - The bench read rising edges, but the NMOS switch samples as its gate falls.
      - serious
      - ``error_deg`` is the worst falling-edge spacing at each switch's own turn-off
        level, read from a cubic through the samples around each crossing. The rising
        spacing, each phase's duty cycle and the switch levels are printed beside it.
-     - ``quadrature`` bench at every corner in the clean-clone run: falling-edge errors without mismatch 0.19 and 0.78 deg at tt, 0.10 and 0.55 deg at ss (4.0 and 5.0 GHz), duty 47.3 to 49.5% over the seeds at ss.
+     - ``quadrature`` bench at every corner in the clean-clone run on commit d15de79:
+       falling-edge errors without mismatch 0.24 and 0.74 deg at tt, 0.13 and 0.17 deg at
+       ss, 0.32 and 0.80 deg at ff (4.0 and 5.0 GHz).
    * - R4-4
      - Mismatch missed the sampling switches, the swing control, the bias and the
        divider's TSPC stage.
@@ -394,7 +400,7 @@ the logic, the model and the ff check, and are not yet run.
      - The stepped tuning runs read 0.5 ns after each step, while the swing control
        needs 0.7 ns at tt and 2.4 ns at ss.
      - serious
-     - Each point held 2.9 ns and read over its last 0.9 ns from a period common to
+     - Each point held 3.2 ns and read over its last 1.2 ns from a period common to
        every edge of the four phases. vtune follows the held vctrl through R3 and C3.
      - ``make dwell-check`` at ss: 0.047% against 0.05%. At tt the same check moves
        0.281%, because the swing reference lags a staircase (Design failures); that is
@@ -405,7 +411,8 @@ the logic, the model and the ff check, and are not yet run.
      - The on-time is the detector bench's reset at the corner, the filter's values come
        from its subcircuit with the corner's passives, and no fixed term is added. The
        detector's and divider's own noise is not in the estimate, which the bench says.
-     - ``model`` bench (``pump_on_time_ps``): 87.8, 122.1 and 64.9 ps at tt, ss and ff (branch runs on commit 9d0bb0e, before the bias was resized).
+     - ``model`` bench (``pump_on_time_ps``): 87.8 and 122.1 ps at tt and ss (commit
+       7f7c864) and 64.9 ps at ff (commit 7f3e124).
    * - R4-22
      - The pload filter was sized from the noise above the bandwidth, while below it the
        loop suppresses a control input's noise only as f/fc.
@@ -413,5 +420,5 @@ the logic, the model and the ff check, and are not yet run.
      - The model integrates each control input's noise through 1 - H of the sampled loop
        and prints pload's share. A unit test checks that integral on a one-pole spectrum
        against its closed form, with and without a loop.
-     - ``rj_pload_ps`` in the clean-clone run: 0.28 ps at ff, the passives' low end (model bench on commit 7f3e124). ff has the passives' low end
-       (0.8 and 0.8).
+     - ``rj_pload_ps``: 0.28 ps at ff, which has the passives' low end (0.8 and 0.8),
+       on commit 7f3e124, and 0.23 and 0.14 ps at tt and ss on commit 7f7c864.

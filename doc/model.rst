@@ -176,18 +176,19 @@ length is the model's settling cycle plus 20, and never fewer than the 55 cycles
 transistor runs have been shown to settle in. After the run the model starts from the
 run's own first error, and ``step_error_pct`` is the largest difference in phase error
 after the start, as a share of that first error. Both series go to ``model_errors.csv``.
-At ff the comparison is made with the settling run of the two-run substitute, and the
-bench says so in a note.
+The comparison is made with the settling run of the bench's two runs at every corner,
+and the bench says so in a note.
 
 Results
 -------
 
-The runs below are ``signoff sim signoff/pangolin.toml model --corner ..`` on this branch,
-from the schematic with the first filter (C2 0.3 pF, R3 5 kOhm, C3 0.32 pF) and the first
-pump, whose unit current does not yet follow vdd/R (``build/signoff/model_tt``,
-``model_ss`` and ``model_ff``). Each printed the figures below and then failed, because
-``model.jitter`` and ``model.coldstart`` were not in the tree, so ``signoff`` recorded no
-value for any row of the bench.
+We ran the model bench on the quiet load bias, the resized converters and the 8/3-unit
+tuning loads, from the schematic at wire = 2. tt and ss are ``signoff sim
+signoff/pangolin.toml model`` on commit 7f7c864 (``build/signoff/model_tt`` and
+``model_ss``). ff is the model bench at ff on commit 7f3e124, the same design, whose
+bandwidth, margin and spur the clean-clone run on commit d15de79 repeated before that run
+stopped it at its 30-minute limit. The tt run stopped after its jitter figures, because
+the cold start's module was replaced under it, so its cold start is not given here.
 
 .. list-table::
    :header-rows: 1
@@ -199,80 +200,69 @@ value for any row of the bench.
      - ff
    * - lowest bandwidth (MHz)
      - at least 8
-     - 7.89, not met
-     - 11.19
-     - 7.35, not met
+     - 7.02, not met
+     - 8.44
+     - 7.96, not met
    * - highest bandwidth (MHz)
      - at most 16
-     - 13.18
-     - 12.96
-     - 12.62
+     - 13.91
+     - 11.85
+     - 16.22, not met
    * - lowest phase margin (degrees)
      - at least 50
-     - 53.4
-     - 47.6, not met
-     - 51.9
+     - 63.7
+     - 67.3
+     - 57.9
    * - reference spur, worst of N = 16, 18, 20 (dBc)
      - at most -35
-     - -63.3
-     - -77.6
-     - -55.1
-   * - random jitter, cold start
-     - the specification's
-     - not given
-     - not given
-     - not given
-   * - operating points (bands holding 4.0, 4.5, 5.0 GHz)
+     - -54.4
+     - -55.8
+     - -47.8
+   * - random jitter, worst of N = 16, 18, 20 (ps)
+     - at most 4 (stretch 3)
+     - 3.42
+     - 2.96
+     - 3.57
+   * - ring, nswing, pump, R1, R3 and pload shares at the worst N (ps)
      -
-     - 3, 3, 4
-     - 2, 2, 1
-     - 5, 5, 4
-   * - pump codes after trim
+     - 3.01, 1.24, 0.79, 0.54, 0.36, 0.23
+     - 2.58, 0.06, 1.39, 0.32, 0.21, 0.14
+     - 3.07, 1.51, 0.51, 0.70, 0.45, 0.28
+   * - cold start (us)
+     - at most 5
+     - not run
+     - 3.43
+     - 3.43
+   * - unit current (uA), detector reset (ps), divider delay (ps)
      -
-     - 3 to 39
-     - 56 to 63
-     - 0 to 5
-   * - unit current (uA)
-     -
-     - 1.249
-     - 1.261
-     - 1.161
-   * - detector reset (ps), net charge at code 32 (fC)
-     -
-     - 87.8, 0.43
-     - 122.1, 0.17
-     - 65.0, 0.75
-   * - divider delay (ps)
-     -
-     - 102.6
-     - 139.1
-     - 77.4
+     - 1.207, 87.8, 102.6
+     - 0.965, 122.1, 139.1
+     - 1.581, 64.9, 77.4
    * - bias settling (ns), preset time constant (ns)
      -
-     - 75.7, 6.0
-     - 97.1, 9.3
-     - 57.9, 3.7
-   * - ring bands run
+     - 97.6, 3.6
+     - 121.2, 5.6
+     - 73.2, 2.1
+   * - operating points, ring bands run
      -
-     - 3 to 12
-     - 4 to 12
-     - 0 to 10
-   * - CPU-minutes (wall minutes on two workers)
+     - 11, 11 bands
+     - 7, 8 bands
+     - 12, 12 bands
+   * - CPU-minutes
      -
-     - 10.0 (5.7)
-     - 8.9 (5.4)
-     - 10.9 (6.5)
+     - about 35, one worker
+     - 26.0, one worker
+     - 37.3, two workers
 
-The lowest bandwidths sit at lock points near the high tap (tt: N = 20 in band 11 at
-0.472 V, ff: N = 18 in band 7 at 0.461 V), where the tuning gain falls well under the half
-window's average that the trim reads. At ss and ff the trim runs into its ends (code 63
-and code 0), because the pump's current still follows the bias and not vdd/R1. The ss
-margin is the first filter's, as the third review found. These are in the design
-failures.
+The lowest bandwidths sit at lock points next to the high tap (tt: N = 20 in band 13 at
+0.480 V with 1.42 GHz/V, ff: N = 16 in band 6 at 0.482 V with 2.35 GHz/V), and the highest
+at ff just above the middle (N = 16 in band 5 at 0.393 V with 5.02 GHz/V). The trim gives
+each band its half window's average, so the spread follows the tuning gain's flatness.
+The ring's own noise sets the random jitter at every corner. nswing's share is small at ss
+because the swing control's gain onto the ring falls to 0.7 GHz/V there, against 29.9 at
+tt.
 
-The loop bench was run once, at tt (``signoff sim signoff/pangolin.toml loop --corner tt
---out build/signoff/loop_tt``), on the first filter. Its own fit read 2.549 GHz/V at
-0.2963 V in band 7 and 99.98 uA at code 32, which give 13.84 MHz and 52.7 degrees. The
-model settles within 25 ps in 13 cycles, so the run kept its 55 cycles, and the
-transistor loop settled in 17. ``step_error_pct`` was 17.9% against 20%. The run took
-27.3 CPU-minutes. The loop bench was not run at ss or ff with the comparison.
+The loop bench fits the model at its own band and lock point and compares it with the
+settling run of its two runs at every corner (commit 7f7c864): ``step_error_pct`` read
+28.1% at tt, 17.2% at ss and 11.0% at ff. At tt the settling run undershoots to -86 ps
+from the 200 ps lead where the model reaches -30 ps.

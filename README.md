@@ -132,7 +132,8 @@ reason.
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt` | the whole loop on transistors at one corner, through `signoff sim` |
+| `make loop CORNER=tt` | the loop bench at one corner through `signoff sim`: the settling run with a behavioural ring and divider, then ten cycles of the whole transistor loop |
+| `make loop-whole CORNER=tt` | the whole transistor loop for 55 cycles or more, which the loop bench no longer runs, because its closed run at tt had not finished in 47 minutes |
 | `make model CORNER=tt` | the z-domain model fitted to the block benches at one corner, then the loop bench, which compares its step response with the model (`doc/model.rst`) |
 | `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
 | `make vco CORNER=tt` | every band at seven points of the tuning window, with every load of the loop |
@@ -143,15 +144,10 @@ reason.
 | `make quadrature-settling CORNER=tt` | the quadrature seeds run for 26 ns, read early and after settling |
 | `make diagnose-supply CORNER=tt` | the ring's supply sensitivity at DC and 100 MHz with pload, ntail and the tail currents held in turn |
 | `make temperature` | every band at the centre tap at -40, 27 and 125 C, tt devices |
-| `make loop-fine CORNER=ff` | the loop bench with a charge tolerance of 1e-17 C, which the closed run at ff needs (about 45 CPU-minutes) |
+| `make loop-fine CORNER=ff` | the whole transistor loop with a charge tolerance of 1e-17 C, which the closed run at ff needs |
 | `make crossings` | each block's shortest bench at the four crossings of devices, supply, temperature and passives (`BLOCK=`, `CORNERS=` to narrow it) |
 | `make logic` | the logic's cocotb bench around the behavioural plant, the bring-up program and the reset test |
 | `make bringup` | the bring-up program's cases alone |
-| `make pload-leakage` | 0.6 | ss, two workers |
-| `make dwell-check` | 10.9 (ss), 12.4 (tt) | at a 0.9 ns read, before the read grew to 1.2 ns |
-| `make bias-mismatch` | 19 to 22 | tt and ss, with its lock search at ss |
-| `vco`, new deck | 20.9 (ss), 23.3 (tt), 21.9 (ff) | `signoff sim` at a 0.9 ns read on a shared machine; the 1.2 ns read adds about 10% |
-| `quadrature`, falling-edge read | about 19 | `signoff sim` at tt, ss and ff on a shared machine |
 | `make plant-temperature` | every band at seven points at -40 and 125 C, tt devices, for the temperature plant files |
 | `make plant-cases` | the plant files in `tests/cases/` from the tuning runs |
 | `make jitter CORNER=tt` | the random jitter estimate alone at N = 18, around a plain second-order loop, with its phase noise plot |
@@ -161,6 +157,8 @@ reason.
 | `make pload-leakage CORNER=ss` | a DC operating point of the ring in every band with pload's filter open, printing the leakage into the filtered side and the shift it makes; fails at 1 mV |
 | `make dwell-check CORNER=ss` | bands 0, 8 and 15 of the tuning runs at the dwell and at twice it, printing the largest frequency move; fails over 0.05% |
 | `make bias-mismatch CORNER=tt` | the ring at its 4.5 GHz band and vtune with seeds 1 to 10 of offsets on the bias and the swing control, together and apart, printing each frequency move |
+| `make spacing-check` | the nominal spacing of band 8 at three points at tt against the `quadrature_nominal` limit, the converter fault's check |
+| `make pump-unit` | the pump's unit times R1 over vdd at tt against its design value within 5%, the pump fault's check |
 | `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
 
