@@ -2,7 +2,7 @@ import numpy as np
 
 from model import fits, loopeq, measure, trim
 from model.ring import lock_point, tuning_curves
-from model.spice import SimulationError, prepare, run
+from model.spice import SimulationError, prepare, run, run_many
 
 REFERENCE_HZ = 250e6
 RATIO = 18
@@ -365,25 +365,27 @@ def run_two(corner):
     wave = first_edge_run(corner, band, vlock, fine, code)
     first, delay = divider_delay(wave)
 
-    # SETTLING RUN
-    # The transistor detector stopped this run at ff at the default charge tolerance too.
-    folder = tolerance(prepare(corner, "loop_settling"), fine)
-    ring_curve(folder, curve)
-    tref = reference_delay(wave, PROBE_EDGE_S)
-    run(folder, "bench/loop_settling.sp", settling_settings(corner, band, vlock, tref, curve, first, delay, code, cycles))
-    settled = closed_figures(corner, waveforms(folder, corner.vdd), tref, cycles)
-    settled.update(comparison(corner, model, settled["errors_ps"]))
-
-    # TRANSISTOR CHECK
-    folder = tolerance(prepare(corner, "loop_check"), fine)
-    tref = reference_delay(wave, PROBE_EDGE_S, CHECK_LEAD_S)
-    stop = tref + CHECK_CYCLES / REFERENCE_HZ + 0.5e-9
-    settings = loop_settings(corner, band, vlock, tref, stop, code)
+    # SETTLING RUN AND TRANSISTOR CHECK
+    # The two run side by side, which takes the check's 30 minutes at ff off the bench's
+    # wall time. The transistor detector stopped the settling run at ff at the default
+    # charge tolerance too.
+    settling = tolerance(prepare(corner, "loop_settling"), fine)
+    ring_curve(settling, curve)
+    settling_tref = reference_delay(wave, PROBE_EDGE_S)
+    check = tolerance(prepare(corner, "loop_check"), fine)
+    check_tref = reference_delay(wave, PROBE_EDGE_S, CHECK_LEAD_S)
+    stop = check_tref + CHECK_CYCLES / REFERENCE_HZ + 0.5e-9
+    settings = loop_settings(corner, band, vlock, check_tref, stop, code)
     settings["maxstep"] = f"{CHECK_MAX_STEP_S if fine else MAX_STEP_S:.1e}"
-    run(folder, "bench/loop.sp", settings)
-    wave = waveforms(folder, corner.vdd)
-    wave["zero"] = measure.read_wrdata(folder / "loop.txt", ["v(xpll.zero)"])["v(xpll.zero)"]
-    check = transistor_check(corner, wave, tref, model.icp, fits.corner_filter(corner).c1)
+    run_many([(settling, "bench/loop_settling.sp",
+               settling_settings(corner, band, vlock, settling_tref, curve, first, delay, code, cycles)),
+              (check, "bench/loop.sp", settings)], 2)
+
+    settled = closed_figures(corner, waveforms(settling, corner.vdd), settling_tref, cycles)
+    settled.update(comparison(corner, model, settled["errors_ps"]))
+    wave = waveforms(check, corner.vdd)
+    wave["zero"] = measure.read_wrdata(check / "loop.txt", ["v(xpll.zero)"])["v(xpll.zero)"]
+    check = transistor_check(corner, wave, check_tref, model.icp, fits.corner_filter(corner).c1)
 
     settled.pop("power_mw")
     return {"band": band, "vlock_v": vlock, "icp_code": code, "divider_delay_ps": delay * 1e12, **settled, **check}
