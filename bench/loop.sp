@@ -101,6 +101,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata loop.txt v(ref) v(div) v(clk0) v(vctrl) i(vdd) v(xpll.zero)
+wrdata loop.txt v(ref) v(div) v(clk0) v(vctrl) i(vdd) v(xpll.zero) v(vtune)
 .endc
 .end

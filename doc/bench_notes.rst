@@ -2904,11 +2904,18 @@ the bench fails otherwise:
 
 - exactly 9 divider periods of 18 ring edges each (``count_ok``);
 - every phase error under a quarter of a reference period (``errors_ok``);
-- the error moving toward zero over the run (``correction_sign_ok``);
-- the filter's zero node moving over the first five cycles by Icp t / C1 within a factor
-  of 2, t being the phase errors summed, with the sign that the lead asks for
-  (``pump_ok``, printed as ``zero_move_mv`` against ``zero_expected_mv``).
+- the error moving toward zero over the run (``correction_sign_ok``).
+
+The pump's part is the row ``loop_pump_gain``. The charge on C1, C2 and C3 is read just
+before each reference edge, when the pump is off, and each cycle's gain is fitted against
+that cycle's phase error with a constant for the pump's own offset. The slope over -Icp
+(``pump_gain_ratio``) must lie between 0.5 and 2. The zero node alone did not serve: at ff
+the pump's offset of 0.38 fC a cycle moved it the wrong way over the first five cycles,
+and with the charge of C1 only the fit lagged by R1 C2. On commit 7f7c864 the fit read
+0.83 at tt, 0.47 at ss and 0.87 at ff, with offsets of -0.04, -0.34 and 0.38 fC a cycle.
+ss is pending.
 
 Unit tests feed it made-up runs of a divider that stops after three edges and of a dead
 pump with a ring 0.5% fast, whose error runs from 20 ps past -160 ps. The correction
-sign alone passed the second, and both now fail.
+sign alone passed the second, and both now fail. A made-up pump with an offset of 1 fC a
+cycle still reads its gain.

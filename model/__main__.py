@@ -43,7 +43,7 @@ def two_run_bench(corner):
         print(f"{key} = {result[key]}")
     for key in ("check_first_error_ps", "check_last_error_ps", "check_largest_error_ps"):
         print(f"{key} = {result[key]:.2f}")
-    for key in ("zero_move_mv", "zero_expected_mv"):
+    for key in ("pump_gain_ratio", "pump_offset_fc"):
         print(f"{key} = {result[key]:.4f}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     failed = [flag for flag in CHECK_FLAGS if not result[flag]]

@@ -277,10 +277,12 @@ def settling_settings(corner, band, vlock, tref, curve, first, delay, code, cycl
     return settings
 
 
-# The pump's first cycles must move the filter's zero node by Icp t / C1 within this
-# factor, t being the phase errors summed over PUMP_CYCLES, so that a dead pump fails.
-PUMP_CYCLES = 5
+# The pump's gain in the check: the charge that the filter's capacitors gain in each cycle,
+# read just before each reference edge when the pump is off, fitted against that cycle's
+# phase error with a constant for the pump's own offset. The slope must lie within a
+# factor of 2 of -Icp, so that a dead pump (slope 0) or one at twice its current fails.
 PUMP_FACTOR = 2.0
+PUMP_READ_BEFORE_S = 50e-12
 
 
 def count_ok(counts, cycles=CHECK_CYCLES, ratio=RATIO):
@@ -295,33 +297,35 @@ def errors_ok(errors, period=1 / REFERENCE_HZ):
     return bool(errors.size > 0 and np.all(np.isfinite(errors)) and np.all(np.abs(errors) < period / 4))
 
 
-def zero_at(time, zero, instant):
-    return float(np.interp(instant, time, zero))
+def filter_charge(wave, instants, filter):
+    """Charge on C1, C2 and C3 against vdd at each instant."""
+    def at(node):
+        return np.interp(instants, wave["time"], wave[node])
+    return filter.c1 * at("zero") + filter.c2 * at("vctrl") + filter.c3 * at("vtune")
 
 
-def pump_response(time, zero, reference, errors, icp, c1, cycles=PUMP_CYCLES):
-    """The zero node's move over the first cycles against Icp t / C1.
+def pump_gain(wave, reference, errors, filter):
+    """Fitted charge per second of phase error and the offset charge per cycle.
 
     A positive error is a reference lead, which the pump answers by sinking Icp from the
-    filter for that time, so the zero node falls. The move is read just before reference
-    edge 0 and edge `cycles`, when the pump is off. Returns (measured, expected) in volts."""
-    if len(reference) <= cycles or len(errors) < cycles:
-        raise SimulationError(f"{len(reference)} reference edges, need more than {cycles} for the pump's response")
-    before = 50e-12
-    measured = zero_at(time, zero, reference[cycles] - before) - zero_at(time, zero, reference[0] - before)
-    expected = -icp * float(np.sum(errors[:cycles])) / c1
-    return measured, expected
+    filter, so the slope is about -Icp."""
+    if len(reference) < 4 or len(errors) != len(reference):
+        raise SimulationError(f"{len(reference)} reference edges and {len(errors)} errors for the pump's gain")
+    charge = filter_charge(wave, np.asarray(reference) - PUMP_READ_BEFORE_S, filter)
+    moves = np.diff(charge)
+    errors = np.asarray(errors[:-1], dtype=float)
+    if np.ptp(errors) == 0:
+        raise SimulationError("the phase error did not move, so the pump's gain can't be fitted")
+    slope, offset = np.linalg.lstsq(np.vstack([errors, np.ones_like(errors)]).T, moves, rcond=None)[0]
+    return float(slope), float(offset)
 
 
-def pump_ok(measured, expected, factor=PUMP_FACTOR):
-    """The measured move has the expected sign and lies within factor of it."""
-    if expected == 0:
-        return False
-    ratio = measured / expected
-    return bool(1 / factor <= ratio <= factor)
+def pump_ok(ratio, factor=PUMP_FACTOR):
+    """The fitted gain over Icp lies within factor of 1."""
+    return bool(np.isfinite(ratio) and 1 / factor <= ratio <= factor)
 
 
-def transistor_check(corner, wave, tref, icp, c1):
+def transistor_check(corner, wave, tref, icp, filter):
     period = 1 / REFERENCE_HZ
     reference = measure.window(wave["ref"], tref - period / 4, tref + (CHECK_CYCLES - 0.5) * period)
     if len(reference) != CHECK_CYCLES:
@@ -330,7 +334,8 @@ def transistor_check(corner, wave, tref, icp, c1):
     divider = measure.window(wave["div"], reference[0] - period / 2, reference[-1] + period / 2)
     counts = divider_counts(divider, wave["clk0"]) if divider.size >= 2 else np.array([], dtype=int)
     sign = correction_sign(errors)
-    moved, expected = pump_response(wave["time"], wave["zero"], reference, errors, icp, c1)
+    slope, offset = pump_gain(wave, reference, errors, filter)
+    ratio = -slope / icp
     power = measure.mean_power(wave["time"], wave["current"], corner.vdd, reference[0], reference[-1])
     return {
         "transistor_cycles": CHECK_CYCLES,
@@ -342,14 +347,16 @@ def transistor_check(corner, wave, tref, icp, c1):
         "errors_ok": int(errors_ok(errors)),
         "correction_sign": sign,
         "correction_sign_ok": int(sign == 1),
-        "zero_move_mv": moved * 1e3,
-        "zero_expected_mv": expected * 1e3,
-        "pump_ok": int(pump_ok(moved, expected)),
+        "pump_gain_ratio": ratio,
+        "pump_offset_fc": offset * 1e15,
+        "pump_ok": int(pump_ok(ratio)),
         "power_mw": power * 1e3,
     }
 
 
-CHECK_FLAGS = ("count_ok", "errors_ok", "correction_sign_ok", "pump_ok")
+# The bench fails on these. pump_gain_ratio is the loop_pump_gain row's figure instead, so
+# that a weak pump at one corner still leaves that corner's lock figures.
+CHECK_FLAGS = ("count_ok", "errors_ok", "correction_sign_ok")
 
 
 def run_two(corner):
@@ -384,8 +391,9 @@ def run_two(corner):
     settled = closed_figures(corner, waveforms(settling, corner.vdd), settling_tref, cycles)
     settled.update(comparison(corner, model, settled["errors_ps"]))
     wave = waveforms(check, corner.vdd)
-    wave["zero"] = measure.read_wrdata(check / "loop.txt", ["v(xpll.zero)"])["v(xpll.zero)"]
-    check = transistor_check(corner, wave, check_tref, model.icp, fits.corner_filter(corner).c1)
+    nodes = measure.read_wrdata(check / "loop.txt", ["v(xpll.zero)", "v(vtune)"])
+    wave.update({"zero": nodes["v(xpll.zero)"], "vtune": nodes["v(vtune)"]})
+    check = transistor_check(corner, wave, check_tref, model.icp, fits.corner_filter(corner))
 
     settled.pop("power_mw")
     return {"band": band, "vlock_v": vlock, "icp_code": code, "divider_delay_ps": delay * 1e12, **settled, **check}

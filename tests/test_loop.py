@@ -202,13 +202,14 @@ from model import loop as loop_module  # noqa: E402
 
 CHECK_PERIOD = 1 / loop_module.REFERENCE_HZ
 CHECK_ICP = 60e-6
-CHECK_C1 = 9e-12
+CHECK_FILTER = SimpleNamespace(c1=9e-12, c2=0.2e-12, c3=0.08e-12)
 
 
-def made_up_check(divider_stops_after=None, pump_gain=1.0, ring_fast=0.0):
+def made_up_check(divider_stops_after=None, pump_gain=1.0, ring_fast=0.0, offset_c=0.0):
     """A check run at tt made up from the loop's own arithmetic: the reference leads by
-    20 ps, and each cycle the pump's charge on C1 pulls the divider in by half the error,
-    unless the pump is dead. The ring runs ring_fast (a share) faster than 18 fref."""
+    20 ps, and each cycle the pump's charge pulls the divider in by half the error,
+    unless the pump is dead. The pump also leaves offset_c on the filter each cycle. The
+    ring runs ring_fast (a share) faster than 18 fref."""
     tref = 5e-9
     reference = tref + CHECK_PERIOD * np.arange(loop_module.CHECK_CYCLES + 1)
     errors, error = [], 20e-12
@@ -220,19 +221,29 @@ def made_up_check(divider_stops_after=None, pump_gain=1.0, ring_fast=0.0):
         divider = divider[:divider_stops_after]
     ring = np.sort(np.concatenate([np.linspace(d - CHECK_PERIOD + CHECK_PERIOD / 18, d, 18) for d in reference + errors]))
     time = np.linspace(0, reference[-1] + 1e-9, 20001)
-    zero = np.full_like(time, 0.35)
+    total = CHECK_FILTER.c1 + CHECK_FILTER.c2 + CHECK_FILTER.c3
+    node = np.full_like(time, 0.35)
     for edge, e in zip(reference, errors):
-        zero = zero - pump_gain * CHECK_ICP * e / CHECK_C1 * (time > edge + 0.1e-9)
+        node = node + (offset_c - pump_gain * CHECK_ICP * e) / total * (time > edge + 0.1e-9)
     corner = SimpleNamespace(vdd=0.7)
-    wave = {"time": time, "ref": reference, "div": divider, "clk0": ring, "zero": zero,
-            "current": np.full_like(time, -1e-3)}
-    return loop_module.transistor_check(corner, wave, tref, CHECK_ICP, CHECK_C1)
+    wave = {"time": time, "ref": reference, "div": divider, "clk0": ring, "zero": node, "vctrl": node,
+            "vtune": node, "current": np.full_like(time, -1e-3)}
+    return loop_module.transistor_check(corner, wave, tref, CHECK_ICP, CHECK_FILTER)
 
 
 def test_check_passes_a_working_loop():
     result = made_up_check()
     assert all(result[flag] for flag in loop_module.CHECK_FLAGS)
+    assert result["pump_ok"]
+    assert result["pump_gain_ratio"] == pytest.approx(1.0, rel=1e-3)
     assert result["divider_periods"] == loop_module.CHECK_CYCLES - 1
+
+
+def test_pump_gain_sees_through_the_pumps_own_offset():
+    # An offset of 1 fC a cycle, larger than the 20 ps lead's 1.2 fC after two cycles.
+    result = made_up_check(offset_c=1e-15)
+    assert result["pump_gain_ratio"] == pytest.approx(1.0, rel=1e-3)
+    assert result["pump_offset_fc"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_check_fails_a_divider_that_stops_after_three_edges():
@@ -246,6 +257,7 @@ def test_check_fails_a_dead_pump_with_a_fast_ring():
     result = made_up_check(pump_gain=0.0, ring_fast=0.005)
     assert result["correction_sign_ok"]
     assert not result["pump_ok"]
+    assert abs(result["pump_gain_ratio"]) < 0.01
 
 
 def test_check_fails_errors_beyond_a_quarter_period():
@@ -254,11 +266,19 @@ def test_check_fails_errors_beyond_a_quarter_period():
     assert not loop_module.errors_ok([])
 
 
-def test_pump_ok_needs_the_sign_and_the_size():
-    assert loop_module.pump_ok(-1.0e-4, -1.2e-4)
-    assert not loop_module.pump_ok(1.0e-4, -1.2e-4)
-    assert not loop_module.pump_ok(-0.4e-4, -1.2e-4)
-    assert not loop_module.pump_ok(0.0, 0.0)
+def test_pump_ok_needs_the_size_within_a_factor_of_two():
+    assert loop_module.pump_ok(1.0)
+    assert loop_module.pump_ok(0.55)
+    assert not loop_module.pump_ok(0.45)
+    assert not loop_module.pump_ok(2.2)
+    assert not loop_module.pump_ok(-1.0)
+    assert not loop_module.pump_ok(float("nan"))
+
+
+def test_pump_gain_needs_a_moving_error():
+    wave = {"time": np.array([0.0, 1e-8]), "zero": np.zeros(2), "vctrl": np.zeros(2), "vtune": np.zeros(2)}
+    with pytest.raises(SimulationError):
+        loop_module.pump_gain(wave, [1e-9, 2e-9, 3e-9, 4e-9], [1e-12] * 4, CHECK_FILTER)
 
 
 def test_count_needs_exactly_nine_periods_of_eighteen():
