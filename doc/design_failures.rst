@@ -973,3 +973,33 @@ CI spent a third of its time on them. Each is now aimed at a short check at tt t
 it: ``make spacing-check`` (the nominal spacing of band 8 at the low tap, the middle and
 the high tap, against the ``quadrature_nominal`` limit) and ``make pump-unit`` (the pump's
 unit times R1 over vdd against its design value, within 5%).
+
+Lock search on two bands
+------------------------
+To save a third of each lock search, its tap runs were cut to the search's band and the
+next one up, on the reasoning that the band below has its centre further under the
+target. The supply bench at tt had chosen band 6 for 4.0 GHz where the search ended on
+band 7 (clean-clone run on commit d15de79), because the window's middle is not the middle
+of a band's frequency range, so the band below can hold the target nearer its middle. The
+search keeps all three bands, and the quadrature and supply benches now share each lock
+point of a run instead.
+
+Faster settling and check runs
+------------------------------
+Three ways to cheapen the loop bench's runs failed with a time step too small: the
+settling run at tt at an 8 ps step (74 ps in, at refdrive), the same with the reference
+source on the inverters' input (4.06 ns in, at refmid), and the check at ff at the
+default charge tolerance and a 4 ps step (4.09 ns in, at refdrive), also with the
+reference fixture taken out (6.15 ns in, at pumpen). The runs keep the 4 ps step, and ff
+the fine charge tolerance and the 2 ps check step. The settling run and the check now run
+side by side.
+
+Pump gain at ss under Icp
+-------------------------
+The transistor check's fitted pump gain reads 0.47 of Icp at ss on commit 7f7c864, under
+the row's 0.5, and 0.83 and 0.87 at tt and ff. The errors of the ss check stay between 20
+and 2 ps, where the up and down pulses overlap through the detector's 122 ps reset, and
+the fit also finds an offset of -0.34 fC a cycle. The pump's charge for short pulses has
+no bench of its own yet, so it is not known whether the pump, the detector's overlap or
+the fit's short span of errors is the cause. The model takes Icp t, which may explain part
+of the model's disagreement at tt and ss.
