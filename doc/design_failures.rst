@@ -1001,5 +1001,5 @@ the row's 0.5, and 0.83 and 0.87 at tt and ff. The errors of the ss check stay b
 and 2 ps, where the up and down pulses overlap through the detector's 122 ps reset, and
 the fit also finds an offset of -0.34 fC a cycle. The pump's charge for short pulses has
 no bench of its own yet, so it is not known whether the pump, the detector's overlap or
-the fit's short span of errors is the cause. The model takes Icp t, which may explain part
-of the model's disagreement at tt and ss.
+the fit's short span of errors is the cause. The model takes Icp t, and at tt, where the fit reads 0.83, the
+settling run still undershoots far more than the model.
