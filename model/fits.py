@@ -82,7 +82,8 @@ class RingCurves:
         self.runner = runner or self.simulate
 
     def simulate(self, bands):
-        return ring.tuning_curves(self.corner, bands, self.vtunes, "fit", WORKERS)
+        runs = ring.shared_tuning_runs(self.corner, bands, self.vtunes, "fit")
+        return {band: steps[0] for band, steps in runs.items()}
 
     def measure(self, bands):
         needed = sorted(set(bands) - set(self.curves))
@@ -322,13 +323,10 @@ def fit_corner(corner):
     """Every block fit at the corner; the plant file and what the figures need."""
     filter = corner_filter(corner)
 
-    # The search's first trial is band 8 for every ratio, so it runs beside the blocks.
     rings = RingCurves(corner)
-    first = ring.tuning_job(corner, 8, rings.vtunes, "fit_b8")
     jobs = block_jobs(corner)
-    logs = run_many([first] + list(jobs.values()), WORKERS)
-    blocks = block_figures(corner, jobs, logs[1:])
-    rings.curves[8] = ring.read_steps(first[0], corner.vdd, len(rings.vtunes))[0]
+    logs = run_many(list(jobs.values()), WORKERS)
+    blocks = block_figures(corner, jobs, logs)
 
     targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
     holders = rings.holders(targets)

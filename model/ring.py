@@ -124,6 +124,36 @@ def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=S
     return {band: steps[0] for band, steps in runs.items()}
 
 
+# SHARED TUNING RUNS
+# The vco bench runs every band at the window points and the model bench the bands that
+# hold its targets, both on the same deck at the same corner. Each band is run once a
+# signoff run by whichever bench asks first, and the other reads its figures.
+
+def shared_tuning_runs(corner, bands, vtunes, label, dwell=SETTLE_S + READ_S, settle=SETTLE_S, run=None):
+    """tuning_runs, one band at a time, through a store in the run's spec folder."""
+    run = run or (lambda band: tuning_runs(corner, [band], vtunes, label, 1, dwell, settle)[band])
+    store = corner.folder.parent.parent / "tuning_runs"
+    store.mkdir(parents=True, exist_ok=True)
+    key = deck_key(corner.header.read_text(), corner.netlist.read_text())
+    key += json.dumps([[round(value, 9) for value in vtunes], dwell, settle])
+    result = {}
+    for band in bands:
+        name = f"{corner.name}_b{band}"
+        with open(store / f"{name}.lock", "w") as guard:
+            fcntl.flock(guard, fcntl.LOCK_EX)
+            path = store / f"{name}.json"
+            saved = json.loads(path.read_text()) if path.is_file() else {}
+            if saved.get("key") == key:
+                print(f"note: band {band} at {corner.name} is the run in {saved['runs']}", flush=True)
+                result[band] = tuple(np.array(values, dtype=float) for values in saved["steps"])
+                continue
+            steps = run(band)
+            path.write_text(json.dumps({"key": key, "steps": [list(map(float, values)) for values in steps],
+                                        "runs": str(corner.folder / f"{label}_b{band}")}) + "\n")
+            result[band] = steps
+    return result
+
+
 # SETTLED DWELL
 
 DWELL_BANDS = (0, 8, 15)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.ring import BANDS, centring_pct, flatness_pct, overlap_pct, tuning_gains, tuning_runs, window_points
+from model.ring import BANDS, centring_pct, flatness_pct, overlap_pct, shared_tuning_runs, tuning_gains, window_points
 
 TARGETS_HZ = (4.0e9, 4.5e9, 5.0e9)
 
@@ -16,7 +16,7 @@ def vco_figures(corner):
     # turn-off level on the falling edges, it wandered by up to 1.8 deg from point to point
     # at ff, which is the 4 ps step and not the ring.
     vtunes = window_points(corner.vdd)
-    runs = tuning_runs(corner, range(BANDS), vtunes, "band")
+    runs = shared_tuning_runs(corner, range(BANDS), vtunes, "band")
     curves = {band: steps[0] for band, steps in runs.items()}
     swings = np.concatenate([steps[1] for steps in runs.values()])
     spacings = np.concatenate([steps[2] for steps in runs.values()])

@@ -292,3 +292,34 @@ def test_missing_cell_in_the_netlist_fails(tmp_path):
     with pytest.raises(ring.SimulationError):
         ring.shared_lock_point(shared_corner(tmp_path, "supply", netlist=".subckt bias a b\n.ends bias\n"),
                                4.0e9, "lock", lambda corner, target, label: (3, 0.33, {}))
+
+
+# SHARED TUNING RUNS
+
+def test_second_bench_reads_each_band_the_first_ran(tmp_path):
+    runs = []
+
+    def run(band):
+        runs.append(band)
+        return (np.array([5e9, 4e9]) + band * 1e8, np.array([0.2, 0.21]), np.array([0.1, 0.3]))
+
+    vtunes = [0.2, 0.5]
+    first = ring.shared_tuning_runs(shared_corner(tmp_path, "vco"), [0, 1, 2], vtunes, "band", run=run)
+    second = ring.shared_tuning_runs(shared_corner(tmp_path, "model"), [2, 1, 5], vtunes, "fit", run=run)
+    assert runs == [0, 1, 2, 5]
+    for band in (1, 2):
+        for a, b in zip(first[band], second[band]):
+            assert np.array_equal(a, b)
+
+
+def test_tuning_runs_are_not_shared_across_points_or_dwells(tmp_path):
+    runs = []
+
+    def run(band):
+        runs.append(band)
+        return (np.array([5e9]), np.array([0.2]), np.array([0.1]))
+
+    ring.shared_tuning_runs(shared_corner(tmp_path, "vco"), [3], [0.35], "band", run=run)
+    ring.shared_tuning_runs(shared_corner(tmp_path, "model"), [3], [0.36], "fit", run=run)
+    ring.shared_tuning_runs(shared_corner(tmp_path, "dwell"), [3], [0.35], "fit", dwell=6.4e-9, run=run)
+    assert runs == [3, 3, 3]
