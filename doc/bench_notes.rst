@@ -2886,6 +2886,13 @@ where that could be done without losing a figure.
 - The model bench's detector and pump runs read the second edge pair (5 to 9 ns). At tt
   the net charge was 0.1396 fC against 0.1419 fC on the third pair, and the reset width
   87.80 ps on both. A 2 ps step gave 0.05 fC, so the step stays at 1 ps.
+- Runs that two benches make alike are made once a signoff run. The quadrature and supply
+  benches both need the lock points of 4.0 and 5.0 GHz, and the vco and model benches
+  both run bands on the tuning deck at the window points. Whichever bench asks first runs
+  it and writes the result to the run's spec folder (``lock_points/`` and
+  ``tuning_runs/``), under a digest of the corner header, the cells of the tuning deck,
+  the ring's level, the deck and the points; the other waits for it and prints a note
+  naming the run it took. signoff empties that folder at the start of every run.
 - The loop bench runs its two-run form at every corner (below).
 
 Loop bench in two runs
