@@ -52,81 +52,65 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
-The quiet load bias, the resized bias, converters and tuning loads, and the quadrature read
-at the sampling instant came after the run in the table below. Their clean-clone run, on
-commit b88df33, was stopped after 50 minutes, when the whole loop at tt had already stopped
-with a time step too small at a reference edge and the quadrature bench at ff at one seed's
-start (Design failures). What it printed before then, from the schematic:
+Every figure below is from the clean-clone run of `.ci/run` on commit e5890c1 (`signoff
+run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
+runs each bench at each corner. In that run the `vco` bench at ff passed its 40-minute
+limit at its last band, so its ff column is from the clean-clone run on commit d15de79,
+whose tuning deck and cells are the same; the limit is now 60 minutes. The `model` bench's
+figures come from the z-domain model fitted to the schematic's block benches at that
+corner, and random jitter is an estimate. The loop bench's lock figures come from its
+settling run, whose ring and divider are behavioural and whose bias, detector, pump,
+filter and preset are transistors, and its power from ten cycles of the whole transistor
+loop. The specification's limits are in `signoff/pangolin.limits.toml`.
 
-| figure | tt | ss | ff | bench |
-|---|---|---|---|---|
-| range (GHz) | 2.16 to 6.41 | 2.05 to 5.40 | 2.40 to 7.65 | `vco` |
-| smallest overlap | 70.6% | 55.9% | 77.3% | `vco` |
-| centring margin | 43.8% | 38.5% | 39.9% | `vco` |
-| swing (mV) | 207 to 223 | 191 to 207 | 203 to 215 | `vco` |
-| flatness | 27.0% | 14.5% | 39.6% | `vco` |
-| nominal spacing, rising edges | 0.48 deg | 0.37 deg | 0.99 deg | `vco` |
-| quadrature error, falling edges at the switches, seeds 1 to 10 | 3.95 deg, not met | 2.84 deg | stopped at seed 7 | `quadrature` |
-
-The two stops are mended on the commits after it (the reference through 100 Ohm, the
-quadrature deck's 0.2 V kick), and no whole run has been made since. On commit 7f3e124,
-`signoff sim` at ff gave a quadrature error of 6.72 deg over all 10 seeds and, from the
-model bench, random jitter of 3.57 ps (an estimate: ring 3.07, nswing 1.51, pump 0.51,
-pload 0.28 ps), a cold start of 3.43 us, 57.9 deg of margin, a spur of -47.8 dBc and a
-bandwidth of 7.96 to 16.22 MHz, which misses 16 MHz (Design failures). The supply and loop
-figures of the new design and the model at tt and ss are not known yet.
-
-Every figure below is from one clean-clone run of `.ci/run` (`signoff run
-signoff/pangolin.toml`, on commit 945f570), which runs each bench at each corner, unless
-the row says otherwise. Figures of the `model` bench come from the z-domain model fitted
-to the schematic's block benches at that corner, and random jitter is an estimate. The
-specification's limits are in `signoff/pangolin.limits.toml`.
-
-| figure | limit | tt | ss | ff | bench, source |
+| figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 4.0 GHz | 2.50 GHz | 2.43 GHz | 2.70 GHz | `vco`, schematic |
-| highest frequency of band 15 | at least 5.0 GHz | 6.58 GHz | 6.01 GHz | 7.36 GHz | `vco`, schematic |
-| smallest overlap of adjacent bands | at least 20% | 64.3% | 41.3% | 73.6% | `vco`, schematic |
-| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.19 ps | 2.06 ps | 1.38 ps | `supply`, schematic |
-| quadrature error, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 11.3 deg, not met | 11.9 deg, not met | 13.8 deg, not met | `quadrature`, schematic |
-| phase error over the last 20 cycles | at most 25 ps | 12.1 ps | 9.52 ps | 5.45 ps (settling run) | `loop`, schematic |
-| frequency error over the last 20 cycles | at most 500 ppm | -111 ppm | -79.5 ppm | not printed (see below) | `loop`, schematic |
-| power of the analog blocks | at most 20 mW at tt | 3.95 mW | | | `loop`, schematic |
-| model against the transistor loop, phase-step response | at most 20% | 13.2% | 36.2%, not met | 26.0% (settling run), not met | `loop`, model and schematic |
-| lowest bandwidth over every band, N and lock point, after trim | at least 8 MHz | 7.97 MHz, not met | 10.89 MHz | 8.72 MHz | `model` |
-| highest bandwidth, after trim | at most 16 MHz | 13.88 MHz | 13.03 MHz | 15.37 MHz | `model` |
-| lowest phase margin | at least 50 deg | 65.0 deg | 66.6 deg | 59.3 deg | `model` |
-| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -54.3 dBc | -55.8 dBc | -48.1 dBc | `model` |
-| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 30.7 ps, not met | 18.4 ps, not met | 33.2 ps, not met | `model`, estimate |
+| lowest frequency of band 0 | at most 4.0 GHz | 2.16 GHz | 2.05 GHz | 2.40 GHz | `vco` |
+| highest frequency of band 15 | at least 5.0 GHz | 6.41 GHz | 5.40 GHz | 7.65 GHz | `vco` |
+| smallest overlap of adjacent bands | at least 20% | 70.6% | 55.9% | 77.3% | `vco` |
+| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.59 ps | 1.88 ps | 3.27 ps | `supply` |
+| quadrature error, falling edges at the switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 3.88 deg, not met | 2.85 deg | 6.72 deg, not met | `quadrature` |
+| phase error over the last 20 cycles | at most 25 ps | 18.0 ps | 14.8 ps | 11.6 ps | `loop`, settling run |
+| frequency error over the last 20 cycles | at most 500 ppm | -210 ppm | -129 ppm | -21 ppm | `loop`, settling run |
+| power of the analog blocks | at most 20 mW at tt | 6.38 mW | | | `loop`, transistor check |
+| model against the loop, phase-step response | at most 20% | 28.1%, not met | 17.2% | 11.0% | `loop`, settling run and model |
+| lowest bandwidth over every band, N and lock point, after trim | at least 8 MHz | 7.02 MHz, not met | 8.44 MHz | 7.96 MHz, not met | `model` |
+| highest bandwidth, after trim | at most 16 MHz | 13.91 MHz | 11.85 MHz | 16.22 MHz, not met | `model` |
+| lowest phase margin | at least 50 deg | 63.7 deg | 67.3 deg | 57.9 deg | `model` |
+| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -54.4 dBc | -55.8 dBc | -47.8 dBc | `model` |
+| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 3.42 ps | 2.96 ps | 3.57 ps | `model`, estimate |
 | cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 3.43 us | 3.43 us | 3.43 us | `model`, the logic in Icarus around the plant |
 | failed cases of the logic bench, bring-up program included | 0 | 0 of 43 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
 | flow slack and routing | the specification's | not built yet | | | none |
 
-The loop starts in its band from the settled lock voltage with a 200 ps reference lead,
-at the pump code that the logic's trim takes from the lock point's tap counts (32 at tt,
-114 at ss). It settles within 25 ps in 28 cycles at tt and 24 at ss, with 7 and 11 of
-its 55 cycles to spare. At ff the bench runs the specification's two-run substitute. Its
-settling run, with a behavioural ring and divider fitted at ff, settled in 20 cycles. Its
-ten-cycle transistor check then stopped with "timestep too small" at the reference
-driver, so the bench printed no figure at ff. The same check deck runs through at a 2 ps
-step (9 divider periods of 18 ring periods, a 19 ps lead corrected to -8 ps), and the
-check now uses that step, on commit b1e5207, after this run (Design failures). That run
-ended SIGNOFF FAIL on the ff loop rows and on the lowest bandwidth at tt, which now has a
-pending row. All three planted faults were caught. The run took 61 minutes of wall time
-on 8 cores, over the 60-minute limit, mostly in the model bench and its fault's reruns.
+The project's own rows, from the same runs:
 
-The random jitter estimate is dominated by noise on pload, the ring loads' bias. A
-100 kOhm low-pass on pload brought it to 3.6, 3.1 and 4.3 ps (clean-clone run on commit
-1135e83), but it also cut the band overlap at ss to 16.3%, so it was taken out again. The
-lowest bandwidth at tt is 0.4% under 8 MHz, at a lock point near the high tap where the
-tuning gain falls below the average that the trim measures. The project's own rows hold
-at every corner for the sign of the tuning gain, the centring of 4.0, 4.5 and 5.0 GHz in
-a band (at least 34% deep), the phase spacing without mismatch (at most 0.46 deg) and the
-swing (188 to 220 mV against 170 to 230 mV). The gain's flatness is not met at tt and ff
-(26.5 and 38.9% against 15%), and the quadrature error comes from the converters'
-self-biased first inverter. Every open row and part is in `signoff/pending`, with its
-reason.
+| figure | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| tuning gain's flatness over each half window | at most 15% | 27.0%, not met | 14.5% | 39.6%, not met | `vco` |
+| nominal spacing, no mismatch | at most 1 deg | 0.48 deg | 0.37 deg | 0.99 deg | `vco` |
+| swing of a full cell | 170 to 230 mV | 207 to 223 mV | 191 to 207 mV | 203 to 215 mV | `vco` |
+| centring of 4.0, 4.5 and 5.0 GHz in a band | at least 10% | 43.8% | 38.5% | 39.9% | `vco` |
+| pump's gain in the transistor check, over Icp | 0.5 to 2 | 0.83 | 0.48, not met | 0.87 | `loop`, transistor check |
+| cycles to spare after settling within 25 ps | at least 0 | 3 | 6 | 13 | `loop`, settling run |
+
+The loop bench starts in its band from the settled lock voltage with a 200 ps reference
+lead, at the pump code that the logic's trim takes from the lock point's tap counts (21 at
+tt, 68 at ss, 3 at ff). Its transistor check counted 18 ring edges in each of the 9
+divider periods at every corner and moved the 20 ps lead toward zero. The whole
+transistor loop no longer runs in CI: its closed run at tt had not finished in 47 minutes
+(design failures), and `make loop-whole` runs it. Every miss above and every part not
+built yet is in `signoff/pending` with its reason. The run ended SIGNOFF FAIL on the
+`vco` bench's time-out at ff alone, and all three planted faults were caught. It took 57
+minutes of wall time and 362 CPU-minutes.
+
+Random jitter is set by the ring's own noise (3.07 ps of the 3.57 at ff, with nswing
+1.51, pump 0.51, R1 0.70, R3 0.45 and pload 0.28 ps), and pload's filter keeps its share
+under 0.3 ps at every corner. Its phase noise by source at ff is in
+`doc/phase_noise_ff.png`. The quadrature error is set by the ring cells' tails and loads,
+whose shares at ff are about twice those at tt. The bandwidth's spread and the flatness
+come from the slvt tuning devices near threshold at the high tap.
 
 ## Use
 
@@ -172,27 +156,40 @@ row of it, so `signoff sim` ends them with exit status 1 after printing their fi
 
 ## CPU time
 
-Every ngspice run has one thread. The `vco` bench and the ring searches run two at a
-time, and the other benches one at a time, because `signoff run` starts every bench at
-every corner at once and the closed loops must keep a core each. Minutes are CPU-minutes
-at one corner, from the schematic.
+Every ngspice run has one thread, and every bench runs one ngspice at a time, except the
+loop bench, whose settling run and transistor check run side by side. The quadrature and
+supply benches share their lock points, and the vco and model benches their tuning runs,
+within one `signoff run` (bench notes, "CI time"). Minutes are CPU-minutes at one corner
+from the clean-clone run on commit e5890c1 on 8 cores, where the machine was loaded
+throughout, so they run higher than the same bench alone.
 
-| bench | CPU-minutes | measured in |
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `vco` | 31.7 | 28.8 | over 40 (stopped at its last band) |
+| `quadrature`, with the lock points | 23.9 | 21.5 | 24.3 |
+| `supply`, lock points from the quadrature bench | 10.0 | 9.1 | 10.2 |
+| `model`, tuning runs from the vco bench | 13.4 | 11.7 | 14.4 |
+| `loop`, two runs | 33.9 | 32.3 | 59.3 |
+| `logic` | 1.0, once | | |
+| planted faults (three short checks, each with its clean run) | 124 s of wall time in all | | |
+| whole `.ci/run` | 57 minutes of wall time, 362 CPU-minutes | | |
+
+The plan's budget is 240 CPU-minutes in all and 45 minutes on 8 cores, which this run
+misses. The longest command is the loop bench at ff, whose transistor check needs the fine
+charge tolerance and a 2 ps step.
+
+| other target | CPU-minutes | measured in |
 |---|---|---|
-| `vco` | 13 | `signoff sim` of the bench at tt, ss and ff, with the swing control |
-| `supply` | 20 | `signoff sim` of the bench at tt, with the swing control |
-| `quadrature` | 15.5 | `make quadrature CORNER=tt`, on the first ring |
-| `model` | 14.2 (tt), 11.7 (ss), 15.5 (ff) | the clean-clone run on commit 945f570, two workers |
-| `loop`, whole loop at tt and ss | 26.6 (tt), 27.3 (ss) | `signoff sim` of the bench, with the swing control |
-| `loop` at ff, two runs | 22.1 | `signoff sim` of the bench at ff |
-| whole `signoff run`, 8 cores | 61 minutes of wall time (spec rows 2480 s, faults 1205 s), over the 60-minute limit | the clean-clone run on commit 945f570 |
+| `make spacing-check`, `make pump-unit` | 0.9 and 0.3 | tt |
 | `make loop-fine` | 45 to 47 | tt and ff, before the swing control |
 | `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
 | `make jitter` | 4.2 to 5.4 | tt, ss and ff, before the pload filter was taken out |
 | `make pfd-wide` | 6 | tt |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
-| `logic` | 0.5 | `signoff sim` of the bench, run L1 in the bench notes |
+| `make pload-leakage` | 0.6 | ss, two workers |
+| `make dwell-check` | 10.9 (ss), 12.4 (tt) | at a 0.9 ns read, before the read grew to 1.2 ns |
+| `make bias-mismatch` | 19 to 22 | tt and ss, with its lock search at ss |
 | `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
 
 ## Layout
