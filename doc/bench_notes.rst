@@ -2918,9 +2918,9 @@ before each reference edge, when the pump is off, and each cycle's gain is fitte
 that cycle's phase error with a constant for the pump's own offset. The slope over -Icp
 (``pump_gain_ratio``) must lie between 0.5 and 2. The zero node alone did not serve: at ff
 the pump's offset of 0.38 fC a cycle moved it the wrong way over the first five cycles,
-and with the charge of C1 only the fit lagged by R1 C2. On commit 7f7c864 the fit read
-0.83 at tt, 0.47 at ss and 0.87 at ff, with offsets of -0.04, -0.34 and 0.38 fC a cycle.
-ss is pending.
+and with the charge of C1 only the fit lagged by R1 C2. In the clean-clone run on commit
+e5890c1 the fit read 0.83 at tt, 0.48 at ss and 0.87 at ff, with offsets of -0.04, -0.33
+and 0.38 fC a cycle. ss is pending.
 
 Unit tests feed it made-up runs of a divider that stops after three edges and of a dead
 pump with a ring 0.5% fast, whose error runs from 20 ps past -160 ps. The correction

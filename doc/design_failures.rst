@@ -996,10 +996,10 @@ side by side.
 
 Pump gain at ss under Icp
 -------------------------
-The transistor check's fitted pump gain reads 0.47 of Icp at ss on commit 7f7c864, under
-the row's 0.5, and 0.83 and 0.87 at tt and ff. The errors of the ss check stay between 20
+The transistor check's fitted pump gain reads 0.48 of Icp at ss in the clean-clone run on
+commit e5890c1, under the row's 0.5, and 0.83 and 0.87 at tt and ff. The errors of the ss check stay between 20
 and 2 ps, where the up and down pulses overlap through the detector's 122 ps reset, and
-the fit also finds an offset of -0.34 fC a cycle. The pump's charge for short pulses has
+the fit also finds an offset of -0.33 fC a cycle. The pump's charge for short pulses has
 no bench of its own yet, so it is not known whether the pump, the detector's overlap or
 the fit's short span of errors is the cause. The model takes Icp t, and at tt, where the fit reads 0.83, the
 settling run still undershoots far more than the model.
