@@ -52,11 +52,11 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on commit e5890c1 (`signoff
+Every figure below is from the clean-clone run of `.ci/run` on commit 93efce3 (`signoff
 run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
-runs each bench at each corner. In that run the `vco` bench at ff passed its 40-minute
-limit at its last band, so its ff column is from the clean-clone run on commit d15de79,
-whose tuning deck and cells are the same; the limit is now 60 minutes. The `model` bench's
+runs each bench at each corner. It ended SIGNOFF OPEN. The run on commit e5890c1 before it
+printed the same figures, except that its `vco` bench at ff passed its 40-minute limit at
+its last band; the limit is now 60 minutes. The `model` bench's
 figures come from the z-domain model fitted to the schematic's block benches at that
 corner, and random jitter is an estimate. The loop bench's lock figures come from its
 settling run, whose ring and divider are behavioural and whose bias, detector, pump,
@@ -101,9 +101,8 @@ tt, 68 at ss, 3 at ff). Its transistor check counted 18 ring edges in each of th
 divider periods at every corner and moved the 20 ps lead toward zero. The whole
 transistor loop no longer runs in CI: its closed run at tt had not finished in 47 minutes
 (design failures), and `make loop-whole` runs it. Every miss above and every part not
-built yet is in `signoff/pending` with its reason. The run ended SIGNOFF FAIL on the
-`vco` bench's time-out at ff alone, and all three planted faults were caught. It took 57
-minutes of wall time and 362 CPU-minutes.
+built yet is in `signoff/pending` with its reason, and all three planted faults were
+caught. The run took 62 minutes of wall time and 382 CPU-minutes.
 
 Random jitter is set by the ring's own noise (3.07 ps of the 3.57 at ff, with nswing
 1.51, pump 0.51, R1 0.70, R3 0.45 and pload 0.28 ps), and pload's filter keeps its share
@@ -160,22 +159,23 @@ Every ngspice run has one thread, and every bench runs one ngspice at a time, ex
 loop bench, whose settling run and transistor check run side by side. The quadrature and
 supply benches share their lock points, and the vco and model benches their tuning runs,
 within one `signoff run` (bench notes, "CI time"). Minutes are CPU-minutes at one corner
-from the clean-clone run on commit e5890c1 on 8 cores, where the machine was loaded
-throughout, so they run higher than the same bench alone.
+from the clean-clone run on commit 93efce3 on 8 cores, where the machine was loaded
+throughout, so they run higher than the same bench alone. Which bench of a pair ran a
+shared run depends on the order in which they started.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `vco` | 31.7 | 28.8 | over 40 (stopped at its last band) |
-| `quadrature`, with the lock points | 23.9 | 21.5 | 24.3 |
-| `supply`, lock points from the quadrature bench | 10.0 | 9.1 | 10.2 |
-| `model`, tuning runs from the vco bench | 13.4 | 11.7 | 14.4 |
-| `loop`, two runs | 33.9 | 32.3 | 59.3 |
+| `vco` | 33.2 | 30.2 | 34.9 |
+| `quadrature` | 24.3 | 22.1 | 18.6 |
+| `supply` | 10.7 | 9.6 | 17.9 |
+| `model` | 14.3 | 12.8 | 15.1 |
+| `loop`, two runs | 35.0 | 32.4 | 62.7 |
 | `logic` | 1.0, once | | |
-| planted faults (three short checks, each with its clean run) | 124 s of wall time in all | | |
-| whole `.ci/run` | 57 minutes of wall time, 362 CPU-minutes | | |
+| planted faults (three short checks, each with its clean run) | 129 s of wall time in all | | |
+| whole `.ci/run` | 62 minutes of wall time, 382 CPU-minutes | | |
 
-The plan's budget is 240 CPU-minutes in all and 45 minutes on 8 cores, which this run
-misses. The longest command is the loop bench at ff, whose transistor check needs the fine
+The plan's budget is 240 CPU-minutes in all and 45 minutes on 8 cores, and the issue's
+60 minutes, which this run misses. The longest command is the loop bench at ff, whose transistor check needs the fine
 charge tolerance and a 2 ps step.
 
 | other target | CPU-minutes | measured in |
