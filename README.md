@@ -174,9 +174,9 @@ shared run depends on the order in which they started.
 | planted faults (three short checks, each with its clean run) | 129 s of wall time in all | | |
 | whole `.ci/run` | 62 minutes of wall time, 382 CPU-minutes | | |
 
-The plan's budget is 240 CPU-minutes in all and 45 minutes on 8 cores, and the run is also
-60 minutes, which this run misses. The longest command is the loop bench at ff, whose transistor check needs the fine
-charge tolerance and a 2 ps step.
+The plan's budget is 240 CPU-minutes in all and 45 minutes on 8 cores, and this run
+misses both, as well as 60 minutes of wall time. The longest command is the loop bench at
+ff, whose transistor check needs the fine charge tolerance and a 2 ps step.
 
 | other target | CPU-minutes | measured in |
 |---|---|---|
