@@ -1,8 +1,3 @@
-"""Short checks at one corner, each the shortest run that shows one fault of the design.
-
-The spacing check is the vco bench's nominal spacing on one band; the pump unit check is
-the pump's vdd/R unit that holds Icp R1 with the passives. The planted faults are aimed
-at these instead of at the whole vco and model benches at three corners."""
 import numpy as np
 
 from model import fits, ring, trim
