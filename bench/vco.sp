@@ -57,8 +57,9 @@ Xs270 clk270 half 0 sampling_switch
 .ic v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.2}
 
 * Every node carries 10 Gohm to ground, so that a node with no DC path at -40 C still
-* finds an operating point.
-.options method=trap rshunt=1e10
+* finds an operating point. reltol=3e-3 runs band 8 at tt 21% faster and moves its
+* frequencies by under 0.001%; the 4 ps step sets the accuracy (bench notes, "CI time").
+.options method=trap rshunt=1e10 reltol=3e-3
 .tran 1p {tstop} 0 {maxstep}
 
 .control

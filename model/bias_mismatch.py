@@ -6,7 +6,7 @@ from model import measure
 from model.mismatch import scatter
 from model.quadrature import sigma_per_fin
 from model.ring import MAX_STEP_S, PHASES
-from model.ring import lock_point as ring_lock_point
+from model.ring import search_lock_point as ring_lock_point
 from model.ring import stimulus
 from model.spice import SimulationError, prepare, run
 

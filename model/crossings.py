@@ -337,7 +337,7 @@ def ring_points(vdd):
 
 def judge_ring(runs, locks, vdd, configuration=CONFIGURATION):
     """runs holds each band's (frequencies, swings) at ring_points, and locks each target's
-    (band, vtune, {tap: frequency}) from ring.lock_point, or the reason it failed."""
+    (band, vtune, {tap: frequency}) from ring.search_lock_point, or the reason it failed."""
     least_gain = row_limit("tuning_gain_sign", "min", configuration) * 1e9
     swing_low = row_limit("swing_low", "min", configuration) / 1e3
     swing_high = row_limit("swing_high", "max", configuration) / 1e3
@@ -379,7 +379,7 @@ def check_ring(corner):
     locks = {}
     for target in RING_TARGETS_HZ:
         try:
-            locks[target] = ring.lock_point(corner, target, f"lock_{target / 1e9:.1f}ghz", workers=1,
+            locks[target] = ring.search_lock_point(corner, target, f"lock_{target / 1e9:.1f}ghz", workers=1,
                                             dwell=RING_DWELL_S)
         except SimulationError as failure:
             locks[target] = str(failure)

@@ -1,7 +1,7 @@
 import numpy as np
 
 from model import fits, loopeq, measure, trim
-from model.ring import lock_point, tuning_curves
+from model.ring import TAP_MARGIN, lock_point, tuning_curves
 from model.spice import SimulationError, prepare, run, run_many
 
 REFERENCE_HZ = 250e6
@@ -39,9 +39,12 @@ def local_gain(corner, band, vlock):
     return -gain
 
 
-def trimmed_code(curve):
-    """The logic's pump code from the counts at the lock point's three taps."""
-    taps = sorted(curve)[1:4]
+def trimmed_code(curve, vdd):
+    """The logic's pump code from the counts at the preset's three taps."""
+    points = sorted(curve)
+    taps = [min(points, key=lambda point: abs(point - tap)) for tap in (TAP_MARGIN, vdd / 2, vdd - TAP_MARGIN)]
+    if max(abs(point - tap) for point, tap in zip(taps, (TAP_MARGIN, vdd / 2, vdd - TAP_MARGIN))) > 1e-6:
+        raise SimulationError("the lock point's curve does not hold the three taps")
     counts = [fits.tap_count(curve[tap]) for tap in taps]
     return trim.icp_code(RATIO, trim.half_window_slope(*counts, RATIO))
 
@@ -167,7 +170,7 @@ def first_edge_run(corner, band, vlock, fine, code):
 def run_loop(corner, fine=False):
     target = RATIO * REFERENCE_HZ
     band, vlock, curve = lock_point(corner, target)
-    code = trimmed_code(curve)
+    code = trimmed_code(curve, corner.vdd)
     model = fitted_loop(corner, band, vlock, code)
     cycles = run_length(model)
 
@@ -362,7 +365,7 @@ CHECK_FLAGS = ("count_ok", "errors_ok", "correction_sign_ok")
 def run_two(corner):
     target = RATIO * REFERENCE_HZ
     band, vlock, curve = lock_point(corner, target)
-    code = trimmed_code(curve)
+    code = trimmed_code(curve, corner.vdd)
     model = fitted_loop(corner, band, vlock, code)
     cycles = run_length(model)
 

@@ -125,9 +125,11 @@ def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=S
 
 
 # SHARED TUNING RUNS
-# The vco bench runs every band at the window points and the model bench the bands that
-# hold its targets, both on the same deck at the same corner. Each band is run once a
-# signoff run by whichever bench asks first, and the other reads its figures.
+# The vco bench runs every band at the window points, and the model, loop, quadrature and
+# supply benches read the bands they need, all on the same deck at the same corner. Each
+# band is run once a signoff run by whichever bench takes it first. A bench first runs the
+# bands that no other holds and then waits for the rest, so benches that start together
+# share the runs out between them.
 
 def shared_tuning_runs(corner, bands, vtunes, label, dwell=SETTLE_S + READ_S, settle=SETTLE_S, run=None):
     """tuning_runs, one band at a time, through a store in the run's spec folder."""
@@ -136,22 +138,34 @@ def shared_tuning_runs(corner, bands, vtunes, label, dwell=SETTLE_S + READ_S, se
     store.mkdir(parents=True, exist_ok=True)
     key = deck_key(corner.header.read_text(), corner.netlist.read_text())
     key += json.dumps([[round(value, 9) for value in vtunes], dwell, settle])
-    result = {}
+    result, waiting = {}, []
     for band in bands:
-        name = f"{corner.name}_b{band}"
-        with open(store / f"{name}.lock", "w") as guard:
-            fcntl.flock(guard, fcntl.LOCK_EX)
-            path = store / f"{name}.json"
-            saved = json.loads(path.read_text()) if path.is_file() else {}
-            if saved.get("key") == key:
-                print(f"note: band {band} at {corner.name} is the run in {saved['runs']}", flush=True)
-                result[band] = tuple(np.array(values, dtype=float) for values in saved["steps"])
-                continue
-            steps = run(band)
-            path.write_text(json.dumps({"key": key, "steps": [list(map(float, values)) for values in steps],
-                                        "runs": str(corner.folder / f"{label}_b{band}")}) + "\n")
-            result[band] = steps
-    return result
+        if not take_band(store, corner, band, key, run, label, result, fcntl.LOCK_EX | fcntl.LOCK_NB):
+            waiting.append(band)
+    for band in waiting:
+        take_band(store, corner, band, key, run, label, result, fcntl.LOCK_EX)
+    return {band: result[band] for band in bands}
+
+
+def take_band(store, corner, band, key, run, label, result, mode):
+    """Read the band's stored run, or run it; False where another bench holds it."""
+    name = f"{corner.name}_b{band}"
+    with open(store / f"{name}.lock", "w") as guard:
+        try:
+            fcntl.flock(guard, mode)
+        except BlockingIOError:
+            return False
+        path = store / f"{name}.json"
+        saved = json.loads(path.read_text()) if path.is_file() else {}
+        if saved.get("key") == key:
+            print(f"note: band {band} at {corner.name} is the run in {saved['runs']}", flush=True)
+            result[band] = tuple(np.array(values, dtype=float) for values in saved["steps"])
+            return True
+        steps = run(band)
+        path.write_text(json.dumps({"key": key, "steps": [list(map(float, values)) for values in steps],
+                                    "runs": str(corner.folder / f"{label}_b{band}")}) + "\n")
+        result[band] = steps
+        return True
 
 
 # SETTLED DWELL
@@ -244,7 +258,40 @@ def interpolate_vtune(vtunes, frequency, target):
     return float(np.interp(target, np.asarray(frequency)[order], np.asarray(vtunes)[order]))
 
 
-def lock_point(corner, target, label="lock", workers=WORKERS, dwell=SETTLE_S + READ_S):
+def lock_point(corner, target, label="lock", dwell=SETTLE_S + READ_S):
+    """Band and vtune that give target on a settled ring, and the band's curve.
+
+    The band is the one that holds the target nearest its middle on the shared tuning runs
+    of every band, and vtune is interpolated on its curve, then read once more.
+    """
+    vtunes = window_points(corner.vdd)
+    runs = shared_tuning_runs(corner, range(BANDS), vtunes, "band", dwell)
+    curves = {band: steps[0] for band, steps in runs.items()}
+    return checked_point(corner, target, vtunes, curves, label, dwell)
+
+
+def checked_point(corner, target, vtunes, curves, label, dwell):
+    best, best_margin = None, -np.inf
+    for candidate, frequency in curves.items():
+        top, bottom = band_range(frequency)
+        margin = min(top - target, target - bottom) / (top - bottom)
+        if margin > best_margin:
+            best, best_margin = candidate, margin
+    if best_margin <= 0:
+        raise SimulationError(f"no band holds {target / 1e9:.3f} GHz at {corner.name}")
+    vtune = interpolate_vtune(vtunes, curves[best], target)
+
+    # A second read at the interpolated point takes out the curve's bend.
+    folder, deck, settings = tuning_job(corner, best, [vtune], f"{label}_check_b{best}", dwell=dwell)
+    run_many([(folder, deck, settings)], 1)
+    measured = read_steps(folder, corner.vdd, 1, dwell)[0][0]
+    index = int(np.clip(np.searchsorted(vtunes, vtune), 1, len(vtunes) - 1))
+    gain = (curves[best][index] - curves[best][index - 1]) / (vtunes[index] - vtunes[index - 1])
+    vtune += (target - measured) / gain
+    return best, float(vtune), dict(zip(vtunes, curves[best]))
+
+
+def search_lock_point(corner, target, label="lock", workers=WORKERS, dwell=SETTLE_S + READ_S):
     """Band and vtune that give target on a settled ring.
 
     Successive approximation on the band at the window's middle, then the curves of
@@ -265,24 +312,7 @@ def lock_point(corner, target, label="lock", workers=WORKERS, dwell=SETTLE_S + R
     taps = [WINDOW_MARGIN, TAP_MARGIN, middle, corner.vdd - TAP_MARGIN, corner.vdd - WINDOW_MARGIN]
     candidates = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
     curves = tuning_curves(corner, candidates, taps, f"{label}_taps", workers, dwell)
-    best, best_margin = None, -np.inf
-    for candidate, frequency in curves.items():
-        top, bottom = band_range(frequency)
-        margin = min(top - target, target - bottom) / (top - bottom)
-        if margin > best_margin:
-            best, best_margin = candidate, margin
-    if best_margin <= 0:
-        raise SimulationError(f"no band holds {target / 1e9:.3f} GHz at {corner.name}")
-    vtune = interpolate_vtune(taps, curves[best], target)
-
-    # A second read at the interpolated point takes out the curve's bend.
-    folder, deck, settings = tuning_job(corner, best, [vtune], f"{label}_check_b{best}", dwell=dwell)
-    run_many([(folder, deck, settings)], 1)
-    measured = read_steps(folder, corner.vdd, 1, dwell)[0][0]
-    index = int(np.clip(np.searchsorted(taps, vtune), 1, len(taps) - 1))
-    gain = (curves[best][index] - curves[best][index - 1]) / (taps[index] - taps[index - 1])
-    vtune += (target - measured) / gain
-    return best, float(vtune), dict(zip(taps, curves[best]))
+    return checked_point(corner, target, taps, curves, label, dwell)
 
 
 # SHARED LOCK POINTS

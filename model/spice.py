@@ -54,12 +54,16 @@ def run(folder, deck, settings):
     shutil.copy(ROOT / deck, folder / "deck.sp")
     lines = [f".param {key}={value}" for key, value in settings.items()]
     (folder / "settings.spice").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or FAILURE.search(log):
+    # The child's own rusage gives each run's CPU time, also when runs go side by side.
+    with open(folder / "run.log", "w") as output:
+        child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text()
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
+    if child.returncode != 0 or FAILURE.search(log):
         match = FAILURE.search(log)
-        reason = match.group(0).strip() if match else f"exit code {result.returncode}"
+        reason = match.group(0).strip() if match else f"exit code {child.returncode}"
         raise SimulationError(f"{folder / 'run.log'}: {reason}")
     return log
 

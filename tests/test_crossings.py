@@ -301,7 +301,7 @@ def test_lock_point_reads_a_slow_ring_over_the_longer_dwell(tmp_path, monkeypatc
     corner = crossings.corner("ff_passives_high", tmp_path).write()
     tstops = []
     monkeypatch.setattr(ring, "run_many", slow_ring(corner.vdd, tstops))
-    band, vtune, taps = ring.lock_point(corner, 1.9e9, workers=1, dwell=crossings.RING_DWELL_S)
+    band, vtune, taps = ring.search_lock_point(corner, 1.9e9, workers=1, dwell=crossings.RING_DWELL_S)
     assert band == 2
     assert vtune == pytest.approx(corner.vdd / 2 + 0.1, abs=2e-3)
     assert taps[ring.WINDOW_MARGIN] == pytest.approx(2.2175e9, rel=2e-3)
@@ -310,7 +310,7 @@ def test_lock_point_reads_a_slow_ring_over_the_longer_dwell(tmp_path, monkeypatc
 
     tstops.clear()
     with pytest.raises(ValueError, match="1 edge"):
-        ring.lock_point(corner, 1.9e9, workers=1)
+        ring.search_lock_point(corner, 1.9e9, workers=1)
     assert tstops[0] == pytest.approx(ring.stop_time(1))
 
 

@@ -191,9 +191,13 @@ def test_errors_table_missing_or_garbled_fails(tmp_path, text):
 
 def test_trimmed_code_from_the_lock_point_taps():
     # Taps 4.75, 4.5 and 4.2 GHz count 608, 576 and 537; the target 576 takes the fast half.
-    assert trimmed_code(CURVE) == (2 * trim.TRIM_GAIN * 18 + 32) // 64 - trim.ICP_FIXED_CODES
+    assert trimmed_code(CURVE, 0.7) == (2 * trim.TRIM_GAIN * 18 + 32) // 64 - trim.ICP_FIXED_CODES
+    window = {0.15: 4.9e9, 0.275: 4.6e9, 0.425: 4.35e9, 0.55: 4.1e9, **CURVE}
+    assert trimmed_code(window, 0.7) == trimmed_code(CURVE, 0.7)
     with pytest.raises(ValueError):
-        trimmed_code({tap: 4.5e9 for tap in CURVE})
+        trimmed_code({tap: 4.5e9 for tap in CURVE}, 0.7)
+    with pytest.raises(SimulationError):
+        trimmed_code({0.1: 5.0e9, 0.35: 4.5e9, 0.6: 4.0e9}, 0.7)
 
 
 # TRANSISTOR CHECK ON MADE-UP WAVEFORMS

@@ -1,3 +1,5 @@
+import fcntl
+
 import numpy as np
 import pytest
 
@@ -323,3 +325,45 @@ def test_tuning_runs_are_not_shared_across_points_or_dwells(tmp_path):
     ring.shared_tuning_runs(shared_corner(tmp_path, "model"), [3], [0.36], "fit", run=run)
     ring.shared_tuning_runs(shared_corner(tmp_path, "dwell"), [3], [0.35], "fit", dwell=6.4e-9, run=run)
     assert runs == [3, 3, 3]
+
+
+def test_a_band_that_another_bench_holds_is_taken_last(tmp_path):
+    corner = shared_corner(tmp_path, "vco")
+    store = corner.folder.parent.parent / "tuning_runs"
+    store.mkdir(parents=True)
+    held = open(store / f"{corner.name}_b1.lock", "w")
+    fcntl.flock(held, fcntl.LOCK_EX)
+    runs = []
+
+    def run(band):
+        runs.append(band)
+        if band == 2:
+            held.close()
+        return (np.array([5e9]) + band * 1e8, np.array([0.2]), np.array([0.1]))
+
+    result = ring.shared_tuning_runs(corner, [0, 1, 2], [0.35], "band", run=run)
+    assert runs == [0, 2, 1]
+    assert list(result) == [0, 1, 2]
+
+
+def test_lock_point_takes_the_best_centred_band(tmp_path, monkeypatch):
+    vtunes = ring.window_points(0.7)
+    curves = {band: np.linspace(5e9, 4e9, len(vtunes)) + (band - 8) * 0.3e9 for band in range(ring.BANDS)}
+    checked = []
+
+    def read_steps(folder, vdd, count, dwell=None, settle=None, levels=None):
+        checked.append(folder.name)
+        return (np.array([4.52e9]), np.array([0.2]), np.array([0.1]))
+
+    monkeypatch.setattr(ring, "run_many", lambda jobs, workers: None)
+    monkeypatch.setattr(ring, "read_steps", read_steps)
+    corner = shared_corner(tmp_path, "loop")
+    corner.vdd = 0.7
+    band, vtune, curve = ring.checked_point(corner, 4.5e9, vtunes, curves, "lock", ring.SETTLE_S + ring.READ_S)
+    assert band == 8 and checked == ["lock_check_b8"]
+    # 4.5 GHz lies at the middle of band 8; the check read 20 MHz fast, so vtune moves up
+    # along the segment below the middle, 1/6 GHz over 75 mV.
+    assert vtune == pytest.approx(0.35 + 0.02e9 / (1e9 / 6 / 0.075), abs=1e-6)
+    assert sorted(curve) == vtunes
+    with pytest.raises(ring.SimulationError):
+        ring.checked_point(corner, 9e9, vtunes, curves, "lock", ring.SETTLE_S + ring.READ_S)
