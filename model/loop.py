@@ -220,11 +220,9 @@ def closed_figures(corner, wave, tref, cycles=CYCLES):
 TWO_RUN_CORNERS = ("tt", "ss", "ff")
 CHECK_CYCLES = 10
 CHECK_LEAD_S = 20e-12
-# At ff the check stopped with "timestep too small" at the reference driver, 6.2 ns in, at
-# 4 ps steps (clean-clone run on commit 945f570); the same deck runs through at 2 ps.
-CHECK_MAX_STEP_S = 2e-12
-# ff needs the fine charge tolerance and the check's finer step; tt and ss run the
-# whole loop's own settings, at about half the CPU time.
+# ff needs the fine charge tolerance. Since the reference driver became 1 kohm the check
+# runs through there at 4 ps steps, in 21 CPU-minutes, with the pump's gain at 0.870 against
+# 0.867 at 2 ps in the same run folder. tt and ss run at the default tolerance.
 FINE_CORNERS = ("ff",)
 
 
@@ -386,7 +384,6 @@ def run_two(corner):
     check_tref = reference_delay(wave, PROBE_EDGE_S, CHECK_LEAD_S)
     stop = check_tref + CHECK_CYCLES / REFERENCE_HZ + 0.5e-9
     settings = loop_settings(corner, band, vlock, check_tref, stop, code)
-    settings["maxstep"] = f"{CHECK_MAX_STEP_S if fine else MAX_STEP_S:.1e}"
     run_many([(settling, "bench/loop_settling.sp",
                settling_settings(corner, band, vlock, settling_tref, curve, first, delay, code, cycles)),
               (check, "bench/loop.sp", settings)], 2)
