@@ -341,7 +341,11 @@ def deck_key(header_text, netlist_text, cells=LOCK_CELLS):
 
 def shared_lock_point(corner, target, label, search=None):
     """lock_point, run once a corner and target for every bench of one signoff run."""
-    search = search or lock_point
+    if search is None:
+        # Help with the band runs first, rather than wait while another bench holds the
+        # lock point and runs them alone.
+        shared_tuning_runs(corner, range(BANDS), window_points(corner.vdd), "band")
+        search = lock_point
     store = corner.folder.parent.parent / "lock_points"
     store.mkdir(parents=True, exist_ok=True)
     name = f"{corner.name}_{target / 1e9:.4f}ghz"
