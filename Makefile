@@ -47,11 +47,17 @@ jitter:
 temperature:
 	signoff sim $(CONFIG) loop -D job=temperature --corner tt --out build/signoff/temperature
 
-window pfd-wide div-state:
+window pfd-wide:
 	signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 # signoff sim exits 1 here because the loop bench's own rows are not printed, so the
-# job's own verdict line is checked. ss is the default, where leakage is highest.
+# job's own verdict line is checked.
+div-state:
+	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+	grep -E "^(samples_|lock_samples_|wrong_|late_|words_ok|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/*/command.log
+	grep -q "^words_ok = 1" build/signoff/$@-$(CORNER)/spec/loop/*/command.log
+
+# As above. ss is the default, where leakage is highest.
 pload-leakage:
 	-signoff sim $(CONFIG) loop -D job=pload-leakage --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss) --out build/signoff/pload-leakage
 	grep -E "^(filter_kohm|band|worst_)" build/signoff/pload-leakage/spec/loop/*/command.log

@@ -23,7 +23,7 @@ Vnsel nsel 0 0
 * OSCILLATOR WITH ITS LOADS
 Xbias en en nbias pbias pload ntail vdd 0 bias
 Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd 0 vco
-Xdivider ring4p ring4n nsel nsel rstb div pre1 pre2 count0 count1 nbias vdd 0 divider
+Xdivider ring4p ring4n nsel nsel rstb div pre1 pre2 count0 count1 half_clock nbias vdd 0 divider
 
 * SAMPLING SWITCHES
 Vhalf half 0 {vdd/2}

@@ -60,7 +60,7 @@ Rsel1 preset sel1 1k
 
 * LOOP
 Xpll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 pre sel0 sel1
-+ clk0 clk90 clk180 clk270 div vctrl vtune wide vlow vhigh dp0 dp1 dp2 dp3 vdd 0 pll
++ clk0 clk90 clk180 clk270 div vctrl vtune wide vlow vhigh capture ds0 ds1 ds2 ds3 vdd 0 pll
 
 * SAMPLING SWITCHES
 Vhalf half 0 {vdd/2}

@@ -1,5 +1,5 @@
 .subckt pll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 pre sel0 sel1
-+ clk0 clk90 clk180 clk270 div vctrl vtune wide vlow vhigh dp0 dp1 dp2 dp3 vdd vss
++ clk0 clk90 clk180 clk270 div vctrl vtune wide vlow vhigh capture ds0 ds1 ds2 ds3 vdd vss
 
 * BIAS
 Xbias biasen pumpen nbias pbias pload ntail vdd vss bias
@@ -17,8 +17,8 @@ Xwindow vctrl vlow vhigh biasen vdd vss window
 Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd vss vco
 
 * FEEDBACK DIVIDER
-Xdivider ring4p ring4n nsel0 nsel1 rstb div pre1 pre2 count0 count1 nbias vdd vss divider
-Xstate ref pre1 pre2 count0 count1 nsel0 nsel1 dp0 dp1 dp2 dp3 vdd vss div_state
+Xdivider ring4p ring4n nsel0 nsel1 rstb div pre1 pre2 count0 count1 half_clock nbias vdd vss divider
+Xstate half_clock ref pre1 pre2 count0 count1 capture ds0 ds1 ds2 ds3 vdd vss div_state
 
 * WIRE LOAD
 Cw0 nbias vss {0.15f*wire}

@@ -317,8 +317,9 @@ def div_state_bench():
     figures = div_state_figures(Corner())
     for key, value in figures.items():
         print(f"{key} = {value}")
-    if figures["wrong_samples"]:
-        raise SimulationError(f"{figures['wrong_samples']} latched phases away from a clock edge were wrong")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    if not figures["words_ok"]:
+        raise SimulationError(f"{figures['wrong_words']} captured words wrong, {figures['late_captures']} captures late")
 
 
 def diagnose_bench():

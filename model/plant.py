@@ -113,6 +113,9 @@ class Cycle:
     vlow: bool
     vhigh: bool
     phase_error: float = None  # reference's lead at the detector, None if no edge pair closed
+    arming: float = None       # first divide-by-two edge after the falling edge, None if none
+    next_edge: float = None    # the divide-by-two edge after it
+    arming_phase: int = 0      # divide-by-two edges since the divider edge, just after arming
 
 
 class Plant:
@@ -202,6 +205,7 @@ class Plant:
         self.ratio = ratio
         rate = self.ring_frequency(controls) / 2
         halves_at_fall = self.half_edges
+        after_fall = []              # (time, divide-by-two edges) of each edge after the falling edge
         if not controls.div_rstb:
             self.half_edges, self.divider_rises, self.pending_rises = 0, 0, []
             halves_at_fall = 0
@@ -214,6 +218,8 @@ class Plant:
                 self.half_edges += 1
                 if when <= fall:
                     halves_at_fall = self.half_edges
+                else:
+                    after_fall.append((when, self.half_edges))
                 if self.half_edges % ratio == 0:
                     self.pending_rises.append(when + self.data["divider_delay_s"])
             self.half_phase = phase_end - math.floor(phase_end)
@@ -229,9 +235,13 @@ class Plant:
 
         wide, errors = self.detector_and_filter(controls, start, stop, rises)
         self.time = stop
-        return Cycle(divclk_rises=[when - start for when in rises], div_phase=int(div_phase), wide=wide,
-                     vlow=self.vctrl < self.taps[0], vhigh=self.vctrl > self.taps[2],
-                     phase_error=max(errors, key=abs) if errors else None)
+        result = Cycle(divclk_rises=[when - start for when in rises], div_phase=int(div_phase), wide=wide,
+                       vlow=self.vctrl < self.taps[0], vhigh=self.vctrl > self.taps[2],
+                       phase_error=max(errors, key=abs) if errors else None)
+        if len(after_fall) >= 2:
+            result.arming, result.next_edge = after_fall[0][0] - start, after_fall[1][0] - start
+            result.arming_phase = after_fall[0][1] % ratio
+        return result
 
     def detector_and_filter(self, controls, start, stop, rises):
         """Tri-state detector with its reset delay, the pump into the filter, or the preset;

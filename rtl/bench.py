@@ -165,6 +165,7 @@ def main():
         if arguments.part in ("all", "cases"):
             cases += run_cocotb("rtl.tb.test_pll_ctrl", BUILD / "cases", test_filter=arguments.filter)
             cases += run_cocotb("rtl.tb.test_pump_trim", BUILD / "pump_trim", top="pump_trim")
+            cases += run_cocotb("rtl.tb.test_divcount", BUILD / "divcount", top="divcount")
         if arguments.part in ("all", "bringup"):
             program = compile_firmware(BUILD / "firmware")
             cases += [(f"bringup_{name}", passed) for name, passed in

@@ -10,7 +10,8 @@ module pll_ctrl #(
   input  logic        refclk,
   input  logic        rst_n,
   input  logic        divclk,
-  input  logic [3:0]  div_phase,
+  input  logic        div_capture,
+  input  logic [3:0]  div_state,
   input  logic        wide,
   input  logic        vlow,
   input  logic        vhigh,
@@ -67,7 +68,7 @@ module pll_ctrl #(
   );
 
   divcount edges (
-    .refclk, .divclk, .rst_n, .div_phase, .ratio, .delta
+    .refclk, .divclk, .capture(div_capture), .rst_n, .div_state, .ratio, .delta
   );
 
   sequencer #(.BIAS_CYCLES(BIAS_CYCLES), .LOCK_CYCLES(LOCK_CYCLES)) control (

@@ -1,5 +1,6 @@
 from cocotb.triggers import Timer
 
+from model.div_state import state_word, tspc_states
 from model.plant import RATIOS, Controls, Plant
 
 CTRL_ENABLE = 1 << 0
@@ -14,6 +15,8 @@ STATE_FAILED = 8
 SENSE_PS = 20        # comparators and the wide flag settle this long before refclk falls
 DIVCLK_HIGH_PS = 800
 GUARD_PS = 3         # keeps a divider edge off refclk's falling edge
+STROBE_PS = 35       # state capture strobe after its divide-by-two edge
+STATE_PS = 40        # captured state bits after the strobe's rise
 
 
 class Harness:
@@ -29,9 +32,9 @@ class Harness:
         self.rst_n = 0
         self.phase_errors = []      # the plant's, one a cycle
         self.watch = None
-        for name in ("refclk", "divclk", "wide", "vlow", "vhigh", "rst_n"):
+        for name in ("refclk", "divclk", "div_capture", "wide", "vlow", "vhigh", "rst_n"):
             getattr(dut, name).value = 0
-        dut.div_phase.value = 0
+        dut.div_state.value = 0
         self.drive_apb()
 
     def drive_apb(self):
@@ -61,8 +64,16 @@ class Harness:
         self.phase_errors.append(result.phase_error)
         half = self.period_ps // 2
 
-        events = [(0, "refclk", 1), (half - SENSE_PS, "sense", None), (half, "refclk", 0),
-                  (half + SENSE_PS, "div_phase", result.div_phase)]
+        events = [(0, "refclk", 1), (half - SENSE_PS, "sense", None), (half, "refclk", 0)]
+        if result.arming is not None:
+            # latched on the falling divide-by-two edge after arming, handed over on the next rising one
+            arming, following = result.arming * 1e12, result.next_edge * 1e12
+            latch = round((arming + following) / 2) + STROBE_PS
+            release = round(following) + STROBE_PS
+            if release < self.period_ps:
+                state = state_word(tspc_states(self.plant.ratio)[result.arming_phase])
+                events += [(latch, "div_capture", 1), (latch + STATE_PS, "div_state", state),
+                           (release, "div_capture", 0)]
         falls, self.carried_falls = self.carried_falls, []
         for rise in result.divclk_rises:
             when = round(rise * 1e12)

@@ -2,8 +2,8 @@
 `timescale 1ps / 1ps
 module reset_tb;
 
-  logic        refclk = 1'b0, rst_n = 1'b1, divclk = 1'b0;
-  logic [3:0]  div_phase = '0;
+  logic        refclk = 1'b0, rst_n = 1'b1, divclk = 1'b0, div_capture = 1'b0;
+  logic [3:0]  div_state = '0;
   logic        wide = 1'b0, vlow = 1'b0, vhigh = 1'b0;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [7:0]  paddr = '0;
@@ -16,6 +16,7 @@ module reset_tb;
 
   always #2000 refclk = !refclk;
   always #222 divclk = !divclk;
+  always #1000 div_capture = !div_capture;
 
   // OUTPUT BITS SEEN UNKNOWN
   logic [OUTPUT_BITS-1:0] unknown = '0;
