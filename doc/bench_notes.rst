@@ -1691,11 +1691,22 @@ divider's 4.0 GHz input adds about 1.7 CPU-minutes a crossing.
 
 Control logic
 -------------
-The logic in ``rtl/`` runs on refclk, apart from the divider edge counter. That counter
-runs on divclk and crosses to refclk in Gray code through two flip-flops on refclk's
-falling edge, the edge at which the analog latch also takes the TSPC state (div_phase).
-Every count therefore resolves the divide-by-two output, as divider edges times the
-ratio plus div_phase.
+The logic in ``rtl/`` runs on refclk, apart from the divider edge counter and its
+capture. The counter runs on divclk. Once a reference cycle the state capture
+(``ip/div_state.sp``) sends a strobe (div_capture) that rises on a falling divide-by-two
+edge, when the TSPC state is latched (div_state), and falls on the next rising edge, when
+the logic takes the counter into one of four slots with that state. Both parts of the
+word describe the divider just after the same edge, the first rising divide-by-two edge
+after refclk's fall. A Gray pointer to the newest slot crosses to refclk through two
+flip-flops, and the logic reads the slot it points to, so no bit is read while it
+changes. The divide-by-two edges between two words are the divider edges times the ratio
+plus the difference of the phases decoded from the state. A state that the ratio never
+reaches is read as the ratio less one.
+
+The counter's path to the slots is a timed path. Its divider edge is launched by a
+rising divide-by-two edge and arrives a divider delay later (about 100 ps at tt), while
+the strobe falls about 40 ps after the same edge, so the flow must hold the counter's
+clock-to-slot delay above the strobe's and under a divide-by-two period.
 
 .. list-table::
    :header-rows: 1
@@ -1707,7 +1718,8 @@ ratio plus div_phase.
    * - ``synchroniser``
      - two flip-flops a bit on refclk's rising edge, for vlow and vhigh
    * - ``divcount``
-     - divider edges on divclk, Gray crossing, divide-by-two edges in each reference cycle
+     - divider edges on divclk, the captured word in four slots, Gray pointer crossing,
+       phase decode clamped to the ratio, divide-by-two edges between two captures
    * - ``sequencer``
      - reset, bias wait (64 cycles), search, trim, close, wait for lock (1024 cycles, then
        failed), locked, relock on loss when enabled
@@ -2417,49 +2429,38 @@ At tt every threshold is within 5.5 mV of its tap. The earlier design with an ei
 mirror read -3.2 and -8.3 mV on the high side at ss (its hysteresis was 5.1 mV), which is
 why the mirror went to twelve fins.
 
-The phase latch takes pre1, pre2, count0 and count1 of the TSPC divider into four
+The first phase latch took pre1, pre2, count0 and count1 of the TSPC divider into four
 master-slave flip-flops on ref's falling edge, and a static decode of 20 product terms
-with nsel gives dp0 to dp3. ``bench/div_state.sp`` (``make div-state``, ``python3 -m model
-div-state``) clocks the divider at 2.0, 2.25 and 2.5 GHz (N = 16, 18 and 20) with real
-edges, and its reference period is 0.618 of the divider's 4 ns, so 12 samples fall on
-every phase and at spread points of the clock period. ``model/div_state.py`` counts, from
-the waveforms, the clock edges after the one that launched the last divider edge, and
-compares each latched word with that count half a reference period after the edge. A
-sample from 30 ps before to 150 ps after a clock edge is inside the aperture.
+with nsel gave dp0 to dp3. Run S1 checked it at tt only (12.4 CPU-minutes), with 12
+samples a ratio spread over the divider's phases and the clock period. No sample was
+wrong outside the aperture, but 2 a ratio were wrong from 3 to 81 ps after a clock edge,
+where the latch took the ripple from pre1 through count0 to count1 half done. In lock at
+N = 16 and 20 refclk falls exactly there, one divider delay after a rising edge.
 
-Run S1 is ``bench/div_state.sp`` at tt, 12.4 CPU-minutes. It was not run at ss or ff.
+The state capture that replaces it never samples the TSPC state near a clock edge:
+- armed takes ref low on each rising divide-by-two edge, and late follows it one edge
+  later. Only armed sees the asynchronous reference, and it has half a clock period to
+  settle before the strobe opens.
+- The strobe is high while armed is set, late is not and the clock is low, so it rises
+  on the falling edge after the arming edge and falls on the next rising edge.
+- Four master-slave flip-flops take pre1, pre2, count0 and count1 on the strobe's rise
+  and drive ds0 to ds3. The ripple from the arming edge has half a clock period to
+  finish (about 100 ps at ss against 136 ps at the fastest ff band).
 
-.. list-table::
-   :header-rows: 1
+The decode of the state to the divide-by-two phase moved into the logic (``divcount``),
+where it is clamped to the ratio. Every device of ``ip/div_state.sp`` carries its reason.
 
-   * - figure (run S1, tt)
-     - N = 16
-     - N = 18
-     - N = 20
-   * - samples
-     - 12
-     - 12
-     - 12
-   * - phases seen away from an edge
-     - 0 to 7
-     - 0 to 8
-     - 1 to 9
-   * - wrong samples outside the aperture
-     - 0
-     - 0
-     - 0
-   * - wrong samples inside it
-     - 2
-     - 2
-     - 2
-   * - latest wrong sample after a clock edge (ps)
-     - 30.8
-     - 58.6
-     - 80.8
-
-Every wrong sample came from 3 to 81 ps after a clock edge, where the latch took the
-ripple from pre1 through count0 to count1 half done. A sample 24.9 ps before an edge
-and one 58.7 ps after were right.
+``bench/div_state.sp`` (``make div-state``, ``python3 -m model div-state``) clocks the
+divider at 2.0, 2.25 and 2.5 GHz (N = 16, 18 and 20) with real edges. Its reference falls
+10 times a ratio, seven clock periods and 20 ps apart, from 30 ps before a rising clock
+edge to 150 ps after it. That visits every state of each ratio, covers the arming
+aperture, and puts 3 or 4 falls a ratio at the lock alignment (77 to 139 ps after a
+rising edge, the divider delay from ff to ss). ``model/div_state.py`` finds the clock
+edge that armed each capture (the last rising edge before the strobe), and checks that
+it is the first rising edge after the fall, or the second when the fall lies within
+30 ps of the first. It reads the word at the next fall and compares its decode with the
+clock edges counted since the launch of the last divider edge. A late or missing strobe
+and a wrong word both count as wrong, and the run fails on any.
 
 
 Pump reference, filter and preset on the zero node

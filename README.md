@@ -19,7 +19,7 @@ doubled, which stands in for layout).
                                        ──► ntail ──► swing control (load replica + amplifier) ──► nswing: ring tails
                                        ──► nbias: pump's amplifier, ÷2, converters
  pump unit: 2/7 vdd across a resistor of the filter's kind, Icp = (24 + code) units, code 0 to 127
- logic (rtl/, on refclk) ◄── wide flag (PFD), vlow/vhigh (window comparators on vctrl), div_phase (TSPC state latch)
+ logic (rtl/, on refclk) ◄── wide flag (PFD), vlow/vhigh (window comparators on vctrl), div_capture and div_state (TSPC state capture)
                          ──► band, icp, nsel, preset tap, enables; registers over APB
 ```
 
@@ -136,7 +136,7 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make jitter CORNER=tt` | the random jitter estimate alone at N = 18, around a plain second-order loop, with its phase noise plot |
 | `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides and a steady 50 ps offset |
 | `make window CORNER=tt` | the window comparators' thresholds and response |
-| `make div-state CORNER=tt` | the divider phase latch against the edges counted from its waveforms, N = 16, 18, 20 |
+| `make div-state CORNER=tt` | the TSPC state capture against the edges counted from its waveforms, N = 16, 18, 20 |
 | `make pload-leakage CORNER=ss` | a DC operating point of the ring in every band with pload's filter open, printing the leakage into the filtered side and the shift it makes; fails at 1 mV |
 | `make dwell-check CORNER=ss` | bands 0, 8 and 15 of the tuning runs at the dwell and at twice it, printing the largest frequency move; fails over 0.05% |
 | `make bias-mismatch CORNER=tt` | the ring at its 4.5 GHz band and vtune with seeds 1 to 10 of offsets on the bias and the swing control, together and apart, printing each frequency move |
@@ -196,7 +196,7 @@ ff, whose transistor check needs the fine charge tolerance and a 2 ps step.
 
 | folder | contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit a block (the window comparators and the divider phase latch among them), and the levels `vco.sp`, `divider.sp`, `pll.sp` |
+| `ip/` | one hand-written SPICE subcircuit a block (the window comparators and the TSPC state capture among them), and the levels `vco.sp`, `divider.sp`, `pll.sp` |
 | `bench/` | ngspice decks; `bench/behavioural/` holds the behavioural loop used before the transistor loop |
 | `model/` | Python that runs the decks at a corner and measures them, the loop's equations (`loopeq.py`), the fits and figures of the model bench, the random jitter estimate, the pump trim's arithmetic (`trim.py`) and the logic's behavioural plant |
 | `rtl/` | the control logic in SystemVerilog, its cocotb bench (`rtl/tb/`) and the bench's runner |
