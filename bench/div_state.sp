@@ -48,9 +48,9 @@ NL3P ds3_load ds3 vdd vdd pmos_lvt l=20n nfin=2
 NL3N ds3_load ds3 0 0 nmos_lvt l=20n nfin=2
 
 .control
-* N = 16, 18 and 20 at 4.0, 4.5 and 5.0 GHz, 10 reference falls each. Falls are seven
+* N = 16, 18 and 20 at 4.0, 4.5 and 5.0 GHz, 11 reference falls each. Falls are seven
 * clock periods and 20 ps apart, so they visit every state of all three ratios and sweep
-* from 30 ps before a rising clock edge to 150 ps after it. That covers the arming
+* from 30 ps before a rising clock edge to 170 ps after it. That covers the arming
 * flip-flop's aperture and the lock case, where refclk falls one divider delay (77 to
 * 139 ps) after a rising edge.
 * The operating point does not converge with the divider's dynamic nodes, so each run

@@ -1704,9 +1704,9 @@ plus the difference of the phases decoded from the state. A state that the ratio
 reaches is read as the ratio less one.
 
 The counter's path to the slots is a timed path. Its divider edge is launched by a
-rising divide-by-two edge and arrives a divider delay later (about 100 ps at tt), while
-the strobe falls about 40 ps after the same edge, so the flow must hold the counter's
-clock-to-slot delay above the strobe's and under a divide-by-two period.
+rising divide-by-two edge and reaches divclk 106 ps later at tt, while the strobe falls
+38 ps after the same edge (run S2). The flow must therefore hold the counter's delay to
+the slots above the strobe's delay to their clock, and under a divide-by-two period.
 
 .. list-table::
    :header-rows: 1
@@ -2452,10 +2452,10 @@ where it is clamped to the ratio. Every device of ``ip/div_state.sp`` carries it
 
 ``bench/div_state.sp`` (``make div-state``, ``python3 -m model div-state``) clocks the
 divider at 2.0, 2.25 and 2.5 GHz (N = 16, 18 and 20) with real edges. Its reference falls
-10 times a ratio, seven clock periods and 20 ps apart, from 30 ps before a rising clock
-edge to 150 ps after it. That visits every state of each ratio, covers the arming
-aperture, and puts 3 or 4 falls a ratio at the lock alignment (77 to 139 ps after a
-rising edge, the divider delay from ff to ss). ``model/div_state.py`` finds the clock
+11 times a ratio, seven clock periods and 20 ps apart, from 27 ps before a rising clock
+edge to 173 ps after it. That visits every state of each ratio, covers the arming
+aperture, and puts 3 falls a ratio at the lock alignment (77 to 139 ps after a rising
+edge, the divider delay from ff to ss). ``model/div_state.py`` finds the clock
 edge that armed each capture (the last rising edge before the strobe), and checks that
 it is the first rising edge after the fall, or the second when the fall lies within
 30 ps of the first. It reads the word at the next fall and compares its decode with the

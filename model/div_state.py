@@ -7,7 +7,7 @@ from model.spice import SimulationError, prepare, run
 
 HALF_EDGES = {16: 8, 18: 9, 20: 10}  # divide-by-two edges per divider edge
 BITS = 4                             # ds0 to ds3: pre1, pre2, count0, count1
-SAMPLES = 10                         # reference falls a run
+SAMPLES = 11                         # reference falls a run
 
 # The arming flip-flop may take a reference fall on either of two clock edges when the
 # fall is this close to the first of them.
