@@ -1,8 +1,9 @@
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import capture
-from model.div_state import state_word, tspc_states
+from model.div_state import decode, state_word, tspc_states
 
 DIVIDER_DELAYS_S = (77.4e-12, 102.6e-12, 139.1e-12)  # ff, tt and ss
 DIVCLK_HIGH_PS = 800
@@ -73,3 +74,43 @@ async def count_holds_at_every_window_end_phase(dut):
             labels.append(f"N = {2 * ratio}, phases {start_phase} and {end_phase}")
     misses = capture.window_misses(measured, expected)
     assert not misses, "; ".join(f"{labels[index]}: {got} against {want}" for index, got, want in misses)
+
+
+async def strobe(dut, word):
+    """One capture of a state word, away from refclk's edges, then four reference cycles."""
+    await FallingEdge(dut.refclk)
+    await Timer(300, unit="ps")
+    dut.capture.value = 1
+    dut.div_state.value = word
+    await Timer(300, unit="ps")
+    dut.capture.value = 0
+    total = 0
+    for _ in range(4):
+        await RisingEdge(dut.refclk)
+        await Timer(SAMPLE_PS, unit="ps")
+        total += int(dut.delta.value)
+    return total % 64
+
+
+@cocotb.test()
+async def every_state_decodes_or_clamps(dut):
+    """Each of the 16 state words against phase 0: its place in the TSPC sequence, or the
+    ratio less one for a word that the ratio never reaches."""
+    cocotb.start_soon(Clock(dut.refclk, round(capture.REFERENCE_PERIOD_S * 1e12), unit="ps").start())
+    dut.divclk.value = 0
+    dut.capture.value = 0
+    misses = []
+    for ratio in (8, 9, 10):
+        dut.ratio.value = ratio
+        dut.rst_n.value = 0
+        await Timer(1000, unit="ps")
+        dut.rst_n.value = 1
+        zero = state_word(tspc_states(ratio)[0])
+        for word in range(16):
+            await strobe(dut, zero)
+            phase = decode(word, ratio)
+            expected = ratio - 1 if phase is None else phase
+            got = await strobe(dut, word)
+            if got != expected:
+                misses.append(f"N = {2 * ratio}, state {word:04b}: {got} against {expected}")
+    assert not misses, "; ".join(misses)
