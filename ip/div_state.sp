@@ -66,10 +66,10 @@ NSTG3 strobe_b ck_first vdd vdd pmos_lvt l=20n nfin=2 $ NAND3, ck's rise ends th
 NSTG4 strobe_b ck_first strobe_1 vss nmos_lvt l=20n nfin=3 $ 3-high stack, wider to match the pull-ups
 NSTG5 strobe_1 armed strobe_2 vss nmos_lvt l=20n nfin=3 $ 3-high stack, wider to match the pull-ups
 NSTG6 strobe_2 late_b vss vss nmos_lvt l=20n nfin=3 $ 3-high stack, wider to match the pull-ups
-NSTBP strobe strobe_b vdd vdd pmos_lvt l=20n nfin=4 $ drives 8 fins of capture gates, the inverter and the output
-NSTBN strobe strobe_b vss vss nmos_lvt l=20n nfin=2 $ drives 8 fins of capture gates, the inverter and the output
-NSTIP strobe_bar strobe vdd vdd pmos_lvt l=20n nfin=4 $ drives 8 fins of capture gates
-NSTIN strobe_bar strobe vss vss nmos_lvt l=20n nfin=2 $ drives 8 fins of capture gates
+NSTBP strobe strobe_b vdd vdd pmos_lvt l=20n nfin=4 $ drives 16 fins of capture gates, the inverter and the output buffer
+NSTBN strobe strobe_b vss vss nmos_lvt l=20n nfin=2 $ drives 16 fins of capture gates, the inverter and the output buffer
+NSTIP strobe_bar strobe vdd vdd pmos_lvt l=20n nfin=4 $ drives 16 fins of capture gates
+NSTIN strobe_bar strobe vss vss nmos_lvt l=20n nfin=2 $ drives 16 fins of capture gates
 NSTO1P capture_b strobe vdd vdd pmos_lvt l=20n nfin=1 $ output buffer, minimum first stage
 NSTO1N capture_b strobe vss vss nmos_lvt l=20n nfin=1 $ output buffer, minimum first stage
 NSTO2P capture capture_b vdd vdd pmos_lvt l=20n nfin=2 $ drives a logic clock input over a wire
