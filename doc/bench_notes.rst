@@ -2444,8 +2444,8 @@ The state capture that replaces it never samples the TSPC state near a clock edg
 - The strobe is high while armed is set, late is not and the clock is low, so it rises
   on the falling edge after the arming edge and falls on the next rising edge.
 - Four master-slave flip-flops take pre1, pre2, count0 and count1 on the strobe's rise
-  and drive ds0 to ds3. The ripple from the arming edge has half a clock period to
-  finish (about 100 ps at ss against 136 ps at the fastest ff band).
+  and drive ds0 to ds3. The ripple from the arming edge has half a clock period and the
+  strobe's own delay to finish.
 
 The decode of the state to the divide-by-two phase moved into the logic (``divcount``),
 where it is clamped to the ratio. Every device of ``ip/div_state.sp`` carries its reason.
@@ -2461,6 +2461,54 @@ it is the first rising edge after the fall, or the second when the fall lies wit
 30 ps of the first. It reads the word at the next fall and compares its decode with the
 clock edges counted since the launch of the last divider edge. A late or missing strobe
 and a wrong word both count as wrong, and the run fails on any.
+
+Runs S2, S3 and S4 are ``make div-state`` at tt, ss and ff. Every figure is from the
+schematic with wire = 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (N = 16, 18 and 20 each)
+     - S2, tt
+     - S3, ss
+     - S4, ff
+   * - captures checked
+     - 11
+     - 11
+     - 11
+   * - of them at the lock alignment
+     - 3
+     - 3
+     - 3
+   * - wrong words
+     - 0
+     - 0
+     - 0
+   * - late or missing captures
+     - 0
+     - 0
+     - 0
+   * - strobe rise after the falling clock edge (ps)
+     - 31 to 32
+     - 41 to 42
+     - 24 to 25
+   * - strobe fall after the rising clock edge (ps)
+     - 38
+     - 51
+     - 29 to 30
+   * - divider edge after its rising clock edge (ps)
+     - 106
+     - 143 to 144
+     - 80
+   * - CPU-minutes, three ratios
+     - 9.6
+     - 8.6
+     - 10.3
+
+At ss count1 has settled 143 ps after the rising edge, and the strobe rises 41 ps after
+the falling edge, so the capture holds up to a divide-by-two rate of about 2.8 GHz there
+(5.6 GHz at the ring). The search's upper bands reach 3.0 GHz at ss and 3.7 GHz at ff,
+and the bench has not been run at those rates.
 
 
 Pump reference, filter and preset on the zero node
