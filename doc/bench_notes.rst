@@ -2505,10 +2505,12 @@ schematic with wire = 2.
      - 8.6
      - 10.3
 
-At ss count1 has settled 143 ps after the rising edge, and the strobe rises 41 ps after
-the falling edge, so the capture holds up to a divide-by-two rate of about 2.8 GHz there
-(5.6 GHz at the ring). The search's upper bands reach 3.0 GHz at ss and 3.7 GHz at ff,
-and the bench has not been run at those rates.
+At ss the divider edge, the end of the ripple, comes 143 ps after the rising edge, and
+the strobe rises 41 ps after the falling edge. With 15 ps left for the flip-flops' setup
+the state is taken whole while half a clock period is at least 117 ps, up to about
+4.3 GHz at the divide-by-two output. The search's upper bands reach 3.0 GHz at ss and
+3.7 GHz at ff, where the ripple ends at 80 ps, but the bench has not been run at those
+rates.
 
 
 Pump reference, filter and preset on the zero node
