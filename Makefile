@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-whole \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot dwell-check bias-mismatch \
+	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state div-state-fast pload-leakage phase-noise-plot dwell-check bias-mismatch \
 	spacing-check pump-unit
 
 loop vco supply quadrature:
@@ -52,7 +52,7 @@ window pfd-wide:
 
 # signoff sim exits 1 here because the loop bench's own rows are not printed, so the
 # job's own verdict line is checked.
-div-state:
+div-state div-state-fast:
 	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 	grep -E "^(samples_|lock_samples_|wrong_|late_|words_ok|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/*/command.log
 	grep -q "^words_ok = 1" build/signoff/$@-$(CORNER)/spec/loop/*/command.log

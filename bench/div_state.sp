@@ -1,8 +1,10 @@
 div_state testbench
 .include corner.spice
 .include cells.spice
+.include settings.spice
 .options method=trap
 .param fclock=2e9 select0=0 select1=0
+.csparam fast = {fast}
 .param refdelay=2.5e-9 refperiod=2.472136e-9
 
 * SUPPLIES
@@ -53,6 +55,7 @@ NL3N ds3_load ds3 0 0 nmos_lvt l=20n nfin=2
 * from 30 ps before a rising clock edge to 170 ps after it. That covers the arming
 * flip-flop's aperture and the lock case, where refclk falls one divider delay (77 to
 * 139 ps) after a rising edge.
+* A nonzero fast runs every ratio at that clock rate instead, the search's fastest band.
 * The operating point does not converge with the divider's dynamic nodes, so each run
 * starts from uic and the 1 ns reset settles the nodes, as in the div_tspc testbench.
 set wr_singlescale
@@ -60,6 +63,9 @@ set wr_vecnames
 option numdgt=12
 foreach ratio 16 18 20
   let frequency = $ratio*125e6
+  if fast > 0
+    let frequency = fast
+  end
   let code = $ratio/2 - 8
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2)

@@ -313,8 +313,8 @@ def pump_unit_bench():
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
-def div_state_bench():
-    figures = div_state_figures(Corner())
+def div_state_bench(fastest=False):
+    figures = div_state_figures(Corner(), fastest)
     for key, value in figures.items():
         print(f"{key} = {value}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
@@ -336,6 +336,7 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
         "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench,
+        "div-state-fast": lambda: div_state_bench(fastest=True),
         "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench}
 
 

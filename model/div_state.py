@@ -20,6 +20,10 @@ LEVEL_MARGIN = 0.3
 # at ss.
 LOCK_AFTER_EDGE_S = (77e-12, 139e-12)
 
+# The divide-by-two rate at the top of the highest band, from the vco bench's f_high_ghz
+# (6.58, 6.01 and 7.36 GHz at the ring).
+FASTEST_HZ = {"tt": 3.29e9, "ss": 3.005e9, "ff": 3.68e9}
+
 
 # TSPC STATE
 
@@ -160,9 +164,12 @@ def check_waves(data, ratio, vdd):
     return Comparison(samples, wrong, late, lock, wrong_lock)
 
 
-def div_state_figures(corner):
+def div_state_figures(corner, fastest=False):
+    """The capture at each ratio's lock rate, or with fastest at the top band's rate."""
+    if fastest and corner.name not in FASTEST_HZ:
+        raise SimulationError(f"no fastest band rate for corner {corner.name}")
     folder = prepare(corner, "div_state")
-    log = run(folder, "bench/div_state.sp", {})
+    log = run(folder, "bench/div_state.sp", {"fast": FASTEST_HZ[corner.name] if fastest else 0})
     names = ["v(ck)", "v(out)", "v(ref)", "v(capture)"] + [f"v(ds{bit})" for bit in range(BITS)]
     figures = {}
     for ratio in HALF_EDGES:

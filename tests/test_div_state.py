@@ -164,6 +164,13 @@ def test_run_without_divider_edges_fails():
         div_state.check_waves(data, 16, VDD)
 
 
+def test_fastest_rate_of_an_unknown_corner_fails():
+    class Corner:
+        name = "typical"
+    with pytest.raises(SimulationError, match="no fastest band rate"):
+        div_state.div_state_figures(Corner(), fastest=True)
+
+
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         div_state.measure.read_wrdata(tmp_path / "state_16.txt", ["v(ck)"])
