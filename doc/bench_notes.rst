@@ -2505,12 +2505,13 @@ schematic with wire = 2.
      - 8.6
      - 10.3
 
-At ss the divider edge, the end of the ripple, comes 143 ps after the rising edge, and
-the strobe rises 41 ps after the falling edge. With 15 ps left for the flip-flops' setup
-the state is taken whole while half a clock period is at least 117 ps, up to about
-4.3 GHz at the divide-by-two output. The search's upper bands reach 3.0 GHz at ss and
-3.7 GHz at ff, where the ripple ends at 80 ps, but the bench has not been run at those
-rates.
+During the search the ring can run at the top of its highest band, so ``make
+div-state-fast`` runs the same falls with every ratio clocked at that band's
+divide-by-two rate (3.005 GHz at ss and 3.68 GHz at ff, from the ring's 6.01 and
+7.36 GHz). Run S5 at ss and run S6 at ff checked 11 captures a ratio each, with no wrong
+word and no late capture (7.2 and 6.2 CPU-minutes). There the strobe rises 211 ps (ss)
+and 162 ps (ff) after the arming edge, against the ripple's end at 143 and 80 ps. It was
+not run at tt.
 
 
 Pump reference, filter and preset on the zero node

@@ -137,6 +137,7 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides and a steady 50 ps offset |
 | `make window CORNER=tt` | the window comparators' thresholds and response |
 | `make div-state CORNER=tt` | the TSPC state capture against the edges counted from its waveforms, N = 16, 18, 20 |
+| `make div-state-fast CORNER=ss` | the same at the top band's divide-by-two rate, every ratio |
 | `make pload-leakage CORNER=ss` | a DC operating point of the ring in every band with pload's filter open, printing the leakage into the filtered side and the shift it makes; fails at 1 mV |
 | `make dwell-check CORNER=ss` | bands 0, 8 and 15 of the tuning runs at the dwell and at twice it, printing the largest frequency move; fails over 0.05% |
 | `make bias-mismatch CORNER=tt` | the ring at its 4.5 GHz band and vtune with seeds 1 to 10 of offsets on the bias and the swing control, together and apart, printing each frequency move |
