@@ -170,6 +170,10 @@ def plant_temperature_bench():
     plant_cases.temperature_tuning(Corner())
 
 
+def plant_blocks_bench():
+    plant_cases.block_runs(Corner())
+
+
 def crossings_bench(block=None, corners=None):
     rows = crossings.run_crossings([block] if block else None, corners)
     failures = sum(not verdict.passed for _, _, verdict, _ in rows)
@@ -333,6 +337,7 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "dwell-check": dwell_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
+        "plant-blocks": plant_blocks_bench,
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
         "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench,
         "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench}

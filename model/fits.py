@@ -271,9 +271,14 @@ def block_jobs(corner):
     return jobs
 
 
+def wide_threshold(corner):
+    """The wide flag's threshold at the corner, from the tt figure."""
+    rscale, cscale = passive_scales(corner)
+    return WIDE_THRESHOLD_TT_S * rscale * cscale
+
+
 def block_figures(corner, jobs, logs):
     log = dict(zip(jobs, logs))
-    rscale, cscale = passive_scales(corner)
     charges = {name: printed(log[f"charge_{name}"], "net_charge_fc") * 1e-15 for name in ("low", "centre", "high")}
     largest, _ = measure.worst({name: abs(charge) for name, charge in charges.items()})
     return {
@@ -282,7 +287,7 @@ def block_figures(corner, jobs, logs):
         "bias_settle_s": max(printed(log["bias"], "nbias_settle_ns"), printed(log["bias"], "pload_settle_ns")) * 1e-9,
         "preset_tau_s": preset_tau(printed(log["preset"], "settle_ns") * 1e-9, corner.vdd),
         "divider_delay_s": divider_delay(jobs["divider"][0] / "divider.txt", corner.vdd),
-        "wide_threshold_s": WIDE_THRESHOLD_TT_S * rscale * cscale,
+        "wide_threshold_s": wide_threshold(corner),
     }
 
 
