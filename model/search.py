@@ -19,6 +19,9 @@ SEARCH_CYCLES = getattr(trim, "SEARCH_CYCLES", getattr(trim, "COUNT_CYCLES", Non
 # that much before its settling time has run.
 PIPELINE_CYCLES = 3
 TAPS = ("low", "centre", "high")
+# An allowance this small moves a read only when the ring's phase lands that close to an
+# edge, less than once in a thousand starts, so it is taken as none.
+NEGLIGIBLE_EDGES = 1e-3
 
 
 def rtl_parameter(name, path=TOP):
@@ -46,6 +49,7 @@ def ideal_count(data, band, tap, cycles=SEARCH_CYCLES):
 def count_values(ideal, allowance=0.0):
     """Every count that a window can read. A whole number of edges is read exactly whatever
     the ring's phase, and anything else reads one of the two whole numbers around it."""
+    allowance = 0.0 if allowance < NEGLIGIBLE_EDGES else allowance
     low, high = math.floor(ideal - allowance + 1e-9), math.ceil(ideal + allowance - 1e-9)
     return list(range(low, high + 1))
 
@@ -165,25 +169,49 @@ def covered(data, ratio):
     return bool(holders(data, ratio))
 
 
-# MADE-UP PLANTS
+# DECISION PLANTS
+# Counts against the target of every band near it, as (centre, low tap, high tap), for a
+# pair of plants one count either side of a decision of the search.
+FILLER_SPACING = 10
+FILLER_REACH = 25
+DECISIONS = {
+    # band 5's centre at or one over the target: the search ends on band 6 or band 4
+    "compare": lambda side: {4: (-30, 30, -90), 5: (side, 5, -60), 6: (30, 90, -30)},
+    # band 5's low tap at or one under the target, band 6 short of it: lock in band 5 or fail
+    "bracket_low": lambda side: {5: (-30, -side, -90), 6: (40, 100, 1)},
+    # band 6's high tap at or one over the target, band 5 short of it: lock in band 6 or fail
+    "bracket_high": lambda side: {5: (-30, -1, -90), 6: (30, 90, side)},
+    # both hold it, band 6 as well centred as band 5 or one count better: band 5 or band 6
+    "centring": lambda side: {5: (-20, 20, -60), 6: (20, 60, -20 - side)},
+}
 
-def whole_counts(data, cycles=SEARCH_CYCLES):
-    """The plant with every band's tap frequencies moved to the nearest whole count, and its
-    bias and preset made fast, so that every count reads its ideal value."""
+
+def decision_plant(data, ratio, decision, side, cycles=SEARCH_CYCLES):
+    """A plant with whole counts whose search sits on one side of a decision: side 0 on the
+    decision's edge, side 1 one count past it. The ring's curves are straight between the
+    taps and carry on beyond them; everything else is the plant's own."""
+    goal = target(ratio, cycles)
+    chosen = DECISIONS[decision](side)
+    first, last = min(chosen), max(chosen)
     result = dict(data)
-    result["f_hz"] = [list(curve) for curve in data["f_hz"]]
     step = 2 * data["fref_hz"] / cycles
-    points = [data["vtune_v"].index(tap) for tap in data["taps_v"]]
-    for curve in result["f_hz"]:
-        for point in points:
-            curve[point] = round(curve[point] / step) * step
+    vtunes, taps = data["vtune_v"], data["taps_v"]
+    curves = []
+    for band in range(BANDS):
+        if band in chosen:
+            centre, low, high = chosen[band]
+        else:
+            edge = first if band < first else last
+            centre = chosen[edge][0] + FILLER_SPACING * (band - edge)
+            low, high = centre + FILLER_REACH, centre - FILLER_REACH
+        counts = [goal + low, goal + centre, goal + high]
+        curve = []
+        for vtune in vtunes:
+            near, far = (0, 1) if vtune <= taps[1] else (1, 2)
+            share = (vtune - taps[near]) / (taps[far] - taps[near])
+            curve.append((counts[near] + share * (counts[far] - counts[near])) * step)
+        curves.append(curve)
+    result["f_hz"] = curves
     result["bias_settle_s"] = 1e-12
     result["preset_tau_s"] = 1e-12
     return result
-
-
-def set_count(data, band, tap, count, cycles=SEARCH_CYCLES):
-    """A whole-count plant with one tap count of one band moved to count."""
-    point = data["vtune_v"].index(data["taps_v"][TAPS.index(tap)])
-    data["f_hz"][band][point] = count * 2 * data["fref_hz"] / cycles
-    return data
