@@ -85,7 +85,7 @@ def exact_counts(data):
 
 # SEARCH
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, order=True)
 class Outcome:
     band: int
     failed: bool

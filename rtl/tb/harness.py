@@ -1,3 +1,5 @@
+import random
+
 from cocotb.triggers import Timer
 
 from model.plant import RATIOS, Controls, Plant
@@ -11,17 +13,20 @@ CTRL_ICP_OVERRIDE = 1 << 6
 ID, CTRL, STATUS, BAND, ICP, COUNT, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 STATE_FAILED = 8
 
-SENSE_PS = 20        # comparators and the wide flag settle this long before refclk falls
+SENSE_PS = 20        # div_phase follows refclk's fall by this much
 DIVCLK_HIGH_PS = 800
+SEED = 1
+FLAGS = ("wide", "vlow", "vhigh")
 GUARD_PS = 3         # keeps a divider edge off refclk's falling edge
 
 
 class Harness:
     """Drives refclk, the divider and the analog flags from the plant, one reference cycle a step."""
 
-    def __init__(self, dut, data):
+    def __init__(self, dut, data, seed=SEED):
         self.dut = dut
         self.plant = Plant(data)
+        self.random = random.Random(seed)
         self.period_ps = round(self.plant.period * 1e12)
         self.cycles = 0
         self.apb = {"psel": 0, "penable": 0, "pwrite": 0, "paddr": 0, "pwdata": 0}
@@ -61,8 +66,14 @@ class Harness:
         self.phase_errors.append(result.phase_error)
         half = self.period_ps // 2
 
-        events = [(0, "refclk", 1), (half - SENSE_PS, "sense", None), (half, "refclk", 0),
-                  (half + SENSE_PS, "div_phase", result.div_phase)]
+        events = [(0, "refclk", 1), (half, "refclk", 0), (half + SENSE_PS, "div_phase", result.div_phase)]
+
+        # The flags are asynchronous to refclk, so each changes at a random point of the
+        # cycle, never on a clock edge, and reaches the logic in this cycle or the next.
+        for name in FLAGS:
+            when = self.random.randrange(1, self.period_ps - 1)
+            when += when >= half
+            events.append((when, name, int(getattr(result, name))))
         falls, self.carried_falls = self.carried_falls, []
         for rise in result.divclk_rises:
             when = round(rise * 1e12)
@@ -81,11 +92,7 @@ class Harness:
             if when > now:
                 await Timer(when - now, unit="ps")
                 now = when
-            if name == "sense":
-                dut.wide.value = int(result.wide)
-                dut.vlow.value = int(result.vlow)
-                dut.vhigh.value = int(result.vhigh)
-            elif name == "refclk" and value == 0:
+            if name == "refclk" and value == 0:
                 dut.refclk.value = 0
                 self.drive_apb()
             else:
@@ -113,6 +120,8 @@ class Harness:
     async def reset(self, cycles=4):
         self.dut.rst_n.value = 0
         self.plant.reset()
+        # the ring starts at a random phase, so the divider's edges fall anywhere in the cycle
+        self.plant.half_phase = self.random.random()
         await Timer(1, unit="ps")
         await self.run(cycles)
         self.dut.rst_n.value = 1

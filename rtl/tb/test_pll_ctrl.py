@@ -5,6 +5,7 @@ import cocotb
 import numpy as np
 
 from model.plant import read_plant
+from model.search import DECISIONS, decision_plant, holders, predict, rtl_parameter
 from model.trim import COUNT_CYCLES, half_window_slope
 from rtl.tb.harness import (BAND, CTRL, CTRL_BAND_OVERRIDE, CTRL_ENABLE, CTRL_ICP_OVERRIDE, CTRL_RELOCK,
                             ICP, STATE_FAILED, STATUS, TRIM, Harness)
@@ -15,6 +16,10 @@ NSEL = {16: 0, 18: 1, 20: 2}
 WINDOW = 32
 COLD_START_LIMIT_US = 5.0
 HOLD_CYCLES = 4 * WINDOW
+LOCK_CYCLES = rtl_parameter("LOCK_CYCLES")
+TIME_OUT_MARGIN = 4
+STATE_TRIM = 3
+RANGE_MARGIN = 0.02  # range-end references this far inside or outside the coverage
 
 
 def plant_data(name, fref=None):
@@ -63,6 +68,12 @@ async def hold(harness, cycles=HOLD_CYCLES):
         assert harness.locked, f"lock dropped {harness.cycles - harness.released} cycles after release"
 
 
+def assert_predicted_band(harness, ratio):
+    bands = sorted({outcome.band for outcome in predict(harness.plant.data, ratio) if not outcome.failed})
+    band = int(harness.dut.band.value)
+    assert band in bands, f"locked in band {band} where the plant's counts give {bands}"
+
+
 def ring_error(harness, ratio):
     controls = harness.controls()
     frequency = harness.plant.band_frequency(controls.band, harness.plant.vtune)
@@ -78,6 +89,7 @@ async def cold_start(dut, corner, ratio):
     cycles = await lock(harness)
     microseconds = cycles * harness.plant.period * 1e6
     dut._log.info(f"lock_time_us = {microseconds:.3f} at {corner}, N = {ratio}")
+    assert_predicted_band(harness, ratio)
     await hold(harness)
     assert_in_window(harness)
     assert abs(ring_error(harness, ratio)) < 1e-3
@@ -142,38 +154,76 @@ def band_reach(data, band):
     return data["f_hz"][band][-1], data["f_hz"][band][0]
 
 
-async def lock_or_fail(harness):
-    """Either the search fails, or the loop locks with vctrl between the end taps."""
+async def predicted_outcome(harness, ratio):
+    """A reference that a band holds locks in a band that the plant's counts give, with vctrl
+    between the end taps; any other fails the way the counts give."""
+    data = harness.plant.data
+    outcomes = predict(data, ratio)
+    held = holders(data, ratio)
     waited = await harness.until(lambda: harness.locked or state(harness) == STATE_FAILED,
                                  int(8e-6 / harness.plant.period))
     assert waited is not None, "neither locked nor failed"
-    if harness.locked:
+    if held:
+        assert harness.locked, f"failed although bands {held} hold the reference (counts give {sorted(outcomes)})"
+        assert_predicted_band(harness, ratio)
         await hold(harness, 2 * WINDOW)
         assert_in_window(harness)
         return "locked"
+    assert not harness.locked, "locked although no band holds the reference"
+    status = await harness.read(STATUS)
+    directions = {outcome.fail_high for outcome in outcomes if outcome.failed}
+    assert status & 0x8, "search failed flag not set"
+    assert bool(status & 0x10) in directions, f"fail direction {bool(status & 0x10)}, the counts give {directions}"
     return "failed"
 
 
 @cocotb.test()
 @cocotb.parametrize(corner=["ss", "ff"], end=["low", "high"])
 async def reference_beyond_range_end(dut, corner, end):
+    """N = 16 at 3% under and N = 20 at 3% over the nominal reference."""
     ratio, scale = (16, 0.97) if end == "low" else (20, 1.03)
     harness = await start(dut, plant_data(corner, 2.5e8 * scale), ratio)
-    outcome = await lock_or_fail(harness)
-    dut._log.info(f"{corner} {end}: {outcome}")
+    dut._log.info(f"{corner} {end}: {await predicted_outcome(harness, ratio)}")
+
+
+def coverage_end(data, end):
+    """The lowest frequency that a band holds between its end taps, or the highest."""
+    taps = data["taps_v"]
+    reach = [(np.interp(taps[2], data["vtune_v"], curve), np.interp(taps[0], data["vtune_v"], curve))
+             for curve in data["f_hz"]]
+    return min(low for low, _ in reach) if end == "low" else max(high for _, high in reach)
 
 
 @cocotb.test()
-@cocotb.parametrize(offset=[0.0, 1.0])
-async def target_on_band_boundary(dut, offset):
-    """The target midway between two bands' centre counts, and one count above."""
-    data = plant_data("tt")
-    centre = [np.interp(data["taps_v"][1], data["vtune_v"], curve) for curve in data["f_hz"]]
-    band = int(np.searchsorted(centre, 4.5e9)) - 1
-    boundary = (centre[band] + centre[band + 1]) / 2
-    one_count = 2 / (COUNT_CYCLES / data["fref_hz"])
-    harness = await start(dut, plant_data("tt", (boundary + offset * one_count) / 18), 18)
-    assert await lock_or_fail(harness) == "locked"
+@cocotb.parametrize(corner=["tt", "ss", "ff"], end=["low", "high"], side=["inside", "outside"])
+async def reference_at_range_end(dut, corner, end, side):
+    ratio = 16 if end == "low" else 20
+    data = plant_data(corner)
+    inward = 1 if (end == "low") == (side == "inside") else -1
+    fref = coverage_end(data, end) * (1 + inward * RANGE_MARGIN) / ratio
+    harness = await start(dut, plant_data(corner, fref), ratio)
+    outcome = await predicted_outcome(harness, ratio)
+    assert outcome == ("locked" if side == "inside" else "failed")
+
+
+@cocotb.test()
+@cocotb.parametrize(decision=sorted(DECISIONS), side=[0, 1], ratio=[16, 18, 20])
+async def search_decision(dut, decision, side, ratio):
+    """Plants of whole counts one count either side of each decision of the search."""
+    base = plant_data("tt")
+    expected = predict(decision_plant(base, ratio, decision, side), ratio, exact=True)
+    other = predict(decision_plant(base, ratio, decision, 1 - side), ratio, exact=True)
+    assert len(expected) == 1 and expected != other, "the plants do not sit either side of the decision"
+    outcome = next(iter(expected))
+    harness = await start(dut, decision_plant(base, ratio, decision, side), ratio)
+    waited = await harness.until(lambda: state(harness) in (STATE_TRIM, STATE_FAILED), int(5e-6 / harness.plant.period))
+    assert waited is not None, "the search did not end"
+    band = int(dut.band.value)
+    failed = state(harness) == STATE_FAILED
+    assert (band, failed) == (outcome.band, outcome.failed), \
+        f"band {band}{' failed' if failed else ''} where the counts give band {outcome.band}{' failed' if outcome.failed else ''}"
+    if failed:
+        assert bool((await harness.read(STATUS)) & 0x10) == outcome.fail_high, "wrong fail direction"
 
 
 @cocotb.test()
@@ -186,6 +236,7 @@ async def search_ending_at_band_zero(dut):
     harness = await start(dut, data, 16)
     cycles = await lock(harness)
     assert int(dut.band.value) == 0, f"locked in band {int(dut.band.value)}"
+    assert_predicted_band(harness, 16)
     dut._log.info(f"band 0: lock_time_us = {cycles * harness.plant.period * 1e6:.3f}")
     await hold(harness)
     assert_in_window(harness)
@@ -203,14 +254,13 @@ async def reference_out_of_range(dut, side):
     assert status & 0x8, "search failed flag not set"
     assert bool(status & 0x10) == (side == "high"), "wrong fail direction"
     assert not harness.locked
+    assert {outcome.fail_high for outcome in predict(harness.plant.data, 18)} == {side == "high"}
 
 
 # FALSE LOCK
 
-@cocotb.test()
-@cocotb.parametrize(short=[0.0044, 0.0005])
-async def band_short_of_target(dut, short):
-    """R2-2, R3-13: a band that tops out short, vctrl at its rail; locked must stay low."""
+async def short_band(dut, short):
+    """The loop forced into a band that tops out short of the target."""
     data = plant_data("tt")
     centre = [np.interp(data["taps_v"][1], data["vtune_v"], curve) for curve in data["f_hz"]]
     band = int(np.argmin(np.abs(np.array(centre) - 4.5e9)))
@@ -219,10 +269,31 @@ async def band_short_of_target(dut, short):
     async def force_band(harness):
         await harness.write(BAND, band << 8)
 
-    harness = await start(dut, plant_data("tt", fref), 18, CTRL_BAND_OVERRIDE, force_band)
+    return data, await start(dut, plant_data("tt", fref), 18, CTRL_BAND_OVERRIDE, force_band)
+
+
+@cocotb.test()
+@cocotb.parametrize(short=[0.0044, 0.0005])
+async def band_short_of_target(dut, short):
+    """R2-2, R3-13: a band that tops out short, vctrl at its rail; locked must stay low."""
+    data, harness = await short_band(dut, short)
     seen = await harness.until(lambda: harness.locked, int(12e-6 / harness.plant.period))
     assert seen is None, f"locked asserted {short * 100:.2f}% short"
     assert harness.plant.vctrl < data["taps_v"][0], "vctrl did not rail"
+
+
+@cocotb.test()
+async def lock_time_out(dut):
+    """The wait for lock in a band short of the target ends in FAILED after LOCK_CYCLES."""
+    _, harness = await short_band(dut, 0.0044)
+    waited = await harness.until(lambda: int(dut.pump_en.value), int(5e-6 / harness.plant.period))
+    assert waited is not None, "loop never closed"
+    closed = harness.cycles
+    waited = await harness.until(lambda: state(harness) == STATE_FAILED, LOCK_CYCLES + TIME_OUT_MARGIN)
+    elapsed = harness.cycles - closed
+    assert waited is not None, f"not failed {elapsed} cycles after the loop closed, limit {LOCK_CYCLES} + {TIME_OUT_MARGIN}"
+    assert elapsed >= LOCK_CYCLES - 1, f"failed after {elapsed} cycles, before LOCK_CYCLES {LOCK_CYCLES}"
+    assert not harness.locked
 
 
 # TRIM
