@@ -162,8 +162,11 @@ def temperature_bench():
 
 
 def plant_cases_job():
-    for path in plant_cases.write_cases():
-        print(f"wrote {path.relative_to(plant_cases.ROOT)}")
+    try:
+        for path in plant_cases.write_cases():
+            print(f"wrote {path.relative_to(plant_cases.ROOT)}")
+    except FileNotFoundError as failure:
+        raise SimulationError(str(failure)) from None
 
 
 def plant_temperature_bench():

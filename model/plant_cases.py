@@ -109,18 +109,38 @@ def plant_case(name, tuning_path, blocks, revision="unknown"):
     }
 
 
+def carried_case(name, path, blocks, revision):
+    """The previous file's curves with the condition's block constants, for a condition whose
+    tuning runs are missing."""
+    case = json.loads(path.read_text())
+    case.update({key: round(value, 15) for key, value in blocks.items()})
+    earlier = case["source"].split(" || ")[-1]
+    case["source"] = (f"written by {TARGET} on commit {revision} with {TUNING[name]} missing, so the tuning "
+                      f"curves are carried from the previous file and may be of an earlier ring; block "
+                      f"constants from {BLOCKS[CONDITIONS[name][0]]} || {earlier}")
+    return case
+
+
 def write_cases(names=None, folder=CASES):
+    """Every plant file. A condition without tuning runs keeps its previous curves, and the
+    job fails once the others are written."""
     folder.mkdir(parents=True, exist_ok=True)
     revision = commit()
-    written = []
+    written, missing = [], []
     for name in names or CORNERS:
         source = TUNING[name]
-        if not (ROOT / source).is_file():
-            raise FileNotFoundError(f"{source}: no tuning runs for {name}")
-        case = plant_case(name, ROOT / source, read_blocks(name), revision)
         path = folder / f"plant_{name}.json"
+        if (ROOT / source).is_file():
+            case = plant_case(name, ROOT / source, read_blocks(name), revision)
+        elif path.is_file():
+            case = carried_case(name, path, read_blocks(name), revision)
+            missing.append(source)
+        else:
+            raise FileNotFoundError(f"{source}: no tuning runs for {name}")
         path.write_text(json.dumps(case, indent=1) + "\n")
         written.append(path)
+    if missing:
+        raise FileNotFoundError(f"no tuning runs in {', '.join(missing)}; those files carry their previous curves")
     return written
 
 

@@ -74,3 +74,18 @@ def test_missing_or_incomplete_blocks_fail(tmp_path, monkeypatch):
     monkeypatch.setitem(plant_cases.BLOCKS, "tt", "missing.json")
     with pytest.raises(FileNotFoundError):
         read_blocks("tt")
+
+
+def test_missing_tuning_carries_the_curves_and_fails(tmp_path, monkeypatch):
+    blocks_file(tmp_path, monkeypatch, json.dumps({"tt": BLOCKS, "tt_cold": BLOCKS}))
+    monkeypatch.setattr(plant_cases, "commit", lambda: "abc1234")
+    tuning_file(tmp_path / "tuning.csv")
+    monkeypatch.setitem(plant_cases.TUNING, "tt", "tuning.csv")
+    previous = plant_case("tt_cold", tmp_path / "tuning.csv", dict(BLOCKS, preset_tau_s=10e-9))
+    (tmp_path / "plant_tt_cold.json").write_text(json.dumps(previous))
+    with pytest.raises(FileNotFoundError):
+        plant_cases.write_cases(["tt", "tt_cold"], tmp_path)
+    carried = json.loads((tmp_path / "plant_tt_cold.json").read_text())
+    assert carried["preset_tau_s"] == pytest.approx(5.6e-9)
+    assert carried["f_hz"] == previous["f_hz"] and "carried" in carried["source"]
+    assert json.loads((tmp_path / "plant_tt.json").read_text())["source"].startswith("written by make plant-cases")

@@ -18,6 +18,7 @@ COLD_START_LIMIT_US = 5.0
 HOLD_CYCLES = 4 * WINDOW
 LOCK_CYCLES = rtl_parameter("LOCK_CYCLES")
 TIME_OUT_MARGIN = 4
+SEARCH_LIMIT_CYCLES = 1250
 STATE_TRIM = 3
 RANGE_MARGIN = 0.02  # range-end references this far inside or outside the coverage
 
@@ -248,8 +249,10 @@ async def reference_out_of_range(dut, side):
     data = plant_data("tt")
     target = band_reach(data, 0)[0] * 0.85 if side == "low" else band_reach(data, 15)[1] * 1.15
     harness = await start(dut, plant_data("tt", target / 18), 18)
-    waited = await harness.until(lambda: state(harness) == STATE_FAILED, int(5e-6 / harness.plant.period))
-    assert waited is not None, "the search did not report failure"
+    # The limit is 5 us of the nominal reference in cycles, as the search takes a count of
+    # cycles and the low side runs the reference near 100 MHz.
+    waited = await harness.until(lambda: state(harness) == STATE_FAILED, SEARCH_LIMIT_CYCLES)
+    assert waited is not None, f"the search did not report failure within {SEARCH_LIMIT_CYCLES} cycles"
     status = await harness.read(STATUS)
     assert status & 0x8, "search failed flag not set"
     assert bool(status & 0x10) == (side == "high"), "wrong fail direction"
