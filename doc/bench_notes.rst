@@ -1769,10 +1769,10 @@ reader).
 Plant and plant files
 ~~~~~~~~~~~~~~~~~~~~~
 ``model/plant.py`` is the loop at reference-cycle resolution. It holds the preset on
-vctrl and the zero node with a 10 ns time constant, integrates R1, C1, C2, R3 and C3
-exactly over each constant-current piece of the detector's pulses, interpolates the
+vctrl and the zero node with the plant file's time constant, integrates R1, C1, C2, R3 and
+C3 exactly over each constant-current piece of the detector's pulses, interpolates the
 ring's frequency in vtune (flat beyond the window's ends) and places every
-divide-by-two and divider edge at its exact time with the divider's 53 ps delay. The
+divide-by-two and divider edge at its exact time with the file's divider delay. The
 ring starts slow after bias_en and reaches 1% of its frequency at bias_settle_s. The
 bench can force the ring to a fixed error from N·fref, which rails vtune, or move its
 curves to another plant file over a number of cycles.
@@ -1781,8 +1781,50 @@ Note that a falling edge that comes within the divider delay after the TSPC wrap
 div_phase equal to the ratio, since divclk has not risen yet. The logic's sum of edges
 stays right, because it adds the two as they are.
 
-The plant files in ``tests/cases`` come from ``make plant-cases``. Their curves are the
-schematic's tuning runs at the ``vco`` bench's seven points:
+The plant files in ``tests/cases`` come from ``make plant-cases``, which first runs
+``make plant-blocks``. That job runs only the model bench's divider, detector and preset
+decks at each condition (about 4 CPU-minutes a condition), and each file names the commit
+and target that wrote it. The divider delay is read from the divider deck, the detector
+reset from the pump-ripple deck at mid-window, and the preset time constant from the
+preset deck's settling within 2 mV. The wide threshold is the model's own
+(``wide_threshold`` in ``model/fits.py``), so a threshold from the mended flag bench will
+carry into the next files. The bias settle is still 213 ns at every condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - divider delay
+     - detector reset
+     - preset time constant
+     - wide threshold
+   * - tt
+     - 102.6 ps
+     - 87.8 ps
+     - 3.58 ns
+     - 229 ps
+   * - ss
+     - 139.1 ps
+     - 122.1 ps
+     - 5.60 ns
+     - 330 ps
+   * - ff
+     - 77.4 ps
+     - 64.9 ps
+     - 2.13 ns
+     - 147 ps
+   * - tt at -40 C
+     - 95.3 ps
+     - 81.1 ps
+     - 3.51 ns
+     - 229 ps
+   * - tt at 125 C
+     - 110.1 ps
+     - 95.5 ps
+     - 3.61 ns
+     - 229 ps
+
+The curves are the schematic's tuning runs at the ``vco`` bench's seven points:
 
 .. list-table::
    :header-rows: 1
@@ -1790,20 +1832,44 @@ schematic's tuning runs at the ``vco`` bench's seven points:
    * - file
      - curves
    * - ``plant_tt.json``
-     - ``signoff sim signoff/pangolin.toml vco --corner tt`` on commit 9b9df01 (2.504 to
-       6.577 GHz)
+     - ``signoff sim signoff/pangolin.toml vco --corner tt`` on commit e066227 (2.156 to
+       6.406 GHz)
    * - ``plant_ss.json``, ``plant_ff.json``
-     - the ``vco`` bench's tuning.csv at ss and ff from the main checkout's build folder,
-       written 2026-12-20 22:23 (2.375 to 5.972 GHz and 2.798 to 7.688 GHz)
+     - CURVES_SS_FF
    * - ``plant_tt_cold.json``, ``plant_tt_hot.json``
-     - ``make plant-temperature``, tt with the header at -40 and 125 C (2.334 to 6.311 GHz
-       and 2.735 to 6.782 GHz)
+     - carried from the previous files (2.334 to 6.311 GHz and 2.735 to 6.782 GHz), which
+       ``make plant-temperature`` wrote on an earlier ring; it has not been run on the
+       current ring, so ``make plant-cases`` fails until it is
 
 The passives are R1 7 kOhm, C1 9 pF, C2 0.2 pF, R3 3 kOhm and C3 0.08 pF scaled by the
-corner's rscale and cscale, the icp unit 1.25 uA times vdd/0.70 V over rscale, with 65 ps
-of detector reset, a 0.2 ns wide threshold and a 213 ns bias settle at every corner.
-From -40 to 125 C a band's centre-tap frequency moves about 12% (band 7, 4.118 to
-4.631 GHz).
+corner's rscale and cscale, and the icp unit is 1.25 uA times vdd/0.70 V over rscale.
+From -40 to 125 C a band's centre-tap frequency moves about 12% on the earlier ring
+(band 7, 4.118 to 4.631 GHz).
+
+Expected results
+~~~~~~~~~~~~~~~~
+The logic bench takes each case's expected search result from ``model/search.py``, which
+runs the search's decisions on the plant's own counts and never reads the RTL's logic.
+A count of K reference cycles reads the ring's ideal edge count exactly when that is a
+whole number, and otherwise one of the two whole numbers around it. The ring's slow start
+after bias_en and the preset's step from the previous tap widen the range, and a count that
+can fall either side of a decision takes both branches, so the result is a set of bands.
+The count lengths and the decision rules come from ``model/trim.py`` and the parameters
+of ``pll_ctrl``, so a change there carries into the cases.
+
+* A reference that some band holds between its end taps must lock in a predicted band,
+  with vctrl between the end taps. Only a reference that no band holds may fail, and then
+  in the predicted direction.
+* The decision cases run on plants of whole counts (fast bias and preset, straight curves)
+  one count either side of the centre-tap compare, of the bracket at the chosen band's low
+  tap and at the next band's high tap, and of the centring between two bands that both
+  hold the target. Each side must end the search exactly as predicted. The two sides of
+  every pair are checked to differ before the logic runs.
+* The time-out case forces a band short of the target and must reach FAILED between
+  LOCK_CYCLES − 1 and LOCK_CYCLES + 4 cycles after the loop closes.
+* wide, vlow and vhigh change at a seeded random point of each cycle, never on a clock
+  edge, and the ring starts from a seeded random phase, so the divider's edges fall at
+  random points as well.
 
 Logic bench
 ~~~~~~~~~~~
@@ -1827,7 +1893,7 @@ warning, and the bits it drops go unchecked. In run L1 the test still declared i
      - what it checks
      - L1
    * - cold start, N = 16, 18, 20 at tt, ss and ff (9)
-     - lock within 5 us, held 4 windows, vctrl between the end taps, ring within 0.1%
+     - lock within 5 us in a predicted band, held 4 windows, vctrl between the end taps, ring within 0.1%
      - pass
    * - band and icp override
      - band and code from the registers, lock
@@ -1839,11 +1905,14 @@ warning, and the bits it drops go unchecked. In run L1 the test still declared i
      - lost within two windows, no lock after
      - pass
    * - reference 3% beyond each end at ss and ff (DR8, 4)
-     - N = 16 at 0.97 fref, N = 20 at 1.03 fref; locked between the end taps or failed
-     - pass, all locked
-   * - target on a band boundary, and one count above (2)
-     - lock between the end taps
-     - pass
+     - N = 16 at 0.97 fref, N = 20 at 1.03 fref; the expected result of the plant's counts
+     - pass, all locked (then any result passed)
+   * - reference 2% inside and outside each end of the coverage at tt, ss and ff (12)
+     - lock in a predicted band inside, fail in the predicted direction outside
+     - not in L1
+   * - one count either side of each search decision, N = 16, 18, 20 (24)
+     - the search ends in the predicted band, or fails the predicted way
+     - not in L1 (it had one boundary case, on none of the decisions)
    * - search ending at band 0 (R3-15)
      - curves scaled so 4.0 GHz sits just above band 0's centre; fifth count, lock in
        band 0
@@ -1854,6 +1923,9 @@ warning, and the bits it drops go unchecked. In run L1 the test still declared i
    * - band 0.44% and 0.05% short, vctrl railed (R2-2, R3-13)
      - locked stays low for 12 us
      - pass
+   * - lock time-out in a band 0.44% short
+     - FAILED within LOCK_CYCLES − 1 to LOCK_CYCLES + 4 cycles of the loop closing
+     - not in L1
    * - trimmed gain at tt, ss and ff (R3-8)
      - TRIM slope within 5% of the plant's own over N = 16, 18, 20
      - pass, worst 4.2% (ss, N = 20)

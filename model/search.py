@@ -14,7 +14,7 @@ TOP = ROOT / "rtl" / "pll_ctrl.sv"
 HALF_EDGES = trim.HALF_EDGES_PER_DIV
 # The search and bracket counts. Before the slope counts had a length of their own, one
 # length served every count.
-SEARCH_CYCLES = getattr(trim, "SEARCH_CYCLES", getattr(trim, "COUNT_CYCLES", None))
+SEARCH_CYCLES = trim.SEARCH_CYCLES if hasattr(trim, "SEARCH_CYCLES") else trim.COUNT_CYCLES
 # The count reads the divider about three reference cycles late, so a count window starts
 # that much before its settling time has run.
 PIPELINE_CYCLES = 3

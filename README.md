@@ -132,7 +132,8 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make logic` | the logic's cocotb bench around the behavioural plant, the bring-up program and the reset test |
 | `make bringup` | the bring-up program's cases alone |
 | `make plant-temperature` | every band at seven points at -40 and 125 C, tt devices, for the temperature plant files |
-| `make plant-cases` | the plant files in `tests/cases/` from the tuning runs |
+| `make plant-blocks` | the divider delay, detector reset and preset time constant at tt, ss and ff, and with tt devices at -40 and 125 C |
+| `make plant-cases` | `make plant-blocks`, then the plant files in `tests/cases/` from its constants and the tuning runs |
 | `make jitter CORNER=tt` | the random jitter estimate alone at N = 18, around a plain second-order loop, with its phase noise plot |
 | `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides and a steady 50 ps offset |
 | `make window CORNER=tt` | the window comparators' thresholds and response |
