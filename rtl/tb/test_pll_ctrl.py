@@ -18,7 +18,8 @@ COLD_START_LIMIT_US = 5.0
 HOLD_CYCLES = 4 * WINDOW
 LOCK_CYCLES = rtl_parameter("LOCK_CYCLES")
 TIME_OUT_MARGIN = 4
-SEARCH_LIMIT_CYCLES = 1250
+SEARCH_LIMIT_CYCLES = 1250   # 5 us at the nominal reference
+OUTCOME_LIMIT_CYCLES = 2000  # 8 us
 STATE_TRIM = 3
 RANGE_MARGIN = 0.02  # range-end references this far inside or outside the coverage
 
@@ -161,9 +162,8 @@ async def predicted_outcome(harness, ratio):
     data = harness.plant.data
     outcomes = predict(data, ratio)
     held = holders(data, ratio)
-    waited = await harness.until(lambda: harness.locked or state(harness) == STATE_FAILED,
-                                 int(8e-6 / harness.plant.period))
-    assert waited is not None, "neither locked nor failed"
+    waited = await harness.until(lambda: harness.locked or state(harness) == STATE_FAILED, OUTCOME_LIMIT_CYCLES)
+    assert waited is not None, f"neither locked nor failed within {OUTCOME_LIMIT_CYCLES} cycles"
     if held:
         assert harness.locked, f"failed although bands {held} hold the reference (counts give {sorted(outcomes)})"
         assert_predicted_band(harness, ratio)
@@ -217,8 +217,8 @@ async def search_decision(dut, decision, side, ratio):
     assert len(expected) == 1 and expected != other, "the plants do not sit either side of the decision"
     outcome = next(iter(expected))
     harness = await start(dut, decision_plant(base, ratio, decision, side), ratio)
-    waited = await harness.until(lambda: state(harness) in (STATE_TRIM, STATE_FAILED), int(5e-6 / harness.plant.period))
-    assert waited is not None, "the search did not end"
+    waited = await harness.until(lambda: state(harness) in (STATE_TRIM, STATE_FAILED), SEARCH_LIMIT_CYCLES)
+    assert waited is not None, f"the search did not end within {SEARCH_LIMIT_CYCLES} cycles"
     band = int(dut.band.value)
     failed = state(harness) == STATE_FAILED
     assert (band, failed) == (outcome.band, outcome.failed), \
@@ -249,8 +249,7 @@ async def reference_out_of_range(dut, side):
     data = plant_data("tt")
     target = band_reach(data, 0)[0] * 0.85 if side == "low" else band_reach(data, 15)[1] * 1.15
     harness = await start(dut, plant_data("tt", target / 18), 18)
-    # The limit is 5 us of the nominal reference in cycles, as the search takes a count of
-    # cycles and the low side runs the reference near 100 MHz.
+    # The limit is in cycles, as the low side runs the reference near 100 MHz.
     waited = await harness.until(lambda: state(harness) == STATE_FAILED, SEARCH_LIMIT_CYCLES)
     assert waited is not None, f"the search did not report failure within {SEARCH_LIMIT_CYCLES} cycles"
     status = await harness.read(STATUS)
