@@ -1834,8 +1834,10 @@ The curves are the schematic's tuning runs at the ``vco`` bench's seven points:
    * - ``plant_tt.json``
      - ``signoff sim signoff/pangolin.toml vco --corner tt`` on commit e066227 (2.156 to
        6.406 GHz)
-   * - ``plant_ss.json``, ``plant_ff.json``
-     - CURVES_SS_FF
+   * - ``plant_ss.json``
+     - the same at ss on commit 37c933f (2.046 to 5.403 GHz)
+   * - ``plant_ff.json``
+     - CURVES_FF
    * - ``plant_tt_cold.json``, ``plant_tt_hot.json``
      - carried from the previous files (2.334 to 6.311 GHz and 2.735 to 6.782 GHz), which
        ``make plant-temperature`` wrote on an earlier ring; it has not been run on the
