@@ -1832,10 +1832,10 @@ The curves are the schematic's tuning runs at the ``vco`` bench's seven points:
    * - file
      - curves
    * - ``plant_tt.json``
-     - ``signoff sim signoff/pangolin.toml vco --corner tt`` on commit e066227 (2.156 to
-       6.406 GHz)
+     - ``signoff sim signoff/pangolin.toml vco --corner tt`` on the ip of commit 71946be
+       (2.156 to 6.406 GHz)
    * - ``plant_ss.json``
-     - the same at ss on commit 37c933f (2.046 to 5.403 GHz)
+     - the same at ss (2.046 to 5.403 GHz)
    * - ``plant_ff.json``
      - CURVES_FF
    * - ``plant_tt_cold.json``, ``plant_tt_hot.json``
