@@ -1834,10 +1834,8 @@ The curves are the schematic's tuning runs at the ``vco`` bench's seven points:
    * - ``plant_tt.json``
      - ``signoff sim signoff/pangolin.toml vco --corner tt`` on the ip of commit 71946be
        (2.156 to 6.406 GHz)
-   * - ``plant_ss.json``
-     - the same at ss (2.046 to 5.403 GHz)
-   * - ``plant_ff.json``
-     - CURVES_FF
+   * - ``plant_ss.json``, ``plant_ff.json``
+     - the same at ss and ff (2.046 to 5.403 GHz and 2.397 to 7.646 GHz)
    * - ``plant_tt_cold.json``, ``plant_tt_hot.json``
      - carried from the previous files (2.334 to 6.311 GHz and 2.735 to 6.782 GHz), which
        ``make plant-temperature`` wrote on an earlier ring; it has not been run on the

@@ -146,6 +146,8 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
 
+The plant files in `tests/cases/` were written by `make plant-cases` on commit e286275 from the `vco` bench's tuning runs at tt, ss and ff on the ip of commit 71946be, while the -40 and 125 C files still carry the curves of an earlier ring (bench notes, "Plant and plant files").
+
 The project needs `signoff`, the sign-off command installed on this machine, with
 ngspice 45, Icarus Verilog, gcc and Python 3 with numpy, scipy, matplotlib, pytest and
 cocotb (`.ci/run` installs the Python packages). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
