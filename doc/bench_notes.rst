@@ -1783,7 +1783,7 @@ stays right, because it adds the two as they are.
 
 The plant files in ``tests/cases`` come from ``make plant-cases``, which first runs
 ``make plant-blocks``. That job runs only the model bench's divider, detector and preset
-decks at each condition (about 4 CPU-minutes a condition), and each file names the commit
+decks at each condition (13 minutes for the five in all), and each file names the commit
 and target that wrote it. The divider delay is read from the divider deck, the detector
 reset from the pump-ripple deck at mid-window, and the preset time constant from the
 preset deck's settling within 2 mV. The wide threshold is the model's own
