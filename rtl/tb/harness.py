@@ -1,3 +1,5 @@
+import random
+
 from cocotb.triggers import Timer
 
 from model.div_state import state_word, tspc_states
@@ -12,8 +14,9 @@ CTRL_ICP_OVERRIDE = 1 << 6
 ID, CTRL, STATUS, BAND, ICP, COUNT, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 STATE_FAILED = 8
 
-SENSE_PS = 20        # comparators and the wide flag settle this long before refclk falls
 DIVCLK_HIGH_PS = 800
+SEED = 1
+FLAGS = ("wide", "vlow", "vhigh")
 GUARD_PS = 3         # keeps a divider edge off refclk's falling edge
 STROBE_PS = 35       # state capture strobe after its divide-by-two edge
 STATE_PS = 40        # captured state bits after the strobe's rise
@@ -22,9 +25,10 @@ STATE_PS = 40        # captured state bits after the strobe's rise
 class Harness:
     """Drives refclk, the divider and the analog flags from the plant, one reference cycle a step."""
 
-    def __init__(self, dut, data):
+    def __init__(self, dut, data, seed=SEED):
         self.dut = dut
         self.plant = Plant(data)
+        self.random = random.Random(seed)
         self.period_ps = round(self.plant.period * 1e12)
         self.cycles = 0
         self.apb = {"psel": 0, "penable": 0, "pwrite": 0, "paddr": 0, "pwdata": 0}
@@ -64,7 +68,7 @@ class Harness:
         self.phase_errors.append(result.phase_error)
         half = self.period_ps // 2
 
-        events = [(0, "refclk", 1), (half - SENSE_PS, "sense", None), (half, "refclk", 0)]
+        events = [(0, "refclk", 1), (half, "refclk", 0)]
         if result.arming is not None:
             # latched on the falling divide-by-two edge after arming, handed over on the next rising one
             arming, following = result.arming * 1e12, result.next_edge * 1e12
@@ -74,6 +78,13 @@ class Harness:
                 state = state_word(tspc_states(self.plant.ratio)[result.arming_phase])
                 events += [(latch, "div_capture", 1), (latch + STATE_PS, "div_state", state),
                            (release, "div_capture", 0)]
+
+        # The flags are asynchronous to refclk, so each changes at a random point of the
+        # cycle, never on a clock edge, and reaches the logic in this cycle or the next.
+        for name in FLAGS:
+            when = self.random.randrange(1, self.period_ps - 1)
+            when += when >= half
+            events.append((when, name, int(getattr(result, name))))
         falls, self.carried_falls = self.carried_falls, []
         for rise in result.divclk_rises:
             when = round(rise * 1e12)
@@ -92,11 +103,7 @@ class Harness:
             if when > now:
                 await Timer(when - now, unit="ps")
                 now = when
-            if name == "sense":
-                dut.wide.value = int(result.wide)
-                dut.vlow.value = int(result.vlow)
-                dut.vhigh.value = int(result.vhigh)
-            elif name == "refclk" and value == 0:
+            if name == "refclk" and value == 0:
                 dut.refclk.value = 0
                 self.drive_apb()
             else:
@@ -124,6 +131,8 @@ class Harness:
     async def reset(self, cycles=4):
         self.dut.rst_n.value = 0
         self.plant.reset()
+        # the ring starts at a random phase, so the divider's edges fall anywhere in the cycle
+        self.plant.half_phase = self.random.random()
         await Timer(1, unit="ps")
         await self.run(cycles)
         self.dut.rst_n.value = 1

@@ -132,7 +132,8 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make logic` | the logic's cocotb bench around the behavioural plant, the bring-up program and the reset test |
 | `make bringup` | the bring-up program's cases alone |
 | `make plant-temperature` | every band at seven points at -40 and 125 C, tt devices, for the temperature plant files |
-| `make plant-cases` | the plant files in `tests/cases/` from the tuning runs |
+| `make plant-blocks` | the divider delay, detector reset and preset time constant at tt, ss and ff, and with tt devices at -40 and 125 C |
+| `make plant-cases` | `make plant-blocks`, then the plant files in `tests/cases/` from its constants and the tuning runs |
 | `make jitter CORNER=tt` | the random jitter estimate alone at N = 18, around a plain second-order loop, with its phase noise plot |
 | `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides and a steady 50 ps offset |
 | `make window CORNER=tt` | the window comparators' thresholds and response |
@@ -145,6 +146,8 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make pump-unit` | the pump's unit times R1 over vdd at tt against its design value within 5%, the pump fault's check |
 | `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
 | `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
+
+The plant files in `tests/cases/` were written by `make plant-cases` on commit e286275 from the `vco` bench's tuning runs at tt, ss and ff on the ip of commit 71946be, while the -40 and 125 C files still carry the curves of an earlier ring (bench notes, "Plant and plant files").
 
 The project needs `signoff`, the sign-off command installed on this machine, with
 ngspice 45, Icarus Verilog, gcc and Python 3 with numpy, scipy, matplotlib, pytest and
