@@ -3010,13 +3010,40 @@ where that could be done without losing a figure.
 - The model bench's detector and pump runs read the second edge pair (5 to 9 ns). At tt
   the net charge was 0.1396 fC against 0.1419 fC on the third pair, and the reset width
   87.80 ps on both. A 2 ps step gave 0.05 fC, so the step stays at 1 ps.
-- Runs that two benches make alike are made once a signoff run. The quadrature and supply
-  benches both need the lock points of 4.0 and 5.0 GHz, and the vco and model benches
-  both run bands on the tuning deck at the window points. Whichever bench asks first runs
-  it and writes the result to the run's spec folder (``lock_points/`` and
-  ``tuning_runs/``), under a digest of the corner header, the cells of the tuning deck,
-  the ring's level, the deck and the points; the other waits for it and prints a note
-  naming the run it took. signoff empties that folder at the start of every run.
+- Runs that several benches make alike are made once a signoff run. The vco bench runs
+  every band at the window points, and the loop, quadrature and supply benches take their
+  lock points from those same runs: the band that holds the target nearest its middle,
+  vtune interpolated on its seven points, then one read at that vtune to take out the
+  curve's bend. The model bench reads the bands that hold its targets. Whichever bench
+  asks first runs a band and writes it to the run's spec folder (``tuning_runs/`` and
+  ``lock_points/``), under a digest of the corner header, the cells of the tuning deck,
+  the ring's level, the deck and the points. A bench first runs the bands that no other
+  bench holds and then waits for the rest, so the benches of one corner share the
+  sixteen band runs out between them, and each prints a note naming the run it read.
+  signoff empties that folder at the start of every run. The successive-approximation
+  search on the ring, which each bench ran before, is kept for the crossings and
+  ``make bias-mismatch`` (``search_lock_point``).
+- The tuning deck runs at ``reltol=3e-3``. Band 8 at tt ran 21% faster and its seven
+  frequencies moved by under 0.001%, its spacings by under 0.01 deg. The 4 ps step sets
+  the accuracy: at 2 ps the frequencies read 0.05 to 0.10% higher, and 5 or 6 ps moved
+  them by up to 0.26% and the nominal spacing by up to 1.1 deg, while 8 ps stopped with a
+  time step too small at 0.26 ns. The loop decks keep ngspice's default: at ff the
+  transistor check stopped at 6.2 ns with ``reltol=3e-3``.
+- The ten-cycle transistor check at ff runs at 4 ps steps with the fine charge tolerance.
+  It used 1273 CPU-seconds against 1430 at 2 ps, with the pump's gain at 0.870 against
+  0.867.
+- Every run folder holds the ngspice run's own CPU time (``cpu_seconds``).
+
+The five bench commands were run at ff side by side with one spec folder, on commit
+f88144e, whose check still ran at 2 ps and whose supply bench still waited for the lock
+points instead of helping with the bands. They used 8.1 (vco), 17.4 (quadrature), 8.1
+(supply), 13.3 (model) and 49.6 (loop) CPU-minutes, 96.5 in all against 149 in the
+clean-clone run on commit 93efce3. The vco bench ran 5 of the 16 bands, the quadrature
+bench 5, the loop bench 5 and the model bench 1, at about 98 CPU-seconds a band. The
+figures matched that clean-clone run's, apart from those that the lock points move: the
+quadrature error read 6.97 deg against 6.72, the step error 15.1% against 11.0%, and the
+lowest bandwidth 8.01 MHz against 7.96.
+
 - The loop bench runs its two-run form at every corner (below).
 
 Loop bench in two runs
@@ -3027,8 +3054,7 @@ two runs that stood in at ff now stand in at every corner. The settling run has 
 detector, pump, filter and preset on transistors and a behavioural ring and divider
 fitted at the corner, and gives the lock, settling and model-agreement figures. It
 integrates by gear, because by trapezoids it stopped at reference edges at ff. ff keeps
-the fine charge tolerance and the check's 2 ps step, and tt and ss run at the whole
-loop's own settings.
+the fine charge tolerance, and tt and ss run at the whole loop's own settings.
 
 The ten-cycle transistor check on the whole loop must now show all of the following, and
 the bench fails otherwise:
