@@ -6,7 +6,11 @@ from model import crossings, figures, fits, measure, plant_cases, ring
 from model.bias_mismatch import bias_mismatch
 from model.jitter import NOISE_NODES, standalone
 from model.leakage import LIMIT_MV, pload_leakage, worst_shift
-from model.loop import CHECK_FLAGS, LAST_CYCLES, TWO_RUN_CORNERS, run_loop, run_two
+from model.loop import (CHECK_FLAGS, LAST_CYCLES, RATIO, REFERENCE_HZ, TWO_RUN_CORNERS, pulse_charge, run_loop,
+                        run_two, trimmed_code)
+from model.agreement import recompute
+from model.pulse import pulse_gains
+from model.tuning_step import tuning_step
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
 from model.div_state import div_state_figures
@@ -33,7 +37,8 @@ def two_run_bench(corner):
     result = run_two(corner)
     print("note: phase_error_ps, freq_error_ppm, settle_cycles, spare_cycles and first_error_ps "
           "are from the settling run with behavioural ring and dividers")
-    print("note: step_error_pct compares the model with the settling run")
+    print("note: step_error_pct compares the model with the settling run, with that run's ring slope, start "
+          "and the pump's measured pulse charge; step_error_typed_pct to step_error_pulse_pct add them in turn")
     print(f"note: count, phase errors, correction, the pump's response and power_mw are from "
           f"{result['transistor_cycles']} cycles of the whole transistor loop")
     print_loop(result)
@@ -45,6 +50,9 @@ def two_run_bench(corner):
         print(f"{key} = {result[key]:.2f}")
     for key in ("pump_gain_ratio", "pump_offset_fc"):
         print(f"{key} = {result[key]:.4f}")
+    for key in ("start_frequency_ppm", "start_vctrl_mv", "step_error_typed_pct", "step_error_slope_pct",
+                "step_error_start_pct", "step_error_pulse_pct"):
+        print(f"{key} = {result[key]:.4g}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     failed = [flag for flag in CHECK_FLAGS if not result[flag]]
     if failed:
@@ -295,6 +303,43 @@ def block_verdict(figures, verdict):
         raise SimulationError("; ".join(verdict.failures))
 
 
+def pump_pulse_bench(vlock=None, code=None):
+    corner = Corner()
+    if vlock is None or code is None:
+        _, vlock, curve = ring.lock_point(corner, RATIO * REFERENCE_HZ)
+        code = trimmed_code(curve)
+    table = pulse_charge(corner, vlock, code)
+    icp = fits.pump_current(fits.pump_curves(corner, [code]), code, vlock)
+    offset, gains = pulse_gains(table, icp)
+    print(f"vlock_v = {vlock:.5f}")
+    print(f"icp_code = {code}")
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"pulse_offset_fc = {offset * 1e15:.4f}")
+    for lead, charge in zip(table.leads, table.charges):
+        print(f"pulse_lead_{lead * 1e12:+.1f}ps_charge_fc = {charge * 1e15:.4f}")
+    for lead, gain in gains.items():
+        print(f"pulse_gain_{lead * 1e12:+.1f}ps = {gain:.4f}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+
+
+def tuning_step_bench(band=None, vlock=None):
+    corner = Corner()
+    if band is None or vlock is None:
+        band, vlock, _ = ring.lock_point(corner, RATIO * REFERENCE_HZ)
+    print(f"band = {band}")
+    print(f"vlock_v = {vlock:.5f}")
+    for key, value in tuning_step(corner, band, vlock, fits.corner_filter(corner)).items():
+        print(f"{key} = {value:.4g}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+
+
+def agreement_job(run, pulse_run, output):
+    if not (run and pulse_run and output):
+        raise SimulationError("the agreement job needs --run, --pulse and --out")
+    for key, value in recompute(run, pulse_run, output).items():
+        print(f"{key} = {value:.4g}" if value is not None else f"{key} = none")
+
+
 def window_bench():
     block_verdict(*check_window(Corner()))
 
@@ -335,21 +380,33 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
         "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench,
-        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench}
+        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench, "pump-pulse": pump_pulse_bench}
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("job", choices=sorted(JOBS) + ["crossings"])
+    parser.add_argument("job", choices=sorted(JOBS) + ["crossings", "agreement", "tuning-step"])
     parser.add_argument("--block", choices=sorted(crossings.CHECKS),
                         help="the crossings job's block, every block if omitted")
     corners = sorted(crossings.CROSSINGS) + sorted(crossings.locked_corners())
     parser.add_argument("--corners", nargs="+", choices=corners,
                         help="the crossings job's corners, the four crossings if omitted")
+    parser.add_argument("--vlock", type=float, help="the pump-pulse and tuning-step jobs' lock voltage, searched if omitted")
+    parser.add_argument("--band", type=int, help="the tuning-step job's band, searched if omitted")
+    parser.add_argument("--run", help="the agreement job's loop bench folder of one corner")
+    parser.add_argument("--pulse", help="the agreement job's pump-pulse run folder at that corner")
+    parser.add_argument("--out", help="the agreement job's output folder")
+    parser.add_argument("--code", type=int, help="the pump-pulse job's pump code, trimmed if omitted")
     arguments = parser.parse_args()
     try:
         if arguments.job == "crossings":
             crossings_bench(arguments.block, arguments.corners)
+        elif arguments.job == "tuning-step":
+            tuning_step_bench(arguments.band, arguments.vlock)
+        elif arguments.job == "agreement":
+            agreement_job(arguments.run, arguments.pulse, arguments.out)
+        elif arguments.job == "pump-pulse":
+            pump_pulse_bench(arguments.vlock, arguments.code)
         else:
             JOBS[arguments.job]()
     except (SimulationError, ValueError) as failure:

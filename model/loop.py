@@ -1,6 +1,8 @@
+import dataclasses
+
 import numpy as np
 
-from model import fits, loopeq, measure, trim
+from model import fits, loopeq, measure, pulse, trim
 from model.ring import lock_point, tuning_curves
 from model.spice import SimulationError, prepare, run, run_many
 
@@ -46,11 +48,49 @@ def trimmed_code(curve):
     return trim.icp_code(RATIO, trim.half_window_slope(*counts, RATIO))
 
 
+def pulse_charge(corner, vlock, code):
+    """The detector and pump's charge against the lead, at the settling run's own step.
+    The fine charge tolerance is kept at every corner: at the default both tt and ss
+    stopped with a time step too small at a reference edge."""
+    return pulse.pulse_run(corner, vlock, code, MAX_STEP_S, f".options chgtol={FINE_CHARGE_C:.0e}")
+
+
 def fitted_loop(corner, band, vlock, code):
-    """The z-domain loop at the run's band, lock point and pump code."""
+    """The z-domain loop at the run's band, lock point and pump code, with the pump's
+    measured charge against the lead."""
     kvco = local_gain(corner, band, vlock)
     icp = fits.pump_current(fits.pump_curves(corner, [code]), code, vlock)
-    return loopeq.Loop(fits.corner_filter(corner), icp, kvco, RATIO, REFERENCE_HZ)
+    return loopeq.Loop(fits.corner_filter(corner), icp, kvco, RATIO, REFERENCE_HZ,
+                       pump=pulse_charge(corner, vlock, code))
+
+
+def ring_slope(curve, vlock):
+    """Tuning gain magnitude of the settling run's ring at vlock: its pwl table is linear
+    between the taps."""
+    taps = np.array(sorted(curve))
+    frequency = np.array([curve[tap] for tap in taps])
+    if not taps[0] < vlock < taps[-1]:
+        raise SimulationError(f"the lock voltage {vlock:.4f} V lies outside the ring's taps")
+    index = int(np.searchsorted(taps, vlock)) - 1
+    gain = (frequency[index + 1] - frequency[index]) / (taps[index + 1] - taps[index])
+    if not gain < 0:
+        raise SimulationError(f"the settling run's ring gains {gain / 1e9:.3f} GHz/V at the lock point")
+    return -gain
+
+
+START_READ_S = 2e-9
+
+
+def run_start(wave, first_edge, vlock, kvco, target=RATIO * REFERENCE_HZ, read=START_READ_S):
+    """The run's ring frequency and filter before its first reference edge.
+
+    The decks save vctrl alone, and the filter carries no current before the first
+    edge, so zero and vtune are taken at vctrl's offset. The ring's error is referred to
+    the lock voltage, so that the model's own vtune offset is not counted twice."""
+    frequency = measure.edge_frequency(wave["clk0"], first_edge - read, first_edge)
+    offset = float(np.interp(first_edge, wave["time"], wave["vctrl"])) - vlock
+    error = (frequency + kvco * offset) / target - 1
+    return loopeq.Start(frequency_error=error, zero_v=offset, vctrl_v=offset, vtune_v=offset)
 
 
 def run_length(loop):
@@ -88,16 +128,54 @@ def read_errors(path):
     return rows[:, 1]
 
 
-def comparison(corner, loop, errors_ps):
-    """The model from the run's own first error, against the run."""
-    model_ps = loopeq.step_errors(loop, errors_ps[0] * 1e-12, len(errors_ps)) * 1e12
+def agreement_steps(loop, errors_ps, start, kvco):
+    """The step error as each measured input joins the model, in this order: the ring's
+    slope, the run's start, the pump's pulse charge."""
+    first = errors_ps[0] * 1e-12
+    typed = dataclasses.replace(loop, pump=None)
+    models = {"typed": (typed, None),
+              "slope": (dataclasses.replace(typed, kvco=kvco), None),
+              "start": (dataclasses.replace(typed, kvco=kvco), start),
+              "pulse": (dataclasses.replace(loop, kvco=kvco), start)}
+    return {name: step_error_pct(loopeq.step_errors(model, first, len(errors_ps), begin) * 1e12, errors_ps)
+            for name, (model, begin) in models.items()}
+
+
+def first_reference(wave, tref, period=1 / REFERENCE_HZ):
+    edges = measure.window(wave["ref"], tref - period / 4, tref + period / 2)
+    if edges.size != 1:
+        raise SimulationError(f"{edges.size} reference edges near the first, expected 1")
+    return float(edges[0])
+
+
+def settling_comparison(corner, loop, wave, tref, curve, vlock, errors_ps):
+    """The model with the settling run's own ring slope, started from that run's ring and
+    filter, against the run; with the step error as each measured input joins."""
+    kvco = ring_slope(curve, vlock)
+    start = run_start(wave, first_reference(wave, tref), vlock, kvco)
+    result = comparison(corner, loop, errors_ps, start, kvco)
+    for name, value in agreement_steps(loop, errors_ps, start, kvco).items():
+        result[f"step_error_{name}_pct"] = value
+    return result
+
+
+def comparison(corner, loop, errors_ps, start=None, kvco=None):
+    """The model from the run's own first error, and its start where given, against the
+    run. kvco is the run's own ring slope where it differs from the fitted loop's."""
+    if kvco is not None:
+        loop = dataclasses.replace(loop, kvco=kvco)
+    model_ps = loopeq.step_errors(loop, errors_ps[0] * 1e-12, len(errors_ps), start) * 1e12
     write_table(corner.folder / "model_errors.csv", ["cycle", "model_ps", "transistor_ps"],
                 [(cycle, model, run) for cycle, (model, run) in enumerate(zip(model_ps, errors_ps))])
     fc, margin = loopeq.phase_margin(loop)
-    return {"step_error_pct": step_error_pct(model_ps, errors_ps),
-            "model_settle_cycles": loopeq.settling_cycle(model_ps, SETTLED_PS),
-            "model_kvco_ghz_per_v": loop.kvco / 1e9, "model_icp_ua": loop.icp * 1e6,
-            "model_bw_mhz": fc / 1e6, "model_pm_deg": margin}
+    result = {"step_error_pct": step_error_pct(model_ps, errors_ps),
+              "model_settle_cycles": loopeq.settling_cycle(model_ps, SETTLED_PS),
+              "model_kvco_ghz_per_v": loop.kvco / 1e9, "model_icp_ua": loop.icp * 1e6,
+              "model_bw_mhz": fc / 1e6, "model_pm_deg": margin}
+    if start is not None:
+        result["start_frequency_ppm"] = start.frequency_error * 1e6
+        result["start_vctrl_mv"] = start.vctrl_v * 1e3
+    return result
 
 
 def loop_settings(corner, band, vlock, tref, stop, code):
@@ -388,8 +466,9 @@ def run_two(corner):
                settling_settings(corner, band, vlock, settling_tref, curve, first, delay, code, cycles)),
               (check, "bench/loop.sp", settings)], 2)
 
-    settled = closed_figures(corner, waveforms(settling, corner.vdd), settling_tref, cycles)
-    settled.update(comparison(corner, model, settled["errors_ps"]))
+    settling_wave = waveforms(settling, corner.vdd)
+    settled = closed_figures(corner, settling_wave, settling_tref, cycles)
+    settled.update(settling_comparison(corner, model, settling_wave, settling_tref, curve, vlock, settled["errors_ps"]))
     wave = waveforms(check, corner.vdd)
     nodes = measure.read_wrdata(check / "loop.txt", ["v(xpll.zero)", "v(vtune)"])
     wave.update({"zero": nodes["v(xpll.zero)"], "vtune": nodes["v(vtune)"]})

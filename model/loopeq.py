@@ -22,18 +22,57 @@ class Filter:
 
 
 @dataclass(frozen=True)
+class PulseCharge:
+    """Charge into vctrl against the reference's lead at the detector, measured."""
+    leads: tuple  # s, increasing
+    charges: tuple  # C
+
+    def __post_init__(self):
+        leads = np.asarray(self.leads, dtype=float)
+        charges = np.asarray(self.charges, dtype=float)
+        if leads.size < 2 or leads.shape != charges.shape:
+            raise ValueError(f"{leads.size} leads and {charges.size} charges")
+        if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges)) and np.all(np.diff(leads) > 0)):
+            raise ValueError("the leads must be finite and increasing, and the charges finite")
+
+    def __call__(self, lead):
+        """Linear between the measured leads, and on the end slopes beyond them."""
+        leads = np.asarray(self.leads, dtype=float)
+        charges = np.asarray(self.charges, dtype=float)
+        if lead < leads[0]:
+            return charges[0] + (lead - leads[0]) * (charges[1] - charges[0]) / (leads[1] - leads[0])
+        if lead > leads[-1]:
+            return charges[-1] + (lead - leads[-1]) * (charges[-1] - charges[-2]) / (leads[-1] - leads[-2])
+        return float(np.interp(lead, leads, charges))
+
+
+@dataclass(frozen=True)
+class Start:
+    """The run at its first reference edge: the ring's frequency over the target, less one,
+    and each filter node less the lock voltage."""
+    frequency_error: float = 0.0
+    zero_v: float = 0.0
+    vctrl_v: float = 0.0
+    vtune_v: float = 0.0
+
+
+@dataclass(frozen=True)
 class Loop:
     filter: Filter
     icp: float  # A
     kvco: float  # Hz/V, magnitude
     ratio: int
     fref: float  # Hz
+    tuning_pole_hz: float = np.inf  # the ring's own response to vtune
+    pump: "PulseCharge | None" = None  # measured charge of a pulse, Icp t if None
 
     def __post_init__(self):
         for name in ("icp", "kvco", "fref"):
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be positive, got {value}")
+        if not self.tuning_pole_hz > 0:
+            raise ValueError(f"the tuning pole must be positive, got {self.tuning_pole_hz}")
         if self.ratio < 1:
             raise ValueError(f"divider ratio must be at least 1, got {self.ratio}")
 
@@ -75,8 +114,10 @@ def open_loop_s(loop, f_hz):
 def state_space(loop):
     """Divider edge advance, in seconds, after a unit charge pulse of Icp * 1 s.
 
-    States: q1 on C1, v2 on C2 (vctrl), v3 on C3 (vtune), p the divider phase in
-    seconds of reference time. The charge enters vctrl.
+    States: v1 on C1, v2 on C2 (vctrl), v3 on C3 (vtune), then the ring's tuning input
+    where the ring has a tuning pole, and p the divider phase in seconds of reference
+    time. The voltages are taken against vdd's direction, because a lead sinks the pump's
+    current and the ring speeds up as vtune falls. The charge enters vctrl.
     """
     filter = loop.filter
     gain = loop.kvco * loop.period / loop.ratio  # seconds of divider timing per volt-second
@@ -87,8 +128,15 @@ def state_space(loop):
         [0, 1 / (filter.r3 * filter.c3), -1 / (filter.r3 * filter.c3), 0],
         [0, 0, gain, 0],
     ])
-    b = np.array([0, loop.icp / filter.c2, 0, 0])
-    c = np.array([0, 0, 0, 1.0])
+    if np.isfinite(loop.tuning_pole_hz):
+        pole = 2 * np.pi * loop.tuning_pole_hz
+        a = np.insert(np.insert(a, 3, 0.0, axis=0), 3, 0.0, axis=1)
+        a[3, 2], a[3, 3] = pole, -pole
+        a[4, 2], a[4, 3] = 0.0, gain
+    b = np.zeros(len(a))
+    b[1] = loop.icp / filter.c2
+    c = np.zeros(len(a))
+    c[-1] = 1.0
     return a, b, c
 
 
@@ -139,17 +187,33 @@ def phase_margin(loop, gain=None):
 
 # STEP RESPONSE
 
-def step_errors(loop, first_error, cycles):
+def initial_state(loop, start):
+    """The model's state from the run's filter at its first edge; the ring's tuning input
+    starts settled on vtune."""
+    state = -np.array([start.zero_v, start.vctrl_v, start.vtune_v], dtype=float)
+    tail = [state[2], 0.0] if np.isfinite(loop.tuning_pole_hz) else [0.0]
+    return np.concatenate([state, tail])
+
+
+def step_errors(loop, first_error, cycles, start=None):
     """Phase error at each reference edge after a reference phase step: e0 is the step,
-    then e[k] = e0 - sum over j < k of a((k - j) T) e[j]."""
+    then e[k] = e0 - sum over j < k of a((k - j) T) e[j] while the pump gives Icp t.
+
+    A measured pulse charge replaces Icp t, and a start puts the run's filter state and
+    the ring's frequency error in; its frequency error advances the divider by that
+    fraction of a reference period every cycle."""
     if cycles < 1:
         raise ValueError("need at least one cycle")
+    start = start or Start()
     ad, b, c = sampled(loop)
-    state = np.zeros(len(b))
+    unit = b / loop.icp  # per coulomb sunk from vctrl
+    state = initial_state(loop, start)
+    drift = start.frequency_error * loop.period
     errors = np.empty(cycles)
     for k in range(cycles):
-        errors[k] = first_error - c @ state
-        state = ad @ (state + b * errors[k])
+        errors[k] = first_error - c @ state - k * drift
+        sunk = loop.icp * errors[k] if loop.pump is None else -loop.pump(errors[k])
+        state = ad @ (state + unit * sunk)
     return errors
 
 

@@ -1,10 +1,12 @@
+import dataclasses
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from model.loop import (LEAD_S, RELEASE_S, correction_sign, divider_counts, divider_delay, reference_delay,
-                        ring_curve, settling_cycle, settling_settings, tolerance, trimmed_code)
+from model.loop import (LEAD_S, RELEASE_S, agreement_steps, correction_sign, divider_counts, divider_delay,
+                        reference_delay, ring_curve, ring_slope, run_start, settling_cycle, settling_settings,
+                        tolerance, trimmed_code)
 from model import trim
 from model.spice import SimulationError
 
@@ -285,3 +287,52 @@ def test_count_needs_exactly_nine_periods_of_eighteen():
     assert loop_module.count_ok([18] * 9)
     assert not loop_module.count_ok([18] * 8)
     assert not loop_module.count_ok([18] * 8 + [17])
+
+
+# SETTLING RUN'S OWN RING AND START
+
+SETTLING_CURVE = {0.15: 5.0e9, 0.2: 4.87e9, 0.35: 4.39e9, 0.5: 4.07e9, 0.55: 4.03e9}
+
+
+def test_ring_slope_is_the_segment_holding_the_lock_voltage():
+    assert ring_slope(SETTLING_CURVE, 0.31) == pytest.approx((4.87e9 - 4.39e9) / 0.15)
+
+
+@pytest.mark.parametrize("curve, vlock", [(SETTLING_CURVE, 0.6), (SETTLING_CURVE, 0.15), ({0.2: 4.0e9, 0.35: 4.5e9}, 0.3)])
+def test_ring_slope_outside_the_taps_or_rising_fails(curve, vlock):
+    with pytest.raises(SimulationError):
+        ring_slope(curve, vlock)
+
+
+def start_wave(frequency, vctrl, stop=4e-9):
+    time = np.linspace(0, stop, 4001)
+    return {"time": time, "clk0": np.arange(0, stop, 1 / frequency), "vctrl": np.full_like(time, vctrl)}
+
+
+def test_start_reads_the_ring_fast_and_the_filter_offset():
+    start = run_start(start_wave(4.5e9 * 1.004, 0.31), 3.7e-9, 0.31, 3e9)
+    assert start.frequency_error == pytest.approx(0.004, abs=2e-5)
+    assert start.vctrl_v == pytest.approx(0.0, abs=1e-12)
+
+
+def test_start_refers_the_ring_to_the_lock_voltage():
+    # 1 mV above vlock slows the ring by 3 MHz, which the ring's own error must not hold.
+    start = run_start(start_wave(4.5e9 - 3e6, 0.311), 3.7e-9, 0.31, 3e9)
+    assert start.frequency_error == pytest.approx(0.0, abs=2e-5)
+    assert start.vtune_v == pytest.approx(1e-3)
+
+
+def test_start_without_ring_edges_fails():
+    with pytest.raises(ValueError):
+        run_start(start_wave(4.5e9, 0.31, stop=1e-9), 3.7e-9, 0.31, 3e9)
+
+
+def test_agreement_steps_reach_zero_on_a_run_that_is_the_model():
+    model = loopeq.Loop(FILTER, 50e-6, 3e9, 18, 250e6,
+                        pump=loopeq.PulseCharge((-200e-12, 0.0, 200e-12), (8e-15, 0.0, -8e-15)))
+    start = loopeq.Start(frequency_error=0.003)
+    run = loopeq.step_errors(dataclasses.replace(model, kvco=3.2e9), 200e-12, 40, start) * 1e12
+    steps = agreement_steps(model, run, start, 3.2e9)
+    assert steps["pulse"] == pytest.approx(0.0, abs=1e-9)
+    assert steps["typed"] > 10
+    assert list(steps) == ["typed", "slope", "start", "pulse"]

@@ -197,3 +197,66 @@ def test_filter_from_netlist():
 def test_filter_from_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
         loopeq.filter_from_netlist(text, 1.0, 1.0)
+
+
+# START, PULSE CHARGE AND TUNING POLE
+
+def test_an_empty_start_leaves_the_step_alone():
+    assert loopeq.step_errors(loop(), 200e-12, 30, loopeq.Start()) == pytest.approx(
+        loopeq.step_errors(loop(), 200e-12, 30))
+
+
+def test_a_fast_ring_advances_the_divider_each_cycle():
+    errors = loopeq.step_errors(loop(), 0.0, 3, loopeq.Start(frequency_error=1e-3))
+    assert errors[0] == 0
+    assert errors[1] == pytest.approx(-1e-3 * PERIOD)
+
+
+def test_a_filter_below_the_lock_voltage_speeds_the_ring():
+    errors = loopeq.step_errors(loop(), 0.0, 3, loopeq.Start(zero_v=-1e-3, vctrl_v=-1e-3, vtune_v=-1e-3))
+    assert errors[1] == pytest.approx(-KVCO * 1e-3 * PERIOD**2 / RATIO, rel=1e-3)
+
+
+def ideal_charge(icp=ICP, scale=1.0):
+    leads = np.array([-200e-12, 0.0, 200e-12])
+    return loopeq.PulseCharge(tuple(leads), tuple(-icp * scale * leads))
+
+
+def test_an_ideal_pulse_table_gives_the_linear_step():
+    measured = Loop(SECOND_ORDER, ICP, KVCO, RATIO, FREF, pump=ideal_charge())
+    assert loopeq.step_errors(measured, 200e-12, 30) == pytest.approx(loopeq.step_errors(loop(), 200e-12, 30))
+
+
+def test_a_weak_pump_removes_less_of_the_lead():
+    weak = Loop(SECOND_ORDER, ICP, KVCO, RATIO, FREF, pump=ideal_charge(scale=0.5))
+    assert loopeq.step_errors(weak, 200e-12, 2)[1] > loopeq.step_errors(loop(), 200e-12, 2)[1] + 10e-12
+
+
+def test_the_pulse_table_runs_on_its_end_slopes():
+    table = loopeq.PulseCharge((-1.0, 0.0, 1.0), (2.0, 0.0, -1.0))
+    assert table(3.0) == pytest.approx(-3.0)
+    assert table(-2.0) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("leads, charges", [((0.0,), (0.0,)), ((0.0, 0.0), (1.0, 2.0)),
+                                            ((1.0, 0.0), (1.0, 2.0)), ((0.0, 1.0), (np.nan, 1.0))])
+def test_a_garbled_pulse_table_fails(leads, charges):
+    with pytest.raises(ValueError):
+        loopeq.PulseCharge(leads, charges)
+
+
+def test_a_fast_tuning_pole_leaves_the_loop_alone():
+    fast = Loop(SECOND_ORDER, ICP, KVCO, RATIO, FREF, tuning_pole_hz=1e13)
+    assert loopeq.step_errors(fast, 200e-12, 30) == pytest.approx(loopeq.step_errors(loop(), 200e-12, 30),
+                                                                  abs=1e-14)
+
+
+def test_a_slow_tuning_pole_lags_the_first_cycle():
+    slow = Loop(SECOND_ORDER, ICP, KVCO, RATIO, FREF, tuning_pole_hz=50e6)
+    assert loopeq.step_errors(slow, 200e-12, 2)[1] > loopeq.step_errors(loop(), 200e-12, 2)[1] + 5e-12
+
+
+@pytest.mark.parametrize("pole", [0.0, -1e6, np.nan])
+def test_tuning_pole_must_be_positive(pole):
+    with pytest.raises(ValueError):
+        Loop(SECOND_ORDER, ICP, KVCO, RATIO, FREF, tuning_pole_hz=pole)
