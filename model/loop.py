@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 
 from model import fits, loopeq, measure, pulse, trim
-from model.ring import lock_point, tuning_curves
+from model.ring import lock_point, read_frequency, tuning_curves
 from model.spice import SimulationError, prepare, run, run_many
 
 REFERENCE_HZ = 250e6
@@ -78,7 +78,9 @@ def ring_slope(curve, vlock):
     return -gain
 
 
-START_READ_S = 2e-9
+# A least-squares period over the 3 ns before the first edge; a read from two edges 2 ns
+# apart wandered by 500 ppm with the settling run's 4 ps steps.
+START_READ_S = 3e-9
 
 
 def run_start(wave, first_edge, vlock, kvco, target=RATIO * REFERENCE_HZ, read=START_READ_S):
@@ -87,7 +89,7 @@ def run_start(wave, first_edge, vlock, kvco, target=RATIO * REFERENCE_HZ, read=S
     The decks save vctrl alone, and the filter carries no current before the first
     edge, so zero and vtune are taken at vctrl's offset. The ring's error is referred to
     the lock voltage, so that the model's own vtune offset is not counted twice."""
-    frequency = measure.edge_frequency(wave["clk0"], first_edge - read, first_edge)
+    frequency = read_frequency([wave["clk0"]], first_edge - read, first_edge)
     offset = float(np.interp(first_edge, wave["time"], wave["vctrl"])) - vlock
     error = (frequency + kvco * offset) / target - 1
     return loopeq.Start(frequency_error=error, zero_v=offset, vctrl_v=offset, vtune_v=offset)
