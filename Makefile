@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-whole \
 	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot dwell-check bias-mismatch \
-	spacing-check pump-unit
+	spacing-check pump-unit pump-pulse tuning-step agreement
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -112,3 +112,21 @@ logic:
 
 bringup:
 	$(PYTHON) -m rtl.bench --part bringup
+
+# The detector and pump's charge for leads and lags of 20 to 200 ps, and the ring's response
+# to 10 mV vtune steps, at a lock point (VLOCK, CODE and BAND as a loop run found them, or
+# searched where left out). signoff sim exits 1 here because the loop bench's own rows are
+# not printed, so each job's figures are checked in its log.
+pump-pulse:
+	-signoff sim $(CONFIG) loop -D job="pump-pulse $(if $(VLOCK),--vlock $(VLOCK)) $(if $(CODE),--code $(CODE))" --corner $(CORNER) --out build/signoff/pump-pulse-$(CORNER)
+	grep -E "^(icp_ua|pulse_)" build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+tuning-step:
+	-signoff sim $(CONFIG) loop -D job="tuning-step $(if $(BAND),--band $(BAND)) $(if $(VLOCK),--vlock $(VLOCK))" --corner $(CORNER) --out build/signoff/tuning-step-$(CORNER)
+	grep -E "^tuning_" build/signoff/tuning-step-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# The settling comparison again from a loop run's waveforms and a pump-pulse run at its lock point
+agreement:
+	$(PYTHON) -m model agreement --run build/signoff/loop_$(CORNER)/spec/loop/$(CORNER) \
+		--pulse build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER)/$$(cd build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER) && ls -d pump_pulse_code* | head -n 1) \
+		--out build/signoff/agreement-$(CORNER)

@@ -1,10 +1,12 @@
-detector and pump charge for reference leads and lags at the trimmed code
+detector and pump charge into the filter for reference leads and lags at the trimmed code
 .include corner.spice
 .include cells.spice
 .include settings.spice
 * Gear integration, as in the settling run, which stopped at reference edges with trapezoidal steps
 .options method=gear rshunt=1e10
-.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd}
+* The filter starts at the lock voltage and moves with the pulses, as in the settling run
+.ic v(vctrl)={vlock} v(vtune)={vlock} v(zero)={vlock}
++ v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -35,14 +37,17 @@ Vicp4 icp4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
 Vicp5 icp5 0 {vdd*(floor(icp/32)-2*floor(icp/64))}
 Vicp6 icp6 0 {vdd*floor(icp/64)}
 
-* BIAS, DETECTOR AND PUMP
+Vpre pre 0 0
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+
+* BIAS, DETECTOR, PUMP, FILTER AND PRESET
 Xbias biasen pumpen nbias pbias pload ntail vdd 0 bias
 Xpfd ref div up upb dn dnb wide vdd 0 pfd
-Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
-
-* FILTER NODE
-* Held at the lock voltage, so the source's current is the pump's output
-Vctl vctrl 0 {vlock}
+Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 icp6 pumpout nbias pbias vdd 0 pump
+Vsense pumpout vctrl 0
+Xfilter vctrl zero vtune vdd filter
+Xpreset pre sel0 sel1 vctrl zero vdd 0 preset
 
 * WIRE LOAD
 Cw0 nbias 0 {0.15f*wire}
@@ -62,6 +67,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata pulse.txt v(ref) v(div) i(vctl)
+wrdata pulse.txt v(ref) v(div) i(vsense) v(vctrl)
 .endc
 .end

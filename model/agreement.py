@@ -34,7 +34,7 @@ def read_curve(path):
 
 
 def pulse_table(folder, vdd):
-    wave = measure.read_wrdata(Path(folder) / "pulse.txt", ["v(ref)", "v(div)", "i(vctl)"])
+    wave = measure.read_wrdata(Path(folder) / "pulse.txt", ["v(ref)", "v(div)", "i(vsense)"])
     return pulse.pulse_table(*pulse.read_pulses(wave, vdd, [lead * 1e-12 for lead in pulse.LEADS_PS]))
 
 

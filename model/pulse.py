@@ -6,12 +6,12 @@ from model.spice import SimulationError, prepare, run
 PERIOD_S = 4e-9
 FIRST_EDGE_S = 4e-9
 # Two cycles a lead, read on the second, so that each pulse follows one of its own width as
-# in the loop. The zero leads at both ends give the offset and show whether it drifted.
-LEADS_PS = (0, 200, 150, 100, 50, 20, -20, -50, -100, -150, -200, 0)
+# in the loop. Leads and lags alternate to keep the filter near the lock voltage: in one
+# sweep of every lead and then every lag it rose 27 mV above it at ss.
+LEADS_PS = (0, 200, -200, 150, -150, 100, -100, 50, -50, 20, -20, 0)
 REPEAT = 2
-FIXTURE_S = 32e-12  # the reference fixture's delay at tt, to aim the divider edges
+FIXTURE_S = 23e-12  # the reference fixture's delay at tt and ss, to aim the divider edges
 LEAD_TOLERANCE_S = 15e-12
-ZERO_LEAD_S = 10e-12
 WINDOW_BEFORE_S = 1e-9
 
 
@@ -46,7 +46,7 @@ def cycle_charges(time, current, reference, before=WINDOW_BEFORE_S, period=PERIO
 
 
 def read_pulses(wave, vdd, leads_s, repeat=REPEAT, tolerance=LEAD_TOLERANCE_S):
-    """The measured lead and charge of the last cycle at each asked lead."""
+    """The asked lead, the measured lead and the charge of the last cycle at each asked lead."""
     reference = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
     divider = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
     cycles = len(leads_s) * repeat
@@ -60,18 +60,20 @@ def read_pulses(wave, vdd, leads_s, repeat=REPEAT, tolerance=LEAD_TOLERANCE_S):
     if np.any(np.abs(miss - np.median(miss)) > tolerance):
         worst = np.max(np.abs(miss - np.median(miss)))
         raise SimulationError(f"a measured lead is {worst * 1e12:.1f} ps from the one asked")
-    charges = cycle_charges(wave["time"], wave["i(vctl)"], reference)
+    charges = cycle_charges(wave["time"], wave["i(vsense)"], reference)
     last = np.arange(repeat - 1, cycles, repeat)
-    return measured[last], charges[last]
+    return asked[last], measured[last], charges[last]
 
 
-def pulse_table(leads, charges):
-    """The charge table for the model: the zero lead averaged, then leads in order."""
+def pulse_table(asked, leads, charges):
+    """The charge table for the model on the measured leads, the cycles asked at zero
+    averaged into one point."""
+    asked = np.asarray(asked, dtype=float)
     leads = np.asarray(leads, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges))):
         raise SimulationError("a measured lead or charge is not finite")
-    zero = np.abs(leads) < ZERO_LEAD_S
+    zero = asked == 0
     if not np.any(zero) or np.sum(~zero) < 2:
         raise SimulationError("the run has no zero lead, or fewer than two leads either side")
     points = sorted(zip(leads[~zero], charges[~zero])) + [(float(np.mean(leads[zero])), float(np.mean(charges[zero])))]
@@ -83,16 +85,18 @@ def pulse_table(leads, charges):
 
 
 def pulse_gains(table, icp):
-    """Charge per lead over Icp t at each lead, the zero lead's offset taken out.
+    """Charge over Icp t at each lead, against the zero-lead cycle, whose lead and charge
+    are taken out, and the charge at zero lead.
 
     A lead sinks the pump's current from vctrl, so an ideal pump reads 1 on both sides."""
     leads = np.asarray(table.leads)
     charges = np.asarray(table.charges)
     offset = table(0.0)
+    middle = int(np.argmin(np.abs(leads)))
     gains = {}
-    for lead, charge in zip(leads, charges):
-        if abs(lead) >= ZERO_LEAD_S:
-            gains[lead] = -(charge - offset) / (icp * lead)
+    for index, (lead, charge) in enumerate(zip(leads, charges)):
+        if index != middle:
+            gains[lead] = -(charge - charges[middle]) / (icp * (lead - leads[middle]))
     if not all(np.isfinite(gain) for gain in gains.values()):
         raise SimulationError("a pulse gain is not finite")
     return offset, gains
@@ -108,6 +112,5 @@ def pulse_run(corner, vlock, code, maxstep, tolerance_line):
     settings = {"vlock": f"{vlock:.5f}", "icp": code, "tref": f"{FIRST_EDGE_S:.4e}",
                 "tstop": f"{stop:.4e}", "maxstep": f"{maxstep:.1e}"}
     run(folder, "bench/pump_pulse.sp", settings)
-    wave = measure.read_wrdata(folder / "pulse.txt", ["v(ref)", "v(div)", "i(vctl)"])
-    measured, charges = read_pulses(wave, corner.vdd, leads)
-    return pulse_table(measured, charges)
+    wave = measure.read_wrdata(folder / "pulse.txt", ["v(ref)", "v(div)", "i(vsense)"])
+    return pulse_table(*read_pulses(wave, corner.vdd, leads))

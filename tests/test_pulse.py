@@ -28,7 +28,7 @@ def made_up_run(leads, gain=1.0, offset=0.0, drop=None):
         current += square(time, [start], width, -np.sign(lead) * gain * ICP)
         current += square(time, [edge + 1e-9], 100e-12, offset / 100e-12)
     return {"time": time, "v(ref)": square(time, reference, 2e-9, VDD),
-            "v(div)": square(time, divider, 2e-9, VDD), "i(vctl)": current}
+            "v(div)": square(time, divider, 2e-9, VDD), "i(vsense)": current}
 
 
 LEADS = np.array(pulse.LEADS_PS) * 1e-12
@@ -40,15 +40,14 @@ def test_divider_edges_trail_the_reference_by_the_lead():
 
 
 def test_an_ideal_pump_reads_one_at_every_lead():
-    measured, charges = pulse.read_pulses(made_up_run(LEADS, offset=-0.2e-15), VDD, LEADS)
-    offset, gains = pulse.pulse_gains(pulse.pulse_table(measured, charges), ICP)
+    offset, gains = pulse.pulse_gains(pulse.pulse_table(*pulse.read_pulses(made_up_run(LEADS, offset=-0.2e-15), VDD,
+                                                                           LEADS)), ICP)
     assert offset == pytest.approx(-0.2e-15, rel=0.02)
     assert all(gain == pytest.approx(1.0, abs=0.02) for gain in gains.values())
 
 
 def test_a_half_pump_reads_a_half():
-    measured, charges = pulse.read_pulses(made_up_run(LEADS, gain=0.5), VDD, LEADS)
-    _, gains = pulse.pulse_gains(pulse.pulse_table(measured, charges), ICP)
+    _, gains = pulse.pulse_gains(pulse.pulse_table(*pulse.read_pulses(made_up_run(LEADS, gain=0.5), VDD, LEADS)), ICP)
     assert all(gain == pytest.approx(0.5, abs=0.02) for gain in gains.values())
 
 
@@ -70,18 +69,19 @@ def test_cycle_charge_needs_the_whole_cycle():
         pulse.cycle_charges(time, np.zeros_like(time), [4.5e-9])
 
 
-@pytest.mark.parametrize("leads, charges", [
-    ([20e-12, 50e-12, -20e-12], [1e-15, 2e-15, 3e-15]),  # no zero lead
-    ([0.0, 20e-12], [0.0, 1e-15]),  # one lead beside the zero
-    ([0.0, 20e-12, 50e-12], [0.0, np.nan, 1e-15]),
+@pytest.mark.parametrize("asked, leads, charges", [
+    ([20e-12, 50e-12, -20e-12], [20e-12, 50e-12, -20e-12], [1e-15, 2e-15, 3e-15]),  # no zero lead
+    ([0.0, 20e-12], [0.0, 20e-12], [0.0, 1e-15]),  # one lead beside the zero
+    ([0.0, 20e-12, 50e-12], [0.0, 20e-12, 50e-12], [0.0, np.nan, 1e-15]),
 ])
-def test_a_table_without_its_points_fails(leads, charges):
+def test_a_table_without_its_points_fails(asked, leads, charges):
     with pytest.raises(SimulationError):
-        pulse.pulse_table(leads, charges)
+        pulse.pulse_table(asked, leads, charges)
 
 
 def test_the_zero_leads_are_averaged_into_one_point():
-    table = pulse.pulse_table([0.0, 1e-12, 20e-12, -20e-12], [1e-16, 3e-16, -1e-15, 1e-15])
+    table = pulse.pulse_table([0.0, 0.0, 20e-12, -20e-12], [0.0, 1e-12, 20e-12, -20e-12],
+                              [1e-16, 3e-16, -1e-15, 1e-15])
     assert isinstance(table, PulseCharge)
     assert table.leads == pytest.approx((-20e-12, 0.5e-12, 20e-12))
     assert table.charges[1] == pytest.approx(2e-16)
