@@ -50,8 +50,9 @@ def two_run_bench(corner):
         print(f"{key} = {result[key]:.2f}")
     for key in ("pump_gain_ratio", "pump_offset_fc"):
         print(f"{key} = {result[key]:.4f}")
-    for key in ("start_frequency_ppm", "start_vctrl_mv", "step_error_typed_pct", "step_error_slope_pct",
-                "step_error_start_pct", "step_error_pulse_pct"):
+    for key in ("tuning_pole_mhz", "pulse_gain_lead_20ps", "pulse_gain_lag_20ps", "pulse_gain_lead_200ps",
+                "pulse_gain_lag_200ps", "start_frequency_ppm", "start_vctrl_mv", "step_error_typed_pct",
+                "step_error_slope_pct", "step_error_start_pct", "step_error_pulse_pct"):
         print(f"{key} = {result[key]:.4g}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     failed = [flag for flag in CHECK_FLAGS if not result[flag]]

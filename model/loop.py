@@ -5,6 +5,7 @@ import numpy as np
 from model import fits, loopeq, measure, pulse, trim
 from model.ring import lock_point, read_frequency, tuning_curves
 from model.spice import SimulationError, prepare, run, run_many
+from model.tuning_step import tuning_step
 
 REFERENCE_HZ = 250e6
 RATIO = 18
@@ -57,11 +58,28 @@ def pulse_charge(corner, vlock, code):
 
 def fitted_loop(corner, band, vlock, code):
     """The z-domain loop at the run's band, lock point and pump code, with the pump's
-    measured charge against the lead."""
+    measured charge against the lead and the ring's measured tuning response."""
     kvco = local_gain(corner, band, vlock)
     icp = fits.pump_current(fits.pump_curves(corner, [code]), code, vlock)
-    return loopeq.Loop(fits.corner_filter(corner), icp, kvco, RATIO, REFERENCE_HZ,
+    filter = fits.corner_filter(corner)
+    response = tuning_step(corner, band, vlock, filter)
+    return loopeq.Loop(filter, icp, kvco, RATIO, REFERENCE_HZ, tuning_pole_hz=response["tuning_pole_hz"],
                        pump=pulse_charge(corner, vlock, code))
+
+
+PULSE_LEADS_PS = (20, 200)
+
+
+def measured_inputs(loop, leads_ps=PULSE_LEADS_PS):
+    """The ring's tuning pole, and the pump's charge over Icp t at a lead and a lag of each
+    width, against the zero-lead charge."""
+    result = {"tuning_pole_mhz": loop.tuning_pole_hz / 1e6}
+    offset = loop.pump(0.0)
+    for lead in leads_ps:
+        for name, sign in (("lead", 1), ("lag", -1)):
+            width = sign * lead * 1e-12
+            result[f"pulse_gain_{name}_{lead}ps"] = -(loop.pump(width) - offset) / (loop.icp * width)
+    return result
 
 
 def ring_slope(curve, vlock):
@@ -153,6 +171,8 @@ def first_reference(wave, tref, period=1 / REFERENCE_HZ):
 def settling_comparison(corner, loop, wave, tref, curve, vlock, errors_ps):
     """The model with the settling run's own ring slope, started from that run's ring and
     filter, against the run; with the step error as each measured input joins."""
+    # The settling run's ring is a table, which follows vtune at once.
+    loop = dataclasses.replace(loop, tuning_pole_hz=np.inf)
     kvco = ring_slope(curve, vlock)
     start = run_start(wave, first_reference(wave, tref), vlock, kvco)
     result = comparison(corner, loop, errors_ps, start, kvco)
@@ -477,4 +497,5 @@ def run_two(corner):
     check = transistor_check(corner, wave, check_tref, model.icp, fits.corner_filter(corner))
 
     settled.pop("power_mw")
-    return {"band": band, "vlock_v": vlock, "icp_code": code, "divider_delay_ps": delay * 1e12, **settled, **check}
+    return {"band": band, "vlock_v": vlock, "icp_code": code, "divider_delay_ps": delay * 1e12, **settled, **check,
+            **measured_inputs(model)}

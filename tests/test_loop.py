@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model.loop import (LEAD_S, RELEASE_S, agreement_steps, correction_sign, divider_counts, divider_delay,
+from model.loop import (LEAD_S, RELEASE_S, agreement_steps, correction_sign, divider_counts, divider_delay, measured_inputs,
                         reference_delay, ring_curve, ring_slope, run_start, settling_cycle, settling_settings,
                         tolerance, trimmed_code)
 from model import trim
@@ -336,3 +336,19 @@ def test_agreement_steps_reach_zero_on_a_run_that_is_the_model():
     assert steps["pulse"] == pytest.approx(0.0, abs=1e-9)
     assert steps["typed"] > 10
     assert list(steps) == ["typed", "slope", "start", "pulse"]
+
+
+def test_measured_inputs_read_an_ideal_pump_as_one():
+    leads = (-200e-12, 0.0, 200e-12)
+    model = loopeq.Loop(FILTER, 50e-6, 3e9, 18, 250e6, tuning_pole_hz=2e9,
+                        pump=loopeq.PulseCharge(leads, tuple(1e-16 - 50e-6 * lead for lead in leads)))
+    inputs = measured_inputs(model)
+    assert inputs["tuning_pole_mhz"] == pytest.approx(2000)
+    assert all(inputs[key] == pytest.approx(1) for key in inputs if key.startswith("pulse_gain"))
+
+
+def test_measured_inputs_see_a_weak_lead_side():
+    leads = (-200e-12, 0.0, 200e-12)
+    model = loopeq.Loop(FILTER, 50e-6, 3e9, 18, 250e6, pump=loopeq.PulseCharge(leads, (10e-15, 0.0, -5e-15)))
+    assert measured_inputs(model)["pulse_gain_lead_200ps"] == pytest.approx(0.5)
+    assert measured_inputs(model)["pulse_gain_lag_200ps"] == pytest.approx(1.0)
