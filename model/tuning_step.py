@@ -53,7 +53,8 @@ def interval_mean(intervals, first, second, points=9):
 
 def fit_pole(intervals, shares, filter_tau, dwell=DWELL_S, final=FINAL_S):
     """The ring's own time constant behind the filter's R3-C3 pole, by least squares on
-    the period-by-period response, and the fit's rms misfit. The model is scaled, as the
+    the period-by-period response, and the fit's rms misfit; 0 where the response is as
+    fast as the filter's pole alone. The model is scaled, as the
     read is, by its own mean over the dwell's end."""
     intervals = np.atleast_2d(np.asarray(intervals, dtype=float))
     shares = np.asarray(shares, dtype=float)
@@ -70,8 +71,11 @@ def fit_pole(intervals, shares, filter_tau, dwell=DWELL_S, final=FINAL_S):
     low, high = np.log(POLE_RANGE_S[0]), np.log(POLE_RANGE_S[1])
     best = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-4})
     tau = float(np.exp(best.x))
-    if not (POLE_RANGE_S[0] * 1.01 < tau < POLE_RANGE_S[1] * 0.99):
-        raise SimulationError(f"the ring's tuning time constant {tau * 1e12:.1f} ps lies at the end of its range")
+    if tau > POLE_RANGE_S[1] * 0.99:
+        raise SimulationError(f"the ring's tuning time constant {tau * 1e9:.1f} ns lies at the end of its range")
+    # A response as fast as the filter's pole alone leaves no lag of the ring's own to find.
+    if tau < POLE_RANGE_S[0] * 1.01:
+        return 0.0, float(np.sqrt(misfit(low)))
     return tau, float(np.sqrt(best.fun))
 
 
@@ -93,6 +97,6 @@ def tuning_step(corner, band, vlock, filter):
         gains.append(-move / (levels[index] - levels[index - 1]))
         misfits.append(misfit)
     tau = float(np.mean(taus))
-    return {"tuning_pole_hz": 1 / (2 * np.pi * tau), "tuning_tau_up_ps": taus[0] * 1e12,
+    return {"tuning_pole_hz": 1 / (2 * np.pi * tau) if tau > 0 else np.inf, "tuning_tau_up_ps": taus[0] * 1e12,
             "tuning_tau_down_ps": taus[1] * 1e12, "tuning_gain_up_ghz_per_v": gains[0] / 1e9,
             "tuning_gain_down_ghz_per_v": gains[1] / 1e9, "tuning_misfit": max(misfits)}

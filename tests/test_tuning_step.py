@@ -57,3 +57,8 @@ def test_too_few_points_fail():
 
 def test_the_levels_step_both_ways_from_the_lock_point():
     assert tuning_step.step_levels(0.3) == pytest.approx([0.3, 0.31, 0.3, 0.29])
+
+
+def test_a_ring_as_fast_as_the_filter_has_no_lag_of_its_own():
+    intervals, shares, _ = tuning_step.period_response(ring_edges(1e-13), 5e-9, 5e-9, 15e-9)
+    assert tuning_step.fit_pole(intervals, shares, FILTER_TAU)[0] == pytest.approx(0.0, abs=30e-12)
