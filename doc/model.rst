@@ -179,6 +179,36 @@ after the start, as a share of that first error. Both series go to ``model_error
 The comparison is made with the settling run of the bench's two runs at every corner,
 and the bench says so in a note.
 
+The model compared with the settling run takes four inputs from that run or from benches
+at its lock point, in place of the typed ones:
+
+- The ring's slope is that of the settling run's own ring, a pwl table between the five
+  taps, on the segment that holds the lock voltage.
+- The start is read from the settling run before its first reference edge. The ring's
+  frequency is a least-squares period over the last 3 ns, referred to the lock voltage,
+  and enters the model as a fixed advance of the divider each cycle. The filter's nodes
+  start at vctrl's offset from the lock voltage, since the run saves vctrl alone and the
+  filter carries no current before the first edge.
+- The pump's charge is a table against the measured lead, from the ``pump-pulse`` job
+  (``bench/pump_pulse.sp``). Its detector, pump, filter and preset are those of the
+  settling run, at the trimmed code and the lock voltage, and the reference comes through
+  the same fixture. The divider is a pwl source that gives leads and lags of 20 to 200 ps
+  and zero, two cycles each, and the second cycle's charge through a 0 V source between
+  the pump and vctrl is read. Leads and lags alternate so that the filter stays near the
+  lock voltage. Between the table's points the charge is linear, and beyond its ends it
+  follows the end slopes.
+- The ring's tuning response is a pole fitted behind the filter's R3-C3 pole, from the
+  ``tuning-step`` job on the ring deck of the tuning runs (steps of +10 and -10 mV at the
+  lock voltage, 10 ns each, read a pair of ring periods at a time). It enters the model
+  of the transistor loop. The settling run's ring is a table, which follows vtune at once,
+  so its comparison has no tuning pole.
+
+The bench prints ``step_error_typed_pct`` (the fitted Kvco and Icp t, started at rest),
+then ``step_error_slope_pct``, ``step_error_start_pct`` and ``step_error_pulse_pct`` as
+each input joins in that order. The last is ``step_error_pct``. ``make agreement
+CORNER=..`` repeats the comparison from a loop run's settling waveforms and a
+``pump-pulse`` run at the same lock voltage and code, without running the loop again.
+
 Results
 -------
 
@@ -266,3 +296,88 @@ The loop bench fits the model at its own band and lock point and compares it wit
 settling run of its two runs at every corner (commit 7f7c864): ``step_error_pct`` read
 28.1% at tt, 17.2% at ss and 11.0% at ff. At tt the settling run undershoots to -86 ps
 from the 200 ps lead where the model reaches -30 ps.
+
+Model agreement by cause
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We repeated the comparison with ``make agreement`` from the settling waveforms of the loop
+runs in ``build/signoff/loop_tt``, ``loop_ss`` and ``loop_ff`` (commit 7f7c864, whose
+settling deck and cells are those of this commit), and ``pump-pulse`` runs at the same
+lock voltages and codes (``build/signoff/pump-pulse-tt``, ``-ss`` and ``-ff``). The step
+error as each measured input joins the model, in the bench's order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step error (%), limit 20
+     - tt
+     - ss
+     - ff
+   * - fitted Kvco, Icp t, started at rest
+     - 28.05
+     - 17.23
+     - 10.97
+   * - the settling run's ring slope
+     - 28.10
+     - 18.87
+     - 10.10
+   * - its start (ring frequency and filter)
+     - 11.63
+     - 25.22
+     - 14.06
+   * - the pump's measured pulse charge
+     - 5.05
+     - 8.60
+     - 1.49
+   * - start alone, pulse charge alone, both without the slope
+     - 11.08, 35.04, 5.36
+     - 23.66, 21.07, 9.49
+     - 16.28, 17.99, 2.51
+
+The two large causes work against each other, so their shares do not add. The settling
+run's ring starts 3820 ppm fast at tt (1180 at ss, 2720 at ff), because its table,
+linear between the five taps, gives 4.517 GHz at tt at the lock voltage where the
+transistor ring's search found 4.5 GHz, and that drift alone removes 15.3 ps of the lead a
+cycle. The pump puts less charge
+into the filter than Icp t, which slows the correction by about as much. The typed model
+had neither, which is why it came near the run at ss and ff. The ring's slope moves the
+figure by under 2 points at every corner (3.185 against 3.145 GHz/V at tt, 1.748 against
+1.693 at ss, 4.716 against 4.97 at ff). The filter starts within 3 uV of the lock voltage
+at every corner, so its start has no share.
+
+The pulse bench's charge over Icp t, against the zero-lead cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lead (ps)
+     - tt (Icp 54.4 uA)
+     - ss (Icp 88.9 uA)
+     - ff (Icp 42.7 uA)
+   * - 200 lead, 20 lead
+     - 0.75, 0.72
+     - 0.55, 0.58
+     - 0.78, 0.78
+   * - 20 lag, 200 lag
+     - 0.78, 0.67
+     - 0.66, 0.48
+     - 0.88, 0.77
+   * - zero-lead charge (fC)
+     - 0.05
+     - 0.01
+     - 0.32
+
+The shortfall holds at 20 ps as well as at 200 ps, so it is not the long pulses alone.
+With vctrl held at the lock voltage by a source instead of the filter, the same pump gave
+0.99 of Icp t from -200 to 200 ps at tt and 0.98 at ss (``build/signoff/pump-pulse-held-tt``
+and ``-ss``, commit db28fbb). The loss comes with vctrl's excursion on C2 and has not yet
+been traced inside the pump. It also accounts for most of the transistor check's
+``pump_gain_ratio`` of 0.48 at ss, where the pulse bench reads 0.58 and 0.66 at 20 ps,
+so the pump rather than the fit is low there.
+
+The ``tuning-step`` job found the transistor ring's response complete within about 1.2 ns
+of a 10 mV step. Behind the R3-C3 pole the fitted ring pole is 1.5 GHz at tt (41 and
+170 ps for the step up and down) and 3.0 GHz at ss (none resolved up, 106 ps down), with
+an rms misfit of 0.07 and 0.09 from a ripple of about 10% between pairs of periods. No
+lag near 160 MHz is there, and the settling run's table ring has none, so the tuning
+response has no share of the settling run's step error.
