@@ -342,8 +342,9 @@ cycle. The pump puts less charge
 into the filter than Icp t, which slows the correction by about as much. The typed model
 had neither, which is why it came near the run at ss and ff. The ring's slope moves the
 figure by under 2 points at every corner (3.185 against 3.145 GHz/V at tt, 1.748 against
-1.693 at ss, 4.716 against 4.97 at ff). The filter starts within 3 uV of the lock voltage
-at every corner, so its start has no share.
+1.693 at ss, 4.716 against 4.97 at ff). Neither loop deck releases the preset: pre is held
+low and the filter starts at the lock voltage. At the first reference edge vctrl was
+within 3 uV of it at every corner, so the filter's start has no share.
 
 The pulse bench's charge over Icp t, against the zero-lead cycle:
 
@@ -377,7 +378,8 @@ so the pump rather than the fit is low there.
 
 The ``tuning-step`` job found the transistor ring's response complete within about 1.2 ns
 of a 10 mV step. Behind the R3-C3 pole the fitted ring pole is 1.5 GHz at tt (41 and
-170 ps for the step up and down) and 3.0 GHz at ss (none resolved up, 106 ps down), with
-an rms misfit of 0.07 and 0.09 from a ripple of about 10% between pairs of periods. No
+170 ps for the step up and down), 3.0 GHz at ss (none resolved up, 106 ps down) and
+1.6 GHz at ff (71 and 124 ps), with an rms misfit of 0.07, 0.09 and 0.05 from a ripple of
+about 10% between pairs of periods (``build/signoff/tuning-step-tt``, ``-ss`` and ``-ff``). No
 lag near 160 MHz is there, and the settling run's table ring has none, so the tuning
 response has no share of the settling run's step error.
