@@ -381,12 +381,12 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
         "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench,
-        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench, "pump-pulse": pump_pulse_bench}
+        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench}
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("job", choices=sorted(JOBS) + ["crossings", "agreement", "tuning-step"])
+    parser.add_argument("job", choices=sorted(JOBS) + ["crossings", "agreement", "pump-pulse", "tuning-step"])
     parser.add_argument("--block", choices=sorted(crossings.CHECKS),
                         help="the crossings job's block, every block if omitted")
     corners = sorted(crossings.CROSSINGS) + sorted(crossings.locked_corners())
