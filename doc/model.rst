@@ -334,6 +334,10 @@ error as each measured input joins the model, in the bench's order:
      - 23.66, 21.07, 9.49
      - 16.28, 17.99, 2.51
 
+The loop bench itself, run at tt on commit e9702d7 (``build/signoff/loop-agree-tt``), read
+the same 5.05% with the pulse and tuning-step runs inside it, in 31.6 CPU-minutes. It was
+not run at ss or ff.
+
 The two large causes work against each other, so their shares do not add. The settling
 run's ring starts 3820 ppm fast at tt (1180 at ss, 2720 at ff), because its table,
 linear between the five taps, gives 4.517 GHz at tt at the lock voltage where the
