@@ -199,9 +199,10 @@ at its lock point, in place of the typed ones:
   follows the end slopes.
 - The ring's tuning response is a pole fitted behind the filter's R3-C3 pole, from the
   ``tuning-step`` job on the ring deck of the tuning runs (steps of +10 and -10 mV at the
-  lock voltage, 10 ns each, read a pair of ring periods at a time). It enters the model
-  of the transistor loop. The settling run's ring is a table, which follows vtune at once,
-  so its comparison has no tuning pole.
+  lock voltage, 10 ns each, read a pair of ring periods at a time). It found no pole
+  under 1.5 GHz at any corner (below), so the loop bench does not run it and its model
+  has no tuning pole. The settling run's ring is a table, which follows vtune at once, so
+  its comparison would have none either.
 
 The bench prints ``step_error_typed_pct`` (the fitted Kvco and Icp t, started at rest),
 then ``step_error_slope_pct``, ``step_error_start_pct`` and ``step_error_pulse_pct`` as
