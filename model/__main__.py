@@ -2,7 +2,7 @@ import argparse
 import resource
 import sys
 
-from model import crossings, figures, fits, measure, plant_cases, ring
+from model import crossings, figures, fits, measure, plant_cases, ring, trim
 from model.bias_mismatch import bias_mismatch
 from model.jitter import NOISE_NODES, standalone
 from model.leakage import LIMIT_MV, pload_leakage, worst_shift
@@ -81,14 +81,30 @@ def figures_bench():
         print(f"vlock_{label}_v = {point['vtune']:.4f}")
         print(f"kvco_{label}_ghz_per_v = {point['kvco'] / 1e9:.4f}")
         print(f"code_{label} = {point['code']}")
+        print(f"code_{label}_edge_low = {min(point['edge_codes'])}")
+        print(f"code_{label}_edge_high = {max(point['edge_codes'])}")
         print(f"bw_{label}_mhz = {point['fc'] / 1e6:.3f}")
+        print(f"bw_{label}_edge_low_mhz = {point['fc_low'] / 1e6:.3f}")
+        print(f"bw_{label}_edge_high_mhz = {point['fc_high'] / 1e6:.3f}")
         print(f"pm_{label}_deg = {point['pm']:.2f}")
         print(f"spur_{label}_dbc = {point['spur']:.2f}")
+    print("note: bw_min_mhz, bw_max_mhz and pm_min_deg take every code that a slope count "
+          f"{trim.COUNT_EDGE} edge either way at each tap gives; bw_chosen_* are the bands that the search keeps")
+    for ratio, point in sorted(figures.centred(points).items()):
+        print(f"chosen_n{ratio}_band = {point['band']}")
     for key, value in result.items():
         print(f"{key} = {value:.4g}", flush=True)
 
-    # Jitter and cold start come from modules of their own; each fails loudly if absent.
     failures = []
+    step, band, tap = fits.search_step(fit["vtunes"], fit["curves"])
+    print(f"search_step_edges = {step:.2f}")
+    print(f"search_step_band = {band}")
+    print(f"search_step_tap_v = {tap:.3f}")
+    if not fits.step_resolved(step):
+        failures.append(f"bands {band} and {band + 1} are {step:.2f} edges apart at {tap:.3f} V in a "
+                        f"{trim.SEARCH_CYCLES}-cycle count, within the count's edge at both counts")
+
+    # Jitter and cold start come from modules of their own; each fails loudly if absent.
     plant_path = corner.folder / "plant.json"
     for keys, figure in ((("rj_ps",), lambda: {"rj_ps": print_jitter(corner, points, fit)}),
                          (("lock_time_us", "settle_time_us"), lambda: figures.cold_start(plant_path))):

@@ -20,10 +20,12 @@ def operating_points(vtunes, curves, holders, pumps):
             frequency = curves[band]
             vtune = fits.lock_vtune(vtunes, frequency, target)
             code = fits.trimmed_code(vtunes, frequency, ratio)
+            edge_codes = fits.trimmed_codes(vtunes, frequency, ratio)
             points.append({
-                "ratio": ratio, "band": band, "vtune": vtune, "code": code,
+                "ratio": ratio, "band": band, "vtune": vtune, "code": code, "edge_codes": edge_codes,
                 "kvco": abs(fits.gain_at(vtunes, frequency, vtune)),
                 "icp": fits.pump_current(pumps, code, vtune),
+                "edge_icps": [fits.pump_current(pumps, each, vtune) for each in edge_codes],
                 "centring": min(frequency[1] - target, target - frequency[5]) / (frequency[1] - frequency[5]),
             })
     if not points:
@@ -31,27 +33,40 @@ def operating_points(vtunes, curves, holders, pumps):
     return points
 
 
-def loop_at(point, filter):
-    return loopeq.Loop(filter, point["icp"], point["kvco"], point["ratio"], REFERENCE_HZ)
+def loop_at(point, filter, icp=None):
+    return loopeq.Loop(filter, point["icp"] if icp is None else icp, point["kvco"], point["ratio"], REFERENCE_HZ)
 
 
 # LOOP FIGURES
 
 def loop_figures(points, filter, net_charge):
-    """Crossover and margin over every point; the spur, worst of the ratios, from the
-    detector bench's net charge scaled to each point's code."""
+    """Crossover and margin over every point and every code that the count's edge can give
+    there, and over the band that the search keeps for each ratio; the spur, worst of the
+    ratios, from the detector bench's net charge scaled to each point's code."""
     for point in points:
         point["fc"], point["pm"] = loopeq.phase_margin(loop_at(point, filter))
+        edges = [loopeq.phase_margin(loop_at(point, filter, icp)) for icp in point.get("edge_icps", [])]
+        crossovers = [point["fc"]] + [fc for fc, _ in edges]
+        point["fc_low"], point["fc_high"] = min(crossovers), max(crossovers)
+        point["pm_low"] = min([point["pm"]] + [pm for _, pm in edges])
         charge = abs(net_charge) * (trim.ICP_FIXED_CODES + point["code"]) / (trim.ICP_FIXED_CODES + DETECTOR_CODE)
         ripple = loopeq.ripple_amplitude(filter, charge, REFERENCE_HZ)
         point["spur"] = loopeq.spur_dbc(point["kvco"], ripple, REFERENCE_HZ)
 
-    bandwidths = {index: point["fc"] for index, point in enumerate(points)}
-    low = min(bandwidths.values())
-    _, high = measure.worst(bandwidths)
-    _, least_margin = measure.worst({index: -point["pm"] for index, point in enumerate(points)})
+    chosen = list(centred(points).values())
+    _, least_margin = measure.worst({index: -point["pm_low"] for index, point in enumerate(points)})
     _, spur = measure.worst({index: point["spur"] for index, point in enumerate(points)})
-    return {"bw_min_mhz": low / 1e6, "bw_max_mhz": high / 1e6, "pm_min_deg": -least_margin, "spur_dbc": spur}
+    return {"bw_min_mhz": lowest(points) / 1e6, "bw_max_mhz": highest(points) / 1e6,
+            "bw_chosen_min_mhz": lowest(chosen) / 1e6, "bw_chosen_max_mhz": highest(chosen) / 1e6,
+            "pm_min_deg": -least_margin, "spur_dbc": spur}
+
+
+def lowest(points):
+    return -measure.worst({index: -point["fc_low"] for index, point in enumerate(points)})[1]
+
+
+def highest(points):
+    return measure.worst({index: point["fc_high"] for index, point in enumerate(points)})[1]
 
 
 def centred(points):

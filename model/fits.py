@@ -158,15 +158,43 @@ def gain_at(vtunes, frequency, vtune):
     return float(PchipInterpolator(np.asarray(vtunes, dtype=float), np.asarray(frequency, dtype=float))(vtune, 1))
 
 
-def tap_count(frequency):
+def tap_count(frequency, cycles=trim.SLOPE_CYCLES):
     """Divide-by-two edges in one count window at a ring frequency."""
-    return int(np.floor(trim.COUNT_CYCLES * frequency / 2 / REFERENCE_HZ))
+    return int(np.floor(cycles * frequency / 2 / REFERENCE_HZ))
+
+
+def slope_counts(vtunes, frequency):
+    return [tap_count(np.interp(tap, vtunes, frequency)) for tap in taps(vtunes)]
 
 
 def trimmed_code(vtunes, frequency, ratio):
-    """The logic's icp code from the counts that the curve gives at the three taps."""
-    counts = [tap_count(np.interp(tap, vtunes, frequency)) for tap in taps(vtunes)]
-    return trim.icp_code(ratio, trim.half_window_slope(*counts, ratio))
+    """The logic's icp code from the slope counts that the curve gives at the three taps."""
+    return trim.icp_code(ratio, trim.half_window_slope(*slope_counts(vtunes, frequency), ratio))
+
+
+def trimmed_codes(vtunes, frequency, ratio):
+    """Every code that the slope counts give with the count's edge at each tap."""
+    return trim.edge_codes(ratio, slope_counts(vtunes, frequency))
+
+
+def search_step(vtunes, curves, cycles=trim.SEARCH_CYCLES):
+    """The smallest step between neighbouring measured bands at the centre tap and at the
+    end taps, in edges of a search count, with its band and tap."""
+    steps = []
+    for band in sorted(curves):
+        if band + 1 not in curves:
+            continue
+        for tap in taps(vtunes):
+            step = abs(np.interp(tap, vtunes, curves[band + 1]) - np.interp(tap, vtunes, curves[band]))
+            steps.append((cycles * step / 2 / REFERENCE_HZ, band, tap))
+    if not steps:
+        raise ValueError("no two neighbouring bands measured")
+    return min(steps)
+
+
+def step_resolved(step):
+    """A band step in search-count edges stays clear of the count's edge at both counts."""
+    return step > 2 * trim.COUNT_EDGE
 
 
 # PUMP
@@ -336,7 +364,8 @@ def fit_corner(corner):
 
     codes = {0, trim.ICP_CODES - 1}
     for ratio, target in zip(RATIOS, targets):
-        codes |= {trimmed_code(rings.vtunes, rings.curves[band], ratio) for band in holders[target]}
+        for band in holders[target]:
+            codes.update(trimmed_codes(rings.vtunes, rings.curves[band], ratio))
     pumps = pump_curves(corner, codes)
     unit = unit_current(pumps, corner.vdd)
 

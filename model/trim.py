@@ -1,7 +1,14 @@
-# COUNT WINDOW
-COUNT_CYCLES = 64  # reference cycles a count
+from itertools import product
+
+# COUNT WINDOWS
 SETTLE_CYCLES = 8  # reference cycles from a tap change to the count
+SEARCH_CYCLES = 16  # successive-approximation and bracket counts
+SLOPE_CYCLES = 256  # the chosen band's two slope counts
 HALF_EDGES_PER_DIV = {16: 8, 18: 9, 20: 10}  # divide-by-two edges per divider edge
+
+# A count starts and stops on reference edges that fall anywhere in a divide-by-two
+# period, so it reads up to one edge either way of the edges that the frequency gives.
+COUNT_EDGE = 1
 
 # PUMP CODE
 # Icp = (ICP_FIXED_CODES + code) * unit, the unit being a fraction of vdd across a
@@ -9,22 +16,23 @@ HALF_EDGES_PER_DIV = {16: 8, 18: 9, 20: 10}  # divide-by-two edges per divider e
 ICP_FIXED_CODES = 24
 ICP_CODES = 128
 
-# The gain, in codes times divide-by-two edges, puts the crossover at 11.1 MHz on the
-# half window's average slope: fc = Icp R1 |Kvco| / (2 pi N), with
-# |Kvco| = slope / (half window * COUNT_CYCLES * Tref / 2), a 0.15 V half window,
-# R1 = 7 kohm and a 1.25 uA unit at 0.70 V. The local gain at a lock point departs from
-# that average by up to 40% at ff, and 153 puts the model bench's spread over every lock
-# point at tt, ss and ff inside 8 to 16 MHz (design failures, "Bandwidth over 16 MHz at ff").
-TRIM_GAIN = 153
+# The gain, in codes times divide-by-two edges of a SLOPE_CYCLES count, sets
+# fc = Icp R1 |Kvco| / (2 pi N) with |Kvco| = slope / (half window * SLOPE_CYCLES * Tref / 2),
+# a 0.15 V half window, R1 = 7 kohm and a 1.25 uA unit at 0.70 V. The local gain at a lock
+# point departs from that average by up to 40%, so the value is not the nominal 12.5 MHz one
+# but the one that puts the measured lowest and highest bandwidths over tt, ss and ff
+# equally far inside 8 and 16 MHz, in ratio.
+TRIM_GAIN = 649
 
 
-def target_count(ratio):
-    """Divide-by-two edges in one count window at lock."""
-    return COUNT_CYCLES * HALF_EDGES_PER_DIV[ratio]
+def target_count(ratio, cycles=SLOPE_CYCLES):
+    """Divide-by-two edges in a count window at lock."""
+    return cycles * HALF_EDGES_PER_DIV[ratio]
 
 
 def half_window_slope(count_low_tap, count_centre, count_high_tap, ratio):
-    """Counts over the half window that holds the target. The low tap is the fast end."""
+    """Counts over the half window that holds the target, from slope counts. The low tap
+    is the fast end."""
     if not count_low_tap > count_centre > count_high_tap:
         raise ValueError("tap counts must fall from the low tap to the high tap")
     if target_count(ratio) >= count_centre:
@@ -38,3 +46,19 @@ def icp_code(ratio, slope):
         raise ValueError("slope must be positive")
     code = (2 * TRIM_GAIN * ratio + slope) // (2 * slope) - ICP_FIXED_CODES
     return max(0, min(ICP_CODES - 1, code))
+
+
+def edge_codes(ratio, counts):
+    """Every code that the slope counts give when each tap reads up to COUNT_EDGE edges
+    either way, the half window's choice included."""
+    codes = set()
+    offsets = range(-COUNT_EDGE, COUNT_EDGE + 1)
+    for shifts in product(offsets, repeat=len(counts)):
+        shifted = [count + shift for count, shift in zip(counts, shifts)]
+        try:
+            codes.add(icp_code(ratio, half_window_slope(*shifted, ratio)))
+        except ValueError:
+            continue
+    if not codes:
+        raise ValueError(f"counts {counts} give no code")
+    return sorted(codes)

@@ -1,7 +1,8 @@
-// Band search: successive approximation at the centre tap, then the bracket check at the end taps.
+// Band search: successive approximation at the centre tap, the bracket check at the end taps, then the chosen band's slope counts.
 module band_search #(
   parameter int SETTLE_CYCLES = 8,
-  parameter int COUNT_CYCLES  = 64
+  parameter int SEARCH_CYCLES = 16,
+  parameter int SLOPE_CYCLES  = 256
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -33,30 +34,38 @@ module band_search #(
   localparam logic [3:0] NEXT_LOW    = 4'd5;
   localparam logic [3:0] NEXT_HIGH   = 4'd6;
   localparam logic [3:0] DECIDE      = 4'd7;
-  localparam logic [3:0] FORCED_MID  = 4'd8;
-  localparam logic [3:0] FORCED_LOW  = 4'd9;
-  localparam logic [3:0] FORCED_HIGH = 4'd10;
+  localparam logic [3:0] FORCED_LOW  = 4'd8;
+  localparam logic [3:0] FORCED_HIGH = 4'd9;
+  localparam logic [3:0] SLOPE_MID   = 4'd10;
+  localparam logic [3:0] SLOPE_END   = 4'd11;
+
+  localparam int SCALE = SLOPE_CYCLES / SEARCH_CYCLES;
 
   logic [3:0]  step;
   logic [1:0]  bit_index;
   logic [3:0]  found;             // successive approximation result
   logic        found_any;
-  logic [7:0]  timer;
+  logic [8:0]  timer;
   logic [11:0] count;
   logic        counted;
   logic [11:0] chosen_mid, chosen_low, chosen_high;
   logic [11:0] next_mid, next_low, next_high;
+  logic [11:0] slope_mid;
   logic        has_next;
 
-  logic [11:0] target;
-  assign target = {2'b00, ratio, 6'b000000};
+  logic [11:0] target, slope_target;
+  assign target       = 12'(ratio) * 12'(SEARCH_CYCLES);
+  assign slope_target = 12'(ratio) * 12'(SLOPE_CYCLES);
 
   // COUNT WINDOW
   logic [11:0] count_sum;
   logic        not_above;       // the trial band is at or below the target
-  assign count_sum = count + {6'b0, delta};
-  assign not_above = count_sum <= target;
-  assign counted = busy && step != DECIDE && timer == 8'(SETTLE_CYCLES + COUNT_CYCLES - 1);
+  logic        slope_count;
+  assign count_sum   = count + {6'b0, delta};
+  assign not_above   = count_sum <= target;
+  assign slope_count = step == SLOPE_MID || step == SLOPE_END;
+  assign counted     = busy && step != DECIDE &&
+                       timer == 9'(SETTLE_CYCLES + (slope_count ? SLOPE_CYCLES : SEARCH_CYCLES) - 1);
 
   // BRACKET AND CENTRING
   logic        chosen_brackets, next_brackets, next_better;
@@ -92,6 +101,7 @@ module band_search #(
       next_mid     <= '0;
       next_low     <= '0;
       next_high    <= '0;
+      slope_mid    <= '0;
       has_next     <= 1'b0;
       count_low    <= '0;
       count_centre <= '0;
@@ -109,16 +119,17 @@ module band_search #(
       has_next  <= 1'b0;
       bit_index <= 2'd3;
       if (override) begin
-        step <= FORCED_MID;
+        step <= FORCED_LOW;
         band <= override_band;
+        tap  <= TAP_LOW;
       end else begin
         step <= APPROXIMATE;
         band <= 4'b1000;
       end
     end else if (busy && step != DECIDE) begin
       // settle at the tap, then add up the divide-by-two edges
-      timer <= timer + 8'd1;
-      if (timer >= 8'(SETTLE_CYCLES))
+      timer <= timer + 9'd1;
+      if (timer >= 9'(SETTLE_CYCLES))
         count <= count_sum;
 
       if (counted) begin
@@ -178,47 +189,60 @@ module band_search #(
             tap       <= TAP_CENTRE;
             band      <= band - 4'd1;
           end
-          FORCED_MID: begin
-            chosen_mid <= count_sum;
-            step       <= FORCED_LOW;
-            tap        <= TAP_LOW;
-          end
           FORCED_LOW: begin
             chosen_low <= count_sum;
             step       <= FORCED_HIGH;
             tap        <= TAP_HIGH;
           end
           FORCED_HIGH: begin
-            count_centre <= chosen_mid;
-            count_low    <= chosen_low;
-            count_high   <= count_sum;
-            step         <= IDLE;
-            tap          <= TAP_CENTRE;
-            busy         <= 1'b0;
-            done         <= 1'b1;
+            count_low  <= 12'(chosen_low * SCALE);
+            count_high <= 12'(count_sum * SCALE);
+            step       <= SLOPE_MID;
+            tap        <= TAP_CENTRE;
+          end
+          // The lock point's half window is picked on the long centre count, the one
+          // that the trim picks it on.
+          SLOPE_MID: begin
+            slope_mid <= count_sum;
+            step      <= SLOPE_END;
+            tap       <= (slope_target >= count_sum) ? TAP_LOW : TAP_HIGH;
+          end
+          SLOPE_END: begin
+            count_centre <= slope_mid;
+            if (tap == TAP_LOW)
+              count_low <= count_sum;
+            else
+              count_high <= count_sum;
+            step <= IDLE;
+            tap  <= TAP_CENTRE;
+            busy <= 1'b0;
+            done <= 1'b1;
           end
           default: step <= IDLE;
         endcase
       end
     end else if (busy) begin
       // DECIDE
-      busy <= 1'b0;
-      done <= 1'b1;
-      step <= IDLE;
+      // The end tap that the slope counts skip keeps the bracket count, scaled, for the
+      // trim's check that the counts fall.
       if (next_better) begin
         band         <= band + 4'd1;
-        count_centre <= next_mid;
-        count_low    <= next_low;
-        count_high   <= next_high;
+        count_centre <= 12'(next_mid * SCALE);
+        count_low    <= 12'(next_low * SCALE);
+        count_high   <= 12'(next_high * SCALE);
       end else begin
-        count_centre <= chosen_mid;
-        count_low    <= chosen_low;
-        count_high   <= chosen_high;
+        count_centre <= 12'(chosen_mid * SCALE);
+        count_low    <= 12'(chosen_low * SCALE);
+        count_high   <= 12'(chosen_high * SCALE);
       end
       if (!chosen_brackets && !next_brackets) begin
+        busy      <= 1'b0;
+        done      <= 1'b1;
+        step      <= IDLE;
         failed    <= 1'b1;
         fail_high <= (has_next ? next_low : chosen_low) < target;
-      end
+      end else
+        step <= SLOPE_MID;
     end
 
 endmodule

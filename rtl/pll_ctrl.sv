@@ -4,7 +4,8 @@ module pll_ctrl #(
   // settles to 1% in 4.6 of its 25 ns time constants, 213 ns in all; 64 cycles is 256 ns.
   parameter int BIAS_CYCLES   = 64,
   parameter int SETTLE_CYCLES = 8,
-  parameter int COUNT_CYCLES  = 64,
+  parameter int SEARCH_CYCLES = 16,
+  parameter int SLOPE_CYCLES  = 256,
   parameter int LOCK_CYCLES   = 1024
 ) (
   input  logic        refclk,
@@ -78,7 +79,7 @@ module pll_ctrl #(
     .search_start, .trim_start, .state
   );
 
-  band_search #(.SETTLE_CYCLES(SETTLE_CYCLES), .COUNT_CYCLES(COUNT_CYCLES)) search (
+  band_search #(.SETTLE_CYCLES(SETTLE_CYCLES), .SEARCH_CYCLES(SEARCH_CYCLES), .SLOPE_CYCLES(SLOPE_CYCLES)) search (
     .clk(refclk), .rst_n, .start(search_start), .ratio, .delta,
     .override(band_override), .override_band(band_value),
     .band, .tap(preset_sel), .busy(), .done(search_done),
@@ -86,7 +87,7 @@ module pll_ctrl #(
     .count_low, .count_centre, .count_high
   );
 
-  pump_trim trim (
+  pump_trim #(.SLOPE_CYCLES(SLOPE_CYCLES)) trim (
     .clk(refclk), .rst_n, .start(trim_start), .ratio,
     .count_low, .count_centre, .count_high,
     .override(icp_override), .override_code(icp_value),

@@ -1,7 +1,8 @@
 // Pump code from the band's measured gain over the half window that holds the target.
 module pump_trim #(
-  parameter int TRIM_GAIN        = 153,
-  parameter int ICP_FIXED_CODES  = 24
+  parameter int TRIM_GAIN        = 649,
+  parameter int ICP_FIXED_CODES  = 24,
+  parameter int SLOPE_CYCLES     = 256
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -24,7 +25,7 @@ module pump_trim #(
   logic [11:0] target;
   logic [11:0] measured_slope;
   logic        monotonic;
-  assign target         = {2'b00, ratio, 6'b000000};
+  assign target         = 12'(ratio) * 12'(SLOPE_CYCLES);
   assign monotonic      = count_low > count_centre && count_centre > count_high;
   assign measured_slope = (target >= count_centre) ? count_low - count_centre : count_centre - count_high;
 

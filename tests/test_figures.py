@@ -50,7 +50,7 @@ def test_operating_points_from_curves():
     curves = {band: 3.3e9 * 1.05**band * (1 - 0.6 * (np.asarray(VTUNES) - 0.35)) for band in range(16)}
     holders = {ratio * 250e6: [band for band in curves if fits.brackets(curves[band], ratio * 250e6)]
                for ratio in fits.RATIOS}
-    codes = {fits.trimmed_code(VTUNES, curves[b], r) for r in fits.RATIOS for b in holders[r * 250e6]}
+    codes = {code for r in fits.RATIOS for b in holders[r * 250e6] for code in fits.trimmed_codes(VTUNES, curves[b], r)}
     pumps = {code: (np.linspace(0.15, 0.55, 41), np.full(41, (trim.ICP_FIXED_CODES + code) * 1.25e-6),
                     np.full(41, (trim.ICP_FIXED_CODES + code) * 1.25e-6)) for code in codes}
     points = figures.operating_points(VTUNES, curves, holders, pumps)
@@ -176,3 +176,21 @@ def test_jitter_without_a_band_at_n18_fails(monkeypatch):
     points = [dict(point(1e-4, ratio=16, code=16), band=16)]
     with pytest.raises(SimulationError):
         figures.random_jitter(None, points, FILTER, 100e-12)
+
+
+def test_count_edge_codes_widen_the_extremes():
+    plain = point(100e-6)
+    edged = dict(point(100e-6), edge_codes=[31, 32, 33], edge_icps=[95e-6, 100e-6, 105e-6])
+    nominal = figures.loop_figures([plain], FILTER, 0.5e-15)
+    result = figures.loop_figures([edged], FILTER, 0.5e-15)
+    assert result["bw_min_mhz"] < nominal["bw_min_mhz"]
+    assert result["bw_max_mhz"] > nominal["bw_max_mhz"]
+    assert edged["fc_low"] < edged["fc"] < edged["fc_high"]
+
+
+def test_chosen_figure_from_the_better_centred_band():
+    kept = dict(point(100e-6, centring=0.4), band=8)
+    other = dict(point(160e-6, centring=0.1), band=9)
+    result = figures.loop_figures([other, kept], FILTER, 0.5e-15)
+    assert result["bw_chosen_max_mhz"] == pytest.approx(kept["fc"] / 1e6)
+    assert result["bw_max_mhz"] == pytest.approx(other["fc"] / 1e6)

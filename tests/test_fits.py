@@ -96,8 +96,9 @@ def test_lock_point_outside_or_on_a_rising_curve_fails(frequency, target):
 
 
 def test_tap_count():
-    assert fits.tap_count(4.5e9) == 576
-    assert fits.tap_count(4.5e9 - 1e5) == 575
+    assert fits.tap_count(4.5e9) == 2304
+    assert fits.tap_count(4.5e9 - 1e5) == 2303
+    assert fits.tap_count(4.5e9, trim.SEARCH_CYCLES) == 144
 
 
 def test_trimmed_code_uses_the_half_window_holding_the_target():
@@ -212,3 +213,20 @@ def test_plant_keys_and_shape():
     assert "interpolated" in document["source"] and "bands 5, 6" in document["source"]
     assert document["wide_threshold_s"] == pytest.approx(2.3e-10)
     json.dumps(document)
+
+
+def test_search_step_of_neighbouring_bands():
+    curves = {band: synthetic(band) for band in (6, 7, 8)}
+    step, band, tap = fits.search_step(VTUNES, curves)
+    expected = trim.SEARCH_CYCLES * (synthetic(7) - synthetic(6))[5] / 2 / 250e6
+    assert step == pytest.approx(expected)
+    assert (band, tap) == (6, VTUNES[5])
+    assert fits.step_resolved(step)
+
+
+def test_search_step_within_the_count_edge_fails():
+    close = {6: synthetic(6), 7: synthetic(6) * 1.003}
+    step, _, _ = fits.search_step(VTUNES, close)
+    assert not fits.step_resolved(step)
+    with pytest.raises(ValueError):
+        fits.search_step(VTUNES, {6: synthetic(6), 8: synthetic(8)})

@@ -190,8 +190,8 @@ def test_errors_table_missing_or_garbled_fails(tmp_path, text):
 
 
 def test_trimmed_code_from_the_lock_point_taps():
-    # Taps 4.75, 4.5 and 4.2 GHz count 608, 576 and 537; the target 576 takes the fast half.
-    assert trimmed_code(CURVE) == (2 * trim.TRIM_GAIN * 18 + 32) // 64 - trim.ICP_FIXED_CODES
+    # Taps 4.75, 4.5 and 4.2 GHz count 2432, 2304 and 2150; the target 2304 takes the fast half.
+    assert trimmed_code(CURVE) == (2 * trim.TRIM_GAIN * 18 + 128) // 256 - trim.ICP_FIXED_CODES
     with pytest.raises(ValueError):
         trimmed_code({tap: 4.5e9 for tap in CURVE})
 

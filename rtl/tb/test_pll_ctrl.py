@@ -5,7 +5,7 @@ import cocotb
 import numpy as np
 
 from model.plant import read_plant
-from model.trim import COUNT_CYCLES, half_window_slope
+from model.trim import SEARCH_CYCLES, SLOPE_CYCLES, half_window_slope
 from rtl.tb.harness import (BAND, CTRL, CTRL_BAND_OVERRIDE, CTRL_ENABLE, CTRL_ICP_OVERRIDE, CTRL_RELOCK,
                             ICP, STATE_FAILED, STATUS, TRIM, Harness)
 
@@ -171,7 +171,7 @@ async def target_on_band_boundary(dut, offset):
     centre = [np.interp(data["taps_v"][1], data["vtune_v"], curve) for curve in data["f_hz"]]
     band = int(np.searchsorted(centre, 4.5e9)) - 1
     boundary = (centre[band] + centre[band + 1]) / 2
-    one_count = 2 / (COUNT_CYCLES / data["fref_hz"])
+    one_count = 2 / (SEARCH_CYCLES / data["fref_hz"])
     harness = await start(dut, plant_data("tt", (boundary + offset * one_count) / 18), 18)
     assert await lock_or_fail(harness) == "locked"
 
@@ -240,7 +240,7 @@ async def trimmed_gain(dut, corner):
         band = (await harness.read(BAND)) & 0xF
         trim = await harness.read(TRIM)
         measured, code = trim & 0xFFF, trim >> 16 & 0x3F
-        edges = COUNT_CYCLES / data["fref_hz"] / 2
+        edges = SLOPE_CYCLES / data["fref_hz"] / 2
         counts = [harness.plant.band_frequency(band, tap) * edges for tap in data["taps_v"]]
         own = half_window_slope(*counts, ratio)
         worst = max(worst, abs(measured / own - 1))

@@ -4,7 +4,7 @@ from cocotb.triggers import RisingEdge
 
 from model.trim import icp_code, target_count
 
-SLOPES = list(range(1, 160)) + [200, 300, 500, 1000, 2047]
+SLOPES = list(range(1, 160)) + [200, 300, 500, 1000, 1500]
 
 
 async def trim(dut, ratio, low, centre, high):
