@@ -3,11 +3,37 @@ import re
 import tempfile
 from pathlib import Path
 
+from model import trim
 from model.spice import ROOT, SimulationError
 
 RATIOS = (16, 18, 20)
 FIGURES = ("lock_time_us", "settle_time_us")
 SETTLED_S = 25e-12
+REFERENCE_S = 4e-9
+
+# SCHEDULE
+# The logic's fixed waits, which the model's count lengths add to.
+BIAS_CYCLES = 64
+APPROXIMATION_COUNTS = 4  # at the centre tap, a fifth when the search ends at band 0
+BRACKET_COUNTS = 2  # the chosen band's end taps, and the next band's when it may hold the target
+QUIET_CYCLES = 4 * 32  # lock after four quiet windows
+
+
+def shortest_schedule_us():
+    """Reset release to the earliest lock that the search, slope counts and lock detector allow."""
+    search = (APPROXIMATION_COUNTS + BRACKET_COUNTS) * (trim.SETTLE_CYCLES + trim.SEARCH_CYCLES)
+    slope = 2 * (trim.SETTLE_CYCLES + trim.SLOPE_CYCLES)
+    return (BIAS_CYCLES + search + slope + QUIET_CYCLES) * REFERENCE_S * 1e6
+
+
+def check_schedule(times):
+    """A lock sooner than the schedule means the logic does not count for the model's lengths."""
+    shortest = shortest_schedule_us()
+    early = {ratio: figures["lock_time_us"] for ratio, figures in times.items()
+             if figures["lock_time_us"] < shortest}
+    if early:
+        raise SimulationError(f"locked at {', '.join(f'{value:.3f} us at N = {ratio}' for ratio, value in early.items())}, "
+                              f"before the {shortest:.3f} us that the count lengths allow")
 
 
 def settling_cycle(errors, limit=SETTLED_S):
@@ -50,9 +76,11 @@ def cold_start(plant_path, folder=None, ratios=RATIOS):
                               f"{', '.join(missed) or 'cases missing'}")
     try:
         times = json.loads(times_path.read_text())
-        return {ratio: {figure: float(times[str(ratio)][figure]) for figure in FIGURES} for ratio in ratios}
+        times = {ratio: {figure: float(times[str(ratio)][figure]) for figure in FIGURES} for ratio in ratios}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SimulationError(f"{times_path}: cold start times not read ({error!r})") from None
+    check_schedule(times)
+    return times
 
 
 def main():

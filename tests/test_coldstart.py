@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from model.coldstart import cold_start, settling_cycle
+from model import trim
+from model.coldstart import check_schedule, cold_start, settling_cycle, shortest_schedule_us
 from model.spice import SimulationError
 from rtl.tb import test_cold_start as bench
 
@@ -81,3 +82,18 @@ def test_weak_pump_slows_settling_and_lock(tmp_path):
 def test_cold_start_rejects_a_ratio_it_cannot_run(tmp_path):
     with pytest.raises(SimulationError):
         cold_start(CASES / "plant_tt.json", tmp_path / "run", ratios=(17,))
+
+
+# SCHEDULE
+
+def test_lock_sooner_than_the_count_lengths_allow_fails():
+    shortest = shortest_schedule_us()
+    check_schedule({16: {"lock_time_us": shortest + 0.5}, 18: {"lock_time_us": shortest}})
+    with pytest.raises(SimulationError, match="N = 20"):
+        check_schedule({18: {"lock_time_us": shortest + 0.5}, 20: {"lock_time_us": shortest - 0.1}})
+
+
+def test_schedule_follows_the_count_lengths(monkeypatch):
+    nominal = shortest_schedule_us()
+    monkeypatch.setattr(trim, "SLOPE_CYCLES", 64)
+    assert shortest_schedule_us() == pytest.approx(nominal - 2 * 192 * 4e-3)
