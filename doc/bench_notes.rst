@@ -1714,7 +1714,9 @@ ratio plus div_phase.
    * - ``band_search``
      - successive approximation over the 16 bands at the centre tap, a fifth count when
        it ends at band 0, the end-tap counts of the chosen band and of its neighbour on
-       the target's side, the better-centred of two bracketing bands, fail low or fail high
+       the target's side, the better-centred of two bracketing bands, fail low or fail
+       high, all in 16-cycle counts; then the kept band's slope counts of 256 cycles at
+       the centre tap and at the end tap of the half window that holds the target
    * - ``pump_trim``
      - icp code from the half window that holds the target, by the arithmetic of
        ``model/trim.py`` in a restoring divider; register override

@@ -96,9 +96,15 @@ the file's ``source`` says which.
 
 Each figure is taken over every band and ratio whose end-tap frequencies hold N·fref.
 The lock point comes from a monotone cubic through the 7 points and Kvco is its slope
-there. The pump code is the logic's (``model.trim.icp_code``) from the counts that the
-curve gives at the three taps, and Icp is the mean of up and dn at the lock point at that
-code. The spur scales the detector bench's charge (taken at code 32) by (24 + code)/56.
+there. The pump code is the logic's (``model.trim.icp_code``) from the 256-cycle slope
+counts that the curve gives at the taps, and Icp is the mean of up and dn at the lock point
+at that code. A count can read one divide-by-two edge either way, so every tap is also
+moved by one edge up and down, and the pump is run at every code that this gives. The
+bandwidth and margin rows take the lowest and highest of those codes at each point, and
+the centre count's edge can also move the lock point into the other half window. The
+bench prints the same figures for the band that the search keeps at each ratio
+(``bw_chosen_min_mhz`` and ``bw_chosen_max_mhz``), beside the rows over every band. The
+spur scales the detector bench's charge (taken at code 32) by (24 + code)/56.
 
 Random jitter comes from ``model.jitter``. Its kick run, the cells' .noise and the bias
 and pump runs are made once a corner, at the best-centred lock point of N = 18. For N = 16
