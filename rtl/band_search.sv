@@ -1,4 +1,4 @@
-// Band search: successive approximation at the centre tap, the bracket check at the end taps, then the chosen band's slope counts.
+// Band search: successive approximation, the bracket check and the chosen band's slope counts.
 module band_search #(
   parameter int SETTLE_CYCLES = 8,
   parameter int SEARCH_CYCLES = 16,
