@@ -940,6 +940,51 @@ loads raised the overlap at ss from 38% to 56% but widened the gain's spread at 
 found at the end of the session and is not mended: a smaller tuning share with the overlap
 at ss held another way, or the longer slope counts of the plan's budget, are the next steps.
 
+Bandwidth with the count's edge
+-------------------------------
+The chosen band's two slope counts are now 256 cycles and the search and bracket counts
+16, and the model's bandwidth rows take every code that one edge either way at each tap
+gives. The trim gain is 648 in 256-cycle edges (153 at 64 cycles before), the value that
+puts the lowest and highest bandwidths of tt, ss and ff equally far from 8 and 16 MHz in
+ratio. The model bench on commit 12486cf read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - every band that holds a target
+     - band the search keeps
+     - least margin
+   * - tt
+     - 7.47 to 14.82 MHz
+     - 10.56 to 11.85 MHz
+     - 64.4 deg
+   * - ff
+     - 8.35 to 17.08 MHz
+     - 11.50 to 11.93 MHz
+     - 58.6 deg
+
+ss was not run on this commit. The same trim on the ss curves of the previous model run
+gives about 8.8 to 13.0 MHz. The rows still miss at their extremes, tt's lowest at N = 20
+in band 13 at 0.480 V and ff's highest at N = 16 in band 5 and N = 18 in band 7, where the
+local gain departs from the half window's average by 0.65 and 1.40. At ff the codes are
+small (13 and 14 there), so one edge moves the code by one, about 2.5% of the current. The
+attempts so far:
+
+- gain 153 at 64-cycle counts, no edge modelled: 7.02 MHz at tt, 16.22 MHz at ff;
+- gain 612 at 256-cycle counts with the edge, worked in Python on the curves and pump runs
+  of the previous model runs: 7.11 MHz at tt, 16.22 MHz at ff;
+- gain 648, centred (above): 7.47 MHz at tt, 17.08 MHz at ff.
+
+A quadratic through the three tap counts, its slope taken at the lock point that the
+quadratic puts at the target, follows the gain's bend far better on the present curves.
+Worked in Python on the model bench's curves, with the far end tap taken from the 16-cycle
+bracket count times 16, one edge either way at every tap and a gain of 640, it gives 8.36
+to 13.91 MHz at tt, 8.37 to 12.82 MHz at ss and 9.31 to 15.18 MHz at ff. Codes that had no
+pump run there were scaled from the nearest one by their units. This needs no further
+count, so the cold start keeps its length, but the trim's divider must also solve for the
+lock point, and it is not built yet.
+
 Whole transistor loop too slow for CI
 -------------------------------------
 The whole PLL deck now holds about 1160 transistors (the phase latch, the window
