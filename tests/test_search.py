@@ -77,7 +77,7 @@ def test_slow_bias_widens_the_first_count():
     counts = search.Counts(plant, bias_cycles=0, settle_cycles=8)
     plant["bias_settle_s"] = 213e-9
     assert len(counts(8, "centre", 0, "centre")) > 1
-    assert len(counts(8, "centre", 3, "centre")) == 1
+    assert len(counts(8, "centre", 6, "centre")) == 1
 
 
 def test_rtl_parameter(tmp_path):

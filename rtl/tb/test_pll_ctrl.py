@@ -6,7 +6,7 @@ import numpy as np
 
 from model.plant import read_plant
 from model.search import DECISIONS, decision_plant, holders, predict, rtl_parameter
-from model.trim import COUNT_CYCLES, half_window_slope
+from model.trim import SEARCH_CYCLES, SLOPE_CYCLES, half_window_slope
 from rtl.tb.harness import (BAND, CTRL, CTRL_BAND_OVERRIDE, CTRL_ENABLE, CTRL_ICP_OVERRIDE, CTRL_RELOCK,
                             ICP, STATE_FAILED, STATUS, TRIM, Harness)
 
@@ -313,7 +313,7 @@ async def trimmed_gain(dut, corner):
         band = (await harness.read(BAND)) & 0xF
         trim = await harness.read(TRIM)
         measured, code = trim & 0xFFF, trim >> 16 & 0x3F
-        edges = COUNT_CYCLES / data["fref_hz"] / 2
+        edges = SLOPE_CYCLES / data["fref_hz"] / 2
         counts = [harness.plant.band_frequency(band, tap) * edges for tap in data["taps_v"]]
         own = half_window_slope(*counts, ratio)
         worst = max(worst, abs(measured / own - 1))
