@@ -2,6 +2,11 @@ window testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
+
+* At -40 C the middle node of each comparator's idle hysteresis leg, and most nodes of
+* the disabled block, are held by leakage alone, and the operating point at ff ran to
+* NaN. Every node therefore carries 10 Gohm to ground, as in the whole PLL deck.
+.options rshunt=1e10
 .param high=1 direction=1 span=15m rise=750n
 .param tap={high > 0.5 ? 5*vdd/7 : 2*vdd/7}
 
