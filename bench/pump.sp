@@ -58,10 +58,10 @@ set step = "$&step_now"
 set middle = "$&middle_now"
 set levels = ( low middle high )
 
-foreach code 0 32 63
+foreach code 0 32 63 64 127
   let bits = $code
   let k = 0
-  while k < 6
+  while k < 7
     if floor(bits/2)*2 ne bits
       alter vc$&k dc=0
     else
@@ -148,6 +148,7 @@ alter vc2 dc=$supply
 alter vc3 dc=$supply
 alter vc4 dc=$supply
 alter vc5 dc=0
+alter vc6 dc=$supply
 alter vup dc=0
 alter vdn dc=0
 tran 0.5p 21n 0 1p

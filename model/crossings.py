@@ -170,10 +170,11 @@ def judge_pfd(log):
 
 # PUMP
 # The window budget of the loop gain: up and down each within 5% of their mid-window
-# value at the lowest, middle and highest codes, and within 5% of each other there.
-# The unit current is meant to be a share of vdd across a resistor of the filter's
-# kind, so Icp R1 / vdd at code 32 must also hold within 5% of typical.
-PUMP_CODES = (0, 32, 63)
+# value at the lowest and highest codes, at both sides of the top bit's step and at
+# code 32, and within 5% of each other there. The unit current is meant to be a share
+# of vdd across a resistor of the filter's kind, so Icp R1 / vdd at code 32 must also
+# hold within 5% of typical.
+PUMP_CODES = (0, 32, 63, 64, 127)
 PUMP_TOLERANCE_PCT = 5
 
 

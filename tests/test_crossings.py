@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import crossings, ring
+from model import crossings, ring, trim
 from model.spice import SimulationError
 
 
@@ -126,6 +126,22 @@ def test_pump_icp_r1_against_typical(current, scale, message):
 ])
 def test_pump_names_the_worst_deviation(changes, worst):
     assert crossings.judge_pump(pump(**changes), pump(), 1.0).failures == [f"{worst} off mid-window"]
+
+
+def test_pump_codes_span_the_seven_bit_trim():
+    assert min(crossings.PUMP_CODES) == 0
+    assert max(crossings.PUMP_CODES) == trim.ICP_CODES - 1
+
+
+def test_pump_top_code_is_judged():
+    verdict = crossings.judge_pump(pump(dn_dev_pct_code127=5.2), pump(), 1.0)
+    assert verdict.failures == ["dn at code 127 5.2% off mid-window"]
+
+
+def test_pump_six_bit_log_fails():
+    six_bit = "\n".join(line for line in pump().splitlines() if not line.split(" =")[0].endswith(("code64", "code127")))
+    with pytest.raises(SimulationError, match="code64"):
+        crossings.judge_pump(six_bit, pump(), 1.0)
 
 
 @pytest.mark.parametrize("changes, worst", [
