@@ -9,6 +9,13 @@ window testbench
 .options rshunt=1e10
 .param high=1 direction=1 span=15m rise=750n
 .param tap={high > 0.5 ? 5*vdd/7 : 2*vdd/7}
+.param start={tap-direction*span}
+
+* START
+* Each output is held at the level its start asks for while the operating point is
+* found, and released at the first step, as the whole PLL deck holds the detector's
+* flip-flops. Left free, the operating point at ff 15 mV below the low tap ran to NaN.
+.ic v(vlow)={start < 2*vdd/7 ? vdd : 0} v(vhigh)={start > 5*vdd/7 ? vdd : 0}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -18,7 +25,7 @@ ven en 0 {vdd}
 
 * CONTROL VOLTAGE
 * From span below the tap to span above it (direction 1) or back, after 50 ns at rest.
-vctrl vctrl 0 pwl(0 {tap-direction*span} 50n {tap-direction*span} {50n+rise} {tap+direction*span})
+vctrl vctrl 0 pwl(0 {start} 50n {start} {50n+rise} {tap+direction*span})
 
 * BLOCKS
 Xon vctrl vlow vhigh en vdd_on 0 window
@@ -85,13 +92,14 @@ foreach high 1 0
 
 * RESPONSE
 * A step from 50 mV on one side of the tap to 50 mV on the other, in 1 ns, timed
-* from its middle.
+* from its middle. At ff and -40 C a 10 ps step through the low comparator's snap sent
+* an iterate to NaN, so these runs take 5 ps steps and end 10 ns after the step.
   foreach direction 1 -1
     alterparam direction=$direction
     alterparam span=50m
     alterparam rise=1n
     reset
-    tran 0.1n 150n 0 0.01n
+    tran 0.1n 60n 0 5p
     let half = vecmax(v(vdd))/2
     if $high > 0
       meas tran crossing when v(vhigh)=$&half cross=1 from=50n
