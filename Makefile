@@ -47,8 +47,15 @@ jitter:
 temperature:
 	signoff sim $(CONFIG) loop -D job=temperature --corner tt --out build/signoff/temperature
 
-window pfd-wide div-state:
+pfd-wide div-state:
 	signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# signoff sim exits 1 here because the loop bench's own rows are not printed, so the
+# job's own verdict line is checked.
+window:
+	-signoff sim $(CONFIG) loop -D job=window --corner $(CORNER) --out build/signoff/window-$(CORNER)
+	grep -E "^(high|low|hysteresis|supply|off|inside|tap|response)_|^(failures|verdict)" build/signoff/window-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^verdict: pass" build/signoff/window-$(CORNER)/spec/loop/$(CORNER)/command.log
 
 # signoff sim exits 1 here because the loop bench's own rows are not printed, so the
 # job's own verdict line is checked. ss is the default, where leakage is highest.

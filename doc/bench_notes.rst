@@ -1538,7 +1538,7 @@ figures are compared with their own run at tt.
    * - pump
      - ``bench/pump.sp``
      - up and down stay within 5% of their mid-window value and of each other at codes
-       0, 32 and 63, and Icp R1 / vdd at code 32 is within 5% of tt
+       0, 32, 63, 64 and 127, and Icp R1 / vdd at code 32 is within 5% of tt
    * - preset
      - ``bench/preset.sp``
      - the taps are within 2% of 2/7, 1/2 and 5/7 of vdd, each is held within 2 mV, and
