@@ -2296,10 +2296,9 @@ What was not run:
 Wide-pulse flag, window comparators and phase latch
 ---------------------------------------------------
 These blocks feed the lock detector and the pump trim. Every figure in this section is
-from the schematic at ``wire=2``, run by hand with the locked corner's header as
-``model.crossings`` writes it, one ngspice run at a time. None of these benches has been
-run through ``signoff sim`` yet, and the whole loop has not been run with the blocks in
-place, because ``ip/pll.sp`` does not instantiate them yet.
+from the schematic at ``wire=2``. The window comparators' runs are ``make window`` through
+``signoff sim``. The others were run by hand with the locked corner's header as
+``model.crossings`` writes it, one ngspice run at a time.
 
 The detector's flag is set while up or dn has been high longer than an RC delay of
 16 kOhm and 12 fF, and a clear of three gate delays after ref's rising edge resets the
@@ -2370,52 +2369,65 @@ other in 1 ns for the response, timed from the step's middle. A disabled copy in
 deck gives the off current and shows its outputs stay low. Thresholds are in mV from the
 tap (enter is the edge that raises the output).
 
-Run C1 is ``bench/window.sp`` at tt from its operating point, 6.8 CPU-minutes. Run C2 is
-the same deck at ff, started from rest with ``uic`` and a ramped supply because ff has no
-operating point. In C2 the low comparator's rising ramp and one of its steps stopped in
-ngspice (design failures, "Window operating point at ff"), so only the figures shown
-exist. The final design was not run at ss.
+Every node carries 10 GOhm to ground, as in the whole PLL deck, because at -40 C the
+middle node of each comparator's idle hysteresis leg and most nodes of the disabled copy
+are held by leakage alone. Each output is held at the level its start asks for while the
+operating point is found, and released at the first step. The response runs take 5 ps
+steps, because at ff a 10 ps step through the low comparator's snap sent an iterate to
+NaN. Runs C3, C4 and C5 are ``make window`` at tt, ss and ff, which took 7.0, 7.7 and
+7.4 minutes of wall time on a shared machine, and each passes.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt (C1)
-     - ff (C2)
-   * - vhigh rises, from the 0.50 / 0.525 V tap (mV)
+     - tt (C3)
+     - ss (C4)
+     - ff (C5)
+   * - vhigh rises, from the high tap (mV)
      - -2.63
+     - -3.05
      - -2.40
    * - vhigh falls (mV)
      - -5.45
+     - -6.67
      - -4.58
-   * - vlow rises, from the 0.20 / 0.21 V tap (mV)
+   * - vlow rises, from the low tap (mV)
      - +1.13
+     - +0.63
      - +1.42
    * - vlow falls (mV)
      - +4.36
-     - not read
+     - +4.94
+     - +3.93
    * - hysteresis, high and low (mV)
      - 2.8, 3.2
-     - 2.2, not read
+     - 3.6, 4.3
+     - 2.2, 2.5
    * - response to 50 mV, vhigh rise and fall (ns)
-     - 1.67, 0.48
+     - 1.67, 0.49
+     - 2.27, 0.59
      - 1.16, 0.39
    * - response to 50 mV, vlow rise and fall (ns)
      - 1.46, 0.46
-     - not read, 0.37
+     - 1.96, 0.57
+     - 0.99, 0.37
    * - supply enabled (uA)
      - 13.5
+     - 11.3
      - 17.4
    * - supply disabled (uA)
-     - 0.004
-     - 0.001
+     - 0.007
+     - 0.087
+     - 0.003
    * - outputs inside the window and disabled (V, largest)
      - 2e-6
-     - 1e-6
+     - 1e-4
+     - 2e-8
 
-At tt every threshold is within 5.5 mV of its tap. The earlier design with an eight-fin
-mirror read -3.2 and -8.3 mV on the high side at ss (its hysteresis was 5.1 mV), which is
-why the mirror went to twelve fins.
+Every threshold is within 6.7 mV of its tap, against the 10 mV that the check allows. The
+earlier design with an eight-fin mirror read -3.2 and -8.3 mV on the high side at ss (its
+hysteresis was 5.1 mV), which is why the mirror went to twelve fins.
 
 The phase latch takes pre1, pre2, count0 and count1 of the TSPC divider into four
 master-slave flip-flops on ref's falling edge, and a static decode of 20 product terms
