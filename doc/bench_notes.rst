@@ -1592,11 +1592,11 @@ switches, C the bias with its disabled current printed only, D the TSPC divider 
      - pass
      - A
    * - pump
-     - Icp R1 / vdd -21.4%
-     - Icp R1 / vdd +31.0%
-     - dn 5.5% off mid-window at code 63
-     - Icp R1 / vdd -39.1%
-     - A
+     - pass
+     - up against down -5.3% at code 0
+     - dn 6.1% off mid-window at code 127
+     - pass
+     - G
    * - preset
      - pass
      - pass
@@ -1641,10 +1641,46 @@ tt, ss and ff. In run B the preset's taps at ss_passives_low were 0.191, 0.331 a
 1.35 uA at ff_hot_low and 0.67 uA at ss_passives_low (run C), against 0.01 uA at the
 cold crossings.
 
-The pump's Icp R1 / vdd check stands for the unit current of vdd across a resistor of the
-filter's kind, which the pump does not have yet, so its three failures stand until that
-pump is built. At ss_passives_low Icp R1 / vdd is within 3.3% of tt, but dn at code 63 is
-5.5% off its mid-window value.
+Run G is the seven-bit pump with its vdd/R unit. Icp R1 / vdd holds within 0.5% of tt at
+every crossing, and the two hot crossings miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run G)
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - up at code 32, mid-window (uA)
+     - 54.0
+     - 81.3
+     - 80.9
+     - 59.8
+   * - worst departure from mid-window (%, limit 5)
+     - 1.1
+     - 4.5 (dn, code 127)
+     - 6.1 (dn, code 127)
+     - 1.5
+   * - up against down, worst (%, limit 5)
+     - +3.3
+     - -5.3 (code 0)
+     - -2.9 (code 0)
+     - +2.8
+   * - Icp R1 / vdd against tt (%, limit 5)
+     - -0.3
+     - -0.0
+     - -0.5
+     - -0.2
+
+At ff_hot_low down carries 1.586 uA a unit at code 0, 1.478 at code 63 and 1.460 at
+code 127. The excess (3.0, 1.6 and 0 uA) follows the fins of the slices that are off,
+about 1.5 nA for each off slvt fin of the source slices at 125 C, while up gains 1.3 uA
+at code 0. The off slices' leakage is therefore a larger share of the 24 fixed units at
+code 0 on the down side. At ss_passives_low down falls from 215.9 to 202.8 uA at
+vdd - 0.15 V at code 127. There the source node sits at 0.541 V, 26 mV above vctrl, and
+the slices' middle node at 0.568 V, so the top devices of the self-cascode have only
+27 mV left.
 
 Before its swing control the ring's swing missed the ``vco`` bench's 170 mV floor at
 ss_cold (130 to 166 mV) and ff_passives_high (102 to 159 mV, run E), and its 230 mV
@@ -1682,10 +1718,13 @@ Every failing row is listed in the sign-off pending list.
    * - F
      - ``python3 -m model crossings --block ring``
      - 40.1
+   * - G
+     - ``make crossings BLOCK=pump``
+     - 24.5
 
 Run A took 127 minutes of wall time on one core. An earlier rerun of the TSPC divider did
 not finish, and two attempts at run E stopped in ngspice (2.2 CPU-minutes, see the design
-failures). Neither is counted. The six runs come to 239.4 CPU-minutes. The TSPC
+failures). Neither is counted. Runs A to F come to 239.4 CPU-minutes. The TSPC
 divider's 4.0 GHz input adds about 1.7 CPU-minutes a crossing.
 
 
