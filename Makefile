@@ -47,7 +47,7 @@ jitter:
 temperature:
 	signoff sim $(CONFIG) loop -D job=temperature --corner tt --out build/signoff/temperature
 
-window pfd-wide:
+pfd-wide:
 	signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 # signoff sim exits 1 here because the loop bench's own rows are not printed, so the
@@ -57,7 +57,13 @@ div-state div-state-fast:
 	grep -E "^(samples_|lock_samples_|wrong_|late_|words_ok|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/*/command.log
 	grep -q "^words_ok = 1" build/signoff/$@-$(CORNER)/spec/loop/*/command.log
 
-# As above. ss is the default, where leakage is highest.
+window:
+	-signoff sim $(CONFIG) loop -D job=window --corner $(CORNER) --out build/signoff/window-$(CORNER)
+	grep -E "^(high|low|hysteresis|supply|off|inside|tap|response)_|^(failures|verdict)" build/signoff/window-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^verdict: pass" build/signoff/window-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# signoff sim exits 1 here because the loop bench's own rows are not printed, so the
+# job's own verdict line is checked. ss is the default, where leakage is highest.
 pload-leakage:
 	-signoff sim $(CONFIG) loop -D job=pload-leakage --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss) --out build/signoff/pload-leakage
 	grep -E "^(filter_kohm|band|worst_)" build/signoff/pload-leakage/spec/loop/*/command.log

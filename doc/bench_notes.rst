@@ -1538,7 +1538,7 @@ figures are compared with their own run at tt.
    * - pump
      - ``bench/pump.sp``
      - up and down stay within 5% of their mid-window value and of each other at codes
-       0, 32 and 63, and Icp R1 / vdd at code 32 is within 5% of tt
+       0, 32, 63, 64 and 127, and Icp R1 / vdd at code 32 is within 5% of tt
    * - preset
      - ``bench/preset.sp``
      - the taps are within 2% of 2/7, 1/2 and 5/7 of vdd, each is held within 2 mV, and
@@ -1592,11 +1592,11 @@ switches, C the bias with its disabled current printed only, D the TSPC divider 
      - pass
      - A
    * - pump
-     - Icp R1 / vdd -21.4%
-     - Icp R1 / vdd +31.0%
-     - dn 5.5% off mid-window at code 63
-     - Icp R1 / vdd -39.1%
-     - A
+     - pass
+     - up against down -5.3% at code 0
+     - dn 6.1% off mid-window at code 127
+     - pass
+     - G
    * - preset
      - pass
      - pass
@@ -1641,10 +1641,46 @@ tt, ss and ff. In run B the preset's taps at ss_passives_low were 0.191, 0.331 a
 1.35 uA at ff_hot_low and 0.67 uA at ss_passives_low (run C), against 0.01 uA at the
 cold crossings.
 
-The pump's Icp R1 / vdd check stands for the unit current of vdd across a resistor of the
-filter's kind, which the pump does not have yet, so its three failures stand until that
-pump is built. At ss_passives_low Icp R1 / vdd is within 3.3% of tt, but dn at code 63 is
-5.5% off its mid-window value.
+Run G is the seven-bit pump with its vdd/R unit. Icp R1 / vdd holds within 0.5% of tt at
+every crossing, and the two hot crossings miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (run G)
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - up at code 32, mid-window (uA)
+     - 54.0
+     - 81.3
+     - 80.9
+     - 59.8
+   * - worst departure from mid-window (%, limit 5)
+     - 1.1
+     - 4.5 (dn, code 127)
+     - 6.1 (dn, code 127)
+     - 1.5
+   * - up against down, worst (%, limit 5)
+     - +3.3
+     - -5.3 (code 0)
+     - -2.9 (code 0)
+     - +2.8
+   * - Icp R1 / vdd against tt (%, limit 5)
+     - -0.3
+     - -0.0
+     - -0.5
+     - -0.2
+
+At ff_hot_low down carries 1.586 uA a unit at code 0, 1.478 at code 63 and 1.460 at
+code 127. The excess (3.0, 1.6 and 0 uA) follows the fins of the slices that are off,
+about 1.5 nA for each off slvt fin of the source slices at 125 C, while up gains 1.3 uA
+at code 0. The off slices' leakage is therefore a larger share of the 24 fixed units at
+code 0 on the down side. At ss_passives_low down falls from 215.9 to 202.8 uA at
+vdd - 0.15 V at code 127. There the source node sits at 0.541 V, 26 mV above vctrl, and
+the slices' middle node at 0.568 V, so the top devices of the self-cascode have only
+27 mV left.
 
 Before its swing control the ring's swing missed the ``vco`` bench's 170 mV floor at
 ss_cold (130 to 166 mV) and ff_passives_high (102 to 159 mV, run E), and its 230 mV
@@ -1682,10 +1718,13 @@ Every failing row is listed in the sign-off pending list.
    * - F
      - ``python3 -m model crossings --block ring``
      - 40.1
+   * - G
+     - ``make crossings BLOCK=pump``
+     - 24.5
 
 Run A took 127 minutes of wall time on one core. An earlier rerun of the TSPC divider did
 not finish, and two attempts at run E stopped in ngspice (2.2 CPU-minutes, see the design
-failures). Neither is counted. The six runs come to 239.4 CPU-minutes. The TSPC
+failures). Neither is counted. Runs A to F come to 239.4 CPU-minutes. The TSPC
 divider's 4.0 GHz input adds about 1.7 CPU-minutes a crossing.
 
 
@@ -2382,10 +2421,9 @@ What was not run:
 Wide-pulse flag, window comparators and phase latch
 ---------------------------------------------------
 These blocks feed the lock detector and the pump trim. Every figure in this section is
-from the schematic at ``wire=2``, run by hand with the locked corner's header as
-``model.crossings`` writes it, one ngspice run at a time. None of these benches has been
-run through ``signoff sim`` yet, and the whole loop has not been run with the blocks in
-place, because ``ip/pll.sp`` does not instantiate them yet.
+from the schematic at ``wire=2``. The window comparators' runs are ``make window`` through
+``signoff sim``. The others were run by hand with the locked corner's header as
+``model.crossings`` writes it, one ngspice run at a time.
 
 The detector's flag is set while up or dn has been high longer than an RC delay of
 16 kOhm and 12 fF, and a clear of three gate delays after ref's rising edge resets the
@@ -2456,52 +2494,65 @@ other in 1 ns for the response, timed from the step's middle. A disabled copy in
 deck gives the off current and shows its outputs stay low. Thresholds are in mV from the
 tap (enter is the edge that raises the output).
 
-Run C1 is ``bench/window.sp`` at tt from its operating point, 6.8 CPU-minutes. Run C2 is
-the same deck at ff, started from rest with ``uic`` and a ramped supply because ff has no
-operating point. In C2 the low comparator's rising ramp and one of its steps stopped in
-ngspice (design failures, "Window operating point at ff"), so only the figures shown
-exist. The final design was not run at ss.
+Every node carries 10 GOhm to ground, as in the whole PLL deck, because at -40 C the
+middle node of each comparator's idle hysteresis leg and most nodes of the disabled copy
+are held by leakage alone. Each output is held at the level its start asks for while the
+operating point is found, and released at the first step. The response runs take 5 ps
+steps, because at ff a 10 ps step through the low comparator's snap sent an iterate to
+NaN. Runs C3, C4 and C5 are ``make window`` at tt, ss and ff, which took 7.0, 7.7 and
+7.4 minutes of wall time on a shared machine, and each passes.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt (C1)
-     - ff (C2)
-   * - vhigh rises, from the 0.50 / 0.525 V tap (mV)
+     - tt (C3)
+     - ss (C4)
+     - ff (C5)
+   * - vhigh rises, from the high tap (mV)
      - -2.63
+     - -3.05
      - -2.40
    * - vhigh falls (mV)
      - -5.45
+     - -6.67
      - -4.58
-   * - vlow rises, from the 0.20 / 0.21 V tap (mV)
+   * - vlow rises, from the low tap (mV)
      - +1.13
+     - +0.63
      - +1.42
    * - vlow falls (mV)
      - +4.36
-     - not read
+     - +4.94
+     - +3.93
    * - hysteresis, high and low (mV)
      - 2.8, 3.2
-     - 2.2, not read
+     - 3.6, 4.3
+     - 2.2, 2.5
    * - response to 50 mV, vhigh rise and fall (ns)
-     - 1.67, 0.48
+     - 1.67, 0.49
+     - 2.27, 0.59
      - 1.16, 0.39
    * - response to 50 mV, vlow rise and fall (ns)
      - 1.46, 0.46
-     - not read, 0.37
+     - 1.96, 0.57
+     - 0.99, 0.37
    * - supply enabled (uA)
      - 13.5
+     - 11.3
      - 17.4
    * - supply disabled (uA)
-     - 0.004
-     - 0.001
+     - 0.007
+     - 0.087
+     - 0.003
    * - outputs inside the window and disabled (V, largest)
      - 2e-6
-     - 1e-6
+     - 1e-4
+     - 2e-8
 
-At tt every threshold is within 5.5 mV of its tap. The earlier design with an eight-fin
-mirror read -3.2 and -8.3 mV on the high side at ss (its hysteresis was 5.1 mV), which is
-why the mirror went to twelve fins.
+Every threshold is within 6.7 mV of its tap, against the 10 mV that the check allows. The
+earlier design with an eight-fin mirror read -3.2 and -8.3 mV on the high side at ss (its
+hysteresis was 5.1 mV), which is why the mirror went to twelve fins.
 
 The first phase latch took pre1, pre2, count0 and count1 of the TSPC divider into four
 master-slave flip-flops on ref's falling edge, and a static decode of 20 product terms
