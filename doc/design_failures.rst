@@ -1049,3 +1049,14 @@ the fit also finds an offset of -0.33 fC a cycle. The pump's charge for short pu
 no bench of its own yet, so it is not known whether the pump, the detector's overlap or
 the fit's short span of errors is the cause. The model takes Icp t, and at tt, where the fit reads 0.83, the
 settling run still undershoots far more than the model.
+
+Pump down switches at twice their fins
+--------------------------------------
+At the ss_passives_low crossing the seven-bit pump's dn at code 127 fell 6.1% below its
+mid-window value at vdd - 0.15 V, with 26 mV across the down switch. NPD and NPDB at 192
+fins instead of 96 brought it to 4.5%, inside the 5%. At 125 C the off switch then leaked
+into vctrl: at ff_hot_low up at code 0 fell from 36.06 to 35.18 uA and up against down
+went from -5.3% to -7.6%, while Icp R1 / vdd moved to -2.7% at ff_hot_low and -2.2% at
+ss_passives_low (``make crossings BLOCK=pump``). The switches stay at 96 fins. The two
+misses pull against each other, so the fix must give the slices headroom without adding
+leakage, or cut the off slices' leakage.
