@@ -339,7 +339,8 @@ The loop, the logic and the model had landed, and random jitter and the quadratu
 were far off. The plan was read again with the figures of the clean-clone runs on commits
 945f570 and 46164ff. R4-1 to R4-6 and R4-22 concern the ring's noise and skew, and the
 rows below give the run that now covers each. R4-7 to R4-21 concern the evidence behind
-the logic, the model and the ff check, and are not yet run.
+the logic, the model and the ff check. Where a row names the clean-clone run of CIRUN,
+that is the run of ``.ci/run`` on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +423,132 @@ the logic, the model and the ff check, and are not yet run.
        against its closed form, with and without a loop.
      - ``rj_pload_ps``: 0.28 ps at ff, which has the passives' low end (0.8 and 0.8),
        on commit 7f3e124, and 0.23 and 0.14 ps at tt and ss on commit 7f7c864.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R4-7
+     - The ff transistor check passed on made-up waveforms with a divider that stops after
+       3 edges and with a dead pump and a ring 0.5% fast.
+     - serious
+     - The check needs exactly 9 divider periods of 18 ring edges, every error under a
+       quarter of a reference period and the error moving toward zero, and the pump's
+       fitted gain is the row ``loop_pump_gain`` (0.5 to 2 of Icp).
+     - Unit tests on both made-up cases (both fail). ``loop`` bench at tt, ss and ff in
+       the clean-clone run of CIRUN.
+   * - R4-8
+     - The cold start read 3.304 or 3.432 us on every plant file and did not move with
+       the pump.
+     - moderate
+     - The model bench also prints ``settle_time_us``, the time until the plant's phase
+       error stays within 25 ps. The shortest lock time that the count lengths allow
+       (3.456 us) is a floor below which the figure fails.
+     - Unit test with a pump a tenth as strong (both figures move). ``cold_start``
+       4.008 us at tt and ff in the model bench on commit 12486cf.
+   * - R4-9
+     - The plant files predated the swing control and carried the same block constants
+       at every corner.
+     - serious
+     - ``make plant-cases`` runs ``make plant-blocks`` (divider delay, detector reset,
+       preset time constant at tt, ss, ff, -40 and 125 C) and writes each file with its
+       commit and target. The wide threshold comes through the model's own function.
+     - Files at tt, ss and ff from the current ring on commit e286275. The -40 and
+       125 C files keep an earlier ring's curves until ``make plant-temperature`` is run
+       (pending).
+   * - R4-10
+     - Range-end cases accepted failure inside the coverage, and the band-boundary case
+       sat on none of the search's decisions.
+     - serious
+     - Expected results come from the plant's counts in Python (``model/search.py``),
+       apart from the RTL. Cases sit one count either side of the compare, both brackets
+       and the centring decision, and references 2% inside and outside each end at every
+       corner must lock or fail as predicted.
+     - ``logic`` bench: 80 cases, no failure. The ``band_search_compare`` fault fails
+       most of them.
+   * - R4-11
+     - The reset test declared icp as 6 bits and discarded the width warning.
+     - moderate
+     - Output widths from the top's port list, every bit checked, any Icarus warning
+       fails.
+     - Icarus reset test in the ``logic`` bench, with unit tests.
+   * - R4-12
+     - In lock at N = 16 and 20 refclk's fall landed inside the state latch's aperture;
+       2 of 12 samples were wrong at tt.
+     - serious
+     - The count, the TSPC state and the divide-by-two phase are captured together after
+       the first divide-by-two edge after refclk's fall and cross into refclk as one
+       word through a Gray pointer. A state that the ratio never reaches clamps.
+     - ``make div-state`` at tt, ss and ff at N = 16, 18 and 20, 33 captures each, 9 at
+       the lock alignment: no wrong word. The count's path into the capture slots needs
+       a timing constraint in the flow (pending).
+   * - R4-13
+     - vlow and vhigh reached about 20 flip-flops with no synchroniser, and the harness
+       moved them 20 ps before the fall.
+     - moderate
+     - Two-flop synchronisers on vlow, vhigh and wide. The harness changes wide, vlow
+       and vhigh at a seeded random point of each cycle, and the ring starts at a seeded
+       random phase.
+     - ``logic`` bench.
+   * - R4-14
+     - The model's step response differed from the run by 13.2%, 36.2% and 26.0%.
+     - serious
+     - The model takes the settling run's ring slope and start (frequency and filter
+       state) and the pump's charge into the moving filter from the pump-pulse bench. The
+       vtune step bench found no ring pole under 1.5 GHz, so it has no share.
+     - ``model_agreement`` in the clean-clone run of CIRUN. Shares by cause in the model
+       notes.
+   * - R4-15
+     - The bandwidth spread over every band that holds a target was 7.97 to 15.37 MHz,
+       and the count's edge was not modelled.
+     - serious
+     - Trim gain centred, the count's edge at both taps in both signs, the chosen band's
+       figure printed beside.
+     - ``bandwidth_low`` and ``bandwidth_high``, still pending with three attempts
+       (Design failures, "Bandwidth with the count's edge").
+   * - R4-16
+     - The model typed the wide threshold from a broken flag bench, and the window
+       comparators' bench found no operating point at ff.
+     - moderate
+     - WIDEFIX
+     - WIDERUN ``make window`` passes at tt, ss and ff (thresholds within 6.7 mV of their
+       taps, 1.16 to 2.27 ns for 50 mV).
+   * - R4-17
+     - The whole ``signoff run`` took 61 minutes on 8 cores.
+     - moderate
+     - Lock points from the shared band runs, which the benches of a corner share out,
+       the tuning deck at reltol 3e-3, the ff check at 4 ps, the faults on short checks.
+     - The clean-clone run of CIRUN (README, CPU table).
+   * - R4-18
+     - The lock transient PNG showed the first loop's 100 cycles.
+     - minor
+     - ``make plots`` draws the PNGs from a signoff run's folders and names the run.
+     - PLOTRUN
+   * - R4-19
+     - During the search the fraction and the count were sampled 1.56 to 2.0 ns apart,
+       so a window end could be a whole ratio off.
+     - serious
+     - As R4-12: the count and the state describe one instant and cross as one word.
+     - cocotb case with the divider edge at 16 sub-cycle phases at both window ends for
+       N = 16, 18 and 20: every count within one divide-by-two cycle of the Python count.
+       A made-up capture at refclk's fall is a whole ratio off in 12 of 48 windows and
+       fails the checker's unit test.
+   * - R4-20
+     - The detector cleared the wide flag at the reference edge, so refclk never sampled
+       a flag set by a 0.3 ns lead.
+     - serious
+     - WIDEFIX20
+     - WIDERUN20
+   * - R4-21
+     - With the trim gain centred the count's edge took the spread to 2.13.
+     - serious
+     - 256-cycle slope counts on the chosen band and 16-cycle search and bracket counts,
+       which still resolve a band step by 5.5 to 6 edges. Cold start 4.008 us.
+     - ``bandwidth_low`` 7.47 MHz at tt and ``bandwidth_high`` 17.08 MHz at ff in the
+       model bench on commit 12486cf, pending. A quadratic trim through the three tap
+       counts, worked in Python, gives 8.36 to 15.18 MHz and is not built.
