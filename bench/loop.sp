@@ -38,6 +38,9 @@ Vicp4 icpcode4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
 Vicp5 icpcode5 0 {vdd*(floor(icp/32)-2*floor(icp/64))}
 Vicp6 icpcode6 0 {vdd*floor(icp/64)}
 Vpre preset 0 0
+* The logic raises the wide flag's clear just after refclk's fall, once a cycle, and the
+* detector's clear chain then switches as it will on the chip.
+Vwideclear wideclearing 0 pulse(0 {vdd} {tref+2n+50p} 20p 20p {2n-20p} 4n)
 Rbiasen biasenable biasen 1k
 Rpumpen pumpenable pumpen 1k
 Rrstb rstbenable rstb 1k
@@ -57,10 +60,11 @@ Ricp6 icpcode6 icp6 1k
 Rpre preset pre 1k
 Rsel0 preset sel0 1k
 Rsel1 preset sel1 1k
+Rwideclear wideclearing wide_clear 1k
 
 * LOOP
 Xpll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 pre sel0 sel1
-+ clk0 clk90 clk180 clk270 div vctrl vtune wide vlow vhigh dp0 dp1 dp2 dp3 vdd 0 pll
++ clk0 clk90 clk180 clk270 div vctrl vtune wide wide_clear vlow vhigh dp0 dp1 dp2 dp3 vdd 0 pll
 
 * SAMPLING SWITCHES
 Vhalf half 0 {vdd/2}

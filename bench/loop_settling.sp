@@ -30,10 +30,12 @@ Vicp6 icp6 0 {vdd*floor(icp/64)}
 Vpre pre 0 0
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
+* The logic raises the wide flag's clear just after refclk's fall, once a cycle.
+Vwideclear wide_clear 0 pulse(0 {vdd} {tref+2n+50p} 20p 20p {2n-20p} 4n)
 
 * BIAS, DETECTOR, PUMP, FILTER AND PRESET
 Xbias biasen pumpen nbias pbias pload ntail vdd 0 bias
-Xpfd ref div up upb dn dnb wide vdd 0 pfd
+Xpfd ref div up upb dn dnb wide wide_clear vdd 0 pfd
 Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
 Xfilter vctrl zero vtune vdd filter
 Xpreset pre sel0 sel1 vctrl zero vdd 0 preset

@@ -40,10 +40,11 @@ Xdivs div_ins divs vdd 0 fixture_inverter
 
 * DETECTORS
 * Lags of 0, +50 ps, -50 ps and +5 ps on the divider edge.
-Xpfd0 ref0 div0 up0 upb0 dn0 dnb0 wide0 vdd 0 pfd
-Xpfdl refl divl upl upbl dnl dnbl widel vdd 0 pfd
-Xpfde refe dive upe upbe dne dnbe widee vdd 0 pfd
-Xpfds refs divs ups upbs dns dnbs wides vdd 0 pfd
+* The wide flag is not read here and does not touch up or dn, so its clear is held low.
+Xpfd0 ref0 div0 up0 upb0 dn0 dnb0 wide0 0 vdd 0 pfd
+Xpfdl refl divl upl upbl dnl dnbl widel 0 vdd 0 pfd
+Xpfde refe dive upe upbe dne dnbe widee 0 vdd 0 pfd
+Xpfds refs divs ups upbs dns dnbs wides 0 vdd 0 pfd
 Xload0 up0 upb0 dn0 dnb0 vdd 0 switch_load
 Xloadl upl upbl dnl dnbl vdd 0 switch_load
 Xloade upe upbe dne dnbe vdd 0 switch_load

@@ -23,7 +23,8 @@ Xref1 ref_in refb vdd 0 fixture_inverter
 Xref2 refb ref vdd 0 fixture_inverter
 Xdiv1 div_in divb vdd 0 fixture_inverter
 Xdiv2 divb div vdd 0 fixture_inverter
-Xpfd ref div up upb dn dnb wide vdd 0 pfd
+* The wide flag is not read here and does not touch up or dn, so its clear is held low.
+Xpfd ref div up upb dn dnb wide 0 vdd 0 pfd
 Cw_up up 0 {0.15f*wire}
 Cw_upb upb 0 {0.15f*wire}
 Cw_dn dn 0 {0.15f*wire}

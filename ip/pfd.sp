@@ -1,4 +1,4 @@
-.subckt pfd ref div up upb dn dnb wide vdd vss
+.subckt pfd ref div up upb dn dnb wide wide_clear vdd vss
 
 * REFERENCE FLIP-FLOP
 * The flip-flop is armed while its clock is low and sets on the rising
@@ -94,10 +94,11 @@ NPL8 rstb rst_7 vdd vdd pmos_lvt l=20n nfin=2 $ drives eight reset gates
 NNL8 rstb rst_7 vss vss nmos_lvt l=20n nfin=2 $ drives eight reset gates
 
 * WIDE-PULSE FLAG
-* Set while up or dn has been high for longer than the RC delay, about 0.2 ns, and
-* cleared by a short pulse at ref's rising edge. The latch is reset-dominant, so a pulse
-* still running when the clear ends sets it again. The RC follows rscale and cscale,
-* which holds the threshold closer over the corners than a chain of gates would.
+* Set once up or dn has been high for longer than the RC delay, about 0.2 ns, and held
+* until the logic clears it, so that it is a level across the logic's sampling edge.
+* The latch is reset-dominant, so a pulse still running when the clear ends sets it
+* again. The RC follows rscale and cscale, which holds the threshold closer over the
+* corners than a chain of gates would.
 NPW1 pulse up_n vdd vdd pmos_lvt l=20n nfin=1 $ NAND of the first stages, one fin of load on each
 NPW2 pulse dn_n vdd vdd pmos_lvt l=20n nfin=1 $ NAND of the first stages, one fin of load on each
 NNW1 pulse up_n mid_w vss nmos_lvt l=20n nfin=1 $ NAND, two-high stack
@@ -113,19 +114,28 @@ NPW6 set late_b set_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
 NNW5 set pulse_b vss vss nmos_lvt l=20n nfin=1 $ NOR
 NNW6 set late_b vss vss nmos_lvt l=20n nfin=1 $ NOR
 
-* clear for about three gate delays after ref rises
-* Kept well under the reset overlap, so a dn pulse that began before ref is still on when
-* the clear ends.
-NPK1 ref_d1 clkb_u vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-NNK1 ref_d1 clkb_u vss vss nmos_lvt l=20n nfin=1 $ delay stage
-NPK2 ref_d2 ref_d1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-NNK2 ref_d2 ref_d1 vss vss nmos_lvt l=20n nfin=1 $ delay stage
-NPK3 ref_d3 ref_d2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
-NNK3 ref_d3 ref_d2 vss vss nmos_lvt l=20n nfin=1 $ delay stage
-NPK6 clear_n clkb_u vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
-NPK7 clear ref_d3 clear_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
-NNK6 clear clkb_u vss vss nmos_lvt l=20n nfin=1 $ NOR
-NNK7 clear ref_d3 vss vss nmos_lvt l=20n nfin=1 $ NOR
+* clear for about three gate delays after wide_clear rises
+* The logic raises wide_clear just after its sampling edge, half a reference period from
+* the detector's pulses, and only the rising edge clears, so however long the logic holds
+* wide_clear the flag is free to set again a few gate delays later.
+NPK0 clear_b wide_clear vdd vdd pmos_lvt l=20n nfin=1 $ input load kept small
+NNK0 clear_b wide_clear vss vss nmos_lvt l=20n nfin=1 $ input load kept small
+NPK1 clear_d1 clear_b vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNK1 clear_d1 clear_b vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPK2 clear_d2 clear_d1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNK2 clear_d2 clear_d1 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPK3 clear_d3 clear_d2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage
+NNK3 clear_d3 clear_d2 vss vss nmos_lvt l=20n nfin=1 $ delay stage
+NPK6 clear_n clear_b vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NPK7 clear clear_d3 clear_n vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
+NNK6 clear clear_b vss vss nmos_lvt l=20n nfin=1 $ NOR
+NNK7 clear clear_d3 vss vss nmos_lvt l=20n nfin=1 $ NOR
+
+* load left on clkb_u
+* The clear chain used to hang on clkb_u. Its gates stay there as capacitors, so the
+* reference flip-flop switches as before and the loop's figures do not move.
+NPKL vdd clkb_u vdd vdd pmos_lvt l=20n nfin=3 $ gates of the old chain's first inverter and NOR
+NNKL vss clkb_u vss vss nmos_lvt l=20n nfin=2 $ gates of the old chain's first inverter and NOR
 
 * latch of two NORs
 NPF1 flag_b_n set vdd vdd pmos_lvt l=20n nfin=2 $ NOR, two-high stack
@@ -187,9 +197,10 @@ Cw_pulse_rc pulse_rc vss {0.15f*wire}
 Cw_late_b late_b vss {0.15f*wire}
 Cw_set_n set_n vss {0.15f*wire}
 Cw_set set vss {0.15f*wire}
-Cw_ref_d1 ref_d1 vss {0.15f*wire}
-Cw_ref_d2 ref_d2 vss {0.15f*wire}
-Cw_ref_d3 ref_d3 vss {0.15f*wire}
+Cw_clear_b clear_b vss {0.15f*wire}
+Cw_clear_d1 clear_d1 vss {0.15f*wire}
+Cw_clear_d2 clear_d2 vss {0.15f*wire}
+Cw_clear_d3 clear_d3 vss {0.15f*wire}
 Cw_clear_n clear_n vss {0.15f*wire}
 Cw_clear clear vss {0.15f*wire}
 Cw_flag_b_n flag_b_n vss {0.15f*wire}
