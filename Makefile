@@ -3,7 +3,7 @@ CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-whole \
-	plant-temperature plant-cases logic bringup jitter window pfd-wide div-state pload-leakage phase-noise-plot dwell-check bias-mismatch \
+	plant-temperature plant-cases logic bringup jitter window pfd-wide pfd-wide-sample wide-thresholds div-state pload-leakage phase-noise-plot dwell-check bias-mismatch \
 	spacing-check pump-unit
 
 loop vco supply quadrature:
@@ -47,7 +47,7 @@ jitter:
 temperature:
 	signoff sim $(CONFIG) loop -D job=temperature --corner tt --out build/signoff/temperature
 
-window pfd-wide div-state:
+window div-state:
 	signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 # signoff sim exits 1 here because the loop bench's own rows are not printed, so the
@@ -64,6 +64,18 @@ dwell-check:
 	-signoff sim $(CONFIG) loop -D job=dwell-check --corner $(CORNER) --out build/signoff/dwell-check-$(CORNER)
 	grep "^dwell_" build/signoff/dwell-check-$(CORNER)/spec/loop/$(CORNER)/command.log
 	grep -q "^dwell_ok = 1$$" build/signoff/dwell-check-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# The wide flag's bench, and the flag read by the logic's first flip-flop (ss and ff).
+# signoff sim exits 1 here because the loop bench's own rows are not printed, so each
+# job's verdict line is checked.
+pfd-wide pfd-wide-sample:
+	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+	grep -E "^(threshold_|missed_|held_|steady_|up_|dn_|reads|flag_low|failures|verdict|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^verdict: pass" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# The model's wide thresholds, from make pfd-wide at tt, ss and ff.
+wide-thresholds:
+	$(PYTHON) -m model wide-thresholds
 
 # signoff sim exits 1 here because the loop bench's own rows are not printed, so the
 # job's worst moves are checked in its log.

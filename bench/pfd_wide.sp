@@ -47,12 +47,17 @@ Xdive div_ine dive vdd 0 fixture_inverter
 Xdivcl div_incl divcl vdd 0 fixture_inverter
 Xdivce div_ince divce vdd 0 fixture_inverter
 
+* CLEAR
+* As the logic drives it, rising 50 ps after each falling edge of ref and held for half
+* a cycle.
+vclear wide_clear 0 pulse(0 {vdd} 2.06n 20p 20p 0.98n 2n)
+
 * DETECTORS
 * Swept lag, swept lead, and a steady 50 ps lag and lead.
-Xpfdl refl divl upl upbl dnl dnbl widel vdd 0 pfd
-Xpfde refe dive upe upbe dne dnbe widee vdd 0 pfd
-Xpfdcl refcl divcl upcl upbcl dncl dnbcl widecl vdd 0 pfd
-Xpfdce refce divce upce upbce dnce dnbce widece vdd 0 pfd
+Xpfdl refl divl upl upbl dnl dnbl widel wide_clear vdd 0 pfd
+Xpfde refe dive upe upbe dne dnbe widee wide_clear vdd 0 pfd
+Xpfdcl refcl divcl upcl upbcl dncl dnbcl widecl wide_clear vdd 0 pfd
+Xpfdce refce divce upce upbce dnce dnbce widece wide_clear vdd 0 pfd
 Xloadl upl upbl dnl dnbl vdd 0 switch_load
 Xloade upe upbe dne dnbe vdd 0 switch_load
 Xloadcl upcl upbcl dncl dnbcl vdd 0 switch_load
@@ -63,39 +68,44 @@ Xflagcl widecl vdd 0 flag_load
 Xflagce widece vdd 0 flag_load
 
 .control
-* Start from rest with uic, as the detector testbench does.
+* The run starts from the operating point.
 tran 0.5p 38n 0 1p
 let half = v(vdd)[0]/2
 
 * SAMPLES
-* The flag is read 0.5 ns after each falling edge of ref, as the logic reads it on that
-* edge, and 0.15 ns after each rising edge, where the clear has ended.
+* The flag is read at each falling edge of ref, where the logic samples it, and 0.45 ns
+* after it, once the clear has ended. The first cycle is not read, because the latch
+* starts from rest and its first clear comes after that edge.
 let cycles = 18
 let lag_set = vector(18)*0
 let lead_set = vector(18)*0
 let lag_after_clear = vector(18)*0
 let lead_after_clear = vector(18)*0
 let steady_sets = 0
-let k = 0
+let k = 1
 while k lt cycles
-  let sample = 2.5e-9 + 2e-9*k
-  let early = 1.15e-9 + 2e-9*k
+  let sample = 2.02e-9 + 2e-9*k
+  let later = 2.5e-9 + 2e-9*k
   meas tran flag_lag find v(widel) at=$&sample
   meas tran flag_lead find v(widee) at=$&sample
   meas tran flag_steady_lag find v(widecl) at=$&sample
   meas tran flag_steady_lead find v(widece) at=$&sample
-  meas tran clear_lag find v(widel) at=$&early
-  meas tran clear_lead find v(widee) at=$&early
+  meas tran clear_lag find v(widel) at=$&later
+  meas tran clear_lead find v(widee) at=$&later
+  meas tran clear_steady_lag find v(widecl) at=$&later
+  meas tran clear_steady_lead find v(widece) at=$&later
   let lag_set[k] = flag_lag gt half
   let lead_set[k] = flag_lead gt half
-  let lag_after_clear[k] = clear_lag gt half
-  let lead_after_clear[k] = clear_lead gt half
+  let lag_after_clear[k] = (clear_lag gt half) + (clear_steady_lag gt half)
+  let lead_after_clear[k] = (clear_lead gt half) + (clear_steady_lead gt half)
   let steady_sets = steady_sets + (flag_steady_lag gt half) + (flag_steady_lead gt half)
   let k = k + 1
 end
 
 * THRESHOLDS
 * The first cycle that sets the flag, its offset, and the detector pulse that set it.
+* The pulse is found after a point 0.5 ns before its own reference edge, where both
+* outputs are low, so no count of edges from the start of the run is needed.
 foreach lead 0 1
   if $lead = 0
     set side = lag
@@ -107,7 +117,7 @@ foreach lead 0 1
     let cleared = lead_after_clear
   end
   let first = -1
-  let k = 0
+  let k = 1
   while k lt cycles
     if flags[k] gt 0.5 and first lt 0
       let first = k
@@ -119,28 +129,34 @@ foreach lead 0 1
   else
     let offset_ps = 50 + 15*first
     let misses = 0
-    let after = 0
+    let held = 0
     let k = first
     while k lt cycles
       let misses = misses + (flags[k] lt 0.5)
-      let after = after + cleared[k]
       let k = k + 1
     end
-    let edge = first + 1
-    if $lead = 0
-      meas tran width trig v(upl) val=$&half rise=$&edge targ v(upl) val=$&half fall=$&edge
-    else
-      meas tran width trig v(dne) val=$&half rise=$&edge targ v(dne) val=$&half fall=$&edge
+    let k = 1
+    while k lt cycles
+      let held = held + cleared[k]
+      let k = k + 1
     end
-    let width_ps = width*1e12
+    let before = 0.5e-9 + 2e-9*first
+    if $lead = 0
+      meas tran pulse_start when v(upl)=$&half rise=1 td=$&before
+      meas tran pulse_end when v(upl)=$&half fall=1 td=$&before
+    else
+      meas tran pulse_start when v(dne)=$&half rise=1 td=$&before
+      meas tran pulse_end when v(dne)=$&half fall=1 td=$&before
+    end
+    let width_ps = (pulse_end - pulse_start)*1e12
     echo "threshold_{$side}_ps = $&offset_ps"
     echo "threshold_{$side}_pulse_ps = $&width_ps"
     echo "missed_{$side}_cycles = $&misses"
-    echo "set_after_clear_{$side}_cycles = $&after"
+    echo "held_after_clear_{$side}_reads = $&held"
   end
 end
 echo "steady_50ps_sets = $&steady_sets"
-let counted = cycles
+let counted = cycles - 1
 echo "cycles = $&counted"
 .endc
 .end

@@ -16,7 +16,7 @@ from model.vco import vco_figures
 from model.spice import Corner, SimulationError
 from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
 from model.short_checks import check_pump_unit, check_spacing
-from model.wide import check_wide
+from model import wide
 from model.window import check_window
 
 
@@ -300,7 +300,13 @@ def window_bench():
 
 
 def wide_bench():
-    block_verdict(*check_wide(Corner()))
+    block_verdict(*wide.check_wide(Corner()))
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+
+
+def wide_sample_bench():
+    block_verdict(*wide.check_sample(Corner()))
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
 def spacing_check_bench():
@@ -334,13 +340,13 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "temperature": temperature_bench, "vco": vco_bench, "dwell-check": dwell_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
-        "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench,
+        "window": window_bench, "pfd-wide": wide_bench, "pfd-wide-sample": wide_sample_bench, "div-state": div_state_bench,
         "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench}
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("job", choices=sorted(JOBS) + ["crossings"])
+    parser.add_argument("job", choices=sorted(JOBS) + ["crossings", "wide-thresholds"])
     parser.add_argument("--block", choices=sorted(crossings.CHECKS),
                         help="the crossings job's block, every block if omitted")
     corners = sorted(crossings.CROSSINGS) + sorted(crossings.locked_corners())
@@ -350,6 +356,9 @@ def main():
     try:
         if arguments.job == "crossings":
             crossings_bench(arguments.block, arguments.corners)
+        elif arguments.job == "wide-thresholds":
+            folders = {corner: wide.ROOT / "build" / "signoff" / f"pfd-wide-{corner}" for corner in wide.CORNERS}
+            print(wide.write_thresholds(folders)["source"])
         else:
             JOBS[arguments.job]()
     except (SimulationError, ValueError) as failure:

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from model import loopeq, measure, ring, trim
+from model import loopeq, measure, ring, trim, wide
 from model.spice import SimulationError, prepare, printed, run, run_many
 
 REFERENCE_HZ = 250e6
@@ -14,10 +14,6 @@ RATIOS = (16, 18, 20)
 WORKERS = 1  # signoff hands each bench command one core
 DIVIDER_RATIO = 18  # the loop bench's ratio
 
-# The detector pulse that first set the wide flag at tt in the flag bench's last good read,
-# before its delay node got 0.3 fF of wire load. The flag is an RC delay, so it is scaled
-# with the passives instead of spending the bench's 6 CPU-minutes at every corner.
-WIDE_THRESHOLD_TT_S = 229e-12
 PRESET_STEP_ERROR_V = 0.002  # the preset bench's settling band
 
 
@@ -273,7 +269,6 @@ def block_jobs(corner):
 
 def block_figures(corner, jobs, logs):
     log = dict(zip(jobs, logs))
-    rscale, cscale = passive_scales(corner)
     charges = {name: printed(log[f"charge_{name}"], "net_charge_fc") * 1e-15 for name in ("low", "centre", "high")}
     largest, _ = measure.worst({name: abs(charge) for name, charge in charges.items()})
     return {
@@ -282,7 +277,7 @@ def block_figures(corner, jobs, logs):
         "bias_settle_s": max(printed(log["bias"], "nbias_settle_ns"), printed(log["bias"], "pload_settle_ns")) * 1e-9,
         "preset_tau_s": preset_tau(printed(log["preset"], "settle_ns") * 1e-9, corner.vdd),
         "divider_delay_s": divider_delay(jobs["divider"][0] / "divider.txt", corner.vdd),
-        "wide_threshold_s": WIDE_THRESHOLD_TT_S * rscale * cscale,
+        "wide_threshold_s": wide.corner_threshold(corner.name),
     }
 
 
@@ -295,8 +290,8 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks):
     if interpolated:
         source += (f"; bands {', '.join(str(band) for band in interpolated)} interpolated across band "
                    "index in log frequency, linearly beyond the measured ends")
-    source += ("; wide_threshold_s is the flag bench's threshold at tt scaled by the corner's rscale and "
-               "cscale, not a run at this corner; bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable")
+    source += ("; wide_threshold_s is the flag bench's shorter threshold pulse at this corner, from the model's "
+               "wide thresholds file; bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable")
     return {
         "corner": corner.name,
         "temp_c": corner.temp,

@@ -109,7 +109,8 @@ class Controls:
 class Cycle:
     divclk_rises: list      # seconds after the reference's rising edge
     div_phase: int          # at the falling edge
-    wide: bool
+    wide: bool              # read at the falling edge, with a clear after every fall
+    wide_sets: list         # (set, end) seconds after the rising edge, while a pulse holds the flag set
     vlow: bool
     vhigh: bool
     phase_error: float = None  # reference's lead at the detector, None if no edge pair closed
@@ -143,6 +144,7 @@ class Plant:
         self.up_since = None
         self.down_since = None
         self.reset_at = None
+        self.wide_late = False       # set after the last falling edge
 
     @property
     def vctrl(self):
@@ -227,15 +229,18 @@ class Plant:
             raise PlantError(f"divider phase {div_phase} out of range at {self.time * 1e9:.1f} ns "
                              f"({halves_at_fall} edges, {rises_before_fall} divider edges, ratio {ratio})")
 
-        wide, errors = self.detector_and_filter(controls, start, stop, rises)
+        sets, errors = self.detector_and_filter(controls, start, stop, rises)
+        wide = self.wide_late or any(begin <= fall - start for begin, _ in sets)
+        self.wide_late = any(begin > fall - start for begin, _ in sets)
         self.time = stop
         return Cycle(divclk_rises=[when - start for when in rises], div_phase=int(div_phase), wide=wide,
+                     wide_sets=sets,
                      vlow=self.vctrl < self.taps[0], vhigh=self.vctrl > self.taps[2],
                      phase_error=max(errors, key=abs) if errors else None)
 
     def detector_and_filter(self, controls, start, stop, rises):
         """Tri-state detector with its reset delay, the pump into the filter, or the preset;
-        the wide flag and the phase error of every edge pair that the detector closed."""
+        the wide flag's set intervals and the phase error of every edge pair that the detector closed."""
         icp = (self.data["icp_fixed_codes"] + controls.icp) * self.data["icp_unit_a"]
         reset = self.data["pfd_reset_s"]
         events = sorted([(start, "ref")] + [(when, "div") for when in rises])
@@ -257,14 +262,14 @@ class Plant:
             self.voltages = tap + (self.voltages - tap) * hold
         self.voltages = np.clip(self.voltages, 0.0, self.vdd)
 
-        # the flag is cleared at the rising edge and read at the falling edge
+        # the flag sets once a pulse has run for the threshold, and the logic clears it
         threshold = self.data["wide_threshold_s"]
-        fall = start + self.period / 2
-        wide = False
+        sets = []
         for begin, end in pulses + self.open_pulses(stop):
             flagged = max(begin + threshold, start)
-            wide |= flagged < min(end, fall)
-        return wide, errors
+            if flagged < end:
+                sets.append((flagged - start, end - start))
+        return sorted(sets), errors
 
     def open_pulses(self, now):
         return [(since, now) for since in (self.up_since, self.down_since) if since is not None]

@@ -1,24 +1,35 @@
+import json
+import subprocess
+from pathlib import Path
+
 from model import measure
 from model.crossings import Verdict
-from model.spice import SimulationError, printed, prepare, run
+from model.spice import ROOT, SimulationError, printed, prepare, run
 
 # The detector pulse that first sets the flag must lie within 0.15 to 0.25 ns on both
 # sides, a steady 50 ps lag or lead must never set it, and once set at a given offset it
-# must set at every longer one. Read 0.15 ns after ref rises, the flag must be clear on
-# the lag side, where up has only just started, and set again on the lead side, where dn
-# started before the clear and is still on.
+# must set at every longer one. After each clear every flag must read low.
 PULSE_PS = (150, 250)
 STEADY_OFFSET_PS = 50
-SWEEP_STEP_PS = 15  # offset added each cycle
 SIDES = ("lag", "lead")
 
+# The sampling deck's cases: the reference leads (up) or the divider leads (dn) by these.
+SAMPLE_LEADS_NS = (0.3, 1.0)
+SAMPLE_CASES = tuple(f"{side}_{lead:g}ns".replace(".", "p") for side in ("up", "dn") for lead in SAMPLE_LEADS_NS)
+SAMPLE_CONTROL = "steady_50ps"  # a 50 ps divider lead, which the flop must read clear
+
+THRESHOLDS = ROOT / "model" / "wide_thresholds.json"
+CORNERS = ("tt", "ss", "ff")
+
+
+# FLAG BENCH
 
 def wide_figures(log):
     figures = {}
     for side in SIDES:
         if f"no cycle set the flag on the {side} side" in log:
             raise SimulationError(f"no offset up to the end of the sweep set the flag on the {side} side")
-        for name in ("threshold_{}_ps", "threshold_{}_pulse_ps", "missed_{}_cycles", "set_after_clear_{}_cycles"):
+        for name in ("threshold_{}_ps", "threshold_{}_pulse_ps", "missed_{}_cycles", "held_after_clear_{}_reads"):
             figures[name.format(side)] = printed(log, name.format(side))
     figures["steady_50ps_sets"] = printed(log, "steady_50ps_sets")
     figures["cycles"] = printed(log, "cycles")
@@ -39,12 +50,9 @@ def judge_wide(figures):
         failures.append(f"a steady 50 ps offset set the flag {figures['steady_50ps_sets']:.0f} times")
     failures += [f"{figures[f'missed_{side}_cycles']:.0f} cycles past the {side} threshold left it clear"
                  for side in SIDES if figures[f"missed_{side}_cycles"] != 0]
-    if figures["set_after_clear_lag_cycles"] != 0:
-        failures.append("the clear did not clear the flag on the lag side")
-    lead_cycles = figures["cycles"] - (figures["threshold_lead_ps"] - STEADY_OFFSET_PS) / SWEEP_STEP_PS
-    if figures["set_after_clear_lead_cycles"] != lead_cycles:
-        failures.append(f"a dn pulse running through the clear set the flag again in "
-                        f"{figures['set_after_clear_lead_cycles']:.0f} of {lead_cycles:.0f} cycles")
+    failures += [f"a flag on the {side} side was still set after the clear in "
+                 f"{figures[f'held_after_clear_{side}_reads']:.0f} reads"
+                 for side in SIDES if figures[f"held_after_clear_{side}_reads"] != 0]
     return Verdict(failures, f"sets at {figures['threshold_lag_ps']:.0f} ps lag and {figures['threshold_lead_ps']:.0f} ps "
                              f"lead, pulses of {figures['threshold_pulse_min_ps']:.0f} to "
                              f"{figures['threshold_pulse_max_ps']:.0f} ps")
@@ -53,3 +61,77 @@ def judge_wide(figures):
 def check_wide(corner):
     figures = wide_figures(run(prepare(corner, "pfd_wide"), "bench/pfd_wide.sp", {}))
     return figures, judge_wide(figures)
+
+
+# SAMPLING DECK
+
+def sample_figures(log):
+    figures = {}
+    for case in SAMPLE_CASES + (SAMPLE_CONTROL,):
+        figures[f"{case}_set_reads"] = printed(log, f"{case}_set_reads")
+    figures["reads"] = printed(log, "reads")
+    figures["flag_low_ps"] = printed(log, "flag_low_ps")
+    return figures
+
+
+def judge_sample(figures):
+    reads = figures["reads"]
+    failures = []
+    if reads < 1:
+        failures.append("no sampling edge was read")
+    failures += [f"the flip-flop read the {case} flag set in {figures[f'{case}_set_reads']:.0f} of {reads:.0f} edges"
+                 for case in SAMPLE_CASES if figures[f"{case}_set_reads"] != reads]
+    if figures[f"{SAMPLE_CONTROL}_set_reads"] != 0:
+        failures.append(f"a steady 50 ps lead was read set in {figures[f'{SAMPLE_CONTROL}_set_reads']:.0f} edges")
+    if figures["flag_low_ps"] <= 0:
+        failures.append(f"the clear took the flag low {figures['flag_low_ps']:.0f} ps after the sampling edge, "
+                        "inside the flip-flop's hold")
+    return Verdict(failures, f"{reads:.0f} edges read; flag low {figures['flag_low_ps']:.0f} ps after refclk falls")
+
+
+def check_sample(corner):
+    figures = sample_figures(run(prepare(corner, "pfd_wide_sample"), "bench/pfd_wide_sample.sp", {}))
+    return figures, judge_sample(figures)
+
+
+# THRESHOLDS FILE
+# The flag bench takes about 6 CPU-minutes, too long to run inside the model bench at
+# every corner, so its measured thresholds are written to a file the model reads.
+
+def bench_log(folder, corner):
+    return Path(folder) / "spec" / "loop" / corner / "pfd_wide" / "run.log"
+
+
+def threshold_s(figures):
+    """The shorter of the two sides' threshold pulses, since either pump side sets the flag."""
+    return figures["threshold_pulse_min_ps"] * 1e-12
+
+
+def write_thresholds(folders, path=THRESHOLDS):
+    """The thresholds file from the flag bench's runs, one folder a corner (make pfd-wide)."""
+    corners = {}
+    for corner, folder in folders.items():
+        figures = wide_figures(bench_log(folder, corner).read_text())
+        verdict = judge_wide(figures)
+        if not verdict.passed:
+            raise SimulationError(f"the flag bench at {corner} failed: {verdict.row()}")
+        corners[corner] = {"wide_threshold_s": threshold_s(figures),
+                           "threshold_lag_pulse_ps": round(figures["threshold_lag_pulse_ps"], 2),
+                           "threshold_lead_pulse_ps": round(figures["threshold_lead_pulse_ps"], 2),
+                           "run": str(folder)}
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    document = {"source": f"make pfd-wide at {', '.join(corners)} on commit {commit}, written by make wide-thresholds",
+                "corners": corners}
+    Path(path).write_text(json.dumps(document, indent=2) + "\n")
+    return document
+
+
+def corner_threshold(corner_name, path=THRESHOLDS):
+    try:
+        corners = json.loads(Path(path).read_text())["corners"]
+    except (OSError, ValueError, KeyError) as failure:
+        raise SimulationError(f"{path}: no wide thresholds ({failure})") from None
+    if corner_name not in corners:
+        raise SimulationError(f"{path}: the flag bench has not been run at {corner_name}")
+    return corners[corner_name]["wide_threshold_s"]

@@ -164,6 +164,7 @@ def main():
     try:
         if arguments.part in ("all", "cases"):
             cases += run_cocotb("rtl.tb.test_pll_ctrl", BUILD / "cases", test_filter=arguments.filter)
+            cases += run_cocotb("rtl.tb.test_wide_flag", BUILD / "wide_flag", test_filter=arguments.filter)
             cases += run_cocotb("rtl.tb.test_pump_trim", BUILD / "pump_trim", top="pump_trim")
         if arguments.part in ("all", "bringup"):
             program = compile_firmware(BUILD / "firmware")

@@ -10,7 +10,7 @@ module lock_detect #(
   input  logic        active,          // loop closed
   input  logic [3:0]  ratio,
   input  logic [5:0]  delta,
-  input  logic        wide_fall,       // wide, sampled at refclk's fall
+  input  logic        wide_fall,       // wide through two flip-flops on refclk's fall
   input  logic        vlow,
   input  logic        vhigh,
   output logic        locked,

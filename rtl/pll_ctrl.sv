@@ -29,6 +29,7 @@ module pll_ctrl #(
   output logic [1:0]  nsel,
   output logic        preset_en,
   output logic [1:0]  preset_sel,
+  output logic        wide_clear,
   output logic        locked,
   output logic        lost
 );
@@ -42,7 +43,7 @@ module pll_ctrl #(
   logic        lock_active, lost_event;
   logic [11:0] count_low, count_centre, count_high;
   logic [11:0] slope, difference, window_count;
-  logic        wide_fall;
+  logic        wide_first, wide_fall, clear_phase, clear_echo;
   logic        vlow_sync, vhigh_sync;
 
   // RATIO
@@ -55,11 +56,28 @@ module pll_ctrl #(
     endcase
 
   // WIDE FLAG
+  // The detector holds the flag until wide_clear rises, which happens just after every fall
+  // of refclk, once the first flip-flop has sampled. Each sample then holds the wide pulses
+  // since the one before. wide_clear falls at refclk's rise and cannot glitch, because its
+  // two flip-flops change on opposite edges.
   always_ff @(negedge refclk or negedge rst_n)
+    if (!rst_n) begin
+      wide_first  <= 1'b0;
+      wide_fall   <= 1'b0;
+      clear_phase <= 1'b0;
+    end else begin
+      wide_first  <= wide;
+      wide_fall   <= wide_first;
+      clear_phase <= !clear_phase;
+    end
+
+  always_ff @(posedge refclk or negedge rst_n)
     if (!rst_n)
-      wide_fall <= 1'b0;
+      clear_echo <= 1'b0;
     else
-      wide_fall <= wide;
+      clear_echo <= clear_phase;
+
+  assign wide_clear = clear_phase ^ clear_echo;
 
   // WINDOW COMPARATORS
   synchroniser #(.WIDTH(2)) window_sync (

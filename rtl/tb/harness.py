@@ -11,7 +11,8 @@ CTRL_ICP_OVERRIDE = 1 << 6
 ID, CTRL, STATUS, BAND, ICP, COUNT, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 STATE_FAILED = 8
 
-SENSE_PS = 20        # comparators and the wide flag settle this long before refclk falls
+SENSE_PS = 20        # comparators settle this long before refclk falls
+CLEAR_PS = 60        # the detector's flag falls this long after wide_clear rises
 DIVCLK_HIGH_PS = 800
 GUARD_PS = 3         # keeps a divider edge off refclk's falling edge
 
@@ -29,6 +30,8 @@ class Harness:
         self.rst_n = 0
         self.phase_errors = []      # the plant's, one a cycle
         self.watch = None
+        self.wide_holding = 0       # set intervals running, which hold the flag through a clear
+        self.clear_before = 0       # wide_clear before refclk falls
         for name in ("refclk", "divclk", "wide", "vlow", "vhigh", "rst_n"):
             getattr(dut, name).value = 0
         dut.div_phase.value = 0
@@ -62,7 +65,12 @@ class Harness:
         half = self.period_ps // 2
 
         events = [(0, "refclk", 1), (half - SENSE_PS, "sense", None), (half, "refclk", 0),
-                  (half + SENSE_PS, "div_phase", result.div_phase)]
+                  (half + SENSE_PS, "div_phase", result.div_phase), (half + CLEAR_PS, "clear", None)]
+        # the flag sets at a divider or reference edge plus the threshold, and holds until
+        # the logic's clear
+        for begin, end in result.wide_sets:
+            events.append((round(begin * 1e12), "wide_set", None))
+            events.append((round(end * 1e12), "wide_end", None))
         falls, self.carried_falls = self.carried_falls, []
         for rise in result.divclk_rises:
             when = round(rise * 1e12)
@@ -82,9 +90,17 @@ class Harness:
                 await Timer(when - now, unit="ps")
                 now = when
             if name == "sense":
-                dut.wide.value = int(result.wide)
                 dut.vlow.value = int(result.vlow)
                 dut.vhigh.value = int(result.vhigh)
+                self.clear_before = int(dut.wide_clear.value)
+            elif name == "wide_set":
+                self.wide_holding += 1
+                dut.wide.value = 1
+            elif name == "wide_end":
+                self.wide_holding -= 1
+            elif name == "clear":
+                if int(dut.wide_clear.value) and not self.clear_before and not self.wide_holding:
+                    dut.wide.value = 0
             elif name == "refclk" and value == 0:
                 dut.refclk.value = 0
                 self.drive_apb()
