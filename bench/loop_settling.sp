@@ -30,8 +30,10 @@ Vicp6 icp6 0 {vdd*floor(icp/64)}
 Vpre pre 0 0
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
-* The logic raises the wide flag's clear just after refclk's fall, once a cycle.
-Vwideclear wide_clear 0 pulse(0 {vdd} {tref+2n+50p} 20p 20p {2n-20p} 4n)
+* The wide flag is not read here and does not touch up or dn, so its clear is held low.
+* A clear pulse once a cycle stopped the run at tt with a time step too small at a
+* reference edge (11.7 ns), as gear integration does here at ff.
+Vwideclear wide_clear 0 0
 
 * BIAS, DETECTOR, PUMP, FILTER AND PRESET
 Xbias biasen pumpen nbias pbias pload ntail vdd 0 bias

@@ -646,6 +646,13 @@ clear is three gate delays long. That brought the threshold to a 225 to 229 ps p
 tt, but the lead side still reads set again in only 7 of 11 cycles (bench notes, "Wide-pulse
 flag, window comparators and phase latch"), so the cause is still open.
 
+A clear at ref's rising edge also loses flags that the logic needs. A divider lead of
+0.3 ns sets the flag about 0.1 ns before ref rises, and the clear removes it about 2 ns
+before refclk's fall samples it. Only a dn pulse still high when the clear ends sets it
+again, so lock could be declared with a standing error of 0.2 ns or more. The flag is now set-only. The detector clears it at the rising edge of its own input
+``wide_clear``, which the logic raises just after its sample, half a reference period away
+from the detector's pulses.
+
 
 Pump reference amplifier out of its range
 -----------------------------------------

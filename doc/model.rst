@@ -86,9 +86,10 @@ Fits
      - the netlist text of the filter subcircuit
      - R1, C1, C2, R3 and C3 times the corner's rscale and cscale
    * - wide-pulse threshold
-     - none at the corner
-     - 229 ps, the flag bench's last good read at tt, times rscale and cscale, because the
-       flag is an RC delay and its bench costs 6 CPU-minutes a corner
+     - ``bench/pfd_wide.sp``, read from ``model/wide_thresholds.json``
+     - the shorter of the lag and lead sides' threshold pulses at the corner. The bench costs
+       about 6 CPU-minutes a corner, so ``make wide-thresholds`` writes the file from the
+       last ``make pfd-wide`` at tt, ss and ff, and the file names that run
 
 The fits are written to ``plant.json`` in the bench's folder. Bands that were not run are
 interpolated across band index in log frequency (linearly beyond the measured ends), and

@@ -134,7 +134,9 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make plant-temperature` | every band at seven points at -40 and 125 C, tt devices, for the temperature plant files |
 | `make plant-cases` | the plant files in `tests/cases/` from the tuning runs |
 | `make jitter CORNER=tt` | the random jitter estimate alone at N = 18, around a plain second-order loop, with its phase noise plot |
-| `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides and a steady 50 ps offset |
+| `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides, a steady 50 ps offset, and the flag held to the logic's sample and cleared after it |
+| `make pfd-wide-sample CORNER=ss` | the flag read by the logic's first flip-flop (the kit's, on refclk's fall) for up and dn leads of 0.3 and 1 ns |
+| `make wide-thresholds` | `model/wide_thresholds.json`, the model's wide threshold at each corner, from the last `make pfd-wide` at tt, ss and ff |
 | `make window CORNER=tt` | the window comparators' thresholds and response |
 | `make div-state CORNER=tt` | the divider phase latch against the edges counted from its waveforms, N = 16, 18, 20 |
 | `make pload-leakage CORNER=ss` | a DC operating point of the ring in every band with pload's filter open, printing the leakage into the filtered side and the shift it makes; fails at 1 mV |
