@@ -38,9 +38,10 @@ Vicp4 icpcode4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
 Vicp5 icpcode5 0 {vdd*(floor(icp/32)-2*floor(icp/64))}
 Vicp6 icpcode6 0 {vdd*floor(icp/64)}
 Vpre preset 0 0
-* The logic raises the wide flag's clear just after refclk's fall, once a cycle, and the
-* detector's clear chain then switches as it will on the chip.
-Vwideclear wideclearing 0 pulse(0 {vdd} {tref+2n+50p} 20p 20p {2n-20p} 4n)
+* The wide flag is not read here and does not touch up or dn, so its clear is held low.
+* A clear pulse once a cycle, as the logic drives it, stopped the run at tt with a time
+* step too small 0.13 ns after ref's fall.
+Vwideclear wideclearing 0 0
 Rbiasen biasenable biasen 1k
 Rpumpen pumpenable pumpen 1k
 Rrstb rstbenable rstb 1k

@@ -2301,46 +2301,84 @@ from the schematic at ``wire=2``, run by hand with the locked corner's header as
 run through ``signoff sim`` yet, and the whole loop has not been run with the blocks in
 place, because ``ip/pll.sp`` does not instantiate them yet.
 
-The detector's flag is set while up or dn has been high longer than an RC delay of
-16 kOhm and 12 fF, and a clear of three gate delays after ref's rising edge resets the
-latch. The latch is reset-dominant, so a pulse still running when the clear ends sets it
-again. ``bench/pfd_wide.sp`` (``make pfd-wide``, ``python3 -m model pfd-wide``) drives four
-detectors into the pump's switch load with a 500 MHz reference. Two have a divider that
-lags or leads by 50 ps in the first cycle and 15 ps more in each of 18 cycles, and two
-hold a 50 ps lag or lead throughout. The flag is read 0.5 ns after each falling edge of
-ref, where the logic samples it, and 0.15 ns after each rising edge.
+The detector's flag is set once up or dn has been high longer than an RC delay of
+16 kOhm and 12 fF, and it holds until the rising edge of ``wide_clear``, which starts a
+clear of three gate delays. The logic raises ``wide_clear`` just after each fall of
+refclk, where its first flip-flop samples the flag, so every sample holds the wide pulses
+since the one before. The latch is reset-dominant, so a pulse still running when the clear
+ends sets it again. The clear chain's old gates stay on ref's first inverter as load, and
+``bench/pfd.sp`` at tt reads the same up and dn figures as before to 0.001 ps.
 
-Run W1 is ``bench/pfd_wide.sp`` at tt, 6.3 CPU-minutes, made before the 0.3 fF wire load
-was put on the RC node (2.5% of its 12 fF). It was not run at ss or ff.
+``bench/pfd_wide.sp`` (``make pfd-wide``) drives four detectors into the pump's switch load
+with a 500 MHz reference and a clear 50 ps after each fall of ref. Two have a divider that
+lags or leads by 50 ps in the first cycle and 15 ps more in each of 18 cycles, and two hold
+a 50 ps lag or lead throughout. The flag is read at each falling edge of ref and 0.48 ns
+after it. The pulse that first sets the flag is timed from 0.5 ns before its own reference
+edge. The earlier read counted edges from the start of the run and paired a rise with the
+previous cycle's fall, which printed -1770 ps.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (run W1, tt)
-     - lag (up)
-     - lead (dn)
-   * - offset that first sets the flag (ps)
-     - 155
-     - 155
-   * - detector pulse that first sets it (ps)
-     - 229.3
-     - 225.0
-   * - cycles past that offset read clear at ref's falling edge
+   * - figure (``make pfd-wide``, runs in ``build/signoff/pfd-wide-CORNER``)
+     - tt
+     - ss
+     - ff
+   * - offset that first sets the flag, lag and lead (ps)
+     - 155, 155
+     - SS_OFFSETS
+     - FF_OFFSETS
+   * - detector pulse that first sets it, lag and lead (ps)
+     - 244.3, 240.0
+     - SS_PULSES
+     - FF_PULSES
+   * - cycles past that offset read clear at ref's fall
+     - 0, 0
+     - SS_MISSED
+     - FF_MISSED
+   * - sets by a steady 50 ps offset in 17 cycles
      - 0
+     - SS_STEADY
+     - FF_STEADY
+   * - flags still set 0.48 ns after ref's fall
      - 0
-   * - sets by a steady 50 ps offset in 18 cycles
-     - 0
-     - 0
-   * - cycles past that offset set again 0.15 ns after ref rises
-     - 0 of 11 (must be 0)
-     - 7 of 11 (must be 11)
+     - SS_HELD
+     - FF_HELD
+   * - CPU-minutes
+     - 8.2
+     - SS_CPU
+     - FF_CPU
 
-The threshold and the 50 ps case hold at tt, and the logic's sample reads the flag set
-in every cycle past the threshold on both sides. The lead side fails its own check, since
-in 4 of the 11 cycles the flag was still low 0.15 ns after ref rose although it was high
-by the falling edge. The waveforms were not kept, so the cause is not shown. A race
-between the end of the clear and the end of dn at the close of the reset overlap is the
-likely one, and the check stays failing until it is run with the waveforms.
+The pulse includes the reset overlap, so the flag's own threshold lies between the last
+pulse that left it clear and the first that set it, 15 ps apart. The model takes the
+shorter side at each corner from ``model/wide_thresholds.json``, which ``make
+wide-thresholds`` writes from these runs.
+
+``bench/pfd_wide_sample.sp`` (``make pfd-wide-sample``) puts the logic's first flip-flop on
+the flag: the kit's DFFHQNx1 from its CDL netlist behind a clock inverter, clocked by ref
+at 250 MHz, with 1 fF of wire. Four detectors have up leads (ref first) and dn leads
+(divider first) of 0.3 and 1 ns, and a fifth a steady 50 ps dn lead. ``wide_clear`` rises
+40 ps after ref's source, earlier than the logic can raise it, so the deck errs toward a
+race with the flip-flop's hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``make pfd-wide-sample``, runs in ``build/signoff/pfd-wide-sample-CORNER``)
+     - ss
+     - ff
+   * - edges read set, up 0.3 and 1 ns, dn 0.3 and 1 ns, of 4
+     - 4, 4, 4, 4
+     - FF_READS
+   * - edges read set with a 50 ps dn lead, of 4
+     - 0
+     - FF_CONTROL
+   * - the flag's fall after ref's fall at the detector, least (ps)
+     - 113.8
+     - FF_LOW
+   * - CPU-minutes
+     - 5.4
+     - FF_SCPU
 
 ``bench/pfd.sp`` was run by hand at tt on the detector before the flag (run D0) and with it
 (run D1), 1.0 and 1.7 CPU-minutes. The flag's NAND puts one fin on each first-stage output.
