@@ -300,13 +300,15 @@ def window_bench():
 
 
 def wide_bench():
-    block_verdict(*wide.check_wide(Corner()))
+    result = wide.check_wide(Corner())
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    block_verdict(*result)
 
 
 def wide_sample_bench():
-    block_verdict(*wide.check_sample(Corner()))
+    result = wide.check_sample(Corner())
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    block_verdict(*result)
 
 
 def spacing_check_bench():

@@ -95,8 +95,11 @@ def check_sample(corner):
 
 
 # THRESHOLDS FILE
-# The flag bench takes about 6 CPU-minutes, too long to run inside the model bench at
-# every corner, so its measured thresholds are written to a file the model reads.
+# The flag bench takes about 8 CPU-minutes, too long to run inside the model bench at
+# every corner, so its measured thresholds are written to a file the model reads. A
+# threshold outside PULSE_PS is still the corner's own and is written with its verdict;
+# a read that is not a pulse at all is refused.
+PULSE_READ_LIMIT_PS = 1000  # the sweep's longest pulse is under 0.5 ns
 
 def bench_log(folder, corner):
     return Path(folder) / "spec" / "loop" / corner / "pfd_wide" / "run.log"
@@ -104,21 +107,25 @@ def bench_log(folder, corner):
 
 def threshold_s(figures):
     """The shorter of the two sides' threshold pulses, since either pump side sets the flag."""
-    return figures["threshold_pulse_min_ps"] * 1e-12
+    return float(f"{figures['threshold_pulse_min_ps'] * 1e-12:.5e}")
 
 
 def write_thresholds(folders, path=THRESHOLDS):
     """The thresholds file from the flag bench's runs, one folder a corner (make pfd-wide)."""
     corners = {}
     for corner, folder in folders.items():
-        figures = wide_figures(bench_log(folder, corner).read_text())
-        verdict = judge_wide(figures)
-        if not verdict.passed:
-            raise SimulationError(f"the flag bench at {corner} failed: {verdict.row()}")
+        log = bench_log(folder, corner)
+        if not log.is_file():
+            raise SimulationError(f"{log}: no flag bench run at {corner}")
+        figures = wide_figures(log.read_text())
+        if not 0 < figures["threshold_pulse_min_ps"] <= figures["threshold_pulse_max_ps"] < PULSE_READ_LIMIT_PS:
+            raise SimulationError(f"the flag bench at {corner} read threshold pulses of "
+                                  f"{figures['threshold_pulse_min_ps']:.0f} to {figures['threshold_pulse_max_ps']:.0f} ps")
         corners[corner] = {"wide_threshold_s": threshold_s(figures),
                            "threshold_lag_pulse_ps": round(figures["threshold_lag_pulse_ps"], 2),
                            "threshold_lead_pulse_ps": round(figures["threshold_lead_pulse_ps"], 2),
-                           "run": str(folder)}
+                           "verdict": judge_wide(figures).row(),
+                           "run": str(Path(folder).relative_to(ROOT)) if Path(folder).is_relative_to(ROOT) else str(folder)}
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
     document = {"source": f"make pfd-wide at {', '.join(corners)} on commit {commit}, written by make wide-thresholds",

@@ -148,6 +148,19 @@ def test_failed_bench_is_not_written(tmp_path):
     assert not path.exists()
 
 
+def test_threshold_out_of_range_is_written_with_its_verdict(tmp_path):
+    folders = {"ss": run_folder(tmp_path, "ss", {**GOOD, "threshold_lag_pulse_ps": 368})}
+    path = tmp_path / "thresholds.json"
+    wide.write_thresholds(folders, path)
+    assert wide.corner_threshold("ss", path) == pytest.approx(188e-12)
+    assert "FAIL" in json.loads(path.read_text())["corners"]["ss"]["verdict"]
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no flag bench run"):
+        wide.write_thresholds({"ff": tmp_path / "pfd-wide-ff"}, tmp_path / "thresholds.json")
+
+
 def test_corner_not_run_fails(tmp_path):
     path = tmp_path / "thresholds.json"
     wide.write_thresholds({"tt": run_folder(tmp_path, "tt", GOOD)}, path)
@@ -162,4 +175,4 @@ def test_missing_file_fails(tmp_path):
 
 def test_committed_file_holds_every_corner():
     for corner in wide.CORNERS:
-        assert 150e-12 <= wide.corner_threshold(corner) <= 250e-12
+        assert 0 < wide.corner_threshold(corner) < wide.PULSE_READ_LIMIT_PS * 1e-12
