@@ -86,12 +86,19 @@ Xdn0p3 ref_in div_dn0p3 wide_clear wide_dn0p3 qn_dn0p3 vdd 0 sampled
 Xdn1 ref_in div_dn1 wide_clear wide_dn1 qn_dn1 vdd 0 sampled
 Xsteady ref_in div_steady wide_clear wide_steady qn_steady vdd 0 sampled
 
-* The detectors' reset loops have no DC state of their own, so each starts idle.
+* The detectors' reset loops have no DC state of their own, so each starts idle. At ff
+* the operating point failed until the flag latches and the flip-flops were set too.
+.options rshunt=1e10
 .ic v(xup0p3.xpfd.qu)=0 v(xup0p3.xpfd.qd)=0 v(xup0p3.xpfd.rstb)={vdd}
 + v(xup1.xpfd.qu)=0 v(xup1.xpfd.qd)=0 v(xup1.xpfd.rstb)={vdd}
 + v(xdn0p3.xpfd.qu)=0 v(xdn0p3.xpfd.qd)=0 v(xdn0p3.xpfd.rstb)={vdd}
 + v(xdn1.xpfd.qu)=0 v(xdn1.xpfd.qd)=0 v(xdn1.xpfd.rstb)={vdd}
 + v(xsteady.xpfd.qu)=0 v(xsteady.xpfd.qd)=0 v(xsteady.xpfd.rstb)={vdd}
++ v(xup0p3.xpfd.flag)=0 v(xup0p3.xpfd.flag_b)={vdd} v(xup0p3.xflop.mh)={vdd} v(xup0p3.xflop.ms)=0 v(xup0p3.xflop.sh)=0 v(xup0p3.xflop.ss)={vdd}
++ v(xup1.xpfd.flag)=0 v(xup1.xpfd.flag_b)={vdd} v(xup1.xflop.mh)={vdd} v(xup1.xflop.ms)=0 v(xup1.xflop.sh)=0 v(xup1.xflop.ss)={vdd}
++ v(xdn0p3.xpfd.flag)=0 v(xdn0p3.xpfd.flag_b)={vdd} v(xdn0p3.xflop.mh)={vdd} v(xdn0p3.xflop.ms)=0 v(xdn0p3.xflop.sh)=0 v(xdn0p3.xflop.ss)={vdd}
++ v(xdn1.xpfd.flag)=0 v(xdn1.xpfd.flag_b)={vdd} v(xdn1.xflop.mh)={vdd} v(xdn1.xflop.ms)=0 v(xdn1.xflop.sh)=0 v(xdn1.xflop.ss)={vdd}
++ v(xsteady.xpfd.flag)=0 v(xsteady.xpfd.flag_b)={vdd} v(xsteady.xflop.mh)={vdd} v(xsteady.xflop.ms)=0 v(xsteady.xflop.sh)=0 v(xsteady.xflop.ss)={vdd}
 
 .control
 tran 0.5p 17n 0 1p

@@ -2326,33 +2326,46 @@ previous cycle's fall, which printed -1770 ps.
      - ff
    * - offset that first sets the flag, lag and lead (ps)
      - 155, 155
-     - SS_OFFSETS
-     - FF_OFFSETS
+     - 245, 260
+     - 80, 95
    * - detector pulse that first sets it, lag and lead (ps)
      - 244.3, 240.0
-     - SS_PULSES
-     - FF_PULSES
+     - 368.2, 376.9
+     - 146.5, 158.3
    * - cycles past that offset read clear at ref's fall
      - 0, 0
-     - SS_MISSED
-     - FF_MISSED
+     - 0, 0
+     - 0, 0
    * - sets by a steady 50 ps offset in 17 cycles
      - 0
-     - SS_STEADY
-     - FF_STEADY
+     - 0
+     - 0
    * - flags still set 0.48 ns after ref's fall
      - 0
-     - SS_HELD
-     - FF_HELD
+     - 0
+     - 0
    * - CPU-minutes
      - 8.2
-     - SS_CPU
-     - FF_CPU
+     - about 7, wall time
+     - about 9, wall time
 
-The pulse includes the reset overlap, so the flag's own threshold lies between the last
-pulse that left it clear and the first that set it, 15 ps apart. The model takes the
+The flag is held to the sample and cleared after it at every corner, and a steady 50 ps
+offset never sets it. The threshold does not hold the 150 to 250 ps aim over the corners:
+the pulse that first sets it is 368 to 377 ps at ss and 146 ps on the lag side at ff, a
+spread of 2.5 to 1. The RC follows the passives, but the squaring inverter and the NOR
+follow the devices, and the pulse includes the reset overlap (88 ps at tt, 122 ps at ss).
+The pulse is timed at the detector's outputs, so the flag's own threshold lies between
+the last pulse that left it clear and the first that set it, 15 ps apart. The model takes the
 shorter side at each corner from ``model/wide_thresholds.json``, which ``make
 wide-thresholds`` writes from these runs.
+
+The loop decks hold ``wide_clear`` low, because neither reads the flag. A clear pulse once
+a cycle stopped the transistor check at tt with a time step too small 0.13 ns after ref's
+fall, and the settling run at a reference edge 11.7 ns in. With the clear held low, the
+transistor check's deck was run by hand at tt with the settings of the clean-clone run on
+commit 93efce3 (9.4 CPU-minutes). Its ten phase errors agree with that run's within
+0.03 ps (19.86 ps first, -18.84 ps last) and its power reads 6.377 mW against 6.377 mW.
+The settling run was not rerun.
 
 ``bench/pfd_wide_sample.sp`` (``make pfd-wide-sample``) puts the logic's first flip-flop on
 the flag: the kit's DFFHQNx1 from its CDL netlist behind a clock inverter, clocked by ref
@@ -2369,16 +2382,16 @@ race with the flip-flop's hold.
      - ff
    * - edges read set, up 0.3 and 1 ns, dn 0.3 and 1 ns, of 4
      - 4, 4, 4, 4
-     - FF_READS
+     - 4, 4, 4, 4
    * - edges read set with a 50 ps dn lead, of 4
      - 0
-     - FF_CONTROL
+     - 0
    * - the flag's fall after ref's fall at the detector, least (ps)
      - 113.8
-     - FF_LOW
+     - 78.6
    * - CPU-minutes
      - 5.4
-     - FF_SCPU
+     - 4.0
 
 ``bench/pfd.sp`` was run by hand at tt on the detector before the flag (run D0) and with it
 (run D1), 1.0 and 1.7 CPU-minutes. The flag's NAND puts one fin on each first-stage output.
