@@ -2390,7 +2390,7 @@ race with the flip-flop's hold.
      - 113.8
      - 78.6
    * - CPU-minutes
-     - 5.4
+     - 4.1
      - 4.0
 
 ``bench/pfd.sp`` was run by hand at tt on the detector before the flag (run D0) and with it

@@ -188,7 +188,7 @@ ff, whose transistor check needs the fine charge tolerance and a 2 ps step.
 | `make temperature` | 9.9 | tt |
 | `make jitter` | 4.2 to 5.4 | tt, ss and ff, before the pload filter was taken out |
 | `make pfd-wide` | 8.2 at tt, about 7 and 9 at ss and ff (wall time) | tt, ss and ff |
-| `make pfd-wide-sample` | 5.4 and 4.0 | ss and ff |
+| `make pfd-wide-sample` | 4.1 and 4.0 | ss and ff |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
 | `make pload-leakage` | 0.6 | ss, two workers |
 | `make dwell-check` | 10.9 (ss), 12.4 (tt) | at a 0.9 ns read, before the read grew to 1.2 ns |
