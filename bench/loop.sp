@@ -38,6 +38,10 @@ Vicp4 icpcode4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
 Vicp5 icpcode5 0 {vdd*(floor(icp/32)-2*floor(icp/64))}
 Vicp6 icpcode6 0 {vdd*floor(icp/64)}
 Vpre preset 0 0
+* The wide flag is not read here and does not touch up or dn, so its clear is held low.
+* A clear pulse once a cycle, as the logic drives it, stopped the run at tt with a time
+* step too small 0.13 ns after ref's fall.
+Vwideclear wideclearing 0 0
 Rbiasen biasenable biasen 1k
 Rpumpen pumpenable pumpen 1k
 Rrstb rstbenable rstb 1k
@@ -57,10 +61,11 @@ Ricp6 icpcode6 icp6 1k
 Rpre preset pre 1k
 Rsel0 preset sel0 1k
 Rsel1 preset sel1 1k
+Rwideclear wideclearing wide_clear 1k
 
 * LOOP
 Xpll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 pre sel0 sel1
-+ clk0 clk90 clk180 clk270 div vctrl vtune wide vlow vhigh capture ds0 ds1 ds2 ds3 vdd 0 pll
++ clk0 clk90 clk180 clk270 div vctrl vtune wide wide_clear vlow vhigh capture ds0 ds1 ds2 ds3 vdd 0 pll
 
 * SAMPLING SWITCHES
 Vhalf half 0 {vdd/2}

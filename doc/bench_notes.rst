@@ -2425,46 +2425,97 @@ from the schematic at ``wire=2``. The window comparators' runs are ``make window
 ``signoff sim``. The others were run by hand with the locked corner's header as
 ``model.crossings`` writes it, one ngspice run at a time.
 
-The detector's flag is set while up or dn has been high longer than an RC delay of
-16 kOhm and 12 fF, and a clear of three gate delays after ref's rising edge resets the
-latch. The latch is reset-dominant, so a pulse still running when the clear ends sets it
-again. ``bench/pfd_wide.sp`` (``make pfd-wide``, ``python3 -m model pfd-wide``) drives four
-detectors into the pump's switch load with a 500 MHz reference. Two have a divider that
-lags or leads by 50 ps in the first cycle and 15 ps more in each of 18 cycles, and two
-hold a 50 ps lag or lead throughout. The flag is read 0.5 ns after each falling edge of
-ref, where the logic samples it, and 0.15 ns after each rising edge.
+The detector's flag is set once up or dn has been high longer than an RC delay of
+16 kOhm and 12 fF, and it holds until the rising edge of ``wide_clear``, which starts a
+clear of three gate delays. The logic raises ``wide_clear`` just after each fall of
+refclk, where its first flip-flop samples the flag, so every sample holds the wide pulses
+since the one before. The latch is reset-dominant, so a pulse still running when the clear
+ends sets it again. The clear chain's old gates stay on ref's first inverter as load, and
+``bench/pfd.sp`` at tt reads the same up and dn figures as before to 0.001 ps.
 
-Run W1 is ``bench/pfd_wide.sp`` at tt, 6.3 CPU-minutes, made before the 0.3 fF wire load
-was put on the RC node (2.5% of its 12 fF). It was not run at ss or ff.
+``bench/pfd_wide.sp`` (``make pfd-wide``) drives four detectors into the pump's switch load
+with a 500 MHz reference and a clear 50 ps after each fall of ref. Two have a divider that
+lags or leads by 50 ps in the first cycle and 15 ps more in each of 18 cycles, and two hold
+a 50 ps lag or lead throughout. The flag is read at each falling edge of ref and 0.48 ns
+after it. The pulse that first sets the flag is timed from 0.5 ns before its own reference
+edge. The earlier read counted edges from the start of the run and paired a rise with the
+previous cycle's fall, which printed -1770 ps.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (run W1, tt)
-     - lag (up)
-     - lead (dn)
-   * - offset that first sets the flag (ps)
-     - 155
-     - 155
-   * - detector pulse that first sets it (ps)
-     - 229.3
-     - 225.0
-   * - cycles past that offset read clear at ref's falling edge
+   * - figure (``make pfd-wide``, runs in ``build/signoff/pfd-wide-CORNER``)
+     - tt
+     - ss
+     - ff
+   * - offset that first sets the flag, lag and lead (ps)
+     - 155, 155
+     - 245, 260
+     - 80, 95
+   * - detector pulse that first sets it, lag and lead (ps)
+     - 244.3, 240.0
+     - 368.2, 376.9
+     - 146.5, 158.3
+   * - cycles past that offset read clear at ref's fall
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - sets by a steady 50 ps offset in 17 cycles
      - 0
      - 0
-   * - sets by a steady 50 ps offset in 18 cycles
+     - 0
+   * - flags still set 0.48 ns after ref's fall
      - 0
      - 0
-   * - cycles past that offset set again 0.15 ns after ref rises
-     - 0 of 11 (must be 0)
-     - 7 of 11 (must be 11)
+     - 0
+   * - CPU-minutes
+     - 8.2
+     - about 7, wall time
+     - about 9, wall time
 
-The threshold and the 50 ps case hold at tt, and the logic's sample reads the flag set
-in every cycle past the threshold on both sides. The lead side fails its own check, since
-in 4 of the 11 cycles the flag was still low 0.15 ns after ref rose although it was high
-by the falling edge. The waveforms were not kept, so the cause is not shown. A race
-between the end of the clear and the end of dn at the close of the reset overlap is the
-likely one, and the check stays failing until it is run with the waveforms.
+The flag is held to the sample and cleared after it at every corner, and a steady 50 ps
+offset never sets it. The threshold does not hold the 150 to 250 ps aim over the corners:
+the pulse that first sets it is 368 to 377 ps at ss and 146 ps on the lag side at ff, a
+spread of 2.5 to 1. The RC follows the passives, but the squaring inverter and the NOR
+follow the devices, and the pulse includes the reset overlap (88 ps at tt, 122 ps at ss).
+The pulse is timed at the detector's outputs, so the flag's own threshold lies between
+the last pulse that left it clear and the first that set it, 15 ps apart. The model takes the
+shorter side at each corner from ``model/wide_thresholds.json``, which ``make
+wide-thresholds`` writes from these runs.
+
+The loop decks hold ``wide_clear`` low, because neither reads the flag. A clear pulse once
+a cycle stopped the transistor check at tt with a time step too small 0.13 ns after ref's
+fall, and the settling run at a reference edge 11.7 ns in. With the clear held low, the
+transistor check's deck was run by hand at tt with the settings of the clean-clone run on
+commit 93efce3 (9.4 CPU-minutes). Its ten phase errors agree with that run's within
+0.03 ps (19.86 ps first, -18.84 ps last) and its power reads 6.377 mW against 6.377 mW.
+The settling run was not rerun.
+
+``bench/pfd_wide_sample.sp`` (``make pfd-wide-sample``) puts the logic's first flip-flop on
+the flag: the kit's DFFHQNx1 from its CDL netlist behind a clock inverter, clocked by ref
+at 250 MHz, with 1 fF of wire. Four detectors have up leads (ref first) and dn leads
+(divider first) of 0.3 and 1 ns, and a fifth a steady 50 ps dn lead. ``wide_clear`` rises
+40 ps after ref's source, earlier than the logic can raise it, so the deck errs toward a
+race with the flip-flop's hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``make pfd-wide-sample``, runs in ``build/signoff/pfd-wide-sample-CORNER``)
+     - ss
+     - ff
+   * - edges read set, up 0.3 and 1 ns, dn 0.3 and 1 ns, of 4
+     - 4, 4, 4, 4
+     - 4, 4, 4, 4
+   * - edges read set with a 50 ps dn lead, of 4
+     - 0
+     - 0
+   * - the flag's fall after ref's fall at the detector, least (ps)
+     - 113.8
+     - 78.6
+   * - CPU-minutes
+     - 4.1
+     - 4.0
 
 ``bench/pfd.sp`` was run by hand at tt on the detector before the flag (run D0) and with it
 (run D1), 1.0 and 1.7 CPU-minutes. The flag's NAND puts one fin on each first-stage output.

@@ -20,7 +20,7 @@ from model.vco import vco_figures
 from model.spice import Corner, SimulationError
 from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
 from model.short_checks import check_pump_unit, check_spacing
-from model.wide import check_wide
+from model import wide
 from model.window import check_window
 
 
@@ -369,7 +369,15 @@ def window_bench():
 
 
 def wide_bench():
-    block_verdict(*check_wide(Corner()))
+    result = wide.check_wide(Corner())
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    block_verdict(*result)
+
+
+def wide_sample_bench():
+    result = wide.check_sample(Corner())
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    block_verdict(*result)
 
 
 def spacing_check_bench():
@@ -405,14 +413,14 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,
         "plant-blocks": plant_blocks_bench,
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
-        "window": window_bench, "pfd-wide": wide_bench, "div-state": div_state_bench,
+        "window": window_bench, "pfd-wide": wide_bench, "pfd-wide-sample": wide_sample_bench, "div-state": div_state_bench,
         "div-state-fast": lambda: div_state_bench(fastest=True),
         "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench}
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("job", choices=sorted(JOBS) + ["crossings", "agreement", "pump-pulse", "tuning-step"])
+    parser.add_argument("job", choices=sorted(JOBS) + ["crossings", "agreement", "pump-pulse", "tuning-step", "wide-thresholds"])
     parser.add_argument("--block", choices=sorted(crossings.CHECKS),
                         help="the crossings job's block, every block if omitted")
     corners = sorted(crossings.CROSSINGS) + sorted(crossings.locked_corners())
@@ -434,6 +442,9 @@ def main():
             agreement_job(arguments.run, arguments.pulse, arguments.out)
         elif arguments.job == "pump-pulse":
             pump_pulse_bench(arguments.vlock, arguments.code)
+        elif arguments.job == "wide-thresholds":
+            folders = {corner: wide.ROOT / "build" / "signoff" / f"pfd-wide-{corner}" for corner in wide.CORNERS}
+            print(wide.write_thresholds(folders)["source"])
         else:
             JOBS[arguments.job]()
     except (SimulationError, ValueError) as failure:

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from model import loopeq, measure, ring, trim
+from model import loopeq, measure, ring, trim, wide
 from model.spice import SimulationError, prepare, printed, run, run_many
 
 REFERENCE_HZ = 250e6
@@ -14,10 +14,6 @@ RATIOS = (16, 18, 20)
 WORKERS = 1  # signoff hands each bench command one core
 DIVIDER_RATIO = 18  # the loop bench's ratio
 
-# The detector pulse that first set the wide flag at tt in the flag bench's last good read,
-# before its delay node got 0.3 fF of wire load. The flag is an RC delay, so it is scaled
-# with the passives instead of spending the bench's 6 CPU-minutes at every corner.
-WIDE_THRESHOLD_TT_S = 229e-12
 PRESET_STEP_ERROR_V = 0.002  # the preset bench's settling band
 
 
@@ -300,9 +296,8 @@ def block_jobs(corner):
 
 
 def wide_threshold(corner):
-    """The wide flag's threshold at the corner, from the tt figure."""
-    rscale, cscale = passive_scales(corner)
-    return WIDE_THRESHOLD_TT_S * rscale * cscale
+    """The wide flag's threshold at the corner's process, from the flag bench's runs."""
+    return wide.corner_threshold(corner.name)
 
 
 def block_figures(corner, jobs, logs):
@@ -328,8 +323,8 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks):
     if interpolated:
         source += (f"; bands {', '.join(str(band) for band in interpolated)} interpolated across band "
                    "index in log frequency, linearly beyond the measured ends")
-    source += ("; wide_threshold_s is the flag bench's threshold at tt scaled by the corner's rscale and "
-               "cscale, not a run at this corner; bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable")
+    source += ("; wide_threshold_s is the flag bench's shorter threshold pulse at this corner, from the model's "
+               "wide thresholds file; bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable")
     return {
         "corner": corner.name,
         "temp_c": corner.temp,

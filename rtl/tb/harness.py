@@ -14,9 +14,11 @@ CTRL_ICP_OVERRIDE = 1 << 6
 ID, CTRL, STATUS, BAND, ICP, COUNT, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 STATE_FAILED = 8
 
+SENSE_PS = 20        # wide_clear is read this long before refclk falls
+CLEAR_PS = 60        # the detector's flag falls this long after wide_clear rises
 DIVCLK_HIGH_PS = 800
 SEED = 1
-FLAGS = ("wide", "vlow", "vhigh")
+FLAGS = ("vlow", "vhigh")
 GUARD_PS = 3         # keeps a divider edge off refclk's falling edge
 STROBE_PS = 35       # state capture strobe after its divide-by-two edge
 STATE_PS = 40        # captured state bits after the strobe's rise
@@ -36,6 +38,8 @@ class Harness:
         self.rst_n = 0
         self.phase_errors = []      # the plant's, one a cycle
         self.watch = None
+        self.wide_holding = 0       # set intervals running, which hold the flag through a clear
+        self.clear_before = 0       # wide_clear before refclk falls
         for name in ("refclk", "divclk", "div_capture", "wide", "vlow", "vhigh", "rst_n"):
             getattr(dut, name).value = 0
         dut.div_state.value = 0
@@ -68,7 +72,8 @@ class Harness:
         self.phase_errors.append(result.phase_error)
         half = self.period_ps // 2
 
-        events = [(0, "refclk", 1), (half, "refclk", 0)]
+        events = [(0, "refclk", 1), (half - SENSE_PS, "sense", None), (half, "refclk", 0),
+                  (half + CLEAR_PS, "clear", None)]
         if result.arming is not None:
             # latched on the falling divide-by-two edge after arming, handed over on the next rising one
             arming, following = result.arming * 1e12, result.next_edge * 1e12
@@ -79,12 +84,18 @@ class Harness:
                 events += [(latch, "div_capture", 1), (latch + STATE_PS, "div_state", state),
                            (release, "div_capture", 0)]
 
-        # The flags are asynchronous to refclk, so each changes at a random point of the
-        # cycle, never on a clock edge, and reaches the logic in this cycle or the next.
+        # The comparators are asynchronous to refclk, so each changes at a random point of
+        # the cycle, never on a clock edge, and reaches the logic in this cycle or the next.
         for name in FLAGS:
             when = self.random.randrange(1, self.period_ps - 1)
             when += when >= half
             events.append((when, name, int(getattr(result, name))))
+
+        # the flag sets at a divider or reference edge plus the threshold, and holds until
+        # the logic's clear
+        for begin, end in result.wide_sets:
+            events.append((round(begin * 1e12), "wide_set", None))
+            events.append((round(end * 1e12), "wide_end", None))
         falls, self.carried_falls = self.carried_falls, []
         for rise in result.divclk_rises:
             when = round(rise * 1e12)
@@ -103,7 +114,17 @@ class Harness:
             if when > now:
                 await Timer(when - now, unit="ps")
                 now = when
-            if name == "refclk" and value == 0:
+            if name == "sense":
+                self.clear_before = int(dut.wide_clear.value)
+            elif name == "wide_set":
+                self.wide_holding += 1
+                dut.wide.value = 1
+            elif name == "wide_end":
+                self.wide_holding -= 1
+            elif name == "clear":
+                if int(dut.wide_clear.value) and not self.clear_before and not self.wide_holding:
+                    dut.wide.value = 0
+            elif name == "refclk" and value == 0:
                 dut.refclk.value = 0
                 self.drive_apb()
             else:

@@ -135,7 +135,9 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make plant-blocks` | the divider delay, detector reset and preset time constant at tt, ss and ff, and with tt devices at -40 and 125 C |
 | `make plant-cases` | `make plant-blocks`, then the plant files in `tests/cases/` from its constants and the tuning runs |
 | `make jitter CORNER=tt` | the random jitter estimate alone at N = 18, around a plain second-order loop, with its phase noise plot |
-| `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides and a steady 50 ps offset |
+| `make pfd-wide CORNER=tt` | the detector's wide-pulse flag: threshold on both sides, a steady 50 ps offset, and the flag held to the logic's sample and cleared after it |
+| `make pfd-wide-sample CORNER=ss` | the flag read by the logic's first flip-flop (the kit's, on refclk's fall) for up and dn leads of 0.3 and 1 ns |
+| `make wide-thresholds` | `model/wide_thresholds.json`, the model's wide threshold at each corner, from the last `make pfd-wide` at tt, ss and ff |
 | `make window CORNER=tt` | the window comparators' thresholds and response |
 | `make div-state CORNER=tt` | the TSPC state capture against the edges counted from its waveforms, N = 16, 18, 20 |
 | `make div-state-fast CORNER=ss` | the same at the top band's divide-by-two rate, every ratio |
@@ -189,7 +191,8 @@ ff, whose transistor check needs the fine charge tolerance and a 2 ps step.
 | `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
 | `make jitter` | 4.2 to 5.4 | tt, ss and ff, before the pload filter was taken out |
-| `make pfd-wide` | 6 | tt |
+| `make pfd-wide` | 8.2 at tt, about 7 and 9 at ss and ff (wall time) | tt, ss and ff |
+| `make pfd-wide-sample` | 4.1 and 4.0 | ss and ff |
 | `make diagnose-supply` | 73.6 | tt, on the first ring |
 | `make pload-leakage` | 0.6 | ss, two workers |
 | `make dwell-check` | 10.9 (ss), 12.4 (tt) | at a 0.9 ns read, before the read grew to 1.2 ns |
