@@ -88,6 +88,11 @@ Cs270 d270 0 50f
 * stable DC state, so its flip-flops and reset are set; held on its outputs instead, the
 * operating point was near singular at ff.
 .ic v(vctrl)={vlock} v(vtune)={vlock} v(xpll.zero)={vlock}
+* The state capture's latches start low. At ff the operating point otherwise ran out of
+* time steps, as the window comparators' bench did at ff.
+.ic v(xpll.xstate.arm_m)=0 v(xpll.xstate.arm_s)=0 v(xpll.xstate.late_m)=0 v(xpll.xstate.late_s)=0
+.ic v(xpll.xstate.ca_m)=0 v(xpll.xstate.ca_s)=0 v(xpll.xstate.cb_m)=0 v(xpll.xstate.cb_s)=0
+.ic v(xpll.xstate.pa_m)=0 v(xpll.xstate.pa_s)=0 v(xpll.xstate.pb_m)=0 v(xpll.xstate.pb_s)=0
 + v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.rstb)={vdd}
 + v(xpll.xvco.ring1p)={vdd} v(xpll.xvco.ring1n)={vdd-0.3}
 

@@ -43,7 +43,7 @@ Vsel1 sel1 0 0
 
 * BIAS, DETECTOR, PUMP, FILTER AND PRESET
 Xbias biasen pumpen nbias pbias pload ntail vdd 0 bias
-Xpfd ref div up upb dn dnb wide vdd 0 pfd
+Xpfd ref div up upb dn dnb wide 0 vdd 0 pfd
 Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 icp6 pumpout nbias pbias vdd 0 pump
 Vsense pumpout vctrl 0
 Xfilter vctrl zero vtune vdd filter
