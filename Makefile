@@ -108,8 +108,10 @@ diagnose-supply:
 crossings:
 	$(PYTHON) -m model crossings $(if $(BLOCK),--block $(BLOCK)) $(if $(CORNERS),--corners $(CORNERS))
 
+# The lock transient and tuning curves of every corner from a signoff run's folders, each
+# naming the run, for example make plots RUN="clean-clone run on commit abc1234".
 plots:
-	$(PYTHON) -m model.plots --corner $(CORNER)
+	$(PYTHON) -m model.plots --folder $(if $(FOLDER),$(FOLDER),build/signoff/pangolin/spec) --run "$(RUN)"
 
 # The model bench writes its phase noise by source at every corner. The newest plot of
 # the corner under build/signoff is copied, and its title names the run.

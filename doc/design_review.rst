@@ -515,8 +515,13 @@ that is the run of ``.ci/run`` on that commit.
      - The model typed the wide threshold from a broken flag bench, and the window
        comparators' bench found no operating point at ff.
      - moderate
-     - WIDEFIX
-     - WIDERUN ``make window`` passes at tt, ss and ff (thresholds within 6.7 mV of their
+     - The flag bench times each pulse from its own reference edge, and the model reads
+       each corner's threshold from the bench's runs (``make wide-thresholds``). The window
+       bench holds its outputs while its operating point is found and shunts every node,
+       as the whole PLL deck does.
+     - ``make pfd-wide`` at tt, ss and ff: the pulse that first sets the flag is 240 to
+       244, 368 to 377 and 146 to 158 ps, so ss and ff miss the 150 to 250 ps aim
+       (pending). ``make window`` passes at tt, ss and ff (thresholds within 6.7 mV of their
        taps, 1.16 to 2.27 ns for 50 mV).
    * - R4-17
      - The whole ``signoff run`` took 61 minutes on 8 cores.
@@ -542,8 +547,13 @@ that is the run of ``.ci/run`` on that commit.
      - The detector cleared the wide flag at the reference edge, so refclk never sampled
        a flag set by a 0.3 ns lead.
      - serious
-     - WIDEFIX20
-     - WIDERUN20
+     - The flag is set-only in the detector and cleared by a new input, which the logic
+       pulses after it samples the flag through two flip-flops on refclk's fall.
+     - A detector deck with the kit's flip-flop clocked by refclk (``make
+       pfd-wide-sample``) reads the flag set at 4 of 4 edges for up and dn leads of 0.3
+       and 1 ns at ss and ff, and never for a 50 ps lead. The cocotb plant sets the flag
+       at a divider or reference edge plus the threshold and holds it until the clear
+       (five cases). Both loop decks hold the clear low (pending).
    * - R4-21
      - With the trim gain centred the count's edge took the spread to 2.13.
      - serious

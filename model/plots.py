@@ -27,18 +27,19 @@ def save(figure, run, output):
     figure.savefig(output)
 
 
-def lock_transient(folder, corner, output):
+def lock_transient(folder, corner, output, run):
     table = read_table(folder / "loop_errors.csv")
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(table["cycle"], table["phase_error_ps"], marker=".", linewidth=1)
     axes.axhspan(-25, 25, color="0.9", zorder=0)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("divider minus reference (ps)")
-    axes.set_title(f"Lock from a 200 ps reference lead, transistors, {corner}, N = 18", fontsize=9)
-    save(figure, f"make loop CORNER={corner}", output)
+    axes.set_title(f"Lock from a 200 ps reference lead, {corner}, N = 18: detector, pump, filter and bias\n"
+                   "on transistors, ring and divider behavioural (the loop bench's settling run)", fontsize=9)
+    save(figure, run, output)
 
 
-def tuning_curves(folder, corner, output):
+def tuning_curves(folder, corner, output, run):
     path = Path(folder) / "tuning.csv"
     if not path.is_file():
         raise ValueError(f"{path}: no such file; run make vco first")
@@ -57,19 +58,23 @@ def tuning_curves(folder, corner, output):
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("ring frequency (GHz)")
     axes.set_title(f"Tuning curves of the 16 bands, transistors, {corner}", fontsize=9)
-    save(figure, f"make vco CORNER={corner}", output)
+    save(figure, run, output)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(prog=SOURCE)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--loop-run", default="build/signoff/pangolin.sim.loop/spec/loop")
-    parser.add_argument("--vco-run", default="build/signoff/pangolin.sim.vco/spec/vco")
-    arguments = parser.parse_args()
-    corner = arguments.corner
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    parser.add_argument("--folder", default="build/signoff/pangolin/spec",
+                        help="a signoff run's spec folder, holding loop/CORNER and vco/CORNER")
+    parser.add_argument("--run", required=True, help="the run that made the folder, printed on each plot")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
     try:
-        lock_transient(Path(arguments.loop_run) / corner, corner, f"doc/lock_transient_{corner}.png")
-        tuning_curves(Path(arguments.vco_run) / corner, corner, f"doc/tuning_{corner}.png")
+        if not arguments.run.strip():
+            raise ValueError("name the run that made the folder (RUN=...)")
+        for corner in arguments.corners:
+            lock_transient(folder / "loop" / corner, corner, f"doc/lock_transient_{corner}.png", arguments.run)
+            tuning_curves(folder / "vco" / corner, corner, f"doc/tuning_{corner}.png", arguments.run)
     except ValueError as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
