@@ -147,7 +147,10 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make spacing-check` | the nominal spacing of band 8 at three points at tt against the `quadrature_nominal` limit, the converter fault's check |
 | `make pump-unit` | the pump's unit times R1 over vdd at tt against its design value within 5%, the pump fault's check |
 | `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
-| `make plots CORNER=tt` | the lock transient and tuning curve PNGs in `doc/` from the last `make loop` and `make vco` |
+| `make plots RUN="..."` | the lock transient and tuning curve PNGs of tt, ss and ff in `doc/` from a `signoff run`'s folder (`FOLDER=`, default `build/signoff/pangolin/spec`), each naming the run |
+| `make pump-pulse CORNER=tt` | the loop's detector, pump, filter and preset at the trimmed code and lock voltage, the charge into the filter for leads and lags of 20 to 200 ps against Icp t |
+| `make tuning-step CORNER=tt` | vtune stepped by 10 mV either way at the lock point on the ring deck, the ring's own response read period by period for 10 ns |
+| `make agreement CORNER=tt` | the model against a loop run's settling waveforms and a pump-pulse run, without running the loop again |
 
 The plant files in `tests/cases/` were written by `make plant-cases` on commit e286275 from the `vco` bench's tuning runs at tt, ss and ff on the ip of commit 71946be, while the -40 and 125 C files still carry the curves of an earlier ring (bench notes, "Plant and plant files").
 
