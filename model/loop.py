@@ -1,4 +1,5 @@
 import dataclasses
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -464,13 +465,16 @@ def run_two(corner):
     target = RATIO * REFERENCE_HZ
     band, vlock, curve = lock_point(corner, target)
     code = trimmed_code(curve, corner.vdd)
-    model = fitted_loop(corner, band, vlock, code)
-    cycles = run_length(model)
-
     fine = corner.name in FINE_CORNERS
 
-    # FIRST DIVIDER EDGE
-    wave = first_edge_run(corner, band, vlock, fine, code)
+    # FITTED MODEL AND FIRST DIVIDER EDGE
+    # The model's runs (the local gain, the pump and its pulses) go beside the first-edge
+    # run, which takes them off the bench's wall time at ff.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(fitted_loop, corner, band, vlock, code)
+        wave = first_edge_run(corner, band, vlock, fine, code)
+        model = fitting.result()
+    cycles = run_length(model)
     first, delay = divider_delay(wave)
 
     # SETTLING RUN AND TRANSISTOR CHECK
