@@ -8,7 +8,9 @@ FIRST_EDGE_S = 4e-9
 # Two cycles a lead, read on the second, so that each pulse follows one of its own width as
 # in the loop. Leads and lags alternate to keep the filter near the lock voltage: in one
 # sweep of every lead and then every lag it rose 27 mV above it at ss.
-LEADS_PS = (0, 200, -200, 150, -150, 100, -100, 50, -50, 20, -20, 0)
+# The charge came out near linear in the lead at tt, ss and ff over 20 to 200 ps (pulse
+# gains of 0.72 to 0.75 at tt), so 50 and 150 ps were dropped to save a third of the run.
+LEADS_PS = (0, 200, -200, 100, -100, 20, -20, 0)
 REPEAT = 2
 FIXTURE_S = 23e-12  # the reference fixture's delay at tt and ss, to aim the divider edges
 LEAD_TOLERANCE_S = 15e-12
