@@ -261,13 +261,25 @@ def interpolate_vtune(vtunes, frequency, target):
 def lock_point(corner, target, label="lock", dwell=SETTLE_S + READ_S):
     """Band and vtune that give target on a settled ring, and the band's curve.
 
-    The band is the one that holds the target nearest its middle on the shared tuning runs
-    of every band, and vtune is interpolated on its curve, then read once more.
+    Successive approximation on the band at the window's middle, read from the shared
+    tuning runs, then the band that holds the target nearest its middle of the chosen band
+    and its neighbours. vtune is interpolated on that band's curve, then read once more.
+    Only the bands that the search reads are waited for, so the loop bench goes on while
+    the vco bench runs the rest.
     """
     vtunes = window_points(corner.vdd)
-    runs = shared_tuning_runs(corner, range(BANDS), vtunes, "band", dwell)
-    curves = {band: steps[0] for band, steps in runs.items()}
-    return checked_point(corner, target, vtunes, curves, label, dwell)
+    middle = int(np.argmin(np.abs(np.asarray(vtunes) - corner.vdd / 2)))
+
+    def curves(bands):
+        return {band: steps[0] for band, steps in shared_tuning_runs(corner, bands, vtunes, "band", dwell).items()}
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band + bit
+        if curves([trial])[trial][middle] <= target:
+            band = trial
+    candidates = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
+    return checked_point(corner, target, vtunes, curves(candidates), label, dwell)
 
 
 def checked_point(corner, target, vtunes, curves, label, dwell):
