@@ -3116,9 +3116,11 @@ where that could be done without losing a figure.
   87.80 ps on both. A 2 ps step gave 0.05 fC, so the step stays at 1 ps.
 - Runs that several benches make alike are made once a signoff run. The vco bench runs
   every band at the window points, and the loop, quadrature and supply benches take their
-  lock points from those same runs: the band that holds the target nearest its middle,
-  vtune interpolated on its seven points, then one read at that vtune to take out the
-  curve's bend. The model bench reads the bands that hold its targets. Whichever bench
+  lock points from those same runs: successive approximation on the band at the window's
+  middle, the band of the chosen one and its neighbours that holds the target nearest its
+  middle, vtune interpolated on its seven points, then one read at that vtune to take out
+  the curve's bend. The loop bench waits only for the bands that its search reads, and
+  the quadrature and supply benches first help with every band. The model bench reads the bands that hold its targets. Whichever bench
   asks first runs a band and writes it to the run's spec folder (``tuning_runs/`` and
   ``lock_points/``), under a digest of the corner header, the cells of the tuning deck,
   the ring's level, the deck and the points. A bench first runs the bands that no other
