@@ -152,7 +152,7 @@ come from the slvt tuning devices near threshold at the high tap.
 | `make tuning-step CORNER=tt` | vtune stepped by 10 mV either way at the lock point on the ring deck, the ring's own response read period by period for 10 ns |
 | `make agreement CORNER=tt` | the model against a loop run's settling waveforms and a pump-pulse run, without running the loop again |
 
-The plant files in `tests/cases/` were written by `make plant-cases` on commit e286275 from the `vco` bench's tuning runs at tt, ss and ff on the ip of commit 71946be, while the -40 and 125 C files still carry the curves of an earlier ring (bench notes, "Plant and plant files").
+The plant files in `tests/cases/` were written by `make plant-cases` on commit 2c7f546, from the `vco` bench's tuning runs at tt, ss and ff of the clean-clone run on commit 90e444e and from `make plant-temperature` (-40 and 125 C, tt devices) and `make plant-blocks` on the same ip (bench notes, "Plant and plant files").
 
 The project needs `signoff`, the sign-off command installed on this machine, with
 ngspice 45, Icarus Verilog, gcc and Python 3 with numpy, scipy, matplotlib, pytest and
