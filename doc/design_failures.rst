@@ -972,8 +972,8 @@ ratio. The model bench on commit 12486cf read:
      - 58.6 deg
 
 The cold start read 4.008 us at tt and at ff, reset release to lock (3.508 and 3.516 us
-until the phase error stays within 25 ps). ss was not run on this commit. The same trim on the ss curves of the previous model run
-gives about 8.8 to 13.0 MHz. The rows still miss at their extremes, tt's lowest at N = 20
+until the phase error stays within 25 ps). ss was not run on this commit, and the
+clean-clone run on commit 90e444e read 8.79 to 12.98 MHz there, with tt and ff as above. The rows still miss at their extremes, tt's lowest at N = 20
 in band 13 at 0.480 V and ff's highest at N = 16 in band 5 and N = 18 in band 7, where the
 local gain departs from the half window's average by 0.65 and 1.40. At ff the codes are
 small (13 and 14 there), so one edge moves the code by one, about 2.5% of the current. The
