@@ -339,8 +339,8 @@ The loop, the logic and the model had landed, and random jitter and the quadratu
 were far off. The plan was read again with the figures of the clean-clone runs on commits
 945f570 and 46164ff. R4-1 to R4-6 and R4-22 concern the ring's noise and skew, and the
 rows below give the run that now covers each. R4-7 to R4-21 concern the evidence behind
-the logic, the model and the ff check. Where a row names the clean-clone run of CIRUN,
-that is the run of ``.ci/run`` on that commit.
+the logic, the model and the ff check. A clean-clone run below is a run of ``.ci/run`` on
+a fresh clone with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +441,9 @@ that is the run of ``.ci/run`` on that commit.
        quarter of a reference period and the error moving toward zero, and the pump's
        fitted gain is the row ``loop_pump_gain`` (0.5 to 2 of Icp).
      - Unit tests on both made-up cases (both fail). ``loop`` bench at tt, ss and ff in
-       the clean-clone run of CIRUN.
+       the clean-clone run on commit 90e444e: 9 periods of 18 edges, errors under a quarter
+       period and moving toward zero at every corner, pump's gain 0.80, 0.48 (pending)
+       and 0.86.
    * - R4-8
      - The cold start read 3.304 or 3.432 us on every plant file and did not move with
        the pump.
@@ -501,8 +503,8 @@ that is the run of ``.ci/run`` on that commit.
      - The model takes the settling run's ring slope and start (frequency and filter
        state) and the pump's charge into the moving filter from the pump-pulse bench. The
        vtune step bench found no ring pole under 1.5 GHz, so it has no share.
-     - ``model_agreement`` in the clean-clone run of CIRUN. Shares by cause in the model
-       notes.
+     - ``model_agreement``: 5.3%, 8.8% and 1.7% at tt, ss and ff in the clean-clone run
+       on commit 90e444e. Shares by cause in the model notes.
    * - R4-15
      - The bandwidth spread over every band that holds a target was 7.97 to 15.37 MHz,
        and the count's edge was not modelled.
@@ -533,7 +535,8 @@ that is the run of ``.ci/run`` on that commit.
      - The lock transient PNG showed the first loop's 100 cycles.
      - minor
      - ``make plots`` draws the PNGs from a signoff run's folders and names the run.
-     - PLOTRUN
+     - ``make plots`` on the clean-clone run on commit 90e444e: the lock transient and
+       tuning curves at tt, ss and ff in ``doc/``.
    * - R4-19
      - During the search the fraction and the count were sampled 1.56 to 2.0 ns apart,
        so a window end could be a whole ratio off.
