@@ -52,64 +52,63 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on commit 93efce3 (`signoff
+Every figure below is from the clean-clone run of `.ci/run` on commit ab8d4f2 (`signoff
 run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
-runs each bench at each corner. It ended SIGNOFF OPEN. The run on commit e5890c1 before it
-printed the same figures, except that its `vco` bench at ff passed its 40-minute limit at
-its last band; the limit is now 60 minutes. The `model` bench's
-figures come from the z-domain model fitted to the schematic's block benches at that
-corner, and random jitter is an estimate. The loop bench's lock figures come from its
-settling run, whose ring and divider are behavioural and whose bias, detector, pump,
-filter and preset are transistors, and its power from ten cycles of the whole transistor
-loop. The specification's limits are in `signoff/pangolin.limits.toml`.
+runs each bench at each corner. It ended SIGNOFF OPEN. The `model` bench's figures come
+from the z-domain model fitted to the schematic's block benches at that corner, and random
+jitter is an estimate. The loop bench's lock figures come from its settling run, whose ring
+and divider are behavioural and whose bias, detector, pump, filter and preset are
+transistors, and its power from ten cycles of the whole transistor loop. The
+specification's limits are in `signoff/pangolin.limits.toml`.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | lowest frequency of band 0 | at most 4.0 GHz | 2.16 GHz | 2.05 GHz | 2.40 GHz | `vco` |
 | highest frequency of band 15 | at least 5.0 GHz | 6.41 GHz | 5.40 GHz | 7.65 GHz | `vco` |
 | smallest overlap of adjacent bands | at least 20% | 70.6% | 55.9% | 77.3% | `vco` |
-| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.59 ps | 1.88 ps | 3.27 ps | `supply` |
-| quadrature error, falling edges at the switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 3.88 deg, not met | 2.85 deg | 6.72 deg, not met | `quadrature` |
-| phase error over the last 20 cycles | at most 25 ps | 18.0 ps | 14.8 ps | 11.6 ps | `loop`, settling run |
-| frequency error over the last 20 cycles | at most 500 ppm | -210 ppm | -129 ppm | -21 ppm | `loop`, settling run |
-| power of the analog blocks | at most 20 mW at tt | 6.38 mW | | | `loop`, transistor check |
-| model against the loop, phase-step response | at most 20% | 28.1%, not met | 17.2% | 11.0% | `loop`, settling run and model |
-| lowest bandwidth over every band, N and lock point, after trim | at least 8 MHz | 7.02 MHz, not met | 8.44 MHz | 7.96 MHz, not met | `model` |
-| highest bandwidth, after trim | at most 16 MHz | 13.91 MHz | 11.85 MHz | 16.22 MHz, not met | `model` |
-| lowest phase margin | at least 50 deg | 63.7 deg | 67.3 deg | 57.9 deg | `model` |
-| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -54.4 dBc | -55.8 dBc | -47.8 dBc | `model` |
-| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 3.42 ps | 2.96 ps | 3.57 ps | `model`, estimate |
-| cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 3.43 us | 3.43 us | 3.43 us | `model`, the logic in Icarus around the plant |
-| failed cases of the logic bench, bring-up program included | 0 | 0 of 43 | | | `logic`, once against plant files of every corner |
+| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.58 ps | 1.88 ps | 3.27 ps | `supply` |
+| quadrature error, falling edges at the switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 3.90 deg, not met | 2.85 deg | 6.97 deg, not met | `quadrature` |
+| phase error over the last 20 cycles | at most 25 ps | 17.2 ps | 13.0 ps | 9.3 ps | `loop`, settling run |
+| frequency error over the last 20 cycles | at most 500 ppm | -184 ppm | -105 ppm | -11 ppm | `loop`, settling run |
+| power of the analog blocks | at most 20 mW at tt | 6.38 mW |  |  | `loop`, transistor check |
+| model against the loop, phase-step response | at most 20% | 5.4% | 8.7% | 2.0% | `loop`, settling run and model |
+| lowest bandwidth over every band, N and lock point, after trim, with the count's edge | at least 8 MHz | 7.47 MHz, not met | 8.79 MHz | 8.39 MHz | `model` |
+| highest bandwidth, after trim, with the count's edge | at most 16 MHz | 14.82 MHz | 12.98 MHz | 17.08 MHz, not met | `model` |
+| lowest phase margin | at least 50 deg | 64.4 deg | 66.7 deg | 58.7 deg | `model` |
+| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -53.9 dBc | -55.1 dBc | -47.3 dBc | `model` |
+| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 3.31 ps | 2.91 ps | 3.45 ps | `model`, estimate |
+| cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 4.01 us | 4.01 us | 4.01 us | `model`, the logic in Icarus around the plant |
+| failed cases of the logic bench, bring-up program included | 0 | 0 of 85 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
 | flow slack and routing | the specification's | not built yet | | | none |
 
-The project's own rows, from the same runs:
+The project's own rows, from the same run:
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | tuning gain's flatness over each half window | at most 15% | 27.0%, not met | 14.5% | 39.6%, not met | `vco` |
-| nominal spacing, no mismatch | at most 1 deg | 0.48 deg | 0.37 deg | 0.99 deg | `vco` |
-| swing of a full cell | 170 to 230 mV | 207 to 223 mV | 191 to 207 mV | 203 to 215 mV | `vco` |
+| nominal spacing, no mismatch | at most 1 deg | 0.47 deg | 0.37 deg | 0.99 deg | `vco` |
 | centring of 4.0, 4.5 and 5.0 GHz in a band | at least 10% | 43.8% | 38.5% | 39.9% | `vco` |
-| pump's gain in the transistor check, over Icp | 0.5 to 2 | 0.83 | 0.48, not met | 0.87 | `loop`, transistor check |
-| cycles to spare after settling within 25 ps | at least 0 | 3 | 6 | 13 | `loop`, settling run |
+| pump's gain in the transistor check, over Icp | 0.5 to 2 | 0.80 | 0.48, not met | 0.86 | `loop`, transistor check |
+| cycles to spare after settling within 25 ps | at least 0 | 4 | 8 | 14 | `loop`, settling run |
 
 The loop bench starts in its band from the settled lock voltage with a 200 ps reference
-lead, at the pump code that the logic's trim takes from the lock point's tap counts (21 at
-tt, 68 at ss, 3 at ff). Its transistor check counted 18 ring edges in each of the 9
-divider periods at every corner and moved the 20 ps lead toward zero. The whole
-transistor loop no longer runs in CI: its closed run at tt had not finished in 47 minutes
-(design failures), and `make loop-whole` runs it. Every miss above and every part not
-built yet is in `signoff/pending` with its reason, and all three planted faults were
-caught. The run took 62 minutes of wall time and 382 CPU-minutes.
+lead, at the pump code that the logic's trim takes from the lock point's tap counts. Its
+transistor check counted 18 ring edges in each of the 9 divider periods at every corner
+and moved the 20 ps lead toward zero. The model now starts from the settling run's own ring
+frequency, filter state and ring slope and takes the pump's charge from the pump-pulse
+bench, which brought its agreement from 28.1%, 17.2% and 11.0% to the figures above
+(`doc/model.rst`). The whole transistor loop does not run in CI, and `make loop-whole` runs
+it. Every miss above and every part not built yet is in `signoff/pending` with its reason,
+and all three planted faults were caught.
 
-Random jitter is set by the ring's own noise (3.07 ps of the 3.57 at ff, with nswing
-1.51, pump 0.51, R1 0.70, R3 0.45 and pload 0.28 ps), and pload's filter keeps its share
-under 0.3 ps at every corner. Its phase noise by source at ff is in
-`doc/phase_noise_ff.png`. The quadrature error is set by the ring cells' tails and loads,
-whose shares at ff are about twice those at tt. The bandwidth's spread and the flatness
-come from the slvt tuning devices near threshold at the high tap.
+Random jitter is set by the ring's own noise (2.98 ps of the 3.45 at ff, with nswing 1.46,
+pump 0.51, R1 0.60, R3 0.38 and pload 0.26 ps). Its phase noise by source at ff is in
+`doc/phase_noise_ff.png`, and the lock transients and tuning curves of every corner are in
+`doc/` (`make plots`, from the clean-clone run on commit 90e444e, whose figures these
+match). The quadrature error is set by the ring cells' tails and loads, whose shares at ff
+are about twice those at tt. The bandwidth's spread and the flatness come from the slvt
+tuning devices near threshold at the high tap.
 
 ## Use
 
@@ -164,28 +163,32 @@ row of it, so `signoff sim` ends them with exit status 1 after printing their fi
 
 ## CPU time
 
-Every ngspice run has one thread, and every bench runs one ngspice at a time, except the
-loop bench, whose settling run and transistor check run side by side. The quadrature and
-supply benches share their lock points, and the vco and model benches their tuning runs,
-within one `signoff run` (bench notes, "CI time"). Minutes are CPU-minutes at one corner
-from the clean-clone run on commit 93efce3 on 8 cores, where the machine was loaded
-throughout, so they run higher than the same bench alone. Which bench of a pair ran a
-shared run depends on the order in which they started.
+Every ngspice run has one thread. Every bench runs one ngspice at a time, except the loop
+bench, whose fitted model's runs go beside its first-edge run and whose settling run and
+transistor check run side by side. Within one `signoff run` the vco bench's band runs
+serve the lock points of the loop, quadrature and supply benches and the model bench's
+fits, and the benches of a corner share those runs out (bench notes, "CI time"). Minutes
+are CPU-minutes at one corner from the clean-clone run on commit ab8d4f2 on 8 cores, where
+the machine was loaded throughout. A bench's figure includes the band runs that it took,
+so which bench of a corner shows them depends on the order in which they started.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `vco` | 33.2 | 30.2 | 34.9 |
-| `quadrature` | 24.3 | 22.1 | 18.6 |
-| `supply` | 10.7 | 9.6 | 17.9 |
-| `model` | 14.3 | 12.8 | 15.1 |
-| `loop`, two runs | 35.0 | 32.4 | 62.7 |
-| `logic` | 1.0, once | | |
-| planted faults (three short checks, each with its clean run) | 129 s of wall time in all | | |
-| whole `.ci/run` | 62 minutes of wall time, 382 CPU-minutes | | |
+| `vco` | 10.0 | 8.9 | 15.6 |
+| `quadrature` | 19.0 | 16.3 | 15.0 |
+| `supply` | 8.7 | 7.7 | 8.0 |
+| `model` | 9.9 | 9.5 | 9.5 |
+| `loop`, two runs | 31.7 | 31.9 | 45.5 |
+| `logic` | 1.7, once | | |
+| planted faults (three short checks) | 61 s of wall time in all | | |
+| whole `.ci/run` | 36.5 minutes of wall time (2193 s), 253 CPU-minutes | | |
 
-The plan's budget is 240 CPU-minutes in all and 45 minutes on 8 cores, and this run
-misses both, as well as 60 minutes of wall time. The longest command is the loop bench at
-ff, whose transistor check needs the fine charge tolerance and a 2 ps step.
+The plan's budget is 45 minutes on 8 cores, which this run meets, and 240 CPU-minutes in
+all, which it misses by 13. The clean-clone run on commit 90e444e before it took 47.8
+minutes and 243 CPU-minutes; the loop bench's model runs beside its first-edge run and the
+successive approximation on the shared band runs took 11 minutes off the wall time, but
+with more processes than cores the same runs took more CPU time. The longest command is
+the loop bench at ff, whose ten-cycle transistor check alone takes about 19 CPU-minutes.
 
 | other target | CPU-minutes | measured in |
 |---|---|---|
