@@ -530,7 +530,9 @@ a fresh clone with an empty HOME.
      - moderate
      - Lock points from the shared band runs, which the benches of a corner share out,
        the tuning deck at reltol 3e-3, the ff check at 4 ps, the faults on short checks.
-     - The clean-clone run of CIRUN (README, CPU table).
+     - The clean-clone run on commit ab8d4f2: 36.5 minutes on 8 cores, 253 CPU-minutes
+       against the 240 of the plan (pending), 61 s for the three faults (README, CPU
+       time).
    * - R4-18
      - The lock transient PNG showed the first loop's 100 cycles.
      - minor
