@@ -3150,6 +3150,17 @@ figures matched that clean-clone run's, apart from those that the lock points mo
 quadrature error read 6.97 deg against 6.72, the step error 15.1% against 11.0%, and the
 lowest bandwidth 8.01 MHz against 7.96.
 
+- The loop bench reads only the bands of its own successive approximation, and runs its
+  fitted model's runs (the local gain, the pump and the pump-pulse run) beside its
+  first-edge run.
+
+The clean-clone run on commit 90e444e took 47.8 minutes on 8 cores and 243 CPU-minutes.
+With the two loop-bench changes above and the pump-pulse run cut from twelve leads to
+eight, the clean-clone run on commit ab8d4f2 took 36.5 minutes and 253 CPU-minutes: the
+loop bench at ff had its lock point 8.5 minutes after the start against 12.5, but with more
+processes than cores the same runs took more CPU time. The CPU budget of 240 is still
+missed (pending).
+
 - The loop bench runs its two-run form at every corner (below).
 
 Loop bench in two runs
