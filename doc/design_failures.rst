@@ -1067,3 +1067,20 @@ went from -5.3% to -7.6%, while Icp R1 / vdd moved to -2.7% at ff_hot_low and -2
 ss_passives_low (``make crossings BLOCK=pump``). The switches stay at 96 fins. The two
 misses pull against each other, so the fix must give the slices headroom without adding
 leakage, or cut the off slices' leakage.
+
+Operating points lost in the merges of the capture and the set-only flag
+------------------------------------------------------------------------
+The state capture's new latches left the whole PLL deck with no operating point at ff
+(-40 C): "timestep too small" before the first step, while tt and ss started. Holding the
+capture's latch nodes low while the operating point is found (``.ic`` in the loop deck,
+released at the first step) fixed it. The set-only wide flag did the same to the pump
+ripple deck at -40 C with tt devices (``make plant-blocks``); 10 Gohm on every node of the
+detector and pump decks fixed it and moved the net charge by 0.08%.
+
+Looser tolerances and longer steps for the benches
+--------------------------------------------------
+``reltol=3e-3`` speeds the tuning deck by 21% with no figure moved, but the ten-cycle
+transistor check at ff stopped at 6.2 ns with it, so the loop decks keep the default. On
+the tuning deck, a 5 or 6 ps step moved frequencies by up to 0.26% and the nominal spacing
+by up to 1.1 deg, and 8 ps stopped at 0.26 ns, so the step stays at 4 ps (bench notes, "CI
+time").
