@@ -190,6 +190,23 @@ successive approximation on the shared band runs took 11 minutes off the wall ti
 with more processes than cores the same runs took more CPU time. The longest command is
 the loop bench at ff, whose ten-cycle transistor check alone takes about 19 CPU-minutes.
 
+The clean-clone run on commit be4bb20, which runs the same decks and printed the same
+figures, took 16.7 minutes of wall time and 112 CPU-minutes (111.9 user, 0.5 system) on
+the machine of a later session, where a band run took 34 to 40 CPU-seconds against 70 to
+98 on commit ab8d4f2's. Its CPU-minutes a bench, from each command's own count:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `vco` | 3.8 | 2.9 | 6.2 |
+| `quadrature` | 7.9 | 7.4 | 6.7 |
+| `supply` | 4.1 | 3.5 | 3.7 |
+| `model` | 5.1 | 4.9 | 5.3 |
+| `loop`, two runs | 13.5 | 13.7 | 20.9 |
+| planted faults | 37 s of wall time in all | | |
+
+So the 240 CPU-minutes are met on the faster machine and missed on the slower one, and
+no run was cut between the two (signoff/pending, `ci_cpu_budget`).
+
 | other target | CPU-minutes | measured in |
 |---|---|---|
 | `make spacing-check`, `make pump-unit` | 0.9 and 0.3 | tt |
