@@ -3162,16 +3162,17 @@ processes than cores the same runs took more CPU time. The CPU budget of 240 is 
 missed (pending).
 
 - The quadrature deck at ``reltol=3e-3`` was tried at tt on commit be4bb20, beside a run
-  at ngspice's default, each with three workers: its 23 runs used 210.8 CPU-seconds
+  at ngspice's default, each with three workers: its 23 run folders used 210.8 CPU-seconds
   against 219.7, 4% less, and the worst error read 3.894 deg against 3.895 (nominal
   errors within 0.02 deg). The deck keeps the default, because 4% of its runs is about
   0.2 CPU-minutes a corner.
-- The same two runs timed a band run at 38 to 43 CPU-seconds on the machine of this
+- The same two runs timed a band run at 38 to 43 CPU-seconds on the machine of a later
   session, with six ngspice runs side by side, against 70 to 98 in the clean-clone run on
   commit ab8d4f2. The CPU-minutes of two clean-clone runs compare only on one machine.
 
 The clean-clone run on commit be4bb20 on that machine took 16.7 minutes and 112
-CPU-minutes and ended SIGNOFF OPEN with the same figures as the run on ab8d4f2. Its loop
+CPU-minutes, its 48 band runs 33 to 52 CPU-seconds each, and ended SIGNOFF OPEN with
+the same figures as the run on ab8d4f2. Its loop
 bench used 13.5, 13.7 and 20.9 CPU-minutes at tt, ss and ff: the ten-cycle transistor
 check 254, 242 and 538 CPU-seconds, the settling run 249, 251 and 363, the pump-pulse run
 87, 81 and 95 and the first-edge run 47, 43 and 81. Those two runs are where a cut would

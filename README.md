@@ -192,7 +192,7 @@ the loop bench at ff, whose ten-cycle transistor check alone takes about 19 CPU-
 
 The clean-clone run on commit be4bb20, which runs the same decks and printed the same
 figures, took 16.7 minutes of wall time and 112 CPU-minutes (111.9 user, 0.5 system) on
-the machine of a later session, where a band run took 34 to 40 CPU-seconds against 70 to
+the machine of a later session, where the 48 band runs took 33 to 52 CPU-seconds against 70 to
 98 on commit ab8d4f2's. Its CPU-minutes a bench, from each command's own count:
 
 | bench | tt | ss | ff |
