@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-whole \
 	plant-temperature plant-blocks plant-cases logic bringup jitter window pfd-wide pfd-wide-sample wide-thresholds div-state div-state-fast pload-leakage phase-noise-plot dwell-check bias-mismatch \
-	spacing-check pump-unit pump-pulse tuning-step agreement
+	spacing-check pump-unit pump-pulse pump-delivery tuning-step agreement
 
 loop vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -152,6 +152,11 @@ bringup:
 pump-pulse:
 	-signoff sim $(CONFIG) loop -D job="pump-pulse $(if $(VLOCK),--vlock $(VLOCK)) $(if $(CODE),--code $(CODE))" --corner $(CORNER) --out build/signoff/pump-pulse-$(CORNER)
 	grep -E "^(icp_ua|pulse_)" build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# model/pump_delivery.json, each corner's delivered share for the plant files, from the last
+# make pump-pulse at tt, ss and ff
+pump-delivery:
+	$(PYTHON) -m model pump-delivery
 
 tuning-step:
 	-signoff sim $(CONFIG) loop -D job="tuning-step $(if $(BAND),--band $(BAND)) $(if $(VLOCK),--vlock $(VLOCK))" --corner $(CORNER) --out build/signoff/tuning-step-$(CORNER)

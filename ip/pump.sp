@@ -36,19 +36,28 @@ NNPS rtop gate_r nref vss nmos_lvt l=20n nfin=16 $ pass device
 NNPO gate_r enb vss vss nmos_lvt l=20n nfin=1 $ pass device off while disabled
 
 * LOCAL REFERENCES
-* The slices run at 0.3125 uA/fin, 4 fins a code step. Each is a
-* self-cascode (wide slvt over lvt), which stays saturated down to 0.13 V
-* and holds the current flat over the control window, where a plain
-* lvt stack loses 5 % at 0.15 V.
-NNR1 nref nref mid_nr vss nmos_slvt l=20n nfin=264 $ 4 x the bottom device
-NNR2 mid_nr nref vss vss nmos_lvt l=20n nfin=66 $ 2 fins over 64 take out the copy errors
+* The slices run at 1.25 uA a bottom fin, one fin a code step. Each is a
+* self-cascode (slvt over lvt, four to one), which stays saturated down to
+* 0.13 V and holds the current flat over the control window. The density is
+* four times what flatness alone needs, because the top devices' drains are the
+* switched nodes, and charge on them is lost from vctrl (Design failures,
+* "Pump charge lost while vctrl moves").
+NNR1 nref nref mid_nr vss nmos_slvt l=20n nfin=64 $ 4 x the bottom device
+NNR2 mid_nr nref vss vss nmos_lvt l=20n nfin=16 $ 20 uA, 16 units
 NNRE nref enb vss vss nmos_lvt l=20n nfin=1 $ holds the sink off
 NNKC pref rtop kc vss nmos_lvt l=20n nfin=16 $ cascode, holds the copy's drain near nref
-NNK1 kc nref mid_nk vss nmos_slvt l=20n nfin=264 $ copy of NNR
-NNK2 mid_nk nref vss vss nmos_lvt l=20n nfin=66 $ copy of NNR
-NPR1 pref pref mid_pr vdd pmos_slvt l=20n nfin=272 $ 4 x the bottom device
-NPR2 mid_pr pref vdd vdd pmos_lvt l=20n nfin=68 $ two fins over NNR take out the copy's gain, 4% high at ss without them
+NNK1 kc nref mid_nk vss nmos_slvt l=20n nfin=64 $ copy of NNR
+NNK2 mid_nk nref vss vss nmos_lvt l=20n nfin=16 $ copy of NNR
+NPR1 pref pref mid_pr vdd pmos_slvt l=20n nfin=64 $ 4 x the bottom device
+NPR2 mid_pr pref vdd vdd pmos_lvt l=20n nfin=16 $ matches NNK; a 3% trim here left dn 3.5% under up at tt
 NPRE pref en vdd vdd pmos_lvt l=20n nfin=1 $ holds the source off
+
+* GATE LINE BYPASS
+* Every top device hangs on nref or pref, whose Cgd couples each step of vctrl
+* into the line. Without these the coupled step cut the current of the side
+* that was on by a third at ss.
+CBN nref vss {2p*cscale} $ coupling under 1% of a vctrl step
+CBP pref vdd {2p*cscale} $ coupling under 1% of a vctrl step
 
 * CODE INVERTERS
 NPC0 icpb0 icp0 vdd vdd pmos_lvt l=20n nfin=1 $ static
@@ -111,40 +120,40 @@ NPS6 pref icpb6 pgate6 vdd pmos_lvt l=20n nfin=1 $ static, no current
 NPO6 pgate6 icp6 vdd vdd pmos_lvt l=20n nfin=1 $ slice off
 
 * SINK SLICES
-NNX1 sink nref mid_nx vss nmos_slvt l=20n nfin=384 $ fixed 30 uA, 24 units, the trim's floor at ff
-NNX2 mid_nx nref vss vss nmos_lvt l=20n nfin=96 $ fixed 30 uA
-NNB0A sink ngate0 mid_nb0 vss nmos_slvt l=20n nfin=16 $ 1.25 uA
-NNB0B mid_nb0 ngate0 vss vss nmos_lvt l=20n nfin=4 $ 1.25 uA
-NNB1A sink ngate1 mid_nb1 vss nmos_slvt l=20n nfin=32 $ 2.5 uA
-NNB1B mid_nb1 ngate1 vss vss nmos_lvt l=20n nfin=8 $ 2.5 uA
-NNB2A sink ngate2 mid_nb2 vss nmos_slvt l=20n nfin=64 $ 5 uA
-NNB2B mid_nb2 ngate2 vss vss nmos_lvt l=20n nfin=16 $ 5 uA
-NNB3A sink ngate3 mid_nb3 vss nmos_slvt l=20n nfin=128 $ 10 uA
-NNB3B mid_nb3 ngate3 vss vss nmos_lvt l=20n nfin=32 $ 10 uA
-NNB4A sink ngate4 mid_nb4 vss nmos_slvt l=20n nfin=256 $ 20 uA
-NNB4B mid_nb4 ngate4 vss vss nmos_lvt l=20n nfin=64 $ 20 uA
-NNB5A sink ngate5 mid_nb5 vss nmos_slvt l=20n nfin=512 $ 40 uA
-NNB5B mid_nb5 ngate5 vss vss nmos_lvt l=20n nfin=128 $ 40 uA
-NNB6A sink ngate6 mid_nb6 vss nmos_slvt l=20n nfin=1024 $ 80 uA, the trim's top at ss
-NNB6B mid_nb6 ngate6 vss vss nmos_lvt l=20n nfin=256 $ 80 uA
+NNX1 sink nref mid_nx vss nmos_slvt l=20n nfin=64 $ fixed 20 uA, 16 units, the trim's floor
+NNX2 mid_nx nref vss vss nmos_lvt l=20n nfin=16 $ fixed 20 uA
+NNB0A sink nref mid_nb0 vss nmos_slvt l=20n nfin=4 $ 1.25 uA, top on the bypassed line
+NNB0B mid_nb0 ngate0 vss vss nmos_lvt l=20n nfin=1 $ 1.25 uA, switched by the code
+NNB1A sink nref mid_nb1 vss nmos_slvt l=20n nfin=8 $ 2.5 uA, top on the bypassed line
+NNB1B mid_nb1 ngate1 vss vss nmos_lvt l=20n nfin=2 $ 2.5 uA, switched by the code
+NNB2A sink nref mid_nb2 vss nmos_slvt l=20n nfin=16 $ 5 uA, top on the bypassed line
+NNB2B mid_nb2 ngate2 vss vss nmos_lvt l=20n nfin=4 $ 5 uA, switched by the code
+NNB3A sink nref mid_nb3 vss nmos_slvt l=20n nfin=32 $ 10 uA, top on the bypassed line
+NNB3B mid_nb3 ngate3 vss vss nmos_lvt l=20n nfin=8 $ 10 uA, switched by the code
+NNB4A sink nref mid_nb4 vss nmos_slvt l=20n nfin=64 $ 20 uA, top on the bypassed line
+NNB4B mid_nb4 ngate4 vss vss nmos_lvt l=20n nfin=16 $ 20 uA, switched by the code
+NNB5A sink nref mid_nb5 vss nmos_slvt l=20n nfin=128 $ 40 uA, top on the bypassed line
+NNB5B mid_nb5 ngate5 vss vss nmos_lvt l=20n nfin=32 $ 40 uA, switched by the code
+NNB6A sink nref mid_nb6 vss nmos_slvt l=20n nfin=256 $ 80 uA, top on the bypassed line
+NNB6B mid_nb6 ngate6 vss vss nmos_lvt l=20n nfin=64 $ 80 uA, switched by the code
 
 * SOURCE SLICES
-NPX1 source pref mid_px vdd pmos_slvt l=20n nfin=384 $ fixed 30 uA, 24 units, the trim's floor at ff
-NPX2 mid_px pref vdd vdd pmos_lvt l=20n nfin=96 $ fixed 30 uA
-NPB0A source pgate0 mid_pb0 vdd pmos_slvt l=20n nfin=16 $ 1.25 uA
-NPB0B mid_pb0 pgate0 vdd vdd pmos_lvt l=20n nfin=4 $ 1.25 uA
-NPB1A source pgate1 mid_pb1 vdd pmos_slvt l=20n nfin=32 $ 2.5 uA
-NPB1B mid_pb1 pgate1 vdd vdd pmos_lvt l=20n nfin=8 $ 2.5 uA
-NPB2A source pgate2 mid_pb2 vdd pmos_slvt l=20n nfin=64 $ 5 uA
-NPB2B mid_pb2 pgate2 vdd vdd pmos_lvt l=20n nfin=16 $ 5 uA
-NPB3A source pgate3 mid_pb3 vdd pmos_slvt l=20n nfin=128 $ 10 uA
-NPB3B mid_pb3 pgate3 vdd vdd pmos_lvt l=20n nfin=32 $ 10 uA
-NPB4A source pgate4 mid_pb4 vdd pmos_slvt l=20n nfin=256 $ 20 uA
-NPB4B mid_pb4 pgate4 vdd vdd pmos_lvt l=20n nfin=64 $ 20 uA
-NPB5A source pgate5 mid_pb5 vdd pmos_slvt l=20n nfin=512 $ 40 uA
-NPB5B mid_pb5 pgate5 vdd vdd pmos_lvt l=20n nfin=128 $ 40 uA
-NPB6A source pgate6 mid_pb6 vdd pmos_slvt l=20n nfin=1024 $ 80 uA, the trim's top at ss
-NPB6B mid_pb6 pgate6 vdd vdd pmos_lvt l=20n nfin=256 $ 80 uA
+NPX1 source pref mid_px vdd pmos_slvt l=20n nfin=64 $ fixed 20 uA, 16 units, the trim's floor
+NPX2 mid_px pref vdd vdd pmos_lvt l=20n nfin=16 $ fixed 20 uA
+NPB0A source pref mid_pb0 vdd pmos_slvt l=20n nfin=4 $ 1.25 uA, top on the bypassed line
+NPB0B mid_pb0 pgate0 vdd vdd pmos_lvt l=20n nfin=1 $ 1.25 uA, switched by the code
+NPB1A source pref mid_pb1 vdd pmos_slvt l=20n nfin=8 $ 2.5 uA, top on the bypassed line
+NPB1B mid_pb1 pgate1 vdd vdd pmos_lvt l=20n nfin=2 $ 2.5 uA, switched by the code
+NPB2A source pref mid_pb2 vdd pmos_slvt l=20n nfin=16 $ 5 uA, top on the bypassed line
+NPB2B mid_pb2 pgate2 vdd vdd pmos_lvt l=20n nfin=4 $ 5 uA, switched by the code
+NPB3A source pref mid_pb3 vdd pmos_slvt l=20n nfin=32 $ 10 uA, top on the bypassed line
+NPB3B mid_pb3 pgate3 vdd vdd pmos_lvt l=20n nfin=8 $ 10 uA, switched by the code
+NPB4A source pref mid_pb4 vdd pmos_slvt l=20n nfin=64 $ 20 uA, top on the bypassed line
+NPB4B mid_pb4 pgate4 vdd vdd pmos_lvt l=20n nfin=16 $ 20 uA, switched by the code
+NPB5A source pref mid_pb5 vdd pmos_slvt l=20n nfin=128 $ 40 uA, top on the bypassed line
+NPB5B mid_pb5 pgate5 vdd vdd pmos_lvt l=20n nfin=32 $ 40 uA, switched by the code
+NPB6A source pref mid_pb6 vdd pmos_slvt l=20n nfin=256 $ 80 uA, top on the bypassed line
+NPB6B mid_pb6 pgate6 vdd vdd pmos_lvt l=20n nfin=64 $ 80 uA, switched by the code
 
 * STEERING DRIVE
 * Every switch gate comes through a gate with the enable, so all four
@@ -190,20 +199,20 @@ NNSK source enb vss vss nmos_lvt l=20n nfin=2 $ holds against the off slices' le
 * saturated at the low end tap at ff and the pair itself at the high end. The
 * output sinks only its 20 uA standing current, so a side held on for long
 * drives the dump to vdd.
-NPBT1 nbuf pref mid_pbt vdd pmos_slvt l=20n nfin=32 $ copy of NPR, 2.4 uA
-NPBT2 mid_pbt pref vdd vdd pmos_lvt l=20n nfin=8 $ copy of NPR, 2.4 uA
+NPBT1 nbuf pref mid_pbt vdd pmos_slvt l=20n nfin=8 $ copy of NPR, 2.4 uA
+NPBT2 mid_pbt pref vdd vdd pmos_lvt l=20n nfin=2 $ copy of NPR, 2.4 uA
 NNBD nbuf nbuf vss vss nmos_slvt l=20n nfin=8 $ half the tail's fins
 NNBT tail nbuf vss vss nmos_slvt l=20n nfin=16 $ 4.8 uA, one device to keep its headroom
 NNBA first_d dump tail vss nmos_slvt l=20n nfin=32 $ 0.075 uA/fin leaves the tail 60 mV at 0.20 V at ff
 NNBB first vctrl tail vss nmos_slvt l=20n nfin=32 $ matches NNBA
-NPBA1 first_d first_d mid_pba vdd pmos_slvt l=20n nfin=32 $ NPR's density, so the pair balances with no load
-NPBA2 mid_pba first_d vdd vdd pmos_lvt l=20n nfin=8 $ NPR's density, so the pair balances with no load
+NPBA1 first_d first_d mid_pba vdd pmos_slvt l=20n nfin=32 $ NPBO's density, so the pair balances with no load
+NPBA2 mid_pba first_d vdd vdd pmos_lvt l=20n nfin=8 $ NPBO's density, so the pair balances with no load
 NPBB1 first first_d mid_pbb vdd pmos_slvt l=20n nfin=32 $ matches NPBA
 NPBB2 mid_pbb first_d vdd vdd pmos_lvt l=20n nfin=8 $ matches NPBA
-NPBO1 dump first mid_pbo vdd pmos_slvt l=20n nfin=264 $ copy of NPR, 20 uA
-NPBO2 mid_pbo first vdd vdd pmos_lvt l=20n nfin=66 $ copy of NPR, 20 uA
-NNBO1 dump nref mid_nbo vss nmos_slvt l=20n nfin=264 $ copy of NNR, 20 uA
-NNBO2 mid_nbo nref vss vss nmos_lvt l=20n nfin=66 $ copy of NNR, 20 uA
+NPBO1 dump first mid_pbo vdd pmos_slvt l=20n nfin=264 $ 20 uA against NNBO at NPBA's density
+NPBO2 mid_pbo first vdd vdd pmos_lvt l=20n nfin=66 $ 20 uA against NNBO at NPBA's density
+NNBO1 dump nref mid_nbo vss nmos_slvt l=20n nfin=64 $ copy of NNR, 20 uA
+NNBO2 mid_nbo nref vss vss nmos_lvt l=20n nfin=16 $ copy of NNR, 20 uA
 NPBH first en vdd vdd pmos_lvt l=20n nfin=1 $ holds the output device off while disabled
 RBZ first comp {3k*rscale} $ moves the Miller zero into the left half plane
 CBC comp dump {0.5p*cscale} $ 23 to 52 MHz closed loop over the corners, no peaking

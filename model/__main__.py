@@ -9,7 +9,8 @@ from model.leakage import LIMIT_MV, pload_leakage, worst_shift
 from model.loop import (CHECK_FLAGS, LAST_CYCLES, RATIO, REFERENCE_HZ, TWO_RUN_CORNERS, pulse_charge, run_loop,
                         run_two, trimmed_code)
 from model.agreement import recompute
-from model.pulse import pulse_gains
+from model.pulse import CORNERS, delivered_gain, gain_spread, pulse_gains, write_delivery
+from model.spice import ROOT
 from model.tuning_step import tuning_step
 from model.quadrature import quadrature, settling, write_spacings
 from model.diagnose import BANDS, diagnose_band
@@ -80,16 +81,23 @@ def print_loop(result):
 def figures_bench():
     corner = Corner()
     fit = fits.fit_corner(corner)
-    points = figures.operating_points(fit["vtunes"], fit["curves"], fit["holders"], fit["pumps"])
+    points = figures.operating_points(fit["vtunes"], fit["curves"], fit["holders"], fit["pumps"], fit["delivery"])
     result = figures.loop_figures(points, fit["filter"], fit["net_charge_c"])
     print(f"note: figures from the z-domain model fitted to schematic block benches at {corner.name}")
     print(f"measured_bands = {len(fit['curves'])}")
     print(f"icp_unit_ua = {fit['plant']['icp_unit_a'] * 1e6:.4f}")
+    print("note: every loop takes the pump's delivered charge per second of phase error, its DC current "
+          "times the delivered share measured with vctrl free at the lowest and highest trimmed codes")
+    for code, share in sorted(fit["delivery"].items()):
+        print(f"delivery_code{code} = {share:.4f}")
+    print(f"plant_pump_delivery = {fit['plant']['pump_delivery']:.4f}")
     for point in points:
         label = f"n{point['ratio']}_b{point['band']}"
         print(f"vlock_{label}_v = {point['vtune']:.4f}")
         print(f"kvco_{label}_ghz_per_v = {point['kvco'] / 1e9:.4f}")
         print(f"code_{label} = {point['code']}")
+        print(f"delivery_{label} = {point['delivery']:.4f}")
+        print(f"icp_delivered_{label}_ua = {point['icp'] * point['delivery'] * 1e6:.3f}")
         print(f"code_{label}_edge_low = {min(point['edge_codes'])}")
         print(f"code_{label}_edge_high = {max(point['edge_codes'])}")
         print(f"bw_{label}_mhz = {point['fc'] / 1e6:.3f}")
@@ -101,6 +109,11 @@ def figures_bench():
           f"{trim.COUNT_EDGE} edge either way at each tap gives; bw_chosen_* are the bands that the search keeps")
     for ratio, point in sorted(figures.centred(points).items()):
         print(f"chosen_n{ratio}_band = {point['band']}")
+    codes = [point["code"] for point in points]
+    print(f"code_lowest = {min(codes)}")
+    print(f"code_highest = {max(codes)}")
+    print(f"code_edge_lowest = {min(min(point['edge_codes']) for point in points)}")
+    print(f"code_edge_highest = {max(max(point['edge_codes']) for point in points)}")
     for key, value in result.items():
         print(f"{key} = {value:.4g}", flush=True)
 
@@ -343,6 +356,10 @@ def pump_pulse_bench(vlock=None, code=None):
         print(f"pulse_lead_{lead * 1e12:+.1f}ps_charge_fc = {charge * 1e15:.4f}")
     for lead, gain in gains.items():
         print(f"pulse_gain_{lead * 1e12:+.1f}ps = {gain:.4f}")
+    middle, spread = gain_spread(gains)
+    print(f"pulse_gain_middle = {middle:.4f}")
+    print(f"pulse_gain_spread_pct = {spread:.2f}")
+    print(f"pulse_delivered_gain = {delivered_gain(table, icp):.4f}")
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
@@ -420,7 +437,8 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("job", choices=sorted(JOBS) + ["crossings", "agreement", "pump-pulse", "tuning-step", "wide-thresholds"])
+    parser.add_argument("job", choices=sorted(JOBS) + ["crossings", "agreement", "pump-pulse", "pump-delivery", "tuning-step",
+                                                           "wide-thresholds"])
     parser.add_argument("--block", choices=sorted(crossings.CHECKS),
                         help="the crossings job's block, every block if omitted")
     corners = sorted(crossings.CROSSINGS) + sorted(crossings.locked_corners())
@@ -442,6 +460,9 @@ def main():
             agreement_job(arguments.run, arguments.pulse, arguments.out)
         elif arguments.job == "pump-pulse":
             pump_pulse_bench(arguments.vlock, arguments.code)
+        elif arguments.job == "pump-delivery":
+            folders = {corner: ROOT / "build" / "signoff" / f"pump-pulse-{corner}" for corner in CORNERS}
+            print(write_delivery(folders)["source"])
         elif arguments.job == "wide-thresholds":
             folders = {corner: wide.ROOT / "build" / "signoff" / f"pfd-wide-{corner}" for corner in wide.CORNERS}
             print(wide.write_thresholds(folders)["source"])

@@ -10,9 +10,10 @@ DETECTOR_CODE = 32  # the detector and pump bench's code
 
 # OPERATING POINTS
 
-def operating_points(vtunes, curves, holders, pumps):
+def operating_points(vtunes, curves, holders, pumps, delivery):
     """Every band, ratio and lock point that holds N * fref, with the code that the
-    logic's trim sets from the counts at the taps."""
+    logic's trim sets from the counts at the taps and the share of Icp t that the pump
+    delivers into the filter at that code."""
     points = []
     for ratio in fits.RATIOS:
         target = ratio * REFERENCE_HZ
@@ -26,6 +27,8 @@ def operating_points(vtunes, curves, holders, pumps):
                 "kvco": abs(fits.gain_at(vtunes, frequency, vtune)),
                 "icp": fits.pump_current(pumps, code, vtune),
                 "edge_icps": [fits.pump_current(pumps, each, vtune) for each in edge_codes],
+                "delivery": fits.delivered_share(delivery, code),
+                "edge_deliveries": [fits.delivered_share(delivery, each) for each in edge_codes],
                 "centring": min(frequency[1] - target, target - frequency[5]) / (frequency[1] - frequency[5]),
             })
     if not points:
@@ -33,8 +36,12 @@ def operating_points(vtunes, curves, holders, pumps):
     return points
 
 
-def loop_at(point, filter, icp=None):
-    return loopeq.Loop(filter, point["icp"] if icp is None else icp, point["kvco"], point["ratio"], REFERENCE_HZ)
+def loop_at(point, filter, icp=None, delivery=None):
+    """The loop on the charge that the pump delivers per second of phase error, never
+    on its DC current alone."""
+    icp = point["icp"] if icp is None else icp
+    delivery = point["delivery"] if delivery is None else delivery
+    return loopeq.Loop(filter, icp * delivery, point["kvco"], point["ratio"], REFERENCE_HZ)
 
 
 # LOOP FIGURES
@@ -45,7 +52,8 @@ def loop_figures(points, filter, net_charge):
     ratios, from the detector bench's net charge scaled to each point's code."""
     for point in points:
         point["fc"], point["pm"] = loopeq.phase_margin(loop_at(point, filter))
-        edges = [loopeq.phase_margin(loop_at(point, filter, icp)) for icp in point.get("edge_icps", [])]
+        edges = [loopeq.phase_margin(loop_at(point, filter, icp, delivery))
+                 for icp, delivery in zip(point.get("edge_icps", []), point.get("edge_deliveries", []))]
         crossovers = [point["fc"]] + [fc for fc, _ in edges]
         point["fc_low"], point["fc_high"] = min(crossovers), max(crossovers)
         point["pm_low"] = min([point["pm"]] + [pm for _, pm in edges])
@@ -54,11 +62,15 @@ def loop_figures(points, filter, net_charge):
         point["spur"] = loopeq.spur_dbc(point["kvco"], ripple, REFERENCE_HZ)
 
     chosen = list(centred(points).values())
-    _, least_margin = measure.worst({index: -point["pm_low"] for index, point in enumerate(points)})
+    margin_index, least_margin = measure.worst({index: -point["pm_low"] for index, point in enumerate(points)})
     _, spur = measure.worst({index: point["spur"] for index, point in enumerate(points)})
+    low_index = measure.worst({index: -point["fc_low"] for index, point in enumerate(points)})[0]
+    high_index = measure.worst({index: point["fc_high"] for index, point in enumerate(points)})[0]
     return {"bw_min_mhz": lowest(points) / 1e6, "bw_max_mhz": highest(points) / 1e6,
             "bw_chosen_min_mhz": lowest(chosen) / 1e6, "bw_chosen_max_mhz": highest(chosen) / 1e6,
-            "pm_min_deg": -least_margin, "spur_dbc": spur}
+            "pm_min_deg": -least_margin, "spur_dbc": spur,
+            "bw_min_delivery": points[low_index]["delivery"], "bw_max_delivery": points[high_index]["delivery"],
+            "pm_min_delivery": points[margin_index]["delivery"]}
 
 
 def lowest(points):
@@ -106,7 +118,8 @@ def random_jitter(corner, points, filter, reset_s):
     for ratio, point in sorted(best.items()):
         open_loop = loopeq.open_loop(loop_at(point, filter))
         results[ratio] = jitter.loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, point["kvco"],
-                                            point["icp"])
+                                            point["icp"], point["delivery"])
+        results[ratio]["delivery"] = point["delivery"]
         results[ratio]["band"] = point["band"]
     return results
 

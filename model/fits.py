@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from model import loopeq, measure, ring, trim, wide
+from model import loopeq, measure, pulse, ring, trim, wide
 from model.spice import SimulationError, prepare, printed, run, run_many
 
 REFERENCE_HZ = 250e6
@@ -233,6 +233,42 @@ def pump_curves(corner, codes):
     return result
 
 
+# DELIVERED CHARGE
+# The pump's charge into the filter per second of phase error, over its DC current, from
+# the detector and pump bench with vctrl free at the lowest and highest trimmed codes.
+
+def delivery_ends(vtunes, curves, holders):
+    """(code, lock voltage) of the lowest and of the highest trimmed code over every band
+    and ratio that holds a target."""
+    points = []
+    for ratio in RATIOS:
+        target = ratio * REFERENCE_HZ
+        for band in holders[target]:
+            points.append((trimmed_code(vtunes, curves[band], ratio), lock_vtune(vtunes, curves[band], target)))
+    if not points:
+        raise SimulationError("no band holds a target, so the pump has no code to measure")
+    return sorted({min(points), max(points)})
+
+
+def pump_delivery(corner, ends, pumps):
+    """{code: delivered share} from one pulse run at each end."""
+    from model.loop import pulse_charge  # the loop module imports this one
+
+    delivery = {}
+    for code, vtune in ends:
+        table = pulse_charge(corner, vtune, code)
+        delivery[code] = pulse.delivered_gain(table, pump_current(pumps, code, vtune))
+    return delivery
+
+
+def delivered_share(delivery, code):
+    """The delivered share at a code, linear between the measured codes and held beyond them."""
+    if not delivery:
+        raise SimulationError("no delivered charge was measured")
+    codes = sorted(delivery)
+    return float(np.interp(code, codes, [delivery[each] for each in codes]))
+
+
 def unit_current(curves, vdd):
     """Least-squares unit of Icp = (48 + code) * unit at mid-window, up and down averaged."""
     codes = np.array(sorted(curves), dtype=float)
@@ -316,7 +352,7 @@ def block_figures(corner, jobs, logs):
 
 # PLANT FILE
 
-def plant(corner, vtunes, table, measured, unit, filter, blocks):
+def plant(corner, vtunes, table, measured, unit, filter, blocks, delivery):
     interpolated = [band for band in range(len(table)) if band not in measured]
     source = (f"schematic block benches at {corner.name}; ring curves measured in bands "
               f"{', '.join(str(band) for band in sorted(measured))}")
@@ -324,7 +360,8 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks):
         source += (f"; bands {', '.join(str(band) for band in interpolated)} interpolated across band "
                    "index in log frequency, linearly beyond the measured ends")
     source += ("; wide_threshold_s is the flag bench's shorter threshold pulse at this corner, from the model's "
-               "wide thresholds file; bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable")
+               "wide thresholds file; bias_settle_s is the later of nbias within 1% and pload within 2 mV after enable; "
+               "pump_delivery is the mean of the pump's delivered share of Icp t at the lowest and highest trimmed codes")
     return {
         "corner": corner.name,
         "temp_c": corner.temp,
@@ -336,6 +373,7 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks):
         "f_hz": [[float(value) for value in row] for row in table],
         "icp_unit_a": unit,
         "icp_fixed_codes": trim.ICP_FIXED_CODES,
+        "pump_delivery": float(np.mean(list(delivery.values()))),
         "filter": {"r1_ohm": filter.r1, "c1_f": filter.c1, "c2_f": filter.c2, "r3_ohm": filter.r3,
                    "c3_f": filter.c3},
         "pfd_reset_s": blocks["pfd_reset_s"],
@@ -368,10 +406,11 @@ def fit_corner(corner):
             codes.update(trimmed_codes(rings.vtunes, rings.curves[band], ratio))
     pumps = pump_curves(corner, codes)
     unit = unit_current(pumps, corner.vdd)
+    delivery = pump_delivery(corner, delivery_ends(rings.vtunes, rings.curves, holders), pumps)
 
     table = all_bands(rings.curves)
-    document = plant(corner, rings.vtunes, table, rings.curves, unit, filter, blocks)
+    document = plant(corner, rings.vtunes, table, rings.curves, unit, filter, blocks, delivery)
     (corner.folder / "plant.json").write_text(json.dumps(document, indent=1) + "\n")
-    return {"plant": document, "curves": rings.curves, "holders": holders, "pumps": pumps,
+    return {"plant": document, "curves": rings.curves, "holders": holders, "pumps": pumps, "delivery": delivery,
             "filter": filter, "net_charge_c": blocks["net_charge_c"], "pfd_reset_s": blocks["pfd_reset_s"],
             "vtunes": rings.vtunes}

@@ -439,14 +439,15 @@ def measure_sources(corner, band, vtune, ratio, icp_code=PUMP_CODE):
             "spectra": spectra}
 
 
-def loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, kvco, icp=None):
+def loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, kvco, icp=None, delivery=1.0):
     """The estimate for a loop at ratio from the runs at one lock point, with the pump on
     for the detector's reset, the corner's filter and the lock point's |Kvco| (Hz/V).
 
     Where ratio or icp differ from the measured point's, the free ring's and the bias
     nodes' phase noise scale with the carrier squared (the same fractional frequency
     noise) and the pump's noise current with its current, which is an estimate on top of
-    the estimate.
+    the estimate. A current at the filter is referred to phase through the charge that
+    the pump delivers per second of phase error, its DC current times delivery.
     """
     output_hz = ratio * REFERENCE_HZ
     carrier = (ratio / measured["ratio"]) ** 2
@@ -461,7 +462,7 @@ def loop_jitter(corner, measured, ratio, open_loop, reset_s, filter, kvco, icp=N
     closed = closed_loop(open_loop, frequency)
     pump_current = duty * density_on(frequency, measured["pump"]) * icp / measured["icp"]
     resistor = resistor_noise(frequency, corner.temp, filter.r1, filter.c1)
-    to_output = (2 * np.pi / icp) ** 2 * ratio ** 2 * np.abs(closed) ** 2
+    to_output = (2 * np.pi / (icp * delivery)) ** 2 * ratio ** 2 * np.abs(closed) ** 2
 
     # one-sided phase noise at the output (rad^2/Hz)
     sources = {"ring": 2 * free_ring * np.abs(1 - closed) ** 2}

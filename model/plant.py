@@ -9,7 +9,7 @@ BANDS = 16
 POINTS = 7
 RATIOS = {0: 8, 1: 9, 2: 10}  # nsel to divide-by-two edges a divider edge
 FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
-NUMBER_KEYS = ("temp_c", "vdd_v", "fref_hz", "icp_unit_a", "icp_fixed_codes", "pfd_reset_s",
+NUMBER_KEYS = ("temp_c", "vdd_v", "fref_hz", "icp_unit_a", "icp_fixed_codes", "pump_delivery", "pfd_reset_s",
                "wide_threshold_s", "divider_delay_s", "bias_settle_s", "preset_tau_s")
 
 
@@ -38,7 +38,7 @@ def check_plant(data, name="plant"):
     need(isinstance(data, dict), "not a JSON object")
     for key in NUMBER_KEYS:
         need(isinstance(data.get(key), (int, float)), f"{key} missing or not a number")
-    for key in ("vdd_v", "fref_hz", "icp_unit_a", "wide_threshold_s", "bias_settle_s", "preset_tau_s"):
+    for key in ("vdd_v", "fref_hz", "icp_unit_a", "pump_delivery", "wide_threshold_s", "bias_settle_s", "preset_tau_s"):
         need(data[key] > 0, f"{key} must be positive")
     need(isinstance(data.get("corner"), str), "corner missing")
     need(isinstance(data.get("source"), str), "source missing")
@@ -251,7 +251,8 @@ class Plant:
     def detector_and_filter(self, controls, start, stop, rises):
         """Tri-state detector with its reset delay, the pump into the filter, or the preset;
         the wide flag's set intervals and the phase error of every edge pair that the detector closed."""
-        icp = (self.data["icp_fixed_codes"] + controls.icp) * self.data["icp_unit_a"]
+        # the charge that reaches the filter per second of phase error, not the DC current
+        icp = (self.data["icp_fixed_codes"] + controls.icp) * self.data["icp_unit_a"] * self.data["pump_delivery"]
         reset = self.data["pfd_reset_s"]
         events = sorted([(start, "ref")] + [(when, "div") for when in rises])
         pulses = []

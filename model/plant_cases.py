@@ -4,7 +4,7 @@ import json
 import subprocess
 from pathlib import Path
 
-from model import fits, trim
+from model import fits, pulse, trim
 from model.ring import BANDS, TAP_MARGIN, WINDOW_MARGIN, WORKERS, read_steps, tuning_job, window_points
 from model.spice import ROOT, printed, run_many
 from model.temperature import at_temperature
@@ -96,6 +96,7 @@ def plant_case(name, tuning_path, blocks, revision="unknown"):
         # the unit is a fraction of vdd across a resistor of the filter's kind
         "icp_unit_a": round(ICP_UNIT_A * vdd / 0.70 / rscale, 12),
         "icp_fixed_codes": trim.ICP_FIXED_CODES,
+        "pump_delivery": pulse.corner_delivery(process),
         "filter": passives,
         "pfd_reset_s": round(blocks["pfd_reset_s"], 15),
         "wide_threshold_s": round(blocks["wide_threshold_s"], 15),
@@ -104,7 +105,8 @@ def plant_case(name, tuning_path, blocks, revision="unknown"):
         "preset_tau_s": round(blocks["preset_tau_s"], 15),
         "source": f"written by {TARGET} on commit {revision}; tuning curves from {shown}; divider delay, "
                   f"detector reset and preset time constant from the block decks of make plant-blocks in "
-                  f"{BLOCKS[process]}; wide threshold from the model's wide_threshold at {process}; the nominal "
+                  f"{BLOCKS[process]}; wide threshold from the model's wide_threshold at {process}; pump delivery "
+                  f"from the model's pump delivery file at {process}; the nominal "
                   f"passives scaled by rscale {rscale} and cscale {cscale}",
     }
 
@@ -114,6 +116,8 @@ def carried_case(name, path, blocks, revision):
     tuning runs are missing."""
     case = json.loads(path.read_text())
     case.update({key: round(value, 15) for key, value in blocks.items()})
+    case["icp_fixed_codes"] = trim.ICP_FIXED_CODES
+    case["pump_delivery"] = pulse.corner_delivery(CONDITIONS[name][0])
     earlier = case["source"].split(" || ")[-1]
     case["source"] = (f"written by {TARGET} on commit {revision} with {TUNING[name]} missing, so the tuning "
                       f"curves are carried from the previous file and may be of an earlier ring; block "

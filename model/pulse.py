@@ -1,16 +1,19 @@
+import json
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 
 from model import loopeq, measure
-from model.spice import SimulationError, prepare, run
+from model.spice import ROOT, SimulationError, prepare, run
 
 PERIOD_S = 4e-9
 FIRST_EDGE_S = 4e-9
 # Two cycles a lead, read on the second, so that each pulse follows one of its own width as
 # in the loop. Leads and lags alternate to keep the filter near the lock voltage: in one
 # sweep of every lead and then every lag it rose 27 mV above it at ss.
-# The charge came out near linear in the lead at tt, ss and ff over 20 to 200 ps (pulse
-# gains of 0.72 to 0.75 at tt), so 50 and 150 ps were dropped to save a third of the run.
-LEADS_PS = (0, 200, -200, 100, -100, 20, -20, 0)
+LEADS_PS = (0, 200, -200, 100, -100, 50, -50, 20, -20, 0)
 REPEAT = 2
 FIXTURE_S = 23e-12  # the reference fixture's delay at tt and ss, to aim the divider edges
 LEAD_TOLERANCE_S = 15e-12
@@ -116,3 +119,87 @@ def pulse_run(corner, vlock, code, maxstep, tolerance_line):
     run(folder, "bench/pump_pulse.sp", settings)
     wave = measure.read_wrdata(folder / "pulse.txt", ["v(ref)", "v(div)", "i(vsense)"])
     return pulse_table(*read_pulses(wave, corner.vdd, leads))
+
+
+# The loop at lock sees small phase errors, where the charge against the lead is steeper
+# than over 200 ps (about 1.0 against 0.92 of Icp at tt and ss), so the delivered share
+# is the slope over the leads and lags up to 50 ps.
+SMALL_LEAD_S = 55e-12
+DEAD_SHARE = 0.1
+
+
+def delivered_gain(table, icp, within=SMALL_LEAD_S):
+    """Charge per second of phase error over Icp: the least-squares slope of the charge
+    against the lead over the leads and lags within reach of zero, the zero-lead cycle
+    included. A lead sinks the pump's current from vctrl, so the slope is negated."""
+    leads = np.asarray(table.leads, dtype=float)
+    charges = np.asarray(table.charges, dtype=float)
+    near = np.abs(leads) <= within
+    leads, charges = leads[near], charges[near]
+    if leads.size < 3 or not (leads.min() < 0 < leads.max()):
+        raise SimulationError("the delivered gain needs leads and lags either side of zero")
+    if not (np.isfinite(icp) and icp > 0):
+        raise SimulationError(f"the pump current {icp} is not positive")
+    slope = np.polyfit(leads, charges, 1)[0]
+    gain = -slope / icp
+    if not np.isfinite(gain) or gain < DEAD_SHARE:
+        raise SimulationError(f"the pump delivers {gain:.3f} of Icp, which is no working pump")
+    return float(gain)
+
+
+def gain_spread(gains):
+    """The middle of the pulse gains and the largest departure from it, in percent."""
+    values = np.asarray(list(gains.values()), dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise SimulationError("the spread needs two finite pulse gains")
+    middle = (values.max() + values.min()) / 2
+    return float(middle), float((values.max() - values.min()) / 2 / middle * 100)
+
+
+# DELIVERY FILE
+# The plant files of the logic bench take each corner's delivered share from the last
+# make pump-pulse there, as the model bench's own plant file takes it from its pulse runs.
+DELIVERY = ROOT / "model" / "pump_delivery.json"
+CORNERS = ("tt", "ss", "ff")
+DELIVERY_KEYS = ("vlock_v", "icp_code", "icp_ua", "pulse_gain_middle", "pulse_gain_spread_pct",
+                 "pulse_delivered_gain")
+
+
+def pulse_log(folder, corner):
+    return Path(folder) / "spec" / "loop" / corner / "command.log"
+
+
+def read_pulse_log(text):
+    values = {}
+    for key in DELIVERY_KEYS:
+        match = re.search(rf"^{key} = ([-+0-9.eE]+)$", text, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"the pump-pulse log has no {key}")
+        values[key] = float(match.group(1))
+    if not 0 < values["pulse_delivered_gain"] < 2:
+        raise SimulationError(f"a delivered share of {values['pulse_delivered_gain']} is not a pump's")
+    return values
+
+
+def write_delivery(folders, path=DELIVERY):
+    """The delivery file from the pump-pulse runs, one folder a corner."""
+    corners = {}
+    for corner, folder in folders.items():
+        log = pulse_log(folder, corner)
+        if not log.is_file():
+            raise SimulationError(f"{log}: no pump-pulse run at {corner}")
+        corners[corner] = read_pulse_log(log.read_text())
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    document = {"source": f"make pump-pulse at {', '.join(corners)} on commit {commit}, written by make pump-delivery",
+                "corners": corners}
+    Path(path).write_text(json.dumps(document, indent=2) + "\n")
+    return document
+
+
+def corner_delivery(corner_name, path=DELIVERY):
+    try:
+        corners = json.loads(Path(path).read_text())["corners"]
+        return float(corners[corner_name]["pulse_delivered_gain"])
+    except (OSError, ValueError, KeyError, TypeError) as failure:
+        raise SimulationError(f"{path}: no delivered share at {corner_name} ({failure})") from None

@@ -13,7 +13,7 @@ COUNT_EDGE = 1
 # PUMP CODE
 # Icp = (ICP_FIXED_CODES + code) * unit, the unit being a fraction of vdd across a
 # resistor of the filter's kind, so the trim sets Icp * R1 / vdd.
-ICP_FIXED_CODES = 24
+ICP_FIXED_CODES = 16
 ICP_CODES = 128
 
 # The gain, in codes times divide-by-two edges of a SLOPE_CYCLES count, sets

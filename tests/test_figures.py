@@ -9,9 +9,9 @@ FILTER = Filter(7e3, 9e-12, 0.2e-12, 3e3, 0.08e-12)
 VTUNES = ring.window_points(0.7)
 
 
-def point(icp, kvco=2e9, ratio=18, code=32, centring=0.3):
+def point(icp, kvco=2e9, ratio=18, code=32, centring=0.3, delivery=1.0):
     return {"ratio": ratio, "band": 7, "vtune": 0.35, "code": code, "kvco": kvco, "icp": icp,
-            "centring": centring}
+            "centring": centring, "delivery": delivery}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -23,6 +23,29 @@ def test_extremes_in_both_orders(order):
     assert result["bw_max_mhz"] == pytest.approx(high / 1e6)
     assert result["bw_max_mhz"] > 1.8 * result["bw_min_mhz"]
     assert result["pm_min_deg"] == pytest.approx(min(p["pm"] for p in points))
+
+
+def test_half_delivery_acts_as_half_the_current():
+    full, half, same = point(100e-6), point(100e-6, delivery=0.5), point(50e-6)
+    for each in (full, half, same):
+        figures.loop_figures([each], FILTER, 0.5e-15)
+    assert half["fc"] == pytest.approx(same["fc"])
+    assert half["fc"] < 0.6 * full["fc"]
+
+
+def test_a_point_without_its_delivery_fails():
+    bare = point(100e-6)
+    del bare["delivery"]
+    with pytest.raises(KeyError):
+        figures.loop_figures([bare], FILTER, 0.5e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_name_the_delivery_of_their_point(order):
+    points = [point(60e-6, delivery=0.8), point(140e-6, delivery=0.95)][::order]
+    result = figures.loop_figures(points, FILTER, 0.5e-15)
+    assert result["bw_min_delivery"] == 0.8
+    assert result["bw_max_delivery"] == 0.95
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -53,17 +76,18 @@ def test_operating_points_from_curves():
     codes = {code for r in fits.RATIOS for b in holders[r * 250e6] for code in fits.trimmed_codes(VTUNES, curves[b], r)}
     pumps = {code: (np.linspace(0.15, 0.55, 41), np.full(41, (trim.ICP_FIXED_CODES + code) * 1.25e-6),
                     np.full(41, (trim.ICP_FIXED_CODES + code) * 1.25e-6)) for code in codes}
-    points = figures.operating_points(VTUNES, curves, holders, pumps)
+    points = figures.operating_points(VTUNES, curves, holders, pumps, {min(codes): 0.9, max(codes): 1.0})
     assert len(points) == sum(len(bands) for bands in holders.values())
     for item in points:
         frequency = np.interp(item["vtune"], VTUNES, curves[item["band"]])
         assert frequency == pytest.approx(item["ratio"] * 250e6, rel=1e-3)
         assert item["kvco"] > 0
+        assert 0.9 <= item["delivery"] <= 1.0
 
 
 def test_no_holder_fails():
     with pytest.raises(SimulationError):
-        figures.operating_points(VTUNES, {}, {ratio * 250e6: [] for ratio in fits.RATIOS}, {})
+        figures.operating_points(VTUNES, {}, {ratio * 250e6: [] for ratio in fits.RATIOS}, {}, {0: 1.0})
 
 
 def test_missing_module_fails_loudly():
@@ -120,7 +144,7 @@ def test_jitter_runs_once_at_n18_and_loops_each_ratio(monkeypatch):
         measured.append((band, ratio, icp_code))
         return {"ratio": ratio}
 
-    def loop_jitter(corner, sources, ratio, open_loop, reset_s, filter, kvco, icp=None):
+    def loop_jitter(corner, sources, ratio, open_loop, reset_s, filter, kvco, icp=None, delivery=1.0):
         calls.append((ratio, icp, reset_s, filter, kvco, abs(open_loop(1e6)) > 1))
         return {"rj_ps": 2.0}
 

@@ -193,7 +193,7 @@ def test_passive_scales(tmp_path):
 # PLANT FILE
 
 KEYS = {"corner", "temp_c", "vdd_v", "fref_hz", "taps_v", "window_v", "vtune_v", "f_hz", "icp_unit_a",
-        "icp_fixed_codes", "filter", "pfd_reset_s", "wide_threshold_s", "divider_delay_s", "bias_settle_s",
+        "icp_fixed_codes", "pump_delivery", "filter", "pfd_reset_s", "wide_threshold_s", "divider_delay_s", "bias_settle_s",
         "preset_tau_s", "source"}
 
 
@@ -204,8 +204,9 @@ def test_plant_keys_and_shape():
     blocks = {"pfd_reset_s": 88e-12, "divider_delay_s": 1e-10, "bias_settle_s": 1e-7, "preset_tau_s": 2e-8,
               "wide_threshold_s": 2.3e-10}
     document = fits.plant(corner, VTUNES, table, {5: None, 6: None}, 1.25e-6,
-                          Filter(7e3, 9e-12, 0.2e-12, 3e3, 0.08e-12), blocks)
+                          Filter(7e3, 9e-12, 0.2e-12, 3e3, 0.08e-12), blocks, {10: 0.9, 90: 0.96})
     assert set(document) == KEYS
+    assert document["pump_delivery"] == pytest.approx(0.93)
     assert set(document["filter"]) == {"r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"}
     assert len(document["f_hz"]) == 16 and all(len(row) == 7 for row in document["f_hz"])
     assert document["taps_v"] == pytest.approx([0.2, 0.35, 0.5])
@@ -230,3 +231,30 @@ def test_search_step_within_the_count_edge_fails():
     assert not fits.step_resolved(step)
     with pytest.raises(ValueError):
         fits.search_step(VTUNES, {6: synthetic(6), 8: synthetic(8)})
+
+
+# DELIVERED SHARE
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delivered_share_between_and_beyond_the_codes(order):
+    delivery = dict(list({10: 0.90, 90: 0.98}.items())[::order])
+    assert fits.delivered_share(delivery, 50) == pytest.approx(0.94)
+    assert fits.delivered_share(delivery, 0) == pytest.approx(0.90)
+    assert fits.delivered_share(delivery, 127) == pytest.approx(0.98)
+
+
+def test_no_delivered_share_fails():
+    with pytest.raises(SimulationError):
+        fits.delivered_share({}, 32)
+
+
+def test_delivery_ends_are_the_lowest_and_highest_codes():
+    curves = {band: synthetic(band) for band in range(16)}
+    holders = {ratio * fits.REFERENCE_HZ: [band for band in curves if fits.brackets(curves[band], ratio * fits.REFERENCE_HZ)]
+               for ratio in fits.RATIOS}
+    codes = [fits.trimmed_code(VTUNES, curves[band], ratio) for ratio in fits.RATIOS
+             for band in holders[ratio * fits.REFERENCE_HZ]]
+    ends = fits.delivery_ends(VTUNES, curves, holders)
+    assert [code for code, _ in ends] == sorted({min(codes), max(codes)})
+    with pytest.raises(SimulationError):
+        fits.delivery_ends(VTUNES, curves, {target: [] for target in holders})

@@ -12,7 +12,7 @@ def flat_plant(frequency=4.5e9, slope=0.0):
         "corner": "tt", "temp_c": 27, "vdd_v": 0.7, "fref_hz": 2.5e8,
         "taps_v": [0.2, 0.35, 0.5], "window_v": [0.15, 0.55], "vtune_v": vtunes,
         "f_hz": [[frequency + slope * (v - 0.35) for v in vtunes] for _ in range(16)],
-        "icp_unit_a": 1.25e-6, "icp_fixed_codes": 48,
+        "icp_unit_a": 1.25e-6, "icp_fixed_codes": 48, "pump_delivery": 1.0,
         "filter": {"r1_ohm": 7e3, "c1_f": 9e-12, "c2_f": 0.2e-12, "r3_ohm": 3e3, "c3_f": 0.08e-12},
         "pfd_reset_s": 65e-12, "wide_threshold_s": 0.2e-9, "divider_delay_s": 53e-12,
         "bias_settle_s": 1e-12, "preset_tau_s": 10e-9, "source": "test",
@@ -62,6 +62,24 @@ def test_slow_ring_pulls_vctrl_down():
     for _ in range(20):
         plant.cycle(controls)
     assert plant.vtune < start - 0.005
+
+
+def test_half_delivery_halves_the_charge():
+    # a steady 0.2 ns lag with the pump on; the plant's pump delivers pump_delivery of its
+    # DC current into the filter
+    moves = []
+    for share in (1.0, 0.5):
+        data = flat_plant()
+        data["pump_delivery"] = share
+        plant = Plant(data)
+        trailing_divider(plant, 0.2e-9)
+        controls = Controls(bias_en=1, div_rstb=1, pump_en=1, nsel=1, icp=16)
+        plant.cycle(controls)
+        start = plant.vtune
+        plant.cycle(controls)
+        moves.append(start - plant.vtune)
+    assert moves[0] > 0
+    assert moves[1] == pytest.approx(moves[0] / 2, rel=0.05)
 
 
 @pytest.mark.parametrize("lag, expected", [(0.10e-9, False), (0.30e-9, True)])
@@ -117,6 +135,14 @@ def test_bad_plant_files_fail(tmp_path):
     unordered["vtune_v"][3] = 0.1
     with pytest.raises(PlantError):
         check_plant(unordered)
+    no_delivery = flat_plant()
+    del no_delivery["pump_delivery"]
+    with pytest.raises(PlantError, match="pump_delivery"):
+        check_plant(no_delivery)
+    dead = flat_plant()
+    dead["pump_delivery"] = 0.0
+    with pytest.raises(PlantError, match="pump_delivery"):
+        check_plant(dead)
     no_filter = flat_plant()
     del no_filter["filter"]["r3_ohm"]
     path = tmp_path / "no_filter.json"

@@ -91,3 +91,74 @@ def test_the_table_is_written_as_a_pwl_source(tmp_path):
     path = tmp_path / "divider_edges.spice"
     pulse.divider_source(path, [4e-9], 0.7)
     assert path.read_text().startswith("Vdiv div 0 pwl(0.000000e+00 0.0000 4.000000e-09 0.0000 4.020000e-09 0.7000")
+
+
+# DELIVERED SHARE
+
+def made_up_table(share, offset=0.2e-15, icp=ICP):
+    leads = np.array([-200, -100, -50, -20, 0, 20, 50, 100, 200]) * 1e-12
+    return PulseCharge(tuple(leads), tuple(offset - share * icp * leads))
+
+
+@pytest.mark.parametrize("share", [0.5, 0.95])
+def test_delivered_share_is_the_slope_over_icp(share):
+    assert pulse.delivered_gain(made_up_table(share), ICP) == pytest.approx(share)
+
+
+def test_a_dead_pump_has_no_delivered_share():
+    with pytest.raises(SimulationError):
+        pulse.delivered_gain(made_up_table(0.0), ICP)
+
+
+def test_a_pump_of_the_wrong_sign_fails():
+    with pytest.raises(SimulationError):
+        pulse.delivered_gain(made_up_table(-0.9), ICP)
+
+
+def test_leads_on_one_side_give_no_delivered_share():
+    table = PulseCharge((20e-12, 50e-12, 100e-12), (-1e-15, -2.5e-15, -5e-15))
+    with pytest.raises(SimulationError):
+        pulse.delivered_gain(table, ICP)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_around_the_middle_in_both_orders(order):
+    gains = dict(list({20e-12: 0.90, -20e-12: 1.00, 200e-12: 0.95}.items())[::order])
+    middle, spread = pulse.gain_spread(gains)
+    assert middle == pytest.approx(0.95)
+    assert spread == pytest.approx(0.05 / 0.95 * 100)
+
+
+def test_spread_of_one_gain_fails():
+    with pytest.raises(SimulationError):
+        pulse.gain_spread({20e-12: 0.9})
+
+
+LOG = """vlock_v = 0.32664
+icp_code = 82
+icp_ua = 95.277
+pulse_gain_middle = 0.9500
+pulse_gain_spread_pct = 3.10
+pulse_delivered_gain = 0.9412
+"""
+
+
+def test_delivery_file_from_the_logs(tmp_path, monkeypatch):
+    folders = {}
+    for corner in ("tt", "ss"):
+        log = pulse.pulse_log(tmp_path / corner, corner)
+        log.parent.mkdir(parents=True)
+        log.write_text(LOG)
+        folders[corner] = tmp_path / corner
+    path = tmp_path / "delivery.json"
+    pulse.write_delivery(folders, path)
+    assert pulse.corner_delivery("ss", path) == pytest.approx(0.9412)
+    with pytest.raises(SimulationError):
+        pulse.corner_delivery("ff", path)
+
+
+def test_a_log_without_its_share_fails():
+    with pytest.raises(SimulationError):
+        pulse.read_pulse_log(LOG.replace("pulse_delivered_gain = 0.9412\n", ""))
+    with pytest.raises(SimulationError):
+        pulse.read_pulse_log(LOG.replace("0.9412", "0.0000"))
