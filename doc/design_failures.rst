@@ -1084,3 +1084,79 @@ transistor check at ff stopped at 6.2 ns with it, so the loop decks keep the def
 the tuning deck, a 5 or 6 ps step moved frequencies by up to 0.26% and the nominal spacing
 by up to 1.1 deg, and 8 ps stopped at 0.26 ns, so the step stays at 4 ps (bench notes, "CI
 time").
+
+Pump charge lost while vctrl moves
+----------------------------------
+The pump-pulse bench (detector, pump, filter and preset at the trimmed code and lock
+voltage, vctrl free) gave 0.46 to 0.68 of Icp t into the filter at ss for leads and lags
+of 20 to 200 ps, against 0.98 with vctrl held by a source. We told the causes apart on
+copies of the bench's deck at ss (code 74 of the 24-unit pump, 94.7 uA, vlock 0.3266 V),
+each read as the charge a cycle over Icp times the measured lead, for a 200 ps lead and a
+200 ps lag:
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy of the deck
+     - lead
+     - lag
+   * - as built
+     - 0.55
+     - 0.46
+   * - preset left out (no window comparator is on this deck)
+     - 0.54
+     - 0.46
+   * - steering switches at 48 fins
+     - 0.58
+     - 0.50
+   * - dump buffer replaced by an ideal follower of vctrl
+     - 0.68
+     - 0.67
+   * - 50 fF more on the sink and source nodes
+     - 0.47
+     - 0.39
+   * - slices replaced by ideal currents (no slice device on the switched nodes)
+     - 0.97
+     - 0.97
+   * - every slice gate line held by 100 pF
+     - 0.83
+     - 0.79
+   * - gate lines held and the dump ideal
+     - 0.95
+     - 0.93
+
+With a 200 ps lead the up side delivered 25.1 fC a cycle against the 30.4 fC of its
+on-time, and the down side, whose pulse is the reset overlap alone, 14.9 fC against 11.5.
+Of the 10.1 fC that left vctrl, C1 took 9.25, C2 0.62 and C3 0.27 fC, so nothing leaked
+from vctrl past the filter. The preset and the switches' own charge are not the cause.
+
+The cause lies in the slices. Each slice's wide slvt top device has its drain on the
+switched node and its gate on the slice's own gate line, which a 1-fin pass gate ties to
+the reference. When vctrl steps during a pulse, the tops' Cgd couples the step into the
+gate lines, and the side that is on loses current until the step has gone. That is about
+two thirds of the loss. The rest is charge sharing. The 2416 slvt fins a side on the
+switched nodes sit at the dump's level while off, and the dump buffer (23 to 52 MHz)
+cannot follow a step of vctrl that takes 100 ps, so the side that turns on late meets
+vctrl tens of millivolts away.
+
+The slice tops now hang on nref and pref directly, each line bypassed by 2 pF, and only
+the bottom devices take the code's gate lines. The slices run at four times the density
+(1.25 uA a bottom fin, tops at four times the bottom fins), which cuts the switched nodes
+to a quarter. The pump's fixed share came down from 24 to 16 units at the same time
+(Design review, R5-13). A 3% trim of the pref diode left dn 3.5% under up at tt and was
+taken out.
+
+Three sizings of the tops were run at ss (code 82 of the 16-unit pump, 97 uA, vlock
+0.3266 V), each with leads and lags of 20, 50, 100 and 200 ps:
+
+- tops at four times the bottom fins: 0.913 to 1.020 of Icp t, 5.5% either side of the middle;
+- tops at twice the bottom fins: 0.933 to 1.051, 5.9%, and dn at code 127 fell 14.5% at
+  the ss_passives_low crossing at vdd - 0.15 V (``make crossings BLOCK=pump``);
+- tops equal to the bottom fins: 0.940 to 1.063, 6.2%.
+
+Narrower tops raise the gain at 200 ps but not the spread, because the charge against the
+lead is steeper within 20 ps of zero (about 1.0 to 1.05 of Icp) than beyond it (0.92 to
+0.94). The dump buffer sets that bend: with an ideal follower the 200 ps lead reads 1.00.
+A 20 pF bypass instead of 2 pF moved nothing, and 10 pF on the dump moved the 200 ps figures
+by 1%. The tops stay at four times the bottom fins, which keeps the headroom, and the spread
+stays open in the pending list.

@@ -121,7 +121,8 @@ def carried_case(name, path, blocks, revision):
     earlier = case["source"].split(" || ")[-1]
     case["source"] = (f"written by {TARGET} on commit {revision} with {TUNING[name]} missing, so the tuning "
                       f"curves are carried from the previous file and may be of an earlier ring; block "
-                      f"constants from {BLOCKS[CONDITIONS[name][0]]} || {earlier}")
+                      f"constants from {BLOCKS[CONDITIONS[name][0]]}; pump delivery from the model's pump "
+                      f"delivery file at {CONDITIONS[name][0]}; {trim.ICP_FIXED_CODES} fixed pump units || {earlier}")
     return case
 
 

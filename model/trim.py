@@ -21,8 +21,8 @@ ICP_CODES = 128
 # a 0.15 V half window, R1 = 7 kohm and a 1.25 uA unit at 0.70 V. The local gain at a lock
 # point departs from that average by up to 40%, so the value is not the nominal 12.5 MHz one
 # but the one that puts the measured lowest and highest bandwidths over tt, ss and ff
-# equally far from 8 and 16 MHz, in ratio.
-TRIM_GAIN = 648
+# equally far from 8 and 16 MHz, in ratio, with the loops on the pump's delivered charge.
+TRIM_GAIN = 690
 
 
 def target_count(ratio, cycles=SLOPE_CYCLES):

@@ -1,6 +1,6 @@
 // Pump code from the band's measured gain over the half window that holds the target.
 module pump_trim #(
-  parameter int TRIM_GAIN        = 648,
+  parameter int TRIM_GAIN        = 690,
   parameter int ICP_FIXED_CODES  = 16,
   parameter int SLOPE_CYCLES     = 256
 ) (

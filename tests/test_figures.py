@@ -204,7 +204,8 @@ def test_jitter_without_a_band_at_n18_fails(monkeypatch):
 
 def test_count_edge_codes_widen_the_extremes():
     plain = point(100e-6)
-    edged = dict(point(100e-6), edge_codes=[31, 32, 33], edge_icps=[95e-6, 100e-6, 105e-6])
+    edged = dict(point(100e-6), edge_codes=[31, 32, 33], edge_icps=[95e-6, 100e-6, 105e-6],
+                 edge_deliveries=[1.0, 1.0, 1.0])
     nominal = figures.loop_figures([plain], FILTER, 0.5e-15)
     result = figures.loop_figures([edged], FILTER, 0.5e-15)
     assert result["bw_min_mhz"] < nominal["bw_min_mhz"]
