@@ -1160,3 +1160,11 @@ lead is steeper within 20 ps of zero (about 1.0 to 1.05 of Icp) than beyond it (
 A 20 pF bypass instead of 2 pF moved nothing, and 10 pF on the dump moved the 200 ps figures
 by 1%. The tops stay at four times the bottom fins, which keeps the headroom, and the spread
 stays open in the pending list.
+
+The denser slices cost headroom at the crossings (``make crossings BLOCK=pump`` on commit
+6d80e5c). At ss_passives_low dn at code 127 is 13.0% off its mid-window value at vdd -
+0.15 V, against 6.1% before, and at ff_hot_low it is 8.3%. The off slices' leakage, which
+gave -5.3% up against down at code 0 at ff_hot_low, is now -3.4%. With the bottom devices
+back at the old density and tops of equal fins, ss_passives_low read 8.1% with -6.5% up
+against down at code 0, and the pulse bench at ss read 0.900 to 1.031 (6.8% either side),
+so that sizing was not kept. ss_cold and ff_passives_high pass.

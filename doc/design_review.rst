@@ -567,3 +567,45 @@ a fresh clone with an empty HOME.
      - ``bandwidth_low`` 7.47 MHz at tt and ``bandwidth_high`` 17.08 MHz at ff in the
        model bench on commit 12486cf, pending. A quadratic trim through the three tap
        counts, worked in Python, gives 8.36 to 15.18 MHz and is not built.
+
+Fifth review
+------------
+
+The clean-clone run on commit 199b0a0 ended SIGNOFF OPEN with 24 of 32 specification
+items passed, in 20.5 minutes and 127 CPU-minutes. The review read the ring cell, swing
+control, converter and pump netlists and the loop bench's logs, and reran the whole
+transistor loop at tt. The rows below are those that the pump's mend covers. R5-1, R5-3
+to R5-8 and R5-10 to R5-12 are not covered yet and stand in the pending list under the
+rows that they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R5-2
+     - The pump delivered 0.65 to 0.78 of Icp t at tt, 0.46 to 0.67 at ss and 0.76 to
+       0.86 at ff with vctrl free (0.98 with vctrl held), ``loop_pump_gain`` read 0.48
+       at ss, and the model's rows took the DC current.
+     - serious
+     - Slice tops on nref and pref behind 2 pF bypasses, slices at four times the
+       density (Design failures, "Pump charge lost while vctrl moves"). Every loop of
+       the model bench takes the delivered share measured at its corner and code.
+     - PUMP_RUNS
+   * - R5-9
+     - The quadratic trim's 8.36 to 15.18 MHz was worked with the DC current. A delivered
+       charge anywhere in 0.8 to 1.2 spreads it to about 6.7 to 18.2 MHz.
+     - serious
+     - The delivered share is held near one value at every corner, and the trim's gain
+       (690) is centred on the loops built from it. The quadratic trim is later work.
+     - BW_RUNS
+   * - R5-13
+     - At ff the trim sat at codes 1 and 2 for N = 16 in bands 2 to 4, on the pump's
+       24 fixed units.
+     - moderate
+     - 16 fixed units, so every code rises by 8 at the same current.
+     - CODE_RUNS

@@ -105,7 +105,26 @@ bandwidth and margin rows take the lowest and highest of those codes at each poi
 the centre count's edge can also move the lock point into the other half window. The
 bench prints the same figures for the band that the search keeps at each ratio
 (``bw_chosen_min_mhz`` and ``bw_chosen_max_mhz``), beside the rows over every band. The
-spur scales the detector bench's charge (taken at code 32) by (24 + code)/56.
+spur scales the detector bench's charge (taken at code 32) by (16 + code)/48.
+
+Every loop that the bench builds for a row takes the charge that the pump delivers into
+the filter per second of phase error, never its DC current alone. The bench runs the
+pump-pulse deck (detector, pump, filter and preset, vctrl free) at the lowest and the
+highest trimmed code over every band and ratio, each at its own lock voltage, and takes
+the delivered share as the least-squares slope of the charge a cycle against the lead
+over the leads and lags up to 50 ps, over Icp. A code between the two takes the share
+by linear interpolation. The loop's pump gain is then Icp times that share, for the
+bandwidth, margin and jitter rows, and the plant file carries the mean of the two shares
+as ``pump_delivery`` for the cold start. The bench prints ``delivery_codeN`` for both
+runs, ``delivery_*`` and ``icp_delivered_*_ua`` beside each point's code, and
+``bw_min_delivery``, ``bw_max_delivery`` and ``pm_min_delivery`` beside the rows. The
+pulse deck is the costliest of the bench's fits, about 1.5 CPU-minutes a run at ss.
+
+The share is taken within 50 ps of zero because the loop at lock sees small errors, and
+there the charge is steeper than over 200 ps (about 1.0 against 0.92 of Icp at tt and
+ss in the make pump-pulse runs on the pump of commit abeec11, Design failures, "Pump charge
+lost while vctrl moves"). The
+settling comparison keeps the whole measured table.
 
 Random jitter comes from ``model.jitter``. Its kick run, the cells' .noise and the bias
 and pump runs are made once a corner, at the best-centred lock point of N = 18. For N = 16
@@ -380,11 +399,12 @@ The pulse bench's charge over Icp t, against the zero-lead cycle:
      - 0.01
      - 0.32
 
-The shortfall holds at 20 ps as well as at 200 ps, so it is not the long pulses alone.
+These figures are of the pump before its mend. The shortfall held at 20 ps as well as at 200 ps, so it was not the long pulses alone.
 With vctrl held at the lock voltage by a source instead of the filter, the same pump gave
 0.99 of Icp t from -200 to 200 ps at tt and 0.98 at ss (``build/signoff/pump-pulse-held-tt``
-and ``-ss``, commit db28fbb). The loss comes with vctrl's excursion on C2 and has not yet
-been traced inside the pump. It also accounts for most of the transistor check's
+and ``-ss``, commit db28fbb). The loss came with vctrl's excursion on C2, and was traced to the
+slices' gate lines and switched nodes (Design failures, "Pump charge lost while vctrl
+moves"). It also accounted for most of the transistor check's
 ``pump_gain_ratio`` of 0.48 at ss, where the pulse bench reads 0.58 and 0.66 at 20 ps,
 so the pump rather than the fit is low there.
 

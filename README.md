@@ -18,7 +18,7 @@ doubled, which stands in for layout).
  bias (constant-gm, K = 16, weak inversion) ──► pload diode ──► 300 kΩ / 10 pF low-pass ──► the ring's triode loads (gates only)
                                        ──► ntail ──► swing control (load replica + amplifier) ──► nswing: ring tails
                                        ──► nbias: pump's amplifier, ÷2, converters
- pump unit: 2/7 vdd across a resistor of the filter's kind, Icp = (24 + code) units, code 0 to 127
+ pump unit: 2/7 vdd across a resistor of the filter's kind, Icp = (16 + code) units, code 0 to 127
  logic (rtl/, on refclk) ◄── wide flag (PFD), vlow/vhigh (window comparators on vctrl), div_capture and div_state (TSPC state capture)
                          ──► band, icp, nsel, preset tap, enables; registers over APB
 ```
@@ -147,11 +147,12 @@ tuning devices near threshold at the high tap.
 | `make pump-unit` | the pump's unit times R1 over vdd at tt against its design value within 5%, the pump fault's check |
 | `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
 | `make plots RUN="..."` | the lock transient and tuning curve PNGs of tt, ss and ff in `doc/` from a `signoff run`'s folder (`FOLDER=`, default `build/signoff/pangolin/spec`), each naming the run |
-| `make pump-pulse CORNER=tt` | the loop's detector, pump, filter and preset at the trimmed code and lock voltage, the charge into the filter for leads and lags of 20 to 200 ps against Icp t |
+| `make pump-pulse CORNER=tt` | the loop's detector, pump, filter and preset at the trimmed code and lock voltage, vctrl free, the charge into the filter for leads and lags of 20, 50, 100 and 200 ps against Icp t, its spread about the middle and the delivered share within 50 ps of zero |
+| `make pump-delivery` | `model/pump_delivery.json`, each corner's delivered share for the plant files, from the last `make pump-pulse` at tt, ss and ff |
 | `make tuning-step CORNER=tt` | vtune stepped by 10 mV either way at the lock point on the ring deck, the ring's own response read period by period for 10 ns |
 | `make agreement CORNER=tt` | the model against a loop run's settling waveforms and a pump-pulse run, without running the loop again |
 
-The plant files in `tests/cases/` were written by `make plant-cases` on commit 2c7f546, from the `vco` bench's tuning runs at tt, ss and ff of the clean-clone run on commit 90e444e and from `make plant-temperature` (-40 and 125 C, tt devices) and `make plant-blocks` on the same ip (bench notes, "Plant and plant files").
+The plant files in `tests/cases/` were written by `make plant-cases` on commit abeec11, with the block constants of `make plant-blocks` on that commit, each corner's delivered share from `model/pump_delivery.json` (the tt share serves the -40 and 125 C files) and 16 fixed pump units. No tuning runs were in that tree, so their curves are carried from the files written on commit 2c7f546 from the `vco` bench of the clean-clone run on commit 90e444e and from `make plant-temperature`, and the ring has not changed since (bench notes, "Plant and plant files").
 
 The project needs `signoff`, the sign-off command installed on this machine, with
 ngspice 45, Icarus Verilog, gcc and Python 3 with numpy, scipy, matplotlib, pytest and
