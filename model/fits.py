@@ -270,7 +270,7 @@ def delivered_share(delivery, code):
 
 
 def unit_current(curves, vdd):
-    """Least-squares unit of Icp = (48 + code) * unit at mid-window, up and down averaged."""
+    """Least-squares unit of Icp = (fixed units + code) * unit at mid-window, up and down averaged."""
     codes = np.array(sorted(curves), dtype=float)
     means = np.array([np.interp(vdd / 2, curves[code][0], (curves[code][1] + curves[code][2]) / 2)
                       for code in sorted(curves)])

@@ -323,8 +323,11 @@ CHECK_CYCLES = 10
 CHECK_LEAD_S = 20e-12
 # ff needs the fine charge tolerance. Since the reference driver became 1 kohm the check
 # runs through there at 4 ps steps, in 21 CPU-minutes, with the pump's gain at 0.870 against
-# 0.867 at 2 ps in the same run folder. tt and ss run at the default tolerance.
-FINE_CORNERS = ("ff",)
+# 0.867 at 2 ps in the same run folder. With the mended pump the check at tt stopped at
+# 10.49 ns with a time step too small at node refdrive, the stop that the whole loop met
+# at 14.4 ns before, so tt takes the fine tolerance too until the deck's reference drive
+# is mended. ss runs at the default tolerance.
+FINE_CORNERS = ("tt", "ff")
 
 
 def divider_delay(wave):
