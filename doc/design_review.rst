@@ -595,17 +595,23 @@ rows that they name.
      - Slice tops on nref and pref behind 2 pF bypasses, slices at four times the
        density (Design failures, "Pump charge lost while vctrl moves"). Every loop of
        the model bench takes the delivered share measured at its corner and code.
-     - PUMP_RUNS
+     - ``make pump-pulse`` at tt, ss and ff on commit abeec11: 0.88 to 0.95 of Icp t
+       within 50 ps of zero, 5.1%, 5.5% and 6.3% either side of the middle over 20 to
+       200 ps (pending). ``loop_pump_gain`` 1.00, 0.92 and 0.99 in the clean-clone run
+       on commit dd95c60. Unit tests: a half-delivering pump gives the bandwidth of half
+       the current, in the model and in the plant.
    * - R5-9
      - The quadratic trim's 8.36 to 15.18 MHz was worked with the DC current. A delivered
        charge anywhere in 0.8 to 1.2 spreads it to about 6.7 to 18.2 MHz.
      - serious
      - The delivered share is held near one value at every corner, and the trim's gain
        (690) is centred on the loops built from it. The quadratic trim is later work.
-     - BW_RUNS
+     - ``bandwidth_low`` 7.35 MHz at tt and ``bandwidth_high`` 17.23 MHz at ff in the
+       clean-clone run on commit dd95c60, on the delivered charge (pending).
    * - R5-13
      - At ff the trim sat at codes 1 and 2 for N = 16 in bands 2 to 4, on the pump's
        24 fixed units.
      - moderate
      - 16 fixed units, so every code rises by 8 at the same current.
-     - CODE_RUNS
+     - Model bench in the clean-clone run on commit dd95c60: codes 11 to 34 at ff, 29
+       to 67 at tt and 75 to 127 at ss, so ss has no room at the top (pending).

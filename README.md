@@ -52,7 +52,7 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on commit ab8d4f2 (`signoff
+Every figure below is from the clean-clone run of `.ci/run` on commit dd95c60 (`signoff
 run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
 runs each bench at each corner. It ended SIGNOFF OPEN. The `model` bench's figures come
 from the z-domain model fitted to the schematic's block benches at that corner, and random
@@ -68,15 +68,15 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | smallest overlap of adjacent bands | at least 20% | 70.6% | 55.9% | 77.3% | `vco` |
 | supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.58 ps | 1.88 ps | 3.27 ps | `supply` |
 | quadrature error, falling edges at the switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 3.90 deg, not met | 2.85 deg | 6.97 deg, not met | `quadrature` |
-| phase error over the last 20 cycles | at most 25 ps | 17.2 ps | 13.0 ps | 9.3 ps | `loop`, settling run |
-| frequency error over the last 20 cycles | at most 500 ppm | -184 ppm | -105 ppm | -11 ppm | `loop`, settling run |
+| phase error over the last 20 cycles | at most 25 ps | 4.8 ps | 9.8 ps | 10.6 ps | `loop`, settling run |
+| frequency error over the last 20 cycles | at most 500 ppm | -98 ppm | -80 ppm | -21 ppm | `loop`, settling run |
 | power of the analog blocks | at most 20 mW at tt | 6.38 mW |  |  | `loop`, transistor check |
-| model against the loop, phase-step response | at most 20% | 5.4% | 8.7% | 2.0% | `loop`, settling run and model |
-| lowest bandwidth over every band, N and lock point, after trim, with the count's edge | at least 8 MHz | 7.47 MHz, not met | 8.79 MHz | 8.39 MHz | `model` |
-| highest bandwidth, after trim, with the count's edge | at most 16 MHz | 14.82 MHz | 12.98 MHz | 17.08 MHz, not met | `model` |
-| lowest phase margin | at least 50 deg | 64.4 deg | 66.7 deg | 58.7 deg | `model` |
-| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -53.9 dBc | -55.1 dBc | -47.3 dBc | `model` |
-| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 3.31 ps | 2.91 ps | 3.45 ps | `model`, estimate |
+| model against the loop, phase-step response | at most 20% | 1.2% | 1.3% | 1.2% | `loop`, settling run and model |
+| lowest bandwidth over every band, N and lock point, after trim, with the count's edge | at least 8 MHz | 7.35 MHz, not met | 8.99 MHz | 8.53 MHz | `model` |
+| highest bandwidth, after trim, with the count's edge | at most 16 MHz | 14.57 MHz | 12.69 MHz | 17.23 MHz, not met | `model` |
+| lowest phase margin | at least 50 deg | 64.2 deg | 66.8 deg | 59.0 deg | `model` |
+| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -45.9 dBc | -51.4 dBc | -41.3 dBc | `model` |
+| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 3.38 ps | 2.74 ps | 3.52 ps | `model`, estimate |
 | cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 4.01 us | 4.01 us | 4.01 us | `model`, the logic in Icarus around the plant |
 | failed cases of the logic bench, bring-up program included | 0 | 0 of 85 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
@@ -89,24 +89,36 @@ The project's own rows, from the same run:
 | tuning gain's flatness over each half window | at most 15% | 27.0%, not met | 14.5% | 39.6%, not met | `vco` |
 | nominal spacing, no mismatch | at most 1 deg | 0.47 deg | 0.37 deg | 0.99 deg | `vco` |
 | centring of 4.0, 4.5 and 5.0 GHz in a band | at least 10% | 43.8% | 38.5% | 39.9% | `vco` |
-| pump's gain in the transistor check, over Icp | 0.5 to 2 | 0.80 | 0.48, not met | 0.86 | `loop`, transistor check |
-| cycles to spare after settling within 25 ps | at least 0 | 4 | 8 | 14 | `loop`, settling run |
+| pump's gain in the transistor check, over Icp | 0.5 to 2 | 1.00 | 0.92 | 0.99 | `loop`, transistor check |
+| pump's delivered share of Icp used by the model, lowest and highest trimmed code | none | 0.879, 0.886 | 0.954, 0.935 | 0.879, 0.922 | `model`, pump-pulse runs |
+| trimmed codes, count's edge included | 0 to 127 | 29 to 67 | 75 to 127 | 11 to 34 | `model` |
+| cycles to spare after settling within 25 ps | at least 0 | 12 | 18 | 18 | `loop`, settling run |
 
 The loop bench starts in its band from the settled lock voltage with a 200 ps reference
 lead, at the pump code that the logic's trim takes from the lock point's tap counts. Its
 transistor check counted 18 ring edges in each of the 9 divider periods at every corner
-and moved the 20 ps lead toward zero. The model now starts from the settling run's own ring
-frequency, filter state and ring slope and takes the pump's charge from the pump-pulse
-bench, which brought its agreement from 28.1%, 17.2% and 11.0% to the figures above
-(`doc/model.rst`). The whole transistor loop does not run in CI, and `make loop-whole` runs
-it. Every miss above and every part not built yet is in `signoff/pending` with its reason,
-and all three planted faults were caught.
+and moved the 20 ps lead toward zero. It runs at the fine charge tolerance at tt and ff,
+because at tt the default stopped at node refdrive once the pump was mended. The model
+starts from the settling run's own ring frequency, filter state and ring slope and takes
+the pump's charge from the pump-pulse bench (`doc/model.rst`). The whole transistor loop
+does not run in CI, and `make loop-whole` runs it.
 
-Random jitter is set by the ring's own noise (2.98 ps of the 3.45 at ff, with nswing 1.46,
-pump 0.51, R1 0.60, R3 0.38 and pload 0.26 ps). Its phase noise by source at ff is in
+The pump delivers 0.88 to 0.95 of Icp t into the filter within 50 ps of zero at every
+corner, against 0.46 to 0.86 before its slices were moved onto bypassed reference lines
+and made denser (design failures, "Pump charge lost while vctrl moves"). Every loop that
+the model builds for a row (bandwidth, margin, jitter, and the cold start's plant) takes
+the delivered share measured at its corner and code, and the trim's gain (690) is centred
+on those loops. The pump-pulse bench still reads 5.1%, 5.5% and 6.3% either side of the
+middle at tt, ss and ff for leads and lags of 20 to 200 ps, against a 5% target, and the
+denser slices miss the pump's window at two crossings. Every miss above and every part
+not built yet is in `signoff/pending` with its reason, and all three planted faults were
+caught.
+
+Random jitter is set by the ring's own noise (3.02 ps of the 3.52 at ff, with nswing 1.48,
+pump 0.59, R1 0.69, R3 0.44 and pload 0.27 ps). Its phase noise by source at ff is in
 `doc/phase_noise_ff.png`, and the lock transients and tuning curves of every corner are in
-`doc/` (`make plots`, from the clean-clone run on commit 90e444e, whose figures these
-match). The quadrature error is set by the ring cells' tails and loads, whose shares at ff
+`doc/` (`make plots` and the model bench's plot at ff, from the clean-clone run on commit
+dd95c60). The quadrature error is set by the ring cells' tails and loads, whose shares at ff
 are about twice those at tt. The bandwidth's spread and the flatness come from the slvt
 tuning devices near threshold at the high tap.
 
@@ -190,6 +202,23 @@ minutes and 243 CPU-minutes; the loop bench's model runs beside its first-edge r
 successive approximation on the shared band runs took 11 minutes off the wall time, but
 with more processes than cores the same runs took more CPU time. The longest command is
 the loop bench at ff, whose ten-cycle transistor check alone takes about 19 CPU-minutes.
+
+The clean-clone run on commit dd95c60, with the mended pump, took 23.2 minutes of wall
+time and 142 CPU-minutes (141.4 user, 0.6 system) on this session's machine, of the faster
+kind, with the three faults caught in 44 s. Its CPU-minutes a bench, from each command's
+own count:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `vco` | 4.0 | 3.1 | 6.5 |
+| `quadrature` | 8.2 | 7.7 | 7.2 |
+| `supply` | 4.3 | 3.9 | 4.2 |
+| `model`, with its two pump-pulse runs | 9.9 | 9.4 | 10.4 |
+| `loop`, two runs, tt and ff at the fine charge tolerance | 21.7 | 14.6 | 23.6 |
+| `logic` | 0.7, once | | |
+
+Against commit be4bb20 below, the model bench gained about 5 CPU-minutes a corner from its
+pump-pulse runs and the loop bench about 8 at tt from the fine tolerance.
 
 The clean-clone run on commit be4bb20, which runs the same decks and printed the same
 figures, took 16.7 minutes of wall time and 112 CPU-minutes (111.9 user, 0.5 system) on
