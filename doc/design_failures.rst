@@ -1168,3 +1168,13 @@ gave -5.3% up against down at code 0 at ff_hot_low, is now -3.4%. With the botto
 back at the old density and tops of equal fins, ss_passives_low read 8.1% with -6.5% up
 against down at code 0, and the pulse bench at ss read 0.900 to 1.031 (6.8% either side),
 so that sizing was not kept. ss_cold and ff_passives_high pass.
+
+Transistor check at tt stopped at refdrive
+------------------------------------------
+With the mended pump the loop bench's ten-cycle transistor check at tt stopped at
+10.49 ns with a time step too small, naming node refdrive (``make test`` on commit
+6d80e5c), where ss and ff ran to their ends. The whole loop had met the same stop at
+14.4 ns at tt before the mend. The check at tt now runs at the fine charge tolerance
+(1e-17 C), as ff does, and reads 4.8 ps, -98 ppm and a pump gain of 1.00 (clean-clone
+run on commit dd95c60), at 21.7 CPU-minutes for the bench against 13.5 before. The
+reference's drive in the loop decks is the likely cause and is not mended yet.
