@@ -1091,6 +1091,7 @@ The pump-pulse bench (detector, pump, filter and preset at the trimmed code and 
 voltage, vctrl free) gave 0.46 to 0.68 of Icp t into the filter at ss for leads and lags
 of 20 to 200 ps, against 0.98 with vctrl held by a source. We told the causes apart on
 copies of the bench's deck at ss (code 74 of the 24-unit pump, 94.7 uA, vlock 0.3266 V),
+made from the run folder of ``make pump-pulse CORNER=ss`` on commit 199b0a0 and edited there,
 each read as the charge a cycle over Icp times the measured lead, for a 200 ps lead and a
 200 ps lag:
 
@@ -1178,3 +1179,11 @@ With the mended pump the loop bench's ten-cycle transistor check at tt stopped a
 (1e-17 C), as ff does, and reads 4.8 ps, -98 ppm and a pump gain of 1.00 (clean-clone
 run on commit dd95c60), at 21.7 CPU-minutes for the bench against 13.5 before. The
 reference's drive in the loop decks is the likely cause and is not mended yet.
+
+The bypasses slow the pump's enable. The reference's 20 uA charges nref's 2 pF from
+ground, and pref follows through its copy, so at ss with code 64 and vctrl held at vdd/2
+the up current reaches 90% of its final 78.3 uA 66 ns after the enable and 99% after
+78 ns (a copy of ``bench/pump_curve.sp`` with the enable stepped, on the pump of commit
+abeec11). The sequencer enables the pump when it closes the loop, so the loop's first 16
+to 20 cycles run on a weaker pump. The cold start's plant steps the pump on at once and
+does not show this. The loop bench starts with the pump enabled and is not affected.

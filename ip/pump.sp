@@ -199,10 +199,10 @@ NNSK source enb vss vss nmos_lvt l=20n nfin=2 $ holds against the off slices' le
 * saturated at the low end tap at ff and the pair itself at the high end. The
 * output sinks only its 20 uA standing current, so a side held on for long
 * drives the dump to vdd.
-NPBT1 nbuf pref mid_pbt vdd pmos_slvt l=20n nfin=8 $ copy of NPR, 2.4 uA
-NPBT2 mid_pbt pref vdd vdd pmos_lvt l=20n nfin=2 $ copy of NPR, 2.4 uA
+NPBT1 nbuf pref mid_pbt vdd pmos_slvt l=20n nfin=8 $ copy of NPR, 2.5 uA
+NPBT2 mid_pbt pref vdd vdd pmos_lvt l=20n nfin=2 $ copy of NPR, 2.5 uA
 NNBD nbuf nbuf vss vss nmos_slvt l=20n nfin=8 $ half the tail's fins
-NNBT tail nbuf vss vss nmos_slvt l=20n nfin=16 $ 4.8 uA, one device to keep its headroom
+NNBT tail nbuf vss vss nmos_slvt l=20n nfin=16 $ 5 uA, one device to keep its headroom
 NNBA first_d dump tail vss nmos_slvt l=20n nfin=32 $ 0.075 uA/fin leaves the tail 60 mV at 0.20 V at ff
 NNBB first vctrl tail vss nmos_slvt l=20n nfin=32 $ matches NNBA
 NPBA1 first_d first_d mid_pba vdd pmos_slvt l=20n nfin=32 $ NPBO's density, so the pair balances with no load

@@ -1,12 +1,11 @@
 import copy
 import csv
 import json
-import subprocess
 from pathlib import Path
 
 from model import fits, pulse, trim
 from model.ring import BANDS, TAP_MARGIN, WINDOW_MARGIN, WORKERS, read_steps, tuning_job, window_points
-from model.spice import ROOT, printed, run_many
+from model.spice import ROOT, SimulationError, head_commit, printed, run_many
 from model.temperature import at_temperature
 from model.vco import write_curves
 
@@ -70,10 +69,10 @@ def read_blocks(name):
 
 
 def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ValueError(f"no commit: {result.stderr.strip()}")
-    return result.stdout.strip()
+    try:
+        return head_commit()
+    except SimulationError as failure:
+        raise ValueError(str(failure)) from None
 
 
 def plant_case(name, tuning_path, blocks, revision="unknown"):

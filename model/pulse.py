@@ -1,12 +1,11 @@
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from model import loopeq, measure
-from model.spice import ROOT, SimulationError, prepare, run
+from model.spice import ROOT, SimulationError, head_commit, prepare, run
 
 PERIOD_S = 4e-9
 FIRST_EDGE_S = 4e-9
@@ -189,9 +188,8 @@ def write_delivery(folders, path=DELIVERY):
         if not log.is_file():
             raise SimulationError(f"{log}: no pump-pulse run at {corner}")
         corners[corner] = read_pulse_log(log.read_text())
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    document = {"source": f"make pump-pulse at {', '.join(corners)} on commit {commit}, written by make pump-delivery",
+    document = {"source": f"make pump-pulse at {', '.join(corners)} on commit {head_commit()}, "
+                          "written by make pump-delivery",
                 "corners": corners}
     Path(path).write_text(json.dumps(document, indent=2) + "\n")
     return document

@@ -34,6 +34,14 @@ class Corner:
                 raise SimulationError(f"{path}: no such file")
 
 
+def head_commit():
+    """Short hash of the tree's HEAD, for files that name the run that wrote them."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise SimulationError(f"no commit to name: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
 def prepare(corner, name):
     """A run folder of its own, holding the corner header and every subcircuit."""
     folder = corner.folder / name

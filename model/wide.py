@@ -1,10 +1,9 @@
 import json
-import subprocess
 from pathlib import Path
 
 from model import measure
 from model.crossings import Verdict
-from model.spice import ROOT, SimulationError, printed, prepare, run
+from model.spice import ROOT, SimulationError, head_commit, printed, prepare, run
 
 # The detector pulse that first sets the flag must lie within 0.15 to 0.25 ns on both
 # sides, a steady 50 ps lag or lead must never set it, and once set at a given offset it
@@ -126,9 +125,8 @@ def write_thresholds(folders, path=THRESHOLDS):
                            "threshold_lead_pulse_ps": round(figures["threshold_lead_pulse_ps"], 2),
                            "verdict": judge_wide(figures).row(),
                            "run": str(Path(folder).relative_to(ROOT)) if Path(folder).is_relative_to(ROOT) else str(folder)}
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
-    document = {"source": f"make pfd-wide at {', '.join(corners)} on commit {commit}, written by make wide-thresholds",
+    document = {"source": f"make pfd-wide at {', '.join(corners)} on commit {head_commit()}, "
+                          "written by make wide-thresholds",
                 "corners": corners}
     Path(path).write_text(json.dumps(document, indent=2) + "\n")
     return document

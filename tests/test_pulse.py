@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import pulse
+from model import pulse, spice
 from model.loopeq import PulseCharge
 from model.spice import SimulationError
 
@@ -162,3 +162,9 @@ def test_a_log_without_its_share_fails():
         pulse.read_pulse_log(LOG.replace("pulse_delivered_gain = 0.9412\n", ""))
     with pytest.raises(SimulationError):
         pulse.read_pulse_log(LOG.replace("0.9412", "0.0000"))
+
+
+def test_a_tree_without_a_commit_cannot_name_its_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(SimulationError):
+        spice.head_commit()
