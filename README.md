@@ -217,6 +217,10 @@ own count:
 | `loop`, two runs, tt and ff at the fine charge tolerance | 21.7 | 14.6 | 23.6 |
 | `logic` | 0.7, once | | |
 
+A second clean-clone run on commit ce458c0, whose changes after dd95c60 are a shared
+commit helper, comments and docs, printed the same figures in 25.2 minutes and 153
+CPU-minutes (152.7 user, 0.6 system) on the same machine.
+
 Against commit be4bb20 below, the model bench gained about 5 CPU-minutes a corner from its
 pump-pulse runs and the loop bench about 8 at tt from the fine tolerance.
 
