@@ -2,16 +2,22 @@ CORNER ?= tt
 CONFIG := signoff/pangolin.toml
 PYTHON ?= python3
 
-.PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-whole \
+.PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-half-step loop-two-run \
 	plant-temperature plant-blocks plant-cases logic bringup jitter window pfd-wide pfd-wide-sample wide-thresholds div-state div-state-fast pload-leakage phase-noise-plot dwell-check bias-mismatch \
 	spacing-check pump-unit pump-pulse pump-delivery tuning-step agreement
 
-loop vco supply quadrature:
+vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The whole transistor loop at the corner, ff included, with its lock figures, power and
+# step error against the model.
+loop:
+	signoff sim $(CONFIG) loop -D job=loop-whole --corner $(CORNER) --out build/signoff/loop_$(CORNER)
+
+# The model from the block benches, then the whole transistor loop that it is compared with
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
-	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_$(CORNER)
+	signoff sim $(CONFIG) loop -D job=loop-whole --corner $(CORNER) --out build/signoff/loop_$(CORNER)
 
 test: unit signoff
 
@@ -24,13 +30,15 @@ signoff:
 clean:
 	rm -rf build
 
-loop-fine:
-	signoff sim $(CONFIG) loop -D job=loop-fine --corner $(CORNER) --out build/signoff/loop-fine-$(CORNER)
+# The whole loop at the fine charge tolerance (1e-17 C), and at half the maximum step, for
+# diagnosis and to show that the time step holds
+loop-fine loop-half-step:
+	signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
-# The whole transistor loop, 55 cycles or more, which the loop bench replaces by its two
-# shorter runs at every corner (bench notes, "Loop bench in two runs").
-loop-whole:
-	signoff sim $(CONFIG) loop -D job=loop-whole --corner $(CORNER) --out build/signoff/loop-whole-$(CORNER)
+# The two-run form that the loop bench runs at ff (bench notes, "Loop bench in two runs"): a
+# settling run with a behavioural ring and dividers, and ten cycles of the whole loop
+loop-two-run:
+	signoff sim $(CONFIG) loop -D job=loop-two-run --corner $(CORNER) --out build/signoff/loop-two-run-$(CORNER)
 
 supply-dc:
 	signoff sim $(CONFIG) loop -D job=supply-dc --corner $(CORNER) --out build/signoff/supply-dc
@@ -162,7 +170,8 @@ tuning-step:
 	-signoff sim $(CONFIG) loop -D job="tuning-step $(if $(BAND),--band $(BAND)) $(if $(VLOCK),--vlock $(VLOCK))" --corner $(CORNER) --out build/signoff/tuning-step-$(CORNER)
 	grep -E "^tuning_" build/signoff/tuning-step-$(CORNER)/spec/loop/$(CORNER)/command.log
 
-# The settling comparison again from a loop run's waveforms and a pump-pulse run at its lock point
+# The comparison with the model again, from a make loop run's waveforms (the whole loop, or the
+# two-run form's settling run) and a pump-pulse run at its lock point
 agreement:
 	$(PYTHON) -m model agreement --run build/signoff/loop_$(CORNER)/spec/loop/$(CORNER) \
 		--pulse build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER)/$$(cd build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER) && ls -d pump_pulse_code* | head -n 1) \

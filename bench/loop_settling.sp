@@ -30,10 +30,9 @@ Vicp6 icp6 0 {vdd*floor(icp/64)}
 Vpre pre 0 0
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
-* The wide flag is not read here and does not touch up or dn, so its clear is held low.
-* A clear pulse once a cycle stopped the run at tt with a time step too small at a
-* reference edge (11.7 ns), as gear integration does here at ff.
-Vwideclear wide_clear 0 0
+* The wide flag's clear as the logic drives it, as in the whole-loop deck
+Vwideclear wideclearing 0 pulse(0 {vdd} {tref+2n+60p} 20p 20p {2n-20p} 4n)
+Rwideclear wideclearing wide_clear 1k
 
 * BIAS, DETECTOR, PUMP, FILTER AND PRESET
 Xbias biasen pumpen nbias pbias pload ntail vdd 0 bias
@@ -51,6 +50,10 @@ Cw4 up 0 {0.15f*wire}
 Cw5 upb 0 {0.15f*wire}
 Cw6 dn 0 {0.15f*wire}
 Cw7 dnb 0 {0.15f*wire}
+
+* LOGIC INPUT
+* The wide flag carries the first flip-flop's data pin and a wire, as in the whole-loop deck.
+Cwide wide 0 1.6f
 
 * RING
 * Node phase holds the ring's phase in cycles (1 V a cycle). Its source, written

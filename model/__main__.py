@@ -6,8 +6,8 @@ from model import crossings, figures, fits, measure, plant_cases, ring, trim
 from model.bias_mismatch import bias_mismatch
 from model.jitter import NOISE_NODES, standalone
 from model.leakage import LIMIT_MV, pload_leakage, worst_shift
-from model.loop import (CHECK_FLAGS, LAST_CYCLES, RATIO, REFERENCE_HZ, TWO_RUN_CORNERS, pulse_charge, run_loop,
-                        run_two, trimmed_code)
+from model.loop import (CHECK_FLAGS, LAST_CYCLES, MAX_STEP_S as MAX_LOOP_STEP_S, RATIO, REFERENCE_HZ, TWO_RUN_CORNERS,
+                        WHOLE_FINE_CORNERS, pulse_charge, run_loop, run_two, trimmed_code)
 from model.agreement import recompute
 from model.pulse import CORNERS, delivered_gain, gain_spread, pulse_gains, write_delivery
 from model.spice import ROOT
@@ -25,13 +25,24 @@ from model import wide
 from model.window import check_window
 
 
-def loop_bench(whole=False, fine=False):
-    """The two-run form at the corners that take it, or the whole transistor loop."""
+def loop_bench(whole=False, fine=False, two_run=False, max_step=MAX_LOOP_STEP_S):
+    """The whole transistor loop, or the two-run form at the corners that take it in CI
+    (or anywhere, for diagnosis)."""
     corner = Corner()
-    if corner.name in TWO_RUN_CORNERS and not (whole or fine):
+    if two_run or (corner.name in TWO_RUN_CORNERS and not whole):
         return two_run_bench(corner)
-    print_loop(run_loop(corner, fine))
-    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    whole_bench(corner, fine or corner.name in WHOLE_FINE_CORNERS, max_step)
+
+
+def whole_bench(corner, fine, max_step):
+    result = run_loop(corner, fine, max_step)
+    print(f"note: every figure is from the whole transistor loop, {result['cycles']} cycles from the lock "
+          f"voltage with a 200 ps reference lead, at a {max_step * 1e12:g} ps maximum step and the "
+          f"{'fine' if fine else 'default'} charge tolerance")
+    print("note: step_error_pct compares the model, with the ring's local gain, the run's start and the pump's "
+          "measured pulse charge, with the run; step_error_typed_pct to step_error_pulse_pct add them in turn")
+    print_loop(result)
+    print_check(result)
 
 
 def two_run_bench(corner):
@@ -44,6 +55,11 @@ def two_run_bench(corner):
           f"{result['transistor_cycles']} cycles of the whole transistor loop")
     print_loop(result)
     print(f"divider_delay_ps = {result['divider_delay_ps']:.2f}")
+    print_check(result)
+
+
+def print_check(result):
+    """The transistor check's figures and the bench's CPU; fails on a failed check."""
     for key in ("transistor_cycles", "divider_periods", "count_ok", "errors_ok", "correction_sign",
                 "correction_sign_ok", "pump_ok"):
         print(f"{key} = {result[key]}")
@@ -423,8 +439,9 @@ def diagnose_bench():
             print(f"{key} = {value:.4g}", flush=True)
 
 
-JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(fine=True),
-        "loop-whole": lambda: loop_bench(whole=True), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
+JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(whole=True, fine=True),
+        "loop-whole": lambda: loop_bench(whole=True), "loop-two-run": lambda: loop_bench(two_run=True),
+        "loop-half-step": lambda: loop_bench(whole=True, max_step=MAX_LOOP_STEP_S / 2), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "dwell-check": dwell_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,

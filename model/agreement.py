@@ -3,7 +3,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from model import loopeq, measure, pulse
-from model.loop import RATIO, REFERENCE_HZ, read_errors, settling_comparison, waveforms
+from model.loop import RATIO, REFERENCE_HZ, loop_waveforms, read_errors, settling_comparison, waveforms, whole_comparison
 from model.spice import SimulationError
 
 
@@ -39,22 +39,28 @@ def pulse_table(folder, vdd):
 
 
 def recompute(run, pulse_run, output):
-    """The settling comparison again, from a loop bench's run folder of one corner and a
-    pump-pulse run at the same corner, lock voltage and code."""
+    """The comparison again, from a loop bench's run folder of one corner and a pump-pulse
+    run at the same corner, lock voltage and code: against the whole loop's closed run where
+    the folder holds one, or else against the settling run."""
     run, output = Path(run), Path(output)
-    settling = run / "loop_settling"
-    corner = parameters(settling / "corner.spice")
-    settings = parameters(settling / "settings.spice")
+    whole = (run / "loop_closed").is_dir()
+    folder = run / ("loop_closed" if whole else "loop_settling")
+    corner = parameters(folder / "corner.spice")
+    settings = parameters(folder / "settings.spice")
     pulse_settings = parameters(Path(pulse_run) / "settings.spice")
     if (pulse_settings.get("vlock"), pulse_settings.get("icp")) != (settings["vlock"], settings["icp"]):
-        raise SimulationError("the pulse run was not at the settling run's lock voltage and code")
+        raise SimulationError("the pulse run was not at the loop run's lock voltage and code")
     vdd = float(corner["vdd"])
-    filter = loopeq.filter_from_netlist((settling / "cells.spice").read_text(), float(corner["rscale"]),
+    filter = loopeq.filter_from_netlist((folder / "cells.spice").read_text(), float(corner["rscale"]),
                                         float(corner["cscale"]))
     loop = loopeq.Loop(filter, logged(run / "command.log", "model_icp_ua") * 1e-6,
                        logged(run / "command.log", "model_kvco_ghz_per_v") * 1e9, RATIO, REFERENCE_HZ,
                        pump=pulse_table(pulse_run, vdd))
     output.mkdir(parents=True, exist_ok=True)
-    return settling_comparison(SimpleNamespace(folder=output), loop, waveforms(settling, vdd),
-                               float(settings["tref"]), read_curve(settling / "ring_curve.spice"),
-                               float(settings["vlock"]), read_errors(run / "loop_errors.csv"))
+    errors = read_errors(run / "loop_errors.csv")
+    if whole:
+        return whole_comparison(SimpleNamespace(folder=output), loop, loop_waveforms(folder, vdd),
+                                float(settings["tref"]), float(settings["vlock"]), errors)
+    return settling_comparison(SimpleNamespace(folder=output), loop, waveforms(folder, vdd),
+                               float(settings["tref"]), read_curve(folder / "ring_curve.spice"),
+                               float(settings["vlock"]), errors)

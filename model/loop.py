@@ -12,8 +12,12 @@ RATIO = 18
 NSEL = {16: (0, 0), 18: (1, 0), 20: (0, 1)}
 LEAD_S = 200e-12
 RELEASE_S = 3e-9
+# The whole loop's divider is released later. From the operating point the ring at tt ran
+# 5000 ppm slow over its first 2 ns, crossed its settled frequency near 5 ns and rose to
+# within about 200 ppm of where it stayed by 16 ns (a copy of the whole-loop deck held
+# idle for 26 ns, design failures, "Whole loop against the model at tt").
+WHOLE_RELEASE_S = 16e-9
 PROBE_S = 3e-9  # the first divider edge comes about 0.9 ns after the release
-CYCLES = 55
 LAST_CYCLES = 20
 SETTLED_PS = 25
 MAX_STEP_S = 4e-12
@@ -117,14 +121,19 @@ def run_start(wave, first_edge, vlock, kvco, target=RATIO * REFERENCE_HZ, read=S
     return loopeq.Start(frequency_error=error, zero_v=offset, vctrl_v=offset, vtune_v=offset)
 
 
-def run_length(loop):
-    """Cycles for the closed run: the model's settling within 25 ps and the 20 cycles read,
-    and never fewer than CYCLES, which the runs so far have been shown to settle in."""
-    errors = loopeq.step_errors(loop, LEAD_S, MODEL_CYCLES) * 1e12
+# Cycles after the 20 read: the model's step error of 5 to 9% moves the 25 ps crossing by 4
+# to 6 cycles on the loop's slow tail, a time constant of about 11 cycles.
+MARGIN_CYCLES = 6
+
+
+def run_length(loop, start=None):
+    """Cycles for the closed run: the model's settling within 25 ps, from the run's start
+    where it is known, the 20 cycles read and the margin."""
+    errors = loopeq.step_errors(loop, LEAD_S, MODEL_CYCLES, start) * 1e12
     settled = loopeq.settling_cycle(errors, SETTLED_PS)
     if settled is None:
         raise SimulationError(f"the model does not settle within {MODEL_CYCLES} cycles")
-    return max(CYCLES, settled + LAST_CYCLES)
+    return settled + LAST_CYCLES + MARGIN_CYCLES
 
 
 def step_error_pct(model_ps, transistor_ps):
@@ -204,11 +213,11 @@ def comparison(corner, loop, errors_ps, start=None, kvco=None):
     return result
 
 
-def loop_settings(corner, band, vlock, tref, stop, code):
+def loop_settings(corner, band, vlock, tref, stop, code, max_step=MAX_STEP_S, release=RELEASE_S):
     nsel0, nsel1 = NSEL[RATIO]
-    return {"band": band, "vlock": f"{vlock:.5f}", "tref": f"{tref:.6e}", "trelease": f"{RELEASE_S:.3e}",
+    return {"band": band, "vlock": f"{vlock:.5f}", "tref": f"{tref:.6e}", "trelease": f"{release:.3e}",
             "nsel0": nsel0, "nsel1": nsel1, "icp": code, "tstop": f"{stop:.4e}",
-            "maxstep": f"{MAX_STEP_S:.1e}"}
+            "maxstep": f"{max_step:.1e}"}
 
 
 def waveforms(folder, vdd):
@@ -224,10 +233,10 @@ def waveforms(folder, vdd):
     }
 
 
-def reference_delay(wave, probe, lead=LEAD_S):
+def reference_delay(wave, probe, lead=LEAD_S, release=RELEASE_S):
     """Source delay that puts the first reference edge at the detector lead ahead of
     the first divider edge after the reset, less the fixture's own delay."""
-    first = wave["div"][wave["div"] > RELEASE_S]
+    first = wave["div"][wave["div"] > release]
     arrival = wave["ref"][wave["ref"] > probe]
     if first.size == 0 or first[0] >= probe:
         raise SimulationError("no divider edge came between the reset and the probe edge")
@@ -259,33 +268,69 @@ def tolerance(folder, fine):
 PROBE_EDGE_S = RELEASE_S + PROBE_S
 
 
-def first_edge_run(corner, band, vlock, fine, code):
+def first_edge_run(corner, band, vlock, fine, code, max_step=MAX_STEP_S, release=RELEASE_S):
     """The first divider edge comes from the reset release and the ring's phase alone, so
     a run whose only reference edge comes later times it exactly. That late edge also
     gives the delay of the reference fixture."""
     folder = tolerance(prepare(corner, "loop_first_edge"), fine)
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, PROBE_EDGE_S, PROBE_EDGE_S + 1e-9, code))
+    probe = release + PROBE_S
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, probe, probe + 1e-9, code, max_step, release))
     return waveforms(folder, corner.vdd)
 
 
-def run_loop(corner, fine=False):
+def loop_waveforms(folder, vdd):
+    """The run's edges, vctrl and current, with the filter's other two nodes for the
+    pump's gain."""
+    wave = waveforms(folder, vdd)
+    nodes = measure.read_wrdata(folder / "loop.txt", ["v(xpll.zero)", "v(vtune)"])
+    wave.update({"zero": nodes["v(xpll.zero)"], "vtune": nodes["v(vtune)"]})
+    return wave
+
+
+def run_loop(corner, fine=False, max_step=MAX_STEP_S):
+    """The whole transistor loop from the lock voltage with a 200 ps reference lead, its
+    lock figures, the transistor check over every cycle, and the model against it."""
     target = RATIO * REFERENCE_HZ
     band, vlock, curve = lock_point(corner, target)
     code = trimmed_code(curve, corner.vdd)
-    model = fitted_loop(corner, band, vlock, code)
-    cycles = run_length(model)
 
-    tref = reference_delay(first_edge_run(corner, band, vlock, fine, code), PROBE_EDGE_S)
+    # FITTED MODEL AND FIRST DIVIDER EDGE
+    # The model's runs (the local gain, the pump and its pulses) go beside the first-edge run.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(fitted_loop, corner, band, vlock, code)
+        wave = first_edge_run(corner, band, vlock, fine, code, max_step, WHOLE_RELEASE_S)
+        model = fitting.result()
+    tref = reference_delay(wave, WHOLE_RELEASE_S + PROBE_S, release=WHOLE_RELEASE_S)
+
+    # The closed run is the first-edge run up to its first reference edge, so the ring's
+    # start, read over the 3 ns before that edge, is known before it runs and sets its length.
+    first, _ = divider_delay(wave, WHOLE_RELEASE_S)
+    cycles = run_length(model, run_start(wave, first - LEAD_S, vlock, model.kvco))
 
     # CLOSED-LOOP RUN
     folder = tolerance(prepare(corner, "loop_closed"), fine)
     stop = tref + cycles / REFERENCE_HZ + 0.5e-9
-    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop, code))
-    result = closed_figures(corner, waveforms(folder, corner.vdd), tref, cycles)
-    return {"band": band, "vlock_v": vlock, "icp_code": code, **result, **comparison(corner, model, result["errors_ps"])}
+    run(folder, "bench/loop.sp", loop_settings(corner, band, vlock, tref, stop, code, max_step, WHOLE_RELEASE_S))
+    wave = loop_waveforms(folder, corner.vdd)
+    result = closed_figures(corner, wave, tref, cycles)
+    check = transistor_check(corner, wave, tref, model.icp, fits.corner_filter(corner), cycles)
+    check.pop("power_mw")
+    result.update(whole_comparison(corner, model, wave, tref, vlock, result["errors_ps"]))
+    return {"band": band, "vlock_v": vlock, "icp_code": code, **result, **check, **measured_inputs(model)}
 
 
-def closed_figures(corner, wave, tref, cycles=CYCLES):
+def whole_comparison(corner, loop, wave, tref, vlock, errors_ps):
+    """The model against the whole run: the fitted loop, with the ring's local gain, started
+    from the run's own ring and filter before its first reference edge; with the step error
+    as each measured input joins."""
+    start = run_start(wave, first_reference(wave, tref), vlock, loop.kvco)
+    result = comparison(corner, loop, errors_ps, start)
+    for name, value in agreement_steps(loop, errors_ps, start, loop.kvco).items():
+        result[f"step_error_{name}_pct"] = value
+    return result
+
+
+def closed_figures(corner, wave, tref, cycles):
     target = RATIO * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
 
@@ -312,27 +357,28 @@ def closed_figures(corner, wave, tref, cycles=CYCLES):
     }
 
 
-# TWO-RUN SUBSTITUTE
+# TWO-RUN FORM
 
-# The whole transistor loop runs 55 cycles or more, about 220 ns of the whole PLL deck.
-# On the current design that took over 60 minutes at tt (the clean-clone run on commit
-# d15de79), against the plan's 25 CPU-minutes a corner for the loop bench, so the bench
-# runs two shorter runs at every corner and make loop-whole runs the whole loop.
-TWO_RUN_CORNERS = ("tt", "ss", "ff")
+# The loop bench runs the whole transistor loop at tt and ss. At ff it runs two shorter runs
+# instead, a settling run with a behavioural ring and dividers and ten cycles of the whole
+# loop from the lock voltage, and make loop CORNER=ff runs the whole loop there (signoff
+# pending, whole_loop_ff). make loop-two-run runs the two-run form at any corner.
+TWO_RUN_CORNERS = ("ff",)
 CHECK_CYCLES = 10
 CHECK_LEAD_S = 20e-12
-# ff needs the fine charge tolerance. Since the reference driver became 1 kohm the check
-# runs through there at 4 ps steps, in 21 CPU-minutes, with the pump's gain at 0.870 against
-# 0.867 at 2 ps in the same run folder. With the mended pump the check at tt stopped at
-# 10.49 ns with a time step too small at node refdrive, the stop that the whole loop met
-# at 14.4 ns before, so tt takes the fine tolerance too until the deck's reference drive
-# is mended. ss runs at the default tolerance.
-FINE_CORNERS = ("tt", "ff")
+# The two-run form at ff takes the fine charge tolerance, with which its check ran through
+# at 4 ps steps, in 21 CPU-minutes, with the pump's gain at 0.870 against 0.867 at 2 ps in
+# the same run folder.
+FINE_CORNERS = ("ff",)
+# Corners whose whole loop takes the fine charge tolerance. At ff the whole loop at the
+# default stopped with a time step too small at a reference edge, with and without a wire on
+# ref (design failures, "Whole loop at ff at the default charge tolerance").
+WHOLE_FINE_CORNERS = ("ff",)
 
 
-def divider_delay(wave):
+def divider_delay(wave, release=RELEASE_S):
     """First divider edge after the reset against the ring edge that launched it."""
-    first = wave["div"][wave["div"] > RELEASE_S]
+    first = wave["div"][wave["div"] > release]
     if first.size == 0:
         raise SimulationError("no divider edge after the reset")
     launch = wave["clk0"][wave["clk0"] < first[0]]
@@ -368,7 +414,7 @@ def ring_curve(folder, curve):
     (folder / "ring_curve.spice").write_text(f"Bphase 0 phase I = 1p*pwl(v(vtune), {points})\n")
 
 
-def settling_settings(corner, band, vlock, tref, curve, first, delay, code, cycles=CYCLES):
+def settling_settings(corner, band, vlock, tref, curve, first, delay, code, cycles):
     """Start the behavioural ring so that its first divider edge falls where the
     transistor divider's did."""
     taps = sorted(curve)
@@ -390,7 +436,7 @@ PUMP_FACTOR = 2.0
 PUMP_READ_BEFORE_S = 50e-12
 
 
-def count_ok(counts, cycles=CHECK_CYCLES, ratio=RATIO):
+def count_ok(counts, cycles, ratio=RATIO):
     """Exactly cycles - 1 divider periods, each of ratio ring edges."""
     counts = np.asarray(counts)
     return bool(counts.size == cycles - 1 and np.all(counts == ratio))
@@ -430,11 +476,13 @@ def pump_ok(ratio, factor=PUMP_FACTOR):
     return bool(np.isfinite(ratio) and 1 / factor <= ratio <= factor)
 
 
-def transistor_check(corner, wave, tref, icp, filter):
+def transistor_check(corner, wave, tref, icp, filter, cycles=CHECK_CYCLES):
+    """The divider's count, the phase errors, the correction's sign and the pump's gain over
+    a transistor run's cycles: the ten of the check, or every cycle of the whole loop."""
     period = 1 / REFERENCE_HZ
-    reference = measure.window(wave["ref"], tref - period / 4, tref + (CHECK_CYCLES - 0.5) * period)
-    if len(reference) != CHECK_CYCLES:
-        raise SimulationError(f"{len(reference)} reference edges reached the detector, expected {CHECK_CYCLES}")
+    reference = measure.window(wave["ref"], tref - period / 4, tref + (cycles - 0.5) * period)
+    if len(reference) != cycles:
+        raise SimulationError(f"{len(reference)} reference edges reached the detector, expected {cycles}")
     errors = measure.phase_errors(reference, wave["div"], reference[0], reference[-1])
     divider = measure.window(wave["div"], reference[0] - period / 2, reference[-1] + period / 2)
     counts = divider_counts(divider, wave["clk0"]) if divider.size >= 2 else np.array([], dtype=int)
@@ -443,9 +491,9 @@ def transistor_check(corner, wave, tref, icp, filter):
     ratio = -slope / icp
     power = measure.mean_power(wave["time"], wave["current"], corner.vdd, reference[0], reference[-1])
     return {
-        "transistor_cycles": CHECK_CYCLES,
+        "transistor_cycles": cycles,
         "divider_periods": len(counts),
-        "count_ok": int(count_ok(counts)),
+        "count_ok": int(count_ok(counts, cycles)),
         "check_first_error_ps": errors[0] * 1e12,
         "check_last_error_ps": errors[-1] * 1e12,
         "check_largest_error_ps": float(np.max(np.abs(errors))) * 1e12,
@@ -498,9 +546,7 @@ def run_two(corner):
     settling_wave = waveforms(settling, corner.vdd)
     settled = closed_figures(corner, settling_wave, settling_tref, cycles)
     settled.update(settling_comparison(corner, model, settling_wave, settling_tref, curve, vlock, settled["errors_ps"]))
-    wave = waveforms(check, corner.vdd)
-    nodes = measure.read_wrdata(check / "loop.txt", ["v(xpll.zero)", "v(vtune)"])
-    wave.update({"zero": nodes["v(xpll.zero)"], "vtune": nodes["v(vtune)"]})
+    wave = loop_waveforms(check, corner.vdd)
     check = transistor_check(corner, wave, check_tref, model.icp, fits.corner_filter(corner))
 
     settled.pop("power_mw")

@@ -123,7 +123,7 @@ CURVE = {0.6: 4.0e9, 0.1: 5.0e9, 0.35: 4.5e9, 0.2: 4.75e9, 0.5: 4.2e9}
 
 def test_behavioural_divider_starts_on_the_transistor_edge():
     # At 4.5 GHz the first edge at 7.05 ns, 50 ps after its ring edge, is at phase 36.225.
-    settings = settling_settings(SimpleNamespace(vdd=0.7), 4, 0.35, 8e-9, CURVE, 7.05e-9, 50e-12, 30)
+    settings = settling_settings(SimpleNamespace(vdd=0.7), 4, 0.35, 8e-9, CURVE, 7.05e-9, 50e-12, 30, 55)
     assert float(settings["delaycycles"]) == pytest.approx(0.225, abs=1e-6)
     assert float(settings["phase0"]) == pytest.approx(4.5, abs=1e-6)
     assert float(settings["tgate"]) == pytest.approx(7.05e-9 - 1e-9, abs=1e-15)
@@ -139,7 +139,7 @@ def test_ring_curve_lists_the_taps_in_order(tmp_path):
 # MODEL COMPARISON
 
 from model import loopeq  # noqa: E402
-from model.loop import CYCLES, LAST_CYCLES, read_errors, run_length, step_error_pct  # noqa: E402
+from model.loop import LAST_CYCLES, MARGIN_CYCLES, read_errors, run_length, step_error_pct  # noqa: E402
 
 FILTER = loopeq.Filter(7e3, 9e-12, 0.2e-12, 3e3, 0.08e-12)
 
@@ -164,15 +164,23 @@ def test_step_error_garbled_fails(model, transistor):
         step_error_pct(model, transistor)
 
 
-def test_run_length_keeps_the_shown_length_for_a_fast_loop():
-    assert run_length(loopeq.Loop(FILTER, 100e-6, 2e9, 18, 250e6)) == CYCLES
+@pytest.mark.parametrize("icp", [100e-6, 15e-6])
+def test_run_length_is_the_models_settling_the_cycles_read_and_the_margin(icp):
+    loop = loopeq.Loop(FILTER, icp, 2e9, 18, 250e6)
+    settled = loopeq.settling_cycle(loopeq.step_errors(loop, 200e-12, 200) * 1e12, 25)
+    assert run_length(loop) == settled + LAST_CYCLES + MARGIN_CYCLES
 
 
-def test_run_length_follows_a_slow_model():
-    slow = loopeq.Loop(FILTER, 15e-6, 2e9, 18, 250e6)
-    settled = loopeq.settling_cycle(loopeq.step_errors(slow, 200e-12, 200) * 1e12, 25)
-    assert settled + LAST_CYCLES > CYCLES
-    assert run_length(slow) == settled + LAST_CYCLES
+def test_run_length_follows_the_rings_start():
+    # A ring 1200 ppm fast at the start moves the divider 4.8 ps a cycle until the loop has
+    # moved vtune, so the model settles later and the run is longer.
+    loop = loopeq.Loop(FILTER, 100e-6, 2e9, 18, 250e6)
+    assert run_length(loop, loopeq.Start(frequency_error=1200e-6)) > run_length(loop) + 3
+
+
+def test_run_length_of_a_model_that_never_settles_fails():
+    with pytest.raises(SimulationError):
+        run_length(loopeq.Loop(FILTER, 0.1e-6, 2e9, 18, 250e6))
 
 
 def test_errors_table_reads(tmp_path):
@@ -211,14 +219,16 @@ CHECK_ICP = 60e-6
 CHECK_FILTER = SimpleNamespace(c1=9e-12, c2=0.2e-12, c3=0.08e-12)
 
 
-def made_up_check(divider_stops_after=None, pump_gain=1.0, ring_fast=0.0, offset_c=0.0):
+def made_up_check(divider_stops_after=None, pump_gain=1.0, ring_fast=0.0, offset_c=0.0,
+                  cycles=loop_module.CHECK_CYCLES, lead=20e-12):
     """A check run at tt made up from the loop's own arithmetic: the reference leads by
     20 ps, and each cycle the pump's charge pulls the divider in by half the error,
     unless the pump is dead. The pump also leaves offset_c on the filter each cycle. The
-    ring runs ring_fast (a share) faster than 18 fref."""
+    ring runs ring_fast (a share) faster than 18 fref. With cycles and lead set, a whole
+    loop's run instead of the check's ten cycles."""
     tref = 5e-9
-    reference = tref + CHECK_PERIOD * np.arange(loop_module.CHECK_CYCLES + 1)
-    errors, error = [], 20e-12
+    reference = tref + CHECK_PERIOD * np.arange(cycles + 1)
+    errors, error = [], lead
     for _ in reference:
         errors.append(error)
         error = error * (1 - 0.5 * pump_gain) - ring_fast * CHECK_PERIOD
@@ -234,7 +244,27 @@ def made_up_check(divider_stops_after=None, pump_gain=1.0, ring_fast=0.0, offset
     corner = SimpleNamespace(vdd=0.7)
     wave = {"time": time, "ref": reference, "div": divider, "clk0": ring, "zero": node, "vctrl": node,
             "vtune": node, "current": np.full_like(time, -1e-3)}
-    return loop_module.transistor_check(corner, wave, tref, CHECK_ICP, CHECK_FILTER)
+    return loop_module.transistor_check(corner, wave, tref, CHECK_ICP, CHECK_FILTER, cycles)
+
+
+WHOLE = {"cycles": 51, "lead": 200e-12}
+
+
+def test_whole_run_check_passes_a_working_loop():
+    result = made_up_check(**WHOLE)
+    assert all(result[flag] for flag in loop_module.CHECK_FLAGS)
+    assert result["pump_gain_ratio"] == pytest.approx(1.0, rel=1e-3)
+    assert result["divider_periods"] == 50
+
+
+def test_whole_run_check_fails_a_divider_that_stops_after_three_edges():
+    assert not made_up_check(divider_stops_after=3, **WHOLE)["count_ok"]
+
+
+def test_whole_run_check_fails_a_dead_pump_with_a_fast_ring():
+    result = made_up_check(pump_gain=0.0, ring_fast=0.005, **WHOLE)
+    assert not result["pump_ok"]
+    assert abs(result["pump_gain_ratio"]) < 0.01
 
 
 def test_check_passes_a_working_loop():
@@ -288,9 +318,9 @@ def test_pump_gain_needs_a_moving_error():
 
 
 def test_count_needs_exactly_nine_periods_of_eighteen():
-    assert loop_module.count_ok([18] * 9)
-    assert not loop_module.count_ok([18] * 8)
-    assert not loop_module.count_ok([18] * 8 + [17])
+    assert loop_module.count_ok([18] * 9, 10)
+    assert not loop_module.count_ok([18] * 8, 10)
+    assert not loop_module.count_ok([18] * 8 + [17], 10)
 
 
 # SETTLING RUN'S OWN RING AND START
