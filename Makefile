@@ -117,9 +117,12 @@ crossings:
 	$(PYTHON) -m model crossings $(if $(BLOCK),--block $(BLOCK)) $(if $(CORNERS),--corners $(CORNERS))
 
 # The lock transient and tuning curves of every corner from a signoff run's folders, each
-# naming the run, for example make plots RUN="clean-clone run on commit abc1234".
+# naming the run, for example make plots RUN="clean-clone run on commit abc1234". With
+# TRANSIENTS=1 the lock transients alone, from make loop's folder of each corner in CORNERS,
+# for example make plots TRANSIENTS=1 CORNERS=ff FOLDER=build/signoff/loop_ff/spec RUN="...".
 plots:
-	$(PYTHON) -m model.plots --folder $(if $(FOLDER),$(FOLDER),build/signoff/pangolin/spec) --run "$(RUN)"
+	$(PYTHON) -m model.plots --folder $(if $(FOLDER),$(FOLDER),build/signoff/pangolin/spec) --run "$(RUN)" \
+		$(if $(CORNERS),--corners $(CORNERS)) $(if $(TRANSIENTS),--transients-only)
 
 # The model bench writes its phase noise by source at every corner. The newest plot of
 # the corner under build/signoff is copied, and its title names the run.

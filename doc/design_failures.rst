@@ -1187,3 +1187,60 @@ the up current reaches 90% of its final 78.3 uA 66 ns after the enable and 99% a
 abeec11). The sequencer enables the pump when it closes the loop, so the loop's first 16
 to 20 cycles run on a weaker pump. The cold start's plant steps the pump on at once and
 does not show this. The loop bench starts with the pump enabled and is not affected.
+
+Whole loop stopped at refdrive: bare logic outputs
+--------------------------------------------------
+``make loop-whole CORNER=tt`` on commit 98f2b4f, at the default charge tolerance, stopped
+its closed run with a time step too small at 22.08 ns, naming refdrive, 0.39 ns after a
+fall of the reference. A copy of the run saving every node showed that the last 30
+accepted steps were all of the 4 ps maximum, and that in the last of them capture had
+swung from -0.02 to 0.44 V, with strobe_bar, capture_b and the state capture's latches
+switching with it. With ngspice's debug output the log named refdrive as NaN already
+during the operating point's first iterations: it is the first free node of the matrix,
+so a NaN from any device shows there first. The loop deck left every output to the logic
+(capture, ds0 to ds3, vlow, vhigh and wide) bare, with only its own drain capacitance, so
+capture crossed the rail in less than one step and the next step's Newton iterate left the
+range in which the device model returns numbers. Each output now carries a flip-flop pin
+of the kit and 1 fF of wire (3 fF on capture, which clocks four slots, 1.6 fF on the
+others). With those loads and the flag's clear pulsed as the logic drives it, the same
+closed run ran to its end at 224 ns (57387 time points), and the whole loop at ss ran to
+its end as well (in the first draft of this change, a worktree of commit 98f2b4f with the
+deck mended, 1295 CPU-seconds for its 55-cycle closed run). The reference's 1 kOhm drive,
+which the earlier entries suspected, was not the cause at tt.
+
+Whole loop at ff at the default charge tolerance
+------------------------------------------------
+With the logic's loads the whole loop at ff, at the default charge tolerance, stopped in
+its first-edge run at 6.03 ns, 30 ps after the reference source's edge, while the
+fixture's first inverter switched: refmid fell 0.31 V in the last 4 ps step, after the
+steps before it had shrunk to 0.4 ps and grown back. With 5 fF of wire on ref the
+first-edge run passed and the closed run stopped at 16.01 ns, 130 ps after a reference
+edge. At ff the clock outputs, the pump's gates and the divider's nodes each move 0.4 to
+0.5 V within one 4 ps step (the same saved run), so every edge there lasts about one step,
+and a load on one node moves the stop to the next. The ff whole loop keeps the fine charge
+tolerance (1e-17 C), and ref's wire was not kept, because tt and ss run without it. The
+pump-pulse deck at tt, which holds the same fixture, stopped at the default tolerance at
+6.03 ns as well, and ran through with 5 fF on ref or with the divider source behind
+1 kOhm and 20 fF, but not with 2 fF on refmid (4.04 ns) or with the flag loaded
+(10.03 ns), so a load is no cure at the default tolerance where every edge is a step long.
+The pump-pulse runs keep the fine tolerance.
+
+Whole loop against the model at tt
+----------------------------------
+The closed run of the whole loop at tt with the logic's loads (above) settled within
+25 ps at cycle 17, where the model, started at rest, settled at cycle 5. Read against the
+run with the new comparison (the ring's local gain and the run's start), the step error
+was 6.5% started at rest, 20.7% with the run's start and 26.9% with the pump's pulse
+charge as well. The start read -2686 ppm over the 3 ns before the first reference edge,
+but the ring in that window was still starting: a copy of the deck held idle for 26 ns
+read the ring 5000 ppm slow over its first 2 ns, crossing its settled frequency near 5 ns,
+750 ppm fast at 10 ns, 1070 at 15 ns and 1190 at 20 ns, against the tuning run's frequency
+at the same vtune. In the closed run the ring's frequency over each reference cycle,
+referred to the lock voltage with the local gain, was 1216 ppm fast in the first cycle,
+1575 to 1684 in the next four and 1100 to 1250 from cycle 12 on. With that measured offset
+cycle by cycle the model came within 2.7% of the run, and with a fixed offset of 1200 to
+1650 ppm within 4.4% to 4.9%, settling at cycle 18 or 19. With a run length from the model
+started at rest (31 cycles), the last 20 cycles began before the run had settled and read
+37 ps. The whole loop's divider is now released at 16 ns instead of 3 ns, so that its
+start is read after the ring has started, and the start is read from the first-edge run,
+which is the closed run up to its first reference edge, to set the run's length.

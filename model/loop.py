@@ -408,6 +408,16 @@ def correction_sign(errors):
     return 1 if moved * np.sign(errors[0]) > 0 else -1
 
 
+def settling_model(loop, curve, vlock, target=RATIO * REFERENCE_HZ):
+    """The model of the settling run before it runs: its table ring's slope at vlock, no
+    tuning pole, and the table's own frequency at vlock, which the ring keeps from the
+    start (at ff it lay 2720 ppm off the target on commit 7f7c864)."""
+    taps = sorted(curve)
+    frequency = float(np.interp(vlock, taps, [curve[tap] for tap in taps]))
+    model = dataclasses.replace(loop, kvco=ring_slope(curve, vlock), tuning_pole_hz=np.inf)
+    return model, loopeq.Start(frequency_error=frequency / target - 1)
+
+
 def ring_curve(folder, curve):
     taps = sorted(curve)
     points = ", ".join(f"{tap:.5f}, {curve[tap]:.6e}" for tap in taps)
@@ -525,7 +535,7 @@ def run_two(corner):
         fitting = pool.submit(fitted_loop, corner, band, vlock, code)
         wave = first_edge_run(corner, band, vlock, fine, code)
         model = fitting.result()
-    cycles = run_length(model)
+    cycles = run_length(*settling_model(model, curve, vlock))
     first, delay = divider_delay(wave)
 
     # SETTLING RUN AND TRANSISTOR CHECK

@@ -28,14 +28,28 @@ def save(figure, run, output):
 
 
 def lock_transient(folder, corner, output, run):
+    """The run's phase error each cycle, with the model's where the run compared it. A loop
+    bench folder holds the whole loop's closed run or the two-run form's settling run."""
+    folder = Path(folder)
+    if (folder / "loop_closed").is_dir():
+        kind = "the whole loop on transistors"
+    elif (folder / "loop_settling").is_dir():
+        kind = ("detector, pump, filter and bias on transistors, ring and divider behavioural\n"
+                "(the two-run form's settling run)")
+    else:
+        raise ValueError(f"{folder}: neither a whole loop's closed run nor a settling run")
     table = read_table(folder / "loop_errors.csv")
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(table["cycle"], table["phase_error_ps"], marker=".", linewidth=1)
+    axes.plot(table["cycle"], table["phase_error_ps"], marker=".", linewidth=1, label="run")
+    model = folder / "model_errors.csv"
+    if model.is_file():
+        fitted = read_table(model)
+        axes.plot(fitted["cycle"], fitted["model_ps"], linewidth=1, linestyle="--", label="model")
+        axes.legend(fontsize=7)
     axes.axhspan(-25, 25, color="0.9", zorder=0)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("divider minus reference (ps)")
-    axes.set_title(f"Lock from a 200 ps reference lead, {corner}, N = 18: detector, pump, filter and bias\n"
-                   "on transistors, ring and divider behavioural (the loop bench's settling run)", fontsize=9)
+    axes.set_title(f"Lock from a 200 ps reference lead, {corner}, N = 18:\n{kind}", fontsize=9)
     save(figure, run, output)
 
 
@@ -67,6 +81,8 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/signoff/pangolin/spec",
                         help="a signoff run's spec folder, holding loop/CORNER and vco/CORNER")
     parser.add_argument("--run", required=True, help="the run that made the folder, printed on each plot")
+    parser.add_argument("--transients-only", action="store_true",
+                        help="the lock transients alone, from a folder of make loop runs")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
     try:
@@ -74,7 +90,8 @@ def main(argv=None):
             raise ValueError("name the run that made the folder (RUN=...)")
         for corner in arguments.corners:
             lock_transient(folder / "loop" / corner, corner, f"doc/lock_transient_{corner}.png", arguments.run)
-            tuning_curves(folder / "vco" / corner, corner, f"doc/tuning_{corner}.png", arguments.run)
+            if not arguments.transients_only:
+                tuning_curves(folder / "vco" / corner, corner, f"doc/tuning_{corner}.png", arguments.run)
     except ValueError as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model.loop import (LEAD_S, RELEASE_S, agreement_steps, correction_sign, divider_counts, divider_delay, measured_inputs,
+from model.loop import (LEAD_S, RELEASE_S, agreement_steps, settling_model, correction_sign, divider_counts, divider_delay, measured_inputs,
                         reference_delay, ring_curve, ring_slope, run_start, settling_cycle, settling_settings,
                         tolerance, trimmed_code)
 from model import trim
@@ -386,3 +386,12 @@ def test_measured_inputs_see_a_weak_lead_side():
     model = loopeq.Loop(FILTER, 50e-6, 3e9, 18, 250e6, pump=loopeq.PulseCharge(leads, (10e-15, 0.0, -5e-15)))
     assert measured_inputs(model)["pulse_gain_lead_200ps"] == pytest.approx(0.5)
     assert measured_inputs(model)["pulse_gain_lag_200ps"] == pytest.approx(1.0)
+
+
+def test_settling_model_takes_the_tables_own_frequency_and_slope():
+    # The table gives 4.39 GHz at 0.35 V, 2.4% under 18 fref, and 3.2 GHz/V there.
+    loop = loopeq.Loop(FILTER, 100e-6, 2e9, 18, 250e6)
+    model, start = settling_model(loop, SETTLING_CURVE, 0.35)
+    assert start.frequency_error == pytest.approx(4.39 / 4.5 - 1)
+    assert model.kvco == pytest.approx(3.2e9)
+    assert run_length(model, start) > run_length(model)
