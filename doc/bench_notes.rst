@@ -3178,13 +3178,16 @@ check 254, 242 and 538 CPU-seconds, the settling run 249, 251 and 363, the pump-
 87, 81 and 95 and the first-edge run 47, 43 and 81. Those two runs are where a cut would
 have to come from on the slower machine.
 
-- The loop bench runs its two-run form at every corner (below).
+- The loop bench runs the whole transistor loop at tt and ss and its two-run form at ff
+  (below).
 
 Loop bench in two runs
 ~~~~~~~~~~~~~~~~~~~~~~
 The whole transistor loop had not finished in 47 minutes at tt or ss in the clean-clone
 run on commit d15de79 (Design failures, "Whole transistor loop too slow for CI"), so the
-two runs that stood in at ff now stand in at every corner. The settling run has the bias,
+two runs that stood in at ff stood in at every corner until the whole loop's time step
+was mended (below, "Whole loop as the loop bench"). They now stand in at ff alone, and
+``make loop-two-run`` runs them at any corner. The settling run has the bias,
 detector, pump, filter and preset on transistors and a behavioural ring and divider
 fitted at the corner, and gives the lock, settling and model-agreement figures. It
 integrates by gear, because by trapezoids it stopped at reference edges at ff. ff keeps
@@ -3210,3 +3213,79 @@ Unit tests feed it made-up runs of a divider that stops after three edges and of
 pump with a ring 0.5% fast, whose error runs from 20 ps past -160 ps. The correction
 sign alone passed the second, and both now fail. A made-up pump with an offset of 1 fC a
 cycle still reads its gain.
+
+Whole loop as the loop bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loop bench runs the whole transistor loop at tt and ss, and ``make loop`` runs it at
+any corner (``-D job=loop-whole``). Its steps:
+
+- The lock point and trimmed code, as before, then the fitted model's runs (the local
+  gain 25 mV either side of the lock voltage, the pump's curves and its pulse charge at
+  the code) beside the first-edge run.
+- The first-edge run holds the reference back, releases the divider at 16 ns and sends
+  one late reference edge, which times the first divider edge and the fixture's delay.
+  The closed run is the same deck up to its first reference edge, so the ring's start,
+  read over the 3 ns before that edge and referred to the lock voltage with the local
+  gain, is known before the closed run starts.
+- The closed run's length is the model's cycle of settling within 25 ps, started from
+  that ring frequency, plus the 20 cycles read and 6 of margin. At tt that is 17 + 26 =
+  43 cycles, at ss 5 + 26 = 31.
+- Its figures: the phase and frequency error and the power over the last 20 cycles, the
+  transistor check over every cycle (the divider's count of 18 ring edges a period, every
+  error under a quarter period, the correction's sign, the pump's gain), and the model
+  against the run from the run's own start (``step_error_pct``).
+
+The loop decks load every output to the logic with a flip-flop pin and a wire, and drive
+the wide flag's clear as the logic does (Design failures, "Whole loop stopped at refdrive:
+bare logic outputs"). tt and ss run at the default charge tolerance with a 4 ps maximum
+step. ff needs the fine tolerance (Design failures, "Whole loop at ff at the default charge
+tolerance"), at about twice the CPU time, so CI keeps the two-run form there, and
+``make loop CORNER=ff`` runs the whole loop at the fine tolerance.
+
+The two-run form's length follows its own model in the same way: the settling run's ring
+is a table that keeps its own frequency at the lock voltage from the start (2720 ppm off
+the target at ff on commit 7f7c864), so its model starts there.
+
+``make loop`` at tt and ss on commit 0b2e68e, on this session's machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - cycles run, settled within 25 ps at, model's settling
+     - 43, 17, 17
+     - 31, 5, 5
+   * - phase error over the last 20 cycles
+     - 11.76 ps
+     - 22.62 ps
+   * - frequency error over the last 20 cycles
+     - -188.1 ppm
+     - -187.1 ppm
+   * - power over the last 20 cycles
+     - 6.365 mW
+     - 5.767 mW
+   * - step error against the model
+     - 5.06%
+     - 3.70%
+   * - ring's start, referred to the lock voltage
+     - 1080 ppm
+     - -321.5 ppm
+   * - pump's gain over every cycle, over Icp
+     - 0.919
+     - 0.917
+   * - CPU-minutes of the bench
+     - 25.3
+     - 20.1
+
+Both settle on the loop's slow tail. At ss the error undershoots to -22.6 ps at cycle 10
+and comes back by about 0.6 ps a cycle, so the last 20 cycles, which begin at cycle 11,
+read 22.6 ps; the model undershoots to -18.6 ps.
+
+The pulse deck's maximum step is 16 ps, four times the loop's. Its edges are followed by
+the fine charge tolerance, and between its pulses nothing moves. Copies of the ``make
+pump-pulse`` runs of commit abeec11 behind ``model/pump_delivery.json`` (codes 32, 82 and
+13 at tt, ss and ff), rerun at 16 ps, moved the charge at every lead from -200 to 200 ps by
+under 0.005 fC and took 63, 58 and 71 CPU-seconds against 117, 104 and 122. At 8 ps tt took
+76. The model bench makes two such runs a corner and the loop bench one.

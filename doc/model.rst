@@ -198,15 +198,19 @@ The ``loop`` bench fits the model at its own band and lock point: one stepped ri
 25 mV either side of the lock voltage for Kvco, and the pump at the code that the
 logic's trim takes from the lock point's tap counts, which the transistor run also uses,
 for Icp. The run's
-length is the model's settling cycle plus 20, and never fewer than the 55 cycles that the
-transistor runs have been shown to settle in. After the run the model starts from the
-run's own first error, and ``step_error_pct`` is the largest difference in phase error
-after the start, as a share of that first error. Both series go to ``model_errors.csv``.
-The comparison is made with the settling run of the bench's two runs at every corner,
-and the bench says so in a note.
+length is the model's settling cycle, started from the run's ring frequency where that is
+known before the run, plus the 20 cycles read and 6 of margin. After the run the model
+starts from the run's own first error, and ``step_error_pct`` is the largest difference
+in phase error after the start, as a share of that first error. Both series go to
+``model_errors.csv``. At tt and ss the comparison is made with the whole transistor loop;
+at ff the bench runs its two-run form and compares the model with the settling run, and
+says so in a note.
 
-The model compared with the settling run takes four inputs from that run or from benches
-at its lock point, in place of the typed ones:
+Compared with the whole loop, the model takes the ring's local gain as its slope, the
+run's start (the ring's frequency over the 3 ns before the first reference edge, referred
+to the lock voltage, and the filter's offset) and the pump's pulse charge. The model
+compared with the settling run takes four inputs from that run or from benches at its
+lock point, in place of the typed ones:
 
 - The ring's slope is that of the settling run's own ring, a pwl table between the five
   taps, on the segment that holds the lock voltage.
@@ -323,6 +327,45 @@ The loop bench fits the model at its own band and lock point and compares it wit
 settling run of its two runs at every corner (commit 7f7c864): ``step_error_pct`` read
 28.1% at tt, 17.2% at ss and 11.0% at ff. At tt the settling run undershoots to -86 ps
 from the 200 ps lead where the model reaches -30 ps.
+
+Whole loop against the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make loop`` at tt and ss on commit 0b2e68e (``build/signoff/loop_tt`` and ``loop_ss`` of
+that worktree) compared the model with the whole transistor loop. The step error as each
+input joins, in the bench's order (the slope is the local gain, as in the fitted model, so
+it moves nothing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step error (%), limit 20
+     - tt
+     - ss
+   * - fitted Kvco, Icp t, started at rest
+     - 6.07
+     - 5.40
+   * - the ring's local gain
+     - 6.07
+     - 5.40
+   * - the run's start (1080 and -321.5 ppm)
+     - 4.66
+     - 4.26
+   * - the pump's measured pulse charge
+     - 5.06
+     - 3.70
+
+The first whole run on the mended pump released its divider at 3 ns, while the ring was
+still starting from the operating point. Its start read -2686 ppm, while the ring at the
+same vtune ran 1100 to 1700 ppm fast of the tuning run once started, so the start took the
+step error from 6.5% to 20.7%, and to 26.9% with the pulse charge; with the ring's
+measured offset cycle by cycle the model came within 2.7% (Design failures, "Whole loop
+against the model at tt"). The ring's offset from its tuning run is the one cause that
+moved the error by more than 2 points: it sets when the run settles (cycle 17 at tt,
+against 5 for the model started at rest), because the loop must move vtune by 1.5 mV
+through its slow tail. With the divider released at 16 ns, the start read takes it in. The
+offset still moves after 16 ns (1070 ppm at 15 ns and 1190 at 20 ns in the idle copy of
+the deck), and with the pump's nonlinearity that accounts for the rest. The tuning runs read the ring before it has settled this far
+(signoff pending, ``dwell_settled_tt``), which is where the 1080 ppm comes from.
 
 Model agreement by cause
 ~~~~~~~~~~~~~~~~~~~~~~~~
