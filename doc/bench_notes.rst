@@ -3279,6 +3279,24 @@ the target at ff on commit 7f7c864), so its model starts there.
      - 25.3
      - 20.1
 
+``make loop CORNER=ff`` on the same commit ran the whole loop at ff at the fine charge
+tolerance to its end: 41 cycles, settled within 25 ps at cycle 15 (the model's 15),
+10.8 ps and -197.1 ppm over the last 20 cycles, 6.879 mW, 3.49% of step error, a pump
+gain of 0.905, the ring's start 1581 ppm fast, in 46.7 CPU-minutes.
+``make loop-two-run CORNER=ff`` on commit 2c4196a, the form that CI runs at ff, read 43
+cycles, settled at 17, 10.23 ps, -184.9 ppm and 1.22% from its settling run and a pump
+gain of 0.997 from its ten-cycle check, in 20.8 CPU-minutes.
+
+``make loop-half-step CORNER=tt`` on commit 0b2e68e ran the same whole loop at a 2 ps
+maximum step. The ring ran faster at 2 ps, as the tuning runs do (0.05 to 0.10% higher at
+2 ps, "CI time" above): its start read 1759 ppm against 1080, so its model settled at
+cycle 19 and the run took 45 cycles, two more than at 4 ps, and its last 20 cycles sit two
+cycles later on the loop's slow tail. The bench's own figures therefore read 9.06 ps,
+-151.4 ppm and 6.356 mW against 11.76 ps, -188.1 ppm and 6.365 mW. Over the same 20
+cycles as the 4 ps run (cycles 23 to 42) the 2 ps run reads 12.17 ps, -191.1 ppm and
+6.356 mW: 0.41 ps and 3.0 ppm from the 4 ps run, inside the 1 ps and 20 ppm that the time
+step is held to. The step error read 4.96% against 5.06%, and the run took 38.6 CPU-minutes.
+
 Both settle on the loop's slow tail. At ss the error undershoots to -22.6 ps at cycle 10
 and comes back by about 0.6 ps a cycle, so the last 20 cycles, which begin at cycle 11,
 read 22.6 ps; the model undershoots to -18.6 ps.

@@ -574,9 +574,9 @@ Fifth review
 The clean-clone run on commit 199b0a0 ended SIGNOFF OPEN with 24 of 32 specification
 items passed, in 20.5 minutes and 127 CPU-minutes. The review read the ring cell, swing
 control, converter and pump netlists and the loop bench's logs, and reran the whole
-transistor loop at tt. The rows below are those that the pump's mend covers. R5-1, R5-3
-to R5-8 and R5-10 to R5-12 are not covered yet and stand in the pending list under the
-rows that they name.
+transistor loop at tt. The rows below are those that the pump's mend and the whole loop's
+time step cover. R5-3, R5-4, R5-6, R5-10 and R5-12 are not covered yet and stand in the
+pending list under the rows that they name.
 
 .. list-table::
    :header-rows: 1
@@ -587,6 +587,20 @@ rows that they name.
      - severity
      - fix
      - test or run
+   * - R5-1
+     - The lock rows at every corner came from the settling run, whose ring and divider
+       are behavioural; ``make loop`` ran that substitute; the whole loop at tt stopped
+       with a time step too small at node refdrive.
+     - serious
+     - The loop decks load every output to the logic with a flip-flop pin and a wire
+       (capture had swung rail to rail within one 4 ps step before the NaN; Design
+       failures, "Whole loop stopped at refdrive: bare logic outputs"). The loop bench
+       runs the whole loop at tt and ss at the default tolerance, ``make loop`` runs it at
+       every corner, and its length is the model's settling plus 26 cycles.
+     - ``make loop`` on commit 0b2e68e: tt 43 cycles, 11.76 ps, -188.1 ppm; ss 31 cycles,
+       22.62 ps, -187.1 ppm; ff (fine tolerance) 41 cycles, 10.8 ps, -197.1 ppm.
+       ``make loop-half-step CORNER=tt``: over the same 20 cycles 12.17 ps and -191.1 ppm
+       (bench notes, "Whole loop as the loop bench").
    * - R5-2
      - The pump delivered 0.65 to 0.78 of Icp t at tt, 0.46 to 0.67 at ss and 0.76 to
        0.86 at ff with vctrl free (0.98 with vctrl held), ``loop_pump_gain`` read 0.48
@@ -615,3 +629,36 @@ rows that they name.
      - 16 fixed units, so every code rises by 8 at the same current.
      - Model bench in the clean-clone run on commit dd95c60: codes 11 to 34 at ff, 29
        to 67 at tt and 75 to 127 at ss, so ss has no room at the top (pending).
+   * - R5-7
+     - Both loop decks held ``wide_clear`` low because pulsing it stopped the run.
+     - moderate
+     - The clear rises 60 ps after each fall of the reference and falls 60 ps after the
+       next rise, as the logic's flip-flops drive it, in both loop decks, with the flag
+       loaded by a flip-flop pin and a wire. The flag's first-set pulse width is still
+       open (pending, ``wide_flag``).
+     - The whole loop at tt, ss and ff and the two-run form at ff ran to their ends with
+       the clear pulsed (``make loop`` on commit 0b2e68e, ``make loop-two-run CORNER=ff``
+       on commit 2c4196a).
+   * - R5-8
+     - At ff the whole loop needs the fine tolerance, over any per-corner budget; a fixed
+       4-cycle margin was thinner than the 4 to 6 cycles that the model's error moves the
+       25 ps crossing.
+     - serious
+     - ff keeps the two-run form in CI as a listed exception (pending, ``whole_loop_ff``),
+       with ``make loop CORNER=ff`` recorded. Every run's margin is 6 cycles after the
+       model's settling, started from the run's ring frequency.
+     - ``make loop CORNER=ff`` on commit 0b2e68e: 46.7 CPU-minutes at the fine tolerance.
+       ``loop_settled`` reads 6 spare cycles where the model's settling matched the
+       run's (tt, ss and ff on that commit).
+   * - R5-11
+     - The step-error row compared the model with the settling run, whose ring is a table;
+       against the whole loop at tt it read 21.4%.
+     - serious
+     - The model is compared with the whole loop's own step at tt and ss, started from
+       the ring's frequency read over the 3 ns before the first edge after 16 ns of the
+       ring started, with the local gain and the pump's pulse charge (``doc/model.rst``,
+       "Whole loop against the model"). The run's early start read had been taken while
+       the ring was still starting, which gave 26.9%.
+     - ``model_agreement`` 5.06% at tt and 3.70% at ss against the whole loop, 3.49% at
+       ff (``make loop`` on commit 0b2e68e).
+

@@ -126,9 +126,10 @@ tuning devices near threshold at the high tap.
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt` | the loop bench at one corner through `signoff sim`: the settling run with a behavioural ring and divider, then ten cycles of the whole transistor loop |
-| `make loop-whole CORNER=tt` | the whole transistor loop for 55 cycles or more, which the loop bench no longer runs, because its closed run at tt had not finished in 47 minutes |
-| `make model CORNER=tt` | the z-domain model fitted to the block benches at one corner, then the loop bench, which compares its step response with the model (`doc/model.rst`) |
+| `make loop CORNER=tt` | the whole transistor loop at one corner through `signoff sim`, ff included: 16 ns of the ring started, then the loop from the lock voltage with a 200 ps reference lead until 26 cycles after the model has settled within 25 ps; its lock figures, power, transistor check and step error against the model |
+| `make model CORNER=tt` | the z-domain model fitted to the block benches at one corner, then the whole transistor loop, which compares its step response with the model (`doc/model.rst`) |
+| `make loop-two-run CORNER=ff` | the two-run form that the loop bench runs at ff in CI: a settling run with a behavioural ring and divider, then ten cycles of the whole transistor loop |
+| `make loop-half-step CORNER=tt` | the whole loop at a 2 ps maximum step, which backs the 4 ps step of the loop bench |
 | `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
 | `make vco CORNER=tt` | every band at seven points of the tuning window, with every load of the loop |
 | `make supply CORNER=tt` | the supply ripple bench at 4.0 and 5.0 GHz |
@@ -138,7 +139,7 @@ tuning devices near threshold at the high tap.
 | `make quadrature-settling CORNER=tt` | the quadrature seeds run for 26 ns, read early and after settling |
 | `make diagnose-supply CORNER=tt` | the ring's supply sensitivity at DC and 100 MHz with pload, ntail and the tail currents held in turn |
 | `make temperature` | every band at the centre tap at -40, 27 and 125 C, tt devices |
-| `make loop-fine CORNER=ff` | the whole transistor loop with a charge tolerance of 1e-17 C, which the closed run at ff needs |
+| `make loop-fine CORNER=tt` | the whole transistor loop with a charge tolerance of 1e-17 C, which `make loop` takes at ff |
 | `make crossings` | each block's shortest bench at the four crossings of devices, supply, temperature and passives (`BLOCK=`, `CORNERS=` to narrow it) |
 | `make logic` | the logic's cocotb bench around the behavioural plant, the bring-up program and the reset test |
 | `make bringup` | the bring-up program's cases alone |
@@ -158,11 +159,11 @@ tuning devices near threshold at the high tap.
 | `make spacing-check` | the nominal spacing of band 8 at three points at tt against the `quadrature_nominal` limit, the converter fault's check |
 | `make pump-unit` | the pump's unit times R1 over vdd at tt against its design value within 5%, the pump fault's check |
 | `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
-| `make plots RUN="..."` | the lock transient and tuning curve PNGs of tt, ss and ff in `doc/` from a `signoff run`'s folder (`FOLDER=`, default `build/signoff/pangolin/spec`), each naming the run |
+| `make plots RUN="..."` | the lock transient and tuning curve PNGs of tt, ss and ff in `doc/` from a `signoff run`'s folder (`FOLDER=`, default `build/signoff/pangolin/spec`), each naming the run; with `TRANSIENTS=1 CORNERS=ff FOLDER=build/signoff/loop_ff/spec` the lock transient alone from `make loop` |
 | `make pump-pulse CORNER=tt` | the loop's detector, pump, filter and preset at the trimmed code and lock voltage, vctrl free, the charge into the filter for leads and lags of 20, 50, 100 and 200 ps against Icp t, its spread about the middle and the delivered share within 50 ps of zero |
 | `make pump-delivery` | `model/pump_delivery.json`, each corner's delivered share for the plant files, from the last `make pump-pulse` at tt, ss and ff |
 | `make tuning-step CORNER=tt` | vtune stepped by 10 mV either way at the lock point on the ring deck, the ring's own response read period by period for 10 ns |
-| `make agreement CORNER=tt` | the model against a loop run's settling waveforms and a pump-pulse run, without running the loop again |
+| `make agreement CORNER=tt` | the model against a `make loop` run's waveforms (the whole loop's closed run, or the two-run form's settling run) and a pump-pulse run, without running the loop again |
 
 The plant files in `tests/cases/` were written by `make plant-cases` on commit abeec11, with the block constants of `make plant-blocks` on that commit, each corner's delivered share from `model/pump_delivery.json` (the tt share serves the -40 and 125 C files) and 16 fixed pump units. No tuning runs were in that tree, so their curves are carried from the files written on commit 2c7f546 from the `vco` bench of the clean-clone run on commit 90e444e and from `make plant-temperature`, and the ring has not changed since (bench notes, "Plant and plant files").
 
