@@ -3300,10 +3300,3 @@ step is held to. The step error read 4.96% against 5.06%, and the run took 38.6 
 Both settle on the loop's slow tail. At ss the error undershoots to -22.6 ps at cycle 10
 and comes back by about 0.6 ps a cycle, so the last 20 cycles, which begin at cycle 11,
 read 22.6 ps; the model undershoots to -18.6 ps.
-
-The pulse deck's maximum step is 16 ps, four times the loop's. Its edges are followed by
-the fine charge tolerance, and between its pulses nothing moves. Copies of the ``make
-pump-pulse`` runs of commit abeec11 behind ``model/pump_delivery.json`` (codes 32, 82 and
-13 at tt, ss and ff), rerun at 16 ps, moved the charge at every lead from -200 to 200 ps by
-under 0.005 fC and took 63, 58 and 71 CPU-seconds against 117, 104 and 122. At 8 ps tt took
-76. The model bench makes two such runs a corner and the loop bench one.

@@ -1244,3 +1244,16 @@ started at rest (31 cycles), the last 20 cycles began before the run had settled
 37 ps. The whole loop's divider is now released at 16 ns instead of 3 ns, so that its
 start is read after the ring has started, and the start is read from the first-edge run,
 which is the closed run up to its first reference edge, to set the run's length.
+
+Pulse deck at a longer step
+---------------------------
+Between its pulses nothing moves in the pump-pulse deck, and its edges are followed by the
+fine charge tolerance, so its maximum step was raised from 4 to 16 ps. Copies of the
+``make pump-pulse`` runs of commit abeec11 (codes 32, 82 and 13 at tt, ss and ff) moved
+the charge at every lead by under 0.005 fC and took 63, 58 and 71 CPU-seconds against
+117, 104 and 122. In the clean-clone run on commit e339d93 the model bench's run at ss and
+code 127 then stopped with a time step too small at 0.16 ns, at its start, which failed
+the model bench at ss. Copies of that run's nine pulse decks at 8 ps passed but for the
+model bench's at tt and code 66, which stopped at 0.08 ns. The deck starts from the lock
+voltage with the bias settling, and a long first step from that start is what fails. The
+deck keeps the loop's 4 ps step.

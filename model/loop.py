@@ -56,19 +56,12 @@ def trimmed_code(curve, vdd):
     return trim.icp_code(RATIO, trim.half_window_slope(*counts, RATIO))
 
 
-# The pulse deck's edges are followed by the fine charge tolerance, and between its pulses
-# nothing moves, so its maximum step is four times the loop's. Against 4 ps the charges at
-# every lead moved by under 0.005 fC at tt, ss and ff, in 54 to 58% of the CPU time
-# (copies of the make pump-pulse runs of commit abeec11 behind model/pump_delivery.json, bench
-# notes, "Whole loop as the loop bench").
-PULSE_MAX_STEP_S = 16e-12
-
-
 def pulse_charge(corner, vlock, code):
-    """The detector and pump's charge against the lead. The fine charge tolerance is kept
-    at every corner: at the default both tt and ss stopped with a time step too small at a
-    reference edge."""
-    return pulse.pulse_run(corner, vlock, code, PULSE_MAX_STEP_S, f".options chgtol={FINE_CHARGE_C:.0e}")
+    """The detector and pump's charge against the lead, at the loop's own step (at 8 and
+    16 ps runs stopped at their start; design failures, "Pulse deck at a longer step").
+    The fine charge tolerance is kept at every corner: at the default both tt and ss
+    stopped with a time step too small at a reference edge."""
+    return pulse.pulse_run(corner, vlock, code, MAX_STEP_S, f".options chgtol={FINE_CHARGE_C:.0e}")
 
 
 def fitted_loop(corner, band, vlock, code):
