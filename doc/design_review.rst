@@ -629,6 +629,18 @@ pending list under the rows that they name.
      - 16 fixed units, so every code rises by 8 at the same current.
      - Model bench in the clean-clone run on commit dd95c60: codes 11 to 34 at ff, 29
        to 67 at tt and 75 to 127 at ss, so ss has no room at the top (pending).
+   * - R5-5
+     - CI's CPU depends on the machine kind: 127 CPU-minutes on commit 199b0a0's machine
+       against 253 on commit ab8d4f2's with the same decks; the README quoted only the
+       slower.
+     - moderate
+     - The README's CPU tables name the commit and the machine kind of each run. The
+       loop bench's runs were measured one by one at tt (README, "CPU time"). The
+       pump-pulse deck's step was lengthened where nothing moves, and stopped at its
+       start at ss (Design failures, "Pulse deck at a longer step"), so no bench was cut.
+     - Clean-clone run on commit 5562939 on the faster kind: 26.0 minutes and 149.3
+       CPU-minutes, the loop bench at 25.8, 20.5 and 21.4 CPU-minutes. The slower kind
+       would take about twice that (pending, ``ci_cpu_budget``).
    * - R5-7
      - Both loop decks held ``wide_clear`` low because pulsing it stopped the run.
      - moderate

@@ -52,13 +52,15 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on commit dd95c60 (`signoff
+Every figure below is from the clean-clone run of `.ci/run` on commit 5562939 (`signoff
 run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
 runs each bench at each corner. It ended SIGNOFF OPEN. The `model` bench's figures come
 from the z-domain model fitted to the schematic's block benches at that corner, and random
-jitter is an estimate. The loop bench's lock figures come from its settling run, whose ring
-and divider are behavioural and whose bias, detector, pump, filter and preset are
-transistors, and its power from ten cycles of the whole transistor loop. The
+jitter is an estimate. The loop bench's lock figures, power and step error at tt and ss
+come from the whole transistor loop. At ff they come from the two-run form's settling
+run, whose ring and divider are behavioural and whose bias, detector, pump, filter and
+preset are transistors (signoff/pending, `whole_loop_ff`); the whole loop's figures at ff,
+from `make loop CORNER=ff`, are given below the tables. The
 specification's limits are in `signoff/pangolin.limits.toml`.
 
 | figure | limit | tt | ss | ff | bench |
@@ -68,10 +70,10 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | smallest overlap of adjacent bands | at least 20% | 70.6% | 55.9% | 77.3% | `vco` |
 | supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.58 ps | 1.88 ps | 3.27 ps | `supply` |
 | quadrature error, falling edges at the switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 3.90 deg, not met | 2.85 deg | 6.97 deg, not met | `quadrature` |
-| phase error over the last 20 cycles | at most 25 ps | 4.8 ps | 9.8 ps | 10.6 ps | `loop`, settling run |
-| frequency error over the last 20 cycles | at most 500 ppm | -98 ppm | -80 ppm | -21 ppm | `loop`, settling run |
-| power of the analog blocks | at most 20 mW at tt | 6.38 mW |  |  | `loop`, transistor check |
-| model against the loop, phase-step response | at most 20% | 1.2% | 1.3% | 1.2% | `loop`, settling run and model |
+| phase error over the last 20 cycles | at most 25 ps | 11.76 ps | 22.62 ps | 10.23 ps | `loop`: whole loop at tt and ss, settling run at ff |
+| frequency error over the last 20 cycles | at most 500 ppm | -188.1 ppm | -187.1 ppm | -184.9 ppm | `loop`: whole loop at tt and ss, settling run at ff |
+| power of the analog blocks | at most 20 mW at tt | 6.37 mW |  |  | `loop`, whole loop |
+| model against the loop, phase-step response | at most 20% | 5.05% | 3.70% | 1.22% | `loop`: whole loop at tt and ss, settling run at ff |
 | lowest bandwidth over every band, N and lock point, after trim, with the count's edge | at least 8 MHz | 7.35 MHz, not met | 8.99 MHz | 8.53 MHz | `model` |
 | highest bandwidth, after trim, with the count's edge | at most 16 MHz | 14.57 MHz | 12.69 MHz | 17.23 MHz, not met | `model` |
 | lowest phase margin | at least 50 deg | 64.2 deg | 66.8 deg | 59.0 deg | `model` |
@@ -89,19 +91,33 @@ The project's own rows, from the same run:
 | tuning gain's flatness over each half window | at most 15% | 27.0%, not met | 14.5% | 39.6%, not met | `vco` |
 | nominal spacing, no mismatch | at most 1 deg | 0.47 deg | 0.37 deg | 0.99 deg | `vco` |
 | centring of 4.0, 4.5 and 5.0 GHz in a band | at least 10% | 43.8% | 38.5% | 39.9% | `vco` |
-| pump's gain in the transistor check, over Icp | 0.5 to 2 | 1.00 | 0.92 | 0.99 | `loop`, transistor check |
+| pump's gain in the transistor check, over Icp | 0.5 to 2 | 0.92 | 0.92 | 1.00 | `loop`: every cycle of the whole loop at tt and ss, the ten-cycle check at ff |
 | pump's delivered share of Icp used by the model, lowest and highest trimmed code | none | 0.879, 0.886 | 0.954, 0.935 | 0.879, 0.922 | `model`, pump-pulse runs |
 | trimmed codes, count's edge included | 0 to 127 | 29 to 67 | 75 to 127 | 11 to 34 | `model` |
-| cycles to spare after settling within 25 ps | at least 0 | 12 | 18 | 18 | `loop`, settling run |
+| cycles to spare after settling within 25 ps | at least 0 | 6 | 6 | 6 | `loop`: whole loop at tt and ss, settling run at ff |
 
 The loop bench starts in its band from the settled lock voltage with a 200 ps reference
-lead, at the pump code that the logic's trim takes from the lock point's tap counts. Its
-transistor check counted 18 ring edges in each of the 9 divider periods at every corner
-and moved the 20 ps lead toward zero. It runs at the fine charge tolerance at tt and ff,
-because at tt the default stopped at node refdrive once the pump was mended. The model
-starts from the settling run's own ring frequency, filter state and ring slope and takes
-the pump's charge from the pump-pulse bench (`doc/model.rst`). The whole transistor loop
-does not run in CI, and `make loop-whole` runs it.
+lead, at the pump code that the logic's trim takes from the lock point's tap counts. At tt
+and ss it runs the whole transistor loop at the default charge tolerance, with every
+output to the logic loaded as the logic loads it and the wide flag's clear driven as the
+logic drives it (design failures, "Whole loop stopped at refdrive: bare logic outputs").
+The divider is released after 16 ns of the ring, and the run lasts until 26 cycles after
+the model, started from the ring's frequency before the first reference edge, has settled
+within 25 ps: 43 cycles at tt, settled at cycle 17, and 31 at ss, settled at cycle 5, as
+the model said at both. Over every cycle it counted 18 ring edges in each divider period,
+and the pump's gain read 0.92 of Icp. The model takes the ring's local gain, the run's
+start and the pump's charge from the pump-pulse bench (`doc/model.rst`). At ss the last 20
+cycles sit on the loop's slow tail after an undershoot to -22.6 ps, which the model puts
+at -18.6 ps.
+
+At ff the whole loop stops with a time step too small at the default charge tolerance, and
+at the fine tolerance it takes about twice the CPU time, so CI keeps the two-run form
+there. `make loop CORNER=ff` on commit 0b2e68e ran the whole loop at ff to its end at the
+fine tolerance: 41 cycles, settled at cycle 15 (the model's 15), 10.8 ps and -197.1 ppm
+over the last 20 cycles, 6.88 mW and 3.49% of step error, in 46.7 CPU-minutes. The same
+commit's whole loop at tt at a 2 ps maximum step read, over the same 20 cycles, 12.17 ps
+and -191.1 ppm against 11.76 ps and -188.1 ppm at 4 ps (bench notes, "Whole loop as the
+loop bench").
 
 The pump delivers 0.88 to 0.95 of Icp t into the filter within 50 ps of zero at every
 corner, against 0.46 to 0.86 before its slices were moved onto bypassed reference lines
@@ -118,7 +134,7 @@ Random jitter is set by the ring's own noise (3.02 ps of the 3.52 at ff, with ns
 pump 0.59, R1 0.69, R3 0.44 and pload 0.27 ps). Its phase noise by source at ff is in
 `doc/phase_noise_ff.png`, and the lock transients and tuning curves of every corner are in
 `doc/` (`make plots` and the model bench's plot at ff, from the clean-clone run on commit
-dd95c60). The quadrature error is set by the ring cells' tails and loads, whose shares at ff
+5562939; the lock transient at ff from `make loop CORNER=ff` on commit 0b2e68e). The quadrature error is set by the ring cells' tails and loads, whose shares at ff
 are about twice those at tt. The bandwidth's spread and the flatness come from the slvt
 tuning devices near threshold at the high tap.
 
@@ -178,36 +194,43 @@ row of it, so `signoff sim` ends them with exit status 1 after printing their fi
 ## CPU time
 
 Every ngspice run has one thread. Every bench runs one ngspice at a time, except the loop
-bench, whose fitted model's runs go beside its first-edge run and whose settling run and
-transistor check run side by side. Within one `signoff run` the vco bench's band runs
-serve the lock points of the loop, quadrature and supply benches and the model bench's
-fits, and the benches of a corner share those runs out (bench notes, "CI time"). Minutes
-are CPU-minutes at one corner from the clean-clone run on commit ab8d4f2 on 8 cores, where
-the machine was loaded throughout. A bench's figure includes the band runs that it took,
-so which bench of a corner shows them depends on the order in which they started.
+bench, whose fitted model's runs go beside its first-edge run and, at ff, whose settling
+run and transistor check run side by side. Within one `signoff run` the vco bench's band
+runs serve the lock points of the loop, quadrature and supply benches and the model bench's
+fits, and the benches of a corner share those runs out (bench notes, "CI time"). A bench's
+figure is its command's own count of its ngspice runs' CPU-minutes at one corner; it
+includes the band runs that it took, so which bench of a corner shows them depends on the
+order in which they started.
+
+Machines of two kinds have run CI, one at about twice the other's CPU time for the same
+decks: the faster kind, on which the runs on commits 199b0a0, be4bb20, dd95c60, ce458c0
+and 5562939 were made (the last three on this session's machine), and the slower kind, on
+which the run on commit ab8d4f2 was made.
+
+**Faster kind, clean-clone run on commit 5562939**, the whole loop at tt and ss: 26.0
+minutes of wall time and 149.3 CPU-minutes (148.78 user, 0.55 system) on 8 cores, with the
+three faults caught in 49 s.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `vco` | 10.0 | 8.9 | 15.6 |
-| `quadrature` | 19.0 | 16.3 | 15.0 |
-| `supply` | 8.7 | 7.7 | 8.0 |
-| `model` | 9.9 | 9.5 | 9.5 |
-| `loop`, two runs | 31.7 | 31.9 | 45.5 |
-| `logic` | 1.7, once | | |
-| planted faults (three short checks) | 61 s of wall time in all | | |
-| whole `.ci/run` | 36.5 minutes of wall time (2193 s), 253 CPU-minutes | | |
+| `vco` | 4.5 | 4.2 | 6.9 |
+| `quadrature` | 8.4 | 7.3 | 6.7 |
+| `supply` | 4.0 | 3.5 | 3.7 |
+| `model`, with its two pump-pulse runs | 9.9 | 9.0 | 10.3 |
+| `loop`: whole loop at tt and ss, two runs at ff at the fine charge tolerance | 25.8 | 20.5 | 21.4 |
+| `logic` | 0.6, once | | |
 
-The plan's budget is 45 minutes on 8 cores, which this run meets, and 240 CPU-minutes in
-all, which it misses by 13. The clean-clone run on commit 90e444e before it took 47.8
-minutes and 243 CPU-minutes; the loop bench's model runs beside its first-edge run and the
-successive approximation on the shared band runs took 11 minutes off the wall time, but
-with more processes than cores the same runs took more CPU time. The longest command is
-the loop bench at ff, whose ten-cycle transistor check alone takes about 19 CPU-minutes.
+The loop bench's budget is 30 CPU-minutes a corner on this kind. At tt its runs took, on
+commit 0b2e68e (`make loop`): the lock point's band runs 170 CPU-seconds and its check 8,
+the local gain 14, the pump's curves 2, the pump-pulse run 119, the first-edge run (20 ns)
+126 and the closed run (189.5 ns, 43 cycles) 1086. The closed run repeats
+the first-edge run's first 17 ns, and the pump-pulse run's step cannot be lengthened
+(design failures, "Pulse deck at a longer step").
 
-The clean-clone run on commit dd95c60, with the mended pump, took 23.2 minutes of wall
-time and 142 CPU-minutes (141.4 user, 0.6 system) on this session's machine, of the faster
-kind, with the three faults caught in 44 s. Its CPU-minutes a bench, from each command's
-own count:
+**Faster kind, clean-clone run on commit dd95c60**, before the whole loop, with the
+mended pump: 23.2 minutes and 142 CPU-minutes (141.4 user, 0.6 system). A second run on
+commit ce458c0 (a shared helper, comments and docs after dd95c60) printed the same
+figures in 25.2 minutes and 153 CPU-minutes.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
@@ -218,17 +241,9 @@ own count:
 | `loop`, two runs, tt and ff at the fine charge tolerance | 21.7 | 14.6 | 23.6 |
 | `logic` | 0.7, once | | |
 
-A second clean-clone run on commit ce458c0, whose changes after dd95c60 are a shared
-commit helper, comments and docs, printed the same figures in 25.2 minutes and 153
-CPU-minutes (152.7 user, 0.6 system) on the same machine.
-
-Against commit be4bb20 below, the model bench gained about 5 CPU-minutes a corner from its
-pump-pulse runs and the loop bench about 8 at tt from the fine tolerance.
-
-The clean-clone run on commit be4bb20, which runs the same decks and printed the same
-figures, took 16.7 minutes of wall time and 112 CPU-minutes (111.9 user, 0.5 system) on
-the machine of a later session, where the 48 band runs took 33 to 52 CPU-seconds against 70 to
-98 on commit ab8d4f2's. Its CPU-minutes a bench, from each command's own count:
+**Faster kind, clean-clone run on commit be4bb20**, the same decks as ab8d4f2 below: 16.7
+minutes and 112 CPU-minutes (111.9 user, 0.5 system), its 48 band runs 33 to 52
+CPU-seconds each against 70 to 98 on the slower kind.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
@@ -239,12 +254,31 @@ the machine of a later session, where the 48 band runs took 33 to 52 CPU-seconds
 | `loop`, two runs | 13.5 | 13.7 | 20.9 |
 | planted faults | 37 s of wall time in all | | |
 
-So the 240 CPU-minutes are met on the faster machine and missed on the slower one, and
-no run was cut between the two (signoff/pending, `ci_cpu_budget`).
+**Slower kind, clean-clone run on commit ab8d4f2**, on 8 cores loaded throughout: 36.5
+minutes (2193 s) and 253 CPU-minutes.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `vco` | 10.0 | 8.9 | 15.6 |
+| `quadrature` | 19.0 | 16.3 | 15.0 |
+| `supply` | 8.7 | 7.7 | 8.0 |
+| `model` | 9.9 | 9.5 | 9.5 |
+| `loop`, two runs | 31.7 | 31.9 | 45.5 |
+| `logic` | 1.7, once | | |
+| planted faults (three short checks) | 61 s of wall time in all | | |
+
+The plan's budget is 45 minutes on 8 cores and 240 CPU-minutes. The run on commit 5562939
+meets both on the faster kind. On the slower kind the same decks would take about twice
+its CPU time, about 300 CPU-minutes, and the loop bench at tt about 52, so that kind
+misses the 240 and the per-corner 30; no run was cut to hide it (signoff/pending,
+`ci_cpu_budget`).
 
 | other target | CPU-minutes | measured in |
 |---|---|---|
 | `make spacing-check`, `make pump-unit` | 0.9 and 0.3 | tt |
+| `make loop` (the whole loop) | 25.3 at tt, 20.1 at ss, 46.7 at ff (fine charge tolerance) | commit 0b2e68e, faster kind |
+| `make loop-half-step` | 38.6 | tt, commit 0b2e68e, faster kind |
+| `make loop-two-run` | 20.8 | ff, commit 2c4196a, faster kind |
 | `make loop-fine` | 45 to 47 | tt and ff, before the swing control |
 | `make crossings` | 239 for every block at the four crossings | the runs in the bench notes, "Crossings" |
 | `make temperature` | 9.9 | tt |
