@@ -220,6 +220,10 @@ three faults caught in 49 s.
 | `loop`: whole loop at tt and ss, two runs at ff at the fine charge tolerance | 25.8 | 20.5 | 21.4 |
 | `logic` | 0.6, once | | |
 
+A second clean-clone run on commit dcfbf83, whose changes after 5562939 are docs and
+plots, printed the same figures in 27.1 minutes and 155.4 CPU-minutes (154.84 user, 0.58
+system) on the same machine, with the loop bench at 26.9, 21.3 and 23.6 CPU-minutes.
+
 The loop bench's budget is 30 CPU-minutes a corner on this kind. At tt its runs took, on
 commit 0b2e68e (`make loop`): the lock point's band runs 170 CPU-seconds and its check 8,
 the local gain 14, the pump's curves 2, the pump-pulse run 119, the first-edge run (20 ns)
