@@ -38,8 +38,9 @@ Vicp4 icpcode4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
 Vicp5 icpcode5 0 {vdd*(floor(icp/32)-2*floor(icp/64))}
 Vicp6 icpcode6 0 {vdd*floor(icp/64)}
 Vpre preset 0 0
-* The logic raises the wide flag's clear on its flip-flop's clock-to-output (about 60 ps)
-* after each fall of the reference and lowers it the same time after the next rise.
+* The logic raises the wide flag's clear a flip-flop's clock-to-output after each fall of the
+* reference and lowers it the same time after the next rise: 60 ps after the source's edge,
+* which reaches the detector 31 to 35 ps after it at ff, tt and ss.
 Vwideclear wideclearing 0 pulse(0 {vdd} {tref+2n+60p} 20p 20p {2n-20p} 4n)
 Rbiasen biasenable biasen 1k
 Rpumpen pumpenable pumpen 1k
@@ -82,15 +83,15 @@ Rs270 s270 half 100
 Cs270 d270 0 50f
 
 * LOGIC INPUTS
-* Each output to the logic carries what the logic hangs on it: flip-flop pins of the kit's
-* DFFHQNx1 (0.49 fF a clock pin, 0.59 fF a data pin) and 1 fF of wire. Left bare, capture
-* swung rail to rail within one 4 ps step at tt and the next step's Newton iterate went to
-* NaN (design failures, "Whole loop stopped at refdrive: bare logic outputs").
-Ccapture capture 0 3f  $ the four clock pins of the divider count's state slots and a wire
-Cds0 ds0 0 1.6f  $ a data pin and a wire
-Cds1 ds1 0 1.6f  $ a data pin and a wire
-Cds2 ds2 0 1.6f  $ a data pin and a wire
-Cds3 ds3 0 1.6f  $ a data pin and a wire
+* Each output to the logic carries what the logic hangs on it, from the kit's DFFHQNx1
+* (0.49 fF a clock pin, 0.59 fF a data pin) and 1 fF of wire. Left bare, capture swung
+* rail to rail within one 4 ps step at tt and the next step's Newton iterate went to NaN
+* (design failures, "Whole loop stopped at refdrive: bare logic outputs").
+Ccapture capture 0 3f  $ clocks the divider count's 56 slot and 2 pointer flip-flops through a clock buffer: its input and a long wire
+Cds0 ds0 0 3.4f  $ the data of the count's four slots, one pin each, and a wire
+Cds1 ds1 0 3.4f  $ the data of the count's four slots, one pin each, and a wire
+Cds2 ds2 0 3.4f  $ the data of the count's four slots, one pin each, and a wire
+Cds3 ds3 0 3.4f  $ the data of the count's four slots, one pin each, and a wire
 Cvlow vlow 0 1.6f  $ the synchroniser's data pin and a wire
 Cvhigh vhigh 0 1.6f  $ the synchroniser's data pin and a wire
 Cwide wide 0 1.6f  $ the first flip-flop's data pin and a wire

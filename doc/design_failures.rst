@@ -1200,9 +1200,11 @@ during the operating point's first iterations: it is the first free node of the 
 so a NaN from any device shows there first. The loop deck left every output to the logic
 (capture, ds0 to ds3, vlow, vhigh and wide) bare, with only its own drain capacitance, so
 capture crossed the rail in less than one step and the next step's Newton iterate left the
-range in which the device model returns numbers. Each output now carries a flip-flop pin
-of the kit and 1 fF of wire (3 fF on capture, which clocks four slots, 1.6 fF on the
-others). With those loads and the flag's clear pulsed as the logic drives it, the same
+range in which the device model returns numbers. Each output now carries what the logic
+hangs on it, from the kit's flip-flop pins and 1 fF of wire: 3 fF on capture, which
+reaches the divider count's 58 flip-flops through a clock buffer, 3.4 fF on each state bit,
+which feeds four slots, and 1.6 fF on vlow, vhigh and wide. The runs below had 1.6 fF on
+the state bits, a data pin and a wire, before their fan-out to four slots was counted. With those loads and the flag's clear pulsed as the logic drives it, the same
 closed run ran to its end at 224 ns (57387 time points), and the whole loop at ss ran to
 its end as well (in the first draft of this change, a worktree of commit 98f2b4f with the
 deck mended, 1295 CPU-seconds for its 55-cycle closed run). The reference's 1 kOhm drive,

@@ -13,9 +13,9 @@ NSEL = {16: (0, 0), 18: (1, 0), 20: (0, 1)}
 LEAD_S = 200e-12
 RELEASE_S = 3e-9
 # The whole loop's divider is released later. From the operating point the ring at tt ran
-# 5000 ppm slow over its first 2 ns, crossed its settled frequency near 5 ns and rose to
-# within about 200 ppm of where it stayed by 16 ns (a copy of the whole-loop deck held
-# idle for 26 ns, design failures, "Whole loop against the model at tt").
+# 5000 ppm slow over its first 2 ns, crossed the tuning run's frequency near 5 ns and read
+# 750, 1070 and 1190 ppm fast at 10, 15 and 20 ns (a copy of the whole-loop deck held idle
+# for 26 ns, design failures, "Whole loop against the model at tt").
 WHOLE_RELEASE_S = 16e-9
 PROBE_S = 3e-9  # the first divider edge comes about 0.9 ns after the release
 LAST_CYCLES = 20
@@ -187,7 +187,13 @@ def settling_comparison(corner, loop, wave, tref, curve, vlock, errors_ps):
     filter, against the run; with the step error as each measured input joins."""
     # The settling run's ring is a table, which follows vtune at once.
     loop = dataclasses.replace(loop, tuning_pole_hz=np.inf)
-    kvco = ring_slope(curve, vlock)
+    return run_comparison(corner, loop, wave, tref, vlock, errors_ps, ring_slope(curve, vlock))
+
+
+def run_comparison(corner, loop, wave, tref, vlock, errors_ps, kvco):
+    """The model with the run's ring slope kvco, started from the run's own ring and filter
+    before its first reference edge, against the run; with the step error as each measured
+    input joins."""
     start = run_start(wave, first_reference(wave, tref), vlock, kvco)
     result = comparison(corner, loop, errors_ps, start, kvco)
     for name, value in agreement_steps(loop, errors_ps, start, kvco).items():
@@ -321,14 +327,8 @@ def run_loop(corner, fine=False, max_step=MAX_STEP_S):
 
 
 def whole_comparison(corner, loop, wave, tref, vlock, errors_ps):
-    """The model against the whole run: the fitted loop, with the ring's local gain, started
-    from the run's own ring and filter before its first reference edge; with the step error
-    as each measured input joins."""
-    start = run_start(wave, first_reference(wave, tref), vlock, loop.kvco)
-    result = comparison(corner, loop, errors_ps, start)
-    for name, value in agreement_steps(loop, errors_ps, start, loop.kvco).items():
-        result[f"step_error_{name}_pct"] = value
-    return result
+    """The model against the whole run, whose ring's slope is the fitted loop's local gain."""
+    return run_comparison(corner, loop, wave, tref, vlock, errors_ps, loop.kvco)
 
 
 def closed_figures(corner, wave, tref, cycles):
