@@ -3246,7 +3246,9 @@ The two-run form's length follows its own model in the same way: the settling ru
 is a table that keeps its own frequency at the lock voltage from the start (2720 ppm off
 the target at ff on commit 7f7c864), so its model starts there.
 
-``make loop`` at tt and ss on commit 0b2e68e, on this session's machine:
+``make loop`` at tt and ss on commit 0b2e68e, on this session's machine, from the schematic at
+wire = 2 as in CI (the logic's state bits then carried 1.6 fF, design failures, "Whole loop
+stopped at refdrive: bare logic outputs"):
 
 .. list-table::
    :header-rows: 1
