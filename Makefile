@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-half-step loop-two-run \
 	plant-temperature plant-blocks plant-cases logic bringup jitter window pfd-wide pfd-wide-sample wide-thresholds div-state div-state-fast pload-leakage phase-noise-plot dwell-check bias-mismatch \
-	spacing-check pump-unit pump-pulse pump-delivery tuning-step agreement
+	spacing-check pump-unit pump-pulse pump-delivery tuning-step agreement wireload
 
 vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -179,3 +179,18 @@ agreement:
 	$(PYTHON) -m model agreement --run build/signoff/loop_$(CORNER)/spec/loop/$(CORNER) \
 		--pulse build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER)/$$(cd build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER) && ls -d pump_pulse_code* | head -n 1) \
 		--out build/signoff/agreement-$(CORNER)
+
+# The benches at one corner at wire = 1 and at wire = SCALE, both at once, then each row's
+# figure, margin and move. signoff sim exits 1 where a row misses its limit, so its exit is
+# not taken, and the table fails on any figure that a run did not print.
+SCALE ?= 2
+WIRE_BENCHES := vco supply quadrature model loop
+wireload: CORNER = ss
+wireload:
+	mkdir -p build/wireload
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner $(CORNER) --at wire=1 -j 4 --out build/wireload/$(CORNER)_wire1 \
+		> build/wireload/$(CORNER)_wire1.log 2>&1 & \
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner $(CORNER) --at wire=$(SCALE) -j 4 --out build/wireload/$(CORNER)_wire$(SCALE) \
+		> build/wireload/$(CORNER)_wire$(SCALE).log 2>&1; \
+	wait
+	$(PYTHON) -m model.wireload --corner $(CORNER) --scale $(SCALE)
