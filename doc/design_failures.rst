@@ -137,11 +137,8 @@ at 100 MHz, against the 8 ps limit, which is a sensitivity of 0.60 and 0.55 /V a
 0.19 /V budget. The edge error lags the ripple by about 100 degrees, so it is nearly all
 frequency modulation of the ring, and the converters' delay adds only about 1 ps of
 amplitude. vtune follows vdd to within 17 uV, so the filter is not the path. The cause
-lies in the ring's bias or tails, as at DC, and the fix is not made yet. The diagnostic
-deck that holds pload, vtune, nbias and the tail current in turn is to name the path, and
-this bench rechecks the reworked bias at 4.0 and 5.0 GHz.
-ripple, so the DC figure overstates the ripple case. The diagnostic deck of
-``make diagnose-supply`` then found the rest in the ring's tail current. nbias rises with
+lies in the ring's bias or tails, as at DC. The diagnostic deck of
+``make diagnose-supply`` holds pload, vtune, nbias and the tail current in turn, and found the rest in the ring's tail current. nbias rises with
 vdd, which gives about 1.0 /V at DC and 0.22 /V at 100 MHz in band 8, and the tail stack's
 output resistance lets the current follow its drain for another 0.35 /V at both. With
 ideal tail currents less than 0.021 /V remains. The fix is not made yet. It needs pload

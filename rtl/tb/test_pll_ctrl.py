@@ -312,7 +312,7 @@ async def trimmed_gain(dut, corner):
         assert waited is not None, f"N = {ratio}: loop never closed"
         band = (await harness.read(BAND)) & 0xF
         trim = await harness.read(TRIM)
-        measured, code = trim & 0xFFF, trim >> 16 & 0x3F
+        measured, code = trim & 0xFFF, trim >> 16 & 0x7F
         edges = SLOPE_CYCLES / data["fref_hz"] / 2
         counts = [harness.plant.band_frequency(band, tap) * edges for tap in data["taps_v"]]
         own = half_window_slope(*counts, ratio)
