@@ -3,8 +3,9 @@ import subprocess
 
 import cocotb
 
+from model.search import holders
 from rtl.tb.harness import Harness
-from rtl.tb.test_pll_ctrl import WINDOW, assert_in_window, band_reach, plant_data
+from rtl.tb.test_pll_ctrl import WINDOW, assert_in_window, assert_predicted_band, band_reach, plant_data
 
 LOSS_AFTER_CYCLES = 4 * WINDOW
 
@@ -88,6 +89,10 @@ async def relock(dut):
 async def range_end(dut, corner, end):
     ratio, scale = (16, 0.97) if end == "low" else (20, 1.03)
     harness = await bring_up(dut, "range-end", ratio, corner, scale)
+    held = holders(harness.plant.data, ratio)
+    if held:
+        assert harness.locked, f"the program reported failure although bands {held} hold the reference"
+        assert_predicted_band(harness, ratio)
     if harness.locked:
         assert_in_window(harness)
 
