@@ -1256,3 +1256,24 @@ the model bench at ss. Copies of that run's nine pulse decks at 8 ps passed but 
 model bench's at tt and code 66, which stopped at 0.08 ns. The deck starts from the lock
 voltage with the bias settling, and a long first step from that start is what fails. The
 deck keeps the loop's 4 ps step.
+
+Tuning gain flatness, three designs
+-----------------------------------
+Three designs of the tuning loads have been run against ``tuning_gain_flatness``, and none
+met 15% at every corner:
+
+- a single slvt pair on vtune, on the first ring, ran from -2.9 GHz/V at 0.15 V to
+  -0.5 GHz/V at 0.55 V in band 9 at tt;
+- a two-stack slvt pair of 6 fins with a tail share that follows it departed by up to 25%
+  at tt, 15.5% at ss and 36% at ff from each half window's average (``make vco``, every
+  band);
+- the present loads of 8/3 slice units, with the one-fin follower that lifts the swing
+  towards the top of the window, read 27.0%, 14.5% and 39.6% (clean-clone run on commit
+  90e444e, and 26.98% and 39.58% at tt and ff on commit 8840730). They were kept for the
+  band overlap and the gain's sign at ff (entries above).
+
+The cause is the same in each. At the upper end tap the slvt loads see about 0.2 V of
+source-gate voltage, near their threshold, and the kit has no lower threshold. A gate
+shifted below vtune would need headroom that 0.665 V does not leave. The row stays open
+with its best figure until a tuning scheme that does not rest on a device near threshold
+is tried.
