@@ -179,3 +179,11 @@ agreement:
 	$(PYTHON) -m model agreement --run build/signoff/loop_$(CORNER)/spec/loop/$(CORNER) \
 		--pulse build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER)/$$(cd build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER) && ls -d pump_pulse_code* | head -n 1) \
 		--out build/signoff/agreement-$(CORNER)
+
+# The design's ring beside four equal full cells and four full cells loaded alike, at band 9
+# and vtune 0.35 V, with technique.json in the run folder. signoff sim exits 1 here because
+# the loop bench's own rows are not printed, so the job's own verdict line is checked.
+technique:
+	-signoff sim $(CONFIG) loop -D job=technique --corner $(CORNER) --out build/signoff/technique-$(CORNER)
+	grep -E "^(band|vtune_v|settle_ns|read_cycles|design_|equal_|dummy_|cpu_minutes)" build/signoff/technique-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^technique_ok = 1" build/signoff/technique-$(CORNER)/spec/loop/$(CORNER)/command.log

@@ -17,6 +17,7 @@ from model.diagnose import BANDS, diagnose_band
 from model.div_state import div_state_figures
 from model.ring import DWELL_LIMIT_PCT, dwell_check, dwell_move_pct, supply_sensitivity
 from model.temperature import temperature_drift
+from model import technique
 from model.vco import vco_figures
 from model.spice import Corner, SimulationError
 from model.supply import MAX_STEP_S, TARGETS_HZ, run_supply
@@ -432,6 +433,27 @@ def div_state_bench(fastest=False):
         raise SimulationError(f"{figures['wrong_words']} captured words wrong, {figures['late_captures']} captures late")
 
 
+def technique_bench():
+    corner = Corner()
+    figures, cpu = technique.technique(corner)
+    print(f"note: band {technique.BAND} at vtune {technique.VTUNE_V} V, clk0 read over {technique.READ_CYCLES} "
+          f"cycles after {technique.SETTLE_S * 1e9:g} ns")
+    print(f"note: supply_ma is the {technique.SUPPLY}")
+    print(f"band = {technique.BAND}")
+    print(f"vtune_v = {technique.VTUNE_V}")
+    print(f"settle_ns = {technique.SETTLE_S * 1e9:g}")
+    print(f"read_cycles = {technique.READ_CYCLES}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    for name, minutes in cpu.items():
+        print(f"{name}_cpu_minutes = {minutes:.2f}")
+    path = corner.folder / "technique.json"
+    technique.write_result(path, corner, figures, cpu)
+    print(f"note: figures written to {path}")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    print("technique_ok = 1")
+
+
 def diagnose_bench():
     corner = Corner()
     for band in BANDS:
@@ -449,7 +471,7 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
         "window": window_bench, "pfd-wide": wide_bench, "pfd-wide-sample": wide_sample_bench, "div-state": div_state_bench,
         "div-state-fast": lambda: div_state_bench(fastest=True),
-        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench}
+        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench, "technique": technique_bench}
 
 
 def main():
