@@ -16,8 +16,9 @@ MAX_STEP_S = 4e-12
 DRIFT_LIMIT_PCT = 0.05
 WORKERS = 3
 SUPPLY = ("ring supply: the current into the ring's own vdd pin, which feeds its four cells, the swing "
-          "control, the four output converters and the divide-by-two dummies; the bias, the divider's "
-          "first stage and its converter are common to every ring and left out")
+          "control and every converter and divide-by-two dummy that the ring carries (four converters and "
+          "one dummy in the design and the equal ring, eight and three in the dummy ring); the bias, the "
+          "divider's first stage and its converter are common to every ring and left out")
 
 
 def stop_time(settle=SETTLE_S, cycles=READ_CYCLES, slowest=SLOWEST_HZ):
