@@ -3302,3 +3302,102 @@ step is held to. The step error read 4.96% against 5.06%, and the run took 38.6 
 Both settle on the loop's slow tail. At ss the error undershoots to -22.6 ps at cycle 10
 and comes back by about 0.6 ps a cycle, so the last 20 cycles, which begin at cycle 11,
 read 22.6 ps; the model undershoots to -18.6 ps.
+
+The pseudo two-stage ring against equal rings
+---------------------------------------------
+``make technique CORNER=..`` runs the design's ring beside two rings of four full cells,
+each built from the cells in ``ip/`` by instance in ``bench/technique.sp``:
+
+- the design, half, full, half and full cells, with the converters on cells 2 and 4, the
+  divide-by-two on cell 4 and its dummy on cell 2;
+- equal, four full cells with the same loads on cells 2 and 4 and none on cells 1 and 3;
+- dummy, four full cells loaded alike, where cells 1 and 3 each carry two dummy converters
+  with their sampling switches and a dummy divide-by-two.
+
+Every ring keeps the design's swing control and bias and the loads of the ``vco`` deck.
+The point is band 9 at vtune 0.35 V, the first measurement's, which lies inside the control
+window at every corner. Each ring starts from its operating point and is read after 20 ns,
+from clk0's rising edges over the next 64 cycles. The run is long enough for 64 cycles at
+2.5 GHz, and the job fails when fewer edges come, when a figure is missing or not
+positive, when a run fails, and when clk0 moves by more than 0.05% from the first half of
+the read to the second. In the runs below every ring came within 0.02% of its final
+frequency by 13 to 17 ns, and moved by under 0.012% across the read.
+
+The supply current is the current into the ring's own vdd pin, which feeds its four cells,
+the swing control and every converter and divide-by-two dummy that the ring carries. The
+bias, the divider's stage on cell 4 and its converter are common to the three rings and
+are left out. Power is that current times vdd. The ratios are the design's clk0 frequency
+and GHz per mW over the other ring's, as in the table of *pangolin-quad architecture*,
+section "The pseudo two-stage ring, measured". The job prints every figure as
+``name = number`` and writes them with the run's commit to
+``build/signoff/technique-CORNER/spec/loop/CORNER/technique.json``.
+
+``make technique`` at tt, ss and ff on commit 0b3b6ae, from the schematic at wire = 2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - design: clk0 (GHz), ring supply (mA)
+     - 4.380, 6.471
+     - 3.860, 6.009
+     - 5.185, 7.528
+   * - design: power (mW), GHz per mW
+     - 4.530, 0.967
+     - 3.996, 0.966
+     - 5.533, 0.937
+   * - equal: clk0 (GHz), ring supply (mA)
+     - 4.956, 6.950
+     - 4.451, 6.452
+     - 5.767, 8.046
+   * - equal: power (mW), GHz per mW
+     - 4.865, 1.019
+     - 4.291, 1.037
+     - 5.914, 0.975
+   * - dummy: clk0 (GHz), ring supply (mA)
+     - 3.666, 10.81
+     - 3.251, 10.29
+     - 4.307, 12.07
+   * - dummy: power (mW), GHz per mW
+     - 7.568, 0.484
+     - 6.845, 0.475
+     - 8.872, 0.485
+   * - design over equal: speed, GHz per mW
+     - 0.884, 0.949
+     - 0.867, 0.931
+     - 0.899, 0.961
+   * - design over dummy: speed, GHz per mW
+     - 1.195, 1.996
+     - 1.187, 2.034
+     - 1.204, 1.930
+   * - CPU-minutes of the design, equal and dummy runs
+     - 1.35, 1.45, 1.77
+     - 1.17, 1.24, 1.60
+     - 1.36, 1.38, 1.74
+
+Each corner took 4.0 to 4.6 CPU-minutes and under 2 minutes of wall time with the three
+runs side by side.
+
+Against four equal full cells the design runs at 0.87 to 0.90 of the speed and 0.93 to
+0.96 of the GHz per mW. That table, from the first ring at tt and wire = 1, read 0.87 and
+equal per mW, so the comparison holds on the final ring. The half cells save only 0.44 to
+0.52 mA, because the converters take most of the ring supply, and a full cell in places 1
+and 3 drives the next cell's input with twice the current of a half cell.
+
+Against four full cells loaded alike, which is the reference's own baseline, the design is
+1.19 to 1.20 times as fast at 0.58 to 0.62 of the ring supply, and gives 1.93 to 2.03
+times the GHz per mW. That table read 1.23 and about 2 per mW. Of the 4.34 mA that the
+design saves at tt, 3.86 mA is the dummy converters and dummy divide-by-twos.
+
+*A design and analysis of pseudo 2-stage ring CMOS VCO for 1.8-GHz frequency synthesizer*
+gives, in Section III, a gain-bandwidth product of the delay cells 18.6% above the
+conventional four-stage ring's at r = 2 (2.1 against 1.77 GHz, simulated). Its Section IV
+measures 1.87 against 1.542 GHz (21.3%), and its conclusion (Section V) states 26.3%. It
+compares no power. Our 19 to 20% lies between its Section III estimate and its
+measurement. The architecture's "22 to 26% faster at half the power", which it ascribes to
+that Section III, is not met: the speed gain is 1.6 to 3.3 points short of 22%, and the
+design draws 0.58 to 0.62 of the loaded ring's supply, not half. The architecture table's
+ring of four half cells is not part of ``make technique``.

@@ -180,6 +180,7 @@ tuning devices near threshold at the high tap.
 | `make pump-delivery` | `model/pump_delivery.json`, each corner's delivered share for the plant files, from the last `make pump-pulse` at tt, ss and ff |
 | `make tuning-step CORNER=tt` | vtune stepped by 10 mV either way at the lock point on the ring deck, the ring's own response read period by period for 10 ns |
 | `make agreement CORNER=tt` | the model against a `make loop` run's waveforms (the whole loop's closed run, or the two-run form's settling run) and a pump-pulse run, without running the loop again |
+| `make technique CORNER=tt` | the design's ring beside four equal full cells and four full cells loaded alike, band 9 at vtune 0.35 V, printing each ring's clk0 frequency, ring supply current, power, GHz per mW and the design's ratios, with `technique.json` in the run folder |
 
 The plant files in `tests/cases/` were written by `make plant-cases` on commit abeec11, with the block constants of `make plant-blocks` on that commit, each corner's delivered share from `model/pump_delivery.json` (the tt share serves the -40 and 125 C files) and 16 fixed pump units. No tuning runs were in that tree, so their curves are carried from the files written on commit 2c7f546 from the `vco` bench of the clean-clone run on commit 90e444e and from `make plant-temperature`, and the ring has not changed since (bench notes, "Plant and plant files").
 
@@ -296,6 +297,7 @@ misses the 240 and the per-corner 30; no run was cut to hide it (signoff/pending
 | `make dwell-check` | 10.9 (ss), 12.4 (tt) | at a 0.9 ns read, before the read grew to 1.2 ns |
 | `make bias-mismatch` | 19 to 22 | tt and ss, with its lock search at ss |
 | `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
+| `make technique` | 4.6 at tt, 4.0 at ss, 4.5 at ff, three runs side by side | commit 0b3b6ae |
 
 ## Layout
 
