@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-half-step loop-two-run \
 	plant-temperature plant-blocks plant-cases logic bringup jitter window pfd-wide pfd-wide-sample wide-thresholds div-state div-state-fast pload-leakage phase-noise-plot dwell-check bias-mismatch \
-	spacing-check pump-unit pump-pulse pump-delivery tuning-step agreement wireload
+	spacing-check pump-unit pump-pulse pump-delivery tuning-step agreement wireload technique datasheet
 
 vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -194,3 +194,17 @@ wireload:
 		> build/wireload/$(CORNER)_wire$(SCALE).log 2>&1; \
 	wait
 	$(PYTHON) -m model.wireload --corner $(CORNER) --scale $(SCALE)
+
+# The design's ring beside four equal full cells and four full cells loaded alike, at band 9
+# and vtune 0.35 V, with technique.json in the run folder. signoff sim exits 1 here because
+# the loop bench's own rows are not printed, so the job's own verdict line is checked.
+technique:
+	-signoff sim $(CONFIG) loop -D job=technique --corner $(CORNER) --out build/signoff/technique-$(CORNER)
+	grep -E "^(band|vtune_v|settle_ns|read_cycles|design_|equal_|dummy_|cpu_minutes)" build/signoff/technique-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^technique_ok = 1" build/signoff/technique-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# doc/datasheet.rst and its plots from the last signoff run, which RUN names, with the
+# wire-load tables that make wireload left at ss and ff and every make technique run
+TECHNIQUE ?= $(wildcard build/signoff/technique-*/spec/loop/*/technique.json)
+datasheet:
+	$(PYTHON) -m model.datasheet --run "$(RUN)" --technique $(TECHNIQUE)

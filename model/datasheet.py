@@ -283,17 +283,29 @@ def make_plots(folder, run, vdd, output):
 
 # TECHNIQUE
 
-def technique_table(path):
-    data = json.loads(Path(path).read_text())
-    rings = data["rings"] if isinstance(data, dict) and "rings" in data else data
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 12 12 12 12 12", "",
-             "   * - ring", "     - clk0 (GHz)", "     - power (mW)", "     - GHz per mW", "     - speed",
-             "     - GHz per mW against the design"]
-    for ring in rings:
-        lines += [f"   * - {ring['ring']}", f"     - {ring['frequency_ghz']:.3f}", f"     - {ring['power_mw']:.3f}",
-                  f"     - {ring['ghz_per_mw']:.3f}", f"     - {ring['speed_ratio']:.2f}",
-                  f"     - {ring['efficiency_ratio']:.2f}"]
-    return lines, data
+RINGS = {"design": "pseudo two-stage (half, full, half, full), the design",
+         "equal": "four equal full cells, loads on cells 2 and 4",
+         "dummy": "four full cells, dummy loads on cells 1 and 3"}
+
+
+def technique_table(paths):
+    """The three rings of each make technique run, with the design's speed and GHz per mW
+    over each of them."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 8 36 10 10 10 13 13", "",
+             "   * - corner", "     - ring", "     - clk0 (GHz)", "     - power (mW)", "     - GHz per mW",
+             "     - design's speed over it", "     - design's GHz per mW over it"]
+    runs = []
+    loaded = [json.loads(Path(path).read_text()) for path in paths]
+    for data in sorted(loaded, key=lambda data: CORNERS.index(data["corner"])):
+        figures = data["figures"]
+        for ring, name in RINGS.items():
+            speed = figures.get(f"design_over_{ring}_speed", 1.0)
+            efficiency = figures.get(f"design_over_{ring}_ghz_per_mw", 1.0)
+            lines += [f"   * - {data['corner']}", f"     - {name}", f"     - {figures[f'{ring}_clk0_ghz']:.3f}",
+                      f"     - {figures[f'{ring}_power_mw']:.2f}", f"     - {figures[f'{ring}_ghz_per_mw']:.3f}",
+                      f"     - {speed:.2f}", f"     - {efficiency:.2f}"]
+        runs.append(f"{data['run']} on commit {data['commit']}")
+    return lines, data["supply"], runs
 
 
 # DOCUMENT
@@ -378,12 +390,13 @@ def write(arguments):
         for name in names:
             text += [f".. image:: {name}", "   :width: 90%", ""]
 
-    technique, data = technique_table(arguments.technique)
+    technique, supplied, runs = technique_table(arguments.technique)
     text += ["The pseudo two-stage ring", "-------------------------", "",
              "Half cells 1 and 3 carry no load, and full cells 2 and 4 carry the four converters and",
              "the divider input. The table sets the design against four equal full cells with the same",
              "loads on the even cells, and against four full cells with dummy loads on the odd cells,",
-             f"as a ring that loads every cell alike would have. {data.get('run', '')}".rstrip(), ""]
+             "as a ring that loads every cell alike would have. Each ring runs in band 9 at",
+             f"vtune 0.35 V with the loads of the vco bench ({', '.join(runs)}). Power is vdd times the {supplied}.", ""]
     text += technique + [""]
     Path(arguments.output).write_text("\n".join(text) + "\n")
 
@@ -434,7 +447,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=SOURCE)
     parser.add_argument("--folder", default="build/signoff/pangolin", help="the last signoff run's folder")
     parser.add_argument("--wireload", default="build/wireload")
-    parser.add_argument("--technique", required=True, help="the JSON that make technique wrote")
+    parser.add_argument("--technique", nargs="+", required=True, help="the JSON of each make technique run")
     parser.add_argument("--run", required=True, help="the run that made the folder")
     parser.add_argument("--output", default="doc/datasheet.rst")
     arguments = parser.parse_args(argv)
