@@ -3397,7 +3397,7 @@ gives, in Section III, a gain-bandwidth product of the delay cells 18.6% above t
 conventional four-stage ring's at r = 2 (2.1 against 1.77 GHz, simulated). Its Section IV
 measures 1.87 against 1.542 GHz (21.3%), and its conclusion (Section V) states 26.3%. It
 compares no power. Our 19 to 20% lies between its Section III estimate and its
-measurement. The architecture's "22 to 26% faster at half the power", which it ascribes to
-that Section III, is not met: the speed gain is 1.6 to 3.3 points short of 22%, and the
+measurement. The claim in *pangolin-quad architecture* of "22 to 26% faster at half the
+power", which it ascribes to that Section III, is not met: the speed gain is 1.6 to 3.3 points short of 22%, and the
 design draws 0.58 to 0.62 of the loaded ring's supply, not half. The architecture table's
 ring of four half cells is not part of ``make technique``.
