@@ -35,11 +35,24 @@ def test_a_row_over_its_limit_at_the_doubled_load_is_thin():
     assert wireload.thin(records["loop_settled"])
 
 
-def test_a_missing_figure_fails():
+def test_a_missing_figure_fails(tmp_path, monkeypatch):
     low = {"supply_jitter": 2.0, "range_high": 5.6, "lock_frequency": 0.0, "loop_settled": 6.0, "reference_spur": -41.0}
     high = {name: value for name, value in low.items() if name != "loop_settled"}
-    with pytest.raises(ValueError, match="loop_settled"):
-        wireload.compare(rows(), low, high)
+    records = wireload.compare(rows(), low, high)
+    assert wireload.missing(records) == ["loop_settled"]
+    assert not wireload.thin(records[3])
+
+    for name, values in (("ss_wire1", low), ("ss_wire2", high)):
+        (tmp_path / name / "spec").mkdir(parents=True)
+        lines = ["row,where,value,unit,netlist"] + [f"{row},ss,{value},x,schematic" for row, value in values.items()]
+        (tmp_path / name / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(wireload, "read_rows", rows)
+    assert wireload.main(["--corner", "ss", "--folder", str(tmp_path)]) == 1
+    assert "loop_settled" in (tmp_path / "ss_scale2.csv").read_text()
+    high["loop_settled"] = 5.0
+    (tmp_path / "ss_wire2" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f"{row},ss,{value},x,schematic\n" for row, value in high.items()))
+    assert wireload.main(["--corner", "ss", "--folder", str(tmp_path)]) == 0
 
 
 def test_a_garbled_table_fails(tmp_path):

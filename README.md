@@ -11,6 +11,16 @@ each through its own CML-to-CMOS converter into one ADC sampling switch. The sup
 models, and every figure below is from the schematic at wire = 2 (the wire-load estimate
 doubled, which stands in for layout).
 
+## Set-up
+
+```
+make loop CORNER=tt    # the whole transistor loop at one corner (tt, ss or ff)
+make test              # the unit tests, then signoff run signoff/pangolin.toml
+```
+
+Both need `signoff`, the sign-off command installed on this machine, whose last line is
+the verdict: only SIGNOFF PASS is signed off.
+
 ```
  ref ──► PFD ──up/dn──► pump ──► filter (to vdd) ──vtune──► ring: 4 cells, 16 bands ──► 4 × cml2cmos ──► clk0 clk90 clk180 clk270
           ▲                        ▲ preset: 3 taps                │ cell 4 (cell 2 carries a matched dummy)
