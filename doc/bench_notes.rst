@@ -3401,3 +3401,223 @@ measurement. The claim in *pangolin-quad architecture* of "22 to 26% faster at h
 power", which it ascribes to that Section III, is not met: the speed gain is 1.6 to 3.3 points short of 22%, and the
 design draws 0.58 to 0.62 of the loaded ring's supply, not half. The architecture table's
 ring of four half cells is not part of ``make technique``.
+
+Wire loads
+----------
+Nothing analog is drawn, so every local net carries 0.15 fF times ``wire``, and the
+locked corners set wire = 2. ``make wireload SCALE=2 CORNER=..`` runs the ``vco``,
+``supply``, ``quadrature``, ``model`` and ``loop`` benches at one corner at wire = 1 and
+at wire = 2, side by side through ``signoff sim --at``, and prints each row's figure and
+margin at both and the move. A margin is the distance to the limit as a share of the
+limit, or in the row's unit where the limit is zero. The table below is from
+``make wireload`` at ss and at ff on commit 0b11f27, whose analog blocks and benches are
+those of the clean-clone run on commit 8840730. Each wire = 2 figure equals that run's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - row
+     - limit
+     - ss, wire = 1
+     - ss, wire = 2
+     - ff, wire = 1
+     - ff, wire = 2
+   * - lock_typical_phase
+     - at most 25 ps
+     - 24.64 (+1.4%)
+     - 22.62 (+9.5%)
+     - no figure
+     - 10.22 (+59.1%)
+   * - lock_typical_frequency
+     - at most 500 ppm
+     - -217.8 (+56.4%)
+     - -187.1 (+62.6%)
+     - no figure
+     - -184.1 (+63.2%)
+   * - lock_phase
+     - at most 25 ps
+     - 24.64 (+1.4%)
+     - 22.62 (+9.5%)
+     - no figure
+     - 10.22 (+59.1%)
+   * - lock_frequency
+     - at most 500 ppm
+     - -217.8 (+56.4%)
+     - -187.1 (+62.6%)
+     - no figure
+     - -184.1 (+63.2%)
+   * - power
+     - at most 20 mW
+     - 6.093 (+69.5%)
+     - 5.767 (+71.2%)
+     - no figure
+     - 6.895 (+65.5%)
+   * - model_agreement
+     - at most 20 %
+     - 3.099 (+84.5%)
+     - 3.696 (+81.5%)
+     - no figure
+     - 1.217 (+93.9%)
+   * - range_low
+     - at most 4 GHz
+     - 2.101 (+47.5%)
+     - 2.046 (+48.9%)
+     - 2.464 (+38.4%)
+     - 2.397 (+40.1%)
+   * - range_high
+     - at least 5 GHz
+     - 5.458 (+9.2%)
+     - 5.403 (+8.1%)
+     - 7.717 (+54.3%)
+     - 7.646 (+52.9%)
+   * - band_overlap
+     - at least 20 %
+     - 58.05 (+190.2%)
+     - 55.86 (+179.3%)
+     - 78.23 (+291.2%)
+     - 77.31 (+286.6%)
+   * - quadrature_error
+     - at most 3 deg
+     - 2.792 (+6.9%)
+     - 2.846 (+5.1%)
+     - no figure
+     - 6.973 (-132.4%)
+   * - quadrature_seeds
+     - at least 10
+     - 10 (+0.0%)
+     - 10 (+0.0%)
+     - no figure
+     - 10 (+0.0%)
+   * - supply_jitter
+     - at most 8 ps
+     - 1.926 (+75.9%)
+     - 1.88 (+76.5%)
+     - 3.415 (+57.3%)
+     - 3.268 (+59.2%)
+   * - supply_jitter_stretch
+     - at most 4 ps
+     - 1.926 (+51.8%)
+     - 1.88 (+53.0%)
+     - 3.415 (+14.6%)
+     - 3.268 (+18.3%)
+   * - random_jitter
+     - at most 4 ps
+     - 2.673 (+33.2%)
+     - 2.743 (+31.4%)
+     - no figure
+     - 3.524 (+11.9%)
+   * - random_jitter_stretch
+     - at most 3 ps
+     - 2.673 (+10.9%)
+     - 2.743 (+8.6%)
+     - no figure
+     - 3.524 (-17.5%)
+   * - reference_spur
+     - at most -35 dBc
+     - -54.31 (+55.2%)
+     - -51.41 (+46.9%)
+     - no figure
+     - -41.33 (+18.1%)
+   * - bandwidth_low
+     - at least 8 MHz
+     - 8.245 (+3.1%)
+     - 8.989 (+12.4%)
+     - no figure
+     - 8.527 (+6.6%)
+   * - bandwidth_high
+     - at most 16 MHz
+     - 14.54 (+9.1%)
+     - 12.69 (+20.7%)
+     - no figure
+     - 17.23 (-7.7%)
+   * - phase_margin
+     - at least 50 deg
+     - 65.67 (+31.3%)
+     - 66.84 (+33.7%)
+     - no figure
+     - 58.96 (+17.9%)
+   * - cold_start
+     - at most 5 us
+     - 4.008 (+19.8%)
+     - 4.008 (+19.8%)
+     - no figure
+     - 4.008 (+19.8%)
+   * - loop_settled
+     - at least 0
+     - 0 (+0)
+     - 6 (+6)
+     - no figure
+     - 6 (+6)
+   * - loop_pump_gain
+     - at least 0.5, at most 2
+     - 0.9148 (+83.0%)
+     - 0.9172 (+83.4%)
+     - no figure
+     - 0.9903 (+98.1%)
+   * - tuning_gain_sign
+     - at least 0.01 GHz/V
+     - 0.7521 (+7421.0%)
+     - 0.729 (+7190.0%)
+     - 0.4942 (+4842.0%)
+     - 0.4773 (+4673.0%)
+   * - tuning_gain_flatness
+     - at most 15 %
+     - 15.11 (-0.7%)
+     - 14.49 (+3.4%)
+     - 39.34 (-162.3%)
+     - 39.58 (-163.9%)
+   * - target_centring
+     - at least 10 %
+     - 32.34 (+223.4%)
+     - 38.54 (+285.4%)
+     - 44.1 (+341.0%)
+     - 39.92 (+299.2%)
+   * - quadrature_nominal
+     - at most 1 deg
+     - 0.3167 (+68.3%)
+     - 0.3716 (+62.8%)
+     - 1.103 (-10.3%)
+     - 0.993 (+0.7%)
+   * - swing_low
+     - at least 170 mV
+     - 191.2 (+12.5%)
+     - 191.3 (+12.5%)
+     - 202 (+18.8%)
+     - 203.1 (+19.5%)
+   * - swing_high
+     - at most 230 mV
+     - 207.1 (+10.0%)
+     - 207.2 (+9.9%)
+     - 213.8 (+7.0%)
+     - 214.6 (+6.7%)
+
+At ss every bench ran at both loads. Most rows move by a few percent. The loop at wire = 1
+locked in band 11 at 0.250 V and settled at cycle 11, where the model gave 5, so the run's
+last 20 cycles began at once and read 24.64 ps with no spare cycle. The bandwidth rows
+follow the lock points that the model picks on the moved curves. The flatness row misses
+at ss at wire = 1 (15.11%) and meets at wire = 2 (14.49%).
+
+At ff, at wire = 1, the ``loop``, ``quadrature`` and ``model`` benches stopped with a time
+step too small at the default charge tolerance: the pump-pulse deck at code 14 at 31 ps
+(node refdrive), the fifth quadrature seed at 5.0 GHz at 2.36 ns (node vtune) and the
+preset's block deck at 300 ns (node pre). Their rows have no figure at wire = 1, the
+make target fails, and the cause is not diagnosed yet (``signoff/pending``,
+``wireload_ff_wire1``). The rows that ran move little, but the nominal spacing at ff reads
+1.103 deg at wire = 1 against 1 deg, so it is met only with the doubled load.
+
+Rows whose margin is under 10% of the limit at either load:
+
+- ``lock_phase`` and ``lock_typical_phase`` at ss (1.4% and 9.5%);
+- ``range_high`` at ss (9.2% and 8.1%);
+- ``quadrature_error`` at ss (6.9% and 5.1%), missed at ff;
+- ``bandwidth_low`` at ss at wire = 1 (3.1%) and at ff at wire = 2 (6.6%), and
+  ``bandwidth_high`` at ss at wire = 1 (9.1%), missed at ff;
+- ``tuning_gain_flatness``, missed at ss at wire = 1 and at ff;
+- ``quadrature_nominal`` at ff, missed at wire = 1 and 0.7% at wire = 2;
+- ``swing_high`` at ss (10.0% and 9.9%) and ff (7.0% and 6.7%);
+- ``loop_settled`` at ss at wire = 1 (no spare cycle);
+- the stretch row ``random_jitter_stretch``.
+
+The ss target took 88 CPU-minutes and 22 minutes of wall time, and the ff target 80
+CPU-minutes and 18.5 minutes, each on the faster kind with both loads at once.
