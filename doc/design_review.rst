@@ -68,8 +68,9 @@ notes, the model notes and the design failures, under the section named.
        (ss). 4.0, 4.5 and 5.0 GHz lie at least 38.5% deep inside a band
        (``target_centring``). The top at ss is 8% over 5.0 GHz, short of the 10% margin of
        the fix. The steps alternate between two sizes, as the slices add drain
-       capacitance. The range margins at wire = 1 against wire = 2 are not run yet,
-       because ``make wireload`` is not built yet.
+       capacitance. ``make wireload`` at ss on commit 0b11f27 moves the top of the range
+       from 5.46 GHz at wire = 1 to 5.40 GHz at wire = 2 (margin 9.2% and 8.1%), and at ff
+       from 7.72 to 7.65 GHz (bench notes, "Wire loads").
    * - DR4
      - A tail-less clock pair in the divide-by-two, driven straight from cell 4, keeps 21
        to 34% of its current in the off device, and the latch current follows vdd.
@@ -318,8 +319,12 @@ estimates. The rows below give the run that now covers each case.
      - The speed claim against conventional rings.
      - note
      - The datasheet shows r against these rings.
-     - Not run yet. The three-ring comparison comes with ``make technique`` and the
-       datasheet's table with ``make datasheet``, and neither is built yet.
+     - ``make technique`` at tt, ss and ff on commit 0b3b6ae, band 9 at vtune 0.35 V: the
+       design runs at 1.19 to 1.20 times the speed of four full cells loaded alike, with
+       1.93 to 2.03 times the GHz per mW, and at 0.87 to 0.90 times the speed of four full
+       cells with loads on the even cells only (bench notes, "The pseudo two-stage ring
+       against equal rings"). The speed gain is short of the 22% that the plan expected.
+       The datasheet carries the table.
    * - R3-8
      - One divider edge moves the measured gain by 22%.
      - serious
