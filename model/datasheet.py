@@ -363,6 +363,14 @@ def write(arguments):
                  f"     - {corner['temp']}", f"     - {params['rscale']}", f"     - {params['cscale']}",
                  f"     - {params['wire']}"]
 
+    text += ["", "Temperature", "~~~~~~~~~~~", "",
+             "One band calibration does not hold lock over the whole temperature range. The ring's",
+             "centre-tap frequency moves by +0.026 to +0.053 %/K at tt (``make temperature``, run before",
+             "the bias core was resized), so over the 165 K of the range it moves by 4 to 9%, about as",
+             "much as one band reaches. A loop calibrated at one end of the",
+             "range must be searched again at the other. With relock on loss set in CTRL the logic",
+             "does this itself, and lock is dropped while it searches.", ""]
+
     verdict = report["verdict"]
     text += ["", "Results", "-------", "",
              f"Every figure comes from {arguments.run}, whose verdict was {verdict}.",
