@@ -140,6 +140,16 @@ denser slices miss the pump's window at two crossings. Every miss above and ever
 not built yet is in `signoff/pending` with its reason, and all three planted faults were
 caught.
 
+The wire-load study (`make wireload` at ss and ff on commit 0b11f27, bench notes "Wire
+loads") leaves these rows within 10% of their limits at wire = 1 or 2: the lock phase at
+ss (1.4% and 9.5%), the top of the range at ss (9.2% and 8.1%), the quadrature error at ss
+(6.9% and 5.1%), the lowest bandwidth at ss at wire = 1 (3.1%) and at ff (6.6%), the
+highest bandwidth at ss at wire = 1 (9.1%), the largest swing at ss and ff (9.9% and
+6.7% at wire = 2), and the nominal spacing at ff (0.7% at wire = 2, missed at wire = 1).
+The loop at ss at wire = 1 had no spare cycle, and the flatness misses at ss at wire = 1.
+At ff, at wire = 1, the loop, quadrature and model benches stopped with a time step too
+small, so their rows have no figure there (signoff/pending, `wireload_ff_wire1`).
+
 Random jitter is set by the ring's own noise (3.02 ps of the 3.52 at ff, with nswing 1.48,
 pump 0.59, R1 0.69, R3 0.44 and pload 0.27 ps). Its phase noise by source at ff is in
 `doc/phase_noise_ff.png`, and the lock transients and tuning curves of every corner are in
@@ -191,6 +201,8 @@ tuning devices near threshold at the high tap.
 | `make tuning-step CORNER=tt` | vtune stepped by 10 mV either way at the lock point on the ring deck, the ring's own response read period by period for 10 ns |
 | `make agreement CORNER=tt` | the model against a `make loop` run's waveforms (the whole loop's closed run, or the two-run form's settling run) and a pump-pulse run, without running the loop again |
 | `make technique CORNER=tt` | the design's ring beside four equal full cells and four full cells loaded alike, band 9 at vtune 0.35 V, printing each ring's clk0 frequency, ring supply current, power, GHz per mW and the design's ratios, with `technique.json` in the run folder |
+| `make wireload SCALE=2 CORNER=ss` | the `vco`, `supply`, `quadrature`, `model` and `loop` benches at one corner (default ss) at wire = 1 and at wire = SCALE side by side, then each row's figure and margin at both and the move; fails on any row that a run left without a figure |
+| `make datasheet RUN="..."` | `doc/datasheet.rst` and its plots from the last `signoff run` in `build/signoff/pangolin`, which RUN names, with the tables that `make wireload` left at ss and ff and every `make technique` run |
 
 The plant files in `tests/cases/` were written by `make plant-cases` on commit abeec11, with the block constants of `make plant-blocks` on that commit, each corner's delivered share from `model/pump_delivery.json` (the tt share serves the -40 and 125 C files) and 16 fixed pump units. No tuning runs were in that tree, so their curves are carried from the files written on commit 2c7f546 from the `vco` bench of the clean-clone run on commit 90e444e and from `make plant-temperature`, and the ring has not changed since (bench notes, "Plant and plant files").
 
@@ -308,6 +320,7 @@ misses the 240 and the per-corner 30; no run was cut to hide it (signoff/pending
 | `make bias-mismatch` | 19 to 22 | tt and ss, with its lock search at ss |
 | `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
 | `make technique` | 4.6 at tt, 4.0 at ss, 4.5 at ff, three runs side by side | commit 0b3b6ae |
+| `make wireload` | 88 at ss, 80 at ff, both loads at once (22 and 18.5 minutes of wall time) | commit 0b11f27, faster kind |
 
 ## Layout
 
