@@ -1277,3 +1277,95 @@ source-gate voltage, near their threshold, and the kit has no lower threshold. A
 shifted below vtune would need headroom that 0.665 V does not leave. The row stays open
 with its best figure until a tuning scheme that does not rest on a device near threshold
 is tried.
+
+Runs at ff with the wire loads halved
+-------------------------------------
+``make wireload CORNER=ff`` on commit 0b11f27 stopped three runs at wire = 1 with a time
+step too small, and every run at wire = 2 passed. We reran copies of the three run
+folders with every node saved, and in each the Newton iteration gave up (1414 iterations
+at the last time point), not the truncation error. The nodes that ngspice named
+(refdrive, vtune and pre) were not the cause in any of them. The decks under ``bench/``
+are unchanged since that commit, and the fixes below are shown on the copies only.
+
+The pump-pulse deck at code 14 already runs at the fine charge tolerance (1e-17 C). It
+stopped at 31 ps, before any source moves. The deck ties the wide flag's clear low and
+sets no state on the flag, so the operating point leaves the flag's latch balanced, with
+flag and flag_b both at 0.362 V at either wire. From there the latch regenerates. At
+wire = 2 the difference between its sides grew 12 times in each 4 ps step, and the step
+control followed it to the rail by 60 ps. At wire = 1, with 0.15 fF less on each side,
+it grew 8.4 times a step with its sign changing every step, and the iteration failed at
+79 mV. Both factors fit the second-order Gear formula with a regeneration time constant
+of 3.0 ps at wire = 2 and 2.3 ps at wire = 1. Once the step exceeds 1.5 time constants
+that formula turns a growing mode into an alternating one, and its error estimate does
+not see it.
+
+- Proposed fix: start the flag cleared, as the wide-flag sampling deck does. Line 9 of
+  ``bench/pump_pulse.sp`` becomes
+  ``+ v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd} v(xpfd.flag)=0 v(xpfd.flag_b)={vdd}``.
+  The flag reaches neither up nor dn.
+- The copy at wire = 1 ran to its end at 84.1 ns (134 CPU-seconds). At wire = 2 the
+  charge at every lead moved by at most 0.0011 fC (5.2199 to 5.2188 fC at the -100 ps
+  lead), and the slope over the leads within 55 ps stayed at -0.0478 fC/ps.
+- The pump-ripple deck (the model bench's charge runs, which passed here) and the
+  pump-detector deck (not run here) tie the clear low in the same way and carry the same
+  hazard.
+
+The fifth quadrature seed at 5.0 GHz (band 7 and 0.309 V at wire = 1, band 8 at wire = 2)
+stopped at 2.357 ns. In the last step half_clock, the divide-by-two's converter output,
+fell 0.40 V, and the converter's stage node and the counter's gate_mid moved with it.
+Every edge of half_clock is crossed in one 4 ps step with a trapezoidal ring of about
+15 mV after it, at wire = 2 as well. Loads of 1 aF on half_clock or on a ring node left
+the stop at 2.357 ns. With 0.3 fF on each ring node the run stopped at an earlier fall of
+half_clock (0.40 V in the last step, at 1.177 ns). With 0.3 fF on half_clock, 0.15 fF on
+the converter's stage node or 0.3 fF on the divider's half_p and half_n it ran through.
+Started from six ring kicks between 0.18 and 0.25 V, the deck stopped in five (0.80,
+1.57, 2.36, 2.75 and 3.54 ns), and at the fine charge tolerance in one (2.75 ns, as an
+earlier copy at that tolerance did).
+
+In the loop half_clock also clocks the state capture, whose clock input is an inverter
+of 2 and 1 fins, and the quadrature deck leaves that load out. With the inverter and its
+wire added the copy ran to its end from all six kicks, and with 0.3 or 0.6 fF more on
+each ring node.
+
+- Proposed fix: after line 30 of ``bench/quadrature.sp`` (the divider instance) add
+
+  .. code-block:: text
+
+     * The state capture's clock input, which half_clock drives in the loop
+     Nstatep state_first half_clock vdd vdd pmos_lvt l=20n nfin=2
+     Nstaten state_first half_clock 0 0 nmos_lvt l=20n nfin=1
+     Cwstate state_first 0 {0.15f*wire}
+
+  The scatter code draws offsets for its listed instances only, so the two devices take
+  none and the seeds' draws do not move.
+- At wire = 2 the seed's falling-edge spacings, read at the nominal switch level
+  (0.6062 V), moved by at most 0.002 deg, and its rising-edge spacings by at most
+  0.0017 deg (worst 2.1311 against 2.1310 deg), with clk0 at 5.32206 GHz in both. The
+  whole state capture in place of the inverter gave the same figures within 0.0003 deg
+  at twice the CPU time.
+- Not found: why the iteration fails at one fall of half_clock and not at the others,
+  and why ngspice names vtune.
+
+The preset's block deck runs at fixed 10 ps steps and stopped at 300.495 ns, on the select
+edges at 300 ns. There sel1 falls about 60 ps before sel0 rises, and sel1b, the output of
+a one-fin inverter with 3 fins of gate and 0.15 fF of wire at wire = 1, rises 0.7 V in
+about 20 ps (a copy at 1 ps steps). Its charge, about 0.1 fC, is far below the default
+charge tolerance of 10 fC, so the step control does not shorten the step across it. While
+both selects were low, lowb dipped to 0.55 V but low_on moved by under 1 mV, so the low
+tap did not glitch. The pre node, which holds the gate of the ladder's 480-fin switch,
+moved by 20 uV before the stop. A copy of the event alone (high tap to centre tap at 5 ns)
+stopped 0.495 ns into the ramp as the full deck did. It also stopped with sel1 falling
+alone and with 1 aF on sel1b, and ran with sel1's fall after sel0's rise or with 0.15 fF
+more on sel1b. With the ramps' start moved by 0 to 9 ps against the step grid, 1 ns ramps
+stopped in 6 of 10, 100 ps ramps in 1 of 10 and 20 ps ramps in all 10, so a sharper or
+softer fixture edge is no cure. At the fine charge tolerance none of the 30 stopped.
+
+- Proposed fix: line 5 of ``bench/preset.sp`` becomes
+  ``.options method=gear chgtol=1e-17``, and the comment above it gains "The select decode
+  holds less charge than the default tolerance, so its edges are followed at 1e-17 C."
+  This tightens the step control and loosens nothing. The selects are static in the loop, so the deck lacks no
+  load that the loop has.
+- The copy at wire = 1 ran to its end with the settling at 10.928 ns. At wire = 2 the
+  settling moved from 10.9322 to 10.9321 ns, which leaves the preset's time constant at
+  2.1348 ns, and the held-tap errors and the leakage figures did not move. The run took 60
+  CPU-seconds against 44 in ``make wireload``.
