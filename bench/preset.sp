@@ -2,7 +2,9 @@ preset testbench
 .include corner.spice
 .include cells.spice
 * With trap the step control failed at ff on the select edges at 300 ns; gear runs through.
-.options method=gear
+* The select inverters' outputs hold about 0.1 fC, so the fine charge tolerance is needed for
+* the step control to see their edges at all (ff at wire = 1 stopped there without it).
+.options method=gear chgtol=1e-17
 
 .subckt fixture_inverter in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=2

@@ -6,7 +6,7 @@ detector and pump charge into the filter for reference leads and lags at the tri
 .options method=gear rshunt=1e10
 * The filter starts at the lock voltage and moves with the pulses, as in the settling run
 .ic v(vctrl)={vlock} v(vtune)={vlock} v(zero)={vlock}
-+ v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd}
++ v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd} v(xpfd.flag)=0 v(xpfd.flag_b)={vdd}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -7,7 +7,7 @@ net pump charge per cycle behind the detector, reference and divider aligned
 .options method=trap rshunt=1e10
 * The detector starts idle. Its reset loop has no stable DC state of its own, and
 * at ff the operating point does not converge without one.
-.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd}
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd} v(xpfd.flag)=0 v(xpfd.flag_b)={vdd}
 
 .subckt fixture_inverter in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=4
