@@ -30,9 +30,12 @@ Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 
 Xdivider ring4p ring4n nsel nsel rstb div pre1 pre2 count0 count1 half_clock nbias vdd 0 divider
 * The state capture's clock input, which half_clock drives in the loop. Left out, a fall of
 * half_clock at ff and wire = 1 stopped a quadrature seed with a time step too small.
-Nstatep state_first half_clock vdd vdd pmos_lvt l=20n nfin=2
-Nstaten state_first half_clock 0 0 nmos_lvt l=20n nfin=1
-Cwstate state_first 0 {0.15f*wire}
+.subckt state_clock_input clock vdd vss
+NP first clock vdd vdd pmos_lvt l=20n nfin=2
+NN first clock vss vss nmos_lvt l=20n nfin=1
+Cw first vss {0.15f*wire}
+.ends state_clock_input
+Xstate half_clock vdd 0 state_clock_input
 
 * SAMPLING SWITCHES
 * The scatter code gives each switch instance its own copy, so the switches take offsets.

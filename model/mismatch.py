@@ -6,14 +6,15 @@ import numpy as np
 # of None is the deck's top level. New places go at the end, so the offsets drawn for
 # the earlier ones stay as they were.
 # The bias came last, once its core was sized for matching: before that its offsets alone
-# ran the ring of seed 1 at 1.1 GHz in place of 4.0 GHz.
+# ran the ring of seed 1 at 1.1 GHz in place of 4.0 GHz. The state capture's clock input
+# came after it.
 PLACES = (
     ("vco", "X1"), ("vco", "X2"), ("vco", "X3"), ("vco", "X4"),
     ("vco", "Xc0"), ("vco", "Xc180"), ("vco", "Xc90"), ("vco", "Xc270"),
     ("vco", "Xdummy"), ("divider", "Xhalf"),
     ("vco", "Xswing"), ("divider", "Xconvert"), ("divider", "Xcount"),
     (None, "Xs0"), (None, "Xs90"), (None, "Xs180"), (None, "Xs270"),
-    (None, "Xbias"),
+    (None, "Xbias"), (None, "Xstate"),
 )
 NFIN = re.compile(r"\bnfin\s*=\s*(\d+)", re.IGNORECASE)
 
