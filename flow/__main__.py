@@ -1,0 +1,5 @@
+import sys
+
+from flow.bench import main
+
+sys.exit(main())
