@@ -179,3 +179,15 @@ agreement:
 	$(PYTHON) -m model agreement --run build/signoff/loop_$(CORNER)/spec/loop/$(CORNER) \
 		--pulse build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER)/$$(cd build/signoff/pump-pulse-$(CORNER)/spec/loop/$(CORNER) && ls -d pump_pulse_code* | head -n 1) \
 		--out build/signoff/agreement-$(CORNER)
+
+# The logic's stock OpenROAD flow, synthesis to detailed route, timed at the slow and fast
+# corners one at a time. The routed layout of the last run becomes doc/logic_layout.png.
+.PHONY: flow flow-layout
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+flow:
+	signoff sim $(CONFIG) flow --out build/signoff/flow
+
+flow-layout:
+	$(LAYOUT_PYTHON) -m flow.layout render
+	$(PYTHON) -m flow.layout caption
