@@ -182,11 +182,15 @@ agreement:
 
 # The logic's stock OpenROAD flow, synthesis to detailed route, timed at the slow and fast
 # corners one at a time. The routed layout of the last run becomes doc/logic_layout.png.
-.PHONY: flow flow-layout
+# flow-place stops after detailed placement, the floorplan fault's check.
+.PHONY: flow flow-place flow-layout
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 flow:
 	signoff sim $(CONFIG) flow --out build/signoff/flow
+
+flow-place:
+	$(PYTHON) -m flow --stop-after place 2>&1
 
 flow-layout:
 	$(LAYOUT_PYTHON) -m flow.layout render

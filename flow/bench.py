@@ -269,10 +269,25 @@ def commit():
     return name + (" with changes" if dirty.stdout.strip() else "")
 
 
+def report_figures(flow_home, work, results, logs, reports):
+    violations = read_route(logs / "5_2_route.log", reports / "5_route_drc.rpt")
+    print(f"route_violations = {violations}")
+
+    # ONE CORNER AT A TIME
+    slacks = {}
+    for corner in CORNERS:
+        slacks[corner] = time_corner(flow_home, work, results, corner)
+        print(f"{corner} corner: setup slack {slacks[corner][0]:.2f} ps, hold slack {slacks[corner][1]:.2f} ps")
+    print(f"setup_slack_ps = {min(setup for setup, _ in slacks.values()):.2f}")
+    print(f"hold_slack_ps = {min(hold for _, hold in slacks.values()):.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m flow")
     parser.add_argument("--cores", type=int, default=2, help="NUM_CORES of the flow")
     parser.add_argument("--work", type=Path, default=WORK, help="work folder, emptied first")
+    parser.add_argument("--stop-after", choices=["place", "route"], default="route",
+                        help="place: synthesis to detailed placement alone, with no figure")
     arguments = parser.parse_args()
     start = time.monotonic()
     work = arguments.work.resolve()
@@ -291,20 +306,16 @@ def main():
 
         # SYNTHESIS TO DETAILED ROUTE
         log = work / "flow.log"
-        code = run(make_command(flow_home, work, arguments.cores, "finish"), log, FLOW_MINUTES, flow_environment())
+        target = "place" if arguments.stop_after == "place" else "finish"
+        code = run(make_command(flow_home, work, arguments.cores, target), log, FLOW_MINUTES, flow_environment())
         if code != 0:
             raise FlowError(f"flow failed at {failed_step(log)}; see {log}")
-
-        violations = read_route(logs / "5_2_route.log", reports / "5_route_drc.rpt")
-        print(f"route_violations = {violations}")
-
-        # ONE CORNER AT A TIME
-        slacks = {}
-        for corner in CORNERS:
-            slacks[corner] = time_corner(flow_home, work, results, corner)
-            print(f"{corner} corner: setup slack {slacks[corner][0]:.2f} ps, hold slack {slacks[corner][1]:.2f} ps")
-        print(f"setup_slack_ps = {min(setup for setup, _ in slacks.values()):.2f}")
-        print(f"hold_slack_ps = {min(hold for _, hold in slacks.values()):.2f}")
+        if arguments.stop_after == "place":
+            if not (results / "3_place.odb").is_file():
+                raise FlowError(f"{results / '3_place.odb'}: missing after placement")
+            print(f"placed: {results / '3_place.odb'}")
+        else:
+            report_figures(flow_home, work, results, logs, reports)
     except FlowError as failure:
         print(f"error: {failure}", file=sys.stderr)
         status = 1

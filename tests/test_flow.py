@@ -71,7 +71,7 @@ def test_bad_timing_report_fails(name, message):
 # RUNS
 def test_failed_step_names_target_and_error():
     assert failed_step(CASES / "flow_failed.log") == (
-        "5_1_grt.odb: [ERROR GRT-0116] Global routing finished with congestion. "
+        "do-5_1_grt: [ERROR GRT-0116] Global routing finished with congestion. "
         "Check the congestion regions in the DRC Viewer.")
 
 
