@@ -20,7 +20,7 @@ DESIGN = "pll_ctrl"
 CORNERS = ("slow", "fast")
 TOOLS = ("openroad", "yosys")
 
-# The flow takes about 15 CPU-minutes, 8 minutes on two cores of the faster machine kind.
+# The flow takes 15 to 17 CPU-minutes, 9 to 10 minutes on two cores of the faster machine kind.
 FLOW_MINUTES = 40
 TIMING_MINUTES = 5
 

@@ -8,17 +8,24 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The command runs inside with_output_to_variable's own scope, so it names no variable.
+# An error inside the report stops the script, so that no section reads clean by mistake.
 proc section {out title command} {
   puts $out "== $title"
-  sta::with_output_to_variable text $command
+  sta::redirect_string_begin
+  set failed [catch {uplevel #0 $command} message]
+  set text [sta::redirect_string_end]
+  if {$failed} {
+    error "$title: $message"
+  }
   puts -nonewline $out $text
 }
 
 # Drivers without parasitics that drive a load. Unused outputs of adders and unused bus
 # bits have no wire and are left out.
 proc loaded_unannotated {} {
-  sta::with_output_to_variable text { report_parasitic_annotation -report_unannotated }
+  sta::redirect_string_begin
+  report_parasitic_annotation -report_unannotated
+  set text [sta::redirect_string_end]
   set count 0
   foreach line [split $text "\n"] {
     set name [string trim $line]
