@@ -3302,3 +3302,135 @@ step is held to. The step error read 4.96% against 5.06%, and the run took 38.6 
 Both settle on the loop's slow tail. At ss the error undershoots to -22.6 ps at cycle 10
 and comes back by about 0.6 ps a cycle, so the last 20 cycles, which begin at cycle 11,
 read 22.6 ps; the model undershoots to -18.6 ps.
+
+
+Logic flow
+----------
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+asap7) from ``flow/config.mk`` and ``flow/constraint.sdc``. Yosys reads the SystemVerilog
+through read_slang and synthesises at the slow corner. Placement, the clock trees, routing
+and their repairs run with the slow and fast libraries loaded together, with 20 ps of setup
+and hold margin. The flow bench (``python3 -m flow``, run by ``make flow``) takes the flow
+to its final database in ``build/flow/run``. It then times ``6_final.odb`` with the
+parasitics that the flow extracted from the routed layout, one corner loaded at a time,
+with a 5% derate early and late and the committed SDC. It prints the worse corner's setup
+and hold slack, and the detailed router's violations after its last iteration, which must
+equal the markers in the router's report. A report that is missing, cut short or holds a
+line the bench does not know stops it with no figure, and so does a check_setup warning or
+a loaded net without parasitics.
+
+The floorplan targets 40% utilization in a square core with a 2 um margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``make flow`` on commit a7fe914)
+     - value
+   * - die
+     - 41.3 um by 41.3 um
+   * - core
+     - 37.2 um by 37.0 um, 1376 um2
+   * - cells after synthesis
+     - 4551 (557 um2), 410 of them flip-flops
+   * - cells after routing, fill aside
+     - 5401 (598 um2, 43.4% of the core): 414 tie cells, 343 end caps, 34 clock buffers,
+       63 clock inverters and 214 repair buffers among them
+   * - detailed router's violations by iteration
+     - 1014, 100, 44, 0
+   * - CPU time and wall time of the flow bench
+     - 17.0 CPU-minutes, 10.1 minutes on 2 cores (the machine shared with other runs; on
+       commit 8ee816c, with the same flow, 14.5 CPU-minutes and 8.7 minutes)
+   * - of which detailed routing, and global routing
+     - 11.0 and 2.3 CPU-minutes
+
+.. list-table::
+   :header-rows: 1
+
+   * - slack (ps), 5% derate
+     - slow corner
+     - fast corner
+   * - worst setup
+     - 41.32
+     - 115.00
+   * - worst hold
+     - 62.78
+     - 19.02
+   * - count into the slots, setup and hold
+     - 75.7 and 154.5
+     - 115.0 and 81.8
+   * - word and pointer into refclk, within 1.1 ns
+     - 41.3
+     - 567.8
+
+The worst setup path at the slow corner is the word's crossing, from a slot through the
+half-edge arithmetic to delta. The flow's own report with both corners loaded read 41.3 ps
+of setup and 18.4 ps of hold slack.
+
+Divider count into the slots
+----------------------------
+Everything runs on refclk but the divider-edge counter on divclk and the four slots on the
+strobe's fall. A divider edge and the strobe's fall follow the same rising divide-by-two
+edge, so the count must reach the slots after the strobe has fallen on that edge and before
+it falls on the next. The SDC states this from that edge: divclk and the strobe carry
+source latencies of their delays after it, and the paths from divclk to the strobe's clock
+carry a minimum delay of 0 and a maximum of one divide-by-two period. The period is taken
+at the top of band 15, where the band search can drive the divider, rather than at the
+5.0 GHz target (400 ps), because a capture during the search must be right too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SDC figures (ps)
+     - slow corner
+     - fast corner
+     - flow, both loaded
+   * - divclk after the divide-by-two edge (``make div-state``)
+     - 143 to 144
+     - 80
+     - 80 to 144
+   * - strobe's fall after the same edge
+     - 51
+     - 29 to 30
+     - 29 to 51
+   * - divide-by-two period at the top of band 15 (``vco`` bench)
+     - 370 (5.40 GHz)
+     - 261 (7.65 GHz)
+     - 370
+
+The bench names the corner to the SDC (TIMING_CORNER), so each corner is timed with its own
+divider figures. The flow repairs at the slow corner's period, where setup binds, with the
+delays of both corners. The other exceptions:
+
+- The slots and the Gray pointer cross to refclk within 1.1 ns (maximum delay, no hold
+  check), the plan's bound on the bundle.
+- divclk and refclk are asynchronous groups. No path joins them but through the slots.
+- rst_n is cut to divclk and the strobe, because at reset release the sequencer holds the
+  bias off and the divider in reset.
+- wide, vlow and vhigh have 500 ps to their first flip-flops and no hold check.
+- div_state is taken as ready at the strobe's fall at the port, where the state capture's
+  bench reads it, and held until the next strobe.
+- The register bus and every output have 800 ps against refclk.
+
+What this does not cover: the typical corner is not timed, and the divider figures are the
+schematic's at wire = 2 at the analog corners, whose supply and temperature are not those
+of the kit's slow and fast libraries (0.63 V at 100 C, 0.77 V at 25 C). The strobe's delay
+was measured at divide-by-two rates of 2.0 to 2.5 GHz.
+
+Floorplan fault
+---------------
+The plan's fault for the flow is a floorplan too small to route. On ASAP7 no floorplan that
+places fails to route this logic. At 85% utilization the global router used 18% of its
+resources (42% of M2) with no overflow, and at 87% the detailed router reached no
+violation at its fifth iteration (1317, 215, 220, 5, 0), in 23.8 CPU-minutes for the whole
+flow. A core 50 times wider than tall at 70% also routed globally with no overflow. At 95%
+the global placer stops at 106.6% utilization, because the flow adds the end caps and a tie
+cell for every flip-flop, before anything is routed.
+
+The planted fault (``tests/faults/floorplan_too_small.patch``) is therefore a core at 95%.
+The flow bench prints no figure then, and signoff reads its rows as not measured, which is
+no catch, so the fault is aimed at ``make flow-place``, the flow to detailed placement
+alone. It was checked by hand on copies of commit a7fe914: the clean copy placed in 2.3
+CPU-minutes (2.0 minutes on 2 cores) and the patched copy failed with "Utilization 106.644 %
+exceeds 100%" in 1.0 CPU-minute. With the fault first aimed at the flow_violations row
+(commit 12eb56b), signoff's run of that row on the patched copy gave it no value and the
+status error.

@@ -1259,3 +1259,32 @@ the model bench at ss. Copies of that run's nine pulse decks at 8 ps passed but 
 model bench's at tt and code 66, which stopped at 0.08 ns. The deck starts from the lock
 voltage with the bias settling, and a long first step from that start is what fails. The
 deck keeps the loop's 4 ps step.
+
+Divider count timed against another corner's period
+---------------------------------------------------
+The first SDC held the count's path into the slots to the divide-by-two period at the top
+of band 15 at ff (261 ps), with divclk's delay after the divide-by-two edge at ss (143 ps).
+The routed design read -42.7 ps there at the slow corner (a flow run before commit
+8ee816c), because the slow corner's divider and cells were timed against the fast
+corner's period. Each corner is now timed with its own divider figures (period, divclk's
+delay and the strobe's), named to the SDC by the bench, and the path reads 75.7 ps at the
+slow corner and 115.0 ps at the fast one. The flow, which loads both corners at once,
+repairs at the slow corner's period.
+
+Floorplan fault that routed
+---------------------------
+The planned fault, a logic floorplan too small to route, routed. At 85% utilization the
+global router had no overflow, and at 87% the detailed router finished with no violation
+after five iterations, while 95% stops global placement at 106.6% utilization. A flow that
+stops before routing prints no figure, which signoff counts as an error and not as a
+caught fault. The fault is now a core too small to place, aimed at ``make flow-place``.
+
+Empty timing report from OpenROAD
+---------------------------------
+The first timing script captured each report through ``sta::with_output_to_variable`` and
+wrote empty sections, and the bench failed on the missing units and slack. That command
+runs its body in its own scope, where the script's variables are not seen, and an error
+there is caught without a message. The script now runs each report in the global scope
+between ``sta::redirect_string_begin`` and ``sta::redirect_string_end``, and stops on an
+error, so that no section can read clean by mistake. OpenSTA's ``set_clock_latency`` also
+takes a single delay, so the minimum and maximum source latencies are two commands.

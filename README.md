@@ -174,6 +174,9 @@ tuning devices near threshold at the high tap.
 | `make bias-mismatch CORNER=tt` | the ring at its 4.5 GHz band and vtune with seeds 1 to 10 of offsets on the bias and the swing control, together and apart, printing each frequency move |
 | `make spacing-check` | the nominal spacing of band 8 at three points at tt against the `quadrature_nominal` limit, the converter fault's check |
 | `make pump-unit` | the pump's unit times R1 over vdd at tt against its design value within 5%, the pump fault's check |
+| `make flow` | the logic's flow bench, the stock OpenROAD flow from synthesis to detailed route in `build/flow/run` with the routed design timed at the slow and fast corners one at a time |
+| `make flow-place` | the same flow to detailed placement alone, the floorplan fault's check |
+| `make flow-layout` | `doc/logic_layout.png`, the routing layers of the last `make flow`, through KLayout's Python module in `$PYTHON_EXE` |
 | `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
 | `make plots RUN="..."` | the lock transient and tuning curve PNGs of tt, ss and ff in `doc/` from a `signoff run`'s folder (`FOLDER=`, default `build/signoff/pangolin/spec`), each naming the run; with `TRANSIENTS=1 CORNERS=ff FOLDER=build/signoff/loop_ff/spec` the lock transient alone from `make loop` |
 | `make pump-pulse CORNER=tt` | the loop's detector, pump, filter and preset at the trimmed code and lock voltage, vctrl free, the charge into the filter for leads and lags of 20, 50, 100 and 200 ps against Icp t, its spread about the middle and the delivered share within 50 ps of zero |
@@ -185,7 +188,8 @@ The plant files in `tests/cases/` were written by `make plant-cases` on commit a
 
 The project needs `signoff`, the sign-off command installed on this machine, with
 ngspice 45, Icarus Verilog, gcc and Python 3 with numpy, scipy, matplotlib, pytest and
-cocotb (`.ci/run` installs the Python packages). `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
+cocotb (`.ci/run` installs the Python packages), and for the logic's flow OpenROAD, Yosys
+and OpenROAD-flow-scripts in `$FLOW_HOME`, which come with the machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
 Every row not met yet, and every part not built yet, is listed with its reason in
 `signoff/pending`. The design sweeps (`supply-dc`, `supply-step`, `quadrature-settling`,
 `diagnose-supply`, `temperature`) run under the loop or supply bench's cells and print no
@@ -282,6 +286,7 @@ misses the 240 and the per-corner 30; no run was cut to hide it (signoff/pending
 | other target | CPU-minutes | measured in |
 |---|---|---|
 | `make spacing-check`, `make pump-unit` | 0.9 and 0.3 | tt |
+| `make flow`, `make flow-place` | 14.5 to 17.0 (8.7 to 10.1 minutes on 2 cores), and 2.3 | commits 8ee816c and a7fe914, this session's machine, shared |
 | `make loop` (the whole loop) | 25.3 at tt, 20.1 at ss, 46.7 at ff (fine charge tolerance) | commit 0b2e68e, faster kind |
 | `make loop-half-step` | 38.6 | tt, commit 0b2e68e, faster kind |
 | `make loop-two-run` | 20.8 | ff, commit 2c4196a, faster kind |
@@ -305,6 +310,7 @@ misses the 240 and the per-corner 30; no run was cut to hide it (signoff/pending
 | `bench/` | ngspice decks; `bench/behavioural/` holds the behavioural loop used before the transistor loop |
 | `model/` | Python that runs the decks at a corner and measures them, the loop's equations (`loopeq.py`), the fits and figures of the model bench, the random jitter estimate, the pump trim's arithmetic (`trim.py`) and the logic's behavioural plant |
 | `rtl/` | the control logic in SystemVerilog, its cocotb bench (`rtl/tb/`) and the bench's runner |
+| `flow/` | the logic's OpenROAD flow configuration and SDC, the flow bench, its timing script and the layout plot |
 | `firmware/` | the bring-up program and its HAL for the bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, the plant files in `tests/cases/`, and `tests/faults/` the planted faults |
