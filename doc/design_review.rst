@@ -587,10 +587,12 @@ R4-21 concern the evidence behind the logic, the model and the ff check.
        through a Gray pointer. A state that the ratio never reaches clamps.
      - ``make div-state`` at tt, ss and ff at N = 16, 18 and 20, 33 captures each, 9 at
        the lock alignment: no wrong word. ``make div-state-fast`` at ss and ff, at the top
-       band's rate: no wrong word. The timing constraint on the count's path into the
-       capture slots is not run yet, because the logic's OpenROAD flow is not built yet
-       (pending, ``divcount_count_path``). The capture has not been run at the crossings
-       (pending).
+       band's rate: no wrong word. The flow bench (``make flow`` on commit a7fe914) holds
+       the count's path into the capture slots above the strobe's delay and under a
+       divide-by-two period at the top of band 15: 75.7 ps of setup and 154.5 ps of hold
+       slack at the slow corner, 115.0 and 81.8 ps at the fast corner (bench notes,
+       "Divider count into the slots"), with divider delays from the schematic's ss and
+       ff benches. The capture has not been run at the crossings (pending).
    * - R4-13
      - vlow and vhigh reached about 20 flip-flops with no synchroniser, and the harness
        moved them 20 ps before the fall.
@@ -661,9 +663,9 @@ R4-21 concern the evidence behind the logic, the model and the ff check.
        with the divider edge at 16 sub-cycle phases at both window ends for N = 16, 18 and
        20: every count within one divide-by-two cycle of the Python count. A made-up
        capture at refclk's fall is a whole ratio off in 12 of 48 windows and fails
-       ``tests/test_capture.py``, ``test_capture_at_the_fall_fails``. The maximum-delay
-       constraint on the path is not run yet, because the logic's OpenROAD flow is not
-       built yet.
+       ``tests/test_capture.py``, ``test_capture_at_the_fall_fails``. The bundle's 1.1 ns
+       maximum delay into refclk leaves 41.3 ps at the slow corner and 567.8 ps at the
+       fast corner in the flow bench (``make flow`` on commit a7fe914).
    * - R4-20
      - The detector cleared the wide flag at the reference edge, so refclk never sampled a
        flag set by a 0.3 ns lead.
