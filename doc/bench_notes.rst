@@ -3410,9 +3410,11 @@ locked corners set wire = 2. ``make wireload SCALE=2 CORNER=..`` runs the ``vco`
 ``supply``, ``quadrature``, ``model`` and ``loop`` benches at one corner at wire = 1 and
 at wire = 2, side by side through ``signoff sim --at``, and prints each row's figure and
 margin at both and the move. A margin is the distance to the limit as a share of the
-limit, or in the row's unit where the limit is zero. The table below is from
-``make wireload`` at ss and at ff on commit 0b11f27, whose analog blocks and benches are
-those of the clean-clone run on commit 8840730. Each wire = 2 figure equals that run's.
+limit, or in the row's unit where the limit is zero. The ss columns are from
+``make wireload`` on commit 0b11f27, whose benches are those of the clean-clone run on
+commit 8840730. The ff columns are from the rerun on commit 0907374, after the mends of
+the design failures' entry "Runs at ff with the wire loads halved", which move no wire = 2
+figure at ff by more than 0.002 in its last digit.
 
 .. list-table::
    :header-rows: 1
@@ -3459,7 +3461,7 @@ those of the clean-clone run on commit 8840730. Each wire = 2 figure equals that
      - 3.099 (+84.5%)
      - 3.696 (+81.5%)
      - no figure
-     - 1.217 (+93.9%)
+     - 1.219 (+93.9%)
    * - range_low
      - at most 4 GHz
      - 2.101 (+47.5%)
@@ -3483,7 +3485,7 @@ those of the clean-clone run on commit 8840730. Each wire = 2 figure equals that
      - 2.792 (+6.9%)
      - 2.846 (+5.1%)
      - no figure
-     - 6.973 (-132.4%)
+     - 6.974 (-132.5%)
    * - quadrature_seeds
      - at least 10
      - 10 (+0.0%)
@@ -3495,54 +3497,54 @@ those of the clean-clone run on commit 8840730. Each wire = 2 figure equals that
      - 1.926 (+75.9%)
      - 1.88 (+76.5%)
      - 3.415 (+57.3%)
-     - 3.268 (+59.2%)
+     - 3.269 (+59.1%)
    * - supply_jitter_stretch
      - at most 4 ps
      - 1.926 (+51.8%)
      - 1.88 (+53.0%)
      - 3.415 (+14.6%)
-     - 3.268 (+18.3%)
+     - 3.269 (+18.3%)
    * - random_jitter
      - at most 4 ps
      - 2.673 (+33.2%)
      - 2.743 (+31.4%)
-     - no figure
+     - 3.554 (+11.2%)
      - 3.524 (+11.9%)
    * - random_jitter_stretch
      - at most 3 ps
      - 2.673 (+10.9%)
      - 2.743 (+8.6%)
-     - no figure
+     - 3.554 (-18.5%)
      - 3.524 (-17.5%)
    * - reference_spur
      - at most -35 dBc
      - -54.31 (+55.2%)
      - -51.41 (+46.9%)
-     - no figure
+     - -42.91 (+22.6%)
      - -41.33 (+18.1%)
    * - bandwidth_low
      - at least 8 MHz
      - 8.245 (+3.1%)
      - 8.989 (+12.4%)
-     - no figure
-     - 8.527 (+6.6%)
+     - 5.99 (-25.1%)
+     - 8.529 (+6.6%)
    * - bandwidth_high
      - at most 16 MHz
      - 14.54 (+9.1%)
      - 12.69 (+20.7%)
-     - no figure
+     - 17.17 (-7.3%)
      - 17.23 (-7.7%)
    * - phase_margin
      - at least 50 deg
      - 65.67 (+31.3%)
      - 66.84 (+33.7%)
-     - no figure
+     - 52.47 (+4.9%)
      - 58.96 (+17.9%)
    * - cold_start
      - at most 5 us
      - 4.008 (+19.8%)
      - 4.008 (+19.8%)
-     - no figure
+     - 4.008 (+19.8%)
      - 4.008 (+19.8%)
    * - loop_settled
      - at least 0
@@ -3599,29 +3601,33 @@ last 20 cycles began at once and read 24.64 ps with no spare cycle. The bandwidt
 follow the lock points that the model picks on the moved curves. The flatness row misses
 at ss at wire = 1 (15.11%) and meets at wire = 2 (14.49%).
 
-At ff, at wire = 1, the ``loop``, ``quadrature`` and ``model`` benches stopped with a time
-step too small at the default charge tolerance: the pump-pulse deck at code 14 at 31 ps
-(node refdrive), the fifth quadrature seed at 5.0 GHz at 2.36 ns (node vtune) and the
-preset's block deck at 300 ns (node pre). Their rows have no figure at wire = 1, the
-make target fails, and the cause is not diagnosed yet (``signoff/pending``,
-``wireload_ff_wire1``). The rows that ran move little, but the nominal spacing at ff reads
-1.103 deg at wire = 1 against 1 deg, so it is met only with the doubled load.
+At ff at wire = 1 the first run on commit 0b11f27 lost the ``loop``, ``quadrature`` and
+``model`` benches to a time step too small. After the three mends the ``model`` bench runs
+through, and its lowest bandwidth falls to 5.99 MHz at wire = 1 against 8.53 MHz at
+wire = 2, with the phase margin at 52.5 deg, because the lock points move on the faster
+curves. The ``loop`` bench's ten transistor cycles then stopped at 22.07 ns (node
+refdrive) and the first quadrature seed at 5.0 GHz at 0.39 ns (node vtune), so the loop
+and quadrature rows still have no figure at wire = 1 at ff, and the make target fails
+(``signoff/pending``, ``wireload_ff_wire1``). The nominal spacing at ff reads 1.103 deg
+at wire = 1 against its 1 deg limit, so it is met only with the doubled load.
 
 Rows whose margin is under 10% of the limit at either load:
 
 - ``lock_phase`` and ``lock_typical_phase`` at ss (1.4% and 9.5%);
 - ``range_high`` at ss (9.2% and 8.1%);
 - ``quadrature_error`` at ss (6.9% and 5.1%), missed at ff;
-- ``bandwidth_low`` at ss at wire = 1 (3.1%) and at ff at wire = 2 (6.6%), and
-  ``bandwidth_high`` at ss at wire = 1 (9.1%), missed at ff;
+- ``bandwidth_low`` at ss at wire = 1 (3.1%), at ff at wire = 2 (6.6%) and missed at ff
+  at wire = 1, and ``bandwidth_high`` at ss at wire = 1 (9.1%), missed at ff;
+- ``phase_margin`` at ff at wire = 1 (4.9%);
 - ``tuning_gain_flatness``, missed at ss at wire = 1 and at ff;
 - ``quadrature_nominal`` at ff, missed at wire = 1 and 0.7% at wire = 2;
 - ``swing_high`` at ss (10.0% and 9.9%) and ff (7.0% and 6.7%);
 - ``loop_settled`` at ss at wire = 1 (no spare cycle);
 - the stretch row ``random_jitter_stretch``.
 
-The ss target took 88 CPU-minutes and 22 minutes of wall time, and the ff target 80
-CPU-minutes and 18.5 minutes, each on the faster kind with both loads at once.
+The ss target took 88 CPU-minutes and 22 minutes of wall time with the machine to itself,
+and the ff rerun 115 CPU-minutes and 31 minutes with the machine shared, both loads at
+once, on the faster kind.
 
 Logic flow
 ----------
