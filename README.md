@@ -140,15 +140,17 @@ denser slices miss the pump's window at two crossings. Every miss above and ever
 not built yet is in `signoff/pending` with its reason, and all three planted faults were
 caught.
 
-The wire-load study (`make wireload` at ss and ff on commit 0b11f27, bench notes "Wire
-loads") leaves these rows within 10% of their limits at wire = 1 or 2: the lock phase at
-ss (1.4% and 9.5%), the top of the range at ss (9.2% and 8.1%), the quadrature error at ss
-(6.9% and 5.1%), the lowest bandwidth at ss at wire = 1 (3.1%) and at ff (6.6%), the
-highest bandwidth at ss at wire = 1 (9.1%), the largest swing at ss and ff (9.9% and
-6.7% at wire = 2), and the nominal spacing at ff (0.7% at wire = 2, missed at wire = 1).
-The loop at ss at wire = 1 had no spare cycle, and the flatness misses at ss at wire = 1.
-At ff, at wire = 1, the loop, quadrature and model benches stopped with a time step too
-small, so their rows have no figure there (signoff/pending, `wireload_ff_wire1`).
+The wire-load study (`make wireload` at ss on commit 0b11f27 and at ff on commit 0907374,
+bench notes "Wire loads") leaves these rows within 10% of their limits at wire = 1 or 2:
+the lock phase at ss (1.4% and 9.5%), the top of the range at ss (9.2% and 8.1%), the
+quadrature error at ss (6.9% and 5.1%), the lowest bandwidth at ss at wire = 1 (3.1%) and
+at ff at wire = 2 (6.6%), the highest bandwidth at ss at wire = 1 (9.1%), the phase margin
+at ff at wire = 1 (4.9%), the largest swing at ss and ff (9.9% and 6.7% at wire = 2), and
+the nominal spacing at ff (0.7% at wire = 2). At wire = 1 the lowest bandwidth at ff falls
+to 5.99 MHz and the nominal spacing at ff to 1.103 deg, both missed, the loop at ss has no
+spare cycle and the flatness misses at ss. At ff at wire = 1 the loop and quadrature
+benches stopped with a time step too small, so their rows have no figure there
+(signoff/pending, `wireload_ff_wire1`).
 
 Random jitter is set by the ring's own noise (3.02 ps of the 3.52 at ff, with nswing 1.48,
 pump 0.59, R1 0.69, R3 0.44 and pload 0.27 ps). Its phase noise by source at ff is in
@@ -325,7 +327,7 @@ misses the 240 and the per-corner 30; no run was cut to hide it (signoff/pending
 | `make bias-mismatch` | 19 to 22 | tt and ss, with its lock search at ss |
 | `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
 | `make technique` | 4.6 at tt, 4.0 at ss, 4.5 at ff, three runs side by side | commit 0b3b6ae |
-| `make wireload` | 88 at ss, 80 at ff, both loads at once (22 and 18.5 minutes of wall time) | commit 0b11f27, faster kind |
+| `make wireload` | 88 at ss (22 minutes of wall time), 115 at ff (31 minutes, the machine shared), both loads at once | commits 0b11f27 and 0907374, faster kind |
 
 ## Layout
 
