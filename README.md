@@ -64,7 +64,9 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 Every figure below is from the clean-clone run of `.ci/run` on commit 8840730 (`signoff
 run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
-runs each bench at each corner. It ended SIGNOFF OPEN. The `model` bench's figures come
+runs each bench at each corner. It ended SIGNOFF OPEN. The release run on commit ada2e92
+(`signoff run signoff/pangolin.toml --release`, below) gave the same figures to the digits
+shown, with the bench mends for wire = 1 at ff in it, and gave the flow's figures. The `model` bench's figures come
 from the z-domain model fitted to the schematic's block benches at that corner, and random
 jitter is an estimate. The loop bench's lock figures, power and step error at tt and ss
 come from the whole transistor loop. At ff they come from the two-run form's settling
@@ -92,7 +94,8 @@ specification's limits are in `signoff/pangolin.limits.toml`.
 | cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 4.01 us | 4.01 us | 4.01 us | `model`, the logic in Icarus around the plant |
 | failed cases of the logic bench, bring-up program included | 0 | 0 of 85 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
-| flow slack and routing | the specification's | not built yet | | | none |
+| worst setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ps | 41.32 ps and 19.02 ps | | | `flow`, once (release run on commit ada2e92) |
+| detailed-route violations of the routed logic | 0 | 0 | | | `flow` |
 
 The project's own rows, from the same run:
 
@@ -140,6 +143,15 @@ denser slices miss the pump's window at two crossings. Every miss above and ever
 not built yet is in `signoff/pending` with its reason, and all three planted faults were
 caught.
 
+The release check, `signoff run signoff/pangolin.toml --release` on commit ada2e92 (8
+cores shared with other runs, 39 minutes and 175 CPU-minutes), ended SIGNOFF FAIL: 28 of
+32 specification rows passed and all four planted faults were caught. The four rows that
+fail, which a release may not leave open, are `quadrature_error` (6.97 deg at ff, 3.90
+at tt), `bandwidth_low` (7.35 MHz at tt), `bandwidth_high` (17.23 MHz at ff) and
+`tuning_gain_flatness` (39.6% at ff). Each has three or more recorded attempts in
+`doc/design_failures.rst` and stands as a candidate for `out_of_reach`, which only the
+locked limits can grant. The project's own open rows in `signoff/pending` remain open too.
+
 The wire-load study (`make wireload` at ss on commit 0b11f27 and at ff on commit 0907374,
 bench notes "Wire loads") leaves these rows within 10% of their limits at wire = 1 or 2:
 the lock phase at ss (1.4% and 9.5%), the top of the range at ss (9.2% and 8.1%), the
@@ -153,10 +165,12 @@ benches stopped with a time step too small, so their rows have no figure there
 (signoff/pending, `wireload_ff_wire1`).
 
 Random jitter is set by the ring's own noise (3.02 ps of the 3.52 at ff, with nswing 1.48,
-pump 0.59, R1 0.69, R3 0.44 and pload 0.27 ps). Its phase noise by source at ff is in
-`doc/phase_noise_ff.png`, and the lock transients and tuning curves of every corner are in
-`doc/` (`make plots` and the model bench's plot at ff, from the clean-clone run on commit
-8840730; the lock transient at ff from `make loop CORNER=ff` on commit 0b2e68e). The quadrature error is set by the ring cells' tails and loads, whose shares at ff
+pump 0.59, R1 0.69, R3 0.44 and pload 0.27 ps). The datasheet, `doc/datasheet.rst`, holds the results at
+every corner with each figure's source, the pins, registers and operating conditions, the
+wire-load margins, the technique's comparison and its plots (tuning curves, lock
+transients, phase noise by source, supply-ripple jitter and the quadrature spread over the
+seeds), each made by `make datasheet` from the release run on commit ada2e92. The lock
+transient at ff there is the two-run form's settling run. The quadrature error is set by the ring cells' tails and loads, whose shares at ff
 are about twice those at tt. The bandwidth's spread and the flatness come from the slvt
 tuning devices near threshold at the high tap.
 
