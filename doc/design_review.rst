@@ -110,8 +110,9 @@ notes, the model notes and the design failures, under the section named.
        (calibrated at one end, run at the other, N = 16, 18 and 20 each way) end locked in
        the clean-clone run on commit 8840730. In run L1 on commit 674e7fb, on earlier
        temperature plant files, they lost lock and relocked in 5 of 6, so one calibration
-       does not hold the whole range (pending, ``temperature_hold``). The datasheet's
-       statement of the drift is not run yet, because ``make datasheet`` is not built yet.
+       does not hold the whole range (pending, ``temperature_hold``). The datasheet
+       (``make datasheet`` on the release run on commit ada2e92, section "Temperature")
+       states the drift and that one calibration does not hold the whole range.
    * - DR7
      - A lock detector that compares 32-cycle counts measures frequency, so a ring 2% slow
        with vtune railed never sets loss of lock, and a band 0.5% short can assert lock.
