@@ -247,8 +247,22 @@ order in which they started.
 
 Machines of two kinds have run CI, one at about twice the other's CPU time for the same
 decks: the faster kind, on which the runs on commits 199b0a0, be4bb20, dd95c60, ce458c0
-and 5562939 were made (the last three on this session's machine), and the slower kind, on
+5562939, 8840730 and 357b43d were made (the last five on this session's machine), and the slower kind, on
 which the run on commit ab8d4f2 was made.
+
+**Faster kind, clean-clone run on commit 357b43d**, with the logic's flow bench and the
+floorplan fault: 27.0 minutes of wall time and 163.6 CPU-minutes (161.69 user, 1.92
+system) on 8 cores of this session's machine, with the four faults caught in 124 s.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `vco` | 4.0 | 3.0 | 6.5 |
+| `quadrature` | 8.0 | 7.6 | 7.0 |
+| `supply` | 4.1 | 3.8 | 4.2 |
+| `model`, with its two pump-pulse runs | 9.6 | 9.1 | 9.9 |
+| `loop`: whole loop at tt and ss, two runs at ff at the fine charge tolerance | 25.6 | 19.9 | 21.9 |
+| `logic` | 0.7, once | | |
+| `flow`, on 2 cores (8.6 minutes of wall time) | 14.2, once | | |
 
 **Faster kind, clean-clone run on commit 8840730**, the whole loop at tt and ss: 27.2
 minutes of wall time and 158.1 CPU-minutes (157.48 user, 0.59 system) on 8 cores, with the
