@@ -246,8 +246,8 @@ includes the band runs that it took, so which bench of a corner shows them depen
 order in which they started.
 
 Machines of two kinds have run CI, one at about twice the other's CPU time for the same
-decks: the faster kind, on which the runs on commits 199b0a0, be4bb20, dd95c60, ce458c0
-5562939, 8840730 and 357b43d were made (the last five on this session's machine), and the slower kind, on
+decks: the faster kind, on which the runs on commits 199b0a0, be4bb20, dd95c60, ce458c0,
+5562939, 8840730 and 357b43d were made, and the slower kind, on
 which the run on commit ab8d4f2 was made.
 
 **Faster kind, clean-clone run on commit 357b43d**, with the logic's flow bench and the
