@@ -177,6 +177,16 @@ def source(bench, corner):
 STATUS = {"pass": "met", "fail": "missed", "n/a": "nothing to judge"}
 
 
+def stretch_status(row, figures):
+    """A stretch row gates nothing, so signoff lists it only in a note; its status is read
+    from its figures against its limit."""
+    if not figures:
+        return "not run (stretch)"
+    bench = row["figure"].split(".")[0]
+    limits = wireload.Row(row["name"], bench, "", row.get("min"), row.get("max"), True)
+    return "met (stretch)" if all(limits.margin(value)[0] >= 0 for value in figures) else "missed (stretch)"
+
+
 def figure_text(value, unit):
     return "" if value is None else f"{value:.4g} {unit}".strip()
 
@@ -193,9 +203,11 @@ def results_table(rows, items, values):
             sources = [f"{corner}: {text}" for corner, text in sources.items()]
         else:
             sources = sorted(set(sources.values()))
-        status = STATUS.get(items.get(row["name"], {}).get("status"), "not run")
         if row.get("stretch"):
-            status += " (stretch)"
+            status = stretch_status(row, [values[(row["name"], corner)][0] for corner in CORNERS
+                                          if (row["name"], corner) in values])
+        else:
+            status = STATUS.get(items.get(row["name"], {}).get("status"), "not run")
         lines += [f"   * - {row['name']}", f"     - {limit} {row.get('unit', '')}".rstrip()]
         lines += [f"     - {cell or '-'}" for cell in cells]
         lines += [f"     - {'; '.join(sources) or '-'}", f"     - {status}"]

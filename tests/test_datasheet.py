@@ -57,3 +57,10 @@ def test_a_run_with_no_figures_fails(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(ValueError, match="no figures"):
         datasheet.read_run(tmp_path)
+
+
+def test_a_stretch_row_reads_its_own_figures():
+    row = {"name": "random_jitter_stretch", "figure": "model.rj_ps", "max": 3, "stretch": True}
+    assert datasheet.stretch_status(row, [2.7, 2.9]) == "met (stretch)"
+    assert datasheet.stretch_status(row, [2.7, 3.5]) == "missed (stretch)"
+    assert datasheet.stretch_status(row, []) == "not run (stretch)"
