@@ -111,7 +111,8 @@ notes, the model notes and the design failures, under the section named.
        the clean-clone run on commit 8840730. In run L1 on commit 674e7fb, on earlier
        temperature plant files, they lost lock and relocked in 5 of 6, so one calibration
        does not hold the whole range (pending, ``temperature_hold``). The datasheet
-       (``make datasheet`` on the release run on commit ada2e92, section "Temperature")
+       (``make datasheet`` on the clean-clone run on commit c90b582, section
+       "Temperature")
        states the drift and that one calibration does not hold the whole range.
    * - DR7
      - A lock detector that compares 32-cycle counts measures frequency, so a ring 2% slow
