@@ -56,8 +56,8 @@ Xpreset pre sel0 sel1 vctrl zero vdd 0 preset
 * OSCILLATOR WITH ITS LOADS
 Xvco vtune b0 b1 b2 b3 pload ntail nbias ring4p ring4n clk0 clk90 clk180 clk270 vdd 0 vco
 Xdivider ring4p ring4n nsel nsel rstb div pre1 pre2 count0 count1 half_clock nbias vdd 0 divider
-* The state capture's clock input, which half_clock drives in the loop. Left out, a fall of
-* half_clock at ff and wire = 1 stopped a quadrature seed with a time step too small.
+* The state capture's clock input, which half_clock drives in the loop, as in the quadrature
+* deck, where its absence stopped a seed at ff and wire = 1 on a fall of half_clock.
 Nstatep state_first half_clock vdd vdd pmos_lvt l=20n nfin=2
 Nstaten state_first half_clock 0 0 nmos_lvt l=20n nfin=1
 Cwstate state_first 0 {0.15f*wire}
