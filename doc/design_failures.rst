@@ -1398,3 +1398,17 @@ there is caught without a message. The script now runs each report in the global
 between ``sta::redirect_string_begin`` and ``sta::redirect_string_end``, and stops on an
 error, so that no section can read clean by mistake. OpenSTA's ``set_clock_latency`` also
 takes a single delay, so the minimum and maximum source latencies are two commands.
+
+Checks that passed on a wrong outcome
+-------------------------------------
+Two checks of this work could pass where they should fail:
+
+- The bring-up program's range-end cases put the reference 3% beyond each end of the
+  4.0 to 5.0 GHz range at ss and ff, where a band still holds it, and accepted lock or a
+  failed search alike. A search that failed inside the coverage passed. The cocotb case
+  now requires lock in the predicted band wherever a band holds the reference
+  (``make bringup``, 11 cases, no failure).
+- The first datasheet showed the two stretch rows as not run, because signoff lists a
+  stretch row only in a note and not among its items. The generator now reads a stretch
+  row's status from its own figures against its limit, with a unit test of a met, a
+  missed and an empty row.
