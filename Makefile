@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-half-step loop-two-run \
 	plant-temperature plant-blocks plant-cases logic bringup jitter window pfd-wide pfd-wide-sample wide-thresholds div-state div-state-fast pload-leakage phase-noise-plot dwell-check bias-mismatch \
-	spacing-check pump-unit pump-pulse pump-delivery tuning-step agreement wireload technique datasheet
+	spacing-check quadrature-shares pump-unit pump-pulse pump-delivery tuning-step agreement wireload technique datasheet
 
 vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -48,6 +48,15 @@ supply-step:
 
 quadrature-settling:
 	signoff sim $(CONFIG) loop -D job=quadrature-settling --corner $(CORNER) --out build/signoff/quadrature-settling
+
+# Each device group's share of one spacing's sigma, one device offset at a time, at ff unless
+# CORNER is given. signoff sim exits 1 here because the loop bench's own rows are not
+# printed, so the job's own verdict line is checked.
+quadrature-shares: CORNER = ff
+quadrature-shares:
+	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+	grep -E "^(band|vtune|nominal|share|sigma|largest|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^shares_ok = 1" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
 
 jitter:
 	signoff sim $(CONFIG) loop -D job=jitter --corner $(CORNER) --out build/signoff/jitter_$(CORNER)

@@ -12,7 +12,8 @@ NM2 outp inn tail vss nmos_lvt l=20n nfin=512  $ matched to NM1
 * the replica's loads pass at a drop of 0.285 vdd. The tail and slice shares keep the
 * replica's ratios, so every band sees the same swing.
 NT1 tail nswing tm vss nmos_slvt l=20n nfin=184  $ self-cascode top, four times the bottom
-NT2 tm nswing vss vss nmos_lvt l=20n nfin=46  $ half of vco_cell
+NT2 tm nswing ts vss nmos_lvt l=20n nfin=46  $ half of vco_cell
+RDT ts vss {831*rscale}  $ twice vco_cell's
 
 * BASE LOADS ON PLOAD
 * Copies of the pload diode in triode, so their conductance tracks the bias and
@@ -36,9 +37,11 @@ NLTn2 ltn vtune vdd vdd pmos_slvt l=20n nfin=4  $ slvt stays on up to vdd - 0.15
 NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=66  $ 16.5 times NLTp1, at least 64 fins for its multiplied offset
 NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=66  $ 16.5 times NLTp2
 NRD1 rt rt rdm vss nmos_slvt l=20n nfin=704  $ self-cascode top, four times NRD2
-NRD2 rdm rt vss vss nmos_lvt l=20n nfin=176  $ diode of the copy, 22 times its first size with NRT
+NRD2 rdm rt rds vss nmos_lvt l=20n nfin=176  $ diode of the copy, 22 times its first size with NRT
+RRD rds vss {381*rscale}  $ as vco_cell's, the copy is the full cell's size
 NTT1 tail rt ttm vss nmos_slvt l=20n nfin=48  $ self-cascode top
-NTT2 ttm rt vss vss nmos_lvt l=20n nfin=12  $ 1.1 x the load copy's current over 16.5, as the base tail
+NTT2 ttm rt tts vss nmos_lvt l=20n nfin=12  $ 1.1 x the load copy's current over 16.5, as the base tail
+RTT tts vss {5.59k*rscale}  $ twice vco_cell's
 
 * BAND SWITCHING
 * The slice loads sit on the filtered pload for good and a switch between vdd and
@@ -56,7 +59,8 @@ NL0n1 outn pload l0n vdd pmos_slvt l=20n nfin=1  $ slice-0 unit times 1
 NL0n2 l0n pload w0n vdd pmos_slvt l=20n nfin=1  $ series device
 NS01 tail nswing s0a vss nmos_slvt l=20n nfin=18  $ self-cascode top
 NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=4  $ tail share at the base tail's ratio to its loads
-NS03 s0b b0 vss vss nmos_lvt l=20n nfin=4  $ switch, full gate drive keeps its drop small
+NS03 s0b b0 s0c vss nmos_lvt l=20n nfin=4  $ switch, full gate drive keeps its drop small
+RS0 s0c vss {9.56k*rscale}  $ 0.1 V at tt on 4 fins
 
 * BAND SLICE 1
 NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b1 is high
@@ -69,7 +73,8 @@ NL1n1 outn pload l1n vdd pmos_slvt l=20n nfin=3  $ slice-0 unit times 2
 NL1n2 l1n pload w1n vdd pmos_slvt l=20n nfin=3  $ series device
 NS11 tail nswing s1a vss nmos_slvt l=20n nfin=36  $ self-cascode top
 NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=9  $ tail share at the base tail's ratio to its loads
-NS13 s1b b1 vss vss nmos_lvt l=20n nfin=9  $ switch, full gate drive keeps its drop small
+NS13 s1b b1 s1c vss nmos_lvt l=20n nfin=9  $ switch, full gate drive keeps its drop small
+RS1 s1c vss {4.25k*rscale}  $ twice vco_cell's
 
 * BAND SLICE 2
 NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b2 is high
@@ -82,7 +87,8 @@ NL2n1 outn pload l2n vdd pmos_slvt l=20n nfin=6  $ slice-0 unit times 4
 NL2n2 l2n pload w2n vdd pmos_slvt l=20n nfin=6  $ series device
 NS21 tail nswing s2a vss nmos_slvt l=20n nfin=72  $ self-cascode top
 NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=18  $ tail share at the base tail's ratio to its loads
-NS23 s2b b2 vss vss nmos_lvt l=20n nfin=18  $ switch, full gate drive keeps its drop small
+NS23 s2b b2 s2c vss nmos_lvt l=20n nfin=18  $ switch, full gate drive keeps its drop small
+RS2 s2c vss {2.12k*rscale}  $ twice vco_cell's
 
 * BAND SLICE 3
 NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=1  $ inverter, its output holds the band switch on while b3 is high
@@ -95,7 +101,8 @@ NL3n1 outn pload l3n vdd pmos_slvt l=20n nfin=12  $ slice-0 unit times 8
 NL3n2 l3n pload w3n vdd pmos_slvt l=20n nfin=12  $ series device
 NS31 tail nswing s3a vss nmos_slvt l=20n nfin=144  $ self-cascode top
 NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=36  $ tail share at the base tail's ratio to its loads
-NS33 s3b b3 vss vss nmos_lvt l=20n nfin=36  $ switch, full gate drive keeps its drop small
+NS33 s3b b3 s3c vss nmos_lvt l=20n nfin=36  $ switch, full gate drive keeps its drop small
+RS3 s3c vss {1.06k*rscale}  $ twice vco_cell's
 
 * WIRE LOAD
 Cw0 outp vss {0.15f*wire}
@@ -138,4 +145,11 @@ Cw36 w2p vss {0.15f*wire}
 Cw37 w2n vss {0.15f*wire}
 Cw38 w3p vss {0.15f*wire}
 Cw39 w3n vss {0.15f*wire}
+Cw40 ts vss {0.15f*wire}
+Cw41 rds vss {0.15f*wire}
+Cw42 tts vss {0.15f*wire}
+Cw43 s0c vss {0.15f*wire}
+Cw44 s1c vss {0.15f*wire}
+Cw45 s2c vss {0.15f*wire}
+Cw46 s3c vss {0.15f*wire}
 .ends vco_cell_half

@@ -22,7 +22,8 @@ RV vs vss {330k*rscale}  $ 3 uS into vref's 20 kohm, about -0.1 GHz/V in the las
 NM1 rep vdd rtail vss nmos_lvt l=20n nfin=1536  $ the conducting pair devices of a full and a half cell
 
 NT1 rtail nswing tm vss nmos_slvt l=20n nfin=552  $ base tail of a full and a half cell
-NT2 tm nswing vss vss nmos_lvt l=20n nfin=138  $ base tail of a full and a half cell
+NT2 tm nswing ts vss nmos_lvt l=20n nfin=138  $ base tail of a full and a half cell
+RDT ts vss {277*rscale}  $ the ring tails' 0.1 V at tt, so they copy this tail
 
 NLB1 rep pload lb vdd pmos_slvt l=20n nfin=60  $ base load of two full cells
 NLB2 lb pload vdd vdd pmos_slvt l=20n nfin=60  $ base load of two full cells
@@ -32,9 +33,11 @@ NLT2 lt vtune vdd vdd pmos_slvt l=20n nfin=16  $ tuning load of two full cells
 NRT1 rt vtune rtm vdd pmos_slvt l=20n nfin=12  $ tuning tail share of a full and a half cell
 NRT2 rtm vtune vdd vdd pmos_slvt l=20n nfin=12  $ tuning tail share of a full and a half cell
 NRD1 rt rt rdm vss nmos_slvt l=20n nfin=384  $ tuning tail share of a full and a half cell, four times wide for matching
-NRD2 rdm rt vss vss nmos_lvt l=20n nfin=96  $ tuning tail share of a full and a half cell, four times wide for matching
+NRD2 rdm rt rds vss nmos_lvt l=20n nfin=96  $ tuning tail share of a full and a half cell, four times wide for matching
+RRD rds vss {2.08k*rscale}  $ 0.1 V at tt at its 0.5 uA a fin
 NTT1 rtail rt ttm vss nmos_slvt l=20n nfin=432  $ tuning tail share, 27:24 to NRD as before
-NTT2 ttm rt vss vss nmos_lvt l=20n nfin=108  $ tuning tail share, 27:24 to NRD as before
+NTT2 ttm rt tts vss nmos_lvt l=20n nfin=108  $ tuning tail share, 27:24 to NRD as before
+RTT tts vss {1.85k*rscale}  $ as RRD
 
 NG0P g0 b0 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b0 is high
 NG0N g0 b0 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
@@ -43,7 +46,8 @@ NL01 rep pload l0 vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
 NL02 l0 pload w0 vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
 NS01 rtail nswing s0a vss nmos_slvt l=20n nfin=54  $ slice 0 of a full and a half cell
 NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
-NS03 s0b b0 vss vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
+NS03 s0b b0 s0c vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
+RS0 s0c vss {2.94k*rscale}  $ as RT
 
 NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b1 is high
 NG1N g1 b1 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
@@ -52,7 +56,8 @@ NL11 rep pload l1 vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
 NL12 l1 pload w1 vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
 NS11 rtail nswing s1a vss nmos_slvt l=20n nfin=108  $ slice 1 of a full and a half cell
 NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
-NS13 s1b b1 vss vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
+NS13 s1b b1 s1c vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
+RS1 s1c vss {1.42k*rscale}  $ as RT
 
 NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b2 is high
 NG2N g2 b2 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
@@ -61,7 +66,8 @@ NL21 rep pload l2 vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
 NL22 l2 pload w2 vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
 NS21 rtail nswing s2a vss nmos_slvt l=20n nfin=216  $ slice 2 of a full and a half cell
 NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
-NS23 s2b b2 vss vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
+NS23 s2b b2 s2c vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
+RS2 s2c vss {708*rscale}  $ as RT
 
 NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b3 is high
 NG3N g3 b3 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
@@ -70,7 +76,8 @@ NL31 rep pload l3 vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
 NL32 l3 pload w3 vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
 NS31 rtail nswing s3a vss nmos_slvt l=20n nfin=432  $ slice 3 of a full and a half cell
 NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
-NS33 s3b b3 vss vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
+NS33 s3b b3 s3c vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
+RS3 s3c vss {354*rscale}  $ as RT
 
 * AMPLIFIER
 * A symmetrical OTA drives nswing up when rep rises above vref. Its inputs sit near
@@ -129,4 +136,11 @@ Cw34 w2 vss {0.15f*wire}
 Cw35 w3 vss {0.15f*wire}
 Cw36 snd vss {0.15f*wire}
 Cw37 sno vss {0.15f*wire}
+Cw38 ts vss {0.15f*wire}
+Cw39 rds vss {0.15f*wire}
+Cw40 tts vss {0.15f*wire}
+Cw41 s0c vss {0.15f*wire}
+Cw42 s1c vss {0.15f*wire}
+Cw43 s2c vss {0.15f*wire}
+Cw44 s3c vss {0.15f*wire}
 .ends vco_swing

@@ -12,7 +12,7 @@ from model.agreement import recompute
 from model.pulse import CORNERS, delivered_gain, gain_spread, pulse_gains, write_delivery
 from model.spice import ROOT
 from model.tuning_step import tuning_step
-from model.quadrature import quadrature, settling, write_spacings
+from model.quadrature import SHARE_PLACES, label, quadrature, settling, shares, write_spacings
 from model.diagnose import BANDS, diagnose_band
 from model.div_state import div_state_figures
 from model.ring import DWELL_LIMIT_PCT, dwell_check, dwell_move_pct, supply_sensitivity
@@ -289,6 +289,30 @@ def quadrature_bench():
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
+def quadrature_shares_bench():
+    corner = Corner()
+    print("note: one-sigma threshold offsets one device at a time, falling edges at the switches' turn-off "
+          "level; each share counts the places that the sampled one stands for")
+    print("note: left out: the bias and the swing control, common to every phase; the band drivers; "
+          "the slices whose band bit is low")
+    print("note: " + ", ".join(f"{instance} for {count}" for (_, instance), count, _ in SHARE_PLACES))
+    rows = ["target_ghz,group,device,share_deg"]
+    for target, (groups, devices, total, nominal, band, vtune) in shares(corner).items():
+        name = label(target)
+        print(f"band_{name} = {band}")
+        print(f"vtune_{name}_v = {vtune:.4f}")
+        print(f"nominal_{name}_error_deg = {max(abs(value) for value in nominal):.4f}")
+        for group, share in sorted(groups.items(), key=lambda item: -item[1]):
+            print(f"share_{name}_{group.replace(' ', '_')}_deg = {share:.4f}")
+        print(f"sigma_{name}_deg = {total:.4f}")
+        for (group, device), share in sorted(devices.items(), key=lambda item: -item[1])[:8]:
+            print(f"largest_{name}_{group.replace(' ', '_')}_{device.lower()}_deg = {share:.4f}")
+        rows += [f"{target / 1e9:g},{group},{device},{share:.5f}" for (group, device), share in devices.items()]
+    (corner.folder / "shares.csv").write_text("\n".join(rows) + "\n")
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+    print("shares_ok = 1")
+
+
 def quadrature_settling_bench():
     for key, value in settling(Corner()).items():
         print(f"{key} = {value:.4g}")
@@ -464,6 +488,7 @@ def diagnose_bench():
 JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(whole=True, fine=True),
         "loop-whole": lambda: loop_bench(whole=True), "loop-two-run": lambda: loop_bench(two_run=True),
         "loop-half-step": lambda: loop_bench(whole=True, max_step=MAX_LOOP_STEP_S / 2), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
+        "quadrature-shares": quadrature_shares_bench,
         "supply": supply_bench, "supply-dc": supply_dc_bench, "supply-step": supply_step_bench,
         "temperature": temperature_bench, "vco": vco_bench, "dwell-check": dwell_bench, "diagnose": diagnose_bench,
         "plant-cases": plant_cases_job, "plant-temperature": plant_temperature_bench,

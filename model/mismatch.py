@@ -100,9 +100,30 @@ def scatter(text, sigma_fin, seed, places=PLACES):
     delvtrand on every device of the copy from a normal of sigma sigma_fin/sqrt(nfin).
     Returns the text and the offsets as (device path, nfin, volts) in the order drawn.
     """
+    rng = np.random.default_rng(seed)
+    return offset_devices(text, places, lambda path, nfin: rng.normal(0.0, sigma_fin / np.sqrt(nfin)))
+
+
+def offset_one(text, parent, instance, device, sigma_fin, sign=1):
+    """The netlist with a one-sigma offset, of the given sign, on one device of one instance
+    and none elsewhere."""
+    path = f"{instance}.{device}" if parent is None else f"{parent}.{instance}.{device}"
+
+    def draw(name, nfin):
+        return sign * sigma_fin / np.sqrt(nfin) if name == path.lower() else None
+
+    text, offsets = offset_devices(text, [(parent, instance)], draw)
+    return text, offsets
+
+
+def offset_devices(text, places, draw):
+    """The netlist with its own copy of the subcircuit under each (parent, instance), and
+    delvtrand on each device of the copy for which draw(device path, nfin) gives volts
+    (None leaves the device as it is). Every device is offered to draw, in netlist order.
+    Returns the text and the offsets as (device path, nfin, volts).
+    """
     lines = logical_lines(text)
     blocks = subcircuits(lines)
-    rng = np.random.default_rng(seed)
     copies = []
     offsets = []
 
@@ -141,9 +162,12 @@ def scatter(text, sigma_fin, seed, places=PLACES):
             if not fins:
                 raise ValueError(f"{cell}.{words[0]} has no nfin")
             nfin = int(fins.group(1))
-            offset = rng.normal(0.0, sigma_fin / np.sqrt(nfin))
-            copies.append(f"{line} delvtrand={offset:.6e}")
             path = f"{instance}.{words[0]}" if parent is None else f"{parent}.{instance}.{words[0]}"
+            offset = draw(path.lower(), nfin)
+            if offset is None:
+                copies.append(line)
+                continue
+            copies.append(f"{line} delvtrand={offset:.6e}")
             offsets.append((path.lower(), nfin, offset))
         copies.append(f".ends {unique}")
 

@@ -1,11 +1,15 @@
 import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 from model import measure
-from model.ring import MAX_STEP_S
 from model.ring import shared_lock_point as ring_lock_point
-from model.mismatch import scatter
+from model.mismatch import offset_devices, offset_one, scatter
 from model.sampler import PHASES, SWITCHES, sampling_edges, switch_device, turn_off_levels
 from model.spice import ROOT, SimulationError, prepare, run_many
+from model.ring import BANDS, shared_tuning_runs, window_points
 
 TARGETS_HZ = (4.0e9, 5.0e9)
 SEEDS = tuple(range(1, 11))
@@ -13,6 +17,9 @@ DECK = "bench/quadrature.sp"
 READ_S = (3e-9, 4e-9)  # a spacing is a ratio, so the bias's slow settling barely moves it
 SETTLED_S = (25e-9, 26e-9)
 WORKERS = 1  # as the supply bench's, to leave the closed loops their cores
+# At 4 ps the integration error on the converters' falling edges beats with the time grid
+# and moved one spacing by up to 0.6 deg at ff. At 2 ps it stays under 0.1 deg.
+MAX_STEP_S = 2e-12
 
 
 def lock_point(corner, target_hz):
@@ -83,7 +90,7 @@ def read_phases(folder, vdd, levels, window):
             "frequency": measure.edge_frequency(rises[0], *window)}
 
 
-def run_phases(corner, seeds, stop, windows):
+def run_phases(corner, seeds, stop, windows, workers=WORKERS):
     """Readings of every seed (None for no mismatch) at each target, for each window,
     keyed by (target, seed, window), and the switches' turn-off levels by (seed, phase)."""
     points = {target: lock_point(corner, target) for target in TARGETS_HZ}
@@ -99,7 +106,7 @@ def run_phases(corner, seeds, stop, windows):
     found = turn_off_levels(jobs[0][0], devices)
     levels = {(seed, phase): found[f"{'n' if seed is None else seed}_{phase}"] for seed in seeds for phase in PHASES}
 
-    run_many(jobs, WORKERS)
+    run_many(jobs, workers)
     readings = {}
     for (target, seed), (folder, _, _) in zip(cases, jobs):
         own = {phase: levels[(seed, phase)] for phase in PHASES}
@@ -123,8 +130,8 @@ def write_spacings(path, readings):
 
 # BENCHES
 
-def quadrature(corner):
-    points, readings, levels = run_phases(corner, (None,) + SEEDS, READ_S[1], [READ_S])
+def quadrature(corner, workers=WORKERS):
+    points, readings, levels = run_phases(corner, (None,) + SEEDS, READ_S[1], [READ_S], workers)
     result = {}
     for phase in PHASES:
         result[f"level_{phase}_v"] = levels[(None, phase)]
@@ -165,4 +172,140 @@ def settling(corner, seeds=SEEDS):
         result[f"{name}_error_deg"] = measure.worst_error([reading["fall"] for key, reading in readings.items()
                                                            if key[2] == window])
     result["settling_shift_deg"] = result["settled_error_deg"] - result["early_error_deg"]
+    return result
+
+
+# SHARES OF ONE SPACING'S SIGMA
+# One place of each kind takes a one-sigma offset a device at a time. The ring's rotation
+# by two cells maps cell 1 on cell 3 and cell 2 on cell 4, and each converter and switch
+# stands for four, so a place's mean square move over the four spacings counts that many
+# times. The divider's input (on cell 4) and its dummy (on cell 2) count once each. The
+# bias and the swing control feed every cell alike and are left out, as are the band
+# drivers, which swing rail to rail, and the slices whose band bit is low.
+SHARE_PLACES = ((("vco", "X3"), 2, "half cell"), (("vco", "X4"), 2, "full cell"),
+                (("vco", "Xc90"), 4, "converter"), ((None, "Xs90"), 4, "switch"),
+                (("vco", "Xdummy"), 1, "dummy"), (("divider", "Xhalf"), 1, "divider input"))
+ROLES = {
+    "half cell": (("pair", r"NM\d"), ("base tail", r"NT\d"), ("base loads", r"NLB"), ("tuning loads", r"NLT"),
+                  ("tuning tail share", r"N(RT|RD|TT)\d"), ("band slices", r"N[WLS](\d)"), (None, r"NG\d")),
+    "converter": (("pair", r"NM\d"), ("tail", r"NT\d"), ("first inverter", r"N[PN]1"),
+                  ("output inverter", r"N[PN]2")),
+    "switch": (("switch", r"NS"),),
+    "dummy": (("devices", r"N"),),
+}
+ROLES["full cell"] = ROLES["half cell"]
+ROLES["divider input"] = ROLES["dummy"]
+SHARE_WORKERS = 8
+# Three sigma a device lifts each move well above the 2 ps step's residue of about 0.1 deg,
+# and the move is scaled back to one sigma.
+SHARE_SIGMAS = 3
+
+
+def role(kind, device, band):
+    """The device's group within its place, or None for a device left out at the band."""
+    for name, pattern in ROLES[kind]:
+        match = re.match(pattern, device, re.IGNORECASE)
+        if match:
+            if name is None:
+                return None
+            if match.groups() and match.group(1) and match.group(1).isdigit():
+                return name if band >> int(match.group(1)) & 1 else None
+            return name
+    raise ValueError(f"no group for {device} in the {kind}")
+
+
+def place_devices(text, parent, instance):
+    """Names of the devices under one instance, in netlist order."""
+    names = []
+
+    def note(path, nfin):
+        names.append(path.rsplit(".", 1)[1].upper())
+        return 0.0
+
+    offset_devices(text, [(parent, instance)], note)
+    return names
+
+
+def share_table(nominal, moves, copies):
+    """Each group's share of one spacing's sigma, in degrees, and each device's.
+
+    nominal holds the four spacing errors without mismatch; moves maps (group, device)
+    to the four spacing errors with that device's one-sigma offset, and copies maps each
+    group to the places it stands for. A share is the root of the summed mean square move
+    over the four spacings, each device's counted copies times.
+    """
+    nominal = np.asarray(nominal, dtype=float)
+    if nominal.shape != (4,):
+        raise ValueError(f"nominal holds {nominal.size} spacings, expected 4")
+    devices, groups = {}, {}
+    for (group, device), errors in moves.items():
+        errors = np.asarray(errors, dtype=float)
+        if errors.shape != (4,) or not np.all(np.isfinite(errors)):
+            raise ValueError(f"{group} {device}: expected four finite spacing errors")
+        variance = copies[group] * float(np.mean((errors - nominal) ** 2))
+        devices[(group, device)] = np.sqrt(variance)
+        groups[group] = groups.get(group, 0.0) + variance
+    if not groups:
+        raise ValueError("no device was moved")
+    total = float(np.sqrt(sum(groups.values())))
+    return {group: float(np.sqrt(value)) for group, value in groups.items()}, devices, total
+
+
+def tuning_bands(corner, workers):
+    """The shared tuning runs of every band, side by side, so the lock points need none."""
+    vtunes = window_points(corner.vdd)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(lambda band: shared_tuning_runs(corner, [band], vtunes, "band"), range(BANDS)))
+
+
+def shares(corner, workers=SHARE_WORKERS):
+    """Group shares of one spacing's sigma at each target, from offsets one device at a
+    time, scaled to one sigma. Returns {target: (groups, devices, total, nominal)}."""
+    tuning_bands(corner, workers)
+    sigma = sigma_per_fin()
+    whole = None
+    result = {}
+    for target in TARGETS_HZ:
+        band, vtune = lock_point(corner, target)
+        settings = {"band": band, "vt": f"{vtune:.5f}", "tstop": f"{READ_S[1]:.4e}", "maxstep": f"{MAX_STEP_S:.1e}"}
+        nominal_folder = prepare(corner, f"share_{label(target)}_nominal")
+        if whole is None:
+            deck = (ROOT / DECK).read_text()
+            whole = deck.replace(".include cells.spice", (nominal_folder / "cells.spice").read_text())
+        jobs = [(nominal_folder, DECK, settings)]
+        cases, copies = [], {}
+        for (parent, instance), count, kind in SHARE_PLACES:
+            for device in place_devices(whole, parent, instance):
+                name = role(kind, device, band)
+                if name is None:
+                    continue
+                group = f"{kind} {name}"
+                copies[group] = count
+                folder = prepare(corner, f"share_{label(target)}_{instance.lower()}_{device.lower()}")
+                text, _ = offset_one(whole, parent, instance, device, SHARE_SIGMAS * sigma)
+                path = folder / "quadrature_offset.sp"
+                path.write_text(text)
+                jobs.append((folder, str(path), settings))
+                cases.append((group, device, instance, folder, text))
+
+        # Only the offset switch turns off at a level of its own.
+        plain = switch_device(whole)
+        devices = {"plain": plain}
+        for group, device, instance, folder, text in cases:
+            if (None, instance) == SHARE_PLACES[3][0]:
+                devices[device] = switch_device(text, instance)
+        found = turn_off_levels(nominal_folder, devices)
+
+        run_many(jobs, workers)
+        levels = {phase: found["plain"] for phase in PHASES}
+        nominal = read_phases(nominal_folder, corner.vdd, levels, READ_S)["fall"]
+        moves = {}
+        for group, device, instance, folder, _ in cases:
+            own = dict(levels)
+            if (None, instance) == SHARE_PLACES[3][0]:
+                own[PHASES[list(SWITCHES.values()).index(instance)]] = found[device]
+            moved = read_phases(folder, corner.vdd, own, READ_S)["fall"]
+            moves[(group, device)] = nominal + (moved - nominal) / SHARE_SIGMAS
+        groups, each, total = share_table(nominal, moves, copies)
+        result[target] = (groups, each, total, nominal, band, vtune)
     return result

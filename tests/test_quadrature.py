@@ -263,7 +263,7 @@ def reading(fall, rise=(0, 0, 0, 0), duty=(50, 50, 50, 50), frequency=4.0e9):
 def test_bench_takes_worst_over_seeds_and_frequencies(monkeypatch, late, early):
     from model import quadrature
 
-    def fake(corner, seeds, stop, windows):
+    def fake(corner, seeds, stop, windows, workers):
         readings = {(target, seed, windows[0]): reading([0, 0, 0, 0]) for target in quadrature.TARGETS_HZ
                     for seed in seeds}
         readings[(late, 4, windows[0])] = reading([0.5, -3.5, 2.0, 1.0], rise=[7.5, 0, 0, -1], duty=[48, 50, 51, 50],
@@ -346,3 +346,63 @@ def test_sampling_edges_fall_at_each_level():
     for number, (phase, edges) in enumerate(zip(PHASES, found)):
         angle = np.arccos((levels[phase] - 0.35) / 0.35)
         assert edges[0] == pytest.approx((angle / (2 * np.pi) + number / 4) / 4e9 % 250e-12, abs=1e-14)
+
+
+# SHARES OF ONE SPACING'S SIGMA
+
+def test_share_table_counts_each_place_and_its_copies():
+    from model.quadrature import share_table
+    nominal = [0.5, -0.5, 0.5, -0.5]
+    moves = {("half cell base tail", "NT2"): [1.5, -1.5, 0.5, -0.5],   # mean square 0.5, two copies
+             ("half cell base tail", "NT1"): [0.5, -0.5, 0.5, -0.5],   # no move
+             ("converter pair", "NM1"): [1.0, -1.0, 0.5, -0.5]}        # mean square 0.125, four copies
+    groups, devices, total = share_table(nominal, moves, {"half cell base tail": 2, "converter pair": 4})
+    assert groups["half cell base tail"] == pytest.approx(1.0, abs=1e-12)
+    assert groups["converter pair"] == pytest.approx(np.sqrt(0.5), abs=1e-12)
+    assert devices[("half cell base tail", "NT1")] == 0
+    assert total == pytest.approx(np.sqrt(1.5), abs=1e-12)
+
+
+def test_share_table_takes_the_move_not_the_reading():
+    from model.quadrature import share_table
+    moves = {("switch switch", "NS"): [2.0, 0.0, 0.0, 0.0]}
+    groups, _, _ = share_table([2.0, 0.0, 0.0, 0.0], moves, {"switch switch": 4})
+    assert groups["switch switch"] == 0
+
+
+@pytest.mark.parametrize("broken", [[1.0, 2.0, 3.0], [1.0, float("nan"), 0.0, 0.0]])
+def test_share_table_fails_on_a_garbled_reading(broken):
+    from model.quadrature import share_table
+    with pytest.raises(ValueError):
+        share_table([0, 0, 0, 0], {("dummy devices", "NM1"): broken}, {"dummy devices": 1})
+
+
+def test_share_table_fails_with_no_device():
+    from model.quadrature import share_table
+    with pytest.raises(ValueError):
+        share_table([0, 0, 0, 0], {}, {})
+
+
+def test_roles_leave_out_slices_whose_bit_is_low():
+    from model.quadrature import role
+    assert role("full cell", "NS32", 8) == "band slices"
+    assert role("full cell", "NS32", 7) is None
+    assert role("full cell", "NL0p1", 1) == "band slices"
+    assert role("full cell", "NLBp1", 0) == "base loads"
+    assert role("full cell", "NTT2", 0) == "tuning tail share"
+    assert role("full cell", "NT2", 0) == "base tail"
+    assert role("full cell", "NG3P", 15) is None
+    assert role("converter", "NP1", 0) == "first inverter"
+    with pytest.raises(ValueError):
+        role("converter", "NQ1", 0)
+
+
+def test_one_offset_lands_on_one_device_only():
+    from model.mismatch import offset_one
+    text = small(["N1 a b vss vss nmos_lvt l=20n nfin=4", "N2 b a vss vss nmos_lvt l=20n nfin=16"])
+    text += "Xtop a b 0 top\n.end\n"
+    scattered, offsets = offset_one(text, "top", "Xtwo", "N2", SIGMA, sign=-1)
+    assert offsets == [("top.xtwo.n2", 16, pytest.approx(-SIGMA / 4, abs=1e-15))]
+    assert scattered.count("delvtrand") == 1
+    with pytest.raises(ValueError):
+        offset_one(text, "top", "Xtwo", "N9", SIGMA)
