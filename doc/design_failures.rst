@@ -1412,3 +1412,67 @@ Two checks of this work could pass where they should fail:
   stretch row only in a note and not among its items. The generator now reads a stretch
   row's status from its own figures against its limit, with a unit test of a met, a
   missed and an empty row.
+
+Spacing read at a 4 ps step
+---------------------------
+The nominal spacing at ff read 0.99 deg in the clean-clone run on commit 8840730, and
+the quadrature bench's nominal runs read 0.37 deg at 4.0 and 5.0 GHz. Neither is the
+ring. A nominal run at 5.0 GHz at ff held for 8 ns shows each converter's falling edge
+wandering against the ring's own zero crossing with a period of about 2.2 ns, while the
+ring's four phases hold within 0.15 deg of each other. The wander is the trapezoidal
+error on the converters' fast edges, which beats with the time grid. Its peak-to-peak
+size over the last 6 ns falls with the square of the maximum step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step (ps)
+     - 4
+     - 3
+     - 2.5
+     - 2
+     - 1
+   * - falling-edge wander, peak to peak (deg)
+     - 1.25
+     - 0.50
+     - 0.30
+     - 0.18
+     - 0.06
+
+At 1 ps the spacing of that run is within 0.01 deg of 90 deg. A tighter ``reltol`` found
+no operating point, and ``trtol`` or gear integration did not help. The quadrature bench
+now runs at 2 ps, where its nominal runs read 0.03 and 0.03 deg at ff (design of commit
+071808f) and the seeds' worst moved only from 6.97 to 6.96 deg. The shared band runs,
+which give the nominal spacing of every band and window point, now run at 2.5 ps. Band
+15 at ff then reads at most 0.35 deg against 0.78 deg at 4 ps, and its frequencies move up
+by 0.10 to 0.14%. Both benches cost about 1.2 to 1.5 times their old CPU time.
+
+Ring tails near weak inversion at ff
+------------------------------------
+The one-device shares at ff (``make quadrature-shares`` on commit 071808f, 4 ps and one
+sigma, so about 0.3 deg of each move was the step's wander) put the base tails first at
+2.1 and 2.0 deg of one spacing's sigma, then the band slices' tail legs and the tuning
+tail share. The tails ran at a gm/I near 22 /V at ff. Every tail leg that mirrors nswing
+or the tuning copy now has a resistor of the passives' kind under it, sized for 0.1 V at
+tt (83 mV at ff, 106 mV at ss), and the replica in the swing control carries the same.
+
+- Quadrature bench at 2 ps, seeds 1 to 10: 5.44 deg at ff against 6.96, 3.54 deg at tt
+  and 3.01 deg at ss.
+- Shares at ff (2 ps, three sigma scaled to one): the base tails fell to 0.57 deg each,
+  and one spacing's sigma to 2.04 deg at 4.0 GHz and 1.88 deg at 5.0 GHz.
+- nswing rose by about 80 mV. The swing control's loop gain fell with the tails'
+  transconductance, and rep now sits about 3.5 mV above vref at every corner, so the
+  swing is about 1.7% smaller. The swing stays within 183.6 to 219.7 mV.
+
+This is kept. The loads now lead the shares.
+
+Base and tuning loads four high
+-------------------------------
+A triode load's conductance error is sigma Vt over its drive, shared among the devices of
+its stack. A stack four high at twice the fins keeps the conductance of two high at a
+quarter of the variance. With both the base loads and the tuning loads (and the replica's)
+four high, the quadrature bench read 3.99 deg at ff, 2.85 deg at tt and 2.35 deg at ss,
+and the shares at ff gave a sigma of 1.70 and 1.59 deg. But the loads' larger gate area
+slowed the ring, and the ``vco`` bench at ss read the top of band 15 at 5.16 GHz (3.2%
+over 5.0 GHz) and a flatness of 18.9% against 14.6%, because the four-high tuning loads
+bend the curve more near the upper tap. It was not kept.

@@ -18,10 +18,14 @@ RDT ts vss {831*rscale}  $ twice vco_cell's
 * BASE LOADS ON PLOAD
 * Copies of the pload diode in triode, so their conductance tracks the bias and
 * their source-gate voltage does not move with vdd.
-NLBp1 outp pload lbp vdd pmos_slvt l=20n nfin=15  $ band 0 conductance, ten slice-0 units
-NLBp2 lbp pload vdd vdd pmos_slvt l=20n nfin=15  $ stacked as the pload diode is
-NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=15  $ band 0 conductance, ten slice-0 units
-NLBn2 lbn pload vdd vdd pmos_slvt l=20n nfin=15  $ stacked as the pload diode is
+NLBp1 outp pload lbp vdd pmos_slvt l=20n nfin=30  $ four high at twice the fins, the two-high conductance at a quarter of its mismatch
+NLBp1b lbp pload lbpa vdd pmos_slvt l=20n nfin=30  $ four high
+NLBp1c lbpa pload lbpb vdd pmos_slvt l=20n nfin=30  $ four high
+NLBp2 lbpb pload vdd vdd pmos_slvt l=20n nfin=30  $ four high
+NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=30  $ four high at twice the fins, the two-high conductance at a quarter of its mismatch
+NLBn1b lbn pload lbna vdd pmos_slvt l=20n nfin=30  $ four high
+NLBn1c lbna pload lbnb vdd pmos_slvt l=20n nfin=30  $ four high
+NLBn2 lbnb pload vdd vdd pmos_slvt l=20n nfin=30  $ four high
 
 * TUNING LOADS ON VTUNE
 NLTp1 outp vtune ltp vdd pmos_slvt l=20n nfin=4  $ 8/3 slice units, so adjacent bands overlap by 40% or more at ss behind the band switches
@@ -152,4 +156,8 @@ Cw43 s0c vss {0.15f*wire}
 Cw44 s1c vss {0.15f*wire}
 Cw45 s2c vss {0.15f*wire}
 Cw46 s3c vss {0.15f*wire}
+Cw47 lbpa vss {0.15f*wire}
+Cw48 lbpb vss {0.15f*wire}
+Cw49 lbna vss {0.15f*wire}
+Cw50 lbnb vss {0.15f*wire}
 .ends vco_cell_half

@@ -25,8 +25,10 @@ NT1 rtail nswing tm vss nmos_slvt l=20n nfin=552  $ base tail of a full and a ha
 NT2 tm nswing ts vss nmos_lvt l=20n nfin=138  $ base tail of a full and a half cell
 RDT ts vss {277*rscale}  $ the ring tails' 0.1 V at tt, so they copy this tail
 
-NLB1 rep pload lb vdd pmos_slvt l=20n nfin=60  $ base load of two full cells
-NLB2 lb pload vdd vdd pmos_slvt l=20n nfin=60  $ base load of two full cells
+NLB1 rep pload lb vdd pmos_slvt l=20n nfin=120  $ as the ring's base loads
+NLB1b lb pload lba vdd pmos_slvt l=20n nfin=120  $ four high
+NLB1c lba pload lbb vdd pmos_slvt l=20n nfin=120  $ four high
+NLB2 lbb pload vdd vdd pmos_slvt l=20n nfin=120  $ four high
 NLT1 rep vtune lt vdd pmos_slvt l=20n nfin=16  $ tuning load of two full cells
 NLT2 lt vtune vdd vdd pmos_slvt l=20n nfin=16  $ tuning load of two full cells
 
@@ -143,4 +145,6 @@ Cw41 s0c vss {0.15f*wire}
 Cw42 s1c vss {0.15f*wire}
 Cw43 s2c vss {0.15f*wire}
 Cw44 s3c vss {0.15f*wire}
+Cw45 lba vss {0.15f*wire}
+Cw46 lbb vss {0.15f*wire}
 .ends vco_swing

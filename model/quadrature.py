@@ -9,7 +9,7 @@ from model.ring import shared_lock_point as ring_lock_point
 from model.mismatch import offset_devices, offset_one, scatter
 from model.sampler import PHASES, SWITCHES, sampling_edges, switch_device, turn_off_levels
 from model.spice import ROOT, SimulationError, prepare, run_many
-from model.ring import BANDS, shared_tuning_runs, window_points
+from model.ring import BAND_STEP_S, BANDS, shared_tuning_runs, window_points
 
 TARGETS_HZ = (4.0e9, 5.0e9)
 SEEDS = tuple(range(1, 11))
@@ -255,7 +255,8 @@ def tuning_bands(corner, workers):
     """The shared tuning runs of every band, side by side, so the lock points need none."""
     vtunes = window_points(corner.vdd)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda band: shared_tuning_runs(corner, [band], vtunes, "band"), range(BANDS)))
+        list(pool.map(lambda band: shared_tuning_runs(corner, [band], vtunes, "band", max_step=BAND_STEP_S),
+                      range(BANDS)))
 
 
 def shares(corner, workers=SHARE_WORKERS):

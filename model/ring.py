@@ -20,6 +20,9 @@ START_S = 1.0e-9
 SETTLE_S = 2.0e-9
 READ_S = 1.2e-9
 MAX_STEP_S = 4e-12
+# The shared band runs also give the nominal spacing. At 4 ps the integration error on the
+# edges beats with the time grid and moved a spacing by up to 0.8 deg at ff.
+BAND_STEP_S = 2.5e-12
 # One run folder at a time: signoff hands each bench command one core.
 WORKERS = 1
 BANDS = 16
@@ -55,11 +58,11 @@ def stop_time(count, dwell=SETTLE_S + READ_S):
     return float(np.ceil(last / 0.1e-9 - 1e-6)) * 0.1e-9
 
 
-def tuning_job(corner, band, vtunes, tag, dv=0.0, dwell=SETTLE_S + READ_S):
+def tuning_job(corner, band, vtunes, tag, dv=0.0, dwell=SETTLE_S + READ_S, max_step=MAX_STEP_S):
     folder = prepare(corner, tag)
     (folder / "stimulus.spice").write_text(stimulus(corner.vdd, vtunes, dwell=dwell))
     stop = stop_time(len(vtunes), dwell)
-    settings = {"band": band, "dv": f"{dv:.4f}", "tstop": f"{stop:.4e}", "maxstep": f"{MAX_STEP_S:.1e}"}
+    settings = {"band": band, "dv": f"{dv:.4f}", "tstop": f"{stop:.4e}", "maxstep": f"{max_step:.2e}"}
     return folder, "bench/vco.sp", settings
 
 
@@ -111,10 +114,10 @@ def read_steps(folder, vdd, count, dwell=SETTLE_S + READ_S, settle=SETTLE_S, lev
 
 
 def tuning_runs(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=SETTLE_S + READ_S, settle=SETTLE_S,
-                levels=None):
+                levels=None, max_step=MAX_STEP_S):
     """Frequency and swing against vtune for each band, one stepped run a band, and the
     spacings at the switches' turn-off levels where they are given."""
-    jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}", dwell=dwell) for band in bands]
+    jobs = [tuning_job(corner, band, vtunes, f"{label}_b{band}", dwell=dwell, max_step=max_step) for band in bands]
     run_many(jobs, workers)
     return {band: read_steps(job[0], corner.vdd, len(vtunes), dwell, settle, levels) for band, job in zip(bands, jobs)}
 
@@ -131,13 +134,14 @@ def tuning_curves(corner, bands, vtunes, label="curve", workers=WORKERS, dwell=S
 # bands that no other holds and then waits for the rest, so benches that start together
 # share the runs out between them.
 
-def shared_tuning_runs(corner, bands, vtunes, label, dwell=SETTLE_S + READ_S, settle=SETTLE_S, run=None):
+def shared_tuning_runs(corner, bands, vtunes, label, dwell=SETTLE_S + READ_S, settle=SETTLE_S, run=None,
+                       max_step=MAX_STEP_S):
     """tuning_runs, one band at a time, through a store in the run's spec folder."""
-    run = run or (lambda band: tuning_runs(corner, [band], vtunes, label, 1, dwell, settle)[band])
+    run = run or (lambda band: tuning_runs(corner, [band], vtunes, label, 1, dwell, settle, max_step=max_step)[band])
     store = corner.folder.parent.parent / "tuning_runs"
     store.mkdir(parents=True, exist_ok=True)
     key = deck_key(corner.header.read_text(), corner.netlist.read_text())
-    key += json.dumps([[round(value, 9) for value in vtunes], dwell, settle])
+    key += json.dumps([[round(value, 9) for value in vtunes], dwell, settle, max_step])
     result, waiting = {}, []
     for band in bands:
         if not take_band(store, corner, band, key, run, label, result, fcntl.LOCK_EX | fcntl.LOCK_NB):
@@ -271,7 +275,8 @@ def lock_point(corner, target, label="lock", dwell=SETTLE_S + READ_S):
     middle = int(np.argmin(np.abs(np.asarray(vtunes) - corner.vdd / 2)))
 
     def curves(bands):
-        return {band: steps[0] for band, steps in shared_tuning_runs(corner, bands, vtunes, "band", dwell).items()}
+        runs = shared_tuning_runs(corner, bands, vtunes, "band", dwell, max_step=BAND_STEP_S)
+        return {band: steps[0] for band, steps in runs.items()}
 
     band = 0
     for bit in (8, 4, 2, 1):
@@ -279,10 +284,10 @@ def lock_point(corner, target, label="lock", dwell=SETTLE_S + READ_S):
         if curves([trial])[trial][middle] <= target:
             band = trial
     candidates = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
-    return checked_point(corner, target, vtunes, curves(candidates), label, dwell)
+    return checked_point(corner, target, vtunes, curves(candidates), label, dwell, BAND_STEP_S)
 
 
-def checked_point(corner, target, vtunes, curves, label, dwell):
+def checked_point(corner, target, vtunes, curves, label, dwell, step=MAX_STEP_S):
     best, best_margin = None, -np.inf
     for candidate, frequency in curves.items():
         top, bottom = band_range(frequency)
@@ -294,7 +299,7 @@ def checked_point(corner, target, vtunes, curves, label, dwell):
     vtune = interpolate_vtune(vtunes, curves[best], target)
 
     # A second read at the interpolated point takes out the curve's bend.
-    folder, deck, settings = tuning_job(corner, best, [vtune], f"{label}_check_b{best}", dwell=dwell)
+    folder, deck, settings = tuning_job(corner, best, [vtune], f"{label}_check_b{best}", dwell=dwell, max_step=step)
     run_many([(folder, deck, settings)], 1)
     measured = read_steps(folder, corner.vdd, 1, dwell)[0][0]
     index = int(np.clip(np.searchsorted(vtunes, vtune), 1, len(vtunes) - 1))
@@ -356,7 +361,7 @@ def shared_lock_point(corner, target, label, search=None):
     if search is None:
         # Help with the band runs first, rather than wait while another bench holds the
         # lock point and runs them alone.
-        shared_tuning_runs(corner, range(BANDS), window_points(corner.vdd), "band")
+        shared_tuning_runs(corner, range(BANDS), window_points(corner.vdd), "band", max_step=BAND_STEP_S)
         search = lock_point
     store = corner.folder.parent.parent / "lock_points"
     store.mkdir(parents=True, exist_ok=True)

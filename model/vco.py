@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.ring import BANDS, centring_pct, flatness_pct, overlap_pct, shared_tuning_runs, tuning_gains, window_points
+from model.ring import BAND_STEP_S, BANDS, centring_pct, flatness_pct, overlap_pct, shared_tuning_runs, tuning_gains, window_points
 
 TARGETS_HZ = (4.0e9, 4.5e9, 5.0e9)
 
@@ -13,10 +13,10 @@ def write_curves(path, vtunes, curves):
 
 def vco_figures(corner):
     # The nominal spacing is read on the rising edges at vdd/2. Read at the switches'
-    # turn-off level on the falling edges, it wandered by up to 1.8 deg from point to point
-    # at ff, which is the 4 ps step and not the ring.
+    # turn-off level on the falling edges at a 4 ps step, it wandered by up to 1.8 deg from
+    # point to point at ff, which was the step and not the ring.
     vtunes = window_points(corner.vdd)
-    runs = shared_tuning_runs(corner, range(BANDS), vtunes, "band")
+    runs = shared_tuning_runs(corner, range(BANDS), vtunes, "band", max_step=BAND_STEP_S)
     curves = {band: steps[0] for band, steps in runs.items()}
     swings = np.concatenate([steps[1] for steps in runs.values()])
     spacings = np.concatenate([steps[2] for steps in runs.values()])

@@ -373,12 +373,12 @@ def test_lock_point_reads_only_the_bands_of_its_search(tmp_path, monkeypatch):
     vtunes = ring.window_points(0.7)
     asked = []
 
-    def shared(corner, bands, points, label, dwell=None, settle=None, run=None):
+    def shared(corner, bands, points, label, dwell=None, settle=None, run=None, max_step=None):
         asked.extend(bands)
         return {band: (np.linspace(5e9, 4e9, len(points)) + (band - 8) * 0.3e9, None, None) for band in bands}
 
     monkeypatch.setattr(ring, "shared_tuning_runs", shared)
-    monkeypatch.setattr(ring, "checked_point", lambda corner, target, points, curves, label, dwell: sorted(curves))
+    monkeypatch.setattr(ring, "checked_point", lambda corner, target, points, curves, label, dwell, step: sorted(curves))
     corner = shared_corner(tmp_path, "loop")
     corner.vdd = 0.7
     # 4.5 GHz sits at band 8's middle, and 5.1 GHz near band 10's
