@@ -3759,3 +3759,161 @@ CPU-minutes (2.0 minutes on 2 cores) and the patched copy failed with "Utilizati
 exceeds 100%" in 1.0 CPU-minute. With the fault first aimed at the flow_violations row
 (commit 12eb56b), signoff's run of that row on the patched copy gave it no value and the
 status error.
+
+Shares of one spacing's sigma at ff
+-----------------------------------
+``make quadrature-shares`` (``CORNER=ff`` unless given) offsets one device at a time in one
+place of each kind, at the 4.0 and 5.0 GHz lock points, and reads the falling edges at the
+switches' turn-off level over 3 to 4 ns. A place stands for the places that the ring's
+symmetry maps onto it: half cell 3 for cells 1 and 3, full cell 4 for cells 2 and 4, the
+clk90 converter and switch for all four. The divide-by-two on cell 4 and its dummy on
+cell 2 count once each. A group's share is the root of its devices' summed mean square
+move over the four spacings, and one spacing's sigma is the root of the sum over every
+group. The bias and the swing control feed every cell alike and are left out, as are the
+band drivers and the slices whose band bit is low. Each device takes three sigma and its
+move is scaled back to one, so the 2 ps step's residue of about 0.1 deg stays small
+against it. The job runs its runs eight at a time and writes ``shares.csv`` with every
+device's share.
+
+The table gives each share in degrees at 4.0 / 5.0 GHz. The first column is from commit
+071808f at the old 4 ps step and one sigma. Its moves carry up to about 0.5 deg of the
+step's wander (design failures, "Spacing read at a 4 ps step"), which is why the
+unchanged converter tail reads 0.86 / 3.04 deg there and 0.14 / 0.02 deg at 2 ps. The
+other columns are from the same job at 2 ps, run with the cells of each step on top of
+commit 8366fff.
+
+.. list-table:: Shares at ff (deg, 4.0 / 5.0 GHz)
+   :header-rows: 1
+
+   * - group
+     - commit 071808f, 4 ps
+     - tails degenerated
+     - and loads four high
+     - base loads alone four high (kept)
+   * - half cell base tail
+     - 1.96 / 2.25
+     - 0.57 / 0.43
+     - 0.55 / 0.37
+     - 0.57 / 0.40
+   * - full cell base tail
+     - 2.12 / 1.86
+     - 0.57 / 0.42
+     - 0.60 / 0.42
+     - 0.60 / 0.44
+   * - half cell band slices
+     - 1.39 / 2.46
+     - 0.52 / 0.66
+     - 0.60 / 0.67
+     - 0.62 / 0.69
+   * - full cell band slices
+     - 1.22 / 1.95
+     - 0.43 / 0.52
+     - 0.51 / 0.56
+     - 0.52 / 0.57
+   * - half cell tuning tail share
+     - 1.37 / 3.15
+     - 0.22 / 0.15
+     - 0.21 / 0.13
+     - 0.23 / 0.14
+   * - full cell tuning tail share
+     - 1.27 / 3.65
+     - 0.24 / 0.18
+     - 0.26 / 0.18
+     - 0.26 / 0.18
+   * - half cell base loads
+     - 1.15 / 2.76
+     - 1.04 / 0.85
+     - 0.54 / 0.42
+     - 0.53 / 0.43
+   * - full cell base loads
+     - 0.79 / 1.81
+     - 0.69 / 0.58
+     - 0.38 / 0.31
+     - 0.38 / 0.31
+   * - half cell tuning loads
+     - 0.61 / 3.05
+     - 0.48 / 0.39
+     - 0.25 / 0.19
+     - 0.48 / 0.37
+   * - full cell tuning loads
+     - 0.69 / 2.86
+     - 0.34 / 0.29
+     - 0.19 / 0.15
+     - 0.35 / 0.29
+   * - half cell pair
+     - 0.53 / 0.91
+     - 0.50 / 0.53
+     - 0.51 / 0.54
+     - 0.52 / 0.50
+   * - full cell pair
+     - 0.24 / 0.84
+     - 0.21 / 0.19
+     - 0.24 / 0.21
+     - 0.23 / 0.22
+   * - converter pair
+     - 0.47 / 0.20
+     - 0.49 / 0.50
+     - 0.47 / 0.48
+     - 0.44 / 0.44
+   * - converter tail
+     - 0.86 / 3.04
+     - 0.14 / 0.02
+     - 0.11 / 0.02
+     - 0.12 / 0.02
+   * - converter first inverter
+     - 0.57 / 0.38
+     - 0.60 / 0.64
+     - 0.54 / 0.64
+     - 0.53 / 0.59
+   * - converter output inverter
+     - 0.31 / 0.26
+     - 0.32 / 0.33
+     - 0.29 / 0.31
+     - 0.27 / 0.25
+   * - sampling switch
+     - 0.17 / 0.23
+     - 0.17 / 0.18
+     - 0.14 / 0.16
+     - 0.13 / 0.13
+   * - divide-by-two dummy on cell 2
+     - 0.10 / 1.77
+     - 0.09 / 0.01
+     - 0.09 / 0.01
+     - 0.09 / 0.01
+   * - divide-by-two on cell 4
+     - 0.05 / 1.16
+     - 0.06 / 0.01
+     - 0.07 / 0.01
+     - 0.06 / 0.01
+   * - one spacing's sigma
+     - 4.45 / 9.25
+     - 2.04 / 1.88
+     - 1.70 / 1.59
+     - 1.78 / 1.62
+
+The first column's job took 47 CPU-minutes and the last one's 83, eight runs at a time.
+With the tails degenerated and the base loads four high, one spacing's sigma at ff is 1.78
+and 1.62 deg, against the 0.75 deg that a worst of 80 samples under 3 deg needs with the
+nominal part near 0.1 deg. The quadrature bench's worst at ff, 3.90 deg, sits 2.2 sigma out.
+What is left is spread over many groups, and no single one holds more than an eighth of
+the variance. The band slices (their loads behind the switches and their tail legs), the
+base tails, the converters' first inverter and input pair, the half cells' base loads and
+their input pair each hold 0.44 to 0.69 deg. The next steps are the slice loads four high
+as the base loads are, a larger drop on the tail legs where the headroom at ss allows it,
+and the converters' first stage.
+
+Headroom of the degenerated tails at ss
+---------------------------------------
+The shared band runs of bands 0 and 15 at ss (cells of commit e1ef0ae, 2.5 ps) were run
+again with the full cell's tail nodes saved. Over every window point the resistor drops
+105 to 107 mV, NT2 keeps at least 137 mV and NT1 at least 111 mV, and the tail node never
+falls below 355 mV (band 15) or 386 mV (band 0). A DC sweep of the full cell's tail stack
+alone at ss with nswing at 0.40 V keeps 99% of its current at 0.45 V down to 0.29 V and 98%
+down to 0.26 V, so the lowest tail node sits 65 mV above the 99% point.
+
+The input pair's headroom is set by the tail node, which follows the higher input less
+the pair's gate-source voltage, and the degeneration does not move it. At ss the pair
+runs in weak inversion (gate-source 0.15 to 0.19 V at the crossing against a threshold
+near 0.28 V) with 74 to 111 mV across the conducting device at the crossing, 2.2 to 3.3
+thermal voltages at 125 C. The least drain-source voltage over a cycle, at full steering,
+is 31 to 56 mV, where that device already carries the whole tail.

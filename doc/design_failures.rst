@@ -1476,3 +1476,30 @@ and the shares at ff gave a sigma of 1.70 and 1.59 deg. But the loads' larger ga
 slowed the ring, and the ``vco`` bench at ss read the top of band 15 at 5.16 GHz (3.2%
 over 5.0 GHz) and a flatness of 18.9% against 14.6%, because the four-high tuning loads
 bend the curve more near the upper tap. It was not kept.
+
+Base loads alone four high
+--------------------------
+With the tuning loads back at two high and the base loads (and the replica's) four high at
+twice the fins, on top of the degenerated tails, the quadrature bench read 3.90 deg at ff,
+3.21 deg at tt and 2.23 deg at ss (2 ps, seeds 1 to 10, the cells of commit e1ef0ae). The
+``vco`` bench's figures at ss came back to 5.23 GHz at the top of band 15 and 14.6% of
+flatness, and the nominal spacing read 0.36, 0.22 and 0.11 deg at ff, tt and ss on the
+2.5 ps band runs. This is kept. The quadrature row still misses at ff and tt, so it stays
+pending with these figures. The shares after it are in the bench notes ("Shares of one
+spacing's sigma at ff"). The three attempts on the ring cells, at tt, ss and ff:
+
+- tails degenerated: 3.54, 3.01 and 5.44 deg at tt, ss and ff;
+- tails degenerated, base and tuning loads four high: 2.85, 2.35 and 3.99 deg, not kept
+  for the range at ss;
+- tails degenerated, base loads four high: 3.21, 2.23 and 3.90 deg, kept.
+
+Swing control slowed by the degenerated tails
+---------------------------------------------
+``make crossings BLOCK=ring`` on the cells of commit e1ef0ae passed at ss_cold,
+ff_hot_low and ss_passives_low but failed at ff_passives_high with a swing of 273 mV in
+band 0 at the window's middle, where the ring's period still moved from 492 to 452 ps
+over the read. The design of commit 071808f passes there (189 to 207 mV). The resistors
+under the tails cut the tails' transconductance, and with it the swing control's loop
+gain and bandwidth, so with 1.2 times the passives the loop had not settled 2 ns after
+the vtune step. CC on nswing went from 1 pF to 0.4 pF, which gives back the loop's
+bandwidth, and the same crossing then passed at 182 to 201 mV.

@@ -698,8 +698,8 @@ The clean-clone run on commit 199b0a0 ended SIGNOFF OPEN with 24 of 32 specifica
 passed, in 20.5 minutes and 127 CPU-minutes. The review read the ring cell, swing control,
 converter and pump netlists and the loop bench's logs, and reran the whole transistor loop
 at tt (R5-1 to R5-7). A reading of the revised plan against the specification added R5-8
-to R5-12, and the model bench's printed codes added R5-13. The fixes of R5-3, R5-4, R5-6,
-R5-10 and R5-12 are not built yet.
+to R5-12, and the model bench's printed codes added R5-13. The fixes of R5-3 and R5-10 are
+built in part, and those of R5-4, R5-6 and R5-12 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -752,11 +752,15 @@ R5-10 and R5-12 are not built yet.
      - Degenerate the tails or run them at a higher overdrive, sized at ff, give the loads
        the largest source-gate drive, and hold the spacing without mismatch at 0.7 degrees
        or less.
-     - Not met, and the fix is not built (the ring cells are unchanged since the review).
-       In the clean-clone run on commit 8840730 ``quadrature_error`` is 3.90, 2.85 and
-       6.97 degrees and ``quadrature_nominal`` 0.47, 0.37 and 0.99 degrees at tt, ss and
-       ff (pending). The one-device shares at ff were read by hand before (bench notes,
-       "Quadrature at the sampling instant").
+     - Not met. Every ring tail leg sits on a resistor of the passives' kind (0.1 V at
+       tt), the base loads are four high at twice the fins, and the swing control's CC
+       is 0.4 pF. ``make quadrature-shares`` at ff puts the base tails at 0.60 and 0.57
+       degrees of one spacing's sigma, from 2.1 and 2.0. ``quadrature_error`` reads 3.21,
+       2.23 and 3.90 degrees at tt, ss and ff on the cells of commit e1ef0ae at the 2 ps
+       step (pending). The spacing without mismatch read 0.99 degrees at ff because of the
+       4 ps step, not the ring. The band runs at 2.5 ps read 0.22, 0.11 and 0.36 degrees
+       (design failures, "Spacing read at a 4 ps step"). The tails' headroom at ss is in
+       the bench notes ("Headroom of the degenerated tails at ss").
    * - R5-4
      - With the count's edge the bandwidth spans 7.47 MHz (tt, N = 20, band 13 near the
        high tap) to 17.08 MHz (ff), because a trim that takes the half window's average
@@ -835,10 +839,12 @@ R5-10 and R5-12 are not built yet.
      - serious
      - A sigma of at most 0.75 degrees at ff with at most 0.7 degrees without mismatch, or
        a sigma near 0.9 degrees with 0.3 degrees without mismatch.
-     - Not met. ``quadrature_error`` 3.90, 2.85 and 6.97 degrees and
-       ``quadrature_nominal`` 0.47, 0.37 and 0.99 degrees at tt, ss and ff in the
-       clean-clone run on commit 8840730 (pending). No run since has read the sigma a
-       spacing at ff.
+     - Not met. ``make quadrature-shares`` at ff reads one spacing's sigma at 1.78 and
+       1.62 degrees at 4.0 and 5.0 GHz on commit e1ef0ae, with the spacing without
+       mismatch at 0.06 and 0.02 degrees in its nominal runs. The sigma is spread over
+       the band slices, the base tails, the converters' first stage and the half cells'
+       loads and pair (bench notes, "Shares of one spacing's sigma at ff"), and
+       ``quadrature_error`` stays pending at 3.90 degrees at ff.
    * - R5-11
      - The step-error row compared the model with the settling run, whose ring is a table;
        against the whole loop at tt it read 21.4%.

@@ -8,19 +8,23 @@ NM2 outp inn tail vss nmos_lvt l=20n nfin=1024  $ matched to NM1
 * BASE TAIL
 * The tail copies the swing control's replica tail (nswing), which carries 4/3 of what
 * the replica's loads pass at a drop of 0.285 vdd. The tail and slice shares keep the
-* replica's ratios, so every band sees the same swing.
+* replica's ratios, so every band sees the same swing. Each leg, the replica's too, sits
+* on a resistor of the passives' kind that drops 0.1 V at tt. At ff the tails run near
+* weak inversion, where a threshold offset moved the current by sigma Vt times gm/I
+* whatever the area, and the resistor cuts that about threefold.
 NT1 tail nswing tm vss nmos_slvt l=20n nfin=368  $ self-cascode top, four times the bottom
 NT2 tm nswing ts vss nmos_lvt l=20n nfin=92  $ the swing replica's 138-fin base tail is this and the half cell's 46
 RDT ts vss {416*rscale}  $ 0.1 V at tt at the base tail's 2.6 uA a fin, over twice its 1/(gm/I)
 
 * BASE LOADS ON PLOAD
 * Copies of the pload diode in triode, so their conductance tracks the bias and
-* their source-gate voltage does not move with vdd.
-NLBp1 outp pload lbp vdd pmos_slvt l=20n nfin=60  $ four high at twice the fins, the two-high conductance at a quarter of its mismatch
+* their source-gate voltage does not move with vdd. Four high at twice the fins keeps the
+* conductance of the diode's two-high stack at a quarter of the mismatch variance.
+NLBp1 outp pload lbp vdd pmos_slvt l=20n nfin=60  $ band 0 conductance, ten slice-0 units
 NLBp1b lbp pload lbpa vdd pmos_slvt l=20n nfin=60  $ four high
 NLBp1c lbpa pload lbpb vdd pmos_slvt l=20n nfin=60  $ four high
 NLBp2 lbpb pload vdd vdd pmos_slvt l=20n nfin=60  $ four high
-NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=60  $ four high at twice the fins, the two-high conductance at a quarter of its mismatch
+NLBn1 outn pload lbn vdd pmos_slvt l=20n nfin=60  $ band 0 conductance, ten slice-0 units
 NLBn1b lbn pload lbna vdd pmos_slvt l=20n nfin=60  $ four high
 NLBn1c lbna pload lbnb vdd pmos_slvt l=20n nfin=60  $ four high
 NLBn2 lbnb pload vdd vdd pmos_slvt l=20n nfin=60  $ four high

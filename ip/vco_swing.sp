@@ -97,7 +97,7 @@ NND mb mb snd vss nmos_lvt l=20n nfin=32  $ sink's diode, 0.25 uA a fin; at 8 fi
 RND snd vss {6.2k*rscale}  $ 50 mV at tt, halves the sink's offset
 NNO nswing mb sno vss nmos_lvt l=20n nfin=32  $ sinks from nswing, 1:1
 RNO sno vss {6.2k*rscale}  $ matches RND
-CC nswing vss {1p*cscale}  $ dominant pole with the tail gates, 44% overshoot at worst (ff, 1.2 x passives)
+CC nswing vss {0.4p*cscale}  $ dominant pole with the tail gates; at 1 pF the degenerated tails left the swing unsettled 2 ns after a vtune step at ff with high passives
 
 * WIRE LOAD
 Cw0 vref vss {0.15f*wire}

@@ -189,6 +189,7 @@ tuning devices near threshold at the high tap.
 | `make quadrature CORNER=tt` | the quadrature bench, ten mismatch seeds at 4.0 and 5.0 GHz |
 | `make supply-dc CORNER=tt` | the ring's frequency against vdd at DC in bands 0, 8 and 15 |
 | `make supply-step CORNER=tt` | the supply ripple bench with its ripple runs repeated at half the time step |
+| `make quadrature-shares` | each device group's share of one spacing's sigma at ff (`CORNER=` for another), one device offset at a time at 4.0 and 5.0 GHz, eight runs at a time, with `shares.csv` in the run folder (bench notes, "Shares of one spacing's sigma at ff") |
 | `make quadrature-settling CORNER=tt` | the quadrature seeds run for 26 ns, read early and after settling |
 | `make diagnose-supply CORNER=tt` | the ring's supply sensitivity at DC and 100 MHz with pload, ntail and the tail currents held in turn |
 | `make temperature` | every band at the centre tap at -40, 27 and 125 C, tt devices |
