@@ -125,13 +125,17 @@ def run_start(wave, first_edge, vlock, kvco, target=RATIO * REFERENCE_HZ, read=S
 # Cycles after the 20 read: the model's step error of 5 to 9% moves the 25 ps crossing by 4
 # to 6 cycles on the loop's slow tail, a time constant of about 11 cycles.
 MARGIN_CYCLES = 6
+# The run's length takes the model's settling within 20 ps, not 25. At tt, band 9, the
+# model's undershoot stayed at -23.6 ps and read settled at cycle 5, while the transistor
+# loop's reached -26.4 ps and settled at cycle 13, after the run's last 20 cycles began.
+RUN_SETTLED_PS = 20
 
 
 def run_length(loop, start=None):
-    """Cycles for the closed run: the model's settling within 25 ps, from the run's start
+    """Cycles for the closed run: the model's settling within 20 ps, from the run's start
     where it is known, the 20 cycles read and the margin."""
     errors = loopeq.step_errors(loop, LEAD_S, MODEL_CYCLES, start) * 1e12
-    settled = loopeq.settling_cycle(errors, SETTLED_PS)
+    settled = loopeq.settling_cycle(errors, RUN_SETTLED_PS)
     if settled is None:
         raise SimulationError(f"the model does not settle within {MODEL_CYCLES} cycles")
     return settled + LAST_CYCLES + MARGIN_CYCLES

@@ -167,8 +167,17 @@ def test_step_error_garbled_fails(model, transistor):
 @pytest.mark.parametrize("icp", [100e-6, 15e-6])
 def test_run_length_is_the_models_settling_the_cycles_read_and_the_margin(icp):
     loop = loopeq.Loop(FILTER, icp, 2e9, 18, 250e6)
-    settled = loopeq.settling_cycle(loopeq.step_errors(loop, 200e-12, 200) * 1e12, 25)
+    settled = loopeq.settling_cycle(loopeq.step_errors(loop, 200e-12, 200) * 1e12, 20)
     assert run_length(loop) == settled + LAST_CYCLES + MARGIN_CYCLES
+
+
+def test_run_length_waits_for_an_undershoot_near_the_limit():
+    # The model's errors at tt, band 9 (clean-clone run on commit 67d61e6): an undershoot to
+    # -23.6 ps reads settled within 25 ps at cycle 5, but not within 20 ps until cycle 17.
+    errors = [200.0, 152.6, 106.9, 70.4, 42.5, 21.4, 5.7, -5.6, -13.4, -18.4, -21.5, -23.0, -23.6, -23.5,
+              -22.8, -21.8, -20.5, -19.1, -17.7, -16.2]
+    assert loopeq.settling_cycle(errors, 25) == 5
+    assert loopeq.settling_cycle(errors, 20) == 17
 
 
 def test_run_length_follows_the_rings_start():
