@@ -1503,3 +1503,15 @@ under the tails cut the tails' transconductance, and with it the swing control's
 gain and bandwidth, so with 1.2 times the passives the loop had not settled 2 ns after
 the vtune step. CC on nswing went from 1 pF to 0.4 pF, which gives back the loop's
 bandwidth, and the same crossing then passed at 182 to 201 mV.
+
+Loop run ended inside an undershoot
+-----------------------------------
+In the clean-clone run on commit 67d61e6 the slower ring put 4.5 GHz at tt in band 9 at
+0.2685 V, where the tuning gain is 3.2 GHz/V. The model's undershoot there bottomed at
+-23.6 ps and read settled within 25 ps at cycle 5, so the run lasted 31 cycles. The
+transistor loop's undershoot reached -26.4 ps and settled at cycle 13, two cycles after the
+last 20 began, and ``lock_typical_phase`` read 26.41 ps against 25 ps. The model's step
+error there was 5.8%, inside its row, but an undershoot that sits near the limit turns a
+few picoseconds into eight cycles. The run's length now takes the model's settling within
+20 ps, which reads cycle 17 on the same errors. The phase and settling rows still read
+25 ps.

@@ -62,6 +62,18 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
+The clean-clone run of `.ci/run` on commit 3d1fd23 (empty HOME, 8 cores of the faster kind,
+38.2 minutes, 233.4 CPU-minutes) ended SIGNOFF OPEN with 28 of 32 specification items and
+4 of 4 faults caught. It has the degenerated ring tails, the four-high base loads and the
+swing control's CC at 0.4 pF. Its figures are quadrature error 3.18, 2.24 and 3.94 deg at tt,
+ss and ff (2 ps step), nominal spacing 0.23, 0.13 and 0.39 deg (2.5 ps band runs), top of
+band 15 at 6.22, 5.23 and 7.44 GHz, lock phase 7.77, 13.29 and 10.58 ps, power 6.62 mW at tt,
+step error 5.78, 2.97 and 1.12%, supply jitter 1.70, 2.47 and 3.60 ps, random jitter 2.71,
+2.48 and 2.71 ps, spur -46.1, -51.0 and -42.4 dBc, phase margin 66.0, 65.2 and 53.2 deg,
+bandwidth 9.55 to 16.16, 10.12 to 15.20 and 6.21 to 15.75 MHz and cold start 3.88, 3.88 and
+4.01 us. The tables below are from the earlier run on commit 8840730 and were not rewritten.
+The analog power rose from 6.37 to 6.62 mW; no power was spent on the quadrature.
+
 Every figure below is from the clean-clone run of `.ci/run` on commit 8840730 (`signoff
 run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
 runs each bench at each corner. It ended SIGNOFF OPEN. The release run on commit ada2e92
@@ -179,7 +191,7 @@ tuning devices near threshold at the high tap.
 
 | command | what it does |
 |---|---|
-| `make loop CORNER=tt` | the whole transistor loop at one corner through `signoff sim`, ff included: 16 ns of the ring started, then the loop from the lock voltage with a 200 ps reference lead until 26 cycles after the model has settled within 25 ps; its lock figures, power, transistor check and step error against the model |
+| `make loop CORNER=tt` | the whole transistor loop at one corner through `signoff sim`, ff included: 16 ns of the ring started, then the loop from the lock voltage with a 200 ps reference lead until 26 cycles after the model has settled within 20 ps; its lock figures, power, transistor check and step error against the model |
 | `make model CORNER=tt` | the z-domain model fitted to the block benches at one corner, then the whole transistor loop, which compares its step response with the model (`doc/model.rst`) |
 | `make loop-two-run CORNER=ff` | the two-run form that the loop bench runs at ff in CI: a settling run with a behavioural ring and divider, then ten cycles of the whole transistor loop |
 | `make loop-half-step CORNER=tt` | the whole loop at a 2 ps maximum step, which backs the 4 ps step of the loop bench |
