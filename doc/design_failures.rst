@@ -1445,7 +1445,8 @@ now runs at 2 ps, where its nominal runs read 0.03 and 0.03 deg at ff (design of
 071808f) and the seeds' worst moved only from 6.97 to 6.96 deg. The shared band runs,
 which give the nominal spacing of every band and window point, now run at 2.5 ps. Band
 15 at ff then reads at most 0.35 deg against 0.78 deg at 4 ps, and its frequencies move up
-by 0.10 to 0.14%. Both benches cost about 1.2 to 1.5 times their old CPU time.
+by 0.10 to 0.14%. In the clean-clone run on commit 3d1fd23 the quadrature bench took 14.9, 14.4
+and 11.5 CPU-minutes at tt, ss and ff, against 8.0, 7.6 and 7.0 on commit 357b43d.
 
 Ring tails near weak inversion at ff
 ------------------------------------

@@ -49,7 +49,7 @@ NL02 l0 pload w0 vdd pmos_slvt l=20n nfin=6  $ slice 0 of two full cells
 NS01 rtail nswing s0a vss nmos_slvt l=20n nfin=54  $ slice 0 of a full and a half cell
 NS02 s0a nswing s0b vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
 NS03 s0b b0 s0c vss nmos_lvt l=20n nfin=13  $ slice 0 of a full and a half cell
-RS0 s0c vss {2.94k*rscale}  $ as RT
+RS0 s0c vss {2.94k*rscale}  $ as RDT
 
 NG1P g1 b1 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b1 is high
 NG1N g1 b1 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
@@ -59,7 +59,7 @@ NL12 l1 pload w1 vdd pmos_slvt l=20n nfin=12  $ slice 1 of two full cells
 NS11 rtail nswing s1a vss nmos_slvt l=20n nfin=108  $ slice 1 of a full and a half cell
 NS12 s1a nswing s1b vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
 NS13 s1b b1 s1c vss nmos_lvt l=20n nfin=27  $ slice 1 of a full and a half cell
-RS1 s1c vss {1.42k*rscale}  $ as RT
+RS1 s1c vss {1.42k*rscale}  $ as RDT
 
 NG2P g2 b2 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b2 is high
 NG2N g2 b2 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
@@ -69,7 +69,7 @@ NL22 l2 pload w2 vdd pmos_slvt l=20n nfin=24  $ slice 2 of two full cells
 NS21 rtail nswing s2a vss nmos_slvt l=20n nfin=216  $ slice 2 of a full and a half cell
 NS22 s2a nswing s2b vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
 NS23 s2b b2 s2c vss nmos_lvt l=20n nfin=54  $ slice 2 of a full and a half cell
-RS2 s2c vss {708*rscale}  $ as RT
+RS2 s2c vss {708*rscale}  $ as RDT
 
 NG3P g3 b3 vdd vdd pmos_lvt l=20n nfin=2  $ inverter, its output holds the band switch on while b3 is high
 NG3N g3 b3 vss vss nmos_lvt l=20n nfin=2  $ inverter, kept off the filtered pload
@@ -79,7 +79,7 @@ NL32 l3 pload w3 vdd pmos_slvt l=20n nfin=48  $ slice 3 of two full cells
 NS31 rtail nswing s3a vss nmos_slvt l=20n nfin=432  $ slice 3 of a full and a half cell
 NS32 s3a nswing s3b vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
 NS33 s3b b3 s3c vss nmos_lvt l=20n nfin=108  $ slice 3 of a full and a half cell
-RS3 s3c vss {354*rscale}  $ as RT
+RS3 s3c vss {354*rscale}  $ as RDT
 
 * AMPLIFIER
 * A symmetrical OTA drives nswing up when rep rises above vref. Its inputs sit near
