@@ -261,7 +261,7 @@ def tuning_bands(corner, workers):
 
 def shares(corner, workers=SHARE_WORKERS):
     """Group shares of one spacing's sigma at each target, from offsets one device at a
-    time, scaled to one sigma. Returns {target: (groups, devices, total, nominal)}."""
+    time, scaled to one sigma. Returns {target: (groups, devices, total, nominal, band, vtune)}."""
     tuning_bands(corner, workers)
     sigma = sigma_per_fin()
     whole = None
