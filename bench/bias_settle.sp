@@ -2,6 +2,7 @@ bias settling after enable, with the next stages' loads
 .include corner.spice
 .include cells.spice
 .options method=trap
+.options klu
 
 * SUPPLY
 vcore vcore 0 dc {vdd}

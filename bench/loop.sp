@@ -113,6 +113,7 @@ Cwide wide 0 1.6f  $ the first flip-flop's data pin and a wire
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
 * them, so every node carries 10 Gohm to ground for the operating point.
 .options method=trap rshunt=1e10
+.options klu
 
 * The default charge tolerance (1e-14 C) is more than any node here holds, so the step
 * control crosses every edge in maximum steps. At ff one such step sent a Newton iterate

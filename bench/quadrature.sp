@@ -57,6 +57,7 @@ Xs270 clk270 half 0 sampling_switch
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
 * them, so every node carries 10 Gohm to ground for the operating point.
 .options method=trap rshunt=1e10
+.options klu
 .tran 1p {tstop} 0 {maxstep}
 
 .control

@@ -60,6 +60,7 @@ Xs270 clk270 half 0 sampling_switch
 * finds an operating point. reltol=3e-3 runs band 8 at tt 21% faster and moves its
 * frequencies by under 0.001%; the 4 ps step sets the accuracy (bench notes, "CI time").
 .options method=trap rshunt=1e10 reltol=3e-3
+.options klu
 .tran 1p {tstop} 0 {maxstep}
 
 .control
