@@ -14,7 +14,8 @@ RATIOS = (16, 18, 20)
 WORKERS = 1  # signoff hands each bench command one core
 DIVIDER_RATIO = 18  # the loop bench's ratio
 
-PRESET_STEP_ERROR_V = 0.002  # the preset bench's settling band
+PRESET_BAND_V = 0.001  # the preset bench's settling band
+PRESET_NODES = {"vctrl": "held", "zero": "zero"}  # node and the prefix of its held error
 
 
 # CORNER
@@ -288,13 +289,40 @@ def pump_current(curves, code, vctrl):
 
 # BLOCK DECKS
 
+def settling_tau(settle_s, start_v, final_v, reference_v, band_v=PRESET_BAND_V):
+    """Time constant of a single-pole step from start_v to final_v that stays within band_v
+    of reference_v from settle_s on. The band is taken about the bench's reference, so a final
+    level a little off it narrows or widens the band that the exponential itself must enter."""
+    step = final_v - start_v
+    remaining = band_v + np.sign(step) * (final_v - reference_v)
+    if not settle_s > 0:
+        raise SimulationError(f"settling time {settle_s} s is not positive")
+    if not (abs(final_v - reference_v) < band_v and remaining < abs(step)):
+        raise SimulationError(f"a step from {start_v:.4f} to {final_v:.4f} V is not read in a "
+                              f"{band_v * 1e3:g} mV band about {reference_v:.4f} V")
+    return settle_s / np.log(abs(step) / remaining)
+
+
+def preset_time_constant(log):
+    """Time constant of the preset's step from the low to the high tap, read as the preset bench
+    reads it: vctrl and the zero node each from the level held at the low tap to the level held
+    at the high tap, within 1 mV of the high tap, and the later of the two."""
+    reference = printed(log, "tap_high_v")
+    taus = []
+    for node, held in PRESET_NODES.items():
+        start = printed(log, "tap_low_v") + printed(log, f"{held}_low_error_mv") * 1e-3
+        final = reference + printed(log, f"{held}_high_error_mv") * 1e-3
+        taus.append(settling_tau(printed(log, f"settle_{node}_ns") * 1e-9, start, final, reference))
+    return max(taus)
+
+
 def preset_tau(settle_s, vdd):
-    """Time constant of the preset's step from the low to the high tap, read from the
-    time it takes to come within the bench's 2 mV."""
+    """The older reading, from a 2 mV band and a step of vdd - 0.4 V. make plant-cases still
+    calls it, and it reads 12 to 16% longer than preset_time_constant."""
     step = vdd - 2 * ring.TAP_MARGIN
     if settle_s <= 0:
         raise SimulationError(f"preset settling time {settle_s} s is not positive")
-    return settle_s / np.log(step / PRESET_STEP_ERROR_V)
+    return settle_s / np.log(step / 0.002)
 
 
 def divider_delay(path, vdd):
@@ -344,7 +372,7 @@ def block_figures(corner, jobs, logs):
         "pfd_reset_s": printed(log["charge_centre"], "reset_width_ps") * 1e-12,
         "net_charge_c": charges[largest],
         "bias_settle_s": max(printed(log["bias"], "nbias_settle_ns"), printed(log["bias"], "pload_settle_ns")) * 1e-9,
-        "preset_tau_s": preset_tau(printed(log["preset"], "settle_ns") * 1e-9, corner.vdd),
+        "preset_tau_s": preset_time_constant(log["preset"]),
         "divider_delay_s": divider_delay(jobs["divider"][0] / "divider.txt", corner.vdd),
         "wide_threshold_s": wide_threshold(corner),
     }

@@ -156,11 +156,56 @@ def test_pump_current_at_a_code():
 
 # BLOCKS
 
-def test_preset_time_constant():
-    tau = 20e-9
-    assert fits.preset_tau(tau * np.log(0.3 / 0.002), VDD) == pytest.approx(tau)
+# The preset bench's reading of a made-up step at 101 ns: the last time that each node is
+# 1 mV from the high tap between 100 and 299 ns, on a 10 ps grid.
+def preset_log(tau, low, high, vctrl_end=0.0, zero_end=0.0, zero_tau=None, time_step=10e-12):
+    time = np.arange(100e-9, 299e-9, time_step)
+    lines = [f"tap_low_v = {low:.6e}", f"tap_centre_v = {(low + high) / 2:.6e}", f"tap_high_v = {high:.6e}"]
+    for node, prefix, constant, end in (("vctrl", "held", tau, vctrl_end), ("zero", "zero", zero_tau or tau, zero_end)):
+        final = high + end
+        wave = np.where(time < 101e-9, low, final + (low - final) * np.exp(-(time - 101e-9) / constant))
+        outside = np.flatnonzero(np.abs(wave - high) > 1e-3)
+        index = outside[-1]
+        error = np.abs(wave - high) - 1e-3
+        crossing = time[index] + time_step * error[index] / (error[index] - error[index + 1])
+        lines += [f"{prefix}_low_error_mv = 0", f"{prefix}_high_error_mv = {end * 1e3:.6e}",
+                  f"settle_{node}_ns = {(crossing - 101e-9) * 1e9:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("tau, low, high", [(20e-9, 0.2, 0.5), (5.6e-9, 0.19, 0.475), (2.1e-9, 0.21, 0.525)])
+def test_preset_fit_recovers_a_known_exponential(tau, low, high):
+    assert fits.preset_time_constant(preset_log(tau, low, high)) == pytest.approx(tau, rel=0.002)
+
+
+def test_preset_fit_reads_the_final_level_against_the_high_tap():
+    log = preset_log(20e-9, 0.2, 0.5, vctrl_end=-0.5e-3, zero_end=0.4e-3)
+    assert fits.preset_time_constant(log) == pytest.approx(20e-9, rel=0.01)
+
+
+def test_preset_fit_takes_the_later_node():
+    assert fits.preset_time_constant(preset_log(3e-9, 0.2, 0.5, zero_tau=4e-9)) == pytest.approx(4e-9, rel=0.01)
+
+
+def test_older_reading_misses_the_known_exponential():
+    # A 2 mV band and a step of vdd - 0.4 V read the same runs 12 to 16% long.
+    for tau, low, high, vdd in ((3.6e-9, 0.2, 0.5, 0.7), (2.1e-9, 0.21, 0.525, 0.735), (5.6e-9, 0.19, 0.475, 0.665)):
+        log = preset_log(tau, low, high)
+        settle = float(log.split("settle_vctrl_ns = ")[1].split()[0]) * 1e-9
+        assert fits.preset_tau(settle, vdd) / tau - 1 > 0.10
+        assert fits.preset_time_constant(log) == pytest.approx(tau, rel=0.01)
+
+
+@pytest.mark.parametrize("change", [
+    ("settle_zero_ns = ", "settle_zero_ns = -1  # "),                  # meas found no crossing
+    ("held_low_error_mv = 0", "held_low_error_mv = 299.5"),             # vctrl never left the band
+    ("zero_high_error_mv = 0.000000e+00", "zero_high_error_mv = 1.5"),  # zero ends outside the band
+    ("settle_vctrl_ns = ", "settle_vctrl = "),                          # a line missing
+])
+def test_preset_fit_fails_on_a_reading_that_is_no_settling(change):
+    log = preset_log(20e-9, 0.2, 0.5).replace(*change)
     with pytest.raises(SimulationError):
-        fits.preset_tau(0.0, VDD)
+        fits.preset_time_constant(log)
 
 
 def test_divider_delay_from_edges(tmp_path):
