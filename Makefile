@@ -9,19 +9,52 @@ PYTHON ?= python3
 vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The Python packages, installed once a tree and again when requirements.txt is newer than
+# the stamp. signoff's commands call python3 from the PATH, so PYTHON must be that python3.
+REQUIREMENTS := build/requirements.stamp
+
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # The whole transistor loop at the corner, ff included, with its lock figures, power and
 # step error against the model.
-loop:
+loop: $(REQUIREMENTS)
 	signoff sim $(CONFIG) loop -D job=loop-whole --corner $(CORNER) --out build/signoff/loop_$(CORNER)
 
-# The model from the block benches, then the whole transistor loop that it is compared with
-model:
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
-	signoff sim $(CONFIG) loop -D job=loop-whole --corner $(CORNER) --out build/signoff/loop_$(CORNER)
+# One signoff sim with its output and exit code kept beside its run folder
+# (arguments: bench and options, run folder's name)
+define run_sim
+signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/signoff/$(2) > build/signoff/$(2).log 2>&1; \
+	echo $$? > build/signoff/$(2).status; cat build/signoff/$(2).log
+endef
 
-test: unit signoff
+# A bench's status from its exit code and printout (arguments: run folder's name, label).
+# A row left unmeasured is how a crash or a missing figure reads, so it is a failure.
+define sim_status
+log=build/signoff/$(1).log; code=$$(cat build/signoff/$(1).status); \
+	if [ "$$code" = 0 ]; then echo "$(2): met"; \
+	elif ! grep -q '^row .*, not measured' $$log && grep -q '^row .*, missed' $$log; then \
+	  echo "$(2): rows missed: $$(sed -n 's/^row \([^,]*\), missed.*/\1/p' $$log | paste -sd ' ')"; false; \
+	else echo "$(2): failed, signoff sim exited $$code"; grep -v '^row \|^Not a sign-off' $$log | head -n 3; false; fi
+endef
 
-unit:
+# The model from the block benches, then the whole transistor loop that it is compared with.
+# The loop runs whatever the model's rows read, and the target fails after both when either
+# run failed or missed a row.
+model: $(REQUIREMENTS)
+	@mkdir -p build/signoff
+	$(call run_sim,model,model_$(CORNER))
+	$(call run_sim,loop -D job=loop-whole,loop_$(CORNER))
+	@failed=0; \
+	($(call sim_status,model_$(CORNER),model bench at $(CORNER))) || failed=1; \
+	($(call sim_status,loop_$(CORNER),loop bench at $(CORNER))) || failed=1; \
+	test $$failed = 0
+
+test: $(REQUIREMENTS) unit signoff
+
+unit: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -19,7 +19,11 @@ make test              # the unit tests, then signoff run signoff/pangolin.toml
 ```
 
 Both need `signoff`, the sign-off command installed on this machine, whose last line is
-the verdict: only SIGNOFF PASS is signed off.
+the verdict: only SIGNOFF PASS is signed off. Both first install the Python packages of
+`requirements.txt` with the pip command that `.ci/run` uses, and so do `make unit` and
+`make model`. This is done quietly and once a tree, and again when the file changes. The
+packages go into the `python3` on the PATH, which signoff's benches call, so a virtual
+environment must be activated before `make`.
 
 ```
  ref ──► PFD ──up/dn──► pump ──► filter (to vdd) ──vtune──► ring: 4 cells, 16 bands ──► 4 × cml2cmos ──► clk0 clk90 clk180 clk270
@@ -192,10 +196,10 @@ tuning devices near threshold at the high tap.
 | command | what it does |
 |---|---|
 | `make loop CORNER=tt` | the whole transistor loop at one corner through `signoff sim`, ff included: 16 ns of the ring started, then the loop from the lock voltage with a 200 ps reference lead until 26 cycles after the model has settled within 20 ps; its lock figures, power, transistor check and step error against the model |
-| `make model CORNER=tt` | the z-domain model fitted to the block benches at one corner, then the whole transistor loop, which compares its step response with the model (`doc/model.rst`) |
+| `make model CORNER=tt` | the z-domain model fitted to the block benches at one corner, then the whole transistor loop, which compares its step response with the model (`doc/model.rst`); the loop runs whatever the model's rows read, and the target ends with each bench's status (met, rows missed, or failed) and fails unless both are met |
 | `make loop-two-run CORNER=ff` | the two-run form that the loop bench runs at ff in CI: a settling run with a behavioural ring and divider, then ten cycles of the whole transistor loop |
 | `make loop-half-step CORNER=tt` | the whole loop at a 2 ps maximum step, which backs the 4 ps step of the loop bench |
-| `make test` | the unit tests, then `signoff run signoff/pangolin.toml` |
+| `make test` | the Python packages if not yet installed, the unit tests, then `signoff run signoff/pangolin.toml` |
 | `make vco CORNER=tt` | every band at seven points of the tuning window, with every load of the loop |
 | `make supply CORNER=tt` | the supply ripple bench at 4.0 and 5.0 GHz |
 | `make quadrature CORNER=tt` | the quadrature bench, ten mismatch seeds at 4.0 and 5.0 GHz |
