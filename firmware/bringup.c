@@ -26,6 +26,8 @@
 #define STATUS_STATE(status) (((status) >> 8) & 0xF)
 #define STATE_FAILED 8
 
+#define ICP_CODE(icp) ((icp) & 0xFFu)
+
 #define ID_VALUE 0x50510001u
 
 /* Each poll is one register read, two reference cycles under test, so 2000 of them are 16 us. */
@@ -67,7 +69,7 @@ static void report(const char *name, enum outcome result)
     uint32_t band = reg_read(PLL_BAND), icp = reg_read(PLL_ICP), trim = reg_read(PLL_TRIM);
 
     fprintf(stderr, "%s: %s, band %u, icp %u, slope %u\n", name, outcome_name[result],
-            (unsigned)(band & 0xF), (unsigned)(icp & 0x7F), (unsigned)(trim & 0xFFF));
+            (unsigned)(band & 0xF), (unsigned)ICP_CODE(icp), (unsigned)(trim & 0xFFF));
 }
 
 /* CASES */
@@ -90,7 +92,7 @@ static int pinned_calibration(unsigned ratio)
 
     /* the search's band and trim written back as overrides, then a fresh start */
     band = reg_read(PLL_BAND) & 0xF;
-    code = reg_read(PLL_ICP) & 0x7F;
+    code = ICP_CODE(reg_read(PLL_ICP));
     reg_write(PLL_CTRL, 0);
     reg_write(PLL_BAND, band << 8);
     reg_write(PLL_ICP, code << 8);
@@ -98,7 +100,7 @@ static int pinned_calibration(unsigned ratio)
     report("override", result);
     if (result != LOCKED)
         return 1;
-    return (reg_read(PLL_BAND) & 0xF) == band && (reg_read(PLL_ICP) & 0x7F) == code ? 0 : 1;
+    return (reg_read(PLL_BAND) & 0xF) == band && ICP_CODE(reg_read(PLL_ICP)) == code ? 0 : 1;
 }
 
 static int relock_after_loss(unsigned ratio)

@@ -13,16 +13,22 @@ COUNT_EDGE = 1
 # PUMP CODE
 # Icp = (ICP_FIXED_CODES + code) * unit, the unit being a fraction of vdd across a
 # resistor of the filter's kind, so the trim sets Icp * R1 / vdd.
-ICP_FIXED_CODES = 16
-ICP_CODES = 128
+ICP_FIXED_CODES = 24
+ICP_CODES = 256
 
 # The gain, in codes times divide-by-two edges of a SLOPE_CYCLES count, sets
 # fc = Icp R1 |Kvco| / (2 pi N) with |Kvco| = slope / (half window * SLOPE_CYCLES * Tref / 2),
-# a 0.15 V half window, R1 = 7 kohm and a 1.25 uA unit at 0.70 V. The local gain at a lock
-# point departs from that average by up to 40%, so the value is not the nominal 12.5 MHz one
-# but the one that puts the measured lowest and highest bandwidths over tt, ss and ff
-# equally far from 8 and 16 MHz, in ratio, with the loops on the pump's delivered charge.
-TRIM_GAIN = 690
+# a 0.15 V half window, R1 = 7 kohm and a 0.833 uA unit at 0.70 V (20 uA over 24 unit fins).
+# The local gain at a lock point departs from that average by up to 40%, so the value is not
+# the nominal 12.5 MHz one but the one that puts the measured lowest and highest bandwidths
+# over tt, ss and ff equally far from 8 and 16 MHz, in ratio, with the loops on the pump's
+# delivered charge. It is 1.5 times the 690 set with a 1.25 uA unit, which keeps every
+# point's Icp where that unit put it.
+TRIM_GAIN = 1035
+
+# CODE HEADROOM
+HEADROOM = 0.10  # share of Icp to each stop
+STEP_LIMIT = 0.03  # one code's share of Icp
 
 
 def target_count(ratio, cycles=SLOPE_CYCLES):
@@ -62,3 +68,23 @@ def edge_codes(ratio, counts):
     if not codes:
         raise ValueError(f"counts {counts} give no code")
     return sorted(codes)
+
+
+def code_headroom(code, fixed=ICP_FIXED_CODES, codes=ICP_CODES):
+    """Share of the code's Icp that the code can move down to code 0 and up to the top code."""
+    if not 0 <= code < codes:
+        raise ValueError(f"code {code} outside 0 to {codes - 1}")
+    units = fixed + code
+    return code / units, (codes - 1 - code) / units
+
+
+def lowest_code_step(code, fixed=ICP_FIXED_CODES):
+    """One code's step as a share of the code's Icp."""
+    return 1 / (fixed + code)
+
+
+def headroom_ok(code, fixed=ICP_FIXED_CODES, codes=ICP_CODES):
+    """At least HEADROOM of Icp to each stop, and one code's step under STEP_LIMIT. The step
+    falls as the code rises, so the lowest trimmed code is the one that can miss it."""
+    bottom, top = code_headroom(code, fixed, codes)
+    return bottom >= HEADROOM and top >= HEADROOM and lowest_code_step(code, fixed) < STEP_LIMIT

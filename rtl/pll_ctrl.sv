@@ -27,7 +27,7 @@ module pll_ctrl #(
   output logic        pump_en,
   output logic        div_rstb,
   output logic [3:0]  band,
-  output logic [6:0]  icp,
+  output logic [7:0]  icp,
   output logic [1:0]  nsel,
   output logic        preset_en,
   output logic [1:0]  preset_sel,
@@ -38,7 +38,7 @@ module pll_ctrl #(
 
   logic        enable, start, relock, band_override, icp_override;
   logic [3:0]  band_value, state, ratio;
-  logic [6:0]  icp_value, trim_code;
+  logic [7:0]  icp_value, trim_code;
   logic [5:0]  delta;
   logic        search_start, search_done, search_failed, fail_high;
   logic        trim_start, trim_done, trim_bad;

@@ -17,7 +17,7 @@ module regs (
   output logic        band_override,
   output logic        icp_override,
   output logic [3:0]  band_value,
-  output logic [6:0]  icp_value,
+  output logic [7:0]  icp_value,
   // STATUS
   input  logic        locked,
   input  logic        lost_event,
@@ -27,11 +27,11 @@ module regs (
   input  logic        fail_high,
   input  logic [3:0]  state,
   input  logic [3:0]  band,
-  input  logic [6:0]  icp,
+  input  logic [7:0]  icp,
   input  logic [11:0] window_count,
   input  logic [11:0] difference,
   input  logic [11:0] slope,
-  input  logic [6:0]  trim_code
+  input  logic [7:0]  trim_code
 );
 
   localparam logic [31:0] ID_VALUE = 32'h5051_0001;
@@ -72,7 +72,7 @@ module regs (
       if (write && paddr == BAND)
         band_value <= pwdata[11:8];
       if (write && paddr == ICP)
-        icp_value <= pwdata[14:8];
+        icp_value <= pwdata[15:8];
 
       // lost is sticky and cleared by writing 1
       if (lost_event)
@@ -87,9 +87,9 @@ module regs (
       CTRL:    prdata = {25'b0, icp_override, band_override, relock, nsel, 1'b0, enable};
       STATUS:  prdata = {20'b0, state, 3'b0, fail_high, search_failed, search_done, lost, locked};
       BAND:    prdata = {20'b0, band_value, 4'b0, band};
-      ICP:     prdata = {17'b0, icp_value, 1'b0, icp};
+      ICP:     prdata = {16'b0, icp_value, icp};
       COUNT:   prdata = {4'b0, difference, 4'b0, window_count};
-      TRIM:    prdata = {9'b0, trim_code, 4'b0, slope};
+      TRIM:    prdata = {8'b0, trim_code, 4'b0, slope};
       default: prdata = '0;
     endcase
 

@@ -34,7 +34,7 @@ def test_a_pin_missing_from_the_table_fails(tmp_path):
 
 
 def test_a_port_missing_from_the_table_fails(tmp_path):
-    assert ("icp", "output", 7, datasheet.LOGIC_PORTS["icp"]) in datasheet.logic_ports()
+    assert ("icp", "output", 8, datasheet.LOGIC_PORTS["icp"]) in datasheet.logic_ports()
     text = open("rtl/pll_ctrl.sv").read().replace("  output logic        lost\n", "  output logic        lost,\n  output logic        spare\n")
     (tmp_path / "pll_ctrl.sv").write_text(text)
     with pytest.raises(ValueError, match="spare"):

@@ -99,7 +99,7 @@ def test_outputs_are_sized_from_the_port_list(tmp_path):
 endmodule
 """)
     assert top_outputs([top]) == [("count", 8), ("total", 8), ("done", 1)]
-    assert ("icp", 7) in top_outputs(SOURCES)
+    assert ("icp", 8) in top_outputs(SOURCES)
 
 
 def test_port_list_that_cannot_be_read_fails(tmp_path):

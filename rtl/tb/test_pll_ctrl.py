@@ -114,8 +114,19 @@ async def band_and_icp_override(dut):
     await lock(harness)
     assert int(dut.band.value) == band and int(dut.icp.value) == 40
     assert (await harness.read(BAND)) & 0xF == band
-    assert (await harness.read(ICP)) & 0x7F == 40
+    assert (await harness.read(ICP)) & 0xFF == 40
     await hold(harness)
+
+
+@cocotb.test()
+async def icp_override_takes_eight_bits(dut):
+    """The override's top bit reaches the pump, and the bit above the field is dropped."""
+    harness = Harness(dut, plant_data("tt"))
+    await harness.reset()
+    await harness.write(ICP, (0x1A5 << 8) | 0xFF)
+    await harness.write(CTRL, CTRL_ICP_OVERRIDE)
+    assert int(dut.icp.value) == 0xA5
+    assert (await harness.read(ICP)) >> 8 == 0xA5
 
 
 # LOSS OF LOCK
@@ -312,7 +323,7 @@ async def trimmed_gain(dut, corner):
         assert waited is not None, f"N = {ratio}: loop never closed"
         band = (await harness.read(BAND)) & 0xF
         trim = await harness.read(TRIM)
-        measured, code = trim & 0xFFF, trim >> 16 & 0x7F
+        measured, code = trim & 0xFFF, trim >> 16 & 0xFF
         edges = SLOPE_CYCLES / data["fref_hz"] / 2
         counts = [harness.plant.band_frequency(band, tap) * edges for tap in data["taps_v"]]
         own = half_window_slope(*counts, ratio)

@@ -2,9 +2,14 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge
 
-from model.trim import icp_code, target_count
+from model.trim import SLOPE_CYCLES, TRIM_GAIN, icp_code, target_count
 
 SLOPES = list(range(1, 160)) + [200, 300, 500, 1000, 1500]
+
+# With the ratio port at its top (N = 30) the numerator passes 16 bits for slopes over 3435.
+# Every such quotient lies under the fixed codes, so only the quotient itself shows the bit.
+PORT_TOP = 15
+WIDE_SLOPES = [3436, 3600, 3836]
 
 
 async def trim(dut, ratio, low, centre, high):
@@ -53,3 +58,19 @@ async def counts_that_do_not_fall_are_bad(dut):
     for low, centre, high in ((500, 520, 480), (520, 500, 510), (500, 500, 480)):
         _, _, bad = await trim(dut, 9, low, centre, high)
         assert bad, f"counts {low}, {centre}, {high} accepted"
+
+
+@cocotb.test()
+async def numerator_holds_the_ratio_ports_top(dut):
+    cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+    dut.override.value = 0
+    dut.rst_n.value = 0
+    await RisingEdge(dut.clk)
+    dut.rst_n.value = 1
+    target = SLOPE_CYCLES * PORT_TOP
+    for slope in WIDE_SLOPES:
+        code, measured, bad = await trim(dut, PORT_TOP, target + 9, target + 4, target + 4 - slope)
+        expected = (2 * TRIM_GAIN * 2 * PORT_TOP + slope) // (2 * slope)
+        assert not bad and measured == slope
+        assert int(dut.quotient.value) == expected, f"slope {slope}: quotient {int(dut.quotient.value)}, not {expected}"
+        assert code == icp_code(2 * PORT_TOP, slope)
