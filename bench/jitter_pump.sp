@@ -20,12 +20,13 @@ Eicp2 icp2 0 vdd 0 {floor(icp/4)-2*floor(icp/8)}
 Eicp3 icp3 0 vdd 0 {floor(icp/8)-2*floor(icp/16)}
 Eicp4 icp4 0 vdd 0 {floor(icp/16)-2*floor(icp/32)}
 Eicp5 icp5 0 vdd 0 {floor(icp/32)-2*floor(icp/64)}
-Eicp6 icp6 0 vdd 0 {floor(icp/64)}
+Eicp6 icp6 0 vdd 0 {floor(icp/64)-2*floor(icp/128)}
+Eicp7 icp7 0 vdd 0 {floor(icp/128)}
 
 * BLOCK
 * vctrl is held through a noiseless 1 ohm resistor, so the voltage across it is the
 * pump's noise current in A/sqrt(Hz).
-Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
+Xpump up upb dn dnb en en icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 vctrl nbias pbias vdd 0 pump
 Vhold hold 0 {vlock}
 Rsense vctrl hold 1 noisy=0
 Cw vctrl 0 {0.15f*wire}

@@ -36,7 +36,8 @@ Vicp2 icpcode2 0 {vdd*(floor(icp/4)-2*floor(icp/8))}
 Vicp3 icpcode3 0 {vdd*(floor(icp/8)-2*floor(icp/16))}
 Vicp4 icpcode4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
 Vicp5 icpcode5 0 {vdd*(floor(icp/32)-2*floor(icp/64))}
-Vicp6 icpcode6 0 {vdd*floor(icp/64)}
+Vicp6 icpcode6 0 {vdd*(floor(icp/64)-2*floor(icp/128))}
+Vicp7 icpcode7 0 {vdd*floor(icp/128)}
 Vpre preset 0 0
 * The logic raises the wide flag's clear a flip-flop's clock-to-output after each fall of the
 * reference and lowers it the same time after the next rise: 60 ps after the source's edge,
@@ -58,13 +59,14 @@ Ricp3 icpcode3 icp3 1k
 Ricp4 icpcode4 icp4 1k
 Ricp5 icpcode5 icp5 1k
 Ricp6 icpcode6 icp6 1k
+Ricp7 icpcode7 icp7 1k
 Rpre preset pre 1k
 Rsel0 preset sel0 1k
 Rsel1 preset sel1 1k
 Rwideclear wideclearing wide_clear 1k
 
 * LOOP
-Xpll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 pre sel0 sel1
+Xpll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 pre sel0 sel1
 + clk0 clk90 clk180 clk270 div vctrl vtune wide wide_clear vlow vhigh capture ds0 ds1 ds2 ds3 vdd 0 pll
 
 * SAMPLING SWITCHES

@@ -2,7 +2,7 @@ pump testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
-.options klu
+* SPARSE, because with KLU the DC sweeps found no operating point at ss and -40 C
 
 .subckt fixture_inverter in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=4
@@ -34,6 +34,7 @@ vc3 code3 0 dc 0
 vc4 code4 0 dc 0
 vc5 code5 0 dc 0
 vc6 code6 0 dc {vdd}
+vc7 code7 0 dc {vdd}
 Xc0 code0 icp0 vdd 0 fixture_inverter
 Xc1 code1 icp1 vdd 0 fixture_inverter
 Xc2 code2 icp2 vdd 0 fixture_inverter
@@ -41,9 +42,10 @@ Xc3 code3 icp3 vdd 0 fixture_inverter
 Xc4 code4 icp4 vdd 0 fixture_inverter
 Xc5 code5 icp5 vdd 0 fixture_inverter
 Xc6 code6 icp6 vdd 0 fixture_inverter
+Xc7 code7 icp7 vdd 0 fixture_inverter
 
 * BLOCK
-Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
+Xpump up upb dn dnb en vdd icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 vctrl nbias pbias vdd 0 pump
 vctl vctrl 0 dc {vdd/2}
 
 .control
@@ -59,10 +61,10 @@ set step = "$&step_now"
 set middle = "$&middle_now"
 set levels = ( low middle high )
 
-foreach code 0 32 63 64 127
+foreach code 0 32 63 64 127 128 255
   let bits = $code
   let k = 0
-  while k < 7
+  while k < 8
     if floor(bits/2)*2 ne bits
       alter vc$&k dc=0
     else
@@ -150,6 +152,7 @@ alter vc3 dc=$supply
 alter vc4 dc=$supply
 alter vc5 dc=0
 alter vc6 dc=$supply
+alter vc7 dc=$supply
 alter vup dc=0
 alter vdn dc=0
 tran 0.5p 21n 0 1p

@@ -31,7 +31,8 @@ vc2 code2 0 dc {vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
 vc3 code3 0 dc {vdd*(1 - (floor(code/8) - 2*floor(code/16)))}
 vc4 code4 0 dc {vdd*(1 - (floor(code/16) - 2*floor(code/32)))}
 vc5 code5 0 dc {vdd*(1 - (floor(code/32) - 2*floor(code/64)))}
-vc6 code6 0 dc {vdd*(1 - floor(code/64))}
+vc6 code6 0 dc {vdd*(1 - (floor(code/64) - 2*floor(code/128)))}
+vc7 code7 0 dc {vdd*(1 - floor(code/128))}
 Xc0 code0 icp0 vdd 0 fixture_inverter
 Xc1 code1 icp1 vdd 0 fixture_inverter
 Xc2 code2 icp2 vdd 0 fixture_inverter
@@ -39,9 +40,10 @@ Xc3 code3 icp3 vdd 0 fixture_inverter
 Xc4 code4 icp4 vdd 0 fixture_inverter
 Xc5 code5 icp5 vdd 0 fixture_inverter
 Xc6 code6 icp6 vdd 0 fixture_inverter
+Xc7 code7 icp7 vdd 0 fixture_inverter
 
 * BLOCK
-Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
+Xpump up upb dn dnb en en icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 vctrl nbias pbias vdd 0 pump
 vctl vctrl 0 dc {vdd/2}
 
 .control

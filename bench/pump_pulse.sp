@@ -36,7 +36,8 @@ Vicp2 icp2 0 {vdd*(floor(icp/4)-2*floor(icp/8))}
 Vicp3 icp3 0 {vdd*(floor(icp/8)-2*floor(icp/16))}
 Vicp4 icp4 0 {vdd*(floor(icp/16)-2*floor(icp/32))}
 Vicp5 icp5 0 {vdd*(floor(icp/32)-2*floor(icp/64))}
-Vicp6 icp6 0 {vdd*floor(icp/64)}
+Vicp6 icp6 0 {vdd*(floor(icp/64)-2*floor(icp/128))}
+Vicp7 icp7 0 {vdd*floor(icp/128)}
 
 Vpre pre 0 0
 Vsel0 sel0 0 0
@@ -45,7 +46,7 @@ Vsel1 sel1 0 0
 * BIAS, DETECTOR, PUMP, FILTER AND PRESET
 Xbias biasen pumpen nbias pbias pload ntail vdd 0 bias
 Xpfd ref div up upb dn dnb wide 0 vdd 0 pfd
-Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 icp6 pumpout nbias pbias vdd 0 pump
+Xpump up upb dn dnb pumpen biasen icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 pumpout nbias pbias vdd 0 pump
 Vsense pumpout vctrl 0
 Xfilter vctrl zero vtune vdd filter
 Xpreset pre sel0 sel1 vctrl zero vdd 0 preset

@@ -43,7 +43,8 @@ vc3 icp3 0 dc 0
 vc4 icp4 0 dc 0
 vc5 icp5 0 dc {vdd}
 vc6 icp6 0 dc 0
-Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
+vc7 icp7 0 dc 0
+Xpump up upb dn dnb en en icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 vctrl nbias pbias vdd 0 pump
 vctl vctrl 0 dc {vctrl}
 
 * The second edge pair on is read, after the bias and detector have settled. At tt the

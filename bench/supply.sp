@@ -20,7 +20,8 @@ Eicp2 icpcode2 0 vdd 0 {floor(icp/4)-2*floor(icp/8)}
 Eicp3 icpcode3 0 vdd 0 {floor(icp/8)-2*floor(icp/16)}
 Eicp4 icpcode4 0 vdd 0 {floor(icp/16)-2*floor(icp/32)}
 Eicp5 icpcode5 0 vdd 0 {floor(icp/32)-2*floor(icp/64)}
-Eicp6 icpcode6 0 vdd 0 {floor(icp/64)}
+Eicp6 icpcode6 0 vdd 0 {floor(icp/64)-2*floor(icp/128)}
+Eicp7 icpcode7 0 vdd 0 {floor(icp/128)}
 Ren enable en 1k
 Rb0 bit0 b0 1k
 Rb1 bit1 b1 1k
@@ -33,6 +34,7 @@ Ricp3 icpcode3 icp3 1k
 Ricp4 icpcode4 icp4 1k
 Ricp5 icpcode5 icp5 1k
 Ricp6 icpcode6 icp6 1k
+Ricp7 icpcode7 icp7 1k
 Rrstb rstb 0 1k
 Rnsel nsel 0 1k
 Rpre pre 0 1k
@@ -49,7 +51,7 @@ Rdnb dnb vdd 1k
 
 * CONTROL PATH
 Xbias en en nbias pbias pload ntail vdd 0 bias
-Xpump up upb dn dnb en icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd 0 pump
+Xpump up upb dn dnb en en icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 vctrl nbias pbias vdd 0 pump
 Xfilter vctrl zero vtune vdd filter
 Xpreset pre sel0 sel1 vctrl zero vdd 0 preset
 

@@ -1,4 +1,4 @@
-.subckt pll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 pre sel0 sel1
+.subckt pll ref biasen pumpen b0 b1 b2 b3 nsel0 nsel1 rstb icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 pre sel0 sel1
 + clk0 clk90 clk180 clk270 div vctrl vtune wide wide_clear vlow vhigh capture ds0 ds1 ds2 ds3 vdd vss
 
 * BIAS
@@ -6,7 +6,7 @@ Xbias biasen pumpen nbias pbias pload ntail vdd vss bias
 
 * DETECTOR AND PUMP
 Xpfd ref div up upb dn dnb wide wide_clear vdd vss pfd
-Xpump up upb dn dnb pumpen icp0 icp1 icp2 icp3 icp4 icp5 icp6 vctrl nbias pbias vdd vss pump
+Xpump up upb dn dnb pumpen biasen icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 vctrl nbias pbias vdd vss pump
 
 * FILTER AND PRESET
 Xfilter vctrl zero vtune vdd filter

@@ -2,7 +2,7 @@ import argparse
 import resource
 import sys
 
-from model import crossings, figures, fits, measure, plant_cases, ring, trim
+from model import crossings, enable, figures, fits, measure, plant_cases, ring, trim
 from model.bias_mismatch import bias_mismatch
 from model.jitter import NOISE_NODES, standalone
 from model.leakage import LIMIT_MV, pload_leakage, worst_shift
@@ -117,6 +117,9 @@ def figures_bench():
         print(f"icp_delivered_{label}_ua = {point['icp'] * point['delivery'] * 1e6:.3f}")
         print(f"code_{label}_edge_low = {min(point['edge_codes'])}")
         print(f"code_{label}_edge_high = {max(point['edge_codes'])}")
+        bottom, top = zip(*(trim.code_headroom(code) for code in point["edge_codes"]))
+        print(f"headroom_{label}_bottom_pct = {min(bottom) * 100:.1f}")
+        print(f"headroom_{label}_top_pct = {min(top) * 100:.1f}")
         print(f"bw_{label}_mhz = {point['fc'] / 1e6:.3f}")
         print(f"bw_{label}_edge_low_mhz = {point['fc_low'] / 1e6:.3f}")
         print(f"bw_{label}_edge_high_mhz = {point['fc_high'] / 1e6:.3f}")
@@ -131,6 +134,11 @@ def figures_bench():
     print(f"code_highest = {max(codes)}")
     print(f"code_edge_lowest = {min(min(point['edge_codes']) for point in points)}")
     print(f"code_edge_highest = {max(max(point['edge_codes']) for point in points)}")
+    edge_codes = sorted({code for point in points for code in point["edge_codes"]})
+    print(f"headroom_bottom_pct = {min(trim.code_headroom(code)[0] for code in edge_codes) * 100:.1f}")
+    print(f"headroom_top_pct = {min(trim.code_headroom(code)[1] for code in edge_codes) * 100:.1f}")
+    print(f"lowest_code_step_pct = {trim.lowest_code_step(edge_codes[0]) * 100:.2f}")
+    print(f"code_headroom_ok = {int(all(trim.headroom_ok(code) for code in edge_codes))}")
     for key, value in result.items():
         print(f"{key} = {value:.4g}", flush=True)
 
@@ -448,6 +456,14 @@ def pump_unit_bench():
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
+def pump_enable_bench():
+    figures = enable.enable_figures(Corner())
+    print(f"note: the references come up with the bias 1 ns in, the code is set {enable.CODE_LEAD_S * 1e9:g} ns "
+          f"before the close at {enable.CLOSE_S * 1e9:g} ns, and the close_ rows step the references at the close; each is read against a settled pump's same edge")
+    block_verdict(figures, enable.enable_verdict(figures))
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+
+
 def div_state_bench(fastest=False):
     figures = div_state_figures(Corner(), fastest)
     for key, value in figures.items():
@@ -496,7 +512,7 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
         "window": window_bench, "pfd-wide": wide_bench, "pfd-wide-sample": wide_sample_bench, "div-state": div_state_bench,
         "div-state-fast": lambda: div_state_bench(fastest=True),
-        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench, "technique": technique_bench}
+        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench, "pump-enable": pump_enable_bench, "technique": technique_bench}
 
 
 def main():

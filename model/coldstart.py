@@ -14,6 +14,7 @@ REFERENCE_S = 4e-9
 # SCHEDULE
 # The logic's fixed waits, which the model's count lengths add to.
 BIAS_CYCLES = 64
+CLOSE_CYCLES = 32  # the pump's references settle after the trim's last code step
 APPROXIMATION_COUNTS = 4  # at the centre tap, a fifth when the search ends at band 0
 BRACKET_COUNTS = 2  # the chosen band's end taps, and the next band's when it may hold the target
 QUIET_CYCLES = 4 * 32  # lock after four quiet windows
@@ -23,7 +24,7 @@ def shortest_schedule_us():
     """Reset release to the earliest lock that the search, slope counts and lock detector allow."""
     search = (APPROXIMATION_COUNTS + BRACKET_COUNTS) * (trim.SETTLE_CYCLES + trim.SEARCH_CYCLES)
     slope = 2 * (trim.SETTLE_CYCLES + trim.SLOPE_CYCLES)
-    return (BIAS_CYCLES + search + slope + QUIET_CYCLES) * REFERENCE_S * 1e6
+    return (BIAS_CYCLES + search + slope + CLOSE_CYCLES + QUIET_CYCLES) * REFERENCE_S * 1e6
 
 
 def check_schedule(times):

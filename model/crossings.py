@@ -174,7 +174,7 @@ def judge_pfd(log):
 # code 32, and within 5% of each other there. The unit current is meant to be a share
 # of vdd across a resistor of the filter's kind, so Icp R1 / vdd at code 32 must also
 # hold within 5% of typical.
-PUMP_CODES = (0, 32, 63, 64, 127)
+PUMP_CODES = (0, 32, 63, 64, 127, 128, 255)
 PUMP_TOLERANCE_PCT = 5
 
 

@@ -10,7 +10,7 @@ POINTS = 7
 RATIOS = {0: 8, 1: 9, 2: 10}  # nsel to divide-by-two edges a divider edge
 FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
 NUMBER_KEYS = ("temp_c", "vdd_v", "fref_hz", "icp_unit_a", "icp_fixed_codes", "pump_delivery", "pfd_reset_s",
-               "wide_threshold_s", "divider_delay_s", "bias_settle_s", "preset_tau_s")
+               "wide_threshold_s", "divider_delay_s", "bias_settle_s", "pump_settle_s", "preset_tau_s")
 
 
 class PlantError(ValueError):
@@ -38,7 +38,8 @@ def check_plant(data, name="plant"):
     need(isinstance(data, dict), "not a JSON object")
     for key in NUMBER_KEYS:
         need(isinstance(data.get(key), (int, float)), f"{key} missing or not a number")
-    for key in ("vdd_v", "fref_hz", "icp_unit_a", "pump_delivery", "wide_threshold_s", "bias_settle_s", "preset_tau_s"):
+    for key in ("vdd_v", "fref_hz", "icp_unit_a", "pump_delivery", "wide_threshold_s", "bias_settle_s", "pump_settle_s",
+                "preset_tau_s"):
         need(data[key] > 0, f"{key} must be positive")
     need(isinstance(data.get("corner"), str), "corner missing")
     need(isinstance(data.get("source"), str), "source missing")
@@ -253,6 +254,7 @@ class Plant:
         the wide flag's set intervals and the phase error of every edge pair that the detector closed."""
         # the charge that reaches the filter per second of phase error, not the DC current
         icp = (self.data["icp_fixed_codes"] + controls.icp) * self.data["icp_unit_a"] * self.data["pump_delivery"]
+        icp *= self.pump_ready()
         reset = self.data["pfd_reset_s"]
         events = sorted([(start, "ref")] + [(when, "div") for when in rises])
         pulses = []
@@ -281,6 +283,14 @@ class Plant:
             if flagged < end:
                 sets.append((flagged - start, end - start))
         return sorted(sets), errors
+
+    def pump_ready(self):
+        """The pump's share of its current; its references come up with the bias, to within 1%
+        at pump_settle_s."""
+        if self.bias_time is None:
+            return 0.0
+        settle = self.data["pump_settle_s"] / math.log(100)
+        return 1 - math.exp(-(self.time - self.bias_time) / settle)
 
     def open_pulses(self, now):
         return [(since, now) for since in (self.up_since, self.down_since) if since is not None]

@@ -35,7 +35,7 @@ TARGET = "make plant-cases"
 
 # NOMINAL SCHEMATIC VALUES
 FILTER = {"r1_ohm": 7e3, "c1_f": 9e-12, "c2_f": 0.2e-12, "r3_ohm": 3e3, "c3_f": 0.08e-12}
-ICP_UNIT_A = 1.25e-6      # at 0.70 V and rscale 1
+ICP_UNIT_A = 20e-6 / 24   # at 0.70 V and rscale 1
 # The first bias bench at ss had nbias at 90% 98.4 ns into its supply ramp and pload
 # settling with a 25 ns time constant. With the filter bypassed until the pump is enabled,
 # pload now comes within 2 mV 121 ns after enable at ss, inside the same 213 ns.

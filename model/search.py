@@ -213,5 +213,6 @@ def decision_plant(data, ratio, decision, side, cycles=SEARCH_CYCLES):
         curves.append(curve)
     result["f_hz"] = curves
     result["bias_settle_s"] = 1e-12
+    result["pump_settle_s"] = 1e-12
     result["preset_tau_s"] = 1e-12
     return result

@@ -29,14 +29,15 @@ def check_spacing(corner):
 
 
 # PUMP UNIT
-# Icp = (16 + code) units with the unit a fixed share of vdd across a resistor of the
-# filter's kind, 1.25 uA at 0.70 V against R1 = 7 kohm (the trim's gain in model/trim.py).
+# Icp = (24 + code) units with the unit a fixed share of vdd across a resistor of the
+# filter's kind, 20 uA over 24 units at 0.70 V against R1 = 7 kohm (the trim's gain in
+# model/trim.py).
 # The trim's gain is centred between the measured bandwidth extremes, and the pump's own
 # crossing check allows 5%, so the unit times R1 over vdd must hold its design value
 # within that 5%.
-UNIT_DESIGN = 1.25e-6 * 7.0e3 / 0.70
+UNIT_DESIGN = 20e-6 / 24 * 7.0e3 / 0.70
 UNIT_TOLERANCE = 0.05
-UNIT_CODES = (0, 32, 127)
+UNIT_CODES = (0, 32, 255)
 
 
 def unit_verdict(unit_a, r1_ohm, vdd):

@@ -1,6 +1,7 @@
 // Start-up sequence from reset to lock, with relock on loss.
 module sequencer #(
   parameter int BIAS_CYCLES = 64,
+  parameter int CLOSE_CYCLES = 32,   // the pump's references settle after the trim's last code step
   parameter int LOCK_CYCLES = 1024   // wait for lock before failing
 ) (
   input  logic       clk,
@@ -79,12 +80,15 @@ module sequencer #(
               end
             end
           TRIM:
-            if (!started && trim_done)
+            if (!started && trim_done) begin
               state <= trim_bad ? FAILED : CLOSE;
-          CLOSE: begin
-            state <= WAIT;
-            timer <= '0;
-          end
+              timer <= '0;
+            end
+          CLOSE:
+            if (timer == 11'(CLOSE_CYCLES - 1)) begin
+              state <= WAIT;
+              timer <= '0;
+            end
           WAIT:
             if (locked)
               state <= LOCKED;

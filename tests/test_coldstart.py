@@ -79,6 +79,17 @@ def test_weak_pump_slows_settling_and_lock(tmp_path):
     assert weak["lock_time_us"] > nominal["lock_time_us"]
 
 
+def test_slow_pump_references_slow_settling(tmp_path):
+    data = json.loads((CASES / "plant_tt.json").read_text())
+    data["pump_settle_s"] = 20e-6
+    slow_path = tmp_path / "plant_tt_slow_pump.json"
+    slow_path.write_text(json.dumps(data))
+
+    nominal = cold_start(CASES / "plant_tt.json", tmp_path / "nominal", ratios=(18,))[18]
+    slow = cold_start(slow_path, tmp_path / "slow", ratios=(18,))[18]
+    assert slow["settle_time_us"] > nominal["settle_time_us"]
+
+
 def test_cold_start_rejects_a_ratio_it_cannot_run(tmp_path):
     with pytest.raises(SimulationError):
         cold_start(CASES / "plant_tt.json", tmp_path / "run", ratios=(17,))

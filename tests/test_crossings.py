@@ -128,20 +128,20 @@ def test_pump_names_the_worst_deviation(changes, worst):
     assert crossings.judge_pump(pump(**changes), pump(), 1.0).failures == [f"{worst} off mid-window"]
 
 
-def test_pump_codes_span_the_seven_bit_trim():
+def test_pump_codes_span_the_eight_bit_trim():
     assert min(crossings.PUMP_CODES) == 0
     assert max(crossings.PUMP_CODES) == trim.ICP_CODES - 1
 
 
 def test_pump_top_code_is_judged():
-    verdict = crossings.judge_pump(pump(dn_dev_pct_code127=5.2), pump(), 1.0)
-    assert verdict.failures == ["dn at code 127 5.2% off mid-window"]
+    verdict = crossings.judge_pump(pump(dn_dev_pct_code255=5.2), pump(), 1.0)
+    assert verdict.failures == ["dn at code 255 5.2% off mid-window"]
 
 
-def test_pump_six_bit_log_fails():
-    six_bit = "\n".join(line for line in pump().splitlines() if not line.split(" =")[0].endswith(("code64", "code127")))
-    with pytest.raises(SimulationError, match="code64"):
-        crossings.judge_pump(six_bit, pump(), 1.0)
+def test_pump_seven_bit_log_fails():
+    seven_bit = "\n".join(line for line in pump().splitlines() if not line.split(" =")[0].endswith(("code128", "code255")))
+    with pytest.raises(SimulationError, match="code128"):
+        crossings.judge_pump(seven_bit, pump(), 1.0)
 
 
 @pytest.mark.parametrize("changes, worst", [

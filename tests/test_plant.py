@@ -15,7 +15,7 @@ def flat_plant(frequency=4.5e9, slope=0.0):
         "icp_unit_a": 1.25e-6, "icp_fixed_codes": 48, "pump_delivery": 1.0,
         "filter": {"r1_ohm": 7e3, "c1_f": 9e-12, "c2_f": 0.2e-12, "r3_ohm": 3e3, "c3_f": 0.08e-12},
         "pfd_reset_s": 65e-12, "wide_threshold_s": 0.2e-9, "divider_delay_s": 53e-12,
-        "bias_settle_s": 1e-12, "preset_tau_s": 10e-9, "source": "test",
+        "bias_settle_s": 1e-12, "pump_settle_s": 1e-12, "preset_tau_s": 10e-9, "source": "test",
     }
 
 

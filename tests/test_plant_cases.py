@@ -33,7 +33,7 @@ def test_corner_scales_resistors_and_capacitors_apart(tmp_path):
     assert case["filter"]["r1_ohm"] == pytest.approx(8400)
     assert case["filter"]["c1_f"] == pytest.approx(10.8e-12)
     # the pump's unit is vdd across a resistor of the filter's kind
-    assert case["icp_unit_a"] == pytest.approx(1.25e-6 * 0.665 / 0.70 / 1.2)
+    assert case["icp_unit_a"] == pytest.approx(20e-6 / 24 * 0.665 / 0.70 / 1.2)
     assert case["taps_v"] == pytest.approx([0.2, 0.3325, 0.465])
 
 
