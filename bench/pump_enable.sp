@@ -25,14 +25,15 @@ Xdn2 dnb dn vdd 0 fixture_inverter
 
 * ENABLES
 * The references come up with the bias at reference_on and the steering at close, each
-* through an inverter, as the code bits do.
-vrefen refen_in 0 pwl(0 {vdd} {reference_on} {vdd} {reference_on + 20p} 0)
+* through an inverter, as the code bits do. The operating point with the references off did
+* not converge at ff and -40 C, so they start on and go off at reference_off.
+vrefen refen_in 0 pwl(0 0 {reference_off} 0 {reference_off + 20p} {vdd} {reference_on} {vdd} {reference_on + 20p} 0)
 ven en_in 0 pwl(0 {vdd} {close} {vdd} {close + 20p} 0)
 Xrefen refen_in refen vdd 0 fixture_inverter
 Xen en_in en vdd 0 fixture_inverter
 
 * CODE
-* The code is zero until the trim's last quotient bit, two reference cycles before the close.
+* The code is zero until code_set, the trim's last quotient bit.
 vc0 code0 0 pwl(0 {vdd} {code_set} {vdd} {code_set + 20p} {vdd*(1 - (code - 2*floor(code/2)))})
 vc1 code1 0 pwl(0 {vdd} {code_set} {vdd} {code_set + 20p} {vdd*(1 - (floor(code/2) - 2*floor(code/4)))})
 vc2 code2 0 pwl(0 {vdd} {code_set} {vdd} {code_set + 20p} {vdd*(1 - (floor(code/4) - 2*floor(code/8)))})

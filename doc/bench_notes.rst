@@ -3917,3 +3917,51 @@ runs in weak inversion (gate-source 0.15 to 0.19 V at the crossing against a thr
 near 0.28 V) with 74 to 111 mV across the conducting device at the crossing, 2.2 to 3.3
 thermal voltages at 125 C. The least drain-source voltage over a cycle, at full steering,
 is 31 to 56 mV, where that device already carries the whole tail.
+
+KLU against SPARSE
+------------------
+Every transient deck runs on KLU since commit 4744537. The ``.noise`` decks
+(``jitter_bias``, ``jitter_noise``, ``jitter_pump``) and the DC decks (``pump_curve``,
+``switch_level``, ``pload_leakage``) keep SPARSE, and so does the pump's crossing deck
+``bench/pump.sp``, whose DC sweeps found no operating point at ss_cold on KLU (design
+failures, "Operating points on KLU"). We ran the whole loop, the vco bench and the
+quadrature bench at tt on commit 4744537 twice, once as committed and once with every
+``.options klu`` line taken out, side by side under the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - KLU
+     - SPARSE
+     - largest difference
+   * - lock phase error over the last 20 cycles
+     - 7.772 ps
+     - 7.772 ps
+     - 0.0007 ps, 0.015 ps over every cycle
+   * - frequency error
+     - -141.7 ppm
+     - -141.7 ppm
+     - 0.013 ppm from clk0's mean period over the last 400 edges
+   * - clk0's rising edges (853 in each run)
+     -
+     -
+     - 0.078 ps, a steady 0.05 ps over the last 400 edges
+   * - step error against the model
+     - 5.79%
+     - 5.78%
+     - 0.011%
+   * - 112 tuning points of the vco bench
+     -
+     -
+     - 0.0018% (band 2 at 0.20 V)
+   * - 22 quadrature cases, falling edges
+     - 3.178 deg
+     - 3.178 deg
+     - 0.0078 deg (seed 6 at 5.0 GHz)
+
+Both loop runs took the same 48,434 time points, so KLU changes the cost of each solve and
+not the steps. The CPU of each bench, KLU against SPARSE, was 23.9 against 28.2 minutes
+for the whole loop (0.85), 15.3 against 16.2 for the vco bench (0.95) and 19.3 against 20.2
+for the quadrature bench (0.96). The short quadrature runs scatter from 0.68 to 1.23 each,
+so only their totals mean anything.

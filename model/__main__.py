@@ -458,8 +458,9 @@ def pump_unit_bench():
 
 def pump_enable_bench():
     figures = enable.enable_figures(Corner())
-    print(f"note: the references come up with the bias 1 ns in, the code is set {enable.CODE_LEAD_S * 1e9:g} ns "
-          f"before the close at {enable.CLOSE_S * 1e9:g} ns, and the close_ rows step the references at the close; each is read against a settled pump's same edge")
+    print(f"note: the references start on, go off at 0.2 ns and come up with the bias at {enable.OFF_S * 1e9:g} ns; "
+          f"the code is set {enable.CODE_LEAD_S * 1e9:g} ns before the close at {enable.CLOSE_S * 1e9:g} ns; the close_ "
+          "rows step the references at the close; each is read against a settled pump's same edge")
     block_verdict(figures, enable.enable_verdict(figures))
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 

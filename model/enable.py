@@ -9,15 +9,17 @@ from model.spice import SimulationError, prepare, run_many
 # SEQUENCE
 # The sequencer closes the loop after its 64-cycle bias wait, the band search and the trim,
 # so a close at the end of the bias wait is earlier than any real one. The trim's last
-# quotient bit lands 32 reference cycles before the close, the sequencer's close wait, plus
-# the two cycles of its state changes. Without the wait the gate charge of the newly set
-# slices left the first pulse 2.5% off at ss (design failures, "Pump code set just before the close").
+# quotient bit lands 33 reference cycles before the close, the sequencer's 32-cycle close
+# wait and one cycle of its state change. The references start on, for an operating point,
+# and are off for OFF_S before they come up.
 REFERENCE_S = 4e-9
 BIAS_CYCLES = 64
 CLOSE_CYCLES = 32
-CLOSE_S = BIAS_CYCLES * REFERENCE_S
+OFF_S = 100e-9
+CLOSE_S = OFF_S + BIAS_CYCLES * REFERENCE_S
 CODE_LEAD_S = (CLOSE_CYCLES + 1) * REFERENCE_S
 SETTLE_S = 400e-9
+STOP_S = CLOSE_S + SETTLE_S
 SMOOTH_S = 2e-9  # the current is compared in 2 ns means, past the trap rule's step-to-step ripple
 
 # The first pulse after the close is read over one reference cycle from 2 ns on.
@@ -27,17 +29,20 @@ CODES = (64, trim.ICP_CODES - 1)
 WORKERS = 1  # signoff hands each bench command one core
 
 # The references come up with the bias ("bias"), or with the steering at the close as the
-# pump had them ("close"). In "settled" every enable is on from 1 ns and up or down itself
-# steps at the close, so it gives the same edge from a settled pump.
-ARRANGEMENTS = {"bias": (1e-9, CLOSE_S, 0.5e-9), "close": (CLOSE_S, CLOSE_S, 0.5e-9), "settled": (1e-9, 1e-9, CLOSE_S)}
+# pump had them ("close"). In "settled" every enable is on throughout and up or down itself
+# steps at the close, its code set from the start, so it gives the same edge from a settled
+# pump. Each is (reference_off, reference_on, close, drive_on, code_set).
+ARRANGEMENTS = {"bias": (0.2e-9, OFF_S, CLOSE_S, 0.5e-9, CLOSE_S - CODE_LEAD_S),
+                "close": (0.2e-9, CLOSE_S, CLOSE_S, 0.5e-9, CLOSE_S - CODE_LEAD_S),
+                "settled": (STOP_S + 1e-9, STOP_S + 2e-9, 1e-9, CLOSE_S, 0.5e-9)}
 
 
 def enable_job(corner, code, side, arrangement):
     folder = prepare(corner, f"pump_enable_{arrangement}_code{code}_{side}")
-    reference_on, close, drive_on = ARRANGEMENTS[arrangement]
+    reference_off, reference_on, close, drive_on, code_set = ARRANGEMENTS[arrangement]
     settings = {"code": code, "up_on": int(side == "up"), "dn_on": int(side == "dn"),
-                "reference_on": reference_on, "close": close, "drive_on": drive_on,
-                "code_set": CLOSE_S - CODE_LEAD_S, "stop": CLOSE_S + SETTLE_S}
+                "reference_off": reference_off, "reference_on": reference_on, "close": close,
+                "drive_on": drive_on, "code_set": code_set, "stop": STOP_S}
     return folder, "bench/pump_enable.sp", settings
 
 
