@@ -22,6 +22,18 @@ SETTLE_S = 400e-9
 STOP_S = CLOSE_S + SETTLE_S
 SMOOTH_S = 2e-9  # the current is compared in 2 ns means, past the trap rule's step-to-step ripple
 
+# The references' own settling, the latest that the close arrangement stays 1% or more off
+# the settled pump over codes 64 and 255 and both sides (make pump-enable at tt, ss and ff
+# on commit 2bba1b9). The plant files take it from the bias enable.
+PUMP_SETTLE_S = {"tt": 82e-9, "ss": 118e-9, "ff": 54e-9}
+
+
+def pump_settle(process):
+    if process not in PUMP_SETTLE_S:
+        raise SimulationError(f"no measured pump settling at {process}")
+    return PUMP_SETTLE_S[process]
+
+
 # The first pulse after the close is read over one reference cycle from 2 ns on.
 READ_S = (2e-9, 2e-9 + REFERENCE_S)
 LIMIT_PCT = 1.0

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from model import loopeq, measure, pulse, ring, trim, wide
+from model import enable, loopeq, measure, pulse, ring, trim, wide
 from model.spice import SimulationError, prepare, printed, run, run_many
 
 REFERENCE_HZ = 250e6
@@ -408,6 +408,7 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks, delivery):
         "wide_threshold_s": blocks["wide_threshold_s"],
         "divider_delay_s": blocks["divider_delay_s"],
         "bias_settle_s": blocks["bias_settle_s"],
+        "pump_settle_s": enable.pump_settle(corner.name),
         "preset_tau_s": blocks["preset_tau_s"],
         "source": source,
     }

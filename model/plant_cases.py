@@ -3,7 +3,7 @@ import csv
 import json
 from pathlib import Path
 
-from model import fits, pulse, trim
+from model import enable, fits, pulse, trim
 from model.ring import BANDS, TAP_MARGIN, WINDOW_MARGIN, WORKERS, read_steps, tuning_job, window_points
 from model.spice import ROOT, SimulationError, head_commit, printed, run_many
 from model.temperature import at_temperature
@@ -101,6 +101,7 @@ def plant_case(name, tuning_path, blocks, revision="unknown"):
         "wide_threshold_s": round(blocks["wide_threshold_s"], 15),
         "divider_delay_s": round(blocks["divider_delay_s"], 15),
         "bias_settle_s": BIAS_SETTLE_S,
+        "pump_settle_s": enable.pump_settle(process),
         "preset_tau_s": round(blocks["preset_tau_s"], 15),
         "source": f"written by {TARGET} on commit {revision}; tuning curves from {shown}; divider delay, "
                   f"detector reset and preset time constant from the block decks of make plant-blocks in "
@@ -116,7 +117,9 @@ def carried_case(name, path, blocks, revision):
     case = json.loads(path.read_text())
     case.update({key: round(value, 15) for key, value in blocks.items()})
     case["icp_fixed_codes"] = trim.ICP_FIXED_CODES
+    case["icp_unit_a"] = round(ICP_UNIT_A * CORNERS[name]["vdd"] / 0.70 / CORNERS[name]["rscale"], 12)
     case["pump_delivery"] = pulse.corner_delivery(CONDITIONS[name][0])
+    case["pump_settle_s"] = enable.pump_settle(CONDITIONS[name][0])
     earlier = case["source"].split(" || ")[-1]
     case["source"] = (f"written by {TARGET} on commit {revision} with {TUNING[name]} missing, so the tuning "
                       f"curves are carried from the previous file and may be of an earlier ring; block "
