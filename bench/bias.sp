@@ -2,7 +2,6 @@ bias testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
-.options klu
 
 * SUPPLIES
 * The bias has its own supply so that its current is read alone. Both ramp

@@ -2,7 +2,6 @@ bias settling after enable, with the next stages' loads
 .include corner.spice
 .include cells.spice
 .options method=trap
-.options klu
 
 * SUPPLY
 vcore vcore 0 dc {vdd}

@@ -59,7 +59,6 @@ Cs270 d270 0 50f
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
 * them, so every node carries 10 Gohm to ground for the operating point.
 .options method=trap rshunt=1e10
-.options klu
 .save v(ring4p) v(ring4n) v(vdd) v(pload) v(ntail)
 .save i(v.xvco.x1.vtail) i(v.xvco.x2.vtail) i(v.xvco.x3.vtail) i(v.xvco.x4.vtail)
 .tran 1p {tstop} 0 {maxstep}

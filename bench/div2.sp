@@ -2,7 +2,6 @@ div2 testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
-.options klu
 .param band=7 side=0.5
 
 .subckt sampling_switch gate middle vss

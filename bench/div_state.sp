@@ -3,7 +3,6 @@ div_state testbench
 .include cells.spice
 .include settings.spice
 .options method=trap
-.options klu
 .param fclock=2e9 select0=0 select1=0
 .csparam fast = {fast}
 .param refdelay=2.5e-9 refperiod=2.472136e-9

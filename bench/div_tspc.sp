@@ -2,7 +2,6 @@ div_tspc testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
-.options klu
 .param fclock=2e9 select0=0 select1=0
 
 * SUPPLIES

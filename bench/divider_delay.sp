@@ -3,7 +3,6 @@ TSPC divider clock-to-output delay at one ratio
 .include cells.spice
 .include settings.spice
 .options method=trap
-.options klu
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -79,7 +79,6 @@ Bdiv div 0 V = vdd/2*(1 + tanh(sin(2*pi*(v(phase) - delaycycles)/ratio)/0.01))
 * a smooth reference or 50 ps edges, and at 152 ns with ten times the iteration limit). With
 * gear it ran through. The ring here is a phase integrator, which gear's damping leaves alone.
 .options method=gear rshunt=1e10
-.options klu
 .include tolerance.spice
 .tran 1p {tstop} 0 {maxstep}
 

@@ -4,7 +4,6 @@ detector testbench
 * Every node carries 10 Gohm to ground. With the set-only wide flag the operating point
 * at -40 C otherwise failed (tt devices, pump ripple deck); the net charge moved 0.08%.
 .options method=trap rshunt=1e10
-.options klu
 
 .subckt fixture_inverter in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=2

@@ -2,7 +2,6 @@ detector wide flag into the logic's first flip-flop
 .include corner.spice
 .include cells.spice
 .options method=trap
-.options klu
 
 .subckt fixture_inverter in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=2

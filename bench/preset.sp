@@ -5,7 +5,6 @@ preset testbench
 * The select inverters' outputs hold about 0.1 fC, so the fine charge tolerance is needed for
 * the step control to see their edges at all (ff at wire = 1 stopped there without it).
 .options method=gear chgtol=1e-17
-.options klu
 
 .subckt fixture_inverter in out vdd vss
 NP out in vdd vdd pmos_lvt l=20n nfin=2

@@ -4,7 +4,6 @@ detector and pump charge into the filter for reference leads and lags at the tri
 .include settings.spice
 * Gear integration, as in the settling run, which stopped at reference edges with trapezoidal steps
 .options method=gear rshunt=1e10
-.options klu
 * The filter starts at the lock voltage and moves with the pulses, as in the settling run
 .ic v(vctrl)={vlock} v(vtune)={vlock} v(zero)={vlock}
 + v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd} v(xpfd.flag)=0 v(xpfd.flag_b)={vdd}

@@ -5,7 +5,6 @@ net pump charge per cycle behind the detector, reference and divider aligned
 * Every node carries 10 Gohm to ground. With the set-only wide flag the operating point
 * at -40 C otherwise failed (tt devices, pump ripple deck); the net charge moved 0.08%.
 .options method=trap rshunt=1e10
-.options klu
 * The detector starts idle. Its reset loop has no stable DC state of its own, and
 * at ff the operating point does not converge without one.
 .ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd} v(xpfd.flag)=0 v(xpfd.flag_b)={vdd}

@@ -101,7 +101,6 @@ Cs270 d270 0 50f
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
 * them, so every node carries 10 Gohm to ground for the operating point.
 .options method=trap rshunt=1e10
-.options klu
 .tran 1p {tstop} {tsettle} {maxstep}
 
 .control

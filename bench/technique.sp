@@ -140,7 +140,6 @@ Xs270 clk270 half 0 sampling_switch
 .ic v(xvco.ring1p)={vdd} v(xvco.ring1n)={vdd-0.2}
 
 .options method=trap rshunt=1e10 reltol=3e-3
-.options klu
 .tran 1p {tstop} 0 {maxstep}
 
 .control

@@ -2,7 +2,6 @@ window testbench
 .include corner.spice
 .include cells.spice
 .options method=trap
-.options klu
 
 * At -40 C the middle node of each comparator's idle hysteresis leg, and most nodes of
 * the disabled block, are held by leakage alone, and the operating point at ff ran to

@@ -3920,11 +3920,12 @@ is 31 to 56 mV, where that device already carries the whole tail.
 
 KLU against SPARSE
 ------------------
-Every transient deck runs on KLU since commit 4744537. The ``.noise`` decks
-(``jitter_bias``, ``jitter_noise``, ``jitter_pump``) and the DC decks (``pump_curve``,
-``switch_level``, ``pload_leakage``) keep SPARSE, and so does the pump's crossing deck
-``bench/pump.sp``, whose DC sweeps found no operating point at ss_cold on KLU (design
-failures, "Operating points on KLU"). We ran the whole loop, the vco bench and the
+The whole loop deck (``bench/loop.sp``), the vco deck and the quadrature deck run on KLU,
+and so does the pump enable deck, at the fine charge tolerance. Every other deck keeps
+SPARSE. KLU went on every transient deck in commit 4744537, but its operating points and
+time steps failed on three decks where SPARSE runs (design failures, "Operating points on
+KLU"), and the block decks that remain are too short for KLU to save much, so they went
+back to SPARSE until each is run on KLU at every corner and crossing. We ran the whole loop, the vco bench and the
 quadrature bench at tt on commit 4744537 twice, once as committed and once with every
 ``.options klu`` line taken out, side by side under the same load.
 

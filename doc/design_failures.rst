@@ -1516,3 +1516,37 @@ error there was 5.8%, inside its row, but an undershoot that sits near the limit
 few picoseconds into eight cycles. The run's length now takes the model's settling within
 20 ps, which reads cycle 17 on the same errors. The phase and settling rows still read
 25 ps.
+
+Operating points on KLU
+-----------------------
+With ``.options klu`` on every transient deck (commit 4744537), three decks stopped where
+SPARSE runs:
+
+- ``make crossings BLOCK=pump`` on the eight-bit pump stopped at ss_cold, ff_hot_low and
+  ff_passives_high with "source stepping failed" in the DC sweeps of ``bench/pump.sp``.
+  The same deck at ss_cold on SPARSE ran through.
+- The model bench at ss stopped in ``bench/bias_settle.sp`` with a time step too small at
+  the enable edge (node en). SPARSE ran it, and so did KLU at ``chgtol=1e-17``, with the
+  same settling (74.3 and 121.2 ns).
+- The pump enable deck found no operating point with the references off at ff on either
+  solver, so its references start on and go off 0.2 ns in, 100 ns before they come up.
+
+KLU takes the same steps as SPARSE where both run (bench notes, "KLU against SPARSE"), but
+it converges less often on operating points and on edges that carry little charge. KLU
+stays on the loop, vco, quadrature and pump enable decks. The other decks keep SPARSE.
+
+Pump enable deck at the default charge tolerance
+-------------------------------------------------
+``make pump-enable`` at ss stopped with a time step too small at the steering's enable
+edge, on SPARSE and on KLU alike. The enable's inverters hold little charge, as the
+detector's do in the loop decks, so the deck runs at ``chgtol=1e-17``.
+
+Pump charge after the eighth bit
+--------------------------------
+The eighth bit needs a unit under 3% of the lowest trimmed Icp, so the slices run at
+0.83 uA a bottom fin instead of 1.25 uA, with the same fins a unit. The slice tops on the
+sink and source nodes grow from 572 to 1116 fins. ``make pump-pulse`` at the trimmed lock
+point reads the delivered share at 0.882, 0.918 and 0.873 at tt, ss and ff (codes 52, 181
+and 21, pump of commit 2bba1b9) against 0.936, 0.952 and 0.934 before, and its spread at
+4.77%, 5.17% and 6.78% against 5.07%, 5.53% and 6.25%. The trim gain was kept at 1035, so
+every loop's gain falls by about 5% with the share.

@@ -66,7 +66,7 @@ Fits
        each band is run once for all three ratios
    * - pump currents
      - ``bench/pump_curve.sp``
-     - up and down against vctrl at codes 0, 127 and every trimmed code; the unit current
+     - up and down against vctrl at codes 0, 255 and every trimmed code; the unit current
        is the least-squares fit of (24 + code) times a unit at vdd/2
    * - detector reset and net charge
      - ``bench/pump_ripple.sp``
@@ -105,7 +105,19 @@ bandwidth and margin rows take the lowest and highest of those codes at each poi
 the centre count's edge can also move the lock point into the other half window. The
 bench prints the same figures for the band that the search keeps at each ratio
 (``bw_chosen_min_mhz`` and ``bw_chosen_max_mhz``), beside the rows over every band. The
-spur scales the detector bench's charge (taken at code 32) by (16 + code)/48.
+spur scales the detector bench's charge (taken at code 32) by (24 + code)/56.
+
+The pump's eight-bit code keeps room for the trim. Icp is (24 + code) units of 0.83 uA at
+0.70 V, so the share of Icp that a code can still move down is code/(24 + code) and up is
+(255 - code)/(24 + code), and one code's step is 1/(24 + code). The corners ask for about
+40 to 225 units, which is the seven-bit codes 11 to 127 of the clean-clone run on commit
+dd95c60 at 1.5 new units an old one (codes 16 to 201). Code 16 steps Icp by 2.5%
+and keeps 40% below it, and code 201 keeps 24% above it. Seven bits at this unit would
+stop at 151 units, and at the old 1.25 uA unit the lowest point stepped by 3.7%. The
+bench prints ``headroom_*_bottom_pct`` and ``headroom_*_top_pct`` for every point over
+the codes that the count's edge gives, the least of each over all points, the lowest
+code's step (``lowest_code_step_pct``) and ``code_headroom_ok``, which needs 10% each way
+and a step under 3%.
 
 Every loop that the bench builds for a row takes the charge that the pump delivers into
 the filter per second of phase error, never its DC current alone. The bench runs the

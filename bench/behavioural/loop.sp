@@ -86,7 +86,6 @@ Bdiv div 0 V = vdd/2*(1 + tanh(sin(2*pi*v(ph)/ndiv)/0.01))
 + v(ph)={ndiv - f0*(tdref + 15p + tlead)}
 
 .options method=trap
-.options klu
 
 .control
 set wr_singlescale
