@@ -239,7 +239,7 @@ def test_passive_scales(tmp_path):
 
 KEYS = {"corner", "temp_c", "vdd_v", "fref_hz", "taps_v", "window_v", "vtune_v", "f_hz", "icp_unit_a",
         "icp_fixed_codes", "pump_delivery", "filter", "pfd_reset_s", "wide_threshold_s", "divider_delay_s", "bias_settle_s",
-        "preset_tau_s", "source"}
+        "pump_settle_s", "preset_tau_s", "source"}
 
 
 def test_plant_keys_and_shape():
