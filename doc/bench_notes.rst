@@ -1895,7 +1895,8 @@ The curves are the schematic's tuning runs at the ``vco`` bench's seven points:
        current ring, so ``make plant-cases`` fails until it is
 
 The passives are R1 7 kOhm, C1 9 pF, C2 0.2 pF, R3 3 kOhm and C3 0.08 pF scaled by the
-corner's rscale and cscale, and the icp unit is 1.25 uA times vdd/0.70 V over rscale.
+corner's rscale and cscale, and the icp unit is 20/24 uA times vdd/0.70 V over rscale (1.25 uA
+before the eighth code bit).
 From -40 to 125 C a band's centre-tap frequency moves about 12% on the earlier ring
 (band 7, 4.118 to 4.631 GHz).
 
@@ -3106,9 +3107,10 @@ where that could be done without losing a figure.
 - The planted faults are aimed at short checks at tt. ``make spacing-check`` runs band 8
   at the low tap, the middle and the high tap and fails when the worst nominal spacing
   passes the ``quadrature_nominal`` limit (0.09 deg, 0.9 CPU-minutes; 33.7 deg with the
-  converters on cell 3). ``make pump-unit`` runs the pump at codes 0, 32 and 127 and
-  fails when its unit times R1 over vdd is more than 5% off the design's 0.0125 (-3.5% at
-  tt, 0.3 CPU-minutes; +92% with the sink's diode at half its fins).
+  converters on cell 3). ``make pump-unit`` runs the pump at codes 0, 32 and 255 and
+  fails when its unit times R1 over vdd is more than 5% off the design's 0.00833 (0.0125
+  before the eighth code bit; on the seven-bit pump -3.5% at tt, 0.3 CPU-minutes, and +92%
+  with the sink's diode at half its fins).
 - The supply bench settles for 12 ns and fits two ripple periods. On the lock points of
   the clean-clone run on commit d15de79 at tt it read 1.585 and 1.436 ps at 4.0 and
   5.0 GHz against 1.531 and 1.359 ps with 25 ns and three periods, in 58% of the time.

@@ -32,7 +32,7 @@ environment must be activated before `make`.
  bias (constant-gm, K = 16, weak inversion) ──► pload diode ──► 300 kΩ / 10 pF low-pass ──► the ring's triode loads (gates only)
                                        ──► ntail ──► swing control (load replica + amplifier) ──► nswing: ring tails
                                        ──► nbias: pump's amplifier, ÷2, converters
- pump unit: 2/7 vdd across a resistor of the filter's kind, Icp = (16 + code) units, code 0 to 127
+ pump unit: 2/7 vdd across a resistor of the filter's kind over 24 unit fins, Icp = (24 + code) units, code 0 to 255
  logic (rtl/, on refclk) ◄── wide flag (PFD), vlow/vhigh (window comparators on vctrl), div_capture and div_state (TSPC state capture)
                          ──► band, icp, nsel, preset tap, enables; registers over APB
 ```
