@@ -316,15 +316,6 @@ def preset_time_constant(log):
     return max(taus)
 
 
-def preset_tau(settle_s, vdd):
-    """The older reading, from a 2 mV band and a step of vdd - 0.4 V. make plant-cases still
-    calls it, and it reads 12 to 16% longer than preset_time_constant."""
-    step = vdd - 2 * ring.TAP_MARGIN
-    if settle_s <= 0:
-        raise SimulationError(f"preset settling time {settle_s} s is not positive")
-    return settle_s / np.log(step / 0.002)
-
-
 def divider_delay(path, vdd):
     """Divider output edge against the clock edge that launched it, from the second
     output edge on."""

@@ -188,7 +188,7 @@ def block_constants(corner, celsius=None):
     return {
         "divider_delay_s": fits.divider_delay(jobs["divider"][0] / "divider.txt", corner.vdd),
         "pfd_reset_s": printed(logs["charge_centre"], "reset_width_ps") * 1e-12,
-        "preset_tau_s": fits.preset_tau(printed(logs["preset"], "settle_ns") * 1e-9, corner.vdd),
+        "preset_tau_s": fits.preset_time_constant(logs["preset"]),
         "wide_threshold_s": fits.wide_threshold(corner),
     }
 

@@ -187,13 +187,9 @@ def test_preset_fit_takes_the_later_node():
     assert fits.preset_time_constant(preset_log(3e-9, 0.2, 0.5, zero_tau=4e-9)) == pytest.approx(4e-9, rel=0.01)
 
 
-def test_older_reading_misses_the_known_exponential():
-    # A 2 mV band and a step of vdd - 0.4 V read the same runs 12 to 16% long.
-    for tau, low, high, vdd in ((3.6e-9, 0.2, 0.5, 0.7), (2.1e-9, 0.21, 0.525, 0.735), (5.6e-9, 0.19, 0.475, 0.665)):
-        log = preset_log(tau, low, high)
-        settle = float(log.split("settle_vctrl_ns = ")[1].split()[0]) * 1e-9
-        assert fits.preset_tau(settle, vdd) / tau - 1 > 0.10
-        assert fits.preset_time_constant(log) == pytest.approx(tau, rel=0.01)
+def test_preset_fit_recovers_known_exponentials_at_each_corner():
+    for tau, low, high in ((3.6e-9, 0.2, 0.5), (2.1e-9, 0.21, 0.525), (5.6e-9, 0.19, 0.475)):
+        assert fits.preset_time_constant(preset_log(tau, low, high)) == pytest.approx(tau, rel=0.01)
 
 
 @pytest.mark.parametrize("change", [
