@@ -3108,9 +3108,9 @@ where that could be done without losing a figure.
   at the low tap, the middle and the high tap and fails when the worst nominal spacing
   passes the ``quadrature_nominal`` limit (0.09 deg, 0.9 CPU-minutes; 33.7 deg with the
   converters on cell 3). ``make pump-unit`` runs the pump at codes 0, 32 and 255 and
-  fails when its unit times R1 over vdd is more than 5% off the design's 0.00833 (0.0125
-  before the eighth code bit; on the seven-bit pump -3.5% at tt, 0.3 CPU-minutes, and +92%
-  with the sink's diode at half its fins).
+  fails when its unit times R1 over vdd is more than 5% off the design's 0.00833 (+0.7% at
+  tt on commit eda965b, 0.1 CPU-minutes, and +100% with the sink's diode at half its fins,
+  the planted fault).
 - The supply bench settles for 12 ns and fits two ripple periods. On the lock points of
   the clean-clone run on commit d15de79 at tt it read 1.585 and 1.436 ps at 4.0 and
   5.0 GHz against 1.531 and 1.359 ps with 25 ns and three periods, in 58% of the time.
