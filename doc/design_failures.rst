@@ -1550,3 +1550,14 @@ point reads the delivered share at 0.882, 0.918 and 0.873 at tt, ss and ff (code
 and 21, pump of commit 2bba1b9) against 0.936, 0.952 and 0.934 before, and its spread at
 4.77%, 5.17% and 6.78% against 5.07%, 5.53% and 6.25%. The trim gain was kept at 1035, so
 every loop's gain falls by about 5% with the share.
+
+Pump code set just before the close
+-----------------------------------
+The trim's code is final two reference cycles before the sequencer enables the steering.
+With the references up from the bias, ``make pump-enable`` at ss with the code set 8 ns
+before the close read the first pulse at code 255 on the down side 2.16% under a settled
+pump's, and it came within 1% only 14 ns after the close. The newly set slices' bottom
+gates draw their charge from nref and pref, whose 2 pF bypasses then recover. The
+sequencer now holds the preset for 32 more cycles after the trim (``CLOSE_CYCLES``), and
+the same run reads every first pulse within 0.04% at ss, 0.07% at tt and 0.21% at ff. The
+cold start's schedule grows by 128 ns, and the plant files' worst lock time is 4.136 us.
