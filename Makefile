@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-half-step loop-two-run \
 	plant-temperature plant-blocks plant-cases logic bringup jitter window pfd-wide pfd-wide-sample wide-thresholds div-state div-state-fast pload-leakage phase-noise-plot dwell-check bias-mismatch \
-	spacing-check quadrature-shares pump-unit pump-enable pump-pulse pump-delivery tuning-step agreement wireload technique datasheet
+	spacing-check quadrature-shares pump-unit pump-enable preset-parked pump-pulse pump-delivery tuning-step agreement wireload technique datasheet
 
 vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -155,6 +155,14 @@ spacing-check pump-unit:
 # The pump's current after its enables, the references with the bias and the steering at the
 # close, at ss unless CORNER is given. signoff sim exits 1 here because the loop bench's own
 # rows are not printed, so the job's own verdict line is checked.
+# The preset bench with the bias and the parked pump on vctrl, beside the same bench without
+# them, at ss unless CORNER is given; the job's own verdict line is checked, as above.
+preset-parked: CORNER = ss
+preset-parked:
+	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+	grep -E "^(parked|shift)_|^(failures|verdict|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^verdict: pass" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
+
 pump-enable: CORNER = ss
 pump-enable:
 	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)

@@ -1,6 +1,7 @@
 preset testbench
 .include corner.spice
 .include cells.spice
+.include settings.spice
 * With trap the step control failed at ff on the select edges at 300 ns; gear runs through.
 * The select inverters' outputs hold about 0.1 fC, so the fine charge tolerance is needed for
 * the step control to see their edges at all (ff at wire = 1 stopped there without it).
@@ -27,6 +28,19 @@ Xsel1 sel1_in sel1 vdd 0 fixture_inverter
 * BLOCK AND FILTER
 Xpreset pre sel0 sel1 vctrl zero vdd 0 preset
 Xfilter vctrl zero vtune vdd filter
+
+* PUMP, PARKED (parked = 1, make preset-parked)
+* As during the band search: the bias and the pump's references are up, the steering is
+* parked (en low) and the pump's own enable keeps pload's filter bypass shorted. Up and dn
+* are both held on, and the code is 255, so every slice and both switches' leakage load
+* vctrl while the preset holds it and after it lets go. They draw from a supply of their
+* own, so vdd's current stays the preset's. The model's preset run (parked = 0) leaves them
+* out, because they move its figures by microvolts and cost it three times its CPU.
+.if (parked == 1)
+vddp vddp 0 {vdd}
+Xbias vddp 0 nbias pbias pload ntail vddp 0 bias
+Xpump vddp 0 vddp 0 0 vddp vddp vddp vddp vddp vddp vddp vddp vddp vctrl nbias pbias vddp 0 pump
+.endif
 
 * LEAKAGE PROBE
 * Rhold is open through the transient. The operating points after it close it, so

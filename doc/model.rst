@@ -78,10 +78,16 @@ Fits
    * - bias settling
      - ``bench/bias_settle.sp``
      - the later of nbias within 1% and pload within 2 mV after enable
+   * - pump settling
+     - ``bench/pump_enable.sp``, read from ``model/enable.py``
+     - the time after its references come up that the pump takes to stay within 1% of a
+       settled pump's current, the latest over codes 64 and 255, up and down, from ``make
+       pump-enable`` at tt, ss and ff; the plant starts it at the bias enable
    * - preset time constant
      - ``bench/preset.sp``
-     - settling from the low to the high tap within 2 mV on its 4 pF, divided by
-       ln(0.3 V / 2 mV)
+     - read as the bench reads it: for vctrl and the zero node, the time to come within
+       1 mV of the high tap after the step from the level held at the low tap, divided by
+       ln of that step over what is left of it at 1 mV, and the later of the two
    * - filter
      - the netlist text of the filter subcircuit
      - R1, C1, C2, R3 and C3 times the corner's rscale and cscale

@@ -465,6 +465,15 @@ def pump_enable_bench():
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
+def preset_parked_bench():
+    corner = Corner()
+    figures, verdict = enable.preset_parked(corner)
+    print("note: parked_ figures are the preset bench's with the bias and the parked pump on vctrl (code 255, up and "
+          "dn held on); shift_ figures are those less the same bench's without them")
+    block_verdict(figures, verdict)
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
+
+
 def div_state_bench(fastest=False):
     figures = div_state_figures(Corner(), fastest)
     for key, value in figures.items():
@@ -513,7 +522,7 @@ JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_
         "jitter": jitter_bench, "pload-leakage": pload_leakage_bench, "bias-mismatch": bias_mismatch_bench,
         "window": window_bench, "pfd-wide": wide_bench, "pfd-wide-sample": wide_sample_bench, "div-state": div_state_bench,
         "div-state-fast": lambda: div_state_bench(fastest=True),
-        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench, "pump-enable": pump_enable_bench, "technique": technique_bench}
+        "spacing-check": spacing_check_bench, "pump-unit": pump_unit_bench, "pump-enable": pump_enable_bench, "preset-parked": preset_parked_bench, "technique": technique_bench}
 
 
 def main():

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 
 from model import trim
-from model.crossings import Verdict
-from model.spice import SimulationError, prepare, run_many
+from model.crossings import Verdict, judge_preset
+from model.spice import SimulationError, prepare, printed, run_many
 
 # SEQUENCE
 # The sequencer closes the loop after its 64-cycle bias wait, the band search and the trim,
@@ -130,3 +130,39 @@ def enable_verdict(figures):
     name = worst[:-len("_first_pulse_pct")]
     failures = [f"{name} first pulse {errors[worst]:+.2f}% off the settled pump's"] if abs(errors[worst]) > LIMIT_PCT else []
     return Verdict(failures, f"worst first pulse {errors[worst]:+.2f}% ({name})")
+
+
+# PRESET WITH THE PUMP PARKED
+# The preset bench with the bias and the parked pump on vctrl (parked = 1) beside the model's
+# preset run without them, at the same corner. The parked run is judged as the preset is at
+# the crossings: its taps, vctrl held within PRESET_HELD_MV of each tap and the far step
+# settled within PRESET_SETTLE_NS.
+PRESET_FIGURES = ("held_low_error_mv", "held_centre_error_mv", "held_high_error_mv",
+                  "zero_low_error_mv", "zero_centre_error_mv", "zero_high_error_mv", "settle_ns")
+
+
+def parked_jobs(corner):
+    return {parked: (prepare(corner, f"preset_parked{parked}"), "bench/preset.sp", {"parked": parked})
+            for parked in (0, 1)}
+
+
+def parked_figures(logs):
+    """The parked run's preset figures and their shift from the run without the pump, from
+    the two runs' printouts keyed by parked = 0 and 1."""
+    figures = {}
+    for name in PRESET_FIGURES:
+        alone, parked = (printed(logs[key], name) for key in (0, 1))
+        figures[f"parked_{name}"] = parked
+        figures[f"shift_{name}"] = parked - alone
+    return figures
+
+
+def parked_verdict(logs, vdd):
+    verdict = judge_preset(logs[1], vdd)
+    return Verdict(verdict.failures, f"with the pump parked: {verdict.summary}")
+
+
+def preset_parked(corner):
+    jobs = parked_jobs(corner)
+    logs = dict(zip(jobs, run_many(list(jobs.values()), WORKERS)))
+    return parked_figures(logs), parked_verdict(logs, corner.vdd)

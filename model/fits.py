@@ -340,7 +340,7 @@ def detector_reset(corner):
 def block_jobs(corner):
     jobs = {
         "bias": (prepare(corner, "block_bias"), "bench/bias_settle.sp", {}),
-        "preset": (prepare(corner, "block_preset"), "bench/preset.sp", {}),
+        "preset": (prepare(corner, "block_preset"), "bench/preset.sp", {"parked": 0}),
     }
     for name, vctrl in zip(("low", "centre", "high"), (ring.TAP_MARGIN, corner.vdd / 2, corner.vdd - ring.TAP_MARGIN)):
         jobs[f"charge_{name}"] = charge_job(corner, name, vctrl)

@@ -62,3 +62,39 @@ def test_garbled_table_fails(tmp_path):
         enable.read_enable(path)
     with pytest.raises(SimulationError, match="no such file"):
         enable.read_enable(tmp_path / "missing.txt")
+
+
+# PRESET WITH THE PUMP PARKED
+
+def preset_log(vdd=0.665, **changes):
+    values = {"tap_low_v": 2 / 7 * vdd, "tap_centre_v": vdd / 2, "tap_high_v": 5 / 7 * vdd,
+              "held_low_error_mv": 0.001, "held_centre_error_mv": 0.002, "held_high_error_mv": -0.002,
+              "zero_low_error_mv": 0.001, "zero_centre_error_mv": 0.001, "zero_high_error_mv": -0.003,
+              "settle_vctrl_ns": 25.7, "settle_zero_ns": 27.4, "settle_ns": 27.4, **changes}
+    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
+
+
+def test_parked_pump_that_holds_passes_and_prints_its_shift():
+    logs = {0: preset_log(), 1: preset_log(held_high_error_mv=0.005)}
+    figures = enable.parked_figures(logs)
+    assert figures["shift_held_high_error_mv"] == pytest.approx(0.007)
+    assert figures["parked_settle_ns"] == pytest.approx(27.4)
+    assert enable.parked_verdict(logs, 0.665).passed
+
+
+def test_parked_pump_that_pulls_vctrl_off_its_tap_fails():
+    # A parked pump leaking into vctrl drags the held centre tap 3 mV off.
+    logs = {0: preset_log(), 1: preset_log(held_centre_error_mv=-3.0)}
+    verdict = enable.parked_verdict(logs, 0.665)
+    assert not verdict.passed
+    assert "centre tap held -3.00 mV off" in verdict.failures[0]
+
+
+def test_parked_pump_that_slows_the_step_fails():
+    logs = {0: preset_log(), 1: preset_log(settle_ns=80.0)}
+    assert not enable.parked_verdict(logs, 0.665).passed
+
+
+def test_parked_run_without_its_figures_fails():
+    with pytest.raises(SimulationError, match="no value for settle_ns"):
+        enable.parked_figures({0: preset_log(), 1: preset_log().replace("settle_ns = 27.4\n", "")})
