@@ -3968,3 +3968,46 @@ not the steps. The CPU of each bench, KLU against SPARSE, was 23.9 against 28.2 
 for the whole loop (0.85), 15.3 against 16.2 for the vco bench (0.95) and 19.3 against 20.2
 for the quadrature bench (0.96). The short quadrature runs scatter from 0.68 to 1.23 each,
 so only their totals mean anything.
+
+Pump references with the bias
+-----------------------------
+The pump's unit reference, nref, pref, their bypasses and the dump buffer come up with the
+bias (port ``refen``, the PLL's ``biasen``); only the steering waits for the close (``en``,
+the PLL's ``pumpen``), parked into the dump while it waits. ``make pump-enable`` runs a
+copy of the pump curve deck (``bench/pump_enable.sp``) with vctrl held at vdd/2 and up or
+down held on, at codes 64 and 255. The references come up 100 ns into the run, the code is
+set 33 reference cycles before the close and the loop closes 64 cycles after the
+references, the end of the sequencer's bias wait and earlier than any real close. Each
+first pulse, the mean current over one reference cycle from 2 ns after the close, is read
+against a settled pump's same edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - make pump-enable on commit 2bba1b9
+     - tt
+     - ss
+     - ff
+   * - worst first pulse, references with the bias
+     - 0.07%
+     - 0.04%
+     - 0.21%
+   * - references stepped at the close (the pump as it was): time to stay within 1%
+     - 82 ns
+     - 118 ns
+     - 54 ns
+
+The limit is 1%. The second row is the references' own settling, which the plant files
+take as ``pump_settle_s`` from the bias enable. The deck runs on KLU at the fine charge
+tolerance (design failures, "Pump enable deck at the default charge tolerance") and the
+job took 2.5 CPU-minutes a corner. With the code set 8 ns before the close at ss, code
+255's down current read 2.16% off at the first pulse and came within 1% 14 ns later
+(design failures, "Pump code set just before the close"), so the sequencer waits 32 cycles
+after the trim.
+
+``make preset-parked`` runs the preset bench twice at one corner, as the model runs it and
+with the bias and the parked pump on vctrl (code 255, up and dn held on, ``parked = 1``).
+At ss on commit 68fab6f the parked pump moved the three held taps by -0.0002, 0.0002 and
+0.0072 mV, the zero node by at most 0.003 mV and the far step's settling by 0.017 ns (27.38
+ns), against the preset's 2 mV and 64 ns; it took 4.1 CPU-minutes. It was not run at tt or
+ff. The model's preset run leaves the pump out.
