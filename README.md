@@ -233,6 +233,8 @@ tuning devices near threshold at the high tap.
 | `make flow-layout` | `doc/logic_layout.png`, the routing layers of the last `make flow`, through KLayout's Python module in `$PYTHON_EXE` |
 | `make phase-noise-plot CORNER=ff` | copies the phase noise by source at N = 18 from the newest model run at the corner to `doc/` |
 | `make plots RUN="..."` | the lock transient and tuning curve PNGs of tt, ss and ff in `doc/` from a `signoff run`'s folder (`FOLDER=`, default `build/signoff/pangolin/spec`), each naming the run; with `TRANSIENTS=1 CORNERS=ff FOLDER=build/signoff/loop_ff/spec` the lock transient alone from `make loop` |
+| `make pump-enable` | the pump's current after its enables at ss unless CORNER is given, references up with the bias and the steering at the close, codes 64 and 255, up and down: each first pulse within 1% of a settled pump's |
+| `make preset-parked` | the preset bench at ss unless CORNER is given, as the model runs it and with the bias and the parked pump on vctrl: the taps held within 2 mV and the far step settled within 64 ns with the pump parked, and the shift that the pump makes |
 | `make pump-pulse CORNER=tt` | the loop's detector, pump, filter and preset at the trimmed code and lock voltage, vctrl free, the charge into the filter for leads and lags of 20, 50, 100 and 200 ps against Icp t, its spread about the middle and the delivered share within 50 ps of zero |
 | `make pump-delivery` | `model/pump_delivery.json`, each corner's delivered share for the plant files, from the last `make pump-pulse` at tt, ss and ff |
 | `make tuning-step CORNER=tt` | vtune stepped by 10 mV either way at the lock point on the ring deck, the ring's own response read period by period for 10 ns |
@@ -357,6 +359,8 @@ misses the 240 and the per-corner 30; no run was cut to hide it (signoff/pending
 | other target | CPU-minutes | measured in |
 |---|---|---|
 | `make spacing-check`, `make pump-unit` | 0.9 and 0.3 | tt |
+| `make pump-enable` | 2.5 a corner | tt, ss and ff, commit 2bba1b9 |
+| `make preset-parked` | 4.1 | ss, commit 68fab6f, beside `make wireload` |
 | `make flow`, `make flow-place` | 14.5 to 17.0 (8.7 to 10.1 minutes on 2 cores), and 2.3 | commits 8ee816c and a7fe914, this session's machine, shared |
 | `make loop` (the whole loop) | 25.3 at tt, 20.1 at ss, 46.7 at ff (fine charge tolerance) | commit 0b2e68e, faster kind |
 | `make loop-half-step` | 38.6 | tt, commit 0b2e68e, faster kind |
