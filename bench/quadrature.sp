@@ -56,8 +56,9 @@ Xs270 clk270 half 0 sampling_switch
 
 * The divide-by-ten's stacked nodes float at DC at -40 C, where no leakage holds
 * them, so every node carries 10 Gohm to ground for the operating point.
+* SPARSE, not KLU: with KLU the first seed at 5.0 GHz at ff found no operating point
+* (design failures, "Operating points on KLU").
 .options method=trap rshunt=1e10
-.options klu
 .tran 1p {tstop} 0 {maxstep}
 
 .control

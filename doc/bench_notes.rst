@@ -3922,9 +3922,10 @@ is 31 to 56 mV, where that device already carries the whole tail.
 
 KLU against SPARSE
 ------------------
-The whole loop deck (``bench/loop.sp``), the vco deck and the quadrature deck run on KLU,
-and so does the pump enable deck, at the fine charge tolerance. Every other deck keeps
-SPARSE. KLU went on every transient deck in commit 4744537, but its operating points and
+The whole loop deck (``bench/loop.sp``) and the vco deck run on KLU, and so does the pump
+enable deck, at the fine charge tolerance. Every other deck keeps SPARSE. The quadrature
+deck ran on KLU until its first seed at 5.0 GHz found no operating point at ff (design
+failures, "Operating points on KLU"); the comparison below is from before that. KLU went on every transient deck in commit 4744537, but its operating points and
 time steps failed on three decks where SPARSE runs (design failures, "Operating points on
 KLU"), and the block decks that remain are too short for KLU to save much, so they went
 back to SPARSE until each is run on KLU at every corner and crossing. We ran the whole loop, the vco bench and the

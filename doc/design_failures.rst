@@ -1530,10 +1530,16 @@ SPARSE runs:
   same settling (74.3 and 121.2 ns).
 - The pump enable deck found no operating point with the references off at ff on either
   solver, so its references start on and go off 0.2 ns in, 100 ns before they come up.
+- In ``make wireload CORNER=ff`` on commit 68fab6f the quadrature bench at wire = 2, the
+  load that CI runs, stopped at the first seed at 5.0 GHz: KLU found a singular matrix at
+  nodes b2 and b3 (the band bits' sources) and no operating point ("source stepping
+  failed"). The same deck on SPARSE found its point by gmin stepping and ran through in 25
+  CPU-seconds. The comparison in the bench notes ran the quadrature deck at tt only. KLU had
+  saved 4% of the quadrature bench's CPU at tt, so the deck went back to SPARSE.
 
 KLU takes the same steps as SPARSE where both run (bench notes, "KLU against SPARSE"), but
 it converges less often on operating points and on edges that carry little charge. KLU
-stays on the loop, vco, quadrature and pump enable decks. The other decks keep SPARSE.
+stays on the loop, vco and pump enable decks. The other decks keep SPARSE.
 
 Pump enable deck at the default charge tolerance
 -------------------------------------------------
