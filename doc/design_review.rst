@@ -879,3 +879,83 @@ built in part, and those of R5-4, R5-6 and R5-12 are not built yet.
        to 127 at ss and 11 to 34 at ff, the count's edge included. ff keeps 11 codes of
        room at the bottom, but ss has none at the top (pending, ``pump_code_range``).
        ``bandwidth_high`` at ff is 17.23 MHz, not met (pending).
+
+Sixth review
+------------
+
+The clean-clone run on commit 071808f ended SIGNOFF OPEN with 28 of 32 specification items
+and the four faults caught, in 27.2 minutes and 163 CPU-minutes. The review read the pump
+netlist, the loop bench's deck, logs and CPU by run, the model's trim and loop equations,
+the pending list and ``.ci/run``, and ran the whole loop deck's first 20 ns at tt on KLU and
+on SPARSE. R6-1 to R6-4 are taken here; R6-5 to R6-10 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R6-1
+     - CI took 163 CPU-minutes on the faster kind, about 325 on the slower, which on two
+       cores is over CI's 120 minutes.
+     - serious
+     - Covered only as far as KLU goes: ``.options klu`` on the whole loop, vco and pump
+       enable decks. The other transient decks keep SPARSE, because KLU found no
+       operating point or stopped on an edge in the pump's crossing deck, the bias deck
+       and the quadrature deck (design failures, "Operating points on KLU"). The rest of
+       the CPU plan is not built.
+     - KLU against SPARSE at tt on commit 4744537: lock phase 7.772 ps on both, frequency
+       within 0.013 ppm, clk0's edges within 0.078 ps, the vco bench's 112 points within
+       0.0018%, the quadrature cases within 0.0078 degrees; CPU 0.85 of SPARSE for the
+       whole loop and 0.95 for the vco bench (bench notes, "KLU against SPARSE"). The clean-clone run on commit e7fccd2 took 258.7 CPU-minutes on 8 cores, the loop bench 33.1, 26.2 and 28.8 at tt, ss and ff (README, "CPU time"), over the 100 of the plan
+       (pending, ``ci_cpu_budget`` and ``klu_on_transient_decks``).
+   * - R6-2
+     - The trimmed codes ran from 11 at ff to 127 at ss, N = 20 in band 15 clamped on the
+       top stop, and ff's lowest code stepped Icp by 3.7%.
+     - moderate
+     - An eighth binary slice pair (512/128 fins) and port ``icp7``, through ``ip/pll.sp``,
+       ``pump_trim``, the ICP and TRIM fields, ``pll_ctrl``, the reset test, the bring-up
+       program and the plant files. The unit is 0.83 uA (20 uA over 24 fins) with 24
+       fixed units, so Icp = (24 + code) units, and the trim gain is 1035.
+     - The model bench in the clean-clone run on commit e7fccd2: codes 43 to 105 at tt, 119 to 188 at ss and 16 to 55 at ff, the count's edge included, at least 40.0% of Icp to the bottom stop (ff) and 31.6% to the top (ss), a step of 2.50% at the lowest code (ff); the pump-pulse runs at the lowest and highest trimmed codes deliver 0.891 and 0.890, 0.919 and 0.917, 0.859 and 0.888 of Icp t. The headroom check's unit tests (``tests/test_trim.py``,
+       ``test_headroom_to_the_top_stop`` and ``test_headroom_to_the_bottom_stop``) fail a
+       code 9% of Icp from a stop and pass one at 11%. ``make crossings BLOCK=pump`` on
+       commit 97d7330: ss_cold and ff_passives_high pass, ff_hot_low and ss_passives_low
+       miss at code 255 (pending).
+   * - R6-3
+     - The pump's 2 pF reference bypasses took 78 ns to 99% of its current after enable at
+       ss, and the sequencer enabled the pump as the loop closed.
+     - moderate
+     - The unit reference, nref, pref, their bypasses and the dump buffer come up with the
+       bias (port ``refen``); the steering waits for the close, parked into the dump. The
+       sequencer waits 32 cycles after the trim before it closes. The plant files take
+       the references' settling as ``pump_settle_s`` from the bias enable.
+     - ``make pump-enable`` at tt, ss and ff on commit 2bba1b9: every first pulse within
+       0.07%, 0.04% and 0.21% of a settled pump's; the references stepped at the close
+       take 82, 118 and 54 ns to stay within 1% (bench notes, "Pump references with the
+       bias"). ``make preset-parked`` at ss on commit 68fab6f: the parked pump moves the
+       held taps by at most 0.0072 mV and the settling by 0.017 ns. Cold start 4.01, 4.01 and 4.14 us at tt, ss and ff in the clean-clone run on commit e7fccd2. Unit test
+       ``tests/test_coldstart.py``, ``test_slow_pump_references_slow_settling``.
+   * - R6-4
+     - ``model/fits.py`` read the preset's time constant from a 2 mV band and a step of
+       vdd - 0.4 V, where the bench reads 1 mV and the step it made.
+     - moderate
+     - ``fits.preset_time_constant`` reads vctrl and the zero node as the preset bench
+       does, from the level held at the low tap to the level held at the high tap, in
+       the bench's 1 mV band, and takes the later.
+     - Unit tests ``tests/test_fits.py``, ``test_preset_fit_recovers_a_known_exponential``
+       and four more. ``make plant-blocks`` on commit 79e3096: 3.143, 4.841 and 1.899 ns
+       at tt, ss and ff, 3.077 and 3.174 ns at -40 and 125 C, against 3.579, 5.599 and
+       2.135 ns read the old way; the plant files were rewritten from it (commit
+       0a7a97b), and their cold start reads at most 4.136 us to lock and 3.688 us to
+       settle.
+   * - R6-5 to R6-10
+     - Supply jitter at ripple below 100 MHz, the duty-cycle corrector's comparator
+       offset, drive and bench cost, the temperature case at the drifted point, and the
+       static phase offset at ff.
+     - serious and moderate
+     - Not built.
+     - Not run. The temperature case stays open as ``temperature_hold`` (pending).

@@ -66,17 +66,26 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
-The clean-clone run of `.ci/run` on commit 3d1fd23 (empty HOME, 8 cores of the faster kind,
-38.2 minutes, 233.4 CPU-minutes) ended SIGNOFF OPEN with 28 of 32 specification items and
-4 of 4 faults caught. It has the degenerated ring tails, the four-high base loads and the
-swing control's CC at 0.4 pF. Its figures are quadrature error 3.18, 2.24 and 3.94 deg at tt,
-ss and ff (2 ps step), nominal spacing 0.23, 0.13 and 0.39 deg (2.5 ps band runs), top of
-band 15 at 6.22, 5.23 and 7.44 GHz, lock phase 7.77, 13.29 and 10.58 ps, power 6.62 mW at tt,
-step error 5.78, 2.97 and 1.12%, supply jitter 1.70, 2.47 and 3.60 ps, random jitter 2.71,
-2.48 and 2.71 ps, spur -46.1, -51.0 and -42.4 dBc, phase margin 66.0, 65.2 and 53.2 deg,
-bandwidth 9.55 to 16.16, 10.12 to 15.20 and 6.21 to 15.75 MHz and cold start 3.88, 3.88 and
-4.01 us. The tables below are from the earlier run on commit 8840730 and were not rewritten.
-The analog power rose from 6.37 to 6.62 mW; no power was spent on the quadrature.
+The clean-clone run of `.ci/run` on commit e7fccd2 (empty HOME, 8 cores, 42.8 minutes,
+258.7 CPU-minutes) ended SIGNOFF FAIL, with 29 of 33 specification items and 4 of 4 faults
+caught, for one reason: `bandwidth_high` was met, so its pending row had nothing to hold
+and signoff asked for it to be removed, which the next commit does. The three rows that
+missed are pending: quadrature error, the lowest bandwidth and the flatness. It has the
+eight-bit pump (Icp = (24 + code) units of 0.83 uA, trim gain 1035), the pump's references
+up with the bias and KLU on the whole loop, vco and pump enable decks. Its figures are
+quadrature error 3.18, 2.24 and 3.94 deg at tt, ss and ff (2 ps step), nominal spacing
+0.23, 0.13 and 0.39 deg, top of band 15 at 6.22, 5.23 and 7.44 GHz, lock phase 10.88, 13.87
+and 4.51 ps, frequency -117.2, -132.4 and -100.0 ppm, power 6.62 mW at tt, step error
+4.86, 3.53 and 1.13%, pump gain 0.85, 0.89 and 0.93 of Icp, supply jitter 1.67, 2.47 and
+3.59 ps, random jitter 2.88, 2.65 and 2.72 ps, spur -47.1, -51.1 and -40.7 dBc, phase
+margin 66.0, 65.5 and 52.6 deg, bandwidth 9.16 to 15.50, 9.84 to 14.78 and 6.02 to 15.31
+MHz, and cold start 4.01, 4.01 and 4.14 us. The trimmed codes, the count's edge included,
+run 43 to 105 at tt, 119 to 188 at ss and 16 to 55 at ff, which keeps at least 40% of Icp
+to the bottom stop and 31.6% to the top, with a step of 2.50% at ff's lowest code; the
+pump delivers 0.890 to 0.891, 0.917 to 0.919 and 0.859 to 0.888 of Icp t at those codes'
+ends. At ff the lowest bandwidth, 6.02 MHz, is N = 16 in band 7 next to the high tap, where
+the linear trim cannot follow the tuning gain (signoff/pending, `bandwidth_low`). The
+tables below are from the earlier run on commit 8840730 and were not rewritten.
 
 Every figure below is from the clean-clone run of `.ci/run` on commit 8840730 (`signoff
 run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
@@ -267,8 +276,33 @@ order in which they started.
 
 Machines of two kinds have run CI, one at about twice the other's CPU time for the same
 decks: the faster kind, on which the runs on commits 199b0a0, be4bb20, dd95c60, ce458c0,
-5562939, 8840730 and 357b43d were made, and the slower kind, on
-which the run on commit ab8d4f2 was made.
+5562939, 8840730, 357b43d, 3d1fd23 and e7fccd2 were made, and the slower kind, on
+which the run on commit ab8d4f2 was made. The run on commit e7fccd2 is taken as the faster
+kind from its band runs, 44 to 55 CPU-seconds each on the heavier ring, and its flow bench,
+18.3 CPU-minutes on slightly larger logic against 13.6 to 14.2 on the faster kind before.
+
+**Faster kind, clean-clone run on commit e7fccd2**, the eight-bit pump, KLU on the whole
+loop, vco and pump enable decks, the quadrature bench at 2 ps: 42.8 minutes of wall time
+and 258.7 CPU-minutes (256.1 user, 2.6 system) on 8 cores of an AMD EPYC machine, with the
+four faults caught in 148 s. That is 25 CPU-minutes more than the run on commit 3d1fd23
+(233.4), which was not split by run here. KLU takes about 0.85 of SPARSE's CPU on the whole
+loop (bench notes, "KLU against SPARSE"), but the closed run at tt ran 47 cycles (43 on
+commit 8840730), as the model's settling asks, and the eight-bit pump's pulse runs took 122
+to 154 CPU-seconds each (119 on commit 0b2e68e).
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `vco` | 7.4 | 7.1 | 11.5 |
+| `quadrature` | 16.6 | 15.0 | 13.5 |
+| `supply` | 5.9 | 5.1 | 5.6 |
+| `model`, with its two pump-pulse runs | 20.1 | 15.9 | 21.6 |
+| `loop`: whole loop at tt and ss, two runs at ff at the fine charge tolerance | 33.1 | 26.2 | 28.8 |
+| `logic` | 0.7, once | | |
+| `flow`, on 2 cores (10.7 minutes of wall time) | 18.3, once | | |
+
+The tuning runs are shared out among the benches of a corner, so the vco, quadrature, model
+and loop figures each hold some of them: 27 at tt (the folders band_ and fit_), 44 to 55
+CPU-seconds each.
 
 **Faster kind, clean-clone run on commit 357b43d**, with the logic's flow bench and the
 floorplan fault: 27.0 minutes of wall time and 163.6 CPU-minutes (161.69 user, 1.92
@@ -350,11 +384,11 @@ minutes (2193 s) and 253 CPU-minutes.
 | `logic` | 1.7, once | | |
 | planted faults (three short checks) | 61 s of wall time in all | | |
 
-The plan's budget is 45 minutes on 8 cores and 240 CPU-minutes. The run on commit 8840730
-meets both on the faster kind. On the slower kind the same decks would take about twice
-its CPU time, about 315 CPU-minutes, and the loop bench at tt about 54, so that kind
-misses the 240 and the per-corner 30; no run was cut to hide it (signoff/pending,
-`ci_cpu_budget`).
+The plan's budget is now 100 CPU-minutes on the faster kind, so that CI lands within 120
+minutes on two cores of the slower kind (plan, "Benches and figures"), with the loop bench
+at 30 a corner. The run on commit e7fccd2 took 258.7 and the loop bench 33.1 at tt, so
+both are missed, and the slower kind would take about twice that; no run was cut to hide
+it (signoff/pending, `ci_cpu_budget`).
 
 | other target | CPU-minutes | measured in |
 |---|---|---|
