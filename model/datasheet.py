@@ -433,7 +433,7 @@ DESCRIPTION = [
     "Features", "--------", "",
     "- 4.0, 4.5 and 5.0 GHz from 250 MHz, with a loop bandwidth near 12.5 MHz.",
     "- Four phases from a pseudo two-stage ring of 16 bands, with converters on the full cells only.",
-    "- Tri-state detector, current-steering pump with a eight-bit trim, second-order filter with a",
+    "- Tri-state detector, current-steering pump with an eight-bit trim, second-order filter with a",
     "  third pole.",
     "- Band search, pump trim, lock and loss-of-lock detection and an APB register block in",
     "  synthesised logic on refclk.",

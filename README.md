@@ -194,8 +194,11 @@ pump 0.59, R1 0.69, R3 0.44 and pload 0.27 ps). The datasheet, `doc/datasheet.rs
 every corner with each figure's source, the pins, registers and operating conditions, the
 wire-load margins, the technique's comparison and its plots (tuning curves, lock
 transients, phase noise by source, supply-ripple jitter and the quadrature spread over the
-seeds), each made by `make datasheet` from the clean-clone run of `.ci/run` on commit c90b582,
-with `make wireload` at ss and ff and `make technique` at tt, ss and ff on that commit.
+seeds), each made by `make datasheet` from the clean-clone run of `.ci/run` on commit e7fccd2,
+with `make wireload` at ss on commit 847f357 and at ff on commit 6dfd0f4 and `make
+technique` at tt, ss and ff on commit 6dfd0f4; the designs of the three commits are the
+same but for the quadrature deck's solver at 847f357 (KLU) and the preset bench's parked
+pump, which the model's runs leave out.
 The lock transient at ff there is the two-run form's settling run. The quadrature error is set by the ring cells' tails and loads, whose shares at ff
 are about twice those at tt. The bandwidth's spread and the flatness come from the slvt
 tuning devices near threshold at the high tap.
