@@ -69,8 +69,11 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 The clean-clone run of `.ci/run` on commit e7fccd2 (empty HOME, 8 cores, 42.8 minutes,
 258.7 CPU-minutes) ended SIGNOFF FAIL, with 29 of 33 specification items and 4 of 4 faults
 caught, for one reason: `bandwidth_high` was met, so its pending row had nothing to hold
-and signoff asked for it to be removed, which the next commit does. The three rows that
-missed are pending: quadrature error, the lowest bandwidth and the flatness. It has the
+and signoff asked for it to be removed. With the row removed, the clean-clone run on commit
+6dfd0f4 (empty HOME, 8 cores, 42.3 minutes, 259.7 CPU-minutes) ended SIGNOFF OPEN with 29
+of 32 items, the faults caught in 136 s and every figure below the same to the digits
+printed. The three rows that missed are pending: quadrature error, the lowest bandwidth
+and the flatness. It has the
 eight-bit pump (Icp = (24 + code) units of 0.83 uA, trim gain 1035), the pump's references
 up with the bias and KLU on the whole loop, vco and pump enable decks. Its figures are
 quadrature error 3.18, 2.24 and 3.94 deg at tt, ss and ff (2 ps step), nominal spacing
