@@ -155,18 +155,18 @@ spacing-check pump-unit:
 # The pump's current after its enables, the references with the bias and the steering at the
 # close, at ss unless CORNER is given. signoff sim exits 1 here because the loop bench's own
 # rows are not printed, so the job's own verdict line is checked.
-# The preset bench with the bias and the parked pump on vctrl, beside the same bench without
-# them, at ss unless CORNER is given; the job's own verdict line is checked, as above.
-preset-parked: CORNER = ss
-preset-parked:
-	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
-	grep -E "^(parked|shift)_|^(failures|verdict|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
-	grep -q "^verdict: pass" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
-
 pump-enable: CORNER = ss
 pump-enable:
 	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 	grep -E "^(bias|close)_|^(failures|verdict|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
+	grep -q "^verdict: pass" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# The preset bench with the bias and the parked pump on vctrl, beside the same bench without
+# them, at ss unless CORNER is given; the job's own verdict line is checked, as for pump-enable.
+preset-parked: CORNER = ss
+preset-parked:
+	-signoff sim $(CONFIG) loop -D job=$@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+	grep -E "^(parked|shift)_|^(failures|verdict|cpu_minutes)" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
 	grep -q "^verdict: pass" build/signoff/$@-$(CORNER)/spec/loop/$(CORNER)/command.log
 
 diagnose-supply:

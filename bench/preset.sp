@@ -35,7 +35,8 @@ Xfilter vctrl zero vtune vdd filter
 * are both held on, and the code is 255, so every slice and both switches' leakage load
 * vctrl while the preset holds it and after it lets go. They draw from a supply of their
 * own, so vdd's current stays the preset's. The model's preset run (parked = 0) leaves them
-* out, because they move its figures by microvolts and cost it three times its CPU.
+* out, because they move its figures by microvolts and cost it about four times its CPU
+* (194 against 50 CPU-seconds at ss, make preset-parked on commit 68fab6f).
 .if (parked == 1)
 vddp vddp 0 {vdd}
 Xbias vddp 0 nbias pbias pload ntail vddp 0 bias
