@@ -306,6 +306,11 @@ to 154 CPU-seconds each (119 on commit 0b2e68e).
 | `logic` | 0.7, once | | |
 | `flow`, on 2 cores (10.7 minutes of wall time) | 18.3, once | | |
 
+The same decks took 259.7 CPU-minutes in the clean-clone run on commit 6dfd0f4 (42.3
+minutes) and 210.0 in the one on commit 2516ef7 (35.9 minutes, `CI=true`, SIGNOFF OPEN), on
+the same machine, so one run's total moves by about a fifth; the per-bench split of the
+last run was not read.
+
 The tuning runs are shared out among the benches of a corner, so the vco, quadrature, model
 and loop figures each hold some of them: 27 at tt (the folders band_ and fit_), 44 to 55
 CPU-seconds each.
