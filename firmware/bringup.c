@@ -68,8 +68,10 @@ static void report(const char *name, enum outcome result)
 {
     uint32_t band = reg_read(PLL_BAND), icp = reg_read(PLL_ICP), trim = reg_read(PLL_TRIM);
 
-    fprintf(stderr, "%s: %s, band %u, icp %u, slope %u\n", name, outcome_name[result],
-            (unsigned)(band & 0xF), (unsigned)ICP_CODE(icp), (unsigned)(trim & 0xFFF));
+    /* TRIM holds twice the lock point's slope in counts a half window */
+    fprintf(stderr, "%s: %s, band %u, icp %u, slope %u.%u\n", name, outcome_name[result],
+            (unsigned)(band & 0xF), (unsigned)ICP_CODE(icp), (unsigned)(trim & 0xFFF) / 2,
+            (unsigned)(trim & 1) * 5);
 }
 
 /* CASES */

@@ -101,46 +101,9 @@ def figures_bench():
     points = figures.operating_points(fit["vtunes"], fit["curves"], fit["holders"], fit["pumps"], fit["delivery"])
     result = figures.loop_figures(points, fit["filter"], fit["net_charge_c"])
     print(f"note: figures from the z-domain model fitted to schematic block benches at {corner.name}")
-    print(f"measured_bands = {len(fit['curves'])}")
     print(f"icp_unit_ua = {fit['plant']['icp_unit_a'] * 1e6:.4f}")
-    print("note: every loop takes the pump's delivered charge per second of phase error, its DC current "
-          "times the delivered share measured with vctrl free at the lowest and highest trimmed codes")
-    for code, share in sorted(fit["delivery"].items()):
-        print(f"delivery_code{code} = {share:.4f}")
+    print_operating_points(fit, points, result)
     print(f"plant_pump_delivery = {fit['plant']['pump_delivery']:.4f}")
-    for point in points:
-        label = f"n{point['ratio']}_b{point['band']}"
-        print(f"vlock_{label}_v = {point['vtune']:.4f}")
-        print(f"kvco_{label}_ghz_per_v = {point['kvco'] / 1e9:.4f}")
-        print(f"code_{label} = {point['code']}")
-        print(f"delivery_{label} = {point['delivery']:.4f}")
-        print(f"icp_delivered_{label}_ua = {point['icp'] * point['delivery'] * 1e6:.3f}")
-        print(f"code_{label}_edge_low = {min(point['edge_codes'])}")
-        print(f"code_{label}_edge_high = {max(point['edge_codes'])}")
-        bottom, top = zip(*(trim.code_headroom(code) for code in point["edge_codes"]))
-        print(f"headroom_{label}_bottom_pct = {min(bottom) * 100:.1f}")
-        print(f"headroom_{label}_top_pct = {min(top) * 100:.1f}")
-        print(f"bw_{label}_mhz = {point['fc'] / 1e6:.3f}")
-        print(f"bw_{label}_edge_low_mhz = {point['fc_low'] / 1e6:.3f}")
-        print(f"bw_{label}_edge_high_mhz = {point['fc_high'] / 1e6:.3f}")
-        print(f"pm_{label}_deg = {point['pm']:.2f}")
-        print(f"spur_{label}_dbc = {point['spur']:.2f}")
-    print("note: bw_min_mhz, bw_max_mhz and pm_min_deg take every code that a slope count "
-          f"{trim.COUNT_EDGE} edge either way at each tap gives; bw_chosen_* are the bands that the search keeps")
-    for ratio, point in sorted(figures.centred(points).items()):
-        print(f"chosen_n{ratio}_band = {point['band']}")
-    codes = [point["code"] for point in points]
-    print(f"code_lowest = {min(codes)}")
-    print(f"code_highest = {max(codes)}")
-    print(f"code_edge_lowest = {min(min(point['edge_codes']) for point in points)}")
-    print(f"code_edge_highest = {max(max(point['edge_codes']) for point in points)}")
-    edge_codes = sorted({code for point in points for code in point["edge_codes"]})
-    print(f"headroom_bottom_pct = {min(trim.code_headroom(code)[0] for code in edge_codes) * 100:.1f}")
-    print(f"headroom_top_pct = {min(trim.code_headroom(code)[1] for code in edge_codes) * 100:.1f}")
-    print(f"lowest_code_step_pct = {trim.lowest_code_step(edge_codes[0]) * 100:.2f}")
-    print(f"code_headroom_ok = {int(all(trim.headroom_ok(code) for code in edge_codes))}")
-    for key, value in result.items():
-        print(f"{key} = {value:.4g}", flush=True)
 
     failures = []
     step, band, tap = fits.search_step(fit["vtunes"], fit["curves"])
@@ -164,6 +127,60 @@ def figures_bench():
     print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     if failures:
         raise SimulationError("; ".join(failures))
+
+
+def print_operating_points(fit, points, result):
+    """Each band and ratio that holds a target, the codes that the trim gives there and the
+    loop figures over them."""
+    print(f"measured_bands = {len(fit['curves'])}")
+    print("note: every loop takes the pump's delivered charge per second of phase error, its DC current "
+          "times the delivered share measured with vctrl free at the lowest and highest trimmed codes")
+    for code, share in sorted(fit["delivery"].items()):
+        print(f"delivery_code{code} = {share:.4f}")
+    for point in points:
+        label = f"n{point['ratio']}_b{point['band']}"
+        print(f"vlock_{label}_v = {point['vtune']:.4f}")
+        print(f"kvco_{label}_ghz_per_v = {point['kvco'] / 1e9:.4f}")
+        print(f"code_{label} = {point['code']}")
+        print(f"delivery_{label} = {point['delivery']:.4f}")
+        print(f"icp_delivered_{label}_ua = {point['icp'] * point['delivery'] * 1e6:.3f}")
+        print(f"code_{label}_edge_low = {min(point['edge_codes'])}")
+        print(f"code_{label}_edge_high = {max(point['edge_codes'])}")
+        bottom, top = zip(*(trim.code_headroom(code) for code in point["edge_codes"]))
+        print(f"headroom_{label}_bottom_pct = {min(bottom) * 100:.1f}")
+        print(f"headroom_{label}_top_pct = {min(top) * 100:.1f}")
+        print(f"bw_{label}_mhz = {point['fc'] / 1e6:.3f}")
+        print(f"bw_{label}_edge_low_mhz = {point['fc_low'] / 1e6:.3f}")
+        print(f"bw_{label}_edge_high_mhz = {point['fc_high'] / 1e6:.3f}")
+        print(f"pm_{label}_deg = {point['pm']:.2f}")
+        if "spur" in point:
+            print(f"spur_{label}_dbc = {point['spur']:.2f}")
+    print("note: bw_min_mhz, bw_max_mhz and pm_min_deg take every code that each count "
+          f"{trim.COUNT_EDGE} edge either way gives; bw_chosen_* are the bands that the search keeps")
+    for ratio, point in sorted(figures.centred(points).items()):
+        print(f"chosen_n{ratio}_band = {point['band']}")
+    codes = [point["code"] for point in points]
+    print(f"code_lowest = {min(codes)}")
+    print(f"code_highest = {max(codes)}")
+    print(f"code_edge_lowest = {min(min(point['edge_codes']) for point in points)}")
+    print(f"code_edge_highest = {max(max(point['edge_codes']) for point in points)}")
+    edge_codes = sorted({code for point in points for code in point["edge_codes"]})
+    print(f"headroom_bottom_pct = {min(trim.code_headroom(code)[0] for code in edge_codes) * 100:.1f}")
+    print(f"headroom_top_pct = {min(trim.code_headroom(code)[1] for code in edge_codes) * 100:.1f}")
+    print(f"lowest_code_step_pct = {trim.lowest_code_step(edge_codes[0]) * 100:.2f}")
+    print(f"code_headroom_ok = {int(all(trim.headroom_ok(code) for code in edge_codes))}")
+    for key, value in result.items():
+        print(f"{key} = {value:.4g}", flush=True)
+
+
+def bandwidth_bench():
+    corner = Corner()
+    fit = fits.fit_loop(corner)
+    points = figures.operating_points(fit["vtunes"], fit["curves"], fit["holders"], fit["pumps"], fit["delivery"])
+    print(f"note: bandwidth and margin from the z-domain model fitted to schematic block benches at {corner.name}, "
+          f"{corner.vdd:g} V and {corner.temp:g} C")
+    print_operating_points(fit, points, figures.loop_figures(points, fit["filter"]))
+    print(f"cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
 
 
 def print_jitter(corner, points, fit):
@@ -511,7 +528,7 @@ def diagnose_bench():
             print(f"{key} = {value:.4g}", flush=True)
 
 
-JOBS = {"figures": figures_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(whole=True, fine=True),
+JOBS = {"figures": figures_bench, "bandwidth": bandwidth_bench, "loop": loop_bench, "loop-fine": lambda: loop_bench(whole=True, fine=True),
         "loop-whole": lambda: loop_bench(whole=True), "loop-two-run": lambda: loop_bench(two_run=True),
         "loop-half-step": lambda: loop_bench(whole=True, max_step=MAX_LOOP_STEP_S / 2), "quadrature": quadrature_bench, "quadrature-settling": quadrature_settling_bench,
         "quadrature-shares": quadrature_shares_bench,

@@ -46,10 +46,10 @@ def loop_at(point, filter, icp=None, delivery=None):
 
 # LOOP FIGURES
 
-def loop_figures(points, filter, net_charge):
+def loop_figures(points, filter, net_charge=None):
     """Crossover and margin over every point and every code that the count's edge can give
-    there, and over the band that the search keeps for each ratio; the spur, worst of the
-    ratios, from the detector bench's net charge scaled to each point's code."""
+    there, and over the band that the search keeps for each ratio; with the detector bench's
+    net charge, the spur, worst of the ratios, from that charge scaled to each point's code."""
     for point in points:
         point["fc"], point["pm"] = loopeq.phase_margin(loop_at(point, filter))
         edges = [loopeq.phase_margin(loop_at(point, filter, icp, delivery))
@@ -57,20 +57,23 @@ def loop_figures(points, filter, net_charge):
         crossovers = [point["fc"]] + [fc for fc, _ in edges]
         point["fc_low"], point["fc_high"] = min(crossovers), max(crossovers)
         point["pm_low"] = min([point["pm"]] + [pm for _, pm in edges])
-        charge = abs(net_charge) * (trim.ICP_FIXED_CODES + point["code"]) / (trim.ICP_FIXED_CODES + DETECTOR_CODE)
-        ripple = loopeq.ripple_amplitude(filter, charge, REFERENCE_HZ)
-        point["spur"] = loopeq.spur_dbc(point["kvco"], ripple, REFERENCE_HZ)
+        if net_charge is not None:
+            charge = abs(net_charge) * (trim.ICP_FIXED_CODES + point["code"]) / (trim.ICP_FIXED_CODES + DETECTOR_CODE)
+            ripple = loopeq.ripple_amplitude(filter, charge, REFERENCE_HZ)
+            point["spur"] = loopeq.spur_dbc(point["kvco"], ripple, REFERENCE_HZ)
 
     chosen = list(centred(points).values())
     margin_index, least_margin = measure.worst({index: -point["pm_low"] for index, point in enumerate(points)})
-    _, spur = measure.worst({index: point["spur"] for index, point in enumerate(points)})
     low_index = measure.worst({index: -point["fc_low"] for index, point in enumerate(points)})[0]
     high_index = measure.worst({index: point["fc_high"] for index, point in enumerate(points)})[0]
-    return {"bw_min_mhz": lowest(points) / 1e6, "bw_max_mhz": highest(points) / 1e6,
-            "bw_chosen_min_mhz": lowest(chosen) / 1e6, "bw_chosen_max_mhz": highest(chosen) / 1e6,
-            "pm_min_deg": -least_margin, "spur_dbc": spur,
-            "bw_min_delivery": points[low_index]["delivery"], "bw_max_delivery": points[high_index]["delivery"],
-            "pm_min_delivery": points[margin_index]["delivery"]}
+    result = {"bw_min_mhz": lowest(points) / 1e6, "bw_max_mhz": highest(points) / 1e6,
+              "bw_chosen_min_mhz": lowest(chosen) / 1e6, "bw_chosen_max_mhz": highest(chosen) / 1e6,
+              "pm_min_deg": -least_margin,
+              "bw_min_delivery": points[low_index]["delivery"], "bw_max_delivery": points[high_index]["delivery"],
+              "pm_min_delivery": points[margin_index]["delivery"]}
+    if net_charge is not None:
+        result["spur_dbc"] = measure.worst({index: point["spur"] for index, point in enumerate(points)})[1]
+    return result
 
 
 def lowest(points):

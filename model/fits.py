@@ -160,18 +160,22 @@ def tap_count(frequency, cycles=trim.SLOPE_CYCLES):
     return int(np.floor(cycles * frequency / 2 / REFERENCE_HZ))
 
 
-def slope_counts(vtunes, frequency):
-    return [tap_count(np.interp(tap, vtunes, frequency)) for tap in taps(vtunes)]
+def tap_counts(vtunes, frequency):
+    """Counts at the low tap, centre and high tap: the slope counts' SLOPE_CYCLES and the
+    bracket counts' SEARCH_CYCLES."""
+    at_taps = [np.interp(tap, vtunes, frequency) for tap in taps(vtunes)]
+    return ([tap_count(value) for value in at_taps],
+            [tap_count(value, trim.SEARCH_CYCLES) for value in at_taps])
 
 
 def trimmed_code(vtunes, frequency, ratio):
-    """The logic's icp code from the slope counts that the curve gives at the three taps."""
-    return trim.icp_code(ratio, trim.half_window_slope(*slope_counts(vtunes, frequency), ratio))
+    """The logic's icp code from the counts that the curve gives at the three taps."""
+    return trim.trim_code(*tap_counts(vtunes, frequency), ratio)
 
 
 def trimmed_codes(vtunes, frequency, ratio):
-    """Every code that the slope counts give with the count's edge at each tap."""
-    return trim.edge_codes(ratio, slope_counts(vtunes, frequency))
+    """Every code that the counts give with the count's edge at each tap."""
+    return trim.edge_codes(ratio, *tap_counts(vtunes, frequency))
 
 
 def search_step(vtunes, curves, cycles=trim.SEARCH_CYCLES):
@@ -405,15 +409,10 @@ def plant(corner, vtunes, table, measured, unit, filter, blocks, delivery):
     }
 
 
-def fit_corner(corner):
-    """Every block fit at the corner; the plant file and what the figures need."""
-    filter = corner_filter(corner)
-
+def fit_loop(corner):
+    """The ring in every band that holds a target, the pump at every trimmed code and its
+    delivered charge at the lowest and highest: what the bandwidth and margin need."""
     rings = RingCurves(corner)
-    jobs = block_jobs(corner)
-    logs = run_many(list(jobs.values()), WORKERS)
-    blocks = block_figures(corner, jobs, logs)
-
     targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
     holders = rings.holders(targets)
     for ratio, target in zip(RATIOS, targets):
@@ -425,12 +424,21 @@ def fit_corner(corner):
         for band in holders[target]:
             codes.update(trimmed_codes(rings.vtunes, rings.curves[band], ratio))
     pumps = pump_curves(corner, codes)
-    unit = unit_current(pumps, corner.vdd)
     delivery = pump_delivery(corner, delivery_ends(rings.vtunes, rings.curves, holders), pumps)
+    return {"rings": rings, "curves": rings.curves, "holders": holders, "pumps": pumps, "delivery": delivery,
+            "filter": corner_filter(corner), "vtunes": rings.vtunes}
 
+
+def fit_corner(corner):
+    """Every block fit at the corner; the plant file and what the figures need."""
+    jobs = block_jobs(corner)
+    logs = run_many(list(jobs.values()), WORKERS)
+    blocks = block_figures(corner, jobs, logs)
+
+    fit = fit_loop(corner)
+    rings = fit.pop("rings")
+    unit = unit_current(fit["pumps"], corner.vdd)
     table = all_bands(rings.curves)
-    document = plant(corner, rings.vtunes, table, rings.curves, unit, filter, blocks, delivery)
+    document = plant(corner, rings.vtunes, table, rings.curves, unit, fit["filter"], blocks, fit["delivery"])
     (corner.folder / "plant.json").write_text(json.dumps(document, indent=1) + "\n")
-    return {"plant": document, "curves": rings.curves, "holders": holders, "pumps": pumps, "delivery": delivery,
-            "filter": filter, "net_charge_c": blocks["net_charge_c"], "pfd_reset_s": blocks["pfd_reset_s"],
-            "vtunes": rings.vtunes}
+    return {"plant": document, "net_charge_c": blocks["net_charge_c"], "pfd_reset_s": blocks["pfd_reset_s"], **fit}

@@ -52,8 +52,9 @@ def trimmed_code(curve, vdd):
     taps = [min(points, key=lambda point: abs(point - tap)) for tap in (TAP_MARGIN, vdd / 2, vdd - TAP_MARGIN)]
     if max(abs(point - tap) for point, tap in zip(taps, (TAP_MARGIN, vdd / 2, vdd - TAP_MARGIN))) > 1e-6:
         raise SimulationError("the lock point's curve does not hold the three taps")
-    counts = [fits.tap_count(curve[tap]) for tap in taps]
-    return trim.icp_code(RATIO, trim.half_window_slope(*counts, RATIO))
+    long_counts = [fits.tap_count(curve[tap]) for tap in taps]
+    short_counts = [fits.tap_count(curve[tap], trim.SEARCH_CYCLES) for tap in taps]
+    return trim.trim_code(long_counts, short_counts, RATIO)
 
 
 def pulse_charge(corner, vlock, code):

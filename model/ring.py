@@ -153,7 +153,8 @@ def shared_tuning_runs(corner, bands, vtunes, label, dwell=SETTLE_S + READ_S, se
 
 def take_band(store, corner, band, key, run, label, result, mode):
     """Read the band's stored run, or run it; False where another bench holds it."""
-    name = f"{corner.name}_b{band}"
+    # A row run at one corner with its temperature or supply moved has its own folder and store names.
+    name = f"{corner.folder.name}_b{band}"
     with open(store / f"{name}.lock", "w") as guard:
         try:
             fcntl.flock(guard, mode)
@@ -365,7 +366,7 @@ def shared_lock_point(corner, target, label, search=None):
         search = lock_point
     store = corner.folder.parent.parent / "lock_points"
     store.mkdir(parents=True, exist_ok=True)
-    name = f"{corner.name}_{target / 1e9:.4f}ghz"
+    name = f"{corner.folder.name}_{target / 1e9:.4f}ghz"
     key = deck_key(corner.header.read_text(), corner.netlist.read_text())
     with open(store / f"{name}.lock", "w") as guard:
         fcntl.flock(guard, fcntl.LOCK_EX)

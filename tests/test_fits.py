@@ -101,12 +101,18 @@ def test_tap_count():
     assert fits.tap_count(4.5e9, trim.SEARCH_CYCLES) == 144
 
 
-def test_trimmed_code_uses_the_half_window_holding_the_target():
+def test_trimmed_code_takes_the_far_tap_from_its_short_count():
     frequency = synthetic(7)
-    counts = [fits.tap_count(np.interp(tap, VTUNES, frequency)) for tap in (VTUNES[1], VTUNES[3], VTUNES[5])]
-    expected = trim.icp_code(18, trim.half_window_slope(*counts, 18))
+    at_taps = [np.interp(tap, VTUNES, frequency) for tap in (VTUNES[1], VTUNES[3], VTUNES[5])]
+    long_counts = [fits.tap_count(value) for value in at_taps]
+    short_counts = [fits.tap_count(value, trim.SEARCH_CYCLES) for value in at_taps]
+    assert long_counts[0] > long_counts[1] > long_counts[2]
+    # the centre sits over the target, so the high tap is the near one and the low tap the far
+    assert long_counts[1] > trim.target_count(18)
+    counts = (short_counts[0] * trim.FAR_SCALE, long_counts[1], long_counts[2])
+    expected = trim.icp_code(18, trim.lock_slope(*counts, 18))
     assert fits.trimmed_code(VTUNES, frequency, 18) == expected
-    assert counts[0] > counts[1] > counts[2]
+    assert expected != trim.icp_code(18, trim.lock_slope(*long_counts, 18))
 
 
 def test_brackets():

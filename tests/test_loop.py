@@ -209,8 +209,10 @@ def test_errors_table_missing_or_garbled_fails(tmp_path, text):
 
 
 def test_trimmed_code_from_the_lock_point_taps():
-    # Taps 4.75, 4.5 and 4.2 GHz count 2432, 2304 and 2150; the target 2304 takes the fast half.
-    assert trimmed_code(CURVE, 0.7) == (2 * trim.TRIM_GAIN * 18 + 128) // 256 - trim.ICP_FIXED_CODES
+    # Taps 4.75, 4.5 and 4.2 GHz count 2432, 2304 and 2150, and the high tap's bracket count
+    # 134 (2144 scaled); the centre on the target 2304 puts the lock point there, where the
+    # quadratic's slope is (2432 - 2144) / 2.
+    assert trimmed_code(CURVE, 0.7) == (4 * trim.TRIM_GAIN * 18 + 288) // 576 - trim.ICP_FIXED_CODES
     window = {0.15: 4.9e9, 0.275: 4.6e9, 0.425: 4.35e9, 0.55: 4.1e9, **CURVE}
     assert trimmed_code(window, 0.7) == trimmed_code(CURVE, 0.7)
     with pytest.raises(ValueError):

@@ -327,6 +327,23 @@ def test_tuning_runs_are_not_shared_across_points_or_dwells(tmp_path):
     assert runs == [3, 3, 3]
 
 
+def test_a_row_at_a_moved_temperature_keeps_its_own_runs(tmp_path):
+    runs = []
+
+    def run(band):
+        runs.append(band)
+        return (np.array([5e9]), np.array([0.2]), np.array([0.1]))
+
+    plain = shared_corner(tmp_path, "vco")
+    cold = shared_corner(tmp_path, "bandwidth", header="* tt temp=-40\n.temp -40\n.param vdd=0.7\n")
+    cold.folder = cold.folder.rename(cold.folder.with_name("tt_temp_-40"))
+    cold.header, cold.netlist = cold.folder / "header.spice", cold.folder / "cells.spice"
+    ring.shared_tuning_runs(plain, [3], [0.35], "band", run=run)
+    ring.shared_tuning_runs(cold, [3], [0.35], "band", run=run)
+    ring.shared_tuning_runs(shared_corner(tmp_path, "model"), [3], [0.35], "band", run=run)
+    assert runs == [3, 3]
+
+
 def test_a_band_that_another_bench_holds_is_taken_last(tmp_path):
     corner = shared_corner(tmp_path, "vco")
     store = corner.folder.parent.parent / "tuning_runs"

@@ -6,7 +6,7 @@ import numpy as np
 
 from model.plant import read_plant
 from model.search import DECISIONS, decision_plant, holders, predict, rtl_parameter
-from model.trim import SEARCH_CYCLES, SLOPE_CYCLES, half_window_slope
+from model.trim import SEARCH_CYCLES, SLOPE_CYCLES, quadratic_slope
 from rtl.tb.harness import (BAND, CTRL, CTRL_BAND_OVERRIDE, CTRL_ENABLE, CTRL_ICP_OVERRIDE, CTRL_RELOCK,
                             ICP, STATE_FAILED, STATUS, TRIM, Harness)
 
@@ -314,7 +314,8 @@ async def lock_time_out(dut):
 @cocotb.test()
 @cocotb.parametrize(corner=["tt", "ss", "ff"])
 async def trimmed_gain(dut, corner):
-    """R3-8: the slope behind the trim against the plant's own, within 5%."""
+    """R3-8: the slope behind the trim, the quadratic's at the lock point, against the one that the
+    plant's own tap frequencies give, within 5%."""
     worst = 0.0
     for ratio in (16, 18, 20):
         data = plant_data(corner)
@@ -323,10 +324,10 @@ async def trimmed_gain(dut, corner):
         assert waited is not None, f"N = {ratio}: loop never closed"
         band = (await harness.read(BAND)) & 0xF
         trim = await harness.read(TRIM)
-        measured, code = trim & 0xFFF, trim >> 16 & 0xFF
+        measured, code = (trim & 0xFFF) / 2, trim >> 16 & 0xFF
         edges = SLOPE_CYCLES / data["fref_hz"] / 2
         counts = [harness.plant.band_frequency(band, tap) * edges for tap in data["taps_v"]]
-        own = half_window_slope(*counts, ratio)
+        own = quadratic_slope(*counts, ratio)
         worst = max(worst, abs(measured / own - 1))
         dut._log.info(f"{corner} N = {ratio}: band {band}, slope {measured} against {own:.1f}, icp code {code}")
     assert worst < 0.05, f"trimmed slope {worst * 100:.1f}% from the plant's"
