@@ -79,7 +79,8 @@ class RingCurves:
         self.runner = runner or self.simulate
 
     def simulate(self, bands):
-        runs = ring.shared_tuning_runs(self.corner, bands, self.vtunes, "fit")
+        # The vco bench's step, so that a signoff run makes each band once for every bench
+        runs = ring.shared_tuning_runs(self.corner, bands, self.vtunes, "band", max_step=ring.BAND_STEP_S)
         return {band: steps[0] for band, steps in runs.items()}
 
     def measure(self, bands):

@@ -327,6 +327,26 @@ def test_tuning_runs_are_not_shared_across_points_or_dwells(tmp_path):
     assert runs == [3, 3, 3]
 
 
+def test_the_model_fit_reads_the_vco_benchs_band_runs(tmp_path):
+    from model import fits
+
+    vtunes = ring.window_points(0.7)
+    curve = np.linspace(5e9, 4e9, len(vtunes))
+    runs = []
+
+    def run(band):
+        runs.append(band)
+        return (curve + band * 1e8, np.zeros(len(vtunes)), np.zeros(len(vtunes)))
+
+    ring.shared_tuning_runs(shared_corner(tmp_path, "vco"), [3, 4], vtunes, "band", max_step=ring.BAND_STEP_S, run=run)
+    model = shared_corner(tmp_path, "model")
+    model.vdd = 0.7
+    # a band that the store does not hold would start ngspice on these dummy cells and fail
+    curves = fits.RingCurves(model).simulate([3, 4])
+    assert runs == [3, 4]
+    assert np.array_equal(curves[4], curve + 4e8)
+
+
 def test_a_row_at_a_moved_temperature_keeps_its_own_runs(tmp_path):
     runs = []
 
