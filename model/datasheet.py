@@ -163,6 +163,8 @@ def read_run(folder):
 def source(bench, corner):
     if bench == "model":
         return "model from the corner's block benches"
+    if bench == "bandwidth":
+        return "model from the block benches at that temperature"
     if bench == "loop":
         if corner in TWO_RUN_CORNERS:
             return "settling run (behavioural ring and dividers) and ten transistor cycles"
@@ -191,14 +193,25 @@ def figure_text(value, unit):
     return "" if value is None else f"{value:.4g} {unit}".strip()
 
 
+def corner_cell(row, values, corner):
+    """A row's figures at a corner, each run at a moved point (a row's own temperature or
+    supply) named after it."""
+    texts = []
+    for (name, where), (value, _) in sorted(values.items()):
+        place, _, moved = where.partition(" ")
+        if name == row["name"] and place == corner:
+            texts.append(figure_text(value, row.get("unit", "")) + (f" ({moved})" if moved else ""))
+    return "; ".join(texts)
+
+
 def results_table(rows, items, values):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 14 11 11 11 22 9", "",
              "   * - row", "     - limit", "     - tt", "     - ss", "     - ff", "     - source", "     - status"]
     for row in rows:
         bench = row["figure"].split(".")[0]
         limit = wireload.limit_text(wireload.Row(row["name"], bench, "", row.get("min"), row.get("max"), False))
-        cells = [figure_text(values.get((row["name"], corner), (None,))[0], row.get("unit", "")) for corner in CORNERS]
-        sources = {corner: source(bench, corner) for corner in CORNERS if (row["name"], corner) in values}
+        cells = [corner_cell(row, values, corner) for corner in CORNERS]
+        sources = {corner: source(bench, corner) for corner in CORNERS if corner_cell(row, values, corner)}
         if len(set(sources.values())) > 1:
             sources = [f"{corner}: {text}" for corner, text in sources.items()]
         else:

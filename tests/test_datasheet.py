@@ -64,3 +64,12 @@ def test_a_stretch_row_reads_its_own_figures():
     assert datasheet.stretch_status(row, [2.7, 2.9]) == "met (stretch)"
     assert datasheet.stretch_status(row, [2.7, 3.5]) == "missed (stretch)"
     assert datasheet.stretch_status(row, []) == "not run (stretch)"
+
+
+def test_a_row_run_at_a_moved_temperature_shows_at_its_corner():
+    row = {"name": "phase_margin_ss_cold", "figure": "bandwidth.pm_min_deg", "min": 50, "unit": "deg"}
+    values = {("phase_margin_ss_cold", "ss temp=-40"): (65.4, "schematic"), ("phase_margin", "ss"): (61.0, "schematic")}
+    assert datasheet.corner_cell(row, values, "ss") == "65.4 deg (temp=-40)"
+    assert datasheet.corner_cell(row, values, "tt") == ""
+    table = "\n".join(datasheet.results_table([row], {"phase_margin_ss_cold": {"status": "pass"}}, values))
+    assert "65.4 deg (temp=-40)" in table and "at that temperature" in table and "met" in table
