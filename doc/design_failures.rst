@@ -1567,3 +1567,38 @@ gates draw their charge from nref and pref, whose 2 pF bypasses then recover. Th
 sequencer now holds the preset for 32 more cycles after the trim (``CLOSE_CYCLES``), and
 the same run reads every first pulse within 0.04% at ss, 0.07% at tt and 0.21% at ff. The
 cold start's schedule grows by 128 ns, and the plant files' worst lock time is 4.136 us.
+
+Bandwidth over 16 MHz at slow devices and -40 C
+-----------------------------------------------
+The model bench at ss devices, 0.665 V and -40 C with the ss corner's passives
+(``signoff sim`` bench ``model`` with ``--at temp=-40`` on commit 313b64c) read 11.17 to
+18.30 MHz over the nine points that hold a target, with a least margin of 62.8 deg. The
+highest was N = 16 in band 11 at 0.346 V, just above the centre tap, with 3.02 GHz/V. The
+linear trim gave it codes 101 to 105 from the high half window's average gain, which the
+cold slow ring's tuning loads pull down near the high tap, so the lock point had far more
+gain than the trim had counted. The locked corners never reach this point, since ss runs
+at 125 C and ff at -40 C with fast devices.
+
+The case that reads a margin under 50 deg at this point is N = 16 in band 12. Its lock
+point, 0.478 V, lies beyond the high tap (0.465 V), where the gain is 0.39 GHz/V. The
+linear trim's code 103 gives 2.80 MHz and 54.6 deg there, and code 55 gives 1.98 MHz and
+46.1 deg. vhigh is set beyond the high tap, so the logic never declares lock at that
+point, and the rows leave it out. Even code 255 gives only 5.46 MHz there.
+
+The trim now fits a quadratic through the three tap counts, the centre and near end tap
+from the 256-cycle slope counts and the far end tap from its 16-cycle bracket count
+scaled by 16. The quadratic's slope where it meets the target count is the square root
+of its discriminant, so ``pump_trim`` needs a 15-bit integer square root before its
+division and never solves for the lock point. The trim gain was set to 1090, which keeps
+the highest bandwidth over tt, ss and ff near 15.4 MHz. Worked in Python on the model
+runs' curves, with pump currents scaled from the nearest measured code, gains of 1035,
+1070, 1090 and 1110 put the lowest bandwidth at ff at 7.31, 7.46, 7.62 and 7.70 MHz and
+the highest at ss at 14.73, 15.17, 15.43 and 15.69 MHz. The spread is just over 2:1, so no
+gain meets both ends. The lowest is N = 16 in band 7 at ff at 0.511 V, where the gain
+bends faster than a quadratic.
+
+The new ``bandwidth`` bench runs the ring, pump and delivered-charge fits alone, and its
+three rows run it at ss with the temperature at -40 C. ``signoff sim`` of that bench on
+commit ead2b52 (fits at a 4 ps step) read 10.43 to 14.96 MHz and 65.4 deg, codes 36 to
+134, in 14.2 CPU-minutes. Band 12 at N = 16 now takes code 231, which gives 5.03 MHz and
+64.7 deg beyond the high tap.

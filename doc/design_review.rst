@@ -887,7 +887,7 @@ The clean-clone run on commit 071808f ended SIGNOFF OPEN with 28 of 32 specifica
 and the four faults caught, in 27.2 minutes and 163 CPU-minutes. The review read the pump
 netlist, the loop bench's deck, logs and CPU by run, the model's trim and loop equations,
 the pending list and ``.ci/run``, and ran the whole loop deck's first 20 ns at tt on KLU and
-on SPARSE. R6-1 to R6-4 are taken here; R6-5 to R6-10 are not built yet.
+on SPARSE. R6-1 to R6-4 and R6-11 are taken here; R6-5 to R6-10 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -919,7 +919,7 @@ on SPARSE. R6-1 to R6-4 are taken here; R6-5 to R6-10 are not built yet.
      - An eighth binary slice pair (512/128 fins) and port ``icp7``, through ``ip/pll.sp``,
        ``pump_trim``, the ICP and TRIM fields, ``pll_ctrl``, the reset test, the bring-up
        program and the plant files. The unit is 0.83 uA (20 uA over 24 fins) with 24
-       fixed units, so Icp = (24 + code) units, and the trim gain is 1035.
+       fixed units, so Icp = (24 + code) units.
      - The model bench in the clean-clone run on commit e7fccd2: codes 43 to 105 at tt, 119 to 188 at ss and 16 to 55 at ff, the count's edge included, at least 40.0% of Icp to the bottom stop (ff) and 31.6% to the top (ss), a step of 2.50% at the lowest code (ff); the pump-pulse runs at the lowest and highest trimmed codes deliver 0.891 and 0.890, 0.919 and 0.917, 0.859 and 0.888 of Icp t. The headroom check's unit tests (``tests/test_trim.py``,
        ``test_headroom_to_the_top_stop`` and ``test_headroom_to_the_bottom_stop``) fail a
        code 9% of Icp from a stop and pass one at 11%. ``make crossings BLOCK=pump`` on
@@ -952,6 +952,11 @@ on SPARSE. R6-1 to R6-4 are taken here; R6-5 to R6-10 are not built yet.
        2.135 ns read the old way; the plant files were rewritten from it (commit
        0a7a97b), and their cold start reads at most 4.136 us to lock and 3.688 us to
        settle.
+   * - R6-11
+     - Slow devices, 0.665 V, -40 C: the linear trim read 18.3 MHz at N = 16, band 11.
+     - serious
+     - Quadratic trim at the lock point, gain 1090.
+     - The ``bandwidth`` bench's three rows at that point.
    * - R6-5 to R6-10
      - Supply jitter at ripple below 100 MHz, the duty-cycle corrector's comparator
        offset, drive and bench cost, the temperature case at the drifted point, and the

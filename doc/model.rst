@@ -6,6 +6,10 @@ the same corner. Its equations sit in ``model/loopeq.py``, apart from the code t
 decks (``model/fits.py``) and the code that turns the fits into figures
 (``model/figures.py``). The ``model`` bench (``python3 -m model figures``) runs the fits
 and prints the figures, and ``make model CORNER=..`` runs it and then the ``loop`` bench.
+The ``bandwidth`` bench (``python3 -m model bandwidth``) runs the ring, pump and delivered
+charge fits alone and prints the bandwidth and margin figures. Its rows run it at ss
+devices, 0.665 V and -40 C with the ss corner's passives, a crossing that the locked
+corners do not hold.
 Every figure here is from the model fitted to the schematic (no layout exists).
 
 Equations
@@ -63,7 +67,8 @@ Fits
      - ``bench/vco.sp``, the 7 window points
      - every band that the band search visits for 4.0, 4.5 and 5.0 GHz, then outward from
        its result until a band on each side no longer holds the target at the end taps;
-       each band is run once for all three ratios
+       each band is run once for all three ratios, at the ``vco`` bench's 2.5 ps step, so
+       that a ``signoff run`` reads the ``vco`` bench's run of the band
    * - pump currents
      - ``bench/pump_curve.sp``
      - up and down against vctrl at codes 0, 255 and every trimmed code; the unit current
@@ -103,10 +108,16 @@ the file's ``source`` says which.
 
 Each figure is taken over every band and ratio whose end-tap frequencies hold N·fref.
 The lock point comes from a monotone cubic through the 7 points and Kvco is its slope
-there. The pump code is the logic's (``model.trim.icp_code``) from the 256-cycle slope
-counts that the curve gives at the taps, and Icp is the mean of up and dn at the lock point
-at that code. A count can read one divide-by-two edge either way, so every tap is also
-moved by one edge up and down, and the pump is run at every code that this gives. The
+there. The pump code is the logic's (``model.trim.trim_code``) from the counts that the
+curve gives at the taps: the 256-cycle slope counts at the centre and at the end tap of the
+half window that holds the target, and the far end tap's 16-cycle bracket count times 16.
+The trim takes the quadratic through the three counts and its slope where it meets the
+target count. With the taps at -1, 0 and +1 half windows, that slope is half the square
+root of (low - high)² - 8 (low + high - 2 centre)(centre - target), so the lock point is
+never solved for; a target past the quadratic's turning point has no slope and takes code
+255. Icp is the mean of up and dn at the lock point at that code. A count can read one
+divide-by-two edge either way, so every count is also moved by one edge up and down (16
+slope-count edges at the far tap), and the pump is run at every code that this gives. The
 bandwidth and margin rows take the lowest and highest of those codes at each point, and
 the centre count's edge can also move the lock point into the other half window. The
 bench prints the same figures for the band that the search keeps at each ratio
@@ -335,8 +346,8 @@ the cold start's module was replaced under it, so its cold start is not given he
 
 The lowest bandwidths sit at lock points next to the high tap (tt: N = 20 in band 13 at
 0.480 V with 1.42 GHz/V, ff: N = 16 in band 6 at 0.482 V with 2.35 GHz/V), and the highest
-at ff just above the middle (N = 16 in band 5 at 0.393 V with 5.02 GHz/V). The trim gives
-each band its half window's average, so the spread follows the tuning gain's flatness.
+at ff just above the middle (N = 16 in band 5 at 0.393 V with 5.02 GHz/V). That trim gave
+each band its half window's average, so the spread followed the tuning gain's flatness.
 The ring's own noise sets the random jitter at every corner. nswing's share is small at ss
 because the swing control's gain onto the ring falls to 0.7 GHz/V there, against 29.9 at
 tt.
