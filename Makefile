@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: model loop vco supply quadrature test unit signoff clean supply-dc supply-step quadrature-settling temperature diagnose-supply plots crossings loop-fine loop-half-step loop-two-run \
 	plant-temperature plant-blocks plant-cases logic bringup jitter window pfd-wide pfd-wide-sample wide-thresholds div-state div-state-fast pload-leakage phase-noise-plot dwell-check bias-mismatch \
-	spacing-check quadrature-shares pump-unit pump-enable preset-parked pump-pulse pump-delivery tuning-step agreement wireload technique datasheet
+	spacing-check quadrature-shares bandwidth-cold pump-unit pump-enable preset-parked pump-pulse pump-delivery tuning-step agreement wireload technique datasheet
 
 vco supply quadrature:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -39,6 +39,11 @@ log=build/signoff/$(1).log; code=$$(cat build/signoff/$(1).status); \
 	  echo "$(2): rows missed: $$(sed -n 's/^row \([^,]*\), missed.*/\1/p' $$log | paste -sd ' ')"; false; \
 	else echo "$(2): failed, signoff sim exited $$code"; grep -v '^row \|^Not a sign-off' $$log | head -n 3; false; fi
 endef
+
+# The bandwidth and margin rows at the slow corner with its temperature at -40 C, the point
+# that the bandwidth bench's rows take.
+bandwidth-cold: $(REQUIREMENTS)
+	signoff sim $(CONFIG) bandwidth --corner ss --at temp=-40 --out build/signoff/bandwidth_ss_cold
 
 # The model from the block benches, then the whole transistor loop that it is compared with.
 # The loop runs whatever the model's rows read, and the target fails after both when either

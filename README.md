@@ -57,8 +57,8 @@ in the pump, 1.5 pF in the swing control and the converters' and detector's smal
 capacitors.
 
 A start-up sequencer in the logic waits for the bias, searches the band by counting the
-divider at the preset's three taps, trims the pump current from the band's measured gain,
-closes the loop and declares lock from the running edge difference, the detector's
+divider at the preset's three taps, trims the pump current from the band's gain at its lock
+point, read from a quadratic through the three tap counts, closes the loop and declares lock from the running edge difference, the detector's
 wide-pulse flag and two comparators on vctrl. The counts resolve the divide-by-two output
 through a latch on the TSPC divider's state. A z-domain model fitted to the block benches
 at each corner gives the loop's bandwidth, margin, spur, random jitter and cold start
@@ -212,6 +212,7 @@ tuning devices near threshold at the high tap.
 |---|---|
 | `make loop CORNER=tt` | the whole transistor loop at one corner through `signoff sim`, ff included: 16 ns of the ring started, then the loop from the lock voltage with a 200 ps reference lead until 26 cycles after the model has settled within 20 ps; its lock figures, power, transistor check and step error against the model |
 | `make model CORNER=tt` | the z-domain model fitted to the block benches at one corner, then the whole transistor loop, which compares its step response with the model (`doc/model.rst`); the loop runs whatever the model's rows read, and the target ends with each bench's status (met, rows missed, or failed) and fails unless both are met |
+| `make bandwidth-cold` | the `bandwidth` bench at ss devices, 0.665 V and -40 C with the ss passives, the point that its three rows take: the ring, pump and delivered-charge fits and the bandwidth and margin over every band and N that holds a target |
 | `make loop-two-run CORNER=ff` | the two-run form that the loop bench runs at ff in CI: a settling run with a behavioural ring and divider, then ten cycles of the whole transistor loop |
 | `make loop-half-step CORNER=tt` | the whole loop at a 2 ps maximum step, which backs the 4 ps step of the loop bench |
 | `make test` | the Python packages if not yet installed, the unit tests, then `signoff run signoff/pangolin.toml` |
