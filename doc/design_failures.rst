@@ -1602,3 +1602,14 @@ three rows run it at ss with the temperature at -40 C. ``signoff sim`` of that b
 commit ead2b52 (fits at a 4 ps step) read 10.43 to 14.96 MHz and 65.4 deg, codes 36 to
 134, in 14.2 CPU-minutes. Band 12 at N = 16 now takes code 231, which gives 5.03 MHz and
 64.7 deg beyond the high tap.
+
+Ring noise estimate between nearby lock points
+----------------------------------------------
+The clean-clone run on commit 081de98 read 3.19 ps of random jitter at ff, 2.82 ps of it
+from the ring's own devices, where ``signoff sim`` of the model bench at ff on commit
+ead2b52 had read 2.62 ps with 2.16 ps from the ring. Both ran the noise decks in band 6 at
+code 28, with lock points of 0.3277 and 0.3273 V (the fits at 2.5 and 4 ps steps). The
+kick run's impulse sensitivity read 0.051 and 0.040 rms, and its 24 phase steps differ
+by up to a factor of two kick for kick, so the estimate carries about 30% of spread that
+the ring does not. The cause is not found and nothing is mended. The specification's 4 ps
+row is met, and ff misses the 3 ps stretch (pending, ``random_jitter_stretch_ff``).

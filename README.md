@@ -66,76 +66,69 @@ at each corner gives the loop's bandwidth, margin, spur, random jitter and cold 
 
 ## Results
 
-The clean-clone run of `.ci/run` on commit e7fccd2 (empty HOME, 8 cores, 42.8 minutes,
-258.7 CPU-minutes) ended SIGNOFF FAIL, with 29 of 33 specification items and 4 of 4 faults
-caught, for one reason: `bandwidth_high` was met, so its pending row had nothing to hold
-and signoff asked for it to be removed. With the row removed, the clean-clone run on commit
-6dfd0f4 (empty HOME, 8 cores, 42.3 minutes, 259.7 CPU-minutes) ended SIGNOFF OPEN with 29
-of 32 items, the faults caught in 136 s and every figure below the same to the digits
-printed. The three rows that missed are pending: quadrature error, the lowest bandwidth
-and the flatness. It has the
-eight-bit pump (Icp = (24 + code) units of 0.83 uA, trim gain 1035), the pump's references
-up with the bias and KLU on the whole loop, vco and pump enable decks. Its figures are
-quadrature error 3.18, 2.24 and 3.94 deg at tt, ss and ff (2 ps step), nominal spacing
-0.23, 0.13 and 0.39 deg, top of band 15 at 6.22, 5.23 and 7.44 GHz, lock phase 10.88, 13.87
-and 4.51 ps, frequency -117.2, -132.4 and -100.0 ppm, power 6.62 mW at tt, step error
-4.86, 3.53 and 1.13%, pump gain 0.85, 0.89 and 0.93 of Icp, supply jitter 1.67, 2.47 and
-3.59 ps, random jitter 2.88, 2.65 and 2.72 ps, spur -47.1, -51.1 and -40.7 dBc, phase
-margin 66.0, 65.5 and 52.6 deg, bandwidth 9.16 to 15.50, 9.84 to 14.78 and 6.02 to 15.31
-MHz, and cold start 4.01, 4.01 and 4.14 us. The trimmed codes, the count's edge included,
-run 43 to 105 at tt, 119 to 188 at ss and 16 to 55 at ff, which keeps at least 40% of Icp
-to the bottom stop and 31.6% to the top, with a step of 2.50% at ff's lowest code; the
-pump delivers 0.890 to 0.891, 0.917 to 0.919 and 0.859 to 0.888 of Icp t at those codes'
-ends. At ff the lowest bandwidth, 6.02 MHz, is N = 16 in band 7 next to the high tap, where
-the linear trim cannot follow the tuning gain (signoff/pending, `bandwidth_low`). The
-tables below are from the earlier run on commit 8840730 and were not rewritten.
-
-Every figure below is from the clean-clone run of `.ci/run` on commit 8840730 (`signoff
-run signoff/pangolin.toml`, empty HOME, 8 cores), from the schematic at wire = 2, which
-runs each bench at each corner. It ended SIGNOFF OPEN. The release run on commit ada2e92
-(`signoff run signoff/pangolin.toml --release`, below) gave the same figures to the digits
-shown, with the bench mends for wire = 1 at ff in it, and gave the flow's figures. The `model` bench's figures come
-from the z-domain model fitted to the schematic's block benches at that corner, and random
-jitter is an estimate. The loop bench's lock figures, power and step error at tt and ss
-come from the whole transistor loop. At ff they come from the two-run form's settling
-run, whose ring and divider are behavioural and whose bias, detector, pump, filter and
-preset are transistors (signoff/pending, `whole_loop_ff`); the whole loop's figures at ff,
-from `make loop CORNER=ff`, are given below the tables. The
-specification's limits are in `signoff/pangolin.limits.toml`.
+Every figure in this section is from the clean-clone run of `.ci/run` on commit 081de98
+(`signoff run signoff/pangolin.toml`, empty HOME, 8 cores, 45.7 minutes, 269.5
+CPU-minutes) unless it names another run. It ended SIGNOFF OPEN with 32 of 35
+specification items and the four planted faults caught in 178 s. The three rows that
+missed are pending: the quadrature error, the lowest bandwidth and the flatness. The
+figures are from the schematic at wire = 2. The `model` and `bandwidth` benches' figures
+come from the z-domain model fitted to the schematic's block benches, and random jitter is
+an estimate. The loop bench's lock figures, power and step error at tt and ss come from
+the whole transistor loop. At ff they come from the two-run form's settling run, whose
+ring and divider are behavioural and whose bias, detector, pump, filter and preset are
+transistors (signoff/pending, `whole_loop_ff`); the whole loop's figures at ff, from
+`make loop CORNER=ff`, are given below the tables. The `bandwidth` bench's rows run it at
+ss devices and passives, 0.665 V and -40 C, a crossing that the locked corners do not
+hold; its figures stand in the ss column, marked -40 C. The specification's limits are in
+`signoff/pangolin.limits.toml`.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 4.0 GHz | 2.16 GHz | 2.05 GHz | 2.40 GHz | `vco` |
-| highest frequency of band 15 | at least 5.0 GHz | 6.41 GHz | 5.40 GHz | 7.65 GHz | `vco` |
-| smallest overlap of adjacent bands | at least 20% | 70.6% | 55.9% | 77.3% | `vco` |
-| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.58 ps | 1.88 ps | 3.27 ps | `supply` |
-| quadrature error, falling edges at the switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 3.90 deg, not met | 2.85 deg | 6.97 deg, not met | `quadrature` |
-| phase error over the last 20 cycles | at most 25 ps | 11.76 ps | 22.62 ps | 10.22 ps | `loop`: whole loop at tt and ss, settling run at ff |
-| frequency error over the last 20 cycles | at most 500 ppm | -188.1 ppm | -187.1 ppm | -184.1 ppm | `loop`: whole loop at tt and ss, settling run at ff |
-| power of the analog blocks | at most 20 mW at tt | 6.37 mW |  |  | `loop`, whole loop |
-| model against the loop, phase-step response | at most 20% | 5.07% | 3.70% | 1.22% | `loop`: whole loop at tt and ss, settling run at ff |
-| lowest bandwidth over every band, N and lock point, after trim, with the count's edge | at least 8 MHz | 7.35 MHz, not met | 8.99 MHz | 8.53 MHz | `model` |
-| highest bandwidth, after trim, with the count's edge | at most 16 MHz | 14.57 MHz | 12.69 MHz | 17.23 MHz, not met | `model` |
-| lowest phase margin | at least 50 deg | 64.2 deg | 66.8 deg | 59.0 deg | `model` |
-| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -45.9 dBc | -51.4 dBc | -41.3 dBc | `model` |
-| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 3.38 ps | 2.74 ps | 3.52 ps | `model`, estimate |
-| cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 4.01 us | 4.01 us | 4.01 us | `model`, the logic in Icarus around the plant |
-| failed cases of the logic bench, bring-up program included | 0 | 0 of 85 | | | `logic`, once against plant files of every corner |
+| lowest frequency of band 0 | at most 4.0 GHz | 2.11 GHz | 2.00 GHz | 2.35 GHz | `vco` |
+| highest frequency of band 15 | at least 5.0 GHz | 6.22 GHz | 5.23 GHz | 7.44 GHz | `vco` |
+| smallest overlap of adjacent bands | at least 20% | 71.9% | 56.5% | 78.6% | `vco` |
+| supply jitter, 10 mV pp at 100 MHz, worse of 4.0 and 5.0 GHz | at most 8 ps (stretch 4 ps) | 1.67 ps | 2.47 ps | 3.59 ps | `supply` |
+| quadrature error, falling edges at the switches, seeds 1 to 10 at 4.0 and 5.0 GHz | at most 3 deg | 3.18 deg, not met | 2.24 deg | 3.94 deg, not met | `quadrature` |
+| phase error over the last 20 cycles | at most 25 ps | 11.29 ps | 13.87 ps | 3.04 ps | `loop`: whole loop at tt and ss, settling run at ff |
+| frequency error over the last 20 cycles | at most 500 ppm | -120.5 ppm | -132.4 ppm | -89.4 ppm | `loop`: whole loop at tt and ss, settling run at ff |
+| power of the analog blocks | at most 20 mW at tt | 6.62 mW |  |  | `loop`, whole loop |
+| model against the loop, phase-step response | at most 20% | 5.00% | 3.53% | 1.35% | `loop`: whole loop at tt and ss, settling run at ff |
+| lowest bandwidth over every band, N and lock point, after trim, with the count's edge | at least 8 MHz | 9.67 MHz | 9.94 MHz | 7.37 MHz, not met | `model` |
+| the same at ss devices, 0.665 V and -40 C | at least 8 MHz | | 10.47 MHz (-40 C) | | `bandwidth` |
+| highest bandwidth, after trim, with the count's edge | at most 16 MHz | 14.22 MHz | 14.75 MHz | 14.97 MHz | `model` |
+| the same at ss devices, 0.665 V and -40 C | at most 16 MHz | | 14.97 MHz (-40 C) | | `bandwidth` |
+| lowest phase margin | at least 50 deg | 66.3 deg | 65.5 deg | 56.6 deg | `model` |
+| the same at ss devices, 0.665 V and -40 C | at least 50 deg | | 65.4 deg (-40 C) | | `bandwidth` |
+| reference spur, worst of N = 16, 18, 20 | at most -35 dBc | -47.4 dBc | -51.2 dBc | -40.6 dBc | `model` |
+| random jitter, 10 kHz to 100 MHz, worst of N = 16, 18, 20 | at most 4 ps (stretch 3 ps) | 2.63 ps | 2.60 ps | 3.19 ps, stretch missed | `model`, estimate |
+| cold start, reset release to lock, worst of N = 16, 18, 20 | at most 5 us | 4.25 us | 4.25 us | 4.25 us | `model`, the logic in Icarus around the plant |
+| failed cases of the logic bench, bring-up program included | 0 | 0 of 89 | | | `logic`, once against plant files of every corner |
 | output bits unknown after reset | 0 | 0 | | | `logic` |
-| worst setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ps | 41.32 ps and 19.02 ps | | | `flow`, once (release run on commit ada2e92) |
+| worst setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ps | 53.2 ps and 19.8 ps | | | `flow`, once |
 | detailed-route violations of the routed logic | 0 | 0 | | | `flow` |
 
 The project's own rows, from the same run:
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| tuning gain's flatness over each half window | at most 15% | 27.0%, not met | 14.5% | 39.6%, not met | `vco` |
-| nominal spacing, no mismatch | at most 1 deg | 0.47 deg | 0.37 deg | 0.99 deg | `vco` |
-| centring of 4.0, 4.5 and 5.0 GHz in a band | at least 10% | 43.8% | 38.5% | 39.9% | `vco` |
-| pump's gain in the transistor check, over Icp | 0.5 to 2 | 0.92 | 0.92 | 0.99 | `loop`: every cycle of the whole loop at tt and ss, the ten-cycle check at ff |
-| pump's delivered share of Icp used by the model, lowest and highest trimmed code | none | 0.879, 0.886 | 0.954, 0.935 | 0.879, 0.922 | `model`, pump-pulse runs |
-| trimmed codes, count's edge included | 0 to 127 | 29 to 67 | 75 to 127 | 11 to 34 | `model` |
-| cycles to spare after settling within 25 ps | at least 0 | 6 | 6 | 6 | `loop`: whole loop at tt and ss, settling run at ff |
+| least tuning gain over every band and the window, negative | at least 0.01 GHz/V | 0.63 GHz/V | 0.69 GHz/V | 0.42 GHz/V | `vco` |
+| tuning gain's flatness over each half window | at most 15% | 27.4%, not met | 14.7% | 39.8%, not met | `vco` |
+| nominal spacing, no mismatch | at most 1 deg | 0.23 deg | 0.13 deg | 0.39 deg | `vco` |
+| centring of 4.0, 4.5 and 5.0 GHz in a band | at least 10% | 38.1% | 37.4% | 47.2% | `vco` |
+| single-ended swing of a full cell, least and largest | 170 to 230 mV | 199 to 222 mV | 184 to 202 mV | 199 to 213 mV | `vco` |
+| pump's gain in the transistor check, over Icp | 0.5 to 2 | 0.86 | 0.89 | 0.94 | `loop`: every cycle of the whole loop at tt and ss, the ten-cycle check at ff |
+| cycles to spare after settling within 25 ps | at least 0 | 10 | 7 | 8 | `loop`: whole loop at tt and ss, settling run at ff |
+
+The trim fits a quadratic through the band's three tap counts and takes its slope where
+it meets the target, with a gain of 1090. The trimmed codes, the count's edge included,
+run 42 to 106 at tt, 125 to 210 at ss, 14 to 76 at ff and 36 to 135 at ss devices and
+-40 C, which keeps at least 36.8% of Icp to the bottom stop and 19.2% to the top, with a
+step of 2.63% at ff's lowest code. The pump delivers 0.876 and 0.874, 0.918 and 0.872,
+0.838 and 0.885 of Icp t at the lowest and highest of those codes at tt, ss and ff. At ff
+the lowest bandwidth, 7.37 MHz, is N = 16 in band 7 at 0.512 V, next to the high tap,
+where the tuning gain bends faster than the quadratic (signoff/pending, `bandwidth_low`).
+The band that the search keeps reads 12.35 to 13.89, 12.09 to 14.75 and 12.68 to 13.38 MHz
+at tt, ss and ff, and 12.77 to 13.93 MHz at ss devices and -40 C.
 
 The loop bench starts in its band from the settled lock voltage with a 200 ps reference
 lead, at the pump code that the logic's trim takes from the lock point's tap counts. At tt
@@ -144,12 +137,11 @@ output to the logic loaded as the logic loads it and the wide flag's clear drive
 logic drives it (design failures, "Whole loop stopped at refdrive: bare logic outputs").
 The divider is released after 16 ns of the ring, and the run lasts until 26 cycles after
 the model, started from the ring's frequency before the first reference edge, has settled
-within 25 ps: 43 cycles at tt, settled at cycle 17, and 31 at ss, settled at cycle 5, as
-the model said at both. Over every cycle it counted 18 ring edges in each divider period,
-and the pump's gain read 0.92 of Icp. The model takes the ring's local gain, the run's
-start and the pump's charge from the pump-pulse bench (`doc/model.rst`). At ss the last 20
-cycles sit on the loop's slow tail after an undershoot to -22.6 ps, which the model puts
-at -18.6 ps.
+within 25 ps: 46 cycles at tt (band 9, code 54), settled at cycle 16 against the model's
+17, and 31 at ss (band 13, code 181), settled at cycle 4 against the model's 5. Over every
+cycle it counted 18 ring edges in each divider period, and the pump's gain read 0.86 and
+0.89 of Icp. The model takes the ring's local gain, the run's start and the pump's charge
+from the pump-pulse bench (`doc/model.rst`).
 
 At ff the whole loop stops with a time step too small at the default charge tolerance, and
 at the fine tolerance it takes about twice the CPU time, so CI keeps the two-run form
@@ -160,16 +152,15 @@ commit's whole loop at tt at a 2 ps maximum step read, over the same 20 cycles, 
 and -191.1 ppm against 11.76 ps and -188.1 ppm at 4 ps (bench notes, "Whole loop as the
 loop bench").
 
-The pump delivers 0.88 to 0.95 of Icp t into the filter within 50 ps of zero at every
-corner, against 0.46 to 0.86 before its slices were moved onto bypassed reference lines
+The pump delivers 0.84 to 0.92 of Icp t into the filter within 50 ps of zero at the
+trimmed codes' ends at every corner, against 0.46 to 0.86 before its slices were moved onto bypassed reference lines
 and made denser (design failures, "Pump charge lost while vctrl moves"). Every loop that
 the model builds for a row (bandwidth, margin, jitter, and the cold start's plant) takes
-the delivered share measured at its corner and code, and the trim's gain (690) is centred
-on those loops. The pump-pulse bench still reads 5.1%, 5.5% and 6.3% either side of the
-middle at tt, ss and ff for leads and lags of 20 to 200 ps, against a 5% target, and the
-denser slices miss the pump's window at two crossings. Every miss above and every part
-not built yet is in `signoff/pending` with its reason, and all three planted faults were
-caught.
+the delivered share measured at its corner and code. The pump-pulse bench still reads
+4.77%, 5.17% and 6.78% either side of the middle at tt, ss and ff for leads and lags of 20
+to 200 ps (commit 2bba1b9), against a 5% target, and the denser slices miss the pump's
+window at two crossings. Every miss above and every part not built yet is in
+`signoff/pending` with its reason.
 
 The release check, `signoff run signoff/pangolin.toml --release` on commit ada2e92 (8
 cores shared with other runs, 39 minutes and 175 CPU-minutes), ended SIGNOFF FAIL: 28 of
@@ -192,8 +183,11 @@ spare cycle and the flatness misses at ss. At ff at wire = 1 the loop and quadra
 benches stopped with a time step too small, so their rows have no figure there
 (signoff/pending, `wireload_ff_wire1`).
 
-Random jitter is set by the ring's own noise (3.02 ps of the 3.52 at ff, with nswing 1.48,
-pump 0.59, R1 0.69, R3 0.44 and pload 0.27 ps). The datasheet, `doc/datasheet.rst`, holds the results at
+Random jitter is set by the ring's own noise (2.82 ps of the 3.19 at ff, with nswing 0.99,
+pump 0.72, R1 0.68, R3 0.43 and pload 0.23 ps). The ring's share comes from a kick run whose
+impulse sensitivity spreads by about 30% between lock points 0.4 mV apart (2.16 ps in a
+`signoff sim` of the model bench at ff on commit ead2b52), so ff's figure over the 3 ps
+stretch is listed in `signoff/pending` (`random_jitter_stretch_ff`). The datasheet, `doc/datasheet.rst`, holds the results at
 every corner with each figure's source, the pins, registers and operating conditions, the
 wire-load margins, the technique's comparison and its plots (tuning curves, lock
 transients, phase noise by source, supply-ripple jitter and the quadrature spread over the
