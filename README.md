@@ -277,10 +277,31 @@ order in which they started.
 
 Machines of two kinds have run CI, one at about twice the other's CPU time for the same
 decks: the faster kind, on which the runs on commits 199b0a0, be4bb20, dd95c60, ce458c0,
-5562939, 8840730, 357b43d, 3d1fd23 and e7fccd2 were made, and the slower kind, on
+5562939, 8840730, 357b43d, 3d1fd23, e7fccd2 and 081de98 were made, and the slower kind, on
 which the run on commit ab8d4f2 was made. The run on commit e7fccd2 is taken as the faster
 kind from its band runs, 44 to 55 CPU-seconds each on the heavier ring, and its flow bench,
 18.3 CPU-minutes on slightly larger logic against 13.6 to 14.2 on the faster kind before.
+
+**Faster kind, clean-clone run on commit 081de98**, the quadratic trim, the model bench's
+fits on the vco bench's band runs and the `bandwidth` bench at ss devices and -40 C: 45.7
+minutes of wall time and 269.5 CPU-minutes (266.6 user, 2.9 system) on 8 cores of an AMD
+EPYC machine, with the four faults caught in 178 s. Its first 15 minutes shared the cores
+with three `make technique` runs (load about 9), and its band runs took 66 to 106
+CPU-seconds each against 44 to 55 on commit e7fccd2, so the total is not a clean reading;
+the machine is taken as the faster kind from its loop bench, 34.2, 27.7 and 30.3 against
+33.1, 26.2 and 28.8. The model bench no longer repeats the bands that the vco bench runs
+(20.1, 15.9 and 21.6 on commit e7fccd2), and the `bandwidth` bench adds one run.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `vco` | 7.8 | 6.5 | 12.1 |
+| `quadrature` | 17.8 | 17.3 | 14.3 |
+| `supply` | 5.9 | 5.5 | 6.0 |
+| `model`, with its two pump-pulse runs | 13.3 | 11.9 | 14.7 |
+| `bandwidth`, at 0.665 V and -40 C | | 16.2, once | |
+| `loop`: whole loop at tt and ss, two runs at ff at the fine charge tolerance | 34.2 | 27.7 | 30.3 |
+| `logic` | 0.7, once | | |
+| `flow`, on 2 cores, and the unit tests | about 27, once | | |
 
 **Faster kind, clean-clone run on commit e7fccd2**, the eight-bit pump, KLU on the whole
 loop, vco and pump enable decks, the quadrature bench at 2 ps: 42.8 minutes of wall time
@@ -392,7 +413,7 @@ minutes (2193 s) and 253 CPU-minutes.
 
 The plan's budget is now 100 CPU-minutes on the faster kind, so that CI lands within 120
 minutes on two cores of the slower kind (plan, "Benches and figures"), with the loop bench
-at 30 a corner. The run on commit e7fccd2 took 258.7 and the loop bench 33.1 at tt, so
+at 30 a corner. The run on commit 081de98 took 269.5 and the loop bench 34.2 at tt, so
 both are missed, and the slower kind would take about twice that; no run was cut to hide
 it (signoff/pending, `ci_cpu_budget`).
 
@@ -416,7 +437,8 @@ it (signoff/pending, `ci_cpu_budget`).
 | `make dwell-check` | 10.9 (ss), 12.4 (tt) | at a 0.9 ns read, before the read grew to 1.2 ns |
 | `make bias-mismatch` | 19 to 22 | tt and ss, with its lock search at ss |
 | `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
-| `make technique` | 4.6 at tt, 4.0 at ss, 4.5 at ff, three runs side by side | commit 0b3b6ae |
+| `make technique` | 7.6 at tt, 7.1 at ss, 8.1 at ff, three runs side by side beside a clean-clone run | commit 081de98 |
+| `make bandwidth-cold` | 14.2, fits at a 4 ps step | commit ead2b52 |
 | `make wireload` | 88 at ss (22 minutes of wall time), 115 at ff (31 minutes, the machine shared), both loads at once | commits 0b11f27 and 0907374, faster kind |
 
 ## Layout
