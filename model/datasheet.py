@@ -69,7 +69,7 @@ FIELDS = {
     "BAND": {"band_value": "override value", "band": "band in use"},
     "ICP": {"icp_value": "override value", "icp": "pump code in use"},
     "COUNT": {"difference": "edge difference of the last window", "window_count": "divider count of the last window"},
-    "TRIM": {"trim_code": "trimmed pump code", "slope": "measured gain of the chosen band (count difference)"},
+    "TRIM": {"trim_code": "trimmed pump code", "slope": "gain of the chosen band at the lock point, twice the counts over a half window"},
 }
 WRITE_ONLY = {("CTRL", 1): ("start", "write 1 to start the search; reads 0")}
 

@@ -171,17 +171,14 @@ at tt), `bandwidth_low` (7.35 MHz at tt), `bandwidth_high` (17.23 MHz at ff) and
 `doc/design_failures.rst` and stands as a candidate for `out_of_reach`, which only the
 locked limits can grant. The project's own open rows in `signoff/pending` remain open too.
 
-The wire-load study (`make wireload` at ss on commit 0b11f27 and at ff on commit 0907374,
-bench notes "Wire loads") leaves these rows within 10% of their limits at wire = 1 or 2:
-the lock phase at ss (1.4% and 9.5%), the top of the range at ss (9.2% and 8.1%), the
-quadrature error at ss (6.9% and 5.1%), the lowest bandwidth at ss at wire = 1 (3.1%) and
-at ff at wire = 2 (6.6%), the highest bandwidth at ss at wire = 1 (9.1%), the phase margin
-at ff at wire = 1 (4.9%), the largest swing at ss and ff (9.9% and 6.7% at wire = 2), and
-the nominal spacing at ff (0.7% at wire = 2). At wire = 1 the lowest bandwidth at ff falls
-to 5.99 MHz and the nominal spacing at ff to 1.103 deg, both missed, the loop at ss has no
-spare cycle and the flatness misses at ss. At ff at wire = 1 the loop and quadrature
-benches stopped with a time step too small, so their rows have no figure there
-(signoff/pending, `wireload_ff_wire1`).
+The wire-load study (`make wireload` at ss and at ff, run on commit 698ce7d, whose design
+is that of commit 081de98) leaves these rows within 10% of their limits at wire = 1 or 2: the
+top of the range at ss (5.7% and 4.5%), the highest bandwidth at ss (3.1% at wire = 1) and
+at ff (7.8% and 6.4%), the flatness at ss (3.2% and 2.2%), the least swing at ss (7.9% and
+8.0%), the lowest bandwidth at ff at wire = 2 (7.9% short), the phase margin at ff (6.3% at
+wire = 1) and the largest swing at ff (7.7% and 7.4%). At wire = 1 the lowest bandwidth at
+ff falls to 6.19 MHz. At ff at wire = 1 the loop bench's settling run stopped with a time
+step too small, so its rows have no figure there (signoff/pending, `wireload_ff_wire1`).
 
 Random jitter is set by the ring's own noise (2.82 ps of the 3.19 at ff, with nswing 0.99,
 pump 0.72, R1 0.68, R3 0.43 and pload 0.23 ps). The ring's share comes from a kick run whose
@@ -191,11 +188,10 @@ stretch is listed in `signoff/pending` (`random_jitter_stretch_ff`). The datashe
 every corner with each figure's source, the pins, registers and operating conditions, the
 wire-load margins, the technique's comparison and its plots (tuning curves, lock
 transients, phase noise by source, supply-ripple jitter and the quadrature spread over the
-seeds), each made by `make datasheet` from the clean-clone run of `.ci/run` on commit e7fccd2,
-with `make wireload` at ss on commit 847f357 and at ff on commit 6dfd0f4 and `make
-technique` at tt, ss and ff on commit 6dfd0f4; the designs of the three commits are the
-same but for the quadrature deck's solver at 847f357 (KLU) and the preset bench's parked
-pump, which the model's runs leave out.
+seeds), each made by `make datasheet` from the clean-clone run of `.ci/run` on commit
+081de98, with `make wireload` at ss and ff and `make technique` at tt, ss and ff run on
+commit 698ce7d, whose design is that of commit 081de98 (the wire-load tables name commit
+a66ce5b, the head when they were written, which changed only documents).
 The lock transient at ff there is the two-run form's settling run. The quadrature error is set by the ring cells' tails and loads, whose shares at ff
 are about twice those at tt. The bandwidth's spread and the flatness come from the slvt
 tuning devices near threshold at the high tap.
@@ -437,7 +433,7 @@ it (signoff/pending, `ci_cpu_budget`).
 | `make dwell-check` | 10.9 (ss), 12.4 (tt) | at a 0.9 ns read, before the read grew to 1.2 ns |
 | `make bias-mismatch` | 19 to 22 | tt and ss, with its lock search at ss |
 | `make plant-temperature` | about 15 minutes of wall time on two workers | tt |
-| `make technique` | 7.6 at tt, 7.1 at ss, 8.1 at ff, three runs side by side beside a clean-clone run | commit 081de98 |
+| `make technique` | 7.6 at tt, 7.1 at ss, 8.1 at ff, three runs side by side beside a clean-clone run | commit 698ce7d |
 | `make bandwidth-cold` | 14.2, fits at a 4 ps step | commit ead2b52 |
 | `make wireload` | 88 at ss (22 minutes of wall time), 115 at ff (31 minutes, the machine shared), both loads at once | commits 0b11f27 and 0907374, faster kind |
 
