@@ -161,12 +161,15 @@ def tap_count(frequency, cycles=trim.SLOPE_CYCLES):
     return int(np.floor(cycles * frequency / 2 / REFERENCE_HZ))
 
 
+def counts_at(frequencies):
+    """Counts at the low tap, centre and high tap from the ring's frequency at each: the slope
+    counts' SLOPE_CYCLES and the bracket counts' SEARCH_CYCLES."""
+    return ([tap_count(value) for value in frequencies],
+            [tap_count(value, trim.SEARCH_CYCLES) for value in frequencies])
+
+
 def tap_counts(vtunes, frequency):
-    """Counts at the low tap, centre and high tap: the slope counts' SLOPE_CYCLES and the
-    bracket counts' SEARCH_CYCLES."""
-    at_taps = [np.interp(tap, vtunes, frequency) for tap in taps(vtunes)]
-    return ([tap_count(value) for value in at_taps],
-            [tap_count(value, trim.SEARCH_CYCLES) for value in at_taps])
+    return counts_at([np.interp(tap, vtunes, frequency) for tap in taps(vtunes)])
 
 
 def trimmed_code(vtunes, frequency, ratio):

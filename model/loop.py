@@ -52,9 +52,7 @@ def trimmed_code(curve, vdd):
     taps = [min(points, key=lambda point: abs(point - tap)) for tap in (TAP_MARGIN, vdd / 2, vdd - TAP_MARGIN)]
     if max(abs(point - tap) for point, tap in zip(taps, (TAP_MARGIN, vdd / 2, vdd - TAP_MARGIN))) > 1e-6:
         raise SimulationError("the lock point's curve does not hold the three taps")
-    long_counts = [fits.tap_count(curve[tap]) for tap in taps]
-    short_counts = [fits.tap_count(curve[tap], trim.SEARCH_CYCLES) for tap in taps]
-    return trim.trim_code(long_counts, short_counts, RATIO)
+    return trim.trim_code(*fits.counts_at([curve[tap] for tap in taps]), RATIO)
 
 
 def pulse_charge(corner, vlock, code):
